@@ -1,0 +1,398 @@
+"""Cell descriptions and the composer that turns them into layout on a row template.
+
+A cell is two rows of columns (n row over the VGND rail, p row under the VPWR rail) that
+share one set of x positions, like a sticks diagram:
+
+    n = ["VGND", G("A", w_um=0.65), "Y"]
+    p = ["VPWR", G("A", w_um=1.0),  "Y"]
+
+A string is a contacted S/D column carrying that net, D(net, contact=False) an
+uncontacted shared node, G(...) a gate, "|" a diffusion break and None an empty column.
+Signal nets are joined on met1 by `Route`s between anchors ("n", k), ("p", k) (the S/D
+strap of column k) and ("g", k) (the gate contact of column k). All x positions, widths,
+contact counts and strap lengths follow from the rules in tech.py and the template.
+"""
+from __future__ import annotations
+
+import math
+from dataclasses import dataclass, field
+
+import klayout.db as db
+
+from . import pcells as pc
+from .tech import DEVICES, RuleError, rule, snap, snap_up
+from .templates import Template
+
+POWER = ("VPWR", "VGND")
+NDEV = "sky130_fd_pr__nfet_01v8"
+PDEV = "sky130_fd_pr__pfet_01v8"
+
+
+class CellError(RuleError):
+    pass
+
+
+@dataclass(frozen=True)
+class G:
+    net: str
+    w_um: float | None = None
+    l_um: float = 0.15
+    device: str | None = None
+
+
+@dataclass(frozen=True)
+class D:
+    net: str
+    contact: bool = True
+
+
+BREAK = "|"
+
+
+@dataclass
+class Route:
+    net: str
+    anchors: list
+    track_um: float | None = None  # y of the horizontal trunk; None: straight wire
+    layer: str = "met1"
+
+
+@dataclass
+class Cell:
+    function: str
+    drive: int | str
+    n: list
+    p: list
+    inputs: list = field(default_factory=list)
+    outputs: list = field(default_factory=list)
+    routes: list = field(default_factory=list)
+    pin_anchor: dict = field(default_factory=dict)  # pin -> anchor its label sits on
+    pad_li_ext: dict = field(default_factory=dict)  # gate column -> (left, right) li1 stretch
+    min_sites: int = 1
+    note: str = ""
+
+    def name(self, t: Template) -> str:
+        return t.cell_name(self.function, self.drive)
+
+
+# ------------------------------------------------------------------ geometry constants
+POLY_PAD_W = pc.LICON + 2 * rule("licon.8")           # 0.27: pad width in x
+PAD_PITCH = snap(POLY_PAD_W + rule("poly.2"))           # 0.48: two pads side by side
+PAD_SHIFT = 0.03                                       # a pad may sit off its gate by this
+EDGE_TO_SD = snap(pc.diff_end_um() + rule("difftap.3") / 2)  # 0.26: diff half-space at abutment
+MCON_PAD_HALF = (pc.MCON + 2 * rule("m1.4")) / 2        # 0.115: narrow half of an mcon landing
+
+
+def _norm(item):
+    if item is None or item == BREAK or isinstance(item, (G, D)):
+        return item
+    if isinstance(item, str):
+        return D(item)
+    raise CellError(f"row item {item!r} is not a net name, D, G, '|' or None")
+
+
+class Composer:
+    """Lays out one Cell on one Template into a fresh db.Cell."""
+
+    def __init__(self, spec: Cell, t: Template, layout: db.Layout):
+        self.s, self.t, self.ly = spec, t, layout
+        self.name = spec.name(t)
+        self.rows = {"n": [_norm(i) for i in spec.n], "p": [_norm(i) for i in spec.p]}
+        if len(self.rows["n"]) != len(self.rows["p"]):
+            self.err("n and p rows have different column counts "
+                     f"({len(self.rows['n'])} vs {len(self.rows['p'])})")
+        self.ncol = len(self.rows["n"])
+        self.cell = layout.create_cell(self.name)
+
+    def err(self, msg: str):
+        raise CellError(f"{self.name}: {msg}")
+
+    # ---------------------------------------------------------------- placement in x
+    def _dist(self, a, b, k) -> float:
+        if isinstance(a, D) and isinstance(b, G):
+            return pc.sd_to_gate_um(b.l_um, a.contact)
+        if isinstance(a, G) and isinstance(b, D):
+            return pc.sd_to_gate_um(a.l_um, b.contact)
+        if isinstance(a, D) and b == BREAK or a == BREAK and isinstance(b, D):
+            return snap(pc.diff_end_um() + rule("difftap.3") / 2)
+        self.err(f"column {k}: {a!r} cannot follow {b!r} in one row (a gate needs S/D on both "
+                 "sides; two S/D columns need a gate or a break between them)")
+
+    def place_x(self):
+        kinds = []
+        for k in range(self.ncol):
+            ks = {type(r[k]).__name__ if r[k] not in (None, BREAK) else r[k]
+                  for r in self.rows.values()} - {None}
+            if "G" in ks and ("D" in ks or BREAK in ks):
+                self.err(f"column {k} mixes a gate with S/D or a break across the rows")
+            kinds.append("G" if "G" in ks else ("D" if "D" in ks else ("|" if BREAK in ks else None)))
+        x = [0.0] * self.ncol
+        pad_x = {}
+        last = {"n": None, "p": None}
+        prev_pad = None
+        for k in range(self.ncol):
+            need = 0.0
+            for rn, row in self.rows.items():
+                it = row[k]
+                if it is None:
+                    continue
+                if last[rn] is None:
+                    if not isinstance(it, D) or not it.contact:
+                        self.err(f"{rn} row must start with a contacted S/D column, not {it!r}")
+                    need = max(need, EDGE_TO_SD)
+                else:
+                    j, prev = last[rn]
+                    need = max(need, x[j] + self._dist(prev, it, k))
+                last[rn] = (k, it)
+            if kinds[k] == "G" and prev_pad is not None:
+                need = max(need, prev_pad + PAD_PITCH - PAD_SHIFT)
+            x[k] = snap_up(need)
+            if kinds[k] == "G":
+                px = x[k] - PAD_SHIFT if prev_pad is None else max(x[k] - PAD_SHIFT, prev_pad + PAD_PITCH)
+                pad_x[k] = snap_up(px)
+                prev_pad = pad_x[k]
+        for rn, row in self.rows.items():
+            if last[rn] and not (isinstance(last[rn][1], D) and last[rn][1].contact):
+                self.err(f"{rn} row must end with a contacted S/D column")
+        used = max(x[k] for k in range(self.ncol) if kinds[k] is not None) + EDGE_TO_SD
+        sites = max(self.t.sites_for(used), self.s.min_sites)
+        self.width = round(sites * self.t.site_width, 4)
+        shift = snap((self.width - used) / 2)
+        self.x = [snap(v + shift) for v in x]
+        self.pad_x = {k: snap(v + shift) for k, v in pad_x.items()}
+        self.kinds = kinds
+
+    # ---------------------------------------------------------------- y frame
+    def frame(self):
+        t = self.t
+        self.gl = t.gate_licon.lo                       # gate licon bottom
+        self.pad_li = (self.gl - rule("li.5"), self.gl + pc.LICON + rule("li.5"))
+        # S/D straps stop li.3 short of the pad li1 (the pad is only 0.215 um away in x)
+        self.n_strap_max = self.pad_li[0] - rule("li.3")
+        self.p_strap_min = self.pad_li[1] + rule("li.3")
+        tracks = t.track_y("met1")
+        m = t.rail_met1_width / 2 + rule("m1.2") + MCON_PAD_HALF
+        self.y_anchor_n = min(y for y in tracks if y >= m - 1e-9)
+        self.y_anchor_p = max(y for y in tracks if y <= t.height - m + 1e-9)
+        self.y_anchor_g = round(self.gl + pc.LICON / 2, 4)
+
+    # ---------------------------------------------------------------- drawing
+    def draw_rows(self):
+        t, c = self.t, self.cell
+        self.strap = {}   # (row, k) -> [x, lo, hi, net]
+        self.devices = []
+        for rn, row in self.rows.items():
+            band = t.ndiff if rn == "n" else t.pdiff
+            seg = []
+            for k, it in enumerate(row + [BREAK]):
+                if it == BREAK or (it is None and seg):
+                    if it is None and seg and k < self.ncol and seg[-1][1].__class__ is G:
+                        self.err(f"{rn} row: gap inside a diffusion at column {k}")
+                    if seg:
+                        self._segment(rn, band, seg)
+                    seg = []
+                elif it is not None:
+                    seg.append((k, it))
+
+    def _segment(self, rn, band, seg):
+        gates = [it for _, it in seg if isinstance(it, G)]
+        if not gates:
+            self.err(f"{rn} row: diffusion at column {seg[0][0]} has no gate")
+        dev = {g.device or (NDEV if rn == "n" else PDEV) for g in gates}
+        if len(dev) > 1:
+            self.err(f"{rn} row: one diffusion holds different devices {sorted(dev)}")
+        dev = dev.pop()
+        if DEVICES.get(dev, {}).get("kind") not in (rn, None):
+            self.err(f"{rn} row holds {dev}")
+        ws = {g.w_um for g in gates}
+        if None in ws or len(ws) > 1:
+            self.err(f"{rn} row: gates on one diffusion need one explicit W, got {sorted(map(str, ws))}")
+        w = ws.pop()
+        if w > band.height + 1e-9:
+            self.err(f"{dev} W = {w} um does not fit the {rn}-diffusion band of template "
+                     f"{self.t.name} ({band.height:.3f} um): use fingers")
+        y0 = band.lo if rn == "n" else round(band.hi - w, 4)
+        sd = [(k, it) for k, it in seg if isinstance(it, D)]
+        gx = [self.x[k] for k, it in seg if isinstance(it, G)]
+        geo = pc.draw_fet_segment(self.cell, dev, w, [g.l_um for g in gates], y0, [self.x[k] for k, _ in sd],
+                                  gx, [False] * len(sd))
+        # gate poly with per-gate L (draw_fet_segment drew L of the first gate)
+        for k, it in seg:
+            if isinstance(it, G):
+                pc.check_fet(dev, w, it.l_um, 1)
+                self.devices.append(dict(row=rn, col=k, net=it.net, device=dev, w=w, l=it.l_um))
+        # S/D contacts: licon.5c kept in y; n contacts end li.5 under the strap limit
+        # S/D straps keep li.3 from the li1 rails and from the gate-contact pads
+        lo, hi = y0, y0 + w
+        rail_li = self.t.rail_li1_width / 2 + rule("li.3") + rule("li.5") - rule("licon.5c")
+        if rn == "n":
+            hi = min(hi, self.n_strap_max - rule("li.5") + rule("licon.5c"))
+            lo = max(lo, rail_li)
+        else:
+            lo = max(lo, self.p_strap_min + rule("li.5") - rule("licon.5c"))
+            hi = min(hi, self.t.height - rail_li)
+        for k, it in sd:
+            if not it.contact:
+                continue
+            r = pc.contact_row(self.cell, self.x[k], lo, hi)
+            self.strap[(rn, k)] = [self.x[k], r["li"][0], r["li"][1], it.net]
+        self.geo = geo
+
+    def draw_gates(self):
+        t, c = self.t, self.cell
+        self.pads = {}
+        for k in range(self.ncol):
+            gs = {rn: r[k] for rn, r in self.rows.items() if isinstance(r[k], G)}
+            if not gs:
+                continue
+            nets = {g.net for g in gs.values()}
+            if len(nets) > 1:
+                self.err(f"column {k}: n and p gates carry different nets {sorted(nets)}; "
+                         "give them their own columns")
+            x = self.x[k]
+            pad = pc.gate_pad(c, self.pad_x[k], self.gl, li_ext=self.s.pad_li_ext.get(k, (0, 0)))
+            self.pads[k] = (self.pad_x[k], nets.pop())
+            for rn, g in gs.items():
+                if rn == "n":
+                    y1 = t.ndiff.lo - rule("poly.8")
+                    pc.box(c, "poly", x - g.l_um / 2, y1, x + g.l_um / 2, pad.top)
+                else:
+                    y2 = t.pdiff.hi + rule("poly.8")
+                    pc.box(c, "poly", x - g.l_um / 2, pad.bottom, x + g.l_um / 2, y2)
+            # join pad and gate when the pad sits off the gate
+            pc.box(c, "poly", min(x, self.pad_x[k]) - rule("poly.1a") / 2, pad.bottom,
+                   max(x, self.pad_x[k]) + rule("poly.1a") / 2, pad.top)
+
+    def anchor(self, a) -> tuple:
+        kind, k = a
+        if kind == "g":
+            if k not in self.pads:
+                self.err(f"anchor {a}: column {k} has no gate")
+            return self.pads[k][0], self.y_anchor_g, self.pads[k][1]
+        if (kind, k) not in self.strap:
+            self.err(f"anchor {a}: no contacted {kind} S/D at column {k}")
+        x, lo, hi, net = self.strap[(kind, k)]
+        return x, (self.y_anchor_n if kind == "n" else self.y_anchor_p), net
+
+    def draw_routes(self):
+        c = self.cell
+        h = pc.MCON / 2
+        for r in self.s.routes:
+            pts = []
+            for a in r.anchors:
+                x, y, net = self.anchor(a)
+                if net != r.net:
+                    self.err(f"route {r.net}: anchor {a} carries net {net}")
+                pts.append((x, y, a))
+            for x, y, a in pts:
+                if a[0] in "np":
+                    self._stretch_strap(a, y - h, y + h)
+                # landings are wide in x: the narrow side keeps m1.2 to the rails
+                pc.mcon_pad(c, x, y, horizontal=True)
+            hw = rule("m1.1") / 2
+            if r.track_um is None:
+                xs, ys = {p[0] for p in pts}, {p[1] for p in pts}
+                if len(xs) == 1:
+                    x = xs.pop(); pc.box(c, "met1", x - hw, min(ys), x + hw, max(ys))
+                elif len(ys) == 1:
+                    y = ys.pop(); pc.box(c, "met1", min(p[0] for p in pts), y - hw, max(p[0] for p in pts), y + hw)
+                else:
+                    self.err(f"route {r.net}: anchors not in a line; give track_um")
+            else:
+                ty = r.track_um
+                for x, y, _ in pts:
+                    pc.box(c, "met1", x - hw, min(y, ty) - hw, x + hw, max(y, ty) + hw)
+                xs = [p[0] for p in pts]
+                pc.box(c, "met1", min(xs) - hw, ty - hw, max(xs) + hw, ty + hw)
+
+    def _stretch_strap(self, a, lo, hi):
+        s = self.strap[a]
+        s[1], s[2] = min(s[1], lo), max(s[2], hi)
+        if a[0] == "n" and s[2] > self.n_strap_max + 1e-9:
+            self.err(f"anchor {a}: strap would reach {s[2]:.3f} um, into the gate-contact band")
+        if a[0] == "p" and s[1] < self.p_strap_min - 1e-9:
+            self.err(f"anchor {a}: strap would reach {s[1]:.3f} um, into the gate-contact band")
+
+    def draw_straps(self):
+        h = pc.LICON / 2
+        for (rn, k), (x, lo, hi, net) in self.strap.items():
+            if net == "VGND":
+                if rn != "n":
+                    self.err(f"VGND on the p row at column {k}")
+                lo = 0.0
+            if net == "VPWR":
+                if rn != "p":
+                    self.err(f"VPWR on the n row at column {k}")
+                hi = self.t.height
+            self.strap[(rn, k)][1:3] = [lo, hi]
+            pc.box(self.cell, "li1", x - h, lo, x + h, hi)
+
+    def draw_frame(self):
+        t, c, W, H = self.t, self.cell, self.width, self.t.height
+        frame(c, t, W, npc=bool(self.pads),
+              hvtp=any(d["device"].endswith("_hvt") for d in self.devices))
+
+    def draw_labels(self):
+        c = self.cell
+        for pin in self.s.inputs + self.s.outputs:
+            a = self.s.pin_anchor.get(pin)
+            if a is None:
+                cols = [k for k, (x, net) in self.pads.items() if net == pin]
+                cols = [("g", k) for k in cols] or [(rn, k) for (rn, k), s in self.strap.items() if s[3] == pin]
+                if not cols:
+                    self.err(f"pin {pin} is on no gate and no S/D strap")
+                a = cols[0]
+            if a[0] == "g":
+                x, y, _ = self.anchor(a)
+                xl = x - pc.LICON / 2 - self.s.pad_li_ext.get(a[1], (0, 0))[0]
+                xr = x + pc.LICON / 2 + self.s.pad_li_ext.get(a[1], (0, 0))[1]
+                pc.box(c, "li1.pin", xl, self.pad_li[0], xr, self.pad_li[1])
+            else:
+                x, lo, hi, _ = self.strap[a]
+                y = (lo + hi) / 2
+                pc.box(c, "li1.pin", x - pc.LICON / 2, lo, x + pc.LICON / 2, hi)
+            pc.label(c, "li1.label", pin, x, y)
+
+    def build(self) -> db.Cell:
+        self.place_x()
+        self.frame()
+        self.draw_rows()
+        self.draw_gates()
+        self.draw_routes()
+        self.draw_straps()
+        self.draw_frame()
+        self.draw_labels()
+        return self.cell
+
+
+def frame(c: db.Cell, t: Template, W: float, npc: bool = True, hvtp: bool = False,
+          implants: bool = True) -> None:
+    """Rails, wells, implant bands, boundary and the power labels of one row cell."""
+    H = t.height
+    pc.rail(c, 0.0, 0.0, W, t.rail_met1_width, t.rail_li1_width, t.rail_mcon_pitch)
+    pc.rail(c, H, 0.0, W, t.rail_met1_width, t.rail_li1_width, t.rail_mcon_pitch)
+    pc.box(c, "nwell", -t.nwell_overhang, t.nwell.lo, W + t.nwell_overhang, t.nwell.hi)
+    if implants:
+        pc.box(c, "nsdm", 0, t.nsdm.lo, W, t.nsdm.hi)
+        pc.box(c, "psdm", 0, t.psdm.lo, W, t.psdm.hi)
+    if npc:
+        pc.box(c, "npc", 0, t.npc.lo, W, t.npc.hi)
+    if hvtp:
+        pc.box(c, "hvtp", 0, t.hvtp_bottom, W, H)
+    pc.box(c, "areaid.standardc", 0, 0, W, H)
+    pc.box(c, "prBoundary", 0, 0, W, H)
+    pc.label(c, "met1.label", "VGND", W / 2, 0)
+    pc.label(c, "met1.label", "VPWR", W / 2, H)
+    pc.box(c, "met1.pin", 0, -t.rail_met1_width / 2, W, t.rail_met1_width / 2)
+    pc.box(c, "met1.pin", 0, H - t.rail_met1_width / 2, W, H + t.rail_met1_width / 2)
+    # body pins: Magic makes a port of a label only where a pin shape lies under it
+    s = pc.LICON / 2
+    xb, yb = snap(W / 2), round(H - t.rail_met1_width / 2, 3)
+    pc.box(c, "nwell.pin", xb - s, yb - s, xb + s, yb + s)
+    pc.label(c, "nwell.label", "VPB", xb, yb)
+    pc.box(c, "pwell.pin", xb - s, -s, xb + s, s)
+    pc.label(c, "pwell.label", "VNB", xb, 0)
+
+
+def compose(spec: Cell, t: Template, layout: db.Layout) -> db.Cell:
+    return Composer(spec, t, layout).build()

@@ -1,0 +1,73 @@
+"""The library: every cell as a description (cellgen.Cell) or a small builder.
+
+`CELLS` maps function_drive -> Cell description or builder(t, layout) -> db.Cell.
+Sizes come from docs/sizing.md (simulated at 0.4 V); see each cell's note.
+"""
+from __future__ import annotations
+
+import klayout.db as db
+
+from .. import pcells as pc
+from ..cellgen import Cell, G, Route, compose, frame
+from ..tech import rule, snap
+from ..templates import Template
+
+
+def tap_cell(t: Template, ly: db.Layout, sites: int = 1, function: str = "tap", drive: int = 1) -> db.Cell:
+    """Well and substrate tie: an n-tap in the nwell and a p-tap under it, each tied to its
+    rail by li1. Implants: psdm only round the p-tap, nsdm only round the n-tap; the nsdm
+    strip under the p-tap and the psdm strip over the n-tap keep the neighbours' bands whole."""
+    c = ly.create_cell(t.cell_name(function, drive))
+    W = round(sites * t.site_width, 4)
+    x = snap(W / 2)
+    e = rule("nsdm.5a")
+    strip, gap = rule("nsdm.2"), rule("nsdm.1")
+    # The neighbours carry the template's nsdm band (bottom) and psdm band (top). The tap's
+    # own psdm (round the p-tap) and nsdm (round the n-tap) end nsdm.1 short of them, so
+    # every implant edge across the abutment is either shared or 0.38 um away.
+    psdm_hi = round(t.psdm.lo - gap, 4)
+    nsdm_lo = round(t.nsdm.hi + gap, 4)
+    p_lo = snap(t.nsdm.lo + strip + e)
+    p_hi = min(t.ndiff.hi, t.nwell.lo - rule("difftap.11"), psdm_hi - e)
+    n_lo = max(t.pdiff.lo, t.nwell.lo + rule("difftap.10"), nsdm_lo + e)
+    n_hi = snap(t.psdm.hi - strip - e)
+    pc.tap(c, "p", x, p_lo, p_hi, li_to_um=0.0)
+    pc.tap(c, "n", x, n_lo, n_hi, li_to_um=t.height)
+    pc.box(c, "nsdm", 0, t.nsdm.lo, W, p_lo - e)
+    pc.box(c, "psdm", 0, p_lo - e, W, psdm_hi)
+    pc.box(c, "nsdm", 0, nsdm_lo, W, n_hi + e)
+    pc.box(c, "psdm", 0, n_hi + e, W, t.psdm.hi)
+    frame(c, t, W, npc=False, implants=False)
+    return c
+
+
+def fill_cell(t: Template, ly: db.Layout, sites: int) -> db.Cell:
+    """Filler: rails, nwell and implant bands only, so rows stay continuous."""
+    c = ly.create_cell(t.cell_name("fill", sites))
+    frame(c, t, round(sites * t.site_width, 4), npc=False)
+    return c
+
+
+inv_1 = Cell(
+    "inv", 1,
+    n=["VGND", G("A", w_um=0.65), "Y"],
+    p=["VPWR", G("A", w_um=1.0), "Y"],
+    inputs=["A"], outputs=["Y"],
+    routes=[Route("Y", [("n", 2), ("p", 2)])],
+    note="placeholder sizes until docs/sizing.md",
+)
+
+CELLS = {
+    "tap_1": lambda t, ly: tap_cell(t, ly),
+    "fill_1": lambda t, ly: fill_cell(t, ly, 1),
+    "fill_2": lambda t, ly: fill_cell(t, ly, 2),
+    "fill_4": lambda t, ly: fill_cell(t, ly, 4),
+    "inv_1": inv_1,
+}
+
+
+def build(key: str, t: Template, ly: db.Layout) -> db.Cell:
+    spec = CELLS[key]
+    if isinstance(spec, Cell):
+        return compose(spec, t, ly)
+    return spec(t, ly)

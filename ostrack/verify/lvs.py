@@ -1,0 +1,53 @@
+"""netgen LVS of a Magic-extracted cell against its hand-written schematic.
+
+netgen exits 0 on a mismatch and prints "Netlists match uniquely." for sub-circuits even
+in failing runs, so the verdict is the LAST "Final result:" line, which must read
+"Circuits match uniquely." with no "Property errors were found." after it.
+"""
+from __future__ import annotations
+
+import os
+import re
+import subprocess
+from pathlib import Path
+
+from ..spice import pdk_dir
+from .magic import ToolError
+
+
+def setup_file() -> Path:
+    return pdk_dir() / "libs.tech" / "netgen" / f"{os.environ.get('PDK', 'sky130A')}_setup.tcl"
+
+
+def verdict(out: str) -> tuple[bool, str]:
+    finals = [m.start() for m in re.finditer(r"Final result:", out)]
+    if not finals:
+        return False, "no Final result line"
+    tail = out[finals[-1]:]
+    first = tail.splitlines()[0]
+    ok = "Circuits match uniquely." in first
+    if "Property errors were found." in tail:
+        return False, "property errors"
+    return ok, first.replace("Final result:", "").strip()
+
+
+def netgen(layout_spice: Path, layout_cell: str, ref_spice: list, ref_cell: str,
+           workdir: Path, name: str) -> dict:
+    """Compare; ref_spice may be several files (the first read fresh, the rest into it)."""
+    workdir = Path(workdir)
+    workdir.mkdir(parents=True, exist_ok=True)
+    out_file = workdir / f"{name}.lvs.out"
+    refs = [Path(r).resolve() for r in ref_spice]
+    script = [f"set c1 [readnet spice {Path(layout_spice).resolve()}]",
+              f"set c2 [readnet spice {refs[0]}]"]
+    script += [f"readnet spice {r} $c2" for r in refs[1:]]
+    script.append(f'lvs "$c1 {layout_cell}" "$c2 {ref_cell}" {setup_file()} {out_file}')
+    tcl = workdir / f"{name}.lvs.tcl"
+    tcl.write_text("\n".join(script) + "\nquit\n")
+    p = subprocess.run(["netgen", "-batch", "source", str(tcl)], capture_output=True, text=True,
+                       timeout=900, cwd=workdir, stdin=subprocess.DEVNULL)
+    out = p.stdout + p.stderr
+    (workdir / f"{name}.lvs.log").write_text(out)
+    text = out_file.read_text() if out_file.exists() else out
+    ok, why = verdict(text if "Final result" in text else out)
+    return {"match": ok, "result": why, "log": str(out_file)}
