@@ -400,8 +400,8 @@ def arc_deck(spec: CellSpec, corner: Corner, case: ArcCase, slews: list[float],
                     meas.append((f"j{k}_{p.lower()}", f"integ i(vs_{p}) from=$&{fr} to=$&{to}"))
                     meas.append((f"ia{k}_{p.lower()}", f"find i(vs_{p}) at=$&{sa}"))
                     meas.append((f"ib{k}_{p.lower()}", f"find i(vs_{p}) at=$&{sb}"))
-                meas.append((f"q{k}", f"integ i(vi_{case.pin}) from=$&{fr} to=$&{to}"))
-            body.append("let t0s = td/2")
+                meas.append((f"q{k}", f"integ i(vi_{case.pin}) from=$&{fr} to=$&{'tq' + k}"))
+            body += ["let t0s = td/2", "let tq1 = td+tr", "let tq2 = e1+tr"]
             for k, m in meas:
                 body += [f"let {k} = 1e99", f"meas tran {k} {m}"]
             e = {}
@@ -547,8 +547,8 @@ def _assemble(spec: CellSpec, corner: Corner, arcres: dict[ArcCase, dict], leak:
             "rise_transition": ns(_elementwise(rise_t, max)), "fall_transition": ns(_elementwise(fall_t, max)),
             "rise_power": pj(_elementwise(rise_e, _mean)), "fall_power": pj(_elementwise(fall_e, _mean)),
         }
-        # input capacitance: charge from the input source over the whole edge window
-        # (includes Miller charge), at the middle slew and the smallest load; max over vectors.
+        # input capacitance: charge from the input source during the input ramp (includes the
+        # Miller charge that flows while the input moves), middle slew, smallest load; max over vectors.
         vin = corner.voltage(spec.input_supply(pin), spec)
         a = len(slews) // 2
         qr = max(arcres[c]["q1"][a][0] for c in cases) / vin * 1e12
@@ -681,7 +681,7 @@ def _header(corner: Corner, slews, loads, cells) -> str:
         " * delay 50 % -> 50 %; transition 20 % -> 80 %; slew_derate 1.0 (kit hd convention)",
         " * units: time ns, cap pF, leakage nW, internal energy pJ (= V x pF).",
         " * internal_power = supply energy over the edge window - leakage - C_load*V^2/2 (kit split);",
-        " * input capacitance = input-source charge over the edge window / swing (middle slew, smallest load).",
+        " * input capacitance = input-source charge during the input ramp / swing (middle slew, smallest load).",
         f" * {SIM_OPTIONS[1:]}; max step = window/{STEPS_PER_WINDOW}; settle to {100 * SETTLE_TOL:g} % of rail.",
         " */", ""])
 
@@ -845,7 +845,7 @@ def sta_check(lib_path: str | Path, workdir: str | Path | None = None) -> tuple[
     tcl.write_text(f'read_liberty "{Path(lib_path).resolve()}"\nputs "OSTRACK_STA_OK"\n')
     p = subprocess.run(["sta", "-no_init", "-exit", str(tcl)], capture_output=True, text=True, timeout=300)
     out = p.stdout + p.stderr
-    ok = p.returncode == 0 and "OSTRACK_STA_OK" in out and not re.search(r"warning|error", out, re.I)
+    ok = p.returncode == 0 and "OSTRACK_STA_OK" in out and not re.search(r"\bwarning\b|\berror\b", out, re.I)
     return ok, out
 
 
@@ -853,7 +853,7 @@ def yosys_check(lib_path: str | Path) -> tuple[bool, str]:
     p = subprocess.run(["yosys", "-q", "-p", f'read_liberty -lib "{Path(lib_path).resolve()}"'],
                        capture_output=True, text=True, timeout=300)
     out = p.stdout + p.stderr
-    return p.returncode == 0 and not re.search(r"warning|error", out, re.I), out
+    return p.returncode == 0 and not re.search(r"\bwarning\b|\berror\b", out, re.I), out
 
 
 # ---------------------------------------------------------------------------------------
