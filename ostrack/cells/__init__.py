@@ -5,6 +5,8 @@ Sizes come from docs/sizing.md (simulated at 0.4 V); see each cell's note.
 """
 from __future__ import annotations
 
+from dataclasses import dataclass, field
+
 import klayout.db as db
 
 from .. import pcells as pc
@@ -57,17 +59,35 @@ inv_1 = Cell(
     note="placeholder sizes until docs/sizing.md",
 )
 
-CELLS = {
-    "tap_1": lambda t, ly: tap_cell(t, ly),
-    "fill_1": lambda t, ly: fill_cell(t, ly, 1),
-    "fill_2": lambda t, ly: fill_cell(t, ly, 2),
-    "fill_4": lambda t, ly: fill_cell(t, ly, 4),
-    "inv_1": inv_1,
+@dataclass
+class Entry:
+    """One library cell: its description (or builder) and what the views need."""
+    spec: object                     # cellgen.Cell, or builder(t, layout) -> db.Cell
+    lef_class: str = "CORE"
+    inputs: list = field(default_factory=list)
+    outputs: list = field(default_factory=list)
+    function: dict = field(default_factory=dict)   # output -> Liberty expression
+    power_domain: str = "core"       # "core" (0.4 V logic) or "both" (also 1.8 V)
+
+    def __post_init__(self):
+        if isinstance(self.spec, Cell):
+            self.inputs = self.inputs or list(self.spec.inputs)
+            self.outputs = self.outputs or list(self.spec.outputs)
+
+
+CELLS: dict[str, Entry] = {
+    "tap_1": Entry(lambda t, ly: tap_cell(t, ly), lef_class="CORE WELLTAP"),
+    "fill_1": Entry(lambda t, ly: fill_cell(t, ly, 1), lef_class="CORE SPACER"),
+    "fill_2": Entry(lambda t, ly: fill_cell(t, ly, 2), lef_class="CORE SPACER"),
+    "fill_4": Entry(lambda t, ly: fill_cell(t, ly, 4), lef_class="CORE SPACER"),
+    "inv_1": Entry(inv_1, function={"Y": "!A"}),
 }
 
 
 def build(key: str, t: Template, ly: db.Layout) -> db.Cell:
-    spec = CELLS[key]
+    if key not in CELLS:
+        raise KeyError(f"unknown cell {key!r} (known: {', '.join(CELLS)})")
+    spec = CELLS[key].spec
     if isinstance(spec, Cell):
         return compose(spec, t, ly)
     return spec(t, ly)

@@ -9,6 +9,7 @@ import os
 import subprocess
 from pathlib import Path
 
+import klayout.db as db
 import klayout.rdb as rdb
 
 from ..spice import pdk_dir
@@ -39,9 +40,19 @@ def drc(gds: Path, top: str, workdir: Path, threads: int = 1) -> dict:
         raise ToolError(f"KLayout deck on {top} did not run its FEOL and BEOL sections; see {log}")
     db_ = rdb.ReportDatabase("")
     db_.load(str(report))
-    rules = {}
-    for cat in db_.each_category():
-        n = cat.num_items()
-        if n:
-            rules[cat.name()] = n
-    return {"total": sum(rules.values()), "rules": rules}
+    rules, boxes = {}, []
+    for item in db_.each_item():
+        name = db_.category_by_id(item.category_id()).name()
+        rules[name] = rules.get(name, 0) + 1
+        bb = db.DBox()
+        for v in item.each_value():
+            for get in ("box", "edge_pair", "polygon", "edge"):
+                try:
+                    g = getattr(v, get)()
+                except Exception:
+                    g = None
+                if g is not None:
+                    bb += g.bbox()
+                    break
+        boxes.append(([bb.left, bb.bottom, bb.right, bb.top], name))
+    return {"total": sum(rules.values()), "rules": rules, "boxes": boxes}

@@ -51,3 +51,54 @@ def netgen(layout_spice: Path, layout_cell: str, ref_spice: list, ref_cell: str,
     text = out_file.read_text() if out_file.exists() else out
     ok, why = verdict(text if "Final result" in text else out)
     return {"match": ok, "result": why, "log": str(out_file)}
+
+
+def _subckt(text: str) -> tuple[list, int, list]:
+    """(ports, device count, shorts) of the first .subckt in a SPICE text; shorts come from
+    '* shorts: A=B C=D' comment lines (how a device-free schematic states its ties)."""
+    lines, cur = [], ""
+    for ln in text.splitlines():
+        if ln.startswith("+"):
+            cur += " " + ln[1:]
+        else:
+            lines.append(cur); cur = ln
+    lines.append(cur)
+    ports, ndev, shorts, inside = [], 0, [], False
+    for ln in lines:
+        s = ln.strip()
+        low = s.lower()
+        if low.startswith("* shorts:"):
+            shorts += [set(g.split("=")) for g in s.split(":", 1)[1].split()]
+        elif low.startswith(".subckt"):
+            ports, inside = s.split()[2:], True
+        elif low.startswith(".ends"):
+            break
+        elif inside and s and not s.startswith("*"):
+            ndev += 1
+    return ports, ndev, shorts
+
+
+def devicefree(layout_spice: Path, ref_spice: Path) -> dict:
+    """LVS for cells without devices (tap, fill), which netgen leaves 'Not checked'.
+    The schematic's ports split into classes by its stated shorts; the extracted cell must
+    show exactly one port per class and no device."""
+    lp, ln, _ = _subckt(Path(layout_spice).read_text())
+    rp, rn, shorts = _subckt(Path(ref_spice).read_text())
+    if rn or ln:
+        return {"match": False, "result": f"device-free check on a cell with devices "
+                                          f"(layout {ln}, schematic {rn})"}
+    classes = [set(s) for s in shorts]
+    for p in rp:
+        if not any(p in c for c in classes):
+            classes.append({p})
+    problems = []
+    for c in classes:
+        seen = [p for p in lp if p in c]
+        if len(seen) != 1:
+            problems.append(f"{'='.join(sorted(c))}: layout ports {seen or 'none'}")
+    extra = [p for p in lp if not any(p in c for c in classes)]
+    if extra:
+        problems.append(f"unexpected layout ports {extra}")
+    if problems:
+        return {"match": False, "result": "device-free LVS: " + "; ".join(problems)}
+    return {"match": True, "result": "Circuits match uniquely. (device-free: ports and ties)"}

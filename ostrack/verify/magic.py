@@ -33,8 +33,9 @@ def run_magic(script: str, workdir: Path, name: str, timeout_s: float = 900) -> 
     return out
 
 
-def drc(gds: Path, top: str, workdir: Path) -> dict:
-    """Full DRC of `top` in `gds`, flattened. Returns {'total': n, 'rules': {why: n}}."""
+def drc(gds: Path, top: str, workdir: Path, bbox_um: tuple | None = None) -> dict:
+    """Full DRC of `top` in `gds`, flattened. Returns {'total': n, 'rules': {why: n},
+    'boxes': [([x1, y1, x2, y2] um, why)]} (boxes only when the top's bbox_um is given)."""
     gds = Path(gds).resolve()
     script = f"""
 drc off
@@ -48,7 +49,11 @@ drc on
 drc check
 drc catchup
 puts "OSTRACK_DRC_TOTAL: [drc list count total]"
-foreach {{msg boxes}} [drc listall why] {{ puts "OSTRACK_DRC_RULE: [llength $boxes] $msg" }}
+puts "OSTRACK_BBOX: [box values]"
+foreach {{msg boxes}} [drc listall why] {{
+  puts "OSTRACK_DRC_RULE: [llength $boxes] $msg"
+  foreach b $boxes {{ puts "OSTRACK_DRC_BOX: $b :: $msg" }}
+}}
 quit -noprompt
 """
     out = run_magic(script, Path(workdir), f"drc_{top}")
@@ -61,7 +66,16 @@ quit -noprompt
     for n, msg in re.findall(r"OSTRACK_DRC_RULE: (\d+) (.*)", out):
         rules[msg.strip()] = rules.get(msg.strip(), 0) + int(n)
     total = int(m.group(1))
-    return {"total": max(total, sum(rules.values())), "rules": rules}
+    # error boxes in um: Magic's internal unit is found from the top cell's bounding box
+    boxes = []
+    bb = re.search(r"OSTRACK_BBOX: (-?\d+) (-?\d+) (-?\d+) (-?\d+)", out)
+    if bbox_um is not None and bb:
+        x1, y1, x2, y2 = map(int, bb.groups())
+        sc = (bbox_um[2] - bbox_um[0]) / max(1, x2 - x1)
+        for b, msg in re.findall(r"OSTRACK_DRC_BOX: (.*?) :: (.*)", out):
+            v = [float(q) * sc for q in b.split()]
+            boxes.append((v, msg.strip()))
+    return {"total": max(total, sum(rules.values())), "rules": rules, "boxes": boxes}
 
 
 def extract_lvs(gds: Path, top: str, workdir: Path) -> Path:
@@ -112,4 +126,26 @@ quit -noprompt
     run_magic(script, workdir, f"pex_{top}")
     if not out.exists():
         raise ToolError(f"Magic PEX of {top} wrote no netlist; see {workdir}/pex_{top}.log")
+    return out
+
+
+def extract_lvs_many(gds: Path, tops: list, workdir: Path) -> dict:
+    """extract_lvs for many cells of one GDS in one Magic session: {top: .spice path}."""
+    gds = Path(gds).resolve()
+    workdir = Path(workdir)
+    body = "\n".join(f"""load {t}
+select top cell
+extract no all
+extract do local
+extract unique notopports
+extract all
+ext2spice lvs
+ext2spice -o {t}.lvs.spice""" for t in tops)
+    run_magic(f"gds flatglob *VIA*\ngds read {gds}\n{body}\nquit -noprompt\n", workdir, "ext_all")
+    out = {}
+    for t in tops:
+        p = workdir / f"{t}.lvs.spice"
+        if not p.exists():
+            raise ToolError(f"Magic extraction of {t} wrote no netlist; see {workdir}/ext_all.log")
+        out[t] = p
     return out

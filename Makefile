@@ -1,0 +1,61 @@
+# ostrack: `make` sets up and builds both libraries; `make test` runs the sign-off.
+SHELL := /bin/bash
+PYTHON ?= python3
+VENV   := .venv
+PY     := $(abspath $(VENV))/bin/python
+TEMPLATES := t272 t408
+JOBS   ?= 2
+export PDK_ROOT ?= /opt/pdk
+export PDK ?= sky130A
+export PYTHONPATH := $(CURDIR)
+export TMPDIR ?= /tmp
+
+SOURCES := $(shell find ostrack schematics -name '*.py' -o -name '*.yaml' -o -name '*.cdl' 2>/dev/null)
+
+.PHONY: all setup build views test drc lvs damage viewcheck unit report clean
+all: setup build
+
+setup: $(VENV)/.ok
+$(VENV)/.ok: requirements.txt
+	$(PYTHON) -m venv $(VENV)
+	$(VENV)/bin/pip install -q --upgrade pip
+	$(VENV)/bin/pip install -q -r requirements.txt
+	touch $@
+
+build: $(TEMPLATES:%=build/ostrack_%/.built)
+build/ostrack_%/.built: $(VENV)/.ok $(SOURCES)
+	$(PY) -m ostrack build -t $* -o build
+	touch $@
+
+# refresh the committed small views (LEF) from a fresh build
+views: build
+	@for t in $(TEMPLATES); do mkdir -p libs/ostrack_$$t/lef; \
+	  cp build/ostrack_$$t/lef/ostrack_$$t.lef libs/ostrack_$$t/lef/; done
+
+# ---- sign-off steps, one target per template so `make -j` runs them side by side
+drc: $(TEMPLATES:%=drc-%)
+lvs: $(TEMPLATES:%=lvs-%)
+damage: $(TEMPLATES:%=damage-%)
+viewcheck: $(TEMPLATES:%=viewcheck-%)
+drc-%: build/ostrack_%/.built
+	$(PY) -m ostrack.verify.signoff drc -t $* -j 1
+lvs-%: build/ostrack_%/.built
+	$(PY) -m ostrack.verify.signoff lvs -t $*
+damage-%: build/ostrack_%/.built
+	$(PY) -m ostrack.verify.damage -t $*
+viewcheck-%: build/ostrack_%/.built
+	$(PY) -m ostrack.verify.viewcheck -t $*
+unit: $(VENV)/.ok
+	$(PY) -m pytest -q tests
+
+signoff-steps: drc lvs damage viewcheck unit
+
+test: build
+	$(MAKE) -k -j$(JOBS) signoff-steps; rc=$$?; \
+	$(PY) -m ostrack.verify.summary || rc=1; exit $$rc
+
+report:
+	$(PY) -m ostrack.verify.signoff report
+
+clean:
+	rm -rf build

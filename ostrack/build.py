@@ -1,0 +1,56 @@
+"""Build a library: every cell's GDS (one file per cell and one per library) and its LEF.
+
+Output goes under build/<library>/ (never committed). The committed views under
+libs/<library>/ are refreshed only by `make views`; `make test` compares the two.
+"""
+from __future__ import annotations
+
+import time
+from pathlib import Path
+
+import klayout.db as db
+
+from . import cells as lib
+from .tech import LAYERS
+from .templates import Template
+from .views import lef
+
+
+def new_layout() -> db.Layout:
+    ly = db.Layout()
+    ly.dbu = 0.001
+    return ly
+
+
+def cell_width(ly: db.Layout, cell: db.Cell) -> float:
+    """Width from areaid.standardc (the kit's hd tap has no prBoundary; we keep both)."""
+    b = cell.dbbox_per_layer(ly.layer(*LAYERS["areaid.standardc"]))
+    if b.empty():
+        raise ValueError(f"{cell.name}: no areaid.standardc boundary")
+    return round(b.width(), 4)
+
+
+def build_library(t: Template, out: Path, keys: list | None = None, log=print) -> dict:
+    """Generate every cell on template t. Returns {key: cell name}."""
+    out = Path(out) / t.library
+    (out / "gds").mkdir(parents=True, exist_ok=True)
+    (out / "lef").mkdir(parents=True, exist_ok=True)
+    keys = keys or list(lib.CELLS)
+    whole = new_layout()
+    macros, names = [], {}
+    for k in keys:
+        t0 = time.time()
+        ly = new_layout()
+        c = lib.build(k, t, ly)
+        w = cell_width(ly, c)
+        ly.write(str(out / "gds" / f"{c.name}.gds"))
+        e = lib.CELLS[k]
+        macros.append(lef.macro(ly, c, t, w, dict(lef_class=e.lef_class, inputs=e.inputs,
+                                                  outputs=e.outputs)))
+        tc = whole.create_cell(c.name)
+        tc.copy_tree(c)
+        names[k] = c.name
+        log(f"[build] {t.name} {c.name}: {w:.2f} x {t.height:.2f} um ({time.time()-t0:.2f} s)")
+    whole.write(str(out / f"{t.library}.gds"))
+    (out / "lef" / f"{t.library}.lef").write_text(lef.library(macros, t))
+    return names

@@ -1,0 +1,62 @@
+"""Check a LEF against the GDS it describes: every pin rectangle must lie on metal of
+that pin's net (from the layout's labels and connectivity), and the macro size must be
+the cell's areaid.standardc box."""
+from __future__ import annotations
+
+import re
+from pathlib import Path
+
+import klayout.db as db
+
+from ..tech import LAYERS
+from ..views.lef import pin_shapes
+
+
+def parse(text: str) -> dict:
+    """{macro: {'size': (w, h), 'pins': {pin: [(layer, (x1, y1, x2, y2))]}}}"""
+    out, macro, pin, layer = {}, None, None, None
+    for raw in text.splitlines():
+        s = raw.strip()
+        w = s.rstrip(" ;").split()
+        if not w:
+            continue
+        if w[0] == "MACRO":
+            macro = w[1]; out[macro] = {"size": None, "pins": {}}
+        elif w[0] == "SIZE" and macro:
+            out[macro]["size"] = (float(w[1]), float(w[3]))
+        elif w[0] == "PIN" and macro:
+            pin = w[1]; out[macro]["pins"][pin] = []
+        elif w[0] == "END" and len(w) > 1 and w[1] == pin:
+            pin = None
+        elif w[0] == "LAYER" and pin:
+            layer = w[1]
+        elif w[0] == "RECT" and pin:
+            out[macro]["pins"][pin].append((layer, tuple(float(v) for v in w[1:5])))
+        elif w[0] == "END" and len(w) > 1 and w[1] == macro:
+            macro = None
+    return out
+
+
+def check(lef_text: str, gds: Path) -> list[str]:
+    """Problems found; empty when every pin rectangle sits on its net's metal."""
+    ly = db.Layout()
+    ly.read(str(gds))
+    probs = []
+    for name, m in parse(lef_text).items():
+        if not ly.has_cell(name):
+            probs.append(f"{name}: in LEF but not in {gds.name}")
+            continue
+        c = ly.cell(name)
+        b = c.dbbox_per_layer(ly.layer(*LAYERS["areaid.standardc"]))
+        if m["size"] is None or abs(m["size"][0] - b.width()) > 1e-6 or abs(m["size"][1] - b.height()) > 1e-6:
+            probs.append(f"{name}: SIZE {m['size']} differs from areaid.standardc {b.width():.3f} x {b.height():.3f}")
+        pins, _ = pin_shapes(ly, c)
+        for pin, rects in m["pins"].items():
+            for layer, r in rects:
+                if layer not in ("li1", "met1", "met2"):
+                    continue
+                shape = pins.get(pin, {}).get(layer)
+                rb = db.Region(db.Box(*(round(v / ly.dbu) for v in r)))
+                if shape is None or not (rb - shape).is_empty():
+                    probs.append(f"{name}: pin {pin} {layer} RECT {r} is not on {pin}'s {layer} in the GDS")
+    return probs

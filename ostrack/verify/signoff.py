@@ -1,0 +1,232 @@
+"""Per-library sign-off steps, each writing build/<lib>/signoff/<step>.json, and the
+report that merges them into reports/signoff.csv (one row per template and cell).
+
+    python -m ostrack.verify.signoff drc  -t t272      # Magic drc(full) + KLayout deck
+    python -m ostrack.verify.signoff lvs  -t t272      # netgen against schematics/
+    python -m ostrack.verify.signoff report            # reports/signoff.csv, exit 1 if dirty
+"""
+from __future__ import annotations
+
+import argparse
+import os
+import csv
+import json
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import klayout.db as db
+
+from .. import cells as lib
+from .. import templates
+from . import contexts, kdrc, lvs, magic
+
+ROOT = Path(__file__).resolve().parents[2]
+SCHEMATICS = Path(os.environ.get("OSTRACK_SCHEMATICS", ROOT / "schematics"))
+
+
+def libdir(t, build: Path) -> Path:
+    return Path(build) / t.library
+
+
+def save(t, build, step: str, data: dict) -> Path:
+    d = libdir(t, build) / "signoff"
+    d.mkdir(parents=True, exist_ok=True)
+    p = d / f"{step}.json"
+    p.write_text(json.dumps(data, indent=1, sort_keys=True))
+    return p
+
+
+def cell_keys(t, build) -> dict:
+    """{cell name: key} for the cells that were built."""
+    gdir = libdir(t, build) / "gds"
+    out = {}
+    for k in lib.CELLS:
+        n = t.cell_name(*k.rsplit("_", 1))
+        if (gdir / f"{n}.gds").exists():
+            out[n] = k
+    if not out:
+        raise SystemExit(f"no built cells for {t.library} in {gdir}: run `make` first")
+    return out
+
+
+# ------------------------------------------------------------------------- DRC
+def build_contexts(t, build, gds: Path | None = None, names: dict | None = None):
+    """Write the context GDS; returns (path, [Context])."""
+    gds = gds or libdir(t, build) / f"{t.library}.gds"
+    names = names or cell_keys(t, build)
+    ly = db.Layout()
+    ly.dbu = 0.001
+    loaded = contexts.load_cells(gds, ly)
+    cells = {n: loaded[n] for n in names}
+    tapname = t.cell_name("tap", 1)
+    if tapname not in loaded:
+        raise SystemExit(f"{t.library}: no tap cell {tapname} to build contexts with")
+    tap = loaded[tapname]
+    ctxs = [contexts.between_taps(ly, t, cells, tap, names),
+            contexts.abutment_array(ly, t, {n: c for n, c in cells.items()}, tap, names)]
+    hd = contexts.hd_mixed_row(ly, t, cells, names)
+    if hd:
+        ctxs.append(hd)
+    out = libdir(t, build) / "ctx" / f"{t.library}_contexts.gds"
+    out.parent.mkdir(parents=True, exist_ok=True)
+    ly.write(str(out))
+    bbs = {c.top: ly.cell(c.top).dbbox() for c in ctxs}
+    return out, ctxs, bbs
+
+
+def run_drc(t, build, gds=None, names=None, jobs: int = 2, log=print) -> dict:
+    path, ctxs, bbs = build_contexts(t, build, gds, names)
+    wd = path.parent
+    tasks = []
+    with ThreadPoolExecutor(max_workers=jobs) as ex:
+        for c in ctxs:
+            b = bbs[c.top]
+            tasks.append((c, "magic", ex.submit(magic.drc, path, c.top, wd / "magic",
+                                                (b.left, b.bottom, b.right, b.top))))
+            tasks.append((c, "klayout", ex.submit(kdrc.drc, path, c.top, wd / "klayout")))
+        res = {}
+        for c, tool, f in tasks:
+            r = f.result()
+            log(f"[drc] {t.name} {c.top} {tool}: {r['total']} "
+                + (" ".join(f"{k}={v}" for k, v in sorted(r["rules"].items())) or "clean"))
+            per = {}
+            for box, why in r["boxes"]:
+                for k in c.blame(box) or {"(unplaced)"}:
+                    per.setdefault(k, {}).setdefault(why, 0)
+                    per[k][why] += 1
+            res[f"{c.top}:{tool}"] = dict(total=r["total"], rules=r["rules"], per_cell=per)
+    return res
+
+
+# ------------------------------------------------------------------------- LVS
+def schematic(key: str) -> Path | None:
+    p = SCHEMATICS / f"{key}.cdl"
+    return p if p.exists() else None
+
+
+def run_lvs(t, build, gds=None, names=None, log=print) -> dict:
+    gds = gds or libdir(t, build) / f"{t.library}.gds"
+    names = names or cell_keys(t, build)
+    wd = libdir(t, build) / "lvs"
+    nets = magic.extract_lvs_many(gds, list(names), wd)
+    res = {}
+    for n, k in names.items():
+        ref = schematic(k)
+        if ref is None:
+            res[k] = dict(match=False, result=f"no schematic schematics/{k}.cdl")
+        elif lvs._subckt(ref.read_text())[1] == 0:
+            res[k] = lvs.devicefree(nets[n], ref)
+        else:
+            res[k] = lvs.netgen(nets[n], n, [ref], k, wd, n)
+        log(f"[lvs] {t.name} {n}: {res[k]['result']}")
+    return res
+
+
+# ------------------------------------------------------------------------- report
+COLUMNS = ["template", "cell", "magic_drc", "klayout_drc", "abut_magic", "abut_klayout", "hd_row", "lvs"]
+
+
+def rows_for(t, build) -> list[dict]:
+    d = libdir(t, build) / "signoff"
+    drc = json.loads((d / "drc.json").read_text()) if (d / "drc.json").exists() else None
+    lv = json.loads((d / "lvs.json").read_text()) if (d / "lvs.json").exists() else None
+    rows = []
+    for n, k in cell_keys(t, build).items():
+        row = {"template": t.name, "cell": n}
+        if drc:
+            def cnt(prefix, tool):
+                r = drc.get(f"{prefix}_{t.name}:{tool}")
+                return "" if r is None else sum(r["per_cell"].get(k, {}).values())
+            row["magic_drc"] = cnt("CTX_TAPS", "magic")
+            row["klayout_drc"] = cnt("CTX_TAPS", "klayout")
+            row["abut_magic"] = cnt("CTX_ARRAY", "magic")
+            row["abut_klayout"] = cnt("CTX_ARRAY", "klayout")
+            if f"CTX_HD_{t.name}:magic" in drc:
+                row["hd_row"] = cnt("CTX_HD", "magic") + cnt("CTX_HD", "klayout")
+            else:
+                row["hd_row"] = "n/a"
+        if lv:
+            row["lvs"] = "match" if lv.get(k, {}).get("match") else "fail"
+        rows.append(row)
+    return rows
+
+
+def context_totals(t, build) -> dict:
+    p = libdir(t, build) / "signoff" / "drc.json"
+    if not p.exists():
+        return {}
+    return {k: v["total"] for k, v in json.loads(p.read_text()).items()}
+
+
+def clean(v) -> bool:
+    return v in (0, "0", "match", "pass", "n/a")
+
+
+def report(build, out_csv: Path, names=None) -> int:
+    rows, bad = [], []
+    cols = list(COLUMNS)
+    for tn in names or templates.names():
+        t = templates.load(tn)
+        if not (libdir(t, build) / "gds").exists():
+            continue
+        rows += rows_for(t, build)
+        for k, v in context_totals(t, build).items():
+            if v:
+                bad.append(f"{k}: {v} markers")
+    # merge extra columns written by later steps (pex, routed, ...): build/*/signoff/col_*.json
+    for tn in names or templates.names():
+        t = templates.load(tn)
+        for p in sorted((libdir(t, build) / "signoff").glob("col_*.json")):
+            col = p.stem[4:]
+            if col not in cols:
+                cols.append(col)
+            vals = json.loads(p.read_text())
+            for r in rows:
+                if r["template"] == t.name and r["cell"] in vals:
+                    r[col] = vals[r["cell"]]
+    out_csv.parent.mkdir(parents=True, exist_ok=True)
+    with out_csv.open("w", newline="") as f:
+        w = csv.DictWriter(f, fieldnames=cols)
+        w.writeheader()
+        for r in rows:
+            w.writerow({c: r.get(c, "") for c in cols})
+    for r in rows:
+        for c in cols[2:]:
+            if c in r and not clean(r[c]):
+                bad.append(f"{r['template']} {r['cell']}: {c} = {r[c]}")
+            if c not in r or r[c] == "":
+                bad.append(f"{r['template']} {r['cell']}: {c} not run")
+    print(f"[signoff] {len(rows)} rows -> {out_csv}")
+    for b in bad:
+        print(f"[signoff] FAIL {b}")
+    return 1 if bad else 0
+
+
+def main(argv=None) -> int:
+    ap = argparse.ArgumentParser()
+    ap.add_argument("step", choices=["drc", "lvs", "report"])
+    ap.add_argument("-t", "--template")
+    ap.add_argument("--build", default=str(ROOT / "build"))
+    ap.add_argument("--csv", default=str(ROOT / "reports" / "signoff.csv"))
+    ap.add_argument("-j", "--jobs", type=int, default=2)
+    a = ap.parse_args(argv)
+    if a.step == "report":
+        return report(Path(a.build), Path(a.csv))
+    t = templates.load(a.template)
+    t0 = time.time()
+    if a.step == "drc":
+        r = run_drc(t, Path(a.build), jobs=a.jobs)
+        dirty = sum(v["total"] for v in r.values())
+    else:
+        r = run_lvs(t, Path(a.build))
+        dirty = sum(not v["match"] for v in r.values())
+    save(t, Path(a.build), a.step, r)
+    print(f"[{a.step}] {t.library}: {'clean' if not dirty else f'{dirty} failing'} "
+          f"({time.time() - t0:.1f} s)")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,57 @@
+"""Committed views equal the regenerated ones, and the committed LEF sits on the GDS.
+
+    python -m ostrack.verify.viewcheck -t t272
+"""
+from __future__ import annotations
+
+import argparse
+import difflib
+import sys
+from pathlib import Path
+
+from .. import templates
+from . import lefcheck, signoff
+
+
+def views(t) -> list[tuple[Path, Path]]:
+    """(committed, rebuilt) pairs: LEF now; Liberty files join when characterised."""
+    lib = signoff.ROOT / "libs" / t.library
+    b = signoff.ROOT / "build" / t.library
+    pairs = [(lib / "lef" / f"{t.library}.lef", b / "lef" / f"{t.library}.lef")]
+    return pairs
+
+
+def run(t, build: Path) -> dict:
+    res = {}
+    for committed, rebuilt in views(t):
+        key = committed.relative_to(signoff.ROOT).as_posix()
+        if not committed.exists():
+            res[key] = dict(ok=False, detail="not committed (run `make views`)")
+            continue
+        a, b = committed.read_text(), rebuilt.read_text()
+        if a != b:
+            diff = list(difflib.unified_diff(a.splitlines(), b.splitlines(), "committed", "rebuilt", n=0))
+            res[key] = dict(ok=False, detail="differs from rebuilt: " + " | ".join(diff[2:8]))
+        else:
+            res[key] = dict(ok=True, detail="equal to rebuilt")
+        if committed.suffix == ".lef":
+            probs = lefcheck.check(a, Path(build) / t.library / f"{t.library}.gds")
+            res[key + ":on_gds"] = dict(ok=not probs, detail="; ".join(probs[:3]) or "every pin on its metal")
+    return res
+
+
+def main(argv=None) -> int:
+    ap = argparse.ArgumentParser()
+    ap.add_argument("-t", "--template", required=True)
+    ap.add_argument("--build", default=str(signoff.ROOT / "build"))
+    a = ap.parse_args(argv)
+    t = templates.load(a.template)
+    r = run(t, Path(a.build))
+    signoff.save(t, Path(a.build), "views", r)
+    for k, v in r.items():
+        print(f"[views] {k}: {'ok' if v['ok'] else 'FAIL'} {v['detail']}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,1 @@
+"""Views written from the built layout: LEF, CDL, Verilog."""

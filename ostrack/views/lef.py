@@ -1,0 +1,136 @@
+"""LEF macros written from the GDS of each cell, not from the generator's intent.
+
+Pin shapes are the li1/met1/met2 shapes that are metal-connected to a pin label (found
+with klayout.db.LayoutToNetlist), so a label moved off its shape or a cut route shows up
+as a changed or missing pin. Everything else on li1/met1/met2 becomes OBS.
+"""
+from __future__ import annotations
+
+import klayout.db as db
+
+from ..tech import LAYERS
+from ..templates import Template
+
+ROUTING = ("li1", "met1", "met2")
+POWER_USE = {"VPWR": "POWER", "VGND": "GROUND", "VPB": "POWER", "VNB": "GROUND"}
+
+
+class LefError(ValueError):
+    pass
+
+
+def _l2n(ly: db.Layout, cell: db.Cell) -> tuple[db.LayoutToNetlist, dict]:
+    l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(ly, cell, []))
+    L = {}
+    for n in ("li1", "mcon", "met1", "via", "met2"):
+        L[n] = l2n.make_layer(ly.layer(*LAYERS[n]), n)
+    for n in ("li1", "met1", "met2"):
+        t = l2n.make_text_layer(ly.layer(*LAYERS[n + ".label"]), n + "_lbl")
+        l2n.connect(L[n], t)
+        L[n + "_lbl"] = t
+    for n in ("li1", "mcon", "met1", "via", "met2"):
+        l2n.connect(L[n])
+    l2n.connect(L["li1"], L["mcon"]); l2n.connect(L["mcon"], L["met1"])
+    l2n.connect(L["met1"], L["via"]); l2n.connect(L["via"], L["met2"])
+    l2n.extract_netlist()
+    return l2n, L
+
+
+def pin_shapes(ly: db.Layout, cell: db.Cell) -> tuple[dict, dict]:
+    """{net: {layer: Region}} for labelled nets, and {layer: Region} for the rest."""
+    l2n, L = _l2n(ly, cell)
+    circ = l2n.netlist().circuit_by_name(cell.name)
+    pins: dict = {}
+    covered = {n: db.Region() for n in ROUTING}
+    for net in circ.each_net():
+        name = net.name
+        if not name:
+            continue
+        for n in ROUTING:
+            r = l2n.shapes_of_net(net, L[n], True)
+            if not r.is_empty():
+                pins.setdefault(name, {})[n] = r.merged()
+                covered[n] += r
+    obs = {}
+    for n in ROUTING:
+        allr = db.Region(db.RecursiveShapeIterator(ly, cell, ly.layer(*LAYERS[n])))
+        rest = (allr - covered[n]).merged()
+        if not rest.is_empty():
+            obs[n] = rest
+    return pins, obs
+
+
+def _rects(region: db.Region, dbu: float) -> list[str]:
+    out = []
+    for poly in region.decompose_trapezoids_to_region().merged(False, 0).each():
+        for p in db.Region(poly).decompose_trapezoids_to_region().each():
+            b = p.bbox()
+            if p.is_box():
+                out.append(f"RECT {b.left*dbu:.3f} {b.bottom*dbu:.3f} {b.right*dbu:.3f} {b.top*dbu:.3f} ;")
+            else:
+                pts = " ".join(f"{q.x*dbu:.3f} {q.y*dbu:.3f}" for q in p.each_point_hull())
+                out.append(f"POLYGON {pts} ;")
+    return sorted(out)
+
+
+def macro(ly: db.Layout, cell: db.Cell, t: Template, width: float, meta: dict) -> str:
+    """meta: lef_class, inputs, outputs (signal pin names)."""
+    dbu = ly.dbu
+    pins, obs = pin_shapes(ly, cell)
+    H = t.height
+    lines = [f"MACRO {cell.name}", f"  CLASS {meta.get('lef_class', 'CORE')} ;",
+             f"  FOREIGN {cell.name} ;", "  ORIGIN 0.000 0.000 ;",
+             f"  SIZE {width:.3f} BY {H:.3f} ;", "  SYMMETRY X Y ;", f"  SITE {t.site_name} ;"]
+    signals = [(p, "INPUT") for p in meta.get("inputs", [])] + \
+              [(p, "OUTPUT") for p in meta.get("outputs", [])]
+    for p, direction in signals:
+        if p not in pins:
+            raise LefError(f"{cell.name}: pin {p} has no labelled li1/met1 shape in the layout")
+        lines += [f"  PIN {p}", f"    DIRECTION {direction} ;", "    USE SIGNAL ;", "    PORT"]
+        for n in ROUTING:
+            if n in pins[p]:
+                lines.append(f"      LAYER {n} ;")
+                lines += [f"        {r}" for r in _rects(pins[p][n], dbu)]
+        lines += ["    END", f"  END {p}"]
+    for p in ("VPWR", "VGND"):
+        if p not in pins or "met1" not in pins[p]:
+            raise LefError(f"{cell.name}: power pin {p} has no labelled met1 rail")
+        lines += [f"  PIN {p}", "    DIRECTION INOUT ;", f"    USE {POWER_USE[p]} ;",
+                  "    SHAPE ABUTMENT ;", "    PORT", "      LAYER met1 ;"]
+        lines += [f"        {r}" for r in _rects(pins[p]["met1"], dbu)]
+        lines += ["    END", f"  END {p}"]
+    for extra, layers in meta.get("extra_power", {}).items():   # e.g. VDDL on met2
+        if extra not in pins:
+            raise LefError(f"{cell.name}: power pin {extra} has no labelled shape")
+        lines += [f"  PIN {extra}", "    DIRECTION INOUT ;", "    USE POWER ;", "    PORT"]
+        for n in layers:
+            lines.append(f"      LAYER {n} ;")
+            lines += [f"        {r}" for r in _rects(pins[extra][n], dbu)]
+        lines += ["    END", f"  END {extra}"]
+    nw = ly.layer(*LAYERS["nwell"])
+    nwr = db.Region(db.RecursiveShapeIterator(ly, cell, nw)).merged()
+    lines += ["  PIN VPB", "    DIRECTION INOUT ;", "    USE POWER ;", "    PORT", "      LAYER nwell ;"]
+    lines += [f"        {r}" for r in _rects(nwr, dbu)]
+    lines += ["    END", "  END VPB"]
+    pw = db.Region(db.Box(0, 0, round(width / dbu), round(t.nwell.lo / dbu)))
+    lines += ["  PIN VNB", "    DIRECTION INOUT ;", "    USE GROUND ;", "    PORT", "      LAYER pwell ;"]
+    lines += [f"        {r}" for r in _rects(pw, dbu)]
+    lines += ["    END", "  END VNB"]
+    lines.append("  OBS")
+    for n in ROUTING:
+        if n in obs:
+            lines.append(f"      LAYER {n} ;")
+            lines += [f"        {r}" for r in _rects(obs[n], dbu)]
+    lines += ["  END", f"END {cell.name}", ""]
+    return "\n".join(lines)
+
+
+def library(macros: list[str], t: Template) -> str:
+    head = ["VERSION 5.7 ;", 'BUSBITCHARS "[]" ;', 'DIVIDERCHAR "/" ;',
+            f"# {t.library}: generated by ostrack from GDS; do not edit", ""]
+    return "\n".join(head) + "\n".join(macros) + "END LIBRARY\n"
+
+
+def site(t: Template) -> str:
+    return (f"SITE {t.site_name}\n  SYMMETRY Y ;\n  CLASS CORE ;\n"
+            f"  SIZE {t.site_width:.3f} BY {t.height:.3f} ;\nEND {t.site_name}\n")

@@ -1,0 +1,40 @@
+# ostrack
+
+A SKY130 standard-cell library for sub-threshold sensor front ends, and the Python tool
+that makes it: cells are generated on a 2.72 um row template that abuts
+`sky130_fd_sc_hd` (`t272`) and re-emitted on a 12-track 4.08 um template (`t408`).
+
+## Set-up and use (two commands)
+
+```sh
+make        # venv + pip install (requirements.txt), then build both libraries into build/
+make test   # the sign-off: DRC, LVS, damage tests, views, unit tests -> reports/signoff.csv
+```
+
+Needs on PATH: magic, netgen, klayout, ngspice (and openroad, sta, yosys for later steps),
+the kit at `$PDK_ROOT` (`$PDK` = sky130A). `.ci/run` calls the same two commands.
+
+Single steps: `make drc`, `make lvs`, `make damage`, `make viewcheck`, `make unit`
+(each also per template, e.g. `make drc-t272`); `make views` refreshes the committed LEF.
+
+## Layout of the repository
+
+| path | what |
+|---|---|
+| `ostrack/tech.py` | kit layers, device names, and the rules we draw to (named as in the kit) |
+| `ostrack/templates/*.yaml`, `templates.py` | row templates as data, checked on load; reasons in `docs/templates.md` |
+| `ostrack/pcells.py` | our PCells: fingered FET, tap, contact row, rail (also a KLayout library `ostrack`) |
+| `ostrack/cellgen.py` | cell descriptions (two rows of columns) and the composer |
+| `ostrack/cells/` | the library's cells |
+| `ostrack/views/` | LEF written from the GDS |
+| `ostrack/verify/` | Magic DRC, KLayout deck, netgen LVS, contexts, damage tests, sign-off report |
+| `schematics/` | hand-written schematics (not derived from layout) |
+| `libs/<library>/` | committed small views (LEF, later Liberty) |
+| `build/` | everything rebuilt from source (GDS, extraction, contexts); never committed |
+
+Names: libraries `ostrack_t272`, `ostrack_t408`; cells `ostrack_<template>__<function>_<drive>`.
+
+## Python packages
+
+`klayout` (layout database, LVS connectivity, report databases), `gdstk` (hand-drawn test
+cells), `PyYAML` (templates), `pytest`. See `requirements.txt`.

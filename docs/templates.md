@@ -1,0 +1,67 @@
+# Row templates
+
+Two templates, one YAML file each under `ostrack/templates/`. Every generator, the LEF
+writer, the retargeter and the P&R platform read these numbers; nothing else hard-codes
+row geometry. `ostrack/templates.py` checks each file against the kit rules on load and
+names the rule a bad number breaks (tests in `tests/test_templates.py`).
+
+Rule names are the kit's (Magic `sky130A.tech` / KLayout `sky130A_mr.drc`), values in um.
+
+## t272 — 2.72 um rows that abut `sky130_fd_sc_hd`
+
+Every edge that a neighbour sees is the hd value, so a t272 cell may sit next to an hd
+cell in one row (checked: `CTX_HD_t272`, our cells between hd tap and hd inv_1).
+
+| number | value | reason |
+|---|---|---|
+| height | 2.72 | hd row height; 8 met1 tracks of 0.34 |
+| site | `unithd`, 0.46 | hd's site, so t272 cells place in hd rows |
+| met1 rails | 0.48 wide, centred on y=0 and y=2.72 | hd rail: shared by abutting and flipped rows |
+| li1 rails | 0.17 wide (li.1), mcon every 0.46 at x=0.23+0.46k | hd rail contacts; ct.2 (0.19) met |
+| nwell | y 1.305 .. 2.91, 0.19 beyond each side | hd edges: flipped rows merge nwell; nwell.2a never arises |
+| nsdm band | y -0.19 .. 1.015 | hd edge; nsdm.5a (0.125) over n-diffusion top at 0.885 |
+| psdm band | y 1.355 .. 2.91 | hd edge; psd enclosure 0.13 of p-diffusion bottom 1.485 |
+| npc band | y 0.975 .. 1.345 | encloses the gate licon by licon.6 (0.10) |
+| n-diffusion band | y 0.235 .. 0.885 (W <= 0.65) | licon.14 (0.19) below the gate licon; clears the li1 rail by li.3 with li.5 |
+| p-diffusion band | y 1.485 .. 2.485 (W <= 1.00) | licon.14 above the gate licon; difftap.8 (0.18) inside nwell |
+| gate licon | y 1.075 .. 1.245 | one band for every poly contact (channel between the rows) |
+| hvtp band | y 1.25 .. 2.72 | only when a cell uses pfet_01v8_hvt, as hd does |
+| tap distance | 14 | LU.2/LU.3 allow 15 um from any diffusion to a tap |
+| tracks | li1 x 0.23/0.46, y 0.17/0.34; met1 x 0.17/0.34, y 0.17/0.34 | sky130hd's tracks, so ORFS routes our cells as hd ones |
+| retarget cuts | 0.97, 1.38 | split the row into n band, gate-contact band, p band for the vertical map (docs/retarget.md) |
+
+## t408 — the 12-track template
+
+4.08 um = 12 x 0.34 um horizontal tracks. Rails, tracks and site width are kept from t272
+(the x grid does not change, so retargeting moves shapes only vertically). The extra
+1.36 um goes mostly to n-diffusion because at 0.4 V the svt nfet is the weak device.
+
+| number | value | reason |
+|---|---|---|
+| height | 4.08 | 12 tracks of 0.34; a multiple of the met1 pitch (checked) |
+| site | `ostrack408`, 0.46 x 4.08 | its own SITE; 0.46 keeps the x grid and the li1 x tracks of t272 |
+| met1 / li1 rails | 0.48 / 0.17, as t272 | same rail so mixed-height blocks share a power grid pitch |
+| gate licon | y 2.125 .. 2.295 (centre 2.21, a track) | chosen to give n-diffusion 1.70 and p-diffusion 1.31 |
+| n-diffusion band | y 0.235 .. 1.935 | licon.14 below the gate licon |
+| p-diffusion band | y 2.535 .. 3.845 | licon.14 above; mirror of the n-band bottom margin |
+| nwell | y 2.355 .. 4.27 | difftap.9 0.42 from n-diffusion; difftap.8 0.18 under p-diffusion; 0.19 above the row as t272 |
+| nsdm band | y -0.19 .. 2.065 | the t272 relation to the gate licon (licon bottom - 0.06) |
+| psdm band | y 2.405 .. 4.27 | the t272 relation (licon bottom + 0.28) |
+| npc band | y 2.025 .. 2.395 | licon.6 round the gate licon |
+| hvtp band | y 2.30 .. 4.08 | only for hvt pfets |
+| tracks | as t272 | 12 met1 tracks at 0.17 + 0.34k |
+| retarget cuts | 2.02, 2.43 | the t408 gate-contact band edges |
+
+## Cell geometry that follows from the rules (ostrack/cellgen.py)
+
+- S/D contact column to gate centre: licon.1/2 + licon.11 + L/2 (0.215 at L=0.15); an
+  uncontacted shared node: poly.2/2 + L/2.
+- Contacted gates 0.43 apart; their poly pads (0.27 wide: licon.8 each side) need 0.48,
+  so a pad may sit up to 0.03 off its gate; more than that widens the pitch.
+- First and last S/D column 0.26 from the cell edge: licon.5a + half of difftap.3, so any
+  two cells abut without a diffusion spacing error.
+- S/D li1 straps stop li.3 short of the gate pads and of the li1 rails; met1 landings are
+  0.29 x 0.23 (m1.5 in x, m1.4 in y) on the first/last met1 track clear of the rails
+  (t272: 0.51 and 2.21).
+- Tap cell: n-tap and p-tap one licon wide, licon.7 end enclosure, its own implants
+  ending nsdm.1 short of the neighbours' bands.
