@@ -38,12 +38,14 @@ class G:
     w_um: float | None = None
     l_um: float = 0.15
     device: str | None = None
+    pad_dx_um: float | None = None   # gate contact off the gate centre (poly jog), um
 
 
 @dataclass(frozen=True)
 class D:
     net: str
     contact: bool = True
+    extra_um: float = 0.0            # more room before this column (e.g. for a met1 wire)
 
 
 BREAK = "|"
@@ -53,7 +55,7 @@ BREAK = "|"
 class Route:
     net: str
     anchors: list
-    track_um: float | None = None  # y of the horizontal trunk; None: straight wire
+    track_um: float | str | None = None  # trunk y: um, or "n"/"p"/"g" anchor level; None: straight
     layer: str = "met1"
 
 
@@ -67,7 +69,7 @@ class Cell:
     outputs: list = field(default_factory=list)
     routes: list = field(default_factory=list)
     pin_anchor: dict = field(default_factory=dict)  # pin -> anchor its label sits on
-    pad_li_ext: dict = field(default_factory=dict)  # gate column -> (left, right) li1 stretch
+    pad_reach: dict = field(default_factory=dict)   # gate column -> columns its li1 pad spans
     min_sites: int = 1
     note: str = ""
 
@@ -78,9 +80,11 @@ class Cell:
 # ------------------------------------------------------------------ geometry constants
 POLY_PAD_W = pc.LICON + 2 * rule("licon.8")           # 0.27: pad width in x
 PAD_PITCH = snap(POLY_PAD_W + rule("poly.2"))           # 0.48: two pads side by side
+PAD_TO_POLY = snap(POLY_PAD_W / 2 + rule("poly.2"))     # 0.345: pad centre to a gate poly edge
 PAD_SHIFT = 0.03                                       # a pad may sit off its gate by this
 EDGE_TO_SD = snap(pc.diff_end_um() + rule("difftap.3") / 2)  # 0.26: diff half-space at abutment
 MCON_PAD_HALF = (pc.MCON + 2 * rule("m1.4")) / 2        # 0.115: narrow half of an mcon landing
+SD_PITCH = snap(pc.MCON + 2 * rule("m1.5") + rule("m1.2"))  # 0.43: two met1 landings side by side
 
 
 def _norm(item):
@@ -129,7 +133,7 @@ class Composer:
         x = [0.0] * self.ncol
         pad_x = {}
         last = {"n": None, "p": None}
-        prev_pad = None
+        prev_pad = prev_sd = prev_gate = None
         for k in range(self.ncol):
             need = 0.0
             for rn, row in self.rows.items():
@@ -142,15 +146,44 @@ class Composer:
                     need = max(need, EDGE_TO_SD)
                 else:
                     j, prev = last[rn]
-                    need = max(need, x[j] + self._dist(prev, it, k))
+                    need = max(need, x[j] + self._dist(prev, it, k)
+                               + (it.extra_um if isinstance(it, D) else 0.0))
                 last[rn] = (k, it)
-            if kinds[k] == "G" and prev_pad is not None:
-                need = max(need, prev_pad + PAD_PITCH - PAD_SHIFT)
-            x[k] = snap_up(need)
+            dx = None
             if kinds[k] == "G":
-                px = x[k] - PAD_SHIFT if prev_pad is None else max(x[k] - PAD_SHIFT, prev_pad + PAD_PITCH)
+                dxs = {r[k].pad_dx_um for r in self.rows.values()
+                       if isinstance(r[k], G) and r[k].pad_dx_um is not None}
+                if len(dxs) > 1:
+                    self.err(f"column {k}: n and p gates ask for different pad offsets {sorted(dxs)}")
+                dx = dxs.pop() if dxs else None
+            lk = max((r[k].l_um for r in self.rows.values() if isinstance(r[k], G)), default=0.0)
+            if kinds[k] == "G" and prev_pad is not None:
+                need = max(need, prev_pad + PAD_PITCH - (PAD_SHIFT if dx is None else dx),
+                           prev_pad + PAD_TO_POLY + lk / 2)   # this gate's poly vs the last pad
+            # contacted S/D columns of either row keep two met1 landings apart (m1.2)
+            if any(isinstance(r[k], D) and r[k].contact for r in self.rows.values()):
+                if prev_sd is not None:
+                    need = max(need, prev_sd + SD_PITCH)
+            if k:
+                need = max(need, x[k - 1])
+            x[k] = snap_up(need)
+            if any(isinstance(r[k], D) and r[k].contact for r in self.rows.values()):
+                prev_sd = x[k]
+            if kinds[k] == "G":
+                if dx is not None:
+                    px = x[k] + dx
+                elif prev_pad is None:
+                    px = x[k] - PAD_SHIFT
+                else:
+                    px = max(x[k] - PAD_SHIFT, prev_pad + PAD_PITCH)
+                if prev_gate is not None and px < prev_gate[0] + prev_gate[1] / 2 + PAD_TO_POLY - 1e-9:
+                    if dx is not None:
+                        self.err(f"column {k}: pad offset {dx} puts the pad poly within poly.2 of "
+                                 f"the gate at column {prev_gate[2]}")
+                    px = prev_gate[0] + prev_gate[1] / 2 + PAD_TO_POLY
                 pad_x[k] = snap_up(px)
                 prev_pad = pad_x[k]
+                prev_gate = (x[k], lk, k)
         for rn, row in self.rows.items():
             if last[rn] and not (isinstance(last[rn][1], D) and last[rn][1].contact):
                 self.err(f"{rn} row must end with a contacted S/D column")
@@ -215,7 +248,7 @@ class Composer:
         sd = [(k, it) for k, it in seg if isinstance(it, D)]
         gx = [self.x[k] for k, it in seg if isinstance(it, G)]
         geo = pc.draw_fet_segment(self.cell, dev, w, [g.l_um for g in gates], y0, [self.x[k] for k, _ in sd],
-                                  gx, [False] * len(sd))
+                                  gx, [False] * len(sd), vt_layer=False)
         # gate poly with per-gate L (draw_fet_segment drew L of the first gate)
         for k, it in seg:
             if isinstance(it, G):
@@ -240,7 +273,13 @@ class Composer:
 
     def draw_gates(self):
         t, c = self.t, self.cell
-        self.pads = {}
+        self.pads, self.pad_li_x = {}, {}
+        # li1 pad reach: pin access (pad_reach) and gate anchors that land on another column
+        self.reach = {k: list(v) for k, v in self.s.pad_reach.items()}
+        for r in self.s.routes:
+            for a in r.anchors:
+                if a[0] == "g" and len(a) == 3:
+                    self.reach.setdefault(a[1], []).append(a[2])
         for k in range(self.ncol):
             gs = {rn: r[k] for rn, r in self.rows.items() if isinstance(r[k], G)}
             if not gs:
@@ -250,7 +289,11 @@ class Composer:
                 self.err(f"column {k}: n and p gates carry different nets {sorted(nets)}; "
                          "give them their own columns")
             x = self.x[k]
-            pad = pc.gate_pad(c, self.pad_x[k], self.gl, li_ext=self.s.pad_li_ext.get(k, (0, 0)))
+            px = self.pad_x[k]
+            reach = [self.x[j] for j in self.reach.get(k, ())]
+            ext = (max([px - r for r in reach] + [0.0]), max([r - px for r in reach] + [0.0]))
+            pad = pc.gate_pad(c, px, self.gl, li_ext=ext)
+            self.pad_li_x[k] = (px - pc.LICON / 2 - ext[0], px + pc.LICON / 2 + ext[1])
             self.pads[k] = (self.pad_x[k], nets.pop())
             for rn, g in gs.items():
                 if rn == "n":
@@ -264,11 +307,16 @@ class Composer:
                    max(x, self.pad_x[k]) + rule("poly.1a") / 2, pad.top)
 
     def anchor(self, a) -> tuple:
-        kind, k = a
+        kind, k = a[0], a[1]
+        if kind == "r":      # ("r", "VPWR"|"VGND", column): the rail above/below a column
+            if k not in POWER:
+                self.err(f"anchor {a}: rails are VPWR and VGND")
+            return self.x[a[2]], (self.t.height if k == "VPWR" else 0.0), k
         if kind == "g":
             if k not in self.pads:
                 self.err(f"anchor {a}: column {k} has no gate")
-            return self.pads[k][0], self.y_anchor_g, self.pads[k][1]
+            x = self.pads[k][0] if len(a) == 2 else self.x[a[2]]
+            return x, self.y_anchor_g, self.pads[k][1]
         if (kind, k) not in self.strap:
             self.err(f"anchor {a}: no contacted {kind} S/D at column {k}")
         x, lo, hi, net = self.strap[(kind, k)]
@@ -288,22 +336,41 @@ class Composer:
                 if a[0] in "np":
                     self._stretch_strap(a, y - h, y + h)
                 # landings are wide in x: the narrow side keeps m1.2 to the rails
-                pc.mcon_pad(c, x, y, horizontal=True)
-            hw = rule("m1.1") / 2
+                if a[0] != "r":
+                    pc.mcon_pad(c, x, y, horizontal=True)
+                if r.layer == "met2":
+                    pc.via_pad(c, x, y)
+                elif a[0] == "r":
+                    pass   # met1 route ending on its own rail
+            if r.layer not in ("met1", "met2"):
+                self.err(f"route {r.net}: layer {r.layer} (use met1 or met2)")
+            hw = rule("m1.1" if r.layer == "met1" else "m2.1") / 2
+            lay = r.layer
             if r.track_um is None:
                 xs, ys = {p[0] for p in pts}, {p[1] for p in pts}
                 if len(xs) == 1:
-                    x = xs.pop(); pc.box(c, "met1", x - hw, min(ys), x + hw, max(ys))
+                    x = xs.pop(); pc.box(c, lay, x - hw, min(ys), x + hw, max(ys))
                 elif len(ys) == 1:
-                    y = ys.pop(); pc.box(c, "met1", min(p[0] for p in pts), y - hw, max(p[0] for p in pts), y + hw)
+                    y = ys.pop(); pc.box(c, lay, min(p[0] for p in pts), y - hw, max(p[0] for p in pts), y + hw)
                 else:
                     self.err(f"route {r.net}: anchors not in a line; give track_um")
             else:
-                ty = r.track_um
+                ty = self.track(r.track_um)
                 for x, y, _ in pts:
-                    pc.box(c, "met1", x - hw, min(y, ty) - hw, x + hw, max(y, ty) + hw)
+                    pc.box(c, lay, x - hw, min(y, ty) - hw, x + hw, max(y, ty) + hw)
                 xs = [p[0] for p in pts]
-                pc.box(c, "met1", min(xs) - hw, ty - hw, max(xs) + hw, ty + hw)
+                pc.box(c, lay, min(xs) - hw, ty - hw, max(xs) + hw, ty + hw)
+
+    def track(self, tr) -> float:
+        """A trunk's y: a number (um), or an anchor level "n"/"p"/"g" with an optional met1
+        pitch offset ("p-1" is one track below the p anchors), so cells retarget."""
+        if isinstance(tr, (int, float)):
+            return float(tr)
+        base = {"n": self.y_anchor_n, "p": self.y_anchor_p, "g": self.y_anchor_g}
+        if tr[:1] not in base:
+            self.err(f"track {tr!r}: use um, or n/p/g with an optional +k/-k")
+        k = int(tr[1:] or 0)
+        return round(base[tr[:1]] + k * self.t.tracks["met1"]["y"][1], 4)
 
     def _stretch_strap(self, a, lo, hi):
         s = self.strap[a]
@@ -316,21 +383,38 @@ class Composer:
     def draw_straps(self):
         h = pc.LICON / 2
         for (rn, k), (x, lo, hi, net) in self.strap.items():
-            if net == "VGND":
-                if rn != "n":
-                    self.err(f"VGND on the p row at column {k}")
+            # a rail's own row reaches it by li1; VPWR on the n row (or VGND on the p row)
+            # must be routed to its rail by a Route with an ("r", ...) anchor
+            if net == "VGND" and rn == "n":
                 lo = 0.0
-            if net == "VPWR":
-                if rn != "p":
-                    self.err(f"VPWR on the n row at column {k}")
+            if net == "VPWR" and rn == "p":
                 hi = self.t.height
             self.strap[(rn, k)][1:3] = [lo, hi]
             pc.box(self.cell, "li1", x - h, lo, x + h, hi)
 
     def draw_frame(self):
         t, c, W, H = self.t, self.cell, self.width, self.t.height
+        devs = {d["device"] for d in self.devices}
+        # Vt implants as full-width bands, like hd's hvtp, so that abutting cells merge them;
+        # one row may hold one flavour only (lvtn.3a: 0.36 from other fets to lvtn)
+        for rn in "np":
+            fl = {DEVICES[d["device"]]["vt"] for d in self.devices if d["row"] == rn}
+            if len(fl) > 1:
+                self.err(f"{rn} row mixes threshold flavours {sorted(map(str, fl))}")
+        lvt_n = any(d["device"] == "sky130_fd_pr__nfet_01v8_lvt" for d in self.devices)
+        lvt_p = any(d["device"] == "sky130_fd_pr__pfet_01v8_lvt" for d in self.devices)
+        e = rule("lvtn.4b")
+        # bands run to the row edge so flipped neighbours merge them (lvtn.2)
+        if t.lvtn_n_band:
+            bad = sorted({d["device"] for d in self.devices if d["row"] == "n"} - {"sky130_fd_pr__nfet_01v8_lvt"})
+            if bad:
+                self.err(f"template {t.name} puts lvtn over the n row; {bad} would sit in it (lvtn.3a)")
+        elif lvt_n:
+            pc.box(c, "lvtn", 0, 0, W, t.ndiff.hi + e)
+        if lvt_p:
+            pc.box(c, "lvtn", 0, t.pdiff.lo - e, W, t.height)
         frame(c, t, W, npc=bool(self.pads),
-              hvtp=any(d["device"].endswith("_hvt") for d in self.devices))
+              hvtp=any(d.endswith("_hvt") for d in devs))
 
     def draw_labels(self):
         c = self.cell
@@ -344,8 +428,7 @@ class Composer:
                 a = cols[0]
             if a[0] == "g":
                 x, y, _ = self.anchor(a)
-                xl = x - pc.LICON / 2 - self.s.pad_li_ext.get(a[1], (0, 0))[0]
-                xr = x + pc.LICON / 2 + self.s.pad_li_ext.get(a[1], (0, 0))[1]
+                xl, xr = self.pad_li_x[a[1]]
                 pc.box(c, "li1.pin", xl, self.pad_li[0], xr, self.pad_li[1])
             else:
                 x, lo, hi, _ = self.strap[a]
@@ -379,6 +462,8 @@ def frame(c: db.Cell, t: Template, W: float, npc: bool = True, hvtp: bool = Fals
         pc.box(c, "npc", 0, t.npc.lo, W, t.npc.hi)
     if hvtp:
         pc.box(c, "hvtp", 0, t.hvtp_bottom, W, H)
+    if t.lvtn_n_band:   # to the row edge so flipped neighbours merge it (lvtn.2)
+        pc.box(c, "lvtn", 0, 0, W, t.ndiff.hi + rule("lvtn.4b"))
     pc.box(c, "areaid.standardc", 0, 0, W, H)
     pc.box(c, "prBoundary", 0, 0, W, H)
     pc.label(c, "met1.label", "VGND", W / 2, 0)

@@ -130,7 +130,7 @@ def diff_end_um() -> float:
 
 def draw_fet_segment(cell: db.Cell, device: str, w_um: float, l_um, y0_um: float,
                      sd_x: list, gates_x: list, contacted: list, *,
-                     contact_band: tuple | None = None) -> FetGeom:
+                     contact_band: tuple | None = None, vt_layer: bool = True) -> FetGeom:
     """One diffusion strip with gates at gates_x and S/D columns at sd_x (len = gates+1).
 
     Poly here covers only the gate plus poly.8 endcaps; poly routing to the gate contact
@@ -144,7 +144,7 @@ def draw_fet_segment(cell: db.Cell, device: str, w_um: float, l_um, y0_um: float
     for gx, l in zip(gates_x, ls):
         box(cell, "poly", gx - l / 2, y0_um - rule("poly.8"), gx + l / 2,
             y0_um + w_um + rule("poly.8"))
-    if DEVICES[device]["vt"] == "lvtn":
+    if vt_layer and DEVICES[device]["vt"] == "lvtn":
         e = rule("lvtn.4b")
         box(cell, "lvtn", gates_x[0] - ls[0] / 2 - e, y0_um - e, gates_x[-1] + ls[-1] / 2 + e,
             y0_um + w_um + e)

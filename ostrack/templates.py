@@ -51,6 +51,7 @@ class Template:
     hvtp_bottom: float
     tap_max_distance: float
     retarget_cuts: tuple
+    lvtn_n_band: bool = False
     source: Path = field(default=None, compare=False)
 
     @property
@@ -179,7 +180,8 @@ def load(name_or_path: str | Path) -> Template:
         gate_licon=Band(gl, round(gl + rule("licon.1"), 4)),
         hvtp_bottom=_num(d.get("hvtp") or {}, "y_bottom_um", f"{w}.hvtp"),
         tap_max_distance=_num(d.get("tap") or {}, "max_distance_um", f"{w}.tap"),
-        retarget_cuts=tuple(float(c) for c in cuts), source=p)
+        retarget_cuts=tuple(float(c) for c in cuts), lvtn_n_band=bool(d.get("lvtn_n_band", False)),
+        source=p)
     if not t.site_name:
         raise TemplateError(f"{w}: site.name is missing")
     check(t)

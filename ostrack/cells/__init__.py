@@ -50,14 +50,7 @@ def fill_cell(t: Template, ly: db.Layout, sites: int) -> db.Cell:
     return c
 
 
-inv_1 = Cell(
-    "inv", 1,
-    n=["VGND", G("A", w_um=0.65), "Y"],
-    p=["VPWR", G("A", w_um=1.0), "Y"],
-    inputs=["A"], outputs=["Y"],
-    routes=[Route("Y", [("n", 2), ("p", 2)])],
-    note="placeholder sizes until docs/sizing.md",
-)
+from . import logic as L  # noqa: E402
 
 @dataclass
 class Entry:
@@ -80,7 +73,17 @@ CELLS: dict[str, Entry] = {
     "fill_1": Entry(lambda t, ly: fill_cell(t, ly, 1), lef_class="CORE SPACER"),
     "fill_2": Entry(lambda t, ly: fill_cell(t, ly, 2), lef_class="CORE SPACER"),
     "fill_4": Entry(lambda t, ly: fill_cell(t, ly, 4), lef_class="CORE SPACER"),
-    "inv_1": Entry(inv_1, function={"Y": "!A"}),
+    "inv_1": Entry(L.inv_1, function={"Y": "!A"}),
+    "inv_2": Entry(L.inv_2, function={"Y": "!A"}),
+    "nand2_1": Entry(L.nand2_1, function={"Y": "!(A&B)"}),
+    "nor2_1": Entry(L.nor2_1, function={"Y": "!(A|B)"}),
+    "a21oi_1": Entry(L.a21oi_1, function={"Y": "!((A1&A2)|B1)"}),
+    "schmitt_1": Entry(L.schmitt_1, function={"Y": "!A"}),
+    "buf_1": Entry(L.buf(1), function={"X": "A"}, power_domain="both"),
+    "buf_2": Entry(L.buf(2), function={"X": "A"}, power_domain="both"),
+    "buf_4": Entry(L.buf(4), function={"X": "A"}, power_domain="both"),
+    "tiehi_1": Entry(L.tiehi_1, lef_class="CORE TIEHIGH", function={"HI": "1"}, power_domain="both"),
+    "tielo_1": Entry(L.tielo_1, lef_class="CORE TIELOW", function={"LO": "0"}, power_domain="both"),
 }
 
 

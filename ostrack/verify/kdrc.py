@@ -46,13 +46,10 @@ def drc(gds: Path, top: str, workdir: Path, threads: int = 1) -> dict:
         rules[name] = rules.get(name, 0) + 1
         bb = db.DBox()
         for v in item.each_value():
-            for get in ("box", "edge_pair", "polygon", "edge"):
-                try:
-                    g = getattr(v, get)()
-                except Exception:
-                    g = None
-                if g is not None:
-                    bb += g.bbox()
+            for kind in ("box", "edge_pair", "polygon", "edge"):
+                if getattr(v, f"is_{kind}")():
+                    bb += getattr(v, kind)().bbox()
                     break
-        boxes.append(([bb.left, bb.bottom, bb.right, bb.top], name))
+        cell = db_.cell_by_id(item.cell_id()).name()
+        boxes.append(([bb.left, bb.bottom, bb.right, bb.top], name, cell))
     return {"total": sum(rules.values()), "rules": rules, "boxes": boxes}

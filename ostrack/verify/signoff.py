@@ -77,6 +77,7 @@ def build_contexts(t, build, gds: Path | None = None, names: dict | None = None)
 
 
 def run_drc(t, build, gds=None, names=None, jobs: int = 2, log=print) -> dict:
+    names = names or cell_keys(t, build)
     path, ctxs, bbs = build_contexts(t, build, gds, names)
     wd = path.parent
     tasks = []
@@ -92,8 +93,12 @@ def run_drc(t, build, gds=None, names=None, jobs: int = 2, log=print) -> dict:
             log(f"[drc] {t.name} {c.top} {tool}: {r['total']} "
                 + (" ".join(f"{k}={v}" for k, v in sorted(r["rules"].items())) or "clean"))
             per = {}
-            for box, why in r["boxes"]:
-                for k in c.blame(box) or {"(unplaced)"}:
+            for b in r["boxes"]:
+                box, why = b[0], b[1]
+                # KLayout reports a marker inside a sub-cell in that cell's coordinates
+                cell = b[2] if len(b) > 2 else c.top
+                who = c.blame(box) if cell == c.top else {names.get(cell, cell)}
+                for k in who or {"(unplaced)"}:
                     per.setdefault(k, {}).setdefault(why, 0)
                     per[k][why] += 1
             res[f"{c.top}:{tool}"] = dict(total=r["total"], rules=r["rules"], per_cell=per)

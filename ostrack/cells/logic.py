@@ -1,0 +1,134 @@
+"""Logic, buffer and tie cells as two-row column descriptions (see cellgen.py).
+
+Device sizes come from the 0.4 V study in docs/sizing.md (SIZE below). Every row starts
+and ends with a contacted S/D column; routes join S/D straps and gate contacts on met1
+(met2 only where a net must cross another). Pin li1 pads reach a neighbouring S/D column
+where no internal metal runs, so the router has an access point clear of our wiring.
+"""
+from __future__ import annotations
+
+from ..cellgen import BREAK, Cell, D, G, Route
+
+NFET = "sky130_fd_pr__nfet_01v8_lvt"
+PFET = "sky130_fd_pr__pfet_01v8"
+# (W um per finger, L um) per device role; docs/sizing.md gives the reasons
+SIZE = {
+    "n": (0.42, 0.15),
+    "p": (0.42, 0.15),
+}
+
+
+def n(net: str, role: str = "n", **kw) -> G:
+    w, l = SIZE[role]
+    return G(net, w_um=w, l_um=l, device=NFET, **kw)
+
+
+def p(net: str, role: str = "p", **kw) -> G:
+    w, l = SIZE[role]
+    return G(net, w_um=w, l_um=l, device=PFET, **kw)
+
+
+inv_1 = Cell(
+    "inv", 1,
+    n=["VGND", n("A"), "Y"],
+    p=["VPWR", p("A"), "Y"],
+    inputs=["A"], outputs=["Y"],
+    routes=[Route("Y", [("n", 2), ("p", 2)])],
+    pad_reach={1: [0]},
+)
+
+# two fingers sharing the rail column; the A pads are bridged in li1 over it
+inv_2 = Cell(
+    "inv", 2,
+    n=["Y", n("A"), "VGND", n("A"), "Y"],
+    p=["Y", p("A"), "VPWR", p("A"), "Y"],
+    inputs=["A"], outputs=["Y"],
+    routes=[Route("Y", [("n", 0), ("p", 0), ("n", 4), ("p", 4)], track_um="n")],
+    pad_reach={1: [2, 3]},
+)
+
+nand2_1 = Cell(
+    "nand2", 1,
+    n=["Y", n("A"), D("n1", contact=False), n("B"), "VGND"],
+    p=["VPWR", p("A"), "Y", p("B"), "VPWR"],
+    inputs=["A", "B"], outputs=["Y"],
+    routes=[Route("Y", [("n", 0), ("p", 2)], track_um="n")],
+    pad_reach={1: [0], 3: [4]},
+)
+
+nor2_1 = Cell(
+    "nor2", 1,
+    n=["VGND", n("A"), "Y", n("B"), "VGND"],
+    p=["VPWR", p("A"), D("n1", contact=False), p("B"), "Y"],
+    inputs=["A", "B"], outputs=["Y"],
+    routes=[Route("Y", [("n", 2), ("p", 4)], track_um="p")],
+    pad_reach={1: [0], 3: [4]},
+)
+
+# Y = !((A1 & A2) | B1): n: A2-A1 in series beside B1; p: (A1 || A2) in series with B1
+a21oi_1 = Cell(
+    "a21oi", 1,
+    n=["VGND", n("A2", pad_dx_um=-0.13), D("n1", contact=False), n("A1"), "Y", n("B1"), "VGND"],
+    p=["n2", p("A2"), "VPWR", p("A1"), "n2", p("B1"), "Y"],
+    inputs=["A1", "A2", "B1"], outputs=["Y"],
+    routes=[Route("Y", [("n", 4), ("p", 6)], track_um="p-1"),
+            Route("n2", [("p", 0), ("p", 4)], track_um="p")],
+    pad_reach={1: [0], 3: [2], 5: [6]},
+)
+
+# 6T Schmitt inverter: MN1/MN2 and MP1/MP2 stacks; feedback MN3 (nn to VPWR) and MP3
+# (np to VGND), gates on Y, in their own columns past a break. Their rail ties cross the
+# other row, so they run on met2.
+schmitt_1 = Cell(
+    "schmitt", 1,
+    n=["Y", n("A"), "nn", n("A"), "VGND", BREAK, "nn", n("Y", "n"), D("VPWR", extra_um=0.02)],
+    p=["Y", p("A"), "np", p("A"), "VPWR", BREAK, "VGND", p("Y", "p"), "np"],
+    inputs=["A"], outputs=["Y"],
+    routes=[Route("nn", [("n", 2), ("n", 6)], track_um="n"),
+            Route("np", [("p", 2), ("p", 8)], track_um="p-1"),
+            Route("Y", [("n", 0), ("p", 0), ("g", 7)], track_um="p-2"),
+            Route("VPWR", [("n", 8), ("r", "VPWR", 8)], layer="met2"),
+            Route("VGND", [("p", 6), ("r", "VGND", 6)], layer="met2")],
+    pad_reach={1: [2, 3]},
+)
+
+
+def buf(drive: int) -> Cell:
+    """Input inverter (1 finger) | output inverter (drive fingers), a break between them;
+    nA reaches the output gates through an mcon on the first output column's channel."""
+    nr = ["VGND", n("A"), "nA", BREAK]
+    pr = ["VPWR", p("A"), "nA", BREAK]
+    out = len(nr)
+    rails = ["VGND" if i % 2 == 0 else "X" for i in range(drive + 1)]
+    nr += [rails[0]]
+    pr += ["VPWR" if rails[0] == "VGND" else "X"]
+    for r in rails[1:]:
+        nr += [n("nA"), r]
+        pr += [p("nA"), "VPWR" if r == "VGND" else "X"]
+    xs = [k for k, it in enumerate(nr) if it == "X"]
+    gates = [k for k in range(out + 1, len(nr), 2)]
+    routes = [Route("nA", [("n", 2), ("p", 2), ("g", gates[0], out)], track_um="g"),
+              Route("X", [(r, k) for k in xs for r in "np"],
+                    track_um=None if len(xs) == 1 else "p")]
+    reach = {1: [0]}
+    if len(gates) > 1:
+        reach[gates[0]] = list(range(gates[0] + 1, gates[-1] + 1))
+    return Cell("buf", drive, nr, pr, inputs=["A"], outputs=["X"], routes=routes, pad_reach=reach)
+
+
+# Ties: a diode-connected device holds the other device's gate at its rail; the output is
+# a device terminal, never a wire to the rail.
+tiehi_1 = Cell(
+    "tiehi", 1,
+    n=["VGND", n("g"), "g"],
+    p=["VPWR", p("g"), "HI"],
+    outputs=["HI"],
+    routes=[Route("g", [("n", 2), ("g", 1, 2)])],
+)
+tielo_1 = Cell(
+    "tielo", 1,
+    n=["VGND", n("g"), "LO"],
+    p=["VPWR", p("g"), "g"],
+    outputs=["LO"],
+    routes=[Route("g", [("p", 2), ("g", 1, 2)])],
+)
