@@ -12,7 +12,7 @@ export TMPDIR ?= /tmp
 
 SOURCES := $(shell find ostrack schematics -name '*.py' -o -name '*.yaml' -o -name '*.cdl' 2>/dev/null)
 
-.PHONY: all setup build views test drc lvs damage viewcheck unit report clean
+.PHONY: all setup build views test drc lvs damage viewcheck unit report clean bench-retarget
 all: setup build
 
 setup: $(VENV)/.ok
@@ -23,9 +23,16 @@ $(VENV)/.ok: requirements.txt
 	touch $@
 
 build: $(TEMPLATES:%=build/ostrack_%/.built)
-build/ostrack_%/.built: $(VENV)/.ok $(SOURCES)
-	$(PY) -m ostrack build -t $* -o build
+# t272 is generated; t408 is retargeted from the t272 GDS (not generated a second time)
+build/ostrack_t272/.built: $(VENV)/.ok $(SOURCES)
+	$(PY) -m ostrack build -t t272 -o build
 	touch $@
+build/ostrack_t408/.built: build/ostrack_t272/.built
+	$(PY) -m ostrack build -t t408 --from t272 -o build
+	touch $@
+
+bench-retarget: build/ostrack_t272/.built
+	$(PY) -m ostrack.bench_retarget
 
 # refresh the committed small views (LEF) from a fresh build
 views: build

@@ -54,3 +54,37 @@ def build_library(t: Template, out: Path, keys: list | None = None, log=print) -
     whole.write(str(out / f"{t.library}.gds"))
     (out / "lef" / f"{t.library}.lef").write_text(lef.library(macros, t))
     return names
+
+
+def retarget_library(src: Template, t: Template, out: Path, sizing: str = "keep", log=print) -> dict:
+    """Build library t by retargeting the built GDS of library src (not by calling the
+    generator again). Returns {key: cell name}."""
+    from . import retarget
+    out = Path(out)
+    src_gds = out / src.library / f"{src.library}.gds"
+    if not src_gds.exists():
+        raise FileNotFoundError(f"{src_gds}: build {src.library} first")
+    dst = out / t.library
+    (dst / "gds").mkdir(parents=True, exist_ok=True)
+    (dst / "lef").mkdir(parents=True, exist_ok=True)
+    keys = {src.cell_name(*k.rsplit("_", 1)): k for k in lib.CELLS}
+    reports = retarget.retarget_gds(src_gds, src, t, dst / f"{t.library}.gds", cells=list(keys),
+                                    sizing=sizing, rename=lambda n: n.replace(src.library, t.library, 1),
+                                    log=log)
+    ly = new_layout()
+    ly.read(str(dst / f"{t.library}.gds"))
+    macros, names = [], {}
+    for r in reports:
+        k = keys[r["cell"]]
+        c = ly.cell(r["new"])
+        one = new_layout()
+        one.create_cell(c.name).copy_tree(c)
+        one.write(str(dst / "gds" / f"{c.name}.gds"))
+        e = lib.CELLS[k]
+        macros.append(lef.macro(ly, c, t, cell_width(ly, c),
+                                dict(lef_class=e.lef_class, inputs=e.inputs, outputs=e.outputs)))
+        names[k] = c.name
+    (dst / "lef" / f"{t.library}.lef").write_text(lef.library(macros, t))
+    import json
+    (dst / "retarget.json").write_text(json.dumps(reports, indent=1))
+    return names

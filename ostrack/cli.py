@@ -15,12 +15,30 @@ def main(argv=None) -> int:
     b.add_argument("--template", "-t", required=True)
     b.add_argument("--out", "-o", default="build")
     b.add_argument("--cell", action="append", help="only these cells (function_drive)")
+    b.add_argument("--from", dest="src", help="build by retargeting this template's built library")
+    r = sub.add_parser("retarget", help="re-emit cells drawn for one template on another")
+    r.add_argument("gds")
+    r.add_argument("--from", dest="src", required=True)
+    r.add_argument("--to", dest="dst", required=True)
+    g = r.add_mutually_exclusive_group()
+    g.add_argument("--cell", action="append")
+    g.add_argument("--all", action="store_true")
+    r.add_argument("-o", "--out", required=True)
+    r.add_argument("--sizing", choices=["keep", "fill"], default="keep")
     args = ap.parse_args(argv)
     try:
+        from . import build, templates
         if args.cmd == "build":
-            from . import build, templates
             t = templates.load(args.template)
-            build.build_library(t, Path(args.out), args.cell)
+            if args.src:
+                build.retarget_library(templates.load(args.src), t, Path(args.out))
+            else:
+                build.build_library(t, Path(args.out), args.cell)
+        elif args.cmd == "retarget":
+            from . import retarget
+            src, dst = templates.load(args.src), templates.load(args.dst)
+            retarget.retarget_gds(Path(args.gds), src, dst, Path(args.out),
+                                  cells=None if args.all else args.cell, sizing=args.sizing)
         return 0
     except (RuleError, KeyError, ValueError, OSError) as e:
         print(f"ostrack: error: {e}", file=sys.stderr)

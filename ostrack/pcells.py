@@ -128,6 +128,26 @@ def diff_end_um() -> float:
     return snap(LICON / 2 + rule("licon.5a"))
 
 
+def fet_diffusion(cell: db.Cell, device: str, w_um: float, l_um: list, x1_um: float,
+                  x2_um: float, y0_um: float, gates_x: list, vt_layer: bool = True) -> db.DBox:
+    """The device part of a fingered FET: one diffusion box from x1 to x2, W high, with a
+    gate stripe (L wide, poly.8 endcaps) at each gates_x, and its Vt layer if asked."""
+    for l in l_um:
+        check_fet(device, w_um, l, len(gates_x))
+    if gates_x and (min(gates_x) - max(l_um) / 2 - x1_um < rule("poly.7") - 1e-9
+                    or x2_um - max(gates_x) - max(l_um) / 2 < rule("poly.7") - 1e-9):
+        raise RuleError(f"{device}: diffusion ends closer than poly.7 ({rule('poly.7')} um) to a gate")
+    d = box(cell, "diff", x1_um, y0_um, x2_um, y0_um + w_um)
+    for gx, l in zip(gates_x, l_um):
+        box(cell, "poly", gx - l / 2, y0_um - rule("poly.8"), gx + l / 2,
+            y0_um + w_um + rule("poly.8"))
+    if vt_layer and DEVICES[device]["vt"] in ("lvtn", "hvtp"):
+        e = rule("lvtn.4b")
+        box(cell, DEVICES[device]["vt"], gates_x[0] - l_um[0] / 2 - e, y0_um - e,
+            gates_x[-1] + l_um[-1] / 2 + e, y0_um + w_um + e)
+    return d
+
+
 def draw_fet_segment(cell: db.Cell, device: str, w_um: float, l_um, y0_um: float,
                      sd_x: list, gates_x: list, contacted: list, *,
                      contact_band: tuple | None = None, vt_layer: bool = True) -> FetGeom:
@@ -136,18 +156,8 @@ def draw_fet_segment(cell: db.Cell, device: str, w_um: float, l_um, y0_um: float
     Poly here covers only the gate plus poly.8 endcaps; poly routing to the gate contact
     is drawn by the cell. contact_band limits where S/D licon may sit (y_lo, y_hi)."""
     ls = list(l_um) if isinstance(l_um, (list, tuple)) else [l_um] * len(gates_x)
-    for l in ls:
-        check_fet(device, w_um, l, len(gates_x))
-    x1 = sd_x[0] - diff_end_um()
-    x2 = sd_x[-1] + diff_end_um()
-    d = box(cell, "diff", x1, y0_um, x2, y0_um + w_um)
-    for gx, l in zip(gates_x, ls):
-        box(cell, "poly", gx - l / 2, y0_um - rule("poly.8"), gx + l / 2,
-            y0_um + w_um + rule("poly.8"))
-    if vt_layer and DEVICES[device]["vt"] == "lvtn":
-        e = rule("lvtn.4b")
-        box(cell, "lvtn", gates_x[0] - ls[0] / 2 - e, y0_um - e, gates_x[-1] + ls[-1] / 2 + e,
-            y0_um + w_um + e)
+    d = fet_diffusion(cell, device, w_um, ls, sd_x[0] - diff_end_um(), sd_x[-1] + diff_end_um(),
+                      y0_um, gates_x, vt_layer=vt_layer)
     lo, hi = (y0_um, y0_um + w_um) if contact_band is None else contact_band
     rows = []
     for x, c in zip(sd_x, contacted):
