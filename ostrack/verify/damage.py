@@ -77,54 +77,100 @@ def move_first_pin_rect(lef: str, dx_um: float) -> str:
     return "\n".join(out) + "\n"
 
 
+def swap_labels(ly, c, a: str, b: str):
+    """Exchange two pin labels in the layout (an asymmetric cell's inputs swapped)."""
+    for s_ in c.shapes(_layer(ly, "li1.label")).each():
+        if s_.is_text() and s_.text_string in (a, b):
+            s_.text_string = b if s_.text_string == a else a
+
+
+def cut_inner_node(ly, c):
+    """Open the uncontacted series node of a stack: cut the diffusion between two gates."""
+    diff, poly = db.Region(c.shapes(_layer(ly, "diff"))), db.Region(c.shapes(_layer(ly, "poly")))
+    gates = sorted((p.bbox() for p in (diff & poly).each()), key=lambda b: (b.bottom, b.left))
+    for g1, g2 in zip(gates, gates[1:]):
+        gap = db.Box(g1.right, g1.bottom, g2.left, g1.top)
+        if g1.bottom == g2.bottom and g2.left > g1.right and (db.Region(gap) & db.Region(
+                c.shapes(_layer(ly, "licon1")))).is_empty():
+            cut = db.Box(gap.left + 40, gap.bottom - 10, gap.right - 40, gap.top + 10)
+            r = diff - db.Region(cut)
+            c.shapes(_layer(ly, "diff")).clear()
+            c.shapes(_layer(ly, "diff")).insert(r)
+            return
+    raise ValueError(f"{c.name}: no uncontacted node between two gates")
+
+
+def swapped_schematic(key: str, a: str, b: str, where: Path) -> Path:
+    """A copy of the schematic directory with two nets exchanged in one cell's body."""
+    where.mkdir(parents=True, exist_ok=True)
+    for f in signoff.SCHEMATICS.glob("*.cdl"):
+        shutil.copy(f, where / f.name)
+    src = (signoff.SCHEMATICS / f"{key}.cdl").read_text().splitlines()
+    out = []
+    for ln in src:
+        if ln.strip() and not ln.lstrip().startswith(("*", ".")):
+            w = ln.split()
+            w = [b if x == a else a if x == b else x for x in w]
+            ln = " ".join(w)
+        out.append(ln)
+    (where / f"{key}.cdl").write_text("\n".join(out) + "\n")
+    return where
+
+
+def noop(ly, c):
+    pass
+
+
+# (tag, check, cell key, damage, args)
+CASES = [
+    ("met1_spacing_cut", "drc", "inv_1", spacing_cut, ("met1", "m1.2")),
+    ("li1_spacing_cut", "drc", "inv_1", spacing_cut, ("li1", "li.3")),
+    ("pin_label_removed", "lvs", "inv_1", remove_label, ("A",)),
+    ("lone_contact_removed", "lvs", "nand2_1", remove_lone_contact, ("B",)),
+    ("aoi21_A1_B1_labels_swapped", "lvs", "a21oi_1", swap_labels, ("A1", "B1")),
+    ("aoi21_A1_B1_schematic_swapped", "lvs_sch", "a21oi_1", noop, ("A1", "B1")),
+    ("nand2_inner_node_cut", "lvs", "nand2_1", cut_inner_node, ()),
+]
+
+
 def run(t, build, log=print) -> dict:
     build = Path(build)
-    key = "inv_1"
     res = {}
     tmp = Path(tempfile.mkdtemp(prefix=f"damage_{t.name}_", dir=signoff.libdir(t, build)))
-    name = t.cell_name(*key.rsplit("_", 1))
     tapname = t.cell_name("tap", 1)
 
-    def noop(ly, c):
-        pass
-
-    def drc_case(tag, fn, *a):
+    def one(tag, check, key, fn, args):
+        name = t.cell_name(*key.rsplit("_", 1))
         ly, c = _copy_cell(t, build, key)
-        fn(ly, c, *a)
+        if check != "lvs_sch":
+            fn(ly, c, *args)
         g = tmp / f"{tag}.gds"
         ly.write(str(g))
-        r = signoff.run_drc(t, tmp / tag, gds=g, names={name: key, tapname: "tap_1"}, log=lambda *_: None)
-        got = {k.split(":")[1]: v["total"] for k, v in r.items() if k.startswith("CTX_TAPS")}
-        res[tag] = dict(check="magic+klayout drc", caught=all(v > 0 for v in got.values()), detail=got)
-        return got
+        if check == "drc":
+            r = signoff.run_drc(t, tmp / tag, gds=g, names={name: key, tapname: "tap_1"},
+                                log=lambda *_: None)
+            got = {k.split(":")[1]: v["total"] for k, v in r.items() if k.startswith("CTX_TAPS")}
+            return dict(check="magic+klayout drc", fail=all(v > 0 for v in got.values()),
+                        clean=not any(got.values()), detail=got)
+        sch = swapped_schematic(key, *args, tmp / f"{tag}_sch") if check == "lvs_sch" else None
+        r = signoff.run_lvs(t, tmp / tag, gds=g, names={name: key}, log=lambda *_: None,
+                            schematics=sch)[key]
+        return dict(check="netgen lvs", fail=not r["match"], clean=r["match"], detail=r["result"])
 
-    def lvs_case(tag, fn, *a):
-        ly, c = _copy_cell(t, build, key)
-        fn(ly, c, *a)
-        g = tmp / f"{tag}.gds"
-        ly.write(str(g))
-        r = signoff.run_lvs(t, tmp / tag, gds=g, names={name: key}, log=lambda *_: None)
-        res[tag] = dict(check="netgen lvs", caught=not r[key]["match"], detail=r[key]["result"])
-        return r[key]["match"]
-
-    # controls: the undamaged copy must pass the same checks, or "caught" means nothing
-    drc_ok = not any(drc_case("control_drc", noop).values())
-    lvs_ok = lvs_case("control_lvs", noop)
-    del res["control_drc"], res["control_lvs"]
-    drc_case("met1_spacing_cut", spacing_cut, "met1", "m1.2")
-    drc_case("li1_spacing_cut", spacing_cut, "li1", "li.3")
-    lvs_case("pin_label_removed", remove_label, "A")
-    lvs_case("lone_contact_removed", remove_lone_contact, "A")
+    for tag, check, key, fn, args in CASES:
+        # control first: the undamaged cell must pass the same check, else "caught" means nothing
+        ctl = one(f"control_{tag}", check.replace("lvs_sch", "lvs"), key, noop, ())
+        got = one(tag, check, key, fn, args)
+        caught = ctl["clean"] and got["fail"]
+        detail = got["detail"] if ctl["clean"] else f"control failed: {ctl['detail']}"
+        res[tag] = dict(check=got["check"], cell=key, caught=caught, detail=detail)
     # LEF pin moved off its shape
     lef = (signoff.libdir(t, build) / "lef" / f"{t.library}.lef").read_text()
-    bad = move_first_pin_rect(lef, dx_um=0.5)
-    probs = lefcheck.check(bad, signoff.libdir(t, build) / f"{t.library}.gds")
-    clean = lefcheck.check(lef, signoff.libdir(t, build) / f"{t.library}.gds")
-    res["lef_pin_moved"] = dict(check="lef vs gds", caught=bool(probs) and not clean, detail=probs[:2])
-    for v in res.values():
-        if v["check"] == "netgen lvs" and not lvs_ok or v["check"].endswith("drc") and not drc_ok:
-            v["caught"] = False
-            v["detail"] = f"control failed: the undamaged cell does not pass ({v['detail']})"
+    gds = signoff.libdir(t, build) / f"{t.library}.gds"
+    probs = lefcheck.check(move_first_pin_rect(lef, dx_um=0.5), gds)
+    clean = lefcheck.check(lef, gds)
+    res["lef_pin_moved"] = dict(check="lef vs gds", caught=bool(probs) and not clean,
+                                detail=(probs or clean)[:2])
     for k, v in res.items():
         log(f"[damage] {t.name} {k}: {'caught' if v['caught'] else 'NOT CAUGHT'} by {v['check']} ({v['detail']})")
     shutil.rmtree(tmp, ignore_errors=True)

@@ -106,21 +106,21 @@ def run_drc(t, build, gds=None, names=None, jobs: int = 2, log=print) -> dict:
 
 
 # ------------------------------------------------------------------------- LVS
-def schematic(key: str) -> Path | None:
-    p = SCHEMATICS / f"{key}.cdl"
+def schematic(key: str, where: Path | None = None) -> Path | None:
+    p = Path(where or SCHEMATICS) / f"{key}.cdl"
     return p if p.exists() else None
 
 
-def run_lvs(t, build, gds=None, names=None, log=print) -> dict:
+def run_lvs(t, build, gds=None, names=None, log=print, schematics: Path | None = None) -> dict:
     gds = gds or libdir(t, build) / f"{t.library}.gds"
     names = names or cell_keys(t, build)
     wd = libdir(t, build) / "lvs"
     nets = magic.extract_lvs_many(gds, list(names), wd)
     res = {}
     for n, k in names.items():
-        ref = schematic(k)
+        ref = schematic(k, schematics)
         if ref is None:
-            res[k] = dict(match=False, result=f"no schematic schematics/{k}.cdl")
+            res[k] = dict(match=False, result=f"no schematic {k}.cdl in {schematics or SCHEMATICS}")
         elif lvs._subckt(ref.read_text())[1] == 0:
             res[k] = lvs.devicefree(nets[n], ref)
         else:
