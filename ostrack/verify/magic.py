@@ -149,3 +149,28 @@ ext2spice -o {t}.lvs.spice""" for t in tops)
             raise ToolError(f"Magic extraction of {t} wrote no netlist; see {workdir}/ext_all.log")
         out[t] = p
     return out
+
+
+def extract_pex_many(gds: Path, tops: list, workdir: Path, plain: set = frozenset(),
+                     jobs: int = 2) -> dict:
+    """extract_pex for many cells (one Magic run each, in parallel): {top: .pex.spice}.
+    Cells in `plain` have no devices: extresist stops Magic on them, so they are extracted
+    with capacitance only (there is no device terminal to resistor-split)."""
+    from concurrent.futures import ThreadPoolExecutor
+    gds = Path(gds).resolve()
+    workdir = Path(workdir)
+
+    def one(t):
+        res = "" if t in plain else "extresist tolerance 10\nextresist all\n"
+        eon = "" if t in plain else "ext2spice extresist on\n"
+        script = (f"gds read {gds}\nload {t}\nselect top cell\nextract do local\nextract all\n"
+                  f"ext2sim labels on\next2sim\n{res}ext2spice lvs\next2spice cthresh 0\n{eon}"
+                  f"ext2spice -o {t}.pex.spice\nquit -noprompt\n")
+        d = workdir / t
+        run_magic(script, d, "pex")
+        p = d / f"{t}.pex.spice"
+        if not p.exists():
+            raise ToolError(f"Magic PEX of {t} wrote no netlist; see {d}/pex.log")
+        return t, p.resolve()
+    with ThreadPoolExecutor(max_workers=jobs) as ex:
+        return dict(ex.map(one, tops))
