@@ -37,6 +37,7 @@ class RetargetError(RuleError):
 # layers a standard cell may carry beyond LAYERS (kit text/boundary purposes)
 EXTRA_OK = {(83, 44): "text (cell name)", (236, 0): "hd boundary"}
 REEMIT = {"diff", "nwell", "areaid.standardc", "prBoundary", "lvtn", "hvtp"}
+RAIL_LAYERS = {"met1", "li1", "mcon", "met1.pin"}
 
 
 @dataclass
@@ -171,8 +172,6 @@ def extract(ly: db.Layout, cell: db.Cell, t: Template) -> Extracted:
     l2n.extract_netlist()
     circ = l2n.netlist().circuit_by_name(cell.name)
     pins = {}
-    for s in cell.each_shape(ly.layer(*LAYERS["li1.label"])) if False else []:
-        pass
     for lname in ("li1.label", "met1.label", "met2.label"):
         for s in db.RecursiveShapeIterator(ly, cell, ly.layer(*LAYERS[lname])).each():
             if s.shape().is_text():
@@ -264,6 +263,14 @@ def retarget_cell(ly: db.Layout, cell: db.Cell, src: Template, dst: Template, ou
         while not it.at_end():
             sh = it.shape()
             tr = it.trans()
+            # rail shapes (met1/li1/mcon wholly inside a rail) are redrawn by the frame at the
+            # target's contact pitch; carrying the source's over would double the contacts
+            if lname in RAIL_LAYERS and not sh.is_text():
+                b = sh.bbox().transformed(tr).to_dtype(dbu)
+                if any(b.bottom >= y - hw - 1e-6 and b.top <= y + hw + 1e-6
+                       for y, hw in ((0.0, src.rail_met1_width / 2), (src.height, src.rail_met1_width / 2))):
+                    it.next()
+                    continue
             if sh.is_text():
                 tt = sh.text.transformed(tr)
                 p = tt.trans.disp
@@ -273,15 +280,6 @@ def retarget_cell(ly: db.Layout, cell: db.Cell, src: Template, dst: Template, ou
             it.next()
     if has_pads:
         pc.box(oc, "npc", 0, dst.npc.lo, width, dst.npc.hi)
-    # de-duplicate the rails the frame drew again over the mapped ones
-    for lname in ("met1", "li1", "mcon", "met1.pin"):
-        lay = out.layer(*LAYERS[lname])
-        r = db.Region(oc.shapes(lay))
-        if lname in ("mcon",):
-            r = db.Region([p for p in {q.to_s(): q for q in r.each()}.values()])
-            oc.shapes(lay).clear(); oc.shapes(lay).insert(r)
-        else:
-            oc.shapes(lay).clear(); oc.shapes(lay).insert(r.merged())
     report = dict(cell=cell.name, new=name, area_old=round(ex.width * src.height, 4),
                   area_new=round(width * dst.height, 4), width=round(width, 4),
                   devices=len(ex.devices), strips=len(ex.strips), pins=sorted(ex.pins),

@@ -104,3 +104,22 @@ def test_cannot_fit(tmp_path, lib272):
 def test_cli_reports_error(tmp_path, lib272, capsys):
     rc = cli(["retarget", str(lib272), "--from", "t272", "--to", "t999", "--all", "-o", str(tmp_path / "x.gds")])
     assert rc == 2 and "unknown template 't999'" in capsys.readouterr().err
+
+
+def test_rail_contacts_redrawn_once(tmp_path, lib272):
+    """Rail mcons off the target pitch are dropped and redrawn, not doubled (ct.1_b)."""
+    def fn(ly):
+        c = ly.cell("ostrack_t272__inv_1")
+        m = c.shapes(ly.layer(*LAYERS["mcon"]))
+        for s in list(m.each()):
+            b = s.dbox
+            if b.top <= 0.1 or b.bottom >= 2.62:
+                m.erase(s); m.insert(b.moved(0.1, 0))
+    g = _edit(lib272, tmp_path / "rc.gds", fn)
+    out = tmp_path / "o.gds"
+    retarget.retarget_gds(g, T272, T408, out, cells=["ostrack_t272__inv_1"], log=lambda *_: None)
+    ly = _load(out)
+    rail = [s.dbox for s in ly.top_cell().shapes(ly.layer(*LAYERS["mcon"])).each()
+            if s.dbox.top <= 0.1 or s.dbox.bottom >= 3.98]
+    xs = sorted(round(b.left, 3) for b in rail)
+    assert len(xs) == 6 and all(round((x - 0.145) / 0.46, 6) % 1 == 0 for x in xs)

@@ -102,3 +102,35 @@ def devicefree(layout_spice: Path, ref_spice: Path) -> dict:
     if problems:
         return {"match": False, "result": "device-free LVS: " + "; ".join(problems)}
     return {"match": True, "result": "Circuits match uniquely. (device-free: ports and ties)"}
+
+
+def apply_shorts(ref: Path, layout_spice: Path, out: Path) -> Path:
+    """A schematic may state ties it makes through a tap ('* shorts: VGND=VNB'). Magic then
+    extracts one port per tied pair, named by one member; rewrite the reference so each
+    class uses that member's name and appears once. Without a shorts line, ref is returned."""
+    text = Path(ref).read_text()
+    _, _, shorts = _subckt(text)
+    if not shorts:
+        return Path(ref)
+    lports, _, _ = _subckt(Path(layout_spice).read_text())
+    ren = {}
+    for cls in shorts:
+        keep = [p for p in lports if p in cls] or sorted(cls)
+        for p in cls:
+            if p != keep[0]:
+                ren[p] = keep[0]
+    lines = []
+    for ln in text.splitlines():
+        w = ln.split()
+        if ln.strip().lower().startswith(".subckt"):
+            seen, ports = set(), []
+            for p in (ren.get(x, x) for x in w[2:]):
+                if p not in seen:
+                    seen.add(p); ports.append(p)
+            ln = " ".join(w[:2] + ports)
+        elif ln.strip() and not ln.lstrip().startswith(("*", ".")):
+            ln = " ".join(ren.get(x, x) for x in w)
+        lines.append(ln)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text("\n".join(lines) + "\n")
+    return out

@@ -124,6 +124,7 @@ def run_lvs(t, build, gds=None, names=None, log=print, schematics: Path | None =
         elif lvs._subckt(ref.read_text())[1] == 0:
             res[k] = lvs.devicefree(nets[n], ref)
         else:
+            ref = lvs.apply_shorts(ref, nets[n], wd / f"{k}.ref.cdl")
             res[k] = lvs.netgen(nets[n], n, [ref], k, wd, n)
         log(f"[lvs] {t.name} {n}: {res[k]['result']}")
     return res
