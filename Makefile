@@ -66,3 +66,6 @@ report:
 
 clean:
 	rm -rf build
+
+# per-issue targets (level-shifter benches, P&R, characterisation) live in mk/
+-include $(wildcard mk/*.mk)
