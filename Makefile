@@ -12,7 +12,7 @@ export TMPDIR ?= /tmp
 
 SOURCES := $(shell find ostrack schematics -name '*.py' -o -name '*.yaml' -o -name '*.cdl' 2>/dev/null)
 
-.PHONY: all setup build views test drc lvs damage viewcheck unit report clean bench-retarget
+.PHONY: all setup build views test drc lvs pex kitxor damage viewcheck unit report clean bench-retarget
 all: setup build
 
 setup: $(VENV)/.ok
@@ -44,6 +44,8 @@ drc: $(TEMPLATES:%=drc-%)
 lvs: $(TEMPLATES:%=lvs-%)
 damage: $(TEMPLATES:%=damage-%)
 viewcheck: $(TEMPLATES:%=viewcheck-%)
+pex: $(TEMPLATES:%=pex-%)
+kitxor: $(TEMPLATES:%=kitxor-%)
 drc-%: build/ostrack_%/.built
 	$(PY) -m ostrack.verify.signoff drc -t $* -j 1
 lvs-%: build/ostrack_%/.built
@@ -52,10 +54,14 @@ damage-%: build/ostrack_%/.built
 	$(PY) -m ostrack.verify.damage -t $*
 viewcheck-%: build/ostrack_%/.built
 	$(PY) -m ostrack.verify.viewcheck -t $*
+pex-%: build/ostrack_%/.built
+	$(PY) -m ostrack.verify.pex -t $*
+kitxor-%: build/ostrack_%/.built
+	$(PY) -m ostrack.verify.lookalike -t $*
 unit: $(VENV)/.ok
 	$(PY) -m pytest -q tests
 
-signoff-steps: drc lvs damage viewcheck unit
+signoff-steps: drc lvs pex kitxor damage viewcheck unit
 
 test: build
 	$(MAKE) -k -j$(JOBS) signoff-steps; rc=$$?; \

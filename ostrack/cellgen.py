@@ -449,11 +449,11 @@ class Composer:
 
 
 def frame(c: db.Cell, t: Template, W: float, npc: bool = True, hvtp: bool = False,
-          implants: bool = True) -> None:
+          implants: bool = True, li1_rails: bool = True) -> None:
     """Rails, wells, implant bands, boundary and the power labels of one row cell."""
     H = t.height
-    pc.rail(c, 0.0, 0.0, W, t.rail_met1_width, t.rail_li1_width, t.rail_mcon_pitch)
-    pc.rail(c, H, 0.0, W, t.rail_met1_width, t.rail_li1_width, t.rail_mcon_pitch)
+    pc.rail(c, 0.0, 0.0, W, t.rail_met1_width, t.rail_li1_width, t.rail_mcon_pitch, li1_rails)
+    pc.rail(c, H, 0.0, W, t.rail_met1_width, t.rail_li1_width, t.rail_mcon_pitch, li1_rails)
     pc.box(c, "nwell", -t.nwell_overhang, t.nwell.lo, W + t.nwell_overhang, t.nwell.hi)
     if implants:
         pc.box(c, "nsdm", 0, t.nsdm.lo, W, t.nsdm.hi)

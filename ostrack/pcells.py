@@ -233,9 +233,12 @@ def tap(cell: db.Cell, kind: str, x_um: float, y_lo_um: float, y_hi_um: float,
 
 
 def rail(cell: db.Cell, y_um: float, x1_um: float, x2_um: float, met1_width_um: float,
-         li1_width_um: float, mcon_pitch_um: float) -> None:
-    """A power rail: met1 and li1 centred on y, joined by mcons at the site pitch."""
+         li1_width_um: float, mcon_pitch_um: float, li1: bool = True) -> None:
+    """A power rail: met1 and li1 centred on y, joined by mcons at the site pitch
+    (li1=False: met1 only, for cells with nothing on li1 to feed)."""
     box(cell, "met1", x1_um, y_um - met1_width_um / 2, x2_um, y_um + met1_width_um / 2)
+    if not li1:
+        return
     box(cell, "li1", x1_um, y_um - li1_width_um / 2, x2_um, y_um + li1_width_um / 2)
     x = x1_um + mcon_pitch_um / 2
     while x + MCON / 2 <= x2_um + 1e-9:
