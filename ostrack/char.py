@@ -6,7 +6,8 @@ Method (see docs/characterisation.md):
   * one ngspice run per (cell, input pin, sensitising vector) sweeps every slew x load
     point in a `.control` loop (`alter` of the input PWL/pulse source and the load cap);
     each point is one transient with an input rise then fall, with an adaptive window
-    that grows until the output has settled within 0.5 % of its rail;
+    that grows until the output has settled (within 0.5 % of VDD of its rail, or on a
+    plateau beyond the slew threshold);
   * one ngspice run per cell does all leakage states (`op` per input state);
   * thresholds follow the kit's hd Liberty: delay 50 % -> 50 %, transition 20 % -> 80 %
     (slew_derate 1.0), input ramps are linear with their 20-80 % time equal to the index;
@@ -37,10 +38,10 @@ from . import spice
 # thresholds (fractions of the swing) - match sky130_fd_sc_hd Liberty headers
 DELAY_TH = 0.5
 SLEW_LO, SLEW_HI = 0.2, 0.8
-SETTLE_TOL = 0.005          # output must be within 0.5 % of its rail at each window end
+SETTLE_TOL = 0.005          # output within 0.5 % of VDD of its rail (or on a plateau) at window ends
 SIM_OPTIONS = ".options gmin=1e-15 abstol=1e-15 reltol=1e-6 method=gear"  # notes section 8
 STEPS_PER_WINDOW = 500       # max time step = window / STEPS_PER_WINDOW
-MAX_GROW = 10                # window grows x4 at most this many times per point
+MAX_GROW = 12                # window grows x4 at most this many times per point
 
 
 # ---------------------------------------------------------------------------------------
@@ -353,9 +354,9 @@ def arc_deck(spec: CellSpec, corner: Corner, case: ArcCase, slews: list[float],
     o = f"out_{case.out}"
     i = f"in_{case.pin}"
     r1, r2 = ("rise", "fall") if case.positive else ("fall", "rise")   # output edges 1, 2
-    v_start = 0.0 if case.positive else vout          # output before edge 1
-    v_mid = vout - v_start                            # output after edge 1
     tol = SETTLE_TOL * vout
+    v_start = 0.0 if case.positive else vout          # rail before edge 1
+    v_mid = vout - v_start                            # rail after edge 1
     body = ["let w = %s" % _num((4.0 * slews[0] / (SLEW_HI - SLEW_LO) + (1.0 if vout < 1 else 0.05)) * 1e-9)]
     body.append("let wrow = w")
     for a, s in enumerate(slews):
@@ -366,7 +367,7 @@ def arc_deck(spec: CellSpec, corner: Corner, case: ArcCase, slews: list[float],
             body += [
                 f"alter cl_{case.out} {_num(c * 1e-12)}",
                 "let ok = 0", "let tries = 0",
-                f"while ok = 0 & tries < {MAX_GROW}",
+                f"while ok = 0 and tries lt {MAX_GROW}",
                 f"  let tr = {_num(tr)}",
                 "  let td = tr/10",
                 "  let e1 = td+tr+w", "  let tstop = 2*(tr+w)+td", "  let tmax = w/%d" % STEPS_PER_WINDOW,
@@ -375,7 +376,17 @@ def arc_deck(spec: CellSpec, corner: Corner, case: ArcCase, slews: list[float],
                 "  let te1 = e1-w/50", "  let te2 = tstop-w/50", "  let vx1 = 1e99", "  let vx2 = 1e99",
                 f"  meas tran vx1 find v({o}) at=$&te1",
                 f"  meas tran vx2 find v({o}) at=$&te2",
-                f"  if abs(vx1-{_num(v_mid)}) < {_num(tol)} & abs(vx2-{_num(v_start)}) < {_num(tol)}",
+                "  let th1 = e1-w/2", "  let th2 = tstop-w/2", "  let vh1 = 1e99", "  let vh2 = 1e99",
+                f"  meas tran vh1 find v({o}) at=$&th1",
+                f"  meas tran vh2 find v({o}) at=$&th2",
+                # settled = at the rail, or on a plateau (moved < tol/5 over the last half window)
+                # beyond the slew threshold: a ratioed output (e.g. 97 % of VDD) is accepted
+                # (`<`, `|` in a `let` are shell redirections in ngspice: use lt/or/and)
+                f"  let ok1 = abs(vx1-{_num(v_mid)}) lt {_num(tol)} or (abs(vx1-vh1) lt {_num(tol / 5)}"
+                f" and abs(vx1-{_num(v_mid)}) lt {_num(SLEW_LO * vout)})",
+                f"  let ok2 = abs(vx2-{_num(v_start)}) lt {_num(tol)} or (abs(vx2-vh2) lt {_num(tol / 5)}"
+                f" and abs(vx2-{_num(v_start)}) lt {_num(SLEW_LO * vout)})",
+                "  if ok1 and ok2",
                 "    let ok = 1",
                 "  else",
                 "    let w = w*4",
@@ -383,6 +394,9 @@ def arc_deck(spec: CellSpec, corner: Corner, case: ArcCase, slews: list[float],
                 "  let tries = tries+1",
                 "end",
             ]
+            # a point that never settles ends the run at once (reported by _run_job)
+            body += ["if ok = 0", f"  let {tag}_ok = 0", f"  let {tag}_w = w", f"  print {tag}_ok",
+                     f"  print {tag}_w", "  quit", "end"]
             if b == 0:
                 body.append("let wrow = w")
             meas = [
@@ -454,6 +468,14 @@ class _Job:
 
 
 def _run_job(job: _Job):
+    import time
+    t0 = time.monotonic()
+    j, r = _run_job_inner(job)
+    r["_seconds"] = time.monotonic() - t0
+    return j, r
+
+
+def _run_job_inner(job: _Job):
     wd = Path(job.workdir)
     if job.kind == "leak":
         states = _leak_states(job.spec)
@@ -461,7 +483,17 @@ def _run_job(job: _Job):
         return job, {"states": states, "w": [res[f"lk{k}"] for k in range(len(states))]}
     deck = arc_deck(job.spec, job.corner, job.case, list(job.slews), list(job.loads))
     res = spice.run(deck, wd, name="arc", timeout_s=3600)
+    log = (wd / "arc.log").read_text(errors="replace")
+    if "No such file or directory" in log:   # a control line ngspice took as a redirection
+        raise spice.SpiceError(f"{job.label()}: ngspice control script error (see {wd}/arc.log)")
     n, m = len(job.slews), len(job.loads)
+    for a in range(n):
+        for b in range(m):
+            if res.get(f"p{a}_{b}_ok") == 0:
+                raise spice.SpiceError(
+                    f"{job.label()} @ {job.corner.name}: output did not settle within "
+                    f"{100 * SETTLE_TOL:g} % of VDD of its rail or on a plateau at slew {job.slews[a]} ns load {job.loads[b]} pF "
+                    f"(window grown to {res.get(f'p{a}_{b}_w', 0):.3g} s; see {wd}/arc.log)")
     out = {}
     for q in ("d1", "d2", "t1", "t2", "e1", "e2", "q1", "q2", "ok", "w"):
         tab = [[None] * m for _ in range(n)]
@@ -473,11 +505,6 @@ def _run_job(job: _Job):
                                            f"{job.slews[a]} ns load {job.loads[b]} pF (see {wd}/arc.log)")
                 tab[a][b] = v
         out[q] = tab
-    for a in range(n):
-        for b in range(m):
-            if out["ok"][a][b] != 1:
-                raise spice.SpiceError(f"{job.label()}: output did not settle at slew {job.slews[a]} "
-                                       f"load {job.loads[b]} (window {out['w'][a][b]:.3g} s)")
     return job, out
 
 
@@ -497,14 +524,14 @@ def _run_jobs(jobs: list[_Job], n_proc: int, quiet: bool = False) -> list:
         for k, j in enumerate(jobs, 1):
             results.append(_run_job(j))
             if not quiet:
-                print(f"[char] {j.label()} {k}/{n}", flush=True)
+                print(f"[char] {j.label()} {k}/{n} ({results[-1][1]['_seconds']:.1f} s)", flush=True)
         return results
     ctx = mp.get_context("fork")
     with ctx.Pool(min(n_proc, n), initializer=_workers_init) as pool:
         for k, r in enumerate(pool.imap_unordered(_run_job, jobs), 1):
             results.append(r)
             if not quiet:
-                print(f"[char] {r[0].label()} {k}/{n}", flush=True)
+                print(f"[char] {r[0].label()} {k}/{n} ({r[1]['_seconds']:.1f} s)", flush=True)
     return results
 
 
@@ -682,7 +709,7 @@ def _header(corner: Corner, slews, loads, cells) -> str:
         " * units: time ns, cap pF, leakage nW, internal energy pJ (= V x pF).",
         " * internal_power = supply energy over the edge window - leakage - C_load*V^2/2 (kit split);",
         " * input capacitance = input-source charge during the input ramp / swing (middle slew, smallest load).",
-        f" * {SIM_OPTIONS[1:]}; max step = window/{STEPS_PER_WINDOW}; settle to {100 * SETTLE_TOL:g} % of rail.",
+        f" * {SIM_OPTIONS[1:]}; max step = window/{STEPS_PER_WINDOW}; settled = within {100 * SETTLE_TOL:g} % of VDD of the rail or flat over the last half window.",
         " */", ""])
 
 
