@@ -159,8 +159,12 @@ def run(t, build, log=print) -> dict:
 
     for tag, check, key, fn, args in CASES:
         # control first: the undamaged cell must pass the same check, else "caught" means nothing
-        ctl = one(f"control_{tag}", check.replace("lvs_sch", "lvs"), key, noop, ())
-        got = one(tag, check, key, fn, args)
+        try:
+            ctl = one(f"control_{tag}", check.replace("lvs_sch", "lvs"), key, noop, ())
+            got = one(tag, check, key, fn, args)
+        except (OSError, ValueError, RuntimeError) as e:
+            res[tag] = dict(check=check, cell=key, caught=False, detail=f"could not run: {e}")
+            continue
         caught = ctl["clean"] and got["fail"]
         detail = got["detail"] if ctl["clean"] else f"control failed: {ctl['detail']}"
         res[tag] = dict(check=got["check"], cell=key, caught=caught, detail=detail)
