@@ -37,7 +37,20 @@ TD = 1e-6              # first A rise
 TEDGE = 1e-9           # input rise/fall time
 PASS_HI = 0.9          # fraction of VDDH
 PASS_LO = 0.1
-CORNERS = (("tt", 27.0), ("sf", -25.0), ("fs", 125.0))
+# Corners are (kit model section, temperature). The paper's worst case is slow n-MOS / fast p-MOS at
+# -25 C and its opposite fast n / slow p at 125 C. In this kit's `combined` (and legacy ngspice)
+# library the parameters of section `fs` are the slow-n / fast-p ones (nfet vth0 +27 mV, u0 -5 %;
+# pfet |vth0| -37 mV, u0 +10 %) although the file's header comment calls `sf` "Slow N/Fast P"; the
+# measured currents agree with the parameters (nfet_01v8 at VGS = 0.4 V: sf 8.3 nA, tt 1.6 nA,
+# fs 0.30 nA per um at 27 C). So the paper's corners are the kit's fs @ -25 C and sf @ 125 C. The
+# literal section names (sf @ -25 C, fs @ 125 C) are run too, for the primary DUT ("LITERAL").
+CORNERS = (("tt", 27.0), ("fs", -25.0), ("sf", 125.0))
+LITERAL = (("sf", -25.0), ("fs", 125.0))
+CORNER_MEANING = {("tt", 27.0): "typical, 27 C",
+                  ("fs", -25.0): "slow n / fast p, -25 C (paper's worst case)",
+                  ("sf", 125.0): "fast n / slow p, 125 C (paper's opposite corner)",
+                  ("sf", -25.0): "fast n / slow p, -25 C (section named sf, literal)",
+                  ("fs", 125.0): "slow n / fast p, 125 C (section named fs, literal)"}
 OPTIONS = ".options gmin=1e-15 abstol=1e-15 reltol=1e-6 method=gear"
 MAXSTEP = 20e-9
 ROLES = ("A", "VDDL", "VGND", "VNB", "VPB", "VPWR", "X")
@@ -185,7 +198,8 @@ def bench_deck(dut: Dut, corner: str, temp: float, vddl: float, maxstep: float =
         c += ["op",
               f"let ps0 = -{VDDH}*i(vhs0) - {vddl}*i(vls0)",
               f"let ps1 = -{VDDH}*i(vhs1) - {vddl}*i(vls1)",
-              "print ps0", "print ps1", "destroy all"]
+              "let xs0v = v(xs0)", "let xs1v = v(xs1)",
+              "print ps0", "print ps1", "print xs0v", "print xs1v", "destroy all"]
     c += ["save v(a) v(x) i(vh) i(vl) i(va)",
           f"tran 0.1n {tend:.6g} 0 {maxstep:.6g}",
           f"meas tran tdr trig v(a) val={vddl / 2} td={t1 - 10e-9:.6g} rise=1 "
@@ -248,8 +262,13 @@ def evaluate(v: dict, vddl: float) -> dict:
         r["e_fJ"] = r["eh_fJ"] + r["el_fJ"]
     r["ea_fJ"] = v["ea"] * 1e15 / 2 if v.get("ea") is not None else math.nan
     if v.get("ps0") is not None:
-        r["ps0_pW"] = v["ps0"] * 1e12
-        r["ps1_pW"] = v["ps1"] * 1e12
+        # the .op of a bistable stage may land in the wrong (contending) state: only report the
+        # static power when the resting copies hold the right output levels
+        okst = (v.get("xs0v") is not None and v["xs0v"] <= lo and v.get("xs1v") is not None
+                and v["xs1v"] >= hi)
+        r["static_ok"] = okst
+        r["ps0_pW"] = v["ps0"] * 1e12 if okst else math.nan
+        r["ps1_pW"] = v["ps1"] * 1e12 if okst else math.nan
         r["ps_pW"] = (r["ps0_pW"] + r["ps1_pW"]) / 2
     return r
 
@@ -277,37 +296,44 @@ def _pool_map(fn, items, jobs):
         yield from pool.imap_unordered(fn, items)
 
 
-def run_bench(duts, corners=CORNERS, vddl=0.4, jobs=2, workroot="build/ls",
-              maxstep=MAXSTEP, static=True, quiet=False):
+def _cname(corner: str, temp: float) -> str:
+    return f"{corner}@{temp:g}"
+
+
+def run_bench(cases, vddl=0.4, jobs=2, workroot="build/ls", maxstep=MAXSTEP, static=True,
+              quiet=False):
+    """cases: list of (Dut, model section, temperature). Rows come back in the order of cases."""
     items = [(d, c, t, vddl, maxstep, static,
-              str(Path(workroot) / f"bench_{d.label}_{c}_{vddl:g}_{maxstep * 1e9:g}ns"))
-             for d in duts for c, t in corners]
+              str(Path(workroot) / f"bench_{d.label}_{_cname(c, t)}_{vddl:g}_{maxstep * 1e9:g}ns"))
+             for d, c, t in cases]
+    order = {(d.label, c, t): i for i, (d, c, t) in enumerate(cases)}
     out = []
     for r in _pool_map(_job, items, jobs):
         if not quiet:
+            tag = f"{r['dut']:>14} {_cname(r['corner'], r['temp']):>7} VDDL={r['vddl']:.3f}"
             if "error" in r:
-                log(f"{r['dut']:>14} {r['corner']}: ERROR {r['error']}")
+                log(f"{tag} ERROR {r['error']}")
             else:
-                log(f"{r['dut']:>14} {r['corner']:>2} VDDL={r['vddl']:.3f} "
-                    f"{'PASS' if r['pass_'] else 'FAIL'} td={r['td_ns']:.2f} ns "
+                log(f"{tag} {'PASS' if r['pass_'] else 'FAIL'} td={r['td_ns']:.2f} ns "
                     f"E={r.get('e_fJ', math.nan):.1f} fJ ({r['runtime_s']} s)")
         out.append(r)
-    key = {d.label: i for i, d in enumerate(duts)}
-    cidx = {c: i for i, (c, _) in enumerate(corners)}
-    return sorted(out, key=lambda r: (key[r["dut"]], cidx[r["corner"]]))
+    return sorted(out, key=lambda r: order[(r["dut"], r["corner"], r["temp"])])
 
 
 # ----------------------------------------------------------------------------- minvddl
+MINV_LO, MINV_HI, MINV_RES = 0.05, 1.2, 0.005
+
+
 def _minvddl_job(args):
+    """Bisection for the lowest VDDL that passes the ls-bench criterion (static copies off)."""
     dut, corner, temp, lo, hi, res, workdir = args
     t0 = time.time()
     def ok(v):
-        r = _job((dut, corner, temp, v, MAXSTEP, False, workdir))
-        return r["pass_"]
-    n = 0
+        return _job((dut, corner, temp, v, MAXSTEP, False, workdir))["pass_"]
+    base = dict(dut=dut.label, corner=corner, temp=temp)
     if not ok(hi):
-        return dict(dut=dut.label, corner=corner, temp=temp, minvddl=math.nan, sims=1,
-                    note=f"fails at {hi} V", runtime_s=round(time.time() - t0, 1))
+        return dict(base, minvddl=math.nan, sims=1, note=f"fails at {hi} V",
+                    runtime_s=round(time.time() - t0, 1))
     n = 1
     while hi - lo > res:
         mid = round((lo + hi) / 2, 4)
@@ -316,21 +342,20 @@ def _minvddl_job(args):
             hi = mid
         else:
             lo = mid
-    return dict(dut=dut.label, corner=corner, temp=temp, minvddl=hi, sims=n,
-                note=f"bisection [{lo:.4f},{hi:.4f}]", runtime_s=round(time.time() - t0, 1))
+    return dict(base, minvddl=hi, sims=n, note=f"fails at {lo:.4f} V, passes at {hi:.4f} V",
+                runtime_s=round(time.time() - t0, 1))
 
 
-def run_minvddl(duts, corners=CORNERS, lo=0.05, hi=0.6, res=0.005, jobs=2, workroot="build/ls"):
-    items = [(d, c, t, lo, hi, res, str(Path(workroot) / f"minvddl_{d.label}_{c}"))
-             for d in duts for c, t in corners]
+def run_minvddl(cases, lo=MINV_LO, hi=MINV_HI, res=MINV_RES, jobs=2, workroot="build/ls"):
+    items = [(d, c, t, lo, hi, res, str(Path(workroot) / f"minvddl_{d.label}_{_cname(c, t)}"))
+             for d, c, t in cases]
+    order = {(d.label, c, t): i for i, (d, c, t) in enumerate(cases)}
     out = []
     for r in _pool_map(_minvddl_job, items, jobs):
-        log(f"minvddl {r['dut']:>14} {r['corner']:>2}: {r['minvddl']:.3f} V "
+        log(f"minvddl {r['dut']:>14} {_cname(r['corner'], r['temp']):>7}: {r['minvddl']:.3f} V "
             f"({r['sims']} sims, {r['runtime_s']} s)")
         out.append(r)
-    key = {d.label: i for i, d in enumerate(duts)}
-    cidx = {c: i for i, (c, _) in enumerate(corners)}
-    return sorted(out, key=lambda r: (key[r["dut"]], cidx[r["corner"]]))
+    return sorted(out, key=lambda r: order[(r["dut"], r["corner"], r["temp"])])
 
 
 # ----------------------------------------------------------------------------- Monte Carlo
@@ -457,83 +482,143 @@ def _f(x, fmt="{:.1f}"):
     return "-" if math.isnan(v) else fmt.format(v)
 
 
+def _corner_label(c, t) -> str:
+    return f"{c} {float(t):g} C"
+
+
+def _is_true(x) -> bool:
+    return str(x) == "True"
+
+
 def write_report(outdir: Path = LSDIR, md: Path = REPORTS / "level-shifters.md") -> None:
     bench = read_csv(outdir / "bench.csv")
     conv = read_csv(outdir / "convergence.csv")
     mv = read_csv(outdir / "minvddl.csv")
     mcs = read_csv(outdir / "mc_summary.csv")
     meta = read_csv(outdir / "runtime.csv")
+    main_c = {(c, float(t)) for c, t in CORNERS}
     L = ["# Level shifters: bench results", "",
-         "Generated by `ostrack/lsbench.py` (`make ls-bench minvddl mc`); do not edit by hand.",
-         "Circuits and readings of the paper: `docs/level-shifters.md`. Pre-layout (schematics) "
-         "unless the netlist column says otherwise.", "",
-         f"Conditions: VDDH {VDDH} V, 100 kHz square input from an ideal source at VDDL "
-         f"(1 ns edges), load 20 minimum inverters at VDDH (n/p W 0.42 L 0.15 um) on a separate "
-         "supply, combined SKY130 models, " + OPTIONS.replace(".options ", "") +
-         f", max step {MAXSTEP * 1e9:g} ns.",
-         f"Pass: v(X) >= {PASS_HI:.0%} of VDDH at the end of every high half period and <= "
-         f"{PASS_LO:.0%} at the end of every low one (two periods), both 50 % delays measured.",
-         "Delay: 50 % of A to 50 % of X, second period. Energy per transition: supply charge over "
-         "one full period x supply voltage / 2, VDDH and VDDL pins of the shifter separately "
-         "(E = E_H + E_L; the load inverters' own supply is not counted, the charge into their "
-         "gates is). E_A: energy the ideal input source delivers into pin A (not in E). "
-         "Static power: `.op` of two resting copies, A = 0 and A = VDDL, both supplies.", ""]
+         "Generated by `ostrack/lsbench.py` (`make ls-bench minvddl mc`); do not edit by hand. "
+         "Circuits, sizing and the readings of the paper: `docs/level-shifters.md`. "
+         "Netlists: `schematics/` (pre-layout) unless the netlist column says otherwise.", "",
+         "**Conditions.** VDDH 1.8 V; 100 kHz square input from an ideal source at VDDL, 1 ns edges; "
+         "load 20 minimum inverters at VDDH (n/p W 0.42 L 0.15 um, one m=20 pair) on their own supply; "
+         "SKY130 `combined` models; `" + OPTIONS.replace(".options ", "") +
+         f"`, max step {MAXSTEP * 1e9:g} ns; two periods simulated, figures from the second.", "",
+         f"**Pass** (rail to rail): v(X) >= {PASS_HI:.0%} of VDDH ({PASS_HI * VDDH:.2f} V) at the end of "
+         f"every high half period and <= {PASS_LO:.0%} ({PASS_LO * VDDH:.2f} V) at the end of every "
+         "low one (10 ns before the next input edge, both periods), and both 50 % delays measured.", "",
+         "**Figures.** Delay: 50 % of A (VDDL/2) to 50 % of X (0.9 V). Energy per transition: the "
+         "shifter's supply charge over one full period x supply voltage / 2, VDDH and VDDL pins "
+         "separately, E = E_H + E_L (the load inverters' own supply is not counted, the charge into "
+         "their gates is). E_A: energy the ideal source puts into pin A (not in E). Static power: "
+         "`.op` of two resting copies (A = 0 and A = VDDL), both supplies; '-' if a copy rests in "
+         "the wrong state.", "",
+         "**Corners.** The paper's corners are typical 27 C, slow n / fast p at -25 C and fast n / "
+         "slow p at 125 C. In this kit those are the model sections **fs** @ -25 C and **sf** @ "
+         "125 C: the parameters (and measured currents) of section `fs` are slow-n/fast-p, although "
+         "the library's header comment names `sf` \"Slow N/Fast P\". The literal section names "
+         "(sf @ -25 C, fs @ 125 C) are run for lssa_1 as well, marked *literal*.", ""]
     if bench:
         L += ["## ls-bench, VDDL 0.4 V -> VDDH 1.8 V", "",
               "| DUT | corner | pass | t_rise ns | t_fall ns | t_mean ns | E_H fJ | E_L fJ | E fJ | E_A fJ | P_stat A=0 pW | P_stat A=1 pW | netlist |",
               "|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
         for r in bench:
-            L.append(f"| {r['dut']} | {r['corner']} {_f(r['temp'], '{:.0f}')} C | "
-                     f"{'PASS' if r['pass_'] == 'True' else 'FAIL'} | {_f(r.get('tdr_ns'), '{:.2f}')} | "
-                     f"{_f(r.get('tdf_ns'), '{:.2f}')} | {_f(r.get('td_ns'), '{:.2f}')} | "
+            lit = "" if (r["corner"], float(r["temp"])) in main_c else " *literal*"
+            L.append(f"| {r['dut']} | {_corner_label(r['corner'], r['temp'])}{lit} | "
+                     f"{'PASS' if _is_true(r['pass_']) else '**FAIL**'} | {_f(r.get('tdr_ns'), '{:.1f}')} | "
+                     f"{_f(r.get('tdf_ns'), '{:.1f}')} | {_f(r.get('td_ns'), '{:.1f}')} | "
                      f"{_f(r.get('eh_fJ'))} | {_f(r.get('el_fJ'), '{:.2f}')} | {_f(r.get('e_fJ'))} | "
                      f"{_f(r.get('ea_fJ'), '{:.2f}')} | {_f(r.get('ps0_pW'), '{:.3g}')} | "
                      f"{_f(r.get('ps1_pW'), '{:.3g}')} | {r.get('netlist', '')} |")
-        L += ["", f"Paper (Lanuzza et al., 180 nm, measured, 0.4 -> 1.8 V): delay {PAPER['delay_ns']} ns, "
-              f"E {PAPER['energy_fJ']:.0f} fJ (1000-run MC post-layout mean), static < {PAPER['static_pW']:.0f} pW.", ""]
+        L += ["", "Energy and delay of a FAIL row are what the simulation gave, not a valid figure.", ""]
+    # side by side
+    if bench:
+        duts = list(dict.fromkeys(r["dut"] for r in bench))
+        def get(d, c, t, k):
+            r = next((r for r in bench if r["dut"] == d and r["corner"] == c and float(r["temp"]) == t), None)
+            if not r:
+                return "-"
+            v = _f(r.get(k), "{:.3g}")
+            return v if _is_true(r["pass_"]) or k.startswith("ps") else f"({v}, fails)"
+        def allpass(d):
+            rs = [r for r in bench if r["dut"] == d and (r["corner"], float(r["temp"])) in main_c]
+            return f"{sum(_is_true(r['pass_']) for r in rs)}/{len(rs)}"
+        def minv(d):
+            rs = [r for r in mv if r["dut"] == d and (r["corner"], float(r["temp"])) in main_c]
+            vals = [float(r["minvddl"]) for r in rs if r.get("minvddl") not in (None, "", "nan")]
+            if not rs:
+                return "-"
+            worst = "> %g V" % MINV_HI if len(vals) < len(rs) else f"{max(vals):.3f} V"
+            tt = next((r for r in rs if r["corner"] == "tt"), None)
+            return f"{_f(tt['minvddl'], '{:.3f}') if tt else '-'} / {worst}"
+        def mcv(d, k):
+            r = next((r for r in mcs if r["dut"] == d and abs(float(r["vddl"]) - 0.3) < 1e-9), None)
+            return _f(r[k], "{:.2f}") if r else "-"
+        L += ["## Side by side (0.4 V -> 1.8 V)", "",
+              "| | " + " | ".join(duts) + " | paper (180 nm, measured) |",
+              "|---|" + "---|" * (len(duts) + 1),
+              "| corners passed (paper's 3) | " + " | ".join(allpass(d) for d in duts) + " | - |",
+              "| delay tt, ns | " + " | ".join(get(d, "tt", 27.0, "td_ns") for d in duts) + f" | {PAPER['delay_ns']} |",
+              "| delay slow-n -25 C, ns | " + " | ".join(get(d, "fs", -25.0, "td_ns") for d in duts) + " | - |",
+              "| energy/transition tt, fJ | " + " | ".join(get(d, "tt", 27.0, "e_fJ") for d in duts) + f" | {PAPER['energy_fJ']:.0f} (MC post-layout mean) |",
+              "| static power tt (mean of A=0/1), pW | " + " | ".join(get(d, "tt", 27.0, "ps_pW") for d in duts) + f" | < {PAPER['static_pW']:.0f} |",
+              "| min VDDL tt / worst corner | " + " | ".join(minv(d) for d in duts) + " | 0.096 V mean, 0.17 V worst chip |",
+              "| MC sigma/mu delay @0.3 V | " + " | ".join(mcv(d, "td_ns_smu") for d in duts) + f" | {PAPER['mc_delay_sigma_mu']} |",
+              "| MC sigma/mu energy @0.3 V | " + " | ".join(mcv(d, "e_fJ_smu") for d in duts) + f" | {PAPER['mc_energy_sigma_mu']} |",
+              ""]
     if conv:
         L += ["### Convergence (max step 20 ns vs 2 ns)", "",
-              "| DUT | corner | max step ns | t_mean ns | E fJ | P_stat pW |", "|---|---|---|---|---|---|"]
+              "| DUT | corner | max step ns | t_rise ns | t_fall ns | E fJ | P_stat pW |", "|---|---|---|---|---|---|---|"]
         for r in conv:
-            L.append(f"| {r['dut']} | {r['corner']} | {_f(r['maxstep_ns'], '{:g}')} | "
-                     f"{_f(r.get('td_ns'), '{:.3f}')} | {_f(r.get('e_fJ'), '{:.2f}')} | "
-                     f"{_f(r.get('ps_pW'), '{:.3g}')} |")
+            L.append(f"| {r['dut']} | {_corner_label(r['corner'], r['temp'])} | {_f(r['maxstep_ns'], '{:g}')} | "
+                     f"{_f(r.get('tdr_ns'), '{:.3f}')} | {_f(r.get('tdf_ns'), '{:.3f}')} | "
+                     f"{_f(r.get('e_fJ'), '{:.3f}')} | {_f(r.get('ps_pW'), '{:.4g}')} |")
         if len(conv) >= 2:
             a, b = conv[0], conv[1]
-            dd = 100 * (float(b["td_ns"]) / float(a["td_ns"]) - 1)
-            de = 100 * (float(b["e_fJ"]) / float(a["e_fJ"]) - 1)
-            L += ["", f"10x smaller max step changes the delay by {dd:+.2f} % and the energy by {de:+.2f} %."]
+            def pc(k):
+                try:
+                    return f"{100 * (float(b[k]) / float(a[k]) - 1):+.2f} %"
+                except (ValueError, ZeroDivisionError):
+                    return "n/a"
+            L += ["", f"A 10x smaller maximum step changes t_rise by {pc('tdr_ns')}, t_fall by "
+                  f"{pc('tdf_ns')} and E by {pc('e_fJ')}."]
         L.append("")
     if mv:
-        L += ["## Minimum VDDL (100 kHz, same pass criterion)", "",
-              "Bisection between 0.05 V and 0.6 V to 5 mV; the reported value is the lowest VDDL "
-              "that passed (the bench above at that VDDL, static copies off). "
-              "A shifter that passes at the upper bound but fails below is assumed monotonic.", "",
-              "| DUT | " + " | ".join(f"{c} {t:.0f} C" for c, t in CORNERS) + " |",
-              "|---|" + "---|" * len(CORNERS)]
+        cs = list(dict.fromkeys((r["corner"], float(r["temp"])) for r in mv))
+        L += ["## Minimum VDDL (100 kHz, ls-bench pass criterion)", "",
+              f"Bisection between {MINV_LO} V and {MINV_HI} V to {MINV_RES * 1e3:g} mV; the value is the "
+              "lowest VDDL that passed the rail-to-rail criterion above (so the delay also fits in the "
+              "5 us half period). Assumes pass/fail is monotonic in VDDL between the bounds.", "",
+              "| DUT | " + " | ".join(_corner_label(c, t) + ("" if (c, t) in main_c else " *literal*") for c, t in cs) + " |",
+              "|---|" + "---|" * len(cs)]
         for d in dict.fromkeys(r["dut"] for r in mv):
             cells = []
-            for c, _ in CORNERS:
-                r = next((r for r in mv if r["dut"] == d and r["corner"] == c), None)
-                cells.append(_f(r["minvddl"], "{:.3f} V") if r else "-")
+            for c, t in cs:
+                r = next((r for r in mv if r["dut"] == d and r["corner"] == c and float(r["temp"]) == t), None)
+                cells.append(("fails at %g V" % MINV_HI if r and r["minvddl"] in ("nan", "") else
+                              _f(r["minvddl"], "{:.3f} V")) if r else "-")
             L.append(f"| {d} | " + " | ".join(cells) + " |")
-        L += ["", f"Paper: 96 mV mean, {PAPER['minvddl_V']} V worst over 10 measured chips (typical conditions).", ""]
+        L += ["", f"Paper (measured, 10 chips, typical conditions): 96 mV mean, {PAPER['minvddl_V']} V worst.", ""]
     if mcs:
         L += ["## Monte Carlo, local mismatch (tt_mm, MC_MM_SWITCH=1), 27 C", "",
-              "| DUT | VDDL V | runs | pass | delay mean ns | delay sigma/mu | E mean fJ | E sigma/mu |",
-              "|---|---|---|---|---|---|---|---|"]
+              "Each run is one copy of the shifter (every finger draws its own mismatch) with its own "
+              "supplies and load, many copies per netlist; one period from the DC state (rise from a long "
+              "low state, fall after 5 us high). Statistics over the runs that pass the rail-to-rail "
+              "criterion.", "",
+              "| DUT | VDDL V | runs | pass | delay mean ns | delay sigma/mu | E mean fJ | E sigma/mu | wall s |",
+              "|---|---|---|---|---|---|---|---|---|"]
         for r in mcs:
-            L.append(f"| {r['dut']} | {r['vddl']} | {r['n']} | {r['n_pass']} | {_f(r['td_ns_mean'], '{:.2f}')} | "
-                     f"{_f(r['td_ns_smu'], '{:.3f}')} | {_f(r['e_fJ_mean'])} | {_f(r['e_fJ_smu'], '{:.3f}')} |")
-        L += ["", f"Paper (4000 runs, VDDL 0.3 V): sigma/mu {PAPER['mc_delay_sigma_mu']} delay, "
-              f"{PAPER['mc_energy_sigma_mu']} energy. Statistics over passing runs only. "
-              "Histogram: `reports/ls/mc_hist.png`.", "",
-              "![MC histogram](ls/mc_hist.png)", ""]
+            L.append(f"| {r['dut']} | {r['vddl']} | {r['n']} | {r['n_pass']} | {_f(r['td_ns_mean'], '{:.1f}')} | "
+                     f"{_f(r['td_ns_smu'], '{:.3f}')} | {_f(r['e_fJ_mean'])} | {_f(r['e_fJ_smu'], '{:.3f}')} | "
+                     f"{r.get('runtime_s', '')} |")
+        L += ["", f"Paper (4000 runs, VDDL 0.3 V): sigma/mu {PAPER['mc_delay_sigma_mu']} (delay), "
+              f"{PAPER['mc_energy_sigma_mu']} (energy).", "", "![MC histogram](ls/mc_hist.png)", ""]
     if meta:
         L += ["## Runtimes", "", "| target | wall s | jobs | host cores |", "|---|---|---|---|"]
         for r in meta:
             L.append(f"| {r['target']} | {r['wall_s']} | {r['jobs']} | {r['cores']} |")
-        L.append("")
+        L += ["", "Measured on a shared host (other jobs running); CI has 2 cores.", ""]
     md.parent.mkdir(parents=True, exist_ok=True)
     md.write_text("\n".join(L) + "\n")
     log(f"wrote {md}")
@@ -560,49 +645,69 @@ def _parse_duts(a) -> list[Dut]:
     return default_duts(a.netlist_dir, kit=a.kit, paper=not a.no_paper)
 
 
+def _parse_corners(spec: str | None):
+    if not spec:
+        return CORNERS
+    out = []
+    for c in spec.split(","):
+        sec, _, t = c.partition("@")
+        if not t:
+            raise SystemExit(f"corner {c!r}: write SECTION@TEMP, e.g. fs@-25")
+        out.append((sec, float(t)))
+    return tuple(out)
+
+
 def main(argv=None) -> int:
-    p = argparse.ArgumentParser(prog="python -m ostrack.lsbench", description=__doc__.split("\n")[0])
+    p = argparse.ArgumentParser(prog="python -m ostrack.lsbench",
+                                description="Level-shifter benches (see module docstring).")
     p.add_argument("target", choices=("ls-bench", "minvddl", "mc", "report"))
-    p.add_argument("--netlist-dir", default=os.environ.get("LS_NETLIST_DIR", "schematics"))
-    p.add_argument("--dut", action="append", help="FILE:SUBCKT[:PORT,PORT,...] (repeatable); "
-                   "default: lssa_1, lsdcvs_1, paper mapping from --netlist-dir")
+    p.add_argument("--netlist-dir", default=os.environ.get("LS_NETLIST_DIR", "schematics"),
+                   help="holds lssa_1.cdl, lsdcvs_1.cdl (and paper/lssa_paper.cdl)")
+    p.add_argument("--dut", action="append", help="FILE:SUBCKT[:PORT,PORT,...] (repeatable; "
+                   "the first is the primary DUT); default: lssa_1, lsdcvs_1, lssa_paper")
     p.add_argument("--no-kit", dest="kit", action="store_false", help="skip the kit's lsbuf_lh")
-    p.add_argument("--no-paper", action="store_true")
+    p.add_argument("--no-paper", action="store_true", help="skip the paper-size mapping")
+    p.add_argument("--no-literal", dest="literal", action="store_false",
+                   help="skip the literal sf@-25 / fs@125 corners for the primary DUT")
     p.add_argument("--vddl", type=float, nargs="+", default=None)
-    p.add_argument("--corners", default="tt,sf,fs")
+    p.add_argument("--corners", default=None, help="SECTION@TEMP,... (default tt@27,fs@-25,sf@125)")
     p.add_argument("--jobs", "-j", type=int, default=min(2, os.cpu_count() or 1))
     p.add_argument("--runs", type=int, default=1000, help="mc: runs per VDDL")
     p.add_argument("--batch", type=int, default=100, help="mc: copies per netlist")
     p.add_argument("--no-convergence", dest="conv", action="store_false")
-    p.add_argument("--out", default=str(LSDIR))
+    p.add_argument("--out", default=str(LSDIR), help="CSV/PNG dir; the .md goes one level up")
     p.add_argument("--work", default="build/ls")
     a = p.parse_args(argv)
     out = Path(a.out)
     out.mkdir(parents=True, exist_ok=True)
     md = out.parent / "level-shifters.md"
-    corners = tuple((c, t) for c, t in CORNERS if c in a.corners.split(","))
+    corners = _parse_corners(a.corners)
     t0 = time.time()
     if a.target == "report":
         write_report(out, md)
         return 0
     duts = _parse_duts(a)
     for d in duts:
-        log(f"DUT {d.label}: {d.subckt} from {d.path.name}, ports {' '.join(d.ports)}")
+        log(f"DUT {d.label}: {d.subckt} from {d.path}, ports {' '.join(d.ports)}")
+    cases = [(d, c, t) for d in duts for c, t in corners]
+    if a.literal and not a.corners:
+        cases += [(duts[0], c, t) for c, t in LITERAL]
     rc = 0
     if a.target == "ls-bench":
         vddl = (a.vddl or [0.4])[0]
-        rows = run_bench(duts, corners, vddl, a.jobs, a.work)
+        rows = run_bench(cases, vddl, a.jobs, a.work)
         for r in rows:
             r["netlist"] = next(d.path.name for d in duts if d.label == r["dut"])
         write_csv(rows, out / "bench.csv")
         if a.conv:
-            log(f"convergence: {duts[0].label} tt, max step {MAXSTEP * 1e9:g} ns vs {MAXSTEP * 1e8:g} ns")
-            conv = run_bench([duts[0]], (CORNERS[0],), vddl, a.jobs, a.work, maxstep=MAXSTEP / 10)
+            log(f"convergence: {duts[0].label} tt@27, max step {MAXSTEP * 1e9:g} ns -> {MAXSTEP * 1e8:g} ns")
+            conv = run_bench([(duts[0], "tt", 27.0)], vddl, a.jobs, a.work, maxstep=MAXSTEP / 10)
             base = [r for r in rows if r["dut"] == duts[0].label and r["corner"] == "tt"]
             write_csv(base + conv, out / "convergence.csv")
-        rc = 0 if all(r["pass_"] for r in rows if r["dut"] == duts[0].label) else 1
+        prim = [r for r in rows if r["dut"] == duts[0].label and (r["corner"], r["temp"]) in corners]
+        rc = 0 if all(r["pass_"] for r in prim) else 1
     elif a.target == "minvddl":
-        rows = run_minvddl(duts, corners, jobs=a.jobs, workroot=a.work)
+        rows = run_minvddl(cases, jobs=a.jobs, workroot=a.work)
         write_csv(rows, out / "minvddl.csv")
     elif a.target == "mc":
         dut = duts[0]
@@ -616,7 +721,7 @@ def main(argv=None) -> int:
             summ.append(st)
             log(f"mc {dut.label} VDDL={vddl}: {st['n_pass']}/{st['n']} pass, delay "
                 f"{st['td_ns_mean']:.2f} ns s/m {st['td_ns_smu']:.3f}, E {st['e_fJ_mean']:.1f} fJ "
-                f"s/m {st['e_fJ_smu']:.3f}")
+                f"s/m {st['e_fJ_smu']:.3f} ({st['runtime_s']} s)")
         write_csv([r for rs in allrows.values() for r in rs], out / "mc_runs.csv")
         write_csv(summ, out / "mc_summary.csv")
         histogram_png(allrows, out / "mc_hist.png")
