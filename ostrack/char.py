@@ -14,7 +14,7 @@ Method (see docs/characterisation.md):
   * units: time ns, capacitance pF, leakage nW, internal energy pJ (V x pF), as the kit.
 
 Public API: CellSpec, Corner, characterise, write_lib, resim_check, sta_check, yosys_check,
-load_specs, default_indices.
+load_specs, default_indices, corner_time_scale, read_lib, lib_tables, interp_table.
 """
 from __future__ import annotations
 
@@ -128,6 +128,11 @@ class Corner:
             return self.vddl
         raise ValueError(f"corner {self.name}: no voltage for pg pin {pg}")
 
+    def grid_voltage(self) -> float:
+        """Voltage that sets the table grid: the lower of VPWR and VDDL (a shifter's input
+        edges come from the VDDL domain)."""
+        return min(self.vdd, self.vddl) if self.vddl is not None else self.vdd
+
     @staticmethod
     def parse(name: str) -> "Corner":
         """`tt_027C_0v40`, `ss_n40C_0v40`, `ff_125C_1v80`, optional `_l0v30` VDDL suffix."""
@@ -146,15 +151,65 @@ def _geom(lo: float, hi: float, n: int) -> list[float]:
     return [float(f"{lo * (hi / lo) ** (k / (n - 1)):.3g}") for k in range(n)]
 
 
-def default_indices(vdd: float, n: int = 7) -> tuple[list[float], list[float]]:
-    """(slews ns, loads pF). 1.8 V: the kit's hd grid for n=7 (10 ps..1.5 ns, 0.5 fF..0.167 pF).
-    Sub-threshold (< 1 V): 5 ns..5 us slews, 0.5 fF..50 fF loads, geometric."""
+def default_indices(vdd: float, n: int = 7, time_scale: float = 1.0) -> tuple[list[float], list[float]]:
+    """(slews ns, loads pF). 1.8 V: the kit's tt_025C_1v80 hd grid for n=7 (10 ps..1.5 ns,
+    0.5 fF..0.167 pF). Sub-threshold (< 1 V): 5 ns..5 us slews x time_scale (see
+    corner_time_scale), 0.5 fF..50 fF loads, geometric, rounded to 3 significant digits."""
     if vdd >= 1.0:
-        if n == 7:
+        if n == 7 and time_scale == 1.0:
             return ([0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5],
                     [0.0005, 0.00131655, 0.00346659, 0.00912787, 0.0240345, 0.0632852, 0.166636])
-        return _geom(0.01, 1.5, n), _geom(0.0005, 0.166636, n)
-    return _geom(5.0, 5000.0, n), _geom(0.0005, 0.05, n)
+        return _geom(0.01 * time_scale, 1.5 * time_scale, n), _geom(0.0005, 0.166636, n)
+    return _geom(5.0 * time_scale, 5000.0 * time_scale, n), _geom(0.0005, 0.05, n)
+
+
+# Reference inverter for the sub-threshold time scale of a corner (same sizing as the test
+# inverter in tests/cases/char): the slew grid is 5 ns..5 us at tt_027C_0v40 and moves with the
+# corner's speed. ss/-40C at 0.4 V is ~100x slower than tt, ff/125C ~10x faster.
+_REF_INV = """.subckt ostrack_char_refinv a y vdd
+XMN y a 0 0 sky130_fd_pr__nfet_01v8 w=2.6 l=0.15 nf=4
+XMP y a vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+.ends"""
+_REF_TT_TRANSITION = 4.65e-7  # s: mean 20-80 % output transition of _REF_INV, 5 fF, tt_027C_0v40 (measured)
+_scale_cache: dict[tuple, float] = {}
+
+
+def corner_time_scale(corner: Corner, workdir: str | Path | None = None) -> float:
+    """Speed of `corner` relative to tt_027C_0v40 (reference inverter, 5 fF load), rounded to
+    half decades (1, 3.16, 10, ...) so that close corners share a grid. 1.0 at >= 1 V."""
+    vg = corner.grid_voltage()
+    if vg >= 1.0:
+        return 1.0
+    key = (corner.section, corner.temp, vg)
+    if key in _scale_cache:
+        return _scale_cache[key]
+    v = _num(vg)
+    deck = "\n".join([
+        "* ostrack.char corner time-scale probe", spice.lib_line(corner.section), _REF_INV,
+        f".temp {_num(corner.temp)}", SIM_OPTIONS, f"VDD vdd 0 {v}", "VIN a 0 0",
+        "XI a y vdd ostrack_char_refinv", "CL y 0 5f", ".control",
+        "let w = 1e-7", "let ok = 0", "let tries = 0",
+        "while ok = 0 and tries lt 14",
+        "  let per = 2*w", "  let tmax = w/500",
+        f"  alter @vin[pulse] = [ 0 {v} 1e-12 1e-12 1e-12 $&w $&per ]",
+        "  let tstop = 2*w", "  tran $&tmax $&tstop 0 $&tmax",
+        "  let ta = w*0.98", "  let tb = 2*w*0.99", "  let va = 1e99", "  let vb = 1e99",
+        "  meas tran va find v(y) at=$&ta", "  meas tran vb find v(y) at=$&tb",
+        f"  if abs(va) < {_num(0.01 * vg)} & abs(vb-{v}) < {_num(0.01 * vg)}",
+        "    let ok = 1", "  else", "    let w = w*4", "  end", "  let tries = tries+1", "end",
+        "let tf = -1", "let tr = -1",
+        f"meas tran tf trig v(y) val={_num(0.8 * vg)} fall=1 targ v(y) val={_num(0.2 * vg)} fall=1",
+        f"meas tran tr trig v(y) val={_num(0.2 * vg)} rise=1 targ v(y) val={_num(0.8 * vg)} rise=1",
+        "print tf", "print tr", ".endc", ".end", ""])
+    res = spice.run(deck, workdir, name="timescale")
+    tf, tr = res.get("tf"), res.get("tr")
+    if not tf or not tr or tf <= 0 or tr <= 0:
+        raise spice.SpiceError(f"corner time-scale probe failed at {corner.name}")
+    raw = (tf + tr) / 2 / _REF_TT_TRANSITION
+    scale = 10 ** (round(2 * math.log10(raw)) / 2)
+    scale = float(f"{scale:.3g}")
+    _scale_cache[key] = scale
+    return scale
 
 
 # ---------------------------------------------------------------------------------------
@@ -679,7 +734,8 @@ def _build_library(cells: list[CellSpec], corner: Corner, data: dict, slews, loa
         for o in sorted(c.outputs):
             pa = [A("direction", "output"), A("function", S(c.function(o))),
                   A("related_power_pin", S(c.power)), A("related_ground_pin", S(c.ground)),
-                  A("power_down_function", S(f"(!{c.power} + {c.ground})"))]
+                  A("power_down_function", S("(" + " + ".join(
+                      [f"!{q}" for q, t in c.pg_pins() if t == "primary_power"] + [c.ground]) + ")"))]
             og = Group("pin", [S(o)], pa, [])
             arcs = {k: v for k, v in d["arcs"].items() if k[1] == o}
             if arcs:
@@ -705,6 +761,8 @@ def _header(corner: Corner, slews, loads, cells) -> str:
         f"{_f(corner.temp)} C, VPWR {_f(corner.vdd)} V" + (f", VDDL {_f(corner.vddl)} V" if corner.vddl else ""),
         f" * slew index (ns, 20-80 %, input ramp linear): {_row(slews)}",
         f" * load index (pF): {_row(loads)}",
+        " * grids: 1.8 V = kit hd tt_025C_1v80 grid; sub-threshold = 5 ns..5 us x corner time scale",
+        " *   (reference-inverter speed vs tt_027C_0v40, half-decade steps), loads 0.5..50 fF.",
         " * delay 50 % -> 50 %; transition 20 % -> 80 %; slew_derate 1.0 (kit hd convention)",
         " * units: time ns, cap pF, leakage nW, internal energy pJ (= V x pF).",
         " * internal_power = supply energy over the edge window - leakage - C_load*V^2/2 (kit split);",
@@ -726,7 +784,8 @@ def characterise(cells: list[CellSpec], corner: Corner, jobs: int = 1, *, slews=
                  quiet: bool = False) -> str:
     """Characterise `cells` at `corner` and return the Liberty text (deterministic)."""
     if slews is None or loads is None:
-        ds, dl = default_indices(corner.vdd, n_index)
+        scale = corner_time_scale(corner) if slews is None else 1.0
+        ds, dl = default_indices(corner.grid_voltage(), n_index, scale)
         slews = list(slews or ds)
         loads = list(loads or dl)
     slews, loads = sorted(slews), sorted(loads)

@@ -1,0 +1,180 @@
+# NLDM characterisation (`ostrack/char.py`)
+
+`ostrack.char` characterises standard cells with ngspice (the kit's `combined` models through
+`ostrack/spice.py`) into an NLDM Liberty file. It works for sub-threshold corners (0.4 V) and for
+nominal 1.8 V corners.
+
+## Use
+
+```sh
+# cells: a JSON list of CellSpec fields; relative netlist paths are relative to the JSON file,
+# $VARS are expanded (write kit paths as ${PDK_ROOT}/..., never as absolute paths)
+python -m ostrack.char char tests/cases/char/cells.json --corner tt_027C_0v40 -j 8 \
+       -o build/char/test_tt_027C_0v40.lib --workdir build/char/w   # --workdir keeps decks and logs
+python -m ostrack.char resim build/char/test_tt_027C_0v40.lib tests/cases/char/cells.json \
+       ostrack_test__nand2_1 "A->Y" --corner tt_027C_0v40        # exit 1 if the error is above 10 %
+python -m ostrack.char check build/char/test_tt_027C_0v40.lib    # OpenSTA + yosys, no warnings
+```
+
+```python
+from ostrack import char
+cells = char.load_specs("tests/cases/char/cells.json")           # or CellSpec(...) directly
+corner = char.Corner.parse("tt_027C_0v40")   # Corner(name, section, temp, vdd, vddl=None)
+text = char.characterise(cells, corner, jobs=8)                   # Liberty text
+char.write_lib("build/x.lib", cells, corner, jobs=8, n_index=5)   # keywords: slews=, loads=, workdir=
+r = char.resim_check("build/x.lib", cells[0], "A->Y", corner)     # r.sim, r.table, r.rel_err, r.passed
+ok, log = char.sta_check("build/x.lib"); ok, log = char.yosys_check("build/x.lib")
+```
+
+`CellSpec` fields: `name`, `netlist`, `subckt`, `inputs`, `outputs`, `functions` ((output, Liberty
+function) pairs; in JSON a dict), `area` (um²), `power`/`ground`/`nwell`/`pwell` (default
+VPWR/VGND/VPB/VNB), `extra_pg` (for example `(("VDDL", "primary_power"),)`), `input_levels` (for example
+`(("A", "VDDL"),)`, which makes the input swing 0..VDDL and writes `related_power_pin`/`input_signal_level`
+VDDL), `no_inputs` (tie cells: leakage and a constant function only), and `level_shifter_type`.
+**The port order is always read from the `.subckt` line** (joined `+` lines, stopping at parameters).
+This applies both to hand-written netlists and to Magic PEX netlists, whose order differs. A port that is neither
+a pin nor a pg pin is an error. Pg pins that the subckt lacks are left out.
+
+Corner names follow the kit: `tt_027C_0v40`, `ss_n40C_0v40`, `ff_125C_0v40`, `tt_025C_1v80`. A VDDL
+suffix gives the second supply, for example `tt_027C_1v80_l0v40`. The model section is the first field.
+
+## Method
+
+* **Arcs** come from the `function` by enumerating the truth table. For every output and every input pin, each
+  assignment of the other inputs where the output depends on the pin is one *sensitising vector*.
+  Unateness is positive, negative or non_unate, depending on whether output = pin, !pin or both over the vectors.
+  Each vector is simulated. If a pin has several vectors (for example xor, or an aoi with two sensitising
+  vectors), the unconditional timing group takes the **element-wise maximum** of delay and transition.
+  Internal energy uses the mean.
+* **One ngspice run per (cell, pin, vector)** covers all slew x load points. A `.control` script holds
+  one block per point: `alter` of the load capacitor and of the input `pulse` vector, then one `tran` with the
+  input rising and then falling, then `meas`. This saves ngspice start-up with the kit models
+  (about 3–5 s per run). The window after each input ramp starts at the previous point's window and grows x4
+  until the output has settled at both window ends. Settled means within 0.5 % of VDD of its rail, or flat
+  (less than 0.1 % of VDD of change over the last half window) and beyond the 20/80 % point. The second case
+  accepts ratioed outputs. After at most 12 growths, the run stops and a clear error names the point.
+  One more run per cell does every leakage state (`alter` of the DC inputs, `op`).
+* **Parallelism**: `multiprocessing` (fork) over all these runs (`jobs`). Each finished run prints
+  `[char] <cell> <pin>-><out> [side vector] k/n (seconds)`.
+* **Accuracy options** (toolchain notes, section 8): `.options gmin=1e-15 abstol=1e-15 reltol=1e-6
+  method=gear`, maximum step = window/500. The default gmin of 1e-12 is not harmless here: it added about 0.4 pA
+  to every node at 0.4 V and made the off-state leakage of the test inverter (A=0) 4.8x too high (0.20 against 0.042 pW).
+  Convergence: the full 5x5 tables of the test inverter and nand2 at tt_027C_0v40, re-run with a **10x smaller**
+  maximum step (window/5000), changed by at most **0.30 %** in delay, 0.06 % in transition, 0.16 % in input
+  capacitance and 4e-6 pJ in internal energy. That run took 127 s instead of 67 s.
+* **Thresholds** match the kit's hd Liberty headers (`input/output_threshold_pct_* 50`,
+  `slew_lower/upper_threshold_pct_* 20/80`, `slew_derate_from_library 1.0`). Delay is 50 % input to
+  50 % output. Transition is the 20 %–80 % time. The input is a linear ramp whose 20–80 % time equals the slew
+  index (full ramp = slew/0.6). The delay `meas` uses the *last* output crossing of the edge, so a glitch is
+  not measured.
+* **Input capacitance**: the charge delivered by the input source *during the input ramp*, divided by the
+  swing. It is measured at the middle slew index and the smallest load, and includes the Miller charge that flows
+  while the input moves. `rise_capacitance`/`fall_capacitance` are the maximum over the pin's vectors, and
+  `capacitance` is their mean.
+* **Internal power** (`rise_power`/`fall_power` per arc, keyed by output edge) = energy from all
+  non-zero supplies (VPWR, VPB, VDDL) over the edge window, minus the leakage (mean of the steady currents
+  sampled just before the edge and just before the window end, times the window), minus C_load·VDD²/2. This
+  is the kit's split: its hd tables go to about +C·V²/2 on rise and −C·V²/2 on fall at large loads. There is no
+  internal power on input pins.
+* **Leakage**: `op` per input state; power = Σ V·I over non-zero supplies. One `leakage_power` per
+  state (`when`); `cell_leakage_power` = mean over states.
+* **Units** (as the kit's hd libraries, so they mix in one STA run): time 1 ns, capacitance 1 pF,
+  leakage 1 nW, current 1 uA, and internal energy in pJ (V x pF). Sub-threshold numbers are small in these units
+  (leakage about 1e-4 nW), so values are written with 6 significant digits in `%g` form, for example
+  `4.20761e-05`.
+* **Determinism**: no timestamps, cells/pins/arcs/states sorted, fixed number formatting, and results
+  independent of job order. Two runs gave byte-identical text, including jobs=1 versus jobs=5 with other cells
+  in the run.
+* **Liberty I/O**: the tree is built with PyPI `liberty-parser` (0.0.29) types and written with its
+  formatter. A fixed comment header goes first. The tests parse the text back with the same package and check that it
+  re-serialises byte-identically.
+
+## Table indices
+
+| corner kind | slew index (ns, 20–80 %) | load index (pF) |
+|---|---|---|
+| ≥ 1 V (for example tt_025C_1v80), n=7 | the kit's hd tt_025C_1v80 grid: 0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5 | 0.0005, 0.00131655, 0.00346659, 0.00912787, 0.0240345, 0.0632852, 0.166636 |
+| sub-threshold (< 1 V), n=7, at tt_027C_0v40 | 5, 15.8, 50, 158, 500, 1580, 5000 (geometric 5 ns–5 us) | 0.0005, 0.00108, 0.00232, 0.005, 0.0108, 0.0232, 0.05 (0.5–50 fF) |
+
+`n_index=5` (or any n) gives the same end points, geometric, rounded to 3 significant digits.
+Sub-threshold speed changes by orders of magnitude over corners. At 0.4 V the test inverter is **~100x
+slower at ss/−40 °C and ~30x faster at ff/125 °C** than at tt/27 °C. A fixed grid would leave half of the
+table off the cell's range. With 5 µs slews at ff_125C, delays went negative over most of the table.
+So the sub-threshold slew grid is the tt grid × a **corner time scale**. A reference inverter (the test inverter's
+sizing) drives 5 fF in one short ngspice run, and its mean 20–80 % output transition is divided by its value at
+tt_027C_0v40 (465 ns). The result is rounded to half decades (1, 3.16, 10, …), so nearby corners share a grid:
+tt_027C_0v40 ×1, ss_027C_0v40 ×3.16, tt_n40C_0v40 ×31.6, ss_n40C_0v40 ×100 (500 ns–500 µs),
+ff_125C_0v40 ×0.0316 (0.158–158 ns). Loads are physical and stay fixed. The kit also uses different grids per
+corner (its ss_n40C_1v60 slews go to 5 ns). For a level shifter, the grid follows the lower of VPWR and VDDL.
+`slews=`/`loads=` override all of this.
+
+## Checks
+
+* `resim_check(lib, cell, "A->Y", corner)` re-simulates the arc at a point that is **not** on the grid. By default this is the
+  geometric mid-point of the middle slew and load intervals. It interpolates the four tables bilinearly, in the index
+  values with linear extrapolation, as Liberty/OpenSTA do. It reports both numbers and the relative error, and
+  passes if all four errors are within 10 %. Results:
+
+  | lib (7x7 unless noted) | arc, point | max \|error\| |
+  |---|---|---|
+  | test inv, tt_027C_0v40 | A->Y, 88.9 ns, 3.41 fF | 0.07 % |
+  | test nand2, tt_027C_0v40 | B->Y, 88.9 ns, 3.41 fF | 0.14 % |
+  | test nand2, ss_n40C_0v40 | A->Y, 8.89 µs, 3.41 fF | 0.75 % |
+  | test nand2, ff_125C_0v40 | A->Y, 2.81 ns, 3.41 fF | 0.62 % |
+  | kit hd nand2_1, tt_025C_1v80 | A->Y, 80.7 ps, 5.63 fF | 3.2 % (transition) |
+  | test inv, 3x3 test grid (20/60/180 ns, 1/3/9 fF) | A->Y, 34.6 ns, 1.73 fF | 0.36 % |
+
+  The pytest also halves the cell_rise entry that carries the largest weight at the check point. The damaged copy
+  fails.
+* `sta_check`: `sta -no_init -exit read.tcl` with `read_liberty`. It passes only if there is no `Warning`/`Error` in
+  the output. All libraries written here pass (OpenSTA 3.1.0). As a control, a misspelt `timing_sense`
+  gave `Warning 1245` and a FAIL. OpenSTA is silent on unknown attributes, though.
+* `yosys_check`: `yosys -p 'read_liberty -lib …'`; passes.
+
+## Sanity check against the kit (sky130_fd_sc_hd__nand2_1, tt_025C_1v80, kit grid)
+
+Kit netlist: `${PDK_ROOT}/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice`, read in place. The
+kit Liberty is `sky130_fd_sc_hd__tt_025C_1v80.lib`. Ours / kit, A->Y (B->Y is similar):
+
+| table | [0,0] 10 ps, 0.5 fF | [2,2] 53 ps, 3.5 fF | [3,3] 122 ps, 9.1 fF | [4,4] 282 ps, 24 fF | [6,6] 1.5 ns, 167 fF |
+|---|---|---|---|---|---|
+| cell_rise | 19.8 / 24.0 ps (−18 %) | 62.0 / 61.2 (+1 %) | 136.5 / 128.0 (+7 %) | 321 / 292 (+10 %) | 1943 / 1718 (+13 %) |
+| cell_fall | 16.0 / 20.6 (−23 %) | 47.2 / 50.5 (−7 %) | 102.5 / 103.9 (−1 %) | 240 / 237 (+1 %) | 1439 / 1385 (+4 %) |
+| rise_transition | 14.0 / 17.8 (−21 %) | 45.3 / 44.2 (+3 %) | 105.9 / 96.4 (+10 %) | 264 / 232 (+14 %) | 1760 / 1496 (+18 %) |
+| fall_transition | 10.4 / 14.4 (−28 %) | 34.0 / 36.1 (−6 %) | 79.7 / 79.8 (0 %) | 196 / 191 (+3 %) | 1262 / 1207 (+5 %) |
+
+* Input capacitance: A rise/fall 2.05/2.03 fF against the kit's 2.38/2.25 fF (−14 %/−10 %); B 2.03/1.94 against 2.43/2.22 fF.
+* Leakage: A&B 5.46 pW against 7.94 pW; !A&!B 0.062 against 0.030 pW; the cell mean is 1.49 against 2.12 pW.
+* Internal energy at large loads matches the kit's ±C·V²/2 split (for example, rise 0.275 against 0.272 pJ at [6,6]).
+  At the smallest load, our fall_power is −0.002 pJ and the kit's is +0.002 pJ. Our supply-current window includes
+  the charge that the rising input couples back into VPWR.
+* Reasons for the differences: the kit was characterised with another model set and extraction; the notes
+  (section 5) show that the `combined` models are ~10–17 % slower than `libs.tech/ngspice` for this cell. Our
+  bench is the bare schematic (no layout parasitics) with ideal linear ramps. The kit's input waveform
+  (`driver_waveform`) and its parasitics make the smallest-load corner slower. At [6,0] (1.5 ns slew, 0.5 fF),
+  our cell_fall is **negative** (−27 ps against the kit's +33 ps). With this model the nand2's switching point is below
+  50 % of VDD, so with a slow input the output crosses 50 % before the input does. Negative NLDM delays are legal,
+  and OpenSTA reads them.
+
+## Runtime (measured; this host was shared, load average 18–37 on 8 cores during these runs)
+
+| run | wall time |
+|---|---|
+| one 7x7 arc run of the test inverter at tt_027C_0v40 (49 points, ~70 transients incl. window growth) | 11.7 s (includes ~4 s of ngspice start-up), jobs=1, load ~19 |
+| test inverter, tt_027C_0v40, 7x7, complete (probe + leakage + 1 arc), jobs=1 | 24 s |
+| test inv + nand2 (2 leak + 3 arc runs), 7x7, jobs=5, tt_027C_0v40 / ss_n40C_0v40 / ff_125C_0v40 | 171 s / 139 s / 138 s under load 20–36 (per arc run 97–169 s, contended) |
+| kit nand2_1, tt_025C_1v80, 7x7, jobs=3 | 19 s at load ~20; 71 s at load ~30 |
+| `tests/test_char.py` (two 3x3 characterisations, two re-simulations, OpenSTA, yosys) on 2 cores (`taskset -c 0,1`) | 27 s and 49 s; 114 s once, when other jobs were also on those two cores |
+
+## Limits and findings
+
+* The kit's `sky130_fd_sc_hd__nand2_1` (hvt pfets) **does not work at ss_n40C_0v40**. With A=1, B=0, the DC output
+  high is 0.118 V (30 % of VDD): the hvt pull-up loses against the nfet stack's leakage. The characteriser
+  stops with "did not settle … (window grown to 0.576 s)" instead of writing a table. At tt_027C_0v40 it works, but it
+  is ~20x slower than the test cells: cell_rise is 3.0 µs at 5 ns/0.5 fF and 89 µs at 5 µs/50 fF.
+* Not characterised: sequential cells, timing constraints, tristate, input-pin internal power, CCS/noise, and
+  `when`-conditioned timing arcs (several sensitising vectors are merged into one worst-case arc).
+* Level shifters: the input swings 0..VDDL, and the 50 % input threshold is 50 % of VDDL. `is_level_shifter`,
+  `level_shifter_type`, `input_signal_level` and `power_down_function` include VDDL. No `input/output_voltage_range`
+  is written. This was exercised only on a made-up two-inverter "shifter" and a tie cell (both passed OpenSTA/yosys).
+  It is not in the committed tests.
