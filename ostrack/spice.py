@@ -38,13 +38,14 @@ def lib_line(corner: str) -> str:
     return f'.lib "{model_lib()}" {corner}'
 
 
-_MEAS = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+0-9.eE]+|failed)\s*$", re.M)
+# `name = value`, optionally followed by ngspice's trig/targ/from/to details of a .meas
+_MEAS = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+0-9.eE]+|failed)(?:\s+(?:targ|trig|from|to)\s*=.*)?\s*$", re.M)
 
 
 def run(deck: str, workdir: str | Path | None = None, timeout_s: float = 600,
         name: str = "deck") -> dict[str, float | None]:
     """Run a deck in batch mode and return every `name = value` that ngspice printed
-    (from .meas or `print`). A failed measurement maps to None. Raises on a simulator error."""
+    (from .meas or `print`). A failed measurement is absent. Raises on a simulator error."""
     own = workdir is None
     wd = Path(tempfile.mkdtemp(prefix="ostrack-spice-")) if own else Path(workdir)
     wd.mkdir(parents=True, exist_ok=True)
@@ -66,7 +67,8 @@ def run(deck: str, workdir: str | Path | None = None, timeout_s: float = 600,
         raise SpiceError(f"ngspice failed on {cir} (rc={p.returncode}):\n{tail}")
     vals: dict[str, float | None] = {}
     for k, v in _MEAS.findall(out):
-        vals[k.lower()] = None if v == "failed" else float(v)
+        if v != "failed":
+            vals[k.lower()] = float(v)
     if own:
         shutil.rmtree(wd, ignore_errors=True)
     return vals
