@@ -53,6 +53,10 @@ CORNER_MEANING = {("tt", 27.0): "typical, 27 C",
                   ("fs", 125.0): "slow n / fast p, 125 C (section named fs, literal)"}
 OPTIONS = ".options gmin=1e-15 abstol=1e-15 reltol=1e-6 method=gear"
 MAXSTEP = 20e-9
+# Monte Carlo decks hold many copies; reltol 1e-6 costs ~3x the time of 1e-5 there, and 1e-5 moved
+# per-copy delays by < 1 % against 1e-6 (checked each run, see mc_check.csv) while the mismatch
+# spread is ~20-30 %. Everything else uses OPTIONS.
+MC_OPTIONS = ".options gmin=1e-15 abstol=1e-15 reltol=1e-5 method=gear"
 ROLES = ("A", "VDDL", "VGND", "VNB", "VPB", "VPWR", "X")
 ALIASES = {"LOWLVPWR": "VDDL", "VPWRIN": "VDDL", "VDDH": "VPWR", "VSS": "VGND"}
 KIT_CELL = "sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_tap_1"
@@ -170,8 +174,8 @@ LOAD = ("XLN{i} {o} {x} 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=20\n"
         "XLP{i} {o} {x} vld vld sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=20\n")
 
 
-def _head(corner: str, temp: float, dut: Dut, title: str) -> str:
-    return (f"* {title}\n{spice.lib_line(corner)}\n.temp {temp}\n{OPTIONS}\n"
+def _head(corner: str, temp: float, dut: Dut, title: str, options: str | None = None) -> str:
+    return (f"* {title}\n{spice.lib_line(corner)}\n.temp {temp}\n{options or OPTIONS}\n"
             f"{dut.text}\n")
 
 
@@ -359,12 +363,13 @@ def run_minvddl(cases, lo=MINV_LO, hi=MINV_HI, res=MINV_RES, jobs=2, workroot="b
 
 
 # ----------------------------------------------------------------------------- Monte Carlo
-def mc_deck(dut: Dut, vddl: float, n: int, seed: int, corner="tt_mm", temp=27.0) -> str:
+def mc_deck(dut: Dut, vddl: float, n: int, seed: int, corner="tt_mm", temp=27.0,
+            options: str = MC_OPTIONS) -> str:
     """n mismatch copies in one netlist, one period (rise at 1 us from the DC state, fall at
     6 us), each copy with its own supplies and load. Energy = one period / 2."""
     half = PERIOD / 2
     tend = TD + PERIOD
-    d = _head(corner, temp, dut, f"mc {dut.label} VDDL={vddl} n={n} seed={seed}")
+    d = _head(corner, temp, dut, f"mc {dut.label} VDDL={vddl} n={n} seed={seed}", options)
     d += (f"VLD vld 0 {VDDH}\n"
           f"VA a 0 pulse(0 {vddl} {TD} {TEDGE} {TEDGE} {half - TEDGE} {PERIOD})\n")
     saves = ["v(a)"]
@@ -388,10 +393,11 @@ def mc_deck(dut: Dut, vddl: float, n: int, seed: int, corner="tt_mm", temp=27.0)
 
 
 def _mc_job(args):
-    dut, vddl, n, seed, workdir = args
+    dut, vddl, n, seed, workdir = args[:5]
+    options = args[5] if len(args) > 5 else MC_OPTIONS
     t0 = time.time()
-    v = spice.run(mc_deck(dut, vddl, n, seed), workdir, name=f"mc_{dut.label}_{vddl:g}_{seed}",
-                  timeout_s=3600)
+    v = spice.run(mc_deck(dut, vddl, n, seed, options=options), workdir,
+                  name=f"mc_{dut.label}_{vddl:g}_{seed}", timeout_s=7200)
     v = _clean(v)
     rows = []
     for i in range(n):
@@ -407,7 +413,7 @@ def _mc_job(args):
     return rows, time.time() - t0
 
 
-def run_mc(dut: Dut, vddl: float, runs=1000, batch=100, jobs=2, workroot="build/ls", seed0=1):
+def run_mc(dut: Dut, vddl: float, runs=1000, batch=50, jobs=2, workroot="build/ls", seed0=1):
     nb = math.ceil(runs / batch)
     items = [(dut, vddl, min(batch, runs - k * batch), seed0 + k,
               str(Path(workroot) / f"mc_{dut.label}_{vddl:g}_{k}")) for k in range(nb)]
@@ -418,6 +424,24 @@ def run_mc(dut: Dut, vddl: float, runs=1000, batch=100, jobs=2, workroot="build/
         done += 1
         log(f"mc {dut.label} VDDL={vddl}: batch {done}/{nb} ({len(rr)} copies, {dt:.0f} s)")
     return rows
+
+
+def mc_check(dut: Dut, vddl: float, n=10, seed=999, workroot="build/ls", jobs=2) -> dict:
+    """Same n copies (same seed) at MC_OPTIONS and at the full-accuracy OPTIONS: worst per-copy
+    relative change of delay and energy, the justification for MC_OPTIONS."""
+    items = [(dut, vddl, n, seed, str(Path(workroot) / f"mccheck_{dut.label}_{vddl:g}_{k}"), o)
+             for k, o in enumerate((MC_OPTIONS, OPTIONS))]
+    res = {}
+    with mp.get_context("fork").Pool(min(2, max(1, jobs))) as pool:
+        for k, (rows, dt) in enumerate(pool.map(_mc_job, items)):
+            res[k] = rows
+    a, b = res[0], res[1]
+    def worst(key):
+        ds = [abs(x[key] / y[key] - 1) for x, y in zip(a, b)
+              if x["pass_"] and y["pass_"] and y[key] and not math.isnan(x[key] + y[key])]
+        return max(ds) if ds else math.nan
+    return dict(dut=dut.label, vddl=vddl, copies=n, td_max_rel=worst("td_ns"),
+                e_max_rel=worst("e_fJ"), pass_same=sum(x["pass_"] == y["pass_"] for x, y in zip(a, b)))
 
 
 def mc_stats(rows) -> dict:
@@ -612,6 +636,12 @@ def write_report(outdir: Path = LSDIR, md: Path = REPORTS / "level-shifters.md")
             L.append(f"| {r['dut']} | {r['vddl']} | {r['n']} | {r['n_pass']} | {_f(r['td_ns_mean'], '{:.1f}')} | "
                      f"{_f(r['td_ns_smu'], '{:.3f}')} | {_f(r['e_fJ_mean'])} | {_f(r['e_fJ_smu'], '{:.3f}')} | "
                      f"{r.get('runtime_s', '')} |")
+        chk = read_csv(outdir / "mc_check.csv")
+        if chk:
+            L += ["", "MC decks use reltol 1e-5 (many copies per netlist); the same 10 copies re-run "
+                  "at the bench's reltol 1e-6 change by at most: " + "; ".join(
+                      f"VDDL {c['vddl']} V: delay {100 * float(c['td_max_rel']):.2f} %, energy "
+                      f"{100 * float(c['e_max_rel']):.2f} %" for c in chk) + "."]
         L += ["", f"Paper (4000 runs, VDDL 0.3 V): sigma/mu {PAPER['mc_delay_sigma_mu']} (delay), "
               f"{PAPER['mc_energy_sigma_mu']} (energy).", "", "![MC histogram](ls/mc_hist.png)", ""]
     if meta:
@@ -673,7 +703,7 @@ def main(argv=None) -> int:
     p.add_argument("--corners", default=None, help="SECTION@TEMP,... (default tt@27,fs@-25,sf@125)")
     p.add_argument("--jobs", "-j", type=int, default=min(2, os.cpu_count() or 1))
     p.add_argument("--runs", type=int, default=1000, help="mc: runs per VDDL")
-    p.add_argument("--batch", type=int, default=100, help="mc: copies per netlist")
+    p.add_argument("--batch", type=int, default=50, help="mc: copies per netlist")
     p.add_argument("--no-convergence", dest="conv", action="store_false")
     p.add_argument("--out", default=str(LSDIR), help="CSV/PNG dir; the .md goes one level up")
     p.add_argument("--work", default="build/ls")
@@ -711,7 +741,7 @@ def main(argv=None) -> int:
         write_csv(rows, out / "minvddl.csv")
     elif a.target == "mc":
         dut = duts[0]
-        allrows, summ = {}, []
+        allrows, summ, checks = {}, [], []
         for vddl in (a.vddl or [0.3, 0.4]):
             t1 = time.time()
             rows = run_mc(dut, vddl, a.runs, a.batch, a.jobs, a.work)
@@ -719,11 +749,16 @@ def main(argv=None) -> int:
             st = mc_stats(rows)
             st.update(dut=dut.label, vddl=vddl, runtime_s=round(time.time() - t1))
             summ.append(st)
+            chk = mc_check(dut, vddl, workroot=a.work, jobs=a.jobs)
+            checks.append(chk)
+            log(f"mc check VDDL={vddl}: reltol 1e-5 vs 1e-6 on {chk['copies']} copies: delay "
+                f"max {100 * chk['td_max_rel']:.2f} %, energy max {100 * chk['e_max_rel']:.2f} %")
             log(f"mc {dut.label} VDDL={vddl}: {st['n_pass']}/{st['n']} pass, delay "
                 f"{st['td_ns_mean']:.2f} ns s/m {st['td_ns_smu']:.3f}, E {st['e_fJ_mean']:.1f} fJ "
                 f"s/m {st['e_fJ_smu']:.3f} ({st['runtime_s']} s)")
         write_csv([r for rs in allrows.values() for r in rs], out / "mc_runs.csv")
         write_csv(summ, out / "mc_summary.csv")
+        write_csv(checks, out / "mc_check.csv")
         histogram_png(allrows, out / "mc_hist.png")
     _record_runtime(out, a.target, time.time() - t0, a.jobs)
     write_report(out, md)

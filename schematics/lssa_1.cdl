@@ -6,7 +6,8 @@
 * mismatch in Monte Carlo. 27 devices; L = 0.15 um unless noted.
 * Why the flavours: at 0.4 V every n-device is sub-threshold; nfet_01v8_lvt gives ~10x the current
 * of nfet_01v8 (tt: 48 vs 5 nA/um at VGS 0.4, VDS 1.5). VDDH p-devices that sit at |VGS| ~ 0 in a
-* rest state are pfet_01v8_hvt: an rvt pfet leaks ~0.3 nA/um at VGS = 0 (tt), an hvt one ~6 fA/um.
+* rest state are pfet_01v8_hvt (an rvt pfet leaks ~0.3 nA/um at VGS = 0, tt; an hvt one ~6 fA/um),
+* except the long-L keepers MP3/MP4 (see there).
 * pfet_01v8_lvt is not used: its off current at the fast-p corner (4.9 nA/um, -25 C) exceeds the
 * lvt nfet on-current at 0.4 V in that corner (0.15 nA/um).
 .subckt lssa_1 A VDDL VGND VNB VPB VPWR X
@@ -41,10 +42,12 @@ XMN2b NL AN VGND VNB sky130_fd_pr__nfet_01v8_lvt w=1.0 l=0.15
 XMP1 NH NH NHH VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
 XMP2 NL NL NLL VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
 * --- cross-coupled DCVS pull-ups (keepers)
-* MP3, MP4: hvt 0.42/1.0. Long L makes them weak keepers (the paper uses 0.2 vs 0.18 um for the
-*      same reason): the boosts do the fast pull-up; these only hold the rest state at VDDH.
-XMP3 NHH NLL VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=1.0
-XMP4 NLL NHH VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=1.0
+* MP3, MP4: rvt 0.42/0.5, the weak keepers (the paper uses 0.2 vs 0.18 um for the same reason);
+*      the boosts do the fast pull-up. rvt (not hvt): at the slow-p -25 C corner an hvt keeper is
+*      too weak to finish the transition that the other branch's boost has started (the A-fall
+*      never completed, at any VDDL); L 0.5 keeps them weak enough for the slow-n -25 C corner.
+XMP3 NHH NLL VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.5
+XMP4 NLL NHH VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.5
 * --- left pull-up boost (beside MP3): switch MP6 (gate NL) in series with diode MP5 into NHH
 * MP6, MP8 (switches): hvt, 3 x 0.42/0.15. ~3x the limiter so the boost out-runs the limiter once
 *      the opposite node starts to fall (the positive feedback of the paper); hvt for rest leakage.
