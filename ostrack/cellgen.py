@@ -389,6 +389,14 @@ class Composer:
                 lo = 0.0
             if net == "VPWR" and rn == "p":
                 hi = self.t.height
+            # a rail on the other row's side reaches it in li1 through an empty column
+            other = self.rows["p" if rn == "n" else "n"][k]
+            if net in POWER and (net == "VGND") == (rn == "p") and \
+                    not any(r.net == net for r in self.s.routes):
+                if other is not None:
+                    self.err(f"{net} on the {rn} row at column {k} needs the other row's column "
+                             f"empty to reach its rail in li1 (or a Route)")
+                lo, hi = (0.0, hi) if net == "VGND" else (lo, self.t.height)
             self.strap[(rn, k)][1:3] = [lo, hi]
             pc.box(self.cell, "li1", x - h, lo, x + h, hi)
 

@@ -76,20 +76,23 @@ a21oi_1 = Cell(
     pad_reach={1: [0], 3: [2], 5: [6]},
 )
 
-# 6T Schmitt inverter: MN1/MN2 and MP1/MP2 stacks; feedback MN3 (nn to VPWR) and MP3
-# (np to VGND), gates on Y, in their own columns past a break. Their rail ties cross the
-# other row, so they run on met2.
+# 6T Schmitt inverter: MN1/MN2 and MP1/MP2 stacks in the middle; the feedback devices
+# (MP3: np to VGND, MN3: nn to VPWR, gates on Y) sit at the two ends on their own row only,
+# so their rail ties run in li1 straight through the empty other row to the rail. nn and the
+# left Y branch cross the output on met2 (signal nets only: no via on a rail, where the
+# power grid drops its own via stacks).
 schmitt_1 = Cell(
     "schmitt", 1,
-    n=["Y", n("A"), "nn", n("A"), "VGND", BREAK, "nn", n("Y", "n"), D("VPWR", extra_um=0.02)],
-    p=["Y", p("A"), "np", p("A"), "VPWR", BREAK, "VGND", p("Y", "p"), "np"],
+    n=[None, None, None, None, "VGND", n("A"), "nn", n("A"), D("Y", extra_um=0.02),
+       BREAK, "nn", n("Y", pad_dx_um=-0.13), "VPWR"],
+    p=["VGND", p("Y", pad_dx_um=0.13), "np", BREAK, "VPWR", p("A"), "np", p("A"),
+       D("Y", extra_um=0.02), None, None, None, None],
     inputs=["A"], outputs=["Y"],
-    routes=[Route("nn", [("n", 2), ("n", 6)], track_um="n"),
-            Route("np", [("p", 2), ("p", 8)], track_um="p-1"),
-            Route("Y", [("n", 0), ("p", 0), ("g", 7)], track_um="p-2"),
-            Route("VPWR", [("n", 8), ("r", "VPWR", 8)], layer="met2"),
-            Route("VGND", [("p", 6), ("r", "VGND", 6)], layer="met2")],
-    pad_reach={1: [2, 3]},
+    routes=[Route("Y", [("n", 8), ("p", 8), ("g", 11)], track_um="g"),
+            Route("Y", [("g", 1), ("p", 8)], track_um="p", layer="met2"),
+            Route("np", [("p", 2), ("p", 6)], track_um="p"),
+            Route("nn", [("n", 6), ("n", 10)], track_um="n", layer="met2")],
+    pad_reach={5: [6, 7]},
 )
 
 

@@ -95,9 +95,14 @@ def macro(ly: db.Layout, cell: db.Cell, t: Template, width: float, meta: dict) -
     for p in ("VPWR", "VGND"):
         if p not in pins or "met1" not in pins[p]:
             raise LefError(f"{cell.name}: power pin {p} has no labelled met1 rail")
+        # every metal of the power net (rails, and any li1/met2 of it): what is not in a
+        # pin must be in OBS, or the router treats it as free space
         lines += [f"  PIN {p}", "    DIRECTION INOUT ;", f"    USE {POWER_USE[p]} ;",
-                  "    SHAPE ABUTMENT ;", "    PORT", "      LAYER met1 ;"]
-        lines += [f"        {r}" for r in _rects(pins[p]["met1"], dbu)]
+                  "    SHAPE ABUTMENT ;", "    PORT"]
+        for n in ROUTING:
+            if n in pins[p]:
+                lines.append(f"      LAYER {n} ;")
+                lines += [f"        {r}" for r in _rects(pins[p][n], dbu)]
         lines += ["    END", f"  END {p}"]
     for extra, layers in meta.get("extra_power", {}).items():   # e.g. VDDL on met2
         if extra not in pins:
