@@ -469,7 +469,16 @@ def histogram_png(rows_by_vddl: dict, path: Path) -> None:
         ok = [r for r in rows if r["pass_"] and not math.isnan(r["td_ns"])]
         ax[0].hist([r["td_ns"] for r in ok], bins=40, alpha=0.6, label=f"VDDL {vddl} V")
         ax[1].hist([r["e_fJ"] for r in ok], bins=40, alpha=0.6, label=f"VDDL {vddl} V")
-    ax[0].set_xlabel("mean delay (ns)"); ax[0].set_xscale("log")
+    from matplotlib.ticker import NullFormatter, ScalarFormatter
+    ax[0].set_xscale("log")
+    ax[0].xaxis.set_major_formatter(ScalarFormatter())
+    ax[0].xaxis.set_minor_formatter(NullFormatter())
+    tds = [r["td_ns"] for rows in rows_by_vddl.values() for r in rows
+           if r["pass_"] and not math.isnan(r["td_ns"])]
+    if tds:
+        ticks = [t * 10 ** k for k in range(-1, 7) for t in (1, 2, 5)]
+        ax[0].set_xticks([t for t in ticks if min(tds) / 1.5 <= t <= max(tds) * 1.5])
+    ax[0].set_xlabel("delay, mean of rise and fall (ns, log)")
     ax[1].set_xlabel("energy / transition (fJ)")
     for a in ax:
         a.set_ylabel("runs"); a.legend(fontsize=7)
@@ -591,6 +600,18 @@ def write_report(outdir: Path = LSDIR, md: Path = REPORTS / "level-shifters.md")
               "| MC sigma/mu delay @0.3 V | " + " | ".join(mcv(d, "td_ns_smu") for d in duts) + f" | {PAPER['mc_delay_sigma_mu']} |",
               "| MC sigma/mu energy @0.3 V | " + " | ".join(mcv(d, "e_fJ_smu") for d in duts) + f" | {PAPER['mc_energy_sigma_mu']} |",
               ""]
+    comp = read_csv(outdir / "bench_compare.csv")
+    if comp:
+        L += ["## Comparison at higher VDDL (tt 27 C)", "",
+              "At 0.4 V only lssa_1 converts at tt, so energies are compared where the others convert too.", "",
+              "| VDDL V | DUT | pass | t_rise ns | t_fall ns | t_mean ns | E_H fJ | E_L fJ | E fJ | P_stat A=0 pW | P_stat A=1 pW |",
+              "|---|---|---|---|---|---|---|---|---|---|---|"]
+        for r in comp:
+            L.append(f"| {r['vddl']} | {r['dut']} | {'PASS' if _is_true(r['pass_']) else '**FAIL**'} | "
+                     f"{_f(r.get('tdr_ns'), '{:.1f}')} | {_f(r.get('tdf_ns'), '{:.1f}')} | "
+                     f"{_f(r.get('td_ns'), '{:.1f}')} | {_f(r.get('eh_fJ'))} | {_f(r.get('el_fJ'), '{:.2f}')} | "
+                     f"{_f(r.get('e_fJ'))} | {_f(r.get('ps0_pW'), '{:.3g}')} | {_f(r.get('ps1_pW'), '{:.3g}')} |")
+        L.append("")
     if conv:
         L += ["### Convergence (max step 20 ns vs 2 ns)", "",
               "| DUT | corner | max step ns | t_rise ns | t_fall ns | E fJ | P_stat pW |", "|---|---|---|---|---|---|---|"]
@@ -705,6 +726,9 @@ def main(argv=None) -> int:
     p.add_argument("--runs", type=int, default=1000, help="mc: runs per VDDL")
     p.add_argument("--batch", type=int, default=50, help="mc: copies per netlist")
     p.add_argument("--no-convergence", dest="conv", action="store_false")
+    p.add_argument("--compare-vddl", type=float, nargs="*", default=[0.6, 0.9],
+                   help="ls-bench: extra tt-only runs of every DUT at these VDDL, for a side-by-side "
+                   "where the plain DCVS and the kit cell also convert")
     p.add_argument("--out", default=str(LSDIR), help="CSV/PNG dir; the .md goes one level up")
     p.add_argument("--work", default="build/ls")
     a = p.parse_args(argv)
@@ -714,6 +738,13 @@ def main(argv=None) -> int:
     corners = _parse_corners(a.corners)
     t0 = time.time()
     if a.target == "report":
+        runs = read_csv(out / "mc_runs.csv")
+        if runs:   # redraw the histogram from the stored runs
+            by: dict = {}
+            for r in runs:
+                r2 = dict(r, pass_=_is_true(r["pass_"]), td_ns=float(r["td_ns"]), e_fJ=float(r["e_fJ"]))
+                by.setdefault(float(r["vddl"]), []).append(r2)
+            histogram_png(by, out / "mc_hist.png")
         write_report(out, md)
         return 0
     duts = _parse_duts(a)
@@ -734,6 +765,12 @@ def main(argv=None) -> int:
             conv = run_bench([(duts[0], "tt", 27.0)], vddl, a.jobs, a.work, maxstep=MAXSTEP / 10)
             base = [r for r in rows if r["dut"] == duts[0].label and r["corner"] == "tt"]
             write_csv(base + conv, out / "convergence.csv")
+        if a.compare_vddl:
+            comp = []
+            for v in a.compare_vddl:
+                log(f"comparison at tt@27, VDDL {v} V")
+                comp += run_bench([(d, "tt", 27.0) for d in duts], v, a.jobs, a.work)
+            write_csv(comp, out / "bench_compare.csv")
         prim = [r for r in rows if r["dut"] == duts[0].label and (r["corner"], r["temp"]) in corners]
         rc = 0 if all(r["pass_"] for r in prim) else 1
     elif a.target == "minvddl":
