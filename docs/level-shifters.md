@@ -1,0 +1,156 @@
+# Level shifters (VDDL -> VDDH)
+
+Two shifters for sub-threshold front ends, VDDL down to ~0.3 V, VDDH = 1.8 V:
+
+| cell | file | what |
+|---|---|---|
+| `lssa_1` | `schematics/lssa_1.cdl` | self-adapting pull-up shifter after Lanuzza et al. (below), sized for SKY130 |
+| `lsdcvs_1` | `schematics/lsdcvs_1.cdl` | plain DCVS shifter, for comparison |
+| `lssa_paper` | `schematics/paper/lssa_paper.cdl` | the paper's Table I sizes mapped onto SKY130 as directly as possible (reference only) |
+
+Port order of all three: `A VDDL VGND VNB VPB VPWR X` (VPWR = VDDH, VPB = VDDH nwell, VNB = substrate;
+the PMOS of the VDDL input inverter sits in its own nwell tied to VDDL). X is non-inverting.
+Benches: `ostrack/lsbench.py`, `make ls-bench minvddl mc` (`mk/ls.mk`); results in
+`reports/level-shifters.md`.
+
+## 1. Topology of the paper's shifter, and what had to be read into the text
+
+Source: M. Lanuzza, F. Crupi, S. Rao, R. De Rose, S. Strangio, G. Iannaccone, "An Ultra-Low Voltage
+Energy Efficient Level Shifter", IEEE TCAS-II. We have the text and Table I, not the drawing of
+Fig. 1, so the netlist is a reconstruction. What the text states:
+
+- an input inverter gives the differential low-voltage pair A / AN;
+- a single-stage DCVS conversion stage: pull-downs MN1 (gate A, left) and MN2 (gate AN, right),
+  pull-ups MP3 / MP4 "of the conventional DCVS structure";
+- two p-MOS diodes MP1, MP2 "acting as current limiters" at the start of the NH / NL discharge;
+- "NH and NHH ... differ by the voltage drop V_D on MP1", and "when A is low, NH is high
+  (VDDH - V_D,MP1) and NL is low (0 V)";
+- "MP2 forms a voltage divider to keep the node NLL at a voltage higher than GND. In this way |V_GS|
+  of MP3 is reduced";
+- two "pull-up boost circuits ... in parallel to the pull-up devices MP3 and MP4"; the right boost
+  "turns ON as NH discharges through MN1", charges NLL "towards VDDH - V_D,MP7", and later "turns
+  OFF (i.e. the MP7 diode becomes OFF)" when "NLL is raised to VDDH through MP4"; afterwards "the
+  pull-up of the right branch is weakened due to the reduced |V_GS| of MP4";
+- a split-input output inverter MP9 / MN3 driven "by NH and NHH";
+- Table I lists MN1-MN3 and MP1-MP9, all RVT, L = 0.18 um except MP3 / MP4 (0.2 um).
+
+Readings we had to make (each is a choice the text does not spell out):
+
+1. **Diode orientation.** MP1 sits between NHH (above, its source) and NH (below); gate tied to its
+   drain NH. Same for MP2 between NLL and NL. This is the only orientation in which NH = NHH - V_D and
+   a "current limiter" in the discharge path both hold.
+2. **Which node drives which pull-up.** MP3 (NHH side) is gated by NLL and MP4 (NLL side) by NHH. Read
+   from "|V_GS| of MP3 is reduced" by NLL staying above ground, and from MP4 being "weakened" once NHH
+   rests at about one diode drop above 0 V.
+3. **Boost = switch + diode, 2 devices per branch.** MP5..MP8 are four devices for two boosts, and
+   MP7 is named as a diode, so each boost is one switch transistor in series with one diode-connected
+   PMOS. Numbering: left boost = MP6 (switch) + MP5 (diode into NHH); right boost = MP8 (switch) +
+   MP7 (diode into NLL). The paper names MP7 as the right boost's diode; the rest follows by symmetry.
+4. **Switch on top, diode below.** The switch has its source on VDDH (full |V_GS|), the diode drives
+   the node, so the boost charges the node "towards VDDH - V_D,MP7" as the text says. The other order
+   would give the switch only VDDH - V_D of source.
+5. **Boost switch gates.** The right boost switch MP8 is gated by NH (the left *lower* node): it must
+   turn on "as NH discharges", before MP4 (gated by NHH, one diode drop higher) does; gating it by NHH
+   would make it a copy of MP4. By symmetry the left boost switch MP6 is gated by NL.
+6. **Bodies.** All VDDH PMOS (including the diodes MP1, MP2, MP5, MP7) have their body on VPB = VDDH
+   (one nwell); the diodes therefore see body effect. The paper does not say; separate wells would
+   cost area the paper's 108.8 um^2 layout does not seem to have.
+7. **Output polarity.** MP9 gate = NHH, MN3 gate = NH, so X = A (non-inverting): with A low, NH is
+   high and MN3 pulls X down while NHH = VDDH keeps MP9 off.
+8. **Input inverter.** Not in Table I; we use minimum devices in the paper mapping. Its PMOS body is
+   VDDL (own nwell), as the brief asks.
+
+Known consequence of reading 5 (seen in simulation, not discussed in the paper): at the start of the
+A-rise the left boost is on (NL = 0), so NHH is held at about VDDH - V_D,MP5 until NL has risen and
+turned MP6 off, and NL can only rise once AN has fallen. In the paper's process (V_th 0.32 V, 0.4 V
+input) that is ns; in SKY130 at 0.4 V the AN swing takes hundreds of ns to microseconds and shows up
+in the delay. The symmetric case holds for the fall.
+
+The **plain DCVS** (`lsdcvs_1`) is the textbook one: the same VDDL input inverter, MN1 (A) / MN2 (AN)
+pull-downs on N1 / N2, cross-coupled PMOS MP1 / MP2, and an output inverter at VDDH on N1.
+
+## 2. Mapping Table I onto SKY130 (`lssa_paper`)
+
+| device | Table I W/L | SKY130 | forced change |
+|---|---|---|---|
+| MN1-MN3 | 0.24/0.18 | nfet_01v8 0.42/0.18 | W: no model bin and no legal transistor below 0.42 um |
+| MP1, MP2, MP5-MP8 | 0.24/0.18 | pfet_01v8 0.42/0.18 | W as above |
+| MP3, MP4 | 0.24/0.2 | pfet_01v8 0.42/0.2 | W as above |
+| MP9 | 0.36/0.18 | pfet_01v8 0.63/0.18 | all W scaled by 0.42/0.24 = 1.75 to keep Table I's ratios |
+| input inverter | - | nfet/pfet_01v8 0.42/0.15 | not in Table I |
+
+L is kept (0.18 / 0.2 um are legal). RVT devices only, as in the paper.
+
+This mapping works at 0.4 V only at the fast-n corner; its minimum VDDL is ~0.42 V at tt (see the
+report). The reason is the process: the paper's RVT nMOS has V_th = 0.32 V, so 0.4 V is just above
+threshold. SKY130's nfet_01v8 at 0.4 V gate is deep in sub-threshold (5 nA/um at tt 27 C, VDS 1.5 V;
+nfet_01v8_lvt 48 nA/um; 0.8 nA/um for lvt at the slow-n -25 C corner), while a PMOS at |V_GS| = 1.8 V
+gives 100 uA/um. Every contention in the shifter is ~1000x more lopsided than in the paper's process.
+
+## 3. `lssa_1`: the shifter re-sized for SKY130
+
+Target: pass the rail-to-rail bench at 0.4 V -> 1.8 V in all three of the paper's corners, with the
+static power at the tens-of-pW level. One line per sizing decision (also in the CDL comments):
+
+- **MN1 nfet_01v8_lvt 6 x 1.0/0.15**: lvt for ~10x the sub-threshold current of rvt; 6 um is the
+  smallest that converts at the slow-n -25 C corner (4 um fails there).
+- **MN2 nfet_01v8_lvt 2 x 1.0/0.15**: smaller than MN1 because its gate is the load of the slow VDDL
+  inverter; the fall is finished by the left boost.
+- **MNI (input inverter n) nfet_01v8_lvt 4 x 1.0/0.15**: at the slow-n -25 C corner the lvt nfet gives
+  0.15 nA/um at 0.4 V; 4 um pulls AN down within ~1-2 us there. At 125 C it must also beat MPI's off
+  current (13 nA/um at the fast-p hot corner).
+- **MPI pfet_01v8 (rvt) 1.0/0.15, body VDDL**: rvt, not lvt: pfet_01v8_lvt leaks 4.9 nA/um (fast-p,
+  -25 C) to 0.7 uA/um (fast-p, 125 C) at V_GS = 0, more than the nfet can sink at 0.4 V.
+- **MP1, MP2 (limiter diodes) pfet_01v8_hvt 0.42/0.15**: weakest (minimum) diode, hvt to match the
+  boost switches (below).
+- **MP6, MP8 (boost switches) pfet_01v8_hvt 3 x 0.42/0.15**: ~3x the limiter so the boost out-runs
+  the limiter once the opposite node falls; hvt like the diodes, because at rest the switch sees
+  V_SG = the diode drop set by leakage: a rvt switch beside an hvt diode leaked ~10-50 nW.
+- **MP5, MP7 (boost diodes) pfet_01v8 (rvt) 0.42/0.5**: rvt so the boost lifts its node quickly;
+  L 0.5 limits how hard the other branch's boost clamps the node being discharged (L 0.3 fails the
+  slow-n corner, 0.7 loses fall margin there).
+- **MP3, MP4 (keepers) pfet_01v8 (rvt) 0.42/0.5**: weak keepers, the boosts do the pull-up. rvt
+  because at the slow-p -25 C corner hvt keepers (tried 0.42/1.0) never finished the A-fall at any
+  VDDL; L 0.5 keeps them weak enough for the slow-n -25 C corner.
+- **MP9 pfet_01v8_hvt 0.84/0.15**: hvt because at A = 0 it rests at V_GS ~ 0 (an rvt 0.84 um device
+  leaked ~0.5 nW at tt); 0.84 um drives the 20-inverter load in a few ns.
+- **MN3 nfet_01v8 0.42/0.15**: minimum rvt (rests at V_GS = 0 when A = 1).
+
+27 devices (separate finger lines, W <= 1.0 um, no nf / m). Gate area (sum of W x L) 3.5 um^2;
+in diffusion columns: 12 nMOS fingers of 1.0 um + MN3, 13 pMOS fingers (4 of them L = 0.5) + MPI in
+its own VDDL nwell, so roughly 7-9 um wide on a double-height 5.44 um row (left to the layout).
+
+How the sizes were found: coordinate and random search over these parameters (~200 variants) with
+the ls-bench deck at tt 27 C, slow-n -25 C and fast-n 125 C (and the slow-p -25 C corner at 0.6 V),
+keeping the variants that pass and preferring lower tt energy and slow-n margin.
+
+Results at a glance (full tables and current numbers in `reports/level-shifters.md`): at 0.4 V
+lssa_1 passes the paper's three corners; tt: delay 0.33 us (rise 0.11, fall 0.55), 68 fJ per
+transition, 120 / 46 pW static (A = 0 / 1). The slow-n -25 C corner is the limit: delay 2.9 us of
+the 5 us half period and minimum VDDL 0.400 V there, i.e. **no margin at 0.4 V** in that corner
+(tt: 0.24 V, fast-n 125 C: 0.05 V). Against the paper: ~10x slower at tt, ~2.5x less energy, similar
+static power; the delay gap is the process (sub-threshold 0.4 V input), see section 2.
+Monte Carlo (local mismatch, 1000 runs each, tt 27 C): all runs pass at 0.3 and 0.4 V; sigma/mu
+of delay 0.13 / 0.12 and of energy 0.19 / 0.03 (paper at 0.3 V: 0.21 and 0.26).
+Plain DCVS (lsdcvs_1) needs 0.55 V (tt) / 0.68 V (slow-n -25 C); at 0.6 V it takes 224 fJ against
+72 fJ for lssa_1. The paper mapping (lssa_paper) needs 0.42 / 0.59 V but is the most frugal where it
+works (55 fJ at 0.6 V): lssa_1 pays ~30 % energy for converting at 0.4 V.
+
+### Corners: the kit's section names
+The paper's worst case is slow n / fast p at -25 C. In this kit that is the model section **fs**,
+not sf: `libs.tech/combined/continuous/parameters_fet_fs.spice` shifts nfet vth0 by +27 mV and u0 by
+-5 % (slow) and the pfets faster, and measured nfet_01v8 current at V_GS 0.4 V, 27 C is 8.3 nA (sf),
+1.6 nA (tt), 0.30 nA (fs) per um; the legacy `libs.tech/ngspice` library agrees. The header comment
+of `sky130.lib.spice` calls `sf` "Slow N/Fast P". The benches therefore run tt@27, fs@-25, sf@125
+(the paper's corners), and also the literal sf@-25 / fs@125 for lssa_1.
+
+At the literal sf@-25 (fast n, *slow p*, cold) lssa_1 fails at 0.4 V (its minimum VDDL there is
+0.52 V): the VDDL inverter's rvt pfet gives 79 pA/um at 0.4 V, so AN cannot rise within the half
+period. An lvt pfet would fix that corner but breaks fs@125 and fs@-25 (its off current, above).
+With SKY130's 1.8 V devices we found no VDDL inverter that works at 0.4 V in both cold corners and
+the hot fast-p corner. The literal fs@125 passes.
+
+## 4. Benches
+See the header of `ostrack/lsbench.py` and the report. In short: 100 kHz, 1 ns edges, 20 minimum
+inverters of load on a separate supply, accuracy options from the toolchain notes section 8, pass =
+X within 90 % / 10 % of VDDH at the end of every half period in two periods.
