@@ -10,24 +10,44 @@ from __future__ import annotations
 from ..cellgen import BREAK, Cell, D, G, Route
 
 NFET = "sky130_fd_pr__nfet_01v8_lvt"
+NFET_SVT = "sky130_fd_pr__nfet_01v8"
 PFET = "sky130_fd_pr__pfet_01v8"
-# (W um per finger, L um) per device role; docs/sizing.md gives the reasons
+
+# (W um per finger, L um) per cell and device role, from docs/sizing.md (0.4 V study):
+# the lvt nfet and the svt pfet are the balanced pair at 0.4 V; longer L on the nfet
+# (and slightly on the pfet) buys variability and leakage where the delay allows.
 SIZE = {
-    "n": (0.42, 0.15),
-    "p": (0.42, 0.15),
+    "inv_1": {"n": (0.65, 0.5), "p": (1.0, 0.2)},
+    "inv_2": {"n": (0.65, 0.35), "p": (1.0, 0.2)},
+    "nand2_1": {"n": (0.65, 0.35), "p": (1.0, 0.21)},
+    "nor2_1": {"n": (0.65, 0.35), "p": (1.0, 0.2)},
+    "a21oi_1": {"n": (0.65, 0.3), "p": (1.0, 0.21)},
+    "schmitt_1": {"n": (0.65, 0.3), "p": (1.0, 0.2)},
+    "buf_1": {"n": (0.65, 0.35), "p": (1.0, 0.2)},
+    "buf_2": {"n": (0.65, 0.3), "p": (1.0, 0.2)},
+    "buf_4": {"n": (0.65, 0.3), "p": (1.0, 0.2)},
+    "tiehi_1": {"n": (0.42, 0.15), "p": (1.0, 0.15)},
+    "tielo_1": {"n": (0.65, 0.35), "p": (0.42, 0.15)},
 }
+_cell = "inv_1"   # the cell whose sizes n()/p() use; set by sized()
 
 
-def n(net: str, role: str = "n", **kw) -> G:
-    w, l = SIZE[role]
-    return G(net, w_um=w, l_um=l, device=NFET, **kw)
+def sized(key: str):
+    global _cell
+    _cell = key
 
 
-def p(net: str, role: str = "p", **kw) -> G:
-    w, l = SIZE[role]
+def n(net: str, **kw) -> G:
+    w, l = SIZE[_cell]["n"]
+    return G(net, w_um=w, l_um=l, device=kw.pop("device", NFET), **kw)
+
+
+def p(net: str, **kw) -> G:
+    w, l = SIZE[_cell]["p"]
     return G(net, w_um=w, l_um=l, device=PFET, **kw)
 
 
+sized("inv_1")
 inv_1 = Cell(
     "inv", 1,
     n=["VGND", n("A"), "Y"],
@@ -38,6 +58,7 @@ inv_1 = Cell(
 )
 
 # two fingers sharing the rail column; the A pads are bridged in li1 over it
+sized("inv_2")
 inv_2 = Cell(
     "inv", 2,
     n=["Y", n("A"), "VGND", n("A"), "Y"],
@@ -47,6 +68,7 @@ inv_2 = Cell(
     pad_reach={1: [2, 3]},
 )
 
+sized("nand2_1")
 nand2_1 = Cell(
     "nand2", 1,
     n=["Y", n("A"), D("n1", contact=False), n("B"), "VGND"],
@@ -56,6 +78,7 @@ nand2_1 = Cell(
     pad_reach={1: [0], 3: [4]},
 )
 
+sized("nor2_1")
 nor2_1 = Cell(
     "nor2", 1,
     n=["VGND", n("A"), "Y", n("B"), "VGND"],
@@ -66,6 +89,7 @@ nor2_1 = Cell(
 )
 
 # Y = !((A1 & A2) | B1): n: A2-A1 in series beside B1; p: (A1 || A2) in series with B1
+sized("a21oi_1")
 a21oi_1 = Cell(
     "a21oi", 1,
     n=["VGND", n("A2", pad_dx_um=-0.13), D("n1", contact=False), n("A1"), "Y", n("B1"), "VGND"],
@@ -81,6 +105,7 @@ a21oi_1 = Cell(
 # so their rail ties run in li1 straight through the empty other row to the rail. nn and the
 # left Y branch cross the output on met2 (signal nets only: no via on a rail, where the
 # power grid drops its own via stacks).
+sized("schmitt_1")
 schmitt_1 = Cell(
     "schmitt", 1,
     n=[None, None, None, None, "VGND", n("A"), "nn", n("A"), D("Y", extra_um=0.02),
@@ -99,6 +124,7 @@ schmitt_1 = Cell(
 def buf(drive: int) -> Cell:
     """Input inverter (1 finger) | output inverter (drive fingers), a break between them;
     nA reaches the output gates through an mcon on the first output column's channel."""
+    sized(f"buf_{drive}")
     nr = ["VGND", n("A"), "nA", BREAK]
     pr = ["VPWR", p("A"), "nA", BREAK]
     out = len(nr)
@@ -121,6 +147,7 @@ def buf(drive: int) -> Cell:
 
 # Ties: a diode-connected device holds the other device's gate at its rail; the output is
 # a device terminal, never a wire to the rail.
+sized("tiehi_1")
 tiehi_1 = Cell(
     "tiehi", 1,
     n=["VGND", n("g"), "g"],
@@ -128,6 +155,7 @@ tiehi_1 = Cell(
     outputs=["HI"],
     routes=[Route("g", [("n", 2), ("g", 1, 2)])],
 )
+sized("tielo_1")
 tielo_1 = Cell(
     "tielo", 1,
     n=["VGND", n("g"), "LO"],
