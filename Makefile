@@ -36,8 +36,8 @@ bench-retarget: build/ostrack_t272/.built
 
 # refresh the committed small views (LEF) from a fresh build
 views: build
-	@for t in $(TEMPLATES); do mkdir -p libs/ostrack_$$t/lef; \
-	  cp build/ostrack_$$t/lef/ostrack_$$t.lef libs/ostrack_$$t/lef/; done
+	@for t in $(TEMPLATES); do for d in lef cdl verilog; do mkdir -p libs/ostrack_$$t/$$d; \
+	  cp build/ostrack_$$t/$$d/ostrack_$$t.* libs/ostrack_$$t/$$d/; done; done
 
 # ---- sign-off steps, one target per template so `make -j` runs them side by side
 drc: $(TEMPLATES:%=drc-%)

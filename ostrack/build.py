@@ -13,7 +13,7 @@ import klayout.db as db
 from . import cells as lib
 from .tech import LAYERS
 from .templates import Template
-from .views import lef
+from .views import lef, netlists
 
 
 def new_layout() -> db.Layout:
@@ -53,6 +53,7 @@ def build_library(t: Template, out: Path, keys: list | None = None, log=print) -
         log(f"[build] {t.name} {c.name}: {w:.2f} x {t.height:.2f} um ({time.time()-t0:.2f} s)")
     whole.write(str(out / f"{t.library}.gds"))
     (out / "lef" / f"{t.library}.lef").write_text(lef.library(macros, t))
+    netlists.write(t, keys, out)
     return names
 
 
@@ -85,6 +86,7 @@ def retarget_library(src: Template, t: Template, out: Path, sizing: str = "keep"
                                 dict(lef_class=e.lef_class, inputs=e.inputs, outputs=e.outputs)))
         names[k] = c.name
     (dst / "lef" / f"{t.library}.lef").write_text(lef.library(macros, t))
+    netlists.write(t, list(names), dst)
     import json
     (dst / "retarget.json").write_text(json.dumps(reports, indent=1))
     return names

@@ -17,7 +17,8 @@ def views(t) -> list[tuple[Path, Path]]:
     """(committed, rebuilt) pairs: LEF now; Liberty files join when characterised."""
     lib = signoff.ROOT / "libs" / t.library
     b = signoff.ROOT / "build" / t.library
-    pairs = [(lib / "lef" / f"{t.library}.lef", b / "lef" / f"{t.library}.lef")]
+    pairs = [(lib / d / f"{t.library}.{ext}", b / d / f"{t.library}.{ext}")
+             for d, ext in (("lef", "lef"), ("cdl", "cdl"), ("verilog", "v"))]
     return pairs
 
 
