@@ -1,0 +1,389 @@
+"""Layouts of the level shifters lssa_1 / lsdcvs_1 (ostrack/cells/shifters.py, double height
+on t272): sizes against the schematics, Magic drc(full) + the KLayout deck in double-height
+contexts (between taps, an abutment array with the library's logic cells above, below and
+beside, shifters abutted and stacked both ways up, and sky130_fd_sc_hd cells beside), the
+VDDL strap and rail rules, netgen LVS against schematics/, and the t408 retarget.
+
+verify/contexts.py places single-height rows only; the double-height contexts are built here
+(see docs/shifter-layout.md for what the library's context code needs).
+"""
+from __future__ import annotations
+
+import os
+import re
+import shutil
+from pathlib import Path
+
+import klayout.db as db
+import pytest
+
+from ostrack import cells as lib
+from ostrack import retarget, templates
+from ostrack.cells import shifters as S
+from ostrack.tech import LAYERS
+from ostrack.verify import contexts as C
+from ostrack.verify import kdrc, magic, signoff
+
+ROOT = Path(__file__).resolve().parents[1]
+T272, T408 = templates.load("t272"), templates.load("t408")
+KEYS = ["lssa_1", "lsdcvs_1"]
+LOGIC = ["inv_1", "nand2_1", "nor2_1", "a21oi_1", "schmitt_1", "buf_1", "tiehi_1", "tielo_1", "inv_2"]
+quiet = lambda *_: None  # noqa: E731
+
+tools = pytest.mark.skipif(
+    not os.environ.get("PDK_ROOT") or not shutil.which("magic") or not shutil.which("netgen")
+    or not shutil.which("klayout"), reason="needs $PDK_ROOT, magic, netgen and klayout")
+
+
+# ----------------------------------------------------------------------------- build
+def build_gds(t, path: Path) -> dict:
+    """The shifters, the tap, fills and some logic cells in one GDS; {key: cell name}."""
+    ly = db.Layout()
+    ly.dbu = 0.001
+    names = {}
+    for k in KEYS:
+        names[k] = S.BUILDERS[k](t, ly).name
+    for k in ["tap_1", "fill_1", "fill_2", "fill_4"] + LOGIC:
+        one = db.Layout()
+        one.dbu = 0.001
+        c = lib.build(k, t, one)
+        ly.create_cell(c.name).copy_tree(c)
+        names[k] = c.name
+    ly.write(str(path))
+    return names
+
+
+@pytest.fixture(scope="module")
+def built(tmp_path_factory):
+    d = tmp_path_factory.mktemp("shifters")
+    gds = d / "cells.gds"
+    names = build_gds(T272, gds)
+    return d, gds, names
+
+
+# ----------------------------------------------------------------------------- contexts
+class Placer:
+    """Places cells of one layout into a context top cell and remembers their boxes."""
+
+    def __init__(self, ly, t, ctx: C.Context):
+        self.ly, self.t, self.ctx = ly, t, ctx
+        self.top = ly.create_cell(ctx.top)
+
+    def w(self, c) -> float:
+        return C.width_of(self.ly, c)
+
+    def place(self, c, key, x, y, h, mirror_y=False, mirror_x=False):
+        """Put cell c with its box at (x, y) .. (x + w, y + h); mirror_y flips it upside down
+        (about its own middle), mirror_x flips it left-right."""
+        w = self.w(c)
+        if mirror_y and mirror_x:
+            tr = db.DTrans(db.DTrans.R180, db.DVector(x + w, y + h))
+        elif mirror_y:
+            tr = db.DTrans(db.DTrans.M0, db.DVector(x, y + h))
+        elif mirror_x:
+            tr = db.DTrans(db.DTrans.M90, db.DVector(x + w, y))
+        else:
+            tr = db.DTrans(db.DVector(x, y))
+        self.top.insert(db.DCellInstArray(c.cell_index(), tr))
+        self.ctx.placed.append((key, db.DBox(x, y, x + w, y + h)))
+        return w
+
+
+def _cells(ly, gds, names) -> dict:
+    loaded = C.load_cells(gds, ly)
+    return {k: loaded[n] for k, n in names.items()}
+
+
+def ctx_taps(ly, t, cells) -> C.Context:
+    """tap | shifter | tap, the taps in both rows (the top one flipped), one shifter a row."""
+    ctx = C.Context(f"CTX_TAPS_{t.name}")
+    p = Placer(ly, t, ctx)
+    h = t.height
+    tap = cells["tap_1"]
+    for i, k in enumerate(KEYS):
+        y = i * (2 * h + C.GAP_UM)
+        x = 0.0
+        for c, key in ((tap, "tap_1"), (cells[k], k), (tap, "tap_1")):
+            if key == "tap_1":
+                p.place(c, key, x, y, h)
+                w = p.place(c, key, x, y + h, h, mirror_y=True)
+            else:
+                w = p.place(c, key, x, y, 2 * h)
+            x += w
+    return ctx
+
+
+def _pair(p, cells, bottom: list, top: list, x, y, h):
+    """Single-height cells in a double row: bottom row as drawn, top row flipped; the shorter
+    side is filled so both end at the same x. Returns the width used."""
+    wb = sum(p.w(cells[k]) for k in bottom)
+    wt = sum(p.w(cells[k]) for k in top)
+    W = max(wb, wt)
+    for seq, flip, yy, used in ((bottom, False, y, wb), (top, True, y + h, wt)):
+        seq = list(seq)
+        gap = round(W - used, 3)
+        for f, fw in (("fill_4", 1.84), ("fill_2", 0.92), ("fill_1", 0.46)):
+            while gap >= fw - 1e-6:
+                seq.append(f)
+                gap = round(gap - fw, 3)
+        xx = x
+        for k in seq:
+            xx += p.place(cells[k], k, xx, yy, h, mirror_y=flip)
+    return W
+
+
+def ctx_array(ly, t, cells, mirror_rows=(1, 3)) -> C.Context:
+    """Double rows of segments `tap | a | b | tap`, where (a, b) runs over every ordered pair of
+    {lssa_1, lsdcvs_1, both mirrored left-right, a pair of logic cells}: so each edge of each
+    shifter meets each edge of the others and of logic cells. Double rows are stacked (the
+    VGND rail shared; the rails of a double row are VGND, VPWR, VGND either way up, so its
+    single-height cells are always bottom as drawn, top flipped), the shifters of the double
+    rows in mirror_rows upside down (VDDL strap at the bottom), and a
+    row of logic cells runs under the first and over the last double row."""
+    ctx = C.Context(f"CTX_ARRAY_{t.name}")
+    p = Placer(ly, t, ctx)
+    h = t.height
+    variants = [("lssa_1", False), ("lssa_1", True), ("lsdcvs_1", False), ("lsdcvs_1", True), ("L", False)]
+    segs = [(a, b) for a in variants for b in variants if not (a[0] == "L" and b[0] == "L")]
+    per_row = 4
+    rows = [segs[i:i + per_row] for i in range(0, len(segs), per_row)]
+    logic_b = [["inv_1", "nand2_1", "nor2_1"], ["a21oi_1", "buf_1"], ["schmitt_1", "tiehi_1"]]
+    logic_t = [["schmitt_1", "tielo_1"], ["inv_2", "nand2_1", "inv_1"], ["a21oi_1", "nor2_1"]]
+    tap = cells["tap_1"]
+    xmax = 0.0
+    for r, row in enumerate(rows):
+        y = r * 2 * h
+        flip = r in mirror_rows
+        x = 0.0
+
+        def taps(x):
+            p.place(tap, "tap_1", x, y, h)
+            return p.place(tap, "tap_1", x, y + h, h, mirror_y=True)
+        x += taps(x)
+        for n, (a, b) in enumerate(row):
+            for (k, mx) in (a, b):
+                if k == "L":
+                    i = (r + n) % len(logic_b)
+                    bot, topc = (logic_t[i], logic_b[i]) if flip else (logic_b[i], logic_t[i])
+                    x += _pair(p, cells, bot, topc, x, y, h)
+                else:
+                    x += p.place(cells[k], k + ("_mx" if mx else ""), x, y, 2 * h,
+                                 mirror_y=flip, mirror_x=mx)
+            x += taps(x)
+        xmax = max(xmax, x)
+    # single logic rows under the first double row (flipped) and over the last one
+    for y, flip in ((-h, True), (len(rows) * 2 * h, False)):
+        x = 0.0
+        while x < xmax - 20:
+            x += p.place(tap, "tap_1", x, y, h, mirror_y=flip)
+            for k in LOGIC:
+                x += p.place(cells[k], k, x, y, h, mirror_y=flip)
+        p.place(tap, "tap_1", x, y, h, mirror_y=flip)
+    return ctx
+
+
+def ctx_hd(ly, t, cells) -> C.Context:
+    """sky130_fd_sc_hd tap and inv_1 beside each shifter in both rows, and hd rows under and
+    over it (the kit GDS read where it lies)."""
+    kit = Path(os.environ["PDK_ROOT"]) / os.environ.get("PDK", "sky130A") / "libs.ref" / \
+        "sky130_fd_sc_hd" / "gds" / "sky130_fd_sc_hd.gds"
+    src = db.Layout()
+    src.read(str(kit))
+    hd = {}
+    for n in ("sky130_fd_sc_hd__tapvpwrvgnd_1", "sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__nand2_1"):
+        c = ly.create_cell(n)
+        c.copy_tree(src.cell(n))
+        hd[n] = c
+    ctx = C.Context(f"CTX_HD_{t.name}")
+    p = Placer(ly, t, ctx)
+    h = t.height
+    tap, inv, nand = hd.values()
+    for i, k in enumerate(KEYS):
+        y = i * (4 * h + C.GAP_UM)
+        x = 0.0
+        for c, key, dbl in ((tap, "hd_tap", False), (inv, "hd_inv_1", False), (cells[k], k, True),
+                            (inv, "hd_inv_1", False), (cells[k], k + "_mx", True), (nand, "hd_nand2_1", False),
+                            (tap, "hd_tap", False)):
+            if dbl:
+                w = p.place(c, key, x, y, 2 * h, mirror_x=key.endswith("_mx"))
+            else:
+                p.place(c, key, x, y, h)
+                w = p.place(c, key, x, y + h, h, mirror_y=True)
+            x += w
+        for yy, flip in ((y - h, True), (y + 2 * h, False)):
+            xx = 0.0
+            while xx < x - 1e-6:
+                for c, key in ((tap, "hd_tap"), (inv, "hd_inv_1"), (nand, "hd_nand2_1")):
+                    if xx < x - 1e-6:
+                        xx += p.place(c, key, xx, yy, h, mirror_y=flip)
+    return ctx
+
+
+def build_contexts(gds: Path, names: dict, out: Path, hd: bool = True) -> list:
+    ly = db.Layout()
+    ly.dbu = 0.001
+    cells = _cells(ly, gds, names)
+    ctxs = [ctx_taps(ly, T272, cells), ctx_array(ly, T272, cells)]
+    if hd:
+        ctxs.append(ctx_hd(ly, T272, cells))
+    ly.write(str(out))
+    return [(c, ly.cell(c.top).dbbox()) for c in ctxs]
+
+
+def run_drc(gds: Path, names: dict, wd: Path, hd: bool = True) -> dict:
+    path = wd / "contexts.gds"
+    res = {}
+    for ctx, bb in build_contexts(gds, names, path, hd):
+        m = magic.drc(path, ctx.top, wd / "magic", (bb.left, bb.bottom, bb.right, bb.top))
+        k = kdrc.drc(path, ctx.top, wd / "klayout")
+        for tool, r in (("magic", m), ("klayout", k)):
+            per = {}
+            for b in r["boxes"]:
+                cell = b[2] if len(b) > 2 else ctx.top
+                who = ctx.blame(b[0]) if cell == ctx.top else {cell}
+                for w in who or {"(unplaced)"}:
+                    per.setdefault(w, {}).setdefault(b[1], 0)
+                    per[w][b[1]] += 1
+            res[f"{ctx.top}:{tool}"] = dict(total=r["total"], rules=r["rules"], per_cell=per)
+    return res
+
+
+# ----------------------------------------------------------------------------- schematics
+def cdl_devices(path: Path) -> dict:
+    """{device: (model, total W, L)} from a schematic whose fingers are lines named
+    <device><letter> (XMN1a ... XMN1f)."""
+    out = {}
+    for ln in path.read_text().splitlines():
+        m = re.match(r"\s*X(M\w+?)([a-z]?)\s+\S+\s+\S+\s+\S+\s+\S+\s+(\S+)\s+w=([\d.]+)\s+l=([\d.]+)", ln)
+        if not m:
+            continue
+        dev, _, model, w, l = m.groups()
+        if dev in out:
+            assert out[dev][0] == model and abs(out[dev][2] - float(l)) < 1e-9, ln
+            out[dev] = (model, round(out[dev][1] + float(w), 4), float(l))
+        else:
+            out[dev] = (model, float(w), float(l))
+    return out
+
+
+@pytest.mark.parametrize("key", KEYS)
+def test_sizes_match_schematic(key):
+    """SIZES (the layout's one place for sizes) against schematics/: model, total W, L."""
+    ref = cdl_devices(signoff.SCHEMATICS / f"{key}.cdl")
+    assert ref == {k: v for k, v in S.SIZES[key].items()}
+
+
+@pytest.mark.parametrize("key", KEYS)
+def test_geometry(key):
+    """Double height on the t272 site grid; VDDL only on one met2 strap over the full width
+    at a fixed y, clear of the VGND rail; no via on a VPWR/VGND met1 rail; ports."""
+    ly = db.Layout()
+    ly.dbu = 0.001
+    c = S.BUILDERS[key](T272, ly)
+    b = c.dbbox_per_layer(ly.layer(*LAYERS["areaid.standardc"]))
+    assert abs(b.height() - 2 * T272.height) < 1e-9 and b.left == 0 and b.bottom == 0
+    n = b.width() / T272.site_width
+    assert abs(n - round(n)) < 1e-6
+    W, H = b.width(), b.height()
+    lay = lambda n: ly.layer(*LAYERS[n])   # noqa: E731
+    m2 = db.Region(c.begin_shapes_rec(lay("met2"))).merged()
+    s = db.DBox(0, S.STRAP_Y - S.STRAP_W / 2, W, S.STRAP_Y + S.STRAP_W / 2)
+    assert (db.Region(s.to_itype(ly.dbu)) - m2).is_empty(), "met2 strap over the full width"
+    rail_bottom = H - T272.rail_met1_width / 2
+    assert rail_bottom - s.top >= 0.14 - 1e-9, "strap keeps m2.2 from a via stack on the VGND rail"
+    # nothing else on met2 comes between the strap and the top edge
+    above = db.Region(db.DBox(0, s.top, W, H + 1).to_itype(ly.dbu))
+    assert (m2 & above).is_empty()
+    # every VDDL label on met2, on the strap
+    texts = [(sh.text.string, sh.text.position().to_dtype(ly.dbu))
+             for sh in c.shapes(lay("met2.label")).each() if sh.is_text()]
+    assert [tx for tx, _ in texts] == ["VDDL"] and s.contains(texts[0][1])
+    # no via (met1-met2) and no via landing touching a rail's met1
+    vias = db.Region(c.begin_shapes_rec(lay("via")))
+    for y in (0.0, T272.height, H):
+        hw = T272.rail_met1_width / 2
+        rail = db.Region(db.DBox(0, y - hw, W, y + hw).to_itype(ly.dbu))
+        assert (vias & rail.sized(round(0.14 / ly.dbu))).is_empty(), f"via near the rail at {y}"
+    labels = {sh.text.string for L in ("li1.label", "met1.label", "met2.label", "nwell.label", "pwell.label")
+              for sh in c.shapes(lay(L)).each() if sh.is_text()}
+    assert labels == {"A", "X", "VDDL", "VGND", "VNB", "VPB", "VPWR"}
+
+
+# ----------------------------------------------------------------------------- sign-off
+@tools
+def test_drc_contexts(built, tmp_path):
+    """Zero Magic drc(full) and KLayout-deck markers in every context."""
+    _, gds, names = built
+    res = run_drc(gds, names, tmp_path)
+    bad = {k: v for k, v in res.items() if v["total"]}
+    assert not bad, bad
+
+
+@tools
+def test_lvs(built, tmp_path):
+    _, gds, names = built
+    res = signoff.run_lvs(T272, tmp_path, gds=gds, names={names[k]: k for k in KEYS}, log=quiet)
+    for k in KEYS:
+        assert res[k]["match"], (k, res[k])
+
+
+@tools
+def test_lvs_sees_a_finger_width(built, tmp_path):
+    """netgen merges the parallel fingers and compares the summed W: a schematic whose MN1
+    is 0.5 um narrower in total must fail (so the merge is not a blind pass)."""
+    _, gds, names = built
+    sch = tmp_path / "sch"
+    sch.mkdir()
+    text = (signoff.SCHEMATICS / "lssa_1.cdl").read_text()
+    bad = re.sub(r"(XMN1a .*?w=)1\.0", r"\g<1>0.5", text, count=1)
+    assert bad != text
+    (sch / "lssa_1.cdl").write_text(bad)
+    res = signoff.run_lvs(T272, tmp_path, gds=gds, names={names["lssa_1"]: "lssa_1"}, log=quiet,
+                          schematics=sch)
+    assert not res["lssa_1"]["match"]
+
+
+@tools
+@pytest.mark.xfail(strict=True, raises=retarget.RetargetError,
+                   reason="the retargeter maps single rows only (docs/shifter-layout.md)")
+def test_retarget_t408(built, tmp_path):
+    _, gds, names = built
+    retarget.retarget_gds(gds, T272, T408, tmp_path / "t408.gds",
+                          cells=[names[k] for k in KEYS], log=quiet)
+
+
+@tools
+def test_drc_catches_island_too_close(built, tmp_path):
+    """A damaged lssa_1 whose VDDL island reaches 0.3 um towards the VPWR nwell must fail
+    the tap context (nwell.2a), so a clean context result is not a blind pass."""
+    _, gds, names = built
+    ly = db.Layout()
+    ly.read(str(gds))
+    c = ly.cell(names["lssa_1"])
+    xL = S.INFO[names["lssa_1"]]["xL"]
+    c.shapes(ly.layer(*LAYERS["nwell"])).insert(
+        db.DBox(xL + 0.97, T272.nwell.lo, xL + 1.3, 2 * T272.height - T272.nwell.lo))
+    bad = tmp_path / "bad.gds"
+    ly.write(str(bad))
+    path = tmp_path / "ctx.gds"
+    out = db.Layout()
+    out.dbu = 0.001
+    ctx = ctx_taps(out, T272, _cells(out, bad, names))
+    out.write(str(path))
+    m = magic.drc(path, ctx.top, tmp_path / "m")
+    k = kdrc.drc(path, ctx.top, tmp_path / "k")
+    assert any("nwell.2a" in r for r in m["rules"]) and k["rules"].get("nwell.2a")
+
+
+@tools
+@pytest.mark.parametrize("key", KEYS)
+def test_drc_alone(built, tmp_path, key):
+    """The cell by itself: the KLayout deck (no tap rules) finds nothing, so no rule depends
+    on a neighbour (e.g. an nwell piece narrower than nwell.1 until a neighbour's merges);
+    Magic finds only the latch-up tap distance (no substrate tap in the cell, as in every
+    library cell but the tap)."""
+    _, gds, names = built
+    k = kdrc.drc(gds, names[key], tmp_path / "k")
+    assert k["total"] == 0, k["rules"]
+    m = magic.drc(gds, names[key], tmp_path / "m")
+    assert all("LU." in r for r in m["rules"]), m["rules"]
