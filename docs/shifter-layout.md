@@ -1,0 +1,225 @@
+# Level-shifter layouts: `lssa_1`, `lsdcvs_1` (t272, double height)
+
+Code: `ostrack/cells/shifters.py` (builders `lssa_1(t, layout)`, `lsdcvs_1(t, layout)` returning
+a `db.Cell`). Checks: `tests/test_shifters_layout.py`. Schematics (the reference):
+`schematics/lssa_1.cdl`, `schematics/lsdcvs_1.cdl`; circuit reasons in `docs/level-shifters.md`.
+
+| cell | size (W x H) | sites | area | devices (schematic lines / layout fingers) |
+|---|---|---|---|---|
+| `ostrack_t272__lssa_1` | 10.12 x 5.44 um | 22 x `unithddbl` | 55.1 um^2 | 27 / 38 |
+| `ostrack_t272__lsdcvs_1` | 10.58 x 5.44 um | 23 x `unithddbl` | 57.6 um^2 | 17 / 30 |
+
+Both cells are **double height** (two t272 rows, 5.44 um, the kit's `unithddbl` site). For
+scale: the kit's `lpflow_lsbuf_lh_isowell_4` is 7.36 x 5.44 um with 17 devices.
+
+Ports (schematic order): `A VDDL VGND VNB VPB VPWR X`. VPWR = VDDH (1.8 V), VDDL = 0.4 V.
+A is an li1 pin (gate contact of MN1, joined on met1/met2 to MNI and MPI), X an li1 pin (the
+li1 column between MN3 and MP9 / MP3), VDDL a met2 pin (the strap), VPWR and VGND the met1
+rails (VGND twice: bottom and top edge), VPB the VPWR nwell (two pieces, see below), VNB the
+substrate.
+
+## 1. Floorplan
+
+```
+ y=5.44 VGND rail (met1) ============================================================
+        VDDL strap (met2, y 4.81..5.05, full width) ---------------------------------
+        T-n  MN2 (AN) + MNI (A), one lvt strip; the lvtn band of the row, whole
+        channel: n gate bars | AN li1 | VPB bridge (met1) | p gate bars
+        T-p  tapL  MP6(hvt) MP2(hvt)  |  MPI (VDDL island)  |  tapR  MP3+MP5 (rvt, L .5)
+ y=2.72 VPWR rail (met1) ============================================================
+        B-p  MP1(hvt) MP8+MP9(hvt)    |  island n-tap       |  MP4+MP7 (rvt, L .5)
+        channel: n gate bars | p gate bars | NHH / BL met1, NHH met2
+        B-n  MN3 (svt, raised) | MN1 (A, lvt); lvtn band with a hole round MN3
+ y=0    VGND rail (met1) ============================================================
+        |<- left VPWR nwell ->|<-1.27->|<-island->|<-1.27->|<- right VPWR nwell ->|
+```
+
+`lssa_1` x plan (um, from the left cell edge): left VPWR nwell -0.19 .. 3.665, VDDL island
+4.935 .. 5.975, right VPWR nwell 7.245 .. 10.31; B-p: MP1 0.135..0.815, MP8+MP9 1.085..3.485,
+MP4+MP7 7.475..9.285; T-p: tapL at 0.22, MP6 0.725..2.265, MP2 2.535..3.215, MPI 5.115..5.795,
+tapR at 7.51, MP3+MP5 7.865..9.675; B-n: MN3 2.375..3.055 (raised), MN1 3.325..7.875;
+T-n: MN2+MNI 2.105..7.515. `lsdcvs_1`: left nwell to 5.985, island 7.255..8.295, right nwell
+from 9.565; the two L = 4 um pFETs MP1 (B) and MP2 (T) fill the left side.
+(`shifters.INFO[cell name]` holds these numbers after a build.)
+
+Why this floorplan:
+- VPWR in the middle, VGND at both outer edges: the rows above and below bring only
+  p-substrate and n rows near the cell's edges, so no neighbour's nwell comes near the island.
+- The p rows carry ~10 um of pFETs plus the island's dead zone; the n rows (23 to 25 fingers)
+  have slack. The width is set by the p rows: 0.135 + left p strips + 0.18 + 1.27 + 1.04
+  (island) + 1.27 + 0.18 + right p strips + 0.135.
+- Each half has a channel with **two gate-contact rows**: n gates of a multi-finger device are
+  joined by a poly bar (licon row just above the widest n finger, licon.14), p gates by a bar
+  just below the widest p finger (0.235 um: licon.9 + psdm.5a as Magic checks). So n and p
+  gate contacts may sit at the same x. This needs `W_n + W_p <= 1.175 um` per half (poly.2
+  between the bars); hence p fingers <= 0.5 um (`P_FINGER_MAX`) and n fingers <= 0.65 um.
+- Nets that cross halves go on met2: A, NHH, NLL (`lssa_1`), A, N1, N2 (`lsdcvs_1`), and the
+  VDDL column. Vias sit in the channels, never on a rail (tested).
+- hvt pFETs on the left of the island, rvt on the right: hvtp is one region over the left
+  side of both halves, from lvtn.4b under the hvt diffusions of the bottom half to the mirror of
+  that in the top half, so it meets across VPWR and keeps hvtp.4 (0.36) from every rvt gate
+  (checked by the builder). MPI (rvt) is in the island, far from hvtp.
+
+## 2. Well separation
+
+- Three nwells: left VPWR piece, VDDL island, right VPWR piece, each spanning both p rows
+  (y 1.305 .. 4.135), the island 1.27 um (nwell.2a) from both VPWR pieces. The island holds MPI
+  (top half) and its n-tap (bottom half, same x), tied to VDDL by li1 + mcon + via to the VDDL
+  met2 column; so Magic's nwell.4 (metal-connected n-tap in every nwell) holds for it.
+- Each VPWR piece has its own n-tap (tapL at the left edge, tapR next to the island, top
+  half). They are **VPB**, not VPWR: a met1 bridge at y 4.04 (top half) joins them, like the
+  VPB met1 of the kit's `lpflow_lsbuf_lh_isowell` cells. So VPB stays a separate pin (the
+  schematics have it), the two pieces are one net, and a row's nwell stays connected *through*
+  the shifter: in `[ls][ls]` the piece between two islands is bridged to the piece that touches
+  a tapped neighbour (without the bridge it would float).
+- Each VPWR piece is at least nwell.1 wide by itself (the cell is widened if not; this made
+  `lsdcvs_1` 23 sites), so no rule depends on a neighbour's nwell merging.
+- n-taps in a p row get their own nsdm reaching down into the n row's nsdm band, with psdm
+  cut out; they end nsdm.1/2 under the VPWR rail like the library tap cell's, so the psdm strip
+  across VPWR stays nsdm.2 wide next to a tap cell. An implant box closer than nsdm.1 to a cell
+  edge reaches the edge.
+
+## 3. VDDL
+
+- One met2 strap, x 0 .. W, y 4.81 .. 5.05 (centre 4.93, a met2 track), the only VDDL pin.
+  Abutted shifters continue it (same y in every shifter; flipped shifters put it 0.39 um from
+  their bottom edge instead, and stacked shifters' straps stay >= 0.78 um apart).
+- It stays 0.15 um (> m2.2) below the top VGND met1 rail (5.20), and no other met2 of the cell
+  lies between it and the top edge, so the P&R grid's via stack on the VGND rail (whose met2
+  pad stays within the 0.48 um rail) cannot touch it.
+- A met2 column at MPI's VDDL source drops from the strap: a via to MPI's source (top
+  channel) and, across the VPWR rail (no via there), to the island tap (bottom half).
+- VDDL is never on a rail: LVS shows it as its own port; `test_geometry` checks the strap,
+  the label on it and the rail clearances.
+
+## 4. The svt MN3 and the lvtn band
+
+The template puts a full-width lvtn band over each n row from the VGND edge (y 0 .. 1.065), so
+flipped and abutting rows merge it. MN3 (`nfet_01v8`, svt) cannot sit under it. A plain cut of
+the band round MN3 must reach the VGND edge (the gate is <= 0.65 um from it); then two shifters
+stacked across a shared VGND rail (one upside down) at some x offsets (e.g. two sites) leave
+lvtn pieces meeting corner to corner or closer than lvtn.2 (seen in the array context). So:
+
+- MN3 is raised to y 0.74 .. 1.16: a lvtn.1a (0.38) strip of the band stays along the VGND
+  edge under it, and the band gets a hole x = gate +- (0.075 + 0.36), y 0.38 .. 1.065 (lvtn.3a
+  round the gate; reaching the cell's side edge if closer than lvtn.1a). A neighbour's band
+  across the rail always meets a whole strip.
+- Its diffusion now stands above the n band: it gets its own nsdm, and the nwell above it
+  starts difftap.9 higher (y 1.5 instead of 1.305, over x from MN3 - 0.34 to the nwell's edge
+  at the dead zone, so no nwell tooth narrower than nwell.1 remains). That is why MN3 sits
+  next to the dead zone, not at the cell edge, where a neighbour's nwell overhang (0.19 um
+  into the cell at y 1.305) would be too close.
+- Its gate contact is under the diffusion, on the n-row met1 landing track, i.e. on the
+  NH (N1) trunk that its gate needs.
+- MN3 keeps the schematic's svt (its comment: low leakage at A = 1). If the circuit owner
+  accepts `nfet_01v8_lvt` for MN3, it can sit in the n row like MN1 and the hole, the raise and
+  the extra nsdm go away (no width change).
+
+## 5. Sizes used (from `SIZES`, checked against the schematics)
+
+Fingers: devices that share a diffusion (`PLAN[cell]["groups"]`) get one finger width, the
+widest that splits each total into a finger count of the parity the shared S/D columns need.
+
+`lssa_1`:
+
+| device | model | total W / L (um) | schematic lines | layout fingers |
+|---|---|---|---|---|
+| MN1 | nfet_01v8_lvt | 6.0 / 0.15 | 6 x 1.0 | 10 x 0.6 |
+| MNI | nfet_01v8_lvt | 4.0 / 0.15 | 4 x 1.0 | 8 x 0.5 |
+| MN2 | nfet_01v8_lvt | 2.0 / 0.15 | 2 x 1.0 | 4 x 0.5 (shares the strip with MNI) |
+| MN3 | nfet_01v8 | 0.42 / 0.15 | 1 | 1 (raised, section 4) |
+| MPI | pfet_01v8 | 1.0 / 0.15 | 1 | 1 x 1.0 (island) |
+| MP1, MP2 | pfet_01v8_hvt | 0.42 / 0.15 | 1 | 1 |
+| MP3, MP4, MP5, MP7 | pfet_01v8 | 0.42 / 0.5 | 1 | 1 |
+| MP6, MP8 | pfet_01v8_hvt | 1.26 / 0.15 | 3 x 0.42 | 3 x 0.42 |
+| MP9 | pfet_01v8_hvt | 0.84 / 0.15 | 1 x 0.84 | 2 x 0.42 (strip with MP8) |
+
+`lsdcvs_1`: MN1, MN2, MNI 4 x 1.0 -> 8 x 0.5 each; MP3 0.84 -> 2 x 0.42 (strip with MP1);
+MP1, MP2 0.42 / 4.0 hvt, MN3 0.42 svt, MPI 1.0: one finger each.
+
+**What changed vs the schematic, and why:** only the finger split. n fingers are at most the
+n band (0.65 um), p fingers at most 0.5 um (the two gate-contact rows of the channel), so
+1.0 um lines become 0.6 or 0.5 um fingers and MP9's 0.84 um two 0.42 um fingers. Total W, L and
+flavours are the schematic's. netgen (sky130A setup: `parallel enable`, `{l critical}`,
+`{w add}`) merges parallel devices of equal L and compares the summed W: layout 38 devices
+merge to 14, schematic 27 to 14, "Circuits match uniquely.", no property errors. That the
+sums are really compared is tested (`test_lvs_sees_a_finger_width`: a schematic with MN1 0.5 um
+narrower fails). **For the circuit owner:** the schematics split fingers so that each draws
+its own mismatch in Monte Carlo; the layout's fingers differ (MN1 10 x 0.6 instead of 6 x 1.0,
+MNI 8 x 0.5, MN2 4 x 0.5, MP9 2 x 0.42; lsdcvs MN1/MN2/MNI 8 x 0.5, MP3 2 x 0.42). For MC that
+matches the layout, write those lines (LVS passes either way).
+
+Changing sizes: edit `SIZES` (and the schematic). The builders place everything from the
+finger counts; checked by building and DRC-ing variants (MN1 4 or 8 um, MNI 3 um, MN2 3 um,
+MP3/MP4 L 0.8, MP6/MP8 2.1 um, MPI 0.84 um, lsdcvs MP1/MP2 L 2 um, MN1/MN2 6 um: all DRC clean,
+some wider). What the floorplan cannot take stops with a message naming the devices, e.g.
+MP9 with an odd finger count (MP8 | MP9 share S/D columns), MP1/MP2/MP3-7 with more than one
+finger, MPI over 1.0 um, or p fingers wider than the channel allows.
+
+## 6. Verification (t272)
+
+`pytest tests/test_shifters_layout.py` (needs `$PDK_ROOT`, magic, netgen, klayout; ~50 s):
+
+| check | result |
+|---|---|
+| SIZES vs schematics (model, summed W, L per device) | equal |
+| geometry: double height on the site grid, strap full width at y 4.93, 0.15 from the VGND rail, nothing on met2 above it, no via within m1.2 of a rail, labels | pass |
+| Magic drc(full) + KLayout deck (FEOL, BEOL, OFFGRID), tap context: tap / shifter / tap in both rows | 0 / 0 |
+| same, abutment array: 6 double rows of segments `tap a b tap` over every ordered pair of {lssa_1, lsdcvs_1, both mirrored left-right, a pair of library logic cells}, double rows stacked on shared VGND rails, two of them upside down (strap at the bottom), a row of logic cells under and over the array | 0 / 0 |
+| same, hd context: sky130_fd_sc_hd tap, inv_1, nand2_1 beside the shifters in both rows and hd rows under and over | 0 / 0 |
+| each cell alone: KLayout 0, Magic only LU.2 (no substrate tap, as every library cell) | pass |
+| damaged island (0.3 um towards the VPWR nwell) fails Magic and KLayout nwell.2a | caught |
+| netgen LVS against `schematics/` via `signoff.run_lvs(gds=, names=, schematics=)` | Circuits match uniquely (both) |
+| LVS with a 0.5 um narrower MN1 in the schematic | fails (as it must) |
+| t408 retarget | xfail (strict): the retargeter refuses double height, section 8 |
+
+## 7. What the library needs to integrate the cells
+
+- `CELLS` entries (builder, LEF class `CORE`: no VPWR/VGND taps inside, so tapcell still places
+  taps; each shifter's diffusion must be within 15 um of a substrate tap, LU.2):
+  `Entry(SH.lssa_1, lef_class="CORE", inputs=["A"], outputs=["X"], function={"X": "A"},
+  power_domain="both", extra_power={"VDDL": ["met2"]})`, the same for `SH.lsdcvs_1`
+  (`from . import shifters as SH`). `Entry` has no `extra_power` field yet (`views/netlists.py`
+  already looks for it; `build.py` does not pass it to `lef.macro`).
+- `views/lef.py` for double-height cells: `SIZE W BY 5.44` (from areaid, not `t.height`),
+  `SITE unithddbl` (in the hd tech LEF: 0.46 x 5.44); **VPB** must not include the VDDL island
+  (today every nwell becomes VPB; the island belongs to VDDL, as the kit lists `LOWLVPWR` with
+  an nwell port); VNB's pwell rectangle covers only the bottom row; and with
+  `extra_power={"VDDL": ["met2"]}` VDDL's li1/met1 (MPI source, island tap) end up in neither
+  PIN nor OBS (`pin_shapes` counts every labelled net as covered), so the router could route
+  through them: list those as OBS (or all VDDL layers in the pin). The VPB bridge and tap
+  metals are unlabelled and already go to OBS. VGND has two rails: one PIN with both is fine
+  (the kit uses two PORTs).
+- `verify/contexts.py` assumes single-height cells: `between_taps` would put the shifter in one
+  2.72 um row (no taps beside its top half), `abutment_array` would overlap it with the next
+  row. It needs: a cell's height from areaid; a double-height cell placed over a row pair
+  whose shared middle rail is VPWR (bottom row as drawn, top row flipped); single-height
+  neighbours in that pair placed bottom as drawn / top flipped (fill to align); taps in both
+  rows; the pair walk over left-right-mirrored variants too (the shifters' left and right edges
+  differ); double rows stacked and some upside down; logic rows above and below.
+  `ctx_taps`, `ctx_array`, `ctx_hd` in the test implement this and can be moved.
+- t408: registering the cells makes `python -m ostrack build -t t408 --from t272` fail as a
+  whole (`retarget_gds` writes nothing unless every cell retargets); until the retargeter
+  handles double height, `retarget_library` must skip them.
+
+## 8. Why the retargeter cannot make the t408 versions
+
+`python -m ostrack retarget ... --cell ostrack_t272__lssa_1` stops with
+`boundary (0,0;10.12,5.44) is not a t272 row (0,0 to W,2.72)` (`retarget.extract`). Its device
+extraction itself works on these cells (38 / 30 devices, rows and flavours right). Lifting the
+check is not enough; it would need:
+
+1. rows: accept k x the source height; row i spans [i h, (i+1) h], odd rows mirrored;
+2. a row-wise vertical map: y' = i H + f(y - i h) on even rows, (i+1) H - f((i+1) h - y) on odd
+   ones (monotone, continuous at the shared rails), so met2 crossings, the island and the VPWR
+   nwell pieces (which span both rows) stretch;
+3. a frame per row (rails at 0, H, 2H, VGND labels on both outer rails) but **no re-emitted
+   nwell, implants or Vt bands** for cells with wells of their own: today `frame()` redraws the
+   full-width template nwell, which would silently merge the VDDL island into VPB, and the lvtn
+   band, which would cover the svt MN3 (the retargeter refuses an svt nFET under the band);
+   the cell's own nwell (island, pieces, the raise over MN3), tap nsdm boxes, lvtn hole and
+   hvtp region must be mapped instead;
+4. shapes of a strip move with the strip: MN3's diffusion (0.74 .. 1.16) straddles the t272
+   band cut at 0.97, so its contacts above 0.97 would move by +1.05 um away from a diffusion
+   re-emitted in place (in t408 the n band reaches 1.935, so keeping MN3 with its strip fits);
+5. a double-height site for t408 (0.46 x 8.16) in the LEF/platform.
