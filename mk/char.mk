@@ -1,0 +1,30 @@
+# Liberty for every cell and corner (ostrack/libchar.py, docs/libchar.md). Included from the
+# top Makefile. `make char` re-extracts PEX and re-characterises whatever changed (a cell whose
+# PEX netlist, CellSpec, corner or ostrack/char.py changed); unchanged files are left alone.
+# CHAR_FORCE=1 ignores the caches. `make libcheck` is the cheap sign-off step (no full
+# re-characterisation): hashes, OpenSTA, yosys, function equivalence, one re-simulated arc per cell.
+CHAR_JOBS ?= $(shell nproc)
+LIBCHECK_JOBS ?= $(JOBS)
+CHAR_ARGS = $(if $(filter 1,$(CHAR_FORCE)),--force,)
+
+.PHONY: char bench-char compare-kit libcheck $(TEMPLATES:%=char-%) $(TEMPLATES:%=libcheck-%)
+
+## char: libs/ostrack_<t>/lib/ostrack_<t>__<corner>.lib for every template and corner
+char: build
+	$(PY) -m ostrack.libchar char $(TEMPLATES:%=-t %) -j $(CHAR_JOBS) $(CHAR_ARGS)
+
+char-%: build/ostrack_%/.built
+	$(PY) -m ostrack.libchar char -t $* -j $(CHAR_JOBS) $(CHAR_ARGS)
+
+## bench-char: everything from scratch into build/bench-char, seconds per cell and corner -> reports/bench-char.md
+bench-char: build
+	$(PY) -m ostrack.libchar bench $(TEMPLATES:%=-t %) -j $(CHAR_JOBS)
+
+## compare-kit: our cells vs sky130_fd_sc_hd at 0.40 V -> reports/compare-kit.md
+compare-kit: build
+	$(PY) -m ostrack.libchar kit -j $(CHAR_JOBS)
+
+## libcheck: sign-off columns liberty and resim (build/<lib>/signoff/col_liberty.json, col_resim.json)
+libcheck: $(TEMPLATES:%=libcheck-%)
+libcheck-%: build/ostrack_%/.built
+	$(PY) -m ostrack.libchar check -t $* -j $(LIBCHECK_JOBS)

@@ -1,0 +1,193 @@
+"""ostrack.libchar: canonical PEX text, input hashes, Liberty assembly, OpenSTA paths, function
+equivalence and re-simulation, each with a damaged copy that must be caught. Kept fast: one
+3x3 characterisation of the hand-written test inverter (tests/cases/char)."""
+from __future__ import annotations
+
+import dataclasses
+import os
+import random
+import re
+import shutil
+from pathlib import Path
+
+import pytest
+
+from ostrack import char, libchar
+
+CASES = Path(__file__).parent / "cases" / "char"
+CORNER = "tt_027C_0v40"
+SLEWS = [20.0, 60.0, 180.0]
+LOADS = [0.001, 0.003, 0.009]
+INV = "ostrack_test__inv_1"
+
+needs_spice = pytest.mark.skipif(not (os.environ.get("PDK_ROOT") and shutil.which("ngspice")),
+                                 reason="needs PDK_ROOT and ngspice")
+needs_sta = pytest.mark.skipif(not shutil.which("sta"), reason="needs OpenSTA")
+needs_yosys = pytest.mark.skipif(not shutil.which("yosys"), reason="needs yosys")
+
+PEX = """* NGSPICE file created from x.ext - technology: sky130A
+
+.subckt x VGND VPWR VPB VNB A Y
+X0 Y.t0 A.t0 VGND.t0 VNB.t0 sky130_fd_pr__nfet_01v8_lvt ad=0.1 pd=1.3 as=0.1 ps=1.3 w=0.42 l=0.15
+X1 Y.t1 A.t1 VPWR.t0 VPB.t0 sky130_fd_pr__pfet_01v8 ad=0.1 pd=1.3 as=0.1 ps=1.3 w=0.42 l=0.15
+R0 Y Y.t0 65.6672
+R1 Y Y.t1 65.6672
+R2 A A.t0 206.19
+C0 VPB VNB 0.41252f
+C1 Y VPWR 0.11107f
+C2 A VNB 0.20271f
+C3 VGND VNB 0.39842f
+.ends
+"""
+
+
+def inv_spec(netlist: Path) -> char.CellSpec:
+    return char.CellSpec(INV, str(netlist), INV, ("A",), ("Y",), (("Y", "!A"),), area=1.2512)
+
+
+def test_canonical_netlist_is_order_and_jitter_free():
+    lines = PEX.splitlines()
+    head, body, tail = lines[:3], lines[3:-1], lines[-1:]
+    rnd = random.Random(1)
+    shuffled = body[:]
+    rnd.shuffle(shuffled)
+    # Magic's run-to-run differences: element order, numbering, last printed digit of a sum
+    renum = []
+    for k, ln in enumerate(shuffled):
+        w = ln.split()
+        w[0] = w[0][0] + str(90 - k)
+        renum.append(" ".join(w))
+    other = "\n".join(head + renum + tail).replace("0.41252f", "0.41251f")
+    a, b = libchar.canonical_netlist(PEX), libchar.canonical_netlist(other)
+    assert a == b
+    assert a.splitlines()[0] == ".subckt x VGND VPWR VPB VNB A Y"       # port order kept
+    # a real change is not hidden
+    assert libchar.canonical_netlist(PEX.replace("0.11107f", "0.12107f")) != a
+    assert libchar.canonical_netlist(PEX.replace("w=0.42 l=0.15\nX1", "w=0.52 l=0.15\nX1")) != a
+
+
+def _cellin(tmp: Path, text: str) -> libchar.CellIn:
+    p = tmp / "inv.spice"
+    p.write_text(text)
+    return libchar.CellIn(INV, "inv_1", inv_spec(p), 1.2512, libchar.canonical_netlist(text))
+
+
+def test_hash_check_catches_edited_netlist_and_header(tmp_path):
+    net = (CASES / "cells.spice").read_text()
+    sub = net[net.index(".subckt ostrack_test__inv_1"):]
+    sub = sub[:sub.index(".ends") + 5] + "\n"
+    c = _cellin(tmp_path, sub)
+    rec = libchar.record("ostrack_test", CORNER, [c])
+    head = libchar.header_block(rec)
+    have = libchar.parse_header(head + "library (x) {\n}\n")
+    assert have is not None and not have["corrupt"]
+    assert libchar.compare_records(rec, have) == {INV: "pass"}
+    # the netlist moved to another directory: same hashes (no path in them)
+    (tmp_path / "elsewhere").mkdir()
+    c2 = _cellin(tmp_path / "elsewhere", sub)
+    assert libchar.compare_records(libchar.record("ostrack_test", CORNER, [c2]), have) == {INV: "pass"}
+    # an edited netlist (a wider nfet) -> stale
+    edited = _cellin(tmp_path, sub.replace("w=2.6", "w=2.4"))
+    r = libchar.compare_records(libchar.record("ostrack_test", CORNER, [edited]), have)[INV]
+    assert r.startswith("fail") and "PEX netlist changed" in r
+    # a changed CellSpec (function) -> stale
+    spec2 = dataclasses.replace(c.spec, functions=(("Y", "A"),))
+    r = libchar.compare_records(libchar.record("ostrack_test", CORNER, [dataclasses.replace(c, spec=spec2)]), have)[INV]
+    assert "CellSpec changed" in r
+    # another corner, or another char.py -> stale
+    assert libchar.compare_records(libchar.record("ostrack_test", "ss_n40C_0v40", [c]), have)[INV].startswith("fail")
+    tools = dict(libchar.tool_hashes(), **{"char.py": "0" * 64})
+    assert "char.py changed" in libchar.compare_records(libchar.record("ostrack_test", CORNER, [c], tools), have)[INV]
+    # a hand-changed hash in the header -> caught (the header's own hash no longer matches)
+    h = rec["cells"][INV]["pex"]
+    tampered = libchar.parse_header(head.replace(h, "f" * 64))
+    assert tampered["corrupt"]
+    r = libchar.compare_records(rec, tampered)[INV]
+    assert "header edited" in r and "PEX netlist changed" in r
+    assert libchar.compare_records(rec, None)[INV].startswith("fail: no libchar input record")
+
+
+@pytest.fixture(scope="module")
+def inv_lib(tmp_path_factory):
+    """The test inverter characterised on a 3x3 grid, assembled with a physical-only cell."""
+    wd = tmp_path_factory.mktemp("libchar")
+    spec = inv_spec(CASES / "cells.spice")
+    text = char.characterise([spec], char.Corner.parse(CORNER), jobs=1, slews=SLEWS, loads=LOADS,
+                             workdir=wd / "sim", quiet=True)
+    sub = (CASES / "cells.spice").read_text()
+    sub = sub[sub.index(".subckt ostrack_test__inv_1"):]
+    c = libchar.CellIn(INV, "inv_1", spec, spec.area, libchar.canonical_netlist(sub[:sub.index(".ends") + 5]))
+    phys = libchar.CellIn("ostrack_test__tap_1", "tap_1", None, 1.2512,
+                          libchar.canonical_netlist(".subckt ostrack_test__tap_1 VPB VNB\n.ends\n"))
+    rec = libchar.record("ostrack_test", CORNER, [c, phys])
+    full = libchar.assemble("ostrack_test", CORNER, {INV: text}, {phys.name: phys.area}, rec)
+    path = wd / "ostrack_test__tt_027C_0v40.lib"
+    path.write_text(full)
+    model = wd / "models.v"
+    model.write_text("module ostrack_test__inv_1 (Y, A);\n  output Y;\n  input A;\n  assign Y = ~A;\nendmodule\n"
+                     "module ostrack_test__tap_1 ();\nendmodule\n")
+    return spec, path, model, wd, full, rec
+
+
+@needs_spice
+def test_assembled_liberty(inv_lib):
+    spec, path, _m, _wd, full, rec = inv_lib
+    assert libchar.parse_header(full)["cells"] == rec["cells"]
+    cells = libchar.lib_cells(path)
+    assert set(cells) == {INV, "ostrack_test__tap_1"}
+    assert cells["ostrack_test__tap_1"]["dont_use"] and not cells["ostrack_test__tap_1"]["outputs"]
+    assert cells[INV]["functions"] == {"Y": "!A"} and cells[INV]["arcs"] == [("A", "Y")]
+    assert re.search(r'library \("ostrack_test__tt_027C_0v40"\)', full)
+
+
+@needs_spice
+@needs_sta
+def test_opensta_reads_and_reports_each_arc(inv_lib):
+    _s, path, _m, wd, _f, _r = inv_lib
+    clean, log, res = libchar.sta_paths(path, wd / "sta")
+    assert clean, log
+    assert res == {INV: "pass", "ostrack_test__tap_1": "pass"}
+    assert "ostrack_test__inv_1)" in log and "data arrival time" in log
+    # a damaged copy without the inverter's timing group: no path, caught
+    lb = char.read_lib(path)
+    for cg in lb.get_groups("cell"):
+        for pg in cg.get_groups("pin"):
+            pg.groups = [g for g in pg.groups if g.group_name != "timing"]
+    bad = wd / "noarc.lib"
+    bad.write_text(str(lb) + "\n")
+    _clean2, _log2, res2 = libchar.sta_paths(bad, wd / "sta_bad")
+    assert res2[INV].startswith("fail") and "no timing arc" in res2[INV]
+
+
+@needs_spice
+@needs_yosys
+def test_function_equivalence_catches_inverted_model(inv_lib):
+    _s, path, model, wd, _f, _r = inv_lib
+    assert libchar.function_check(path, model, INV, wd / "eq") == "pass"
+    assert libchar.function_check(path, model, "ostrack_test__tap_1", wd / "eq") == "pass"
+    bad = wd / "inverted.v"
+    bad.write_text(libchar.invert_model(model.read_text(), INV))
+    assert "assign Y = ~(~A);" in bad.read_text()
+    r = libchar.function_check(path, bad, INV, wd / "eq_bad")
+    assert r.startswith("fail: Liberty function differs")
+    ok, out = char.yosys_check(path)
+    assert ok, out
+
+
+@needs_spice
+def test_resim_catches_halved_delay(inv_lib):
+    spec, path, _m, wd, _f, _r = inv_lib
+    arc = libchar.resim_arc(spec)
+    assert arc == "A->Y"
+    r = char.resim_check(path, spec, arc, char.Corner.parse(CORNER), workdir=wd / "rs")
+    assert r.slew not in SLEWS and r.load not in LOADS        # off the grid
+    assert r.passed, r.rel_err
+    bad = libchar.damaged_halved(path, INV, arc, wd / "halved.lib")
+    # the same lookup on the damaged copy (no new simulation) ...
+    e = libchar.lookup_again(r, bad)
+    assert max(abs(v) for v in e.values()) > r.tol
+    # ... and a full re-simulation against it both fail
+    r2 = char.resim_check(bad, spec, arc, char.Corner.parse(CORNER), workdir=wd / "rs2")
+    assert not r2.passed
+    assert r2.rel_err["cell_rise"] == pytest.approx((r2.table["cell_rise"] - r2.sim["cell_rise"]) / r2.sim["cell_rise"])
+    assert r2.table["cell_rise"] == pytest.approx(r.table["cell_rise"] / 2, rel=1e-6)
