@@ -46,11 +46,12 @@ def build_library(t: Template, out: Path, keys: list | None = None, log=print) -
         ly.write(str(out / "gds" / f"{c.name}.gds"))
         e = lib.CELLS[k]
         macros.append(lef.macro(ly, c, t, w, dict(lef_class=e.lef_class, inputs=e.inputs,
-                                                  outputs=e.outputs)))
+                                                  outputs=e.outputs, extra_power=e.extra_power)))
         tc = whole.create_cell(c.name)
         tc.copy_tree(c)
         names[k] = c.name
-        log(f"[build] {t.name} {c.name}: {w:.2f} x {t.height:.2f} um ({time.time()-t0:.2f} s)")
+        h = c.dbbox_per_layer(ly.layer(*LAYERS["areaid.standardc"])).height()
+        log(f"[build] {t.name} {c.name}: {w:.2f} x {h:.2f} um ({time.time()-t0:.2f} s)")
     whole.write(str(out / f"{t.library}.gds"))
     (out / "lef" / f"{t.library}.lef").write_text(lef.library(macros, t))
     netlists.write(t, keys, out)
@@ -68,7 +69,10 @@ def retarget_library(src: Template, t: Template, out: Path, sizing: str = "keep"
     dst = out / t.library
     (dst / "gds").mkdir(parents=True, exist_ok=True)
     (dst / "lef").mkdir(parents=True, exist_ok=True)
-    keys = {src.cell_name(*k.rsplit("_", 1)): k for k in lib.CELLS}
+    keys = {src.cell_name(*k.rsplit("_", 1)): k for k, e in lib.CELLS.items() if e.retarget}
+    skipped = [k for k, e in lib.CELLS.items() if not e.retarget]
+    if skipped:
+        log(f"[retarget] not retargeted (double height, not supported yet): {', '.join(skipped)}")
     reports = retarget.retarget_gds(src_gds, src, t, dst / f"{t.library}.gds", cells=list(keys),
                                     sizing=sizing, rename=lambda n: n.replace(src.library, t.library, 1),
                                     log=log)
@@ -83,7 +87,8 @@ def retarget_library(src: Template, t: Template, out: Path, sizing: str = "keep"
         one.write(str(dst / "gds" / f"{c.name}.gds"))
         e = lib.CELLS[k]
         macros.append(lef.macro(ly, c, t, cell_width(ly, c),
-                                dict(lef_class=e.lef_class, inputs=e.inputs, outputs=e.outputs)))
+                                dict(lef_class=e.lef_class, inputs=e.inputs, outputs=e.outputs,
+                                     extra_power=e.extra_power)))
         names[k] = c.name
     (dst / "lef" / f"{t.library}.lef").write_text(lef.library(macros, t))
     netlists.write(t, list(names), dst)

@@ -53,6 +53,7 @@ def fill_cell(t: Template, ly: db.Layout, sites: int) -> db.Cell:
 
 
 from . import logic as L  # noqa: E402
+from . import shifters as SH  # noqa: E402
 
 @dataclass
 class Entry:
@@ -63,6 +64,9 @@ class Entry:
     outputs: list = field(default_factory=list)
     function: dict = field(default_factory=dict)   # output -> Liberty expression
     power_domain: str = "core"       # "core" (0.4 V logic) or "both" (also 1.8 V)
+    extra_power: dict = field(default_factory=dict)  # e.g. {"VDDL": ["met2"]}: pin -> layers
+    retarget: bool = True            # False: the retargeter cannot map it yet (double height)
+    vddl_v: float = 0.40             # shifters: the low supply their checks use
 
     def __post_init__(self):
         if isinstance(self.spec, Cell):
@@ -86,6 +90,14 @@ CELLS: dict[str, Entry] = {
     "buf_4": Entry(L.buf(4), function={"X": "A"}, power_domain="both"),
     "tiehi_1": Entry(L.tiehi_1, lef_class="CORE TIEHIGH", function={"HI": "1"}, power_domain="both"),
     "tielo_1": Entry(L.tielo_1, lef_class="CORE TIELOW", function={"LO": "0"}, power_domain="both"),
+    # level shifters, double height (docs/shifter-layout.md); VDDL on a met2 strap
+    "lssa_1": Entry(lambda t, ly: SH.lssa_1(t, ly), inputs=["A"], outputs=["X"], function={"X": "A"},
+                    power_domain="both", extra_power={"VDDL": ["met2"]}, retarget=False),
+    # the plain DCVS is the comparison: it does not convert 0.4 V (min VDDL 0.55 V tt,
+    # 0.68 V slow, reports/level-shifters.md), so its checks run at VDDL = 0.9 V
+    "lsdcvs_1": Entry(lambda t, ly: SH.lsdcvs_1(t, ly), inputs=["A"], outputs=["X"], function={"X": "A"},
+                      power_domain="both", extra_power={"VDDL": ["met2"]}, retarget=False,
+                      vddl_v=0.90),
 }
 
 

@@ -29,7 +29,11 @@ from ..views import netlists
 from . import magic, signoff
 
 VDD = 0.40
+VDDH = 1.80                                # level shifters: VDDL = VDD in, VPWR = VDDH out
 CORNERS = {"tt": ("tt", 27.0), "slow": ("ss", -40.0)}
+# The shifters' slow corner is the paper's weak-n/strong-p cold one, -25 C. The kit's section
+# named "fs" holds the slow-n/fast-p parameters (docs/level-shifters.md: the names are swapped).
+LS_CORNERS = {"tt": ("tt", 27.0), "slow": ("fs", -25.0)}
 STEP_S = {"tt": 10e-6, "slow": 5e-3}      # settle time allowed per vector (stated; ss -40 C is ~400x tt)
 LOAD_F = 5e-15                             # output load, about three minimum-inverter inputs
 TIE_LOAD_A = 1e-12                         # DC load on a tie output (20 gate inputs draw well under 1 pA at 0.4 V)
@@ -100,19 +104,39 @@ def _inst(pex: Path, tag: str, nets: dict) -> str:
     return f"X{tag} " + " ".join(nets.get(p, f"{tag}_{p}_nc") for p in ports) + f" {name}"
 
 
-def logic_deck(cases: list, corner: str) -> tuple[str, list]:
-    model, temp = CORNERS[corner]
+def is_shifter(e) -> bool:
+    return "VDDL" in e.extra_power
+
+
+def supplies(e) -> tuple[float, float]:
+    """(input swing, output rail): a level shifter takes VDDL in and gives VDDH out. The plain
+    DCVS comparison shifter cannot convert 0.4 V (docs/level-shifters.md) and is checked at
+    the VDDL its entry states."""
+    return (e.vddl_v, VDDH) if is_shifter(e) else (VDD, VDD)
+
+
+def corner_of(e, corner: str) -> tuple[str, float]:
+    return (LS_CORNERS if is_shifter(e) else CORNERS)[corner]
+
+
+def logic_deck(cases: list, corner: str, model: str, temp: float) -> tuple[str, list]:
     T = STEP_S[corner]
-    lines = [f"* ostrack PEX vs Verilog, {corner}", spice.lib_line(model), f".temp {temp}",
-             f".param vdd={VDD}", ".options gmin=1e-15 abstol=1e-15 reltol=1e-5 method=gear",
-             "VDD vdd 0 {vdd}", "VSS vss 0 0"]
+    lines = [f"* ostrack PEX vs Verilog, {corner} ({model} {temp} C)", spice.lib_line(model),
+             f".temp {temp}", ".options gmin=1e-15 abstol=1e-15 reltol=1e-5 method=gear",
+             f"VDD vdd 0 {VDD}", f"VDDH vddh 0 {VDDH}", "VSS vss 0 0"]
+    for v in sorted({supplies(c[2])[0] for c in cases} - {VDD}):
+        lines.append(f"VDDL{int(v * 1000)} vddl{int(v * 1000)} 0 {v}")
     meas, tstop = [], 0.0
     for ci, (key, pex, e, vectors, _) in enumerate(cases):
         nets = {"VPWR": "vdd", "VPB": "vdd", "VGND": "vss", "VNB": "vss"}
+        if is_shifter(e):
+            vl = supplies(e)[0]
+            nets.update(VPWR="vddh", VPB="vddh", VDDL="vdd" if vl == VDD else f"vddl{int(vl * 1000)}")
+        vin, _ = supplies(e)
         for i in e.inputs:
             pts = []
             for s, v in enumerate(vectors):
-                val = VDD if (v >> e.inputs.index(i)) & 1 else 0.0
+                val = vin if (v >> e.inputs.index(i)) & 1 else 0.0
                 t0 = s * T
                 pts.append(f"{t0 + (1e-9 if s else 0):.6g} {val}")
                 pts.append(f"{t0 + T:.6g} {val}")
@@ -142,10 +166,21 @@ def check_logic(t, build, keys, pexes, vfile, corner, workdir) -> dict:
         vec = walk(len(e.inputs))
         exp = verilog_expect(t, k, vec, vfile, workdir / "iv")
         cases.append((k, pexes[k], e, vec, exp))
-    deck, meas = logic_deck(cases, corner)
-    vals = spice.run(deck, workdir / f"spice_{corner}", name=f"logic_{corner}", timeout_s=1800)
+    groups = {}
+    for c in cases:
+        groups.setdefault(corner_of(c[2], corner), []).append(c)
+    res = {}
+    for (model, temp), group in groups.items():
+        res.update(_judge(group, corner, model, temp, workdir))
+    return res
+
+
+def _judge(cases, corner, model, temp, workdir) -> dict:
+    deck, meas = logic_deck(cases, corner, model, temp)
+    vals = spice.run(deck, workdir / f"spice_{corner}_{model}", name=f"logic_{corner}", timeout_s=1800)
     res = {}
     for ci, (k, _, e, vec, exp) in enumerate(cases):
+        vout = supplies(e)[1]
         bad = []
         for (cj, o, s, m) in meas:
             if cj != ci:
@@ -154,7 +189,7 @@ def check_logic(t, build, keys, pexes, vfile, corner, workdir) -> dict:
             want = exp[s][o]
             if v is None:
                 bad.append(f"step {s} {o}: not measured")
-            elif want == "1" and v < 0.9 * VDD or want == "0" and v > 0.1 * VDD or want not in "01":
+            elif want == "1" and v < 0.9 * vout or want == "0" and v > 0.1 * vout or want not in "01":
                 bad.append(f"vector {vec[s]:0{max(1, len(e.inputs))}b} {o}={v:.3f} V, model {want}")
         res[k] = "pass" if not bad else "fail: " + "; ".join(bad[:3])
     return res

@@ -20,7 +20,8 @@ import klayout.db as db
 
 from .. import cells as lib
 from .. import templates
-from . import contexts, kdrc, lvs, magic
+from . import contexts, contexts_dbl, kdrc, lvs, magic
+from ..tech import LAYERS
 
 ROOT = Path(__file__).resolve().parents[2]
 SCHEMATICS = Path(os.environ.get("OSTRACK_SCHEMATICS", ROOT / "schematics"))
@@ -59,16 +60,29 @@ def build_contexts(t, build, gds: Path | None = None, names: dict | None = None)
     ly = db.Layout()
     ly.dbu = 0.001
     loaded = contexts.load_cells(gds, ly)
-    cells = {n: loaded[n] for n in names}
     tapname = t.cell_name("tap", 1)
     if tapname not in loaded:
         raise SystemExit(f"{t.library}: no tap cell {tapname} to build contexts with")
     tap = loaded[tapname]
+    heights = {n: round(loaded[n].dbbox_per_layer(ly.layer(*LAYERS["areaid.standardc"])).height(), 3)
+               for n in names}
+    cells = {n: loaded[n] for n in names if abs(heights[n] - t.height) < 1e-6}
+    double = [names[n] for n in names if abs(heights[n] - 2 * t.height) < 1e-6]
+    odd = [n for n in names if n not in cells and names[n] not in double]
+    if odd:
+        raise SystemExit(f"{t.library}: cells of a height contexts cannot place: {odd}")
     ctxs = [contexts.between_taps(ly, t, cells, tap, names),
             contexts.abutment_array(ly, t, {n: c for n, c in cells.items()}, tap, names)]
     hd = contexts.hd_mixed_row(ly, t, cells, names)
     if hd:
         ctxs.append(hd)
+    if double:
+        bykey = {k: loaded[t.cell_name(*k.rsplit("_", 1))] for k in
+                 set(double) | {"tap_1", "fill_1", "fill_2", "fill_4"} | set(contexts_dbl.LOGIC)}
+        ctxs += [contexts_dbl.ctx_taps(ly, t, bykey, double),
+                 contexts_dbl.ctx_array(ly, t, bykey, double)]
+        if hd:
+            ctxs.append(contexts_dbl.ctx_hd(ly, t, bykey, double))
     out = libdir(t, build) / "ctx" / f"{t.library}_contexts.gds"
     out.parent.mkdir(parents=True, exist_ok=True)
     ly.write(str(out))
@@ -144,13 +158,22 @@ def rows_for(t, build) -> list[dict]:
         if drc:
             def cnt(prefix, tool):
                 r = drc.get(f"{prefix}_{t.name}:{tool}")
-                return "" if r is None else sum(r["per_cell"].get(k, {}).values())
-            row["magic_drc"] = cnt("CTX_TAPS", "magic")
-            row["klayout_drc"] = cnt("CTX_TAPS", "klayout")
-            row["abut_magic"] = cnt("CTX_ARRAY", "magic")
-            row["abut_klayout"] = cnt("CTX_ARRAY", "klayout")
+                if r is None:
+                    return ""
+                return sum(sum(v.values()) for b, v in r["per_cell"].items()
+                           if b == k or b == k + "_mx")
+            # double-height cells live in the *2 contexts; blame keys may carry _mx (mirrored)
+
+            def both(prefix, tool):
+                a = cnt(prefix, tool)
+                b = cnt(prefix + "2", tool) if f"{prefix}2_{t.name}:{tool}" in drc else 0
+                return (a or 0) + (b or 0) if a != "" else a
+            row["magic_drc"] = both("CTX_TAPS", "magic")
+            row["klayout_drc"] = both("CTX_TAPS", "klayout")
+            row["abut_magic"] = both("CTX_ARRAY", "magic")
+            row["abut_klayout"] = both("CTX_ARRAY", "klayout")
             if f"CTX_HD_{t.name}:magic" in drc:
-                row["hd_row"] = cnt("CTX_HD", "magic") + cnt("CTX_HD", "klayout")
+                row["hd_row"] = both("CTX_HD", "magic") + both("CTX_HD", "klayout")
             else:
                 row["hd_row"] = "n/a"
         if lv:

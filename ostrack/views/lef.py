@@ -60,6 +60,13 @@ def pin_shapes(ly: db.Layout, cell: db.Cell) -> tuple[dict, dict]:
     return pins, obs
 
 
+def _wells_tied_to(ly: db.Layout, cell: db.Cell, metal: dict) -> db.Region:
+    """n-taps whose li1 touches the given net's li1: their nwell belongs to that supply."""
+    tap = db.Region(db.RecursiveShapeIterator(ly, cell, ly.layer(*LAYERS["tap"])))
+    li = metal.get("li1", db.Region())
+    return tap.interacting(li)
+
+
 def _rects(region: db.Region, dbu: float) -> list[str]:
     out = []
     for poly in region.decompose_trapezoids_to_region().merged(False, 0).each():
@@ -73,14 +80,23 @@ def _rects(region: db.Region, dbu: float) -> list[str]:
     return sorted(out)
 
 
+def site_name(t: Template, height: float) -> str:
+    """One row: the template's site; two rows (level shifters): its double site."""
+    if abs(height - t.height) < 1e-6:
+        return t.site_name
+    if abs(height - 2 * t.height) < 1e-6:
+        return t.site_name + "dbl"
+    raise LefError(f"cell height {height} um is neither one nor two {t.name} rows")
+
+
 def macro(ly: db.Layout, cell: db.Cell, t: Template, width: float, meta: dict) -> str:
-    """meta: lef_class, inputs, outputs (signal pin names)."""
+    """meta: lef_class, inputs, outputs (signal pin names), extra_power {pin: layers}."""
     dbu = ly.dbu
     pins, obs = pin_shapes(ly, cell)
-    H = t.height
+    H = round(cell.dbbox_per_layer(ly.layer(*LAYERS["areaid.standardc"])).height(), 4)
     lines = [f"MACRO {cell.name}", f"  CLASS {meta.get('lef_class', 'CORE')} ;",
              f"  FOREIGN {cell.name} ;", "  ORIGIN 0.000 0.000 ;",
-             f"  SIZE {width:.3f} BY {H:.3f} ;", "  SYMMETRY X Y ;", f"  SITE {t.site_name} ;"]
+             f"  SIZE {width:.3f} BY {H:.3f} ;", "  SYMMETRY X Y ;", f"  SITE {site_name(t, H)} ;"]
     signals = [(p, "INPUT") for p in meta.get("inputs", [])] + \
               [(p, "OUTPUT") for p in meta.get("outputs", [])]
     for p, direction in signals:
@@ -104,20 +120,27 @@ def macro(ly: db.Layout, cell: db.Cell, t: Template, width: float, meta: dict) -
                 lines.append(f"      LAYER {n} ;")
                 lines += [f"        {r}" for r in _rects(pins[p][n], dbu)]
         lines += ["    END", f"  END {p}"]
+    wells_of_extra = db.Region()
     for extra, layers in meta.get("extra_power", {}).items():   # e.g. VDDL on met2
-        if extra not in pins:
-            raise LefError(f"{cell.name}: power pin {extra} has no labelled shape")
+        if extra not in pins or not all(n in pins[extra] for n in layers):
+            raise LefError(f"{cell.name}: power pin {extra} has no labelled shape on {layers}")
+        # the pin is the named layers; the net's other metal must still be seen: OBS
         lines += [f"  PIN {extra}", "    DIRECTION INOUT ;", "    USE POWER ;", "    PORT"]
         for n in layers:
             lines.append(f"      LAYER {n} ;")
             lines += [f"        {r}" for r in _rects(pins[extra][n], dbu)]
         lines += ["    END", f"  END {extra}"]
+        for n in ROUTING:
+            if n in pins[extra] and n not in layers:
+                obs[n] = (obs.get(n, db.Region()) + pins[extra][n]).merged()
+        wells_of_extra += _wells_tied_to(ly, cell, pins[extra])
     nw = ly.layer(*LAYERS["nwell"])
     nwr = db.Region(db.RecursiveShapeIterator(ly, cell, nw)).merged()
+    vpb = nwr - nwr.interacting(wells_of_extra)
     lines += ["  PIN VPB", "    DIRECTION INOUT ;", "    USE POWER ;", "    PORT", "      LAYER nwell ;"]
-    lines += [f"        {r}" for r in _rects(nwr, dbu)]
+    lines += [f"        {r}" for r in _rects(vpb, dbu)]
     lines += ["    END", "  END VPB"]
-    pw = db.Region(db.Box(0, 0, round(width / dbu), round(t.nwell.lo / dbu)))
+    pw = db.Region(db.Box(0, 0, round(width / dbu), round(H / dbu))) - nwr
     lines += ["  PIN VNB", "    DIRECTION INOUT ;", "    USE GROUND ;", "    PORT", "      LAYER pwell ;"]
     lines += [f"        {r}" for r in _rects(pw, dbu)]
     lines += ["    END", "  END VNB"]
