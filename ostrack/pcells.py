@@ -134,8 +134,9 @@ def fet_diffusion(cell: db.Cell, device: str, w_um: float, l_um: list, x1_um: fl
     gate stripe (L wide, poly.8 endcaps) at each gates_x, and its Vt layer if asked."""
     for l in l_um:
         check_fet(device, w_um, l, len(gates_x))
-    if gates_x and (min(gates_x) - max(l_um) / 2 - x1_um < rule("poly.7") - 1e-9
-                    or x2_um - max(gates_x) - max(l_um) / 2 < rule("poly.7") - 1e-9):
+    order = sorted(zip(gates_x, l_um))
+    if order and (order[0][0] - order[0][1] / 2 - x1_um < rule("poly.7") - 1e-9
+                  or x2_um - order[-1][0] - order[-1][1] / 2 < rule("poly.7") - 1e-9):
         raise RuleError(f"{device}: diffusion ends closer than poly.7 ({rule('poly.7')} um) to a gate")
     d = box(cell, "diff", x1_um, y0_um, x2_um, y0_um + w_um)
     for gx, l in zip(gates_x, l_um):

@@ -69,6 +69,7 @@ class Extracted:
     pins: dict          # label -> net name
     nets: int
     body_ties: list
+    rows: int = 1
 
 
 def _region(ly, cell, name) -> db.Region:
@@ -102,9 +103,11 @@ def extract(ly: db.Layout, cell: db.Cell, t: Template) -> Extracted:
     """Devices, strips, pins and nets of a cell drawn on template t."""
     check_layers(ly, cell)
     bb = boundary(ly, cell)
-    if abs(bb.height() - t.height) > 1e-6 or abs(bb.bottom) > 1e-6 or abs(bb.left) > 1e-6:
-        raise RetargetError(f"cell {cell.name}: boundary {bb} is not a {t.name} row "
-                            f"(0,0 to W,{t.height})")
+    rows = bb.height() / t.height
+    if abs(bb.bottom) > 1e-6 or abs(bb.left) > 1e-6 or abs(rows - round(rows)) > 1e-6 \
+            or round(rows) not in (1, 2):
+        raise RetargetError(f"cell {cell.name}: boundary {bb} is not one or two {t.name} rows "
+                            f"(0,0 to W,{t.height} or W,{2 * t.height})")
     dbu = ly.dbu
     R = {n: _region(ly, cell, n) for n in ("diff", "poly", "nsdm", "psdm", "nwell", "lvtn", "hvtp")}
     # --- strips (rectangular diffusions) and their gates, recognised by implant and wells
@@ -179,7 +182,18 @@ def extract(ly: db.Layout, cell: db.Cell, t: Template) -> Extracted:
     nets = sum(1 for _ in circ.each_net()) if circ else 0
     ties = [f"{'n' if (db.Region(p) & R['nwell']).is_empty() is False else 'p'}-tap at "
             f"{p.bbox().to_dtype(dbu)}" for p in _region(ly, cell, "tap").each()]
-    return Extracted(cell.name, round(bb.width(), 4), devices, strips, pins, nets, ties)
+    return Extracted(cell.name, round(bb.width(), 4), devices, strips, pins, nets, ties,
+                     int(round(rows)))
+
+
+def double_map(f, src: Template, dst: Template):
+    """Two rows sharing VPWR (the top one flipped): the bottom row by f, the top one by f
+    seen from its own VGND edge. Continuous at the middle rail and monotone."""
+    H, H2 = src.height, dst.height
+
+    def F(y_um: float) -> float:
+        return f(y_um) if y_um <= H + 1e-9 else 2 * H2 - f(2 * H - y_um)
+    return F
 
 
 def band_map(src: Template, dst: Template):
@@ -202,6 +216,14 @@ def band_map(src: Template, dst: Template):
     return f, (s_n, s_g, s_p)
 
 
+RIGID = {"licon1", "mcon", "via"}   # cuts keep their size: moved by where their centre goes
+
+
+def _move_rigid(p: db.Polygon, f, dbu: float) -> db.Polygon:
+    c = p.bbox().center().y * dbu
+    return p.moved(0, round((f(c) - c) / dbu))
+
+
 def _map_polygon(p: db.Polygon, f, dbu: float) -> db.Polygon:
     def mp(pts):
         return [db.Point(q.x, round(f(q.y * dbu) / dbu)) for q in pts]
@@ -217,22 +239,35 @@ def retarget_cell(ly: db.Layout, cell: db.Cell, src: Template, dst: Template, ou
         raise RetargetError(f"--sizing {sizing!r}: use keep or fill")
     ex = extract(ly, cell, src)
     f, shifts = band_map(src, dst)
+    if ex.rows == 2:
+        if sizing != "keep":
+            raise RetargetError(f"cell {cell.name}: --sizing {sizing} is not supported for "
+                                "double-height cells")
+        f = double_map(f, src, dst)
     dbu = ly.dbu
     name = new_name or cell.name
     if out.has_cell(name):
         raise RetargetError(f"cell {name}: already in the output")
     width = math.ceil(ex.width / dst.site_width - 1e-9) * dst.site_width
     oc = out.create_cell(name)
-    # 1. frame from the target template
+    # 1. frame from the target template. A double-height cell keeps its own wells, implants
+    # and rails (mapped below): its nwell pieces and Vt bands are its design, not the row's.
     hv = any(d.device.endswith("_hvt") for d in ex.devices)
-    has_pads = not _region(ly, cell, "npc").is_empty()
-    frame(oc, dst, round(width, 4), npc=False, hvtp=hv, implants=False)
+    has_pads = not _region(ly, cell, "npc").is_empty() and ex.rows == 1
+    reemit = REEMIT if ex.rows == 1 else {"diff"}
+    if ex.rows == 1:
+        frame(oc, dst, round(width, 4), npc=False, hvtp=hv, implants=False)
     # 2. devices with the FET PCell (one call per strip), W kept or grown into the band
     changed = []
     for i, s in enumerate(ex.strips):
         w = round(s.box.height(), 4)
-        y0 = f(s.box.bottom) if s.row == "n" else f(s.box.top) - w
+        # a strip moves rigidly with its centre (it may straddle a cut: then its contacts,
+        # also moved by their centres, stay on it and everything else moves away from it)
+        yc = (s.box.bottom + s.box.top) / 2
+        y0 = round(f(yc) - w / 2, 4)
         band = dst.ndiff if s.row == "n" else dst.pdiff
+        if ex.rows == 2 and yc > src.height:      # the flipped top row
+            band = type(band)(round(2 * dst.height - band.hi, 4), round(2 * dst.height - band.lo, 4))
         if sizing == "fill":
             w_new = round(band.hi - y0, 4) if s.row == "n" else round(f(s.box.top) - band.lo, 4)
             if s.row == "p":
@@ -240,14 +275,20 @@ def retarget_cell(ly: db.Layout, cell: db.Cell, src: Template, dst: Template, ou
             if abs(w_new - w) > 1e-6:
                 changed += [dict(device=s.device, x=gx, l=gl, w_old=w, w_new=w_new) for gx, gl in s.gates]
             w = w_new
-        if y0 < band.lo - 1e-6 or y0 + w > band.hi + 1e-6:
+        fits = band.lo - 1e-6 <= y0 and y0 + w <= band.hi + 1e-6
+        if ex.rows == 2 and not fits:
+            # a double-height cell may raise a device out of the plain band (e.g. an svt nfet
+            # clear of the lvtn band): it must then stay inside the cell's own half
+            half = (0.0, dst.height) if yc <= src.height else (dst.height, 2 * dst.height)
+            fits = half[0] < y0 and y0 + w < half[1]
+        if not fits:
             raise RetargetError(f"cell {cell.name}: {s.device} strip at {s.box} (W {w} um) does not "
                                 f"fit the {s.row}-diffusion band of {dst.name} "
                                 f"({band.lo}..{band.hi} um)")
-        vt = not (dst.lvtn_n_band and s.row == "n")
+        vt = not (dst.lvtn_n_band and s.row == "n") and ex.rows == 1
         pc.fet_diffusion(oc, s.device, w, [g[1] for g in s.gates], s.box.left, s.box.right, y0,
                          [g[0] for g in s.gates], vt_layer=vt)
-    if dst.lvtn_n_band:
+    if dst.lvtn_n_band and ex.rows == 1:
         bad = {s.device for s in ex.strips if s.row == "n"} - {"sky130_fd_pr__nfet_01v8_lvt"}
         if bad:
             raise RetargetError(f"cell {cell.name}: {sorted(bad)} cannot sit under the lvtn band of "
@@ -256,7 +297,7 @@ def retarget_cell(ly: db.Layout, cell: db.Cell, src: Template, dst: Template, ou
     for li in ly.layer_indexes():
         info = ly.get_info(li)
         lname = LAYER_NAMES.get((info.layer, info.datatype))
-        if lname is None or lname in REEMIT:
+        if lname is None or lname in reemit:
             continue
         olay = out.layer(info.layer, info.datatype)
         it = db.RecursiveShapeIterator(ly, cell, li)
@@ -265,7 +306,7 @@ def retarget_cell(ly: db.Layout, cell: db.Cell, src: Template, dst: Template, ou
             tr = it.trans()
             # rail shapes (met1/li1/mcon wholly inside a rail) are redrawn by the frame at the
             # target's contact pitch; carrying the source's over would double the contacts
-            if lname in RAIL_LAYERS and not sh.is_text():
+            if lname in RAIL_LAYERS and not sh.is_text() and ex.rows == 1:
                 b = sh.bbox().transformed(tr).to_dtype(dbu)
                 if any(b.bottom >= y - hw - 1e-6 and b.top <= y + hw + 1e-6
                        for y, hw in ((0.0, src.rail_met1_width / 2), (src.height, src.rail_met1_width / 2))):
@@ -276,12 +317,14 @@ def retarget_cell(ly: db.Layout, cell: db.Cell, src: Template, dst: Template, ou
                 p = tt.trans.disp
                 oc.shapes(olay).insert(db.Text(tt.string, db.Trans(db.Vector(p.x, round(f(p.y * dbu) / dbu)))))
             elif sh.is_polygon() or sh.is_box() or sh.is_path():
-                oc.shapes(olay).insert(_map_polygon(sh.polygon.transformed(tr), f, dbu))
+                pg = sh.polygon.transformed(tr)
+                oc.shapes(olay).insert(_move_rigid(pg, f, dbu) if lname in RIGID
+                                       else _map_polygon(pg, f, dbu))
             it.next()
     if has_pads:
         pc.box(oc, "npc", 0, dst.npc.lo, width, dst.npc.hi)
-    report = dict(cell=cell.name, new=name, area_old=round(ex.width * src.height, 4),
-                  area_new=round(width * dst.height, 4), width=round(width, 4),
+    report = dict(cell=cell.name, new=name, area_old=round(ex.width * src.height * ex.rows, 4),
+                  area_new=round(width * dst.height * ex.rows, 4), rows=ex.rows, width=round(width, 4),
                   devices=len(ex.devices), strips=len(ex.strips), pins=sorted(ex.pins),
                   body_ties=ex.body_ties, changed=changed, shifts=shifts)
     return oc, report

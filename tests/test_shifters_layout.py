@@ -203,12 +203,18 @@ def test_lvs_sees_a_finger_width(built, tmp_path):
 
 
 @tools
-@pytest.mark.xfail(strict=True, raises=retarget.RetargetError,
-                   reason="the retargeter maps single rows only (docs/shifter-layout.md)")
 def test_retarget_t408(built, tmp_path):
+    """Double-height shifters retarget (each row mapped, the top one mirrored) and keep every
+    device; LVS against the same schematics at t408."""
     _, gds, names = built
-    retarget.retarget_gds(gds, T272, T408, tmp_path / "t408.gds",
-                          cells=[names[k] for k in KEYS], log=quiet)
+    out = tmp_path / "t408.gds"
+    reps = retarget.retarget_gds(gds, T272, T408, out, cells=[names[k] for k in KEYS], log=quiet,
+                                 rename=lambda n: n.replace("t272", "t408"))
+    assert all(r["rows"] == 2 and not r["changed"] for r in reps)
+    res = signoff.run_lvs(T408, tmp_path, gds=out,
+                          names={names[k].replace("t272", "t408"): k for k in KEYS}, log=quiet)
+    for k in KEYS:
+        assert res[k]["match"], (k, res[k])
 
 
 @tools

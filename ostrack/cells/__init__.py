@@ -92,11 +92,11 @@ CELLS: dict[str, Entry] = {
     "tielo_1": Entry(L.tielo_1, lef_class="CORE TIELOW", function={"LO": "0"}, power_domain="both"),
     # level shifters, double height (docs/shifter-layout.md); VDDL on a met2 strap
     "lssa_1": Entry(lambda t, ly: SH.lssa_1(t, ly), inputs=["A"], outputs=["X"], function={"X": "A"},
-                    power_domain="both", extra_power={"VDDL": ["met2"]}, retarget=False),
+                    power_domain="both", extra_power={"VDDL": ["met2"]}),
     # the plain DCVS is the comparison: it does not convert 0.4 V (min VDDL 0.55 V tt,
     # 0.68 V slow, reports/level-shifters.md), so its checks run at VDDL = 0.9 V
     "lsdcvs_1": Entry(lambda t, ly: SH.lsdcvs_1(t, ly), inputs=["A"], outputs=["X"], function={"X": "A"},
-                      power_domain="both", extra_power={"VDDL": ["met2"]}, retarget=False,
+                      power_domain="both", extra_power={"VDDL": ["met2"]},
                       vddl_v=0.90),
 }
 
