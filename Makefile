@@ -58,10 +58,12 @@ pex-%: build/ostrack_%/.built
 	$(PY) -m ostrack.verify.pex -t $*
 kitxor-%: build/ostrack_%/.built
 	$(PY) -m ostrack.verify.lookalike -t $*
+cells-report: build
+	$(PY) -m ostrack.report_cells > /dev/null
 unit: $(VENV)/.ok
 	$(PY) -m pytest -q tests
 
-signoff-steps: drc lvs pex kitxor damage viewcheck unit
+signoff-steps: drc lvs pex kitxor damage viewcheck cells-report unit
 
 test: build
 	$(MAKE) -k -j$(JOBS) signoff-steps; rc=$$?; \
