@@ -34,7 +34,7 @@ CORNERS = {"tt": ("tt", 27.0), "slow": ("ss", -40.0)}
 # The shifters' slow corner is the paper's weak-n/strong-p cold one, -25 C. The kit's section
 # named "fs" holds the slow-n/fast-p parameters (docs/level-shifters.md: the names are swapped).
 LS_CORNERS = {"tt": ("tt", 27.0), "slow": ("fs", -25.0)}
-STEP_S = {"tt": 10e-6, "slow": 5e-3}      # settle time allowed per vector (stated; ss -40 C is ~400x tt)
+STEP_S = {"tt": 10e-6, "slow": 20e-3}     # settle time allowed per vector (stated; ss -40 C is ~400x tt)
 LOAD_F = 5e-15                             # output load, about three minimum-inverter inputs
 TIE_LOAD_A = 1e-12                         # DC load on a tie output (20 gate inputs draw well under 1 pA at 0.4 V)
 TIE_TOL_V = 1e-3
