@@ -133,6 +133,41 @@ CASES = [
 ]
 
 
+def pex_cases(t, build, tmp: Path) -> dict:
+    from ..views import netlists
+    from . import pex
+    key = "nand2_1"
+    name = t.cell_name(*key.rsplit("_", 1))
+    out = {}
+
+    def bench(tag, gds, vfile):
+        r = pex.run(t, tmp / tag, corners=("tt",), vfile=vfile, gds=gds, names={name: key},
+                    jobs=1, log=lambda *_: None)
+        return r["tt"][name]
+    ly, c = _copy_cell(t, build, key)
+    good = tmp / "pex_good.gds"
+    ly.write(str(good))
+    vgood = tmp / "good.v"
+    vgood.write_text(netlists.verilog(t, [key]))
+    ctl = bench("pex_control", good, vgood)
+    cut_inner_node(ly, c)
+    bad = tmp / "pex_cut.gds"
+    ly.write(str(bad))
+    got = bench("pex_cut", bad, vgood)
+    out["nand2_inner_node_cut_pex"] = dict(check="pex vs verilog", cell=key,
+                                           caught=ctl == "pass" and got != "pass",
+                                           detail=got if ctl == "pass" else f"control failed: {ctl}")
+    vbad = tmp / "inverted.v"
+    vbad.write_text(netlists.verilog(t, [key]).replace("assign Y = ~(A&B);", "assign Y = (A&B);"))
+    if vbad.read_text() == vgood.read_text():
+        raise ValueError("could not invert the nand2 model")
+    got = bench("pex_inverted", good, vbad)
+    out["verilog_model_inverted"] = dict(check="pex vs verilog", cell=key,
+                                         caught=ctl == "pass" and got != "pass",
+                                         detail=got if ctl == "pass" else f"control failed: {ctl}")
+    return out
+
+
 def run(t, build, log=print) -> dict:
     build = Path(build)
     res = {}
@@ -168,6 +203,9 @@ def run(t, build, log=print) -> dict:
         caught = ctl["clean"] and got["fail"]
         detail = got["detail"] if ctl["clean"] else f"control failed: {ctl['detail']}"
         res[tag] = dict(check=got["check"], cell=key, caught=caught, detail=detail)
+    # PEX bench (extracted netlist against the Verilog model, tt): an opened inner node and
+    # an inverted model must each fail it, with an undamaged control passing
+    res.update(pex_cases(t, build, tmp))
     # LEF pin moved off its shape
     lef = (signoff.libdir(t, build) / "lef" / f"{t.library}.lef").read_text()
     gds = signoff.libdir(t, build) / f"{t.library}.gds"
