@@ -33,6 +33,17 @@ that crosses a cut (a gate, a vertical wire, a strap) is stretched. The shifts a
 The target's own bands were chosen so that the t272 implant and well edges land exactly on
 the t408 ones (e.g. nsdm top 1.015 -> 2.065, nwell bottom 1.305 -> 2.355).
 
+Cuts (licon, mcon, via) and diffusion strips are moved rigidly, by the band of their centre,
+so a contact never stretches and a device that straddles a cut (the level shifter's raised
+svt nfet) keeps its contacts; everything else still only moves away from it.
+
+### Double-height cells
+A cell two rows high (the level shifters: VGND, VPWR, VGND, top row flipped) is mapped row by
+row: the bottom row by the map above, the top row by the same map seen from its own VGND edge
+(mirror, map, mirror back). The map is continuous at the middle rail and monotone. Such a cell
+keeps its own wells, implants, Vt layers and rails (mapped): its VDDL nwell island, the cut in
+the VPWR nwell and the hole in the lvtn band are its design, not the row's. Only `keep` sizing.
+
 ## What it re-emits from the target template
 - the frame: met1/li1 rails with mcons, nwell, areaid.standardc, prBoundary, npc band, the
   lvtn band (t408 puts lvtn over the n row, like t272), power pins and labels;
