@@ -2,7 +2,8 @@
 //
 // Four slow, noisy comparator outputs are cleaned by Schmitt triggers, gated by `en`,
 // counted (popcount) and compared with a threshold; a structural corner makes the
-// remaining cells appear exactly once. The library prefix is not written here: every
+// remaining cells appear exactly once, and the two level shifters (lssa_1, lsdcvs_1) take
+// the alarm and the flag up to 1.8 V. The library prefix is not written here: every
 // cell is a macro from ostrack_cells.vh, which `python -m ostrack.pnr` generates per
 // template (`define OSTRACK_INV_1 ostrack_t272__inv_1, ...), so one source serves both.
 // Instances marked (* keep *) are also set dont_touch in OpenROAD, so the resizer cannot
@@ -18,7 +19,9 @@ module ostrack_block (
     output wire       flag,     // s2 & (s0 | s1), through the structural corner
     output wire       any_n,    // no sensor active (structural)
     output wire       cfg_hi,   // tie-high to the pad ring
-    output wire       cfg_lo    // tie-low to the pad ring
+    output wire       cfg_lo,   // tie-low to the pad ring
+    output wire       alarm_hv, // alarm at the 1.8 V level (lssa_1)
+    output wire       flag_hv   // flag at the 1.8 V level (lsdcvs_1)
 );
     // ---- input conditioning: one Schmitt trigger per comparator (inverting)
     wire [3:0] s_n;
@@ -44,6 +47,14 @@ module ostrack_block (
     (* keep *) `OSTRACK_BUF_4    u_buf4 (.A(ge), .X(alarm));
     (* keep *) `OSTRACK_TIEHI_1  u_hi   (.HI(cfg_hi));
     (* keep *) `OSTRACK_TIELO_1  u_lo   (.LO(cfg_lo));
+
+    // ---- level shifters (double height): 0.4 V logic in (A, VDDL domain), 1.8 V out (X,
+    // VPWR domain). VDDL is a block supply of its own, delivered by the PDN to each
+    // shifter's met2 strap; VPWR/VGND are the block's one grid (see reports/pnr.md).
+    // Each A is driven by a kept buffer (its net has a dont_touch driver and dont_touch
+    // loads, so the resizer leaves it alone instead of failing on it).
+    (* keep *) `OSTRACK_LSSA_1   u_lssa   (.A(alarm), .X(alarm_hv));
+    (* keep *) `OSTRACK_LSDCVS_1 u_lsdcvs (.A(flag), .X(flag_hv));
 
     assign count = cnt;
 endmodule
