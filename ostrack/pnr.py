@@ -20,8 +20,11 @@ Liberty: libs/<lib>/lib/<lib>__tt_027C_0v40.lib when it exists; otherwise a prov
 Liberty characterised with ostrack.char from the schematics (tt, 27 C, 0.40 V, 3x3 tables),
 written to build/pnr/<t>/lib/<lib>__tt_027C_0v40.provisional.lib.
 
-Second supply (level shifters, later): `SECOND_SUPPLY` / pdn_tcl(vddl=...) add a net VDDL,
-connected to every instance pin named VDDL and carried by met2 straps.
+Level shifters (cells with a VDDL pin, double height): the platform gets the double site
+(tech LEF + ADDITIONAL_SITES), a Liberty per shifter corner (libs/ or provisional), and the
+net VDDL: met5 straps from pdn.tcl, and after detailed placement (vddl.tcl, a
+POST_DETAIL_PLACE hook) one met4 strap, a met3 strap and via2s per shifter onto its met2
+VDDL strap. The sign-off checks those via2s in 6_final.def (vddl_check).
 """
 from __future__ import annotations
 
@@ -48,9 +51,15 @@ CORNER = "tt_027C_0v40"
 HD = "sky130hd"
 # the library's logic cells (must all be in the block) and its physical-only cells
 LOGIC = [k for k, e in lib.CELLS.items() if e.function]
+# level shifters (a second supply pin VDDL): in LOGIC (they must be in the block) but
+# characterised at their own corner (VPWR 1.8 V, VDDL = the cell's vddl_v)
+SHIFTERS = [k for k in LOGIC if "VDDL" in (getattr(lib.CELLS[k], "extra_power", None) or {})]
+CORE_LOGIC = [k for k in LOGIC if k not in SHIFTERS]
 PHYSICAL = [k for k in lib.CELLS if k not in LOGIC]
 FILLS = sorted((k for k in PHYSICAL if k.startswith("fill_")), key=lambda k: -int(k.rsplit("_", 1)[1]))
 TAP = "tap_1"
+# the level-shifter instances of tests/cases/block/ostrack_block.v
+SHIFTER_INSTS = ("u_lssa", "u_lsdcvs")
 
 
 def log(msg: str) -> None:
@@ -100,7 +109,7 @@ def provisional_liberty(t, build: Path) -> Path:
     sch = schematics_dir()
     common = Path(build).resolve() / "pnr" / "lib"
     base = common / f"provisional__{CORNER}.lib"
-    text = netlists.cdl(_Named(NEUTRAL), LOGIC, sch)
+    text = netlists.cdl(_Named(NEUTRAL), CORE_LOGIC, sch)
     key = hashlib.sha1(text.encode()).hexdigest()   # re-characterise only when a schematic changes
     stamp = base.with_suffix(".sha1")
     if not base.exists() or not stamp.exists() or stamp.read_text().strip() != key:
@@ -108,7 +117,7 @@ def provisional_liberty(t, build: Path) -> Path:
         common.mkdir(parents=True, exist_ok=True)
         cdl.write_text(text)
         specs = []
-        for k in LOGIC:
+        for k in CORE_LOGIC:
             e = lib.CELLS[k]
             n = f"{NEUTRAL}__{k}"
             specs.append(char.CellSpec(
@@ -123,7 +132,7 @@ def provisional_liberty(t, build: Path) -> Path:
         stamp.write_text(key + "\n")
     sizes = _lef_sizes((Path(build) / t.library / "lef" / f"{t.library}.lef").read_text())
     text = base.read_text().replace(f"{NEUTRAL}__", f"{t.library}__")
-    for k in LOGIC:
+    for k in CORE_LOGIC:
         n = t.cell_name(*k.rsplit("_", 1))
         text, c = re.subn(rf'(cell \(\s*"?{re.escape(n)}"?\s*\)\s*\{{.*?\barea : )[\d.eE+-]+;',
                           rf"\g<1>{sizes[n]:.4f};", text, count=1, flags=re.S)
@@ -150,6 +159,75 @@ def liberty(t, build: Path) -> Path:
     return p if p.exists() else provisional_liberty(t, build)
 
 
+def shifter_corner(key: str) -> str:
+    """A level shifter's corner as ostrack.libchar names it: tt 27 C, VPWR 1.8 V, VDDL the
+    cell's own check voltage (Entry.vddl_v), e.g. tt_027C_1v80_l0v40."""
+    v = float(getattr(lib.CELLS[key], "vddl_v", 0.40) or 0.40)
+    return f"tt_027C_1v80_l{int(v)}v{round(100 * (v - int(v))):02d}"
+
+
+def provisional_shifter_liberty(t, build: Path, corner: str, keys: list) -> Path:
+    """The shifters of one corner characterised with ostrack.char from their schematics
+    (VDDL a second primary_power pg pin, A at the VDDL level, is_level_shifter LH; 3x3
+    tables). Cached per corner on the schematics' hash, renamed per template as above."""
+    from . import char
+    sch = schematics_dir()
+    common = Path(build).resolve() / "pnr" / "lib"
+    base = common / f"provisional__{corner}.lib"
+    text = netlists.cdl(_Named(NEUTRAL), keys, sch)
+    key = hashlib.sha1(text.encode()).hexdigest()
+    stamp = base.with_suffix(".sha1")
+    if not base.exists() or not stamp.exists() or stamp.read_text().strip() != key:
+        cdl = common / f"{NEUTRAL}_{corner}.cdl"
+        common.mkdir(parents=True, exist_ok=True)
+        cdl.write_text(text)
+        specs = []
+        for k in keys:
+            e = lib.CELLS[k]
+            n = f"{NEUTRAL}__{k}"
+            specs.append(char.CellSpec(
+                name=n, netlist=str(cdl), subckt=n, inputs=tuple(e.inputs), outputs=tuple(e.outputs),
+                functions=tuple(sorted(e.function.items())), area=1.0,
+                extra_pg=(("VDDL", "primary_power"),), input_levels=tuple((p, "VDDL") for p in e.inputs),
+                level_shifter_type="LH"))
+        log(f"[pnr] characterising a PROVISIONAL shifter Liberty ({', '.join(keys)}, {corner}, 3x3)")
+        t0 = time.time()
+        char.write_lib(base, specs, char.Corner.parse(corner), jobs=cores(), n_index=3,
+                       workdir=common / f"char_{corner}", lib_name=f"{NEUTRAL}__{corner}_provisional", quiet=True)
+        log(f"[pnr] wrote {base} ({time.time() - t0:.0f} s)")
+        stamp.write_text(key + "\n")
+    sizes = _lef_sizes((Path(build) / t.library / "lef" / f"{t.library}.lef").read_text())
+    text = base.read_text().replace(f"{NEUTRAL}__", f"{t.library}__")
+    for k in keys:
+        n = t.cell_name(*k.rsplit("_", 1))
+        text, c = re.subn(rf'(cell \(\s*"?{re.escape(n)}"?\s*\)\s*\{{.*?\barea : )[\d.eE+-]+;',
+                          rf"\g<1>{sizes[n]:.4f};", text, count=1, flags=re.S)
+        if c != 1:
+            raise SystemExit(f"provisional shifter Liberty: no area line for {n}")
+    out = work(t, build) / "lib" / f"{t.library}__{corner}.provisional.lib"
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(f"/* PROVISIONAL ({t.library}): characterised by ostrack.pnr from the schematics "
+                   f"until libs/{t.library}/lib/ has the real Liberty */\n" + text)
+    return out
+
+
+def shifter_liberties(t, build: Path) -> list:
+    """One Liberty per shifter corner: libs/<lib>/lib/<lib>__<corner>.lib (ostrack.libchar)
+    when it exists and has every shifter of that corner, else a provisional one."""
+    by_corner: dict = {}
+    for k in SHIFTERS:
+        by_corner.setdefault(shifter_corner(k), []).append(k)
+    out = []
+    for corner, keys in sorted(by_corner.items()):
+        p = ROOT / "libs" / t.library / "lib" / f"{t.library}__{corner}.lib"
+        if p.exists() and all(re.search(rf'cell\s*\(\s*"?{t.cell_name(*k.rsplit("_", 1))}"?\s*\)', p.read_text())
+                              for k in keys):
+            out.append(p)
+        else:
+            out.append(provisional_shifter_liberty(t, build, corner, keys))
+    return out
+
+
 # ----------------------------------------------------------------------------- platform
 @dataclass(frozen=True)
 class Supply:
@@ -157,20 +235,24 @@ class Supply:
     net: str
     kind: str            # "power" or "ground"
     pins: tuple          # instance pin regexes
-    straps: tuple = ()   # (layer, width, pitch, offset) straps for nets not on the rails
 
 
 SUPPLIES = (Supply("VDD", "power", ("^VPWR$", "^VPB$")),
             Supply("VSS", "ground", ("^VGND$", "^VNB$")))
-# The level shifters' second supply: a VDDL pin on met2 in each shifter, reached by met2
-# straps (vertical, the met2 direction) of the PDN. Pass vddl=True to pdn_tcl (or set
-# OSTRACK_VDDL=1) once the library has such cells; straps every 13.8 um (30 sites).
-SECOND_SUPPLY = Supply("VDDL", "power", ("^VDDL$",), (("met2", 0.48, 13.8, 6.9),))
+# The level shifters' second supply: the VDDL pin, a full-width met2 strap in each shifter.
+# It is a net of its own (block pin on met5), never on the met1 rails: met5 straps ->
+# one met4 strap per shifter -> a met3 strap over the shifter's met2 strap -> via2s.
+SECOND_SUPPLY = Supply("VDDL", "power", ("^VDDL$",))
+VDDL_M3_WIDTH = 0.48     # met3 strap over the shifter's met2 VDDL strap (via3 needs >= 0.38)
+VDDL_M4_WIDTH = 1.6
+VIA2 = "M2M3_PR_R"       # kit via: met2 0.37 x 0.28, i.e. 0.02 um beyond a 0.24 um strap
+VIA3 = "M3M4_PR"
 
 
 def pdn_tcl(t, vddl: bool = False) -> str:
     """VDD/VSS on the cells' met1 rails (followpins, the rail width from the template),
-    met4/met5 straps as sky130hd; with vddl, a secondary power net VDDL on met2 straps."""
+    met4/met5 straps as sky130hd; with vddl, a secondary power net VDDL on met5 straps
+    (the per-shifter part is added after placement, vddl_tcl)."""
     sup = list(SUPPLIES) + ([SECOND_SUPPLY] if vddl else [])
     L = ["# generated by ostrack.pnr: PDN for " + t.library]
     for s in sup:
@@ -183,33 +265,182 @@ def pdn_tcl(t, vddl: bool = False) -> str:
     L.append("define_pdn_grid -name {grid} -voltage_domains {CORE} -pins {met5}")
     L.append(f"add_pdn_stripe -grid {{grid}} -layer {{met1}} -width {{{t.rail_met1_width}}} "
              f"-pitch {{{round(2 * t.height, 4)}}} -offset {{0}} -followpins -nets {{VDD VSS}}")
-    # with VDDL the met4/met5 straps carry it too, so the met2 straps reach the block pins
+    # met4 at half the sky130hd pitch when there are shifters: no VDD/VSS via stack is
+    # allowed inside a shifter (vddl_tcl), so every rail needs a second one elsewhere
+    pitch = "13.570" if vddl else "27.140"
+    L.append(f"add_pdn_stripe -grid {{grid}} -layer {{met4}} -width {{1.600}} -pitch {{{pitch}}} "
+             "-offset {13.570} -nets {VDD VSS}")
+    # VDDL rides along on met5 (VDD, VSS, VDDL side by side); before the shifters are
+    # placed it reaches nothing, so pdngen drops it until vddl_tcl rebuilds the grid
     nets = "VDD VSS" + (f" {SECOND_SUPPLY.net}" if vddl else "")
     spc = " -spacing {1.7}" if vddl else ""
-    L.append("add_pdn_stripe -grid {grid} -layer {met4} -width {1.600} -pitch {27.140} "
-             f"-offset {{13.570}} -nets {{{nets}}}{spc}")
     L.append("add_pdn_stripe -grid {grid} -layer {met5} -width {1.600} -pitch {27.200} "
              f"-offset {{13.600}} -nets {{{nets}}}{spc}")
     L.append("add_pdn_connect -grid {grid} -layers {met1 met4}")
     L.append("add_pdn_connect -grid {grid} -layers {met4 met5}")
-    if vddl:
-        for layer, w, pitch, off in SECOND_SUPPLY.straps:
-            L.append(f"add_pdn_stripe -grid {{grid}} -layer {{{layer}}} -width {{{w}}} "
-                     f"-pitch {{{pitch}}} -offset {{{off}}} -nets {{{SECOND_SUPPLY.net}}}")
-            L.append(f"add_pdn_connect -grid {{grid}} -layers {{{layer} met4}}")
     return "\n".join(L) + "\n"
 
 
+def shifter_straps(lef_text: str, masters: list) -> dict:
+    """{master: (width, height, ylo, yhi)}: the full-width met2 rect of each shifter's VDDL pin."""
+    out = {}
+    for m in masters:
+        body = re.search(rf"^MACRO {re.escape(m)}\n(.*?)^END {re.escape(m)}\n", lef_text, re.M | re.S).group(1)
+        w, h = map(float, re.search(r"SIZE ([\d.]+) BY ([\d.]+)", body).groups())
+        pin = re.search(r"PIN VDDL\n(.*?)END VDDL", body, re.S).group(1)
+        m2 = re.search(r"LAYER met2 ;\n((?:\s*RECT[^\n]*\n)+)", pin).group(1)
+        rects = [tuple(map(float, r)) for r in re.findall(r"RECT ([-\d.]+) ([-\d.]+) ([-\d.]+) ([-\d.]+)", m2)]
+        full = [r for r in rects if abs(r[0]) < 1e-6 and abs(r[2] - w) < 1e-6]
+        if len(full) != 1:
+            raise SystemExit(f"{m}: expected one full-width met2 VDDL strap in the LEF, found {full}")
+        out[m] = (w, h, full[0][1], full[0][3])
+    return out
+
+
+def vddl_tcl(t, plat: Path) -> str:
+    """POST_DETAIL_PLACE hook: fix the placed shifters and rebuild the PDN with VDDL
+    delivered to each of them (pdngen), then the via2s onto their met2 straps."""
+    names = [t.cell_name(*k.rsplit("_", 1)) for k in SHIFTERS]
+    straps = shifter_straps((plat / "lef" / f"{t.library}.lef").read_text(), names)
+    tab = " ".join(f"{m} {{{w} {h} {lo} {hi}}}" for m, (w, h, lo, hi) in straps.items())
+    return f"""# generated by ostrack.pnr: VDDL to the level shifters of {t.library} (after detailed placement)
+#   met5 VDDL straps (core grid)  -> one met4 VDDL strap over each shifter (core grid, via4)
+#   -> a met3 strap across it, over the shifter's met2 VDDL strap (3 x via3 {VIA3})
+#   -> 2 x via2 {VIA2} onto the met2 strap
+# VDDL never touches the met1 rails. The shifters are FIRM from here on, so CTS/repair keep them.
+set ls_straps {{{tab}}}
+set block [ord::get_db_block]
+set tech [ord::get_db_tech]
+set dbu [$block getDbUnitsPerMicron]
+proc ls_um {{v}} {{ return [expr {{$v / double([[ord::get_db_block] getDbUnitsPerMicron])}}] }}
+set shifters {{}}
+foreach inst [$block getInsts] {{
+  if {{[dict exists $ls_straps [[$inst getMaster] getName]]}} {{ lappend shifters $inst }}
+}}
+foreach inst $shifters {{ $inst setPlacementStatus FIRM }}
+# x ranges of the VDD/VSS met4 straps (the grid rebuilt below is the same)
+set m4 {{}}
+foreach nn {{VDD VSS}} {{
+  foreach sw [[$block findNet $nn] getSWires] {{
+    foreach w [$sw getWires] {{
+      if {{![$w isVia] && [[$w getTechLayer] getName] eq "met4"}} {{ lappend m4 [list [$w xMin] [$w xMax]] }}
+    }}
+  }}
+}}
+source {plat / 'pdn.tcl'}
+pdngen -ripup
+set core [$block getCoreArea]
+set half [expr {{round({VDDL_M4_WIDTH} * $dbu / 2)}}]
+set clear [expr {{round(0.5 * $dbu)}}]
+set step [expr {{round({t.site_width} * $dbu)}}]
+set m4x {{}}
+foreach inst $shifters {{
+  set bb [$inst getBBox]
+  set x0 [$bb xMin]; set x1 [$bb xMax]
+  # the met4 strap inside the shifter (so the shifter's met3 strap meets it), clear of VDD/VSS
+  set best ""
+  set mid [expr {{($x0 + $x1) / 2}}]
+  for {{set k 0}} {{$k < 40 && $best eq ""}} {{incr k}} {{
+    foreach xc [list [expr {{$mid + $k * $step}}] [expr {{$mid - $k * $step}}]] {{
+      if {{$xc - $half < $x0 + $clear || $xc + $half > $x1 - $clear}} {{ continue }}
+      set ok 1
+      foreach r $m4 {{
+        if {{$xc + $half + $clear > [lindex $r 0] && $xc - $half - $clear < [lindex $r 1]}} {{ set ok 0 }}
+      }}
+      foreach o $m4x {{
+        if {{abs($xc - $o) < 2 * $half + $clear}} {{ set ok 0 }}
+      }}
+      if {{$ok}} {{ set best $xc; break }}
+    }}
+  }}
+  if {{$best eq ""}} {{ utl::error FLW 9001 "ostrack: no room for a VDDL met4 strap over [$inst getName]" }}
+  lappend m4x $best
+  puts "ostrack: VDDL met4 strap at x [ls_um $best] over [$inst getName] ([[$inst getMaster] getName] [$inst getOrient] at [ls_um $x0] [ls_um [$bb yMin]])"
+  add_pdn_stripe -grid {{grid}} -layer {{met4}} -width {{{VDDL_M4_WIDTH}}} -offset [ls_um [expr {{$best - [$core xMin]}}]] \
+    -pitch [ls_um [expr {{[$core dx] + 1000}}]] -number_of_straps 1 -nets {{VDDL}}
+}}
+# pdngen: the same core grid plus the per-shifter met4 straps. No trimming: a met4 strap
+# that only reaches met5 (its via3 below comes next) would count as floating and go.
+pdngen -skip_trim
+# no VDD/VSS rail via stack (met1 -> met4, with met2/met3 pads) inside a shifter: its
+# met2 crosses the VPWR rail (A, VDDL and internal nets; LEF pins/OBS), which pdngen does
+# not check for CORE cells. Their rails are the row's followpins, connected elsewhere.
+set lsboxes {{}}
+foreach inst $shifters {{
+  set bb [$inst getBBox]
+  lappend lsboxes [list [expr {{[$bb xMin] + 1}}] [expr {{[$bb yMin] + 1}}] [expr {{[$bb xMax] - 1}}] [expr {{[$bb yMax] - 1}}]]
+}}
+set removed 0
+foreach nn {{VDD VSS}} {{
+  set rails {{}}
+  set kept {{}}
+  foreach sw [[$block findNet $nn] getSWires] {{
+    foreach w [$sw getWires] {{
+      set t [$w getWireShapeType]
+      if {{$t eq "FOLLOWPIN"}} {{ dict set rails [expr {{([$w yMin] + [$w yMax]) / 2}}] 1; continue }}
+      if {{![$w isVia] && $t ne "DRCFILL"}} {{ continue }}
+      set hit 0
+      foreach r $lsboxes {{
+        if {{[$w xMin] < [lindex $r 2] && [$w xMax] > [lindex $r 0] && [$w yMin] < [lindex $r 3] && [$w yMax] > [lindex $r 1]}} {{ set hit 1 }}
+      }}
+      if {{$hit}} {{ odb::dbSBox_destroy $w; incr removed; continue }}
+      if {{[$w isVia] && [$w getTechVia] eq "NULL" && [[[$w getBlockVia] getBottomLayer] getName] eq "met1"}} {{
+        dict set kept [expr {{([$w yMin] + [$w yMax]) / 2}}] 1
+      }}
+    }}
+  }}
+  foreach y [dict keys $rails] {{
+    if {{![dict exists $kept $y]}} {{ utl::error FLW 9002 "ostrack: the $nn rail at y [ls_um $y] has no via stack left outside the shifters" }}
+  }}
+}}
+puts "ostrack: removed $removed VDD/VSS via/fill shapes over the shifters"
+# below met4, by hand (pdngen puts a via only inside the overlap of two shapes, and the
+# 0.24 um met2 strap is narrower than via2 + 2 x 0.04 um met2 enclosure): per shifter a met3
+# strap as wide as the met4 strap over the met2 strap, via3s up, via2s down
+set vddl [$block findNet VDDL]
+set sw [odb::dbSWire_create $vddl ROUTED]
+set m3 [$tech findLayer met3]
+set v2 [$tech findVia {VIA2}]
+set v3 [$tech findVia {VIA3}]
+set m3h [expr {{round({VDDL_M3_WIDTH} * $dbu / 2)}}]
+foreach inst $shifters xc $m4x {{
+  lassign [dict get $ls_straps [[$inst getMaster] getName]] w h lo hi
+  set bb [$inst getBBox]
+  if {{[$inst getOrient] in {{R0 MY}}}} {{ set yc [expr {{($lo + $hi) / 2.0}}] }} else {{ set yc [expr {{$h - ($lo + $hi) / 2.0}}] }}
+  set y [expr {{[$bb yMin] + round($yc * $dbu / 5) * 5}}]
+  odb::dbSBox_create $sw $m3 [expr {{$xc - $half}}] [expr {{$y - $m3h}}] [expr {{$xc + $half}}] [expr {{$y + $m3h}}] STRIPE
+  foreach dx {{-500 0 500}} {{ odb::dbSBox_create $sw $v3 [expr {{$xc + $dx}}] $y STRIPE }}
+  foreach dx {{-450 450}} {{ odb::dbSBox_create $sw $v2 [expr {{$xc + $dx}}] $y STRIPE }}
+  puts "ostrack: VDDL met4 -> met3 (3 via3) -> met2 strap (2 via2) of [$inst getName] at x [ls_um $xc] y [ls_um $y]"
+}}
+"""
+
+
+def dbl_site(t) -> str:
+    """The double-height site of the template's level shifters (views.lef.site_name)."""
+    return t.site_name + "dbl"
+
+
+def _site_def(name: str, w: float, h: float) -> str:
+    return f"SITE {name}\n  SYMMETRY Y ;\n  CLASS CORE ;\n  SIZE {w:.3f} BY {h:.3f} ;\nEND {name}\n"
+
+
 def tech_lef(t, hd_tlef: str) -> str:
-    """The kit's tech LEF, plus our SITE when the template has its own."""
-    if re.search(rf"^SITE {re.escape(t.site_name)}\b", hd_tlef, re.M):
-        m = re.search(rf"^SITE {re.escape(t.site_name)}\b.*?^\s*SIZE ([\d.]+) BY ([\d.]+)", hd_tlef, re.M | re.S)
-        if abs(float(m.group(1)) - t.site_width) > 1e-6 or abs(float(m.group(2)) - t.height) > 1e-6:
-            raise SystemExit(f"{t.name}: kit SITE {t.site_name} is {m.group(1)} x {m.group(2)}, "
-                             f"template says {t.site_width} x {t.height}")
+    """The kit's tech LEF, plus our single- and double-height SITEs when the kit lacks them
+    (sky130hd has unithd and unithddbl; t408's ostrack408/ostrack408dbl are added)."""
+    add = []
+    for name, h in ((t.site_name, t.height), (dbl_site(t), 2 * t.height)):
+        m = re.search(rf"^SITE {re.escape(name)}\b.*?^\s*SIZE ([\d.]+) BY ([\d.]+)", hd_tlef, re.M | re.S)
+        if m:
+            if abs(float(m.group(1)) - t.site_width) > 1e-6 or abs(float(m.group(2)) - h) > 1e-6:
+                raise SystemExit(f"{t.name}: kit SITE {name} is {m.group(1)} x {m.group(2)}, "
+                                 f"template says {t.site_width} x {h}")
+            continue
+        add.append(_site_def(name, t.site_width, h))
+    if not add:
         return hd_tlef
     i = hd_tlef.rindex("END LIBRARY")
-    return hd_tlef[:i] + f"# ostrack: site of template {t.name}\n" + lef.site(t) + "\n" + hd_tlef[i:]
+    return hd_tlef[:i] + f"# ostrack: sites of template {t.name}\n" + "\n".join(add) + "\n" + hd_tlef[i:]
 
 
 def tracks_tcl(t, hd_tracks: str) -> str:
@@ -246,17 +477,30 @@ def platform(t, build: Path) -> Path:
     shutil.copy(libdir / "lef" / f"{t.library}.lef", dst / "lef" / f"{t.library}.lef")
     (dst / "gds").mkdir()
     shutil.copy(libdir / f"{t.library}.gds", dst / "gds" / f"{t.library}.gds")
+    # LVS reference: the library's CDL (hand-written schematics, renamed) from the build
     cdl = dst / "cdl" / f"{t.library}.cdl"
-    cdl.write_text(netlists.cdl(t, keys, schematics_dir()))
+    built_cdl = libdir / "cdl" / f"{t.library}.cdl"
+    if built_cdl.exists():
+        shutil.copy(built_cdl, cdl)
+    else:
+        cdl.write_text(netlists.cdl(t, keys, schematics_dir()))
     lib_src = liberty(t, build)
     shutil.copy(lib_src, dst / "lib" / f"{t.library}__{CORNER}.lib")
-    (dst / "LIBERTY_SOURCE").write_text(str(lib_src) + "\n")
+    srcs, ls_libs = [lib_src], []
+    for p in shifter_liberties(t, build):
+        corner = re.search(r"__(\w+?)(?:\.provisional)?\.lib$", p.name).group(1)
+        ls_libs.append(dst / "lib" / f"{t.library}__{corner}.lib")
+        shutil.copy(p, ls_libs[-1])
+        srcs.append(p)
+    (dst / "LIBERTY_SOURCE").write_text("".join(f"{p}\n" for p in srcs))
     # scripts
     (dst / "make_tracks.tcl").write_text(tracks_tcl(t, (src / "make_tracks.tcl").read_text()))
     (dst / "tapcell.tcl").write_text(
         f"# generated by ostrack.pnr: tap distance from template {t.name}\n"
         f"tapcell -distance {t.tap_max_distance} -tapcell_master \"$::env(TAP_CELL_NAME)\"\n")
-    (dst / "pdn.tcl").write_text(pdn_tcl(t, vddl=os.environ.get("OSTRACK_VDDL") == "1"))
+    (dst / "pdn.tcl").write_text(pdn_tcl(t, vddl=bool(SHIFTERS)))
+    if SHIFTERS:
+        (dst / "vddl.tcl").write_text(vddl_tcl(t, dst))
     dont = hd_cells(dst / "lib" / "sky130_fd_sc_hd__tt_025C_1v80.lib")
     n = names
     cfg = f"""# generated by ostrack.pnr for {t.library}: derived from $FLOW_HOME/platforms/{HD}
@@ -265,9 +509,12 @@ export TECH_LEF = $(PLATFORM_DIR)/lef/{t.library}_tech.tlef
 export SC_LEF = $(PLATFORM_DIR)/lef/{t.library}.lef
 # ours first; the hd Liberty stays for ORFS steps that expect it, every hd cell is dont_use
 export LIB_FILES = $(PLATFORM_DIR)/lib/{t.library}__{CORNER}.lib \\
+                   {' '.join('$(PLATFORM_DIR)/lib/' + p.name for p in ls_libs)} \\
                    $(PLATFORM_DIR)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib $(ADDITIONAL_LIBS)
 export GDS_FILES = $(PLATFORM_DIR)/gds/{t.library}.gds $(ADDITIONAL_GDS)
-export DONT_USE_CELLS += {' '.join(dont)}
+# the level shifters are instantiated by hand only (X = A: ABC or the resizer could take
+# them for buffers)
+export DONT_USE_CELLS += {' '.join(dont)} {' '.join(n[k] for k in SHIFTERS)}
 export FILL_CELLS = {' '.join(n[k] for k in FILLS)}
 export TIEHI_CELL_AND_PORT = {n['tiehi_1']} HI
 export TIELO_CELL_AND_PORT = {n['tielo_1']} LO
@@ -275,6 +522,8 @@ export MIN_BUF_CELL_AND_PORTS = {n['buf_1']} A X
 export ABC_DRIVER_CELL = {n['buf_1']}
 export ABC_LOAD_IN_FF = 5
 export PLACE_SITE = {t.site_name}
+# double-height level shifters: rows of this site too (hybrid rows, placed on row pairs)
+export ADDITIONAL_SITES = {dbl_site(t)}
 export IO_PLACER_H ?= met3
 export IO_PLACER_V ?= met2
 export PDN_TCL ?= $(PLATFORM_DIR)/pdn.tcl
@@ -300,7 +549,7 @@ export REMOVE_CELLS_FOR_LEC = {n[TAP]}
 """
     (dst / "config.mk").write_text(cfg)
     log(f"[pnr] {t.name}: platform {dst} (site {t.site_name}, tap every {t.tap_max_distance} um, "
-        f"Liberty {lib_src.name}, {len(dont)} hd cells dont_use)")
+        f"Liberty {', '.join(p.name for p in srcs)}, {len(dont)} hd cells dont_use)")
     return dst
 
 
@@ -320,6 +569,10 @@ def design(t, build: Path, plat: Path) -> Path:
         "# generated by ostrack.pnr: the structural instances of the block stay as written\n"
         + "\n".join(gc) + "\nglobal_connect\n"
         "foreach i [get_cells u_*] { set_dont_touch $i }\n"
+        "# and the nets into the level shifters: driven by a kept buffer, loaded by the shifter\n"
+        "# (and an output port) only. lsdcvs_1's Liberty is at VDDL 0.9 V (its max_transition\n"
+        "# on A is 5 ns), unreachable from 0.4 V logic: repair_design would stop (RSZ-0090)\n"
+        + "".join(f"set_dont_touch [get_nets -of_objects [get_pins {i}/A]]\n" for i in SHIFTER_INSTS) +
         "puts \"ostrack: dont_touch on [llength [get_cells u_*]] instances\"\n")
     cfg = d / "config.mk"
     cfg.write_text(f"""# generated by ostrack.pnr
@@ -333,6 +586,7 @@ export SDC_FILE = {BLOCK_DIR / (TOP + '.sdc')}
 export CORE_UTILIZATION = 30
 export CORE_MARGIN = 2
 export PRE_FLOORPLAN_TCL = {d / 'dont_touch.tcl'}
+{'export POST_DETAIL_PLACE_TCL = ' + str(plat / 'vddl.tcl') if SHIFTERS else ''}
 export ADDER_MAP_FILE :=
 export SYNTH_HIERARCHICAL = 0
 export GPL_TIMING_DRIVEN = 0
@@ -410,6 +664,69 @@ def def_components(def_path: Path) -> dict:
     return cnt
 
 
+def _def_vias(def_text: str, tlef_text: str) -> dict:
+    """{via name: (bottom layer, top layer)} from the DEF's VIAS and the tech LEF's VIAs."""
+    out = {}
+    for name, body in re.findall(r"^VIA (\S+)(?: DEFAULT)?\n(.*?)^END \1", tlef_text, re.M | re.S):
+        ls = [l for l in re.findall(r"LAYER (\S+) ;", body) if l.startswith(("met", "li"))]
+        if len(ls) == 2:
+            out[name] = tuple(ls)
+    for name, bot, top in re.findall(r"^\s*- (\S+) .*?\+ LAYERS (\S+) \S+ (\S+)", def_text, re.M):
+        out[name] = (bot, top)
+    return out
+
+
+_DEF_ORIENT = {"N": "R0", "S": "R180", "FN": "MY", "FS": "MX"}
+
+
+def vddl_check(def_path: Path, lef_path: Path, tlef_path: Path, masters: list) -> dict:
+    """Per shifter instance: the via2s of net VDDL that land on its met2 VDDL strap, and
+    whether a VDDL met3 wire covers them (the strap above it). Also: VDDL special wiring
+    on met1 (must be none: VDDL never rides on the rails)."""
+    text = def_path.read_text()
+    dbu = int(re.search(r"^UNITS DISTANCE MICRONS (\d+)", text, re.M).group(1))
+    straps = shifter_straps(lef_path.read_text(), masters)
+    vias = _def_vias(text, tlef_path.read_text())
+    m = re.search(r"^\s*- VDDL \(.*?;\s*$", text[text.index("\nSPECIALNETS"):], re.M | re.S)
+    net = m.group(0) if m else ""
+    pts, m3, layers = [], [], set()
+    for seg in re.split(r"\bNEW\b|\+ ROUTED\b", net):
+        g = re.match(r"\s*(\S+) (\d+) .*?\+ SHAPE \S+ \( (-?\d+) (-?\d+) \)(?: \( (\S+) (\S+) \))?\s*(\S+)?", seg)
+        if not g:
+            continue
+        layer, w, x, y, x2, y2, via = g.groups()
+        x, y = int(x), int(y)
+        if via and via in vias:
+            layers.update(vias[via])
+            if set(vias[via]) == {"met2", "met3"}:
+                pts.append((x, y))
+        else:
+            layers.add(layer)
+            if layer == "met3" and x2 is not None:
+                x2 = x if x2 == "*" else int(x2)
+                y2 = y if y2 == "*" else int(y2)
+                h = int(w) // 2
+                m3.append((min(x, x2) - (h if y == y2 else 0), min(y, y2) - (h if x == x2 else h),
+                           max(x, x2) + (h if y == y2 else 0), max(y, y2) + h))
+    out = {"met1_on_VDDL": "met1" in layers, "instances": {}}
+    for inst, master, x, y, o in re.findall(r"^\s*- (\S+) (\S+) \+ (?:FIXED|PLACED|FIRM) \( (-?\d+) (-?\d+) \) (\S+)",
+                                           text, re.M):
+        if master not in straps:
+            continue
+        w, h, lo, hi = straps[master]
+        x, y = int(x), int(y)
+        orient = _DEF_ORIENT.get(o, o)
+        ylo, yhi = (lo, hi) if orient in ("R0", "MY") else (h - hi, h - lo)
+        box = (x, y + round(ylo * dbu), x + round(w * dbu), y + round(yhi * dbu))
+        on = [p for p in pts if box[0] <= p[0] <= box[2] and box[1] <= p[1] <= box[3]]
+        covered = [p for p in on if any(r[0] <= p[0] <= r[2] and r[1] <= p[1] <= r[3] for r in m3)]
+        out["instances"][inst] = {"master": master, "orient": orient, "strap_um": [v / dbu for v in box],
+                                  "via2": len(on), "via2_under_met3": len(covered)}
+    out["ok"] = (not out["met1_on_VDDL"] and bool(out["instances"])
+                 and all(v["via2"] > 0 and v["via2_under_met3"] == v["via2"] for v in out["instances"].values()))
+    return out
+
+
 def netgen_block(layout: Path, refs_spice: list, ref_verilog: Path, wd: Path) -> dict:
     from .verify import lvs
     out = wd / f"{TOP}.lvs.out"
@@ -458,7 +775,15 @@ def metrics(t, build: Path) -> dict:
         "wirelength_um": pick("detailedroute__route__wirelength", "finish__route__wirelength"),
         "drt_violations": pick("detailedroute__route__drc_errors"),
         "ws_ns": pick("finish__timing__setup__ws"),
+        "placed_area_um2": pick("detailedplace__design__instance__area__stdcell"),
+        "placed_utilization": pick("detailedplace__design__instance__utilization"),
+        "period_ns": _sdc_period(),
     }
+
+
+def _sdc_period():
+    m = re.search(r"^set period ([\d.]+)", (BLOCK_DIR / (TOP + ".sdc")).read_text(), re.M)
+    return float(m.group(1)) if m else None
 
 
 def blame(gds: Path, boxes: list) -> dict:
@@ -485,6 +810,93 @@ def blame(gds: Path, boxes: list) -> dict:
     return out
 
 
+CUTS = {"mcon": (67, 44), "via": (68, 44), "via2": (69, 44), "via3": (70, 44)}
+_CUT_LOWER = {"mcon": "li1", "via": "met1", "via2": "met2", "via3": "met3"}
+
+
+def cut_culprits(gds: Path, lef_text: str, boxes: list) -> list:
+    """For DRC markers on cut layers: the cuts that touch each marker, split into library
+    cells' own cuts (cell, cell coordinates, the LEF pin whose lower metal holds it, and
+    whether the LEF macro has any shape on that cut layer) and the router's (top level)."""
+    import klayout.db as db
+    ly = db.Layout()
+    ly.read(str(gds))
+    top = ly.cell(TOP)
+    out = []
+    for b in boxes:
+        bb, rule = b[0], b[1]
+        if not rule.startswith(("via", "ct", "mcon")):
+            continue
+        box = db.DBox(*bb).enlarged(0.005, 0.005)
+        entry = {"rule": rule, "marker_um": [round(v, 3) for v in bb], "cell_cuts": [], "routing_cuts": []}
+        m = re.match(r"(via\d?|ct|mcon)", rule)
+        lname_rule = {"via": "via", "via2": "via2", "via3": "via3", "ct": "mcon", "mcon": "mcon"}.get(m.group(1))
+        for lname, (l, d) in CUTS.items():
+            if lname != lname_rule:
+                continue
+            li = ly.find_layer(l, d)
+            if li is None:
+                continue
+            it = top.begin_shapes_rec_touching(li, box)
+            while not it.at_end():
+                sb = it.shape().dbbox().transformed(it.dtrans())
+                path = [e.inst().cell.name for e in it.path()]
+                lib_cell = next((n for n in path if n.startswith("ostrack_")), None)
+                if lib_cell is None:
+                    entry["routing_cuts"].append({"layer": lname, "um": [round(v, 3) for v in (sb.left, sb.bottom, sb.right, sb.top)],
+                                                  "via": it.cell().name})
+                else:
+                    # cell coordinates: undo the instance transformation of the library cell
+                    inst = next(e for e in it.path() if e.inst().cell.name == lib_cell)
+                    tr = inst.inst().dcplx_trans
+                    cb = sb.transformed(tr.inverted())
+                    cb = [round(v, 3) for v in (cb.left, cb.bottom, cb.right, cb.top)]
+                    body = re.search(rf"^MACRO {re.escape(lib_cell)}\n(.*?)^END {re.escape(lib_cell)}\n", lef_text, re.M | re.S)
+                    pin = None
+                    # does the LEF macro have any shape on this cut layer (pin or OBS)?
+                    in_lef = bool(body and re.search(rf"LAYER {lname} ;", body.group(1)))
+                    if body:
+                        for pm in re.finditer(r"  PIN (\S+)\n(.*?)  END \1\n", body.group(1), re.S):
+                            for lm in re.finditer(r"LAYER (\S+) ;\n((?:\s*RECT[^\n]*\n)+)", pm.group(2)):
+                                rs = [tuple(map(float, r)) for r in re.findall(r"RECT ([-\d.]+) ([-\d.]+) ([-\d.]+) ([-\d.]+)", lm.group(2))]
+                                inside = any(r[0] <= cb[0] + 1e-6 and r[1] <= cb[1] + 1e-6 and r[2] >= cb[2] - 1e-6
+                                             and r[3] >= cb[3] - 1e-6 for r in rs)
+                                if inside and lm.group(1) == _CUT_LOWER[lname]:
+                                    pin = pm.group(1)
+                    entry["cell_cuts"].append({"cell": lib_cell, "layer": lname, "cell_um": cb, "pin": pin,
+                                               "cut_layer_in_lef": in_lef})
+                it.next()
+        out.append(entry)
+    return out
+
+
+def lef_gaps(gds: Path, lef_text: str, layers=(("met1", (68, 20)), ("met2", (69, 20)))) -> dict:
+    """{cell: {layer: [bbox um, ...]}}: metal of a library cell's layout that its LEF shows
+    nowhere (no PIN port, no OBS). The router and pdngen cannot see such metal."""
+    import klayout.db as db
+    ly = db.Layout()
+    ly.read(str(gds))
+    out: dict = {}
+    for mac, body in re.findall(r"^MACRO (\S+)\n(.*?)^END \1\n", lef_text, re.M | re.S):
+        c = ly.cell(mac)
+        if c is None:
+            continue
+        for lname, (l, d) in layers:
+            li = ly.find_layer(l, d)
+            if li is None:
+                continue
+            lay = db.Region(c.begin_shapes_rec(li)).merged()
+            lef_r = db.Region()
+            for lm in re.finditer(rf"LAYER {lname} ;\n((?:\s*RECT[^\n]*\n)+)", body):
+                for r in re.findall(r"RECT ([-\d.]+) ([-\d.]+) ([-\d.]+) ([-\d.]+)", lm.group(1)):
+                    lef_r.insert(db.DBox(*map(float, r)).to_itype(ly.dbu))
+            gap = (lay - lef_r.merged()).merged()
+            if not gap.is_empty():
+                out.setdefault(mac, {})[lname] = [[round(v, 3) for v in (b.left, b.bottom, b.right, b.top)]
+                                                  for b in (p.bbox().to_dtype(ly.dbu) for p in gap.each())]
+    return out
+
+
 def signoff(t, build: Path) -> dict:
     from .verify import kdrc, magic
     r = results(t, build)
@@ -501,7 +913,8 @@ def signoff(t, build: Path) -> dict:
     res["cells"] = comps
     names = {t.cell_name(*k.rsplit("_", 1)): k for k in lib.CELLS}
     foreign = sorted(c for c in comps if c not in names)
-    missing = [t.cell_name(*k.rsplit("_", 1)) for k in LOGIC + [TAP]
+    # every cell of the library: logic, ties, buffers, shifters, the tap and the fills
+    missing = [t.cell_name(*k.rsplit("_", 1)) for k in lib.CELLS
                if t.cell_name(*k.rsplit("_", 1)) not in comps]
     res["foreign_cells"], res["missing_cells"] = foreign, missing
     log(f"[pnr] {t.name}: {sum(comps.values())} instances, {len(comps)} masters; "
@@ -518,7 +931,8 @@ def signoff(t, build: Path) -> dict:
     t1 = time.time()
     kd = kdrc.drc(gds, TOP, wd / "klayout", threads=cores())
     res["klayout_drc"] = {"total": kd["total"], "rules": kd["rules"], "by_cell": blame(gds, kd["boxes"]),
-                          "markers": [[[round(v, 3) for v in b[0]], b[1]] for b in kd["boxes"]]}
+                          "markers": [[[round(v, 3) for v in b[0]], b[1]] for b in kd["boxes"]],
+                          "cut_culprits": cut_culprits(gds, (plat / "lef" / f"{t.library}.lef").read_text(), kd["boxes"])}
     log(f"[pnr] {t.name}: KLayout feol/beol/offgrid {kd['total']} ({time.time() - t1:.0f} s) {res['klayout_drc']['by_cell'] or ''}")
     # LVS
     t1 = time.time()
@@ -527,31 +941,49 @@ def signoff(t, build: Path) -> dict:
     lv = netgen_block(ext, [plat / "cdl" / f"{t.library}.cdl"], pwr, wd)
     res["lvs"] = lv
     log(f"[pnr] {t.name}: netgen LVS: {lv['result']} ({time.time() - t1:.0f} s)")
+    # VDDL: every shifter's met2 strap gets via2s from a VDDL met3 strap; nothing on met1
+    ls_masters = [t.cell_name(*k.rsplit("_", 1)) for k in SHIFTERS]
+    if ls_masters:
+        vd = vddl_check(r / "6_final.def", plat / "lef" / f"{t.library}.lef",
+                        plat / "lef" / f"{t.library}_tech.tlef", ls_masters)
+        res["vddl"] = vd
+        for i, v in vd["instances"].items():
+            log(f"[pnr] {t.name}: VDDL {i} ({v['master']}, {v['orient']}): {v['via2']} via2 on the met2 strap, "
+                f"{v['via2_under_met3']} under a VDDL met3 strap")
+        log(f"[pnr] {t.name}: VDDL check {'ok' if vd['ok'] else 'FAILED'} (VDDL on met1: {vd['met1_on_VDDL']})")
+    res["lef_gaps"] = lef_gaps(plat / "gds" / f"{t.library}.gds", (plat / "lef" / f"{t.library}.lef").read_text())
+    for c, g in res["lef_gaps"].items():
+        log(f"[pnr] {t.name}: LEF of {c} lacks layout metal {g}")
     res["route_warnings"] = route_warnings(t, build)
     for w_ in res["route_warnings"]:
         log(f"[pnr] {t.name}: route warning: {w_}")
     res["metrics"] = metrics(t, build)
-    res["liberty"] = (plat / "LIBERTY_SOURCE").read_text().strip()
+    res["liberty"] = (plat / "LIBERTY_SOURCE").read_text().split()
     res["signoff_s"] = round(time.time() - t0, 1)
-    res["pass"] = (md["total"] == 0 and kd["total"] == 0 and lv["match"] and not missing and not foreign)
+    vddl_ok = res.get("vddl", {}).get("ok", True)
+    res["pass"] = (md["total"] == 0 and kd["total"] == 0 and lv["match"] and not missing and not foreign
+                   and vddl_ok)
     # column for reports/signoff.csv
     col = {}
     for n, k in names.items():
         if not res["pass"]:
             why = []
             if md["total"] or kd["total"]:
-                why.append(f"block DRC magic {md['total']} klayout {kd['total']}")
+                culprits = sorted(set(res["magic_drc"]["by_cell"].get("every_marker", []))
+                                  | set(res["klayout_drc"]["by_cell"].get("every_marker", [])))
+                why.append(f"block DRC magic {md['total']} klayout {kd['total']}"
+                           + (f" (every marker on {', '.join(culprits)})" if culprits else ""))
             if not lv["match"]:
                 why.append(f"block LVS {lv['result']}")
             if missing:
                 why.append("block misses " + " ".join(missing))
             if foreign:
                 why.append("block has foreign cells " + " ".join(foreign))
+            if not vddl_ok:
+                why.append("VDDL not delivered to every shifter strap")
             col[n] = "fail: " + "; ".join(why)
-        elif k in LOGIC or k == TAP:
+        else:
             col[n] = "pass" if n in comps else "fail: not in the routed block"
-        else:   # fill: placed only where gaps ask for it
-            col[n] = "pass" if n in comps else "n/a (not placed)"
     so = Path(build).resolve() / t.library / "signoff"
     so.mkdir(parents=True, exist_ok=True)
     (so / "col_routed.json").write_text(json.dumps(col, indent=1, sort_keys=True))
@@ -577,12 +1009,71 @@ def image(t, build: Path, png: Path, size: int = 480) -> Path:
 
 
 # ----------------------------------------------------------------------------- report
+REPORT_INTRO = """# P&R of a block that uses every cell (ostrack_block)
+
+Written by `make pnr` (`python -m ostrack.pnr`); source `tests/cases/block/ostrack_block.v`
+(+ `.sdc`), ORFS flat flow on a platform derived at run time from sky130hd, sign-off of the
+merged 6_final.gds: Magic drc(full) flattened, KLayout sky130A_mr (feol, beol, offgrid),
+netgen LVS of the Magic extraction against the powered netlist (`write_verilog
+-include_pwr_gnd` after `global_connect`) + the library CDL (`build/<lib>/cdl/<lib>.cdl`,
+hand-written schematics renamed).
+
+## Level shifters, VDDL and the one-VPWR simplification
+
+- `lssa_1` and `lsdcvs_1` are double height (VGND-VPWR-VGND, top row flipped). The tech LEF
+  of the platform has the double site (`unithddbl` is in the kit's sky130hd tech LEF;
+  `ostrack408dbl`, 0.46 x 8.16 um, is added for t408) and `ADDITIONAL_SITES` makes
+  `initialize_floorplan` lay a row of it on every row pair that starts with VGND; global
+  placement and DPL (multi-height cells) put the shifters there (N/FN on an R0 pair, S/FS on
+  an MX pair). Tap cells: ORFS's `tapcell` on the single rows, as for every sky130hd design.
+- In the block each shifter takes a 0.4 V signal from a kept buffer (`u_buf4` -> `u_lssa`,
+  `u_buf1` -> `u_lsdcvs`) and drives an output port (`alarm_hv`, `flag_hv`).
+- Liberty: the shifters are characterised at their own corner (VPWR 1.8 V, VDDL = the
+  cell's `vddl_v`: lssa_1 0.40 V, lsdcvs_1 0.90 V), one Liberty file each, from
+  `libs/<lib>/lib/` when it exists, else provisional (ostrack.char on the schematics, VDDL a
+  second primary_power pg pin, A at the VDDL level, `is_level_shifter`). They are dont_use
+  for synthesis and resizing, and the nets into them are dont_touch: lsdcvs_1's A has
+  max_transition 5 ns (0.9 V grid), which 0.4 V logic cannot meet, so `repair_design`
+  would stop (RSZ-0090).
+- **VDDL** is a supply net of its own with a block pin on met5. It reaches every shifter's
+  full-width met2 VDDL strap through the PDN, never through a met1 rail: met5 VDDL strap
+  (core grid) -> one met4 VDDL strap over each shifter (core grid, via4) -> a met3 strap
+  across it, over the met2 strap (3 x via3 `M3M4_PR`) -> 2 x via2 `M2M3_PR_R` onto the
+  strap. The per-shifter part needs the placement, so the hook `vddl.tcl`
+  (POST_DETAIL_PLACE) fixes the shifters (FIRM), rebuilds the PDN with pdngen and adds the
+  met3/via3/via2 (pdngen places a via only inside the overlap of two shapes, and the 0.24 um
+  strap is narrower than via2 + 2 x 0.04 um met2 enclosure; `M2M3_PR_R`'s met2 is 0.28 um
+  high, 0.02 um beyond the strap on each side). The sign-off reads 6_final.def and checks
+  that each shifter has via2s of net VDDL inside its strap under a VDDL met3 wire, and that
+  VDDL has no met1 (table rows "VDDL" below).
+- The hook also removes pdngen's VDD/VSS rail via stacks (met1 -> met4 with met2/met3 pads)
+  inside the shifters: their met2 crosses the VPWR rail (A, VDDL and internal nets, in the
+  LEF as pin/OBS), which pdngen does not check for CORE cells (in t408 one stack shorted an
+  internal lssa_1 net to VDD). With shifters the VDD/VSS met4 pitch is halved (13.57 um) so
+  every rail keeps a via stack of its net elsewhere (the hook stops if one does not).
+- **Simplification:** the block has ONE VPWR/VGND grid (net VDD/VSS) for all cells, logic
+  and shifters alike, plus VDDL. For DRC and LVS this is exact (LVS sees nets, not
+  voltages), but electrically it is not the intended chip: the shifters' VPWR should be
+  1.8 V and the logic's 0.4 V (the logic's VDD would be the shifters' VDDL). Also
+  `lsdcvs_1` needs VDDL >= 0.55 V (tt) to switch (docs/level-shifters.md); its Liberty is
+  at VDDL 0.9 V (`vddl_v`), so on this block's 0.4 V VDDL it would not work.
+- **How a real chip would do it in ORFS** (not tried here): a 1.8 V region for the shifters.
+  In a PRE_FLOORPLAN hook `create_voltage_domain HV -area {...}` (OpenROAD ifp) before
+  `initialize_floorplan`, which then cuts the core rows around it and makes the region's
+  own rows (with a halo: nwells at different potentials need nwell.2a 1.27 um); `read_upf`
+  / `create_power_domain HV -elements {u_lssa u_lsdcvs}` so that placement keeps the
+  shifters in the region; pdngen `set_voltage_domain -name HV -region HV -power VDDH
+  -ground VSS -secondary_power VDDL` with its own followpins, and `add_global_connection
+  -region` so VPWR in the region joins VDDH and outside joins the 0.4 V net (which is then
+  the shifters' VDDL). ORFS itself has no variables for UPF or voltage domains, so all of
+  this is hooks; tap cells and filler need the region rows too, and the Liberty/STA side
+  needs the shifters' VPWR at 1.8 V (the provisional Liberty already has VDDL as a second
+  primary_power pg pin).
+"""
+
+
 def report(build: Path, out: Path, tnames: list) -> None:
-    L = ["# P&R of a block that uses every cell (ostrack_block)", "",
-         "Written by `make pnr` (`python -m ostrack.pnr`); source `tests/cases/block/ostrack_block.v`,",
-         "ORFS flat flow on a platform derived at run time from sky130hd, sign-off of the merged",
-         "6_final.gds: Magic drc(full) flattened, KLayout sky130A_mr (feol, beol, offgrid), netgen",
-         "LVS of the Magic extraction against the powered netlist + our CDL.", ""]
+    L = [REPORT_INTRO]
     for tn in tnames:
         t = templates.load(tn)
         p = work(t, build) / "result.json"
@@ -592,23 +1083,37 @@ def report(build: Path, out: Path, tnames: list) -> None:
         r = json.loads(p.read_text())
         m = r["metrics"]
         fmt = lambda v, f="{:.1f}": "n/a" if v is None else f.format(v)
+        libs = r["liberty"] if isinstance(r["liberty"], list) else [r["liberty"]]
+        vd = r.get("vddl", {})
         L += [f"## {t.library}", "",
               f"![{t.library} routed](pnr_{t.name}.png)", "",
               "| item | value |", "|---|---|",
               f"| result | **{'PASS' if r['pass'] else 'FAIL'}** |",
               f"| die / core area | {fmt(m['die_area_um2'])} / {fmt(m['core_area_um2'])} um2 |",
-              f"| cell area (std cells) | {fmt(m['instance_area_um2'])} um2 |",
-              f"| utilisation | {fmt(m['utilization'] and 100 * m['utilization'])} % |",
+              f"| cell area without fill (after placement) | {fmt(m.get('placed_area_um2'))} um2 |",
+              f"| utilisation (after placement / after route, incl. repair buffers) | "
+              f"{fmt(m.get('placed_utilization') and 100 * m['placed_utilization'])} % / "
+              f"{fmt(m['utilization'] and 100 * m['utilization'])} % |",
               f"| wire length (detailed route) | {fmt(m['wirelength_um'], '{:.0f}')} um |",
+              f"| worst setup slack (virtual clock {m.get('period_ns') or '?'} ns) | {fmt(m.get('ws_ns'))} ns |",
               f"| Magic drc(full) | {r['magic_drc']['total']} |",
               f"| KLayout feol/beol/offgrid | {r['klayout_drc']['total']} |",
               f"| netgen LVS | {r['lvs']['result']} |",
               f"| DRT pin-access warnings | {len(r['route_warnings'])} |",
+              f"| VDDL to every shifter strap (via2 under VDDL met3), none on met1 | "
+              f"{'yes' if vd.get('ok') else 'NO'} |",
               f"| runtime (flow + sign-off) | {r.get('flow_s', 0):.0f} s + {r['signoff_s']:.0f} s on {r.get('cores')} cores |",
-              f"| Liberty | `{Path(r['liberty']).name}` |", ""]
+              f"| Liberty | " + ", ".join(f"`{Path(x).name}`" for x in libs) + " |", ""]
+        for i, v in sorted(vd.get("instances", {}).items()):
+            L.append(f"- VDDL `{i}` ({v['master']}, {v['orient']}): strap "
+                     f"({v['strap_um'][0]:.2f}, {v['strap_um'][1]:.2f})-({v['strap_um'][2]:.2f}, {v['strap_um'][3]:.2f}), "
+                     f"{v['via2']} via2 on it, {v['via2_under_met3']} under a VDDL met3 strap")
+        if vd:
+            L.append("")
         L += ["| cell | count |", "|---|---|"]
         for c, n in sorted(r["cells"].items()):
             L.append(f"| {c} | {n} |")
+        L.append("")
         for tool in ("magic_drc", "klayout_drc"):
             bc = dict(r[tool].get("by_cell", {}))
             every = bc.pop("every_marker", None)
@@ -616,16 +1121,61 @@ def report(build: Path, out: Path, tnames: list) -> None:
                 L.append(f"- {tool} `{rule}`: " + ", ".join(f"{c} {n}" for c, n in sorted(cells.items())))
             if every:
                 L.append(f"- {tool}: every marker touches " + ", ".join(every))
+        for c in r["klayout_drc"].get("cut_culprits", []):
+            cells = {(x["cell"], x["layer"], tuple(x["cell_um"]), x["pin"], x["cut_layer_in_lef"]) for x in c["cell_cuts"]}
+            routing = {(x["via"], tuple(x["um"])) for x in c["routing_cuts"]}
+            L.append(f"- KLayout `{c['rule']}` at ({c['marker_um'][0]}, {c['marker_um'][1]})-"
+                     f"({c['marker_um'][2]}, {c['marker_um'][3]}): "
+                     + "; ".join(f"{cell} {lay} cut {list(um)} (cell coordinates) in pin {pin}, "
+                                 f"LEF has {'a' if inl else 'no'} {lay} layer" for cell, lay, um, pin, inl in sorted(cells))
+                     + (" overlapped by the router's " + ", ".join(f"{v} at {list(um)}" for v, um in sorted(routing))
+                        if routing else ""))
         if not r["lvs"]["match"]:
             L.append(f"- LVS: see `{Path(r['lvs']['log']).relative_to(ROOT) if Path(r['lvs']['log']).is_relative_to(ROOT) else r['lvs']['log']}`")
-        L += ["", "Every logic cell present: " +
+        L += ["", "Every library cell present (logic, ties, buffers, tap, fills, shifters): " +
               ("yes" if not r["missing_cells"] else "NO, missing " + ", ".join(r["missing_cells"])) +
               "; cells not from the library: " + (", ".join(r["foreign_cells"]) or "none") + "."]
         if r["route_warnings"]:
             L += ["", "Route warnings:", ""] + [f"- `{w}`" for w in r["route_warnings"]]
         L.append("")
+    L += cell_problems(build, tnames)
     out.write_text("\n".join(L))
     log(f"[pnr] wrote {out}")
+
+
+def cell_problems(build: Path, tnames: list) -> list:
+    """The section on library cells / LEF abstracts that cause sign-off problems (from the
+    results: cut-layer DRC markers on a cell's own cuts, layout metal missing from a LEF)."""
+    cuts, gaps = {}, {}
+    for tn in tnames:
+        t = templates.load(tn)
+        p = work(t, build) / "result.json"
+        if not p.exists():
+            continue
+        r = json.loads(p.read_text())
+        for c in r["klayout_drc"].get("cut_culprits", []):
+            for x in c["cell_cuts"]:
+                k = (x["cell"], x["pin"], x["layer"], tuple(x["cell_um"]), x["cut_layer_in_lef"])
+                cuts.setdefault(k, set()).add(c["rule"])
+        for cell, g in r.get("lef_gaps", {}).items():
+            for lay, boxes in g.items():
+                gaps.setdefault((cell, lay), boxes)
+    L = ["## Cell / LEF problems seen by this sign-off", ""]
+    if not cuts and not gaps:
+        return L + ["None.", ""]
+    for (cell, pin, lay, um, inl), rules in sorted(cuts.items()):
+        L.append(f"- `{cell}` pin {pin}: its own {lay} cut at {list(um)} (cell coordinates) sits in a "
+                 f"pad that the LEF gives on both metals, but the LEF has {'a' if inl else 'no'} {lay} "
+                 f"layer, so DRT puts its own via on the pad without seeing the cut; the two cuts "
+                 f"overlap and merge: KLayout {', '.join(sorted(rules))} (cut not a 0.15 um square). "
+                 f"Magic does not flag it. Fix on the LEF side: the cut in the pin's PORT (or OBS).")
+    for (cell, lay), boxes in sorted(gaps.items()):
+        rail = lay == "met1" and any(abs(b[0]) < 1e-6 and abs(b[1] + b[3]) < 1e-6 for b in boxes)
+        L.append(f"- `{cell}`: layout {lay} {boxes} (cell coordinates) is in neither a PIN nor OBS of "
+                 f"the LEF." + (" It is the bottom VGND rail (the LEF's VGND pin has only the top one"
+                               "); harmless here because the PDN's "
+                               "followpin rail covers it, but DRT and pdngen do not see it." if rail else ""))
+    return L + [""]
 
 
 def main(argv=None) -> int:
