@@ -1,9 +1,63 @@
 # P&R of a block that uses every cell (ostrack_block)
 
-Written by `make pnr` (`python -m ostrack.pnr`); source `tests/cases/block/ostrack_block.v`,
-ORFS flat flow on a platform derived at run time from sky130hd, sign-off of the merged
-6_final.gds: Magic drc(full) flattened, KLayout sky130A_mr (feol, beol, offgrid), netgen
-LVS of the Magic extraction against the powered netlist + our CDL.
+Written by `make pnr` (`python -m ostrack.pnr`); source `tests/cases/block/ostrack_block.v`
+(+ `.sdc`), ORFS flat flow on a platform derived at run time from sky130hd, sign-off of the
+merged 6_final.gds: Magic drc(full) flattened, KLayout sky130A_mr (feol, beol, offgrid),
+netgen LVS of the Magic extraction against the powered netlist (`write_verilog
+-include_pwr_gnd` after `global_connect`) + the library CDL (`build/<lib>/cdl/<lib>.cdl`,
+hand-written schematics renamed).
+
+## Level shifters, VDDL and the one-VPWR simplification
+
+- `lssa_1` and `lsdcvs_1` are double height (VGND-VPWR-VGND, top row flipped). The tech LEF
+  of the platform has the double site (`unithddbl` is in the kit's sky130hd tech LEF;
+  `ostrack408dbl`, 0.46 x 8.16 um, is added for t408) and `ADDITIONAL_SITES` makes
+  `initialize_floorplan` lay a row of it on every row pair that starts with VGND; global
+  placement and DPL (multi-height cells) put the shifters there (N/FN on an R0 pair, S/FS on
+  an MX pair). Tap cells: ORFS's `tapcell` on the single rows, as for every sky130hd design.
+- In the block each shifter takes a 0.4 V signal from a kept buffer (`u_buf4` -> `u_lssa`,
+  `u_buf1` -> `u_lsdcvs`) and drives an output port (`alarm_hv`, `flag_hv`).
+- Liberty: the shifters are characterised at their own corner (VPWR 1.8 V, VDDL = the
+  cell's `vddl_v`: lssa_1 0.40 V, lsdcvs_1 0.90 V), one Liberty file each, from
+  `libs/<lib>/lib/` when it exists, else provisional (ostrack.char on the schematics, VDDL a
+  second primary_power pg pin, A at the VDDL level, `is_level_shifter`). They are dont_use
+  for synthesis and resizing, and the nets into them are dont_touch: lsdcvs_1's A has
+  max_transition 5 ns (0.9 V grid), which 0.4 V logic cannot meet, so `repair_design`
+  would stop (RSZ-0090).
+- **VDDL** is a supply net of its own with a block pin on met5. It reaches every shifter's
+  full-width met2 VDDL strap through the PDN, never through a met1 rail: met5 VDDL strap
+  (core grid) -> one met4 VDDL strap over each shifter (core grid, via4) -> a met3 strap
+  across it, over the met2 strap (3 x via3 `M3M4_PR`) -> 2 x via2 `M2M3_PR_R` onto the
+  strap. The per-shifter part needs the placement, so the hook `vddl.tcl`
+  (POST_DETAIL_PLACE) fixes the shifters (FIRM), rebuilds the PDN with pdngen and adds the
+  met3/via3/via2 (pdngen places a via only inside the overlap of two shapes, and the 0.24 um
+  strap is narrower than via2 + 2 x 0.04 um met2 enclosure; `M2M3_PR_R`'s met2 is 0.28 um
+  high, 0.02 um beyond the strap on each side). The sign-off reads 6_final.def and checks
+  that each shifter has via2s of net VDDL inside its strap under a VDDL met3 wire, and that
+  VDDL has no met1 (table rows "VDDL" below).
+- The hook also removes pdngen's VDD/VSS rail via stacks (met1 -> met4 with met2/met3 pads)
+  inside the shifters: their met2 crosses the VPWR rail (A, VDDL and internal nets, in the
+  LEF as pin/OBS), which pdngen does not check for CORE cells (in t408 one stack shorted an
+  internal lssa_1 net to VDD). With shifters the VDD/VSS met4 pitch is halved (13.57 um) so
+  every rail keeps a via stack of its net elsewhere (the hook stops if one does not).
+- **Simplification:** the block has ONE VPWR/VGND grid (net VDD/VSS) for all cells, logic
+  and shifters alike, plus VDDL. For DRC and LVS this is exact (LVS sees nets, not
+  voltages), but electrically it is not the intended chip: the shifters' VPWR should be
+  1.8 V and the logic's 0.4 V (the logic's VDD would be the shifters' VDDL). Also
+  `lsdcvs_1` needs VDDL >= 0.55 V (tt) to switch (docs/level-shifters.md); its Liberty is
+  at VDDL 0.9 V (`vddl_v`), so on this block's 0.4 V VDDL it would not work.
+- **How a real chip would do it in ORFS** (not tried here): a 1.8 V region for the shifters.
+  In a PRE_FLOORPLAN hook `create_voltage_domain HV -area {...}` (OpenROAD ifp) before
+  `initialize_floorplan`, which then cuts the core rows around it and makes the region's
+  own rows (with a halo: nwells at different potentials need nwell.2a 1.27 um); `read_upf`
+  / `create_power_domain HV -elements {u_lssa u_lsdcvs}` so that placement keeps the
+  shifters in the region; pdngen `set_voltage_domain -name HV -region HV -power VDDH
+  -ground VSS -secondary_power VDDL` with its own followpins, and `add_global_connection
+  -region` so VPWR in the region joins VDDH and outside joins the 0.4 V net (which is then
+  the shifters' VDDL). ORFS itself has no variables for UPF or voltage domains, so all of
+  this is hooks; tap cells and filler need the region rows too, and the Liberty/STA side
+  needs the shifters' VPWR at 1.8 V (the provisional Liberty already has VDDL as a second
+  primary_power pg pin).
 
 ## ostrack_t272
 
@@ -12,41 +66,50 @@ LVS of the Magic extraction against the powered netlist + our CDL.
 | item | value |
 |---|---|
 | result | **FAIL** |
-| die / core area | 1382.3 / 977.2 um2 |
-| cell area (std cells) | 396.6 um2 |
-| utilisation | 40.6 % |
-| wire length (detailed route) | 627 um |
-| Magic drc(full) | 33 |
-| KLayout feol/beol/offgrid | 5 |
-| netgen LVS | Top level cell failed pin matching. |
+| die / core area | 2020.0 / 1541.5 um2 |
+| cell area without fill (after placement) | 635.6 um2 |
+| utilisation (after placement / after route, incl. repair buffers) | 41.2 % / 43.5 % |
+| wire length (detailed route) | 812 um |
+| worst setup slack (virtual clock 40000.0 ns) | 6573.3 ns |
+| Magic drc(full) | 0 |
+| KLayout feol/beol/offgrid | 3 |
+| netgen LVS | Circuits match uniquely. |
 | DRT pin-access warnings | 0 |
-| runtime (flow + sign-off) | 146 s + 9 s on 2 cores |
-| Liberty | `ostrack_t272__tt_027C_0v40.provisional.lib` |
+| VDDL to every shifter strap (via2 under VDDL met3), none on met1 | yes |
+| runtime (flow + sign-off) | 55 s + 9 s on 2 cores |
+| Liberty | `ostrack_t272__tt_027C_0v40.provisional.lib`, `ostrack_t272__tt_027C_1v80_l0v40.provisional.lib`, `ostrack_t272__tt_027C_1v80_l0v90.provisional.lib` |
+
+- VDDL `u_lsdcvs` (ostrack_t272__lsdcvs_1, MY): strap (2.30, 29.29)-(12.88, 29.53), 2 via2 on it, 2 under a VDDL met3 strap
+- VDDL `u_lssa` (ostrack_t272__lssa_1, R0): strap (31.28, 40.17)-(41.40, 40.41), 2 via2 on it, 2 under a VDDL met3 strap
 
 | cell | count |
 |---|---|
-| ostrack_t272__a21oi_1 | 6 |
-| ostrack_t272__buf_1 | 10 |
-| ostrack_t272__buf_2 | 2 |
-| ostrack_t272__buf_4 | 1 |
-| ostrack_t272__fill_1 | 30 |
-| ostrack_t272__fill_2 | 35 |
-| ostrack_t272__fill_4 | 91 |
+| ostrack_t272__a21oi_1 | 7 |
+| ostrack_t272__buf_1 | 20 |
+| ostrack_t272__buf_2 | 3 |
+| ostrack_t272__buf_4 | 2 |
+| ostrack_t272__fill_1 | 54 |
+| ostrack_t272__fill_2 | 37 |
+| ostrack_t272__fill_4 | 142 |
 | ostrack_t272__inv_1 | 14 |
-| ostrack_t272__inv_2 | 2 |
-| ostrack_t272__nand2_1 | 23 |
-| ostrack_t272__nor2_1 | 21 |
+| ostrack_t272__inv_2 | 1 |
+| ostrack_t272__lsdcvs_1 | 1 |
+| ostrack_t272__lssa_1 | 1 |
+| ostrack_t272__nand2_1 | 22 |
+| ostrack_t272__nor2_1 | 20 |
 | ostrack_t272__schmitt_1 | 4 |
-| ostrack_t272__tap_1 | 13 |
+| ostrack_t272__tap_1 | 16 |
 | ostrack_t272__tiehi_1 | 1 |
 | ostrack_t272__tielo_1 | 1 |
-- magic_drc `Metal2 spacing < 0.14um (met2.2)`: ostrack_t272__buf_1 4, ostrack_t272__inv_1 11, ostrack_t272__schmitt_1 33
-- magic_drc: every marker touches ostrack_t272__schmitt_1
-- klayout_drc `m2.2`: ostrack_t272__buf_1 1, ostrack_t272__inv_1 2, ostrack_t272__schmitt_1 5
-- klayout_drc: every marker touches ostrack_t272__schmitt_1
-- LVS: see `build/pnr/t272/signoff/ostrack_block.lvs.out`
 
-Every logic cell present: yes; cells not from the library: none.
+- klayout_drc `via.1a`: ostrack_t272__schmitt_1 1
+- klayout_drc `via.1a_a`: ostrack_t272__schmitt_1 2
+- klayout_drc: every marker touches ostrack_t272__schmitt_1
+- KLayout `via.1a` at (16.255, 6.895)-(16.515, 7.075): ostrack_t272__schmitt_1 via cut [0.725, 1.085, 0.875, 1.235] (cell coordinates) in pin Y, LEF has no via layer overlapped by the router's VIA_M1M2_PR_MR at [16.255, 6.895, 16.405, 7.045]
+- KLayout `via.1a_a` at (16.315, 6.925)-(16.455, 7.045): ostrack_t272__schmitt_1 via cut [0.725, 1.085, 0.875, 1.235] (cell coordinates) in pin Y, LEF has no via layer overlapped by the router's VIA_M1M2_PR_MR at [16.255, 6.895, 16.405, 7.045]
+- KLayout `via.1a_a` at (16.365, 6.9)-(16.405, 7.07): ostrack_t272__schmitt_1 via cut [0.725, 1.085, 0.875, 1.235] (cell coordinates) in pin Y, LEF has no via layer overlapped by the router's VIA_M1M2_PR_MR at [16.255, 6.895, 16.405, 7.045]
+
+Every library cell present (logic, ties, buffers, tap, fills, shifters): yes; cells not from the library: none.
 
 ## ostrack_t408
 
@@ -55,40 +118,56 @@ Every logic cell present: yes; cells not from the library: none.
 | item | value |
 |---|---|
 | result | **FAIL** |
-| die / core area | 1992.7 / 1469.5 um2 |
-| cell area (std cells) | 591.2 um2 |
-| utilisation | 40.2 % |
-| wire length (detailed route) | 737 um |
-| Magic drc(full) | 24 |
-| KLayout feol/beol/offgrid | 7 |
-| netgen LVS | Top level cell failed pin matching. |
+| die / core area | 2932.2 / 2229.6 um2 |
+| cell area without fill (after placement) | 987.2 um2 |
+| utilisation (after placement / after route, incl. repair buffers) | 44.3 % / 45.3 % |
+| wire length (detailed route) | 999 um |
+| worst setup slack (virtual clock 40000.0 ns) | 8112.4 ns |
+| Magic drc(full) | 0 |
+| KLayout feol/beol/offgrid | 4 |
+| netgen LVS | Circuits match uniquely. |
 | DRT pin-access warnings | 0 |
-| runtime (flow + sign-off) | 55 s + 8 s on 2 cores |
-| Liberty | `ostrack_t408__tt_027C_0v40.provisional.lib` |
+| VDDL to every shifter strap (via2 under VDDL met3), none on met1 | yes |
+| runtime (flow + sign-off) | 72 s + 11 s on 2 cores |
+| Liberty | `ostrack_t408__tt_027C_0v40.provisional.lib`, `ostrack_t408__tt_027C_1v80_l0v40.provisional.lib`, `ostrack_t408__tt_027C_1v80_l0v90.provisional.lib` |
+
+- VDDL `u_lsdcvs` (ostrack_t408__lsdcvs_1, R0): strap (3.22, 11.61)-(13.80, 11.85), 2 via2 on it, 2 under a VDDL met3 strap
+- VDDL `u_lssa` (ostrack_t408__lssa_1, MY): strap (33.58, 11.61)-(43.70, 11.85), 2 via2 on it, 2 under a VDDL met3 strap
 
 | cell | count |
 |---|---|
-| ostrack_t408__a21oi_1 | 6 |
-| ostrack_t408__buf_1 | 10 |
+| ostrack_t408__a21oi_1 | 7 |
+| ostrack_t408__buf_1 | 23 |
 | ostrack_t408__buf_2 | 2 |
 | ostrack_t408__buf_4 | 1 |
-| ostrack_t408__fill_1 | 26 |
-| ostrack_t408__fill_2 | 21 |
-| ostrack_t408__fill_4 | 100 |
+| ostrack_t408__fill_1 | 44 |
+| ostrack_t408__fill_2 | 37 |
+| ostrack_t408__fill_4 | 133 |
 | ostrack_t408__inv_1 | 14 |
-| ostrack_t408__inv_2 | 2 |
-| ostrack_t408__nand2_1 | 23 |
-| ostrack_t408__nor2_1 | 21 |
+| ostrack_t408__inv_2 | 1 |
+| ostrack_t408__lsdcvs_1 | 1 |
+| ostrack_t408__lssa_1 | 1 |
+| ostrack_t408__nand2_1 | 22 |
+| ostrack_t408__nor2_1 | 20 |
 | ostrack_t408__schmitt_1 | 4 |
-| ostrack_t408__tap_1 | 11 |
+| ostrack_t408__tap_1 | 19 |
 | ostrack_t408__tiehi_1 | 1 |
 | ostrack_t408__tielo_1 | 1 |
-- magic_drc `Metal2 spacing < 0.14um (met2.2)`: ostrack_t408__fill_4 2, ostrack_t408__schmitt_1 24
-- magic_drc: every marker touches ostrack_t408__schmitt_1
-- klayout_drc `m2.2`: ostrack_t408__fill_4 1, ostrack_t408__schmitt_1 4
-- klayout_drc `via.1a_b`: ostrack_t408__schmitt_1 2
-- klayout_drc `via.2`: ostrack_t408__schmitt_1 1
-- klayout_drc: every marker touches ostrack_t408__schmitt_1
-- LVS: see `build/pnr/t408/signoff/ostrack_block.lvs.out`
 
-Every logic cell present: yes; cells not from the library: none.
+- klayout_drc `via.1a_b`: ostrack_t408__schmitt_1 4
+- klayout_drc: every marker touches ostrack_t408__schmitt_1
+- KLayout `via.1a_b` at (5.215, 26.425)-(5.475, 26.425): ostrack_t408__schmitt_1 via cut [0.725, 2.135, 0.875, 2.285] (cell coordinates) in pin Y, LEF has no via layer overlapped by the router's VIA_M1M2_PR_MR at [5.215, 26.275, 5.365, 26.425]
+- KLayout `via.1a_b` at (5.215, 26.275)-(5.475, 26.275): ostrack_t408__schmitt_1 via cut [0.725, 2.135, 0.875, 2.285] (cell coordinates) in pin Y, LEF has no via layer overlapped by the router's VIA_M1M2_PR_MR at [5.215, 26.275, 5.365, 26.425]
+- KLayout `via.1a_b` at (26.375, 47.165)-(26.635, 47.165): ostrack_t408__schmitt_1 via cut [0.725, 2.135, 0.875, 2.285] (cell coordinates) in pin Y, LEF has no via layer overlapped by the router's VIA_M1M2_PR_MR at [26.375, 47.015, 26.525, 47.165]
+- KLayout `via.1a_b` at (26.375, 47.015)-(26.635, 47.015): ostrack_t408__schmitt_1 via cut [0.725, 2.135, 0.875, 2.285] (cell coordinates) in pin Y, LEF has no via layer overlapped by the router's VIA_M1M2_PR_MR at [26.375, 47.015, 26.525, 47.165]
+
+Every library cell present (logic, ties, buffers, tap, fills, shifters): yes; cells not from the library: none.
+
+## Cell / LEF problems seen by this sign-off
+
+- `ostrack_t272__schmitt_1` pin Y: its own via cut at [0.725, 1.085, 0.875, 1.235] (cell coordinates) sits in a pad that the LEF gives on both metals, but the LEF has no via layer, so DRT puts its own via on the pad without seeing the cut; the two cuts overlap and merge: KLayout via.1a, via.1a_a (cut not a 0.15 um square). Magic does not flag it. Fix on the LEF side: the cut in the pin's PORT (or OBS).
+- `ostrack_t408__schmitt_1` pin Y: its own via cut at [0.725, 2.135, 0.875, 2.285] (cell coordinates) sits in a pad that the LEF gives on both metals, but the LEF has no via layer, so DRT puts its own via on the pad without seeing the cut; the two cuts overlap and merge: KLayout via.1a_b (cut not a 0.15 um square). Magic does not flag it. Fix on the LEF side: the cut in the pin's PORT (or OBS).
+- `ostrack_t272__lsdcvs_1`: layout met1 [[0.0, -0.24, 10.58, 0.24]] (cell coordinates) is in neither a PIN nor OBS of the LEF. It is the bottom VGND rail (the LEF's VGND pin has only the top one); harmless here because the PDN's followpin rail covers it, but DRT and pdngen do not see it.
+- `ostrack_t272__lssa_1`: layout met1 [[0.0, -0.24, 10.12, 0.24]] (cell coordinates) is in neither a PIN nor OBS of the LEF. It is the bottom VGND rail (the LEF's VGND pin has only the top one); harmless here because the PDN's followpin rail covers it, but DRT and pdngen do not see it.
+- `ostrack_t408__lsdcvs_1`: layout met1 [[0.0, -0.24, 10.58, 0.24]] (cell coordinates) is in neither a PIN nor OBS of the LEF. It is the bottom VGND rail (the LEF's VGND pin has only the top one); harmless here because the PDN's followpin rail covers it, but DRT and pdngen do not see it.
+- `ostrack_t408__lssa_1`: layout met1 [[0.0, -0.24, 10.12, 0.24]] (cell coordinates) is in neither a PIN nor OBS of the LEF. It is the bottom VGND rail (the LEF's VGND pin has only the top one); harmless here because the PDN's followpin rail covers it, but DRT and pdngen do not see it.
