@@ -9,7 +9,7 @@ from pathlib import Path
 import klayout.db as db
 
 from ..tech import LAYERS
-from ..views.lef import pin_shapes
+from ..views.lef import ROUTING, pin_shapes
 
 
 def parse(text: str) -> dict:
@@ -53,7 +53,7 @@ def check(lef_text: str, gds: Path) -> list[str]:
         pins, _ = pin_shapes(ly, c)
         for pin, rects in m["pins"].items():
             for layer, r in rects:
-                if layer not in ("li1", "met1", "met2"):
+                if layer not in ROUTING:
                     continue
                 shape = pins.get(pin, {}).get(layer)
                 rb = db.Region(db.Box(*(round(v / ly.dbu) for v in r)))

@@ -11,7 +11,8 @@ import klayout.db as db
 from ..tech import LAYERS
 from ..templates import Template
 
-ROUTING = ("li1", "met1", "met2")
+ROUTING = ("li1", "mcon", "met1", "via", "met2")   # metal and the cuts between them: a
+# router that does not see a cell's own cut drops its own next to it (via.1a: merged cuts)
 POWER_USE = {"VPWR": "POWER", "VGND": "GROUND", "VPB": "POWER", "VNB": "GROUND"}
 
 
@@ -37,7 +38,8 @@ def _l2n(ly: db.Layout, cell: db.Cell) -> tuple[db.LayoutToNetlist, dict]:
 
 
 def pin_shapes(ly: db.Layout, cell: db.Cell) -> tuple[dict, dict]:
-    """{net: {layer: Region}} for labelled nets, and {layer: Region} for the rest."""
+    """{net: {layer: Region}} for labelled nets, and {layer: Region} for the rest (cut
+    layers mcon and via included)."""
     l2n, L = _l2n(ly, cell)
     circ = l2n.netlist().circuit_by_name(cell.name)
     pins: dict = {}
@@ -49,7 +51,9 @@ def pin_shapes(ly: db.Layout, cell: db.Cell) -> tuple[dict, dict]:
         for n in ROUTING:
             r = l2n.shapes_of_net(net, L[n], True)
             if not r.is_empty():
-                pins.setdefault(name, {})[n] = r.merged()
+                # two nets may carry one name (a double-height cell's two VGND rails): add up
+                d = pins.setdefault(name, {})
+                d[n] = (d.get(n, db.Region()) + r).merged()
                 covered[n] += r
     obs = {}
     for n in ROUTING:
