@@ -65,18 +65,18 @@ hand-written schematics renamed).
 
 | item | value |
 |---|---|
-| result | **FAIL** |
+| result | **PASS** |
 | die / core area | 2020.0 / 1541.5 um2 |
 | cell area without fill (after placement) | 635.6 um2 |
-| utilisation (after placement / after route, incl. repair buffers) | 41.2 % / 43.5 % |
-| wire length (detailed route) | 812 um |
-| worst setup slack (virtual clock 40000.0 ns) | 6573.3 ns |
+| utilisation (after placement / after route, incl. repair buffers) | 41.2 % / 42.0 % |
+| wire length (detailed route) | 827 um |
+| worst setup slack (virtual clock 40000.0 ns) | 7028.9 ns |
 | Magic drc(full) | 0 |
-| KLayout feol/beol/offgrid | 3 |
+| KLayout feol/beol/offgrid | 0 |
 | netgen LVS | Circuits match uniquely. |
 | DRT pin-access warnings | 0 |
 | VDDL to every shifter strap (via2 under VDDL met3), none on met1 | yes |
-| runtime (flow + sign-off) | 55 s + 9 s on 2 cores |
+| runtime (flow + sign-off) | 70 s + 10 s on 2 cores |
 | Liberty | `ostrack_t272__tt_027C_0v40.provisional.lib`, `ostrack_t272__tt_027C_1v80_l0v40.provisional.lib`, `ostrack_t272__tt_027C_1v80_l0v90.provisional.lib` |
 
 - VDDL `u_lsdcvs` (ostrack_t272__lsdcvs_1, MY): strap (2.30, 29.29)-(12.88, 29.53), 2 via2 on it, 2 under a VDDL met3 strap
@@ -85,12 +85,12 @@ hand-written schematics renamed).
 | cell | count |
 |---|---|
 | ostrack_t272__a21oi_1 | 7 |
-| ostrack_t272__buf_1 | 20 |
+| ostrack_t272__buf_1 | 18 |
 | ostrack_t272__buf_2 | 3 |
-| ostrack_t272__buf_4 | 2 |
-| ostrack_t272__fill_1 | 54 |
-| ostrack_t272__fill_2 | 37 |
-| ostrack_t272__fill_4 | 142 |
+| ostrack_t272__buf_4 | 1 |
+| ostrack_t272__fill_1 | 51 |
+| ostrack_t272__fill_2 | 46 |
+| ostrack_t272__fill_4 | 143 |
 | ostrack_t272__inv_1 | 14 |
 | ostrack_t272__inv_2 | 1 |
 | ostrack_t272__lsdcvs_1 | 1 |
@@ -102,12 +102,6 @@ hand-written schematics renamed).
 | ostrack_t272__tiehi_1 | 1 |
 | ostrack_t272__tielo_1 | 1 |
 
-- klayout_drc `via.1a`: ostrack_t272__schmitt_1 1
-- klayout_drc `via.1a_a`: ostrack_t272__schmitt_1 2
-- klayout_drc: every marker touches ostrack_t272__schmitt_1
-- KLayout `via.1a` at (16.255, 6.895)-(16.515, 7.075): ostrack_t272__schmitt_1 via cut [0.725, 1.085, 0.875, 1.235] (cell coordinates) in pin Y, LEF has no via layer overlapped by the router's VIA_M1M2_PR_MR at [16.255, 6.895, 16.405, 7.045]
-- KLayout `via.1a_a` at (16.315, 6.925)-(16.455, 7.045): ostrack_t272__schmitt_1 via cut [0.725, 1.085, 0.875, 1.235] (cell coordinates) in pin Y, LEF has no via layer overlapped by the router's VIA_M1M2_PR_MR at [16.255, 6.895, 16.405, 7.045]
-- KLayout `via.1a_a` at (16.365, 6.9)-(16.405, 7.07): ostrack_t272__schmitt_1 via cut [0.725, 1.085, 0.875, 1.235] (cell coordinates) in pin Y, LEF has no via layer overlapped by the router's VIA_M1M2_PR_MR at [16.255, 6.895, 16.405, 7.045]
 
 Every library cell present (logic, ties, buffers, tap, fills, shifters): yes; cells not from the library: none.
 
@@ -117,18 +111,18 @@ Every library cell present (logic, ties, buffers, tap, fills, shifters): yes; ce
 
 | item | value |
 |---|---|
-| result | **FAIL** |
+| result | **PASS** |
 | die / core area | 2932.2 / 2229.6 um2 |
 | cell area without fill (after placement) | 987.2 um2 |
-| utilisation (after placement / after route, incl. repair buffers) | 44.3 % / 45.3 % |
-| wire length (detailed route) | 999 um |
-| worst setup slack (virtual clock 40000.0 ns) | 8112.4 ns |
+| utilisation (after placement / after route, incl. repair buffers) | 44.3 % / 44.3 % |
+| wire length (detailed route) | 969 um |
+| worst setup slack (virtual clock 40000.0 ns) | 7966.8 ns |
 | Magic drc(full) | 0 |
-| KLayout feol/beol/offgrid | 4 |
+| KLayout feol/beol/offgrid | 0 |
 | netgen LVS | Circuits match uniquely. |
 | DRT pin-access warnings | 0 |
 | VDDL to every shifter strap (via2 under VDDL met3), none on met1 | yes |
-| runtime (flow + sign-off) | 72 s + 11 s on 2 cores |
+| runtime (flow + sign-off) | 74 s + 9 s on 2 cores |
 | Liberty | `ostrack_t408__tt_027C_0v40.provisional.lib`, `ostrack_t408__tt_027C_1v80_l0v40.provisional.lib`, `ostrack_t408__tt_027C_1v80_l0v90.provisional.lib` |
 
 - VDDL `u_lsdcvs` (ostrack_t408__lsdcvs_1, R0): strap (3.22, 11.61)-(13.80, 11.85), 2 via2 on it, 2 under a VDDL met3 strap
@@ -137,12 +131,12 @@ Every library cell present (logic, ties, buffers, tap, fills, shifters): yes; ce
 | cell | count |
 |---|---|
 | ostrack_t408__a21oi_1 | 7 |
-| ostrack_t408__buf_1 | 23 |
-| ostrack_t408__buf_2 | 2 |
+| ostrack_t408__buf_1 | 22 |
+| ostrack_t408__buf_2 | 1 |
 | ostrack_t408__buf_4 | 1 |
-| ostrack_t408__fill_1 | 44 |
-| ostrack_t408__fill_2 | 37 |
-| ostrack_t408__fill_4 | 133 |
+| ostrack_t408__fill_1 | 46 |
+| ostrack_t408__fill_2 | 38 |
+| ostrack_t408__fill_4 | 135 |
 | ostrack_t408__inv_1 | 14 |
 | ostrack_t408__inv_2 | 1 |
 | ostrack_t408__lsdcvs_1 | 1 |
@@ -154,20 +148,9 @@ Every library cell present (logic, ties, buffers, tap, fills, shifters): yes; ce
 | ostrack_t408__tiehi_1 | 1 |
 | ostrack_t408__tielo_1 | 1 |
 
-- klayout_drc `via.1a_b`: ostrack_t408__schmitt_1 4
-- klayout_drc: every marker touches ostrack_t408__schmitt_1
-- KLayout `via.1a_b` at (5.215, 26.425)-(5.475, 26.425): ostrack_t408__schmitt_1 via cut [0.725, 2.135, 0.875, 2.285] (cell coordinates) in pin Y, LEF has no via layer overlapped by the router's VIA_M1M2_PR_MR at [5.215, 26.275, 5.365, 26.425]
-- KLayout `via.1a_b` at (5.215, 26.275)-(5.475, 26.275): ostrack_t408__schmitt_1 via cut [0.725, 2.135, 0.875, 2.285] (cell coordinates) in pin Y, LEF has no via layer overlapped by the router's VIA_M1M2_PR_MR at [5.215, 26.275, 5.365, 26.425]
-- KLayout `via.1a_b` at (26.375, 47.165)-(26.635, 47.165): ostrack_t408__schmitt_1 via cut [0.725, 2.135, 0.875, 2.285] (cell coordinates) in pin Y, LEF has no via layer overlapped by the router's VIA_M1M2_PR_MR at [26.375, 47.015, 26.525, 47.165]
-- KLayout `via.1a_b` at (26.375, 47.015)-(26.635, 47.015): ostrack_t408__schmitt_1 via cut [0.725, 2.135, 0.875, 2.285] (cell coordinates) in pin Y, LEF has no via layer overlapped by the router's VIA_M1M2_PR_MR at [26.375, 47.015, 26.525, 47.165]
 
 Every library cell present (logic, ties, buffers, tap, fills, shifters): yes; cells not from the library: none.
 
 ## Cell / LEF problems seen by this sign-off
 
-- `ostrack_t272__schmitt_1` pin Y: its own via cut at [0.725, 1.085, 0.875, 1.235] (cell coordinates) sits in a pad that the LEF gives on both metals, but the LEF has no via layer, so DRT puts its own via on the pad without seeing the cut; the two cuts overlap and merge: KLayout via.1a, via.1a_a (cut not a 0.15 um square). Magic does not flag it. Fix on the LEF side: the cut in the pin's PORT (or OBS).
-- `ostrack_t408__schmitt_1` pin Y: its own via cut at [0.725, 2.135, 0.875, 2.285] (cell coordinates) sits in a pad that the LEF gives on both metals, but the LEF has no via layer, so DRT puts its own via on the pad without seeing the cut; the two cuts overlap and merge: KLayout via.1a_b (cut not a 0.15 um square). Magic does not flag it. Fix on the LEF side: the cut in the pin's PORT (or OBS).
-- `ostrack_t272__lsdcvs_1`: layout met1 [[0.0, -0.24, 10.58, 0.24]] (cell coordinates) is in neither a PIN nor OBS of the LEF. It is the bottom VGND rail (the LEF's VGND pin has only the top one); harmless here because the PDN's followpin rail covers it, but DRT and pdngen do not see it.
-- `ostrack_t272__lssa_1`: layout met1 [[0.0, -0.24, 10.12, 0.24]] (cell coordinates) is in neither a PIN nor OBS of the LEF. It is the bottom VGND rail (the LEF's VGND pin has only the top one); harmless here because the PDN's followpin rail covers it, but DRT and pdngen do not see it.
-- `ostrack_t408__lsdcvs_1`: layout met1 [[0.0, -0.24, 10.58, 0.24]] (cell coordinates) is in neither a PIN nor OBS of the LEF. It is the bottom VGND rail (the LEF's VGND pin has only the top one); harmless here because the PDN's followpin rail covers it, but DRT and pdngen do not see it.
-- `ostrack_t408__lssa_1`: layout met1 [[0.0, -0.24, 10.12, 0.24]] (cell coordinates) is in neither a PIN nor OBS of the LEF. It is the bottom VGND rail (the LEF's VGND pin has only the top one); harmless here because the PDN's followpin rail covers it, but DRT and pdngen do not see it.
+None.
