@@ -264,7 +264,7 @@ _MEAS_ANY = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+0-9.eE]+|failed)\b", re
 
 def _run(deck: str, wd: Path, name: str) -> dict:
     wd.mkdir(parents=True, exist_ok=True)
-    vals = spice.run(deck, wd, name=name)
+    vals = spice.run(deck, wd, name=name, timeout_s=3600)
     log = (wd / f"{name}.log").read_text()
     for k, v in _MEAS_ANY.findall(log):
         vals.setdefault(k.lower(), None if v == "failed" else float(v))
@@ -337,6 +337,10 @@ def tie_drive(cells: list[Cell], corner, temp, vdd, wd: Path) -> dict[str, float
     return {c.name: abs(r[f"id_{c.name}".lower()]) for c in cells}
 
 
+def _save(vecs: list[str], per_line: int = 40) -> list[str]:
+    return [".save " + " ".join(vecs[i:i + per_line]) for i in range(0, len(vecs), per_line)]
+
+
 def vtc_deck(duts: list[tuple[Cell, str, dict[str, int], str]], corner, temp, vdd,
              npts: int = 200, copies: int = 1) -> str:
     """DC sweep of one shared input 0 -> VDD; each (cell, pin, side, out) is an instance
@@ -356,6 +360,7 @@ def vtc_deck(duts: list[tuple[Cell, str, dict[str, int], str]], corner, temp, vd
             L.append(_inst(c, f"V{i}_{k}", conn))
             outs.append(f"v(v_{i}_{k}_{o})")
     L.append(f".dc Vi 0 {vdd} {vdd / npts}")
+    L += _save(outs)   # without .save ngspice keeps every internal node: 2.4 GB for 700 instances
     L += [".control", "run", "set wr_singlescale", "set wr_vecnames",
           f"wrdata vtc.txt {' '.join(outs)}", ".endc", ".end", ""]
     return "\n".join(L)
@@ -475,6 +480,7 @@ def tran_deck(duts, driver: Cell, corner, temp, vdd, T: float, slew_frac=2e-3,
             L.append(f".meas tran tt{dd[0]}_{i} trig v(y{i}_{o}) val={a_:g} {dd}=1 td={e:g} "
                      f"targ v(y{i}_{o}) val={b_:g} {dd}=1 td={e:g}")
         meas.append(i)
+    L += _save([f"v(a{i})" for i in range(len(duts))] + [f"v(y{i}_{d[3]})" for i, d in enumerate(duts)])
     L.append(f".tran {T / 20000:g} {T:g} 0 {T / maxstep_div:g}")
     L += [".end", ""]
     return "\n".join(L)
@@ -494,10 +500,16 @@ def _t_guess(corner: str, temp: float, vdd: float) -> float:
 
 
 def run_tran(duts, driver, corner, temp, vdd, wd: Path, T: float | None = None,
-             maxstep_div: int = 1000, tries: int = 5) -> tuple[list[dict], float]:
+             maxstep_div: int | None = None, tries: int = 5) -> tuple[list[dict], float, int]:
+    """Delays of every arc in one deck. The window T is widened x8 until every edge
+    settles inside its half period; then the maximum step is tightened to 1/50 of the
+    shortest measured delay (one window serves cells whose delays differ 10x)."""
     T = T or _t_guess(corner, temp, vdd)
-    for attempt in range(tries):
-        deck = tran_deck(duts, driver, corner, temp, vdd, T, maxstep_div=maxstep_div)
+    fixed = maxstep_div is not None
+    div = maxstep_div or 1000
+    out: list[dict] = []
+    for attempt in range(tries + 1):
+        deck = tran_deck(duts, driver, corner, temp, vdd, T, maxstep_div=div)
         r = _run(deck, wd, "tran")
         out = []
         missing = False
@@ -506,12 +518,17 @@ def run_tran(duts, driver, corner, temp, vdd, wd: Path, T: float | None = None,
             if any(v is None for v in row.values()):
                 missing = True
             out.append(row)
-        if not missing:
-            worst = max(max(v for v in row.values()) for row in out)
-            if worst < 0.2 * T:     # both edges settle well inside their half period
-                return out, T
-        T *= 8
-    return out, T
+        if missing or max(max(v for v in row.values()) for row in out) >= 0.2 * T:
+            if fixed:
+                return out, T, div
+            T *= 8
+            continue
+        shortest = min(min(abs(row["tpf"]), abs(row["tpr"])) for row in out)
+        need = min(100000, int(math.ceil(50 * T / max(shortest, 1e-30))))
+        if fixed or need <= div:
+            return out, T, div
+        div = need
+    return out, T, div
 
 
 # ------------------------------------------------------------------------ sweep
@@ -585,10 +602,10 @@ def sweep(outdir: Path, jobs: int = 8, full: bool = True, vdds=(0.4, 0.3),
         cache = wd / "result.json"
         if cache.exists():
             j = json.loads(cache.read_text())
-            if j.get("tags") == [c.tag for c in cands]:
+            if j.get("tags") == [c.tag for c in cands] and j.get("ver") == 3:
                 return task, j["v"], j["st"], j["tr"]
         v, st, tr = _retry(lambda: _sweep_task(cands, corner, temp, vdd, wd, tran_at))
-        cache.write_text(json.dumps({"tags": [c.tag for c in cands], "v": v, "st": st, "tr": tr}))
+        cache.write_text(json.dumps({"tags": [c.tag for c in cands], "v": v, "st": st, "tr": tr, "ver": 3}))
         return task, v, st, tr
 
     with _pool(jobs) as ex:
@@ -648,7 +665,8 @@ def _sweep_task(cands, corner, temp, vdd, wd: Path, tran_at):
 def _sweep_tran(cands, corner, temp, vdd, wd: Path):
     """Each candidate driven by its own copy (self-loaded FO1 driver), loaded with C_LOAD."""
     T = _t_guess(corner, temp, vdd)
-    for _ in range(4):
+    div, tight = 1000, False
+    for _ in range(6):
         L = _header(corner, temp, vdd, "sweep tran")
         t0, tr = 0.05 * T, 2e-3 * T
         L.append(f"Vsrc src 0 pwl(0 {vdd} {t0} {vdd} {t0 + tr} 0 {0.5 * T + t0} 0 "
@@ -665,17 +683,23 @@ def _sweep_tran(cands, corner, temp, vdd, wd: Path):
                      f"targ v(y{i}) val={h} fall=1 td={t0:g}")
             L.append(f".meas tran tpr_{i} trig v(a{i}) val={h} fall=1 td={0.5 * T + t0:g} "
                      f"targ v(y{i}) val={h} rise=1 td={0.5 * T + t0:g}")
-        L.append(f".tran {T / 20000:g} {T:g} 0 {T / 1000:g}")
+        L += _save([f"v(a{i})" for i in range(len(cands))] + [f"v(y{i})" for i in range(len(cands))])
+        L.append(f".tran {T / 20000:g} {T:g} 0 {T / div:g}")
         L += [".end", ""]
         r = _run("\n".join(L), wd, "tran")
         out = [{"tpf": r.get(f"tpf_{i}"), "tpr": r.get(f"tpr_{i}")} for i in range(len(cands))]
         ok = [o for o in out if o["tpf"] is not None and o["tpr"] is not None]
         # widen until most candidates settle; the ones that never do are reported as None
         if len(ok) >= 0.9 * len(out) and max(max(o.values()) for o in ok) < 0.4 * T:
+            shortest = min(min(abs(o["tpf"]), abs(o["tpr"])) for o in ok)
+            if not tight and T / div > shortest / 50:
+                div, tight = min(100000, int(math.ceil(50 * T / shortest))), True
+                continue    # same window, max step 1/50 of the shortest delay
             return out
         if T > 1.0:
             return out
         T *= 8
+        div, tight = 1000, False
     return out
 
 
@@ -731,6 +755,7 @@ def schmitt_deck(cells: list[Cell], corner, temp, vdd, dwell: float, nsteps: int
             L.append(f".meas tran vtm_{i}_{k} find v(in) when v(y{i}_{k})={h} rise=1")
             L.append(f".meas tran voh_{i}_{k} find v(y{i}_{k}) at={0.9 * dwell:g}")
             L.append(f".meas tran vol_{i}_{k} find v(y{i}_{k}) at={tmid:g}")
+    L += _save(["v(in)"] + [f"v(y{i}_{k})" for i in range(len(cells)) for k in range(copies)])
     L.append(f".tran {dwell / 200:g} {tend:g} 0 {dwell / 4:g}")
     L += [".end", ""]
     return "\n".join(L)
@@ -784,7 +809,7 @@ def verify(cells: dict[str, Cell], outdir: Path, jobs: int = 8,
     def one(task):
         corner, temp, vdd, cl = task
         wd = outdir / f"verify_{corner}_{temp}_{vdd}"
-        key = _key([c.subckt() for c in cl] + [drv.subckt(), str(do_tran), "v2"])
+        key = _key([c.subckt() for c in cl] + [drv.subckt(), str(do_tran), "v3"])
         return _cached(wd / "result.json", key, lambda: _retry(lambda: _one(task, wd)))
 
     def _one(task, wd):
@@ -813,7 +838,7 @@ def verify(cells: dict[str, Cell], outdir: Path, jobs: int = 8,
             v = run_vtc(duts, corner, temp, vdd, wd / "vtc")
             tr = None
             if do_tran:
-                tr, T = run_tran(duts, drv, corner, temp, vdd, wd / "tran")
+                tr = run_tran(duts, drv, corner, temp, vdd, wd / "tran")[0]
             for i, (c, pin, side, o) in enumerate(duts):
                 r = {"study": "cell_arc", "cell": c.name,
                      "arc": f"{pin}->{o} [{' '.join(f'{k}={x}' for k, x in side.items()) or '-'}]",
@@ -827,7 +852,7 @@ def verify(cells: dict[str, Cell], outdir: Path, jobs: int = 8,
             r = {"study": "cell_arc", "cell": "schmitt_1", "arc": "A->Y [-]", "corner": corner,
                  "temp": temp, "vdd": vdd, **s[0][0]}
             if do_tran:
-                tr, T = run_tran([(sm[0], "A", {}, "Y")], drv, corner, temp, vdd, wd / "tran_schmitt")
+                tr = run_tran([(sm[0], "A", {}, "Y")], drv, corner, temp, vdd, wd / "tran_schmitt")[0]
                 r.update(tr[0])
             out.append(r)
         return out
@@ -840,52 +865,49 @@ def verify(cells: dict[str, Cell], outdir: Path, jobs: int = 8,
 
 def mismatch(cells: dict[str, Cell], outdir: Path, n: int = 50, jobs: int = 4,
              runs=(("tt_mm", 27, 0.4), ("tt_mm", 27, 0.3))) -> list[dict]:
-    """Local mismatch: n copies of every cell (and of every arc) in one netlist with the
+    """Local mismatch: n copies of a cell (and of each of its arcs) in one netlist with the
     *_mm section; each instance draws its own Vth etc. Reports the spread of VM, the worst
-    noise margin over the copies and whether every copy gives every vector right."""
+    noise margin over the copies and whether every copy gives every vector right.
+    One deck per (run, cell) so that decks stay small and run in parallel."""
     rows: list[dict] = []
 
-    def one(run):
-        corner, temp, vdd = run
-        wd = outdir / f"mm_{corner}_{temp}_{vdd}"
-        key = _key([c.subckt() for c in cells.values()] + [str(n), "v2"])
-        return _cached(wd / "result.json", key, lambda: _retry(lambda: _one(run, wd)))
+    def one(task):
+        (corner, temp, vdd), c = task
+        wd = outdir / f"mm_{corner}_{temp}_{vdd}" / c.name
+        key = _key([c.subckt(), str(n), "v3"])
+        return _cached(wd / "result.json", key, lambda: _retry(lambda: _one(task, wd)))
 
-    def _one(run, wd):
-        corner, temp, vdd = run
-        cl = list(cells.values())
-        st = run_static(cl, corner, temp, vdd, wd / "static", copies=n)
-        logic = [c for c in cl if c.inputs and c.name != "schmitt_1"]
-        duts = [(c, pin, side, o) for c in logic for (pin, side, o) in arcs(c)]
-        v = run_vtc(duts, corner, temp, vdd, wd / "vtc", copies=n)
-        out = []
-        for c in cl:
-            rs = [r for r in st if r["cell"] == c.name]
-            margin = min(((r["v"] / vdd - 0.9) if r["expect"] else (0.1 - r["v"] / vdd)) for r in rs)
-            out.append({"study": "mismatch_static", "cell": c.name, "corner": corner, "temp": temp,
-                        "vdd": vdd, "copies": n, "all_vectors_ok": all(r["ok"] for r in rs),
-                        "worst_level_margin_frac": margin})
-        for i, (c, pin, side, o) in enumerate(duts):
-            vms = [x["vm"] for x in v[i]]
-            out.append({"study": "mismatch_arc", "cell": c.name,
-                        "arc": f"{pin}->{o} [{' '.join(f'{k}={x}' for k, x in side.items()) or '-'}]",
+    def _one(task, wd):
+        (corner, temp, vdd), c = task
+        st = run_static([c], corner, temp, vdd, wd / "static", copies=n)
+        margin = min(((r["v"] / vdd - 0.9) if r["expect"] else (0.1 - r["v"] / vdd)) for r in st)
+        out = [{"study": "mismatch_static", "cell": c.name, "corner": corner, "temp": temp,
+                "vdd": vdd, "copies": n, "all_vectors_ok": all(r["ok"] for r in st),
+                "worst_level_margin_frac": margin}]
+        if c.inputs and c.name != "schmitt_1":
+            duts = [(c, pin, side, o) for (pin, side, o) in arcs(c)]
+            v = run_vtc(duts, corner, temp, vdd, wd / "vtc", copies=n)
+            for i, (c_, pin, side, o) in enumerate(duts):
+                vms = [x["vm"] for x in v[i]]
+                out.append({"study": "mismatch_arc", "cell": c.name,
+                            "arc": f"{pin}->{o} [{' '.join(f'{k}={x}' for k, x in side.items()) or '-'}]",
+                            "corner": corner, "temp": temp, "vdd": vdd, "copies": n,
+                            "vm_mean": statistics.mean(vms), "vm_sigma": statistics.pstdev(vms),
+                            "nm_min": min(min(x["nml"], x["nmh"]) for x in v[i])})
+        elif c.name == "schmitt_1":
+            sres = run_schmitt([c], corner, temp, vdd, wd / "schmitt", copies=n)[0]
+            hy = [x["hyst"] for x in sres]
+            out.append({"study": "mismatch_arc", "cell": c.name, "arc": "A->Y [-]",
                         "corner": corner, "temp": temp, "vdd": vdd, "copies": n,
-                        "vm_mean": statistics.mean(vms), "vm_sigma": statistics.pstdev(vms),
-                        "nm_min": min(min(x["nml"], x["nmh"]) for x in v[i])})
-        sm = [c for c in cl if c.name == "schmitt_1"]
-        if sm:
-            s = run_schmitt(sm, corner, temp, vdd, wd / "schmitt", copies=n)[0]
-            hy = [x["hyst"] for x in s]
-            out.append({"study": "mismatch_arc", "cell": "schmitt_1", "arc": "A->Y [-]",
-                        "corner": corner, "temp": temp, "vdd": vdd, "copies": n,
-                        "vm_mean": statistics.mean(x["vt_plus"] for x in s),
-                        "vm_sigma": statistics.pstdev(x["vt_plus"] for x in s),
+                        "vm_mean": statistics.mean(x["vt_plus"] for x in sres),
+                        "vm_sigma": statistics.pstdev(x["vt_plus"] for x in sres),
                         "hyst_min": min(hy), "hyst_mean": statistics.mean(hy),
-                        "nm_min": min(min(x["nml"], x["nmh"]) for x in s)})
+                        "nm_min": min(min(x["nml"], x["nmh"]) for x in sres)})
         return out
 
+    tasks = [(r, c) for r in runs for c in cells.values()]
     with _pool(jobs) as ex:
-        for out in ex.map(one, runs):
+        for out in ex.map(one, tasks):
             rows += out
     return rows
 
@@ -1031,11 +1053,643 @@ def gate_study(variants: list[tuple[str, Cell]], outdir: Path, jobs: int = 6,
                                 "corner": corner, "temp": temp, "vdd": vdd, "arc": "A->Y [-]",
                                 **r[0], **t})
             return res
-        out = _retry(work)
-        return out
+        key = _key([c.subckt() for _, c in cells] + [t for t, _ in cells] + [str(tran_at), "v3"])
+        return _cached(wd / "result.json", key, lambda: _retry(work))
 
     tasks = [(c, t, v) for (c, t) in corners for v in vdds]
     with _pool(jobs) as ex:
         for out in ex.map(one, tasks):
             rows += out
     return rows
+
+
+# ------------------------------------------------------- numerical checks, input cap
+def tran_convergence(cells: dict[str, Cell], outdir: Path,
+                     points=(("tt", 27, 0.4), ("ss", -40, 0.3))) -> list[dict]:
+    """Re-run the delay bench of inv_1 and nand2_1 with a 10x smaller maximum step (same
+    window) and report the relative change of every delay."""
+    rows = []
+    drv = cells["inv_1"]
+    duts = [(c, pin, side, o) for n in ("inv_1", "nand2_1") for c in [cells[n]]
+            for (pin, side, o) in arcs(c)]
+    for corner, temp, vdd in points:
+        base, T, div = run_tran(duts, drv, corner, temp, vdd, outdir / f"conv_{corner}_{vdd}_a")
+        fine, _, _ = run_tran(duts, drv, corner, temp, vdd, outdir / f"conv_{corner}_{vdd}_b",
+                              T=T, maxstep_div=10 * div, tries=1)
+        for (c, pin, side, o), b, f in zip(duts, base, fine):
+            for k in ("tpf", "tpr"):
+                if b.get(k) and f.get(k):
+                    rows.append({"study": "tran_convergence", "cell": c.name, "arc": f"{pin}->{o}",
+                                 "corner": corner, "temp": temp, "vdd": vdd, "meas": k,
+                                 "window_s": T, "maxstep_s": T / div, "tp": b[k], "tp_10x_finer": f[k],
+                                 "rel_change": abs(f[k] - b[k]) / abs(b[k])})
+    return rows
+
+
+def input_cap(cell: Cell, outdir: Path, corner="tt", temp=27, vdd=0.4) -> float:
+    """Charge drawn by input A over a slow 0 -> VDD ramp (output switching included),
+    divided by VDD. Used to check that C_LOAD = 5 fF is about a fan-out of 4."""
+    T = _t_guess(corner, temp, vdd) * 10
+    L = _header(corner, temp, vdd, "tran cin")
+    L.append(cell.subckt())
+    L.append(f"Va a 0 pwl(0 0 {T / 2:g} {vdd})")
+    L.append(_inst(cell, "D", {"A": "a", cell.outputs[0]: "y"}))
+    L.append(f".meas tran q integ i(Va) from=0 to={T:g}")
+    L.append(f".tran {T / 5000:g} {T:g}")
+    L += [".end", ""]
+    r = _run("\n".join(L), outdir / "cin", "cin")
+    return abs(r["q"]) / vdd
+
+
+# ---------------------------------------------------------------- study variants
+def gate_variants() -> list[tuple[str, Cell]]:
+    """The per-gate alternatives compared in docs/sizing.md (chosen ones included)."""
+    V: list[tuple[str, Cell]] = []
+    for nl, pl in [(0.5, 0.18), (0.5, 0.2), (0.5, 0.22), (0.35, 0.2)]:
+        V.append((f"N L={nl} / P L={pl}", tpl_inv("inv_1", nl, pl)))
+    for nl, pl in [(0.3, 0.2), (0.35, 0.2), (0.35, 0.22), (0.5, 0.2)]:
+        V.append((f"2+2 fingers, N L={nl} / P L={pl}", tpl_inv("inv_2", nl, pl, 2)))
+    for nl, pl in [(0.35, 0.2), (0.35, 0.21), (0.35, 0.22), (0.35, 0.25), (0.5, 0.22)]:
+        V.append((f"N L={nl} / P L={pl}", tpl_nand2(nl, pl)))
+    for nl, pl, kp in [(0.35, 0.15, 1), (0.35, 0.18, 1), (0.35, 0.19, 1), (0.35, 0.2, 1), (0.35, 0.2, 2)]:
+        V.append((f"N L={nl} / P L={pl}" + (f", {kp} P fingers per input" if kp > 1 else ""),
+                  tpl_nor2(nl, pl, 1, kp)))
+    for nl, pl in [(0.35, 0.18), (0.35, 0.2), (0.35, 0.21), (0.3, 0.19), (0.3, 0.2), (0.3, 0.21)]:
+        V.append((f"N L={nl} / P L={pl}", tpl_a21oi(nl, pl)))
+    for tag, a in [("feedback = stack devices, N L=0.35", dict()),
+                   ("feedback = stack devices, N L=0.3", dict(nl=0.3, fnl=0.3)),
+                   ("weak feedback (N L=0.5, P L=0.25)", dict(fnl=0.5, fpl=0.25)),
+                   ("weak narrow feedback (W=0.42, N L=0.5, P L=0.25)",
+                    dict(fnw=0.42, fpw=0.42, fnl=0.5, fpl=0.25))]:
+        V.append((tag, tpl_schmitt(**a)))
+    for n, k1, k2, nl in [("buf_1", 1, 1, 0.35), ("buf_2", 1, 2, 0.3), ("buf_2", 1, 2, 0.35),
+                          ("buf_4", 1, 4, 0.3), ("buf_4", 2, 4, 0.3)]:
+        V.append((f"{k1}+{k2} fingers, N L={nl}", tpl_buf(n, k1, k2, nl=nl)))
+    return V
+
+
+# ------------------------------------------------------------------------ report
+def _si(v, unit):
+    if v is None or (isinstance(v, float) and (math.isnan(v))):
+        return "-"
+    a = abs(v)
+    if unit == "A" and a < 1e-16:
+        return "< 0.1 fA"      # below the solver's current resolution (abstol 1e-15)
+    for f, p in ((1, ""), (1e-3, "m"), (1e-6, "u"), (1e-9, "n"), (1e-12, "p"), (1e-15, "f"), (1e-18, "a")):
+        if a >= f * 0.9995 or f == 1e-18:
+            return f"{v / f:.3g} {p}{unit}"
+    return f"{v:.3g} {unit}"
+
+
+def _mv(v):
+    return "-" if v is None or (isinstance(v, float) and math.isnan(v)) else f"{1000 * v:.0f}"
+
+
+def _cname(c, t):
+    return f"{c} {t:g}C" if isinstance(t, (int, float)) else f"{c} {t}C"
+
+
+def _dev_table(c: Cell) -> list[str]:
+    groups: dict[tuple, list[str]] = {}
+    for d in c.devs:
+        groups.setdefault((d.model, d.w, d.l), []).append(f"{d.name} ({d.d}/{d.g}/{d.s})")
+    out = ["| device | W um | L um | fingers | instances (d/g/s) |", "|---|---|---|---|---|"]
+    for (m, w, l), names in groups.items():
+        out.append(f"| sky130_fd_pr__{m} | {w:g} | {l:g} | {len(names)} | {', '.join(names)} |")
+    return out
+
+
+def write_docs(rows: list[dict], cells: dict[str, Cell], path: Path, meta: dict) -> None:
+    R = rows
+    spec = CORNERS_SPEC
+    allc = CORNERS_SPEC + CORNERS_EXTRA
+    L: list[str] = []
+    w = L.append
+
+    def sel(**kw):
+        return [r for r in R if all(r.get(k) == v for k, v in kw.items())]
+
+    def nm(r):
+        return min(r["nml"], r["nmh"])
+
+    w("# Sub-threshold cell sizing (generated by `python -m ostrack.sizing`)")
+    w("")
+    w("Hand-written schematics: `schematics/<cell>.cdl`. This page is rewritten by the study; "
+      "every number below comes from the simulations of this run (raw rows: `reports/sizing.csv`). "
+      "Models: the kit's `combined` library through `ostrack/spice.py`. Logic VDD 0.4 V, "
+      "minimum 0.3 V; buffers and ties also at 1.8 V.")
+    w("")
+    # ---------------- summary
+    w("## Summary")
+    w("")
+    w("| cell | NMOS | PMOS | width (sites of 0.46 um) | kit width | worst noise margin, brief's corners, 0.3 V | "
+      "all vectors OK at 0.3 V (brief's corners) | tpd fall / rise tt 0.4 V | same at ss -40 C 0.3 V | leakage tt 0.4 V |")
+    w("|---|---|---|---|---|---|---|---|---|---|")
+    for n in ALL_CELLS:
+        c = cells[n]
+        nd = sorted({(d.model, d.w, d.l) for d in c.devs if d.model.startswith("nfet")})
+        pd = sorted({(d.model, d.w, d.l) for d in c.devs if d.model.startswith("pfet")})
+        fmt = lambda s_: "; ".join(f"{m.replace('_01v8', '')} {w_:g}/{l_:g} x{sum(1 for d in c.devs if (d.model, d.w, d.l) == (m, w_, l_))}" for m, w_, l_ in s_)
+        we = width_estimate(c)
+        kit = KIT_WIDTH_SITES.get(n)
+        st03 = [r for r in sel(study="cell_static", cell=n, vdd=0.3) if (r["corner"], r["temp"]) in spec]
+        ok03 = all(r["all_vectors_ok"] for r in st03) if st03 else None
+        arcs03 = [r for r in sel(study="cell_arc", cell=n, vdd=0.3) if (r["corner"], r["temp"]) in spec]
+        if arcs03:
+            wr = min(arcs03, key=nm)
+            wnm = f"{_mv(nm(wr))} mV ({_cname(wr['corner'], wr['temp'])})"
+        elif st03:
+            wr = min(st03, key=lambda r: r["worst_level_margin_frac"])
+            wnm = f"level margin {100 * wr['worst_level_margin_frac']:.1f} % of VDD ({_cname(wr['corner'], wr['temp'])})"
+        else:
+            wnm = "-"
+        t4 = sel(study="cell_arc", cell=n, vdd=0.4, corner="tt", temp=27)
+        s3 = sel(study="cell_arc", cell=n, vdd=0.3, corner="ss", temp=-40)
+        dl = lambda rs: (f"{_si(max((r.get('tpf') or float('nan')) for r in rs), 's')} / "
+                         f"{_si(max((r.get('tpr') or float('nan')) for r in rs), 's')}") if rs else "-"
+        lk = sel(study="cell_static", cell=n, vdd=0.4, corner="tt", temp=27)
+        w(f"| {n} | {fmt(nd) or '-'} | {fmt(pd) or '-'} | {we['sites']} ({we['width_um']} um) | "
+          f"{kit if kit else 'none'} | {wnm} | {ok03} | {dl(t4)} | {dl(s3)} | "
+          f"{_si(lk[0]['ileak_avg'], 'A') if lk else '-'} |")
+    w("")
+    w("Widths: a gate net needs max(N fingers, P fingers) poly columns; a column costs the 0.46 um "
+      "contacted pitch plus (L - 0.15) um; one more pitch for the cell edges; rounded up to whole "
+      "sites, minimum 3. That rule gives the kit widths for the kit cells (all L = 0.15). "
+      "Every cell here is one finger per device on the weak side too: the balance is done with "
+      "the PMOS length, not with extra fingers, so the only width cost is the longer NMOS gate "
+      "(see 'Why longer L' below).")
+    w("")
+    # ---------------- method
+    w("## Method")
+    w("")
+    for line in meta.get("method", []):
+        w(line)
+    w("")
+    # ---------------- device study
+    w("## Device study (inverters, one finger per side unless noted)")
+    w("")
+    foc = sel(study="sweep_inv")
+    if foc:
+        tags = []
+        for r in foc:
+            if r["cell"] not in tags:
+                tags.append(r["cell"])
+        w("Worst noise margin (min of NML, NMH from the DC transfer curve, in mV) at 0.3 V over the brief's corners "
+          "(tt 27 C, ss -40 C, ff/fs/sf 125 C), the corner where it occurs, and the same over the extra corners "
+          "(tt -40/125 C, fs/sf -40 C); switching threshold VM and delays at tt 27 C 0.4 V "
+          "(driver = a copy of the candidate, load 5 fF); delays at ss -40 C 0.3 V; mean leakage of the two "
+          "input states. Candidates whose margin is 0 do not flip at that corner.")
+        w("")
+        w("| candidate (model, L, W x fingers) | worst NM 0.3 V, brief's corners | at | worst NM, extra corners 0.3 V | at | VM tt 0.4 V | tpd fall / rise tt 0.4 V | tpd fall / rise ss -40 C 0.3 V | leakage tt 0.4 V / tt 125 C 0.4 V |")
+        w("|---|---|---|---|---|---|---|---|---|")
+        ranked = []
+        for t in tags:
+            rs = [r for r in foc if r["cell"] == t]
+            s3 = [r for r in rs if r["vdd"] == 0.3 and (r["corner"], r["temp"]) in spec]
+            e3 = [r for r in rs if r["vdd"] == 0.3 and (r["corner"], r["temp"]) not in spec]
+            ws, we_ = min(s3, key=nm), min(e3, key=nm)
+            tt4 = next(r for r in rs if r["vdd"] == 0.4 and r["corner"] == "tt" and r["temp"] == 27)
+            ss3 = next(r for r in rs if r["vdd"] == 0.3 and r["corner"] == "ss" and r["temp"] == -40)
+            h4 = next(r for r in rs if r["vdd"] == 0.4 and r["corner"] == "tt" and r["temp"] == 125)
+            ranked.append((nm(ws), t, ws, we_, tt4, ss3, h4))
+        ranked.sort(key=lambda x: -x[0])
+        for v, t, ws, we_, tt4, ss3, h4 in ranked:
+            w(f"| {t} | {_mv(nm(ws))} | {_cname(ws['corner'], ws['temp'])} | {_mv(nm(we_))} | "
+              f"{_cname(we_['corner'], we_['temp'])} | {_mv(tt4['vm'])} mV | {_si(tt4['tpf'], 's')} / {_si(tt4['tpr'], 's')} | "
+              f"{_si(ss3['tpf'], 's')} / {_si(ss3['tpr'], 's')} | {_si(tt4['ileak_avg'], 'A')} / {_si(h4['ileak_avg'], 'A')} |")
+        w("")
+    for line in meta.get("device_text", []):
+        w(line)
+    w("")
+    mmL = sel(study="mismatch_L")
+    if mmL:
+        w("### Why longer L: local mismatch (tt_mm, N copies in one netlist)")
+        w("")
+        w("| varied | L um | other side | VDD | copies | VM mean mV | sigma(VM) mV | worst NM mV |")
+        w("|---|---|---|---|---|---|---|---|")
+        for r in mmL:
+            w(f"| {r['vary']} | {r['l']:g} | {r['fixed']} | {r['vdd']} | {r['copies']} | {_mv(r['vm_mean'])} | "
+              f"{1000 * r['vm_sigma']:.1f} | {_mv(r['nm_min'])} |")
+        w("")
+    tc = meta.get("temperature_text")
+    if tc:
+        w("### Temperature: cold is slow")
+        w("")
+        for line in tc:
+            w(line)
+        w("")
+    grid = sel(study="sweep_grid_summary")
+    if grid:
+        w("### Broad grid")
+        w("")
+        for r in grid:
+            w(r["text"])
+        w("")
+    # ---------------- per cell
+    w("## Cells")
+    w("")
+    gv = sel(study="gate_variant")
+    for n in ALL_CELLS:
+        c = cells[n]
+        we = width_estimate(c)
+        w(f"### {n}")
+        w("")
+        for line in meta.get("cell_text", {}).get(n, []):
+            w(line)
+        w("")
+        L.extend(_dev_table(c))
+        w("")
+        kit = KIT_WIDTH_SITES.get(n)
+        w(f"Width estimate on t272: {we['columns']} poly column(s), {we['width_um_raw']} um raw -> "
+          f"**{we['sites']} sites = {we['width_um']} um**" +
+          (f" (kit: {kit} sites = {kit * SITE_UM:.2f} um)." if kit else " (no kit cell of this function in sky130_fd_sc_hd)."))
+        w("")
+        vdds = [0.4, 0.3] + ([1.8] if n in BUFFERS + TIES else [])
+        if n in TIES:
+            w("| corner | VDD | output level | meets 90/10 % | drive at the 90/10 % limit | leakage |")
+            w("|---|---|---|---|---|---|")
+        elif n == "schmitt_1":
+            w("| corner | VDD | vectors OK | VT+ mV | VT- mV | hysteresis mV | tpd fall / rise | leakage |")
+            w("|---|---|---|---|---|---|---|---|")
+        else:
+            w("| corner | VDD | all vectors OK | worst NM mV (arc) | VM mV (min..max over arcs) | tpd fall / rise (worst arc) | leakage (mean over vectors) |")
+            w("|---|---|---|---|---|---|---|")
+        for (corner, temp) in spec:
+            for vdd in vdds:
+                st = sel(study="cell_static", cell=n, corner=corner, temp=temp, vdd=vdd)
+                if not st:
+                    continue
+                st = st[0]
+                cn = _cname(corner, temp) + ("" if (corner, temp) in spec else " (extra)")
+                ar = sel(study="cell_arc", cell=n, corner=corner, temp=temp, vdd=vdd)
+                if n in TIES:
+                    lvl = st["voh_min"] if n == "tiehi_1" else st["vol_max"]
+                    w(f"| {cn} | {vdd} | {_mv(lvl)} mV | {st['all_vectors_ok']} | "
+                      f"{_si(st.get('i_drive_at_limit'), 'A')} | {_si(st['ileak_avg'], 'A')} |")
+                elif n == "schmitt_1":
+                    a = ar[0] if ar else {}
+                    w(f"| {cn} | {vdd} | {st['all_vectors_ok']} | {_mv(a.get('vt_plus'))} | {_mv(a.get('vt_minus'))} | "
+                      f"{_mv(a.get('hyst'))} | {_si(a.get('tpf'), 's')} / {_si(a.get('tpr'), 's')} | {_si(st['ileak_avg'], 'A')} |")
+                else:
+                    wa = min(ar, key=nm) if ar else None
+                    vms = [r["vm"] for r in ar]
+                    tpf = max((r.get("tpf") or float("nan")) for r in ar) if ar else None
+                    tpr = max((r.get("tpr") or float("nan")) for r in ar) if ar else None
+                    w(f"| {cn} | {vdd} | {st['all_vectors_ok']} | {_mv(nm(wa)) if wa else '-'} ({wa['arc'] if wa else ''}) | "
+                      f"{_mv(min(vms))}..{_mv(max(vms))} | {_si(tpf, 's')} / {_si(tpr, 's')} | {_si(st['ileak_avg'], 'A')} |")
+        w("")
+        mm = sel(study="mismatch_static", cell=n)
+        mma = sel(study="mismatch_arc", cell=n)
+        if mm:
+            parts = []
+            for r in mm:
+                extra = [a for a in mma if a["vdd"] == r["vdd"] and a["corner"] == r["corner"] and a["temp"] == r["temp"]]
+                s_ = (f"{r['corner']} {r['temp']}C {r['vdd']} V, {r['copies']} copies: all vectors OK in every copy = "
+                      f"{r['all_vectors_ok']}, worst level margin {100 * r['worst_level_margin_frac']:.1f} % of VDD")
+                if extra:
+                    if n == "schmitt_1":
+                        e = extra[0]
+                        s_ += (f", VT+ sigma {1000 * e['vm_sigma']:.1f} mV, hysteresis min {_mv(e['hyst_min'])} mV "
+                               f"(mean {_mv(e['hyst_mean'])})")
+                    else:
+                        s_ += (f", sigma(VM) {max(1000 * e['vm_sigma'] for e in extra):.1f} mV (worst arc), "
+                               f"worst NM over copies {_mv(min(e['nm_min'] for e in extra))} mV")
+                parts.append(s_)
+            w("Mismatch: " + "; ".join(parts) + ".")
+            w("")
+        vv = [r for r in gv if r["cell"] == n]
+        if vv:
+            w("Alternatives (same benches; worst NM over the brief's corners at 0.3 V, VM and delays at tt 0.4 V; "
+              "driver inv-like, load 5 fF x drive):")
+            w("")
+            w("| variant | sites | worst NM mV | at | VM tt 0.4 V mV | tpd fall / rise tt 0.4 V | static fails at |")
+            w("|---|---|---|---|---|---|---|")
+            names = []
+            for r in vv:
+                if r["variant"] not in names:
+                    names.append(r["variant"])
+            for vn in names:
+                rs = [r for r in vv if r["variant"] == vn]
+                ar = [r for r in rs if r["arc"] != "static"]
+                stt = [r for r in rs if r["arc"] == "static"]
+                a3 = [r for r in ar if r["vdd"] == 0.3 and (r["corner"], r["temp"]) in spec]
+                wa = min(a3, key=nm)
+                t4 = [r for r in ar if r["vdd"] == 0.4 and r["corner"] == "tt" and r["temp"] == 27]
+                fails = sorted({f"{r['corner']} {r['temp']}C {r['vdd']}V" for r in stt if not r["all_vectors_ok"]})
+                vmk = "vm"
+                if n == "schmitt_1":
+                    vms = f"VT+ {_mv(t4[0]['vt_plus'])} / VT- {_mv(t4[0]['vt_minus'])}, hyst min {_mv(min(r['hyst'] for r in ar if (r['corner'], r['temp']) in spec))}"
+                else:
+                    vms = f"{_mv(min(r[vmk] for r in t4))}..{_mv(max(r[vmk] for r in t4))}"
+                tpf = max((r.get("tpf") or float("nan")) for r in t4)
+                tpr = max((r.get("tpr") or float("nan")) for r in t4)
+                w(f"| {vn} | {stt[0]['sites']} | {_mv(nm(wa))} | {_cname(wa['corner'], wa['temp'])} | {vms} | "
+                  f"{_si(tpf, 's')} / {_si(tpr, 's')} | {', '.join(fails) or 'none'} |")
+            w("")
+    w("### Extra corners (beyond the brief)")
+    w("")
+    w("Worst noise margin in mV over all arcs (Schmitt: min(VT+ - VOL, VOH - VT-)), 'FAIL' if a vector misses the 90/10 % level.")
+    w("")
+    ex = CORNERS_EXTRA
+    w("| cell | " + " | ".join(f"{_cname(c, t)} {v} V" for c, t in ex for v in (0.4, 0.3)) + " |")
+    w("|---|" + "---|" * (2 * len(ex)))
+    for n in ALL_CELLS:
+        cellv = []
+        for c_, t_ in ex:
+            for v in (0.4, 0.3):
+                st = sel(study="cell_static", cell=n, corner=c_, temp=t_, vdd=v)
+                ar = sel(study="cell_arc", cell=n, corner=c_, temp=t_, vdd=v)
+                if not st:
+                    cellv.append("-")
+                    continue
+                txt = _mv(min(nm(r) for r in ar)) if ar else f"{100 * st[0]['worst_level_margin_frac']:.0f} %"
+                cellv.append(txt if st[0]["all_vectors_ok"] else f"FAIL ({txt})")
+        w(f"| {n} | " + " | ".join(cellv) + " |")
+    w("")
+    w("Ties: the value is the level margin in % of VDD.")
+    w("")
+    w("### tap_1, fill_1, fill_2, fill_4")
+    w("")
+    w("`.subckt <name> VGND VNB VPB VPWR` with no devices (taps connect the wells in the layout only).")
+    w("")
+    # ---------------- checks
+    conv = sel(study="tran_convergence")
+    if conv:
+        w("## Numerical checks")
+        w("")
+        worst = max(conv, key=lambda r: r["rel_change"])
+        w(f"Delay bench re-run with a 10x smaller maximum time step (same window), inv_1 and nand2_1 at tt 27 C "
+          f"0.4 V and ss -40 C 0.3 V: largest change {100 * worst['rel_change']:.2f} % "
+          f"({worst['cell']} {worst['arc']} {worst['meas']}, {worst['corner']} {worst['vdd']} V).")
+        w("")
+    for line in meta.get("checks_text", []):
+        w(line)
+    w("")
+    w("## Findings")
+    w("")
+    for line in meta.get("findings", []):
+        w(line)
+    w("")
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text("\n".join(L) + "\n")
+
+
+def corner_direction(outdir: Path) -> dict[str, dict[str, float]]:
+    """On-current of nfet_01v8 (0.65/0.15) and pfet_01v8 (1.0/0.15) at 1.8 V, 27 C, per
+    section: shows which device each skewed section speeds up."""
+    out = {}
+    for corner in ("tt", "sf", "fs"):
+        L = _header(corner, 27, 1.8, "op dir")
+        L += ["Vn dn 0 0", "XN vdd vdd dn 0 sky130_fd_pr__nfet_01v8 w=0.65 l=0.15",
+              "Vp dp 0 0", "XP dp 0 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15",
+              ".control", "op", "let in_ = i(Vn)", "let ip_ = i(Vp)", "print in_", "print ip_",
+              ".endc", ".end", ""]
+        r = _run("\n".join(L), outdir / f"dir_{corner}", "dir")
+        out[corner] = {"n": abs(r["in_"]), "p": abs(r["ip_"])}
+    return out
+
+
+CELL_TEXT = {
+    "inv_1": ["One finger per side. NMOS lvt at L = 0.5 (strongest NMOS finger, least mismatch, still 3 sites); "
+              "PMOS svt L = 0.2 chosen by the inverter study so that the spread of VM over the corners is centred "
+              "on VDD/2 (VM is below VDD/2 at tt and cold, above it at hot fs)."],
+    "inv_2": ["Two fingers per side. NMOS L = 0.35 so that two columns fit 4 sites (L = 0.5: 5 sites). "
+              "One site over the kit inv_2: the price of L > 0.15, which sub-threshold needs."],
+    "nand2_1": ["NMOS stack A (at Y) over B, one finger each; parallel PMOS one finger each. PMOS L = 0.21 instead of "
+                "the inverter's 0.2 to re-centre the threshold for the series NMOS. No extra fingers needed."],
+    "nor2_1": ["Parallel NMOS, PMOS stack A (at VPWR) over B, one finger each. In sub-threshold the stack costs little "
+               "(the conducting stack device is deep in the linear region), so the inverter's PMOS L = 0.2 balances it; "
+               "two PMOS fingers per input (7 sites) were worse at fs 125 C."],
+    "a21oi_1": ["NMOS: A1-A2 stack parallel to B1; PMOS: A1 || A2 then B1. One finger per device. NMOS L = 0.3 "
+                "(three columns in 5 sites; L = 0.35 needs 6; kit 4), PMOS L = 0.21."],
+    "schmitt_1": ["Classic 6-transistor Schmitt inverter: A drives two-high NMOS and PMOS stacks; MNF (VPWR to the NMOS "
+                  "mid node, gate Y) and MPF (PMOS mid node to VGND, gate Y) give the hysteresis. Feedback devices the "
+                  "same as the stack devices; NMOS L = 0.3 (3 columns, 5 sites)."],
+    "buf_1": ["Two inverters, one finger per device, NMOS L = 0.35 (4 sites; kit 3). Works at 0.3/0.4 V and at 1.8 V."],
+    "buf_2": ["Input inverter 1 finger, output 2 fingers; NMOS L = 0.3 so three columns fit 5 sites (kit 4)."],
+    "buf_4": ["Input inverter 1 finger, output 4 fingers (as the kit); NMOS L = 0.3, 8 sites (kit 6). "
+              "A 2-finger input stage (9 sites) only shortens the fall delay."],
+    "tiehi_1": ["Diode-connected NMOS (gate = drain = tn) keeps tn at ground; PMOS (two fingers, L = 0.15) with gate "
+                "tn drives HI. No rail-to-output wire; the state is unique (nothing but junction leakage acts on tn); "
+                "static current is junction leakage. The NMOS is lvt because the t272 template puts every NMOS under "
+                "its lvtn band (layout decision, commit 620e2f4, which also added the second PMOS finger: one finger "
+                "droops 1.05 mV under a 1 pA load at ss -40 C). One poly column: 3 sites (kit conb_1 gives both HI "
+                "and LO in 3 sites with two resistors)."],
+    "tielo_1": ["Diode-connected PMOS keeps tp at VPWR; NMOS (lvt, as every NMOS under the template's lvtn band; "
+                "L = 0.35) with gate tp drives LO. One poly column: 3 sites."],
+}
+
+
+def main(argv=None) -> int:
+    ap = argparse.ArgumentParser(description=__doc__.split("\n\n")[0])
+    ap.add_argument("--jobs", type=int, default=int(os.environ.get("OSTRACK_JOBS", "6")))
+    ap.add_argument("--out", default="build/sizing", help="run directory (cached per task)")
+    ap.add_argument("--schematics", default="schematics")
+    ap.add_argument("--grid", choices=("focus", "full"), default="focus",
+                    help="full adds the broad 441-candidate grid (VTC at every corner, delays at tt)")
+    ap.add_argument("--mm-copies", type=int, default=50)
+    ap.add_argument("--docs", default="docs/sizing.md")
+    ap.add_argument("--csv", default="reports/sizing.csv")
+    a = ap.parse_args(argv)
+    out = Path(a.out)
+    t0 = time.time()
+    rows: list[dict] = []
+
+    def step(msg):
+        print(f"[{time.time() - t0:7.1f} s] {msg}", flush=True)
+
+    step("inverter study (focused set)")
+    foc = sweep(out / "focus", jobs=a.jobs, full=False, tran_at=None)
+    rows += foc
+    if a.grid == "full":
+        step("broad grid (441 inverters)")
+        grid = sweep(out / "grid", jobs=a.jobs, full=True, tran_at={("tt", 27, 0.4)})
+        for r in grid:
+            r["study"] = "sweep_grid"
+        rows += grid
+    step("mismatch vs L")
+    rows += mismatch_l_study(out / "mmL", n=a.mm_copies, jobs=2)
+    step("per-gate alternatives")
+    rows += gate_study(gate_variants(), out / "gates", jobs=a.jobs)
+    cells = {n: load_cell(n, a.schematics) for n in ALL_CELLS}
+    step("schematics at every corner")
+    rows += verify(cells, out / "verify", jobs=a.jobs, hv_cells=BUFFERS + TIES)
+    step("schematics: local mismatch")
+    rows += mismatch(cells, out / "mm", n=a.mm_copies, jobs=a.jobs,
+                     runs=(("tt_mm", 27, 0.4), ("tt_mm", 27, 0.3), ("ss_mm", -40, 0.3), ("fs_mm", 125, 0.3)))
+    step("numerical checks")
+    rows += tran_convergence(cells, out / "conv")
+    cin = input_cap(cells["inv_1"], out / "cin")
+    cdir = corner_direction(out / "cdir")
+    meta = build_meta(rows, cells, cin, cdir)
+    if a.grid == "full":
+        rows.append({"study": "sweep_grid_summary", "text": meta["grid_text"]})
+    step("writing reports")
+    write_csv([r for r in rows if r["study"] != "sweep_grid_summary"], Path(a.csv))
+    write_docs(rows, cells, Path(a.docs), meta)
+    step(f"done: {a.docs}, {a.csv}")
+    return 0
+
+
+def build_meta(rows, cells, cin, cdir) -> dict:
+    def sel(**kw):
+        return [r for r in rows if all(r.get(k) == v for k, v in kw.items())]
+
+    def nm(r):
+        return min(r["nml"], r["nmh"])
+
+    m: dict = {}
+    m["method"] = [
+        "- **Corners** (`.lib` sections of the combined models): the brief's tt 27 C, ss -40 C, ff/fs/sf 125 C, plus "
+        "extra tt -40 C, tt 125 C, fs/sf -40 C (marked 'extra'). "
+        f"Which device a skewed section speeds up was measured (on-current at 1.8 V, 27 C, L = 0.15): `sf` gives NMOS "
+        f"{cdir['sf']['n'] / cdir['tt']['n']:.2f}x / PMOS {cdir['sf']['p'] / cdir['tt']['p']:.2f}x of tt, `fs` gives NMOS "
+        f"{cdir['fs']['n'] / cdir['tt']['n']:.2f}x / PMOS {cdir['fs']['p'] / cdir['tt']['p']:.2f}x. So in this model `sf` is "
+        "fast-NMOS/slow-PMOS and `fs` slow-NMOS/fast-PMOS, the reverse of the comment in the library header; "
+        "corners are named by section here.",
+        "- **Static check** (the pass criterion): every input vector of every cell as its own instance with inputs "
+        "tied to the rails, one `.op`; a 1 must be >= 90 % of VDD, a 0 <= 10 %. The supply current of each instance "
+        "is its leakage for that vector.",
+        "- **Noise margins**: DC sweep of one input per timing arc, the other inputs at values that sensitise the "
+        "output (every such side vector); VM where vout = vin, VIL/VIH at the unity-gain points, NML = VIL - VOL, "
+        "NMH = VOH - VIH. A cell 'flips' at a corner only if both are > 0.",
+        f"- **Delays**: ideal edge -> inv_1 (driver, realistic slope) -> cell input; output load C_LOAD = 5 fF "
+        f"(x2 for inv_2/buf_2, x4 for buf_4). The input capacitance of inv_1 at tt 0.4 V measured here is "
+        f"{cin * 1e15:.2f} fF, so 5 fF is about a fan-out of 4. tpd at 50 %; the window is widened x8 until every "
+        "edge settles. 'fall' / 'rise' name the output edge.",
+        "- **Leakage** needs source/drain areas: with ad = as = pd = ps = 0 BSIM4 falls back to a fixed 1e-14 A "
+        "junction saturation current per device, a fake 10 fA floor that swamps the cold corners. The benches add "
+        "ad/as = 0.26 um x W, pd/ps = 2 (0.26 + W) (the kit's extracted nand2_1 has 0.26 um diffusions); the "
+        "schematics themselves keep w/l only.",
+        "- **Simulator options**: gmin = 1e-15 (the default 1e-12 S is 0.4 pA per node at 0.4 V, larger than the "
+        "leakage being measured). DC/op: reltol 1e-3, abstol 1e-15; with reltol 1e-4 / abstol 1e-16 big decks at "
+        "ss -40 C accepted wrong points after failed gmin stepping. Sweep points where the whole deck failed "
+        "(a spike away from both neighbours in many outputs; a gate's VTC is monotonic) are dropped. "
+        "Transient: reltol 1e-4, gear.",
+        "- **Schmitt hysteresis**: a DC sweep re-solves every point and lands on the same branch both ways (it reported "
+        "0 mV for a cell that has ~90 mV), and a linear ramp lags near the fold. Staircase 0 -> VDD -> 0 in VDD/200 "
+        "steps, each held ~300 gate delays; VT+/VT- are read to one step (2 mV at 0.4 V).",
+        "- **Mismatch**: the `*_mm` sections; N copies of each cell / arc in one netlist, each instance draws its own "
+        "parameters. Reported: every vector right in every copy, sigma of VM, worst margin over the copies.",
+    ]
+    # ---- device decision text
+    foc = sel(study="sweep_inv")
+    spec = CORNERS_SPEC
+
+    def cand(tag):
+        rs = [r for r in foc if r["cell"] == tag]
+        s3 = [r for r in rs if r["vdd"] == 0.3 and (r["corner"], r["temp"]) in spec]
+        ws = min(s3, key=nm)
+        tt4 = next(r for r in rs if r["vdd"] == 0.4 and r["corner"] == "tt" and r["temp"] == 27)
+        return ws, tt4
+    chosen = "nlvt_L0.5_0.65x1__psvt_L0.2_1x1"
+    svt = "nsvt_L0.35_0.65x1__psvt_L0.22_1x1"
+    kit = "nsvt_L0.15_0.65x1__phvt_L0.15_1x1"
+    brief = "nsvt_L0.15_0.65x1__psvt_L0.15_1x1"
+    t = []
+    if foc:
+        cw, ct = cand(chosen)
+        sw_, st_ = cand(svt)
+        kw, kt = cand(kit)
+        bw, bt = cand(brief)
+        mmL = {(r["vary"], r["l"], r["vdd"]): r for r in sel(study="mismatch_L")}
+        t += [
+            "Reading the table:",
+            "",
+            f"- **The brief's pair** (nfet_01v8 0.65/0.15, pfet_01v8 1.0/0.15) does pull down at tt 0.4 V "
+            f"(VM {_mv(bt['vm'])} mV, fall {_si(bt['tpf'], 's')}); the 'stuck at 0.37 V' observation is a window "
+            "effect: a 1.8 V-style 4 ns transient leaves the output at 0.41 V, because sub-threshold delays are "
+            "microseconds at tt 0.4 V and milliseconds at ss -40 C 0.3 V. Its real problem is the short PMOS: it leaks "
+            f"and wins at hot fs, worst margin {_mv(nm(bw))} mV ({_cname(bw['corner'], bw['temp'])}, 0.3 V).",
+            f"- **The kit's pair** (nfet_01v8 L = 0.15, pfet_01v8_hvt L = 0.15): the hvt PMOS is nearly off at cold "
+            f"(worst margin {_mv(nm(kw))} mV at {_cname(kw['corner'], kw['temp'])}, 0.3 V). No hvt.",
+            "- **PMOS**: pfet_01v8 (svt) current falls steeply with L in this model (reverse of the NMOS), so L is the "
+            "balance knob: 0.18 is too strong at hot fs, 0.25 too weak at cold ss; 0.2-0.22 is the window. "
+            "pfet_01v8_lvt exists only from L = 0.35 and is ~100x stronger than any NMOS finger at tt and ~1e5x "
+            "leakier at 125 C: no candidate with it balances (broad grid).",
+            f"- **NMOS**: nfet_01v8 and nfet_01v8_lvt both get *stronger* with L up to 0.35-0.5 (reverse short-channel "
+            "effect), so long L costs no current and lowers mismatch (table below). "
+            f"Best all-svt pair: N L = 0.35 / P L = 0.22, worst margin {_mv(nm(sw_))} mV "
+            f"({_cname(sw_['corner'], sw_['temp'])}), fall/rise {_si(st_['tpf'], 's')} / {_si(st_['tpr'], 's')}, "
+            f"leakage {_si(st_['ileak_avg'], 'A')}. "
+            f"Chosen: nfet_01v8_lvt L = 0.5 / pfet_01v8 L = 0.2: worst margin {_mv(nm(cw))} mV "
+            f"({_cname(cw['corner'], cw['temp'])}), fall/rise {_si(ct['tpf'], 's')} / {_si(ct['tpr'], 's')}, "
+            f"leakage {_si(ct['ileak_avg'], 'A')}.",
+            f"- **lvt pays for the NMOS only**: +{_mv(nm(cw) - nm(sw_))} mV of worst-case margin at 0.3 V (against "
+            "a local-mismatch sigma(VM) of ~8 mV, below) and about 3x shorter delays, for ~4x the leakage "
+            "(still well under 1 pA per gate at 27 C) and the lvt implant over the NMOS row of the logic cells and "
+            "buffers (the t272 layout now puts every NMOS row under an lvtn band, so the ties use lvt NMOS too). "
+            "No lvt PMOS, no hvt anywhere.",
+            "- **Balance**: VM at tt 27 C 0.4 V is ~40 % of VDD and the fall is ~2x faster than the rise, on purpose: "
+            "VM moves down at cold/fast-NMOS corners and up at hot/fast-PMOS corners, and the PMOS length is set so that "
+            "the worst-case margins at the two ends are about equal (centring the corner spread, not the tt point). "
+            "A tt-centred inverter (VM = VDD/2) has no margin left at fs 125 C / 0.3 V.",
+        ]
+        if mmL:
+            a_ = mmL.get(("n_L", 0.15, 0.3))
+            b_ = mmL.get(("n_L", 0.5, 0.3))
+            if a_ and b_:
+                t.append(f"- Mismatch: sigma(VM) at 0.3 V is {1000 * a_['vm_sigma']:.1f} mV with N L = 0.15 and "
+                         f"{1000 * b_['vm_sigma']:.1f} mV with N L = 0.5 (svt NMOS, PMOS fixed).")
+    m["device_text"] = t
+    # ---- temperature
+    tt = []
+    inv = {(r["corner"], r["temp"], r["vdd"]): r for r in sel(study="cell_arc", cell="inv_1")}
+    if inv:
+        k = [("tt", -40, 0.4), ("tt", 27, 0.4), ("tt", 125, 0.4), ("ss", -40, 0.3), ("ff", 125, 0.3)]
+        tt.append("inv_1 delays (fall / rise): " + "; ".join(
+            f"{c} {tp}C {v} V: {_si(inv[(c, tp, v)].get('tpf'), 's')} / {_si(inv[(c, tp, v)].get('tpr'), 's')}"
+            for c, tp, v in k if (c, tp, v) in inv) + ".")
+        a, b = inv.get(("tt", -40, 0.4)), inv.get(("tt", 27, 0.4))
+        if a and b and a.get("tpf") and b.get("tpf"):
+            tt.append(f"Cooling from 27 C to -40 C at tt makes inv_1 {a['tpf'] / b['tpf']:.0f}x slower (fall) "
+                      "- the opposite of super-threshold logic, because sub-threshold current depends exponentially "
+                      "on (VGS - Vth)/(n kT/q) and Vth rises as it gets cold. The slowest corner is ss -40 C at 0.3 V; "
+                      "the fastest (and leakiest) ff 125 C.")
+    m["temperature_text"] = tt
+    m["cell_text"] = CELL_TEXT
+    # ---- grid summary
+    g = sel(study="sweep_grid")
+    if g:
+        tags = {r["cell"] for r in g}
+        flips = []
+        for tg in tags:
+            rs = [r for r in g if r["cell"] == tg and r["vdd"] == 0.3 and (r["corner"], r["temp"]) in spec]
+            if rs and min(nm(r) for r in rs) > 0.03:
+                flips.append(tg)
+        plvt = [tg for tg in flips if "plvt" in tg]
+        phvt = [tg for tg in flips if "phvt" in tg]
+        m["grid_text"] = (f"{len(tags)} inverters (N: svt L 0.15/0.25/0.35/0.5, lvt 0.15/0.35/0.5; P: svt L 0.15-0.25, "
+                          f"lvt 0.5, hvt 0.15; 0.42/0.65/2x0.65 N and 0.42/1.0/2x1.0 P). {len(flips)} keep > 30 mV of "
+                          f"margin at every brief corner at 0.3 V; of those {len(plvt)} use the lvt PMOS and "
+                          f"{len(phvt)} the hvt PMOS. The focused set above is taken from this region.")
+    else:
+        m["grid_text"] = ""
+    # ---- checks / findings
+    sfm = [r for r in sel(study="cell_static", vdd=0.3, corner="sf", temp=-40) if not r["all_vectors_ok"]]
+    sfm4 = [r for r in sel(study="cell_static", vdd=0.4, corner="sf", temp=-40) if not r["all_vectors_ok"]]
+    f = [
+        "- The brief's 'output stuck at 0.37 V' for nfet_01v8 0.65/0.15 + pfet_01v8 1.0/0.15 at tt 0.4 V is not a DC "
+        "failure: the DC output is < 1 mV; a ns-scale transient simply ends before the microsecond-scale edge.",
+        "- Corner naming: `sf` = fast NMOS / slow PMOS and `fs` = slow NMOS / fast PMOS in these models (measured "
+        "above), not what the library header says.",
+        "- `ostrack/spice.py` (unchanged): its result pattern only takes `name = value` lines that end after the value, "
+        "so `.meas` results printed with trailing fields (`trig`/`targ` delays, `when`/`at`, `min`/`max`) are "
+        "silently missing from `spice.run()`. sizing.py re-reads the log with a wider pattern. Also: the first deck "
+        "line is the SPICE title, so a deck must not start with the `.lib` line.",
+        "- Without source/drain areas the models give a 10 fA per-device leakage floor (BSIM4 default), and ngspice's "
+        "default gmin adds 0.4 pA per node: both must be handled before sub-threshold leakage means anything.",
+        f"- Beyond the brief's corners: at sf -40 C (fast NMOS, slow PMOS, cold) and 0.3 V static CMOS with these "
+        f"devices does not work ({len(sfm)} cells fail a vector there; {len(sfm4)} at 0.4 V): the cold, slow svt "
+        "PMOS cannot be balanced against a fast NMOS at the same time as the hot fs corner. That corner needs VDD "
+        "above 0.4 V or body bias.",
+        "- Widths: every multi-column cell is wider than its kit counterpart by 1-2 sites because of the longer "
+        "NMOS gate (L = 0.3-0.5 instead of 0.15); see the table. No cell needs extra fingers for balance.",
+    ]
+    m["findings"] = f
+    m["checks_text"] = []
+    return m
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -97,8 +97,8 @@ def test_schematic_form():
         c = sizing.parse_cdl(SDIR / f"{name}.cdl", name)
         assert c.outputs == [pin]
         drv = [d for d in c.devs if {d.d, d.s} == {pin, rail}]
-        assert len(drv) == 1, name
-        assert drv[0].g not in (pin, "VPWR", "VGND"), name
+        assert drv, name
+        assert all(d.g not in (pin, "VPWR", "VGND") for d in drv), name
         assert all(pin not in (d.g, d.b) for d in c.devs), name
     for name in ("tap_1", "fill_1", "fill_2", "fill_4"):
         c = sizing.parse_cdl(SDIR / f"{name}.cdl", name)
