@@ -51,9 +51,10 @@ ROOT = Path(__file__).resolve().parents[1]
 CORE_CORNERS = ("tt_027C_0v40", "ss_n40C_0v40", "ff_125C_0v40")
 HV_CORNERS = ("tt_027C_1v80",)
 RESIM_CORNERS = ("tt_027C_0v40", "ss_n40C_0v40")
-N_INDEX = 7
+N_INDEX = 9          # 7 left the ss fall_transition knee of inv_1 at +11 % off-grid (9: +6.9 %)
 FORMAT = 1          # bump when this module changes what it writes into a Liberty file
-ROUND_SIG = 4       # significant digits of R and C values in the canonical PEX netlist
+ROUND_SIG = magic.ROUND_SIG
+canonical_netlist = magic.canonical_pex   # shared with the PEX bench (verify/pex.py)
 HASH_TAG = "ostrack.libchar inputs"
 
 
@@ -81,13 +82,25 @@ def kind(key: str) -> str:
         return "physical"
     if not e.inputs:
         return "tie"
+    if "VDDL" in getattr(e, "extra_power", {}):
+        return "shifter"
     return "logic"
 
 
+def shifter_corner(key: str) -> str:
+    """Level shifters: VPWR 1.8 V, VDDL = the cell's own check voltage (Entry.vddl_v), tt 27 C."""
+    v = getattr(lib.CELLS[key], "vddl_v", 0.40)
+    return f"tt_027C_1v80_l{int(v)}v{round(100 * (v - int(v))):02d}"
+
+
 def corners_for(key: str) -> tuple[str, ...]:
-    """Physical cells go into every file; "both" cells also into the 1.8 V file."""
+    """Physical cells go into every core/1.8 V file; "both" cells also into the 1.8 V file;
+    level shifters into a file of their own corner (VDDL in the name)."""
     e = lib.CELLS[key]
-    if kind(key) == "physical" or e.power_domain == "both":
+    k = kind(key)
+    if k == "shifter":
+        return (shifter_corner(key),)
+    if k == "physical" or e.power_domain == "both":
         return CORE_CORNERS + HV_CORNERS
     return CORE_CORNERS
 
@@ -96,57 +109,9 @@ def lib_path(t, corner: str, root: Path = ROOT) -> Path:
     return Path(root) / "libs" / t.library / "lib" / f"{t.library}__{corner}.lib"
 
 
-def lib_files(t, root: Path = ROOT) -> dict[str, Path]:
-    return {c: lib_path(t, c, root) for c in CORE_CORNERS + HV_CORNERS}
-
-
-def _fmt_sig(v: str) -> str:
-    """A SPICE value (maybe with a unit suffix such as 0.0123f) to ROUND_SIG digits."""
-    m = re.fullmatch(r"([-+]?[0-9.]+(?:[eE][-+]?\d+)?)([a-zA-Z]*)", v)
-    if not m:
-        return v
-    x = float(m.group(1))
-    return (f"{x:.{ROUND_SIG}g}" if x else "0") + m.group(2)
-
-
-def canonical_netlist(text: str) -> str:
-    """The subckt of a Magic PEX netlist with its elements sorted and renumbered (R and C
-    terminals sorted, their values to ROUND_SIG significant digits); comments dropped."""
-    lines: list[str] = []
-    for ln in text.splitlines():
-        s = ln.strip()
-        if s.startswith("+") and lines:
-            lines[-1] += " " + s[1:].strip()
-        else:
-            lines.append(s)
-    head, els = None, []
-    for s in lines:
-        if not s or s.startswith("*"):
-            continue
-        w = s.split()
-        if w[0].lower() == ".subckt":
-            if head is not None:
-                raise ValueError("more than one .subckt in a PEX netlist")
-            head = " ".join(w)
-            continue
-        if w[0].lower() == ".ends":
-            continue
-        t = w[0][0].upper()
-        if t in "RC" and len(w) >= 4:
-            els.append((t, tuple(sorted(w[1:3])) + (_fmt_sig(w[3]),) + tuple(w[4:])))
-        else:
-            els.append((t, tuple(w[1:])))
-    if head is None:
-        raise ValueError("no .subckt in PEX netlist")
-    els.sort()
-    count: dict[str, int] = {}
-    out = [head]
-    for t, rest in els:
-        k = count.get(t, 0)
-        count[t] = k + 1
-        out.append(f"{t}{k} " + " ".join(rest))
-    out.append(".ends")
-    return "\n".join(out) + "\n"
+def all_corners(keys) -> tuple[str, ...]:
+    extra = sorted({c for k in keys for c in corners_for(k)} - set(CORE_CORNERS + HV_CORNERS))
+    return CORE_CORNERS + HV_CORNERS + tuple(extra)
 
 
 def devices(text: str) -> int:
@@ -193,9 +158,13 @@ def make_spec(name: str, key: str, netlist: Path, area: float) -> char.CellSpec 
     k = kind(key)
     if k == "physical":
         return None
+    extra = {}
+    if k == "shifter":
+        extra = dict(extra_pg=(("VDDL", "primary_power"),), input_levels=tuple((p, "VDDL") for p in e.inputs),
+                     level_shifter_type="LH")
     return char.CellSpec(name=name, netlist=str(netlist), subckt=name, inputs=tuple(e.inputs),
                          outputs=tuple(e.outputs), functions=tuple(sorted(e.function.items())),
-                         area=area, no_inputs=(k == "tie"))
+                         area=area, no_inputs=(k == "tie"), **extra)
 
 
 def spec_text(spec: char.CellSpec | None, name: str, area: float) -> str:
@@ -399,8 +368,10 @@ def plan(t, build: Path, jobs: int, corners=None, sub: str = "char"):
     cells = cell_inputs(t, build, jobs, sub)
     tools = tool_hashes()
     per = {}
-    for corner in (corners or CORE_CORNERS + HV_CORNERS):
+    for corner in (corners or all_corners([c.key for c in cells])):
         cs = [c for c in cells if corner in corners_for(c.key)]
+        if not cs:
+            continue
         per[corner] = (cs, record(t.library, corner, cs, tools))
     return cells, per, tools
 
@@ -695,7 +666,7 @@ def run_check(tn: str, build: Path, root: Path, jobs: int, resim_corners=RESIM_C
     vfile = wd / f"{t.library}.v"
     vfile.write_text(verilog_models(t, [c.key for c in cells]))
     controls = []
-    files = lib_files(t, root)
+    files = {c: lib_path(t, c, root) for c in per}
     for corner, (cs, rec) in per.items():
         f = files[corner]
         tag = f.name
@@ -770,6 +741,11 @@ def run_check(tn: str, build: Path, root: Path, jobs: int, resim_corners=RESIM_C
         for c in per[corner][0]:
             if c.spec is not None and kind(c.key) == "logic":
                 units.append((str(f), c.spec, resim_arc(c.spec), corner, str(wd / "resim" / corner / c.name)))
+    # level shifters: at their own corner
+    for c in cells:
+        if kind(c.key) == "shifter" and files[shifter_corner(c.key)].exists():
+            co = shifter_corner(c.key)
+            units.append((str(files[co]), c.spec, resim_arc(c.spec), co, str(wd / "resim" / co / c.name)))
     log(f"[libcheck] {t.library}: {len(units)} re-simulations on {min(jobs, max(1, len(units)))} processes")
     halved_caught = []
     if units:
@@ -795,7 +771,7 @@ def run_check(tn: str, build: Path, root: Path, jobs: int, resim_corners=RESIM_C
                for n, p in problems.items()}
     col_res = {}
     for n, c in names.items():
-        if c.spec is None or kind(c.key) != "logic":
+        if c.spec is None or kind(c.key) not in ("logic", "shifter"):
             col_res[n] = "n/a"
         elif not any(u[1].name == n for u in units):
             col_res[n] = "fail: not re-simulated (no Liberty)"
@@ -830,7 +806,8 @@ def bench(tnames, build: Path, root: Path, jobs: int, report: Path, log=_log) ->
     s = run_char(tnames, build, out_root, jobs, force=True, log=log)
     wall = time.monotonic() - t0
     la1 = os.getloadavg()
-    cornerlist = list(CORE_CORNERS + HV_CORNERS)
+    cornerlist = sorted({c for k in s if k != "_wall" for c in [k[1]]},
+                        key=lambda c: (all_corners(list(lib.CELLS)) + (c,)).index(c))
     lines = ["# Characterisation runtime (`make bench-char`)", "",
              f"Measured by `python -m ostrack.libchar bench -j {jobs}` on {nproc()} cores "
              f"(load average {la0[0]:.1f} before, {la1[0]:.1f} after). Each number is the wall time of one "

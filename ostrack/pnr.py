@@ -618,7 +618,12 @@ def run_flow(t, build: Path) -> float:
     log(f"[pnr] {t.name}: ORFS flow on {n} cores -> {flow} (log {flow / 'flow.log'})")
     t0 = time.time()
     with open(flow / "flow.log", "w") as f:
-        p = subprocess.Popen(cmd, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+        # ORFS's Makefile is written for a serial make: several steps write a second result
+        # (2_1_floorplan.sdc beside its .odb) with no rule of its own. Under `make -k -j2
+        # test` the parent's jobserver and -k reach this make through MAKEFLAGS, it checks
+        # that .sdc before the .odb step has run and stops. Run it as the flow expects.
+        env = {k: v for k, v in os.environ.items() if k not in ("MAKEFLAGS", "MFLAGS", "MAKELEVEL")}
+        p = subprocess.Popen(cmd, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, env=env)
         step = None
         for line in p.stdout:
             f.write(line)

@@ -174,3 +174,57 @@ def extract_pex_many(gds: Path, tops: list, workdir: Path, plain: set = frozense
         return t, p.resolve()
     with ThreadPoolExecutor(max_workers=jobs) as ex:
         return dict(ex.map(one, tops))
+
+
+# Magic's PEX text is not reproducible run to run (hash-table order; docs/libchar.md), so
+# everything that simulates it uses this canonical form: same text -> same ngspice result.
+ROUND_SIG = 4       # significant digits of R and C values in the canonical PEX netlist
+
+
+def _fmt_sig(v: str) -> str:
+    """A SPICE value (maybe with a unit suffix such as 0.0123f) to ROUND_SIG digits."""
+    m = re.fullmatch(r"([-+]?[0-9.]+(?:[eE][-+]?\d+)?)([a-zA-Z]*)", v)
+    if not m:
+        return v
+    x = float(m.group(1))
+    return (f"{x:.{ROUND_SIG}g}" if x else "0") + m.group(2)
+
+
+def canonical_pex(text: str) -> str:
+    """The subckt of a Magic PEX netlist with its elements sorted and renumbered (R and C
+    terminals sorted, their values to ROUND_SIG significant digits); comments dropped."""
+    lines: list[str] = []
+    for ln in text.splitlines():
+        s = ln.strip()
+        if s.startswith("+") and lines:
+            lines[-1] += " " + s[1:].strip()
+        else:
+            lines.append(s)
+    head, els = None, []
+    for s in lines:
+        if not s or s.startswith("*"):
+            continue
+        w = s.split()
+        if w[0].lower() == ".subckt":
+            if head is not None:
+                raise ValueError("more than one .subckt in a PEX netlist")
+            head = " ".join(w)
+            continue
+        if w[0].lower() == ".ends":
+            continue
+        t = w[0][0].upper()
+        if t in "RC" and len(w) >= 4:
+            els.append((t, tuple(sorted(w[1:3])) + (_fmt_sig(w[3]),) + tuple(w[4:])))
+        else:
+            els.append((t, tuple(w[1:])))
+    if head is None:
+        raise ValueError("no .subckt in PEX netlist")
+    els.sort()
+    count: dict[str, int] = {}
+    out = [head]
+    for t, rest in els:
+        k = count.get(t, 0)
+        count[t] = k + 1
+        out.append(f"{t}{k} " + " ".join(rest))
+    out.append(".ends")
+    return "\n".join(out) + "\n"

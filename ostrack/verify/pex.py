@@ -258,13 +258,28 @@ def run(t, build, corners=("tt", "slow"), vfile: Path | None = None, gds: Path |
     if vfile is None:
         vfile = wd / f"{t.library}.v"
         vfile.write_text(netlists.verilog(t, list(keys)))
-    pk = {k: pexes[keys[k]] for k in keys}
+    # simulate the canonical form: the raw text changes from run to run, and a stiff slow-corner
+    # deck that converges on one ordering need not on another (a CI run died that way)
+    (wd / "canon").mkdir(parents=True, exist_ok=True)
+    pk = {}
+    for k in keys:
+        p = wd / "canon" / f"{keys[k]}.pex.spice"
+        p.write_text(magic.canonical_pex(pexes[keys[k]].read_text()))
+        pk[k] = p.resolve()
     res = {c: {} for c in corners}
 
     def job(c):
-        r = check_logic(t, build, logic, pk, vfile, c, wd / c) if logic else {}
+        try:
+            r = check_logic(t, build, logic, pk, vfile, c, wd / c) if logic else {}
+        except (spice.SpiceError, RuntimeError, subprocess.CalledProcessError) as e:
+            msg = str(e).strip().splitlines()
+            log(f"[pex] {t.name} {c}: logic bench failed:\n  " + "\n  ".join(msg[-15:]))
+            r = {k: f"fail: {msg[0] if msg else e!r}" for k in logic}
         for k in plain:
-            r[k] = check_plain(t, k, pk[k], c, wd / c)
+            try:
+                r[k] = check_plain(t, k, pk[k], c, wd / c)
+            except spice.SpiceError as e:
+                r[k] = f"fail: {str(e).splitlines()[0]}"
         return c, r
     with ThreadPoolExecutor(max_workers=jobs) as ex:
         for c, r in ex.map(job, corners):

@@ -146,6 +146,8 @@ def run_lvs(t, build, gds=None, names=None, log=print, schematics: Path | None =
 
 # ------------------------------------------------------------------------- report
 COLUMNS = ["template", "cell", "magic_drc", "klayout_drc", "abut_magic", "abut_klayout", "hd_row", "lvs"]
+# written by later steps as col_<name>.json; each must be there, or the sign-off did not run it
+LATER = ["pex_tt", "pex_slow", "kit_xor", "liberty", "resim", "routed"]
 
 
 def rows_for(t, build) -> list[dict]:
@@ -195,7 +197,7 @@ def clean(v) -> bool:
 
 def report(build, out_csv: Path, names=None) -> int:
     rows, bad = [], []
-    cols = list(COLUMNS)
+    cols = list(COLUMNS) + list(LATER)
     for tn in names or templates.names():
         t = templates.load(tn)
         if not (libdir(t, build) / "gds").exists():

@@ -1,0 +1,315 @@
+"""Our cells against the kit's closest sky130_fd_sc_hd cells at 0.40 V (reports/compare-kit.md).
+
+    python -m ostrack.libchar kit [-j N]        (make compare-kit)
+
+Same bench for both: ostrack.char (linear input ramps, 50 % delays, 20-80 % transitions,
+supply energy) on the same slew x load points at tt_027C_0v40. Kit cells are simulated from
+the kit's own netlist, read where it lies:
+${PDK_ROOT}/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice (devices only, no
+parasitics). Ours are simulated twice: from the canonical Magic PEX netlist (R and C, what the
+Liberty is made from) and from the device-only Magic extraction (like the kit netlist), so
+the layout parasitics and the sizing can be told apart.
+Then every kit cell (and ours) is run at one mid-grid point at ss_n40C_0v40 and ff_125C_0v40:
+a cell whose output does not settle to its rail is reported as not working there.
+"""
+from __future__ import annotations
+
+import itertools
+import multiprocessing as mp
+import os
+import time
+from pathlib import Path
+
+from . import cells as lib
+from . import char, libchar, spice, templates
+from .verify import magic, signoff
+
+KIT_NETLIST = "${PDK_ROOT}/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+PAIRS = [("inv_1", "inv_1"), ("inv_2", "inv_2"), ("nand2_1", "nand2_1"), ("nor2_1", "nor2_1"),
+         ("a21oi_1", "a21oi_1"), ("buf_1", "buf_1"), ("buf_2", "buf_2"), ("buf_4", "buf_4"),
+         ("tiehi_1", "conb_1"), ("tielo_1", "conb_1")]
+CORNER = "tt_027C_0v40"
+# two points of the tt_027C_0v40 grid (index 1 and 3 of 7): a light and a typical one
+SLEWS = [15.8, 158.0]          # ns, 20-80 %
+LOADS = [0.00108, 0.005]       # pF
+OTHER_CORNERS = ("ss_n40C_0v40", "ff_125C_0v40")
+AREA_KIT = {}                  # filled from the kit LEF
+
+
+def kit_spec(kit: str) -> char.CellSpec:
+    name = f"sky130_fd_sc_hd__{kit}"
+    if kit == "conb_1":
+        return char.CellSpec(name, KIT_NETLIST, name, (), ("HI", "LO"), (("HI", "1"), ("LO", "0")),
+                             no_inputs=True)
+    e = lib.CELLS[kit]
+    return char.CellSpec(name, KIT_NETLIST, name, tuple(e.inputs), tuple(e.outputs),
+                         tuple(sorted(e.function.items())))
+
+
+def kit_areas(names) -> dict[str, float]:
+    lef = Path(os.path.expandvars("${PDK_ROOT}/sky130A/libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef"))
+    out, cur = {}, None
+    for ln in lef.read_text().splitlines():
+        w = ln.split()
+        if w[:1] == ["MACRO"]:
+            cur = w[1]
+        elif w[:1] == ["SIZE"] and cur in names:
+            out[cur] = float(w[1]) * float(w[3])
+    return out
+
+
+def _unit(args):
+    label, spec, corner, slews, loads, wd = args
+    t0 = time.monotonic()
+    try:
+        text = char.characterise([spec], char.Corner.parse(corner), jobs=1, slews=slews, loads=loads,
+                                 quiet=True, workdir=wd)
+        return label, corner, text, None, time.monotonic() - t0
+    except Exception as e:
+        msg = " ".join(str(e).split())
+        if "did not settle" in msg:
+            msg = msg[:msg.index("(window")].strip() if "(window" in msg else msg
+        return label, corner, None, f"{type(e).__name__}: {msg[:300]}", time.monotonic() - t0
+
+
+def dc_levels(args):
+    """Output DC level for every input state (op), like the PEX bench's static test: a state
+    passes when the output is >= 90 % of VDD for a 1 and <= 10 % for a 0."""
+    label, spec, corner, wd = args
+    co = char.Corner.parse(corner)
+    states = [dict(zip(spec.inputs, bits)) for bits in itertools.product((0, 1), repeat=len(spec.inputs))]
+    body = []
+    for k, st in enumerate(states):
+        body += [f"alter vi_{p} {co.vdd if b else 0.0}" for p, b in st.items()]
+        body.append("op")
+        body += [f"let v{k}_{o.lower()} = v(out_{o})\nprint v{k}_{o.lower()}" for o in spec.outputs]
+    deck = char._bench(spec, co, {}) + "\n.control\n" + "\n".join(body) + "\n.endc\n.end\n"
+    try:
+        r = spice.run(deck, wd, name="dc")
+    except Exception as e:
+        return label, corner, None, f"{type(e).__name__}: {str(e).splitlines()[0][:200]}"
+    rows = []
+    for k, st in enumerate(states):
+        for o in spec.outputs:
+            want = char.parse_function(spec.function(o))(st)
+            rows.append((st, o, bool(want), r.get(f"v{k}_{o.lower()}")))
+    return label, corner, rows, None
+
+
+def metrics(text: str, cell: str) -> dict:
+    """Per point (i, j): worst delay/transition over arcs, energy per output cycle (mean over
+    arcs: rise_power + fall_power + C V^2), leakage, max input cap."""
+    lb = char.read_lib(text)
+    from liberty.types import select_cell
+    cg = select_cell(lb, cell)
+    vdd = float(str([a for a in lb.attributes if a.name == "nom_voltage"][0].value))
+    out = {"leak": float(str(cg["cell_leakage_power"])), "cap": 0.0, "pts": {}}
+    arcs = []
+    for p in cg.get_groups("pin"):
+        if str(p["direction"]) == "input":
+            out["cap"] = max(out["cap"], float(str(p["capacitance"])))
+        for tg in p.get_groups("timing"):
+            arcs.append((str(tg["related_pin"]).strip('"'), str(p.args[0]).strip('"')))
+    if not arcs:
+        return out
+    energy = []
+    for p in cg.get_groups("pin"):
+        for ip in p.get_groups("internal_power"):
+            r = char._arr(ip.get_groups("rise_power")[0], "values")
+            f = char._arr(ip.get_groups("fall_power")[0], "values")
+            loads = char._arr(ip.get_groups("rise_power")[0], "index_2")[0]
+            energy.append([[r[i][j] + f[i][j] + loads[j] * vdd ** 2 for j in range(len(loads))]
+                           for i in range(len(r))])
+    tabs = [char.lib_tables(lb, cell, a, o) for a, o in arcs]
+    s1, s2, _ = tabs[0]["cell_rise"]
+    for i in range(len(s1)):
+        for j in range(len(s2)):
+            d = {k: max(t[k][2][i][j] for t in tabs) for k in ("cell_rise", "cell_fall", "rise_transition", "fall_transition")}
+            d["energy"] = sum(e[i][j] for e in energy) / len(energy)
+            out["pts"][(s1[i], s2[j])] = d
+    return out
+
+
+def main(build: Path, root: Path, jobs: int, log=libchar._log) -> int:
+    build, root = Path(build), Path(root)
+    t = templates.load("t272")
+    names = signoff.cell_keys(t, build)
+    bykey = {k: n for n, k in names.items()}
+    wd = signoff.libdir(t, build) / "kitcmp"
+    keys = [o for o, _k in PAIRS if o in bykey]
+    pex = libchar.extract(t, build, jobs, {bykey[k]: k for k in keys}, sub="kitcmp")
+    lvs = magic.extract_lvs_many(signoff.libdir(t, build) / f"{t.library}.gds", [bykey[k] for k in keys], wd / "lvs")
+    units = []
+    specs = {}
+    for ours, kit in PAIRS:
+        if ours not in bykey:
+            continue
+        n = bykey[ours]
+        sp = libchar.make_spec(n, ours, pex[n], 0.0)
+        specs[("pex", ours)] = sp
+        specs[("dev", ours)] = char.CellSpec(**{**sp.__dict__, "netlist": str(lvs[n].resolve())})
+        specs[("kit", kit)] = kit_spec(kit)
+    for (variant, k), sp in sorted(specs.items()):
+        units.append(((variant, k), sp, CORNER, SLEWS, LOADS, str(wd / "sim" / variant / CORNER)))
+    # can each kit cell (and each of ours) work at the other 0.4 V corners? one mid-grid point
+    for corner in OTHER_CORNERS:
+        sc = char.corner_time_scale(char.Corner.parse(corner))
+        sl = [float(f"{158.0 * sc:.3g}")]
+        for (variant, k), sp in sorted(specs.items()):
+            if variant == "dev" or sp.no_inputs:
+                continue
+            units.append(((variant, k), sp, corner, sl, [0.005], str(wd / "sim" / variant / corner)))
+    log(f"[kit] {len(units)} runs on {min(jobs, len(units))} processes")
+    res = {}
+    ctx = mp.get_context("fork")
+    with ctx.Pool(min(jobs, len(units))) as pool:
+        for k, (label, corner, text, err, dt) in enumerate(pool.imap_unordered(_unit, units), 1):
+            res[(label, corner)] = (text, err, dt)
+            log(f"[kit] {k}/{len(units)} {label[0]} {label[1]} @ {corner}: {'ok' if text else err} ({dt:.0f} s)")
+    dcu = [((v, k), sp, c, str(wd / "dc" / v / k / c)) for (v, k), sp in sorted(specs.items()) if v != "dev"
+           for c in (CORNER,) + OTHER_CORNERS]
+    dc = {}
+    with ctx.Pool(min(jobs, len(dcu))) as pool:
+        for label, corner, rows, err in pool.imap_unordered(dc_levels, dcu):
+            dc[(label, corner)] = (rows, err)
+    log(f"[kit] {len(dcu)} DC runs done")
+    kit_area = kit_areas({f"sky130_fd_sc_hd__{k}" for _o, k in PAIRS})
+    our_area = libchar.areas(signoff.libdir(t, build) / f"{t.library}.gds", [bykey[k] for k in keys])
+    report(res, dc, specs, kit_area, our_area, bykey, root / "reports" / "compare-kit.md", t)
+    log(f"[kit] wrote {root / 'reports' / 'compare-kit.md'}")
+    return 0
+
+
+def _r(a: float, b: float) -> str:
+    if b == 0 or a is None or b is None:
+        return "n/a"
+    return f"{a / b:.2f}"
+
+
+def _si(x: float, unit: str) -> str:
+    """ns -> readable."""
+    if unit == "ns":
+        if abs(x) >= 1e6:
+            return f"{x / 1e6:.3g} ms"
+        return f"{x / 1000:.3g} us" if abs(x) >= 1000 else f"{x:.3g} ns"
+    return f"{x:.3g} {unit}"
+
+
+def report(res, dc, specs, kit_area, our_area, bykey, out: Path, t) -> None:
+    L = ["# Our cells against the kit's closest cells at 0.40 V", "",
+         "Generated by `make compare-kit` (`python -m ostrack.libchar kit`, module `ostrack/kitcompare.py`).", "",
+         "Bench: `ostrack.char`, the same for both (linear input ramps with the given 20-80 % time, delay 50 % -> 50 %, "
+         "transition 20-80 %, `combined` models, gmin 1e-15). Corner tt_027C_0v40 (VPWR = VPB = 0.40 V). "
+         "Kit cells: `sky130_fd_sc_hd` netlists from `$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice` "
+         "(devices only). Ours: library `" + t.library + "`, simulated from the Magic PEX netlist (R and C; what the Liberty "
+         "uses) and from the device-only Magic extraction (comparable with the kit netlist).", "",
+         "Figures per cell: **delay** = worst of cell_rise/cell_fall over all arcs; **transition** = worst of "
+         "rise/fall transition; **energy** = supply energy per output cycle (rise_power + fall_power + C_load x V^2, "
+         "mean over arcs); **leakage** = mean over input states; **cap** = largest input pin capacitance. "
+         "Ratios are ours / kit: below 1 means ours is faster, smaller or cheaper.", ""]
+    for slew in SLEWS:
+        for load in LOADS:
+            L += [f"## Input slew {_si(slew, 'ns')}, load {load * 1e3:g} fF", "",
+                  "| ours | kit | kit delay | kit transition | kit energy (fJ) | delay ratio PEX (dev) | "
+                  "transition ratio PEX (dev) | energy ratio PEX (dev) |", "|---|---|---:|---:|---:|---:|---:|---:|"]
+            for ours, kit in PAIRS:
+                if ours not in bykey or lib.CELLS[ours].inputs == []:
+                    continue
+                mk = _m(res, ("kit", kit), specs)
+                mp_ = _m(res, ("pex", ours), specs)
+                md = _m(res, ("dev", ours), specs)
+                if not mk or not mp_ or not mk["pts"]:
+                    L.append(f"| {ours} | {kit} | failed | | | | | |")
+                    continue
+                k, p, d = mk["pts"][(slew, load)], mp_["pts"][(slew, load)], md["pts"][(slew, load)] if md else None
+                kd = max(k["cell_rise"], k["cell_fall"])
+                kt = max(k["rise_transition"], k["fall_transition"])
+                pd = max(p["cell_rise"], p["cell_fall"])
+                pt = max(p["rise_transition"], p["fall_transition"])
+                dd = max(d["cell_rise"], d["cell_fall"]) if d else None
+                dt = max(d["rise_transition"], d["fall_transition"]) if d else None
+                L.append(f"| {ours} | {kit} | {_si(kd, 'ns')} | {_si(kt, 'ns')} | {k['energy'] * 1e3:.3g} | "
+                         f"{_r(pd, kd)} ({_r(dd, kd)}) | {_r(pt, kt)} ({_r(dt, kt)}) | "
+                         f"{_r(p['energy'], k['energy'])} ({_r(d['energy'], k['energy']) if d else 'n/a'}) |")
+            L.append("")
+    L += ["## Static figures (tt_027C_0v40)", "",
+          "| ours | kit | area ours / kit (um2) | leakage ours PEX / kit (pW) | leakage ratio | input cap ours / kit (fF) | cap ratio |",
+          "|---|---|---:|---:|---:|---:|---:|"]
+    for ours, kit in PAIRS:
+        if ours not in bykey:
+            continue
+        mk, mp_ = _m(res, ("kit", kit), specs), _m(res, ("pex", ours), specs)
+        if not mk or not mp_:
+            L.append(f"| {ours} | {kit} | | failed | | | |")
+            continue
+        a_o, a_k = our_area[bykey[ours]], kit_area.get(f"sky130_fd_sc_hd__{kit}", 0.0)
+        cap = (f"{mp_['cap'] * 1e3:.3g} / {mk['cap'] * 1e3:.3g}", _r(mp_["cap"], mk["cap"])) if mk["cap"] else ("n/a", "n/a")
+        L.append(f"| {ours} | {kit} | {a_o:.3g} / {a_k:.3g} | {mp_['leak'] * 1e3:.3g} / {mk['leak'] * 1e3:.3g} | "
+                 f"{_r(mp_['leak'], mk['leak'])} | {cap[0]} | {cap[1]} |")
+    L += ["", "Kit conb_1 holds no transistor (two poly resistors, HI to VPWR and LO to VGND), so its leakage is 0 and "
+          "a ratio is meaningless; tiehi_1/tielo_1 each use a transistor pair.", "",
+          "## Do the cells work at 0.40 V at every corner?", "",
+          "**DC**: every input state, `op`, output loaded by nothing but the 1 fF bench cap; a state passes when the output "
+          "is >= 90 % of VDD for a 1 and <= 10 % of VDD for a 0 (the PEX bench's criterion). Shown: the lowest high level "
+          "and the highest low level over all states, in % of VDD. **Transient**: one point in the middle of each corner's "
+          "grid (slew 158 ns x the corner time scale, 5 fF); \"settles\" = the characteriser's settle test passed for every "
+          "arc (output within 0.5 % of VDD of its rail, or on a plateau past the 20/80 % level); the worst delay is given.", "",
+          "| cell | " + " | ".join(f"{c} DC" for c in (CORNER,) + OTHER_CORNERS) + " | "
+          + " | ".join(f"{c} transient" for c in OTHER_CORNERS) + " |",
+          "|---|" + "---|" * (1 + 2 * len(OTHER_CORNERS))]
+    dc_fail = []
+    for (variant, k), sp in sorted(specs.items(), key=lambda x: (x[0][0] != "kit", x[0][1])):
+        if variant == "dev":
+            continue
+        row = []
+        for c in (CORNER,) + OTHER_CORNERS:
+            rows, err = dc.get(((variant, k), c), (None, "not run"))
+            if rows is None:
+                row.append("error: " + err)
+                continue
+            hi = [v for _s, _o, w, v in rows if w and v is not None]
+            lo = [v for _s, _o, w, v in rows if not w and v is not None]
+            vdd = char.Corner.parse(c).vdd
+            bad = [(st, o, v) for st, o, w, v in rows if v is None or (w and v < 0.9 * vdd) or (not w and v > 0.1 * vdd)]
+            txt = (f"hi >= {100 * min(hi) / vdd:.1f} %" if hi else "") + (", " if hi and lo else "") + \
+                  (f"lo <= {100 * max(lo) / vdd:.1f} %" if lo else "")
+            if bad:
+                st, o, v = max(bad, key=lambda b: 9.0 if b[2] is None else
+                               abs(b[2] - (vdd if char.parse_function(sp.function(b[1]))(b[0]) else 0.0)))
+                worst = ", ".join(f"{p}={b}" for p, b in st.items())
+                txt = f"**fails**: {o} = {v:.3f} V at {worst or 'no input'} ({txt})"
+                dc_fail.append((sp.name, c, f"{o} = {v:.3f} V ({100 * v / vdd:.0f} % of VDD) at {worst}"))
+            row.append(txt)
+        for c in OTHER_CORNERS:
+            if sp.no_inputs:
+                row.append("n/a")
+                continue
+            text, err, _ = res.get(((variant, k), c), (None, "not run", 0))
+            if text:
+                m = metrics(text, sp.name)
+                pt = next(iter(m["pts"].values()))
+                row.append(f"settles (delay {_si(max(pt['cell_rise'], pt['cell_fall']), 'ns')})")
+            else:
+                e = err.split(": ", 1)[-1]
+                e = e.split(" @ ")[0] + ": does not settle" if "did not settle" in e else e
+                row.append("**does not settle**: " + e.replace("|", "/"))
+        L.append(f"| {sp.name} | " + " | ".join(row) + " |")
+    fails = [(k, c) for ((v, k), c), (text, err, _) in res.items() if v == "kit" and not text]
+    L += ["", "## Findings", ""]
+    if dc_fail:
+        L.append("* DC failures at 0.40 V (output not within 10 % of its rail in some input state):")
+        L += [f"  * {n} at {c}: {w}" for n, c, w in sorted(dc_fail)]
+    if fails:
+        L.append("* Kit cells whose transient did not settle at the mid-grid point: "
+                 + ", ".join(f"{k} at {c}" for k, c in sorted(fails)) + ".")
+    if not dc_fail and not fails:
+        L.append("* Every cell compared here works at all three 0.40 V corners.")
+    tot = sum(dt for _t, _e, dt in res.values())
+    L += ["", f"Simulation time: {tot:.0f} s of ngspice runs in total (sum over runs).", ""]
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text("\n".join(L) + "\n")
+
+
+def _m(res, label, specs, corner=CORNER):
+    text, _err, _dt = res.get((label, corner), (None, None, 0))
+    return metrics(text, specs[label].name) if text else None
