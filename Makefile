@@ -63,7 +63,7 @@ cells-report: build
 unit: $(VENV)/.ok
 	$(PY) -m pytest -q tests
 
-signoff-steps: drc lvs pex kitxor damage viewcheck cells-report unit pnr
+signoff-steps: drc lvs pex kitxor damage viewcheck libcheck cells-report unit pnr
 
 test: build
 	$(MAKE) -k -j$(JOBS) signoff-steps; rc=$$?; \

@@ -7,7 +7,8 @@ CHAR_JOBS ?= $(shell nproc)
 LIBCHECK_JOBS ?= $(JOBS)
 CHAR_ARGS = $(if $(filter 1,$(CHAR_FORCE)),--force,)
 
-.PHONY: char bench-char compare-kit libcheck $(TEMPLATES:%=char-%) $(TEMPLATES:%=libcheck-%)
+# (char-% and libcheck-% are pattern rules: make never applies a pattern rule to a .PHONY target)
+.PHONY: char bench-char compare-kit libcheck
 
 ## char: libs/ostrack_<t>/lib/ostrack_<t>__<corner>.lib for every template and corner
 char: build

@@ -8,7 +8,7 @@ NUM_CORES ?= $(shell nproc)
 PNR_TEMPLATES ?= $(TEMPLATES)
 PNR_TASKSET ?=
 
-.PHONY: pnr pnr-report $(PNR_TEMPLATES:%=pnr-%)
+.PHONY: pnr pnr-report   # pnr-% stays out: a pattern rule never applies to a .PHONY target
 pnr: build
 	@rc=0; for t in $(PNR_TEMPLATES); do \
 	  NUM_CORES=$(NUM_CORES) $(PNR_TASKSET) $(PY) -m ostrack.pnr -t $$t --build build || rc=1; done; \

@@ -32,6 +32,15 @@ def main() -> int:
                 word = ("caught" if ok else "NOT CAUGHT") if step == "damage" else ("ok" if ok else "FAIL")
                 print(f"[{step}] {tn} {k}: {word}")
                 rc |= 0 if ok else 1
+        # Liberty controls (ostrack.libchar check): damaged copies the libcheck step must catch
+        p = signoff.libdir(t, build) / "libcheck" / "controls.json"
+        if not p.exists():
+            print(f"[damage] {tn} liberty controls: did not run")
+            rc = 1
+        else:
+            for what, caught in json.loads(p.read_text()):
+                print(f"[damage] {tn} liberty: {what}: {'caught' if caught else 'NOT CAUGHT'}")
+                rc |= 0 if caught else 1
     print(f"\nsign-off: {'PASS' if rc == 0 else 'FAIL'}")
     return rc
 
