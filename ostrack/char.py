@@ -153,14 +153,16 @@ def _geom(lo: float, hi: float, n: int) -> list[float]:
 
 def default_indices(vdd: float, n: int = 7, time_scale: float = 1.0) -> tuple[list[float], list[float]]:
     """(slews ns, loads pF). 1.8 V: the kit's tt_025C_1v80 hd grid for n=7 (10 ps..1.5 ns,
-    0.5 fF..0.167 pF). Sub-threshold (< 1 V): 5 ns..5 us slews x time_scale (see
+    0.5 fF..0.167 pF). Sub-threshold (< 1 V): 5 ns..50 us slews x time_scale (see
     corner_time_scale), 0.5 fF..50 fF loads, geometric, rounded to 3 significant digits."""
     if vdd >= 1.0:
         if n == 7 and time_scale == 1.0:
             return ([0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5],
                     [0.0005, 0.00131655, 0.00346659, 0.00912787, 0.0240345, 0.0632852, 0.166636])
         return _geom(0.01 * time_scale, 1.5 * time_scale, n), _geom(0.0005, 0.166636, n)
-    return _geom(5.0 * time_scale, 5000.0 * time_scale, n), _geom(0.0005, 0.05, n)
+    # up to 50 us at tt: a 0.4 V a21oi rising into 10 fF from a 4 us input already takes 5.5 us,
+    # and the top of the index is each pin's max_transition (beyond it a tool extrapolates)
+    return _geom(5.0 * time_scale, 50000.0 * time_scale, n), _geom(0.0005, 0.05, n)
 
 
 # Reference inverter for the sub-threshold time scale of a corner (same sizing as the test

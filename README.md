@@ -14,8 +14,18 @@ make test   # the sign-off: DRC, LVS, damage tests, views, unit tests -> reports
 Needs on PATH: magic, netgen, klayout, ngspice (and openroad, sta, yosys for later steps),
 the kit at `$PDK_ROOT` (`$PDK` = sky130A). `.ci/run` calls the same two commands.
 
-Single steps: `make drc`, `make lvs`, `make damage`, `make viewcheck`, `make unit`
-(each also per template, e.g. `make drc-t272`); `make views` refreshes the committed LEF.
+Single steps: `make drc`, `make lvs`, `make pex`, `make kitxor`, `make damage`, `make viewcheck`,
+`make libcheck`, `make pnr`, `make unit` (most also per template, e.g. `make drc-t272`);
+`make views` refreshes the committed LEF/CDL/Verilog.
+
+Long jobs (not in `make test`; each prints progress and writes a report): `make char` (Liberty,
+`libs/<lib>/lib/`, docs/libchar.md), `make bench-char`, `make compare-kit`
+(`reports/compare-kit.md`), `make ls-bench`, `make minvddl`, `make mc`
+(`reports/level-shifters.md`), `make bench-retarget`. `make test` checks the committed Liberty
+cheaply instead (`make libcheck`: input hashes, OpenSTA, Yosys, one re-simulated arc per cell).
+
+The machine reports 8 CPUs but is sized for 2: under sustained load on all of them ngspice was once
+seen ~35x slower than alone (1760 s against 49 s for one unit), so `make test` uses `-j2` (`JOBS`).
 
 ## Layout of the repository
 

@@ -94,9 +94,14 @@ suffix gives the second supply, for example `tt_027C_1v80_l0v40`. The model sect
 | corner kind | slew index (ns, 20–80 %) | load index (pF) |
 |---|---|---|
 | ≥ 1 V (for example tt_025C_1v80), n=7 | the kit's hd tt_025C_1v80 grid: 0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5 | 0.0005, 0.00131655, 0.00346659, 0.00912787, 0.0240345, 0.0632852, 0.166636 |
-| sub-threshold (< 1 V), n=7, at tt_027C_0v40 | 5, 15.8, 50, 158, 500, 1580, 5000 (geometric 5 ns–5 us) | 0.0005, 0.00108, 0.00232, 0.005, 0.0108, 0.0232, 0.05 (0.5–50 fF) |
+| sub-threshold (< 1 V), at tt_027C_0v40 | geometric 5 ns–50 us (the library uses n=11: 5, 12.6, 31.5, 79.2, 199, 500, 1260, 3150, 7920, 19900, 50000) | geometric 0.5–50 fF |
 
 `n_index=5` (or any n) gives the same end points, geometric, rounded to 3 significant digits.
+The sub-threshold top was 5 us until the block flow showed it too low: at tt 0.4 V an a21oi_1 rising into
+10 fF from a 4 us input takes 5.5 us and a Schmitt output into 30 fF 14 us, so the resizer saw max_transition
+(= the top of the index) violated on nets it could not touch. The library (`libchar.N_INDEX` = 11) keeps the
+points 2.5x apart, close enough for the off-grid re-simulation to stay within 10 % on the transition knee
+(docs/libchar.md).
 Sub-threshold speed changes by orders of magnitude over corners. At 0.4 V the test inverter is **~100x
 slower at ss/−40 °C and ~30x faster at ff/125 °C** than at tt/27 °C. A fixed grid would leave half of the
 table off the cell's range. With 5 µs slews at ff_125C, delays went negative over most of the table.

@@ -26,7 +26,7 @@ libs/ostrack_<t>/lib/ostrack_<t>__tt_027C_1v80.lib   cells with power_domain "bo
 
 ## Cells and corners (decisions)
 
-* **Logic cells and buffers**: NLDM tables (9x9, `libchar.N_INDEX`), internal power, leakage per state, pin caps.
+* **Logic cells and buffers**: NLDM tables (11x11, `libchar.N_INDEX`), internal power, leakage per state, pin caps.
 * **Ties** (`tiehi_1`, `tielo_1`): function `"1"`/`"0"`, leakage only, no timing (as the kit's conb_1).
 * **Tap and fill** are in every file as **physical-only cells**: area, the four pg pins, `cell_leakage_power : 0`,
   `dont_touch : true`, `dont_use : true`. The kit leaves its tap/fill cells out of its Liberty. We keep them in, so
@@ -38,11 +38,12 @@ libs/ostrack_<t>/lib/ostrack_<t>__tt_027C_1v80.lib   cells with power_domain "bo
 * Area = bounding box of the cell's `areaid.standardc` (81/4) shapes in the library GDS.
 * Library names follow the kit: `library ("ostrack_t272__tt_027C_0v40")`.
 
-**Why 9x9.** With the 7-point grids (slews 3.16x apart at 0.4 V), inv_1's ss_n40C_0v40 fall_transition
+**Why 11x11.** With the 7-point grids (slews 3.16x apart at 0.4 V), inv_1's ss_n40C_0v40 fall_transition
 re-simulated at the off-grid check point (8888 ns, 3.4 fF) came out 11.3 % below the bilinear lookup: the
 point sits on the knee where the output transition leaves its intrinsic plateau and starts to follow the input
 ramp, and a straight line across a 3.16x interval cuts that corner. 9 points (2.37x apart) put it at 6.9 %.
-The fix is in the table, not in the 10 % bound or in the choice of the check point.
+The fix is in the table, not in the 10 % bound or in the choice of the check point. The slew range then grew to
+5 ns..50 us (docs/characterisation.md), and 11 points keep the spacing at 2.5x (the same knee point: 3.3 %).
 
 ## Reproducibility: canonical PEX and input hashes
 
@@ -59,7 +60,7 @@ Each Liberty starts with a comment that records the sha256 of every input that d
 
 ```
 /* ostrack.libchar inputs (sha256; `python -m ostrack.libchar check` recomputes them):
- * library ostrack_t272 corner tt_027C_0v40 format 1 n_index 9
+ * library ostrack_t272 corner tt_027C_0v40 format 1 n_index 11
  * tool char.py <sha256>        ostrack/char.py (the characteriser)
  * tool pdk <sha256>           $PDK_ROOT/sky130A/.config/nodeinfo.json (which PDK build)
  * tool spice.py <sha256>      ostrack/spice.py (model file and ngspice runner)
