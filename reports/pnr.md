@@ -67,30 +67,30 @@ hand-written schematics renamed).
 |---|---|
 | result | **PASS** |
 | die / core area | 2020.0 / 1541.5 um2 |
-| cell area without fill (after placement) | 635.6 um2 |
-| utilisation (after placement / after route, incl. repair buffers) | 41.2 % / 42.0 % |
-| wire length (detailed route) | 827 um |
-| worst setup slack (virtual clock 40000.0 ns) | 7028.9 ns |
+| cell area without fill (after placement) | 573.0 um2 |
+| utilisation (after placement / after route, incl. repair buffers) | 37.2 % / 46.5 % |
+| wire length (detailed route) | 905 um |
+| worst setup slack (virtual clock 40000.0 ns) | -2744.8 ns |
 | Magic drc(full) | 0 |
 | KLayout feol/beol/offgrid | 0 |
 | netgen LVS | Circuits match uniquely. |
 | DRT pin-access warnings | 0 |
 | VDDL to every shifter strap (via2 under VDDL met3), none on met1 | yes |
-| runtime (flow + sign-off) | 70 s + 10 s on 2 cores |
-| Liberty | `ostrack_t272__tt_027C_0v40.provisional.lib`, `ostrack_t272__tt_027C_1v80_l0v40.provisional.lib`, `ostrack_t272__tt_027C_1v80_l0v90.provisional.lib` |
+| runtime (flow + sign-off) | 109 s + 15 s on 2 cores |
+| Liberty | `ostrack_t272__tt_027C_0v40.lib`, `ostrack_t272__tt_027C_1v80_l0v40.lib`, `ostrack_t272__tt_027C_1v80_l0v90.lib` |
 
-- VDDL `u_lsdcvs` (ostrack_t272__lsdcvs_1, MY): strap (2.30, 29.29)-(12.88, 29.53), 2 via2 on it, 2 under a VDDL met3 strap
-- VDDL `u_lssa` (ostrack_t272__lssa_1, R0): strap (31.28, 40.17)-(41.40, 40.41), 2 via2 on it, 2 under a VDDL met3 strap
+- VDDL `u_lsdcvs` (ostrack_t272__lsdcvs_1, R180): strap (2.30, 19.43)-(12.88, 19.67), 2 via2 on it, 2 under a VDDL met3 strap
+- VDDL `u_lssa` (ostrack_t272__lssa_1, R0): strap (30.82, 40.17)-(40.94, 40.41), 2 via2 on it, 2 under a VDDL met3 strap
 
 | cell | count |
 |---|---|
 | ostrack_t272__a21oi_1 | 7 |
-| ostrack_t272__buf_1 | 18 |
-| ostrack_t272__buf_2 | 3 |
-| ostrack_t272__buf_4 | 1 |
-| ostrack_t272__fill_1 | 51 |
-| ostrack_t272__fill_2 | 46 |
-| ostrack_t272__fill_4 | 143 |
+| ostrack_t272__buf_1 | 12 |
+| ostrack_t272__buf_2 | 5 |
+| ostrack_t272__buf_4 | 9 |
+| ostrack_t272__fill_1 | 35 |
+| ostrack_t272__fill_2 | 34 |
+| ostrack_t272__fill_4 | 139 |
 | ostrack_t272__inv_1 | 14 |
 | ostrack_t272__inv_2 | 1 |
 | ostrack_t272__lsdcvs_1 | 1 |
@@ -113,30 +113,30 @@ Every library cell present (logic, ties, buffers, tap, fills, shifters): yes; ce
 |---|---|
 | result | **PASS** |
 | die / core area | 2932.2 / 2229.6 um2 |
-| cell area without fill (after placement) | 987.2 um2 |
-| utilisation (after placement / after route, incl. repair buffers) | 44.3 % / 44.3 % |
-| wire length (detailed route) | 969 um |
-| worst setup slack (virtual clock 40000.0 ns) | 7966.8 ns |
+| cell area without fill (after placement) | 865.2 um2 |
+| utilisation (after placement / after route, incl. repair buffers) | 38.8 % / 44.8 % |
+| wire length (detailed route) | 970 um |
+| worst setup slack (virtual clock 40000.0 ns) | -6221.7 ns |
 | Magic drc(full) | 0 |
 | KLayout feol/beol/offgrid | 0 |
 | netgen LVS | Circuits match uniquely. |
 | DRT pin-access warnings | 0 |
 | VDDL to every shifter strap (via2 under VDDL met3), none on met1 | yes |
-| runtime (flow + sign-off) | 74 s + 9 s on 2 cores |
-| Liberty | `ostrack_t408__tt_027C_0v40.provisional.lib`, `ostrack_t408__tt_027C_1v80_l0v40.provisional.lib`, `ostrack_t408__tt_027C_1v80_l0v90.provisional.lib` |
+| runtime (flow + sign-off) | 72 s + 11 s on 2 cores |
+| Liberty | `ostrack_t408__tt_027C_0v40.lib`, `ostrack_t408__tt_027C_1v80_l0v40.lib`, `ostrack_t408__tt_027C_1v80_l0v90.lib` |
 
-- VDDL `u_lsdcvs` (ostrack_t408__lsdcvs_1, R0): strap (3.22, 11.61)-(13.80, 11.85), 2 via2 on it, 2 under a VDDL met3 strap
+- VDDL `u_lsdcvs` (ostrack_t408__lsdcvs_1, MX): strap (3.68, 12.63)-(14.26, 12.87), 2 via2 on it, 2 under a VDDL met3 strap
 - VDDL `u_lssa` (ostrack_t408__lssa_1, MY): strap (33.58, 11.61)-(43.70, 11.85), 2 via2 on it, 2 under a VDDL met3 strap
 
 | cell | count |
 |---|---|
 | ostrack_t408__a21oi_1 | 7 |
-| ostrack_t408__buf_1 | 22 |
-| ostrack_t408__buf_2 | 1 |
-| ostrack_t408__buf_4 | 1 |
-| ostrack_t408__fill_1 | 46 |
-| ostrack_t408__fill_2 | 38 |
-| ostrack_t408__fill_4 | 135 |
+| ostrack_t408__buf_1 | 11 |
+| ostrack_t408__buf_2 | 2 |
+| ostrack_t408__buf_4 | 7 |
+| ostrack_t408__fill_1 | 38 |
+| ostrack_t408__fill_2 | 41 |
+| ostrack_t408__fill_4 | 134 |
 | ostrack_t408__inv_1 | 14 |
 | ostrack_t408__inv_2 | 1 |
 | ostrack_t408__lsdcvs_1 | 1 |
