@@ -76,7 +76,7 @@ hand-written schematics renamed).
 | netgen LVS | Circuits match uniquely. |
 | DRT pin-access warnings | 0 |
 | VDDL to every shifter strap (via2 under VDDL met3), none on met1 | yes |
-| runtime (flow + sign-off) | 109 s + 15 s on 2 cores |
+| runtime (flow + sign-off) | 125 s + 10 s on 2 cores |
 | Liberty | `ostrack_t272__tt_027C_0v40.lib`, `ostrack_t272__tt_027C_1v80_l0v40.lib`, `ostrack_t272__tt_027C_1v80_l0v90.lib` |
 
 - VDDL `u_lsdcvs` (ostrack_t272__lsdcvs_1, R180): strap (2.30, 19.43)-(12.88, 19.67), 2 via2 on it, 2 under a VDDL met3 strap
@@ -122,7 +122,7 @@ Every library cell present (logic, ties, buffers, tap, fills, shifters): yes; ce
 | netgen LVS | Circuits match uniquely. |
 | DRT pin-access warnings | 0 |
 | VDDL to every shifter strap (via2 under VDDL met3), none on met1 | yes |
-| runtime (flow + sign-off) | 72 s + 11 s on 2 cores |
+| runtime (flow + sign-off) | 82 s + 12 s on 2 cores |
 | Liberty | `ostrack_t408__tt_027C_0v40.lib`, `ostrack_t408__tt_027C_1v80_l0v40.lib`, `ostrack_t408__tt_027C_1v80_l0v90.lib` |
 
 - VDDL `u_lsdcvs` (ostrack_t408__lsdcvs_1, MX): strap (3.68, 12.63)-(14.26, 12.87), 2 via2 on it, 2 under a VDDL met3 strap
