@@ -9,7 +9,7 @@ taskset -c 0,1 .ci/run        # nproc = 2 inside; make + make test (make -k -j2 
 | what | time |
 |---|---|
 | `.ci/run` total (venv + pip, build both libraries, full sign-off) | **1676 s (27 min 56 s)** |
-| `make test` summary | `sign-off: PASS`: 34 cells x 14 checks clean, 26 damage classes caught |
+| `make test` summary | `sign-off: PASS`: 34 cells (17 per template) x 14 checks clean; 14 damage classes per template (10 layout/netlist/view copies + 4 Liberty controls), all 28 caught |
 
 Longest steps (they run side by side under `make -j2`, so they overlap):
 
