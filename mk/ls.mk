@@ -9,11 +9,15 @@ LS_OUT ?= reports/ls
 LS_MC_RUNS ?= 1000
 LS_ARGS = --netlist-dir $(LS_NETLIST_DIR) --jobs $(LS_JOBS) --work $(LS_WORK) --out $(LS_OUT)
 
-.PHONY: ls-bench minvddl mc ls-report
+.PHONY: ls-bench ls-bench-pex minvddl mc ls-report
 
 ## ls-bench: 0.4 V -> 1.8 V at tt 27 C / slow-n -25 C / fast-n 125 C, all shifters + kit lsbuf_lh
 ls-bench:
 	$(PY) -m ostrack.lsbench ls-bench $(LS_ARGS)
+
+## ls-bench-pex: the same bench on both shifters' Magic PEX netlists (R and C), per template
+ls-bench-pex: build
+	@for t in $(TEMPLATES); do $(PY) -m ostrack.lsbench ls-bench --pex $$t --jobs $(LS_JOBS) --work $(LS_WORK)/pex_$$t --out $(LS_OUT) || exit 1; done
 
 ## minvddl: lowest VDDL that still passes ls-bench, per shifter and corner (bisection)
 minvddl:

@@ -565,6 +565,22 @@ def write_report(outdir: Path = LSDIR, md: Path = REPORTS / "level-shifters.md")
                      f"{_f(r.get('ea_fJ'), '{:.2f}')} | {_f(r.get('ps0_pW'), '{:.3g}')} | "
                      f"{_f(r.get('ps1_pW'), '{:.3g}')} | {r.get('netlist', '')} |")
         L += ["", "Energy and delay of a FAIL row are what the simulation gave, not a valid figure.", ""]
+    for sub in sorted(outdir.glob("pex_*")):
+        pb = read_csv(sub / "bench.csv")
+        if not pb:
+            continue
+        tn = sub.name[4:]
+        L += [f"## ls-bench on the extracted layouts, template {tn} (`make ls-bench-pex`)", "",
+              f"Magic PEX with R and C of `ostrack_{tn}__lssa_1` / `__lsdcvs_1` (the canonical netlists "
+              "the Liberty is made from), same bench and pass rule as above, VDDL 0.4 V.", "",
+              "| DUT | corner | pass | t_rise ns | t_fall ns | t_mean ns | E fJ | P_stat A=0 pW | P_stat A=1 pW |",
+              "|---|---|---|---|---|---|---|---|---|"]
+        for r in pb:
+            L.append(f"| {r['dut']} | {_corner_label(r['corner'], r['temp'])} | "
+                     f"{'PASS' if _is_true(r['pass_']) else '**FAIL**'} | {_f(r.get('tdr_ns'), '{:.1f}')} | "
+                     f"{_f(r.get('tdf_ns'), '{:.1f}')} | {_f(r.get('td_ns'), '{:.1f}')} | {_f(r.get('e_fJ'))} | "
+                     f"{_f(r.get('ps0_pW'), '{:.3g}')} | {_f(r.get('ps1_pW'), '{:.3g}')} |")
+        L.append("")
     # side by side
     if bench:
         duts = list(dict.fromkeys(r["dut"] for r in bench))
@@ -683,7 +699,19 @@ def _record_runtime(outdir: Path, target: str, wall: float, jobs: int):
 
 
 # ----------------------------------------------------------------------------- CLI
+def pex_duts(template: str, build: Path = Path("build"), jobs: int = 2) -> list[Dut]:
+    """Both shifters of a built library as DUTs, from Magic PEX (R and C) in the canonical form
+    the Liberty is made from (build/<lib>/ls_pex/net/)."""
+    from . import libchar, templates
+    t = templates.load(template)
+    names = {t.cell_name(*k.rsplit("_", 1)): k for k in ("lssa_1", "lsdcvs_1")}
+    nets = libchar.extract(t, build, jobs, names=names, sub="ls_pex")
+    return [load_dut(nets[n], n, label=k) for n, k in names.items()]
+
+
 def _parse_duts(a) -> list[Dut]:
+    if a.pex:
+        return pex_duts(a.pex, jobs=a.jobs)
     if a.dut:
         out = []
         for spec in a.dut:   # FILE:SUBCKT[:P1,P2,...]
@@ -716,6 +744,8 @@ def main(argv=None) -> int:
                    help="holds lssa_1.cdl, lsdcvs_1.cdl (and paper/lssa_paper.cdl)")
     p.add_argument("--dut", action="append", help="FILE:SUBCKT[:PORT,PORT,...] (repeatable; "
                    "the first is the primary DUT); default: lssa_1, lsdcvs_1, lssa_paper")
+    p.add_argument("--pex", metavar="TEMPLATE", help="bench both shifters of that built library from "
+                   "their Magic PEX netlists (R and C); CSVs into <out>/pex_<TEMPLATE>/")
     p.add_argument("--no-kit", dest="kit", action="store_false", help="skip the kit's lsbuf_lh")
     p.add_argument("--no-paper", action="store_true", help="skip the paper-size mapping")
     p.add_argument("--no-literal", dest="literal", action="store_false",
@@ -733,8 +763,13 @@ def main(argv=None) -> int:
     p.add_argument("--work", default="build/ls")
     a = p.parse_args(argv)
     out = Path(a.out)
-    out.mkdir(parents=True, exist_ok=True)
     md = out.parent / "level-shifters.md"
+    if a.pex:   # a sub-folder of the report's CSVs; the report itself stays one level up
+        md, report_dir, out = out.parent / "level-shifters.md", out, out / f"pex_{a.pex}"
+        a.kit, a.literal, a.conv, a.compare_vddl = False, False, False, []
+    else:
+        report_dir = out
+    out.mkdir(parents=True, exist_ok=True)
     corners = _parse_corners(a.corners)
     t0 = time.time()
     if a.target == "report":
@@ -798,7 +833,7 @@ def main(argv=None) -> int:
         write_csv(checks, out / "mc_check.csv")
         histogram_png(allrows, out / "mc_hist.png")
     _record_runtime(out, a.target, time.time() - t0, a.jobs)
-    write_report(out, md)
+    write_report(report_dir, md)
     log(f"{a.target} done in {time.time() - t0:.0f} s")
     return rc
 
