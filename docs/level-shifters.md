@@ -154,3 +154,20 @@ the hot fast-p corner. The literal fs@125 passes.
 See the header of `ostrack/lsbench.py` and the report. In short: 100 kHz, 1 ns edges, 20 minimum
 inverters of load on a separate supply, accuracy options from the toolchain notes section 8, pass =
 X within 90 % / 10 % of VDDH at the end of every half period in two periods.
+
+## Known problem: extracted lssa_1 misses 100 kHz at fs -25 C (found 2026-12-16)
+
+`make ls-bench-pex` runs the paper's bench (0.4 V -> 1.8 V, 100 kHz, 20 minimum inverters) on the
+Magic PEX netlists. lssa_1 passes at tt 27 C and sf 125 C on both templates, but at fs -25 C
+(slow n, cold) the t272 layout brings X down only to 0.22 V by the end of the low half period
+(the pass line is 0.18 V; the schematic reaches 0.02 V) and the t408 layout does not switch
+within the half period at all. The sign-off PEX bench (`make pex`) passes these cells because it
+gives the shifters' slow corner 20 ms per vector, not the 5 us half period of the requirement.
+
+The likely cause is capacitance the schematic never had: the schematic cards carry no ad/as/pd/ps,
+so NH (MN1's ten drain fingers, MP1's diode, MN3's gate) has no junction capacitance before layout,
+and NH is pulled up only through the sub-threshold current of the MP1 limiter. In PEX NH carries
+2.3 fF of wiring on top of the junctions. The fix belongs in the sizing (a stronger NH pull-up or
+an lvt MN3, with ad/as estimated in the schematic so the pre-layout benches see the junctions) and
+then in the layout; the sign-off's shifter slow-corner step should then drop to the half period.
+Not done yet: issue 7 stays open.
