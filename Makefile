@@ -5,10 +5,13 @@ VENV   := .venv
 PY     := $(abspath $(VENV))/bin/python
 TEMPLATES := t272 t408
 JOBS   ?= 2
-export PDK_ROOT ?= /opt/pdk
+# the kit comes from the environment ($PDK_ROOT/$PDK), never from a path written here
+ifeq ($(PDK_ROOT),)
+$(error PDK_ROOT is not set: point it at the folder that holds sky130A)
+endif
+export PDK_ROOT
 export PDK ?= sky130A
 export PYTHONPATH := $(CURDIR)
-export TMPDIR ?= /tmp
 
 SOURCES := $(shell find ostrack schematics -name '*.py' -o -name '*.yaml' -o -name '*.cdl' 2>/dev/null)
 
