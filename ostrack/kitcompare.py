@@ -29,7 +29,7 @@ PAIRS = [("inv_1", "inv_1"), ("inv_2", "inv_2"), ("nand2_1", "nand2_1"), ("nor2_
          ("a21oi_1", "a21oi_1"), ("buf_1", "buf_1"), ("buf_2", "buf_2"), ("buf_4", "buf_4"),
          ("tiehi_1", "conb_1"), ("tielo_1", "conb_1")]
 CORNER = "tt_027C_0v40"
-# two points of the tt_027C_0v40 grid (index 1 and 3 of 7): a light and a typical one
+# two fixed points at tt_027C_0v40 (on the old 7-point grid; the bench simulates them directly)
 SLEWS = [15.8, 158.0]          # ns, 20-80 %
 LOADS = [0.00108, 0.005]       # pF
 OTHER_CORNERS = ("ss_n40C_0v40", "ff_125C_0v40")

@@ -124,14 +124,7 @@ def extract(t, build: Path, jobs: int, names: dict | None = None, sub: str = "ch
     gds = signoff.libdir(t, build) / f"{t.library}.gds"
     wd = signoff.libdir(t, build) / sub
     plain = {n for n, k in names.items() if kind(k) == "physical"}
-    raw = magic.extract_pex_many(gds, sorted(names), wd / "pex", plain=plain, jobs=jobs)
-    (wd / "net").mkdir(parents=True, exist_ok=True)
-    out = {}
-    for n in sorted(names):
-        p = wd / "net" / f"{n}.spice"
-        p.write_text(canonical_netlist(raw[n].read_text()))
-        out[n] = p.resolve()
-    return out
+    return magic.extract_pex_canonical(gds, sorted(names), wd / "pex", wd / "net", plain=plain, jobs=jobs)
 
 
 def areas(gds: Path, names) -> dict[str, float]:

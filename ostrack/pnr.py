@@ -281,15 +281,23 @@ def pdn_tcl(t, vddl: bool = False) -> str:
     return "\n".join(L) + "\n"
 
 
+def _macro(lef_text: str, master: str) -> str:
+    return re.search(rf"^MACRO {re.escape(master)}\n(.*?)^END {re.escape(master)}\n", lef_text, re.M | re.S).group(1)
+
+
+def _met2_rects(lef_part: str) -> list:
+    """Every met2 RECT (x0, y0, x1, y1) of a LEF excerpt (all its LAYER met2 blocks)."""
+    return [tuple(map(float, r)) for blk in re.findall(r"LAYER met2 ;\n((?:\s*RECT[^\n]*\n)+)", lef_part)
+            for r in re.findall(r"RECT ([-\d.]+) ([-\d.]+) ([-\d.]+) ([-\d.]+)", blk)]
+
+
 def shifter_straps(lef_text: str, masters: list) -> dict:
     """{master: (width, height, ylo, yhi)}: the full-width met2 rect of each shifter's VDDL pin."""
     out = {}
     for m in masters:
-        body = re.search(rf"^MACRO {re.escape(m)}\n(.*?)^END {re.escape(m)}\n", lef_text, re.M | re.S).group(1)
+        body = _macro(lef_text, m)
         w, h = map(float, re.search(r"SIZE ([\d.]+) BY ([\d.]+)", body).groups())
-        pin = re.search(r"PIN VDDL\n(.*?)END VDDL", body, re.S).group(1)
-        m2 = re.search(r"LAYER met2 ;\n((?:\s*RECT[^\n]*\n)+)", pin).group(1)
-        rects = [tuple(map(float, r)) for r in re.findall(r"RECT ([-\d.]+) ([-\d.]+) ([-\d.]+) ([-\d.]+)", m2)]
+        rects = _met2_rects(re.search(r"PIN VDDL\n(.*?)END VDDL", body, re.S).group(1))
         full = [r for r in rects if abs(r[0]) < 1e-6 and abs(r[2] - w) < 1e-6]
         if len(full) != 1:
             raise SystemExit(f"{m}: expected one full-width met2 VDDL strap in the LEF, found {full}")
@@ -307,10 +315,7 @@ def via2_keepout(lef_text: str, master: str, strap: tuple) -> list:
     t272's lssa_1 in the block)."""
     w, h, lo, hi = strap
     spc = tech.rule("m2.2")
-    body = re.search(rf"^MACRO {re.escape(master)}\n(.*?)^END {re.escape(master)}\n", lef_text, re.M | re.S).group(1)
-    rects = []
-    for blk in re.findall(r"LAYER met2 ;\n((?:\s*RECT[^\n]*\n)+)", body):
-        rects += [tuple(map(float, r)) for r in re.findall(r"RECT ([-\d.]+) ([-\d.]+) ([-\d.]+) ([-\d.]+)", blk)]
+    rects = _met2_rects(_macro(lef_text, master))
     pad_lo, pad_hi = (lo + hi) / 2 - VIA2_M2_HALF[1], (lo + hi) / 2 + VIA2_M2_HALF[1]
     out = []
     for x0, y0, x1, y1 in rects:

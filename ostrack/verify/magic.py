@@ -228,3 +228,17 @@ def canonical_pex(text: str) -> str:
         out.append(f"{t}{k} " + " ".join(rest))
     out.append(".ends")
     return "\n".join(out) + "\n"
+
+
+def extract_pex_canonical(gds: Path, tops: list, workdir: Path, out_dir: Path,
+                          plain: set = frozenset(), jobs: int = 2) -> dict:
+    """extract_pex_many, then each netlist in canonical form as out_dir/<top>.spice: {top: path}."""
+    raw = extract_pex_many(gds, tops, workdir, plain=plain, jobs=jobs)
+    out_dir = Path(out_dir)
+    out_dir.mkdir(parents=True, exist_ok=True)
+    out = {}
+    for t in tops:
+        p = out_dir / f"{t}.spice"
+        p.write_text(canonical_pex(raw[t].read_text()))
+        out[t] = p.resolve()
+    return out

@@ -252,26 +252,21 @@ def run(t, build, corners=("tt", "slow"), vfile: Path | None = None, gds: Path |
     wd = signoff.libdir(t, build) / "pex"
     keys = {k: n for n, k in names.items()}
     plain_cells = {n for n, k in names.items() if not lib.CELLS[k].inputs and not lib.CELLS[k].outputs}
-    pexes = magic.extract_pex_many(gds, list(names), wd, plain=plain_cells, jobs=jobs)
+    # simulate the canonical form: the raw text changes from run to run, and a stiff slow-corner
+    # deck that converges on one ordering need not on another (a CI run died that way)
+    pexes = magic.extract_pex_canonical(gds, list(names), wd, wd / "canon", plain=plain_cells, jobs=jobs)
     logic = [k for k in keys if lib.CELLS[k].outputs and lib.CELLS[k].inputs]
     plain = [k for k in keys if k not in logic]
     if vfile is None:
         vfile = wd / f"{t.library}.v"
         vfile.write_text(netlists.verilog(t, list(keys)))
-    # simulate the canonical form: the raw text changes from run to run, and a stiff slow-corner
-    # deck that converges on one ordering need not on another (a CI run died that way)
-    (wd / "canon").mkdir(parents=True, exist_ok=True)
-    pk = {}
-    for k in keys:
-        p = wd / "canon" / f"{keys[k]}.pex.spice"
-        p.write_text(magic.canonical_pex(pexes[keys[k]].read_text()))
-        pk[k] = p.resolve()
+    pk = {k: pexes[keys[k]] for k in keys}
     res = {c: {} for c in corners}
 
     def job(c):
         try:
             r = check_logic(t, build, logic, pk, vfile, c, wd / c) if logic else {}
-        except (spice.SpiceError, RuntimeError, subprocess.CalledProcessError) as e:
+        except (RuntimeError, subprocess.CalledProcessError) as e:   # SpiceError is a RuntimeError
             msg = str(e).strip().splitlines()
             log(f"[pex] {t.name} {c}: logic bench failed:\n  " + "\n  ".join(msg[-15:]))
             r = {k: f"fail: {msg[0] if msg else e!r}" for k in logic}
