@@ -190,20 +190,8 @@ def bench_deck(dut: Dut, corner: str, temp: float, vddl: float, maxstep: float =
     d += (f"VH vh 0 {VDDH}\nVL vl 0 {vddl}\nVLD vld 0 {VDDH}\n"
           f"VA a 0 pulse(0 {vddl} {TD} {TEDGE} {TEDGE} {half - TEDGE} {PERIOD})\n")
     d += dut.instance("DUT", nets) + "\n" + LOAD.format(i=0, o="xb", x="x")
-    if static:   # two more copies at rest, each on its own supplies, for static power by .op
-        for s, a in ((0, "0"), (1, f"vls1")):
-            n = dict(A=a, VDDL=f"vls{s}", VGND="0", VNB="0", VPB=f"vhs{s}", VPWR=f"vhs{s}",
-                     X=f"xs{s}")
-            d += (f"VHS{s} vhs{s} 0 {VDDH}\nVLS{s} vls{s} 0 {vddl}\n"
-                  + dut.instance(f"S{s}", n) + "\n")
     ends = [TD + k * half for k in range(1, 5)]           # ends of the 4 half periods
     c = [".control", "set noaskquit"]
-    if static:
-        c += ["op",
-              f"let ps0 = -{VDDH}*i(vhs0) - {vddl}*i(vls0)",
-              f"let ps1 = -{VDDH}*i(vhs1) - {vddl}*i(vls1)",
-              "let xs0v = v(xs0)", "let xs1v = v(xs1)",
-              "print ps0", "print ps1", "print xs0v", "print xs1v", "destroy all"]
     c += ["save v(a) v(x) i(vh) i(vl) i(va)",
           f"tran 0.1n {tend:.6g} 0 {maxstep:.6g}",
           f"meas tran tdr trig v(a) val={vddl / 2} td={t1 - 10e-9:.6g} rise=1 "
@@ -218,7 +206,37 @@ def bench_deck(dut: Dut, corner: str, temp: float, vddl: float, maxstep: float =
           f"meas tran qlr integ i(vl) from={w0:.6g} to={w1:.6g}",
           f"meas tran qlf integ i(vl) from={w1:.6g} to={w2:.6g}",
           "let pa = -v(a)*i(va)",
-          f"meas tran ea integ pa from={w0:.6g} to={w2:.6g}",
+          f"meas tran ea integ pa from={w0:.6g} to={w2:.6g}"]
+    c += [".endc", ".end"]
+    return d + "\n".join(_measured(c)) + "\n"
+
+
+STATIC_REST = 20e-3     # how long the static copies rest after their input edge
+
+
+def static_deck(dut: Dut, corner: str, temp: float, vddl: float) -> str:
+    """Static power: two copies on their own supplies, each given one input edge at TD (S0: A
+    falls to 0, S1: A rises to VDDL), supply current read after STATIC_REST at rest. Not a
+    `.op`: the latch has more than one DC solution with the right output level and `.op` may
+    pick a contending one; and not shortly after the edge either: at the cold corners the
+    diode-fed nodes take milliseconds to settle, and their current meanwhile is nA."""
+    # reltol 1e-5: same currents to 5 digits as 1e-6 (checked at tt 27 C), ~30 % faster
+    d = _head(corner, temp, dut, f"ls-static {dut.label} {corner} VDDL={vddl}", MC_OPTIONS)
+    for s, (v0, v1) in ((0, (vddl, 0.0)), (1, (0.0, vddl))):
+        n = dict(A=f"as{s}", VDDL=f"vls{s}", VGND="0", VNB="0", VPB=f"vhs{s}", VPWR=f"vhs{s}",
+                 X=f"xs{s}")
+        d += (f"VHS{s} vhs{s} 0 {VDDH}\nVLS{s} vls{s} 0 {vddl}\n"
+              f"VAS{s} as{s} 0 pwl(0 {v0} {TD} {v0} {TD + TEDGE} {v1})\n"
+              + dut.instance(f"S{s}", n) + "\n" + LOAD.format(i=f"S{s}", o=f"xbs{s}", x=f"xs{s}"))
+    d += f"VLD vld 0 {VDDH}\n"
+    tend = TD + STATIC_REST
+    c = [".control", "set noaskquit",
+         "save v(xs0) v(xs1) i(vhs0) i(vls0) i(vhs1) i(vls1)",
+         f"tran 1n {tend:.6g} 0 {STATIC_REST / 200:.6g}"]
+    tq = tend - 1e-9
+    c += [f"meas tran ihs0 find i(vhs0) at={tq:.6g}", f"meas tran ils0 find i(vls0) at={tq:.6g}",
+          f"meas tran ihs1 find i(vhs1) at={tq:.6g}", f"meas tran ils1 find i(vls1) at={tq:.6g}",
+          f"meas tran xs0v find v(xs0) at={tq:.6g}", f"meas tran xs1v find v(xs1) at={tq:.6g}",
           ".endc", ".end"]
     return d + "\n".join(_measured(c)) + "\n"
 
@@ -265,14 +283,16 @@ def evaluate(v: dict, vddl: float) -> dict:
         r["el_fJ"] = (r["el_r_fJ"] + r["el_f_fJ"]) / 2
         r["e_fJ"] = r["eh_fJ"] + r["el_fJ"]
     r["ea_fJ"] = v["ea"] * 1e15 / 2 if v.get("ea") is not None else math.nan
-    if v.get("ps0") is not None:
-        # the .op of a bistable stage may land in the wrong (contending) state: only report the
-        # static power when the resting copies hold the right output levels
+    if all(v.get(k) is not None for k in ("ihs0", "ils0", "ihs1", "ils1")):
+        # supply power of the resting copies 2 periods after their edge; reported only when
+        # they hold the right output levels (a copy that failed to switch is not at rest)
         okst = (v.get("xs0v") is not None and v["xs0v"] <= lo and v.get("xs1v") is not None
                 and v["xs1v"] >= hi)
+        ps0 = -VDDH * v["ihs0"] - vddl * v["ils0"]
+        ps1 = -VDDH * v["ihs1"] - vddl * v["ils1"]
         r["static_ok"] = okst
-        r["ps0_pW"] = v["ps0"] * 1e12 if okst else math.nan
-        r["ps1_pW"] = v["ps1"] * 1e12 if okst else math.nan
+        r["ps0_pW"] = ps0 * 1e12 if okst else math.nan
+        r["ps1_pW"] = ps1 * 1e12 if okst else math.nan
         r["ps_pW"] = (r["ps0_pW"] + r["ps1_pW"]) / 2
     return r
 
@@ -283,6 +303,9 @@ def _job(args):
     try:
         v = spice.run(bench_deck(dut, corner, temp, vddl, maxstep, static), workdir,
                       name=f"{dut.label}_{corner}")
+        if static:
+            v.update(spice.run(static_deck(dut, corner, temp, vddl), workdir,
+                               name=f"{dut.label}_{corner}_static"))
         r = evaluate(_clean(v), vddl)
     except spice.SpiceError as e:
         r = dict(pass_=False, error=str(e).splitlines()[0])
@@ -545,8 +568,11 @@ def write_report(outdir: Path = LSDIR, md: Path = REPORTS / "level-shifters.md")
          "shifter's supply charge over one full period x supply voltage / 2, VDDH and VDDL pins "
          "separately, E = E_H + E_L (the load inverters' own supply is not counted, the charge into "
          "their gates is). E_A: energy the ideal source puts into pin A (not in E). Static power: "
-         "`.op` of two resting copies (A = 0 and A = VDDL), both supplies; '-' if a copy rests in "
-         "the wrong state.", "",
+         "both supplies of two more copies (with the same load), 20 ms after their one input "
+         "edge (one falls to A = 0, one rises to A = VDDL), from a transient; '-' if a copy "
+         "rests in the wrong state. (Not a `.op`: the latch has more than one DC solution with "
+         "the right output level and `.op` may pick a contending one; not 20 us after the edge "
+         "either: at the cold corner diode-fed nodes settle for milliseconds, drawing nA.)", "",
          "**Corners.** The paper's corners are typical 27 C, slow n / fast p at -25 C and fast n / "
          "slow p at 125 C. In this kit those are the model sections **fs** @ -25 C and **sf** @ "
          "125 C: the parameters (and measured currents) of section `fs` are slow-n/fast-p, although "

@@ -31,7 +31,7 @@ REASON = {
     "buf_1": "a diffusion break between the stages: the internal node reaches the second gate through a free column, keeping input A reachable by the router",
     "buf_2": "as buf_1, plus L = 0.30 um",
     "buf_4": "as buf_1, plus L = 0.30 um",
-    "lssa_1": "VDDL pfet in its own nwell 1.27 um (nwell.2a) from the VPWR nwell on both sides; 38 fingers (W <= 0.65 um per n finger)",
+    "lssa_1": "VDDL pfet in its own nwell 1.27 um (nwell.2a) from the VPWR nwell on both sides; 30 fingers (W <= 0.65 um per n finger; L 0.6 um lvt pull-downs)",
     "lsdcvs_1": "as lssa_1; the L = 4 um cross-coupled pull-ups",
 }
 

@@ -53,10 +53,10 @@ PHVT = "sky130_fd_pr__pfet_01v8_hvt"
 # separate lines of equal W; here the total is what the layout must carry)
 SIZES = {
     "lssa_1": {
-        "MPI": (PSVT, 1.0, 0.15), "MNI": (NLVT, 4.0, 0.15), "MN1": (NLVT, 6.0, 0.15),
-        "MN2": (NLVT, 2.0, 0.15), "MP1": (PHVT, 0.42, 0.15), "MP2": (PHVT, 0.42, 0.15),
-        "MP3": (PSVT, 0.42, 0.5), "MP4": (PSVT, 0.42, 0.5), "MP5": (PSVT, 0.42, 0.5),
-        "MP6": (PHVT, 1.26, 0.15), "MP7": (PSVT, 0.42, 0.5), "MP8": (PHVT, 1.26, 0.15),
+        "MPI": (PSVT, 1.0, 0.15), "MNI": (NLVT, 3.0, 0.6), "MN1": (NLVT, 3.0, 0.6),
+        "MN2": (NLVT, 1.0, 0.6), "MP1": (PHVT, 0.42, 0.15), "MP2": (PHVT, 0.42, 0.15),
+        "MP3": (PSVT, 0.42, 0.65), "MP4": (PSVT, 0.42, 0.65), "MP5": (PSVT, 0.42, 0.3),
+        "MP6": (PHVT, 1.26, 0.15), "MP7": (PSVT, 0.42, 0.3), "MP8": (PHVT, 1.26, 0.15),
         "MP9": (PHVT, 0.84, 0.15), "MN3": (NSVT, 0.42, 0.15),
     },
     "lsdcvs_1": {
@@ -727,7 +727,9 @@ def lssa_1(t: Template, ly: db.Layout) -> db.Cell:
     b.bar("B", "p", [(sR74, gi4[0])], [gi4[1]], li="y")
     nll_b = sR74.sds("NLL")[0]
     b.bar("B", "p", [(sR74, gi7[0])], [gi7[1]], li="y")
-    b.li("B", nll_b - LICON / 2, lB["pl"], gi7[1] + LICON / 2, lB["ph"])
+    # li1 from the NLL column to the diode's gate pad, as tall as the pad: a shorter strap
+    # leaves a notch narrower than li.3 when the diode's L is short (L 0.3: 0.12 um)
+    b.li("B", nll_b - LICON / 2, lB["pm"] - PAD_HALF, gi7[1], lB["pm"] + PAD_HALF)
     # T: MN2 (AN) bar, contact at its right end; AN li1 from there to MPI's AN column
     g2 = [g for g in sTN.gates("AN")]
     gI = [g for g in sTN.gates("A")]
@@ -743,7 +745,7 @@ def lssa_1(t: Template, ly: db.Layout) -> db.Cell:
     nhh_t = sR53.sds("NHH")[0]
     b.bar("T", "p", [(sR53, gi3[0])], [gi3[1]], li="y")
     b.bar("T", "p", [(sR53, gi5[0])], [gi5[1]], li="y")
-    b.li("T", nhh_t - LICON / 2, lT["pl"], gi5[1] + LICON / 2, lT["ph"])
+    b.li("T", nhh_t - LICON / 2, lT["pm"] - PAD_HALF, gi5[1], lT["pm"] + PAD_HALF)
 
     # ---- taps: island (VDDL, B half under MPI's VDDL column), VPB taps in T
     tap_hi = b.tap_top()
@@ -795,9 +797,10 @@ def lssa_1(t: Template, ly: db.Layout) -> db.Cell:
     b.m1("T", bh[0], 2.21, bh[-1], 2.21)
     # NL (T): trunk over MN2's NL drains (the leftmost climbs in li1 to MP2)
     nl = sTN.sds("NL")
-    for x in nl:
-        b.mcon("T", x, 0.51)
-    b.m1("T", nl[0], 0.51, nl[-1], 0.51)
+    if len(nl) > 1:                  # one NL column needs no trunk (a lone pad fails met1.6)
+        for x in nl:
+            b.mcon("T", x, 0.51)
+        b.m1("T", nl[0], 0.51, nl[-1], 0.51)
     # AN (T): trunk over MNI's AN drains
     an = sTN.sds("AN")
     for x in an:

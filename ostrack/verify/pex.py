@@ -11,6 +11,9 @@ step the output must be settled at >= 90% of VDD or <= 10% of VDD.
 Corners at VDD = 0.40 V: tt 27 C, and the slow one ss -40 C. In sub-threshold the drive
 current falls with temperature (the threshold rise wins over mobility), so cold is the slow
 corner; `slow_corner_check` measures it (ss -40 C against ss 125 C) and the result is kept.
+Settle time per step: 10 us (tt) and 20 ms (ss -40 C) for the logic cells. The level shifters
+(VDDL 0.4 V in, VDDH 1.8 V out) run at tt 27 C and at the paper's slow-n / fast-p -25 C corner
+(kit section `fs`), with the 5 us half period of the 100 kHz requirement at both.
 """
 from __future__ import annotations
 
@@ -35,6 +38,8 @@ CORNERS = {"tt": ("tt", 27.0), "slow": ("ss", -40.0)}
 # named "fs" holds the slow-n/fast-p parameters (docs/level-shifters.md: the names are swapped).
 LS_CORNERS = {"tt": ("tt", 27.0), "slow": ("fs", -25.0)}
 STEP_S = {"tt": 10e-6, "slow": 20e-3}     # settle time allowed per vector (stated; ss -40 C is ~400x tt)
+# Shifters get the half period of the 100 kHz requirement at both corners (docs/level-shifters.md)
+LS_STEP_S = {"tt": 5e-6, "slow": 5e-6}
 LOAD_F = 5e-15                             # output load, about three minimum-inverter inputs
 TIE_LOAD_A = 1e-12                         # DC load on a tie output (20 gate inputs draw well under 1 pA at 0.4 V)
 TIE_TOL_V = 1e-3
@@ -119,8 +124,14 @@ def corner_of(e, corner: str) -> tuple[str, float]:
     return (LS_CORNERS if is_shifter(e) else CORNERS)[corner]
 
 
+def step_s(e, corner: str) -> float:
+    return (LS_STEP_S if is_shifter(e) else STEP_S)[corner]
+
+
 def logic_deck(cases: list, corner: str, model: str, temp: float) -> tuple[str, list]:
-    T = STEP_S[corner]
+    steps = {step_s(c[2], corner) for c in cases}
+    assert len(steps) == 1, "one settle time per deck: group cases by step_s"
+    T = steps.pop()
     lines = [f"* ostrack PEX vs Verilog, {corner} ({model} {temp} C)", spice.lib_line(model),
              f".temp {temp}", ".options gmin=1e-15 abstol=1e-15 reltol=1e-5 method=gear",
              f"VDD vdd 0 {VDD}", f"VDDH vddh 0 {VDDH}", "VSS vss 0 0"]
@@ -168,16 +179,18 @@ def check_logic(t, build, keys, pexes, vfile, corner, workdir) -> dict:
         cases.append((k, pexes[k], e, vec, exp))
     groups = {}
     for c in cases:
-        groups.setdefault(corner_of(c[2], corner), []).append(c)
+        groups.setdefault((*corner_of(c[2], corner), is_shifter(c[2])), []).append(c)
     res = {}
-    for (model, temp), group in groups.items():
+    for (model, temp, _), group in groups.items():
         res.update(_judge(group, corner, model, temp, workdir))
     return res
 
 
 def _judge(cases, corner, model, temp, workdir) -> dict:
     deck, meas = logic_deck(cases, corner, model, temp)
-    vals = spice.run(deck, workdir / f"spice_{corner}_{model}", name=f"logic_{corner}", timeout_s=1800)
+    tag = "ls" if is_shifter(cases[0][2]) else "logic"
+    vals = spice.run(deck, workdir / f"spice_{corner}_{model}_{tag}", name=f"{tag}_{corner}",
+                     timeout_s=1800)
     res = {}
     for ci, (k, _, e, vec, exp) in enumerate(cases):
         vout = supplies(e)[1]

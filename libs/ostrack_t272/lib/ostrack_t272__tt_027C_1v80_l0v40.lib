@@ -3,8 +3,8 @@
  * tool char.py b2ff3373c3dfc1aa30c9cdecfc62fd747be3d6747463e8ad2801936f3f285be9
  * tool pdk d48df3a7568d854fc55435a1f9ec4350e747614d2a243bb877e91f20e39931d2
  * tool spice.py bc3e2ec33ed5c63c897ddf628044e5a4d960f7d99f3d5b62bc80ef58d87c74ee
- * cell ostrack_t272__lssa_1 spec 5cfc420bcf8c76379bc4dc0618ab333ba81bc2b53202bff3cc4ea92635d3a084 pex 1f6c239743413ec621ab67a5fac3694d3d0c4b7c141100a64c2ea669e5869744
- * all daa8886bdae6e5d1be09b07bda910d64d51fc6784062553a33dbe71bf00cdc7f
+ * cell ostrack_t272__lssa_1 spec 127b79bcba5d575388ff73a28d611fdd669497fe0adc11a18403076ff240daee pex 4f1ab46724f10c0ed9befa96e43b5fff87b420e2e43678e6773144307c2e52b4
+ * all 79531f1b804a8528a8035c7468d8d9b958621b99244dae7d27d6f18f672ad1dc
  */
 /* ostrack NLDM library, characterised with ngspice by ostrack.char
  * corner tt_027C_1v80_l0v40: models combined/sky130.lib.spice section tt, 27 C, VPWR 1.8 V, VDDL 0.4 V
@@ -82,16 +82,16 @@ library ("ostrack_t272__tt_027C_1v80_l0v40") {
     );
   }
   cell ("ostrack_t272__lssa_1") {
-    area : 55.0528;
-    cell_leakage_power : 0.0760267;
+    area : 57.5552;
+    cell_leakage_power : 0.0198768;
     is_level_shifter : true;
     level_shifter_type : "LH";
     leakage_power () {
-      value : 0.11288;
+      value : 0.0292734;
       when : "!A";
     }
     leakage_power () {
-      value : 0.0391734;
+      value : 0.0104802;
       when : "A";
     }
     pg_pin ("VDDL") {
@@ -120,9 +120,9 @@ library ("ostrack_t272__tt_027C_1v80_l0v40") {
     }
     pin ("A") {
       direction : input;
-      capacitance : 0.0150038;
-      rise_capacitance : 0.0165931;
-      fall_capacitance : 0.0134145;
+      capacitance : 0.020209;
+      rise_capacitance : 0.0211833;
+      fall_capacitance : 0.0192348;
       max_transition : 50000;
       related_power_pin : "VDDL";
       related_ground_pin : "VGND";
@@ -146,17 +146,17 @@ library ("ostrack_t272__tt_027C_1v80_l0v40") {
             "0.0005, 0.000792, 0.00126, 0.00199, 0.00315, 0.005, 0.00792, 0.0126, 0.0199, 0.0315, 0.05" \
           );
           values ( \
-            "0.048079, 0.0485472, 0.0493009, 0.0504727, 0.0523463, 0.0553356, 0.0600593, 0.0676408, 0.0794704, 0.0982704, 0.128223", \
-            "0.0480729, 0.0485411, 0.0492948, 0.0504668, 0.0523401, 0.0553294, 0.0600532, 0.0676319, 0.079465, 0.0982638, 0.128219", \
-            "0.0480522, 0.0485216, 0.0492713, 0.0504471, 0.0523184, 0.0553064, 0.060033, 0.0676129, 0.0794437, 0.0982456, 0.128194", \
-            "0.0480045, 0.0484728, 0.0492264, 0.0503986, 0.0522718, 0.0552608, 0.0599855, 0.0675632, 0.0793948, 0.0981979, 0.128153", \
-            "0.0478287, 0.0482993, 0.0490502, 0.0502254, 0.0520952, 0.0550864, 0.0598102, 0.0673915, 0.0792208, 0.0980231, 0.127967", \
-            "0.0471789, 0.0476475, 0.0484005, 0.0495727, 0.0514464, 0.0544362, 0.0591601, 0.0667391, 0.0785715, 0.0973719, 0.127319", \
-            "0.0470283, 0.0474787, 0.0482076, 0.0493535, 0.0511912, 0.0541487, 0.0588362, 0.0663812, 0.0781668, 0.0969284, 0.126834", \
-            "0.0507161, 0.0510628, 0.051661, 0.0526583, 0.0543343, 0.0571205, 0.0616425, 0.0690112, 0.0806281, 0.0991999, 0.128936", \
-            "0.0722473, 0.0723659, 0.0726157, 0.0731216, 0.0741459, 0.0761471, 0.0798194, 0.0863343, 0.0971478, 0.114954, 0.143971", \
-            "0.146111, 0.146091, 0.146079, 0.14611, 0.146278, 0.146822, 0.148255, 0.151626, 0.158552, 0.171908, 0.196507", \
-            "0.331267, 0.331193, 0.331082, 0.330929, 0.330735, 0.330545, 0.33053, 0.331159, 0.333521, 0.340078, 0.355689" \
+            "0.0815511, 0.0820321, 0.0828032, 0.0839992, 0.0858974, 0.0889191, 0.0936801, 0.101297, 0.113152, 0.131969, 0.161983", \
+            "0.0815509, 0.0820358, 0.0828071, 0.0839992, 0.0858976, 0.0889165, 0.0936763, 0.101297, 0.113154, 0.131969, 0.161977", \
+            "0.0815217, 0.082011, 0.082777, 0.0839694, 0.0858709, 0.088895, 0.0936479, 0.101262, 0.113122, 0.131943, 0.161951", \
+            "0.0814325, 0.0819201, 0.0826923, 0.0838834, 0.0857815, 0.0888005, 0.0935601, 0.101182, 0.113033, 0.131853, 0.161864", \
+            "0.0813577, 0.0818403, 0.0826022, 0.0837977, 0.0857034, 0.0887277, 0.0934838, 0.101102, 0.112949, 0.131774, 0.161786", \
+            "0.0790757, 0.0795526, 0.0803215, 0.0815097, 0.0834016, 0.0864167, 0.0911668, 0.0987748, 0.11062, 0.129435, 0.159444", \
+            "0.0733406, 0.0738058, 0.0745536, 0.0757294, 0.0776011, 0.0805906, 0.0853233, 0.0929083, 0.104742, 0.123544, 0.153518", \
+            "0.0700177, 0.0704303, 0.0711117, 0.0722104, 0.0739987, 0.0768992, 0.0815315, 0.0890113, 0.100739, 0.119426, 0.149279", \
+            "0.0775803, 0.0777471, 0.0780712, 0.078687, 0.0798604, 0.082036, 0.0858795, 0.0925373, 0.103464, 0.121402, 0.15056", \
+            "0.153939, 0.153895, 0.15384, 0.153789, 0.153796, 0.154019, 0.154851, 0.157216, 0.16282, 0.174873, 0.198385", \
+            "0.29199, 0.291944, 0.291891, 0.291857, 0.29192, 0.292286, 0.29343, 0.296371, 0.302799, 0.315679, 0.339552" \
           );
         }
         fall_power (ostrack_pwr_11x11) {
@@ -167,17 +167,17 @@ library ("ostrack_t272__tt_027C_1v80_l0v40") {
             "0.0005, 0.000792, 0.00126, 0.00199, 0.00315, 0.005, 0.00792, 0.0126, 0.0199, 0.0315, 0.05" \
           );
           values ( \
-            "0.0663617, 0.0657891, 0.064893, 0.0635454, 0.0614629, 0.0582326, 0.053242, 0.0453654, 0.0332182, 0.014071, -0.0162868", \
-            "0.0663158, 0.065744, 0.0648503, 0.0634989, 0.0614156, 0.0581852, 0.0531945, 0.0453216, 0.0331741, 0.0140237, -0.0163353", \
-            "0.0662231, 0.0656507, 0.0647584, 0.0634063, 0.0613253, 0.0580942, 0.0531022, 0.045227, 0.03308, 0.0139324, -0.0164253", \
-            "0.0660608, 0.0654877, 0.0645943, 0.0632445, 0.0611625, 0.0579326, 0.0529399, 0.0450644, 0.032917, 0.0137677, -0.0165875", \
-            "0.0658652, 0.0652919, 0.0643976, 0.063047, 0.0609655, 0.057735, 0.0527424, 0.0448674, 0.0327212, 0.0135713, -0.0167859", \
-            "0.0656786, 0.0651057, 0.064212, 0.0628618, 0.0607807, 0.0575493, 0.0525576, 0.0446823, 0.0325344, 0.0133857, -0.0169718", \
-            "0.0655779, 0.0650046, 0.0641109, 0.0627603, 0.0606787, 0.0574475, 0.0524552, 0.0445792, 0.0324311, 0.013282, -0.0170765", \
-            "0.0683427, 0.0677443, 0.0668149, 0.0654179, 0.0632792, 0.0599807, 0.0549127, 0.0469492, 0.0346989, 0.0154236, -0.0150909", \
-            "0.0840494, 0.0833247, 0.0821917, 0.0804871, 0.0779077, 0.0740335, 0.0682958, 0.059616, 0.0466662, 0.0267059, -0.00450216", \
-            "0.120556, 0.119793, 0.118584, 0.116727, 0.11384, 0.109373, 0.102607, 0.0923184, 0.0772358, 0.0547857, 0.0210489", \
-            "0.193233, 0.192485, 0.191299, 0.189475, 0.186633, 0.182221, 0.175497, 0.165167, 0.149794, 0.126497, 0.0909585" \
+            "0.117658, 0.117093, 0.11621, 0.114861, 0.112771, 0.109532, 0.10452, 0.0966312, 0.0844864, 0.0653646, 0.0350847", \
+            "0.117515, 0.116952, 0.11606, 0.114717, 0.112627, 0.109388, 0.104374, 0.0964887, 0.0843435, 0.0652274, 0.0349371", \
+            "0.117336, 0.116769, 0.115884, 0.114535, 0.112451, 0.10921, 0.104198, 0.0963096, 0.0841636, 0.0650502, 0.0347634", \
+            "0.117167, 0.116599, 0.115712, 0.114364, 0.112279, 0.109035, 0.104027, 0.0961393, 0.0839957, 0.0648799, 0.0345933", \
+            "0.11704, 0.116476, 0.115586, 0.114244, 0.112155, 0.108915, 0.103909, 0.0960194, 0.0838766, 0.064761, 0.0344757", \
+            "0.117011, 0.116447, 0.115563, 0.114217, 0.112132, 0.108892, 0.103885, 0.0959983, 0.0838558, 0.0647413, 0.0344574", \
+            "0.1172, 0.116636, 0.115752, 0.114406, 0.112324, 0.109084, 0.104079, 0.0961935, 0.084052, 0.0649393, 0.0346567", \
+            "0.118019, 0.117433, 0.116515, 0.115127, 0.112984, 0.109678, 0.104596, 0.0966307, 0.0844046, 0.065201, 0.0348223", \
+            "0.120774, 0.120148, 0.119167, 0.117682, 0.115401, 0.111903, 0.106587, 0.0983524, 0.0858524, 0.0663814, 0.0357534", \
+            "0.126433, 0.125802, 0.124812, 0.123309, 0.120997, 0.11744, 0.112023, 0.103621, 0.0908771, 0.0710811, 0.0400617", \
+            "0.14214, 0.141503, 0.140504, 0.138989, 0.13666, 0.133081, 0.127634, 0.119194, 0.106395, 0.0865083, 0.055335" \
           );
         }
       }
@@ -193,17 +193,17 @@ library ("ostrack_t272__tt_027C_1v80_l0v40") {
             "0.0005, 0.000792, 0.00126, 0.00199, 0.00315, 0.005, 0.00792, 0.0126, 0.0199, 0.0315, 0.05" \
           );
           values ( \
-            "154.888, 157.389, 160.817, 165.187, 170.681, 177.435, 185.582, 195.632, 208.062, 224.432, 247.294", \
-            "159.883, 162.384, 165.811, 170.181, 175.675, 182.43, 190.577, 200.625, 213.053, 229.425, 252.298", \
-            "172.368, 174.866, 178.255, 182.628, 188.119, 194.87, 203.016, 213.071, 225.498, 241.874, 264.743", \
-            "203.947, 206.447, 209.871, 214.236, 219.731, 226.489, 234.632, 244.679, 257.107, 273.483, 296.355", \
-            "282.522, 285.018, 288.45, 292.805, 298.297, 305.05, 313.188, 323.241, 335.663, 352.039, 374.904", \
-            "477.31, 479.753, 483.107, 487.39, 492.781, 499.422, 507.469, 517.421, 529.779, 546.102, 568.936", \
-            "948.449, 952.016, 956.861, 963.124, 970.971, 980.51, 991.715, 1005.03, 1020.7, 1040.07, 1065", \
-            "1836.66, 1842.13, 1850.13, 1861.15, 1876.05, 1895.43, 1919.58, 1949.47, 1985.46, 2030.35, 2087.98", \
-            "3439.18, 3445.09, 3454.29, 3467.98, 3488.21, 3517.34, 3557.62, 3612.69, 3684.65, 3779.93, 3907.17", \
-            "6154.02, 6159.66, 6168.72, 6182.84, 6205.19, 6240.32, 6293.96, 6375.08, 6491.86, 6660.54, 6902.21", \
-            "11148.7, 11154.6, 11164, 11178.5, 11201.5, 11237.7, 11293.7, 11380.1, 11504.5, 11672.2, 11878" \
+            "90.9221, 92.1647, 93.8674, 96.1282, 99.1247, 103.103, 108.438, 115.977, 126.849, 143.493, 169.679", \
+            "96.0423, 97.2779, 98.9895, 101.252, 104.243, 108.222, 113.558, 121.095, 131.967, 148.604, 174.792", \
+            "108.717, 109.956, 111.668, 113.925, 116.917, 120.897, 126.232, 133.77, 144.64, 161.28, 187.475", \
+            "140.787, 142.024, 143.736, 145.999, 148.99, 152.968, 158.303, 165.841, 176.713, 193.356, 219.539", \
+            "221.887, 223.116, 224.833, 227.093, 230.086, 234.064, 239.397, 246.934, 257.801, 274.454, 300.633", \
+            "425.278, 426.525, 428.262, 430.532, 433.535, 437.517, 442.844, 450.367, 461.206, 477.81, 503.927", \
+            "872.892, 875.728, 879.702, 884.855, 891.559, 900.163, 911.172, 925.75, 945.059, 971.472, 1007.18", \
+            "1717.66, 1723.25, 1731.39, 1742.56, 1757.75, 1778.06, 1804.73, 1840.56, 1888.2, 1953.11, 2039.96", \
+            "3262.95, 3271.07, 3283.71, 3302.55, 3330.59, 3371.66, 3430.2, 3513.89, 3629.18, 3788.13, 4000.09", \
+            "6663.82, 6673.12, 6687.98, 6711.06, 6747.45, 6804.73, 6893, 7028.38, 7224.41, 7502.42, 7873.95", \
+            "14442.1, 14448.5, 14458.6, 14474, 14497.4, 14532.7, 14583.8, 14655.9, 14749.6, 14864.9, 14994.5" \
           );
         }
         cell_fall (ostrack_del_11x11) {
@@ -214,17 +214,17 @@ library ("ostrack_t272__tt_027C_1v80_l0v40") {
             "0.0005, 0.000792, 0.00126, 0.00199, 0.00315, 0.005, 0.00792, 0.0126, 0.0199, 0.0315, 0.05" \
           );
           values ( \
-            "879.58, 883.456, 889.012, 896.086, 905.158, 915.992, 928.138, 941.827, 956.139, 971.333, 987.479", \
-            "882.17, 886.018, 891.419, 898.57, 907.751, 918.524, 930.779, 944.3, 958.555, 973.83, 989.95", \
-            "890.557, 894.469, 899.977, 907.082, 916.068, 926.913, 939.164, 952.752, 967.06, 982.276, 998.407", \
-            "913.147, 917.063, 922.54, 929.688, 938.703, 949.515, 961.76, 975.35, 989.662, 1004.87, 1021.01", \
-            "975.217, 979.128, 984.604, 991.755, 1000.77, 1011.58, 1023.84, 1037.42, 1051.73, 1066.95, 1083.08", \
-            "1139.76, 1143.67, 1149.16, 1156.3, 1165.32, 1176.13, 1188.39, 1201.96, 1216.29, 1231.5, 1247.63", \
-            "1560.58, 1564.49, 1569.97, 1577.12, 1586.15, 1596.95, 1609.22, 1622.81, 1637.13, 1652.35, 1668.48", \
-            "2387.2, 2391.37, 2397.31, 2405.14, 2415.13, 2427.2, 2440.87, 2455.92, 2471.61, 2488.1, 2505.34", \
-            "3552.4, 3556.73, 3563.43, 3573.23, 3587.31, 3606.56, 3630.87, 3659.51, 3689.59, 3719.6, 3748.6", \
-            "4704.41, 4709.29, 4717.04, 4728.9, 4746.98, 4773.61, 4810.75, 4861.08, 4925.07, 5005.23, 5101.41", \
-            "5551.51, 5556.43, 5564.26, 5576.3, 5594.77, 5622.26, 5661.01, 5714.09, 5782.45, 5869.89, 5980.01" \
+            "670.951, 675.079, 680.977, 688.811, 699.049, 711.932, 727.324, 745.493, 765.781, 788.61, 814.099", \
+            "667.493, 671.708, 677.56, 685.442, 695.626, 708.486, 723.728, 742.073, 762.397, 785.304, 810.72", \
+            "669.392, 673.512, 679.394, 687.221, 697.472, 710.355, 725.771, 743.928, 764.257, 787.117, 812.567", \
+            "688.235, 692.353, 698.227, 706.065, 716.31, 729.198, 744.607, 762.762, 783.099, 805.969, 831.413", \
+            "748.59, 752.718, 758.587, 766.441, 776.68, 789.558, 804.978, 823.139, 843.475, 866.339, 891.785", \
+            "913.2, 917.322, 923.204, 931.05, 941.296, 954.177, 969.592, 987.754, 1008.09, 1030.96, 1056.4", \
+            "1338.48, 1342.6, 1348.48, 1356.34, 1366.59, 1379.47, 1394.9, 1413.06, 1433.41, 1456.28, 1481.73", \
+            "2160.69, 2165.13, 2171.55, 2180.24, 2191.72, 2206.27, 2223.75, 2244.28, 2267.12, 2292.51, 2320.41", \
+            "3350.34, 3355.41, 3362.85, 3373.14, 3387.14, 3405.54, 3428.61, 3456.88, 3489.43, 3526.29, 3566.87", \
+            "5093.8, 5098.88, 5106.34, 5116.68, 5130.78, 5149.4, 5172.99, 5202.55, 5237.93, 5280.53, 5331.36", \
+            "7897.64, 7902.74, 7910.27, 7920.73, 7935.02, 7953.93, 7977.93, 8008.02, 8044.07, 8087.51, 8139.54" \
           );
         }
         rise_transition (ostrack_del_11x11) {
@@ -235,17 +235,17 @@ library ("ostrack_t272__tt_027C_1v80_l0v40") {
             "0.0005, 0.000792, 0.00126, 0.00199, 0.00315, 0.005, 0.00792, 0.0126, 0.0199, 0.0315, 0.05" \
           );
           values ( \
-            "24.6251, 25.4336, 26.6683, 28.2107, 30.249, 33.071, 37.1343, 43.2198, 52.699, 68.2242, 94.1281", \
-            "24.6183, 25.4375, 26.671, 28.2075, 30.2457, 33.0672, 37.1334, 43.2411, 52.7043, 68.2256, 94.1212", \
-            "24.6737, 25.5249, 26.6314, 28.1963, 30.2741, 33.0864, 37.0945, 43.2604, 52.6974, 68.2232, 94.1223", \
-            "24.5883, 25.4645, 26.6773, 28.1922, 30.2303, 33.0654, 37.1259, 43.2232, 52.6999, 68.227, 94.1259", \
-            "24.6591, 25.5011, 26.5981, 28.1468, 30.2432, 33.0863, 37.1072, 43.2566, 52.7016, 68.2249, 94.1228", \
-            "24.0171, 24.854, 26.0479, 27.6333, 29.7018, 32.5616, 36.6368, 42.8262, 52.3848, 67.9944, 93.9041", \
-            "36.1058, 37.4165, 39.2388, 41.3251, 43.9523, 47.0708, 51.1857, 57.0417, 65.6576, 78.9748, 101.248", \
-            "67.3343, 70.7262, 75.6149, 82.21, 90.7774, 101.567, 114.765, 131.731, 154.202, 186.046, 230.23", \
-            "140.568, 144.174, 150.071, 159.396, 173.949, 195.874, 227.252, 271.345, 331.025, 413.73, 521.301", \
-            "415.632, 419.144, 424.934, 434.337, 450.138, 477.066, 522.135, 596.579, 711.456, 881.628, 1066.88", \
-            "1696.93, 1698.28, 1700.32, 1703.24, 1707.3, 1712.43, 1717.86, 1722.11, 1722.85, 1716.28, 1691.19" \
+            "11.93, 12.413, 13.2465, 14.5372, 16.5327, 19.6384, 24.7049, 33.2148, 47.1707, 70.2653, 107.543", \
+            "11.9319, 12.4443, 13.2847, 14.5529, 16.4933, 19.6336, 24.7064, 33.2335, 47.1765, 70.2592, 107.546", \
+            "11.914, 12.4399, 13.2814, 14.5534, 16.5064, 19.634, 24.7112, 33.2301, 47.1855, 70.2581, 107.551", \
+            "11.9309, 12.4437, 13.2842, 14.5544, 16.4952, 19.6331, 24.7053, 33.2331, 47.1774, 70.2634, 107.542", \
+            "11.8635, 12.437, 13.2746, 14.5426, 16.5314, 19.6258, 24.7091, 33.2112, 47.1877, 70.2556, 107.537", \
+            "12.2006, 12.6975, 13.4818, 14.7131, 16.6234, 19.6769, 24.6935, 33.1734, 47.086, 70.0899, 107.13", \
+            "28.2306, 29.5706, 31.3436, 33.8002, 37.3835, 42.6819, 50.7396, 63.001, 80.7571, 105.085, 135.38", \
+            "59.9345, 63.8646, 69.5737, 77.4789, 88.4556, 103.897, 125.8, 157.757, 202.226, 261.262, 329.315", \
+            "159.636, 166.104, 176.631, 193.147, 219, 258.601, 316.974, 401.547, 515.504, 660.562, 807.779", \
+            "1044.82, 1050.51, 1059.63, 1073.87, 1096.51, 1132.71, 1189.87, 1279.58, 1407.16, 1553.07, 1576.51", \
+            "790.317, 791.531, 793.379, 796.017, 799.593, 803.909, 807.787, 808.311, 799.63, 772.993, 721.621" \
           );
         }
         fall_transition (ostrack_del_11x11) {
@@ -256,17 +256,17 @@ library ("ostrack_t272__tt_027C_1v80_l0v40") {
             "0.0005, 0.000792, 0.00126, 0.00199, 0.00315, 0.005, 0.00792, 0.0126, 0.0199, 0.0315, 0.05" \
           );
           values ( \
-            "59.1696, 60.2851, 61.7949, 63.5621, 65.3983, 67.1532, 68.5441, 69.7571, 70.776, 71.974, 73.5324", \
-            "59.1572, 60.3078, 61.7968, 63.5596, 65.3994, 67.1328, 68.5855, 69.7648, 70.8072, 71.9826, 73.5326", \
-            "59.1827, 60.2899, 61.771, 63.538, 65.4162, 67.1287, 68.5716, 69.7546, 70.7657, 71.9793, 73.5439", \
-            "59.1869, 60.2947, 61.7953, 63.5749, 65.4143, 67.1608, 68.5545, 69.7527, 70.8164, 71.9939, 73.552", \
-            "59.199, 60.2974, 61.8219, 63.5498, 65.3985, 67.172, 68.5749, 69.7744, 70.8172, 71.9613, 73.5549", \
-            "59.1806, 60.2906, 61.796, 63.5777, 65.4213, 67.1632, 68.5902, 69.7576, 70.7871, 72.0038, 73.5438", \
-            "59.2508, 60.358, 61.8598, 63.6289, 65.4773, 67.2219, 68.612, 69.7724, 70.8403, 72.0224, 73.5815", \
-            "69.8106, 70.9, 72.3881, 74.0895, 75.8555, 77.3697, 78.2676, 78.5931, 78.6131, 78.7129, 79.2839", \
-            "176.488, 176.377, 176.348, 176.549, 177.07, 177.589, 177.027, 173.533, 165.926, 154.389, 141.378", \
-            "364.472, 364.006, 363.663, 363.944, 365.966, 371.738, 383.629, 403.351, 429.083, 456.004, 473.508", \
-            "403.7, 403.329, 403.121, 403.633, 406.111, 412.938, 427.512, 453.768, 493.72, 550.029, 625.132" \
+            "66.598, 68.2992, 70.7739, 74.084, 78.3356, 83.501, 89.3441, 95.8961, 102.79, 110.2, 118.204", \
+            "66.618, 68.2829, 70.7808, 74.1012, 78.3669, 83.5211, 89.3872, 95.9122, 102.804, 110.194, 118.208", \
+            "66.6442, 68.338, 70.8172, 74.1144, 78.3794, 83.5375, 89.3992, 95.9303, 102.82, 110.232, 118.223", \
+            "66.6673, 68.33, 70.8238, 74.1496, 78.3899, 83.5578, 89.4164, 95.9387, 102.835, 110.24, 118.233", \
+            "66.6839, 68.3663, 70.8496, 74.1681, 78.4156, 83.5774, 89.4199, 95.9429, 102.85, 110.248, 118.239", \
+            "66.6709, 68.4012, 70.8531, 74.1645, 78.4192, 83.5769, 89.447, 95.9472, 102.85, 110.232, 118.233", \
+            "66.7566, 68.4855, 70.9333, 74.2314, 78.4893, 83.6376, 89.51, 95.9793, 102.871, 110.276, 118.245", \
+            "82.4968, 83.9605, 86.1896, 89.288, 93.3883, 98.4019, 104.057, 110.166, 116.425, 122.986, 129.93", \
+            "110.606, 112.352, 115.238, 119.676, 126.099, 134.712, 145.2, 157.036, 168.882, 179.987, 189.669", \
+            "111.944, 113.842, 117.039, 121.989, 129.372, 139.774, 153.441, 170.891, 191.868, 216.752, 245.003", \
+            "115.585, 117.471, 120.614, 125.516, 132.909, 143.364, 157.173, 174.905, 196.467, 222.743, 254.649" \
           );
         }
       }

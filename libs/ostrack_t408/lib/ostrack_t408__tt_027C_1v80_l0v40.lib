@@ -3,8 +3,8 @@
  * tool char.py b2ff3373c3dfc1aa30c9cdecfc62fd747be3d6747463e8ad2801936f3f285be9
  * tool pdk d48df3a7568d854fc55435a1f9ec4350e747614d2a243bb877e91f20e39931d2
  * tool spice.py bc3e2ec33ed5c63c897ddf628044e5a4d960f7d99f3d5b62bc80ef58d87c74ee
- * cell ostrack_t408__lssa_1 spec d21c56a1504539a61c4b8e8865f6d15ecab4e4d7c185d3cd674f205817a67857 pex 65c54f07736d2785a23082c85fd099ec851ce1660225a7a603dc8aaec9c4ba18
- * all 71752f2328b188816a477af1f676b1961641b762aa4c11a3c8ae5296d7c53ac0
+ * cell ostrack_t408__lssa_1 spec f4895f02d83925552c26e69e9605059cde730ce42b7cf43c905d06312e48b168 pex bdbc5c1a88c399ad61e7c0270a58462e779242284b488897f7345c9774825976
+ * all bf85999cf02546bb9daa2e21ae7d92db53c7b6db25f2c87816dc737a05abe1a7
  */
 /* ostrack NLDM library, characterised with ngspice by ostrack.char
  * corner tt_027C_1v80_l0v40: models combined/sky130.lib.spice section tt, 27 C, VPWR 1.8 V, VDDL 0.4 V
@@ -82,16 +82,16 @@ library ("ostrack_t408__tt_027C_1v80_l0v40") {
     );
   }
   cell ("ostrack_t408__lssa_1") {
-    area : 82.5792;
-    cell_leakage_power : 0.076701;
+    area : 86.3328;
+    cell_leakage_power : 0.0198784;
     is_level_shifter : true;
     level_shifter_type : "LH";
     leakage_power () {
-      value : 0.11352;
+      value : 0.0292734;
       when : "!A";
     }
     leakage_power () {
-      value : 0.0398821;
+      value : 0.0104834;
       when : "A";
     }
     pg_pin ("VDDL") {
@@ -120,9 +120,9 @@ library ("ostrack_t408__tt_027C_1v80_l0v40") {
     }
     pin ("A") {
       direction : input;
-      capacitance : 0.017505;
-      rise_capacitance : 0.0190826;
-      fall_capacitance : 0.0159275;
+      capacitance : 0.0234882;
+      rise_capacitance : 0.0244718;
+      fall_capacitance : 0.0225047;
       max_transition : 50000;
       related_power_pin : "VDDL";
       related_ground_pin : "VGND";
@@ -146,17 +146,17 @@ library ("ostrack_t408__tt_027C_1v80_l0v40") {
             "0.0005, 0.000792, 0.00126, 0.00199, 0.00315, 0.005, 0.00792, 0.0126, 0.0199, 0.0315, 0.05" \
           );
           values ( \
-            "0.0495914, 0.0500608, 0.050813, 0.0519905, 0.0538615, 0.0568537, 0.0615781, 0.0691596, 0.0809887, 0.0997928, 0.129742", \
-            "0.0495868, 0.0500543, 0.0508085, 0.051987, 0.0538581, 0.0568485, 0.0615726, 0.0691548, 0.080987, 0.0997851, 0.129735", \
-            "0.0495677, 0.0500351, 0.0507906, 0.0519637, 0.0538385, 0.0568287, 0.0615538, 0.0691329, 0.0809637, 0.0997677, 0.129714", \
-            "0.049522, 0.0499913, 0.0507436, 0.0519211, 0.053792, 0.0567842, 0.0615087, 0.0690901, 0.0809192, 0.0997209, 0.129671", \
-            "0.0493452, 0.0498145, 0.0505667, 0.0517442, 0.0536152, 0.0566074, 0.0613318, 0.0689133, 0.0807421, 0.0995441, 0.129491", \
-            "0.0487114, 0.0491807, 0.0499344, 0.0511109, 0.0529841, 0.0559738, 0.0606988, 0.0682806, 0.0801124, 0.0989159, 0.128862", \
-            "0.0486434, 0.049097, 0.0498295, 0.0509804, 0.0528192, 0.0557786, 0.0604689, 0.0680162, 0.0798032, 0.0985645, 0.128472", \
-            "0.0525232, 0.0528923, 0.0535091, 0.0545272, 0.0562233, 0.0590248, 0.0635555, 0.0709337, 0.0825557, 0.101131, 0.130869", \
-            "0.0740903, 0.0742362, 0.0745234, 0.0750785, 0.0761598, 0.0782204, 0.0819476, 0.0885039, 0.0993534, 0.117186, 0.146224", \
-            "0.147639, 0.147628, 0.147633, 0.14769, 0.147898, 0.148504, 0.150024, 0.153511, 0.160571, 0.174055, 0.198736", \
-            "0.334453, 0.334382, 0.334276, 0.33413, 0.333945, 0.333767, 0.33376, 0.334383, 0.336709, 0.343183, 0.358658" \
+            "0.0847876, 0.0852648, 0.0860399, 0.0872371, 0.089133, 0.0921544, 0.0969159, 0.104527, 0.116389, 0.135206, 0.165215", \
+            "0.0847857, 0.0852698, 0.086031, 0.0872289, 0.0891339, 0.0921462, 0.0969096, 0.104523, 0.116377, 0.135198, 0.165204", \
+            "0.0847602, 0.0852361, 0.0860061, 0.0872026, 0.0890992, 0.0921227, 0.096884, 0.104497, 0.116351, 0.135174, 0.165178", \
+            "0.0846695, 0.0851514, 0.0859236, 0.087122, 0.0890236, 0.0920445, 0.0968008, 0.104411, 0.11627, 0.135091, 0.165097", \
+            "0.0845936, 0.0850695, 0.0858432, 0.0870359, 0.0889362, 0.0919596, 0.0967176, 0.10433, 0.116185, 0.13501, 0.165013", \
+            "0.0822468, 0.0827283, 0.083496, 0.0846851, 0.0865766, 0.0895959, 0.0943404, 0.101946, 0.113793, 0.132604, 0.162616", \
+            "0.0762801, 0.0767425, 0.0774954, 0.0786697, 0.0805418, 0.0835359, 0.0882652, 0.095853, 0.107687, 0.126487, 0.156472", \
+            "0.0727156, 0.0731387, 0.0738319, 0.0749407, 0.0767359, 0.0796437, 0.0842794, 0.0917634, 0.103491, 0.122182, 0.152055", \
+            "0.0800061, 0.0802007, 0.0805625, 0.0812233, 0.082446, 0.0846695, 0.088554, 0.0952451, 0.106197, 0.124152, 0.153316", \
+            "0.156589, 0.156551, 0.156506, 0.156472, 0.156504, 0.156764, 0.157647, 0.160074, 0.165735, 0.177809, 0.201305", \
+            "0.299511, 0.299472, 0.29943, 0.29941, 0.299489, 0.299867, 0.301002, 0.303887, 0.310184, 0.322845, 0.346427" \
           );
         }
         fall_power (ostrack_pwr_11x11) {
@@ -167,17 +167,17 @@ library ("ostrack_t408__tt_027C_1v80_l0v40") {
             "0.0005, 0.000792, 0.00126, 0.00199, 0.00315, 0.005, 0.00792, 0.0126, 0.0199, 0.0315, 0.05" \
           );
           values ( \
-            "0.0657687, 0.0652067, 0.0643239, 0.0629845, 0.0609115, 0.0576852, 0.0526959, 0.0448212, 0.0326708, 0.0135157, -0.0168531", \
-            "0.0657252, 0.0651599, 0.0642789, 0.0629396, 0.0608669, 0.0576418, 0.0526509, 0.0447751, 0.0326237, 0.0134697, -0.0168956", \
-            "0.065634, 0.0650715, 0.0641879, 0.0628477, 0.0607754, 0.0575507, 0.0525605, 0.044684, 0.0325331, 0.013379, -0.0169885", \
-            "0.0654793, 0.0649144, 0.0640324, 0.0626922, 0.0606204, 0.0573944, 0.0524051, 0.0445275, 0.0323765, 0.0132224, -0.0171442", \
-            "0.065291, 0.0647272, 0.0638451, 0.0625049, 0.060433, 0.0572081, 0.0522176, 0.0443418, 0.0321907, 0.013035, -0.0173331", \
-            "0.0651245, 0.0645608, 0.0636785, 0.0623382, 0.0602651, 0.0570398, 0.0520508, 0.0441739, 0.0320226, 0.0128671, -0.0174999", \
-            "0.0650565, 0.0644917, 0.0636094, 0.0622689, 0.0601959, 0.0569703, 0.0519806, 0.0441039, 0.0319522, 0.0127964, -0.0175714", \
-            "0.0676354, 0.0670499, 0.0661372, 0.0647566, 0.0626333, 0.0593479, 0.0542895, 0.0463325, 0.0340862, 0.0148134, -0.0157", \
-            "0.0833407, 0.0826272, 0.0815104, 0.0798268, 0.077272, 0.0734224, 0.0677049, 0.0590382, 0.0460949, 0.0261371, -0.00506961", \
-            "0.119896, 0.11914, 0.117941, 0.116097, 0.113229, 0.108788, 0.102052, 0.0917914, 0.0767229, 0.0542628, 0.0204923", \
-            "0.191526, 0.190785, 0.189607, 0.187796, 0.184972, 0.180585, 0.173896, 0.163612, 0.148295, 0.125069, 0.089614" \
+            "0.117026, 0.116463, 0.115589, 0.114252, 0.112171, 0.10893, 0.103926, 0.0960334, 0.0838817, 0.0647589, 0.0344654", \
+            "0.116894, 0.116336, 0.115455, 0.114119, 0.112037, 0.108804, 0.103794, 0.0959088, 0.0837552, 0.0646318, 0.034339", \
+            "0.116738, 0.116177, 0.115302, 0.113961, 0.111885, 0.108644, 0.103641, 0.0957503, 0.0836024, 0.0644782, 0.0341868", \
+            "0.116594, 0.116034, 0.115158, 0.113819, 0.111743, 0.108504, 0.103499, 0.0956083, 0.0834628, 0.0643413, 0.0340447", \
+            "0.1165, 0.115944, 0.115065, 0.113727, 0.111652, 0.108413, 0.103409, 0.0955208, 0.0833727, 0.0642514, 0.0339598", \
+            "0.116525, 0.115968, 0.115094, 0.113754, 0.11168, 0.108445, 0.103439, 0.0955541, 0.0834069, 0.0642895, 0.0339976", \
+            "0.116801, 0.116244, 0.115369, 0.114033, 0.111959, 0.108725, 0.103723, 0.0958395, 0.0836963, 0.0645799, 0.0342922", \
+            "0.11765, 0.117076, 0.11617, 0.114797, 0.112673, 0.109379, 0.104312, 0.0963546, 0.0841371, 0.0649401, 0.0345634", \
+            "0.120511, 0.119895, 0.118927, 0.117457, 0.115194, 0.111711, 0.10641, 0.0981857, 0.0856927, 0.0662264, 0.0356011", \
+            "0.126112, 0.125491, 0.124514, 0.123027, 0.120733, 0.117194, 0.111794, 0.103406, 0.0906713, 0.0708786, 0.0398564", \
+            "0.141472, 0.140844, 0.139858, 0.138359, 0.136047, 0.132485, 0.127055, 0.118628, 0.105839, 0.0859598, 0.0547905" \
           );
         }
       }
@@ -193,17 +193,17 @@ library ("ostrack_t408__tt_027C_1v80_l0v40") {
             "0.0005, 0.000792, 0.00126, 0.00199, 0.00315, 0.005, 0.00792, 0.0126, 0.0199, 0.0315, 0.05" \
           );
           values ( \
-            "156.442, 158.65, 161.754, 165.814, 171.002, 177.499, 185.433, 195.321, 207.624, 223.922, 246.728", \
-            "161.451, 163.642, 166.767, 170.838, 176.021, 182.511, 190.446, 200.33, 212.636, 228.914, 251.72", \
-            "173.881, 176.084, 179.214, 183.271, 188.464, 194.958, 202.893, 212.772, 225.076, 241.361, 264.169", \
-            "205.535, 207.729, 210.839, 214.899, 220.086, 226.582, 234.516, 244.402, 256.704, 272.985, 295.792", \
-            "284.069, 286.282, 289.381, 293.438, 298.623, 305.117, 313.047, 322.933, 335.232, 351.513, 374.317", \
-            "478.772, 480.959, 484.004, 487.979, 493.069, 499.458, 507.289, 517.083, 529.31, 545.538, 568.312", \
-            "950.862, 954.031, 958.479, 964.31, 971.702, 980.857, 991.754, 1004.84, 1020.34, 1039.61, 1064.5", \
-            "1842.11, 1847.22, 1854.76, 1865.23, 1879.49, 1898.23, 1921.74, 1951.07, 1986.61, 2031.12, 2088.46", \
-            "3450.97, 3456.76, 3465.76, 3479.14, 3498.94, 3527.5, 3567.1, 3621.35, 3692.44, 3786.78, 3913.09", \
-            "6178.62, 6184.27, 6193.31, 6207.41, 6229.67, 6264.61, 6317.86, 6398.33, 6514.17, 6681.59, 6921.83", \
-            "11185.8, 11191.7, 11201.3, 11216.2, 11239.9, 11277.4, 11335.8, 11427, 11560.3, 11741.4, 11960.5" \
+            "92.1762, 93.2898, 94.8666, 96.9943, 99.8665, 103.75, 109.019, 116.519, 127.373, 144.02, 170.198", \
+            "97.2781, 98.3869, 99.9602, 102.089, 104.966, 108.849, 114.118, 121.617, 132.47, 149.115, 175.306", \
+            "109.962, 111.065, 112.641, 114.769, 117.648, 121.531, 126.798, 134.297, 145.149, 161.8, 187.988", \
+            "142.052, 143.173, 144.744, 146.873, 149.745, 153.629, 158.898, 166.396, 177.252, 193.9, 220.097", \
+            "223.129, 224.237, 225.818, 227.945, 230.821, 234.703, 239.971, 247.466, 258.316, 274.968, 301.153", \
+            "426.546, 427.673, 429.27, 431.402, 434.285, 438.168, 443.429, 450.915, 461.729, 478.345, 504.475", \
+            "875.955, 878.522, 882.133, 886.958, 893.335, 901.669, 912.466, 926.881, 946.059, 972.351, 1007.95", \
+            "1724.26, 1729.45, 1737.08, 1747.68, 1762.29, 1782.03, 1808.21, 1843.63, 1890.92, 1955.47, 2041.99", \
+            "3275.62, 3283.56, 3295.91, 3314.33, 3341.82, 3382.22, 3440, 3522.84, 3637.21, 3795.17, 4006.24", \
+            "6675.78, 6685.08, 6699.95, 6723.04, 6759.46, 6816.8, 6905.16, 7040.68, 7236.99, 7516.02, 7892.1", \
+            "14605.8, 14612.3, 14622.6, 14638.3, 14662.3, 14698.5, 14751, 14825.4, 14922.2, 15041.2, 15174.2" \
           );
         }
         cell_fall (ostrack_del_11x11) {
@@ -214,17 +214,17 @@ library ("ostrack_t408__tt_027C_1v80_l0v40") {
             "0.0005, 0.000792, 0.00126, 0.00199, 0.00315, 0.005, 0.00792, 0.0126, 0.0199, 0.0315, 0.05" \
           );
           values ( \
-            "914.825, 918.353, 923.449, 930.117, 938.69, 949.147, 961.071, 974.31, 988.428, 1003.56, 1019.62", \
-            "917.434, 920.983, 926.101, 932.658, 941.23, 951.619, 963.639, 976.98, 991.106, 1006.2, 1022.19", \
-            "925.946, 929.528, 934.592, 941.314, 949.855, 960.316, 972.218, 985.533, 999.652, 1014.74, 1030.76", \
-            "948.639, 952.219, 957.289, 963.984, 972.555, 982.965, 994.907, 1008.24, 1022.38, 1037.44, 1053.47", \
-            "1010.6, 1014.18, 1019.24, 1025.94, 1034.52, 1044.92, 1056.86, 1070.19, 1084.34, 1099.41, 1115.42", \
-            "1174.79, 1178.36, 1183.44, 1190.13, 1198.7, 1209.13, 1221.06, 1234.39, 1248.53, 1263.61, 1279.62", \
-            "1596.56, 1600.14, 1605.21, 1611.91, 1620.5, 1630.92, 1642.85, 1656.18, 1670.33, 1685.4, 1701.43", \
-            "2452.89, 2456.72, 2462.19, 2469.51, 2478.95, 2490.48, 2503.67, 2518.32, 2533.69, 2549.89, 2566.91", \
-            "3676.7, 3680.9, 3687.4, 3696.91, 3710.61, 3729.39, 3753.2, 3781.4, 3811.09, 3840.76, 3869.44", \
-            "4901.93, 4906.77, 4914.44, 4926.14, 4943.91, 4970.05, 5006.52, 5056.04, 5119.19, 5198.64, 5294.72", \
-            "5834.53, 5839.41, 5847.16, 5859.04, 5877.21, 5904.2, 5942.24, 5994.42, 6061.74, 6147.97, 6256.67" \
+            "718.568, 722.381, 727.85, 735.266, 745.11, 757.531, 772.686, 790.618, 810.772, 833.62, 859.04", \
+            "715.488, 719.279, 724.595, 732.157, 741.798, 754.475, 769.491, 787.541, 807.739, 830.462, 855.913", \
+            "717.106, 720.892, 726.39, 733.828, 743.628, 756.1, 771.244, 789.186, 809.36, 832.15, 857.606", \
+            "735.61, 739.396, 744.886, 752.31, 762.129, 774.623, 789.738, 807.677, 827.898, 850.686, 876.103", \
+            "795.519, 799.321, 804.8, 812.221, 822.055, 834.535, 849.669, 867.601, 887.816, 910.602, 936.037", \
+            "959.488, 963.291, 968.777, 976.196, 986.022, 998.516, 1013.63, 1031.58, 1051.79, 1074.58, 1100.01", \
+            "1385.2, 1389.01, 1394.49, 1401.91, 1411.73, 1424.23, 1439.35, 1457.3, 1477.52, 1500.31, 1525.74", \
+            "2248.15, 2252.26, 2258.26, 2266.46, 2277.4, 2291.41, 2308.39, 2328.49, 2350.95, 2376.03, 2403.69", \
+            "3511.12, 3515.88, 3522.91, 3532.73, 3546.23, 3564.13, 3586.77, 3614.75, 3647.13, 3683.92, 3724.47", \
+            "5348.56, 5353.32, 5360.38, 5370.24, 5383.82, 5401.9, 5425.01, 5454.14, 5489.18, 5531.51, 5582.17", \
+            "8263.97, 8268.77, 8275.89, 8285.88, 8299.64, 8318.03, 8341.53, 8371.2, 8406.91, 8450.08, 8501.88" \
           );
         }
         rise_transition (ostrack_del_11x11) {
@@ -235,17 +235,17 @@ library ("ostrack_t408__tt_027C_1v80_l0v40") {
             "0.0005, 0.000792, 0.00126, 0.00199, 0.00315, 0.005, 0.00792, 0.0126, 0.0199, 0.0315, 0.05" \
           );
           values ( \
-            "25.3731, 26.1362, 27.1788, 28.5724, 30.5865, 33.3615, 37.361, 43.434, 52.9159, 68.4658, 94.4275", \
-            "25.388, 26.0987, 27.1956, 28.6182, 30.5757, 33.34, 37.3666, 43.4355, 52.9136, 68.4668, 94.4273", \
-            "25.3828, 26.0653, 27.1738, 28.6099, 30.5602, 33.3285, 37.3606, 43.4475, 52.9153, 68.4643, 94.4224", \
-            "25.3761, 26.1264, 27.1811, 28.5805, 30.5879, 33.3545, 37.3607, 43.4511, 52.9173, 68.4655, 94.4257", \
-            "25.3512, 26.1214, 27.1566, 28.5469, 30.5665, 33.3484, 37.3448, 43.4547, 52.9068, 68.4601, 94.4224", \
-            "24.6746, 25.4719, 26.5751, 28.0161, 29.9816, 32.8258, 36.8546, 43.0632, 52.5879, 68.2213, 94.1937", \
-            "37.2214, 38.4091, 39.9472, 41.9122, 44.3461, 47.3665, 51.4433, 57.2831, 65.9222, 79.2971, 101.677", \
-            "70.0002, 73.16, 77.7117, 83.9073, 92.0501, 102.402, 115.282, 132.025, 154.349, 186.165, 230.694", \
-            "142.409, 146.069, 152.028, 161.311, 175.693, 197.304, 228.191, 271.698, 330.781, 413.008, 521.607", \
-            "411.54, 415.113, 420.999, 430.553, 446.567, 473.741, 518.977, 593.381, 708.016, 878.628, 1073.13", \
-            "1744.51, 1745.88, 1747.96, 1750.93, 1755.05, 1760.27, 1765.88, 1770.6, 1772.35, 1767.55, 1744.92" \
+            "12.4872, 12.9648, 13.7966, 15.0435, 16.9825, 20.1273, 25.2113, 33.759, 47.7366, 70.8593, 108.214", \
+            "12.4771, 12.9487, 13.7665, 15.0348, 17.0238, 20.1346, 25.2171, 33.7576, 47.7553, 70.8456, 108.212", \
+            "12.4691, 12.9363, 13.7552, 15.0284, 17.0267, 20.1238, 25.2201, 33.7442, 47.7559, 70.8592, 108.217", \
+            "12.4638, 12.9802, 13.7973, 15.0376, 16.9873, 20.1272, 25.2166, 33.7634, 47.733, 70.8591, 108.216", \
+            "12.4394, 12.9566, 13.7752, 15.0166, 17.0235, 20.1284, 25.2205, 33.7524, 47.7504, 70.8396, 108.205", \
+            "12.7178, 13.2171, 13.9779, 15.1673, 17.1037, 20.1525, 25.2032, 33.7104, 47.6465, 70.6864, 107.831", \
+            "29.4863, 30.5623, 32.2646, 34.6704, 38.1849, 43.445, 51.4222, 63.6394, 81.3015, 105.532, 135.926", \
+            "63.5221, 67.1492, 72.5473, 80.0524, 90.707, 105.858, 127.547, 159.27, 203.45, 262.211, 330.784", \
+            "164.678, 171.227, 181.797, 198.25, 223.885, 263.07, 320.844, 404.636, 517.73, 662.281, 813.817", \
+            "1045.95, 1051.69, 1060.89, 1075.27, 1098.17, 1134.88, 1193.02, 1284.68, 1416.62, 1575.8, 1628.15", \
+            "864.543, 865.749, 867.562, 870.108, 873.478, 877.334, 880.228, 878.725, 866.187, 832.508, 769.354" \
           );
         }
         fall_transition (ostrack_del_11x11) {
@@ -256,17 +256,17 @@ library ("ostrack_t408__tt_027C_1v80_l0v40") {
             "0.0005, 0.000792, 0.00126, 0.00199, 0.00315, 0.005, 0.00792, 0.0126, 0.0199, 0.0315, 0.05" \
           );
           values ( \
-            "60.8045, 61.7704, 63.0683, 64.6393, 66.2901, 67.8083, 69.1152, 70.1401, 71.0559, 72.0986, 73.5578", \
-            "60.8021, 61.7639, 63.1102, 64.6521, 66.2683, 67.8282, 69.087, 70.1079, 71.0449, 72.111, 73.5304", \
-            "60.8252, 61.8024, 63.1115, 64.6553, 66.3012, 67.8232, 69.1226, 70.1185, 71.0473, 72.1177, 73.562", \
-            "60.8346, 61.7983, 63.1262, 64.6268, 66.2807, 67.8519, 69.1222, 70.11, 71.0217, 72.1144, 73.5456", \
-            "60.8235, 61.7926, 63.1366, 64.6507, 66.3038, 67.8361, 69.1066, 70.1347, 71.0409, 72.1046, 73.5698", \
-            "60.8194, 61.8265, 63.1406, 64.6392, 66.3263, 67.8482, 69.1388, 70.1595, 71.077, 72.1066, 73.5659", \
-            "60.8851, 61.8566, 63.1656, 64.6777, 66.3317, 67.8765, 69.1736, 70.1792, 71.058, 72.1435, 73.5337", \
-            "70.6941, 71.6534, 72.9143, 74.4366, 75.9708, 77.2296, 77.9788, 78.2254, 78.1777, 78.2373, 78.7535", \
-            "178.541, 178.454, 178.457, 178.636, 179.042, 179.34, 178.449, 174.57, 166.549, 154.578, 141.106", \
-            "360.9, 360.639, 360.591, 361.272, 363.793, 370.133, 382.608, 402.997, 429.684, 458.138, 477.849", \
-            "398.761, 398.572, 398.623, 399.474, 402.352, 409.557, 424.336, 450.468, 489.937, 545.424, 619.397" \
+            "68.9966, 70.5976, 72.8697, 75.9756, 79.9802, 84.8921, 90.5884, 96.9228, 103.661, 110.931, 118.826", \
+            "69.0464, 70.6224, 72.911, 75.9835, 80.017, 84.952, 90.6047, 96.9105, 103.669, 110.956, 118.839", \
+            "69.0947, 70.6563, 72.9428, 76.0315, 80.0582, 84.9414, 90.6235, 96.9457, 103.677, 110.969, 118.842", \
+            "69.1013, 70.6894, 72.9755, 76.0417, 80.0549, 84.9758, 90.6472, 96.9543, 103.709, 110.985, 118.843", \
+            "69.1481, 70.6906, 72.9937, 76.0583, 80.103, 84.9883, 90.6714, 96.9969, 103.726, 110.995, 118.855", \
+            "69.1158, 70.712, 72.998, 76.0575, 80.0789, 85.0175, 90.658, 96.9964, 103.724, 111.002, 118.85", \
+            "69.149, 70.7287, 73.0307, 76.0955, 80.1247, 85.0256, 90.689, 96.9935, 103.743, 110.999, 118.887", \
+            "83.8707, 85.2461, 87.3433, 90.24, 94.1258, 98.8654, 104.257, 110.143, 116.223, 122.669, 129.564", \
+            "112.61, 114.421, 117.338, 121.72, 128.034, 136.486, 146.811, 158.475, 170.18, 181.104, 190.525", \
+            "113.798, 115.788, 118.965, 123.876, 131.084, 141.254, 154.638, 171.848, 192.644, 217.51, 246.033", \
+            "117.647, 119.589, 122.73, 127.581, 134.802, 145, 158.529, 175.984, 197.255, 223.287, 254.959" \
           );
         }
       }

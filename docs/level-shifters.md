@@ -92,13 +92,15 @@ gives 100 uA/um. Every contention in the shifter is ~1000x more lopsided than in
 Target: pass the rail-to-rail bench at 0.4 V -> 1.8 V in all three of the paper's corners, with the
 static power at the tens-of-pW level. One line per sizing decision (also in the CDL comments):
 
-- **MN1 nfet_01v8_lvt 6 x 1.0/0.15**: lvt for ~10x the sub-threshold current of rvt; 6 um is the
-  smallest that converts at the slow-n -25 C corner (4 um fails there).
-- **MN2 nfet_01v8_lvt 2 x 1.0/0.15**: smaller than MN1 because its gate is the load of the slow VDDL
-  inverter; the fall is finished by the left boost.
-- **MNI (input inverter n) nfet_01v8_lvt 4 x 1.0/0.15**: at the slow-n -25 C corner the lvt nfet gives
-  0.15 nA/um at 0.4 V; 4 um pulls AN down within ~1-2 us there. At 125 C it must also beat MPI's off
-  current (13 nA/um at the fast-p hot corner).
+- **MN1 nfet_01v8_lvt 3 x 1.0/0.6**, **MN2 1 x 1.0/0.6**, **MNI (input inverter n) 3 x 1.0/0.6**:
+  lvt for the sub-threshold current, and **L = 0.6 um, not the minimum**. The kit's lvt nFET has a
+  strong reverse short-channel effect: at V_GS = V_DS = 0.4 V it gives, per um of W, 0.15 nA at
+  L 0.15, 0.34 at L 0.25, 0.99 at L 0.35, 1.65 at L 0.5 and 2.25 nA at L 0.8 at the slow-n -25 C
+  corner (tt 27 C: 11.8 / 13.9 / 25 / 30 / 32 nA; fast-n 125 C about flat; off current unchanged).
+  Per unit of gate area (the load the previous stage sees) L 0.5-0.6 is the optimum. MN2 is the
+  smallest because its gate is the load of the VDDL inverter (MPI, one 1 um finger); MNI must
+  pull AN down against MPI's off current at the fast-p 125 C corner (13 nA/um) and release MN2
+  early at the slow-n corner.
 - **MPI pfet_01v8 (rvt) 1.0/0.15, body VDDL**: rvt, not lvt: pfet_01v8_lvt leaks 4.9 nA/um (fast-p,
   -25 C) to 0.7 uA/um (fast-p, 125 C) at V_GS = 0, more than the nfet can sink at 0.4 V.
 - **MP1, MP2 (limiter diodes) pfet_01v8_hvt 0.42/0.15**: weakest (minimum) diode, hvt to match the
@@ -106,35 +108,51 @@ static power at the tens-of-pW level. One line per sizing decision (also in the 
 - **MP6, MP8 (boost switches) pfet_01v8_hvt 3 x 0.42/0.15**: ~3x the limiter so the boost out-runs
   the limiter once the opposite node falls; hvt like the diodes, because at rest the switch sees
   V_SG = the diode drop set by leakage: a rvt switch beside an hvt diode leaked ~10-50 nW.
-- **MP5, MP7 (boost diodes) pfet_01v8 (rvt) 0.42/0.5**: rvt so the boost lifts its node quickly;
-  L 0.5 limits how hard the other branch's boost clamps the node being discharged (L 0.3 fails the
-  slow-n corner, 0.7 loses fall margin there).
-- **MP3, MP4 (keepers) pfet_01v8 (rvt) 0.42/0.5**: weak keepers, the boosts do the pull-up. rvt
+- **MP5, MP7 (boost diodes) pfet_01v8 (rvt) 0.42/0.3**: rvt so the boost lifts its node quickly;
+  L limits how hard the other branch's boost clamps the node being discharged. With the L 0.6
+  pull-downs 0.3 gives the best slow-n margin (0.25 costs ~25 % tt energy, 0.35-0.4 slows the
+  slow-n fall by 35-75 %).
+- **MP3, MP4 (keepers) pfet_01v8 (rvt) 0.42/0.65**: weak keepers, the boosts do the pull-up. rvt
   because at the slow-p -25 C corner hvt keepers (tried 0.42/1.0) never finished the A-fall at any
-  VDDL; L 0.5 keeps them weak enough for the slow-n -25 C corner.
+  VDDL; L 0.65 keeps them weak enough for the slow-n -25 C corner.
 - **MP9 pfet_01v8_hvt 0.84/0.15**: hvt because at A = 0 it rests at V_GS ~ 0 (an rvt 0.84 um device
   leaked ~0.5 nW at tt); 0.84 um drives the 20-inverter load in a few ns.
 - **MN3 nfet_01v8 0.42/0.15**: minimum rvt (rests at V_GS = 0 when A = 1).
 
-27 devices (separate finger lines, W <= 1.0 um, no nf / m). Gate area (sum of W x L) 3.5 um^2;
-in diffusion columns: 12 nMOS fingers of 1.0 um + MN3, 13 pMOS fingers (4 of them L = 0.5) + MPI in
-its own VDDL nwell, so roughly 7-9 um wide on a double-height 5.44 um row (left to the layout).
+22 devices (separate finger lines, W <= 1.0 um, no nf / m); gate area (sum of W x L) 5.8 um^2;
+the layout is 10.58 x 5.44 um (`docs/shifter-layout.md`).
 
-How the sizes were found: coordinate and random search over these parameters (~200 variants) with
-the ls-bench deck at tt 27 C, slow-n -25 C and fast-n 125 C (and the slow-p -25 C corner at 0.6 V),
-keeping the variants that pass and preferring lower tt energy and slow-n margin.
+The schematic lines carry ad/as/pd/ps (0.2 um x W per side, perimeter 2W + 0.6 um), a junction
+estimate so the pre-layout benches see drain capacitance the layout will have; netgen's kit setup
+ignores these properties.
+
+How the sizes were found, twice. First (L = 0.15 everywhere): coordinate and random search over
+these parameters (~200 variants) with the ls-bench deck at tt 27 C, slow-n -25 C and fast-n
+125 C, keeping the variants that pass and preferring lower tt energy and slow-n margin. That
+sizing passed the slow-n -25 C corner pre-layout with no margin and failed it after extraction
+(next section). Second (2026-12-16): the same bench with a layout-like load model (the
+junction estimate above plus 4 fF of wiring on each internal node, calibrated so the old sizing
+failed as its PEX netlist did), random search over ~1000 variants (pull-down W and L 0.25-0.7,
+limiter, boost and keeper flavour / W / L, MPI width), then a local search restricted to what the
+floorplan takes (one MPI finger, hvt on the left strips, rvt on the right ones). The pick has
+the slow-n -25 C delay (worst of rise and fall) at 1.6 us of the 5 us half period in that model,
+the lowest static power of the near-best (17 pW at tt) and passes with 0 and 6 fF of wiring
+too. Designs with rvt limiters / boost switches or a 2-3 um MPI reached 1.2 us but need a
+different floorplan (MP8 shares its diffusion with the hvt MP9).
 
 Results at a glance (full tables and current numbers in `reports/level-shifters.md`): at 0.4 V
-lssa_1 passes the paper's three corners; tt: delay 0.33 us (rise 0.11, fall 0.55), 68 fJ per
-transition, 120 / 46 pW static (A = 0 / 1). The slow-n -25 C corner is the limit: delay 2.9 us of
-the 5 us half period and minimum VDDL 0.400 V there, i.e. **no margin at 0.4 V** in that corner
-(tt: 0.24 V, fast-n 125 C: 0.05 V). Against the paper: ~10x slower at tt, ~2.5x less energy, similar
-static power; the delay gap is the process (sub-threshold 0.4 V input), see section 2.
-Monte Carlo (local mismatch, 1000 runs each, tt 27 C): all runs pass at 0.3 and 0.4 V; sigma/mu
-of delay 0.13 / 0.12 and of energy 0.19 / 0.03 (paper at 0.3 V: 0.21 and 0.26).
+lssa_1 passes the paper's three corners, pre-layout and extracted on both templates.
+Pre-layout, tt: delay 0.38 us (rise 0.13, fall 0.62), 98 fJ per transition, 23 / 10 pW static
+(A = 0 / 1). Slow-n -25 C: 1.8 us mean, the fall (2.9 us) is the longest of the 5 us half period;
+extracted, 2.1 us (t272) and 1.7 us (t408). Minimum VDDL: tt 0.28 V, slow-n -25 C 0.37 V (the
+first sizing: 0.24 / 0.40 V, i.e. no margin at the slow-n corner), fast-n 125 C 0.10 V. Against
+the paper: ~12x slower at tt, ~1.8x less energy, lower static power; the delay gap is the process
+(sub-threshold 0.4 V input), see section 2. Monte Carlo (local mismatch, 1000 runs each, tt 27 C):
+0.4 V all pass, sigma/mu of delay 0.12 and of energy 0.07; 0.3 V (20 mV above the tt minimum)
+991 of 1000 pass, sigma/mu 0.20 and 0.29 (paper at 0.3 V: 0.21 and 0.26).
 Plain DCVS (lsdcvs_1) needs 0.55 V (tt) / 0.68 V (slow-n -25 C); at 0.6 V it takes 224 fJ against
-72 fJ for lssa_1. The paper mapping (lssa_paper) needs 0.42 / 0.59 V but is the most frugal where it
-works (55 fJ at 0.6 V): lssa_1 pays ~30 % energy for converting at 0.4 V.
+108 fJ for lssa_1. The paper mapping (lssa_paper) needs 0.42 / 0.59 V but is the most frugal where it
+works (55 fJ at 0.6 V): lssa_1 pays ~2x energy for converting at 0.4 V in every corner.
 
 ### Corners: the kit's section names
 The paper's worst case is slow n / fast p at -25 C. In this kit that is the model section **fs**,
@@ -155,19 +173,19 @@ See the header of `ostrack/lsbench.py` and the report. In short: 100 kHz, 1 ns e
 inverters of load on a separate supply, accuracy options from the toolchain notes section 8, pass =
 X within 90 % / 10 % of VDDH at the end of every half period in two periods.
 
-## Known problem: extracted lssa_1 misses 100 kHz at fs -25 C (found 2026-12-16)
+## Fixed: extracted lssa_1 missed 100 kHz at fs -25 C (found and fixed 2026-12-16)
 
-`make ls-bench-pex` runs the paper's bench (0.4 V -> 1.8 V, 100 kHz, 20 minimum inverters) on the
-Magic PEX netlists. lssa_1 passes at tt 27 C and sf 125 C on both templates, but at fs -25 C
-(slow n, cold) the t272 layout brings X down only to 0.22 V by the end of the low half period
-(the pass line is 0.18 V; the schematic reaches 0.02 V) and the t408 layout does not switch
-within the half period at all. The sign-off PEX bench (`make pex`) passes these cells because it
-gives the shifters' slow corner 20 ms per vector, not the 5 us half period of the requirement.
+`make ls-bench-pex` runs the paper's bench on the Magic PEX netlists. With the first sizing
+(L = 0.15 pull-downs) lssa_1 passed at tt 27 C and sf 125 C on both templates, but at fs -25 C
+the t272 layout brought X down only to 0.22 V (pass line 0.18 V) and the t408 layout did not
+switch within the half period; the sign-off PEX bench had passed them only because it gave the
+shifters' slow corner 20 ms per vector. Probing the PEX netlist showed why: with A high, AN
+fell only 0.03 V/us (MNI at 0.15 nA/um against ~2.3 fF of wiring plus junctions on AN), so MN2
+never released NL and the latch stayed put. The schematic had neither the wiring nor junction
+capacitance, so it passed with no margin.
 
-The likely cause is capacitance the schematic never had: the schematic cards carry no ad/as/pd/ps,
-so NH (MN1's ten drain fingers, MP1's diode, MN3's gate) has no junction capacitance before layout,
-and NH is pulled up only through the sub-threshold current of the MP1 limiter. In PEX NH carries
-2.3 fF of wiring on top of the junctions. The fix belongs in the sizing (a stronger NH pull-up or
-an lvt MN3, with ad/as estimated in the schematic so the pre-layout benches see the junctions) and
-then in the layout; the sign-off's shifter slow-corner step should then drop to the half period.
-Not done yet: issue 7 stays open.
+The fix is the re-size of section 3 (L = 0.6 um lvt pull-downs: ~11x the current per um at that
+corner) and two layout fixes it needed (`docs/shifter-layout.md`). After it, extracted lssa_1
+passes all three corners on both templates (`reports/level-shifters.md`, PEX tables), and the
+sign-off PEX step (`make pex`) now gives the shifters the 5 us half period of the requirement
+at both its corners (`LS_STEP_S` in `ostrack/verify/pex.py`).

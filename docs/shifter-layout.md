@@ -6,7 +6,7 @@ a `db.Cell`). Checks: `tests/test_shifters_layout.py`. Schematics (the reference
 
 | cell | size (W x H) | sites | area | devices (schematic lines / layout fingers) |
 |---|---|---|---|---|
-| `ostrack_t272__lssa_1` | 10.12 x 5.44 um | 22 x `unithddbl` | 55.1 um^2 | 27 / 38 |
+| `ostrack_t272__lssa_1` | 10.58 x 5.44 um | 23 x `unithddbl` | 57.6 um^2 | 22 / 30 |
 | `ostrack_t272__lsdcvs_1` | 10.58 x 5.44 um | 23 x `unithddbl` | 57.6 um^2 | 17 / 30 |
 
 Both cells are **double height** (two t272 rows, 5.44 um, the kit's `unithddbl` site). For
@@ -25,28 +25,29 @@ substrate.
         VDDL strap (met2, y 4.81..5.05, full width) ---------------------------------
         T-n  MN2 (AN) + MNI (A), one lvt strip; the lvtn band of the row, whole
         channel: n gate bars | AN li1 | VPB bridge (met1) | p gate bars
-        T-p  tapL  MP6(hvt) MP2(hvt)  |  MPI (VDDL island)  |  tapR  MP3+MP5 (rvt, L .5)
+        T-p  tapL  MP6(hvt) MP2(hvt)  |  MPI (VDDL island)  |  tapR  MP3+MP5 (rvt, L .65/.3)
  y=2.72 VPWR rail (met1) ============================================================
-        B-p  MP1(hvt) MP8+MP9(hvt)    |  island n-tap       |  MP4+MP7 (rvt, L .5)
+        B-p  MP1(hvt) MP8+MP9(hvt)    |  island n-tap       |  MP4+MP7 (rvt, L .65/.3)
         channel: n gate bars | p gate bars | NHH / BL met1, NHH met2
         B-n  MN3 (svt, raised) | MN1 (A, lvt); lvtn band with a hole round MN3
  y=0    VGND rail (met1) ============================================================
         |<- left VPWR nwell ->|<-1.27->|<-island->|<-1.27->|<- right VPWR nwell ->|
 ```
 
-`lssa_1` x plan (um, from the left cell edge): left VPWR nwell -0.19 .. 3.665, VDDL island
-4.935 .. 5.975, right VPWR nwell 7.245 .. 10.31; B-p: MP1 0.135..0.815, MP8+MP9 1.085..3.485,
-MP4+MP7 7.475..9.285; T-p: tapL at 0.22, MP6 0.725..2.265, MP2 2.535..3.215, MPI 5.115..5.795,
-tapR at 7.51, MP3+MP5 7.865..9.675; B-n: MN3 2.375..3.055 (raised), MN1 3.325..7.875;
-T-n: MN2+MNI 2.105..7.515. `lsdcvs_1`: left nwell to 5.985, island 7.255..8.295, right nwell
+`lssa_1` x plan (um, from the left cell edge): left VPWR nwell -0.19 .. 4.455, VDDL island
+5.725 .. 6.765, right VPWR nwell 8.035 .. 10.77; B-p: MP1 0.135..0.815, MP8+MP9 1.085..3.485,
+MP4+MP7 8.215..9.975; T-p: tapL at 0.22, MP6 0.575..2.115, MP2 2.385..3.065, MPI 5.905..6.585,
+tapR at 8.3, MP3+MP5 8.68..10.44; B-n: MN3 2.375..3.055 (raised), MN1 3.325..8.855;
+T-n: MN2+MNI 1.505..8.795 (the L = 0.6 um pull-downs: 8 fingers at 0.88 um pitch). `lsdcvs_1`: left nwell to 5.985, island 7.255..8.295, right nwell
 from 9.565; the two L = 4 um pFETs MP1 (B) and MP2 (T) fill the left side.
 (`shifters.INFO[cell name]` holds these numbers after a build.)
 
 Why this floorplan:
 - VPWR in the middle, VGND at both outer edges: the rows above and below bring only
   p-substrate and n rows near the cell's edges, so no neighbour's nwell comes near the island.
-- The p rows carry ~10 um of pFETs plus the island's dead zone; the n rows (23 to 25 fingers)
-  have slack. The width is set by the p rows: 0.135 + left p strips + 0.18 + 1.27 + 1.04
+- The p rows carry ~10 um of pFETs plus the island's dead zone and set the width; the n rows
+  (lssa_1: 8 and 6 fingers of L = 0.6 um at 0.88 um pitch, plus MN3) now come within 0.2 um
+  of it. The width is set by the p rows: 0.135 + left p strips + 0.18 + 1.27 + 1.04
   (island) + 1.27 + 0.18 + right p strips + 0.135.
 - Each half has a channel with **two gate-contact rows**: n gates of a multi-finger device are
   joined by a poly bar (licon row just above the widest n finger, licon.14), p gates by a bar
@@ -124,13 +125,14 @@ widest that splits each total into a finger count of the parity the shared S/D c
 
 | device | model | total W / L (um) | schematic lines | layout fingers |
 |---|---|---|---|---|
-| MN1 | nfet_01v8_lvt | 6.0 / 0.15 | 6 x 1.0 | 10 x 0.6 |
-| MNI | nfet_01v8_lvt | 4.0 / 0.15 | 4 x 1.0 | 8 x 0.5 |
-| MN2 | nfet_01v8_lvt | 2.0 / 0.15 | 2 x 1.0 | 4 x 0.5 (shares the strip with MNI) |
+| MN1 | nfet_01v8_lvt | 3.0 / 0.6 | 3 x 1.0 | 6 x 0.5 |
+| MNI | nfet_01v8_lvt | 3.0 / 0.6 | 3 x 1.0 | 6 x 0.5 |
+| MN2 | nfet_01v8_lvt | 1.0 / 0.6 | 1 x 1.0 | 2 x 0.5 (shares the strip with MNI) |
 | MN3 | nfet_01v8 | 0.42 / 0.15 | 1 | 1 (raised, section 4) |
 | MPI | pfet_01v8 | 1.0 / 0.15 | 1 | 1 x 1.0 (island) |
 | MP1, MP2 | pfet_01v8_hvt | 0.42 / 0.15 | 1 | 1 |
-| MP3, MP4, MP5, MP7 | pfet_01v8 | 0.42 / 0.5 | 1 | 1 |
+| MP3, MP4 | pfet_01v8 | 0.42 / 0.65 | 1 | 1 |
+| MP5, MP7 | pfet_01v8 | 0.42 / 0.3 | 1 | 1 |
 | MP6, MP8 | pfet_01v8_hvt | 1.26 / 0.15 | 3 x 0.42 | 3 x 0.42 |
 | MP9 | pfet_01v8_hvt | 0.84 / 0.15 | 1 x 0.84 | 2 x 0.42 (strip with MP8) |
 
@@ -141,18 +143,21 @@ MP1, MP2 0.42 / 4.0 hvt, MN3 0.42 svt, MPI 1.0: one finger each.
 n band (0.65 um), p fingers at most 0.5 um (the two gate-contact rows of the channel), so
 1.0 um lines become 0.6 or 0.5 um fingers and MP9's 0.84 um two 0.42 um fingers. Total W, L and
 flavours are the schematic's. netgen (sky130A setup: `parallel enable`, `{l critical}`,
-`{w add}`) merges parallel devices of equal L and compares the summed W: layout 38 devices
-merge to 14, schematic 27 to 14, "Circuits match uniquely.", no property errors. That the
+`{w add}`) merges parallel devices of equal L and compares the summed W: layout 30 devices
+merge to 14, schematic 22 to 14, "Circuits match uniquely.", no property errors. That the
 sums are really compared is tested (`test_lvs_sees_a_finger_width`: a schematic with MN1 0.5 um
 narrower fails). **For the circuit owner:** the schematics split fingers so that each draws
-its own mismatch in Monte Carlo; the layout's fingers differ (MN1 10 x 0.6 instead of 6 x 1.0,
-MNI 8 x 0.5, MN2 4 x 0.5, MP9 2 x 0.42; lsdcvs MN1/MN2/MNI 8 x 0.5, MP3 2 x 0.42). For MC that
+its own mismatch in Monte Carlo; the layout's fingers differ (MN1 6 x 0.5 instead of 3 x 1.0,
+MNI 6 x 0.5, MN2 2 x 0.5, MP9 2 x 0.42; lsdcvs MN1/MN2/MNI 8 x 0.5, MP3 2 x 0.42). For MC that
 matches the layout, write those lines (LVS passes either way).
 
 Changing sizes: edit `SIZES` (and the schematic). The builders place everything from the
 finger counts; checked by building and DRC-ing variants (MN1 4 or 8 um, MNI 3 um, MN2 3 um,
 MP3/MP4 L 0.8, MP6/MP8 2.1 um, MPI 0.84 um, lsdcvs MP1/MP2 L 2 um, MN1/MN2 6 um: all DRC clean,
-some wider). What the floorplan cannot take stops with a message naming the devices, e.g.
+some wider; the 2026-12-16 re-size to L = 0.6 um pull-downs and L 0.65 / 0.3 keepers / boost
+diodes went through unchanged except two fixes: the li1 strap from a diode's S/D column to its
+gate pad is now as tall as the pad (L 0.3 left a 0.12 um notch, li.3), and a single NL drain
+column gets no met1 trunk (a lone mcon pad failed met1.6)). What the floorplan cannot take stops with a message naming the devices, e.g.
 MP9 with an odd finger count (MP8 | MP9 share S/D columns), MP1/MP2/MP3-7 with more than one
 finger, MPI over 1.0 um, or p fingers wider than the channel allows.
 

@@ -66,33 +66,33 @@ hand-written schematics renamed).
 | item | value |
 |---|---|
 | result | **PASS** |
-| die / core area | 2020.0 / 1541.5 um2 |
-| cell area without fill (after placement) | 573.0 um2 |
-| utilisation (after placement / after route, incl. repair buffers) | 37.2 % / 46.5 % |
-| wire length (detailed route) | 905 um |
-| worst setup slack (virtual clock 40000.0 ns) | -2744.8 ns |
+| die / core area | 2029.5 / 1541.5 um2 |
+| cell area without fill (after placement) | 575.6 um2 |
+| utilisation (after placement / after route, incl. repair buffers) | 37.3 % / 50.5 % |
+| wire length (detailed route) | 1010 um |
+| worst setup slack (virtual clock 40000.0 ns) | -2130.0 ns |
 | Magic drc(full) | 0 |
 | KLayout feol/beol/offgrid | 0 |
 | netgen LVS | Circuits match uniquely. |
 | DRT pin-access warnings | 0 |
 | VDDL to every shifter strap (via2 under VDDL met3), none on met1 | yes |
-| runtime (flow + sign-off) | 125 s + 10 s on 2 cores |
+| runtime (flow + sign-off) | 106 s + 11 s on 8 cores |
 | Liberty | `ostrack_t272__tt_027C_0v40.lib`, `ostrack_t272__tt_027C_1v80_l0v40.lib`, `ostrack_t272__tt_027C_1v80_l0v90.lib` |
 
-- VDDL `u_lsdcvs` (ostrack_t272__lsdcvs_1, R180): strap (2.30, 19.43)-(12.88, 19.67), 2 via2 on it, 2 under a VDDL met3 strap
-- VDDL `u_lssa` (ostrack_t272__lssa_1, R0): strap (30.82, 40.17)-(40.94, 40.41), 2 via2 on it, 2 under a VDDL met3 strap
+- VDDL `u_lsdcvs` (ostrack_t272__lsdcvs_1, MY): strap (2.76, 29.29)-(13.34, 29.53), 2 via2 on it, 2 under a VDDL met3 strap
+- VDDL `u_lssa` (ostrack_t272__lssa_1, R0): strap (19.32, 40.17)-(29.90, 40.41), 2 via2 on it, 2 under a VDDL met3 strap
 
 | cell | count |
 |---|---|
 | ostrack_t272__a21oi_1 | 7 |
-| ostrack_t272__buf_1 | 12 |
-| ostrack_t272__buf_2 | 5 |
+| ostrack_t272__buf_1 | 14 |
+| ostrack_t272__buf_2 | 10 |
 | ostrack_t272__buf_4 | 9 |
-| ostrack_t272__fill_1 | 35 |
-| ostrack_t272__fill_2 | 34 |
-| ostrack_t272__fill_4 | 139 |
-| ostrack_t272__inv_1 | 14 |
-| ostrack_t272__inv_2 | 1 |
+| ostrack_t272__fill_1 | 40 |
+| ostrack_t272__fill_2 | 35 |
+| ostrack_t272__fill_4 | 125 |
+| ostrack_t272__inv_1 | 12 |
+| ostrack_t272__inv_2 | 3 |
 | ostrack_t272__lsdcvs_1 | 1 |
 | ostrack_t272__lssa_1 | 1 |
 | ostrack_t272__nand2_1 | 22 |
@@ -112,33 +112,33 @@ Every library cell present (logic, ties, buffers, tap, fills, shifters): yes; ce
 | item | value |
 |---|---|
 | result | **PASS** |
-| die / core area | 2932.2 / 2229.6 um2 |
-| cell area without fill (after placement) | 865.2 um2 |
-| utilisation (after placement / after route, incl. repair buffers) | 38.8 % / 44.8 % |
-| wire length (detailed route) | 970 um |
-| worst setup slack (virtual clock 40000.0 ns) | -6221.7 ns |
+| die / core area | 2945.8 / 2229.6 um2 |
+| cell area without fill (after placement) | 869.0 um2 |
+| utilisation (after placement / after route, incl. repair buffers) | 39.0 % / 44.0 % |
+| wire length (detailed route) | 968 um |
+| worst setup slack (virtual clock 40000.0 ns) | -6280.4 ns |
 | Magic drc(full) | 0 |
 | KLayout feol/beol/offgrid | 0 |
 | netgen LVS | Circuits match uniquely. |
 | DRT pin-access warnings | 0 |
 | VDDL to every shifter strap (via2 under VDDL met3), none on met1 | yes |
-| runtime (flow + sign-off) | 82 s + 12 s on 2 cores |
+| runtime (flow + sign-off) | 92 s + 14 s on 8 cores |
 | Liberty | `ostrack_t408__tt_027C_0v40.lib`, `ostrack_t408__tt_027C_1v80_l0v40.lib`, `ostrack_t408__tt_027C_1v80_l0v90.lib` |
 
-- VDDL `u_lsdcvs` (ostrack_t408__lsdcvs_1, MX): strap (3.68, 12.63)-(14.26, 12.87), 2 via2 on it, 2 under a VDDL met3 strap
-- VDDL `u_lssa` (ostrack_t408__lssa_1, MY): strap (33.58, 11.61)-(43.70, 11.85), 2 via2 on it, 2 under a VDDL met3 strap
+- VDDL `u_lsdcvs` (ostrack_t408__lsdcvs_1, R0): strap (3.22, 11.61)-(13.80, 11.85), 2 via2 on it, 2 under a VDDL met3 strap
+- VDDL `u_lssa` (ostrack_t408__lssa_1, R0): strap (33.12, 11.61)-(43.70, 11.85), 2 via2 on it, 2 under a VDDL met3 strap
 
 | cell | count |
 |---|---|
 | ostrack_t408__a21oi_1 | 7 |
-| ostrack_t408__buf_1 | 11 |
-| ostrack_t408__buf_2 | 2 |
+| ostrack_t408__buf_1 | 10 |
+| ostrack_t408__buf_2 | 1 |
 | ostrack_t408__buf_4 | 7 |
-| ostrack_t408__fill_1 | 38 |
-| ostrack_t408__fill_2 | 41 |
-| ostrack_t408__fill_4 | 134 |
-| ostrack_t408__inv_1 | 14 |
-| ostrack_t408__inv_2 | 1 |
+| ostrack_t408__fill_1 | 39 |
+| ostrack_t408__fill_2 | 35 |
+| ostrack_t408__fill_4 | 139 |
+| ostrack_t408__inv_1 | 13 |
+| ostrack_t408__inv_2 | 2 |
 | ostrack_t408__lsdcvs_1 | 1 |
 | ostrack_t408__lssa_1 | 1 |
 | ostrack_t408__nand2_1 | 22 |
