@@ -8,7 +8,7 @@ taskset -c 0,1 .ci/run        # nproc = 2 inside; make + make test (make -k -j2 
 
 | what | time |
 |---|---|
-| `.ci/run` total (venv + pip, build both libraries, full sign-off) | **1676 s (27 min 56 s)** |
+| `.ci/run` total (venv + pip, build both libraries, full sign-off) | **1736 s (28 min 56 s)** (re-measured after the lssa_1 re-size; previous run 1676 s) |
 | `make test` summary | `sign-off: PASS`: 34 cells (17 per template) x 14 checks clean; 14 damage classes per template (10 layout/netlist/view copies + 4 Liberty controls), all 28 caught |
 
 Longest steps (they run side by side under `make -j2`, so they overlap):
@@ -17,8 +17,8 @@ Longest steps (they run side by side under `make -j2`, so they overlap):
 |---|---|
 | `libcheck` (per template: hashes, OpenSTA, Yosys, function equivalence, 20 re-simulated arcs at tt and ss -40 C) | 812 s / 821 s |
 | `unit` (pytest, 68 tests) | 306 s |
-| `pnr` (both blocks, ORFS flow + Magic/KLayout/netgen on the merged GDS) | 135 s + 95 s |
-| `drc` (Magic drc(full) + KLayout deck on every context) | 88 s (t272), 44 s (t408) |
+| `pnr` (both blocks, ORFS flow + Magic/KLayout/netgen on the merged GDS) | 137 s + 115 s |
+| `drc` (Magic drc(full) + KLayout deck on every context) | 62 s (t272), 30 s (t408) |
 | `lvs` | 1.2 s / 1.3 s |
 
 The re-simulations dominate: each ss -40 C arc takes ~7 s alone and 60-70 s when both cores are
