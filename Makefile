@@ -15,7 +15,7 @@ export PYTHONPATH := $(CURDIR)
 
 SOURCES := $(shell find ostrack schematics -name '*.py' -o -name '*.yaml' -o -name '*.cdl' 2>/dev/null)
 
-.PHONY: all setup build views test drc lvs pex kitxor damage viewcheck unit report clean bench-retarget
+.PHONY: all setup build views test drc lvs pex kitxor damage viewcheck unit report clean bench-retarget sizing
 all: setup build
 
 setup: $(VENV)/.ok
@@ -33,6 +33,11 @@ build/ostrack_t272/.built: $(VENV)/.ok $(SOURCES)
 build/ostrack_t408/.built: build/ostrack_t272/.built
 	$(PY) -m ostrack build -t t408 --from t272 -o build
 	touch $@
+
+## sizing: the 0.4 V sizing study of the logic cells (ostrack/sizing.py) -> docs/sizing.md, reports/sizing.csv
+SIZING_JOBS ?= 6
+sizing: $(VENV)/.ok
+	$(PY) -m ostrack.sizing --jobs $(SIZING_JOBS)
 
 bench-retarget: build/ostrack_t272/.built
 	$(PY) -m ostrack.bench_retarget
