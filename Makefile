@@ -34,7 +34,7 @@ build/ostrack_t408/.built: build/ostrack_t272/.built
 	$(PY) -m ostrack build -t t408 --from t272 -o build
 	touch $@
 
-## sizing: the 0.4 V sizing study of the logic cells (ostrack/sizing.py) -> docs/sizing.md, reports/sizing.csv
+## sizing: the 0.4 V sizing study of the logic cells (ostrack/sizing.py) -> docs/sizing.md, build/sizing/sizing.csv
 SIZING_JOBS ?= 6
 sizing: $(VENV)/.ok
 	$(PY) -m ostrack.sizing --jobs $(SIZING_JOBS)

@@ -22,7 +22,7 @@ Long jobs (not in `make test`; each prints progress and writes a report): `make 
 `libs/<lib>/lib/`, docs/libchar.md), `make bench-char`, `make compare-kit`
 (`reports/compare-kit.md`), `make ls-bench`, `make minvddl`, `make mc`
 (`reports/level-shifters.md`), `make ls-bench-pex` (the same bench on the extracted shifters),
-`make sizing` (the 0.4 V sizing study of the logic cells: `docs/sizing.md`, `reports/sizing.csv`),
+`make sizing` (the 0.4 V sizing study of the logic cells: `docs/sizing.md`, `build/sizing/sizing.csv`),
 `make bench-retarget`. `make test` checks the committed Liberty
 cheaply instead (`make libcheck`: input hashes, OpenSTA, Yosys, one re-simulated arc per cell).
 
