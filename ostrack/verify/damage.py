@@ -77,6 +77,31 @@ def move_first_pin_rect(lef: str, dx_um: float) -> str:
     return "\n".join(out) + "\n"
 
 
+def move_pin_li1(lef: str, macro: str, pin: str, dx_um: float) -> str:
+    """Shift every li1 RECT of one macro's pin sideways by dx (e.g. half a track pitch)."""
+    out, in_mac, in_pin, layer, n = [], False, False, None, 0
+    for ln in lef.splitlines():
+        w = ln.split()
+        if w[:2] == ["MACRO", macro]:
+            in_mac = True
+        elif in_mac and w[:2] == ["END", macro]:
+            in_mac = False
+        elif in_mac and w[:2] == ["PIN", pin]:
+            in_pin = True
+        elif in_pin and w[:2] == ["END", pin]:
+            in_pin = False
+        elif in_pin and w[:1] == ["LAYER"]:
+            layer = w[1]
+        elif in_pin and layer == "li1" and w[:1] == ["RECT"]:
+            x1, y1, x2, y2 = map(float, w[1:5])
+            ln = ln[:ln.index("RECT")] + f"RECT {x1+dx_um:.3f} {y1:.3f} {x2+dx_um:.3f} {y2:.3f} ;"
+            n += 1
+        out.append(ln)
+    if not n:
+        raise ValueError(f"{macro}: pin {pin} has no li1 RECT to move")
+    return "\n".join(out) + "\n"
+
+
 def swap_labels(ly, c, a: str, b: str):
     """Exchange two pin labels in the layout (an asymmetric cell's inputs swapped)."""
     for s_ in c.shapes(_layer(ly, "li1.label")).each():
@@ -213,6 +238,13 @@ def run(t, build, log=print) -> dict:
     clean = lefcheck.check(lef, gds)
     res["lef_pin_moved"] = dict(check="lef vs gds", caught=bool(probs) and not clean,
                                 detail=(probs or clean)[:2])
+    # a pin's li1 moved half a li1 x pitch off its track (li1 pins on tracks)
+    cell = t.cell_name("inv", 1)
+    off = lefcheck.off_track(move_pin_li1(lef, cell, "Y", t.tracks["li1"]["x"][1] / 2), t)
+    ctl = lefcheck.off_track(lef, t)
+    res["lef_pin_off_track"] = dict(check="lef li1 tracks", cell="inv_1",
+                                    caught=not ctl and any(f"{cell}: pin Y " in p for p in off),
+                                    detail=(off if not ctl else ["control failed"] + ctl)[:2])
     for k, v in res.items():
         log(f"[damage] {t.name} {k}: {'caught' if v['caught'] else 'NOT CAUGHT'} by {v['check']} ({v['detail']})")
     shutil.rmtree(tmp, ignore_errors=True)

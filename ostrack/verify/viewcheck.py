@@ -1,4 +1,5 @@
-"""Committed views equal the regenerated ones, and the committed LEF sits on the GDS.
+"""Committed views equal the regenerated ones, the committed LEF sits on the GDS, and its
+signal pins' li1 holds a square on a li1 track crossing (lefcheck.off_track).
 
     python -m ostrack.verify.viewcheck -t t272
 """
@@ -38,6 +39,10 @@ def run(t, build: Path) -> dict:
         if committed.suffix == ".lef":
             probs = lefcheck.check(a, Path(build) / t.library / f"{t.library}.gds")
             res[key + ":on_gds"] = dict(ok=not probs, detail="; ".join(probs[:3]) or "every pin on its metal")
+            # the template's promise: li1 pins on tracks (docs/templates.md)
+            off = lefcheck.off_track(a, t)
+            res[key + ":on_tracks"] = dict(ok=not off, detail="; ".join(off[:3]) or
+                                           "every signal pin's li1 holds a square on a li1 track crossing")
     return res
 
 
