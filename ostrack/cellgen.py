@@ -453,6 +453,7 @@ class Composer:
         self.draw_straps()
         self.draw_frame()
         self.draw_labels()
+        pin_access(self.cell, self.ly, self.t, self.s.inputs + self.s.outputs, self.width)
         return self.cell
 
 
@@ -485,6 +486,89 @@ def frame(c: db.Cell, t: Template, W: float, npc: bool = True, hvtp: bool = Fals
     pc.label(c, "nwell.label", "VPB", xb, yb)
     pc.box(c, "pwell.pin", xb - s, -s, xb + s, s)
     pc.label(c, "pwell.label", "VNB", xb, 0)
+
+
+def _li1_crossings(t: Template, width: float, height: float) -> list[tuple[float, float]]:
+    (ox, px), (oy, py) = t.tracks["li1"]["x"], t.tracks["li1"]["y"]
+    xs = [round(ox + i * px, 4) for i in range(int((width - ox) / px + 1e-9) + 1)]
+    ys = [round(oy + i * py, 4) for i in range(int((height - oy) / py + 1e-9) + 1)]
+    return [(x, y) for x in xs if 0 < x < width for y in ys if 0 < y < height]
+
+
+def pin_access(c: db.Cell, ly: db.Layout, t: Template, pins: list, width: float) -> None:
+    """li1 pins on tracks (docs/templates.md): give every signal pin whose li1 does not yet
+    hold an mcon-sized square (ct.1) centred on a li1 track crossing the smallest li1 tab
+    that does, stretching one of its shapes sideways (or up/down) to the square. A tab keeps
+    li.3 from other nets' li1 and from the side edges' share (li.3/2: the neighbour keeps
+    the other half) and adds no notch/space below li.3 to the pin itself. A square in the
+    gate-contact band (between the template's retarget cuts) is reached by widening the
+    whole band-high part of the pad, so the retargeted pad still spans the target's gate
+    track. Raises CellError when no tab fits."""
+    from .views.lef import pin_shapes
+    dbu = ly.dbu
+    I = lambda v: round(v / dbu)   # noqa: E741,E731
+    li_l = pc.layer(ly, "li1")
+    height = c.dbbox_per_layer(pc.layer(ly, "areaid.standardc")).height()
+    rows = int(round(height / t.height))
+    lo, hi = t.retarget_cuts
+    bands = [(I(lo), I(hi))] + ([(I(2 * t.height - hi), I(2 * t.height - lo))] if rows == 2 else [])
+    h = rule("ct.1") / 2
+    sp = I(rule("li.3"))
+    xmin, xmax = I(rule("li.3") / 2), I(width - rule("li.3") / 2)
+    nets, _ = pin_shapes(ly, c)
+    allli = db.Region(c.begin_shapes_rec(li_l)).merged()
+    squares = [db.Box(I(x - h), I(y - h), I(x + h), I(y + h)) for x, y in _li1_crossings(t, width, height)]
+
+    def faults(r: db.Region) -> int:
+        return r.notch_check(sp).count() + r.isolated_check(sp).count()
+
+    for pin in pins:
+        mine = nets.get(pin, {}).get("li1")
+        if mine is None:
+            raise CellError(f"{c.name}: pin {pin} has no li1 to put on a track")
+        if any((db.Region(sq) - mine).is_empty() for sq in squares):
+            continue
+        others = allli - mine
+        base = faults(mine)
+        best = None
+        pieces = [p.bbox() for p in mine.decompose_trapezoids_to_region().each()]
+        reach = I(2 * t.site_width)      # look for a tab near the pin only
+        for sq in squares:
+            band = next((b for b in bands if b[0] <= sq.bottom and sq.top <= b[1]), None)
+            cands = []
+            for pb in pieces:
+                if not pb.enlarged(reach, reach).overlaps(sq):
+                    continue
+                y1, y2 = sq.bottom, sq.top
+                if band:    # the pad's whole band-high part, so it still spans the target's track
+                    bb = (mine & db.Region(db.Box(xmin, band[0], xmax, band[1]))).interacting(
+                        db.Region(pb)).bbox()
+                    if not bb.empty():
+                        y1, y2 = min(y1, bb.bottom), max(y2, bb.top)
+                if pb.bottom <= sq.bottom and pb.top >= sq.top:          # sideways
+                    cands.append(db.Box(min(sq.left, pb.left), y1, max(sq.right, pb.right), y2))
+                if not band and pb.left <= sq.left and pb.right >= sq.right:  # up/down
+                    cands.append(db.Box(sq.left, min(sq.bottom, pb.bottom), sq.right, max(sq.top, pb.top)))
+                hull = sq + pb                                            # corner: both ways
+                cands.append(db.Box(hull.left, min(hull.bottom, y1), hull.right, max(hull.top, y2)))
+            for tab in cands:
+                if tab.left < xmin or tab.right > xmax:
+                    continue
+                tr = db.Region(tab)
+                if not (tr.sized(sp - 1) & others).is_empty():
+                    continue
+                new = (mine + tr).merged()
+                if faults(new) > base:
+                    continue
+                cost = (tr - mine).area()
+                if best is None or cost < best[0]:
+                    best = (cost, tab)
+        if best is None:
+            raise CellError(f"{c.name}: pin {pin}: no li1 tab reaches a li1 track crossing "
+                            f"keeping li.3 ({rule('li.3')} um) from other nets")
+        if best[0]:
+            c.shapes(li_l).insert(best[1])
+            allli = (allli + db.Region(best[1])).merged()
 
 
 def compose(spec: Cell, t: Template, layout: db.Layout) -> db.Cell:

@@ -41,6 +41,7 @@ from dataclasses import dataclass, field
 import klayout.db as db
 
 from .. import pcells as pc
+from ..cellgen import pin_access
 from ..tech import DEVICES, RuleError, rule, snap, snap_up
 from ..templates import Template
 
@@ -840,6 +841,7 @@ def lssa_1(t: Template, ly: db.Layout) -> db.Cell:
     b.hvtp(W, [sH8, sMP1, sH6, sMP2], [sR74, sR53, sMPI])
     b.frame(W)
     b.finish(W, (round(xL / 2, 3), round(t.height - 0.24, 3)))
+    pin_access(b.c, ly, t, ["A", "X"], W)
     INFO[b.name] = dict(W=W, xL=xL, island=(xI0, xI1), xR=xR, fingers=F, strips={s_.name: (s_.lo, s_.hi) for s_ in b.strips})
     return b.c
 
@@ -1020,6 +1022,7 @@ def lsdcvs_1(t: Template, ly: db.Layout) -> db.Cell:
     b.hvtp(W, [sBP, sMP2], [sMPI])
     b.frame(W)
     b.finish(W, (round(xL / 2, 3), round(t.height - 0.24, 3)))
+    pin_access(b.c, ly, t, ["A", "X"], W)
     INFO[b.name] = dict(W=W, xL=xL, island=(xI0, xI1), xR=xR, fingers=F, strips={s_.name: (s_.lo, s_.hi) for s_ in b.strips})
     return b.c
 

@@ -39,7 +39,7 @@ cell in one row (checked: `CTX_HD_t272`, our cells between hd tap and hd inv_1).
 | number | value | reason |
 |---|---|---|
 | height | 4.08 | 12 tracks of 0.34; a multiple of the met1 pitch (checked) |
-| site | `ostrack408`, 0.46 x 4.08 | its own SITE; 0.46 keeps the x grid and the li1 x tracks of t272 |
+| site | `ostrack408`, 0.46 x 4.08 | its own SITE (and `ostrack408dbl`, 0.46 x 8.16, for the level shifters); 0.46 keeps the x grid and the li1 x tracks of t272. The kit lacks both, so the library LEF `libs/ostrack_t408/lef/ostrack_t408.lef` defines them before its MACROs (t272 uses the kit tech LEF's `unithd`/`unithddbl`, so its LEF defines none) |
 | met1 / li1 rails | 0.48 / 0.17, as t272 | same rail so mixed-height blocks share a power grid pitch |
 | gate licon | y 2.125 .. 2.295 (centre 2.21, a track) | chosen to give n-diffusion 1.70 and p-diffusion 1.31 |
 | n-diffusion band | y 0.235 .. 1.935 | licon.14 below the gate licon |
@@ -63,5 +63,15 @@ cell in one row (checked: `CTX_HD_t272`, our cells between hd tap and hd inv_1).
 - S/D li1 straps stop li.3 short of the gate pads and of the li1 rails; met1 landings are
   0.29 x 0.23 (m1.5 in x, m1.4 in y) on the first/last met1 track clear of the rails
   (t272: 0.51 and 2.21).
+- li1 pins on tracks (both templates, checked by `lefcheck.off_track` in `make viewcheck`):
+  every signal pin's li1 (the LEF PIN geometry on li1) contains a 0.17 x 0.17 um square
+  (ct.1, the mcon size) centred on at least one crossing of a li1 x track and a li1 y track
+  of the cell's template (`tracks.li1` of its YAML, offsets from the cell origin; a
+  double-height cell has the y tracks of both rows). The composer (and the shifter
+  builders) add the smallest li1 tab that makes a pin meet it (`cellgen.pin_access`),
+  keeping li.3 from other nets and li.3/2 from the side edges. A tab in the gate-contact
+  band widens the pad over its whole band height, so the retargeted pad (t408 gate licon
+  centred on the track 2.21) still holds the square; tabs in the n and p bands move with
+  them (0 and +1.36 um = 4 tracks).
 - Tap cell: n-tap and p-tap one licon wide, licon.7 end enclosure, its own implants
   ending nsdm.1 short of the neighbours' bands.
