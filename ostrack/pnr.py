@@ -474,11 +474,14 @@ def _site_def(name: str, w: float, h: float) -> str:
     return f"SITE {name}\n  SYMMETRY Y ;\n  CLASS CORE ;\n  SIZE {w:.3f} BY {h:.3f} ;\nEND {name}\n"
 
 
-def tech_lef(t, hd_tlef: str) -> str:
-    """The kit's tech LEF, plus our single- and double-height SITEs when the kit lacks them
-    (sky130hd has unithd and unithddbl; t408's ostrack408/ostrack408dbl are added)."""
+def tech_lef(t, hd_tlef: str, lib_lef: str = "") -> str:
+    """The kit's tech LEF, plus our single- and double-height SITEs when neither the kit nor
+    our library LEF defines them (sky130hd has unithd and unithddbl; the t408 library LEF
+    defines ostrack408/ostrack408dbl itself: one definition, no duplicate site)."""
     add = []
     for name, h in ((t.site_name, t.height), (dbl_site(t), 2 * t.height)):
+        if re.search(rf"^SITE {re.escape(name)}\s*$", lib_lef, re.M):
+            continue
         m = re.search(rf"^SITE {re.escape(name)}\b.*?^\s*SIZE ([\d.]+) BY ([\d.]+)", hd_tlef, re.M | re.S)
         if m:
             if abs(float(m.group(1)) - t.site_width) > 1e-6 or abs(float(m.group(2)) - h) > 1e-6:
@@ -522,7 +525,8 @@ def platform(t, build: Path) -> Path:
     keys = list(lib.CELLS)
     names = {k: t.cell_name(*k.rsplit("_", 1)) for k in keys}
     # views
-    (dst / "lef" / f"{t.library}_tech.tlef").write_text(tech_lef(t, (src / "lef" / "sky130_fd_sc_hd.tlef").read_text()))
+    (dst / "lef" / f"{t.library}_tech.tlef").write_text(tech_lef(t, (src / "lef" / "sky130_fd_sc_hd.tlef").read_text(),
+                                                                 (libdir / "lef" / f"{t.library}.lef").read_text()))
     shutil.copy(libdir / "lef" / f"{t.library}.lef", dst / "lef" / f"{t.library}.lef")
     (dst / "gds").mkdir()
     shutil.copy(libdir / f"{t.library}.gds", dst / "gds" / f"{t.library}.gds")
