@@ -81,10 +81,16 @@ class Cell:
 POLY_PAD_W = pc.LICON + 2 * rule("licon.8")           # 0.27: pad width in x
 PAD_PITCH = snap(POLY_PAD_W + rule("poly.2"))           # 0.48: two pads side by side
 PAD_TO_POLY = snap(POLY_PAD_W / 2 + rule("poly.2"))     # 0.345: pad centre to a gate poly edge
-PAD_SHIFT = 0.03                                       # a pad may sit off its gate by this
 EDGE_TO_SD = snap(pc.diff_end_um() + rule("difftap.3") / 2)  # 0.26: diff half-space at abutment
 MCON_PAD_HALF = (pc.MCON + 2 * rule("m1.4")) / 2        # 0.115: narrow half of an mcon landing
 SD_PITCH = snap(pc.MCON + 2 * rule("m1.5") + rule("m1.2"))  # 0.43: two met1 landings side by side
+# How far a gate's poly pad may sit off its gate: a choice, not a kit rule. Two contacted
+# gates are SD_PITCH apart but their pads need PAD_PITCH, so a pad may move at least half
+# of that difference off its gate, and no further than it still overlaps the gate
+# (poly.1a). Changing it moves the pads of most cells.
+PAD_SHIFT = 0.03
+if not (PAD_PITCH - SD_PITCH) / 2 <= PAD_SHIFT < (POLY_PAD_W - rule("poly.1a")) / 2:
+    raise CellError(f"PAD_SHIFT {PAD_SHIFT} um: below half of PAD_PITCH - SD_PITCH or past its gate")
 
 
 def _norm(item):

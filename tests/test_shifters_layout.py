@@ -146,7 +146,7 @@ def test_geometry(key):
     W, H = b.width(), b.height()
     lay = lambda n: ly.layer(*LAYERS[n])   # noqa: E731
     m2 = db.Region(c.begin_shapes_rec(lay("met2"))).merged()
-    s = db.DBox(0, S.STRAP_Y - S.STRAP_W / 2, W, S.STRAP_Y + S.STRAP_W / 2)
+    s = db.DBox(0, S.strap_y(T272) - S.STRAP_W / 2, W, S.strap_y(T272) + S.STRAP_W / 2)
     assert (db.Region(s.to_itype(ly.dbu)) - m2).is_empty(), "met2 strap over the full width"
     rail_bottom = H - T272.rail_met1_width / 2
     assert rail_bottom - s.top >= 0.14 - 1e-9, "strap keeps m2.2 from a via stack on the VGND rail"

@@ -77,12 +77,29 @@ DIFF_SP = rule("difftap.3")                  # 0.27
 NW_ENC = rule("difftap.8")                   # 0.18 nwell over p-diff (and n-tap, difftap.10)
 NW_SP = rule("nwell.2a")                     # 1.27
 PAD_HALF = LICON / 2 + rule("licon.8a")      # 0.165: poly / li pad half-width round a licon
-RAIL_LI_CLEAR = 0.085 + rule("li.3")         # li1 kept this far from a rail centre
-STRAP_Y = 4.93                               # VDDL strap centre (a met2 track, 0.17 + 0.34k)
-STRAP_W = 0.24                               # 0.15 um from the top VGND met1 rail edge
+MCON_HALF = rule("ct.1") / 2                 # a strap reaching an mcon's bottom edge
+# VDDL strap width: our choice (>= m2.1), checked in Builder against the rail clearance; the
+# P&R via2 onto it (M2M3_PR_R) brings its own met2 pad
+STRAP_W = 0.24
+# the builders' y levels (met1 jogs, tap li1) are drawn for this template only; the other
+# templates' shifters are made from it by the retargeter
+DRAWN_FOR = "t272"
 
 
 INFO: dict = {}    # cell name -> floorplan numbers of the last build (docs, tests)
+
+
+def strap_y(t: Template, name: str = "shifter") -> float:
+    """VDDL strap centre: the highest met2 track whose strap keeps m2.2 from the top VGND
+    rail's width, where the P&R grid's via stack puts its met2 pad (t272: 4.93)."""
+    H = 2 * t.height
+    top = H - t.rail_met1_width / 2 - rule("m2.2") - STRAP_W / 2
+    off, pitch = t.tracks["met2"]["y"]
+    y = round(off + math.floor((top - off) / pitch + 1e-9) * pitch, 4)
+    if STRAP_W < rule("m2.1") or y - STRAP_W / 2 < t.height:
+        raise ShifterError(f"{name}: VDDL strap {STRAP_W} um wide finds no met2 track in the "
+                           f"top row of {t.name} keeping m2.2 from the VGND rail")
+    return y
 
 
 class ShifterError(RuleError):
@@ -158,8 +175,8 @@ class Builder:
     half "B" as drawn (VGND at 0, VPWR at 2.72), the top half "T" mirrored about y = 5.44 - y."""
 
     def __init__(self, t: Template, ly: db.Layout, name: str):
-        if abs(t.height - 2.72) > 1e-9:
-            raise ShifterError(f"{name}: the shifters are drawn for t272 only (template "
+        if t.name != DRAWN_FOR:
+            raise ShifterError(f"{name}: the shifters are drawn for {DRAWN_FOR} only (template "
                                f"{t.name}); other templates are made by the retargeter")
         self.t, self.ly, self.name = t, ly, name
         self.c = ly.create_cell(name)
@@ -174,6 +191,9 @@ class Builder:
         m = t.rail_met1_width / 2 + rule("m1.2") + (rule("ct.1") + 2 * rule("m1.4")) / 2
         self.y_land_n = min(y for y in tr if y >= m - 1e-9)
         self.y_land_p = max(y for y in tr if y <= t.height - m + 1e-9)
+        # li1 kept this far from a rail centre: half the li1 rail and li.3
+        self.rail_li_clear = t.rail_li1_width / 2 + rule("li.3")
+        self.strap_y = strap_y(t, name)
 
     # ------------------------------------------------------------------ geometry helpers
     def gy(self, half: str, y: float) -> float:
@@ -225,7 +245,7 @@ class Builder:
         n_top = round(t.ndiff.lo + wn, 4)
         p_bot = round(t.pdiff.hi - wp, 4)
         nl = round(n_top + rule("licon.14"), 4)
-        ph = round(p_bot - 0.235, 4)                 # licon.9 + psdm.5a (Magic) to p-diff
+        ph = round(p_bot - rule("licon.9") - rule("psdm.5a"), 4)   # as Magic checks it
         pl = round(ph - LICON, 4)
         if pl - rule("licon.8") - (nl + LICON + rule("licon.8")) < rule("poly.2") - 1e-9:
             raise ShifterError(f"{self.name}: half {half}: n fingers {wn} um and p fingers {wp} um "
@@ -258,7 +278,7 @@ class Builder:
             if it[0] == "g":
                 self.box("poly", s.half, x - it[2] / 2, s.y0 - e, x + it[2] / 2, s.y0 + s.w + e)
         enc = rule("licon.5c")
-        rail_li = RAIL_LI_CLEAR + rule("li.5")       # licon kept this far from a rail centre
+        rail_li = self.rail_li_clear + rule("li.5")  # licon kept this far from a rail centre
         for i, x in enumerate(s.x):
             it = s.items[i]
             if it[0] != "d":
@@ -306,7 +326,8 @@ class Builder:
             self.box("poly", half, s.x[i] - l / 2, a, s.x[i] + l / 2, b)
         for p in pads:
             self.box("licon1", half, p - LICON / 2, lo, p + LICON / 2, hi)
-            self.add("npc_raw", half, p - LICON / 2 - 0.1, lo - 0.1, p + LICON / 2 + 0.1, hi + 0.1)
+            e = rule("licon.6")
+            self.add("npc_raw", half, p - LICON / 2 - e, lo - e, p + LICON / 2 + e, hi + e)
             if li == "x":
                 a, b = p - LICON / 2 - rule("li.5"), p + LICON / 2 + rule("li.5")
                 if reach and p in reach:
@@ -436,7 +457,7 @@ class Builder:
         half, so the halves meet across VPWR; ranges closer than hvtp.2 merged, reaching the
         cell edge when closer to it than hvtp.2. Every rvt pFET gate must stay hvtp.4 away."""
         dbu = self.ly.dbu
-        e, sp = rule("lvtn.4b"), 0.38                 # hvtp.2 (both decks)
+        e, sp = rule("lvtn.4b"), rule("hvtp.2")
         xs = []
         ylo = {"B": self.h, "T": self.h}
         for s in strips:
@@ -489,7 +510,7 @@ def place_svt_n(b: Builder, dev: str, w: float, l: float, items: list, x_drain: 
         hole[0] = 0.0
     hi = round(y0 - rule("licon.14"), 4)
     lo = round(hi - LICON, 4)
-    if lo - rule("li.5") < RAIL_LI_CLEAR - 1e-9:
+    if lo - rule("li.5") < b.rail_li_clear - 1e-9:
         raise ShifterError(f"{b.name}: no room for the svt nFET's gate contact under it")
     # contact li1 clears the source strap by li.3; li1 wide in x, so the drain strap above
     # clears it by its height
@@ -502,7 +523,8 @@ def place_svt_n(b: Builder, dev: str, w: float, l: float, items: list, x_drain: 
     # li1 up to cover an mcon on the n-row landing track (clear of the VGND met1 rail)
     ym = b.y_land_n
     b.li("B", px - PAD_HALF, lo, px + PAD_HALF, max(hi, ym + rule("ct.1") / 2))
-    b.add("npc_raw", "B", px - LICON / 2 - 0.1, lo - 0.1, px + LICON / 2 + 0.1, hi + 0.1)
+    e6 = rule("licon.6")
+    b.add("npc_raw", "B", px - LICON / 2 - e6, lo - e6, px + LICON / 2 + e6, hi + e6)
     # its diffusion stands above the nsdm band: nsdm round it, down into the band
     e = rule("nsdm.5a")
     b.tap_boxes.append(("B", s.lo - e, t.nsdm.hi, s.hi + e, y0 + w + e))
@@ -691,7 +713,7 @@ def lssa_1(t: Template, ly: db.Layout) -> db.Cell:
     # ---- T-n: MN2 + MNI
     sTN = b.strip("TN", "T", "n", dev("MNI"), w_tn, tn, snap(plan["s"] - pitch2 * nf2))
     x_v = sMPI.sds("VDDL")[0]
-    W = _width(t, b, xR, x_v + 0.46 + PAD_HALF)
+    W = _width(t, b, xR, x_v + t.site_width + PAD_HALF)
 
     # ---- draw strips (with li1 strap stretches for the li1-only connections)
     x_an, x_v = sMPI.sds("AN")[0], sMPI.sds("VDDL")[0]
@@ -702,11 +724,11 @@ def lssa_1(t: Template, ly: db.Layout) -> db.Cell:
     b.draw_strip(sMN3, {i_of(sMN3, x_X): (UP, lB["pl"])}, free=True)
     b.draw_strip(sMP1, {0: (lB["pl"], DN), 2: (lB["pl"], DN)})
     b.draw_strip(sMN1)
-    b.draw_strip(sR74, {i_of(sR74, sR74.sds("NLL")[0]): (1.3 - 0.085, DN)})
+    b.draw_strip(sR74, {i_of(sR74, sR74.sds("NLL")[0]): (1.3 - MCON_HALF, DN)})
     b.draw_strip(sH6)
-    b.draw_strip(sMP2, {0: (lT["pl"], DN), 2: (lT["pm"] - 0.085, DN)})
+    b.draw_strip(sMP2, {0: (lT["pl"], DN), 2: (lT["pm"] - MCON_HALF, DN)})
     b.draw_strip(sMPI, {0: (lT["n_top"], DN), 2: (lT["nl"], DN)})
-    b.draw_strip(sR53, {i_of(sR53, sR53.sds("NHH")[0]): (1.3 - 0.085, DN)})
+    b.draw_strip(sR53, {i_of(sR53, sR53.sds("NHH")[0]): (1.3 - MCON_HALF, DN)})
     nl_left = sTN.sds("NL")[0]
     b.draw_strip(sTN, {i_of(sTN, nl_left): (UP, lT["pl"]), i_of(sTN, x_an): (UP, lT["n_top"] + 0.1)})
 
@@ -720,7 +742,7 @@ def lssa_1(t: Template, ly: db.Layout) -> db.Cell:
     b.bar("B", "p", [(sMP1, i) for i, _ in sMP1.gates()] + [(sH8, i) for i, _ in sH8.gates("NH")],
           [nh_mp1, x_nh])
     # MN1 (A): bar with the A contact at x_a (right of the VDDL column)
-    x_a = snap(x_v + 0.46)
+    x_a = snap(x_v + t.site_width)
     b.bar("B", "n", [(sMN1, i) for i, _ in sMN1.gates()], [x_a])
     # R74: MP4 gate NHH (met1), MP7 gate NLL (li1 to the NLL strap)
     gi4 = sR74.gates("NHH")[0]
@@ -750,18 +772,18 @@ def lssa_1(t: Template, ly: db.Layout) -> db.Cell:
 
     # ---- taps: island (VDDL, B half under MPI's VDDL column), VPB taps in T
     tap_hi = b.tap_top()
-    b.tap("B", "n", x_v, t.pdiff.lo, tap_hi, li_lo=1.4 - 0.085)
-    b.tap("T", "n", tapL_x, t.pdiff.lo, tap_hi, li_lo=1.4 - 0.085)
-    b.tap("T", "n", tapR_x, t.pdiff.lo, tap_hi, li_lo=1.4 - 0.085)
+    b.tap("B", "n", x_v, t.pdiff.lo, tap_hi, li_lo=1.4 - MCON_HALF)
+    b.tap("T", "n", tapL_x, t.pdiff.lo, tap_hi, li_lo=1.4 - MCON_HALF)
+    b.tap("T", "n", tapR_x, t.pdiff.lo, tap_hi, li_lo=1.4 - MCON_HALF)
 
     # ---- met1 / met2 routing
     # NH (B): trunk over MN1's NH drains and MN3's gate contact, up to the MP1/MP8 bar
     nh = sMN1.sds("NH")
     for x in nh:
-        b.mcon("B", x, 0.51)
+        b.mcon("B", x, b.y_land_n)
     b.mcon("B", px3, py3)
-    b.m1("B", x_nh, 0.51, nh[-1], 0.51)
-    b.m1("B", x_nh, 0.51, x_nh, lB["pm"])
+    b.m1("B", x_nh, b.y_land_n, nh[-1], b.y_land_n)
+    b.m1("B", x_nh, b.y_land_n, x_nh, lB["pm"])
     b.mcon("B", x_nh, lB["pm"])
     # NHH (B): MP1's NHH -> met2 -> MP9's gate contact -> met1 across the dead zone to MP4's
     # gate and to the column that climbs to R53's NHH
@@ -780,8 +802,8 @@ def lssa_1(t: Template, ly: db.Layout) -> db.Cell:
     # BL (B): H8's BL columns to MP7's BL along the p landing row
     bl = sH8.sds("BL") + sR74.sds("BL")
     for x in bl:
-        b.mcon("B", x, 2.21)
-    b.m1("B", bl[0], 2.21, bl[-1], 2.21)
+        b.mcon("B", x, b.y_land_p)
+    b.m1("B", bl[0], b.y_land_p, bl[-1], b.y_land_p)
     # NLL: MP7/MP4 column (B) -> met2 -> R53's MP3 gate (T) <- met1 from MP2's NLL (T)
     b.mcon("B", nll_b, 1.3)
     b.via("B", nll_b, 1.3)
@@ -794,19 +816,19 @@ def lssa_1(t: Template, ly: db.Layout) -> db.Cell:
     # BH (T): H6's BH columns to MP5's BH
     bh = sH6.sds("BH") + sR53.sds("BH")
     for x in bh:
-        b.mcon("T", x, 2.21)
-    b.m1("T", bh[0], 2.21, bh[-1], 2.21)
+        b.mcon("T", x, b.y_land_p)
+    b.m1("T", bh[0], b.y_land_p, bh[-1], b.y_land_p)
     # NL (T): trunk over MN2's NL drains (the leftmost climbs in li1 to MP2)
     nl = sTN.sds("NL")
     if len(nl) > 1:                  # one NL column needs no trunk (a lone pad fails met1.6)
         for x in nl:
-            b.mcon("T", x, 0.51)
-        b.m1("T", nl[0], 0.51, nl[-1], 0.51)
+            b.mcon("T", x, b.y_land_n)
+        b.m1("T", nl[0], b.y_land_n, nl[-1], b.y_land_n)
     # AN (T): trunk over MNI's AN drains
     an = sTN.sds("AN")
     for x in an:
-        b.mcon("T", x, 0.51)
-    b.m1("T", an[0], 0.51, an[-1], 0.51)
+        b.mcon("T", x, b.y_land_n)
+    b.m1("T", an[0], b.y_land_n, an[-1], b.y_land_n)
     # A: MN1 bar contact (B) -> met2 -> MNI bar contact (T)
     b.mcon("B", x_a, lB["nm"])
     b.via("B", x_a, lB["nm"])
@@ -819,10 +841,10 @@ def lssa_1(t: Template, ly: db.Layout) -> db.Cell:
     b.via("T", x_v, yv)
     b.mcon("B", x_v, 1.4)
     b.via("B", x_v, 1.4)
-    b.m2(x_v, b.gy("B", 1.4), x_v, STRAP_Y)
-    pc.box(b.c, "met2", 0, STRAP_Y - STRAP_W / 2, W, STRAP_Y + STRAP_W / 2)
-    pc.box(b.c, "met2.pin", 0, STRAP_Y - STRAP_W / 2, W, STRAP_Y + STRAP_W / 2)
-    pc.label(b.c, "met2.label", "VDDL", W / 2, STRAP_Y)
+    b.m2(x_v, b.gy("B", 1.4), x_v, b.strap_y)
+    pc.box(b.c, "met2", 0, b.strap_y - STRAP_W / 2, W, b.strap_y + STRAP_W / 2)
+    pc.box(b.c, "met2.pin", 0, b.strap_y - STRAP_W / 2, W, b.strap_y + STRAP_W / 2)
+    pc.label(b.c, "met2.label", "VDDL", W / 2, b.strap_y)
     # VPB: bridge between the two VPWR-nwell taps (T half)
     for x in (tapL_x, tapR_x):
         b.mcon("T", x, 1.4)
@@ -919,14 +941,14 @@ def lsdcvs_1(t: Template, ly: db.Layout) -> db.Cell:
     sMN1 = b.strip("MN1", "B", "n", dev("MN1"), w_mn1, mn1, s1)
     n1_mp1 = sBP.sds("N1")[0]
     x_an, x_v = sMPI.sds("AN")[0], sMPI.sds("VDDL")[0]
-    x_a = snap(x_v + 0.46)
+    x_a = snap(x_v + t.site_width)
     W = _width(t, b, xR, tapR_x + LICON / 2, x_a + PAD_HALF)
     x_n2 = plan["mp2_n2"]
     # N1 climbs on met2 from the B trunk to MP2's gate contact: under MP2's gate, clear of
     # MN3 and of the N2 column
     g2c, g2l = sMP2.x[1], L("MP2")
-    x_n1 = snap(min(g2c + g2l / 2 - PAD_HALF, x_n2 - 0.46, sMN3.lo - 0.46))
-    if x_n1 < g2c - g2l / 2 + PAD_HALF or x_n1 < n1_mp1 + 0.46:
+    x_n1 = snap(min(g2c + g2l / 2 - PAD_HALF, x_n2 - t.site_width, sMN3.lo - t.site_width))
+    if x_n1 < g2c - g2l / 2 + PAD_HALF or x_n1 < n1_mp1 + t.site_width:
         raise ShifterError(f"{cell}: no room for the N1 column under MP2's gate")
     # MP1's gate contact (N2) as close to the N2 column as its gate allows
     g1c, g1l = sBP.x[1], L("MP1")
@@ -935,7 +957,7 @@ def lsdcvs_1(t: Template, ly: db.Layout) -> db.Cell:
     lB, lT = lvB, lvT
     UP, DN = 9.0, 0.0
     i_of = lambda s_, x: s_.x.index(x)   # noqa: E731
-    b.draw_strip(sBP, {i_of(sBP, x_X): (sMN3.y0 + sMN3.w / 2, DN), 0: (b.y_land_n - 0.085, DN)})
+    b.draw_strip(sBP, {i_of(sBP, x_X): (sMN3.y0 + sMN3.w / 2, DN), 0: (b.y_land_n - MCON_HALF, DN)})
     b.draw_strip(sMN3, {i_of(sMN3, x_X): (UP, lB["pl"])}, free=True)
     b.draw_strip(sMN1)
     b.draw_strip(sMP2, {i_of(sMP2, x_n2): (lT["n_top"], DN)})
@@ -958,29 +980,29 @@ def lsdcvs_1(t: Template, ly: db.Layout) -> db.Cell:
     b.bar("T", "p", [(sMP2, i) for i, _ in sMP2.gates()], [x_n1], li="y")
 
     tap_hi = b.tap_top()
-    b.tap("B", "n", x_v, t.pdiff.lo, tap_hi, li_lo=1.4 - 0.085)
-    b.tap("T", "n", tapL_x, t.pdiff.lo, tap_hi, li_lo=1.4 - 0.085)
-    b.tap("T", "n", tapR_x, t.pdiff.lo, tap_hi, li_lo=1.4 - 0.085)
+    b.tap("B", "n", x_v, t.pdiff.lo, tap_hi, li_lo=1.4 - MCON_HALF)
+    b.tap("T", "n", tapL_x, t.pdiff.lo, tap_hi, li_lo=1.4 - MCON_HALF)
+    b.tap("T", "n", tapR_x, t.pdiff.lo, tap_hi, li_lo=1.4 - MCON_HALF)
 
     # ---- routing
     # N1 (B): trunk from MP1's N1 (li1 down to it) over MN3's gate contact and MN1's N1
     # drains, up to MP3's gate contact; column to MP2
     n1 = sMN1.sds("N1")
     for x in n1 + [n1_mp1]:
-        b.mcon("B", x, 0.51)
+        b.mcon("B", x, b.y_land_n)
     b.mcon("B", px3, py3)
-    b.m1("B", n1_mp1, 0.51, n1[-1], 0.51)
-    b.m1("B", pad_x, 0.51, pad_x, lB["pm"])
+    b.m1("B", n1_mp1, b.y_land_n, n1[-1], b.y_land_n)
+    b.m1("B", pad_x, b.y_land_n, pad_x, lB["pm"])
     b.mcon("B", pad_x, lB["pm"])
-    b.via("B", x_n1, 0.51)
+    b.via("B", x_n1, b.y_land_n)
     b.mcon("T", x_n1, lT["pm"])
     b.via("T", x_n1, lT["pm"])
-    b.m2(x_n1, b.gy("B", 0.51), x_n1, b.gy("T", lT["pm"]))
+    b.m2(x_n1, b.gy("B", b.y_land_n), x_n1, b.gy("T", lT["pm"]))
     # N2 (T): trunk over MN2's N2 drains; column from the li1 riser down to MP1's gate (B)
     n2 = sTN.sds("N2")
     for x in n2:
-        b.mcon("T", x, 0.51)
-    b.m1("T", n2[0], 0.51, n2[-1], 0.51)
+        b.mcon("T", x, b.y_land_n)
+    b.m1("T", n2[0], b.y_land_n, n2[-1], b.y_land_n)
     b.mcon("T", x_n2, lT["pm"])
     b.via("T", x_n2, lT["pm"])
     b.via("B", x_n2, lB["pm"])
@@ -990,8 +1012,8 @@ def lsdcvs_1(t: Template, ly: db.Layout) -> db.Cell:
     # AN (T): trunk over MNI's AN drains
     an = sTN.sds("AN")
     for x in an:
-        b.mcon("T", x, 0.51)
-    b.m1("T", an[0], 0.51, an[-1], 0.51)
+        b.mcon("T", x, b.y_land_n)
+    b.m1("T", an[0], b.y_land_n, an[-1], b.y_land_n)
     # A
     b.mcon("B", x_a, lB["nm"])
     b.via("B", x_a, lB["nm"])
@@ -1003,10 +1025,10 @@ def lsdcvs_1(t: Template, ly: db.Layout) -> db.Cell:
     b.via("T", x_v, lT["nm"])
     b.mcon("B", x_v, 1.4)
     b.via("B", x_v, 1.4)
-    b.m2(x_v, b.gy("B", 1.4), x_v, STRAP_Y)
-    pc.box(b.c, "met2", 0, STRAP_Y - STRAP_W / 2, W, STRAP_Y + STRAP_W / 2)
-    pc.box(b.c, "met2.pin", 0, STRAP_Y - STRAP_W / 2, W, STRAP_Y + STRAP_W / 2)
-    pc.label(b.c, "met2.label", "VDDL", W / 2, STRAP_Y)
+    b.m2(x_v, b.gy("B", 1.4), x_v, b.strap_y)
+    pc.box(b.c, "met2", 0, b.strap_y - STRAP_W / 2, W, b.strap_y + STRAP_W / 2)
+    pc.box(b.c, "met2.pin", 0, b.strap_y - STRAP_W / 2, W, b.strap_y + STRAP_W / 2)
+    pc.label(b.c, "met2.label", "VDDL", W / 2, b.strap_y)
     # VPB bridge
     for x in (tapL_x, tapR_x):
         b.mcon("T", x, 1.4)

@@ -14,6 +14,7 @@ import klayout.db as db
 
 from ..tech import LAYERS
 from ..templates import Template
+from ..views.lef import kit_tlef, site_sizes
 
 GAP_UM = 4.0   # between contexts: beyond every FEOL/BEOL interaction distance
 
@@ -112,9 +113,10 @@ def abutment_array(ly: db.Layout, t: Template, cells: dict, tap: db.Cell, keys: 
 
 
 def hd_mixed_row(ly: db.Layout, t: Template, cells: dict, keys: dict) -> Context | None:
-    """t272 only: our cells between sky130_fd_sc_hd tap and inv_1 cells in one row (test
-    context; the kit GDS is read where it lies, nothing is copied into the repo)."""
-    if t.height != 2.72:
+    """Templates on the kit's hd site only (t272): our cells between sky130_fd_sc_hd tap and
+    inv_1 cells in one row (test context; the kit GDS is read where it lies, nothing is
+    copied into the repo)."""
+    if site_sizes(kit_tlef().read_text()).get(t.site_name) != (t.site_width, t.height):
         return None
     kit = Path(os.environ["PDK_ROOT"]) / os.environ.get("PDK", "sky130A") / "libs.ref" / \
         "sky130_fd_sc_hd" / "gds" / "sky130_fd_sc_hd.gds"
