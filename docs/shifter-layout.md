@@ -82,7 +82,8 @@ Why this floorplan:
 
 ## 3. VDDL
 
-- One met2 strap, x 0 .. W, y 4.81 .. 5.05 (centre 4.93, a met2 track), the only VDDL pin.
+- One met2 strap, x 0 .. W, y 4.81 .. 5.05 (centre 4.93: `strap_y(t)`, the highest met2 track
+  whose 0.24 um strap keeps m2.2 from the rail), the only VDDL pin.
   Abutted shifters continue it (same y in every shifter; flipped shifters put it 0.39 um from
   their bottom edge instead, and stacked shifters' straps stay >= 0.78 um apart).
 - It stays 0.15 um (> m2.2) below the top VGND met1 rail (5.20), and no other met2 of the cell
@@ -161,14 +162,14 @@ column gets no met1 trunk (a lone mcon pad failed met1.6)). What the floorplan c
 MP9 with an odd finger count (MP8 | MP9 share S/D columns), MP1/MP2/MP3-7 with more than one
 finger, MPI over 1.0 um, or p fingers wider than the channel allows.
 
-## 6. Verification (t272)
+## 6. Verification
 
 `pytest tests/test_shifters_layout.py` (needs `$PDK_ROOT`, magic, netgen, klayout; ~50 s):
 
 | check | result |
 |---|---|
 | SIZES vs schematics (model, summed W, L per device) | equal |
-| geometry: double height on the site grid, strap full width at y 4.93, 0.15 from the VGND rail, nothing on met2 above it, no via within m1.2 of a rail, labels | pass |
+| geometry: double height on the site grid, strap full width at `strap_y(t)` (t272: 4.93), m2.2 from the VGND rail, nothing on met2 above it, no via within m1.2 of a rail, labels | pass |
 | Magic drc(full) + KLayout deck (FEOL, BEOL, OFFGRID), tap context: tap / shifter / tap in both rows | 0 / 0 |
 | same, abutment array: 6 double rows of segments `tap a b tap` over every ordered pair of {lssa_1, lsdcvs_1, both mirrored left-right, a pair of library logic cells}, double rows stacked on shared VGND rails, two of them upside down (strap at the bottom), a row of logic cells under and over the array | 0 / 0 |
 | same, hd context: sky130_fd_sc_hd tap, inv_1, nand2_1 beside the shifters in both rows and hd rows under and over | 0 / 0 |
@@ -176,55 +177,46 @@ finger, MPI over 1.0 um, or p fingers wider than the channel allows.
 | damaged island (0.3 um towards the VPWR nwell) fails Magic and KLayout nwell.2a | caught |
 | netgen LVS against `schematics/` via `signoff.run_lvs(gds=, names=, schematics=)` | Circuits match uniquely (both) |
 | LVS with a 0.5 um narrower MN1 in the schematic | fails (as it must) |
-| t408 retarget | xfail (strict): the retargeter refuses double height, section 8 |
+| t408: `retarget_gds` maps both rows (top one mirrored), keeps every device; LVS at t408 | Circuits match uniquely (both) |
 
-## 7. What the library needs to integrate the cells
+The same contexts run in the library sign-off (`make drc`: `CTX_TAPS2`, `CTX_ARRAY2`,
+`CTX_HD2`, from `ostrack/verify/contexts_dbl.py`) on both templates (the hd context only on
+t272, whose site is the kit's `unithd`), and LVS of both templates in `make lvs`.
+The A and X pins are li1 on a li1 track crossing (`cellgen.pin_access`, checked by
+`make viewcheck`, docs/templates.md): A's gate pad is widened to a crossing at y 1.19 (x 7.13
+in `lssa_1`, 8.51 in `lsdcvs_1`) over the gate-contact band, X's column gets a tab at y 2.21
+(`lssa_1`) or 1.53 (`lsdcvs_1`).
 
-- `CELLS` entries (builder, LEF class `CORE`: no VPWR/VGND taps inside, so tapcell still places
-  taps; each shifter's diffusion must be within 15 um of a substrate tap, LU.2):
-  `Entry(SH.lssa_1, lef_class="CORE", inputs=["A"], outputs=["X"], function={"X": "A"},
-  power_domain="both", extra_power={"VDDL": ["met2"]})`, the same for `SH.lsdcvs_1`
-  (`from . import shifters as SH`). `Entry` has no `extra_power` field yet (`views/netlists.py`
-  already looks for it; `build.py` does not pass it to `lef.macro`).
-- `views/lef.py` for double-height cells: `SIZE W BY 5.44` (from areaid, not `t.height`),
-  `SITE unithddbl` (in the hd tech LEF: 0.46 x 5.44); **VPB** must not include the VDDL island
-  (today every nwell becomes VPB; the island belongs to VDDL, as the kit lists `LOWLVPWR` with
-  an nwell port); VNB's pwell rectangle covers only the bottom row; and with
-  `extra_power={"VDDL": ["met2"]}` VDDL's li1/met1 (MPI source, island tap) end up in neither
-  PIN nor OBS (`pin_shapes` counts every labelled net as covered), so the router could route
-  through them: list those as OBS (or all VDDL layers in the pin). The VPB bridge and tap
-  metals are unlabelled and already go to OBS. VGND has two rails: one PIN with both is fine
-  (the kit uses two PORTs).
-- `verify/contexts.py` assumes single-height cells: `between_taps` would put the shifter in one
-  2.72 um row (no taps beside its top half), `abutment_array` would overlap it with the next
-  row. It needs: a cell's height from areaid; a double-height cell placed over a row pair
-  whose shared middle rail is VPWR (bottom row as drawn, top row flipped); single-height
-  neighbours in that pair placed bottom as drawn / top flipped (fill to align); taps in both
-  rows; the pair walk over left-right-mirrored variants too (the shifters' left and right edges
-  differ); double rows stacked and some upside down; logic rows above and below.
-  `ctx_taps`, `ctx_array`, `ctx_hd` in the test implement this and can be moved.
-- t408: registering the cells makes `python -m ostrack build -t t408 --from t272` fail as a
-  whole (`retarget_gds` writes nothing unless every cell retargets); until the retargeter
-  handles double height, `retarget_library` must skip them.
+## 7. How the library integrates the cells
 
-## 8. Why the retargeter cannot make the t408 versions
+- `CELLS` entries (`ostrack/cells/__init__.py`): builder, LEF class `CORE` (no VPWR/VGND taps
+  inside, so tapcell still places taps; each shifter's diffusion must be within 15 um of a
+  substrate tap, LU.2), `inputs=["A"], outputs=["X"], function={"X": "A"}`,
+  `power_domain="both"`, `extra_power={"VDDL": ["met2"]}` (`Entry.extra_power`, passed by
+  `build.py` to `lef.macro`), `lsdcvs_1` with `vddl_v=0.90` (it does not convert 0.4 V).
+- `views/lef.py`: `SIZE W BY 5.44` from areaid; `SITE unithddbl` (kit tech LEF) on t272 and
+  `SITE ostrack408dbl` (0.46 x 8.16, defined at the top of the t408 library LEF, as is
+  `ostrack408`) on t408; VPB is the nwell minus the pieces tied to VDDL (the island); VNB the
+  cell box minus nwell; VDDL's pin is the met2 strap and its other metal (MPI source, island
+  tap) goes to OBS, so the router sees it.
+- `verify/contexts_dbl.py` places a double-height cell over a row pair whose shared middle
+  rail is VPWR (bottom row as drawn, top row flipped), single-height neighbours bottom as
+  drawn / top flipped, taps in both rows, the pair walk over left-right-mirrored variants,
+  double rows stacked and some upside down, logic rows above and below.
+- t408: `make build` retargets the shifters with the rest of the library (`Entry.retarget`
+  is True for every cell; `retarget_library` skips only cells that set it False).
 
-`python -m ostrack retarget ... --cell ostrack_t272__lssa_1` stops with
-`boundary (0,0;10.12,5.44) is not a t272 row (0,0 to W,2.72)` (`retarget.extract`). Its device
-extraction itself works on these cells (38 / 30 devices, rows and flavours right). Lifting the
-check is not enough; it would need:
+## 8. The t408 versions (retargeted)
 
-1. rows: accept k x the source height; row i spans [i h, (i+1) h], odd rows mirrored;
-2. a row-wise vertical map: y' = i H + f(y - i h) on even rows, (i+1) H - f((i+1) h - y) on odd
-   ones (monotone, continuous at the shared rails), so met2 crossings, the island and the VPWR
-   nwell pieces (which span both rows) stretch;
-3. a frame per row (rails at 0, H, 2H, VGND labels on both outer rails) but **no re-emitted
-   nwell, implants or Vt bands** for cells with wells of their own: today `frame()` redraws the
-   full-width template nwell, which would silently merge the VDDL island into VPB, and the lvtn
-   band, which would cover the svt MN3 (the retargeter refuses an svt nFET under the band);
-   the cell's own nwell (island, pieces, the raise over MN3), tap nsdm boxes, lvtn hole and
-   hvtp region must be mapped instead;
-4. shapes of a strip move with the strip: MN3's diffusion (0.74 .. 1.16) straddles the t272
-   band cut at 0.97, so its contacts above 0.97 would move by +1.05 um away from a diffusion
-   re-emitted in place (in t408 the n band reaches 1.935, so keeping MN3 with its strip fits);
-5. a double-height site for t408 (0.46 x 8.16) in the LEF/platform.
+`ostrack build -t t408 --from t272` makes `ostrack_t408__lssa_1` / `__lsdcvs_1` (10.58 x 8.16
+um, `ostrack408dbl`) with `ostrack.retarget` (docs/retarget.md, "Double-height cells"):
+
+1. the cell is two source rows high; the bottom row is mapped by the template's band map, the
+   top row by the same map seen from its own VGND edge (mirror, map, mirror back), so met2
+   crossings, the island and the VPWR nwell pieces stretch;
+2. the cell keeps its own wells, implants, Vt layers and rails (mapped): the VDDL island, the
+   cut in the VPWR nwell, the hole in the lvtn band round MN3 and the hvtp region are its
+   design, not the row's; no full-width template nwell or lvtn band is re-emitted over it;
+3. diffusion strips and cuts move rigidly with their centre's band, so MN3 (0.74 .. 1.16,
+   across the t272 cut at 0.97) keeps its contacts;
+4. only `keep` sizing (same devices; LVS against the same schematics passes).
