@@ -21,10 +21,13 @@ def main(argv=None) -> int:
     r.add_argument("--from", dest="src", required=True)
     r.add_argument("--to", dest="dst", required=True)
     g = r.add_mutually_exclusive_group()
-    g.add_argument("--cell", action="append")
-    g.add_argument("--all", action="store_true")
-    r.add_argument("-o", "--out", required=True)
-    r.add_argument("--sizing", choices=["keep", "fill"], default="keep")
+    g.add_argument("--cell", action="append", help="this cell (repeatable)")
+    g.add_argument("--all", action="store_true",
+                   help="every top cell with areaid.standardc or prBoundary (the default)")
+    r.add_argument("-o", "--out", required=True,
+                   help="output GDS; OUT.lef, OUT.json and OUT.md are written beside it")
+    r.add_argument("--sizing", choices=["keep", "fill"], default="keep",
+                   help="keep W (default) or grow each strip into the target band (docs/retarget.md)")
     args = ap.parse_args(argv)
     try:
         from . import build, templates
@@ -37,8 +40,14 @@ def main(argv=None) -> int:
         elif args.cmd == "retarget":
             from . import retarget
             src, dst = templates.load(args.src), templates.load(args.dst)
-            retarget.retarget_gds(Path(args.gds), src, dst, Path(args.out),
-                                  cells=None if args.all else args.cell, sizing=args.sizing)
+            out = Path(args.out)
+            try:
+                reps = retarget.retarget_gds(Path(args.gds), src, dst, out,
+                                             cells=None if args.all else args.cell, sizing=args.sizing)
+            except RuntimeError as e:     # a klayout failure on odd input: one line, no traceback
+                raise retarget.RetargetError(f"{args.gds}: {' '.join(str(e).split())}") from None
+            print(f"[retarget] {len(reps)} cells -> {out}, {out.with_suffix('.lef')}, "
+                  f"{out.with_suffix('.json')}, {out.with_suffix('.md')}")
         return 0
     except (RuleError, KeyError, ValueError, OSError) as e:
         print(f"ostrack: error: {e}", file=sys.stderr)

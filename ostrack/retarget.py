@@ -4,20 +4,28 @@
 
 It reads the LAYOUT (not our generator's sources), so a cell drawn by hand or by another
 tool for 2.72 um hd-compatible rows works too:
- 1. extract devices (klayout.db LayoutToNetlist: type, W, L, position), nets, pin labels,
-    body ties; refuse layers, devices and shapes it does not understand;
- 2. recover the row topology: diffusion strips of each row, gate order and sharing;
+ 1. extract with klayout.db LayoutToNetlist the devices (one DeviceExtractorMOS4Transistor
+    per kit flavour: type, W, L, position, terminals), the nets, pin labels and body ties;
+    refuse layers, devices and shapes it does not understand;
+ 2. recover the row topology (diffusion strips of each row, gate order, sharing and breaks)
+    from the diffusion geometry and check that it holds exactly the extracted devices;
  3. re-emit on the target: the frame (rails, nwell, Vt bands, areaid.standardc, boundary,
-    power pins) from the target template, every transistor strip with our fingered-FET
-    PCell (W kept, or grown with --sizing fill), and the cell's own wiring carried over
-    by a monotone vertical map (docs/retarget.md): the n band stays on VGND, the p band
-    moves with VPWR, the gate-contact band moves with the target's, so wires and poly that
-    cross bands stretch and nothing gets closer than it was;
- 4. write the cell and report area and every device whose size changed.
+    power pins) from the target template, every strip with our fingered-FET PCell (W kept,
+    or grown with --sizing fill), and the cell's own wiring carried over by a monotone
+    vertical map (docs/retarget.md); li1 pins are then extended onto a track crossing of
+    the target where that is DRC-safe;
+ 4. extract the new cell the same way and compare its netlist with the source's
+    (klayout.db.NetlistComparer: devices with W/L, nets and pins by name); a cell whose
+    netlists differ is refused, never written;
+ 5. write GDS, LEF and a report (OUT.json, OUT.md): per cell old/new area, resized devices,
+    netlist comparison, pins moved or not placeable, seconds. Nothing is written unless
+    every requested cell succeeded.
 """
 from __future__ import annotations
 
+import json
 import math
+import os
 import time
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -26,7 +34,7 @@ import klayout.db as db
 
 from . import pcells as pc
 from .cellgen import frame
-from .tech import DEVICES, LAYERS, LAYER_NAMES, RuleError
+from .tech import DEVICES, LAYERS, LAYER_NAMES, RuleError, rule
 from .templates import Template
 
 
@@ -38,6 +46,11 @@ class RetargetError(RuleError):
 EXTRA_OK = {(83, 44): "text (cell name)", (236, 0): "hd boundary"}
 REEMIT = {"diff", "nwell", "areaid.standardc", "prBoundary", "lvtn", "hvtp"}
 RAIL_LAYERS = {"met1", "li1", "mcon", "met1.pin"}
+POWER = ("VPWR", "VGND", "VPB", "VNB")     # row supplies and bodies (LEF power pins)
+CONDUCTORS = ("tap", "poly", "licon1", "li1", "mcon", "met1", "via", "met2", "nwell")
+STACK = (("licon1", "li1"), ("li1", "mcon"), ("mcon", "met1"), ("met1", "via"),
+         ("via", "met2"), ("poly", "licon1"), ("tap", "licon1"), ("tap", "nwell"))
+EPS = 1e-6          # um: comparisons of values that are on the 1 nm database grid
 
 
 @dataclass
@@ -49,7 +62,9 @@ class Device:
     y0: float           # diffusion bottom
     row: str
     strip: int
-    nets: dict = field(default_factory=dict)
+    nets: dict = field(default_factory=dict)    # terminal (S, G, D, B) -> net name
+    y: float = 0.0      # gate centre
+    did: int = 0        # id in the extracted netlist
 
 
 @dataclass
@@ -66,14 +81,21 @@ class Extracted:
     width: float
     devices: list
     strips: list
-    pins: dict          # label -> net name
+    pins: dict          # label -> net name (labels on one net give it the joined name)
     nets: int
     body_ties: list
     rows: int = 1
+    label_layers: dict = field(default_factory=dict)    # label -> {li1, met1, met2}
+    l2n: object = None  # keeps the netlist alive
+    netlist: object = None
 
 
 def _region(ly, cell, name) -> db.Region:
     return db.Region(db.RecursiveShapeIterator(ly, cell, ly.layer(*LAYERS[name]))).merged()
+
+
+def _one_line(msg: str) -> str:
+    return " ".join(str(msg).split())
 
 
 def check_layers(ly: db.Layout, cell: db.Cell) -> None:
@@ -99,19 +121,109 @@ def boundary(ly, cell) -> db.DBox:
                         "width and row are unknown")
 
 
+def is_standard_cell(ly: db.Layout, cell: db.Cell) -> bool:
+    return any(not cell.dbbox_per_layer(ly.layer(*LAYERS[n])).empty()
+               for n in ("areaid.standardc", "prBoundary"))
+
+
+# ------------------------------------------------------------------ netlist extraction
+def _flavour_gates(L: dict, ng, pg) -> dict:
+    """Gate regions per kit device: the n or p gate area under exactly its own Vt layer."""
+    out = {}
+    for dev, info in DEVICES.items():
+        g = ng if info["kind"] == "n" else pg
+        for vt in ("lvtn", "hvtp"):
+            g = (g & L[vt]) if info["vt"] == vt else (g - L[vt])
+        out[dev] = g
+    return out
+
+
+def netlist_of(ly: db.Layout, cell: db.Cell):
+    """LayoutToNetlist of one cell (flattened): MOS4 devices of every kit flavour,
+    nets through diff/tap/poly/licon/li1/mcon/met1/via/met2 and the wells, pin labels.
+    Returns (l2n, circuit, layers). Raises RetargetError for a gate that is no kit device."""
+    name, w, c = cell.name, ly, cell
+    # flat regions registered with a detached (flat) extractor: the cells are small, and
+    # flat booleans cost microseconds where deep ones cost milliseconds
+    l2n = db.LayoutToNetlist(name, ly.dbu)
+    L = {}
+    for n in ("diff", "nsdm", "psdm", "lvtn", "hvtp") + CONDUCTORS:
+        L[n] = db.Region(db.RecursiveShapeIterator(w, c, w.layer(*LAYERS[n])))
+        l2n.register(L[n], n)
+    # the substrate: everything outside nwell (bulk of the nfets, tied by p-taps)
+    sub = db.Region(c.bbox().enlarged(1, 1)) - L["nwell"]
+    l2n.register(sub, "substrate")
+    nsd = (L["diff"] & L["nsdm"]) - L["nwell"] - L["psdm"]
+    psd = (L["diff"] & L["psdm"] & L["nwell"]) - L["nsdm"]
+    gate_all = L["diff"] & L["poly"]
+    ng, pg = nsd & L["poly"], psd & L["poly"]
+    flav = _flavour_gates(L, ng, pg)
+    known = db.Region()
+    for g in flav.values():
+        known += g
+    # a gate no flavour claims whole: no implant, wrong well, both implants, a Vt mix
+    for g in gate_all.merged().each():
+        gr = db.Region(g)
+        n_in = sum(1 for f in flav.values() if not (f & gr).is_empty())
+        if n_in != 1 or not (gr - known).is_empty():
+            b = g.bbox().to_dtype(ly.dbu)
+            why = ("under parts of two Vt flavours" if n_in > 1 else
+                   "with no kit device flavour (implant, well and Vt layers do not match any "
+                   f"of {', '.join(DEVICES)})")
+            raise RetargetError(f"cell {name}: gate at {b} {why}: device not recognised")
+    nsd_sd, psd_sd = nsd - L["poly"], psd - L["poly"]
+    l2n.register(nsd_sd, "nsd_sd")
+    l2n.register(psd_sd, "psd_sd")
+    for dev, g in flav.items():
+        l2n.register(g, "gate_" + dev)
+        n = DEVICES[dev]["kind"] == "n"
+        l2n.extract_devices(db.DeviceExtractorMOS4Transistor(dev),
+                            {"SD": nsd_sd if n else psd_sd, "G": g, "P": L["poly"],
+                             "W": sub if n else L["nwell"]})
+    for n in CONDUCTORS:
+        l2n.connect(L[n])
+    for a, b in STACK:
+        l2n.connect(L[a], L[b])
+    for sd in (nsd_sd, psd_sd):
+        l2n.connect(sd)
+        l2n.connect(sd, L["licon1"])
+    l2n.connect(sub)
+    l2n.connect(L["tap"], sub)
+    texts = []      # kept alive while the extractor runs
+    for metal, lbl in (("li1", "li1.label"), ("met1", "met1.label"), ("met2", "met2.label"),
+                       ("nwell", "nwell.label"), ("substrate", "pwell.label")):
+        tx = db.Texts(db.RecursiveShapeIterator(w, c, w.layer(*LAYERS[lbl])))
+        l2n.register(tx, lbl)
+        texts.append(tx)
+        l2n.connect(sub if metal == "substrate" else L[metal], tx)
+    try:
+        l2n.extract_netlist()
+    except RuntimeError as e:
+        raise RetargetError(f"cell {name}: netlist extraction failed ({_one_line(e)})") from None
+    for e in l2n.each_log_entry():
+        if e.severity == db.LogEntryData.Error:
+            raise RetargetError(f"cell {name}: {_one_line(e.message)}: device not recognised")
+    circ = l2n.netlist().circuit_by_name(name)
+    L["substrate"] = sub
+    L["gate_all"] = gate_all
+    return l2n, circ, L
+
+
 def extract(ly: db.Layout, cell: db.Cell, t: Template) -> Extracted:
-    """Devices, strips, pins and nets of a cell drawn on template t."""
+    """Devices (from LayoutToNetlist), strips, pins, nets and body ties of a cell drawn on
+    template t."""
     check_layers(ly, cell)
     bb = boundary(ly, cell)
     rows = bb.height() / t.height
-    if abs(bb.bottom) > 1e-6 or abs(bb.left) > 1e-6 or abs(rows - round(rows)) > 1e-6 \
+    if abs(bb.bottom) > EPS or abs(bb.left) > EPS or abs(rows - round(rows)) > EPS \
             or round(rows) not in (1, 2):
         raise RetargetError(f"cell {cell.name}: boundary {bb} is not one or two {t.name} rows "
                             f"(0,0 to W,{t.height} or W,{2 * t.height})")
     dbu = ly.dbu
     R = {n: _region(ly, cell, n) for n in ("diff", "poly", "nsdm", "psdm", "nwell", "lvtn", "hvtp")}
-    # --- strips (rectangular diffusions) and their gates, recognised by implant and wells
-    strips, devices = [], []
+    # --- strips: the geometry the re-emitter needs (rectangular diffusions and their
+    # straight gates); which device each gate is comes from the extracted netlist below
+    strips = []
     for poly in R["diff"].each():
         b = poly.bbox()
         if not poly.is_box():
@@ -127,21 +239,11 @@ def extract(ly: db.Layout, cell: db.Cell, t: Template) -> Extracted:
                                 f"{'both' if n_imp else 'no'} n and p implant: device not recognised")
         row = "n" if n_imp else "p"
         if (row == "p") != in_nw:
-            raise RetargetError(f"cell {cell.name}: {'p' if row == 'p' else 'n'}-diffusion at "
-                                f"{b.to_dtype(dbu)} {'outside' if row == 'p' else 'inside'} the nwell: "
+            raise RetargetError(f"cell {cell.name}: {row}-diffusion at {b.to_dtype(dbu)} "
+                                f"{'outside' if row == 'p' else 'inside'} the nwell: "
                                 "device not recognised")
         if gate.is_empty():
-            raise RetargetError(f"cell {cell.name}: diffusion at {b.to_dtype(dbu)} has no gate")
-        lv = not (gate & R["lvtn"]).is_empty()
-        hv = not (gate & R["hvtp"]).is_empty()
-        dev = {("n", False, False): "sky130_fd_pr__nfet_01v8",
-               ("n", True, False): "sky130_fd_pr__nfet_01v8_lvt",
-               ("p", False, False): "sky130_fd_pr__pfet_01v8",
-               ("p", True, False): "sky130_fd_pr__pfet_01v8_lvt",
-               ("p", False, True): "sky130_fd_pr__pfet_01v8_hvt"}.get((row, lv, hv))
-        if dev is None:
-            raise RetargetError(f"cell {cell.name}: gate at {b.to_dtype(dbu)} under "
-                                f"{'lvtn' if lv else ''}{'hvtp' if hv else ''} on a {row}fet: "
+            raise RetargetError(f"cell {cell.name}: diffusion at {b.to_dtype(dbu)} has no gate: "
                                 "device not recognised")
         gates = []
         for g in gate.each():
@@ -151,41 +253,143 @@ def extract(ly: db.Layout, cell: db.Cell, t: Template) -> Extracted:
                                     "its diffusion straight (bent or partial gate)")
             gates.append((round(gb.center().x * dbu, 4), round(gb.width() * dbu, 4)))
         gates.sort()
-        si = len(strips)
-        strips.append(Strip(row, dev, b.to_dtype(dbu), gates))
-        for gx, gl in gates:
-            devices.append(Device(dev, round(b.height() * dbu, 4), gl, gx, round(b.bottom * dbu, 4), row, si))
-    # --- nets and pins (metal and device connectivity, label names)
-    l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(ly, cell, []))
-    L = {n: l2n.make_layer(ly.layer(*LAYERS[n]), n) for n in
-         ("diff", "tap", "poly", "licon1", "li1", "mcon", "met1", "via", "met2")}
-    labels = {n: l2n.make_text_layer(ly.layer(*LAYERS[n + ".label"]), n + "_l")
-              for n in ("li1", "met1", "met2")}
-    sd = L["diff"] - L["poly"]
-    l2n.register(sd, "sd")
-    for a, b_ in (("licon1", "li1"), ("li1", "mcon"), ("mcon", "met1"), ("met1", "via"),
-                  ("via", "met2"), ("poly", "licon1"), ("tap", "licon1")):
-        l2n.connect(L[a], L[b_])
-    l2n.connect(sd, L["licon1"])
-    for n in L:
-        l2n.connect(L[n])
-    l2n.connect(sd)
-    for n, tl in labels.items():
-        l2n.connect(L[n], tl)
-    l2n.extract_netlist()
-    circ = l2n.netlist().circuit_by_name(cell.name)
-    pins = {}
-    for lname in ("li1.label", "met1.label", "met2.label"):
-        for s in db.RecursiveShapeIterator(ly, cell, ly.layer(*LAYERS[lname])).each():
+        strips.append(Strip(row, "", b.to_dtype(dbu), gates))
+    # --- devices, nets, pins and ties from LayoutToNetlist
+    l2n, circ, L = netlist_of(ly, cell)
+    devices = []
+    for d in (circ.each_device() if circ else []):
+        tr = d.trans.disp
+        nets = {}
+        for td in d.device_class().terminal_definitions():
+            n = d.net_for_terminal(td.id())
+            nets[td.name] = (n.name or n.expanded_name()) if n else ""
+        w_, l_ = round(d.parameter("W"), 4), round(d.parameter("L"), 4)
+        devices.append(Device(d.device_class().name, w_, l_, round(tr.x, 4),
+                              round(tr.y - w_ / 2, 4), DEVICES[d.device_class().name]["kind"],
+                              -1, nets, round(tr.y, 4), d.id()))
+    # the strips must hold exactly the extracted devices: same type, W, L and position
+    free = list(devices)
+    for si, s in enumerate(strips):
+        yc = round((s.box.bottom + s.box.top) / 2, 4)
+        w_ = round(s.box.height(), 4)
+        for gx, gl in s.gates:
+            hit = [d for d in free if d.row == s.row and abs(d.x - gx) < EPS
+                   and abs(d.y - yc) < EPS and abs(d.w - w_) < EPS and abs(d.l - gl) < EPS]
+            if len(hit) != 1:
+                raise RetargetError(f"cell {cell.name}: gate at x={gx} on the {s.row}-diffusion "
+                                    f"{s.box} is not one extracted device (W {w_}, L {gl}): "
+                                    "device not recognised")
+            free.remove(hit[0])
+            hit[0].strip = si
+            if s.device and s.device != hit[0].device:
+                raise RetargetError(f"cell {cell.name}: diffusion at {s.box} carries both "
+                                    f"{s.device} and {hit[0].device} (one Vt per strip)")
+            s.device = hit[0].device
+    if free:
+        d = free[0]
+        raise RetargetError(f"cell {cell.name}: extracted {d.device} at ({d.x}, {d.y}) "
+                            f"W {d.w} L {d.l} is on no rectangular diffusion strip: "
+                            "device not recognised")
+    pins, label_layers = {}, {}
+    nets_by_label = {}
+    for n in (circ.each_net() if circ else []):
+        for lab in (n.name or "").split(","):
+            if lab:
+                nets_by_label[lab] = n.name
+    for lname in ("li1", "met1", "met2"):
+        it = db.RecursiveShapeIterator(ly, cell, ly.layer(*LAYERS[lname + ".label"]))
+        for s in it.each():
             if s.shape().is_text():
-                pins[s.shape().text_string] = s.shape().text_string
-    nets = sum(1 for _ in circ.each_net()) if circ else 0
-    ties = [f"{'n' if (db.Region(p) & R['nwell']).is_empty() is False else 'p'}-tap at "
-            f"{p.bbox().to_dtype(dbu)}" for p in _region(ly, cell, "tap").each()]
-    return Extracted(cell.name, round(bb.width(), 4), devices, strips, pins, nets, ties,
-                     int(round(rows)))
+                lab = s.shape().text_string
+                if lab in nets_by_label:
+                    pins[lab] = nets_by_label[lab]
+                    label_layers.setdefault(lab, set()).add(lname)
+    ties = []
+    nwell = R["nwell"]
+    for n in (circ.each_net() if circ else []):
+        for p in l2n.shapes_of_net(n, L["tap"], True).each():
+            kind = "p" if (db.Region(p) & nwell).is_empty() else "n"
+            ties.append(f"{kind}-tap at {p.bbox().to_dtype(dbu)} -> {n.name or n.expanded_name()}")
+    ties.sort()
+    return Extracted(cell.name, round(bb.width(), 4), devices, strips, pins,
+                     sum(1 for _ in circ.each_net()) if circ else 0, ties, int(round(rows)),
+                     {k: sorted(v) for k, v in label_layers.items()}, l2n, l2n.netlist())
 
 
+def pin_roles(ex: Extracted) -> dict:
+    """label -> "power" (row supply, or a net on a body terminal or tap), "output" (on a
+    source/drain), or "input" (gates only, or nothing)."""
+    body = {d.nets.get("B") for d in ex.devices} | {t.rsplit("-> ", 1)[1] for t in ex.body_ties}
+    sd = {d.nets.get(k) for d in ex.devices for k in ("S", "D")}
+    out = {}
+    for lab, net in ex.pins.items():
+        if lab in POWER or net in body:
+            out[lab] = "power"
+        elif net in sd:
+            out[lab] = "output"
+        else:
+            out[lab] = "input"
+    return out
+
+
+# ------------------------------------------------------------------ netlist comparison
+def _set_compare_params(nl: db.Netlist) -> None:
+    tol = 1e-4      # um: W and L must agree to the database grid
+    for dc in nl.each_device_class():
+        ep = None
+        for p in ("W", "L"):
+            if dc.has_parameter(p):
+                e = db.EqualDeviceParameters(dc.parameter_id(p), tol, 0.0)
+                ep = e if ep is None else ep + e
+        dc.equal_parameters = ep
+
+
+def _dev_text(d) -> str:
+    if d is None:
+        return "-"
+    p = d.trans.disp
+    return (f"{d.device_class().name} at ({p.x:.3f}, {p.y:.3f}) W {d.parameter('W'):.3f} "
+            f"L {d.parameter('L'):.3f}")
+
+
+def compare_netlists(a: Extracted, b: Extracted, new_w: dict | None = None) -> str | None:
+    """None when b's netlist equals a's (with device W replaced by new_w {device id: W});
+    otherwise the first difference, as text."""
+    na, nb = a.netlist.dup(), b.netlist.dup()
+    ca, cb = na.circuit_by_name(a.name), nb.circuit_by_name(b.name)
+    if ca is None or cb is None:
+        return "no circuit extracted"
+    for did, w in (new_w or {}).items():
+        ca.device_by_id(did).set_parameter("W", w)
+    for nl in (na, nb):
+        _set_compare_params(nl)
+        nl.make_top_level_pins()
+    cmp = db.NetlistComparer()
+    cmp.same_circuits(ca, cb)
+    xref = db.NetlistCrossReference()
+    ok = cmp.compare(na, nb, xref)
+    good = (db.NetlistCrossReference.Match, db.NetlistCrossReference.MatchWithWarning)
+    for cp in xref.each_circuit_pair():
+        for dp in xref.each_device_pair(cp):
+            if dp.status() not in good:
+                return f"device {_dev_text(dp.first())} became {_dev_text(dp.second())}"
+        for np_ in xref.each_net_pair(cp):
+            x, y = np_.first(), np_.second()
+            if np_.status() not in good:
+                return (f"net {x.expanded_name() if x else '-'} became "
+                        f"{y.expanded_name() if y else '-'}")
+            if x is not None and y is not None and (x.name or "") != (y.name or ""):
+                return f"net {x.name or x.expanded_name()} became {y.name or y.expanded_name()}"
+        for pp in xref.each_pin_pair(cp):
+            x, y = pp.first(), pp.second()
+            if pp.status() not in good or x is None or y is None or x.name() != y.name():
+                return f"pin {x.name() if x else '-'} became {y.name() if y else '-'}"
+    if not ok:
+        return "netlists differ (no single device, net or pin named by the comparer)"
+    return None
+
+
+# ------------------------------------------------------------------ the vertical map
 def double_map(f, src: Template, dst: Template):
     """Two rows sharing VPWR (the top one flipped): the bottom row by f, the top one by f
     seen from its own VGND edge. Continuous at the middle rail and monotone."""
@@ -233,8 +437,109 @@ def _map_polygon(p: db.Polygon, f, dbu: float) -> db.Polygon:
     return out
 
 
+# ------------------------------------------------------------------ pins on tracks
+def _crossings(t: Template, width: float, height: float, layer: str = "li1") -> list:
+    """Track crossings (x, y) of the template whose mcon-sized box lies inside the cell."""
+    h = rule("ct.1") / 2
+    (ox, px), (oy, py) = t.tracks[layer]["x"], t.tracks[layer]["y"]
+    xs = [round(ox + i * px, 4) for i in range(int((width - ox) / px) + 1)]
+    ys = [round(oy + i * py, 4) for i in range(int((height - oy) / py) + 1)]
+    return [(x, y) for x in xs if h <= x <= width - h for y in ys if h <= y <= height - h]
+
+
+def _xbox(x: float, y: float, dbu: float) -> db.Box:
+    h = rule("ct.1") / 2
+    return db.DBox(x - h, y - h, x + h, y + h).to_itype(dbu)
+
+
+def on_track(r: db.Region, xings: list, dbu: float) -> tuple | None:
+    """The first crossing whose mcon-sized box lies inside region r, or None."""
+    bb = r.bbox()
+    for x, y in xings:
+        b = _xbox(x, y, dbu)
+        if bb.contains(b.p1) and bb.contains(b.p2) and (db.Region(b) - r).is_empty():
+            return (x, y)
+    return None
+
+
+def _bridges(r: db.Region, b: db.Box):
+    """Boxes that contain crossing box b and reach a rectangle of pin region r straight
+    (vertically or horizontally), so that b joins r without a bend."""
+    for q in r.decompose_trapezoids_to_region().each():
+        q = q.bbox()
+        if q.left <= b.left and b.right <= q.right:
+            yield db.Box(b.left, min(b.bottom, q.bottom), b.right, max(b.top, q.top))
+        if q.bottom <= b.bottom and b.top <= q.top:
+            yield db.Box(min(b.left, q.left), b.bottom, max(b.right, q.right), b.top)
+
+
+def place_pins(ly: db.Layout, cell: db.Cell, t: Template, signals: list, width: float,
+               height: float) -> tuple[list, list]:
+    """Make every signal pin's li1 cover a track crossing of t (an mcon-sized box centred on
+    the crossing of an li1 x and y track): where it does not, add the smallest straight li1
+    extension that reaches one and is DRC-safe (li.1 width, li.3 to all other li1 and to
+    the cell edge for abutment, no new notch). Returns (extensions, pins not placeable)."""
+    from .views import lef
+    dbu = ly.dbu
+    pins, _ = lef.pin_shapes(ly, cell)
+    li_layer = ly.layer(*LAYERS["li1"])
+    all_li = db.Region(db.RecursiveShapeIterator(ly, cell, li_layer)).merged()
+    xli, xm1 = _crossings(t, width, height, "li1"), _crossings(t, width, height, "met1")
+    s_li, w_li = round(rule("li.3") / dbu), round(rule("li.1") / dbu)
+    edge = round(rule("li.3") / 2 / dbu)    # half the spacing: a neighbour keeps the other half
+    reach = round(max(t.tracks["li1"]["x"][1], t.tracks["li1"]["y"][1]) / dbu)
+    W = round(width / dbu)
+    ext, off = [], []
+    for p in signals:
+        shapes = pins.get(p, {})
+        if "li1" not in shapes:
+            # a pin without li1 (met1 only): checked on the met1 tracks, never moved
+            if on_track(shapes.get("met1", db.Region()), xm1, dbu) is None:
+                off.append(p)
+            continue
+        r = shapes["li1"].merged()
+        if on_track(r, xli, dbu) is not None:
+            continue
+        others = (all_li - r).merged()
+        old_w, old_s = r.width_check(w_li).count(), r.space_check(s_li).count()
+        win = r.bbox().enlarged(reach, reach)
+        cands = []
+        for x, y in xli:
+            b = _xbox(x, y, dbu)
+            if not win.contains(b.center()):
+                continue
+            for e in _bridges(r, b):
+                cands.append(((db.Region(e) - r).area(), x, y, e))
+        done = None
+        for _, x, y, e in sorted(cands, key=lambda c: (c[0], c[1], c[2])):
+            if e.left < edge or e.right > W - edge:
+                continue
+            er = db.Region(e)
+            if not others.interacting(er).is_empty() or \
+                    er.separation_check(others, s_li).count():
+                continue
+            new = (r + er).merged()
+            if new.width_check(w_li).count() > old_w or new.space_check(s_li).count() > old_s:
+                continue
+            done = (x, y, e)
+            break
+        if done is None:
+            off.append(p)
+            continue
+        x, y, e = done
+        cell.shapes(li_layer).insert(e)
+        all_li = (all_li + db.Region(e)).merged()
+        ext.append(dict(pin=p, crossing=[x, y], li1_added=[round(v * dbu, 4) for v in
+                                                          (e.left, e.bottom, e.right, e.top)]))
+    return ext, off
+
+
+# ------------------------------------------------------------------ one cell
 def retarget_cell(ly: db.Layout, cell: db.Cell, src: Template, dst: Template, out: db.Layout,
-                  new_name: str | None = None, sizing: str = "keep") -> tuple[db.Cell, dict]:
+                  new_name: str | None = None, sizing: str = "keep",
+                  signals: list | None = None) -> tuple[db.Cell, dict]:
+    """Re-emit one cell on dst into layout out; verify it by netlist comparison. signals:
+    the signal pins whose li1 must reach a track crossing (default: from the netlist)."""
     if sizing not in ("keep", "fill"):
         raise RetargetError(f"--sizing {sizing!r}: use keep or fill")
     ex = extract(ly, cell, src)
@@ -250,6 +555,15 @@ def retarget_cell(ly: db.Layout, cell: db.Cell, src: Template, dst: Template, ou
         raise RetargetError(f"cell {name}: already in the output")
     width = math.ceil(ex.width / dst.site_width - 1e-9) * dst.site_width
     oc = out.create_cell(name)
+    try:
+        return oc, _emit(ly, cell, ex, src, dst, out, oc, f, shifts, width, sizing, signals)
+    except Exception:
+        out.delete_cell(oc.cell_index())
+        raise
+
+
+def _emit(ly, cell, ex, src, dst, out, oc, f, shifts, width, sizing, signals) -> dict:
+    dbu = ly.dbu
     # 1. frame from the target template. A double-height cell keeps its own wells, implants
     # and rails (mapped below): its nwell pieces and Vt bands are its design, not the row's.
     hv = any(d.device.endswith("_hvt") for d in ex.devices)
@@ -258,7 +572,7 @@ def retarget_cell(ly: db.Layout, cell: db.Cell, src: Template, dst: Template, ou
     if ex.rows == 1:
         frame(oc, dst, round(width, 4), npc=False, hvtp=hv, implants=False)
     # 2. devices with the FET PCell (one call per strip), W kept or grown into the band
-    changed = []
+    changed, new_w, emitted = [], {}, []
     for i, s in enumerate(ex.strips):
         w = round(s.box.height(), 4)
         # a strip moves rigidly with its centre (it may straddle a cut: then its contacts,
@@ -272,10 +586,13 @@ def retarget_cell(ly: db.Layout, cell: db.Cell, src: Template, dst: Template, ou
             w_new = round(band.hi - y0, 4) if s.row == "n" else round(f(s.box.top) - band.lo, 4)
             if s.row == "p":
                 y0 = band.lo
-            if abs(w_new - w) > 1e-6:
-                changed += [dict(device=s.device, x=gx, l=gl, w_old=w, w_new=w_new) for gx, gl in s.gates]
+            if abs(w_new - w) > EPS:
+                for d in ex.devices:
+                    if d.strip == i:
+                        changed.append(dict(device=d.device, x=d.x, l=d.l, w_old=w, w_new=w_new))
+                        new_w[d.did] = w_new
             w = w_new
-        fits = band.lo - 1e-6 <= y0 and y0 + w <= band.hi + 1e-6
+        fits = band.lo - EPS <= y0 and y0 + w <= band.hi + EPS
         if ex.rows == 2 and not fits:
             # a double-height cell may raise a device out of the plain band (e.g. an svt nfet
             # clear of the lvtn band): it must then stay inside the cell's own half
@@ -286,8 +603,12 @@ def retarget_cell(ly: db.Layout, cell: db.Cell, src: Template, dst: Template, ou
                                 f"fit the {s.row}-diffusion band of {dst.name} "
                                 f"({band.lo}..{band.hi} um)")
         vt = not (dst.lvtn_n_band and s.row == "n") and ex.rows == 1
-        pc.fet_diffusion(oc, s.device, w, [g[1] for g in s.gates], s.box.left, s.box.right, y0,
-                         [g[0] for g in s.gates], vt_layer=vt)
+        try:
+            pc.fet_diffusion(oc, s.device, w, [g[1] for g in s.gates], s.box.left, s.box.right, y0,
+                             [g[0] for g in s.gates], vt_layer=vt)
+        except RuleError as e:
+            raise RetargetError(f"cell {cell.name}: {_one_line(e)}") from None
+        emitted += [(s.device, w, gl, gx, round(y0 + w / 2, 4)) for gx, gl in s.gates]
     if dst.lvtn_n_band and ex.rows == 1:
         bad = {s.device for s in ex.strips if s.row == "n"} - {"sky130_fd_pr__nfet_01v8_lvt"}
         if bad:
@@ -308,7 +629,7 @@ def retarget_cell(ly: db.Layout, cell: db.Cell, src: Template, dst: Template, ou
             # target's contact pitch; carrying the source's over would double the contacts
             if lname in RAIL_LAYERS and not sh.is_text() and ex.rows == 1:
                 b = sh.bbox().transformed(tr).to_dtype(dbu)
-                if any(b.bottom >= y - hw - 1e-6 and b.top <= y + hw + 1e-6
+                if any(b.bottom >= y - hw - EPS and b.top <= y + hw + EPS
                        for y, hw in ((0.0, src.rail_met1_width / 2), (src.height, src.rail_met1_width / 2))):
                     it.next()
                     continue
@@ -323,41 +644,173 @@ def retarget_cell(ly: db.Layout, cell: db.Cell, src: Template, dst: Template, ou
             it.next()
     if has_pads:
         pc.box(oc, "npc", 0, dst.npc.lo, width, dst.npc.hi)
-    report = dict(cell=cell.name, new=name, area_old=round(ex.width * src.height * ex.rows, 4),
-                  area_new=round(width * dst.height * ex.rows, 4), rows=ex.rows, width=round(width, 4),
-                  devices=len(ex.devices), strips=len(ex.strips), pins=sorted(ex.pins),
-                  body_ties=ex.body_ties, changed=changed, shifts=shifts)
-    return oc, report
+    # 4. signal pins onto a track crossing of the target
+    roles = pin_roles(ex)
+    if signals is None:
+        signals = sorted(p for p, r in roles.items() if r != "power")
+    pins_ext, pins_off = place_pins(out, oc, dst, signals, width, dst.height * ex.rows)
+    # 5. verify: the new cell's extracted devices are the emitted ones, and its netlist is
+    # the source's (W as emitted), nets and pins by name
+    nx = extract(out, oc, dst)
+    got = sorted((d.device, d.w, d.l, d.x, d.y) for d in nx.devices)
+    if got != sorted(emitted):
+        miss = sorted(set(emitted) - set(got)) or sorted(set(got) - set(emitted))
+        raise RetargetError(f"cell {cell.name}: the re-emitted devices are not the extracted ones "
+                            f"(first difference: {miss[0] if miss else 'count'})")
+    diff = compare_netlists(ex, nx, new_w)
+    if diff:
+        raise RetargetError(f"cell {cell.name}: the retargeted netlist differs from the source "
+                            f"({diff}); not written")
+    return dict(cell=cell.name, new=oc.name, area_old=round(ex.width * src.height * ex.rows, 4),
+                area_new=round(width * dst.height * ex.rows, 4), rows=ex.rows,
+                width_old=ex.width, width=round(width, 4), devices=len(ex.devices),
+                strips=len(ex.strips), nets=ex.nets, pins=sorted(ex.pins), roles=roles,
+                label_layers=ex.label_layers,
+                body_ties=ex.body_ties, changed=changed, sizing=sizing, shifts=list(shifts),
+                netlist="equal", pins_extended=pins_ext, pins_off_track=pins_off)
+
+
+# ------------------------------------------------------------------ GDS in, views out
+def default_rename(src: Template, dst: Template):
+    """ostrack_<src>__X -> ostrack_<dst>__X; any other name is kept."""
+    pre = src.library + "__"
+    return lambda n: dst.library + n[len(src.library):] if n.startswith(pre) else n
+
+
+def lef_meta(name: str, src: Template, report: dict) -> dict:
+    """LEF pin roles: a library cell's own entry, else what the netlist says."""
+    from . import cells as lib
+    pre = src.library + "__"
+    if name.startswith(pre) and name[len(pre):] in lib.CELLS:
+        e = lib.CELLS[name[len(pre):]]
+        return dict(lef_class=e.lef_class, inputs=e.inputs, outputs=e.outputs,
+                    extra_power=e.extra_power)
+    roles = report["roles"]
+    ins = sorted(p for p, r in roles.items() if r == "input")
+    outs = sorted(p for p, r in roles.items() if r == "output")
+    extra = {p: report["label_layers"][p] for p, r in roles.items()
+             if r == "power" and p not in POWER}
+    cls = "CORE" if report["devices"] else ("CORE WELLTAP" if report["body_ties"] else "CORE SPACER")
+    return dict(lef_class=cls, inputs=ins, outputs=outs, extra_power=extra)
+
+
+def _check_out(out_gds: Path) -> None:
+    if out_gds.is_dir():
+        raise RetargetError(f"-o {out_gds}: is a directory; give the output GDS file name")
+    if out_gds.suffix.lower() != ".gds":
+        raise RetargetError(f"-o {out_gds}: the output must end in .gds (the LEF and report "
+                            "are written beside it)")
+    for p in out_gds.parents:
+        if p.exists():
+            if not p.is_dir():
+                raise RetargetError(f"-o {out_gds}: {p} is not a directory")
+            if not os.access(p, os.W_OK | os.X_OK):
+                raise RetargetError(f"-o {out_gds}: cannot write in {p} (permission denied)")
+            break
 
 
 def retarget_gds(in_gds: Path, src: Template, dst: Template, out_gds: Path, cells=None,
-                 sizing: str = "keep", rename=None, log=print) -> list[dict]:
-    """Retarget cells of a GDS into a new GDS. Nothing is written unless every cell works."""
-    in_gds = Path(in_gds)
+                 sizing: str = "keep", rename=None, log=print, views: bool = True) -> list[dict]:
+    """Retarget cells of a GDS (cells=None: every top cell with areaid.standardc or
+    prBoundary) into out_gds and, with views, its LEF (OUT.lef) and report (OUT.json,
+    OUT.md). Nothing is written unless every cell works; a failure raises RetargetError."""
+    in_gds, out_gds = Path(in_gds), Path(out_gds)
+    _check_out(out_gds)
+    if sizing not in ("keep", "fill"):
+        raise RetargetError(f"--sizing {sizing!r}: use keep or fill")
     ly = db.Layout()
     try:
         ly.read(str(in_gds))
     except Exception as e:
-        raise RetargetError(f"{in_gds}: not a readable GDS ({str(e).splitlines()[0]})") from None
+        raise RetargetError(f"{in_gds}: not a readable GDS ({_one_line(str(e).splitlines()[0] if str(e) else e)})") from None
     if cells is None:
-        cells = [c.name for c in ly.top_cells()]
+        tops = sorted(c.name for c in ly.top_cells())
+        cells = [n for n in tops if is_standard_cell(ly, ly.cell(n))]
+        if not cells:
+            raise RetargetError(f"{in_gds.name}: --all found no standard cell (no top cell with "
+                                f"areaid.standardc or prBoundary; top cells: {', '.join(tops) or 'none'})")
+        for n in sorted(set(tops) - set(cells)):
+            log(f"[retarget] {n}: skipped (no areaid.standardc or prBoundary)")
+    if not cells:
+        raise RetargetError(f"{in_gds.name}: no cell to retarget")
+    rename = rename or default_rename(src, dst)
     out = db.Layout()
     out.dbu = ly.dbu
-    reports = []
+    reports, macros = [], []
     for name in cells:
         if not ly.has_cell(name):
             raise RetargetError(f"{in_gds.name}: no cell {name!r} (cells: "
                                 f"{', '.join(sorted(c.name for c in ly.top_cells()))})")
         t0 = time.time()
-        _, r = retarget_cell(ly, ly.cell(name), src, dst, out,
-                             rename(name) if rename else None, sizing)
+        meta = None
+        pre = src.library + "__"
+        if name.startswith(pre):
+            from . import cells as lib
+            k = name[len(pre):]
+            if k in lib.CELLS:
+                meta = lib.CELLS[k]
+        oc, r = retarget_cell(ly, ly.cell(name), src, dst, out, rename(name), sizing,
+                              signals=(meta.inputs + meta.outputs) if meta else None)
+        if views:
+            from .views import lef
+            try:
+                macros.append(lef.macro(out, oc, dst, r["width"], lef_meta(name, src, r)))
+            except ValueError as e:
+                raise RetargetError(f"cell {name}: no LEF ({_one_line(e)})") from None
         r["seconds"] = round(time.time() - t0, 4)
         reports.append(r)
+        off = f", pins off track: {', '.join(r['pins_off_track'])}" if r["pins_off_track"] else ""
         log(f"[retarget] {name} -> {r['new']}: {r['area_old']} -> {r['area_new']} um2, "
-            f"{r['devices']} devices, {len(r['changed'])} resized ({r['seconds']:.3f} s)")
-    out_gds = Path(out_gds)
-    out_gds.parent.mkdir(parents=True, exist_ok=True)
-    tmp = out_gds.with_suffix(".tmp.gds")
-    out.write(str(tmp))
-    tmp.replace(out_gds)
+            f"{r['devices']} devices, {len(r['changed'])} resized, netlist {r['netlist']}, "
+            f"{len(r['pins_extended'])} pins extended{off} ({r['seconds']:.3f} s)")
+    files = {out_gds: None}
+    if views:
+        from .views import lef
+        files[out_gds.with_suffix(".lef")] = lef.library(macros, dst)
+        files[out_gds.with_suffix(".json")] = json.dumps(dict(
+            source=str(in_gds), src=src.name, dst=dst.name, sizing=sizing, cells=reports), indent=1)
+        files[out_gds.with_suffix(".md")] = report_md(in_gds, src, dst, sizing, reports)
+    _write_all(out, files)
     return reports
+
+
+def _write_all(out: db.Layout, files: dict) -> None:
+    """Write every file to a temporary name first; rename them all only when all were
+    written, and leave no temporary file behind on failure."""
+    tmps = {}
+    try:
+        for p in files:
+            p.parent.mkdir(parents=True, exist_ok=True)
+        for p, text in files.items():
+            tmp = p.with_name(p.stem + ".tmp" + p.suffix)
+            tmps[p] = tmp
+            if text is None:
+                out.write(str(tmp))
+            else:
+                tmp.write_text(text)
+        for p, tmp in tmps.items():
+            tmp.replace(p)
+    except (OSError, RuntimeError) as e:
+        for tmp in tmps.values():
+            try:
+                tmp.unlink()
+            except OSError:
+                pass
+        first = next(iter(files))
+        raise RetargetError(f"-o {first}: cannot write ({_one_line(e)})") from None
+
+
+def report_md(in_gds, src, dst, sizing, reports) -> str:
+    lines = [f"# Retarget {Path(in_gds).name}: {src.name} -> {dst.name} (--sizing {sizing})", "",
+             "| cell | new cell | area old um2 | area new um2 | devices | resized (W old -> new) "
+             "| netlist | pins extended to a track crossing | pins off track | s |",
+             "|---|---|---|---|---|---|---|---|---|---|"]
+    for r in reports:
+        rs = "; ".join(f"{c['device'].replace('sky130_fd_pr__', '')} x={c['x']} "
+                       f"{c['w_old']} -> {c['w_new']}" for c in r["changed"]) or "-"
+        pe = ", ".join(f"{e['pin']} ({e['crossing'][0]}, {e['crossing'][1]})"
+                       for e in r["pins_extended"]) or "-"
+        lines.append(f"| {r['cell']} | {r['new']} | {r['area_old']} | {r['area_new']} | "
+                     f"{r['devices']} | {rs} | {r['netlist']} | {pe} | "
+                     f"{', '.join(r['pins_off_track']) or '-'} | {r['seconds']:.3f} |")
+    return "\n".join(lines) + "\n"
