@@ -25,6 +25,7 @@ from __future__ import annotations
 
 import json
 import math
+from collections import Counter
 import os
 import time
 from dataclasses import dataclass, field
@@ -346,15 +347,40 @@ def _set_compare_params(nl: db.Netlist) -> None:
 
 def _dev_text(d) -> str:
     if d is None:
-        return "-"
+        return "no such device"
     p = d.trans.disp
-    return (f"{d.device_class().name} at ({p.x:.3f}, {p.y:.3f}) W {d.parameter('W'):.3f} "
-            f"L {d.parameter('L'):.3f}")
+    nets = []
+    for td in d.device_class().terminal_definitions():
+        n = d.net_for_terminal(td.id())
+        nets.append(f"{td.name}={(n.name or n.expanded_name()) if n else '-'}")
+    return (f"device {d.device_class().name} at ({p.x:.3f}, {p.y:.3f}) W {d.parameter('W'):.3f} "
+            f"L {d.parameter('L'):.3f} ({' '.join(nets)})")
+
+
+def _net_text(n) -> str:
+    return (n.name or n.expanded_name()) if n is not None else "nothing"
+
+
+def _terms(n) -> Counter:
+    if n is None:
+        return Counter()
+    sd = {"S": "S/D", "D": "S/D"}     # a MOS's source and drain are interchangeable
+    return Counter(f"{t.device().device_class().name.replace('sky130_fd_pr__', '')}."
+                   f"{sd.get(t.terminal_def().name, t.terminal_def().name)}" for t in n.each_terminal())
+
+
+def _net_diff(x, y) -> str:
+    tx, ty = _terms(x), _terms(y)
+    lost, new = sorted((tx - ty).elements()), sorted((ty - tx).elements())
+    what = "; ".join(filter(None, [f"lost {', '.join(lost)}" if lost else "",
+                                   f"gained {', '.join(new)}" if new else ""]))
+    return (f"source net {_net_text(x)}: retargeted {_net_text(y)}"
+            + (f" ({what})" if what else ""))
 
 
 def compare_netlists(a: Extracted, b: Extracted, new_w: dict | None = None) -> str | None:
     """None when b's netlist equals a's (with device W replaced by new_w {device id: W});
-    otherwise the first difference, as text."""
+    otherwise the first difference, as text ("source ... : retargeted ...")."""
     na, nb = a.netlist.dup(), b.netlist.dup()
     ca, cb = na.circuit_by_name(a.name), nb.circuit_by_name(b.name)
     if ca is None or cb is None:
@@ -370,22 +396,29 @@ def compare_netlists(a: Extracted, b: Extracted, new_w: dict | None = None) -> s
     ok = cmp.compare(na, nb, xref)
     good = (db.NetlistCrossReference.Match, db.NetlistCrossReference.MatchWithWarning)
     for cp in xref.each_circuit_pair():
+        # the most telling difference first: a named net whose device terminals changed,
+        # then a device whose connections changed, then any other net
+        bad = [q for q in xref.each_net_pair(cp)
+               if q.status() not in good or q.first() is None or q.second() is None
+               or (q.first().name or "") != (q.second().name or "")]
+        bad.sort(key=lambda q: (q.first() is None or q.second() is None
+                                or _terms(q.first()) == _terms(q.second()),
+                                not (q.first() and q.first().name)))
+        if bad and bad[0].first() and bad[0].second() and \
+                _terms(bad[0].first()) != _terms(bad[0].second()):
+            return _net_diff(bad[0].first(), bad[0].second())
         for dp in xref.each_device_pair(cp):
             if dp.status() not in good:
-                return f"device {_dev_text(dp.first())} became {_dev_text(dp.second())}"
-        for np_ in xref.each_net_pair(cp):
-            x, y = np_.first(), np_.second()
-            if np_.status() not in good:
-                return (f"net {x.expanded_name() if x else '-'} became "
-                        f"{y.expanded_name() if y else '-'}")
-            if x is not None and y is not None and (x.name or "") != (y.name or ""):
-                return f"net {x.name or x.expanded_name()} became {y.name or y.expanded_name()}"
+                return f"source {_dev_text(dp.first())}: retargeted {_dev_text(dp.second())}"
+        if bad:
+            return _net_diff(bad[0].first(), bad[0].second())
         for pp in xref.each_pin_pair(cp):
             x, y = pp.first(), pp.second()
             if pp.status() not in good or x is None or y is None or x.name() != y.name():
-                return f"pin {x.name() if x else '-'} became {y.name() if y else '-'}"
+                return (f"source pin {x.name() if x else 'nothing'}: retargeted "
+                        f"{y.name() if y else 'nothing'}")
     if not ok:
-        return "netlists differ (no single device, net or pin named by the comparer)"
+        return "netlists differ (the comparer names no single device, net or pin)"
     return None
 
 
