@@ -302,9 +302,13 @@ def extract(ly: db.Layout, cell: db.Cell, t: Template) -> Extracted:
         for s in it.each():
             if s.shape().is_text():
                 lab = s.shape().text_string
-                if lab in nets_by_label:
-                    pins[lab] = nets_by_label[lab]
-                    label_layers.setdefault(lab, set()).add(lname)
+                if lab not in nets_by_label:
+                    p = s.shape().text.transformed(s.trans()).trans.disp
+                    raise RetargetError(f"cell {cell.name}: pin label {lab!r} at "
+                                        f"({p.x * dbu:.3f}, {p.y * dbu:.3f}) is on no {lname} shape "
+                                        "(the pin would be lost)")
+                pins[lab] = nets_by_label[lab]
+                label_layers.setdefault(lab, set()).add(lname)
     ties = []
     nwell = R["nwell"]
     for n in (circ.each_net() if circ else []):
@@ -582,7 +586,6 @@ def retarget_cell(ly: db.Layout, cell: db.Cell, src: Template, dst: Template, ou
             raise RetargetError(f"cell {cell.name}: --sizing {sizing} is not supported for "
                                 "double-height cells")
         f = double_map(f, src, dst)
-    dbu = ly.dbu
     name = new_name or cell.name
     if out.has_cell(name):
         raise RetargetError(f"cell {name}: already in the output")

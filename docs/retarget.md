@@ -1,23 +1,48 @@
 # Retargeting a 2.72 um cell to the 12-track template
 
-`ostrack retarget IN.gds --from t272 --to t408 [--cell NAME | --all] -o OUT.gds [--sizing keep|fill]`
-(Python: `ostrack.retarget.retarget_gds`). The library's t408 cells are made this way from
-the t272 GDS (`make build`), never by running the generator a second time.
+```sh
+ostrack retarget IN.gds --from t272 --to t408 [--cell NAME ... | --all] -o OUT.gds [--sizing keep|fill]
+```
+Python: `ostrack.retarget.retarget_gds(in_gds, src, dst, out_gds, cells=None, sizing="keep")`
+(one cell: `retarget_cell`). The library's t408 cells are made this way from the t272 GDS
+(`make build` runs `python -m ostrack build -t t408 --from t272`), never by running the
+generator a second time.
 
-## What it reads
-The layout only. `retarget.extract` finds, with `klayout.db`:
-- every diffusion strip (must be a rectangle), its row (n-implant outside nwell, or p-implant
-  inside nwell) and device type from the Vt layers over its gates (`lvtn`, `hvtp`);
-- every gate on it (poly crossing the strip straight: x, L; W is the strip height);
-- nets by connectivity (diff, tap, poly, licon, li1, mcon, met1, via, met2) and pin labels;
-- body ties (tap diffusions).
-It refuses, naming the cell and the cause: an unreadable file, a missing cell, a cell with
-no `areaid.standardc`/`prBoundary` or not on the source row height, layers that are not kit
-layers it maps, a diffusion without exactly one implant or in the wrong well, a bent or
-partial gate, a device that does not fit the target band. Output is written only when every
-requested cell succeeded.
+Output, written together or not at all: `OUT.gds` (the retargeted cells), `OUT.lef` (their
+macros, from the new GDS by `ostrack.views.lef`), `OUT.json` and `OUT.md` (the report below).
+A cell named `ostrack_<from>__X` comes out as `ostrack_<to>__X`; any other name is kept.
+Without `--cell`, every top cell with `areaid.standardc` or `prBoundary` is retargeted (`--all`).
 
-## The vertical map
+## 1. What it reads: LayoutToNetlist
+The layout only. `retarget.netlist_of` runs `klayout.db.LayoutToNetlist` on the flattened cell
+with the kit layers diff, tap, poly, licon1, li1, mcon, met1, via, met2, nwell, nsdm, psdm,
+lvtn and hvtp:
+- devices: one `DeviceExtractorMOS4Transistor` per kit flavour (`tech.DEVICES`). n gates are
+  diff & poly under nsdm outside nwell, p gates under psdm inside nwell; each flavour takes
+  the gates under exactly its own Vt layer (`nfet_01v8_lvt`: lvtn, `pfet_01v8_hvt`: hvtp, the
+  plain ones neither). Bulk: the nwell for pfets, the substrate (all outside nwell) for nfets.
+  Each device gives type, W, L, position (gate centre) and its S/G/D/B nets.
+- nets through diff S/D, tap, poly, licon, li1, mcon, met1, via, met2, nwell and substrate;
+  names from the li1/met1/met2 labels (and VPB/VNB on nwell/pwell labels). A net with two
+  labels (a self-tapped cell: VGND and VNB) is named `VGND,VNB`.
+- pins: every li1/met1/met2 label and the net it sits on; body ties: every tap, n or p, and
+  its net.
+
+The re-emitter still needs shapes: the diffusion strips (rectangles) of each row and the
+gates that cross them straight (x, L). This is the placement topology: gate order along each
+strip, sharing (several gates on one strip) and breaks (separate strips). `extract` matches
+every strip gate to exactly one extracted device (type, W, L, x, y) and refuses a device that
+is on no strip, or a strip gate that is not one device.
+
+It refuses, naming the cell and the cause (one line; the CLI exits 2 and writes nothing):
+an unreadable file; a missing cell; a cell with no `areaid.standardc`/`prBoundary` or not one
+or two source rows high; `--all` on a GDS with no standard cell; layers that are not kit
+layers it maps; a diffusion that is not a rectangle, has no implant or both, sits in the wrong
+well or has no gate; a bent or partial gate; a gate under no kit flavour (e.g. hvtp over an
+nfet) or under parts of two (half under lvtn); a pin label on no metal; a device that does not
+fit the target band; `-o` that is a directory, not `.gds`, or in a place it cannot write.
+
+## 2. The vertical map
 Both templates share the x grid (site 0.46 um, li1/met1 x tracks), so x is kept. In y, the
 source row is cut in three bands at the template's `retarget_cuts_um` (t272: 0.97, 1.38):
 
@@ -29,7 +54,8 @@ source row is cut in three bands at the template's `retarget_cuts_um` (t272: 0.9
 
 Each polygon vertex moves with its band, so a shape inside one band is translated and a shape
 that crosses a cut (a gate, a vertical wire, a strap) is stretched. The shifts are monotone
-(checked), so no two shapes come closer than they were: DRC-clean in, spacing-clean out.
+(checked), so no two shapes come closer than they were and shapes that touched still touch:
+DRC-clean in, spacing-clean out, and the wiring (the cell's own routing) is carried over.
 The target's own bands were chosen so that the t272 implant and well edges land exactly on
 the t408 ones (e.g. nsdm top 1.015 -> 2.065, nwell bottom 1.305 -> 2.355).
 
@@ -44,11 +70,46 @@ row: the bottom row by the map above, the top row by the same map seen from its 
 keeps its own wells, implants, Vt layers and rails (mapped): its VDDL nwell island, the cut in
 the VPWR nwell and the hole in the lvtn band are its design, not the row's. Only `keep` sizing.
 
-## What it re-emits from the target template
-- the frame: met1/li1 rails with mcons, nwell, areaid.standardc, prBoundary, npc band, the
-  lvtn band (t408 puts lvtn over the n row, like t272), power pins and labels;
+## 3. What it re-emits from the target template
+- the frame: met1/li1 rails with mcons at the target pitch, nwell, areaid.standardc,
+  prBoundary, npc band, the lvtn band (t408 puts lvtn over the n row, like t272), power pins
+  and labels; the width is rounded up to whole sites;
 - every transistor strip with the fingered-FET PCell (`pcells.fet_diffusion`): diffusion,
   gate stripes with poly.8 endcaps, local Vt layer where the template has no band.
+
+## 4. Pins on the target's tracks
+A LEF pin is usable by the router when an mcon-sized box (0.17 x 0.17, `ct.1`) centred on a
+crossing of an li1 x track and an li1 y track of the template lies inside the pin's li1. The
+middle band moves by +1.05 um, which is not a multiple of the 0.34 um y pitch (3 pitches +
+0.03), so a t272 pin that just covers the 1.19 track lands 0.03 um off the 2.21 track. After
+emission, `place_pins` checks every signal pin (a library cell's inputs and outputs, or for
+another cell every labelled net that is no supply or body) and, where no crossing is covered,
+adds the smallest straight li1 extension (up, down, left or right) that covers one within one
+pitch and is DRC-safe: li.3 (0.17 um) to every other li1 and to half of it from the cell
+edge (the neighbour keeps the other half), no new li.1/li.3 violation within the pin. A pin it
+cannot place is listed under `pins off track` in the report and the log, naming cell and pin.
+A pin with no li1 (met1 only) is checked on the met1 tracks and never moved.
+
+On the library (t272 -> t408), 24 of the 28 signal pins were extended, all in x, by
+0.02..0.145 um: the t272 cells themselves have those pins off the li1 x tracks
+(x = 0.23 + k 0.46), and x is what the map keeps. The gate pads are
+0.33 um tall, so the +1.05 shift alone left every library pin on a y track; the extension
+for that case (0.03 um down) is shown by `tests/test_retarget.py::test_pin_extended_onto_crossing`.
+No library pin is off track.
+
+## 5. Verification: the netlists must be equal
+The new cell is extracted again the same way and
+- its devices must be exactly the emitted ones (type, W, L, x, y), and
+- its netlist is compared with the source's by `klayout.db.NetlistComparer`: devices with
+  W and L (to 0.1 nm), every net with the same device terminals, nets and top-level pins by
+  name (a label that moved to another net fails). Under `--sizing fill` the source netlist
+  is compared with each resized device's new W.
+
+If anything differs, the cell is refused and nothing is written, with the first difference,
+e.g. `cell ostrack_t272__inv_1: the retargeted netlist differs from the source (source net Y:
+retargeted Y (lost pfet_01v8.S/D)); not written`. The report says `netlist: equal` for each
+cell written. (The sign-off still runs Magic DRC and netgen LVS on the result; this check
+makes a wrong wire fail at the retargeter, before any of that.)
 
 ## Sizing policy
 - `--sizing keep` (default, used for the library): W and L unchanged. The t408 cell then has
@@ -57,9 +118,14 @@ the VPWR nwell and the hole in the lvtn band are its design, not the row's. Only
   p strips downward from VPWR); the report lists every device with its old and new W. A
   schematic with the new W is then needed for LVS. A strip wider than the target band (going
   to a shorter template) is an error under both policies; splitting it into fingers needs a
-  new column plan, which the generator, not the retargeter, makes.
+  new column plan, which the generator, not the retargeter, makes. Double-height cells
+  accept only `keep` (an error names the cell).
 
 ## Report
-Per cell: old and new area, device count, resized devices, pins, body ties, band shifts, and
-seconds (`build/ostrack_t408/retarget.json`). `make bench-retarget` times the whole library
-(about 14 ms per cell including GDS read and write; `reports/bench-retarget.md`).
+`OUT.json` (and `build/ostrack_t408/retarget.json` for the library) holds per cell: old and new
+name, area and width, device count, resized devices (device, x, L, old and new W), the
+netlist comparison, pins and their roles, body ties, pins extended (crossing and the li1 box
+added), pins off track, band shifts and seconds. `OUT.md` is the same as a table.
+`make bench-retarget` times the whole library as the CLI runs it (`reports/bench-retarget.md`:
+about 25 ms per cell on average and under 0.1 s for the level shifters, including both
+extractions and the comparison).
