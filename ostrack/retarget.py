@@ -25,18 +25,20 @@ from __future__ import annotations
 
 import json
 import math
-from collections import Counter
 import os
 import time
+from collections import Counter
 from dataclasses import dataclass, field
 from pathlib import Path
 
 import klayout.db as db
 
+from . import cells as lib
 from . import pcells as pc
 from .cellgen import frame
 from .tech import DEVICES, LAYERS, LAYER_NAMES, RuleError, rule
 from .templates import Template
+from .views import lef
 
 
 class RetargetError(RuleError):
@@ -516,7 +518,6 @@ def place_pins(ly: db.Layout, cell: db.Cell, t: Template, signals: list, width: 
     the crossing of an li1 x and y track): where it does not, add the smallest straight li1
     extension that reaches one and is DRC-safe (li.1 width, li.3 to all other li1 and to
     the cell edge for abutment, no new notch). Returns (extensions, pins not placeable)."""
-    from .views import lef
     dbu = ly.dbu
     pins, _ = lef.pin_shapes(ly, cell)
     li_layer = ly.layer(*LAYERS["li1"])
@@ -713,12 +714,16 @@ def default_rename(src: Template, dst: Template):
     return lambda n: dst.library + n[len(src.library):] if n.startswith(pre) else n
 
 
+def library_entry(name: str, src: Template):
+    """The library's entry (cells.Entry) for a cell named ostrack_<src>__X, else None."""
+    pre = src.library + "__"
+    return lib.CELLS.get(name[len(pre):]) if name.startswith(pre) else None
+
+
 def lef_meta(name: str, src: Template, report: dict) -> dict:
     """LEF pin roles: a library cell's own entry, else what the netlist says."""
-    from . import cells as lib
-    pre = src.library + "__"
-    if name.startswith(pre) and name[len(pre):] in lib.CELLS:
-        e = lib.CELLS[name[len(pre):]]
+    e = library_entry(name, src)
+    if e is not None:
         return dict(lef_class=e.lef_class, inputs=e.inputs, outputs=e.outputs,
                     extra_power=e.extra_power)
     roles = report["roles"]
@@ -757,8 +762,9 @@ def retarget_gds(in_gds: Path, src: Template, dst: Template, out_gds: Path, cell
     ly = db.Layout()
     try:
         ly.read(str(in_gds))
-    except Exception as e:
-        raise RetargetError(f"{in_gds}: not a readable GDS ({_one_line(str(e).splitlines()[0] if str(e) else e)})") from None
+    except Exception as e:      # klayout raises RuntimeError with a multi-line text
+        first = str(e).splitlines()[0] if str(e) else type(e).__name__
+        raise RetargetError(f"{in_gds}: not a readable GDS ({_one_line(first)})") from None
     if cells is None:
         tops = sorted(c.name for c in ly.top_cells())
         cells = [n for n in tops if is_standard_cell(ly, ly.cell(n))]
@@ -778,17 +784,10 @@ def retarget_gds(in_gds: Path, src: Template, dst: Template, out_gds: Path, cell
             raise RetargetError(f"{in_gds.name}: no cell {name!r} (cells: "
                                 f"{', '.join(sorted(c.name for c in ly.top_cells()))})")
         t0 = time.time()
-        meta = None
-        pre = src.library + "__"
-        if name.startswith(pre):
-            from . import cells as lib
-            k = name[len(pre):]
-            if k in lib.CELLS:
-                meta = lib.CELLS[k]
+        meta = library_entry(name, src)
         oc, r = retarget_cell(ly, ly.cell(name), src, dst, out, rename(name), sizing,
                               signals=(meta.inputs + meta.outputs) if meta else None)
         if views:
-            from .views import lef
             try:
                 macros.append(lef.macro(out, oc, dst, r["width"], lef_meta(name, src, r)))
             except ValueError as e:
@@ -801,7 +800,6 @@ def retarget_gds(in_gds: Path, src: Template, dst: Template, out_gds: Path, cell
             f"{len(r['pins_extended'])} pins extended{off} ({r['seconds']:.3f} s)")
     files = {out_gds: None}
     if views:
-        from .views import lef
         files[out_gds.with_suffix(".lef")] = lef.library(macros, dst)
         files[out_gds.with_suffix(".json")] = json.dumps(dict(
             source=str(in_gds), src=src.name, dst=dst.name, sizing=sizing, cells=reports), indent=1)

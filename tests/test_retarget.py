@@ -117,6 +117,20 @@ def test_gate_half_under_lvtn_is_refused(tmp_path, lib272):
     _fails(tmp_path, g, f"cell {INV}: gate at .* under parts of two Vt flavours", cells=[INV])
 
 
+def test_strips_must_be_the_extracted_devices(tmp_path, lib272, monkeypatch):
+    """The geometry the re-emitter uses and the extracted netlist must agree device by
+    device: an extracted W that is not the strip's is refused."""
+    orig = retarget.netlist_of
+
+    def skewed(ly, cell):
+        l2n, circ, L = orig(ly, cell)
+        d = next(circ.each_device())
+        d.set_parameter("W", d.parameter("W") + 0.1)
+        return l2n, circ, L
+    monkeypatch.setattr(retarget, "netlist_of", skewed)
+    _fails(tmp_path, lib272, f"cell {INV}: gate at x=.* is not one extracted device", cells=[INV])
+
+
 # ------------------------------------------------------------- netlist comparison
 def test_keeps_devices_and_moves_rails(tmp_path, lib272):
     out = tmp_path / "o.gds"
@@ -311,6 +325,15 @@ def _no_std_cell(ly):
     ly.create_cell("logo").shapes(ly.layer(*LAYERS["met1"])).insert(db.Box(0, 0, 500, 500))
 
 
+def _label_off_metal(ly):
+    c = ly.cell(INV)
+    t = ly.layer(*LAYERS["li1.label"])
+    for s in list(c.shapes(t).each()):
+        if s.text_string == "A":
+            c.shapes(t).erase(s)
+    c.shapes(t).insert(db.DText("A", db.DTrans(db.DVector(1.3, 1.2))))   # over no li1
+
+
 BAD = {
     "missing_cell": (None, ["--cell", "nope"], "no cell 'nope'"),
     "no_boundary": (_no_boundary, ["--cell", INV], f"{INV}: no areaid.standardc or prBoundary"),
@@ -319,6 +342,7 @@ BAD = {
     "unrecognised_device": (lambda ly: ly.cell(INV).shapes(ly.layer(*LAYERS["nsdm"])).clear(),
                             ["--cell", INV], f"{INV}: diffusion .* no n and p implant: device not recognised"),
     "empty_all": (_no_std_cell, ["--all"], "--all found no standard cell"),
+    "label_off_metal": (_label_off_metal, ["--cell", INV], f"{INV}: pin label 'A' at .* is on no li1 shape"),
 }
 
 
