@@ -33,17 +33,15 @@ def cell_width(ly: db.Layout, cell: db.Cell) -> float:
 def build_library(t: Template, out: Path, keys: list | None = None, log=print) -> dict:
     """Generate every cell on template t. Returns {key: cell name}."""
     out = Path(out) / t.library
-    (out / "gds").mkdir(parents=True, exist_ok=True)
-    (out / "lef").mkdir(parents=True, exist_ok=True)
     keys = keys or list(lib.CELLS)
     whole = new_layout()
-    macros, names = [], {}
+    macros, names, done = [], {}, []
     for k in keys:
         t0 = time.time()
         ly = new_layout()
         c = lib.build(k, t, ly)
         w = cell_width(ly, c)
-        ly.write(str(out / "gds" / f"{c.name}.gds"))
+        done.append((ly, c.name))
         e = lib.CELLS[k]
         macros.append(lef.macro(ly, c, t, w, dict(lef_class=e.lef_class, inputs=e.inputs,
                                                   outputs=e.outputs, extra_power=e.extra_power)))
@@ -52,6 +50,11 @@ def build_library(t: Template, out: Path, keys: list | None = None, log=print) -
         names[k] = c.name
         h = c.dbbox_per_layer(ly.layer(*LAYERS["areaid.standardc"])).height()
         log(f"[build] {t.name} {c.name}: {w:.2f} x {h:.2f} um ({time.time()-t0:.2f} s)")
+    # written only once every cell built: a cell that fails leaves no half-written library
+    (out / "gds").mkdir(parents=True, exist_ok=True)
+    (out / "lef").mkdir(parents=True, exist_ok=True)
+    for ly, name in done:
+        ly.write(str(out / "gds" / f"{name}.gds"))
     whole.write(str(out / f"{t.library}.gds"))
     (out / "lef" / f"{t.library}.lef").write_text(lef.library(macros, t))
     netlists.write(t, keys, out)

@@ -23,16 +23,13 @@ def tap_cell(t: Template, ly: db.Layout, sites: int = 1, function: str = "tap", 
     W = round(sites * t.site_width, 4)
     x = snap(W / 2)
     e = rule("nsdm.5a")
-    strip, gap = rule("nsdm.2"), rule("nsdm.1")
+    gap = rule("nsdm.1")
     # The neighbours carry the template's nsdm band (bottom) and psdm band (top). The tap's
     # own psdm (round the p-tap) and nsdm (round the n-tap) end nsdm.1 short of them, so
     # every implant edge across the abutment is either shared or 0.38 um away.
     psdm_hi = round(t.psdm.lo - gap, 4)
     nsdm_lo = round(t.nsdm.hi + gap, 4)
-    p_lo = snap(t.nsdm.lo + strip + e)
-    p_hi = min(t.ndiff.hi, t.nwell.lo - rule("difftap.11"), psdm_hi - e)
-    n_lo = max(t.pdiff.lo, t.nwell.lo + rule("difftap.10"), nsdm_lo + e)
-    n_hi = snap(t.psdm.hi - strip - e)
+    (p_lo, p_hi), (n_lo, n_hi) = t.tap_spans()     # checked on template load
     pc.tap(c, "p", x, p_lo, p_hi, li_to_um=0.0)
     pc.tap(c, "n", x, n_lo, n_hi, li_to_um=t.height)
     pc.box(c, "nsdm", 0, t.nsdm.lo, W, p_lo - e)
