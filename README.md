@@ -16,7 +16,8 @@ the kit at `$PDK_ROOT` (`$PDK` = sky130A). `.ci/run` calls the same two commands
 
 Single steps: `make drc`, `make lvs`, `make pex`, `make kitxor`, `make damage`, `make viewcheck`,
 `make libcheck`, `make pnr`, `make unit` (most also per template, e.g. `make drc-t272`);
-`make views` refreshes the committed LEF/CDL/Verilog.
+`make views` refreshes the committed LEF/CDL/Verilog. `python -m ostrack build -t my.yaml` tries a template
+file of your own; `KLAYOUT_PATH=$PWD/klayout klayout` opens the GUI with our PCells (docs/templates.md).
 
 Long jobs (not in `make test`; each prints progress and writes a report): `make char` (Liberty,
 `libs/<lib>/lib/`, docs/libchar.md), `make bench-char`, `make compare-kit`

@@ -5,6 +5,12 @@ writer, the retargeter and the P&R platform read these numbers; nothing else har
 row geometry. `ostrack/templates.py` checks each file against the kit rules on load and
 names the rule a bad number breaks (tests in `tests/test_templates.py`).
 
+`-t` takes a built-in name or the path of a YAML file, so a template of your own can be
+tried without adding it to the package: copy `t408.yaml`, change `name` and the numbers,
+then `python -m ostrack build -t my.yaml --from t272 -o build` (retargeted, as t408 is;
+`--cell tap_1` builds one cell with the generator). A bad file stops with one line,
+`ostrack: error: <file>: <key>: <what> (<rule>: ...)`, exit status 2, and nothing written.
+
 Rule names are the kit's (Magic `sky130A.tech` / KLayout `sky130A_mr.drc`), values in um.
 
 ## t272 — 2.72 um rows that abut `sky130_fd_sc_hd`
@@ -52,6 +58,38 @@ cell in one row (checked: `CTX_HD_t272`, our cells between hd tap and hd inv_1).
 | tracks | as t272 | 12 met1 tracks at 0.17 + 0.34k |
 | retarget cuts | 2.02, 2.43 | the t408 gate-contact band edges |
 
+## Checks on load (ostrack/templates.py)
+
+First the form (`SPEC`): every key present (only `name`, default the file name, and
+`lvtn_n_band`, default false, may be left out), no unknown key, numbers finite and not
+booleans, pairs two numbers, names letters/digits/_. The message names the file, the
+dotted key and the expected form. Then the numbers, each failure naming its key and rule:
+
+| what | rule |
+|---|---|
+| sizes, pitches, tap distance > 0; every edge, width, offset and pitch on the 5 nm grid; rail widths and mcon pitch even (they are halved) | grid |
+| height a multiple of each layer's y track pitch; track offset in [0, pitch) | tracks repeat row to row |
+| track pitch >= width + spacing | li.1 + li.3, m1.1 + m1.2, m2.1 + m2.2 |
+| met1 rail >= m1.1 and >= ct.1 + 2 m1.4 (it encloses the rail mcons); li1 rail >= li.1 | m1.1, m1.4, li.1 |
+| rails of one row do not overlap | m1.2, li.3 |
+| two met1 tracks between the rails clear of them with an mcon landing (the n and p anchors) | m1.2, m1.4 |
+| mcon pitch >= ct.1 + ct.2; site width a multiple of it (abutting cells keep the pitch) | ct.2 |
+| site width a multiple of the li1 x pitch (pins on track in every site) | tracks |
+| diffusion bands >= difftap.2 high; poly.8 + poly.2/2 from the row edges (endcaps of flipped rows) | difftap.2, poly.2 |
+| gate licon licon.14 from both diffusions, licon.9 below psdm; npc round it by licon.6 and licon.4 from the S/D licons | licon.14, licon.9, licon.6, licon.4 |
+| room for one S/D licon (licon.1 + 2 licon.5c) between the li1 rail and the gate pads' li1, li.3 from each | li.3 |
+| nwell: difftap.9 above n-diffusion, difftap.8 under p-diffusion, difftap.10 above the row, >= nwell.1 | difftap.8/9/10, nwell.1 |
+| nwell x overhang >= difftap.8 - difftap.3/2 (p-diffusion may end difftap.3/2 inside the cell edge; also keeps abutting nwells merged) | difftap.8 |
+| implants enclose their diffusion by nsdm.5a, are >= nsdm.2 high, reach their row edge (merge with the flipped row), do not overlap | nsdm.5a, nsdm.2, nsdm.1 |
+| hvtp band >= hvtp.1, lvtn.4b below the p-diffusion, above the n-diffusion; lvtn n band lvtn.3a from the pfets | hvtp.1, lvtn.4b, lvtn.3a |
+| the tap cell's p- and n-tap (`Template.tap_spans`) hold a licon and meet the tap area | licon.7, psd.10b/nsd.10b |
+| tap distance <= 15 um: OpenROAD `tapcell -distance d` puts a tap every 2d in a row, rows offset by d, so no diffusion is farther than d from a tap | LU.2/LU.3 |
+| retarget cuts: n-diffusion top < first <= npc bottom, npc top <= second < p-diffusion bottom | docs/retarget.md |
+
+The nwell top check (difftap.10 above the row edge) is kept from before as hd's margin;
+the old li.3 check of the diffusion bottoms against the li1 rails was replaced by the
+contact-room check, which is what cellgen needs (the diffusion itself may run under the rail).
+
 ## Cell geometry that follows from the rules (ostrack/cellgen.py)
 
 - S/D contact column to gate centre: licon.1/2 + licon.11 + L/2 (0.215 at L=0.15); an
@@ -65,3 +103,27 @@ cell in one row (checked: `CTX_HD_t272`, our cells between hd tap and hd inv_1).
   (t272: 0.51 and 2.21).
 - Tap cell: n-tap and p-tap one licon wide, licon.7 end enclosure, its own implants
   ending nsdm.1 short of the neighbours' bands.
+
+## PCells (ostrack/pcells.py, KLayout library `ostrack`)
+
+`fet` (kit device, W, L, fingers, gate contact top/bottom/none, `share_left`/`share_right`),
+`tap` (n or p, one licon wide), `contact_row` (n or p diffusion, optional mcon), `rail`
+(defaults: the t272 rail). Every function checks all of its parameters before it draws, so
+a below-rule value raises a RuleError naming the value and the rule and leaves the cell
+empty; through the library KLayout shows the message on its error layer and the variant has
+no geometry. Tap area messages are in um^2.
+
+- S/D straps stop li.3 short of the gate pad's li1 (as in cellgen); a pfet's gate licon sits
+  licon.9 + nsdm.5a (0.235) from its diffusion, Magic's rule against the psdm; a pfet's
+  nwell is at least nwell.1 each way. A rail's last mcon sits at least m1.5 inside its end.
+- Shared diffusion: `share_left` leaves out the licons and li1 of the first S/D column.
+  FET B with `share_left` and its x0 on FET A's last S/D column shares A's contacted
+  column; A with `share_right` as well makes it an uncontacted node. A gate pad next to a
+  shared column moves away from it by li.3 + licon.1 - (licon to gate) so it clears the
+  neighbour's strap. One finger shared on both sides with a gate contact is refused (no
+  room). The PCell cannot see its neighbours: three or more one-finger FETs in a row with
+  pads on one side put two pads closer than poly.2 (the test shows both decks catch it).
+- GUI: `KLAYOUT_PATH=<repo>/klayout klayout` runs `klayout/pymacros/ostrack_pcells.lym`
+  (autorun), which puts the repository on KLayout's `sys.path` and registers the library.
+  Batch: `klayout -zz` runs autorun macros, `klayout -b` does not. If KLayout's own Python
+  lacks PyYAML the macro prints one line saying so and registers nothing.
