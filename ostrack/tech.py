@@ -61,6 +61,7 @@ RULES: dict[str, tuple[float, str]] = {
     "nsdm.2": (0.38, "min nsdm/psdm width"),
     "nsdm.5a": (0.125, "nsdm enclosure of n-diff/tap"),
     "psdm.5a": (0.125, "psdm enclosure of p-diff/tap"),
+    "hvtp.1": (0.38, "min hvtp width"),
     "hvtp.2": (0.38, "min hvtp spacing"),
     "hvtp.4": (0.36, "pfet spacing to other-vt pfet across hvtp edge"),
     "lvtn.1a": (0.38, "min lvtn width"),
