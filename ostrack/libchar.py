@@ -2,6 +2,7 @@
 
     python -m ostrack.libchar char  -t t272 -t t408 [-j N] [--force]   # libs/<lib>/lib/<lib>__<corner>.lib
     python -m ostrack.libchar check -t t272 [-j N]                       # sign-off columns liberty, resim
+    python -m ostrack.libchar stamp -t t272                              # add output digests (fresh cells only)
     python -m ostrack.libchar bench [-j N]                               # reports/bench-char.md
     python -m ostrack.libchar kit [-j N]                                 # reports/compare-kit.md
 
@@ -231,11 +232,12 @@ def header_block(rec: dict) -> str:
 
 def parse_header(text: str) -> dict | None:
     """The record from a Liberty's header, or None; a header whose `all` hash does not match
-    its own lines (hand-edited) is returned with 'corrupt': True."""
+    its own lines (hand-edited) is returned with 'corrupt': True. Output digests (lines
+    `output ...`, added after the input record) are in rec["outputs"] and outside `all`."""
     if HASH_TAG not in text[:200]:
         return None
     blk = text[:text.index("*/")]
-    rec = {"cells": {}, "tools": {}}
+    rec = {"cells": {}, "tools": {}, "outputs": {}}
     body = []
     for ln in blk.splitlines()[1:]:
         w = ln.lstrip(" *").split()
@@ -243,6 +245,9 @@ def parse_header(text: str) -> dict | None:
             continue
         if w[0] == "all":
             rec["all"] = w[1]
+            continue
+        if w[0] == "output":
+            rec["outputs"][LIB_KEY if w[1] == "library" else w[2]] = w[-1]
             continue
         body.append(ln)
         if w[0] == "library":
@@ -283,6 +288,154 @@ def compare_records(want: dict, have: dict | None) -> dict[str, str]:
     for n in have["cells"]:
         if n not in want["cells"]:
             out.setdefault(n, "fail: Liberty has a cell that was not built")
+    return out
+
+
+# ---------------------------------------------------------------------------------------
+# output digests: what `char` wrote, bound to the inputs the header records
+#
+# The input record says which inputs a file was made from; it says nothing about the
+# tables below it. Each cell's group text (tables, caps, leakage, power, function) is
+# digested together with that cell's input hash, and the rest of the file (units, templates,
+# voltage_map, the characteriser's comment) together with the file-level inputs. `char`
+# writes the digests; `check` recomputes them from the committed text, so an edit of any
+# byte of a cell's group fails that cell. The digest is a checksum, not a signature: it
+# catches a hand edit or a changed assembler, not someone who re-computes it on purpose.
+
+LIB_KEY = "(library)"      # rec["outputs"] key of the text outside the cell groups
+
+
+def child_groups(text: str, lo: int = 0, hi: int | None = None) -> list[tuple[str, str, int, int]]:
+    """Groups directly inside text[lo:hi]: (name, first argument unquoted, start, end) with
+    text[start:end] = `name (args) { ... }`. Strings and /* */ comments are skipped."""
+    hi = len(text) if hi is None else hi
+    out, depth, stmt, head = [], 0, lo, None
+    i = lo
+    while i < hi:
+        c = text[i]
+        if c == '"':
+            j = text.find('"', i + 1)
+            if j < 0 or j >= hi:
+                raise ValueError(f"unterminated string at offset {i}")
+            i = j + 1
+            continue
+        if text.startswith("/*", i):
+            j = text.find("*/", i + 2)
+            if j < 0:
+                raise ValueError(f"unterminated comment at offset {i}")
+            i = j + 2
+            if depth == 0:
+                stmt = i
+            continue
+        if c == "{":
+            if depth == 0:
+                m = re.fullmatch(r"\s*([A-Za-z_][\w.]*)\s*\((.*)\)\s*", text[stmt:i], re.S)
+                if not m:
+                    raise ValueError(f"group without a header at offset {i}")
+                start = stmt + len(text[stmt:i]) - len(text[stmt:i].lstrip())
+                arg = m.group(2).split(",")[0].strip().strip('"')
+                head = (m.group(1), arg, start)
+            depth += 1
+        elif c == "}":
+            depth -= 1
+            if depth < 0:
+                raise ValueError(f"unbalanced '}}' at offset {i}")
+            if depth == 0:
+                out.append(head + (i + 1,))
+                stmt = i + 1
+        elif c == ";" and depth == 0:
+            stmt = i + 1
+        i += 1
+    if depth:
+        raise ValueError("unbalanced '{'")
+    return out
+
+
+def split_liberty(text: str) -> tuple[str, dict[str, str]]:
+    """(text outside the cell groups, {cell: group text}) of a Liberty file, our input-record
+    comment left out. Each cell group is replaced by `cell ("name") {}` in the first part."""
+    if HASH_TAG in text[:200]:
+        text = text[text.index("*/") + 2:]
+    libs = [g for g in child_groups(text) if g[0] == "library"]
+    if len(libs) != 1:
+        raise ValueError(f"{len(libs)} library groups (want 1)")
+    _n, _a, ls, le = libs[0]
+    lo = text.index("{", ls) + 1
+    cells, rest, pos = {}, [], 0
+    for name, arg, a, b in child_groups(text, lo, le - 1):
+        if name != "cell":
+            continue
+        if arg in cells:
+            raise ValueError(f"cell {arg} twice")
+        cells[arg] = text[a:b]
+        rest += [text[pos:a], f'cell ("{arg}") {{}}']
+        pos = b
+    rest.append(text[pos:])
+    return "".join(rest), cells
+
+
+def cell_input_hash(rec: dict, name: str) -> str:
+    h = rec["cells"][name]
+    return sha(json.dumps([rec["library"], rec["corner"], rec["format"], rec["n_index"],
+                           sorted(rec["tools"].items()), h["spec"], h["pex"]]))
+
+
+def lib_input_hash(rec: dict) -> str:
+    return sha(json.dumps([rec["library"], rec["corner"], rec["format"], rec["n_index"],
+                           sorted(rec["tools"].items()), sorted(rec["cells"])]))
+
+
+def output_digests(text: str, rec: dict, cells=None) -> dict[str, str]:
+    """{LIB_KEY: digest of the text outside the cell groups, cell: digest of its group} for
+    the cells of `rec` (or `cells`) found in `text`; each bound to its input hash in `rec`."""
+    rest, groups = split_liberty(text)
+    out = {LIB_KEY: sha(lib_input_hash(rec) + "\n" + rest)}
+    for n in (rec["cells"] if cells is None else cells):
+        if n in groups:
+            out[n] = sha(cell_input_hash(rec, n) + "\n" + groups[n])
+    return out
+
+
+def with_digests(text: str, outputs: dict[str, str]) -> str:
+    """`text` with its header's output lines replaced by `outputs` (the body is untouched)."""
+    if HASH_TAG not in text[:200]:
+        raise ValueError("no libchar input record to add output digests to")
+    end = text.index(" */\n")
+    head = [ln for ln in text[:end].splitlines() if not ln.startswith(" * output ")]
+    lines = []
+    if LIB_KEY in outputs:
+        lines.append(f" * output library {outputs[LIB_KEY]}")
+    lines += [f" * output cell {n} {d}" for n, d in sorted(outputs.items()) if n != LIB_KEY]
+    return "\n".join(head + lines) + "\n" + text[end:]
+
+
+def verify_outputs(text: str, have: dict | None) -> dict[str, str]:
+    """{cell: "pass" | reason} for every cell the header records: its group's digest, and the
+    file-level digest, recomputed from `text` against the header's output lines."""
+    if have is None:
+        return {}
+    try:
+        got = output_digests(text, have)
+    except ValueError as e:
+        return {n: f"fail: Liberty does not split into cell groups ({e})" for n in have["cells"]}
+    want = have.get("outputs", {})
+    common = []
+    if LIB_KEY not in want:
+        common.append("no output digest of the library-level text (run make char, or "
+                      "`python -m ostrack.libchar stamp` on a file made at this commit)")
+    elif want[LIB_KEY] != got[LIB_KEY]:
+        common.append("library-level text (units, templates, voltage_map, comments, cell list) is not what "
+                      "make char wrote (output digest mismatch)")
+    out = {}
+    for n in have["cells"]:
+        bad = list(common)
+        if n not in got:
+            bad.append("cell group missing from the file")
+        elif n not in want:
+            bad.append("no output digest for this cell (run make char, or `python -m ostrack.libchar stamp`)")
+        elif want[n] != got[n]:
+            bad.append("cell group edited after characterisation (output digest mismatch)")
+        out[n] = "pass" if not bad else "fail: " + "; ".join(bad)
     return out
 
 
@@ -353,7 +506,8 @@ def assemble(library: str, corner: str, texts: dict[str, str], physical: dict[st
     for n, a in physical.items():
         groups[n] = physical_group(n, a)
     out.groups = [g for g in out.groups if g.group_name != "cell"] + [groups[k] for k in sorted(groups)]
-    return header_block(rec) + heads.pop() + str(out) + "\n"
+    text = header_block(rec) + heads.pop() + str(out) + "\n"
+    return with_digests(text, output_digests(text, rec))
 
 
 def plan(t, build: Path, jobs: int, corners=None, sub: str = "char"):
@@ -380,8 +534,11 @@ def run_char(tnames, build: Path, root: Path, jobs: int, corners=None, force: bo
         _cells, per, tools = plan(t, build, jobs, corners)
         for corner, (cs, rec) in per.items():
             out = lib_path(t, corner, root)
-            have = parse_header(out.read_text()) if out.exists() else None
-            fresh = have is not None and header_block(have_clean(have)) == header_block(rec)
+            old_text = out.read_text() if out.exists() else ""
+            have = parse_header(old_text) if old_text else None
+            # up to date = same inputs AND the body is what char wrote for them (output digests)
+            fresh = (have is not None and header_block(have_clean(have)) == header_block(rec)
+                     and all(v == "pass" for v in verify_outputs(old_text, have).values()))
             st = {"t": t, "cells": cs, "rec": rec, "texts": {}, "times": {}, "out": out, "fresh": fresh}
             state[(tn, corner)] = st
             if fresh and not force:
@@ -431,6 +588,67 @@ def run_char(tnames, build: Path, root: Path, jobs: int, corners=None, force: bo
         log(f"[libchar] {st['out']}: {summary[(tn, corner)]['status']} ({len(st['cells'])} cells)")
     summary["_wall"] = wall
     return summary
+
+
+def stamp_text(text: str, rec: dict) -> tuple[str, list[str], list[str]]:
+    """(text with output digests added, keys not stamped because their inputs differ from
+    `rec` (the current ones), keys whose existing digest disagrees with the text). Only the
+    header changes; the library-level digest needs the same file-level inputs and cell list."""
+    have = parse_header(text)
+    if have is None or have.get("corrupt"):
+        raise ValueError("no intact libchar input record")
+    fresh = compare_records(rec, have)
+    lib_same = (all(have.get(k) == rec[k] for k in ("library", "corner", "format", "n_index"))
+                and have["tools"] == rec["tools"] and set(have["cells"]) == set(rec["cells"]))
+    new, skipped, clash = dict(have["outputs"]), [], []
+    for k, d in output_digests(text, have).items():
+        if not (lib_same if k == LIB_KEY else fresh.get(k) == "pass"):
+            skipped.append(k)
+        elif k in new and new[k] != d:
+            clash.append(k)
+        else:
+            new[k] = d
+    out = with_digests(text, new)
+    if out[out.index(" */\n"):] != text[text.index(" */\n"):]:
+        raise RuntimeError("stamping would change the body")
+    return out, skipped, clash
+
+
+def stamp(tnames, build: Path, root: Path, jobs: int, log=_log) -> int:
+    """Add output digests to committed Liberty files made before digests existed, ONLY for the
+    cells whose recorded inputs equal the current ones (fresh PEX): a stale cell, a file whose
+    library-level inputs changed, or an edited header is not stamped. An existing digest that
+    disagrees with the text is never overwritten (that file was edited: run make char).
+    Returns 0 when every cell of every file carries a valid digest afterwards."""
+    rc = 0
+    for tn in tnames:
+        t = templates.load(tn)
+        _cells, per, _tools = plan(t, Path(build), jobs, sub="libcheck")
+        for corner, (_cs, rec) in per.items():
+            f = lib_path(t, corner, root)
+            if not f.exists():
+                log(f"[stamp] {f.name}: missing (run make char)")
+                rc = 1
+                continue
+            text = f.read_text()
+            have = parse_header(text)
+            if have is None or have.get("corrupt"):
+                log(f"[stamp] {f.name}: {'no input record' if have is None else 'header edited'}; not stamped (run make char)")
+                rc = 1
+                continue
+            out, skipped, clash = stamp_text(text, rec)
+            if clash:
+                log(f"[stamp] {f.name}: NOT stamped: an existing digest disagrees with the text of "
+                    f"{', '.join(clash)} (the file was edited after characterisation: run make char)")
+                rc = 1
+                continue
+            if out != text:
+                f.write_text(out)
+            n_new = len(parse_header(out)["outputs"])
+            log(f"[stamp] {f.name}: {n_new} digests ({n_new - len(have['outputs'])} added)"
+                + (f"; NOT stamped (inputs changed, run make char): {', '.join(skipped)}" if skipped else ""))
+            rc |= 1 if skipped else 0
+    return rc
 
 
 def have_clean(h: dict) -> dict:
@@ -609,22 +827,71 @@ def resim_arc(spec: char.CellSpec) -> str:
     return f"{pin}->{out}"
 
 
+# damaged copies: text edits of the committed file, header and digests kept, so that they go
+# through exactly the path a hand-edited or wrongly assembled file would take
+
+def _interior(text: str, span: tuple) -> tuple[int, int]:
+    return text.index("{", span[2]) + 1, span[3] - 1
+
+
+def _find_group(text: str, lo: int, hi: int, name: str, arg: str | None = None, where=None):
+    for g in child_groups(text, lo, hi):
+        if g[0] == name and (arg is None or g[1] == arg) and (where is None or where(text[g[2]:g[3]])):
+            return g
+    raise ValueError(f"no group {name} ({arg or ''}) in offsets {lo}..{hi}")
+
+
+def timing_span(text: str, cell: str, pin: str, out: str) -> tuple:
+    """The `timing ()` group of arc pin->out of `cell` in a Liberty text."""
+    body = text[text.index("*/") + 2:] if HASH_TAG in text[:200] else text
+    off = len(text) - len(body)
+    lg = _find_group(text, off, len(text), "library")
+    cg = _find_group(text, *_interior(text, lg), "cell", cell)
+    og = _find_group(text, *_interior(text, cg), "pin", out)
+    return _find_group(text, *_interior(text, og), "timing",
+                       where=lambda t: re.search(rf'related_pin : "{re.escape(pin)}";', t) is not None)
+
+
+def damage_halve(text: str, cell: str, arc: str, tables=("cell_rise", "cell_fall")) -> str:
+    """`text` with every value of the named tables of one arc halved; the rest byte-identical."""
+    pin, out = [x.strip() for x in arc.split("->")]
+    for tab in tables:
+        tg = timing_span(text, cell, pin, out)
+        g = _find_group(text, *_interior(text, tg), tab)
+        seg = text[g[2]:g[3]]
+        v = seg.index("values (")
+        e = seg.index(");", v)
+        vals = re.sub(r'"[^"]*"', lambda m: '"' + ", ".join(char._f(float(x) / 2) for x in m.group(0)[1:-1].split(",")) + '"',
+                      seg[v:e])
+        text = text[:g[2]] + seg[:v] + vals + seg[e:] + text[g[3]:]
+    return text
+
+
+def damage_related_pin(text: str, cell: str, arc: str, new_pin: str) -> str:
+    """`text` with the related_pin of one timing arc renamed (a typo: a pin the cell lacks)."""
+    pin, out = [x.strip() for x in arc.split("->")]
+    tg = timing_span(text, cell, pin, out)
+    seg = text[tg[2]:tg[3]].replace(f'related_pin : "{pin}";', f'related_pin : "{new_pin}";', 1)
+    return text[:tg[2]] + seg + text[tg[3]:]
+
+
+def damage_function(text: str, cell: str, out: str) -> str:
+    """`text` with the function of output `out` of `cell` inverted."""
+    lg = _find_group(text, text.index("*/") + 2 if HASH_TAG in text[:200] else 0, len(text), "library")
+    cg = _find_group(text, *_interior(text, lg), "cell", cell)
+    og = _find_group(text, *_interior(text, cg), "pin", out)
+    seg = text[og[2]:og[3]]
+    m = re.search(r'function : "([^"]*)";', seg)
+    if not m:
+        raise ValueError(f"{cell}: pin {out} has no function")
+    seg = seg[:m.start()] + f'function : "!({m.group(1)})";' + seg[m.end():]
+    return text[:og[2]] + seg + text[og[3]:]
+
+
 def damaged_halved(lib_file: Path, cell: str, arc: str, out_file: Path) -> Path:
-    """Copy of a Liberty with the cell_rise and cell_fall tables of one arc halved."""
-    from liberty.types import EscapedString as S
-    pin, out = [s.strip() for s in arc.split("->")]
-    lb = copy.deepcopy(parsed(lib_file))
-    from liberty.types import select_cell, select_pin
-    og = select_pin(select_cell(lb, cell), out)
-    for tg in og.get_groups("timing"):
-        if str(tg["related_pin"]).strip('"') == pin:
-            for k in ("cell_rise", "cell_fall"):
-                g = tg.get_groups(k)[0]
-                rows = char._arr(g, "values")
-                for a in g.attributes:
-                    if a.name == "values":
-                        a.value = [S(char._row([x / 2 for x in r])) for r in rows]
-    Path(out_file).write_text(str(lb) + "\n")
+    """Copy of a Liberty with the cell_rise and cell_fall tables of one arc halved (header and
+    output digests kept, as a hand edit would leave them)."""
+    Path(out_file).write_text(damage_halve(Path(lib_file).read_text(), cell, arc))
     return Path(out_file)
 
 
@@ -645,102 +912,111 @@ def lookup_again(r: "char.ResimResult", lib_file: Path) -> dict[str, float]:
     return {k: (char.interp_table(x1, x2, v, r.slew, r.load) - r.sim[k]) / r.sim[k] for k, (x1, x2, v) in tabs.items()}
 
 
+def resim_compare(lib_file: Path, r: "char.ResimResult") -> tuple[bool, str]:
+    """The re-simulation verdict: the simulated values of `r` against `lib_file`'s tables at
+    the same point (the committed file and the damaged copies go through this)."""
+    e = lookup_again(r, lib_file)
+    worst = max(e, key=lambda k: abs(e[k]))
+    line = (f"{r.arc} at {r.slew:.4g} ns {r.load * 1e3:.4g} fF: max error {100 * e[worst]:+.2f} % ({worst}, "
+            f"limit {100 * r.tol:g} %)")
+    return abs(e[worst]) <= r.tol, line
+
+
+# what each detector writes into a cell's problems (the controls look for these words)
+DETECT = {"digest": "output digest mismatch", "sta": "OpenSTA: ", "function": "Liberty function differs",
+          "stale": "stale Liberty"}
+
+
+def check_file(f: Path, rec: dict, cs: list[CellIn], wd: Path, vfile: Path, jobs: int,
+               only: set | None = None) -> dict[str, list[str]]:
+    """Every check of one Liberty file except the re-simulation: input record, output digests,
+    OpenSTA (no warning, a path through every arc), Yosys, function == Verilog model.
+    {cell: [problem, ...]} for the cells of `cs` (function checks only for `only`, if given)."""
+    f = Path(f)
+    tag = f.name
+    problems: dict[str, list[str]] = {c.name: [] for c in cs}
+    if not f.exists():
+        for c in cs:
+            problems[c.name].append(f"{tag}: missing (run make char)")
+        return problems
+    text = f.read_text()
+    have = parse_header(text)
+    # 1. the header records the current inputs; 2. the body is what char wrote for them
+    for res in (compare_records(rec, have), verify_outputs(text, have)):
+        for n, v in res.items():
+            if v != "pass" and n in problems:
+                problems[n].append(f"{tag}: {v[6:]}")
+    # 3. OpenSTA reads it (no warning) and reports a path through every arc
+    clean, outp, paths = sta_paths(f, wd / "sta")
+    if not clean:
+        w = [ln for ln in outp.splitlines() if re.search(r"warning|error", ln, re.I)][:2]
+        for c in cs:
+            problems[c.name].append(f"{tag}: {DETECT['sta']}{' | '.join(w) or 'did not finish'}")
+    for n, v in paths.items():
+        if n in problems and v != "pass":
+            problems[n].append(f"{tag}: {v[6:]}")
+    lc = lib_cells(f)
+    for c in cs:
+        if c.name not in lc:
+            problems[c.name].append(f"{tag}: cell missing")
+    # 4. yosys reads it
+    ok, yout = char.yosys_check(f)
+    if not ok:
+        for c in cs:
+            problems[c.name].append(f"{tag}: yosys read_liberty: {yout.strip()[:200]}")
+    # 5. function == Verilog model, yosys in threads
+    todo = [c.name for c in cs if c.name in lc and (only is None or c.name in only)]
+    with ThreadPoolExecutor(max_workers=max(1, jobs)) as ex:
+        for n, v in zip(todo, ex.map(lambda n: function_check(f, vfile, n, wd / "equiv"), todo)):
+            if v != "pass":
+                problems[n].append(f"{tag}: {v[6:]}")
+    return problems
+
+
 def run_check(tn: str, build: Path, root: Path, jobs: int, resim_corners=RESIM_CORNERS, log=_log) -> dict:
-    """All Liberty checks of one template; writes col_liberty.json and col_resim.json."""
+    """All Liberty checks of one template; writes col_liberty.json, col_resim.json and
+    libcheck/controls.json (damaged copies that must be caught)."""
     t = templates.load(tn)
     build, root = Path(build), Path(root)
     wd = signoff.libdir(t, build) / "libcheck"
-    if wd.exists():
-        shutil.rmtree(wd / "sta", ignore_errors=True)
+    for sub in ("sta", "equiv", "damaged"):
+        shutil.rmtree(wd / sub, ignore_errors=True)
     t0 = time.monotonic()
+    phase = {}
     cells, per, _tools = plan(t, build, jobs, sub="libcheck")
+    phase["PEX + hashes"] = time.monotonic() - t0
     names = {c.name: c for c in cells}
     problems: dict[str, list[str]] = {n: [] for n in names}
     vfile = wd / f"{t.library}.v"
     vfile.write_text(verilog_models(t, [c.key for c in cells]))
     controls = []
     files = {c: lib_path(t, c, root) for c in per}
+    t1 = time.monotonic()
     for corner, (cs, rec) in per.items():
-        f = files[corner]
-        tag = f.name
-        if not f.exists():
-            for c in cs:
-                problems[c.name].append(f"{tag}: missing (run make char)")
-            continue
-        # 1. input hashes
-        for n, v in compare_records(rec, parse_header(f.read_text())).items():
-            if v != "pass" and n in problems:
-                problems[n].append(f"{tag}: {v[6:]}")
-        # 2. OpenSTA reads it (no warning) and reports a path through every arc
-        clean, outp, paths = sta_paths(f, wd / "sta" / corner)
-        if not clean:
-            w = [ln for ln in outp.splitlines() if re.search(r"warning|error", ln, re.I)][:2]
-            for c in cs:
-                problems[c.name].append(f"{tag}: OpenSTA: {' | '.join(w) or 'did not finish'}")
-        for n, v in paths.items():
-            if n in problems and v != "pass":
-                problems[n].append(f"{tag}: {v[6:]}")
-        lc = lib_cells(f)
-        for c in cs:
-            if c.name not in lc:
-                problems[c.name].append(f"{tag}: cell missing")
-        # 3. yosys reads it
-        ok, yout = char.yosys_check(f)
-        if not ok:
-            for c in cs:
-                problems[c.name].append(f"{tag}: yosys read_liberty: {yout.strip()[:200]}")
-        log(f"[libcheck] {t.library} {tag}: hashes/OpenSTA/yosys done ({'clean' if clean and ok else 'NOT clean'})")
+        for n, v in check_file(files[corner], rec, cs, wd / "files" / corner, vfile, jobs).items():
+            problems[n] += v
+        bad = sum(bool(v) for v in problems.values())
+        log(f"[libcheck] {t.library} {files[corner].name}: inputs/digests/OpenSTA/yosys/functions done "
+            f"({bad} cells with a problem so far)")
+    phase["files"] = time.monotonic() - t1
 
-    # 4. function == Verilog model (every file, every cell), yosys in threads
-    jobs_f = []
-    for corner, (cs, _rec) in per.items():
-        if files[corner].exists():
-            jobs_f += [(corner, c.name) for c in cs if c.name in lib_cells(files[corner])]
-    with ThreadPoolExecutor(max_workers=jobs) as ex:
-        futs = {ex.submit(function_check, files[co], vfile, n, wd / "equiv" / co): (co, n) for co, n in jobs_f}
-        for fu, (co, n) in futs.items():
-            v = fu.result()
-            if v != "pass":
-                problems[n].append(f"{files[co].name}: {v[6:]}")
-    # control: an inverted model of one logic cell must fail
-    logic = [c for c in cells if kind(c.key) == "logic"]
-    if logic and files[CORE_CORNERS[0]].exists():
-        c = logic[0]
-        bad_v = wd / "damaged_inverted.v"
-        bad_v.write_text(invert_model(vfile.read_text(), c.name))
-        v = function_check(files[CORE_CORNERS[0]], bad_v, c.name, wd / "equiv" / "damaged")
-        controls.append(("inverted Verilog model of " + c.name, v != "pass"))
-    # control: an edited PEX netlist and an edited hash must be seen as stale
-    if cells and files[CORE_CORNERS[0]].exists():
-        cs, rec = per[CORE_CORNERS[0]]
-        c = next((x for x in cs if x.spec is not None), cs[0])
-        have = parse_header(files[CORE_CORNERS[0]].read_text())
-        edited = dataclasses.replace(c, net=c.net.replace(".ends", "C999 VPWR VGND 1f\n.ends"))
-        r1 = compare_records(record(t.library, CORE_CORNERS[0], [edited if x is c else x for x in cs]), have)
-        controls.append((f"edited PEX netlist of {c.name}", r1[c.name] != "pass"))
-        tampered = files[CORE_CORNERS[0]].read_text()
-        h = rec["cells"][c.name]["pex"]
-        tampered = tampered.replace(h, h[:-1] + ("0" if h[-1] != "0" else "1"), 1)
-        r2 = compare_records(rec, parse_header(tampered))
-        controls.append((f"changed pex hash of {c.name} in the header", r2[c.name] != "pass"))
-
-    # 5. one arc per cell re-simulated off-grid (tt 0.40 V, ss -40 C 0.40 V), in parallel
+    # one arc per cell re-simulated off-grid (tt 0.40 V, ss -40 C 0.40 V; shifters at their own corner)
+    t1 = time.monotonic()
     resim = {n: [] for n in names}
+    results: dict[tuple[str, str], "char.ResimResult"] = {}
     units = []
     for corner in resim_corners:
-        f = files[corner]
-        if not f.exists():
+        f = files.get(corner)
+        if f is None or not f.exists():
             continue
         for c in per[corner][0]:
             if c.spec is not None and kind(c.key) == "logic":
                 units.append((str(f), c.spec, resim_arc(c.spec), corner, str(wd / "resim" / corner / c.name)))
-    # level shifters: at their own corner
     for c in cells:
         if kind(c.key) == "shifter" and files[shifter_corner(c.key)].exists():
             co = shifter_corner(c.key)
             units.append((str(files[co]), c.spec, resim_arc(c.spec), co, str(wd / "resim" / co / c.name)))
     log(f"[libcheck] {t.library}: {len(units)} re-simulations on {min(jobs, max(1, len(units)))} processes")
-    halved_caught = []
     if units:
         ctx = mp.get_context("fork")
         with ctx.Pool(min(jobs, len(units))) as pool:
@@ -749,24 +1025,79 @@ def run_check(tn: str, build: Path, root: Path, jobs: int, resim_corners=RESIM_C
                     resim[n].append(f"{corner}: {err}")
                     log(f"[libcheck] resim {n} @ {corner}: FAIL {err} ({dt:.1f} s)")
                     continue
-                worst = max(r.rel_err, key=lambda k: abs(r.rel_err[k]))
-                line = (f"{corner} {r.arc} at {r.slew:.4g} ns {r.load * 1e3:.4g} fF: max error "
-                        f"{100 * r.rel_err[worst]:+.2f} % ({worst})")
-                if not r.passed:
-                    resim[n].append(line)
-                # control without a new simulation: a copy with this arc's delays halved
-                dmg = damaged_halved(Path(files[corner]), n, r.arc, wd / "resim" / corner / n / "halved.lib")
-                e2 = lookup_again(r, dmg)
-                halved_caught.append(max(abs(v) for v in e2.values()) > r.tol)
-                log(f"[libcheck] resim {n} @ {corner}: {'pass' if r.passed else 'FAIL'} {line} ({dt:.1f} s)")
-        controls.append(("halved delays of each re-simulated arc", bool(halved_caught) and all(halved_caught)))
+                results[(n, corner)] = r
+                ok, line = resim_compare(files[corner], r)
+                if not ok:
+                    resim[n].append(f"{corner} {line}")
+                log(f"[libcheck] resim {n} @ {corner}: {'pass' if ok else 'FAIL'} {line} ({dt:.1f} s)")
+    phase["re-simulation"] = time.monotonic() - t1
+
+    # controls: damaged copies of the committed tt file (header and digests kept) through check_file
+    # and resim_compare; an inverted Verilog model; an edited PEX netlist; an edited header hash
+    t1 = time.monotonic()
+    co = CORE_CORNERS[0]
+    f0 = files.get(co)
+    logic = [c for c in per.get(co, ([], None))[0] if kind(c.key) == "logic"]
+    # the first logic cell with two arcs: one re-simulated, one not
+    target = next((c for c in logic if len({(a.pin, a.out) for a in char.derive_arcs(c.spec)}) > 1), None)
+    if target is None or f0 is None or not f0.exists():
+        controls.append((f"damaged copies of {co}: no committed file or no logic cell with two arcs", False))
+    else:
+        cs, rec = per[co]
+        n = target.name
+        arc = resim_arc(target.spec)
+        other = sorted({f"{a.pin}->{a.out}" for a in char.derive_arcs(target.spec)} - {arc})[0]
+        text = f0.read_text()
+        dd = wd / "damaged"
+        dd.mkdir(parents=True, exist_ok=True)
+
+        def run_damaged(label: str, dtext: str) -> list[str]:
+            p = dd / label / f0.name
+            p.parent.mkdir(parents=True, exist_ok=True)
+            p.write_text(dtext)
+            return check_file(p, rec, cs, dd / label, vfile, jobs, only={n})[n]
+
+        def has(pr: list[str], what: str) -> bool:
+            return any(DETECT[what] in x for x in pr)
+
+        p_a = run_damaged("halved_resim_arc", damage_halve(text, n, arc))
+        what_a = f"{f0.name} copy, {n} {arc} (the re-simulated arc) cell_rise/cell_fall halved, header kept"
+        controls.append((what_a + ": output digest", has(p_a, "digest")))
+        r = results.get((n, co))
+        caught = r is not None and not resim_compare(dd / "halved_resim_arc" / f0.name, r)[0]
+        controls.append((what_a + ": re-simulation compare", caught))
+        p_b = run_damaged("halved_other_arc", damage_halve(text, n, other))
+        controls.append((f"{f0.name} copy, {n} {other} (not re-simulated) cell_rise/cell_fall halved, header kept: "
+                         "output digest", has(p_b, "digest")))
+        bad_pin = other.split("->")[0].lower()
+        p_c = run_damaged("undefined_related_pin", damage_related_pin(text, n, other, bad_pin))
+        controls.append((f"{f0.name} copy, {n} timing arc with related_pin \"{bad_pin}\" (no such pin): "
+                         "OpenSTA no-warning rule", any(f"{DETECT['sta']}Warning" in x for x in p_c)))
+        out = target.spec.outputs[0]
+        p_d = run_damaged("inverted_function", damage_function(text, n, out))
+        controls.append((f"{f0.name} copy, {n} function of {out} inverted: function == Verilog model",
+                         has(p_d, "function")))
+        bad_v = dd / "inverted_model.v"
+        bad_v.write_text(invert_model(vfile.read_text(), n))
+        v = function_check(f0, bad_v, n, dd / "inverted_model")
+        controls.append((f"inverted Verilog model of {n}", v != "pass"))
+        edited = dataclasses.replace(target, net=target.net.replace(".ends", "C999 VPWR VGND 1f\n.ends"))
+        r1 = compare_records(record(t.library, co, [edited if x is target else x for x in cs]), parse_header(text))
+        controls.append((f"edited PEX netlist of {n}", DETECT["stale"] in r1[n]))
+        h = rec["cells"][n]["pex"]
+        tampered = text.replace(h, h[:-1] + ("0" if h[-1] != "0" else "1"), 1)
+        r2 = compare_records(rec, parse_header(tampered))
+        controls.append((f"changed pex hash of {n} in the header", DETECT["stale"] in r2[n]))
+    phase["controls"] = time.monotonic() - t1
+
     col_lib = {n: ("pass" if not p else "fail: " + "; ".join(p[:3]) + (f" (+{len(p) - 3} more)" if len(p) > 3 else ""))
                for n, p in problems.items()}
     col_res = {}
+    done = {u[1].name for u in units}
     for n, c in names.items():
         if c.spec is None or kind(c.key) not in ("logic", "shifter"):
             col_res[n] = "n/a"
-        elif not any(u[1].name == n for u in units):
+        elif n not in done:
             col_res[n] = "fail: not re-simulated (no Liberty)"
         else:
             col_res[n] = "pass" if not resim[n] else "fail: " + "; ".join(resim[n])
@@ -780,9 +1111,12 @@ def run_check(tn: str, build: Path, root: Path, jobs: int, resim_corners=RESIM_C
     signoff.save(t, build, "col_resim", col_res)
     (wd / "controls.json").write_text(json.dumps(controls, indent=1))
     bad = sum(v != "pass" for v in col_lib.values()) + sum(v not in ("pass", "n/a") for v in col_res.values())
+    for n, v in col_lib.items():
+        if v != "pass":
+            log(f"[libcheck] {n}: {v}")
     log(f"[libcheck] {t.library}: {len(col_lib) - sum(v != 'pass' for v in col_lib.values())}/{len(col_lib)} "
         f"cells pass liberty, resim {sum(v == 'pass' for v in col_res.values())} pass "
-        f"({time.monotonic() - t0:.1f} s)")
+        f"({time.monotonic() - t0:.1f} s: " + ", ".join(f"{k} {v:.1f} s" for k, v in phase.items()) + ")")
     return {"liberty": col_lib, "resim": col_res, "controls": controls, "ok": bad == 0}
 
 
@@ -843,7 +1177,7 @@ def bench(tnames, build: Path, root: Path, jobs: int, report: Path, log=_log) ->
 
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(prog="python -m ostrack.libchar", description=__doc__.split("\n")[0])
-    ap.add_argument("cmd", choices=["char", "check", "bench", "kit"])
+    ap.add_argument("cmd", choices=["char", "check", "stamp", "bench", "kit"])
     ap.add_argument("-t", "--template", action="append", help="t272, t408 (repeat; default: all)")
     ap.add_argument("-j", "--jobs", type=int, default=nproc())
     ap.add_argument("--build", default=str(ROOT / "build"))
@@ -865,6 +1199,8 @@ def main(argv=None) -> int:
             r = run_check(x, build, root, a.jobs, rc_corners)
             rc |= 0 if r["ok"] else 1
         return rc
+    if a.cmd == "stamp":
+        return stamp(tn, build, root, a.jobs)
     if a.cmd == "bench":
         return bench(tn, build, root, a.jobs, root / "reports" / "bench-char.md")
     if a.cmd == "kit":

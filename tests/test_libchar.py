@@ -1,8 +1,10 @@
-"""ostrack.libchar: canonical PEX text, input hashes, Liberty assembly, OpenSTA paths, function
-equivalence and re-simulation, each with a damaged copy that must be caught. Kept fast: one
-3x3 characterisation of the hand-written test inverter (tests/cases/char)."""
+"""ostrack.libchar: canonical PEX text, input hashes, output digests, stamping, Liberty assembly,
+OpenSTA paths, function equivalence and re-simulation, each with a damaged copy that must be
+caught. Kept fast: one 3x3 characterisation of the hand-written test inverter (tests/cases/char);
+the digest tests read a committed Liberty (no simulation)."""
 from __future__ import annotations
 
+import copy
 import dataclasses
 import os
 import random
@@ -107,6 +109,11 @@ def test_hash_check_catches_edited_netlist_and_header(tmp_path):
     assert libchar.compare_records(rec, None)[INV].startswith("fail: no libchar input record")
 
 
+class _Lib(tuple):
+    """(spec, path, model, workdir, text, record) plus .cells (the CellIn list)."""
+    cells: list
+
+
 @pytest.fixture(scope="module")
 def inv_lib(tmp_path_factory):
     """The test inverter characterised on a 3x3 grid, assembled with a physical-only cell."""
@@ -126,13 +133,19 @@ def inv_lib(tmp_path_factory):
     model = wd / "models.v"
     model.write_text("module ostrack_test__inv_1 (Y, A);\n  output Y;\n  input A;\n  assign Y = ~A;\nendmodule\n"
                      "module ostrack_test__tap_1 ();\nendmodule\n")
-    return spec, path, model, wd, full, rec
+    out = _Lib((spec, path, model, wd, full, rec))
+    out.cells = [c, phys]
+    return out
 
 
 @needs_spice
 def test_assembled_liberty(inv_lib):
     spec, path, _m, _wd, full, rec = inv_lib
-    assert libchar.parse_header(full)["cells"] == rec["cells"]
+    have = libchar.parse_header(full)
+    assert have["cells"] == rec["cells"] and not have["corrupt"]
+    # assemble wrote the output digests, and they verify
+    assert set(have["outputs"]) == {libchar.LIB_KEY, INV, "ostrack_test__tap_1"}
+    assert libchar.verify_outputs(full, have) == {INV: "pass", "ostrack_test__tap_1": "pass"}
     cells = libchar.lib_cells(path)
     assert set(cells) == {INV, "ostrack_test__tap_1"}
     assert cells["ostrack_test__tap_1"]["dont_use"] and not cells["ostrack_test__tap_1"]["outputs"]
@@ -182,12 +195,118 @@ def test_resim_catches_halved_delay(inv_lib):
     r = char.resim_check(path, spec, arc, char.Corner.parse(CORNER), workdir=wd / "rs")
     assert r.slew not in SLEWS and r.load not in LOADS        # off the grid
     assert r.passed, r.rel_err
+    assert libchar.resim_compare(path, r)[0]
     bad = libchar.damaged_halved(path, INV, arc, wd / "halved.lib")
-    # the same lookup on the damaged copy (no new simulation) ...
-    e = libchar.lookup_again(r, bad)
-    assert max(abs(v) for v in e.values()) > r.tol
+    # header and digests kept: the digest catches it ...
+    v = libchar.verify_outputs(bad.read_text(), libchar.parse_header(bad.read_text()))
+    assert "output digest mismatch" in v[INV] and v["ostrack_test__tap_1"] == "pass"
+    # ... and so does the same compare on the damaged copy (no new simulation) ...
+    ok, line = libchar.resim_compare(bad, r)
+    assert not ok and "-50" in line
     # ... and a full re-simulation against it both fail
     r2 = char.resim_check(bad, spec, arc, char.Corner.parse(CORNER), workdir=wd / "rs2")
     assert not r2.passed
     assert r2.rel_err["cell_rise"] == pytest.approx((r2.table["cell_rise"] - r2.sim["cell_rise"]) / r2.sim["cell_rise"])
     assert r2.table["cell_rise"] == pytest.approx(r.table["cell_rise"] / 2, rel=1e-6)
+
+
+# ---------------------------------------------------------------------------------------
+# output digests on a committed Liberty (no simulation): any edit of a cell's group fails that
+# cell; an edit outside the cell groups fails every cell; stamping needs fresh inputs
+
+LIB = Path(__file__).resolve().parents[1] / "libs" / "ostrack_t272" / "lib" / "ostrack_t272__tt_027C_0v40.lib"
+NAND = "ostrack_t272__nand2_1"
+
+
+def test_output_digests_catch_an_edited_number():
+    text = LIB.read_text()
+    have = libchar.parse_header(text)
+    assert not have["corrupt"] and NAND in have["outputs"]
+    assert set(libchar.verify_outputs(text, have).values()) == {"pass"}
+    # the audit's damage: nand2_1 B->Y cell_rise/cell_fall halved, header kept (A->Y is re-simulated)
+    bad = libchar.damage_halve(text, NAND, "B->Y")
+    assert bad[:bad.index(" */\n")] == text[:text.index(" */\n")]
+    v = libchar.verify_outputs(bad, libchar.parse_header(bad))
+    assert "output digest mismatch" in v[NAND]
+    assert all(x == "pass" for n, x in v.items() if n != NAND)
+    # one digit of one leakage value
+    a = text.index(f'cell ("{NAND}")')
+    k = text.index("value : ", a) + len("value : ")
+    one = text[:k] + ("9" if text[k] != "9" else "8") + text[k + 1:]
+    assert "output digest mismatch" in libchar.verify_outputs(one, have)[NAND]
+    # outside the cell groups (a unit): every cell fails
+    units = text.replace('time_unit : "1ns";', 'time_unit : "1ps";', 1)
+    assert units != text
+    assert all("library-level text" in x for x in libchar.verify_outputs(units, have).values())
+    # a cell group deleted
+    rest, groups = libchar.split_liberty(text)
+    gone = text.replace(groups[NAND], "", 1)
+    assert "cell group missing" in libchar.verify_outputs(gone, have)[NAND]
+    # a digest moved to another cell (swapping two lines) is caught too
+    other = "ostrack_t272__nor2_1"
+    sw = text.replace(have["outputs"][NAND], "X" * 64).replace(have["outputs"][other], have["outputs"][NAND])
+    sw = sw.replace("X" * 64, have["outputs"][other])
+    v = libchar.verify_outputs(sw, libchar.parse_header(sw))
+    assert "mismatch" in v[NAND] and "mismatch" in v[other]
+
+
+def test_digest_is_bound_to_the_input_hash():
+    """The same group text under another recorded PEX hash does not verify: a digest cannot be
+    carried over to a file made from other inputs."""
+    text = LIB.read_text()
+    have = libchar.parse_header(text)
+    h = have["cells"][NAND]["pex"]
+    moved = text.replace(h, "0" * 64, 1)
+    v = libchar.verify_outputs(moved, libchar.parse_header(moved))
+    assert "output digest mismatch" in v[NAND]
+    assert "library-level" not in v[NAND]
+
+
+def test_stamp_only_fresh_cells_and_never_over_a_clash():
+    text = LIB.read_text()
+    have = libchar.parse_header(text)
+    rec = {k: have[k] for k in ("library", "corner", "format", "n_index", "tools", "cells")}
+    bare = libchar.with_digests(text, {})
+    assert libchar.parse_header(bare)["outputs"] == {}
+    assert "no output digest" in libchar.verify_outputs(bare, libchar.parse_header(bare))[NAND]
+    # current inputs == recorded: everything stamped, back to the committed text
+    out, skipped, clash = libchar.stamp_text(bare, rec)
+    assert out == text and not skipped and not clash
+    # nand2_1's PEX changed since: nand2_1 (and nothing else) is left unstamped
+    stale = copy.deepcopy(rec)
+    stale["cells"][NAND] = dict(stale["cells"][NAND], pex="1" * 64)
+    out, skipped, clash = libchar.stamp_text(bare, stale)
+    got = libchar.parse_header(out)["outputs"]
+    assert skipped == [NAND] and NAND not in got and len(got) == len(have["outputs"]) - 1
+    assert out[out.index(" */\n"):] == text[text.index(" */\n"):]          # body untouched
+    # char.py changed since: nothing is stamped
+    tools = copy.deepcopy(rec)
+    tools["tools"]["char.py"] = "2" * 64
+    out, skipped, _ = libchar.stamp_text(bare, tools)
+    assert libchar.parse_header(out)["outputs"] == {} and len(skipped) == len(have["outputs"])
+    # an edited body under existing digests is never re-stamped (that would launder the edit)
+    bad = libchar.damage_halve(text, NAND, "B->Y")
+    _out, _s, clash = libchar.stamp_text(bad, rec)
+    assert clash == [NAND]
+
+
+@needs_spice
+@needs_sta
+@needs_yosys
+def test_check_file_catches_damaged_copies(inv_lib):
+    """The damaged copies of `check` (libchar.run_check's controls) on the test library, through
+    the same check_file: halved delays -> digest; undefined related_pin -> OpenSTA warning;
+    inverted function -> function check. The intact file passes."""
+    _s, path, model, wd, full, rec = inv_lib
+    cells = inv_lib.cells
+    assert libchar.check_file(path, rec, cells, wd / "cf", model, 1) == {INV: [], "ostrack_test__tap_1": []}
+
+    def run(label, text):
+        p = wd / label / path.name
+        p.parent.mkdir(parents=True, exist_ok=True)
+        p.write_text(text)
+        return libchar.check_file(p, rec, cells, wd / label, model, 1)[INV]
+    assert any("output digest mismatch" in x for x in run("halved", libchar.damage_halve(full, INV, "A->Y")))
+    w = run("relpin", libchar.damage_related_pin(full, INV, "A->Y", "a"))
+    assert any("OpenSTA: Warning" in x for x in w), w
+    assert any("Liberty function differs" in x for x in run("func", libchar.damage_function(full, INV, "Y")))

@@ -13,6 +13,16 @@
  * cell ostrack_t272__tiehi_1 spec 99ee9281073d660b3d3ba9f8ebf04eaa7260f6a790154bab96738d355fab05d2 pex 2cffe7bd9f8b091838cde2b595fb61b80adb5c7a73f24ea704e881dba2019d56
  * cell ostrack_t272__tielo_1 spec 35273b1d9cedc1b200c1d3ce180d68eaf51820f51bb68be546896568526b633a pex 16e3417552decff15cd29e400f9508a93c1382a7d7021f165303de31048be7e3
  * all a53cbcb0c7a52d8f03522ebcc3e635cb46a35fff1f20cc2b7bcc28c0c489ba34
+ * output library d6490a63c9496c3451895e99d79cbdbcbe69e58018192a7c15a5039d08146837
+ * output cell ostrack_t272__buf_1 27264b0303c18f95727a2474615257c0b5db701556bfa42c1b4c902622493143
+ * output cell ostrack_t272__buf_2 6c0ed67c00c053902ef1dc3ffb81782fa02e9b972de04e2da26c45c14a7393af
+ * output cell ostrack_t272__buf_4 7c1248c742e247537fe5e357fe50884e8969f093c3daf3cc566f92a09a882844
+ * output cell ostrack_t272__fill_1 ecc2a7b516945d28930b25f804c115f605e25e3738e6eae981d9d40fc12bdfd3
+ * output cell ostrack_t272__fill_2 a6cf2170900ae269cd7bbed73c6cd2c2649140b105b5bb7383c1433b92d2ecdf
+ * output cell ostrack_t272__fill_4 9b79e4068c45f16faebd64ca217be0a450c75c8050d766d044337cfb0b9ddfeb
+ * output cell ostrack_t272__tap_1 1458ed1c8dec6630f694a3a6b1b23e5ed5aed2c672cae38c83ba496c35819343
+ * output cell ostrack_t272__tiehi_1 4e20977decc89a8e12a9e4fb4d238e7688e9087f62136a7705b414952c00324a
+ * output cell ostrack_t272__tielo_1 0e77db7ec971ed4873f233986cde53d445049e9442669491be178d2d804fa404
  */
 /* ostrack NLDM library, characterised with ngspice by ostrack.char
  * corner tt_027C_1v80: models combined/sky130.lib.spice section tt, 27 C, VPWR 1.8 V

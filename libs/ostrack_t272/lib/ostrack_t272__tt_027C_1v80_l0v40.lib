@@ -5,6 +5,8 @@
  * tool spice.py bc3e2ec33ed5c63c897ddf628044e5a4d960f7d99f3d5b62bc80ef58d87c74ee
  * cell ostrack_t272__lssa_1 spec 127b79bcba5d575388ff73a28d611fdd669497fe0adc11a18403076ff240daee pex 4f1ab46724f10c0ed9befa96e43b5fff87b420e2e43678e6773144307c2e52b4
  * all 79531f1b804a8528a8035c7468d8d9b958621b99244dae7d27d6f18f672ad1dc
+ * output library a33c8d8eeaf793373bee3e555d7d4c06ce8c50f7af597100a45bc2a01ac3467c
+ * output cell ostrack_t272__lssa_1 bcf5a3895db3196b2f365a41ecd20f8c115288fad47b629620f56fbe87e9719c
  */
 /* ostrack NLDM library, characterised with ngspice by ostrack.char
  * corner tt_027C_1v80_l0v40: models combined/sky130.lib.spice section tt, 27 C, VPWR 1.8 V, VDDL 0.4 V

@@ -5,6 +5,8 @@
  * tool spice.py bc3e2ec33ed5c63c897ddf628044e5a4d960f7d99f3d5b62bc80ef58d87c74ee
  * cell ostrack_t272__lsdcvs_1 spec 2cc54d66d57eeabe58d1f82c3dd21955a00a224c12fdae768bdcb1604e1838d5 pex 3daf1611e7d3cc2b0ffff2bace5310337f24c3f897d26bc359511d6308aaf4a1
  * all 2f5ddfad387861f9f42a1dfc6558e6659b02a48924e57a989111e90872557f0b
+ * output library a7f317d16582dd736d45c3eec11fd7a4e84cbd8d7161064bee4c5443b102cf73
+ * output cell ostrack_t272__lsdcvs_1 d75a61078983b77c99649fb40865dcd891093d180d7a025a0adf734565b59658
  */
 /* ostrack NLDM library, characterised with ngspice by ostrack.char
  * corner tt_027C_1v80_l0v90: models combined/sky130.lib.spice section tt, 27 C, VPWR 1.8 V, VDDL 0.9 V

@@ -13,6 +13,16 @@
  * cell ostrack_t408__tiehi_1 spec 417f142fbc648f2528c21094543df9ea9d5e783f1a0b6d4bdedaea6fc677e67a pex d9df666d0bacd992d1d727821f211d1e064a5b036f2e67894ffede12e779eae1
  * cell ostrack_t408__tielo_1 spec 4a499aaa9fdaf6fc3d1ff97d06e047dd747b5922584bd3746aa29a543c1fcfbd pex a47030c23eade195c6ce1e01f6f093fec4223abc8da9362a23e7504cc99daea1
  * all 8b5aefd82239eb6ce49abb1328af2e676e7700bb98f7b4d82620a4f85fafaf55
+ * output library a9e99f246a4ece3d14455878a310fda8c7c22e23f70ce7c9766e134243163216
+ * output cell ostrack_t408__buf_1 d7fbb5577aada22c9d39d7e117d0f36555f618bd3d4e8c5379e4b2453653bbca
+ * output cell ostrack_t408__buf_2 438fec20fb9bf00dcefe89005edbb57e45e1b388e3c9e49d03c2a4b966b9b4c9
+ * output cell ostrack_t408__buf_4 5484719145a3ccf67f05f990a713e97e7c394c9555a894b3aa18f60005dfff65
+ * output cell ostrack_t408__fill_1 848c8004744b6629ea04a947ceeff2dad10f20dfa93155b0305742f29dc0b244
+ * output cell ostrack_t408__fill_2 6063a9d53ec87600224bb293ee48eb6e3977048f3a44d315cb1d6bce1f0f65dc
+ * output cell ostrack_t408__fill_4 6fe0b503ae15217d32181f6a26e64df6fe9e41cca35d46b1a6f44a54a45167d7
+ * output cell ostrack_t408__tap_1 12ce64cef86416b955f0010dfa279da9fb91af5cdd79de03e37841a43084bc95
+ * output cell ostrack_t408__tiehi_1 232c35bb88834a8967b22487b88479b721aba694bbaf28f8d10b6f6a7d05d440
+ * output cell ostrack_t408__tielo_1 3b5c28af1050ad8d03aa3d91b006b01292487b3f227aeae16b30c646ff1c0cb0
  */
 /* ostrack NLDM library, characterised with ngspice by ostrack.char
  * corner tt_027C_1v80: models combined/sky130.lib.spice section tt, 27 C, VPWR 1.8 V

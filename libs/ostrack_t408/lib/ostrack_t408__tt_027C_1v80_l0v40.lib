@@ -5,6 +5,8 @@
  * tool spice.py bc3e2ec33ed5c63c897ddf628044e5a4d960f7d99f3d5b62bc80ef58d87c74ee
  * cell ostrack_t408__lssa_1 spec f4895f02d83925552c26e69e9605059cde730ce42b7cf43c905d06312e48b168 pex bdbc5c1a88c399ad61e7c0270a58462e779242284b488897f7345c9774825976
  * all bf85999cf02546bb9daa2e21ae7d92db53c7b6db25f2c87816dc737a05abe1a7
+ * output library ae7954644c6a81f292f0a954dc29d5dd6c35d0e75486c75ed94d45cf194bb934
+ * output cell ostrack_t408__lssa_1 938d0b2e8aeef62075b37f2258c9dd2b337cde801e50f9aaa28afb62e94b1b90
  */
 /* ostrack NLDM library, characterised with ngspice by ostrack.char
  * corner tt_027C_1v80_l0v40: models combined/sky130.lib.spice section tt, 27 C, VPWR 1.8 V, VDDL 0.4 V

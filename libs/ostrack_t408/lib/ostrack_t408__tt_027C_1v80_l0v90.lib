@@ -5,6 +5,8 @@
  * tool spice.py bc3e2ec33ed5c63c897ddf628044e5a4d960f7d99f3d5b62bc80ef58d87c74ee
  * cell ostrack_t408__lsdcvs_1 spec c93b487aff8a6ccfa01e3c54989893f27ce7edc1e9fdec344b6be22b242ead00 pex fea99e07de66d6ac2d7a2f3d7ccbfd0d526ff88591993361c101dc84c2a4d4cd
  * all 317ec4b3d47bb6fbc4a608dde1182484429987bf65a5d2955659e4f4d4742374
+ * output library 6f90fd10a249f0328ecbdca9f84a636446c67ea9ebf078414845e49cb57d55b4
+ * output cell ostrack_t408__lsdcvs_1 9f16a6d5f63c527584af8f64af3f5c8f2f493b568fa6b890fd7e58962882a5a1
  */
 /* ostrack NLDM library, characterised with ngspice by ostrack.char
  * corner tt_027C_1v80_l0v90: models combined/sky130.lib.spice section tt, 27 C, VPWR 1.8 V, VDDL 0.9 V
