@@ -21,9 +21,10 @@ char-%: build/ostrack_%/.built
 bench-char: build
 	$(PY) -m ostrack.libchar bench $(TEMPLATES:%=-t %) -j $(CHAR_JOBS)
 
-## compare-kit: our cells vs sky130_fd_sc_hd at 0.40 V -> reports/compare-kit.md
+## compare-kit: our cells (every template) vs sky130_fd_sc_hd at 0.40 V -> reports/compare-kit.md
+## (KIT_CELLS=inv_1,nand2_1: a subset, report in build/kitcmp/compare-kit.md)
 compare-kit: build
-	$(PY) -m ostrack.libchar kit -j $(CHAR_JOBS)
+	$(PY) -m ostrack.libchar kit $(TEMPLATES:%=-t %) -j $(CHAR_JOBS) $(if $(KIT_CELLS),--cells $(KIT_CELLS),)
 
 ## libcheck: sign-off columns liberty and resim (build/<lib>/signoff/col_liberty.json, col_resim.json)
 libcheck: $(TEMPLATES:%=libcheck-%)

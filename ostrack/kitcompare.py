@@ -1,6 +1,9 @@
 """Our cells against the kit's closest sky130_fd_sc_hd cells at 0.40 V (reports/compare-kit.md).
 
-    python -m ostrack.libchar kit [-j N]        (make compare-kit)
+    python -m ostrack.libchar kit [-t t272 -t t408] [--cells inv_1,nand2_1] [-j N]   (make compare-kit)
+
+Both libraries by default (t408 holds the same transistors as t272, retargeted; its parasitics
+differ). --cells runs a subset and writes build/kitcmp/compare-kit.md, not the committed report.
 
 Same bench for both: ostrack.char (linear input ramps, 50 % delays, 20-80 % transitions,
 supply energy) on the same slew x load points at tt_027C_0v40. Kit cells are simulated from
@@ -130,53 +133,66 @@ def metrics(text: str, cell: str) -> dict:
     return out
 
 
-def main(build: Path, root: Path, jobs: int, log=libchar._log) -> int:
+def main(build: Path, root: Path, jobs: int, tnames=None, only=None, log=libchar._log) -> int:
+    """Kit cells once, ours per template (default: all). `only` (keys such as inv_1) restricts
+    the pairs and writes the report to build/kitcmp/ instead of reports/ (a partial run)."""
     build, root = Path(build), Path(root)
-    t = templates.load("t272")
-    names = signoff.cell_keys(t, build)
-    bykey = {k: n for n, k in names.items()}
-    wd = signoff.libdir(t, build) / "kitcmp"
-    keys = [o for o, _k in PAIRS if o in bykey]
-    pex = libchar.extract(t, build, jobs, {bykey[k]: k for k in keys}, sub="kitcmp")
-    lvs = magic.extract_lvs_many(signoff.libdir(t, build) / f"{t.library}.gds", [bykey[k] for k in keys], wd / "lvs")
-    units = []
-    specs = {}
-    for ours, kit in PAIRS:
-        if ours not in bykey:
-            continue
-        n = bykey[ours]
-        sp = libchar.make_spec(n, ours, pex[n], 0.0)
-        specs[("pex", ours)] = sp
-        specs[("dev", ours)] = char.CellSpec(**{**sp.__dict__, "netlist": str(lvs[n].resolve())})
-        specs[("kit", kit)] = kit_spec(kit)
+    ts = [templates.load(x) for x in (tnames or templates.names())]
+    pairs = [(o, k) for o, k in PAIRS if not only or o in only]
+    if not pairs:
+        raise SystemExit(f"compare-kit: no cell pair among {sorted(only)} (pairs: {', '.join(o for o, _ in PAIRS)})")
+    units, specs, bykey, our_area = [], {}, {}, {}
+    for t in ts:
+        names = signoff.cell_keys(t, build)
+        bk = {k: n for n, k in names.items()}
+        bykey[t.name] = bk
+        wd = signoff.libdir(t, build) / "kitcmp"
+        keys = [o for o, _k in pairs if o in bk]
+        pex = libchar.extract(t, build, jobs, {bk[k]: k for k in keys}, sub="kitcmp")
+        lvs = magic.extract_lvs_many(signoff.libdir(t, build) / f"{t.library}.gds", [bk[k] for k in keys], wd / "lvs")
+        for ours, kit in pairs:
+            if ours not in bk:
+                continue
+            n = bk[ours]
+            sp = libchar.make_spec(n, ours, pex[n], 0.0)
+            specs[(f"pex:{t.name}", ours)] = sp
+            specs[(f"dev:{t.name}", ours)] = char.CellSpec(**{**sp.__dict__, "netlist": str(lvs[n].resolve())})
+            specs[("kit", kit)] = kit_spec(kit)
+        our_area[t.name] = libchar.areas(signoff.libdir(t, build) / f"{t.library}.gds", [bk[k] for k in keys])
+
+    def simdir(variant: str) -> Path:
+        t = variant.split(":")[1] if ":" in variant else None
+        base = signoff.libdir(templates.load(t), build) if t else build
+        return base / "kitcmp" / "sim" / variant.split(":")[0]
     for (variant, k), sp in sorted(specs.items()):
-        units.append(((variant, k), sp, CORNER, SLEWS, LOADS, str(wd / "sim" / variant / CORNER)))
+        units.append(((variant, k), sp, CORNER, SLEWS, LOADS, str(simdir(variant) / CORNER)))
     # can each kit cell (and each of ours) work at the other 0.4 V corners? one mid-grid point
     for corner in OTHER_CORNERS:
         sc = char.corner_time_scale(char.Corner.parse(corner))
         sl = [float(f"{158.0 * sc:.3g}")]
         for (variant, k), sp in sorted(specs.items()):
-            if variant == "dev" or sp.no_inputs:
+            if variant.startswith("dev") or sp.no_inputs:
                 continue
-            units.append(((variant, k), sp, corner, sl, [0.005], str(wd / "sim" / variant / corner)))
-    log(f"[kit] {len(units)} runs on {min(jobs, len(units))} processes")
+            units.append(((variant, k), sp, corner, sl, [0.005], str(simdir(variant) / corner)))
+    log(f"[kit] {', '.join(t.library for t in ts)}: {len(units)} runs on {min(jobs, len(units))} processes")
+    t0 = time.monotonic()
     res = {}
     ctx = mp.get_context("fork")
     with ctx.Pool(min(jobs, len(units))) as pool:
         for k, (label, corner, text, err, dt) in enumerate(pool.imap_unordered(_unit, units), 1):
             res[(label, corner)] = (text, err, dt)
             log(f"[kit] {k}/{len(units)} {label[0]} {label[1]} @ {corner}: {'ok' if text else err} ({dt:.0f} s)")
-    dcu = [((v, k), sp, c, str(wd / "dc" / v / k / c)) for (v, k), sp in sorted(specs.items()) if v != "dev"
-           for c in (CORNER,) + OTHER_CORNERS]
+    dcu = [((v, k), sp, c, str(simdir(v).parent.parent / "dc" / v.replace(":", "_") / k / c))
+           for (v, k), sp in sorted(specs.items()) if not v.startswith("dev") for c in (CORNER,) + OTHER_CORNERS]
     dc = {}
     with ctx.Pool(min(jobs, len(dcu))) as pool:
         for label, corner, rows, err in pool.imap_unordered(dc_levels, dcu):
             dc[(label, corner)] = (rows, err)
     log(f"[kit] {len(dcu)} DC runs done")
-    kit_area = kit_areas({f"sky130_fd_sc_hd__{k}" for _o, k in PAIRS})
-    our_area = libchar.areas(signoff.libdir(t, build) / f"{t.library}.gds", [bykey[k] for k in keys])
-    report(res, dc, specs, kit_area, our_area, bykey, root / "reports" / "compare-kit.md", t)
-    log(f"[kit] wrote {root / 'reports' / 'compare-kit.md'}")
+    kit_area = kit_areas({f"sky130_fd_sc_hd__{k}" for _o, k in pairs})
+    out = (build / "kitcmp" / "compare-kit.md") if only else (root / "reports" / "compare-kit.md")
+    report(res, dc, specs, kit_area, our_area, bykey, out, ts, pairs, time.monotonic() - t0)
+    log(f"[kit] wrote {out} ({time.monotonic() - t0:.0f} s)")
     return 0
 
 
@@ -195,56 +211,59 @@ def _si(x: float, unit: str) -> str:
     return f"{x:.3g} {unit}"
 
 
-def report(res, dc, specs, kit_area, our_area, bykey, out: Path, t) -> None:
+def report(res, dc, specs, kit_area, our_area, bykey, out: Path, ts, pairs=PAIRS, wall=None) -> None:
     L = ["# Our cells against the kit's closest cells at 0.40 V", "",
          "Generated by `make compare-kit` (`python -m ostrack.libchar kit`, module `ostrack/kitcompare.py`).", "",
          "Bench: `ostrack.char`, the same for both (linear input ramps with the given 20-80 % time, delay 50 % -> 50 %, "
          "transition 20-80 %, `combined` models, gmin 1e-15). Corner tt_027C_0v40 (VPWR = VPB = 0.40 V). "
          "Kit cells: `sky130_fd_sc_hd` netlists from `$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice` "
-         "(devices only). Ours: library `" + t.library + "`, simulated from the Magic PEX netlist (R and C; what the Liberty "
-         "uses) and from the device-only Magic extraction (comparable with the kit netlist).", "",
+         "(devices only). Ours: libraries " + ", ".join(f"`{t.library}`" for t in ts) + " (the same transistors; t408 is "
+         "retargeted from t272, docs/retarget.md), each simulated from its Magic PEX netlist (R and C; what the Liberty "
+         "uses) and from the device-only Magic extraction (comparable with the kit netlist). The kit cells are simulated "
+         "once and compared with both libraries.", "",
          "Figures per cell: **delay** = worst of cell_rise/cell_fall over all arcs; **transition** = worst of "
          "rise/fall transition; **energy** = supply energy per output cycle (rise_power + fall_power + C_load x V^2, "
          "mean over arcs); **leakage** = mean over input states; **cap** = largest input pin capacitance. "
          "Ratios are ours / kit: below 1 means ours is faster, smaller or cheaper.", ""]
-    for slew in SLEWS:
-        for load in LOADS:
-            L += [f"## Input slew {_si(slew, 'ns')}, load {load * 1e3:g} fF", "",
-                  "| ours | kit | kit delay | kit transition | kit energy (fJ) | delay ratio PEX (dev) | "
-                  "transition ratio PEX (dev) | energy ratio PEX (dev) |", "|---|---|---:|---:|---:|---:|---:|---:|"]
-            for ours, kit in PAIRS:
-                if ours not in bykey or lib.CELLS[ours].inputs == []:
-                    continue
-                mk = _m(res, ("kit", kit), specs)
-                mp_ = _m(res, ("pex", ours), specs)
-                md = _m(res, ("dev", ours), specs)
-                if not mk or not mp_ or not mk["pts"]:
-                    L.append(f"| {ours} | {kit} | failed | | | | | |")
-                    continue
-                k, p, d = mk["pts"][(slew, load)], mp_["pts"][(slew, load)], md["pts"][(slew, load)] if md else None
-                kd = max(k["cell_rise"], k["cell_fall"])
-                kt = max(k["rise_transition"], k["fall_transition"])
-                pd = max(p["cell_rise"], p["cell_fall"])
-                pt = max(p["rise_transition"], p["fall_transition"])
-                dd = max(d["cell_rise"], d["cell_fall"]) if d else None
-                dt = max(d["rise_transition"], d["fall_transition"]) if d else None
-                L.append(f"| {ours} | {kit} | {_si(kd, 'ns')} | {_si(kt, 'ns')} | {k['energy'] * 1e3:.3g} | "
-                         f"{_r(pd, kd)} ({_r(dd, kd)}) | {_r(pt, kt)} ({_r(dt, kt)}) | "
-                         f"{_r(p['energy'], k['energy'])} ({_r(d['energy'], k['energy']) if d else 'n/a'}) |")
-            L.append("")
+    for slew, load, t in itertools.product(SLEWS, LOADS, ts):
+        bk = bykey[t.name]
+        L += [f"## {t.library}: input slew {_si(slew, 'ns')}, load {load * 1e3:g} fF", "",
+              "| ours | kit | kit delay | kit transition | kit energy (fJ) | delay ratio PEX (dev) | "
+              "transition ratio PEX (dev) | energy ratio PEX (dev) |", "|---|---|---:|---:|---:|---:|---:|---:|"]
+        for ours, kit in pairs:
+            if ours not in bk or lib.CELLS[ours].inputs == []:
+                continue
+            mk = _m(res, ("kit", kit), specs)
+            mp_ = _m(res, (f"pex:{t.name}", ours), specs)
+            md = _m(res, (f"dev:{t.name}", ours), specs)
+            if not mk or not mp_ or not mk["pts"]:
+                L.append(f"| {ours} | {kit} | failed | | | | | |")
+                continue
+            k, p, d = mk["pts"][(slew, load)], mp_["pts"][(slew, load)], md["pts"][(slew, load)] if md else None
+            kd = max(k["cell_rise"], k["cell_fall"])
+            kt = max(k["rise_transition"], k["fall_transition"])
+            pd = max(p["cell_rise"], p["cell_fall"])
+            pt = max(p["rise_transition"], p["fall_transition"])
+            dd = max(d["cell_rise"], d["cell_fall"]) if d else None
+            dt = max(d["rise_transition"], d["fall_transition"]) if d else None
+            L.append(f"| {ours} | {kit} | {_si(kd, 'ns')} | {_si(kt, 'ns')} | {k['energy'] * 1e3:.3g} | "
+                     f"{_r(pd, kd)} ({_r(dd, kd)}) | {_r(pt, kt)} ({_r(dt, kt)}) | "
+                     f"{_r(p['energy'], k['energy'])} ({_r(d['energy'], k['energy']) if d else 'n/a'}) |")
+        L.append("")
     L += ["## Static figures (tt_027C_0v40)", "",
-          "| ours | kit | area ours / kit (um2) | leakage ours PEX / kit (pW) | leakage ratio | input cap ours / kit (fF) | cap ratio |",
-          "|---|---|---:|---:|---:|---:|---:|"]
-    for ours, kit in PAIRS:
-        if ours not in bykey:
+          "| library | ours | kit | area ours / kit (um2) | leakage ours PEX / kit (pW) | leakage ratio | input cap ours / kit (fF) | cap ratio |",
+          "|---|---|---|---:|---:|---:|---:|---:|"]
+    for t, (ours, kit) in itertools.product(ts, pairs):
+        bk = bykey[t.name]
+        if ours not in bk:
             continue
-        mk, mp_ = _m(res, ("kit", kit), specs), _m(res, ("pex", ours), specs)
+        mk, mp_ = _m(res, ("kit", kit), specs), _m(res, (f"pex:{t.name}", ours), specs)
         if not mk or not mp_:
-            L.append(f"| {ours} | {kit} | | failed | | | |")
+            L.append(f"| {t.library} | {ours} | {kit} | | failed | | | |")
             continue
-        a_o, a_k = our_area[bykey[ours]], kit_area.get(f"sky130_fd_sc_hd__{kit}", 0.0)
+        a_o, a_k = our_area[t.name][bk[ours]], kit_area.get(f"sky130_fd_sc_hd__{kit}", 0.0)
         cap = (f"{mp_['cap'] * 1e3:.3g} / {mk['cap'] * 1e3:.3g}", _r(mp_["cap"], mk["cap"])) if mk["cap"] else ("n/a", "n/a")
-        L.append(f"| {ours} | {kit} | {a_o:.3g} / {a_k:.3g} | {mp_['leak'] * 1e3:.3g} / {mk['leak'] * 1e3:.3g} | "
+        L.append(f"| {t.library} | {ours} | {kit} | {a_o:.3g} / {a_k:.3g} | {mp_['leak'] * 1e3:.3g} / {mk['leak'] * 1e3:.3g} | "
                  f"{_r(mp_['leak'], mk['leak'])} | {cap[0]} | {cap[1]} |")
     L += ["", "Kit conb_1 holds no transistor (two poly resistors, HI to VPWR and LO to VGND), so its leakage is 0 and "
           "a ratio is meaningless; tiehi_1/tielo_1 each use a transistor pair.", "",
@@ -259,7 +278,7 @@ def report(res, dc, specs, kit_area, our_area, bykey, out: Path, t) -> None:
           "|---|" + "---|" * (1 + 2 * len(OTHER_CORNERS))]
     dc_fail = []
     for (variant, k), sp in sorted(specs.items(), key=lambda x: (x[0][0] != "kit", x[0][1])):
-        if variant == "dev":
+        if variant.startswith("dev"):
             continue
         row = []
         for c in (CORNER,) + OTHER_CORNERS:
@@ -305,7 +324,8 @@ def report(res, dc, specs, kit_area, our_area, bykey, out: Path, t) -> None:
     if not dc_fail and not fails:
         L.append("* Every cell compared here works at all three 0.40 V corners.")
     tot = sum(dt for _t, _e, dt in res.values())
-    L += ["", f"Simulation time: {tot:.0f} s of ngspice runs in total (sum over runs).", ""]
+    L += ["", f"Simulation time: {tot:.0f} s of ngspice runs in total (sum over runs)"
+          + (f"; {wall:.0f} s wall time." if wall is not None else "."), ""]
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text("\n".join(L) + "\n")
 

@@ -4,7 +4,7 @@
     python -m ostrack.libchar check -t t272 [-j N]                       # sign-off columns liberty, resim
     python -m ostrack.libchar stamp -t t272                              # add output digests (fresh cells only)
     python -m ostrack.libchar bench [-j N]                               # reports/bench-char.md
-    python -m ostrack.libchar kit [-j N]                                 # reports/compare-kit.md
+    python -m ostrack.libchar kit [-t ..] [--cells inv_1] [-j N]         # reports/compare-kit.md
 
 Flow (docs/libchar.md):
   * PEX of every cell with `verify.magic.extract_pex_many` (R and C), written again in a
@@ -1016,6 +1016,8 @@ def run_check(tn: str, build: Path, root: Path, jobs: int, resim_corners=RESIM_C
         if kind(c.key) == "shifter" and files[shifter_corner(c.key)].exists():
             co = shifter_corner(c.key)
             units.append((str(files[co]), c.spec, resim_arc(c.spec), co, str(wd / "resim" / co / c.name)))
+    # one ngspice run per arc vector. (Tried: every arc of a corner in ONE run, to pay the ~5.6 s
+    # model load once. The bigger circuit made each transient slower: 212 s against 81 s.)
     log(f"[libcheck] {t.library}: {len(units)} re-simulations on {min(jobs, max(1, len(units)))} processes")
     if units:
         ctx = mp.get_context("fork")
@@ -1184,6 +1186,7 @@ def main(argv=None) -> int:
     ap.add_argument("--root", default=str(ROOT), help="where libs/ and reports/ are")
     ap.add_argument("--corners", help="comma list (char) / re-simulation corners (check)")
     ap.add_argument("--force", action="store_true", help="char: ignore caches and up-to-date headers")
+    ap.add_argument("--cells", help="kit: comma list of our cell keys (e.g. inv_1); partial report in build/kitcmp/")
     a = ap.parse_args(argv)
     tn = a.template or templates.names()
     build, root = Path(a.build), Path(a.root)
@@ -1205,7 +1208,7 @@ def main(argv=None) -> int:
         return bench(tn, build, root, a.jobs, root / "reports" / "bench-char.md")
     if a.cmd == "kit":
         from . import kitcompare
-        return kitcompare.main(build, root, a.jobs)
+        return kitcompare.main(build, root, a.jobs, tn, set(a.cells.split(",")) if a.cells else None)
     return 2
 
 
