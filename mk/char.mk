@@ -2,7 +2,9 @@
 # top Makefile. `make char` re-extracts PEX and re-characterises whatever changed (a cell whose
 # PEX netlist, CellSpec, corner or ostrack/char.py changed); unchanged files are left alone.
 # CHAR_FORCE=1 ignores the caches. `make libcheck` is the cheap sign-off step (no full
-# re-characterisation): hashes, OpenSTA, yosys, function equivalence, one re-simulated arc per cell.
+# re-characterisation): input hashes, output digests, OpenSTA, yosys, function equivalence, one
+# re-simulated arc per cell, damaged-copy controls. `python -m ostrack.libchar stamp` adds output
+# digests to files made before they existed (fresh cells only).
 CHAR_JOBS ?= $(shell nproc)
 LIBCHECK_JOBS ?= $(JOBS)
 CHAR_ARGS = $(if $(filter 1,$(CHAR_FORCE)),--force,)

@@ -24,6 +24,9 @@ Flow (docs/libchar.md):
     cell's canonical PEX text and CellSpec, the corner, char.py, spice.py, this flow's
     format number, the PDK's nodeinfo.json). `check` re-extracts the PEX and recomputes
     those hashes: a mismatch means the committed Liberty is stale (run `make char`).
+  * the header also records an output digest per cell group (and one of the rest of the file),
+    each bound to the recorded input hash; `check` recomputes them from the committed text, so
+    a Liberty edited after `char` wrote it is caught (docs/libchar.md: what the check proves).
 """
 from __future__ import annotations
 
@@ -1017,7 +1020,7 @@ def run_check(tn: str, build: Path, root: Path, jobs: int, resim_corners=RESIM_C
             co = shifter_corner(c.key)
             units.append((str(files[co]), c.spec, resim_arc(c.spec), co, str(wd / "resim" / co / c.name)))
     # one ngspice run per arc vector. (Tried: every arc of a corner in ONE run, to pay the ~5.6 s
-    # model load once. The bigger circuit made each transient slower: 212 s against 81 s.)
+    # model load once. The bigger circuit made each transient slower: 212 s against 81 s; docs/libchar.md.)
     log(f"[libcheck] {t.library}: {len(units)} re-simulations on {min(jobs, max(1, len(units)))} processes")
     if units:
         ctx = mp.get_context("fork")

@@ -17,11 +17,12 @@ libs/ostrack_<t>/lib/ostrack_<t>__tt_027C_1v80.lib   cells with power_domain "bo
 |---|---|---|
 | `make char` (`make char-t272`) | re-extract PEX, characterise every (cell, corner) whose inputs changed, rewrite the Liberty files whose inputs changed | full run: see reports/bench-char.md; no-op when nothing changed |
 | `make char CHAR_FORCE=1` | ignore the per-cell cache and the up-to-date test | full run |
-| `make libcheck` (`make libcheck-t272`) | the sign-off step: hashes, OpenSTA, yosys, function equivalence, one re-simulated arc per cell; writes `build/<lib>/signoff/col_liberty.json`, `col_resim.json` | minutes, no full characterisation |
+| `make libcheck` (`make libcheck-t272`) | the sign-off step: input hashes, output digests, OpenSTA, yosys, function equivalence, one re-simulated arc per cell, damaged-copy controls; writes `build/<lib>/signoff/col_liberty.json`, `col_resim.json`, `build/<lib>/libcheck/controls.json` | ~1.5 min per template on 2 processes of a lightly loaded machine (812 s in CI, see reports/ci-time.md), no full characterisation |
+| `python -m ostrack.libchar stamp -t t272` | add output digests to committed files made before digests existed, only for cells whose inputs are current (below) | ~15 s (PEX) |
 | `make bench-char` | everything from scratch into `build/bench-char/libs`, seconds per cell and corner, byte comparison with `libs/` -> `reports/bench-char.md` | full run |
-| `make compare-kit` | our cells against sky130_fd_sc_hd at 0.40 V -> `reports/compare-kit.md` | ~ a quarter of a full run |
+| `make compare-kit` | our cells (both templates) against sky130_fd_sc_hd at 0.40 V -> `reports/compare-kit.md`; `KIT_CELLS=inv_1` runs a subset into `build/kitcmp/compare-kit.md` | ~1600-2000 s of ngspice: ~5 min on 8 processes, ~15 min on 2 (estimate from a one-cell run: 217 s wall, 11 runs, 2 processes) |
 
-`python -m ostrack.libchar {char,check,bench,kit} [-t t272 ...] [-j N] [--corners a,b] [--force]`.
+`python -m ostrack.libchar {char,check,stamp,bench,kit} [-t t272 ...] [-j N] [--corners a,b] [--force] [--cells inv_1]`.
 `-j` defaults to the CPUs this process may use (`CHAR_JOBS` in make, default `nproc`).
 
 ## Cells and corners (decisions)
@@ -66,46 +67,116 @@ Each Liberty starts with a comment that records the sha256 of every input that d
  * tool spice.py <sha256>      ostrack/spice.py (model file and ngspice runner)
  * cell <name> spec <sha256 of the CellSpec as JSON without its netlist path> pex <sha256 of the canonical PEX text>
  * all <sha256 of the lines above>   (a hand-edited header is caught)
+ * output library <sha256(file-level input hash + text outside the cell groups)>
+ * output cell <name> <sha256(the cell's input hash + the text of its cell group)>
  */
 ```
+
+The `output` lines are the **output digests**. They were added after the input record and are outside its `all`
+hash, so files made before them keep their input hashes valid. A cell's *input hash* is the sha256 of (library,
+corner, format, n_index, tool hashes, its spec hash, its pex hash), all as recorded in the header. Its group text is
+the bytes from `cell ("name") {` to the matching `}`: tables, indices, caps, leakage, power, function, pg pins. The
+*library-level text* is the rest of the file after the input record: the characteriser's comment, units, thresholds,
+voltage_map, operating conditions, templates, and the list of cells (each group replaced by `cell ("name") {}`).
+`char` (`assemble`) writes the digests. `check` recomputes them from the committed bytes.
 
 `format` is `libchar.FORMAT`. Bump it whenever libchar changes what it writes. The same hashes key the per-cell cache
 (`build/<lib>/char/cells/<corner>/<cell>.<key>.lib`). Characterisation itself is deterministic (ostrack.char). Cells,
 pins and arcs are sorted and numbers are formatted in a fixed way. The merged library goes through liberty-parser. So
 a rerun gives byte-identical files, and `make bench-char` checks this against `libs/`.
 
+**Stamping** (`python -m ostrack.libchar stamp`, needs `make build`). This adds the digests to files written before
+digests existed. It recomputes the current inputs from a fresh PEX. A cell is stamped only if the header's record of it
+equals those inputs. The library-level line is stamped only if library, corner, format, n_index, tools and the cell list
+all match. So a stale file cannot be stamped. A digest that is already there is never replaced: if the text disagrees,
+stamp refuses that file (run `make char`). The command changes header lines only, and it exits 1 if anything was left
+unstamped. The committed `libs/*/lib/*.lib` were stamped at the commit that made them, and `git diff` showed only added
+`output` lines. Stamping trusts the body as it is at that moment. That is why it is only for files made by `make char`
+at the current commit.
+
+`make char` treats a file as up to date only if its inputs are unchanged **and** every output digest verifies. An
+edited or unstamped file is re-assembled from the per-cell cache, or re-characterised.
+
+### What `libcheck` proves, and what it does not
+
+* **Input record matches** (step 1): the header says the file was made from the current canonical PEX, CellSpec,
+  corner, char.py, spice.py, format and PDK build.
+* **Output digests match** (step 2): each cell group, and the rest of the file, is byte for byte the text that was
+  digested when the file was written for *those recorded inputs*. A digest cannot be moved to another cell or to
+  other inputs, because it is bound to the input hash. Any edit of a number, a pin, a function or a unit after `char`
+  wrote the file is caught, and it names the cell and the file. libchar.py is not among the hashed inputs. A change to
+  `assemble`/`physical_group` that alters the text makes `char` write new text with new digests. Committed files made
+  by the old code then stay valid only as long as no one re-runs `char`. `make bench-char` (byte comparison with
+  `libs/`) is what shows that the current code reproduces them.
+* **Together**: the text is what `char` wrote for the current inputs. That the tables are *right* for those inputs rests
+  on the characteriser (docs/characterisation.md: convergence, the kit comparison) and on step 5: one arc per cell,
+  re-simulated now at an off-grid point, lands within 10 % of the interpolated table.
+* **Not proved**: the other arcs, the power tables, leakage and pin caps are not re-simulated. They are covered only by
+  the digest, that is, by the fact that they are what the characteriser produced. A digest is a checksum, not a
+  signature. Someone who edits a table and re-computes the digest on purpose (for example by running `stamp` on an
+  edited file that has no digests yet) is not caught. `make bench-char` (full re-characterisation, byte comparison)
+  is the only complete check. The ff corner and the 1.8 V file are not re-simulated.
+
 ## `make libcheck` (sign-off; cheap)
 
-For each template, with fresh PEX (about 1 s):
+For each template, with fresh PEX (about 1 s). Steps 1-4 are `libchar.check_file` (one file). The damaged copies
+below go through the same function.
 
 1. **hashes**: recompute the record of every file and compare it with the header. A mismatch makes the cell fail with
    `stale Liberty (PEX netlist changed | CellSpec changed | char.py changed | ...), run make char`.
-2. **OpenSTA** (`sta`): read each file together with a generated Verilog top that instantiates every cell once, each pin on
+2. **output digests**: recompute them from the committed text (above). A mismatch fails the cell with `cell group
+   edited after characterisation (output digest mismatch)`. A mismatch in the library-level text fails every cell of
+   the file. A missing digest fails the cell too (`run make char, or libchar stamp`).
+3. **OpenSTA** (`sta`): read each file together with a generated Verilog top that instantiates every cell once, each pin on
    its own port (`build/<lib>/libcheck/sta/<corner>/top.v`). `link_design`, then `set_input_transition` and `set_load` at an
    off-grid point (geometric mid-point of the middle index intervals), then `report_checks -unconstrained -from <in> -to <out>`
    for **every arc**. A cell passes only if OpenSTA printed no `Warning`/`Error` for the whole file, reported a path through the
    cell for each arc, and reported a cell delay equal to our own bilinear lookup of the table (within 0.2 %). Ties and physical
    cells must link; they have no arc.
-3. **yosys** `read_liberty -lib` with no warning.
-4. **function = Verilog model**, for every cell in every file. Yosys reads the Verilog model
+4. **yosys** `read_liberty -lib` with no warning.
+5. **function = Verilog model**, for every cell in every file. Yosys reads the Verilog model
    (`views.netlists.verilog`, the same text as the library's Verilog view) as `gold`. `read_liberty` (without `-lib`) builds
    the cell from its Liberty `function` as `gate`. Then `equiv_make gold gate; equiv_simple; equiv_induct; equiv_status -assert`.
    A physical cell passes if its model has no signal port.
-5. **re-simulation**: one arc per logic cell at **tt_027C_0v40 and ss_n40C_0v40**, run in parallel (`char.resim_check` at
+6. **re-simulation**: one arc per logic cell at **tt_027C_0v40 and ss_n40C_0v40**, run in parallel (`char.resim_check` at
    the off-grid mid-point, on the fresh PEX). It must be within 10 % of the interpolated table for cell_rise, cell_fall,
    rise_transition and fall_transition. The arc is the one with the most sensitising vectors (for example a21oi B1, 3 vectors).
 
-**Controls** (damaged copies, run every time and without simulation): an inverted Verilog model of the first logic cell,
-a PEX netlist with one added capacitor, a header with one changed hash, and a copy of each re-simulated arc's Liberty with
-cell_rise/cell_fall halved (looked up against the same simulation). If any control is **not** caught, every cell fails
+   One ngspice run per arc vector (22 runs per template). Each costs ~5.6 s, almost all of it loading the `combined`
+   models, and ~0.2 s of simulation. Putting every arc of a corner into one run (names suffixed per block, idle DUTs
+   at DC) was tried. The larger circuit made each transient so much slower that the step took 212 s instead of 81 s (a
+   2-process compare-kit run was on the machine at the same time, but that does not explain a 2.6x gap).
+   The merged run also moved the errors by up to 0.3 percentage points. It was dropped.
+
+**Controls**, run every time. Damaged copies of the committed `tt_027C_0v40` file keep the header and the digests, as a
+hand edit would. Each is written to `build/<lib>/libcheck/damaged/<what>/` and run through `check_file`. The resim
+control uses the same `resim_compare` as the real check. The target is the first logic cell with two arcs (a21oi_1):
+
+| control | must be caught by |
+|---|---|
+| its re-simulated arc (B1->Y) cell_rise/cell_fall halved | the output digest, and the re-simulation compare (the real simulation against the copy's tables) |
+| another arc (A1->Y, not re-simulated) halved: the audit's case | the output digest |
+| a timing arc whose `related_pin` is `a1` (a case typo; no such pin) | the OpenSTA no-warning rule (`Warning 1294 ... port a1 not found`) |
+| the Liberty function of Y inverted (`!(...)`) | function == Verilog model (Yosys equivalence) |
+| the Verilog model inverted | function == Verilog model |
+| a PEX netlist with one added capacitor | the input record (stale) |
+| one pex hash in the header changed | the input record (the header's own `all` hash) |
+
+Each control checks for its detector's own message, not just for any failure. The list goes to
+`build/<lib>/libcheck/controls.json` as `[what, caught]`. If any control is **not** caught, every cell fails
 `liberty` with "check is blind".
 
 Results: `build/<lib>/signoff/col_liberty.json` (hashes + OpenSTA + yosys + function) and `col_resim.json`
 (`n/a` for ties and physical cells). The sign-off report merges them as the columns `liberty` and `resim`.
 
 `tests/test_libchar.py` (pytest, part of `make unit`) tests the same functions on the 3x3-characterised test inverter
-from tests/cases/char. Canonical form: shuffled and renumbered elements plus a last-digit jitter give the same text.
-Hashes: an edited netlist, a changed CellSpec, another corner, another char.py, and a hand-changed header hash are all
-caught; moving the netlist to another directory is not a change. Assembly with a physical-only cell. OpenSTA paths (a copy
-without the timing group fails). Function equivalence (an inverted model fails). Re-simulation (a halved-delay copy fails, by
-lookup and by full re-simulation).
+from tests/cases/char, and the digest tests on a committed Liberty. Canonical form: shuffled and renumbered elements
+plus a last-digit jitter give the same text. Hashes: an edited netlist, a changed CellSpec, another corner, another
+char.py, and a hand-changed header hash are all caught. Moving the netlist to another directory is not a change.
+Output digests: the halved nand2_1 B->Y, one digit of a leakage value, a changed unit (every cell fails), a deleted cell
+group, two swapped digests, and a changed recorded pex hash (the digest is bound to it) are all caught. Stamping: an
+unstamped file gets back exactly the committed digests. A stale cell, or a changed char.py, is not stamped, and a body
+edited under existing digests is refused. Assembly writes verifying digests, with a physical-only cell. OpenSTA paths:
+a copy without the timing group fails. Function equivalence: an inverted model fails. Damaged copies through
+`check_file` (halved -> digest, undefined related_pin -> OpenSTA warning, inverted function -> function check).
+Re-simulation: a halved-delay copy fails by digest, by `resim_compare`, and by a full re-simulation.
