@@ -90,8 +90,8 @@ digests existed. It recomputes the current inputs from a fresh PEX. A cell is st
 equals those inputs. The library-level line is stamped only if library, corner, format, n_index, tools and the cell list
 all match. So a stale file cannot be stamped. A digest that is already there is never replaced: if the text disagrees,
 stamp refuses that file (run `make char`). The command changes header lines only, and it exits 1 if anything was left
-unstamped. The committed `libs/*/lib/*.lib` were stamped at the commit that made them, and `git diff` showed only added
-`output` lines. Stamping trusts the body as it is at that moment. That is why it is only for files made by `make char`
+unstamped. The committed `libs/*/lib/*.lib` (from `make char` at the previous commit) were stamped once. Every cell's inputs
+matched, and `git diff --stat` showed 124 added `output` lines and no other change. Stamping trusts the body as it is at that moment. That is why it is only for files made by `make char`
 at the current commit.
 
 `make char` treats a file as up to date only if its inputs are unchanged **and** every output digest verifies. An
@@ -104,13 +104,15 @@ edited or unstamped file is re-assembled from the per-cell cache, or re-characte
 * **Output digests match** (step 2): each cell group, and the rest of the file, is byte for byte the text that was
   digested when the file was written for *those recorded inputs*. A digest cannot be moved to another cell or to
   other inputs, because it is bound to the input hash. Any edit of a number, a pin, a function or a unit after `char`
-  wrote the file is caught, and it names the cell and the file. libchar.py is not among the hashed inputs. A change to
-  `assemble`/`physical_group` that alters the text makes `char` write new text with new digests. Committed files made
-  by the old code then stay valid only as long as no one re-runs `char`. `make bench-char` (byte comparison with
-  `libs/`) is what shows that the current code reproduces them.
+  wrote the file is caught, and it names the cell and the file. libchar.py is not among the hashed inputs, and the
+  digest does not make it one. The digest proves the committed text is what `char` wrote when it made the file, with
+  the libchar.py of that time. A later change to `assemble`/`physical_group` alters only files that `char` rewrites.
+  Those get new text and new digests. `char` does not rewrite a file whose inputs and digests are unchanged, so
+  nothing compares an unchanged committed file with what the current libchar.py would write. `make bench-char` (from
+  scratch, byte comparison with `libs/`) does; bump `FORMAT` when the written text changes on purpose.
 * **Together**: the text is what `char` wrote for the current inputs. That the tables are *right* for those inputs rests
-  on the characteriser (docs/characterisation.md: convergence, the kit comparison) and on step 5: one arc per cell,
-  re-simulated now at an off-grid point, lands within 10 % of the interpolated table.
+  on the characteriser (docs/characterisation.md: convergence, the kit comparison) and on one arc per cell,
+  re-simulated now (step 6) at an off-grid point, lands within 10 % of the interpolated table.
 * **Not proved**: the other arcs, the power tables, leakage and pin caps are not re-simulated. They are covered only by
   the digest, that is, by the fact that they are what the characteriser produced. A digest is a checksum, not a
   signature. Someone who edits a table and re-computes the digest on purpose (for example by running `stamp` on an
@@ -119,7 +121,7 @@ edited or unstamped file is re-assembled from the per-cell cache, or re-characte
 
 ## `make libcheck` (sign-off; cheap)
 
-For each template, with fresh PEX (about 1 s). Steps 1-4 are `libchar.check_file` (one file). The damaged copies
+For each template, with fresh PEX (5-10 s). Steps 1-5 are `libchar.check_file` (one file). The damaged copies
 below go through the same function.
 
 1. **hashes**: recompute the record of every file and compare it with the header. A mismatch makes the cell fail with
@@ -128,7 +130,7 @@ below go through the same function.
    edited after characterisation (output digest mismatch)`. A mismatch in the library-level text fails every cell of
    the file. A missing digest fails the cell too (`run make char, or libchar stamp`).
 3. **OpenSTA** (`sta`): read each file together with a generated Verilog top that instantiates every cell once, each pin on
-   its own port (`build/<lib>/libcheck/sta/<corner>/top.v`). `link_design`, then `set_input_transition` and `set_load` at an
+   its own port (`build/<lib>/libcheck/files/<corner>/sta/top.v`). `link_design`, then `set_input_transition` and `set_load` at an
    off-grid point (geometric mid-point of the middle index intervals), then `report_checks -unconstrained -from <in> -to <out>`
    for **every arc**. A cell passes only if OpenSTA printed no `Warning`/`Error` for the whole file, reported a path through the
    cell for each arc, and reported a cell delay equal to our own bilinear lookup of the table (within 0.2 %). Ties and physical
@@ -142,7 +144,7 @@ below go through the same function.
    the off-grid mid-point, on the fresh PEX). It must be within 10 % of the interpolated table for cell_rise, cell_fall,
    rise_transition and fall_transition. The arc is the one with the most sensitising vectors (for example a21oi B1, 3 vectors).
 
-   One ngspice run per arc vector (22 runs per template). Each costs ~5.6 s, almost all of it loading the `combined`
+   One ngspice run per arc vector: 24 runs for the 20 arcs of a template. Each costs ~5.6 s, almost all of it loading the `combined`
    models, and ~0.2 s of simulation. Putting every arc of a corner into one run (names suffixed per block, idle DUTs
    at DC) was tried. The larger circuit made each transient so much slower that the step took 212 s instead of 81 s (a
    2-process compare-kit run was on the machine at the same time, but that does not explain a 2.6x gap).
