@@ -639,7 +639,12 @@ def stamp(tnames, build: Path, root: Path, jobs: int, log=_log) -> int:
                 log(f"[stamp] {f.name}: {'no input record' if have is None else 'header edited'}; not stamped (run make char)")
                 rc = 1
                 continue
-            out, skipped, clash = stamp_text(text, rec)
+            try:
+                out, skipped, clash = stamp_text(text, rec)
+            except ValueError as e:
+                log(f"[stamp] {f.name}: not stamped: Liberty does not split into cell groups ({e}); run make char")
+                rc = 1
+                continue
             if clash:
                 log(f"[stamp] {f.name}: NOT stamped: an existing digest disagrees with the text of "
                     f"{', '.join(clash)} (the file was edited after characterisation: run make char)")
