@@ -2,7 +2,9 @@
 # top Makefile. `make char` re-extracts PEX and re-characterises whatever changed (a cell whose
 # PEX netlist, CellSpec, corner or ostrack/char.py changed); unchanged files are left alone.
 # CHAR_FORCE=1 ignores the caches. `make libcheck` is the cheap sign-off step (no full
-# re-characterisation): hashes, OpenSTA, yosys, function equivalence, one re-simulated arc per cell.
+# re-characterisation): input hashes, output digests, OpenSTA, yosys, function equivalence, one
+# re-simulated arc per cell, damaged-copy controls. `python -m ostrack.libchar stamp` adds output
+# digests to files made before they existed (fresh cells only).
 CHAR_JOBS ?= $(shell nproc)
 LIBCHECK_JOBS ?= $(JOBS)
 CHAR_ARGS = $(if $(filter 1,$(CHAR_FORCE)),--force,)
@@ -21,9 +23,10 @@ char-%: build/ostrack_%/.built
 bench-char: build
 	$(PY) -m ostrack.libchar bench $(TEMPLATES:%=-t %) -j $(CHAR_JOBS)
 
-## compare-kit: our cells vs sky130_fd_sc_hd at 0.40 V -> reports/compare-kit.md
+## compare-kit: our cells (every template) vs sky130_fd_sc_hd at 0.40 V -> reports/compare-kit.md
+## (KIT_CELLS=inv_1,nand2_1: a subset, report in build/kitcmp/compare-kit.md)
 compare-kit: build
-	$(PY) -m ostrack.libchar kit -j $(CHAR_JOBS)
+	$(PY) -m ostrack.libchar kit $(TEMPLATES:%=-t %) -j $(CHAR_JOBS) $(if $(KIT_CELLS),--cells $(KIT_CELLS),)
 
 ## libcheck: sign-off columns liberty and resim (build/<lib>/signoff/col_liberty.json, col_resim.json)
 libcheck: $(TEMPLATES:%=libcheck-%)
