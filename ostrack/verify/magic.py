@@ -152,10 +152,12 @@ ext2spice -o {t}.lvs.spice""" for t in tops)
 
 
 def extract_pex_many(gds: Path, tops: list, workdir: Path, plain: set = frozenset(),
-                     jobs: int = 2) -> dict:
+                     jobs: int = 2, short_ports: bool = False) -> dict:
     """extract_pex for many cells (one Magic run each, in parallel): {top: .pex.spice}.
     Cells in `plain` have no devices: extresist stops Magic on them, so they are extracted
-    with capacitance only (there is no device terminal to resistor-split)."""
+    with capacitance only (there is no device terminal to resistor-split). With
+    `short_ports`, their ports are all kept: ports Magic finds joined get a 0-ohm resistor
+    between them instead of being merged into one (so a short or a tie stays visible)."""
     from concurrent.futures import ThreadPoolExecutor
     gds = Path(gds).resolve()
     workdir = Path(workdir)
@@ -163,6 +165,8 @@ def extract_pex_many(gds: Path, tops: list, workdir: Path, plain: set = frozense
     def one(t):
         res = "" if t in plain else "extresist tolerance 10\nextresist all\n"
         eon = "" if t in plain else "ext2spice extresist on\n"
+        if t in plain and short_ports:
+            eon += "ext2spice short resistor\n"
         script = (f"gds read {gds}\nload {t}\nselect top cell\nextract do local\nextract all\n"
                   f"ext2sim labels on\next2sim\n{res}ext2spice lvs\next2spice cthresh 0\n{eon}"
                   f"ext2spice -o {t}.pex.spice\nquit -noprompt\n")
@@ -231,9 +235,9 @@ def canonical_pex(text: str) -> str:
 
 
 def extract_pex_canonical(gds: Path, tops: list, workdir: Path, out_dir: Path,
-                          plain: set = frozenset(), jobs: int = 2) -> dict:
+                          plain: set = frozenset(), jobs: int = 2, short_ports: bool = False) -> dict:
     """extract_pex_many, then each netlist in canonical form as out_dir/<top>.spice: {top: path}."""
-    raw = extract_pex_many(gds, tops, workdir, plain=plain, jobs=jobs)
+    raw = extract_pex_many(gds, tops, workdir, plain=plain, jobs=jobs, short_ports=short_ports)
     out_dir = Path(out_dir)
     out_dir.mkdir(parents=True, exist_ok=True)
     out = {}

@@ -1,19 +1,40 @@
-"""Extracted netlists (Magic, with R and C) against the Verilog models, at a typical and a
-slow corner, plus DC/transient tests for cells with no logic.
+"""Extracted netlists (Magic, with R and C) against the Verilog models at a typical, a slow
+and a low-voltage corner; the Schmitt trigger's hysteresis; DC and layout tests for the
+cells with no logic.
 
-    python -m ostrack.verify.pex -t t272     # build/<lib>/signoff/col_pex_tt.json, col_pex_slow.json
+    python -m ostrack.verify.pex -t t272     # build/<lib>/signoff/col_pex_tt.json, col_pex_slow.json,
+                                             # col_pex_0v30.json, col_hyst.json, hyst.json
+    python -m ostrack.verify.pex -t t272 --settle   # measure the settle times the steps rely on
 
 Expected outputs come from simulating the Verilog model itself with Icarus Verilog, never
 from a table typed in Python. Each cell gets every input vector and every single-input
 transition (an Euler walk over the input hypercube), its output loaded; at the end of each
 step the output must be settled at >= 90% of VDD or <= 10% of VDD.
 
-Corners at VDD = 0.40 V: tt 27 C, and the slow one ss -40 C. In sub-threshold the drive
-current falls with temperature (the threshold rise wins over mobility), so cold is the slow
-corner; `slow_corner_check` measures it (ss -40 C against ss 125 C) and the result is kept.
-Settle time per step: 10 us (tt) and 20 ms (ss -40 C) for the logic cells. The level shifters
-(VDDL 0.4 V in, VDDH 1.8 V out) run at tt 27 C and at the paper's slow-n / fast-p -25 C corner
-(kit section `fs`), with the 5 us half period of the 100 kHz requirement at both.
+Corners: tt 27 C and the slow one, ss -40 C, at VDD = 0.40 V; and `0v30`, tt 27 C at the
+0.30 V minimum the cells are sized for (logic cells and ties; the level shifters' 0.3 V
+behaviour is in their own benches). In sub-threshold the drive current falls with
+temperature (the threshold rise wins over mobility), so cold is the slow corner: the sizing
+study measured inv_1 79x slower at tt -40 C than at tt 27 C (docs/sizing.md, 'Temperature:
+cold is slow'); ss -40 C is the slowest of the brief's corners there.
+Settle time per step (STEP_S): 10 us (tt), 20 ms (ss -40 C), 200 us (0.30 V tt) for the logic
+cells. `--settle` measures the longest time from an input edge to the output's 90/10 % level
+(both templates; numbers at STEP_S): at 0.30 V it is 68 us (a21oi_1), 7.7x the 8.8 us at
+0.40 V, so 200 us allows about 3x.
+The level shifters (VDDL 0.4 V in, VDDH 1.8 V out) run at tt 27 C and at the paper's
+slow-n / fast-p -25 C corner (kit section `fs`), with the 5 us half period of the 100 kHz
+requirement at both.
+
+Schmitt hysteresis (HYST_*): schmitt_1's extracted netlist at tt 27 C, 0.40 V, input ramped
+0 -> VDD -> 0 slowly enough to be quasi-static; VT+ / VT- are the input voltages where the
+output crosses VDD/2. Pass: both inside (0, VDD) and VT+ - VT- >= HYST_MIN_V.
+
+Tap and fill (device-free): Magic keeps every port (`ext2spice short resistor` writes a
+0-ohm resistor between ports it finds joined, instead of merging them), so the topology is
+read from the extraction: a fill must show VPWR, VGND, VPB and VNB as four separate nets; a
+tap exactly VPWR=VPB and VGND=VNB. Magic gives no resistance for a device-free cell, so the
+tap's tie resistance is computed from its layout (tie_resistance) with the kit's own
+extraction values and must be below TAP_R_MAX.
 """
 from __future__ import annotations
 
@@ -32,19 +53,36 @@ from ..views import netlists
 from . import magic, signoff
 
 VDD = 0.40
+VDD_MIN = 0.30                             # the lowest supply the logic cells are sized for
 VDDH = 1.80                                # level shifters: VDDL = VDD in, VPWR = VDDH out
-CORNERS = {"tt": ("tt", 27.0), "slow": ("ss", -40.0)}
+CORNERS = {"tt": ("tt", 27.0), "slow": ("ss", -40.0), "0v30": ("tt", 27.0)}
+CORNER_VDD = {"tt": VDD, "slow": VDD, "0v30": VDD_MIN}
 # The shifters' slow corner is the paper's weak-n/strong-p cold one, -25 C. The kit's section
 # named "fs" holds the slow-n/fast-p parameters (docs/level-shifters.md: the names are swapped).
+# They have no 0v30 column: their 0.3 V behaviour is in the shifter benches (make ls-bench).
 LS_CORNERS = {"tt": ("tt", 27.0), "slow": ("fs", -25.0)}
-STEP_S = {"tt": 10e-6, "slow": 20e-3}     # settle time allowed per vector (stated; ss -40 C is ~400x tt)
+# settle time allowed per vector. Longest settle measured by `--settle`, t272 / t408, all
+# a21oi_1 (its 3-high pull-up): tt 0.4 V 8.6 / 8.8 us, ss -40 C 6.1 / 6.2 ms, tt 0.3 V 67 / 68 us.
+# The tt step leaves only ~12 % over a21oi_1: a slower re-layout of it may need a longer one.
+STEP_S = {"tt": 10e-6, "slow": 20e-3, "0v30": 200e-6}
 # Shifters get the half period of the 100 kHz requirement at both corners (docs/level-shifters.md)
 LS_STEP_S = {"tt": 5e-6, "slow": 5e-6}
 LOAD_F = 5e-15                             # output load, about three minimum-inverter inputs
 TIE_LOAD_A = 1e-12                         # DC load on a tie output (20 gate inputs draw well under 1 pA at 0.4 V)
 TIE_TOL_V = 1e-3
-TAP_I_A = 1e-6                             # test current through a tap
-TAP_R_MAX = 10e3                           # bound on VPWR-VPB and VGND-VNB resistance
+FILL_I_MAX_A = 1e-12                       # a fill draws no current between its rails
+# Tie resistance bound, rail to well: 1 uA of well current (the cells leak pA..nA) would move
+# the body by 10 mV, 2.5 % of VDD. Our taps compute to well under 1 kOhm (tie_resistance).
+TAP_R_MAX = 10e3
+# Schmitt hysteresis on the extracted schmitt_1, tt 27 C, VDD 0.4 V. docs/sizing.md states
+# 92 mV for the schematic at tt and a minimum of 80 mV over 50 mismatch copies (tt_mm 0.4 V).
+# A nominal extracted cell must keep at least that worst copy's hysteresis: parasitic C does
+# not move DC thresholds, so less than 80 mV means the layout itself lost hysteresis.
+HYST_CELL = "schmitt_1"
+HYST_MIN_V = 0.080
+HYST_RAMP_S = 1.0         # 0 -> VDD in 1 s: near the fold the cell is slow; a 2 s ramp moved the hysteresis by 0.8 mV (91.2 -> 90.4 mV)
+HYST_STEPS = 4000         # time points per ramp (0.1 mV of input per point)
+PLAIN_FUNCS = ("tiehi", "tielo", "fill", "tap")
 
 
 def walk(n: int) -> list[int]:
@@ -113,11 +151,11 @@ def is_shifter(e) -> bool:
     return "VDDL" in e.extra_power
 
 
-def supplies(e) -> tuple[float, float]:
+def supplies(e, vdd: float = VDD) -> tuple[float, float]:
     """(input swing, output rail): a level shifter takes VDDL in and gives VDDH out. The plain
     DCVS comparison shifter cannot convert 0.4 V (docs/level-shifters.md) and is checked at
     the VDDL its entry states."""
-    return (e.vddl_v, VDDH) if is_shifter(e) else (VDD, VDD)
+    return (e.vddl_v, VDDH) if is_shifter(e) else (vdd, vdd)
 
 
 def corner_of(e, corner: str) -> tuple[str, float]:
@@ -128,22 +166,31 @@ def step_s(e, corner: str) -> float:
     return (LS_STEP_S if is_shifter(e) else STEP_S)[corner]
 
 
-def logic_deck(cases: list, corner: str, model: str, temp: float) -> tuple[str, list]:
+def applies(e, corner: str) -> bool:
+    """Shifters have no low-voltage column (their own benches sweep VDDL)."""
+    return not (is_shifter(e) and corner not in LS_CORNERS)
+
+
+def logic_deck(cases: list, corner: str, model: str, temp: float, settle: bool = False,
+               step: float | None = None) -> tuple[str, list]:
+    """One deck for cases of one settle time. With `settle`, also measure per step the time
+    the output needs to reach its final 90/10 % level (name s<case>_<out>_<step>)."""
+    vdd = CORNER_VDD[corner]
     steps = {step_s(c[2], corner) for c in cases}
     assert len(steps) == 1, "one settle time per deck: group cases by step_s"
-    T = steps.pop()
-    lines = [f"* ostrack PEX vs Verilog, {corner} ({model} {temp} C)", spice.lib_line(model),
+    T = step or steps.pop()
+    lines = [f"* ostrack PEX vs Verilog, {corner} ({model} {temp} C, VDD {vdd} V)", spice.lib_line(model),
              f".temp {temp}", ".options gmin=1e-15 abstol=1e-15 reltol=1e-5 method=gear",
-             f"VDD vdd 0 {VDD}", f"VDDH vddh 0 {VDDH}", "VSS vss 0 0"]
-    for v in sorted({supplies(c[2])[0] for c in cases} - {VDD}):
+             f"VDD vdd 0 {vdd}", f"VDDH vddh 0 {VDDH}", "VSS vss 0 0"]
+    for v in sorted({supplies(c[2], vdd)[0] for c in cases} - {vdd}):
         lines.append(f"VDDL{int(v * 1000)} vddl{int(v * 1000)} 0 {v}")
     meas, tstop = [], 0.0
-    for ci, (key, pex, e, vectors, _) in enumerate(cases):
+    for ci, (key, pex, e, vectors, exp) in enumerate(cases):
         nets = {"VPWR": "vdd", "VPB": "vdd", "VGND": "vss", "VNB": "vss"}
         if is_shifter(e):
-            vl = supplies(e)[0]
-            nets.update(VPWR="vddh", VPB="vddh", VDDL="vdd" if vl == VDD else f"vddl{int(vl * 1000)}")
-        vin, _ = supplies(e)
+            vl = supplies(e, vdd)[0]
+            nets.update(VPWR="vddh", VPB="vddh", VDDL="vdd" if vl == vdd else f"vddl{int(vl * 1000)}")
+        vin, vout = supplies(e, vdd)
         for i in e.inputs:
             pts = []
             for s, v in enumerate(vectors):
@@ -164,24 +211,37 @@ def logic_deck(cases: list, corner: str, model: str, temp: float) -> tuple[str, 
                 m = f"m{ci}_{o}_{s}".lower()
                 lines.append(f".meas tran {m} FIND v(c{ci}_{o}) AT={(s + 1) * T - T / 100:.6g}")
                 meas.append((ci, o, s, m))
+                want = exp[s][o] if exp else None
+                if settle and s and want in ("0", "1") and exp[s - 1][o] != want:
+                    thr, edge = (0.9 * vout, "RISE") if want == "1" else (0.1 * vout, "FALL")
+                    lines.append(f".meas tran s{ci}_{o}_{s} WHEN v(c{ci}_{o})={thr:.6g} "
+                                 f"{edge}=1 TD={s * T:.6g}".lower())
         tstop = max(tstop, len(vectors) * T)
     lines.append(f".tran {T / 500:.4g} {tstop:.6g} 0 {T / 200:.4g}")
     lines.append(".end")
     return "\n".join(lines) + "\n", meas
 
 
-def check_logic(t, build, keys, pexes, vfile, corner, workdir) -> dict:
+def _cases(t, keys, pexes, vfile, workdir) -> list:
     cases = []
     for k in keys:
         e = lib.CELLS[k]
         vec = walk(len(e.inputs))
         exp = verilog_expect(t, k, vec, vfile, workdir / "iv")
         cases.append((k, pexes[k], e, vec, exp))
+    return cases
+
+
+def _groups(cases, corner) -> dict:
     groups = {}
     for c in cases:
         groups.setdefault((*corner_of(c[2], corner), is_shifter(c[2])), []).append(c)
+    return groups
+
+
+def check_logic(t, build, keys, pexes, vfile, corner, workdir) -> dict:
     res = {}
-    for (model, temp, _), group in groups.items():
+    for (model, temp, _), group in _groups(_cases(t, keys, pexes, vfile, workdir), corner).items():
         res.update(_judge(group, corner, model, temp, workdir))
     return res
 
@@ -193,7 +253,7 @@ def _judge(cases, corner, model, temp, workdir) -> dict:
                      timeout_s=1800)
     res = {}
     for ci, (k, _, e, vec, exp) in enumerate(cases):
-        vout = supplies(e)[1]
+        vout = supplies(e, CORNER_VDD[corner])[1]
         bad = []
         for (cj, o, s, m) in meas:
             if cj != ci:
@@ -208,12 +268,182 @@ def _judge(cases, corner, model, temp, workdir) -> dict:
     return res
 
 
-def check_plain(t, key, pex: Path, corner, workdir) -> str:
-    """Tie: DC at the rail within TIE_TOL_V under TIE_LOAD_A. Tap: VPWR-VPB and VGND-VNB below
-    TAP_R_MAX with TAP_I_A through each. Fill: no device and no current between the rails."""
+def settle_times(t, keys, pexes, vfile, corner, workdir, stretch: float = 5.0) -> dict:
+    """{cell: longest time (s) from an input edge to the output's final 90/10 % level} with
+    every step `stretch` times STEP_S long: the measurement STEP_S is chosen from."""
+    out = {}
+    for (model, temp, _), group in _groups(_cases(t, keys, pexes, vfile, workdir), corner).items():
+        T = stretch * step_s(group[0][2], corner)
+        deck, _ = logic_deck(group, corner, model, temp, settle=True, step=T)
+        vals = spice.run(deck, workdir / f"settle_{corner}_{model}", name=f"settle_{corner}",
+                         timeout_s=3600)
+        for ci, (k, _, e, vec, exp) in enumerate(group):
+            worst = 0.0
+            for s in range(1, len(vec)):
+                for o in e.outputs:
+                    if exp[s][o] == exp[s - 1][o]:
+                        continue
+                    x = vals.get(f"s{ci}_{o}_{s}".lower())
+                    # missing: the output never reached its level within the long step
+                    worst = None if x is None or worst is None else max(worst, x - s * T)
+            out[k] = worst
+    return out
+
+
+def hysteresis(pex: Path, workdir: Path, ramp_s: float = HYST_RAMP_S) -> dict:
+    """VT+ / VT- of an extracted Schmitt inverter (A in, Y out) at tt 27 C, VDD: input ramped
+    0 -> VDD -> 0, each threshold the input voltage where Y crosses VDD/2. A DC sweep would
+    re-solve each point on one branch (docs/sizing.md, 'Schmitt hysteresis')."""
+    model, temp = CORNERS["tt"]
+    nets = {"VPWR": "vdd", "VPB": "vdd", "VGND": "0", "VNB": "0", "A": "a", "Y": "y"}
+    deck = [f"* Schmitt hysteresis {pex.name}", spice.lib_line(model), f".temp {temp}",
+            ".options gmin=1e-15 abstol=1e-15 reltol=1e-5 method=gear", f".include {pex}",
+            f"VDD vdd 0 {VDD}", f"VA a 0 PWL(0 0 {ramp_s:.6g} {VDD} {2 * ramp_s:.6g} 0)",
+            _inst(pex, "S", nets), f"CY y 0 {LOAD_F}",
+            f".meas tran vtp FIND v(a) WHEN v(y)={VDD / 2} FALL=1",
+            f".meas tran vtm FIND v(a) WHEN v(y)={VDD / 2} RISE=1",
+            f".tran {ramp_s / HYST_STEPS:.4g} {2 * ramp_s:.6g} 0 {ramp_s / HYST_STEPS:.4g}", ".end"]
+    vals = spice.run("\n".join(deck) + "\n", workdir, name="hyst")
+    vtp, vtm = vals.get("vtp"), vals.get("vtm")
+    ok = (vtp is not None and vtm is not None and 0 < vtm < VDD and 0 < vtp < VDD
+          and vtp - vtm >= HYST_MIN_V)
+    return {"vt_plus_V": vtp, "vt_minus_V": vtm,
+            "hysteresis_V": None if vtp is None or vtm is None else vtp - vtm,
+            "bound_V": HYST_MIN_V, "vdd_V": VDD, "corner": "tt 27 C", "ramp_s": ramp_s,
+            "pass": bool(ok)}
+
+
+def port_classes(pex: Path) -> list[set]:
+    """Ports of a device-free extraction grouped into nets: Magic writes a resistor between
+    ports it found joined (`ext2spice short resistor`), so any R between ports joins them."""
+    _, ports = subckt_ports(pex)
+    parent = {p: p for p in ports}
+
+    def find(p):
+        while parent[p] != p:
+            p = parent[p]
+        return p
+    for ln in pex.read_text().splitlines():
+        w = ln.split()
+        if w and w[0][:1].upper() == "R" and len(w) >= 3 and w[1] in parent and w[2] in parent:
+            parent[find(w[1])] = find(w[2])
+    groups = {}
+    for p in ports:
+        groups.setdefault(find(p), set()).add(p)
+    return sorted(groups.values(), key=lambda g: sorted(g))
+
+
+def _fmt_classes(cl) -> str:
+    return " ".join("=".join(sorted(c)) for c in cl)
+
+
+def kit_extract_values() -> dict:
+    """Resistance per contact cut (ohm) and per square (ohm/sq) from the kit's Magic tech file
+    ($PDK_ROOT/<pdk>/libs.tech/magic/<pdk>.tech, extract style ngspice, the typical-corner
+    block 'variants (),(orig),(si)', values there in milliohm): {'contact': {type: ohm},
+    'resist': {'(types)/plane': ohm/sq}}."""
+    tech = magic.rcfile().with_name(magic.rcfile().name.replace(".magicrc", ".tech"))
+    out = {"contact": {}, "resist": {}}
+    in_style = in_block = False
+    for ln in tech.read_text().splitlines():
+        w = ln.split()
+        if not w:
+            continue
+        if w[0] == "style":
+            in_style = w[1:2] == ["ngspice"]
+            in_block = False
+        elif in_style and w[0] == "variants":
+            in_block = "".join(w[1:]) == "(),(orig),(si)"
+        elif in_style and in_block and w[0] == "contact" and len(w) >= 3:
+            for ty in w[1].split(","):
+                out["contact"].setdefault(ty, float(w[2]) / 1000.0)
+        elif in_style and in_block and w[0] == "resist" and len(w) >= 3:
+            out["resist"].setdefault(w[1], float(w[2]) / 1000.0)
+    if not out["contact"] or not out["resist"]:
+        raise RuntimeError(f"{tech}: no typical ngspice extract values found")
+    return out
+
+
+def tie_resistance(gds: Path, cell: str) -> dict:
+    """Rail-to-well tie resistance of a tap from its layout, both ties:
+    VPWR: met1 rail -> mcon cuts -> li1 -> licons on the n-tap (tap & nsdm inside nwell);
+    VGND: met1 rail -> mcon cuts -> li1 -> licons on the p-tap (tap & psdm outside nwell).
+    R = R_mcon / n_mcon + R_li1 + R_licon / n_licon, with the kit's values (kit_extract_values:
+    mcon, nsc / psc = licon on n- / p-tap, li1 sheet). Only mcons that land on both the rail's
+    met1 and the li1 holding those licons count. The li1 path is the distance between the
+    centres of the two cut groups taken at the minimum li1 width (li.1), which over-estimates
+    it; the tap-to-well spreading resistance is not included. None when a link is missing."""
+    import klayout.db as db
+    from ..tech import LAYERS, rule
+    kv = kit_extract_values()
+    ly = db.Layout()
+    ly.read(str(gds))
+    c = ly.cell(cell)
+    if c is None:
+        raise RuntimeError(f"{gds}: no cell {cell}")
+
+    def reg(name):
+        return db.Region(db.RecursiveShapeIterator(ly, c, ly.layer(*LAYERS[name])))
+    tap, nw, lic, li, mc, m1 = (reg(n) for n in ("tap", "nwell", "licon1", "li1", "mcon", "met1"))
+    dbu = ly.dbu
+    labels = {}
+    it = db.RecursiveShapeIterator(ly, c, ly.layer(*LAYERS["met1.label"]))
+    while not it.at_end():
+        if it.shape().is_text():
+            labels[it.shape().text_string] = it.shape().text.transformed(it.trans()).trans.disp
+        it.next()
+    li_sheet = kv["resist"]["(allli)/locali"]
+    out = {}
+    for rail, impl, inwell, ctype in (("VPWR", "nsdm", True, "nsc"), ("VGND", "psdm", False, "psc")):
+        if rail not in labels:
+            out[rail] = {"ohm": None, "why": f"no {rail} label on met1"}
+            continue
+        p = labels[rail]
+        rail_m1 = m1.merged().interacting(db.Region(db.Box(p.x - 1, p.y - 1, p.x + 1, p.y + 1)))
+        ty = tap.merged() & reg(impl)
+        ty = ty & nw if inwell else ty - nw
+        cuts = lic.interacting(ty)
+        strap = li.merged().interacting(cuts)
+        vias = mc.interacting(strap).interacting(rail_m1)
+        n_l, n_m = cuts.count(), vias.count()
+        if not n_l or not n_m:
+            out[rail] = {"ohm": None, "licons": n_l, "mcons": n_m,
+                         "why": f"no path: {n_l} licon(s) on the {impl} tap, {n_m} mcon(s) to {rail}"}
+            continue
+
+        def centre(r):
+            b = r.bbox()
+            return b.center()
+        length = ((centre(cuts) - centre(vias)).x.__abs__() + (centre(cuts) - centre(vias)).y.__abs__()) * dbu
+        squares = length / rule("li.1")
+        r = kv["contact"]["mcon"] / n_m + li_sheet * squares + kv["contact"][ctype] / n_l
+        out[rail] = {"ohm": r, "licons": n_l, "mcons": n_m, "li1_squares": round(squares, 2)}
+    return out
+
+
+def check_tap(pex: Path, gds: Path, cell: str) -> tuple[str, dict]:
+    """Topology from Magic (VPWR=VPB, VGND=VNB, nothing else joined) and the tie resistance."""
+    cl = port_classes(pex)
+    want = [{"VGND", "VNB"}, {"VPB", "VPWR"}]
+    probs = []
+    if sorted(map(sorted, cl)) != sorted(map(sorted, want)):
+        probs.append(f"extracted nets {_fmt_classes(cl)}, want VGND=VNB VPB=VPWR")
+    tie = tie_resistance(gds, cell)
+    for rail, d in tie.items():
+        if d["ohm"] is None:
+            probs.append(f"{rail} tie: {d['why']}")
+        elif d["ohm"] > TAP_R_MAX:
+            probs.append(f"{rail} tie {d['ohm']:.0f} ohm > {TAP_R_MAX:.0f}")
+    return ("pass" if not probs else "fail: " + "; ".join(probs)), tie
+
+
+def check_plain(t, key, pex: Path, corner, workdir, gds: Path | None = None,
+                cell: str | None = None) -> str:
+    """Tie: DC at the rail within TIE_TOL_V under TIE_LOAD_A. Fill: four separate nets, no
+    device and no current between the rails. Tap: check_tap."""
     model, temp = CORNERS[corner]
+    vdd = CORNER_VDD[corner]
     text = pex.read_text()
-    name, ports = subckt_ports(pex)
     head = [f"* {key} {corner}", spice.lib_line(model), f".temp {temp}", ".options gmin=1e-15",
             f".include {pex}"]
     fn = key.rsplit("_", 1)[0]
@@ -221,53 +451,45 @@ def check_plain(t, key, pex: Path, corner, workdir) -> str:
         out = "HI" if fn == "tiehi" else "LO"
         nets = {"VPWR": "vdd", "VPB": "vdd", "VGND": "0", "VNB": "0", out: "o"}
         sign = "o 0" if fn == "tiehi" else "0 o"   # the load pulls the output off its rail
-        deck = head + [f"VDD vdd 0 {VDD}", _inst(pex, "T", nets), f"IL {sign} {TIE_LOAD_A}",
+        deck = head + [f"VDD vdd 0 {vdd}", _inst(pex, "T", nets), f"IL {sign} {TIE_LOAD_A}",
                        ".control", "op", "let vo = v(o)", "print vo", ".endc", ".end"]
         v = spice.run("\n".join(deck), workdir / f"tie_{key}_{corner}", name=key).get("vo")
-        want = VDD if fn == "tiehi" else 0.0
+        want = vdd if fn == "tiehi" else 0.0
         if v is None or abs(v - want) > TIE_TOL_V:
             return f"fail: {out} = {v} V, want {want} V within {TIE_TOL_V * 1e3:.0f} mV"
         return "pass"
     if fn == "fill":
         if re.search(r"(?m)^X", text):
             return "fail: fill has devices"
+        cl = port_classes(pex)
+        if sorted(map(sorted, cl)) != [["VGND"], ["VNB"], ["VPB"], ["VPWR"]]:
+            return f"fail: extracted nets {_fmt_classes(cl)}, want VPWR VGND VPB VNB apart (short)"
         nets = {"VPWR": "vdd", "VPB": "vdd", "VGND": "0", "VNB": "0"}
-        deck = head + [f"VDD vdd 0 {VDD}", _inst(pex, "F", nets), ".control", "op",
+        deck = head + [f"VDD vdd 0 {vdd}", _inst(pex, "F", nets), ".control", "op",
                        "let idd = i(VDD)", "print idd", ".endc", ".end"]
         i = spice.run("\n".join(deck), workdir / f"fill_{key}_{corner}", name=key).get("idd")
-        return "pass" if i is not None and abs(i) < 1e-12 else f"fail: {i} A between the rails"
+        return "pass" if i is not None and abs(i) < FILL_I_MAX_A else f"fail: {i} A between the rails"
     if fn == "tap":
-        probs = []
-        for rail, body, v0 in (("VPWR", "VPB", VDD), ("VGND", "VNB", 0.0)):
-            if rail not in ports or body not in ports:
-                # Magic merged the body into the rail: one node; check it is the right one
-                merged = [p for p in (rail, body) if p in ports]
-                if len(merged) != 1:
-                    probs.append(f"{rail}/{body}: ports {merged}")
-                continue
-            nets = {p: f"n_{p}" for p in ports}
-            deck = head + [f"VR n_{rail} 0 {v0}", _inst(pex, "P", nets),
-                           f"IB n_{body} 0 {TAP_I_A if v0 else -TAP_I_A}", ".control", "op",
-                           f"let vb = v(n_{body})", "print vb", ".endc", ".end"]
-            v = spice.run("\n".join(deck), workdir / f"tap_{rail}_{corner}", name=key).get("vb")
-            r = None if v is None else abs(v0 - v) / TAP_I_A
-            if r is None or r > TAP_R_MAX:
-                probs.append(f"{rail}-{body} {r} ohm")
-        return "pass" if not probs else "fail: " + "; ".join(probs)
+        if gds is None or cell is None:
+            return "fail: tap check needs the layout"
+        return check_tap(pex, gds, cell)[0]
     return f"fail: no test for {key}"
 
 
-def run(t, build, corners=("tt", "slow"), vfile: Path | None = None, gds: Path | None = None,
-        names: dict | None = None, jobs: int = 2, log=print) -> dict:
+def run(t, build, corners=("tt", "slow", "0v30"), vfile: Path | None = None, gds: Path | None = None,
+        names: dict | None = None, jobs: int = 2, log=print, hyst: bool = False) -> dict:
+    """{corner: {cell: verdict}} and, with `hyst`, 'hyst': {cell: verdict} plus
+    'hyst_detail': the measured thresholds."""
     build = Path(build)
     names = names or signoff.cell_keys(t, build)
-    gds = gds or signoff.libdir(t, build) / f"{t.library}.gds"
+    gds = Path(gds or signoff.libdir(t, build) / f"{t.library}.gds")
     wd = signoff.libdir(t, build) / "pex"
     keys = {k: n for n, k in names.items()}
     plain_cells = {n for n, k in names.items() if not lib.CELLS[k].inputs and not lib.CELLS[k].outputs}
     # simulate the canonical form: the raw text changes from run to run, and a stiff slow-corner
     # deck that converges on one ordering need not on another (a CI run died that way)
-    pexes = magic.extract_pex_canonical(gds, list(names), wd, wd / "canon", plain=plain_cells, jobs=jobs)
+    pexes = magic.extract_pex_canonical(gds, list(names), wd, wd / "canon", plain=plain_cells,
+                                        jobs=jobs, short_ports=True)
     logic = [k for k in keys if lib.CELLS[k].outputs and lib.CELLS[k].inputs]
     plain = [k for k in keys if k not in logic]
     if vfile is None:
@@ -277,16 +499,21 @@ def run(t, build, corners=("tt", "slow"), vfile: Path | None = None, gds: Path |
     res = {c: {} for c in corners}
 
     def job(c):
+        lk = [k for k in logic if applies(lib.CELLS[k], c)]
+        r = {k: "n/a" for k in logic if k not in lk}
         try:
-            r = check_logic(t, build, logic, pk, vfile, c, wd / c) if logic else {}
+            r.update(check_logic(t, build, lk, pk, vfile, c, wd / c) if lk else {})
         except (RuntimeError, subprocess.CalledProcessError) as e:   # SpiceError is a RuntimeError
             msg = str(e).strip().splitlines()
             log(f"[pex] {t.name} {c}: logic bench failed:\n  " + "\n  ".join(msg[-15:]))
-            r = {k: f"fail: {msg[0] if msg else e!r}" for k in logic}
+            r.update({k: f"fail: {msg[0] if msg else e!r}" for k in lk})
         for k in plain:
+            if c not in ("tt", "slow") and k.rsplit("_", 1)[0] in ("tap", "fill"):
+                r[k] = "n/a"           # no supply dependence: checked at tt and slow
+                continue
             try:
-                r[k] = check_plain(t, k, pk[k], c, wd / c)
-            except spice.SpiceError as e:
+                r[k] = check_plain(t, k, pk[k], c, wd / c, gds=gds, cell=keys[k])
+            except (RuntimeError, OSError) as e:
                 r[k] = f"fail: {str(e).splitlines()[0]}"
         return c, r
     with ThreadPoolExecutor(max_workers=jobs) as ex:
@@ -294,18 +521,61 @@ def run(t, build, corners=("tt", "slow"), vfile: Path | None = None, gds: Path |
             res[c] = r
             for k, v in r.items():
                 log(f"[pex] {t.name} {c} {keys[k]}: {v}")
-    return {c: {keys[k]: v for k, v in r.items()} for c, r in res.items()}
+    out = {c: {keys[k]: v for k, v in r.items()} for c, r in res.items()}
+    if hyst:
+        out["hyst"], out["hyst_detail"] = {}, {}
+        for k, n in keys.items():
+            if k != HYST_CELL:
+                out["hyst"][n] = "n/a"
+                continue
+            try:
+                d = hysteresis(pk[k], wd / "hyst")
+            except RuntimeError as e:
+                d = {"pass": False, "error": str(e).splitlines()[0]}
+            out["hyst_detail"][n] = d
+            out["hyst"][n] = "pass" if d["pass"] else "fail: " + _hyst_text(d)
+            log(f"[pex] {t.name} hysteresis {n}: {_hyst_text(d)} -> {'pass' if d['pass'] else 'FAIL'}")
+    return out
+
+
+def _hyst_text(d: dict) -> str:
+    if d.get("vt_plus_V") is None or d.get("vt_minus_V") is None:
+        return d.get("error", "a threshold was not crossed")
+    return (f"VT+ {d['vt_plus_V'] * 1e3:.1f} mV, VT- {d['vt_minus_V'] * 1e3:.1f} mV, hysteresis "
+            f"{d['hysteresis_V'] * 1e3:.1f} mV (bound >= {d['bound_V'] * 1e3:.0f} mV, {d['corner']}, "
+            f"VDD {d['vdd_V']} V)")
 
 
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser()
     ap.add_argument("-t", "--template", required=True)
     ap.add_argument("--build", default=str(signoff.ROOT / "build"))
+    ap.add_argument("--settle", action="store_true",
+                    help="measure settle times (steps 5x STEP_S) instead of the sign-off run")
     a = ap.parse_args(argv)
     t = templates.load(a.template)
-    r = run(t, Path(a.build))
-    for c, vals in r.items():
-        signoff.save(t, Path(a.build), f"col_pex_{c}", vals)
+    build = Path(a.build)
+    if a.settle:
+        names = signoff.cell_keys(t, build)
+        gds = signoff.libdir(t, build) / f"{t.library}.gds"
+        wd = signoff.libdir(t, build) / "pex_settle"
+        logic = {n: k for n, k in names.items() if lib.CELLS[k].inputs and lib.CELLS[k].outputs
+                 and not is_shifter(lib.CELLS[k])}
+        pex_ = magic.extract_pex_canonical(gds, list(logic), wd, wd / "canon", jobs=2)
+        vfile = wd / f"{t.library}.v"
+        vfile.write_text(netlists.verilog(t, list(logic.values())))
+        for c in CORNERS:
+            st = settle_times(t, list(logic.values()), {k: pex_[n] for n, k in logic.items()},
+                              vfile, c, wd / c)
+            for k, v in st.items():
+                print(f"[settle] {t.name} {c} {k}: {'not settled' if v is None else f'{v * 1e6:.3g} us'}"
+                      f" (step allowed {STEP_S[c] * 1e6:.3g} us)")
+        return 0
+    r = run(t, build, hyst=True)
+    for c in CORNERS:
+        signoff.save(t, build, f"col_pex_{c}", r[c])
+    signoff.save(t, build, "col_hyst", r["hyst"])
+    signoff.save(t, build, "hyst", r["hyst_detail"])
     return 0
 
 
