@@ -1,10 +1,23 @@
-"""No cell of ours equals a kit cell: KLayout XOR of diff, poly, li1 and met1 of each of our
-cells against every sky130_fd_sc_hd cell of the same size (width and height).
+"""No cell of ours looks like a kit cell: each of our cells against every sky130_fd_sc_hd
+cell of the same width, by the share of non-overlapping area on diff, poly, li1 and met1.
 
-    python -m ostrack.verify.lookalike -t t272    # build/<lib>/signoff/col_kit_xor.json
+    python -m ostrack.verify.lookalike -t t272    # build/<lib>/signoff/col_kit_xor.json, kit_xor.json
 
-A cell is a look-alike when all four XORs are empty (any mirror or none). The check is shown
-to catch a kit cell renamed into our library (tests/test_lookalike.py).
+Comparison frame: a cell is cut into rows (a double-height cell into two, the upper one
+mirrored as placed); every row is brought to the kit's single-row frame, 2.72 um high, with
+its n half aligned at VGND and its p half at VPWR: the lower KIT_ROW/2 of the row and the
+upper KIT_ROW/2 are kept, the middle of a taller row dropped. So a kit cell stretched to
+4.08 um (halves moved apart) lands back on the kit cell, and on t272 the frame is the cell.
+Each of our rows is compared with every row of every kit cell of the same width (a kit
+double-height cell's rows too), and a double-height cell of ours as a whole with the kit's
+double-height cells of its width; each with and without a mirror about the cell's centre.
+
+Score per layer: area(A XOR B) / area(A OR B) over the frame (0 = the same shapes, 1 = no
+overlap), the rail bands left out (RAIL_LAYERS). A pair is a look-alike when every layer
+that either cell draws on scores below LOOKALIKE_MAX (a fill, rails only, has nothing). The closest
+kit cell and its score are reported per cell. Caught damaged copies (ostrack.verify.damage):
+a kit cell renamed into our library, the same with a small shape added and every shape
+moved 5 nm, and a kit inv_1 stretched to 4.08 um.
 """
 from __future__ import annotations
 
@@ -16,10 +29,23 @@ from pathlib import Path
 import klayout.db as db
 
 from .. import templates
-from ..tech import LAYERS
+from ..tech import LAYERS, GRID_UM
 from . import signoff
 
 XOR_LAYERS = ("diff", "poly", "li1", "met1")
+KIT_PREFIX = "sky130_fd_sc_hd__"
+KIT_ROW_UM = 2.72          # the kit's row height (sky130_fd_sc_hd unithd)
+NM = 0.001                 # regions are compared in 1 nm units
+# The rails are the template's (the same in every cell of both libraries), not a cell's
+# design: the bands they occupy are left out on li1 and met1, so two cells are alike by what
+# they draw, and a cell with nothing but rails (a fill) has nothing to compare.
+RAIL_LAYERS = ("li1", "met1")
+# Look-alike threshold per layer. A copy moved by one manufacturing grid step (5 nm) costs
+# 2 x 5 / (150 + 5) = 6.5 % on a minimum-length (0.15 um) poly gate and 5.7 % on a 0.17 um
+# li1 strip: the kit nand2_1 moved 5 nm scores poly 5.1 %, so 5 % would let it through. Our
+# own cells' closest kit cell scores >= 48 % on its worst layer (tap_1; logic cells >= 63 %;
+# build/<lib>/signoff/kit_xor.json), so 15 % leaves a factor of 3 on both sides.
+LOOKALIKE_MAX = 0.15
 
 
 def kit_gds() -> Path:
@@ -27,43 +53,139 @@ def kit_gds() -> Path:
         "sky130_fd_sc_hd" / "gds" / "sky130_fd_sc_hd.gds"
 
 
-def _size(ly, c) -> tuple:
+def _box(ly, c) -> db.DBox:
     b = c.dbbox_per_layer(ly.layer(*LAYERS["areaid.standardc"]))
     if b.empty():
-        b = c.dbbox_per_layer(ly.layer(236, 0))
-    return (round(b.width(), 3), round(b.height(), 3))
+        b = c.dbbox_per_layer(ly.layer(*LAYERS["prBoundary"]))
+    return b
 
 
-def _regions(ly, c, trans=db.Trans()) -> dict:
-    return {n: db.Region(db.RecursiveShapeIterator(ly, c, ly.layer(*LAYERS[n]))).transformed(trans).merged()
-            for n in XOR_LAYERS}
+def _rail_half_nm() -> dict:
+    t = templates.load("t272")               # the kit's rails (t272 abuts sky130_fd_sc_hd)
+    return {"li1": round(t.rail_li1_width / NM) // 2, "met1": round(t.rail_met1_width / NM) // 2}
 
 
-def compare(ours: Path, names: list, kit: Path | None = None) -> dict:
-    """{our cell: 'pass (n kit cells of its size differ)' or 'fail: equals <kit cell>'}."""
+def rows(ly, c, row_um: float) -> tuple[int, list[dict]]:
+    """(width in nm, [per row {layer: Region in the kit row frame, nm}]). A cell whose height
+    is a whole number of `row_um` rows is cut into them (odd rows mirrored, as placed in a
+    double-height cell); any other height is one row."""
+    b = _box(ly, c)
+    if b.empty():
+        raise ValueError(f"{c.name}: no areaid.standardc or prBoundary to size it by")
+    to_nm = db.ICplxTrans(ly.dbu / NM) * db.ICplxTrans(db.Trans(-round(b.left / ly.dbu),
+                                                                -round(b.bottom / ly.dbu)))
+    W, H = round(b.width() / NM), round(b.height() / NM)
+    n = round(H * NM / row_um)
+    if n < 1 or abs(n * row_um - H * NM) > GRID_UM:
+        n = 1
+    rh, half = H // n, round(KIT_ROW_UM / NM) // 2
+    rail = _rail_half_nm()
+    full = {L: db.Region(db.RecursiveShapeIterator(ly, c, ly.layer(*LAYERS[L]))).transformed(to_nm).merged()
+            for L in XOR_LAYERS}
+    out = []
+    for i in range(n):
+        y0 = i * rh
+        # row-local coordinates, VGND at y = 0 (an odd row is mirrored about its middle)
+        tr = db.Trans(db.Trans.M0, 0, y0 + rh) if i % 2 else db.Trans(0, -y0)
+        row = {}
+        for L, r in full.items():
+            rl = r.transformed(tr)
+            if L in RAIL_LAYERS:
+                big = 4 * W + 4 * half
+                rl -= db.Region(db.Box(-big, -rail[L], big, rail[L]))
+                rl -= db.Region(db.Box(-big, rh - rail[L], big, rh + rail[L]))
+            nb = rl & db.Region(db.Box(0, 0, W, half))
+            pb = (rl & db.Region(db.Box(0, rh - half, W, rh))).moved(0, 2 * half - rh)
+            row[L] = (nb + pb).merged()
+        out.append(row)
+    return W, out
+
+
+def _mirror(row: dict, W: int) -> dict:
+    return {L: r.transformed(db.Trans(db.Trans.M90, W, 0)) for L, r in row.items()}
+
+
+def score(a: list, b: list) -> dict:
+    """{layer: area(XOR) / area(OR)} summed over corresponding rows; None for a layer that
+    neither has (no evidence either way)."""
+    out = {}
+    for L in XOR_LAYERS:
+        x = u = 0
+        for ra, rb in zip(a, b):
+            x += (ra[L] ^ rb[L]).area()
+            u += (ra[L] | rb[L]).area()
+        out[L] = x / u if u else None
+    return out
+
+
+def _worst(s: dict) -> float | None:
+    v = [x for x in s.values() if x is not None]
+    return max(v) if v else None
+
+
+def compare_detail(ours: Path, names: list, kit: Path | None = None,
+                   row_um: float = KIT_ROW_UM) -> dict:
+    """{our cell: {'lookalike': bool, 'closest': kit cell, 'score': {layer: ratio},
+    'how': what was compared, 'candidates': n}}."""
     kly = db.Layout()
     kly.read(str(kit or kit_gds()))
-    by_size = {}
+    kit_by_w: dict[int, list] = {}
     for c in kly.each_cell():
-        if c.name.startswith("sky130_fd_sc_hd__"):
-            by_size.setdefault(_size(kly, c), []).append(c)
+        if c.name.startswith(KIT_PREFIX) and not _box(kly, c).empty():
+            kit_by_w.setdefault(round(_box(kly, c).width() / NM), []).append(c)
+    kit_rows: dict[str, list] = {}
     oly = db.Layout()
     oly.read(str(ours))
     res = {}
     for n in names:
         c = oly.cell(n)
-        sz = _size(oly, c)
-        w = round(sz[0] / oly.dbu)
-        mine = [_regions(oly, c, t) for t in (db.Trans(), db.Trans(db.Trans.M90, w, 0))]
-        same = []
-        for k in by_size.get(sz, []):
-            kr = _regions(kly, k)
-            for m in mine:
-                if all((m[L] ^ kr[L]).is_empty() for L in XOR_LAYERS):
-                    same.append(k.name)
-                    break
-        res[n] = f"fail: equals {same[0]}" if same else f"pass ({len(by_size.get(sz, []))} kit cells of its size differ)"
+        if c is None:
+            raise ValueError(f"{ours}: no cell {n}")
+        W, mine = rows(oly, c, row_um)
+        best = None
+        cands = kit_by_w.get(W, [])
+        for k in cands:
+            if k.name not in kit_rows:
+                kit_rows[k.name] = rows(kly, k, KIT_ROW_UM)[1]
+            kr = kit_rows[k.name]
+            pairs = [(f"row {i} vs {k.name} row {j}", [r], [q])
+                     for i, r in enumerate(mine) for j, q in enumerate(kr)]
+            if len(mine) > 1 and len(kr) == len(mine):
+                pairs.append((f"cell vs {k.name}", mine, kr))
+            for how, a, b in pairs:
+                for mir in (False, True):
+                    aa = [_mirror(r, W) for r in a] if mir else a
+                    s = score(aa, b)
+                    worst = _worst(s)
+                    if worst is None:          # nothing drawn on either side: not a likeness
+                        continue
+                    if best is None or worst < best[0]:
+                        best = (worst, k.name, s, how + (" mirrored" if mir else ""))
+        if best is None:
+            why = (f"no kit cell {W * NM:.2f} um wide" if not cands else
+                   f"nothing drawn besides rails on {', '.join(XOR_LAYERS)}")
+            res[n] = dict(lookalike=False, closest=None, score=None, candidates=len(cands), how=why)
+        else:
+            res[n] = dict(lookalike=best[0] < LOOKALIKE_MAX, closest=best[1],
+                          score={L: None if v is None else round(v, 4) for L, v in best[2].items()},
+                          how=best[3],
+                          candidates=len(cands))
     return res
+
+
+def verdict(d: dict) -> str:
+    if d["closest"] is None:
+        return f"pass ({d['how']})"
+    worst = _worst(d["score"])
+    s = " ".join(f"{L} {'-' if v is None else f'{v:.1%}'}" for L, v in d["score"].items())
+    if d["lookalike"]:
+        return f"fail: looks like {d['closest']} (every layer < {LOOKALIKE_MAX:.0%}: {s}; {d['how']})"
+    return f"pass (closest {d['closest']} of {d['candidates']}: {s}; max {worst:.1%})"
+
+
+def compare(ours: Path, names: list, kit: Path | None = None, row_um: float = KIT_ROW_UM) -> dict:
+    """{our cell: 'pass (...)' or 'fail: looks like <kit cell> (...)'}."""
+    return {n: verdict(d) for n, d in compare_detail(ours, names, kit, row_um).items()}
 
 
 def main(argv=None) -> int:
@@ -73,10 +195,13 @@ def main(argv=None) -> int:
     a = ap.parse_args(argv)
     t = templates.load(a.template)
     names = signoff.cell_keys(t, Path(a.build))
-    r = compare(signoff.libdir(t, Path(a.build)) / f"{t.library}.gds", list(names))
-    for k, v in r.items():
-        print(f"[kit-xor] {k}: {v}")
-    signoff.save(t, Path(a.build), "col_kit_xor", {k: ("pass" if v.startswith("pass") else v) for k, v in r.items()})
+    gds = signoff.libdir(t, Path(a.build)) / f"{t.library}.gds"
+    det = compare_detail(gds, list(names), row_um=t.height)
+    for k, d in det.items():
+        print(f"[kit-xor] {k}: {verdict(d)}")
+    signoff.save(t, Path(a.build), "kit_xor", det)
+    signoff.save(t, Path(a.build), "col_kit_xor",
+                 {k: verdict(d) if d["lookalike"] else "pass" for k, d in det.items()})
     return 0
 
 
