@@ -69,7 +69,7 @@ kitxor-%: build/ostrack_%/.built
 cells-report: build
 	$(PY) -m ostrack.report_cells > /dev/null
 unit: $(VENV)/.ok
-	$(PY) -m pytest -q tests
+	$(PY) -m pytest -q tests --junitxml=build/unit.xml
 
 signoff-steps: drc lvs pex kitxor damage viewcheck libcheck cells-report unit pnr
 

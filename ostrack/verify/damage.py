@@ -3,6 +3,8 @@
     python -m ostrack.verify.damage -t t272     # writes build/<lib>/signoff/damage.json
 
 A damage that passes its check means that check cannot fail: a defect of the sign-off.
+Every case runs an undamaged control through the same check first; a case that cannot run
+(any exception) counts as not caught.
 """
 from __future__ import annotations
 
@@ -17,8 +19,10 @@ import klayout.db as db
 
 from .. import cells as lib
 from .. import templates
-from ..tech import LAYERS, rule
+from ..tech import GRID_UM, LAYERS, rule
 from . import lefcheck, lvs, magic, signoff
+
+KIT_ROW_UM = 2.72          # sky130_fd_sc_hd's row: the hd-row context exists where t.height equals it
 
 
 def _copy_cell(t, build, key) -> tuple[db.Layout, db.Cell]:
@@ -100,6 +104,31 @@ def cut_inner_node(ly, c):
     raise ValueError(f"{c.name}: no uncontacted node between two gates")
 
 
+DRC_TOOLS = ("magic", "klayout")
+
+
+def drc_verdict(check: str, per: dict) -> tuple[bool, bool]:
+    """(damage caught, layout clean) from {context: {tool: markers}}. drc: both tools flag
+    the between-taps context; drc_abut: both flag the abutment array while the between-taps
+    context is clean; drc_hd: the hd-row context has markers (its column adds both tools)
+    while the other two are clean. A tool or context that did not report counts as not
+    catching, and as not clean (an empty result must not pass)."""
+    target = {"drc": "TAPS", "drc_abut": "ARRAY", "drc_hd": "HD"}[check]
+    got = per.get(target, {})
+    complete = set(got) == set(DRC_TOOLS)
+    if check == "drc_hd":
+        fail = complete and sum(got.values()) > 0
+    else:
+        fail = complete and all(v > 0 for v in got.values())
+    before = [ctx for ctx in ("TAPS", "ARRAY") if ctx != target and check != "drc"]
+    fail = fail and all(set(per.get(ctx, {})) == set(DRC_TOOLS) and not any(per[ctx].values())
+                        for ctx in before)
+    # HD exists on t272 only: an absent HD context is no failure of the control
+    clean = all(set(v) == set(DRC_TOOLS) and not any(v.values())
+                for ctx, v in per.items() if v or ctx != "HD") and "TAPS" in per and "ARRAY" in per
+    return fail, clean
+
+
 def swapped_schematic(key: str, a: str, b: str, where: Path) -> Path:
     """A copy of the schematic directory with two nets exchanged in one cell's body."""
     where.mkdir(parents=True, exist_ok=True)
@@ -121,10 +150,73 @@ def noop(ly, c):
     pass
 
 
-# (tag, check, cell key, damage, args)
+def cell_box(ly, c) -> db.DBox:
+    return c.dbbox_per_layer(_layer(ly, "areaid.standardc"))
+
+
+def abut_edge_boxes(ly, c):
+    """Two met1 boxes, one at each side edge at mid height, each m1.2/4 inside the edge: far
+    apart inside the cell and from a tap's rails-only met1, but 2 x m1.2/4 < m1.2 apart from
+    the same cell's opposite box when the cell abuts itself (the abutment array has every
+    ordered pair, a cell next to itself included)."""
+    b = cell_box(ly, c)
+    s, w = rule("m1.2") / 4, rule("m1.1")
+    h = -(-rule("m1.6") / w // (2 * GRID_UM)) * 2 * GRID_UM   # min area; half on the grid
+    y = b.center().y
+    L = _layer(ly, "met1")
+    c.shapes(L).insert(db.DBox(b.left + s, y - h / 2, b.left + s + w, y + h / 2))
+    c.shapes(L).insert(db.DBox(b.right - s - w, y - h / 2, b.right - s, y + h / 2))
+
+
+def li1_edge_tab(ly, c):
+    """The rightmost li1 island of the p half (not the rail) grown to ~li.3/6 from the cell's
+    right edge (a tab li.1 tall at the island's middle). Our tap's li1 keeps 0.145 um from its
+    edges and our cells more, so next to our own cells the tab stays li.3 clear; the
+    sky130_fd_sc_hd tap and inv_1 carry li1 across their full width there, so in the hd-row
+    context it is closer than li.3 to them."""
+    L = _layer(ly, "li1")
+    b = cell_box(ly, c)
+    d = ly.dbu
+    top = db.Box(round(b.left / d), round(b.center().y / d), round(b.right / d), round(b.top / d) - 1)
+    isl = [p_.bbox() for p_ in db.Region(c.shapes(L)).merged().each() if top.contains(p_.bbox().p1)
+           and top.contains(p_.bbox().p2)]
+    if not isl:
+        raise ValueError(f"{c.name}: no li1 island in the p half")
+    part = max(isl, key=lambda q: q.right).to_dtype(d)
+    h = rule("li.1")
+    y = round(part.center().y / GRID_UM) * GRID_UM
+    gap = -(-rule("li.3") / 6 // GRID_UM) * GRID_UM          # li.3/6 rounded up to the grid
+    c.shapes(L).insert(db.DBox(part.left, y - h / 2, b.right - gap, y + h / 2))
+
+
+def rail_strap(ly, c):
+    """A met1 strap from the VGND rail to the VPWR rail (a fill that shorts the supplies)."""
+    b = cell_box(ly, c)
+    w = rule("m1.1")
+    c.shapes(_layer(ly, "met1")).insert(db.DBox(b.center().x - w / 2, b.bottom, b.center().x + w / 2, b.top))
+
+
+def remove_ntap_licons(ly, c):
+    """Remove the licons on the n-tap (tap inside nwell): VPB is no longer tied to VPWR."""
+    tap = db.Region(c.shapes(_layer(ly, "tap"))) & db.Region(c.shapes(_layer(ly, "nwell")))
+    L = _layer(ly, "licon1")
+    gone = [s_ for s_ in c.shapes(L).each() if not (db.Region(s_.polygon) & tap).is_empty()]
+    if not gone:
+        raise ValueError(f"{c.name}: no licon on an n-tap")
+    for s_ in gone:
+        c.shapes(L).erase(s_)
+
+
+# (tag, check, cell key, damage, args). Checks: drc = the between-taps context (magic_drc,
+# klayout_drc), drc_abut = the abutment array only (abut_magic, abut_klayout), drc_hd = the
+# t272 row mixed with sky130_fd_sc_hd cells only (hd_row), lvs, lvs_sch (schematic swapped)
 CASES = [
     ("met1_spacing_cut", "drc", "inv_1", spacing_cut, ("met1", "m1.2")),
     ("li1_spacing_cut", "drc", "inv_1", spacing_cut, ("li1", "li.3")),
+    ("met1_edge_boxes_abut", "drc_abut", "buf_2", abut_edge_boxes, ()),
+    ("li1_edge_tab_hd_row", "drc_hd", "inv_1", li1_edge_tab, ()),
+    ("fill_rail_strap", "lvs", "fill_1", rail_strap, ()),
+    ("tap_ntap_licons_removed", "lvs", "tap_1", remove_ntap_licons, ()),
     ("pin_label_removed", "lvs", "inv_1", remove_label, ("A",)),
     ("lone_contact_removed", "lvs", "nand2_1", remove_lone_contact, ("B",)),
     ("aoi21_A1_B1_labels_swapped", "lvs", "a21oi_1", swap_labels, ("A1", "B1")),
@@ -134,37 +226,165 @@ CASES = [
 
 
 def pex_cases(t, build, tmp: Path) -> dict:
+    """The PEX bench (extracted netlist against the Verilog model) at every corner column:
+    an inverted model must fail each; an opened inner node fails tt. Controls must pass."""
     from ..views import netlists
     from . import pex
     key = "nand2_1"
     name = t.cell_name(*key.rsplit("_", 1))
+    corners = tuple(pex.CORNERS)
     out = {}
 
-    def bench(tag, gds, vfile):
-        r = pex.run(t, tmp / tag, corners=("tt",), vfile=vfile, gds=gds, names={name: key},
-                    jobs=1, log=lambda *_: None)
-        return r["tt"][name]
+    def bench(tag, gds, vfile, cs):
+        return pex.run(t, tmp / tag, corners=cs, vfile=vfile, gds=gds, names={name: key},
+                       jobs=2, log=lambda *_: None)
     ly, c = _copy_cell(t, build, key)
     good = tmp / "pex_good.gds"
     ly.write(str(good))
     vgood = tmp / "good.v"
     vgood.write_text(netlists.verilog(t, [key]))
-    ctl = bench("pex_control", good, vgood)
+    ctl = bench("pex_control", good, vgood, corners)
     cut_inner_node(ly, c)
     bad = tmp / "pex_cut.gds"
     ly.write(str(bad))
-    got = bench("pex_cut", bad, vgood)
-    out["nand2_inner_node_cut_pex"] = dict(check="pex vs verilog", cell=key,
-                                           caught=ctl == "pass" and got != "pass",
-                                           detail=got if ctl == "pass" else f"control failed: {ctl}")
+    got = bench("pex_cut", bad, vgood, ("tt",))
+    out["nand2_inner_node_cut_pex"] = _verdict("pex_tt vs verilog", key, ctl["tt"][name], got["tt"][name])
     vbad = tmp / "inverted.v"
     vbad.write_text(netlists.verilog(t, [key]).replace("assign Y = ~(A&B);", "assign Y = (A&B);"))
     if vbad.read_text() == vgood.read_text():
         raise ValueError("could not invert the nand2 model")
-    got = bench("pex_inverted", good, vbad)
-    out["verilog_model_inverted"] = dict(check="pex vs verilog", cell=key,
-                                         caught=ctl == "pass" and got != "pass",
-                                         detail=got if ctl == "pass" else f"control failed: {ctl}")
+    got = bench("pex_inverted", good, vbad, corners)
+    for cn in corners:
+        tag = "verilog_model_inverted" + ("" if cn == "tt" else f"_{cn}")
+        out[tag] = _verdict(f"pex_{cn} vs verilog", key, ctl[cn][name], got[cn][name])
+    return out
+
+
+def _verdict(check, key, ctl: str, got: str) -> dict:
+    return dict(check=check, cell=key, caught=ctl == "pass" and not got.startswith("pass"),
+                detail=got if ctl == "pass" else f"control failed: {ctl}")
+
+
+def plain_pex_cases(t, build, tmp: Path) -> dict:
+    """The PEX checks of the device-free cells: a fill with a VPWR-VGND strap and a tap
+    without its n-tap licons must fail (tt); the undamaged cells pass."""
+    from . import pex
+    out = {}
+    for tag, key, fn in (("fill_rail_strap_pex", "fill_1", rail_strap),
+                         ("tap_ntap_licons_removed_pex", "tap_1", remove_ntap_licons)):
+        name = t.cell_name(*key.rsplit("_", 1))
+        r = {}
+        for what, f in (("control", noop), ("damaged", fn)):
+            ly, c = _copy_cell(t, build, key)
+            f(ly, c)
+            g = tmp / f"{tag}_{what}.gds"
+            ly.write(str(g))
+            r[what] = pex.run(t, tmp / f"{tag}_{what}", corners=("tt",), gds=g, names={name: key},
+                              jobs=1, log=lambda *_: None)["tt"][name]
+        out[tag] = _verdict("pex_tt (device-free)", key, r["control"], r["damaged"])
+    return out
+
+
+def hyst_cases(t, build, tmp: Path) -> dict:
+    """The hysteresis check on schmitt_1's extracted netlist with its two feedback devices
+    (the only ones whose gate is the output Y) removed: a plain stacked inverter, no
+    hysteresis. The undamaged netlist passes."""
+    from . import pex
+    key = pex.HYST_CELL
+    name = t.cell_name(*key.rsplit("_", 1))
+    gds = signoff.libdir(t, build) / f"{t.library}.gds"
+    net = magic.extract_pex_canonical(gds, [name], tmp / "hyst_pex", tmp / "hyst_canon")[name]
+    ctl = pex.hysteresis(net, tmp / "hyst_control")
+    lines = net.read_text().splitlines()
+    cut = [ln for ln in lines if not (ln.startswith("X") and ln.split()[2].split(".")[0] == "Y")]
+    if len(lines) - len(cut) != 2:
+        raise ValueError(f"{name}: expected 2 devices gated by Y, found {len(lines) - len(cut)}")
+    bad = tmp / "hyst_canon" / "no_feedback.spice"
+    bad.write_text("\n".join(cut) + "\n")
+    got = pex.hysteresis(bad, tmp / "hyst_damaged")
+    return {"schmitt_feedback_removed": dict(
+        check="hyst (pex)", cell=key, caught=ctl["pass"] and not got["pass"],
+        detail=(f"damaged: {pex._hyst_text(got)}" if ctl["pass"] else f"control failed: {pex._hyst_text(ctl)}"))}
+
+
+def kit_copy(ly: db.Layout, name: str, kit_cell: str) -> db.Cell:
+    """A flat copy of a kit cell under our name in `ly` (the kit GDS is read where it lies)."""
+    from .lookalike import kit_gds
+    kit = db.Layout()
+    kit.read(str(kit_gds()))
+    c = ly.create_cell(name)
+    c.copy_tree(kit.cell(kit_cell))
+    c.flatten(True)
+    return c
+
+
+def shift_and_add(ly, c, dx_um: float):
+    """Every drawn shape moved by dx (the cell's boundary stays), one min li1 square added."""
+    keep = {ly.layer(*LAYERS[n]) for n in ("areaid.standardc", "prBoundary")}
+    for li in ly.layer_indexes():
+        if li not in keep:
+            c.shapes(li).transform(db.DTrans(dx_um, 0))
+    b = cell_box(ly, c)
+    w = rule("li.1")
+    c.shapes(_layer(ly, "li1")).insert(db.DBox(b.center().x - w / 2, b.center().y - w / 2,
+                                               b.center().x + w / 2, b.center().y + w / 2))
+
+
+def stretch_rows(ly, c, to_um: float):
+    """Pull the n half and the p half of a single-row cell apart: shapes above the middle move
+    up by (to - height), shapes across the middle are lengthened; the boundary grows."""
+    b = cell_box(ly, c)
+    dbu = ly.dbu
+    mid, dy = round(b.center().y / dbu), round((to_um - b.height()) / dbu)
+    big = 10 * round(max(b.width(), to_um) / dbu)
+    for li in ly.layer_indexes():
+        sh = c.shapes(li)
+        texts = [s_.text.moved(0, dy) if s_.text.y > mid else s_.text for s_ in sh.each() if s_.is_text()]
+        r = db.Region(sh)
+        if r.is_empty() and not texts:
+            continue
+        low = r & db.Region(db.Box(-big, -big, big, mid))
+        high = (r & db.Region(db.Box(-big, mid, big, big))).moved(0, dy)
+        across = (r & db.Region(db.Box(-big, mid - 1, big, mid + 1)))
+        bridge = db.Region([db.Box(p.bbox().left, mid, p.bbox().right, mid + dy) for p in across.each()])
+        sh.clear()
+        sh.insert((low + high + bridge).merged())
+        for tx in texts:
+            sh.insert(tx)
+
+
+def kitxor_cases(t, build, tmp: Path) -> dict:
+    """The kit look-alike check on kit cells put into a copy of our library: renamed; renamed
+    with a shape added and every shape moved 5 nm; inv_1 stretched to the t408 height. Our
+    own inv_1 is the control (it must not look like any kit cell)."""
+    from . import lookalike
+    to_um = templates.load("t408").height
+    cases = {
+        "kit_cell_renamed": ("sky130_fd_sc_hd__nand2_1", None),
+        "kit_cell_renamed_shifted_5nm_plus_shape": ("sky130_fd_sc_hd__nand2_1",
+                                                    lambda ly, c: shift_and_add(ly, c, GRID_UM)),
+        "kit_inv_1_stretched_to_4v08": ("sky130_fd_sc_hd__inv_1",
+                                        lambda ly, c: stretch_rows(ly, c, to_um)),
+    }
+    ly = db.Layout()
+    ly.read(str(signoff.libdir(t, build) / f"{t.library}.gds"))
+    names = {}
+    for i, (tag, (kc, fn)) in enumerate(cases.items()):
+        n = t.cell_name("kitcopy", str(i + 1))
+        c = kit_copy(ly, n, kc)
+        if fn:
+            fn(ly, c)
+        names[tag] = n
+    g = tmp / "kitxor.gds"
+    ly.write(str(g))
+    ctl_name = t.cell_name("inv", "1")
+    r = lookalike.compare_detail(g, [ctl_name] + list(names.values()), row_um=t.height)
+    ctl = r[ctl_name]
+    out = {}
+    for tag, n in names.items():
+        out[tag] = dict(check="kit_xor", cell=cases[tag][0], caught=not ctl["lookalike"] and r[n]["lookalike"],
+                        detail=lookalike.verdict(r[n]) if not ctl["lookalike"]
+                        else f"control failed: {lookalike.verdict(ctl)}")
     return out
 
 
@@ -174,38 +394,58 @@ def run(t, build, log=print) -> dict:
     tmp = Path(tempfile.mkdtemp(prefix=f"damage_{t.name}_", dir=signoff.libdir(t, build)))
     tapname = t.cell_name("tap", 1)
 
+    controls = {}       # an undamaged cell gives the same tool results for every case
+
     def one(tag, check, key, fn, args):
         name = t.cell_name(*key.rsplit("_", 1))
+        memo = ("drc" if check.startswith("drc") else check, key) if fn is noop else None
+        if memo in controls and memo[0] == "lvs":
+            return controls[memo]
         ly, c = _copy_cell(t, build, key)
         if check != "lvs_sch":
             fn(ly, c, *args)
         g = tmp / f"{tag}.gds"
         ly.write(str(g))
-        if check == "drc":
-            r = signoff.run_drc(t, tmp / tag, gds=g, names={name: key, tapname: "tap_1"},
-                                log=lambda *_: None)
-            got = {k.split(":")[1]: v["total"] for k, v in r.items() if k.startswith("CTX_TAPS")}
-            return dict(check="magic+klayout drc", fail=all(v > 0 for v in got.values()),
-                        clean=not any(got.values()), detail=got)
+        if check.startswith("drc"):
+            if memo in controls:
+                per = controls[memo]
+            else:
+                names = {name: key, tapname: "tap_1"}
+                r = signoff.run_drc(t, tmp / tag, gds=g, names=names, log=lambda *_: None)
+                per = {ctx: {tool: r[f"CTX_{ctx}_{t.name}:{tool}"]["total"] for tool in DRC_TOOLS
+                             if f"CTX_{ctx}_{t.name}:{tool}" in r} for ctx in ("TAPS", "ARRAY", "HD")}
+                if memo:
+                    controls[memo] = per
+            fail, clean = drc_verdict(check, per)
+            return dict(check={"drc": "magic+klayout drc", "drc_abut": "abut drc (magic+klayout)",
+                               "drc_hd": "hd_row drc"}[check], fail=fail, clean=clean, detail=per)
         sch = swapped_schematic(key, *args, tmp / f"{tag}_sch") if check == "lvs_sch" else None
         r = signoff.run_lvs(t, tmp / tag, gds=g, names={name: key}, log=lambda *_: None,
                             schematics=sch)[key]
-        return dict(check="netgen lvs", fail=not r["match"], clean=r["match"], detail=r["result"])
+        out = dict(check="netgen lvs", fail=not r["match"], clean=r["match"], detail=r["result"])
+        if memo:
+            controls[memo] = out
+        return out
 
     for tag, check, key, fn, args in CASES:
+        if check == "drc_hd" and t.height != KIT_ROW_UM:
+            continue                     # the hd-row context exists on t272 only
         # control first: the undamaged cell must pass the same check, else "caught" means nothing
         try:
             ctl = one(f"control_{tag}", check.replace("lvs_sch", "lvs"), key, noop, ())
             got = one(tag, check, key, fn, args)
-        except (OSError, ValueError, RuntimeError) as e:
-            res[tag] = dict(check=check, cell=key, caught=False, detail=f"could not run: {e}")
+        except Exception as e:          # noqa: BLE001 - a case that cannot run is not caught
+            res[tag] = dict(check=check, cell=key, caught=False, detail=f"could not run: {e!r}"[:300])
             continue
         caught = ctl["clean"] and got["fail"]
         detail = got["detail"] if ctl["clean"] else f"control failed: {ctl['detail']}"
         res[tag] = dict(check=got["check"], cell=key, caught=caught, detail=detail)
-    # PEX bench (extracted netlist against the Verilog model, tt): an opened inner node and
-    # an inverted model must each fail it, with an undamaged control passing
-    res.update(pex_cases(t, build, tmp))
+    for fn_cases in (pex_cases, plain_pex_cases, hyst_cases, kitxor_cases):
+        try:
+            res.update(fn_cases(t, build, tmp))
+        except Exception as e:          # noqa: BLE001
+            res[fn_cases.__name__] = dict(check=fn_cases.__name__, caught=False,
+                                          detail=f"could not run: {e!r}"[:300])
     # LEF pin moved off its shape
     lef = (signoff.libdir(t, build) / "lef" / f"{t.library}.lef").read_text()
     gds = signoff.libdir(t, build) / f"{t.library}.gds"

@@ -39,11 +39,10 @@ extraction values and must be below TAP_R_MAX.
 from __future__ import annotations
 
 import argparse
-import json
+import hashlib
 import re
 import subprocess
 import sys
-import tempfile
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -246,11 +245,24 @@ def check_logic(t, build, keys, pexes, vfile, corner, workdir) -> dict:
     return res
 
 
+_SIM_CACHE: dict[str, dict] = {}
+
+
+def _run_cached(deck: str, workdir: Path, name: str, timeout_s: float) -> dict:
+    """spice.run, remembered for this process by the deck's text with each included file
+    replaced by its content hash: the same netlist judged against another model (a damage
+    control and its inverted-model copy) is simulated once."""
+    key = hashlib.sha256(re.sub(r"(?m)^\.include (\S+)$", lambda m: ".include " + hashlib.sha256(
+        Path(m.group(1)).read_bytes()).hexdigest(), deck).encode()).hexdigest()
+    if key not in _SIM_CACHE:
+        _SIM_CACHE[key] = spice.run(deck, workdir, name=name, timeout_s=timeout_s)
+    return dict(_SIM_CACHE[key])
+
+
 def _judge(cases, corner, model, temp, workdir) -> dict:
     deck, meas = logic_deck(cases, corner, model, temp)
     tag = "ls" if is_shifter(cases[0][2]) else "logic"
-    vals = spice.run(deck, workdir / f"spice_{corner}_{model}_{tag}", name=f"{tag}_{corner}",
-                     timeout_s=1800)
+    vals = _run_cached(deck, workdir / f"spice_{corner}_{model}_{tag}", f"{tag}_{corner}", 1800)
     res = {}
     for ci, (k, _, e, vec, exp) in enumerate(cases):
         vout = supplies(e, CORNER_VDD[corner])[1]

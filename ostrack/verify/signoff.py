@@ -8,6 +8,7 @@ report that merges them into reports/signoff.csv (one row per template and cell)
 from __future__ import annotations
 
 import argparse
+import hashlib
 import os
 import csv
 import json
@@ -31,12 +32,39 @@ def libdir(t, build: Path) -> Path:
     return Path(build) / t.library
 
 
+def build_stamp(t, build) -> str:
+    """What a sign-off step checked: the sha256 of the library GDS ('' if there is none)."""
+    g = libdir(t, build) / f"{t.library}.gds"
+    return hashlib.sha256(g.read_bytes()).hexdigest() if g.exists() else ""
+
+
 def save(t, build, step: str, data: dict) -> Path:
+    """<step>.json and <step>.stamp (the build it was made from, build_stamp)."""
     d = libdir(t, build) / "signoff"
     d.mkdir(parents=True, exist_ok=True)
     p = d / f"{step}.json"
     p.write_text(json.dumps(data, indent=1, sort_keys=True))
+    p.with_suffix(".stamp").write_text(build_stamp(t, build) + "\n")
     return p
+
+
+def stale(t, build, p: Path) -> str | None:
+    """Why a step's result file does not belong to the current build, or None. A file with a
+    stamp must carry the current GDS's; one without (a step that does not use save) must be
+    newer than the GDS. A crashed step so cannot pass on a previous run's file."""
+    p = Path(p)
+    if not p.exists():
+        return f"{p.name} missing"
+    st = p.with_suffix(".stamp")
+    if st.exists():
+        if st.stat().st_mtime + 1 < p.stat().st_mtime:      # save() writes both together
+            return f"{p.name} was rewritten without its stamp"
+        return None if st.read_text().strip() == build_stamp(t, build) else \
+            f"{p.name} is from another build (stamp differs from {t.library}.gds)"
+    g = libdir(t, build) / f"{t.library}.gds"
+    if g.exists() and p.stat().st_mtime < g.stat().st_mtime:
+        return f"{p.name} is older than {g.name}"
+    return None
 
 
 def cell_keys(t, build) -> dict:
@@ -147,13 +175,18 @@ def run_lvs(t, build, gds=None, names=None, log=print, schematics: Path | None =
 # ------------------------------------------------------------------------- report
 COLUMNS = ["template", "cell", "magic_drc", "klayout_drc", "abut_magic", "abut_klayout", "hd_row", "lvs"]
 # written by later steps as col_<name>.json; each must be there, or the sign-off did not run it
-LATER = ["pex_tt", "pex_slow", "kit_xor", "liberty", "resim", "routed"]
+LATER = ["pex_tt", "pex_slow", "pex_0v30", "hyst", "kit_xor", "liberty", "resim", "routed"]
+
+
+def _fresh_json(t, build, p: Path):
+    """The file's data when it belongs to the current build, else None."""
+    return json.loads(p.read_text()) if p.exists() and not stale(t, build, p) else None
 
 
 def rows_for(t, build) -> list[dict]:
     d = libdir(t, build) / "signoff"
-    drc = json.loads((d / "drc.json").read_text()) if (d / "drc.json").exists() else None
-    lv = json.loads((d / "lvs.json").read_text()) if (d / "lvs.json").exists() else None
+    drc = _fresh_json(t, build, d / "drc.json")
+    lv = _fresh_json(t, build, d / "lvs.json")
     rows = []
     for n, k in cell_keys(t, build).items():
         row = {"template": t.name, "cell": n}
@@ -185,17 +218,17 @@ def rows_for(t, build) -> list[dict]:
 
 
 def context_totals(t, build) -> dict:
-    p = libdir(t, build) / "signoff" / "drc.json"
-    if not p.exists():
-        return {}
-    return {k: v["total"] for k, v in json.loads(p.read_text()).items()}
+    data = _fresh_json(t, build, libdir(t, build) / "signoff" / "drc.json")
+    return {k: v["total"] for k, v in (data or {}).items()}
 
 
 def clean(v) -> bool:
     return v in (0, "0", "match", "pass", "n/a")
 
 
-def report(build, out_csv: Path, names=None) -> int:
+def report(build, out_csv: Path, names=None, quiet: bool = False, problems: list | None = None) -> int:
+    """Write the CSV; exit code 1 if anything is not clean. `problems` collects what is not
+    about one cell (stale files, markers in a context)."""
     rows, bad = [], []
     cols = list(COLUMNS) + list(LATER)
     for tn in names or templates.names():
@@ -203,16 +236,25 @@ def report(build, out_csv: Path, names=None) -> int:
         if not (libdir(t, build) / "gds").exists():
             continue
         rows += rows_for(t, build)
+        for step in ("drc", "lvs"):
+            why = stale(t, build, libdir(t, build) / "signoff" / f"{step}.json")
+            if why:
+                bad.append(f"{t.name}: {why}")
         for k, v in context_totals(t, build).items():
             if v:
                 bad.append(f"{k}: {v} markers")
-    # merge extra columns written by later steps (pex, routed, ...): build/*/signoff/col_*.json
+    # merge extra columns written by later steps (pex, routed, ...): build/*/signoff/col_*.json;
+    # a file from another build is not merged (its cells then read 'not run')
     for tn in names or templates.names():
         t = templates.load(tn)
         for p in sorted((libdir(t, build) / "signoff").glob("col_*.json")):
             col = p.stem[4:]
             if col not in cols:
                 cols.append(col)
+            why = stale(t, build, p)
+            if why:
+                bad.append(f"{t.name}: {col}: {why}")
+                continue
             vals = json.loads(p.read_text())
             for r in rows:
                 if r["template"] == t.name and r["cell"] in vals:
@@ -223,15 +265,18 @@ def report(build, out_csv: Path, names=None) -> int:
         w.writeheader()
         for r in rows:
             w.writerow({c: r.get(c, "") for c in cols})
+    if problems is not None:
+        problems.extend(bad)
     for r in rows:
         for c in cols[2:]:
             if c in r and not clean(r[c]):
                 bad.append(f"{r['template']} {r['cell']}: {c} = {r[c]}")
             if c not in r or r[c] == "":
                 bad.append(f"{r['template']} {r['cell']}: {c} not run")
-    print(f"[signoff] {len(rows)} rows -> {out_csv}")
-    for b in bad:
-        print(f"[signoff] FAIL {b}")
+    if not quiet:
+        print(f"[signoff] {len(rows)} rows -> {out_csv}")
+        for b in bad:
+            print(f"[signoff] FAIL {b}")
     return 1 if bad else 0
 
 

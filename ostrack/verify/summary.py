@@ -1,48 +1,155 @@
-"""One-screen summary of a sign-off run: per template and cell each check; per damage
-class caught or not; committed views. Exit 1 if anything is not clean or did not run."""
+"""One-screen summary of a sign-off run (writes reports/signoff.csv first):
+
+  - per template and check, how many cells are clean; below it only the cells that are not,
+    by name, with the first words of why;
+  - one line per damage class with its result on each template (caught / NOT CAUGHT /
+    did not run), the Liberty controls included;
+  - the committed-view check and pytest's result (build/unit.xml from `make unit`).
+
+Exit 1 if anything is not clean, was not caught, did not run or is from an older build."""
 from __future__ import annotations
 
 import json
 import sys
+import xml.etree.ElementTree as ET
 from pathlib import Path
 
 from .. import templates
 from . import signoff
 
+WIDTH = 100        # characters per line: the summary must fit one screen
+ABBREV = {"magic_drc": "mDRC", "klayout_drc": "kDRC", "abut_magic": "abM", "abut_klayout": "abK",
+          "hd_row": "hd", "lvs": "lvs", "pex_tt": "pTT", "pex_slow": "pSL", "pex_0v30": "p03",
+          "hyst": "hys", "kit_xor": "kxr", "liberty": "lib", "resim": "res", "routed": "rte"}
+
+
+def _rows(csv_path: Path) -> list[dict]:
+    import csv
+    with csv_path.open() as f:
+        return list(csv.DictReader(f))
+
+
+def _cut(s: str, n: int) -> str:
+    return s if len(s) <= n else s[:n - 3] + "..."
+
+
+def _damage(t, build) -> tuple[dict, list]:
+    """({class: (caught, check)}, problems) from damage.json and the Liberty controls."""
+    d = signoff.libdir(t, build) / "signoff" / "damage.json"
+    out, probs = {}, []
+    why = signoff.stale(t, build, d)
+    if why:
+        probs.append(f"damage {t.name}: {why}")
+    else:
+        for k, v in json.loads(d.read_text()).items():
+            out[k] = (bool(v.get("caught")), v.get("check", ""))
+    p = signoff.libdir(t, build) / "libcheck" / "controls.json"
+    why = signoff.stale(t, build, p)
+    if why:
+        probs.append(f"liberty controls {t.name}: {why}")
+    else:
+        for what, caught in json.loads(p.read_text()):
+            out[f"liberty: {what}"] = (bool(caught), "libcheck")
+    return out, probs
+
+
+def _views(t, build) -> tuple[str, bool]:
+    p = signoff.libdir(t, build) / "signoff" / "views.json"
+    why = signoff.stale(t, build, p)
+    if why:
+        return f"did not run ({why})", False
+    bad = [k for k, v in json.loads(p.read_text()).items() if not v.get("ok")]
+    return ("ok" if not bad else "FAIL " + " ".join(bad)), not bad
+
+
+def _pytest(build: Path, tnames: list) -> tuple[str, bool]:
+    p = build / "unit.xml"
+    if not p.exists():
+        return "did not run (no build/unit.xml: run `make unit`)", False
+    gds = [signoff.libdir(t, build) / f"{t.library}.gds" for t in map(templates.load, tnames)]
+    if any(g.exists() and g.stat().st_mtime > p.stat().st_mtime for g in gds):
+        return "build/unit.xml is older than the build (pytest did not run on it)", False
+    try:
+        r = ET.parse(p).getroot()
+        s = r if r.tag == "testsuite" else r.find("testsuite")
+        n, f, e, sk = (int(s.get(k, 0)) for k in ("tests", "failures", "errors", "skipped"))
+    except (ET.ParseError, AttributeError, ValueError) as ex:
+        return f"unreadable build/unit.xml ({ex})", False
+    ok = n > 0 and f == 0 and e == 0
+    return f"{n - f - e - sk} passed, {f} failed, {e} errors, {sk} skipped ({s.get('time', '?')} s)", ok
+
 
 def main() -> int:
     build = signoff.ROOT / "build"
-    rc = signoff.report(build, signoff.ROOT / "reports" / "signoff.csv")
-    print()
-    print((signoff.ROOT / "reports" / "signoff.csv").read_text().rstrip())
-    print()
-    for tn in templates.names():
-        t = templates.load(tn)
-        d = signoff.libdir(t, build) / "signoff"
-        if not d.exists():
-            continue
-        for step in ("damage", "views"):
-            p = d / f"{step}.json"
-            if not p.exists():
-                print(f"[{step}] {tn}: did not run")
-                rc = 1
-                continue
-            for k, v in json.loads(p.read_text()).items():
-                ok = v.get("caught", v.get("ok"))
-                word = ("caught" if ok else "NOT CAUGHT") if step == "damage" else ("ok" if ok else "FAIL")
-                print(f"[{step}] {tn} {k}: {word}")
-                rc |= 0 if ok else 1
-        # Liberty controls (ostrack.libchar check): damaged copies the libcheck step must catch
-        p = signoff.libdir(t, build) / "libcheck" / "controls.json"
-        if not p.exists():
-            print(f"[damage] {tn} liberty controls: did not run")
-            rc = 1
-        else:
-            for what, caught in json.loads(p.read_text()):
-                print(f"[damage] {tn} liberty: {what}: {'caught' if caught else 'NOT CAUGHT'}")
-                rc |= 0 if caught else 1
-    print(f"\nsign-off: {'PASS' if rc == 0 else 'FAIL'}")
+    csv_path = signoff.ROOT / "reports" / "signoff.csv"
+    general: list = []
+    rc = signoff.report(build, csv_path, quiet=True, problems=general)
+    rows = _rows(csv_path)
+    tnames = [tn for tn in templates.names() if (signoff.libdir(templates.load(tn), build) / "gds").exists()]
+    checks = [c for c in (list(signoff.COLUMNS) + list(signoff.LATER)) if c not in ("template", "cell")]
+    checks += [c for c in (rows[0].keys() if rows else []) if c not in checks and c not in ("template", "cell")]
+    out = [f"sign-off summary ({csv_path.relative_to(signoff.ROOT)}): clean cells per check"]
+    out.append(f"{'':6}" + "".join(f"{ABBREV.get(c, c[:4]):>6}" for c in checks))
+    notes = []
+    for tn in tnames:
+        mine = [r for r in rows if r["template"] == tn]
+        line = f"{tn:6}"
+        for c in checks:
+            ok = sum(signoff.clean(_num(r.get(c, ""))) and r.get(c, "") != "" for r in mine)
+            line += f"{('all' if ok == len(mine) else f'{ok}/{len(mine)}'):>6}"
+            for r in mine:
+                v = r.get(c, "")
+                if v == "" or not signoff.clean(_num(v)):
+                    notes.append(f"  {r['cell']}: {c} = {v or 'not run'}")
+        out.append(line + f"   ({len(mine)} cells)")
+    notes = [f"  {g}" for g in general] + notes
+    if notes:
+        out.append(f"not clean ({len(notes)}):")
+        out += [_cut(n, WIDTH) for n in notes[:8]]
+        if len(notes) > 8:
+            out.append(f"  ... {len(notes) - 8} more in {csv_path.name}")
+    # damage: one line per class, one column per template
+    dmg, probs = {}, []
+    for tn in tnames:
+        d, p = _damage(templates.load(tn), build)
+        dmg[tn] = d
+        probs += p
+    classes = list(dict.fromkeys(k for tn in tnames for k in dmg[tn]))
+    out.append(f"damage classes ({len(classes)}), caught by the check named:" + "".join(f"{tn:>12}" for tn in tnames))
+    for k in classes:
+        check = next(dmg[tn][k][1] for tn in tnames if k in dmg[tn])
+        marks = ""
+        for tn in tnames:
+            if k not in dmg[tn]:
+                # the hd-row context (and its damage) exists on t272 only
+                mark = "n/a" if "hd_row" in k and templates.load(tn).height != 2.72 else "DID NOT RUN"
+                rc |= 0 if mark == "n/a" else 1
+            else:
+                mark = "caught" if dmg[tn][k][0] else "NOT CAUGHT"
+                rc |= 0 if dmg[tn][k][0] else 1
+            marks += f"{mark:>12}"
+        out.append(f"  {_cut(k, 40):40} {_cut(check, 22):22}{marks}")
+    for p in probs:
+        out.append(f"  FAIL {_cut(p, WIDTH - 7)}")
+        rc = 1
+    for tn in tnames:
+        v, ok = _views(templates.load(tn), build)
+        out.append(f"views {tn}: {_cut(v, WIDTH - 12)}")
+        rc |= 0 if ok else 1
+    v, ok = _pytest(build, tnames)
+    out.append(f"pytest: {v}")
+    rc |= 0 if ok else 1
+    out.append(f"sign-off: {'PASS' if rc == 0 else 'FAIL'}")
+    print("\n".join(out))
     return rc
+
+
+def _num(v):
+    """CSV cells are text; DRC counts compare as numbers."""
+    try:
+        return int(v)
+    except (TypeError, ValueError):
+        return v
 
 
 if __name__ == "__main__":
