@@ -417,7 +417,7 @@ def run(t, build, log=print) -> dict:
                 if memo:
                     controls[memo] = per
             fail, clean = drc_verdict(check, per)
-            return dict(check={"drc": "magic+klayout drc", "drc_abut": "abut drc (magic+klayout)",
+            return dict(check={"drc": "magic+klayout drc", "drc_abut": "abut drc (both)",
                                "drc_hd": "hd_row drc"}[check], fail=fail, clean=clean, detail=per)
         sch = swapped_schematic(key, *args, tmp / f"{tag}_sch") if check == "lvs_sch" else None
         r = signoff.run_lvs(t, tmp / tag, gds=g, names={name: key}, log=lambda *_: None,

@@ -90,7 +90,7 @@ def main() -> int:
     checks += [c for c in (rows[0].keys() if rows else []) if c not in checks and c not in ("template", "cell")]
     out = [f"sign-off summary ({csv_path.relative_to(signoff.ROOT)}): clean cells per check"]
     out.append(f"{'':6}" + "".join(f"{ABBREV.get(c, c[:4]):>6}" for c in checks))
-    notes = []
+    groups: dict = {}        # (template, check, verdict) -> cells: one line per distinct problem
     for tn in tnames:
         mine = [r for r in rows if r["template"] == tn]
         line = f"{tn:6}"
@@ -100,14 +100,17 @@ def main() -> int:
             for r in mine:
                 v = r.get(c, "")
                 if v == "" or not signoff.clean(_num(v)):
-                    notes.append(f"  {r['cell']}: {c} = {v or 'not run'}")
+                    groups.setdefault((tn, c, v or "not run"), []).append(r["cell"].split("__")[-1])
         out.append(line + f"   ({len(mine)} cells)")
-    notes = [f"  {g}" for g in general] + notes
+    notes = [f"  {g}" for g in general]
+    for (tn, c, v), cells in groups.items():
+        who = "all cells" if len(cells) == len([r for r in rows if r["template"] == tn]) else " ".join(cells)
+        notes.append(f"  {tn} {c}: {_cut(who, 40)}: {v}")
     if notes:
-        out.append(f"not clean ({len(notes)}):")
-        out += [_cut(n, WIDTH) for n in notes[:8]]
-        if len(notes) > 8:
-            out.append(f"  ... {len(notes) - 8} more in {csv_path.name}")
+        out.append(f"not clean ({len(notes)} distinct; every cell in {csv_path.name}):")
+        out += [_cut(n, WIDTH) for n in notes[:10]]
+        if len(notes) > 10:
+            out.append(f"  ... {len(notes) - 10} more")
     # damage: one line per class, one column per template
     dmg, probs = {}, []
     for tn in tnames:
@@ -136,6 +139,18 @@ def main() -> int:
         v, ok = _views(templates.load(tn), build)
         out.append(f"views {tn}: {_cut(v, WIDTH - 12)}")
         rc |= 0 if ok else 1
+    for tn in tnames:
+        t = templates.load(tn)
+        h = signoff.libdir(t, build) / "signoff" / "hyst.json"
+        if not signoff.stale(t, build, h):
+            for cell, d in json.loads(h.read_text()).items():
+                if d.get("hysteresis_V") is None:
+                    out.append(f"hysteresis {tn} {cell.split('__')[-1]}: FAIL {d.get('error', 'not measured')}")
+                    continue
+                out.append(f"hysteresis {tn} {cell.split('__')[-1]} (PEX, {d['corner']}, {d['vdd_V']} V): "
+                           f"VT+ {d['vt_plus_V'] * 1e3:.1f} mV, VT- {d['vt_minus_V'] * 1e3:.1f} mV, "
+                           f"{d['hysteresis_V'] * 1e3:.1f} mV >= {d['bound_V'] * 1e3:.0f} mV: "
+                           f"{'pass' if d['pass'] else 'FAIL'}")
     v, ok = _pytest(build, tnames)
     out.append(f"pytest: {v}")
     rc |= 0 if ok else 1
