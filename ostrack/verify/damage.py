@@ -388,6 +388,18 @@ def kitxor_cases(t, build, tmp: Path) -> dict:
     return out
 
 
+# the classes the case functions below add (pex_cases, plain_pex_cases, hyst_cases, kitxor_cases)
+OTHER_CLASSES = ["nand2_inner_node_cut_pex", "verilog_model_inverted", "verilog_model_inverted_slow",
+                 "verilog_model_inverted_0v30", "fill_rail_strap_pex", "tap_ntap_licons_removed_pex",
+                 "schmitt_feedback_removed", "kit_cell_renamed", "kit_cell_renamed_shifted_5nm_plus_shape",
+                 "kit_inv_1_stretched_to_4v08", "lef_pin_moved"]
+
+
+def expected_classes(t) -> list[str]:
+    """Every damage class a run on template t must report (the summary flags a missing one)."""
+    return [c[0] for c in CASES if c[1] != "drc_hd" or t.height == KIT_ROW_UM] + OTHER_CLASSES
+
+
 def run(t, build, log=print) -> dict:
     build = Path(build)
     res = {}

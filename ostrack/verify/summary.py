@@ -117,15 +117,18 @@ def main() -> int:
         d, p = _damage(templates.load(tn), build)
         dmg[tn] = d
         probs += p
-    classes = list(dict.fromkeys(k for tn in tnames for k in dmg[tn]))
+    from .damage import expected_classes
+    want = {tn: set(expected_classes(templates.load(tn))) for tn in tnames}
+    classes = sorted(set(k for tn in tnames for k in list(dmg[tn]) + list(want[tn])),
+                     key=lambda k: (k.startswith("liberty"), k))
     out.append(f"damage classes ({len(classes)}), caught by the check named:" + "".join(f"{tn:>12}" for tn in tnames))
     for k in classes:
-        check = next(dmg[tn][k][1] for tn in tnames if k in dmg[tn])
+        check = next((dmg[tn][k][1] for tn in tnames if k in dmg[tn]), "")
         marks = ""
         for tn in tnames:
             if k not in dmg[tn]:
-                # the hd-row context (and its damage) exists on t272 only
-                mark = "n/a" if "hd_row" in k and templates.load(tn).height != 2.72 else "DID NOT RUN"
+                # a class this template does not have (the hd row exists on t272 only) is n/a
+                mark = "DID NOT RUN" if k in want[tn] or k.startswith("liberty") else "n/a"
                 rc |= 0 if mark == "n/a" else 1
             else:
                 mark = "caught" if dmg[tn][k][0] else "NOT CAUGHT"
