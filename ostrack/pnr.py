@@ -245,6 +245,7 @@ SUPPLIES = (Supply("VDD", "power", ("^VPWR$", "^VPB$")),
 SECOND_SUPPLY = Supply("VDDL", "power", ("^VDDL$",))
 VDDL_M3_WIDTH = 0.48     # met3 strap over the shifter's met2 VDDL strap (via3 needs >= 0.38)
 VDDL_M4_WIDTH = 1.6
+VDDL_M4_CLEAR = 1.0   # um from a VDDL met4 strap to the VDD/VSS met4 straps (see vddl_tcl)
 VIA2 = "M2M3_PR_R"       # kit via: met2 0.37 x 0.28, i.e. 0.02 um beyond a 0.24 um strap
 VIA3 = "M3M4_PR"
 
@@ -379,7 +380,9 @@ source {plat / 'pdn.tcl'}
 pdngen -ripup
 set core [$block getCoreArea]
 set half [expr {{round({VDDL_M4_WIDTH} * $dbu / 2)}}]
-set clear [expr {{round(0.5 * $dbu)}}]
+# clearance to the VDD/VSS met4 straps: pdngen silently drops a stripe closer than ~0.6 um
+# to them (seen: 0.55 um dropped, 0.64 um kept, t272), so keep a safe 1 um
+set clear [expr {{round({VDDL_M4_CLEAR} * $dbu)}}]
 set step [expr {{round({t.site_width} * $dbu)}}]
 set m4x {{}}
 foreach inst $shifters {{
@@ -411,6 +414,18 @@ foreach inst $shifters {{
 # pdngen: the same core grid plus the per-shifter met4 straps. No trimming: a met4 strap
 # that only reaches met5 (its via3 below comes next) would count as floating and go.
 pdngen -skip_trim
+# every shifter must have its VDDL met4 strap (pdngen does not say when it drops one)
+set got {{}}
+foreach sw [[$block findNet VDDL] getSWires] {{
+  foreach w [$sw getWires] {{
+    if {{![$w isVia] && [[$w getTechLayer] getName] eq "met4"}} {{ lappend got [expr {{([$w xMin] + [$w xMax]) / 2}}] }}
+  }}
+}}
+foreach inst $shifters xc $m4x {{
+  set found 0
+  foreach g $got {{ if {{abs($g - $xc) <= 5}} {{ set found 1 }} }}
+  if {{!$found}} {{ utl::error FLW 9003 "ostrack: pdngen made no VDDL met4 strap at x [ls_um $xc] over [$inst getName]" }}
+}}
 # no VDD/VSS rail via stack (met1 -> met4, with met2/met3 pads) inside a shifter: its
 # met2 crosses the VPWR rail (A, VDDL and internal nets; LEF pins/OBS), which pdngen does
 # not check for CORE cells. Their rails are the row's followpins, connected elsewhere.
@@ -620,7 +635,7 @@ def design(t, build: Path, plat: Path) -> Path:
         "foreach i [get_cells u_*] { set_dont_touch $i }\n"
         "# and the nets into the level shifters: driven by a kept buffer, loaded by the shifter\n"
         "# (and an output port) only. lsdcvs_1's Liberty is at VDDL 0.9 V (its max_transition\n"
-        "# on A is 5 ns), unreachable from 0.4 V logic: repair_design would stop (RSZ-0090)\n"
+        "# on A is 50 ns), unreachable from 0.4 V logic: repair_design would stop (RSZ-0090)\n"
         + "".join(f"set_dont_touch [get_nets -of_objects [get_pins {i}/A]]\n" for i in SHIFTER_INSTS) +
         "# and every net whose driver and loads are all kept instances: the resizer can change\n"
         "# nothing there, and on a slew violation it tries a buffer before a dont_touch load\n"
@@ -647,6 +662,9 @@ export CORE_MARGIN = 2
 export PRE_FLOORPLAN_TCL = {d / 'dont_touch.tcl'}
 {'export POST_DETAIL_PLACE_TCL = ' + str(plat / 'vddl.tcl') if SHIFTERS else ''}
 export ADDER_MAP_FILE :=
+# no ABC delay target: ORFS would take the SDC's period (ns here, the Liberty time unit)
+# as picoseconds; ABC maps for area and the period is checked by STA after routing
+export ABC_CLOCK_PERIOD_IN_PS :=
 export SYNTH_HIERARCHICAL = 0
 export GPL_TIMING_DRIVEN = 0
 export GPL_ROUTABILITY_DRIVEN = 0
@@ -1027,6 +1045,25 @@ def signoff(t, build: Path) -> dict:
     vddl_ok = res.get("vddl", {}).get("ok", True)
     res["pass"] = (md["total"] == 0 and kd["total"] == 0 and lv["match"] and not missing and not foreign
                    and vddl_ok)
+    # damaged copies of the routed GDS must fail the same checks (only meaningful on a clean block)
+    stale = Path(build).resolve() / t.library / "signoff" / "routed_damage.json"
+    stale.unlink(missing_ok=True)
+    t1 = time.time()
+    if res["pass"]:
+        dmg = routed_damage(t, build, pwr)
+        res["routed_damage_control"] = ctl = dmg.pop(CONTROL)
+        if ctl["caught"]:      # the copy path itself breaks the layout: no damage result counts
+            log(f"[pnr] {t.name}: the undamaged copy fails sign-off ({', '.join(ctl['by'])}): routed damage invalid")
+            for v in dmg.values():
+                v.update(caught=False, invalid="the undamaged control copy fails too")
+    else:
+        dmg = {c: {"caught": False, "skipped": True, "what": "not run: the block itself did not sign off"}
+               for c in ROUTED_DAMAGE}
+    res["routed_damage"] = dmg
+    res["routed_damage_ok"] = all(v["caught"] for v in dmg.values())
+    res["routed_damage_s"] = round(time.time() - t1, 1)
+    log(f"[pnr] {t.name}: routed damage {'all caught' if res['routed_damage_ok'] else 'NOT all caught'} "
+        f"-> {write_routed_damage(t, build, dmg)}")
     # column for reports/signoff.csv
     col = {}
     for n, k in names.items():
@@ -1052,6 +1089,147 @@ def signoff(t, build: Path) -> dict:
     so.mkdir(parents=True, exist_ok=True)
     (so / "col_routed.json").write_text(json.dumps(col, indent=1, sort_keys=True))
     return res
+
+
+# ----------------------------------------------------------------------------- routed damage
+# After a block signs off, damaged copies of its merged GDS must fail the same sign-off (DRC or
+# LVS): otherwise a clean routed result would prove nothing. Result per class in
+# build/<lib>/signoff/routed_damage.json as {"<class>": {"caught": bool, ...}}.
+ROUTED_DAMAGE = ("via1_removed", "met1_short")
+CONTROL = "control_unchanged"
+
+
+def _def_nets(def_text: str) -> dict:
+    """{net: {"use", "pins", "segs": [(layer, x0, y0, x1, y1)], "vias": [(via, x, y)]}} from
+    the NETS section of a DEF (routed centre lines, DEF units)."""
+    sec = def_text[def_text.index("\nNETS "):def_text.index("\nEND NETS")]
+    out = {}
+    for blk in re.split(r"\n\s*- ", sec)[1:]:
+        name = blk.split()[0]
+        head = blk.split("+ ROUTED")[0]
+        use = re.search(r"\+ USE (\w+)", blk)
+        segs, vias = [], []
+        for lay, x, y, x2, y2 in re.findall(
+                r"(met\d|li1) \( (-?\d+) (-?\d+)(?: -?\d+)? \) \( (-?\d+|\*) (-?\d+|\*)(?: -?\d+)? \)", blk):
+            x, y = int(x), int(y)
+            x2, y2 = (x if x2 == "*" else int(x2)), (y if y2 == "*" else int(y2))
+            segs.append((lay, min(x, x2), min(y, y2), max(x, x2), max(y, y2)))
+        for lay, x, y, via in re.findall(r"(met\d|li1) \( (-?\d+) (-?\d+) \) ([A-Za-z]\w*)", blk):
+            if via not in ("RECT", "MASK", "VIRTUAL", "NEW"):
+                vias.append((via, int(x), int(y)))
+        out[name] = {"use": use.group(1) if use else "SIGNAL",
+                     "pins": len(re.findall(r"\(\s*\S+\s+\S+\s*\)", head)), "segs": segs, "vias": vias}
+    return out
+
+
+def damage_via1(ly, top, nets: dict, dbu_def: int) -> dict:
+    """Remove the via1 cut of one M1M2 via of a two-pin signal net (a routed tree: the via
+    is the net's only path, so the net splits in two). Returns what was done."""
+    import klayout.db as db
+    li = ly.find_layer(*CUTS["via"])
+    scale = 1.0 / (dbu_def * ly.dbu)      # DEF units -> GDS database units
+    for name in sorted(nets):
+        n = nets[name]
+        if n["use"] != "SIGNAL" or n["pins"] != 2:
+            continue
+        for via, x, y in n["vias"]:
+            if "M1M2" not in via:
+                continue
+            pt = db.Point(round(x * scale), round(y * scale))
+            for inst in list(top.each_inst()):
+                if inst.cell.name.endswith(via) and inst.cplx_trans.disp == db.Vector(pt.x, pt.y):
+                    inst.flatten()
+                    cut = [sh for sh in top.shapes(li).each_touching(db.Box(pt, pt).enlarged(1, 1))]
+                    if len(cut) != 1:
+                        raise SystemExit(f"[pnr] routed damage: via {via} of net {name} at {pt} has "
+                                         f"{len(cut)} via1 cuts, expected 1")
+                    top.shapes(li).erase(cut[0])
+                    return {"what": f"via1 cut of {via} on two-pin net {name} removed at "
+                                    f"({pt.x * ly.dbu:.3f}, {pt.y * ly.dbu:.3f}) um", "net": name}
+    raise SystemExit("[pnr] routed damage: no two-pin signal net with a via1 (M1M2) in the DEF")
+
+
+def damage_met1_short(ly, top, nets: dict, dbu_def: int) -> dict:
+    """Add a met1 bar between the two closest met1 route segments of different signal nets
+    whose projections overlap (a short that a wrong router or a stray shape would make)."""
+    import klayout.db as db
+    w = round(tech.rule("m1.1") * dbu_def)        # minimum met1 width, DEF units
+    h = w // 2
+    boxes = [(name, (x0 - h, y0 - h, x1 + h, y1 + h)) for name, n in nets.items() if n["use"] == "SIGNAL"
+             for lay, x0, y0, x1, y1 in n["segs"] if lay == "met1"]
+    best = None
+    for i, (na, a) in enumerate(boxes):
+        for nb, b in boxes[i + 1:]:
+            if na == nb:
+                continue
+            for ax, bx in ((0, 1), (1, 0)):        # gap along y (x overlap), then along x
+                lo, hi = max(a[ax], b[ax]), min(a[ax + 2], b[ax + 2])
+                gap = max(a[bx], b[bx]) - min(a[bx + 2], b[bx + 2])
+                if hi - lo >= w and gap > 0 and (best is None or gap < best[0]):
+                    mid = (lo + hi) // 2
+                    g0, g1 = min(a[bx + 2], b[bx + 2]), max(a[bx], b[bx])
+                    bar = (mid - h, g0, mid + h, g1) if ax == 0 else (g0, mid - h, g1, mid + h)
+                    best = (gap, na, nb, bar)
+    if best is None:
+        raise SystemExit("[pnr] routed damage: no two met1 route segments of different nets face each other")
+    gap, na, nb, bar = best
+    scale = 1.0 / (dbu_def * ly.dbu)
+    # the bar spans the gap and reaches half a width into both wires (whatever their end
+    # extension), i.e. it certainly touches both
+    vertical = bar[2] - bar[0] == w
+    ext = (0, h) if vertical else (h, 0)
+    box = db.Box(*(round(v * scale) for v in (bar[0] - ext[0], bar[1] - ext[1], bar[2] + ext[0], bar[3] + ext[1])))
+    top.shapes(ly.layer(*tech.LAYERS["met1"])).insert(box)
+    return {"what": f"met1 bar {box.width() * ly.dbu:.3f} x {box.height() * ly.dbu:.3f} um at "
+                    f"({box.left * ly.dbu:.3f}, {box.bottom * ly.dbu:.3f}) between nets {na} and {nb} "
+                    f"(gap {gap / dbu_def:.3f} um)", "nets": [na, nb]}
+
+
+def routed_damage(t, build: Path, pwr: Path) -> dict:
+    """Each ROUTED_DAMAGE class on a copy of 6_final.gds, then Magic drc(full), KLayout and
+    LVS as for the block: {class: {"caught": bool, "by": [...], ...}}."""
+    import klayout.db as db
+    from .verify import kdrc, magic
+    r = results(t, build)
+    plat = work(t, build) / "platform"
+    def_text = (r / "6_final.def").read_text()
+    dbu_def = int(re.search(r"^UNITS DISTANCE MICRONS (\d+)", def_text, re.M).group(1))
+    nets = _def_nets(def_text)
+    out = {}
+    # CONTROL: the same read/write path with no damage must pass, or "caught" means nothing
+    for cls in (CONTROL,) + ROUTED_DAMAGE:
+        t1 = time.time()
+        wd = work(t, build) / "signoff" / "damage" / cls
+        wd.mkdir(parents=True, exist_ok=True)
+        ly = db.Layout()
+        ly.read(str(r / "6_final.gds"))
+        top = ly.cell(TOP)
+        info = ({"what": "unchanged copy (read and written as the damaged ones)"} if cls == CONTROL else
+                (damage_via1 if cls == "via1_removed" else damage_met1_short)(ly, top, nets, dbu_def))
+        gds = wd / f"{TOP}_{cls}.gds"
+        ly.write(str(gds))
+        bb = top.dbbox()
+        md = magic.drc(gds, TOP, wd / "magic", bbox_um=(bb.left, bb.bottom, bb.right, bb.top))
+        kd = kdrc.drc(gds, TOP, wd / "klayout", threads=cores())
+        ext = magic.extract_lvs(gds, TOP, wd / "ext")
+        lv = netgen_block(ext, [plat / "cdl" / f"{t.library}.cdl"], pwr, wd)
+        by = [k for k, hit in (("magic_drc", md["total"] > 0), ("klayout_drc", kd["total"] > 0),
+                               ("lvs", not lv["match"])) if hit]
+        out[cls] = dict(info, caught=bool(by), by=by, magic_drc=md["total"], klayout_drc=kd["total"],
+                        lvs=lv["result"], seconds=round(time.time() - t1, 1))
+        verdict = (("FAILS: the copy path breaks the layout" if by else "passes, as it must") if cls == CONTROL
+                   else ("caught by " + ", ".join(by) if by else "NOT CAUGHT"))
+        log(f"[pnr] {t.name}: routed damage {cls}: {info['what']}: {verdict} (Magic {md['total']}, KLayout "
+            f"{kd['total']}, LVS {lv['result']}; {time.time() - t1:.0f} s)")
+    return out
+
+
+def write_routed_damage(t, build: Path, dmg: dict) -> Path:
+    so = Path(build).resolve() / t.library / "signoff"
+    so.mkdir(parents=True, exist_ok=True)
+    p = so / "routed_damage.json"
+    p.write_text(json.dumps(dmg, indent=1, sort_keys=True))
+    return p
 
 
 def image(t, build: Path, png: Path, size: int = 480) -> Path:
@@ -1097,7 +1275,7 @@ hand-written schematics renamed).
   `libs/<lib>/lib/` when it exists, else provisional (ostrack.char on the schematics, VDDL a
   second primary_power pg pin, A at the VDDL level, `is_level_shifter`). They are dont_use
   for synthesis and resizing, and the nets into them are dont_touch: lsdcvs_1's A has
-  max_transition 5 ns (0.9 V grid), which 0.4 V logic cannot meet, so `repair_design`
+  max_transition 50 ns (0.9 V grid), which 0.4 V logic cannot meet, so `repair_design`
   would stop (RSZ-0090).
 - **VDDL** is a supply net of its own with a block pin on met5. It reaches every shifter's
   full-width met2 VDDL strap through the PDN, never through a met1 rail: met5 VDDL strap
@@ -1152,7 +1330,7 @@ def report(build: Path, out: Path, tnames: list) -> None:
         L += [f"## {t.library}", "",
               f"![{t.library} routed](pnr_{t.name}.png)", "",
               "| item | value |", "|---|---|",
-              f"| result | **{'PASS' if r['pass'] else 'FAIL'}** |",
+              f"| result | **{'PASS' if r['pass'] and r.get('routed_damage_ok') else 'FAIL'}** |",
               f"| die / core area | {fmt(m['die_area_um2'])} / {fmt(m['core_area_um2'])} um2 |",
               f"| cell area without fill (after placement) | {fmt(m.get('placed_area_um2'))} um2 |",
               f"| utilisation (after placement / after route, incl. repair buffers) | "
@@ -1164,15 +1342,29 @@ def report(build: Path, out: Path, tnames: list) -> None:
               f"| KLayout feol/beol/offgrid | {r['klayout_drc']['total']} |",
               f"| netgen LVS | {r['lvs']['result']} |",
               f"| DRT pin-access warnings | {len(r['route_warnings'])} |",
+              f"| damaged copies of the routed GDS caught (`build/{t.library}/signoff/routed_damage.json`) | "
+              + ("; ".join(f"{k}: {'caught by ' + ', '.join(v['by']) if v['caught'] else '**NOT caught**'}"
+                           for k, v in sorted(r.get('routed_damage', {}).items())) or "not run") + " |",
               f"| VDDL to every shifter strap (via2 under VDDL met3), none on met1 | "
               f"{'yes' if vd.get('ok') else 'NO'} |",
-              f"| runtime (flow + sign-off) | {r.get('flow_s', 0):.0f} s + {r['signoff_s']:.0f} s on {r.get('cores')} cores |",
+              f"| runtime (flow + sign-off + routed damage) | {r.get('flow_s', 0):.0f} s + {r['signoff_s']:.0f} s + "
+              f"{r.get('routed_damage_s', 0):.0f} s on {r.get('cores')} cores |",
               f"| Liberty | " + ", ".join(f"`{Path(x).name}`" for x in libs) + " |", ""]
         for i, v in sorted(vd.get("instances", {}).items()):
             L.append(f"- VDDL `{i}` ({v['master']}, {v['orient']}): strap "
                      f"({v['strap_um'][0]:.2f}, {v['strap_um'][1]:.2f})-({v['strap_um'][2]:.2f}, {v['strap_um'][3]:.2f}), "
                      f"{v['via2']} via2 on it, {v['via2_under_met3']} under a VDDL met3 strap")
         if vd:
+            L.append("")
+        ctl = r.get("routed_damage_control")
+        if ctl:
+            L.append(f"- routed damage control: {ctl['what']}: " + (
+                "passes (as it must)" if not ctl["caught"] else f"**fails** ({', '.join(ctl['by'])})"))
+        for k, v in sorted(r.get("routed_damage", {}).items()):
+            L.append(f"- routed damage `{k}`: {v['what']}: " + (
+                f"caught by {', '.join(v['by'])} (Magic {v['magic_drc']}, KLayout {v['klayout_drc']}, "
+                f"LVS {v['lvs']})" if v["caught"] else "**not caught**"))
+        if r.get("routed_damage"):
             L.append("")
         L += ["| cell | count |", "|---|---|"]
         for c, n in sorted(r["cells"].items()):
@@ -1278,11 +1470,13 @@ def main(argv=None) -> int:
             image(t, build, Path(a.reports) / f"pnr_{t.name}.png")
         except Exception as e:  # the picture is a convenience, not a check
             log(f"[pnr] {t.name}: no image ({e})")
-        verdict = "PASS" if res["pass"] else "FAIL"
-        log(f"[pnr] {t.name}: {verdict} (Magic {res['magic_drc']['total']}, KLayout "
+        ok = res["pass"] and res["routed_damage_ok"]
+        log(f"[pnr] {t.name}: {'PASS' if ok else 'FAIL'} (Magic {res['magic_drc']['total']}, KLayout "
             f"{res['klayout_drc']['total']}, LVS {res['lvs']['result']}, missing "
-            f"{res['missing_cells'] or 'none'}) in {res['total_s']:.0f} s")
-        rc |= 0 if res["pass"] else 1
+            f"{res['missing_cells'] or 'none'}, routed damage "
+            + ", ".join(f"{k} {'caught' if v['caught'] else 'NOT caught'}" for k, v in res["routed_damage"].items())
+            + f") in {res['total_s']:.0f} s")
+        rc |= 0 if ok else 1
     return rc
 
 
