@@ -1,4 +1,10 @@
-"""Level-shifter benches: ls-bench (delay / energy / static power), minvddl, mc.
+"""Level-shifter benches: ls-bench (delay / energy / static power), minvddl, mc, dcvs-limit.
+
+Netlist sources: `schematic` (schematics/, plus the paper mapping and the kit's lsbuf_lh) and
+each template, whose lssa_1 / lsdcvs_1 are the Magic PEX (R and C) in the canonical form the
+Liberty is made from. CSVs: reports/ls/ (schematic), reports/ls/pex_<t>/ (extracted); the
+report's headline uses the extracted figures. ls-bench exits non-zero unless the extracted
+lssa_1 passes at the paper's three corners on every template benched.
 
 The device under test is an input: a netlist file, a subckt name and (optionally) its port
 order. Without an explicit port list the `.subckt` header is parsed, so a Magic-extracted
@@ -61,6 +67,7 @@ ROLES = ("A", "VDDL", "VGND", "VNB", "VPB", "VPWR", "X")
 ALIASES = {"LOWLVPWR": "VDDL", "VPWRIN": "VDDL", "VDDH": "VPWR", "VSS": "VGND"}
 KIT_CELL = "sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_tap_1"
 REPORTS = Path("reports")
+SCHEMATIC = "schematic"   # source of the hand-written netlists; a template name means its PEX
 LSDIR = REPORTS / "ls"
 
 # paper figures (Lanuzza et al., 0.4 V -> 1.8 V, 180 nm, measured / MC post-layout)
@@ -80,6 +87,7 @@ class Dut:
     subckt: str
     ports: list[str] = field(default_factory=list)   # roles, in the subckt's port order
     text: str = ""
+    source: str = "schematic"     # SCHEMATIC or the template whose extracted netlist this is
 
     def instance(self, inst: str, nets: dict[str, str]) -> str:
         return f"X{inst} " + " ".join(nets[p] for p in self.ports) + f" {self.subckt}"
@@ -117,7 +125,7 @@ def _subckts(path: Path) -> dict[str, tuple[list[str], list[str]]]:
 
 
 def load_dut(path: str | Path, subckt: str, ports: list[str] | None = None,
-             label: str | None = None) -> Dut:
+             label: str | None = None, source: str = "schematic") -> Dut:
     """Read `subckt` (and any subckts it instantiates from the same file) out of `path`."""
     path = Path(os.path.expandvars(str(path)))
     subs = _subckts(path)
@@ -149,7 +157,7 @@ def load_dut(path: str | Path, subckt: str, ports: list[str] | None = None,
     for r in ("A", "VDDL", "VGND", "VPWR", "X"):
         if r not in roles:
             raise SystemExit(f"{subckt}: no port for {r}")
-    return Dut(label or subckt, path, subckt, roles, text)
+    return Dut(label or subckt, path, subckt, roles, text, source)
 
 
 def kit_netlist() -> Path:
@@ -309,8 +317,8 @@ def _job(args):
         r = evaluate(_clean(v), vddl)
     except spice.SpiceError as e:
         r = dict(pass_=False, error=str(e).splitlines()[0])
-    r.update(dut=dut.label, corner=corner, temp=temp, vddl=vddl, maxstep_ns=maxstep * 1e9,
-             runtime_s=round(time.time() - t0, 1))
+    r.update(dut=dut.label, source=dut.source, corner=corner, temp=temp, vddl=vddl,
+             maxstep_ns=maxstep * 1e9, runtime_s=round(time.time() - t0, 1), netlist=dut.path.name)
     return r
 
 
@@ -327,24 +335,33 @@ def _cname(corner: str, temp: float) -> str:
     return f"{corner}@{temp:g}"
 
 
+def _tag(dut: Dut) -> str:
+    return dut.label if dut.source == SCHEMATIC else f"{dut.label}[{dut.source}]"
+
+
 def run_bench(cases, vddl=0.4, jobs=2, workroot="build/ls", maxstep=MAXSTEP, static=True,
               quiet=False):
-    """cases: list of (Dut, model section, temperature). Rows come back in the order of cases."""
-    items = [(d, c, t, vddl, maxstep, static,
-              str(Path(workroot) / f"bench_{d.label}_{_cname(c, t)}_{vddl:g}_{maxstep * 1e9:g}ns"))
-             for d, c, t in cases]
-    order = {(d.label, c, t): i for i, (d, c, t) in enumerate(cases)}
+    """cases: (Dut, model section, temperature) or (Dut, section, temperature, VDDL, max
+    step); the last two default to vddl / maxstep. Rows come back in the order of cases."""
+    full = [tuple(c) + (vddl, maxstep)[len(c) - 3:] for c in cases]
+    items = [(d, c, t, v, ms, static,
+              str(Path(workroot) / d.source / f"bench_{d.label}_{_cname(c, t)}_{v:g}_{ms * 1e9:g}ns"))
+             for d, c, t, v, ms in full]
+    order = {(d.source, d.label, c, t, v, ms * 1e9): i for i, (d, c, t, v, ms) in enumerate(full)}
     out = []
+    t0 = time.time()
     for r in _pool_map(_job, items, jobs):
         if not quiet:
-            tag = f"{r['dut']:>14} {_cname(r['corner'], r['temp']):>7} VDDL={r['vddl']:.3f}"
+            tag = (f"[{len(out) + 1}/{len(items)}] {r['dut']:>10} {r['source']:>9} "
+                   f"{_cname(r['corner'], r['temp']):>7} VDDL={r['vddl']:.3f}")
             if "error" in r:
                 log(f"{tag} ERROR {r['error']}")
             else:
                 log(f"{tag} {'PASS' if r['pass_'] else 'FAIL'} td={r['td_ns']:.2f} ns "
-                    f"E={r.get('e_fJ', math.nan):.1f} fJ ({r['runtime_s']} s)")
+                    f"E={r.get('e_fJ', math.nan):.1f} fJ ({r['runtime_s']} s; {time.time() - t0:.0f} s in)")
         out.append(r)
-    return sorted(out, key=lambda r: order[(r["dut"], r["corner"], r["temp"])])
+    return sorted(out, key=lambda r: order[(r["source"], r["dut"], r["corner"], r["temp"],
+                                            r["vddl"], r["maxstep_ns"])])
 
 
 # ----------------------------------------------------------------------------- minvddl
@@ -357,7 +374,7 @@ def _minvddl_job(args):
     t0 = time.time()
     def ok(v):
         return _job((dut, corner, temp, v, MAXSTEP, False, workdir))["pass_"]
-    base = dict(dut=dut.label, corner=corner, temp=temp)
+    base = dict(dut=dut.label, source=dut.source, corner=corner, temp=temp, res_V=res)
     if not ok(hi):
         return dict(base, minvddl=math.nan, sims=1, note=f"fails at {hi} V",
                     runtime_s=round(time.time() - t0, 1))
@@ -374,15 +391,17 @@ def _minvddl_job(args):
 
 
 def run_minvddl(cases, lo=MINV_LO, hi=MINV_HI, res=MINV_RES, jobs=2, workroot="build/ls"):
-    items = [(d, c, t, lo, hi, res, str(Path(workroot) / f"minvddl_{d.label}_{_cname(c, t)}"))
+    items = [(d, c, t, lo, hi, res, str(Path(workroot) / d.source / f"minvddl_{d.label}_{_cname(c, t)}"))
              for d, c, t in cases]
-    order = {(d.label, c, t): i for i, (d, c, t) in enumerate(cases)}
+    order = {(d.source, d.label, c, t): i for i, (d, c, t) in enumerate(cases)}
     out = []
+    t0 = time.time()
     for r in _pool_map(_minvddl_job, items, jobs):
-        log(f"minvddl {r['dut']:>14} {_cname(r['corner'], r['temp']):>7}: {r['minvddl']:.3f} V "
-            f"({r['sims']} sims, {r['runtime_s']} s)")
         out.append(r)
-    return sorted(out, key=lambda r: order[(r["dut"], r["corner"], r["temp"])])
+        log(f"[{len(out)}/{len(items)}] minvddl {r['dut']:>10} {r['source']:>9} "
+            f"{_cname(r['corner'], r['temp']):>7}: {r['minvddl']:.3f} V ({r['sims']} sims, "
+            f"{r['runtime_s']} s; {time.time() - t0:.0f} s in)")
+    return sorted(out, key=lambda r: order[(r["source"], r["dut"], r["corner"], r["temp"])])
 
 
 # ----------------------------------------------------------------------------- Monte Carlo
@@ -429,42 +448,71 @@ def _mc_job(args):
               and v[f"vxh{i}"] >= PASS_HI * VDDH and v[f"vxl{i}"] <= PASS_LO * VDDH)
         eh = -VDDH * v[f"qh{i}"] / 2 * 1e15 if v.get(f"qh{i}") is not None else math.nan
         el = -vddl * v[f"ql{i}"] / 2 * 1e15 if v.get(f"ql{i}") is not None else math.nan
-        rows.append(dict(dut=dut.label, vddl=vddl, seed=seed, copy=i, pass_=bool(ok),
+        rows.append(dict(dut=dut.label, source=dut.source, vddl=vddl, seed=seed, copy=i, pass_=bool(ok),
                          tdr_ns=tr * 1e9 if tr else math.nan, tdf_ns=tf * 1e9 if tf else math.nan,
                          td_ns=(tr + tf) / 2 * 1e9 if (tr and tf) else math.nan,
                          eh_fJ=eh, el_fJ=el, e_fJ=eh + el))
     return rows, time.time() - t0
 
 
-def run_mc(dut: Dut, vddl: float, runs=1000, batch=50, jobs=2, workroot="build/ls", seed0=1):
-    nb = math.ceil(runs / batch)
-    items = [(dut, vddl, min(batch, runs - k * batch), seed0 + k,
-              str(Path(workroot) / f"mc_{dut.label}_{vddl:g}_{k}")) for k in range(nb)]
-    rows = []
-    done = 0
+def run_mc_many(sets, runs=1000, jobs=2, workroot="build/ls", seed0=1):
+    """sets: [(Dut, VDDL, copies per netlist)]. All batches of all sets share one pool.
+    Returns {(source, VDDL): (rows, wall s, CPU s)}; progress with an ETA per batch."""
+    items = []
+    for dut, vddl, batch in sets:
+        nb = math.ceil(runs / batch)
+        items += [(dut, vddl, min(batch, runs - k * batch), seed0 + k,
+                   str(Path(workroot) / dut.source / f"mc_{dut.label}_{vddl:g}_{k}")) for k in range(nb)]
+    res: dict = {(d.source, v): ([], 0.0, 0.0) for d, v, _ in sets}
+    t0, done, runs_done, total = time.time(), 0, 0, sum(it[2] for it in items)
     for rr, dt in _pool_map(_mc_job, items, jobs):
+        key = (rr[0]["source"], rr[0]["vddl"])
+        rows, _, cpu = res[key]
         rows += rr
+        res[key] = (rows, time.time() - t0, cpu + dt)
         done += 1
-        log(f"mc {dut.label} VDDL={vddl}: batch {done}/{nb} ({len(rr)} copies, {dt:.0f} s)")
-    return rows
+        runs_done += len(rr)
+        el = time.time() - t0
+        log(f"mc [{done}/{len(items)}] {rr[0]['dut']}[{key[0]}] VDDL={key[1]}: {len(rr)} copies in "
+            f"{dt:.0f} s ({dt / len(rr):.2f} s/run); {runs_done}/{total} runs, {el:.0f} s in, "
+            f"~{el / runs_done * (total - runs_done):.0f} s to go")
+    return res
+
+
+def run_mc(dut: Dut, vddl: float, runs=1000, batch=50, jobs=2, workroot="build/ls", seed0=1):
+    return run_mc_many([(dut, vddl, batch)], runs, jobs, workroot, seed0)[(dut.source, vddl)][0]
+
+
+def mc_check_many(sets, n=10, seed=999, workroot="build/ls", jobs=2) -> list:
+    """Per (Dut, VDDL): the same n copies (same seed) at MC_OPTIONS and at the full-accuracy
+    OPTIONS; worst per-copy relative change of delay and energy, the justification for
+    MC_OPTIONS (checked on every MC run, on each netlist source)."""
+    items = [(dut, vddl, n, seed, str(Path(workroot) / dut.source / f"mccheck_{dut.label}_{vddl:g}_{k}"), o)
+             for dut, vddl in sets for k, o in enumerate((MC_OPTIONS, OPTIONS))]
+    got: dict = {}
+    for rows, dt in _pool_map(_mc_job_check, items, jobs):
+        got[rows[0]] = rows[1]
+        log(f"mc check [{len(got)}/{len(items)}] {rows[0][0]} VDDL={rows[0][1]} "
+            f"{'reltol 1e-6' if rows[0][2] else 'MC options'} ({dt:.0f} s)")
+    out = []
+    for dut, vddl in sets:
+        a, b = got[(dut.source, vddl, 0)], got[(dut.source, vddl, 1)]
+        def worst(key):
+            ds = [abs(x[key] / y[key] - 1) for x, y in zip(a, b)
+                  if x["pass_"] and y["pass_"] and y[key] and not math.isnan(x[key] + y[key])]
+            return max(ds) if ds else math.nan
+        out.append(dict(dut=dut.label, source=dut.source, vddl=vddl, copies=n, td_max_rel=worst("td_ns"),
+                        e_max_rel=worst("e_fJ"), pass_same=sum(x["pass_"] == y["pass_"] for x, y in zip(a, b))))
+    return out
+
+
+def _mc_job_check(args):
+    rows, dt = _mc_job(args)
+    return ((args[0].source, args[1], int(args[5] == OPTIONS)), rows), dt
 
 
 def mc_check(dut: Dut, vddl: float, n=10, seed=999, workroot="build/ls", jobs=2) -> dict:
-    """Same n copies (same seed) at MC_OPTIONS and at the full-accuracy OPTIONS: worst per-copy
-    relative change of delay and energy, the justification for MC_OPTIONS."""
-    items = [(dut, vddl, n, seed, str(Path(workroot) / f"mccheck_{dut.label}_{vddl:g}_{k}"), o)
-             for k, o in enumerate((MC_OPTIONS, OPTIONS))]
-    res = {}
-    with mp.get_context("fork").Pool(min(2, max(1, jobs))) as pool:
-        for k, (rows, dt) in enumerate(pool.map(_mc_job, items)):
-            res[k] = rows
-    a, b = res[0], res[1]
-    def worst(key):
-        ds = [abs(x[key] / y[key] - 1) for x, y in zip(a, b)
-              if x["pass_"] and y["pass_"] and y[key] and not math.isnan(x[key] + y[key])]
-        return max(ds) if ds else math.nan
-    return dict(dut=dut.label, vddl=vddl, copies=n, td_max_rel=worst("td_ns"),
-                e_max_rel=worst("e_fJ"), pass_same=sum(x["pass_"] == y["pass_"] for x, y in zip(a, b)))
+    return mc_check_many([(dut, vddl)], n, seed, workroot, jobs)[0]
 
 
 def mc_stats(rows) -> dict:
@@ -483,7 +531,7 @@ def mc_stats(rows) -> dict:
     return st
 
 
-def histogram_png(rows_by_vddl: dict, path: Path) -> None:
+def histogram_png(rows_by_vddl: dict, path: Path, what: str = "") -> None:
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
@@ -506,7 +554,7 @@ def histogram_png(rows_by_vddl: dict, path: Path) -> None:
     for a in ax:
         a.set_ylabel("runs"); a.legend(fontsize=7)
     name = next(iter(rows_by_vddl.values()))[0]["dut"] if rows_by_vddl else ""
-    fig.suptitle(f"{name} Monte Carlo (tt_mm, 27 C)", fontsize=9)
+    fig.suptitle(f"{name} {what} Monte Carlo (tt_mm, 27 C)".replace("  ", " "), fontsize=9)
     fig.tight_layout()
     fig.savefig(path)
     plt.close(fig)
@@ -546,24 +594,150 @@ def _is_true(x) -> bool:
     return str(x) == "True"
 
 
+# ----------------------------------------------------------------------------- dcvs-limit
+# Why no plain DCVS of sane area converts 0.4 V at the slow-n -25 C corner: (1) the currents
+# in the contention, per device, by .op; (2) a transient sweep of a DCVS whose pull-downs
+# grow (ideal complementary inputs, so the input inverter is not the limit) against the
+# weakest practical pull-ups, on the ls-bench deck and pass rule.
+DCVS_CORNERS = (("tt", 27.0), ("fs", -25.0))
+DCVS_VGS_N, DCVS_VDS_N = 0.4, 0.9          # pull-down: VDDL on the gate, its node half way
+DCVS_VSG_P, DCVS_VSD_P = 1.8, 0.5          # pull-up: fully on (the other node low)
+DCVS_NFET = "sky130_fd_pr__nfet_01v8_lvt"
+DCVS_NL = (0.15, 0.35, 0.6, 0.8, 1.0, 2.0)   # lvt pull-down L, um, at W 1 um
+DCVS_PUPS = (("sky130_fd_pr__pfet_01v8_hvt", 0.42, 20.0), ("sky130_fd_pr__pfet_01v8_hvt", 0.42, 4.0),
+             ("sky130_fd_pr__pfet_g5v0d10v5", 0.42, 8.0))
+DCVS_FINGER = 4.0                           # um per pull-down finger in the sweep
+DCVS_W = (4, 8, 16, 32, 64, 96, 128, 160, 200, 256)   # pull-down W per side, um
+DCVS_L = 1.0                                # near the lvt current-per-area optimum (table 1)
+DCVS_PUP = DCVS_PUPS[0]                     # weakest practical pull-up (hvt, L 20)
+# output inverter as lsdcvs_1's (hvt 0.84/0.15, nfet 0.42/0.15)
+DCVS_OUT = (("sky130_fd_pr__pfet_01v8_hvt", 0.84, 0.15), ("sky130_fd_pr__nfet_01v8", 0.42, 0.15))
+
+
+def dcvs_dev_deck(corner: str, temp: float) -> str:
+    d = [f"* dcvs-limit device currents {corner} {temp:g} C", spice.lib_line(corner), f".temp {temp}",
+         OPTIONS, f"VGN gn 0 {DCVS_VGS_N}", f"VSP sp 0 {DCVS_VSG_P}"]
+    c = [".control", "set noaskquit", "op"]
+    for i, l in enumerate(DCVS_NL):
+        d += [f"VDN{i} dn{i} 0 {DCVS_VDS_N}", f"XN{i} dn{i} gn 0 0 {DCVS_NFET} w=1 l={l}"]
+        c += [f"let n{i} = abs(i(vdn{i}))", f"print n{i}"]
+    for j, (m, w, l) in enumerate(DCVS_PUPS):
+        d += [f"VDP{j} dp{j} 0 {DCVS_VSG_P - DCVS_VSD_P}", f"XP{j} dp{j} 0 sp sp {m} w={w} l={l}"]
+        c += [f"let p{j} = abs(i(vdp{j}))", f"print p{j}"]
+    return "\n".join(d + c + [".endc", ".end"]) + "\n"
+
+
+def dcvs_dut(w: float) -> Dut:
+    """A plain DCVS with pull-downs of w um per side (L DCVS_L) against DCVS_PUP pull-ups;
+    AN = VDDL - A from an ideal (behavioural) inverter."""
+    pm, pw, pl = DCVS_PUP
+    m = max(1, round(w / DCVS_FINGER))
+    fw = w / m
+    (op, opw, opl), (on, onw, onl) = DCVS_OUT
+    name = f"dcvs_w{w:g}"
+    text = (f".subckt {name} A VDDL VGND VNB VPB VPWR X\n"
+            "BAN AN VGND V=V(VDDL)-V(A)\n"
+            f"XMN1 N1 A VGND VNB {DCVS_NFET} w={fw:g} l={DCVS_L} m={m}\n"
+            f"XMN2 N2 AN VGND VNB {DCVS_NFET} w={fw:g} l={DCVS_L} m={m}\n"
+            f"XMP1 N1 N2 VPWR VPB {pm} w={pw} l={pl}\nXMP2 N2 N1 VPWR VPB {pm} w={pw} l={pl}\n"
+            f"XMP3 X N1 VPWR VPB {op} w={opw} l={opl}\nXMN3 X N1 VGND VNB {on} w={onw} l={onl}\n"
+            f".ends {name}")
+    return Dut(name, Path(f"{name}.generated"), name, ["A", "VDDL", "VGND", "VNB", "VPB", "VPWR", "X"],
+               text, "dcvs-limit")
+
+
+def dcvs_gate_area(w: float) -> float:
+    pm, pw, pl = DCVS_PUP
+    return 2 * w * DCVS_L + 2 * pw * pl + sum(x * y for _, x, y in DCVS_OUT)
+
+
+def run_dcvs_limit(out: Path, jobs: int, work: str, vddl: float = 0.4) -> None:
+    devs = []
+    for corner, temp in DCVS_CORNERS:
+        v = spice.run(dcvs_dev_deck(corner, temp), Path(work) / "dcvs-limit", name=f"dev_{corner}")
+        for i, l in enumerate(DCVS_NL):
+            devs.append(dict(device=DCVS_NFET, w_um=1.0, l_um=l, bias=f"VGS {DCVS_VGS_N} VDS {DCVS_VDS_N}",
+                             corner=corner, temp=temp, i_A=v.get(f"n{i}"),
+                             i_nA_per_um=v[f"n{i}"] * 1e9 if v.get(f"n{i}") is not None else math.nan))
+        for j, (m, w, l) in enumerate(DCVS_PUPS):
+            devs.append(dict(device=m, w_um=w, l_um=l, bias=f"VSG {DCVS_VSG_P} VSD {DCVS_VSD_P}",
+                             corner=corner, temp=temp, i_A=v.get(f"p{j}"),
+                             i_nA_per_um=v[f"p{j}"] * 1e9 / w if v.get(f"p{j}") is not None else math.nan))
+        log(f"dcvs-limit: device currents at {_cname(corner, temp)} done")
+    write_csv(devs, out / "dcvs_limit_dev.csv")
+    cases = [(dcvs_dut(w), c, t) for w in DCVS_W for c, t in DCVS_CORNERS]
+    rows = run_bench(cases, vddl, jobs, work, static=False)
+    for r in rows:
+        w = float(r["dut"][len("dcvs_w"):])
+        r.update(w_per_side_um=w, l_um=DCVS_L, gate_area_um2=round(dcvs_gate_area(w), 2))
+    write_csv(rows, out / "dcvs_limit_tran.csv")
+
+
+# ----------------------------------------------------------------------------- report
+PRIMARY = "lssa_1"
+
+
+def _src_dirs(outdir: Path) -> dict:
+    """{source: its CSV folder}: the PEX templates first (they are the headline), then the
+    schematic reference (outdir itself)."""
+    out = {p.name[4:]: p for p in sorted(outdir.glob("pex_*")) if p.is_dir()}
+    out[SCHEMATIC] = outdir
+    return out
+
+
+def _src_label(src: str) -> str:
+    return "schematic" if src == SCHEMATIC else f"{src} extracted"
+
+
+def _load(outdir: Path) -> dict:
+    data = {}
+    for src, d in _src_dirs(outdir).items():
+        data[src] = {k: read_csv(d / f"{k}.csv") for k in
+                     ("bench", "convergence", "bench_compare", "minvddl", "mc_summary", "mc_check")}
+        data[src]["dir"] = d
+    return data
+
+
+def _bench_table(rows, main_c, with_netlist=True) -> list:
+    L = ["| DUT | corner | pass | t_rise ns | t_fall ns | t_mean ns | E_H fJ | E_L fJ | E fJ | E_A fJ | "
+         "P_stat A=0 pW | P_stat A=1 pW |" + (" netlist |" if with_netlist else ""),
+         "|---|---|---|---|---|---|---|---|---|---|---|---|" + ("---|" if with_netlist else "")]
+    for r in rows:
+        lit = "" if (r["corner"], float(r["temp"])) in main_c else " *literal*"
+        L.append(f"| {r['dut']} | {_corner_label(r['corner'], r['temp'])}{lit} | "
+                 f"{'PASS' if _is_true(r['pass_']) else '**FAIL**'} | {_f(r.get('tdr_ns'), '{:.1f}')} | "
+                 f"{_f(r.get('tdf_ns'), '{:.1f}')} | {_f(r.get('td_ns'), '{:.1f}')} | "
+                 f"{_f(r.get('eh_fJ'))} | {_f(r.get('el_fJ'), '{:.2f}')} | {_f(r.get('e_fJ'))} | "
+                 f"{_f(r.get('ea_fJ'), '{:.2f}')} | {_f(r.get('ps0_pW'), '{:.3g}')} | "
+                 f"{_f(r.get('ps1_pW'), '{:.3g}')} |" + (f" {r.get('netlist', '')} |" if with_netlist else ""))
+    return L
+
+
 def write_report(outdir: Path = LSDIR, md: Path = REPORTS / "level-shifters.md") -> None:
-    bench = read_csv(outdir / "bench.csv")
-    conv = read_csv(outdir / "convergence.csv")
-    mv = read_csv(outdir / "minvddl.csv")
-    mcs = read_csv(outdir / "mc_summary.csv")
+    data = _load(outdir)
     meta = read_csv(outdir / "runtime.csv")
     main_c = {(c, float(t)) for c, t in CORNERS}
+    pex = [s for s in data if s != SCHEMATIC and data[s]["bench"]]
+    rel = lambda p: p.relative_to(md.parent) if p.is_relative_to(md.parent) else p
     L = ["# Level shifters: bench results", "",
-         "Generated by `ostrack/lsbench.py` (`make ls-bench minvddl mc`); do not edit by hand. "
-         "Circuits, sizing and the readings of the paper: `docs/level-shifters.md`. "
-         "Netlists: `schematics/` (pre-layout) unless the netlist column says otherwise.", "",
+         "Generated by `ostrack/lsbench.py` (`make ls-bench minvddl mc dcvs-limit`); do not edit by hand. "
+         "Circuits, sizing and the readings of the paper: `docs/level-shifters.md`.", "",
+         "**Netlists.** lssa_1 and lsdcvs_1 are benched on their **extracted** layouts: Magic PEX with R "
+         "and C of `ostrack_<t>__lssa_1` / `__lsdcvs_1`, in the canonical form the Liberty is made from "
+         "(`build/ostrack_<t>/ls_pex/net/`), on both templates (t272, t408). The hand-written schematics "
+         "(`schematics/`) are run as a reference. The paper-sized mapping (`lssa_paper`) has no layout "
+         "and the kit's `lpflow_lsbuf_lh_isowell_tap_1` is benched on the kit's own netlist, so those two "
+         "are schematic / kit-netlist rows by nature.", "",
          "**Conditions.** VDDH 1.8 V; 100 kHz square input from an ideal source at VDDL, 1 ns edges; "
          "load 20 minimum inverters at VDDH (n/p W 0.42 L 0.15 um, one m=20 pair) on their own supply; "
          "SKY130 `combined` models; `" + OPTIONS.replace(".options ", "") +
          f"`, max step {MAXSTEP * 1e9:g} ns; two periods simulated, figures from the second.", "",
          f"**Pass** (rail to rail): v(X) >= {PASS_HI:.0%} of VDDH ({PASS_HI * VDDH:.2f} V) at the end of "
          f"every high half period and <= {PASS_LO:.0%} ({PASS_LO * VDDH:.2f} V) at the end of every "
-         "low one (10 ns before the next input edge, both periods), and both 50 % delays measured.", "",
+         "low one (10 ns before the next input edge, both periods), and both 50 % delays measured. "
+         "`make ls-bench` exits non-zero unless lssa_1 passes at the paper's three corners on the "
+         "extracted netlist of every template benched; lsdcvs_1 is a comparison (its 0.4 V failure "
+         "at tt and slow-n is expected, below) and does not set the exit status.", "",
          "**Figures.** Delay: 50 % of A (VDDL/2) to 50 % of X (0.9 V). Energy per transition: the "
          "shifter's supply charge over one full period x supply voltage / 2, VDDH and VDDL pins "
          "separately, E = E_H + E_L (the load inverters' own supply is not counted, the charge into "
@@ -578,150 +752,255 @@ def write_report(outdir: Path = LSDIR, md: Path = REPORTS / "level-shifters.md")
          "125 C: the parameters (and measured currents) of section `fs` are slow-n/fast-p, although "
          "the library's header comment names `sf` \"Slow N/Fast P\". The literal section names "
          "(sf @ -25 C, fs @ 125 C) are run for lssa_1 as well, marked *literal*.", ""]
-    if bench:
-        L += ["## ls-bench, VDDL 0.4 V -> VDDH 1.8 V", "",
-              "| DUT | corner | pass | t_rise ns | t_fall ns | t_mean ns | E_H fJ | E_L fJ | E fJ | E_A fJ | P_stat A=0 pW | P_stat A=1 pW | netlist |",
-              "|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
-        for r in bench:
-            lit = "" if (r["corner"], float(r["temp"])) in main_c else " *literal*"
-            L.append(f"| {r['dut']} | {_corner_label(r['corner'], r['temp'])}{lit} | "
-                     f"{'PASS' if _is_true(r['pass_']) else '**FAIL**'} | {_f(r.get('tdr_ns'), '{:.1f}')} | "
-                     f"{_f(r.get('tdf_ns'), '{:.1f}')} | {_f(r.get('td_ns'), '{:.1f}')} | "
-                     f"{_f(r.get('eh_fJ'))} | {_f(r.get('el_fJ'), '{:.2f}')} | {_f(r.get('e_fJ'))} | "
-                     f"{_f(r.get('ea_fJ'), '{:.2f}')} | {_f(r.get('ps0_pW'), '{:.3g}')} | "
-                     f"{_f(r.get('ps1_pW'), '{:.3g}')} | {r.get('netlist', '')} |")
+
+    def row(src, dut, c, t, key="bench"):
+        return next((r for r in data.get(src, {}).get(key, []) if r["dut"] == dut and r["corner"] == c
+                     and float(r["temp"]) == t), None)
+
+    def get(src, dut, c, t, k, fmt="{:.3g}"):
+        r = row(src, dut, c, t)
+        if not r:
+            return "-"
+        v = _f(r.get(k), fmt)
+        if _is_true(r["pass_"]) or k.startswith("ps"):
+            return v
+        return "fails" if v == "-" else f"({v}, fails)"
+
+    def allpass(src, dut):
+        rs = [r for r in data[src]["bench"] if r["dut"] == dut and (r["corner"], float(r["temp"])) in main_c]
+        return f"{sum(_is_true(r['pass_']) for r in rs)}/{len(rs)}" if rs else "-"
+
+    def minv(src, dut):
+        rs = [r for r in data[src]["minvddl"] if r["dut"] == dut and (r["corner"], float(r["temp"])) in main_c]
+        if not rs:
+            return "not run"
+        vals = [float(r["minvddl"]) for r in rs if r.get("minvddl") not in (None, "", "nan")]
+        worst = "> %g V" % MINV_HI if len(vals) < len(rs) else f"{max(vals):.3f} V"
+        tt = next((r for r in rs if r["corner"] == "tt"), None)
+        return f"{_f(tt['minvddl'], '{:.3f}') if tt else '-'} / {worst}"
+
+    def mcv(src, dut, vddl, k):
+        r = next((r for r in data[src]["mc_summary"] if r["dut"] == dut and abs(float(r["vddl"]) - vddl) < 1e-9), None)
+        if not r:
+            return "not run" if dut == PRIMARY else "-"
+        return (f"{_f(r[k + '_mean'], '{:.0f}')}, {_f(r[k + '_smu'], '{:.2f}')}"
+                + ("" if int(r["n"]) >= 1000 else f" (only {r['n']} runs)"))
+
+    def delay3(src, dut):
+        r = row(src, dut, "tt", 27.0)
+        if not r:
+            return "-"
+        if not _is_true(r["pass_"]):
+            return "fails"
+        return f"{_f(r['td_ns'], '{:.3g}')} ({_f(r['tdr_ns'], '{:.3g}')} / {_f(r['tdf_ns'], '{:.3g}')})"
+
+    def side(cols, paper=True):
+        hdr = "| | " + " | ".join(h for h, _, _ in cols) + (" | paper (180 nm, measured) |" if paper else " |")
+        pc = lambda x: f" | {x} |" if paper else " |"
+        out = [hdr, "|---|" + "---|" * (len(cols) + (1 if paper else 0)),
+               "| corners passed (paper's 3) | " + " | ".join(allpass(s, d) for _, s, d in cols) + pc("-"),
+               "| delay tt (rise / fall), ns | " + " | ".join(delay3(s, d) for _, s, d in cols) + pc(PAPER['delay_ns']),
+               "| delay slow-n -25 C, ns | " + " | ".join(get(s, d, "fs", -25.0, "td_ns") for _, s, d in cols) + pc("-"),
+               "| energy/transition tt, fJ | " + " | ".join(get(s, d, "tt", 27.0, "e_fJ") for _, s, d in cols)
+               + pc(f"{PAPER['energy_fJ']:.0f} (MC post-layout mean)"),
+               "| static power tt (mean of A=0/1), pW | " + " | ".join(get(s, d, "tt", 27.0, "ps_pW") for _, s, d in cols)
+               + pc(f"< {PAPER['static_pW']:.0f}"),
+               "| min VDDL tt / worst corner | " + " | ".join(minv(s, d) for _, s, d in cols)
+               + pc(f"0.096 V mean, {PAPER['minvddl_V']} V worst chip"),
+               "| MC @0.3 V: delay mean ns, sigma/mu | " + " | ".join(mcv(s, d, 0.3, "td_ns") for _, s, d in cols)
+               + pc(f"-, {PAPER['mc_delay_sigma_mu']}"),
+               "| MC @0.3 V: energy mean fJ, sigma/mu | " + " | ".join(mcv(s, d, 0.3, "e_fJ") for _, s, d in cols)
+               + pc(f"-, {PAPER['mc_energy_sigma_mu']}")]
+        return out
+
+    if pex:
+        cols = [(f"{d} ({s} extracted)", s, d) for d in (PRIMARY, "lsdcvs_1") for s in pex]
+        sch = data[SCHEMATIC]["bench"]
+        cols += [(f"{d} ({'kit netlist' if d.startswith('kit') else 'schematic'})", SCHEMATIC, d)
+                 for d in dict.fromkeys(r["dut"] for r in sch) if d not in (PRIMARY, "lsdcvs_1")]
+        L += ["## Side by side (0.4 V -> 1.8 V): extracted layouts", "",
+              "lssa_1 and lsdcvs_1 from the PEX of each template; the paper mapping and the kit cell have "
+              "no extracted form here (schematic / kit netlist). MC cells say `not run` until `make mc` "
+              "has run on the extracted netlists.", ""] + side(cols) + [""]
+        s0 = pex[0]
+        r = row(s0, PRIMARY, "tt", 27.0)
+        if r and _is_true(r["pass_"]):
+            td, e = float(r["td_ns"]), float(r["e_fJ"])
+            L += [f"Against the paper, lssa_1 extracted ({s0}) at tt 27 C: delay {td:.0f} ns = "
+                  f"{td / PAPER['delay_ns']:.1f}x the paper's {PAPER['delay_ns']} ns; energy {e:.0f} fJ = "
+                  f"{e / PAPER['energy_fJ']:.2f}x its {PAPER['energy_fJ']:.0f} fJ; static power "
+                  f"{_f(r.get('ps_pW'), '{:.3g}')} pW (paper < {PAPER['static_pW']:.0f} pW)"
+                  + "".join(f"; on {s}: {float(x['td_ns']):.0f} ns ({float(x['td_ns']) / PAPER['delay_ns']:.1f}x), "
+                            f"{float(x['e_fJ']):.0f} fJ ({float(x['e_fJ']) / PAPER['energy_fJ']:.2f}x)"
+                            for s in pex[1:] for x in [row(s, PRIMARY, "tt", 27.0)] if x and _is_true(x["pass_"]))
+                  + ".", ""]
+    if data[SCHEMATIC]["bench"]:
+        cols = [(f"{d} (schematic)", SCHEMATIC, d) for d in (PRIMARY, "lsdcvs_1")
+                if any(r["dut"] == d for r in data[SCHEMATIC]["bench"])]
+        L += ["## Reference: the same figures on the hand-written schematics", ""] + side(cols, paper=False) + [""]
+    for s in pex:
+        L += [f"## ls-bench on the extracted layouts, template {s}, VDDL 0.4 V", ""]
+        L += _bench_table(data[s]["bench"], main_c)
         L += ["", "Energy and delay of a FAIL row are what the simulation gave, not a valid figure.", ""]
-    for sub in sorted(outdir.glob("pex_*")):
-        pb = read_csv(sub / "bench.csv")
-        if not pb:
-            continue
-        tn = sub.name[4:]
-        L += [f"## ls-bench on the extracted layouts, template {tn} (`make ls-bench-pex`)", "",
-              f"Magic PEX with R and C of `ostrack_{tn}__lssa_1` / `__lsdcvs_1` (the canonical netlists "
-              "the Liberty is made from), same bench and pass rule as above, VDDL 0.4 V.", "",
-              "| DUT | corner | pass | t_rise ns | t_fall ns | t_mean ns | E fJ | P_stat A=0 pW | P_stat A=1 pW |",
-              "|---|---|---|---|---|---|---|---|---|"]
-        for r in pb:
-            L.append(f"| {r['dut']} | {_corner_label(r['corner'], r['temp'])} | "
-                     f"{'PASS' if _is_true(r['pass_']) else '**FAIL**'} | {_f(r.get('tdr_ns'), '{:.1f}')} | "
-                     f"{_f(r.get('tdf_ns'), '{:.1f}')} | {_f(r.get('td_ns'), '{:.1f}')} | {_f(r.get('e_fJ'))} | "
-                     f"{_f(r.get('ps0_pW'), '{:.3g}')} | {_f(r.get('ps1_pW'), '{:.3g}')} |")
-        L.append("")
-    # side by side
-    if bench:
-        duts = list(dict.fromkeys(r["dut"] for r in bench))
-        def get(d, c, t, k):
-            r = next((r for r in bench if r["dut"] == d and r["corner"] == c and float(r["temp"]) == t), None)
-            if not r:
-                return "-"
-            v = _f(r.get(k), "{:.3g}")
-            return v if _is_true(r["pass_"]) or k.startswith("ps") else f"({v}, fails)"
-        def allpass(d):
-            rs = [r for r in bench if r["dut"] == d and (r["corner"], float(r["temp"])) in main_c]
-            return f"{sum(_is_true(r['pass_']) for r in rs)}/{len(rs)}"
-        def minv(d):
-            rs = [r for r in mv if r["dut"] == d and (r["corner"], float(r["temp"])) in main_c]
-            vals = [float(r["minvddl"]) for r in rs if r.get("minvddl") not in (None, "", "nan")]
-            if not rs:
-                return "-"
-            worst = "> %g V" % MINV_HI if len(vals) < len(rs) else f"{max(vals):.3f} V"
-            tt = next((r for r in rs if r["corner"] == "tt"), None)
-            return f"{_f(tt['minvddl'], '{:.3f}') if tt else '-'} / {worst}"
-        def mcv(d, k):
-            r = next((r for r in mcs if r["dut"] == d and abs(float(r["vddl"]) - 0.3) < 1e-9), None)
-            return _f(r[k], "{:.2f}") if r else "-"
-        L += ["## Side by side (0.4 V -> 1.8 V)", "",
-              "| | " + " | ".join(duts) + " | paper (180 nm, measured) |",
-              "|---|" + "---|" * (len(duts) + 1),
-              "| corners passed (paper's 3) | " + " | ".join(allpass(d) for d in duts) + " | - |",
-              "| delay tt, ns | " + " | ".join(get(d, "tt", 27.0, "td_ns") for d in duts) + f" | {PAPER['delay_ns']} |",
-              "| delay slow-n -25 C, ns | " + " | ".join(get(d, "fs", -25.0, "td_ns") for d in duts) + " | - |",
-              "| energy/transition tt, fJ | " + " | ".join(get(d, "tt", 27.0, "e_fJ") for d in duts) + f" | {PAPER['energy_fJ']:.0f} (MC post-layout mean) |",
-              "| static power tt (mean of A=0/1), pW | " + " | ".join(get(d, "tt", 27.0, "ps_pW") for d in duts) + f" | < {PAPER['static_pW']:.0f} |",
-              "| min VDDL tt / worst corner | " + " | ".join(minv(d) for d in duts) + " | 0.096 V mean, 0.17 V worst chip |",
-              "| MC sigma/mu delay @0.3 V | " + " | ".join(mcv(d, "td_ns_smu") for d in duts) + f" | {PAPER['mc_delay_sigma_mu']} |",
-              "| MC sigma/mu energy @0.3 V | " + " | ".join(mcv(d, "e_fJ_smu") for d in duts) + f" | {PAPER['mc_energy_sigma_mu']} |",
-              ""]
-    comp = read_csv(outdir / "bench_compare.csv")
+    if data[SCHEMATIC]["bench"]:
+        L += ["## ls-bench on the schematics (reference), the paper mapping and the kit cell, VDDL 0.4 V", ""]
+        L += _bench_table(data[SCHEMATIC]["bench"], main_c)
+        L += ["", "Energy and delay of a FAIL row are what the simulation gave, not a valid figure.", ""]
+    comp = [dict(r, src=s) for s in data for r in data[s]["bench_compare"]]
     if comp:
         L += ["## Comparison at higher VDDL (tt 27 C)", "",
               "At 0.4 V only lssa_1 converts at tt, so energies are compared where the others convert too.", "",
-              "| VDDL V | DUT | pass | t_rise ns | t_fall ns | t_mean ns | E_H fJ | E_L fJ | E fJ | P_stat A=0 pW | P_stat A=1 pW |",
-              "|---|---|---|---|---|---|---|---|---|---|---|"]
-        for r in comp:
-            L.append(f"| {r['vddl']} | {r['dut']} | {'PASS' if _is_true(r['pass_']) else '**FAIL**'} | "
+              "| VDDL V | DUT | netlist | pass | t_rise ns | t_fall ns | t_mean ns | E_H fJ | E_L fJ | E fJ | P_stat A=0 pW | P_stat A=1 pW |",
+              "|---|---|---|---|---|---|---|---|---|---|---|---|"]
+        for r in sorted(comp, key=lambda r: float(r["vddl"])):
+            L.append(f"| {r['vddl']} | {r['dut']} | {_src_label(r['src'])} | {'PASS' if _is_true(r['pass_']) else '**FAIL**'} | "
                      f"{_f(r.get('tdr_ns'), '{:.1f}')} | {_f(r.get('tdf_ns'), '{:.1f}')} | "
                      f"{_f(r.get('td_ns'), '{:.1f}')} | {_f(r.get('eh_fJ'))} | {_f(r.get('el_fJ'), '{:.2f}')} | "
                      f"{_f(r.get('e_fJ'))} | {_f(r.get('ps0_pW'), '{:.3g}')} | {_f(r.get('ps1_pW'), '{:.3g}')} |")
         L.append("")
-    if conv:
-        L += ["### Convergence (max step 20 ns vs 2 ns)", "",
-              "| DUT | corner | max step ns | t_rise ns | t_fall ns | E fJ | P_stat pW |", "|---|---|---|---|---|---|---|"]
-        for r in conv:
-            L.append(f"| {r['dut']} | {_corner_label(r['corner'], r['temp'])} | {_f(r['maxstep_ns'], '{:g}')} | "
-                     f"{_f(r.get('tdr_ns'), '{:.3f}')} | {_f(r.get('tdf_ns'), '{:.3f}')} | "
-                     f"{_f(r.get('e_fJ'), '{:.3f}')} | {_f(r.get('ps_pW'), '{:.4g}')} |")
-        if len(conv) >= 2:
+    convs = [(s, data[s]["convergence"]) for s in data if len(data[s]["convergence"]) >= 2]
+    if convs:
+        L += [f"### Convergence (max step {MAXSTEP * 1e9:g} ns vs {MAXSTEP * 1e8:g} ns)", "",
+              "| DUT | netlist | corner | max step ns | t_rise ns | t_fall ns | E fJ | P_stat pW |",
+              "|---|---|---|---|---|---|---|---|"]
+        notes = []
+        for s, conv in convs:
+            for r in conv:
+                L.append(f"| {r['dut']} | {_src_label(s)} | {_corner_label(r['corner'], r['temp'])} | "
+                         f"{_f(r['maxstep_ns'], '{:g}')} | {_f(r.get('tdr_ns'), '{:.3f}')} | {_f(r.get('tdf_ns'), '{:.3f}')} | "
+                         f"{_f(r.get('e_fJ'), '{:.3f}')} | {_f(r.get('ps_pW'), '{:.4g}')} |")
             a, b = conv[0], conv[1]
             def pc(k):
                 try:
                     return f"{100 * (float(b[k]) / float(a[k]) - 1):+.2f} %"
                 except (ValueError, ZeroDivisionError):
                     return "n/a"
-            L += ["", f"A 10x smaller maximum step changes t_rise by {pc('tdr_ns')}, t_fall by "
-                  f"{pc('tdf_ns')} and E by {pc('e_fJ')}."]
-        L.append("")
-    if mv:
-        cs = list(dict.fromkeys((r["corner"], float(r["temp"])) for r in mv))
-        L += ["## Minimum VDDL (100 kHz, ls-bench pass criterion)", "",
-              f"Bisection between {MINV_LO} V and {MINV_HI} V to {MINV_RES * 1e3:g} mV; the value is the "
-              "lowest VDDL that passed the rail-to-rail criterion above (so the delay also fits in the "
-              "5 us half period). Assumes pass/fail is monotonic in VDDL between the bounds.", "",
-              "| DUT | " + " | ".join(_corner_label(c, t) + ("" if (c, t) in main_c else " *literal*") for c, t in cs) + " |",
-              "|---|" + "---|" * len(cs)]
-        for d in dict.fromkeys(r["dut"] for r in mv):
+            notes.append(f"{_src_label(s)}: t_rise {pc('tdr_ns')}, t_fall {pc('tdf_ns')}, E {pc('e_fJ')}")
+        L += ["", "A 10x smaller maximum step changes " + "; ".join(notes) + ".", ""]
+    mvs = [(s, r) for s in data for r in data[s]["minvddl"]]
+    L += ["## Minimum VDDL (100 kHz, ls-bench pass criterion)", ""]
+    if mvs:
+        cs = list(dict.fromkeys((r["corner"], float(r["temp"])) for _, r in mvs))
+        res = sorted({float(r.get("res_V") or MINV_RES) for _, r in mvs})
+        L += [f"Bisection between {MINV_LO} V and {MINV_HI} V to {', '.join(f'{x * 1e3:g}' for x in res)} mV; "
+              "the value is the lowest VDDL that passed the rail-to-rail criterion above (so the delay "
+              "also fits in the 5 us half period). Assumes pass/fail is monotonic in VDDL between the bounds.", "",
+              "| DUT | netlist | " + " | ".join(_corner_label(c, t) + ("" if (c, t) in main_c else " *literal*")
+                                                for c, t in cs) + " |",
+              "|---|---|" + "---|" * len(cs)]
+        for s, d in dict.fromkeys((s, r["dut"]) for s, r in mvs):
             cells = []
             for c, t in cs:
-                r = next((r for r in mv if r["dut"] == d and r["corner"] == c and float(r["temp"]) == t), None)
+                r = row(s, d, c, t, "minvddl")
                 cells.append(("fails at %g V" % MINV_HI if r and r["minvddl"] in ("nan", "") else
                               _f(r["minvddl"], "{:.3f} V")) if r else "-")
-            L.append(f"| {d} | " + " | ".join(cells) + " |")
+            L.append(f"| {d} | {_src_label(s)} | " + " | ".join(cells) + " |")
+        missing = [s for s in pex if not data[s]["minvddl"]]
+        if missing:
+            L += ["", "Not yet run on the extracted netlists of " + ", ".join(missing) + " (`make minvddl`)."]
         L += ["", f"Paper (measured, 10 chips, typical conditions): 96 mV mean, {PAPER['minvddl_V']} V worst.", ""]
+    else:
+        L += ["Not run (`make minvddl`).", ""]
+    mcs = [(s, r) for s in data for r in data[s]["mc_summary"]]
+    L += ["## Monte Carlo, local mismatch (tt_mm, MC_MM_SWITCH=1), 27 C", ""]
     if mcs:
-        L += ["## Monte Carlo, local mismatch (tt_mm, MC_MM_SWITCH=1), 27 C", "",
-              "Each run is one copy of the shifter (every finger draws its own mismatch) with its own "
-              "supplies and load, many copies per netlist; one period from the DC state (rise from a long "
+        L += ["Each run is one copy of the shifter (every device draws its own mismatch) with its own "
+              "supplies and load, several copies per netlist; one period from the DC state (rise from a long "
               "low state, fall after 5 us high). Statistics over the runs that pass the rail-to-rail "
-              "criterion.", "",
-              "| DUT | VDDL V | runs | pass | delay mean ns | delay sigma/mu | E mean fJ | E sigma/mu | wall s |",
-              "|---|---|---|---|---|---|---|---|---|"]
-        for r in mcs:
-            L.append(f"| {r['dut']} | {r['vddl']} | {r['n']} | {r['n_pass']} | {_f(r['td_ns_mean'], '{:.1f}')} | "
-                     f"{_f(r['td_ns_smu'], '{:.3f}')} | {_f(r['e_fJ_mean'])} | {_f(r['e_fJ_smu'], '{:.3f}')} | "
-                     f"{r.get('runtime_s', '')} |")
-        chk = read_csv(outdir / "mc_check.csv")
+              "criterion. CPU s/run: the simulator time per copy (all batches summed / runs).", "",
+              "| DUT | netlist | VDDL V | runs | pass | copies/netlist | delay mean ns | delay sigma/mu | E mean fJ | E sigma/mu | wall s | CPU s/run |",
+              "|---|---|---|---|---|---|---|---|---|---|---|---|"]
+        for s, r in mcs:
+            L.append(f"| {r['dut']} | {_src_label(s)} | {r['vddl']} | {r['n']} | {r['n_pass']} | {r.get('batch', '-') or '-'} | "
+                     f"{_f(r['td_ns_mean'], '{:.1f}')} | {_f(r['td_ns_smu'], '{:.3f}')} | {_f(r['e_fJ_mean'])} | "
+                     f"{_f(r['e_fJ_smu'], '{:.3f}')} | {r.get('runtime_s', '')} | {_f(r.get('cpu_s_per_run'), '{:.2f}')} |")
+        chk = [(s, c) for s in data for c in data[s]["mc_check"]]
         if chk:
-            L += ["", "MC decks use reltol 1e-5 (many copies per netlist); the same 10 copies re-run "
+            L += ["", "MC decks use reltol 1e-5 (several copies per netlist); the same 10 copies re-run "
                   "at the bench's reltol 1e-6 change by at most: " + "; ".join(
-                      f"VDDL {c['vddl']} V: delay {100 * float(c['td_max_rel']):.2f} %, energy "
-                      f"{100 * float(c['e_max_rel']):.2f} %" for c in chk) + "."]
+                      f"{_src_label(s)} VDDL {c['vddl']} V: delay {100 * float(c['td_max_rel']):.2f} %, energy "
+                      f"{100 * float(c['e_max_rel']):.2f} %" for s, c in chk) + "."]
+        missing = [s for s in pex if not data[s]["mc_summary"]]
+        if missing:
+            L += ["", "Not yet run on the extracted netlists of " + ", ".join(missing) + " (`make mc`)."]
         L += ["", f"Paper (4000 runs, VDDL 0.3 V): sigma/mu {PAPER['mc_delay_sigma_mu']} (delay), "
-              f"{PAPER['mc_energy_sigma_mu']} (energy).", "", "![MC histogram](ls/mc_hist.png)", ""]
+              f"{PAPER['mc_energy_sigma_mu']} (energy).", ""]
+        for s in data:
+            png = data[s]["dir"] / "mc_hist.png"
+            if data[s]["mc_summary"] and png.exists():
+                L += [f"![MC histogram, {_src_label(s)}]({rel(png)})", ""]
+    else:
+        L += ["Not run (`make mc`).", ""]
+    L += dcvs_limit_section(outdir)
     if meta:
-        L += ["## Runtimes", "", "| target | wall s | jobs | host cores |", "|---|---|---|---|"]
+        L += ["## Runtimes", "", "| target | netlists | wall s | jobs | host cores |", "|---|---|---|---|---|"]
         for r in meta:
-            L.append(f"| {r['target']} | {r['wall_s']} | {r['jobs']} | {r['cores']} |")
+            L.append(f"| {r['target']} | {r.get('sources', '') or '-'} | {r['wall_s']} | {r['jobs']} | {r['cores']} |")
         L += ["", "Measured on a shared host (other jobs running); CI has 2 cores.", ""]
     md.parent.mkdir(parents=True, exist_ok=True)
     md.write_text("\n".join(L) + "\n")
     log(f"wrote {md}")
 
 
-def _record_runtime(outdir: Path, target: str, wall: float, jobs: int):
+def dcvs_limit_section(outdir: Path) -> list:
+    dev = read_csv(outdir / "dcvs_limit_dev.csv")
+    tran = read_csv(outdir / "dcvs_limit_tran.csv")
+    if not dev and not tran:
+        return []
+    L = ["## Plain DCVS at 0.4 V: how large it would have to be (`make dcvs-limit`)", ""]
+    if dev:
+        cs = list(dict.fromkeys((r["corner"], float(r["temp"])) for r in dev))
+        L += [f"Device currents (`.op`). Pull-down: {DCVS_NFET}, W 1 um, VGS {DCVS_VGS_N} V, VDS {DCVS_VDS_N} V, "
+              f"nA per um of W. Pull-ups: VSG {DCVS_VSG_P} V, VSD {DCVS_VSD_P} V, total current in nA.", "",
+              "| device | W/L um | " + " | ".join(_corner_label(c, t) for c, t in cs) + " |",
+              "|---|---|" + "---|" * len(cs)]
+        for key in dict.fromkeys((r["device"], r["w_um"], r["l_um"]) for r in dev):
+            vals = []
+            for c, t in cs:
+                r = next(r for r in dev if (r["device"], r["w_um"], r["l_um"]) == key and r["corner"] == c
+                         and float(r["temp"]) == t)
+                n = key[0] == DCVS_NFET
+                vals.append(_f(r["i_nA_per_um"] if n else float(r["i_A"]) * 1e9, "{:.3g}")
+                            + (" /um" if n else ""))
+            L.append(f"| {key[0].replace('sky130_fd_pr__', '')} | {float(key[1]):g}/{float(key[2]):g} | " + " | ".join(vals) + " |")
+        L.append("")
+    if tran:
+        cs = list(dict.fromkeys((r["corner"], float(r["temp"])) for r in tran))
+        pm, pw, pl = DCVS_PUP
+        L += [f"Transient: a plain DCVS with {DCVS_NFET.replace('sky130_fd_pr__', '')} pull-downs of W per side "
+              f"(L {DCVS_L:g} um, {DCVS_FINGER:g} um fingers) against {pm.replace('sky130_fd_pr__', '')} "
+              f"{pw}/{pl:g} pull-ups, lsdcvs_1's output inverter, ideal complementary inputs (a behavioural "
+              "AN = VDDL - A, so the input inverter is not the limit; no junction capacitance, so optimistic), "
+              "the ls-bench deck and pass rule at VDDL 0.4 V. Gate area = sum of W x L of all devices.", "",
+              "| W per side um | gate area um2 | " + " | ".join(
+                  f"{_corner_label(c, t)}: pass, t_rise / t_fall ns, E fJ" for c, t in cs) + " |",
+              "|---|---|" + "---|" * len(cs)]
+        for w in dict.fromkeys(r["w_per_side_um"] for r in tran):
+            rs = {(r["corner"], float(r["temp"])): r for r in tran if r["w_per_side_um"] == w}
+            cells = []
+            for c in cs:
+                r = rs.get(c)
+                cells.append("-" if not r else
+                             f"{'PASS' if _is_true(r['pass_']) else 'fail'}, {_f(r.get('tdr_ns'), '{:.0f}')} / "
+                             f"{_f(r.get('tdf_ns'), '{:.0f}')}, {_f(r.get('e_fJ'), '{:.0f}')}")
+            L.append(f"| {float(w):g} | {rs[cs[0]]['gate_area_um2']} | " + " | ".join(cells) + " |")
+        L.append("")
+        for c, t in cs:
+            ok = [r for r in tran if r["corner"] == c and float(r["temp"]) == t and _is_true(r["pass_"])]
+            first = min(ok, key=lambda r: float(r["w_per_side_um"])) if ok else None
+            L.append(f"- {_corner_label(c, t)}: " + (
+                f"smallest passing W per side {float(first['w_per_side_um']):g} um (gate area "
+                f"{first['gate_area_um2']} um2, fall {_f(first['tdf_ns'], '{:.0f}')} ns, E {_f(first['e_fJ'], '{:.0f}')} fJ)"
+                if first else f"no W up to {max(float(r['w_per_side_um']) for r in tran):g} um passes"))
+        L.append("")
+    return L
+
+
+def _record_runtime(outdir: Path, target: str, wall: float, jobs: int, sources: str = ""):
     p = outdir / "runtime.csv"
-    rows = [r for r in read_csv(p) if r["target"] != target]
-    rows.append(dict(target=target, wall_s=f"{wall:.0f}", jobs=jobs, cores=os.cpu_count()))
-    write_csv(rows, p, ["target", "wall_s", "jobs", "cores"])
+    rows = [r for r in read_csv(p) if not (r["target"] == target and r.get("sources", "") == sources)]
+    rows.append(dict(target=target, sources=sources, wall_s=f"{wall:.0f}", jobs=jobs, cores=os.cpu_count()))
+    write_csv(rows, p, ["target", "sources", "wall_s", "jobs", "cores"])
 
 
 # ----------------------------------------------------------------------------- CLI
@@ -730,18 +1009,39 @@ def pex_duts(template: str, build: Path = Path("build"), jobs: int = 2) -> list[
     the Liberty is made from (build/<lib>/ls_pex/net/)."""
     from . import libchar, templates
     t = templates.load(template)
-    names = {t.cell_name(*k.rsplit("_", 1)): k for k in ("lssa_1", "lsdcvs_1")}
-    nets = libchar.extract(t, build, jobs, names=names, sub="ls_pex")
-    return [load_dut(nets[n], n, label=k) for n, k in names.items()]
+    gds = Path(build) / t.library / f"{t.library}.gds"
+    if not gds.exists():
+        raise SystemExit(f"no {gds}: build the library first (make build)")
+    names = {t.cell_name(*k.rsplit("_", 1)): k for k in (PRIMARY, "lsdcvs_1")}
+    log(f"extracting {', '.join(names)} (Magic PEX, R and C)")
+    nets = libchar.extract(t, Path(build), jobs, names=names, sub="ls_pex")
+    return [load_dut(nets[n], n, label=k, source=template) for n, k in names.items()]
 
 
-def _parse_duts(a) -> list[Dut]:
+def _sources(a) -> list[str]:
+    from . import templates
+    known = templates.names()
     if a.pex:
-        return pex_duts(a.pex, jobs=a.jobs)
+        srcs = list(a.pex)
+    elif a.sources:
+        srcs = [x.strip() for x in a.sources.split(",") if x.strip()]
+    else:
+        srcs = [SCHEMATIC] + known
+    for x in srcs:
+        if x != SCHEMATIC and x not in known:
+            raise SystemExit(f"netlist source {x!r}: neither {SCHEMATIC!r} nor a template ({', '.join(known)})")
+    return list(dict.fromkeys(srcs))
+
+
+def _source_duts(src: str, a) -> list[Dut]:
+    if src != SCHEMATIC:
+        return pex_duts(src, Path(a.build), jobs=a.jobs)
     if a.dut:
         out = []
         for spec in a.dut:   # FILE:SUBCKT[:P1,P2,...]
             parts = spec.split(":")
+            if len(parts) < 2:
+                raise SystemExit(f"--dut {spec!r}: write FILE:SUBCKT[:PORT,PORT,...]")
             ports = parts[2].split(",") if len(parts) > 2 else None
             out.append(load_dut(parts[0], parts[1], ports))
         if a.kit:
@@ -756,22 +1056,65 @@ def _parse_corners(spec: str | None):
     out = []
     for c in spec.split(","):
         sec, _, t = c.partition("@")
-        if not t:
-            raise SystemExit(f"corner {c!r}: write SECTION@TEMP, e.g. fs@-25")
-        out.append((sec, float(t)))
+        try:
+            out.append((sec, float(t)))
+        except ValueError:
+            raise SystemExit(f"corner {c!r}: write SECTION@TEMP, e.g. fs@-25") from None
     return tuple(out)
+
+
+def _verdict(rows, srcs: dict, corners) -> int:
+    """Exit status of ls-bench: the primary DUT (lssa_1) on the extracted netlist of every
+    template benched (on the schematic only when no template is), at the paper's corners
+    that were run. Everything else is reported as a comparison."""
+    gate = [s for s in srcs if s != SCHEMATIC] or list(srcs)
+    prim = {s: srcs[s][0].label for s in gate}
+    need = [(c, t) for c, t in CORNERS if (c, t) in set(corners)]
+    bad = 0
+    log("verdict (exit status): " + ", ".join(f"{prim[s]} [{_src_label(s)}]" for s in gate)
+        + " at " + ", ".join(_cname(c, t) for c, t in need))
+    for s in gate:
+        for c, t in need:
+            r = next((r for r in rows if r["source"] == s and r["dut"] == prim[s] and r["corner"] == c
+                      and r["temp"] == t), None)
+            ok = bool(r and r["pass_"])
+            bad += not ok
+            log(f"  {'PASS' if ok else 'FAIL'}  {prim[s]} [{_src_label(s)}] {_cname(c, t)}"
+                + ("" if not r or "error" not in r else f": {r['error']}"))
+    required = lambda r: (r["source"] in gate and r["dut"] == prim[r["source"]]
+                          and (r["corner"], r["temp"]) in set(need))
+    other = list(dict.fromkeys((r["source"], r["dut"]) for r in rows if not required(r)))
+    if other:
+        log("comparison only (not in the exit status):")
+        for s, d in other:
+            rs = [r for r in rows if r["source"] == s and r["dut"] == d and not required(r)]
+            note = ""
+            if d == "lsdcvs_1" and any(not r["pass_"] for r in rs):
+                note = ("  <- expected: a plain DCVS does not convert 0.4 V at tt / slow-n "
+                        "(docs/level-shifters.md, make dcvs-limit)")
+            log(f"  {d} [{_src_label(s)}]: " + ", ".join(
+                f"{_cname(r['corner'], r['temp'])} {'PASS' if r['pass_'] else 'FAIL'}" for r in rs) + note)
+    log(f"ls-bench: {'PASS' if not bad else f'FAIL ({bad} required case(s) failed)'}")
+    return 1 if bad else 0
+
+
+PEX_BATCH = 10   # MC copies per extracted netlist (see docs/level-shifters.md, MC cost)
 
 
 def main(argv=None) -> int:
     p = argparse.ArgumentParser(prog="python -m ostrack.lsbench",
                                 description="Level-shifter benches (see module docstring).")
-    p.add_argument("target", choices=("ls-bench", "minvddl", "mc", "report"))
+    p.add_argument("target", choices=("ls-bench", "minvddl", "mc", "report", "dcvs-limit"))
+    p.add_argument("--sources", default=None,
+                   help="comma list of netlist sources: 'schematic' and/or templates (their extracted "
+                   "lssa_1 / lsdcvs_1); default schematic + every template")
+    p.add_argument("--pex", metavar="TEMPLATE", action="append",
+                   help="only the extracted netlists of this template (repeatable)")
     p.add_argument("--netlist-dir", default=os.environ.get("LS_NETLIST_DIR", "schematics"),
-                   help="holds lssa_1.cdl, lsdcvs_1.cdl (and paper/lssa_paper.cdl)")
-    p.add_argument("--dut", action="append", help="FILE:SUBCKT[:PORT,PORT,...] (repeatable; "
-                   "the first is the primary DUT); default: lssa_1, lsdcvs_1, lssa_paper")
-    p.add_argument("--pex", metavar="TEMPLATE", help="bench both shifters of that built library from "
-                   "their Magic PEX netlists (R and C); CSVs into <out>/pex_<TEMPLATE>/")
+                   help="schematic source: holds lssa_1.cdl, lsdcvs_1.cdl (and paper/lssa_paper.cdl)")
+    p.add_argument("--dut", action="append", help="schematic source: FILE:SUBCKT[:PORT,PORT,...] "
+                   "(repeatable; the first is the primary DUT); default: lssa_1, lsdcvs_1, lssa_paper")
+    p.add_argument("--build", default="build", help="where the built libraries are (PEX sources)")
     p.add_argument("--no-kit", dest="kit", action="store_false", help="skip the kit's lsbuf_lh")
     p.add_argument("--no-paper", action="store_true", help="skip the paper-size mapping")
     p.add_argument("--no-literal", dest="literal", action="store_false",
@@ -779,87 +1122,113 @@ def main(argv=None) -> int:
     p.add_argument("--vddl", type=float, nargs="+", default=None)
     p.add_argument("--corners", default=None, help="SECTION@TEMP,... (default tt@27,fs@-25,sf@125)")
     p.add_argument("--jobs", "-j", type=int, default=min(2, os.cpu_count() or 1))
-    p.add_argument("--runs", type=int, default=1000, help="mc: runs per VDDL")
-    p.add_argument("--batch", type=int, default=50, help="mc: copies per netlist")
+    p.add_argument("--runs", type=int, default=1000, help="mc: runs per VDDL and netlist source")
+    p.add_argument("--batch", type=int, default=10, help="mc: copies per schematic netlist (cost per run grows with copies)")
+    p.add_argument("--pex-batch", type=int, default=PEX_BATCH, help="mc: copies per extracted netlist")
+    p.add_argument("--minv-res", type=float, default=MINV_RES, help="minvddl: bisection resolution, V")
     p.add_argument("--no-convergence", dest="conv", action="store_false")
     p.add_argument("--compare-vddl", type=float, nargs="*", default=[0.6, 0.9],
                    help="ls-bench: extra tt-only runs of every DUT at these VDDL, for a side-by-side "
                    "where the plain DCVS and the kit cell also convert")
-    p.add_argument("--out", default=str(LSDIR), help="CSV/PNG dir; the .md goes one level up")
+    p.add_argument("--out", default=str(LSDIR), help="CSV/PNG dir (PEX sources in pex_<t>/); the .md "
+                   "goes one level up")
     p.add_argument("--work", default="build/ls")
     a = p.parse_args(argv)
     out = Path(a.out)
     md = out.parent / "level-shifters.md"
-    if a.pex:   # a sub-folder of the report's CSVs; the report itself stays one level up
-        md, report_dir, out = out.parent / "level-shifters.md", out, out / f"pex_{a.pex}"
-        a.kit, a.literal, a.conv, a.compare_vddl = False, False, False, []
-    else:
-        report_dir = out
-    out.mkdir(parents=True, exist_ok=True)
     corners = _parse_corners(a.corners)
+    sources = _sources(a) if a.target in ("ls-bench", "minvddl", "mc") else []
+    out.mkdir(parents=True, exist_ok=True)
+    for n, v in (("--runs", a.runs), ("--batch", a.batch), ("--pex-batch", a.pex_batch), ("--jobs", a.jobs)):
+        if v < 1:
+            raise SystemExit(f"{n} {v}: must be >= 1")
     t0 = time.time()
     if a.target == "report":
-        runs = read_csv(out / "mc_runs.csv")
-        if runs:   # redraw the histogram from the stored runs
-            by: dict = {}
-            for r in runs:
-                r2 = dict(r, pass_=_is_true(r["pass_"]), td_ns=float(r["td_ns"]), e_fJ=float(r["e_fJ"]))
-                by.setdefault(float(r["vddl"]), []).append(r2)
-            histogram_png(by, out / "mc_hist.png")
+        for src, d in _src_dirs(out).items():
+            runs = read_csv(d / "mc_runs.csv")
+            if runs:   # redraw the histogram from the stored runs
+                by: dict = {}
+                for r in runs:
+                    r2 = dict(r, pass_=_is_true(r["pass_"]), td_ns=float(r["td_ns"]), e_fJ=float(r["e_fJ"]))
+                    by.setdefault(float(r["vddl"]), []).append(r2)
+                histogram_png(by, d / "mc_hist.png", _src_label(src))
         write_report(out, md)
         return 0
-    duts = _parse_duts(a)
-    for d in duts:
-        log(f"DUT {d.label}: {d.subckt} from {d.path}, ports {' '.join(d.ports)}")
-    cases = [(d, c, t) for d in duts for c, t in corners]
-    if a.literal and not a.corners:
-        cases += [(duts[0], c, t) for c, t in LITERAL]
+    if a.target == "dcvs-limit":
+        run_dcvs_limit(out, a.jobs, a.work)
+        _record_runtime(out, a.target, time.time() - t0, a.jobs, "generated DCVS")
+        write_report(out, md)
+        log(f"dcvs-limit done in {time.time() - t0:.0f} s")
+        return 0
+    srcs = {s: _source_duts(s, a) for s in sources}
+    dirs = {s: (out if s == SCHEMATIC else out / f"pex_{s}") for s in srcs}
+    for s, duts in srcs.items():
+        dirs[s].mkdir(parents=True, exist_ok=True)
+        for d in duts:
+            log(f"DUT {d.label} [{_src_label(s)}]: {d.subckt} from {d.path}, ports {' '.join(d.ports)}")
+    cases = []
+    for s, duts in srcs.items():
+        cases += [(d, c, t) for d in duts for c, t in corners]
+        if a.literal and not a.corners:
+            cases += [(duts[0], c, t) for c, t in LITERAL]
     rc = 0
+    by_src = lambda rows, s: [r for r in rows if r["source"] == s]
     if a.target == "ls-bench":
         vddl = (a.vddl or [0.4])[0]
-        rows = run_bench(cases, vddl, a.jobs, a.work)
-        for r in rows:
-            r["netlist"] = next(d.path.name for d in duts if d.label == r["dut"])
-        write_csv(rows, out / "bench.csv")
-        if a.conv:
-            log(f"convergence: {duts[0].label} tt@27, max step {MAXSTEP * 1e9:g} ns -> {MAXSTEP * 1e8:g} ns")
-            conv = run_bench([(duts[0], "tt", 27.0)], vddl, a.jobs, a.work, maxstep=MAXSTEP / 10)
-            base = [r for r in rows if r["dut"] == duts[0].label and r["corner"] == "tt"]
-            write_csv(base + conv, out / "convergence.csv")
-        if a.compare_vddl:
-            comp = []
-            for v in a.compare_vddl:
-                log(f"comparison at tt@27, VDDL {v} V")
-                comp += run_bench([(d, "tt", 27.0) for d in duts], v, a.jobs, a.work)
-            write_csv(comp, out / "bench_compare.csv")
-        prim = [r for r in rows if r["dut"] == duts[0].label and (r["corner"], r["temp"]) in corners]
-        rc = 0 if all(r["pass_"] for r in prim) else 1
+        conv = [(d[0], "tt", 27.0, vddl, MAXSTEP / 10) for d in srcs.values()] if a.conv else []
+        comp = [(d, "tt", 27.0, v, MAXSTEP) for v in a.compare_vddl if abs(v - vddl) > 1e-9
+                for duts in srcs.values() for d in duts]
+        log(f"ls-bench: {len(cases)} cases at VDDL {vddl} V, {len(conv)} convergence, {len(comp)} "
+            f"comparison runs on {a.jobs} jobs")
+        allrows = run_bench(cases + conv + comp, vddl, a.jobs, a.work)
+        rows, crow, comprows = (allrows[:len(cases)], allrows[len(cases):len(cases) + len(conv)],
+                                allrows[len(cases) + len(conv):])
+        for s in srcs:
+            write_csv(by_src(rows, s), dirs[s] / "bench.csv")
+            if a.conv:
+                base = [r for r in by_src(rows, s) if r["dut"] == srcs[s][0].label and r["corner"] == "tt"
+                        and r["temp"] == 27.0]
+                write_csv(base + by_src(crow, s), dirs[s] / "convergence.csv")
+            if comp:
+                write_csv(by_src(comprows, s), dirs[s] / "bench_compare.csv")
+        rc = _verdict(rows, srcs, corners)
     elif a.target == "minvddl":
-        rows = run_minvddl(cases, jobs=a.jobs, workroot=a.work)
-        write_csv(rows, out / "minvddl.csv")
+        log(f"minvddl: {len(cases)} bisections ({MINV_LO}-{MINV_HI} V to {a.minv_res * 1e3:g} mV) on {a.jobs} jobs")
+        rows = run_minvddl(cases, res=a.minv_res, jobs=a.jobs, workroot=a.work)
+        for s in srcs:
+            write_csv(by_src(rows, s), dirs[s] / "minvddl.csv")
     elif a.target == "mc":
-        dut = duts[0]
-        allrows, summ, checks = {}, [], []
-        for vddl in (a.vddl or [0.3, 0.4]):
-            t1 = time.time()
-            rows = run_mc(dut, vddl, a.runs, a.batch, a.jobs, a.work)
-            allrows[vddl] = rows
-            st = mc_stats(rows)
-            st.update(dut=dut.label, vddl=vddl, runtime_s=round(time.time() - t1))
-            summ.append(st)
-            chk = mc_check(dut, vddl, workroot=a.work, jobs=a.jobs)
-            checks.append(chk)
-            log(f"mc check VDDL={vddl}: reltol 1e-5 vs 1e-6 on {chk['copies']} copies: delay "
-                f"max {100 * chk['td_max_rel']:.2f} %, energy max {100 * chk['e_max_rel']:.2f} %")
-            log(f"mc {dut.label} VDDL={vddl}: {st['n_pass']}/{st['n']} pass, delay "
-                f"{st['td_ns_mean']:.2f} ns s/m {st['td_ns_smu']:.3f}, E {st['e_fJ_mean']:.1f} fJ "
-                f"s/m {st['e_fJ_smu']:.3f} ({st['runtime_s']} s)")
-        write_csv([r for rs in allrows.values() for r in rs], out / "mc_runs.csv")
-        write_csv(summ, out / "mc_summary.csv")
-        write_csv(checks, out / "mc_check.csv")
-        histogram_png(allrows, out / "mc_hist.png")
-    _record_runtime(out, a.target, time.time() - t0, a.jobs)
-    write_report(report_dir, md)
+        vddls = a.vddl or [0.3, 0.4]
+        sets = [(duts[0], v, a.batch if s == SCHEMATIC else a.pex_batch) for s, duts in srcs.items() for v in vddls]
+        log(f"mc: {a.runs} runs x {len(sets)} (netlist, VDDL) on {a.jobs} jobs, copies per netlist "
+            + ", ".join(f"{_src_label(d.source)} {b}" for d, v, b in sets if v == vddls[0]))
+        res = run_mc_many(sets, a.runs, a.jobs, a.work)
+        log("mc: reltol check (10 copies at MC options vs reltol 1e-6) per netlist and VDDL")
+        checks = mc_check_many([(d, v) for d, v, _ in sets], workroot=a.work, jobs=a.jobs)
+        for s in srcs:
+            summ, allrows = [], {}
+            for d, v, b in sets:
+                if d.source != s:
+                    continue
+                rows, wall, cpu = res[(s, v)]
+                allrows[v] = rows
+                st = mc_stats(rows)
+                st.update(dut=d.label, source=s, vddl=v, batch=b, runtime_s=round(wall),
+                          cpu_s_per_run=cpu / max(1, len(rows)))
+                summ.append(st)
+                log(f"mc {d.label} [{_src_label(s)}] VDDL={v}: {st['n_pass']}/{st['n']} pass, delay "
+                    f"{st['td_ns_mean']:.2f} ns s/m {st['td_ns_smu']:.3f}, E {st['e_fJ_mean']:.1f} fJ "
+                    f"s/m {st['e_fJ_smu']:.3f} ({cpu / max(1, len(rows)):.2f} CPU s/run)")
+            for c in checks:
+                if c["source"] == s:
+                    log(f"mc check [{_src_label(s)}] VDDL={c['vddl']}: reltol 1e-5 vs 1e-6 on {c['copies']} "
+                        f"copies: delay max {100 * c['td_max_rel']:.2f} %, energy max {100 * c['e_max_rel']:.2f} %")
+            write_csv([r for rs in allrows.values() for r in rs], dirs[s] / "mc_runs.csv")
+            write_csv(summ, dirs[s] / "mc_summary.csv")
+            write_csv([c for c in checks if c["source"] == s], dirs[s] / "mc_check.csv")
+            histogram_png(allrows, dirs[s] / "mc_hist.png", _src_label(s))
+    _record_runtime(out, a.target, time.time() - t0, a.jobs, "+".join(srcs))
+    write_report(out, md)
     log(f"{a.target} done in {time.time() - t0:.0f} s")
     return rc
 

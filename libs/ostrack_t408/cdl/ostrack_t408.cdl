@@ -254,11 +254,14 @@ XMN3 X NH VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.084 as=0.084 pd=1.
 .ends
 
 * lsdcvs_1 -- plain DCVS level shifter for comparison (VDDL inverter, cross-coupled PMOS pair,
-* NMOS pull-downs, output inverter at VDDH), sized for SKY130 with the same device choices as lssa_1.
+* NMOS pull-downs, output inverter at VDDH). Same device flavours as lssa_1 (lvt pull-downs, rvt
+* VDDL input pfet, hvt VDDH pfets) but not its sizes: the pull-downs here are L 0.15 um (lssa_1's
+* are L 0.6, ~7x the lvt current per um at the slow-n -25 C corner; make dcvs-limit).
 * Ports as lssa_1. Fingers are separate X lines (W <= 1.0 um). 17 devices.
 * Without current limiters the lvt pull-downs (0.4 V gate) must out-pull a pull-up PMOS at VSG = 1.8 V.
 * Even hvt at L = 4 um (~1 uA) that needs VDDL ~ 0.6 V at tt; L = 8 / 15 um still fails at 0.4 V
-* (measured), so the plain DCVS is sized at a practical L = 4 um and is expected to fail at 0.4 V.
+* (measured), so the plain DCVS is sized at a practical L = 4 um and is expected to fail at 0.4 V;
+* at the slow-n -25 C corner even L 1 pull-downs need ~160 um per side (docs/level-shifters.md).
 .subckt ostrack_t408__lsdcvs_1 A VDDL VGND VNB VPB VPWR X
 * input inverter, VDDL domain, as in lssa_1 (MPI rvt 1.0 um in a VDDL nwell; MNI lvt 4 x 1.0 um)
 XMPI AN A VDDL VDDL sky130_fd_pr__pfet_01v8 w=1.0 l=0.15
