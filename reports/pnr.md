@@ -5,7 +5,11 @@ Written by `make pnr` (`python -m ostrack.pnr`); source `tests/cases/block/ostra
 merged 6_final.gds: Magic drc(full) flattened, KLayout sky130A_mr (feol, beol, offgrid),
 netgen LVS of the Magic extraction against the powered netlist (`write_verilog
 -include_pwr_gnd` after `global_connect`) + the library CDL (`build/<lib>/cdl/<lib>.cdl`,
-hand-written schematics renamed).
+hand-written schematics renamed). Timing: `ostrack_block.sdc` (virtual clock, inputs driven by
+the library's buf_1), worst setup slack from ORFS's final report at the tt 0.40 V Liberty.
+Damaged copies of each clean merged GDS (one via1 cut of a two-pin signal net removed; a met1
+bar between two nets' wires) go through the same DRC and LVS and must fail; an unchanged copy
+written the same way must pass (`build/<lib>/signoff/routed_damage.json`).
 
 ## Level shifters, VDDL and the one-VPWR simplification
 
