@@ -43,6 +43,14 @@ def _damage(t, build) -> tuple[dict, list]:
     else:
         for k, v in json.loads(d.read_text()).items():
             out[k] = (bool(v.get("caught")), v.get("check", ""))
+    # damaged copies of the routed block's merged GDS (ostrack.pnr, `make pnr`)
+    p = signoff.libdir(t, build) / "signoff" / "routed_damage.json"
+    why = signoff.stale(t, build, p)
+    if why:
+        probs.append(f"routed damage {t.name}: {why}")
+    else:
+        for k, v in json.loads(p.read_text()).items():
+            out[f"routed: {k}"] = (bool(v.get("caught")), "pnr sign-off")
     p = signoff.libdir(t, build) / "libcheck" / "controls.json"
     why = signoff.stale(t, build, p)
     if why:
@@ -120,7 +128,7 @@ def main() -> int:
     from .damage import expected_classes
     want = {tn: set(expected_classes(templates.load(tn))) for tn in tnames}
     classes = sorted(set(k for tn in tnames for k in list(dmg[tn]) + list(want[tn])),
-                     key=lambda k: (k.startswith("liberty"), k))
+                     key=lambda k: (k.split(":")[0] if ":" in k else "", k))
     out.append(f"damage classes ({len(classes)}), caught by the check named:" + "".join(f"{tn:>12}" for tn in tnames))
     for k in classes:
         check = next((dmg[tn][k][1] for tn in tnames if k in dmg[tn]), "")
@@ -128,7 +136,7 @@ def main() -> int:
         for tn in tnames:
             if k not in dmg[tn]:
                 # a class this template does not have (the hd row exists on t272 only) is n/a
-                mark = "DID NOT RUN" if k in want[tn] or k.startswith("liberty") else "n/a"
+                mark = "DID NOT RUN" if k in want[tn] or k.startswith(("liberty", "routed")) else "n/a"
                 rc |= 0 if mark == "n/a" else 1
             else:
                 mark = "caught" if dmg[tn][k][0] else "NOT CAUGHT"
