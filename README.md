@@ -71,5 +71,6 @@ Names: libraries `ostrack_t272`, `ostrack_t408`; cells `ostrack_<template>__<fun
 
 ## Python packages
 
-`klayout` (layout database, LVS connectivity, report databases), `gdstk` (hand-drawn test
-cells), `PyYAML` (templates), `pytest`. See `requirements.txt`.
+`klayout` (layout database, LayoutToNetlist, report databases), `gdstk` (hand-drawn test
+cells), `PyYAML` (templates), `liberty-parser` (reading Liberty), `matplotlib` (MC histogram),
+`pytest`. See `requirements.txt`.
