@@ -181,3 +181,19 @@ def test_damaged_copy_fails_lvs_after_retarget(work, tmp_path, cell, layer, box,
     r = signoff.run_lvs(T408, tmp_path / "b", gds=bad408, names={cell: cell}, log=quiet,
                         schematics=work["schem"])
     assert not r[cell]["match"], f"{cell} ({why}) passed LVS: {r[cell]}"
+
+
+def test_sizing_fill_is_drc_clean(work, tmp_path):
+    """`--sizing fill` grows every strip into the taller t408 band; the result must still be
+    DRC clean between taps and in abutment, and every device must have grown (none kept)."""
+    out = tmp_path / "fill_t408.gds"
+    reps = retarget.retarget_gds(work["g272"], T272, T408, out, sizing="fill", rename=_rename408,
+                                 log=quiet)
+    by = {r["cell"]: r for r in reps}
+    for c in CELLS:
+        assert by[c]["changed"], f"{c}: no device resized under sizing=fill"
+    drc = signoff.run_drc(T408, tmp_path / "b", gds=out, names={**{c: c for c in CELLS}, TAP408: "tap_1"},
+                          log=quiet)
+    assert {k.split(":")[0] for k in drc} >= {"CTX_TAPS_t408", "CTX_ARRAY_t408"}
+    dirty = {k: (v["total"], v["rules"]) for k, v in drc.items() if v["total"]}
+    assert not dirty, f"sizing=fill DRC markers: {dirty}"
