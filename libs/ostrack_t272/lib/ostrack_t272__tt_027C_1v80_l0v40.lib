@@ -3,10 +3,10 @@
  * tool char.py b2ff3373c3dfc1aa30c9cdecfc62fd747be3d6747463e8ad2801936f3f285be9
  * tool pdk d48df3a7568d854fc55435a1f9ec4350e747614d2a243bb877e91f20e39931d2
  * tool spice.py bc3e2ec33ed5c63c897ddf628044e5a4d960f7d99f3d5b62bc80ef58d87c74ee
- * cell ostrack_t272__lssa_1 spec 127b79bcba5d575388ff73a28d611fdd669497fe0adc11a18403076ff240daee pex 4f1ab46724f10c0ed9befa96e43b5fff87b420e2e43678e6773144307c2e52b4
- * all 79531f1b804a8528a8035c7468d8d9b958621b99244dae7d27d6f18f672ad1dc
+ * cell ostrack_t272__lssa_1 spec 127b79bcba5d575388ff73a28d611fdd669497fe0adc11a18403076ff240daee pex 3280a227105893f1f015a6fffb49f9b74fb6e65da5eed302f70359ca6677fef5
+ * all d4d6bd00d853eef907541ecb695aecbb606f054d8edc6015cfce178157da4cff
  * output library a33c8d8eeaf793373bee3e555d7d4c06ce8c50f7af597100a45bc2a01ac3467c
- * output cell ostrack_t272__lssa_1 bcf5a3895db3196b2f365a41ecd20f8c115288fad47b629620f56fbe87e9719c
+ * output cell ostrack_t272__lssa_1 3ab6187f7452ef86da4c8713be4fcf868a588f574fea925286598be444b0b79b
  */
 /* ostrack NLDM library, characterised with ngspice by ostrack.char
  * corner tt_027C_1v80_l0v40: models combined/sky130.lib.spice section tt, 27 C, VPWR 1.8 V, VDDL 0.4 V
@@ -85,7 +85,7 @@ library ("ostrack_t272__tt_027C_1v80_l0v40") {
   }
   cell ("ostrack_t272__lssa_1") {
     area : 57.5552;
-    cell_leakage_power : 0.0198768;
+    cell_leakage_power : 0.0198784;
     is_level_shifter : true;
     level_shifter_type : "LH";
     leakage_power () {
@@ -93,7 +93,7 @@ library ("ostrack_t272__tt_027C_1v80_l0v40") {
       when : "!A";
     }
     leakage_power () {
-      value : 0.0104802;
+      value : 0.0104834;
       when : "A";
     }
     pg_pin ("VDDL") {
@@ -122,9 +122,9 @@ library ("ostrack_t272__tt_027C_1v80_l0v40") {
     }
     pin ("A") {
       direction : input;
-      capacitance : 0.020209;
-      rise_capacitance : 0.0211833;
-      fall_capacitance : 0.0192348;
+      capacitance : 0.0202385;
+      rise_capacitance : 0.0212155;
+      fall_capacitance : 0.0192615;
       max_transition : 50000;
       related_power_pin : "VDDL";
       related_ground_pin : "VGND";
@@ -148,17 +148,17 @@ library ("ostrack_t272__tt_027C_1v80_l0v40") {
             "0.0005, 0.000792, 0.00126, 0.00199, 0.00315, 0.005, 0.00792, 0.0126, 0.0199, 0.0315, 0.05" \
           );
           values ( \
-            "0.0815511, 0.0820321, 0.0828032, 0.0839992, 0.0858974, 0.0889191, 0.0936801, 0.101297, 0.113152, 0.131969, 0.161983", \
-            "0.0815509, 0.0820358, 0.0828071, 0.0839992, 0.0858976, 0.0889165, 0.0936763, 0.101297, 0.113154, 0.131969, 0.161977", \
-            "0.0815217, 0.082011, 0.082777, 0.0839694, 0.0858709, 0.088895, 0.0936479, 0.101262, 0.113122, 0.131943, 0.161951", \
-            "0.0814325, 0.0819201, 0.0826923, 0.0838834, 0.0857815, 0.0888005, 0.0935601, 0.101182, 0.113033, 0.131853, 0.161864", \
-            "0.0813577, 0.0818403, 0.0826022, 0.0837977, 0.0857034, 0.0887277, 0.0934838, 0.101102, 0.112949, 0.131774, 0.161786", \
-            "0.0790757, 0.0795526, 0.0803215, 0.0815097, 0.0834016, 0.0864167, 0.0911668, 0.0987748, 0.11062, 0.129435, 0.159444", \
-            "0.0733406, 0.0738058, 0.0745536, 0.0757294, 0.0776011, 0.0805906, 0.0853233, 0.0929083, 0.104742, 0.123544, 0.153518", \
-            "0.0700177, 0.0704303, 0.0711117, 0.0722104, 0.0739987, 0.0768992, 0.0815315, 0.0890113, 0.100739, 0.119426, 0.149279", \
-            "0.0775803, 0.0777471, 0.0780712, 0.078687, 0.0798604, 0.082036, 0.0858795, 0.0925373, 0.103464, 0.121402, 0.15056", \
-            "0.153939, 0.153895, 0.15384, 0.153789, 0.153796, 0.154019, 0.154851, 0.157216, 0.16282, 0.174873, 0.198385", \
-            "0.29199, 0.291944, 0.291891, 0.291857, 0.29192, 0.292286, 0.29343, 0.296371, 0.302799, 0.315679, 0.339552" \
+            "0.081588, 0.0820722, 0.0828396, 0.0840354, 0.0859352, 0.0889607, 0.0937137, 0.101336, 0.113191, 0.132005, 0.162023", \
+            "0.0815841, 0.0820638, 0.0828354, 0.0840317, 0.0859317, 0.0889515, 0.0937125, 0.101329, 0.113182, 0.132003, 0.162023", \
+            "0.0815584, 0.082035, 0.0828095, 0.084006, 0.0859061, 0.0889256, 0.093684, 0.101305, 0.113152, 0.131973, 0.16199", \
+            "0.0814693, 0.0819547, 0.0827254, 0.083918, 0.0858162, 0.0888351, 0.0935949, 0.101217, 0.113072, 0.131886, 0.161897", \
+            "0.0813927, 0.081875, 0.0826372, 0.0838408, 0.0857373, 0.0887588, 0.0935185, 0.101136, 0.112984, 0.131808, 0.161826", \
+            "0.0791097, 0.0795893, 0.0803542, 0.0815455, 0.0834373, 0.0864517, 0.0912112, 0.09881, 0.11066, 0.129471, 0.159479", \
+            "0.0733737, 0.0738404, 0.0745884, 0.0757633, 0.0776357, 0.0806258, 0.0853554, 0.0929425, 0.104778, 0.123576, 0.153555", \
+            "0.0700482, 0.0704617, 0.0711438, 0.072243, 0.074031, 0.0769316, 0.0815646, 0.0890462, 0.100772, 0.119456, 0.14931", \
+            "0.0775924, 0.0777606, 0.0780867, 0.0787048, 0.0798807, 0.0820586, 0.0859045, 0.0925642, 0.103492, 0.121432, 0.150586", \
+            "0.153923, 0.15388, 0.153825, 0.153774, 0.153783, 0.154008, 0.154843, 0.157211, 0.162819, 0.174876, 0.198388", \
+            "0.292003, 0.291957, 0.291905, 0.291872, 0.291936, 0.292304, 0.293451, 0.296395, 0.302824, 0.315703, 0.339575" \
           );
         }
         fall_power (ostrack_pwr_11x11) {
@@ -169,17 +169,17 @@ library ("ostrack_t272__tt_027C_1v80_l0v40") {
             "0.0005, 0.000792, 0.00126, 0.00199, 0.00315, 0.005, 0.00792, 0.0126, 0.0199, 0.0315, 0.05" \
           );
           values ( \
-            "0.117658, 0.117093, 0.11621, 0.114861, 0.112771, 0.109532, 0.10452, 0.0966312, 0.0844864, 0.0653646, 0.0350847", \
-            "0.117515, 0.116952, 0.11606, 0.114717, 0.112627, 0.109388, 0.104374, 0.0964887, 0.0843435, 0.0652274, 0.0349371", \
-            "0.117336, 0.116769, 0.115884, 0.114535, 0.112451, 0.10921, 0.104198, 0.0963096, 0.0841636, 0.0650502, 0.0347634", \
-            "0.117167, 0.116599, 0.115712, 0.114364, 0.112279, 0.109035, 0.104027, 0.0961393, 0.0839957, 0.0648799, 0.0345933", \
-            "0.11704, 0.116476, 0.115586, 0.114244, 0.112155, 0.108915, 0.103909, 0.0960194, 0.0838766, 0.064761, 0.0344757", \
-            "0.117011, 0.116447, 0.115563, 0.114217, 0.112132, 0.108892, 0.103885, 0.0959983, 0.0838558, 0.0647413, 0.0344574", \
-            "0.1172, 0.116636, 0.115752, 0.114406, 0.112324, 0.109084, 0.104079, 0.0961935, 0.084052, 0.0649393, 0.0346567", \
-            "0.118019, 0.117433, 0.116515, 0.115127, 0.112984, 0.109678, 0.104596, 0.0966307, 0.0844046, 0.065201, 0.0348223", \
-            "0.120774, 0.120148, 0.119167, 0.117682, 0.115401, 0.111903, 0.106587, 0.0983524, 0.0858524, 0.0663814, 0.0357534", \
-            "0.126433, 0.125802, 0.124812, 0.123309, 0.120997, 0.11744, 0.112023, 0.103621, 0.0908771, 0.0710811, 0.0400617", \
-            "0.14214, 0.141503, 0.140504, 0.138989, 0.13666, 0.133081, 0.127634, 0.119194, 0.106395, 0.0865083, 0.055335" \
+            "0.117718, 0.117152, 0.116265, 0.114923, 0.112839, 0.109594, 0.104581, 0.0966955, 0.0845504, 0.0654357, 0.035146", \
+            "0.117576, 0.117013, 0.116128, 0.114779, 0.112692, 0.109452, 0.104442, 0.0965511, 0.0844045, 0.0652935, 0.0350037", \
+            "0.117399, 0.116834, 0.115946, 0.114599, 0.112513, 0.109274, 0.104266, 0.0963734, 0.0842305, 0.0651149, 0.0348296", \
+            "0.117226, 0.11666, 0.115775, 0.114427, 0.112342, 0.1091, 0.104091, 0.0962027, 0.0840587, 0.0649429, 0.0346579", \
+            "0.117105, 0.116539, 0.115649, 0.114303, 0.112223, 0.108981, 0.103969, 0.0960819, 0.0839382, 0.064826, 0.0345415", \
+            "0.117074, 0.116512, 0.115627, 0.114279, 0.112198, 0.108957, 0.103951, 0.0960641, 0.0839218, 0.0648043, 0.0345232", \
+            "0.117264, 0.1167, 0.115817, 0.114472, 0.112389, 0.10915, 0.104145, 0.0962603, 0.0841193, 0.0650063, 0.0347238", \
+            "0.118085, 0.1175, 0.116583, 0.115194, 0.113054, 0.109746, 0.104665, 0.0966992, 0.0844738, 0.0652715, 0.0348922", \
+            "0.120839, 0.120213, 0.119233, 0.117748, 0.115469, 0.111971, 0.106656, 0.0984223, 0.0859225, 0.0664519, 0.0358239", \
+            "0.126498, 0.125868, 0.124878, 0.123376, 0.121065, 0.117509, 0.112092, 0.103691, 0.0909473, 0.0711513, 0.040132", \
+            "0.142205, 0.141569, 0.140571, 0.139056, 0.136728, 0.133149, 0.127704, 0.119263, 0.106465, 0.0865782, 0.0554048" \
           );
         }
       }
@@ -195,17 +195,17 @@ library ("ostrack_t272__tt_027C_1v80_l0v40") {
             "0.0005, 0.000792, 0.00126, 0.00199, 0.00315, 0.005, 0.00792, 0.0126, 0.0199, 0.0315, 0.05" \
           );
           values ( \
-            "90.9221, 92.1647, 93.8674, 96.1282, 99.1247, 103.103, 108.438, 115.977, 126.849, 143.493, 169.679", \
-            "96.0423, 97.2779, 98.9895, 101.252, 104.243, 108.222, 113.558, 121.095, 131.967, 148.604, 174.792", \
-            "108.717, 109.956, 111.668, 113.925, 116.917, 120.897, 126.232, 133.77, 144.64, 161.28, 187.475", \
-            "140.787, 142.024, 143.736, 145.999, 148.99, 152.968, 158.303, 165.841, 176.713, 193.356, 219.539", \
-            "221.887, 223.116, 224.833, 227.093, 230.086, 234.064, 239.397, 246.934, 257.801, 274.454, 300.633", \
-            "425.278, 426.525, 428.262, 430.532, 433.535, 437.517, 442.844, 450.367, 461.206, 477.81, 503.927", \
-            "872.892, 875.728, 879.702, 884.855, 891.559, 900.163, 911.172, 925.75, 945.059, 971.472, 1007.18", \
-            "1717.66, 1723.25, 1731.39, 1742.56, 1757.75, 1778.06, 1804.73, 1840.56, 1888.2, 1953.11, 2039.96", \
-            "3262.95, 3271.07, 3283.71, 3302.55, 3330.59, 3371.66, 3430.2, 3513.89, 3629.18, 3788.13, 4000.09", \
-            "6663.82, 6673.12, 6687.98, 6711.06, 6747.45, 6804.73, 6893, 7028.38, 7224.41, 7502.42, 7873.95", \
-            "14442.1, 14448.5, 14458.6, 14474, 14497.4, 14532.7, 14583.8, 14655.9, 14749.6, 14864.9, 14994.5" \
+            "91.017, 92.2437, 93.9493, 96.2045, 99.1919, 103.166, 108.499, 116.035, 126.906, 143.551, 169.748", \
+            "96.1309, 97.3645, 99.0658, 101.322, 104.309, 108.282, 113.617, 121.151, 132.024, 148.664, 174.849", \
+            "108.806, 110.04, 111.741, 113.998, 116.984, 120.958, 126.284, 133.827, 144.692, 161.348, 187.528", \
+            "140.879, 142.109, 143.813, 146.07, 149.055, 153.03, 158.362, 165.898, 176.77, 193.415, 219.593", \
+            "221.977, 223.2, 224.91, 227.162, 230.151, 234.125, 239.456, 246.991, 257.857, 274.509, 300.684", \
+            "425.365, 426.61, 428.338, 430.603, 433.601, 437.581, 442.903, 450.425, 461.261, 477.868, 503.987", \
+            "873.098, 875.922, 879.882, 885.016, 891.701, 900.292, 911.288, 925.857, 945.156, 971.557, 1007.26", \
+            "1718.1, 1723.67, 1731.78, 1742.92, 1758.08, 1778.37, 1805.01, 1840.82, 1888.43, 1953.31, 2040.12", \
+            "3263.69, 3271.81, 3284.44, 3303.25, 3331.27, 3372.31, 3430.81, 3514.45, 3629.69, 3788.58, 4000.47", \
+            "6664.37, 6673.67, 6688.53, 6711.6, 6748, 6805.27, 6893.55, 7028.91, 7224.92, 7502.91, 7874.42", \
+            "14443.4, 14449.8, 14459.9, 14475.3, 14498.8, 14534.1, 14585.1, 14657.2, 14750.9, 14866.2, 14995.8" \
           );
         }
         cell_fall (ostrack_del_11x11) {
@@ -216,17 +216,17 @@ library ("ostrack_t272__tt_027C_1v80_l0v40") {
             "0.0005, 0.000792, 0.00126, 0.00199, 0.00315, 0.005, 0.00792, 0.0126, 0.0199, 0.0315, 0.05" \
           );
           values ( \
-            "670.951, 675.079, 680.977, 688.811, 699.049, 711.932, 727.324, 745.493, 765.781, 788.61, 814.099", \
-            "667.493, 671.708, 677.56, 685.442, 695.626, 708.486, 723.728, 742.073, 762.397, 785.304, 810.72", \
-            "669.392, 673.512, 679.394, 687.221, 697.472, 710.355, 725.771, 743.928, 764.257, 787.117, 812.567", \
-            "688.235, 692.353, 698.227, 706.065, 716.31, 729.198, 744.607, 762.762, 783.099, 805.969, 831.413", \
-            "748.59, 752.718, 758.587, 766.441, 776.68, 789.558, 804.978, 823.139, 843.475, 866.339, 891.785", \
-            "913.2, 917.322, 923.204, 931.05, 941.296, 954.177, 969.592, 987.754, 1008.09, 1030.96, 1056.4", \
-            "1338.48, 1342.6, 1348.48, 1356.34, 1366.59, 1379.47, 1394.9, 1413.06, 1433.41, 1456.28, 1481.73", \
-            "2160.69, 2165.13, 2171.55, 2180.24, 2191.72, 2206.27, 2223.75, 2244.28, 2267.12, 2292.51, 2320.41", \
-            "3350.34, 3355.41, 3362.85, 3373.14, 3387.14, 3405.54, 3428.61, 3456.88, 3489.43, 3526.29, 3566.87", \
-            "5093.8, 5098.88, 5106.34, 5116.68, 5130.78, 5149.4, 5172.99, 5202.55, 5237.93, 5280.53, 5331.36", \
-            "7897.64, 7902.74, 7910.27, 7920.73, 7935.02, 7953.93, 7977.93, 8008.02, 8044.07, 8087.51, 8139.54" \
+            "671.211, 675.29, 681.191, 689.014, 699.22, 712.105, 727.47, 745.606, 765.968, 788.802, 814.205", \
+            "667.848, 671.974, 677.77, 685.555, 695.81, 708.719, 724.019, 742.163, 762.528, 785.448, 810.802", \
+            "669.634, 673.781, 679.627, 687.432, 697.645, 710.524, 725.878, 744.06, 764.381, 787.266, 812.665", \
+            "688.502, 692.594, 698.454, 706.27, 716.505, 729.358, 744.75, 762.902, 783.24, 806.101, 831.548", \
+            "748.858, 752.969, 758.812, 766.643, 776.871, 789.727, 805.125, 823.265, 843.6, 866.472, 891.92", \
+            "913.468, 917.577, 923.433, 931.251, 941.487, 954.341, 969.741, 987.894, 1008.23, 1031.08, 1056.54", \
+            "1338.75, 1342.85, 1348.71, 1356.55, 1366.77, 1379.63, 1395.05, 1413.2, 1433.55, 1456.41, 1481.87", \
+            "2160.98, 2165.41, 2171.81, 2180.47, 2191.94, 2206.46, 2223.93, 2244.44, 2267.27, 2292.65, 2320.55", \
+            "3350.72, 3355.76, 3363.18, 3373.45, 3387.43, 3405.8, 3428.85, 3457.11, 3489.63, 3526.48, 3567.06", \
+            "5094.23, 5099.28, 5106.72, 5117.05, 5131.12, 5149.72, 5173.29, 5202.83, 5238.21, 5280.8, 5331.64", \
+            "7898.16, 7903.25, 7910.76, 7921.19, 7935.46, 7954.35, 7978.32, 8008.4, 8044.44, 8087.89, 8139.91" \
           );
         }
         rise_transition (ostrack_del_11x11) {
@@ -237,17 +237,17 @@ library ("ostrack_t272__tt_027C_1v80_l0v40") {
             "0.0005, 0.000792, 0.00126, 0.00199, 0.00315, 0.005, 0.00792, 0.0126, 0.0199, 0.0315, 0.05" \
           );
           values ( \
-            "11.93, 12.413, 13.2465, 14.5372, 16.5327, 19.6384, 24.7049, 33.2148, 47.1707, 70.2653, 107.543", \
-            "11.9319, 12.4443, 13.2847, 14.5529, 16.4933, 19.6336, 24.7064, 33.2335, 47.1765, 70.2592, 107.546", \
-            "11.914, 12.4399, 13.2814, 14.5534, 16.5064, 19.634, 24.7112, 33.2301, 47.1855, 70.2581, 107.551", \
-            "11.9309, 12.4437, 13.2842, 14.5544, 16.4952, 19.6331, 24.7053, 33.2331, 47.1774, 70.2634, 107.542", \
-            "11.8635, 12.437, 13.2746, 14.5426, 16.5314, 19.6258, 24.7091, 33.2112, 47.1877, 70.2556, 107.537", \
-            "12.2006, 12.6975, 13.4818, 14.7131, 16.6234, 19.6769, 24.6935, 33.1734, 47.086, 70.0899, 107.13", \
-            "28.2306, 29.5706, 31.3436, 33.8002, 37.3835, 42.6819, 50.7396, 63.001, 80.7571, 105.085, 135.38", \
-            "59.9345, 63.8646, 69.5737, 77.4789, 88.4556, 103.897, 125.8, 157.757, 202.226, 261.262, 329.315", \
-            "159.636, 166.104, 176.631, 193.147, 219, 258.601, 316.974, 401.547, 515.504, 660.562, 807.779", \
-            "1044.82, 1050.51, 1059.63, 1073.87, 1096.51, 1132.71, 1189.87, 1279.58, 1407.16, 1553.07, 1576.51", \
-            "790.317, 791.531, 793.379, 796.017, 799.593, 803.909, 807.787, 808.311, 799.63, 772.993, 721.621" \
+            "11.9595, 12.4802, 13.3134, 14.5749, 16.521, 19.6598, 24.7327, 33.26, 47.2039, 70.2919, 107.575", \
+            "11.9564, 12.4568, 13.3135, 14.571, 16.5303, 19.6605, 24.7357, 33.2523, 47.1972, 70.2806, 107.573", \
+            "11.9557, 12.4584, 13.3135, 14.5702, 16.5317, 19.6614, 24.7309, 33.257, 47.2182, 70.2949, 107.573", \
+            "11.9639, 12.473, 13.312, 14.5798, 16.5195, 19.6592, 24.7322, 33.2599, 47.2034, 70.2923, 107.571", \
+            "11.8963, 12.464, 13.3005, 14.5536, 16.5572, 19.6523, 24.7351, 33.2355, 47.2149, 70.2813, 107.562", \
+            "12.2381, 12.7269, 13.5087, 14.737, 16.6497, 19.7014, 24.7188, 33.2023, 47.1136, 70.1184, 107.159", \
+            "28.2814, 29.6227, 31.3876, 33.8291, 37.4231, 42.7162, 50.7368, 63.0179, 80.7604, 105.085, 135.371", \
+            "60.1196, 64.0243, 69.7222, 77.5922, 88.5719, 103.982, 125.857, 157.801, 202.251, 261.263, 329.285", \
+            "159.863, 166.331, 176.867, 193.382, 219.223, 258.804, 317.138, 401.665, 515.562, 660.555, 807.708", \
+            "1044.84, 1050.53, 1059.65, 1073.89, 1096.53, 1132.74, 1189.91, 1279.64, 1407.24, 1553.17, 1576.66", \
+            "790.802, 792.017, 793.866, 796.494, 800.066, 804.367, 808.234, 808.74, 800.035, 773.362, 721.943" \
           );
         }
         fall_transition (ostrack_del_11x11) {
@@ -258,17 +258,17 @@ library ("ostrack_t272__tt_027C_1v80_l0v40") {
             "0.0005, 0.000792, 0.00126, 0.00199, 0.00315, 0.005, 0.00792, 0.0126, 0.0199, 0.0315, 0.05" \
           );
           values ( \
-            "66.598, 68.2992, 70.7739, 74.084, 78.3356, 83.501, 89.3441, 95.8961, 102.79, 110.2, 118.204", \
-            "66.618, 68.2829, 70.7808, 74.1012, 78.3669, 83.5211, 89.3872, 95.9122, 102.804, 110.194, 118.208", \
-            "66.6442, 68.338, 70.8172, 74.1144, 78.3794, 83.5375, 89.3992, 95.9303, 102.82, 110.232, 118.223", \
-            "66.6673, 68.33, 70.8238, 74.1496, 78.3899, 83.5578, 89.4164, 95.9387, 102.835, 110.24, 118.233", \
-            "66.6839, 68.3663, 70.8496, 74.1681, 78.4156, 83.5774, 89.4199, 95.9429, 102.85, 110.248, 118.239", \
-            "66.6709, 68.4012, 70.8531, 74.1645, 78.4192, 83.5769, 89.447, 95.9472, 102.85, 110.232, 118.233", \
-            "66.7566, 68.4855, 70.9333, 74.2314, 78.4893, 83.6376, 89.51, 95.9793, 102.871, 110.276, 118.245", \
-            "82.4968, 83.9605, 86.1896, 89.288, 93.3883, 98.4019, 104.057, 110.166, 116.425, 122.986, 129.93", \
-            "110.606, 112.352, 115.238, 119.676, 126.099, 134.712, 145.2, 157.036, 168.882, 179.987, 189.669", \
-            "111.944, 113.842, 117.039, 121.989, 129.372, 139.774, 153.441, 170.891, 191.868, 216.752, 245.003", \
-            "115.585, 117.471, 120.614, 125.516, 132.909, 143.364, 157.173, 174.905, 196.467, 222.743, 254.649" \
+            "66.705, 68.368, 70.8482, 74.1499, 78.4094, 83.557, 89.4067, 95.9375, 102.825, 110.237, 118.244", \
+            "66.6962, 68.4277, 70.8718, 74.1726, 78.4282, 83.5752, 89.4403, 95.9527, 102.852, 110.242, 118.253", \
+            "66.7333, 68.4054, 70.8797, 74.1931, 78.4397, 83.5897, 89.4551, 95.9641, 102.861, 110.271, 118.266", \
+            "66.7709, 68.434, 70.9277, 74.2291, 78.4554, 83.6105, 89.4622, 95.9872, 102.877, 110.276, 118.275", \
+            "66.7791, 68.4466, 70.9262, 74.241, 78.4788, 83.6223, 89.4591, 95.9992, 102.885, 110.28, 118.279", \
+            "66.7797, 68.4843, 70.9328, 74.2416, 78.4847, 83.6295, 89.4941, 95.986, 102.89, 110.283, 118.274", \
+            "66.8704, 68.5733, 71.0168, 74.3023, 78.5464, 83.6867, 89.542, 96.0181, 102.927, 110.322, 118.287", \
+            "82.5792, 84.0249, 86.2449, 89.3494, 93.4261, 98.448, 104.095, 110.211, 116.465, 123.011, 129.965", \
+            "110.722, 112.458, 115.346, 119.764, 126.187, 134.797, 145.276, 157.082, 168.909, 180.009, 189.688", \
+            "112.052, 113.971, 117.156, 122.101, 129.494, 139.885, 153.541, 170.968, 191.94, 216.81, 245.069", \
+            "115.703, 117.58, 120.711, 125.637, 133.002, 143.462, 157.278, 175.005, 196.543, 222.815, 254.72" \
           );
         }
       }

@@ -3,10 +3,10 @@
  * tool char.py b2ff3373c3dfc1aa30c9cdecfc62fd747be3d6747463e8ad2801936f3f285be9
  * tool pdk d48df3a7568d854fc55435a1f9ec4350e747614d2a243bb877e91f20e39931d2
  * tool spice.py bc3e2ec33ed5c63c897ddf628044e5a4d960f7d99f3d5b62bc80ef58d87c74ee
- * cell ostrack_t272__lsdcvs_1 spec 2cc54d66d57eeabe58d1f82c3dd21955a00a224c12fdae768bdcb1604e1838d5 pex 3daf1611e7d3cc2b0ffff2bace5310337f24c3f897d26bc359511d6308aaf4a1
- * all 2f5ddfad387861f9f42a1dfc6558e6659b02a48924e57a989111e90872557f0b
+ * cell ostrack_t272__lsdcvs_1 spec 2cc54d66d57eeabe58d1f82c3dd21955a00a224c12fdae768bdcb1604e1838d5 pex 7371bb9cd23a07814976ab4f16b26e0d1ea2e36d3b90d6340fb949b8a13cb26d
+ * all 503dd05cac98d9088977a8abf75b68c4c7ad635ae7029d1ac30bc423a76c3543
  * output library a7f317d16582dd736d45c3eec11fd7a4e84cbd8d7161064bee4c5443b102cf73
- * output cell ostrack_t272__lsdcvs_1 d75a61078983b77c99649fb40865dcd891093d180d7a025a0adf734565b59658
+ * output cell ostrack_t272__lsdcvs_1 07a6d41836f05c24eb6dee008c67ad17afc12ffc4b51c16a3e3ef8b8c3a82dda
  */
 /* ostrack NLDM library, characterised with ngspice by ostrack.char
  * corner tt_027C_1v80_l0v90: models combined/sky130.lib.spice section tt, 27 C, VPWR 1.8 V, VDDL 0.9 V
@@ -89,7 +89,7 @@ library ("ostrack_t272__tt_027C_1v80_l0v90") {
     is_level_shifter : true;
     level_shifter_type : "LH";
     leakage_power () {
-      value : 0.0314721;
+      value : 0.031472;
       when : "!A";
     }
     leakage_power () {
@@ -122,9 +122,9 @@ library ("ostrack_t272__tt_027C_1v80_l0v90") {
     }
     pin ("A") {
       direction : input;
-      capacitance : 0.0138679;
-      rise_capacitance : 0.0151151;
-      fall_capacitance : 0.0126206;
+      capacitance : 0.0138843;
+      rise_capacitance : 0.0151317;
+      fall_capacitance : 0.0126368;
       max_transition : 50;
       related_power_pin : "VDDL";
       related_ground_pin : "VGND";
@@ -148,17 +148,17 @@ library ("ostrack_t272__tt_027C_1v80_l0v90") {
             "0.0005, 0.000792, 0.00126, 0.00199, 0.00315, 0.005, 0.00792, 0.0126, 0.0199, 0.0315, 0.05" \
           );
           values ( \
-            "0.0859731, 0.0864616, 0.0872416, 0.0884521, 0.090363, 0.0933806, 0.0981034, 0.10564, 0.117381, 0.136065, 0.165923", \
-            "0.0860958, 0.0865843, 0.0873633, 0.0885752, 0.0904847, 0.093501, 0.0982224, 0.105755, 0.117496, 0.136175, 0.16603", \
-            "0.0860856, 0.0865721, 0.0873509, 0.0885622, 0.0904718, 0.0934886, 0.0982111, 0.105746, 0.117487, 0.136166, 0.166021", \
-            "0.0851961, 0.0856858, 0.0864702, 0.0876819, 0.0895955, 0.0926192, 0.0973538, 0.104907, 0.116668, 0.135368, 0.165239", \
-            "0.0829472, 0.0834368, 0.0842178, 0.0854317, 0.087347, 0.0903769, 0.0951297, 0.102714, 0.114517, 0.133259, 0.163165", \
-            "0.0802605, 0.0807412, 0.0815102, 0.082713, 0.084619, 0.0876472, 0.0924055, 0.100008, 0.111841, 0.130624, 0.160567", \
-            "0.0784152, 0.0788839, 0.0796357, 0.0808163, 0.0826962, 0.0857064, 0.0904468, 0.0980348, 0.109858, 0.128643, 0.158605", \
-            "0.0787945, 0.0792457, 0.079974, 0.0811202, 0.0829577, 0.0859131, 0.0906014, 0.0981425, 0.109934, 0.128693, 0.158637", \
-            "0.0842684, 0.0846768, 0.0853546, 0.0864395, 0.088202, 0.0910676, 0.0956557, 0.103079, 0.114747, 0.133384, 0.163214", \
-            "0.101768, 0.102083, 0.102629, 0.103552, 0.105129, 0.107795, 0.112168, 0.119365, 0.130783, 0.149138, 0.178696", \
-            "0.147525, 0.147711, 0.148058, 0.1487, 0.149895, 0.152087, 0.155943, 0.162609, 0.173511, 0.191356, 0.220314" \
+            "0.0860568, 0.0865459, 0.0873249, 0.088536, 0.0904471, 0.0934639, 0.098186, 0.105723, 0.117463, 0.136146, 0.166003", \
+            "0.0861813, 0.0866701, 0.0874484, 0.0886599, 0.0905692, 0.0935855, 0.0983067, 0.105839, 0.117579, 0.136258, 0.166113", \
+            "0.0861698, 0.0866582, 0.0874371, 0.0886473, 0.0905567, 0.0935731, 0.0982952, 0.10583, 0.117572, 0.136251, 0.166105", \
+            "0.0852752, 0.0857651, 0.0865459, 0.0877591, 0.0896723, 0.0926957, 0.0974305, 0.104984, 0.116746, 0.135441, 0.165314", \
+            "0.0830335, 0.0835223, 0.0843031, 0.0855169, 0.0874319, 0.0904623, 0.0952142, 0.102798, 0.114602, 0.133343, 0.163248", \
+            "0.0803449, 0.0808255, 0.081595, 0.0827974, 0.0847034, 0.087731, 0.0924891, 0.100092, 0.111926, 0.130706, 0.16065", \
+            "0.0784993, 0.0789669, 0.0797197, 0.0809001, 0.0827804, 0.0857905, 0.0905309, 0.0981191, 0.109941, 0.128728, 0.158689", \
+            "0.0788736, 0.0793242, 0.0800541, 0.0812002, 0.0830379, 0.085994, 0.0906832, 0.0982245, 0.110014, 0.128772, 0.158717", \
+            "0.0843462, 0.0847558, 0.0854348, 0.0865205, 0.0882854, 0.09115, 0.0957399, 0.103162, 0.114831, 0.133468, 0.163297", \
+            "0.101836, 0.102153, 0.102701, 0.103627, 0.105207, 0.107874, 0.112249, 0.119446, 0.130864, 0.14922, 0.178788", \
+            "0.147579, 0.147767, 0.148118, 0.148763, 0.149962, 0.152159, 0.156018, 0.162686, 0.173589, 0.191434, 0.220393" \
           );
         }
         fall_power (ostrack_pwr_11x11) {
@@ -169,17 +169,17 @@ library ("ostrack_t272__tt_027C_1v80_l0v90") {
             "0.0005, 0.000792, 0.00126, 0.00199, 0.00315, 0.005, 0.00792, 0.0126, 0.0199, 0.0315, 0.05" \
           );
           values ( \
-            "0.110332, 0.109651, 0.108589, 0.106986, 0.104545, 0.100827, 0.0952314, 0.0866516, 0.0737719, 0.0539021, 0.0228774", \
-            "0.110041, 0.10936, 0.108297, 0.106695, 0.104255, 0.100537, 0.094939, 0.0863633, 0.0734815, 0.0536136, 0.0225899", \
-            "0.109561, 0.108877, 0.107819, 0.106214, 0.103776, 0.10005, 0.0944528, 0.0858844, 0.0730033, 0.0531321, 0.0221055", \
-            "0.108897, 0.108217, 0.10715, 0.105552, 0.103115, 0.0993828, 0.0937876, 0.0852172, 0.0723373, 0.0524605, 0.0214442", \
-            "0.108149, 0.107464, 0.106404, 0.104802, 0.102363, 0.098642, 0.0930449, 0.08446, 0.0715755, 0.0517121, 0.0206811", \
-            "0.1075, 0.106818, 0.105757, 0.104155, 0.101712, 0.0979921, 0.0923936, 0.083812, 0.0709316, 0.0510579, 0.0200341", \
-            "0.107078, 0.106396, 0.105333, 0.103733, 0.101291, 0.0975709, 0.0919719, 0.0833907, 0.0705083, 0.0506352, 0.0196105", \
-            "0.106771, 0.10609, 0.105028, 0.103426, 0.100985, 0.0972653, 0.0916667, 0.0830837, 0.0702022, 0.0503296, 0.0193043", \
-            "0.108178, 0.107497, 0.106435, 0.104833, 0.102391, 0.0986711, 0.0930723, 0.0844909, 0.0716088, 0.0517371, 0.0207123", \
-            "0.113573, 0.112891, 0.111829, 0.110227, 0.107785, 0.104065, 0.0984656, 0.0898839, 0.0770017, 0.0571301, 0.0261071", \
-            "0.124403, 0.123721, 0.122658, 0.121055, 0.118611, 0.114889, 0.109286, 0.1007, 0.0878131, 0.0679363, 0.0369082" \
+            "0.110352, 0.109674, 0.108613, 0.107014, 0.104576, 0.100858, 0.0952634, 0.0866856, 0.0738077, 0.0539373, 0.0229131", \
+            "0.110058, 0.10938, 0.10832, 0.10672, 0.104284, 0.100568, 0.0949695, 0.0863975, 0.0735169, 0.0536473, 0.022626", \
+            "0.109575, 0.108901, 0.107842, 0.106243, 0.103804, 0.100085, 0.0944939, 0.0859137, 0.0730389, 0.0531664, 0.0221468", \
+            "0.10892, 0.108237, 0.107177, 0.10558, 0.103136, 0.0994261, 0.0938212, 0.0852497, 0.0723714, 0.0525051, 0.0214803", \
+            "0.108166, 0.107491, 0.106428, 0.104831, 0.102389, 0.0986728, 0.0930769, 0.084497, 0.0716187, 0.0517416, 0.0207218", \
+            "0.10752, 0.106839, 0.10578, 0.10418, 0.10174, 0.0980225, 0.0924267, 0.0838466, 0.0709671, 0.0510947, 0.0200695", \
+            "0.107097, 0.106418, 0.105358, 0.103759, 0.101319, 0.0976016, 0.0920046, 0.0834252, 0.0705443, 0.0506721, 0.0196466", \
+            "0.106792, 0.106113, 0.105052, 0.103452, 0.101012, 0.0972969, 0.091699, 0.0831192, 0.070239, 0.0503664, 0.0193414", \
+            "0.108201, 0.107521, 0.10646, 0.104861, 0.102421, 0.0987038, 0.0931071, 0.0845276, 0.0716467, 0.0517753, 0.0207507", \
+            "0.113602, 0.112922, 0.111861, 0.110262, 0.107822, 0.104104, 0.098507, 0.0899271, 0.077046, 0.057175, 0.0261516", \
+            "0.124437, 0.123757, 0.122695, 0.121095, 0.118653, 0.114933, 0.109333, 0.100749, 0.0878626, 0.0679862, 0.0369579" \
           );
         }
       }
@@ -195,17 +195,17 @@ library ("ostrack_t272__tt_027C_1v80_l0v90") {
             "0.0005, 0.000792, 0.00126, 0.00199, 0.00315, 0.005, 0.00792, 0.0126, 0.0199, 0.0315, 0.05" \
           );
           values ( \
-            "0.10379, 0.10798, 0.114174, 0.123026, 0.13594, 0.155134, 0.184023, 0.229235, 0.299131, 0.409841, 0.586058", \
-            "0.108168, 0.112355, 0.118555, 0.127407, 0.140326, 0.159525, 0.18842, 0.233639, 0.303541, 0.414264, 0.590401", \
-            "0.119566, 0.123756, 0.12996, 0.138814, 0.151736, 0.17094, 0.199842, 0.245069, 0.314975, 0.425699, 0.601834", \
-            "0.148457, 0.152647, 0.15885, 0.167699, 0.18061, 0.1998, 0.228694, 0.273926, 0.34384, 0.454561, 0.63069", \
-            "0.221367, 0.22554, 0.231706, 0.240515, 0.253373, 0.272502, 0.301349, 0.346549, 0.416453, 0.527186, 0.703465", \
-            "0.399995, 0.404654, 0.411335, 0.420622, 0.433809, 0.453127, 0.482032, 0.527227, 0.597159, 0.707944, 0.884161", \
-            "0.774706, 0.781676, 0.791705, 0.805168, 0.823101, 0.846889, 0.878848, 0.925399, 0.995637, 1.10641, 1.28268", \
-            "1.52576, 1.53673, 1.55254, 1.57385, 1.60228, 1.63925, 1.68581, 1.74516, 1.82201, 1.93451, 2.11141", \
-            "3.06166, 3.07849, 3.10293, 3.1366, 3.18232, 3.24283, 3.31973, 3.4165, 3.53386, 3.67942, 3.86995", \
-            "6.29276, 6.31709, 6.3532, 6.40296, 6.47262, 6.56734, 6.69105, 6.85105, 7.04743, 7.28933, 7.58523", \
-            "13.6432, 13.6768, 13.7268, 13.7978, 13.8975, 14.0354, 14.22, 14.4654, 14.7771, 15.1711, 15.6599" \
+            "0.104103, 0.10826, 0.114422, 0.123244, 0.136133, 0.155291, 0.18415, 0.229333, 0.299184, 0.409818, 0.585899", \
+            "0.108498, 0.112654, 0.118818, 0.127643, 0.140535, 0.159697, 0.188563, 0.23375, 0.303604, 0.414244, 0.5903", \
+            "0.119904, 0.124062, 0.130231, 0.139057, 0.151946, 0.171121, 0.199993, 0.245185, 0.315042, 0.425688, 0.601739", \
+            "0.148802, 0.152959, 0.159126, 0.167946, 0.180832, 0.199982, 0.228845, 0.274045, 0.343909, 0.45453, 0.630665", \
+            "0.221705, 0.22585, 0.231986, 0.240761, 0.253589, 0.27269, 0.30151, 0.346685, 0.416554, 0.527218, 0.703279", \
+            "0.400395, 0.405012, 0.411648, 0.420893, 0.434042, 0.453331, 0.482202, 0.527367, 0.597256, 0.707953, 0.88401", \
+            "0.775357, 0.782271, 0.792226, 0.805606, 0.823459, 0.847176, 0.879074, 0.925585, 0.99577, 1.10646, 1.2826", \
+            "1.52682, 1.53782, 1.5535, 1.57467, 1.60293, 1.63976, 1.68624, 1.7455, 1.82225, 1.93467, 2.11136", \
+            "3.06352, 3.08021, 3.10451, 3.13802, 3.18354, 3.24386, 3.32058, 3.41719, 3.53441, 3.67984, 3.87022", \
+            "6.29563, 6.31981, 6.35577, 6.40527, 6.47468, 6.56914, 6.69265, 6.85238, 7.04856, 7.29026, 7.58596", \
+            "13.6473, 13.6807, 13.7304, 13.8011, 13.9005, 14.0381, 14.2224, 14.4675, 14.7789, 15.1727, 15.6612" \
           );
         }
         cell_fall (ostrack_del_11x11) {
@@ -216,17 +216,17 @@ library ("ostrack_t272__tt_027C_1v80_l0v90") {
             "0.0005, 0.000792, 0.00126, 0.00199, 0.00315, 0.005, 0.00792, 0.0126, 0.0199, 0.0315, 0.05" \
           );
           values ( \
-            "10.6452, 10.6743, 10.7172, 10.7771, 10.8598, 10.9713, 11.117, 11.306, 11.5417, 11.8369, 12.2043", \
-            "10.6241, 10.6533, 10.6962, 10.7559, 10.8387, 10.9503, 11.0959, 11.2853, 11.5207, 11.8159, 12.1835", \
-            "10.5946, 10.6235, 10.6667, 10.726, 10.8092, 10.92, 11.0657, 11.2558, 11.4912, 11.7863, 12.1536", \
-            "10.5655, 10.5948, 10.6374, 10.6974, 10.7803, 10.8907, 11.0366, 11.2267, 11.4622, 11.7568, 12.125", \
-            "10.5709, 10.5997, 10.6427, 10.7025, 10.7856, 10.8968, 11.0428, 11.2312, 11.4667, 11.7624, 12.1293", \
-            "10.6958, 10.7249, 10.7677, 10.8276, 10.9101, 11.0216, 11.1673, 11.3562, 11.5919, 11.8871, 12.2545", \
-            "11.1243, 11.1533, 11.1961, 11.256, 11.3386, 11.45, 11.5957, 11.7847, 12.0203, 12.3154, 12.6829", \
-            "12.2845, 12.3135, 12.3565, 12.4162, 12.4988, 12.6103, 12.756, 12.945, 13.1805, 13.4757, 13.8432", \
-            "15.2172, 15.2462, 15.2891, 15.3489, 15.4315, 15.543, 15.6886, 15.8777, 16.1132, 16.4084, 16.7758", \
-            "21.3059, 21.335, 21.3778, 21.4375, 21.5202, 21.6318, 21.7773, 21.9663, 22.2019, 22.4971, 22.8644", \
-            "33.1953, 33.2244, 33.2673, 33.3272, 33.41, 33.5218, 33.6677, 33.8572, 34.0933, 34.3893, 34.7576" \
+            "10.6511, 10.68, 10.7226, 10.7822, 10.8647, 10.9759, 11.1214, 11.3103, 11.5458, 11.841, 12.2084", \
+            "10.6297, 10.6588, 10.7016, 10.761, 10.8435, 10.955, 11.1003, 11.2895, 11.5248, 11.8201, 12.1875", \
+            "10.5998, 10.6294, 10.672, 10.7315, 10.814, 10.9249, 11.0708, 11.2597, 11.4953, 11.7901, 12.158", \
+            "10.5716, 10.6002, 10.6432, 10.7027, 10.7846, 10.8964, 11.0412, 11.2306, 11.4661, 11.7616, 12.129", \
+            "10.5764, 10.6059, 10.6481, 10.708, 10.7903, 10.9014, 11.0467, 11.2357, 11.4713, 11.7659, 12.1337", \
+            "10.7015, 10.7304, 10.773, 10.8325, 10.9149, 11.0261, 11.1715, 11.3604, 11.5958, 11.8911, 12.2584", \
+            "11.13, 11.1589, 11.2014, 11.261, 11.3433, 11.4546, 11.6, 11.7889, 12.0243, 12.3194, 12.6868", \
+            "12.2903, 12.3192, 12.3618, 12.4212, 12.5035, 12.615, 12.7602, 12.9491, 13.1845, 13.4796, 13.8471", \
+            "15.223, 15.2518, 15.2944, 15.354, 15.4364, 15.5475, 15.693, 15.8818, 16.1172, 16.4123, 16.7797", \
+            "21.3117, 21.3408, 21.3834, 21.4427, 21.5251, 21.6365, 21.7817, 21.9706, 22.206, 22.5011, 22.8685", \
+            "33.2013, 33.2303, 33.273, 33.3326, 33.4151, 33.5267, 33.6723, 33.8617, 34.0977, 34.3936, 34.7619" \
           );
         }
         rise_transition (ostrack_del_11x11) {
@@ -237,17 +237,17 @@ library ("ostrack_t272__tt_027C_1v80_l0v90") {
             "0.0005, 0.000792, 0.00126, 0.00199, 0.00315, 0.005, 0.00792, 0.0126, 0.0199, 0.0315, 0.05" \
           );
           values ( \
-            "0.0329582, 0.0366328, 0.0424399, 0.0513905, 0.0658625, 0.089561, 0.12803, 0.191284, 0.291297, 0.451313, 0.706584", \
-            "0.0329525, 0.036659, 0.0424591, 0.0514592, 0.0658642, 0.0895613, 0.128035, 0.191265, 0.29132, 0.4511, 0.706506", \
-            "0.0330014, 0.0366827, 0.0424838, 0.0514825, 0.0658828, 0.0895711, 0.128046, 0.191269, 0.291324, 0.451099, 0.706505", \
-            "0.0330206, 0.0367003, 0.0424917, 0.051486, 0.0659178, 0.0895536, 0.128043, 0.191255, 0.291369, 0.450883, 0.706343", \
-            "0.033028, 0.0366955, 0.0424889, 0.0514789, 0.0659217, 0.0896322, 0.127995, 0.191196, 0.291315, 0.451311, 0.706349", \
-            "0.0379215, 0.041385, 0.0466054, 0.0549043, 0.0683567, 0.0909854, 0.128616, 0.191351, 0.291047, 0.450931, 0.706053", \
-            "0.057859, 0.0621872, 0.0682891, 0.0771006, 0.0895032, 0.108906, 0.141363, 0.198441, 0.293956, 0.451932, 0.705765", \
-            "0.0935455, 0.100226, 0.110082, 0.122956, 0.139483, 0.162104, 0.19291, 0.240208, 0.320849, 0.463655, 0.710184", \
-            "0.156293, 0.167051, 0.182729, 0.204354, 0.233852, 0.269741, 0.315554, 0.373711, 0.449446, 0.564479, 0.770049", \
-            "0.270931, 0.287349, 0.310763, 0.344008, 0.390938, 0.452811, 0.532231, 0.630778, 0.747913, 0.892943, 1.08296", \
-            "0.498987, 0.519473, 0.550187, 0.595873, 0.662069, 0.754577, 0.878614, 1.04164, 1.24149, 1.48336, 1.77321" \
+            "0.0333223, 0.0369206, 0.042711, 0.0517159, 0.0661768, 0.0897328, 0.128183, 0.191293, 0.291174, 0.450817, 0.705285", \
+            "0.0332964, 0.0369162, 0.0426877, 0.0517294, 0.0661876, 0.0897425, 0.12819, 0.191301, 0.291232, 0.45071, 0.705398", \
+            "0.0333287, 0.0369341, 0.0427125, 0.0517351, 0.0661323, 0.0898066, 0.128183, 0.191327, 0.291166, 0.450637, 0.705407", \
+            "0.0333117, 0.0369896, 0.0427966, 0.0517533, 0.0661882, 0.0897916, 0.128166, 0.191235, 0.291054, 0.450743, 0.705397", \
+            "0.033335, 0.0370011, 0.0428093, 0.0517486, 0.0661974, 0.0898247, 0.128172, 0.191272, 0.291097, 0.450645, 0.705424", \
+            "0.0382201, 0.0416695, 0.0468781, 0.0551571, 0.0685867, 0.0912559, 0.128854, 0.191397, 0.290839, 0.450236, 0.704962", \
+            "0.0582587, 0.0625439, 0.0686007, 0.0773661, 0.0897096, 0.109067, 0.141444, 0.198464, 0.293844, 0.451473, 0.704838", \
+            "0.0938769, 0.100804, 0.110301, 0.123295, 0.140027, 0.162622, 0.193113, 0.240217, 0.3205, 0.463935, 0.709312", \
+            "0.157341, 0.168022, 0.18359, 0.205063, 0.234406, 0.270154, 0.3158, 0.373795, 0.449317, 0.564051, 0.769176", \
+            "0.272355, 0.28868, 0.312, 0.345093, 0.391915, 0.453592, 0.532751, 0.631103, 0.747999, 0.892732, 1.08222", \
+            "0.500643, 0.521247, 0.551995, 0.597519, 0.663442, 0.755739, 0.879593, 1.04231, 1.24191, 1.48349, 1.77291" \
           );
         }
         fall_transition (ostrack_del_11x11) {
@@ -258,17 +258,17 @@ library ("ostrack_t272__tt_027C_1v80_l0v90") {
             "0.0005, 0.000792, 0.00126, 0.00199, 0.00315, 0.005, 0.00792, 0.0126, 0.0199, 0.0315, 0.05" \
           );
           values ( \
-            "0.489623, 0.506765, 0.533292, 0.570202, 0.621099, 0.689416, 0.776707, 0.887165, 1.02086, 1.18592, 1.39301", \
-            "0.489212, 0.507221, 0.532937, 0.569835, 0.621079, 0.689065, 0.776582, 0.886862, 1.0211, 1.18595, 1.39285", \
-            "0.489512, 0.507219, 0.533186, 0.570104, 0.620996, 0.689327, 0.776465, 0.887011, 1.02096, 1.18596, 1.39297", \
-            "0.48955, 0.507046, 0.533286, 0.570107, 0.620799, 0.688988, 0.776565, 0.886859, 1.02107, 1.18595, 1.39285", \
-            "0.489247, 0.507031, 0.533291, 0.570035, 0.620825, 0.689294, 0.776578, 0.887159, 1.02107, 1.18578, 1.39288", \
-            "0.489643, 0.506853, 0.533302, 0.570213, 0.621235, 0.689404, 0.776697, 0.887167, 1.02107, 1.18573, 1.39302", \
-            "0.489643, 0.50671, 0.533309, 0.570167, 0.621193, 0.689239, 0.776679, 0.887166, 1.02105, 1.18596, 1.39303", \
-            "0.489201, 0.506492, 0.532905, 0.5701, 0.620775, 0.688999, 0.776706, 0.887082, 1.02111, 1.18589, 1.39299", \
-            "0.489638, 0.506773, 0.533291, 0.570176, 0.621228, 0.689355, 0.776674, 0.887104, 1.02087, 1.18594, 1.39304", \
-            "0.489297, 0.507085, 0.532922, 0.570046, 0.620829, 0.689327, 0.776555, 0.887118, 1.02111, 1.18579, 1.39286", \
-            "0.491404, 0.508801, 0.535089, 0.572172, 0.623017, 0.691699, 0.779174, 0.889994, 1.02429, 1.18938, 1.39702" \
+            "0.491413, 0.508827, 0.534768, 0.571596, 0.622226, 0.690498, 0.77763, 0.888025, 1.02182, 1.18661, 1.39381", \
+            "0.491241, 0.508766, 0.534681, 0.571372, 0.622419, 0.690165, 0.777264, 0.88783, 1.02189, 1.18667, 1.39374", \
+            "0.491429, 0.508838, 0.534901, 0.571449, 0.622482, 0.690504, 0.777645, 0.887768, 1.02174, 1.18671, 1.39383", \
+            "0.491443, 0.508656, 0.534425, 0.571626, 0.622472, 0.690369, 0.777651, 0.887966, 1.02165, 1.18673, 1.39367", \
+            "0.49103, 0.508909, 0.534711, 0.571598, 0.622299, 0.690296, 0.777505, 0.887687, 1.02189, 1.18657, 1.39365", \
+            "0.491431, 0.508285, 0.534863, 0.571557, 0.622504, 0.69041, 0.77749, 0.888014, 1.02174, 1.18656, 1.39379", \
+            "0.491396, 0.508602, 0.534774, 0.571611, 0.622127, 0.690513, 0.777625, 0.88793, 1.02179, 1.18672, 1.39381", \
+            "0.491414, 0.508868, 0.534354, 0.571315, 0.622405, 0.69043, 0.777316, 0.887841, 1.02191, 1.18673, 1.39373", \
+            "0.491442, 0.508162, 0.534901, 0.571638, 0.622443, 0.690496, 0.777661, 0.887991, 1.02169, 1.18668, 1.39381", \
+            "0.490866, 0.508892, 0.534385, 0.571344, 0.622234, 0.690347, 0.777402, 0.887905, 1.02191, 1.18663, 1.39365", \
+            "0.492959, 0.510696, 0.536459, 0.573531, 0.624188, 0.692751, 0.78005, 0.890804, 1.02511, 1.19023, 1.39776" \
           );
         }
       }

@@ -3,10 +3,10 @@
  * tool char.py b2ff3373c3dfc1aa30c9cdecfc62fd747be3d6747463e8ad2801936f3f285be9
  * tool pdk d48df3a7568d854fc55435a1f9ec4350e747614d2a243bb877e91f20e39931d2
  * tool spice.py bc3e2ec33ed5c63c897ddf628044e5a4d960f7d99f3d5b62bc80ef58d87c74ee
- * cell ostrack_t408__lssa_1 spec f4895f02d83925552c26e69e9605059cde730ce42b7cf43c905d06312e48b168 pex bdbc5c1a88c399ad61e7c0270a58462e779242284b488897f7345c9774825976
- * all bf85999cf02546bb9daa2e21ae7d92db53c7b6db25f2c87816dc737a05abe1a7
+ * cell ostrack_t408__lssa_1 spec f4895f02d83925552c26e69e9605059cde730ce42b7cf43c905d06312e48b168 pex 790b4e672349569ea4b235819a93f674561bd90c6ef185da9501b9d1e4e31990
+ * all f0e7f96c3089e6b2601b1922e5b5c299767957169dc2923c286f65e14400bc87
  * output library ae7954644c6a81f292f0a954dc29d5dd6c35d0e75486c75ed94d45cf194bb934
- * output cell ostrack_t408__lssa_1 938d0b2e8aeef62075b37f2258c9dd2b337cde801e50f9aaa28afb62e94b1b90
+ * output cell ostrack_t408__lssa_1 47c6db70a0db8569f6e85b8556335f8b0cec57c9fa172d60988ad2581a529815
  */
 /* ostrack NLDM library, characterised with ngspice by ostrack.char
  * corner tt_027C_1v80_l0v40: models combined/sky130.lib.spice section tt, 27 C, VPWR 1.8 V, VDDL 0.4 V
@@ -122,9 +122,9 @@ library ("ostrack_t408__tt_027C_1v80_l0v40") {
     }
     pin ("A") {
       direction : input;
-      capacitance : 0.0234882;
-      rise_capacitance : 0.0244718;
-      fall_capacitance : 0.0225047;
+      capacitance : 0.0235143;
+      rise_capacitance : 0.0244961;
+      fall_capacitance : 0.0225326;
       max_transition : 50000;
       related_power_pin : "VDDL";
       related_ground_pin : "VGND";
@@ -148,17 +148,17 @@ library ("ostrack_t408__tt_027C_1v80_l0v40") {
             "0.0005, 0.000792, 0.00126, 0.00199, 0.00315, 0.005, 0.00792, 0.0126, 0.0199, 0.0315, 0.05" \
           );
           values ( \
-            "0.0847876, 0.0852648, 0.0860399, 0.0872371, 0.089133, 0.0921544, 0.0969159, 0.104527, 0.116389, 0.135206, 0.165215", \
-            "0.0847857, 0.0852698, 0.086031, 0.0872289, 0.0891339, 0.0921462, 0.0969096, 0.104523, 0.116377, 0.135198, 0.165204", \
-            "0.0847602, 0.0852361, 0.0860061, 0.0872026, 0.0890992, 0.0921227, 0.096884, 0.104497, 0.116351, 0.135174, 0.165178", \
-            "0.0846695, 0.0851514, 0.0859236, 0.087122, 0.0890236, 0.0920445, 0.0968008, 0.104411, 0.11627, 0.135091, 0.165097", \
-            "0.0845936, 0.0850695, 0.0858432, 0.0870359, 0.0889362, 0.0919596, 0.0967176, 0.10433, 0.116185, 0.13501, 0.165013", \
-            "0.0822468, 0.0827283, 0.083496, 0.0846851, 0.0865766, 0.0895959, 0.0943404, 0.101946, 0.113793, 0.132604, 0.162616", \
-            "0.0762801, 0.0767425, 0.0774954, 0.0786697, 0.0805418, 0.0835359, 0.0882652, 0.095853, 0.107687, 0.126487, 0.156472", \
-            "0.0727156, 0.0731387, 0.0738319, 0.0749407, 0.0767359, 0.0796437, 0.0842794, 0.0917634, 0.103491, 0.122182, 0.152055", \
-            "0.0800061, 0.0802007, 0.0805625, 0.0812233, 0.082446, 0.0846695, 0.088554, 0.0952451, 0.106197, 0.124152, 0.153316", \
-            "0.156589, 0.156551, 0.156506, 0.156472, 0.156504, 0.156764, 0.157647, 0.160074, 0.165735, 0.177809, 0.201305", \
-            "0.299511, 0.299472, 0.29943, 0.29941, 0.299489, 0.299867, 0.301002, 0.303887, 0.310184, 0.322845, 0.346427" \
+            "0.0848163, 0.0852935, 0.0860684, 0.0872657, 0.0891706, 0.0921826, 0.0969439, 0.104555, 0.116416, 0.135234, 0.165238", \
+            "0.0848144, 0.0852979, 0.0860597, 0.0872574, 0.0891624, 0.0921766, 0.0969381, 0.104551, 0.116406, 0.135225, 0.165232", \
+            "0.0847854, 0.0852624, 0.0860359, 0.0872284, 0.0891325, 0.0921523, 0.0969106, 0.104524, 0.116379, 0.135202, 0.165205", \
+            "0.0847016, 0.0851785, 0.0859539, 0.0871512, 0.089047, 0.0920685, 0.0968277, 0.104448, 0.116303, 0.135117, 0.165128", \
+            "0.0846222, 0.0850985, 0.0858715, 0.0870645, 0.0889592, 0.091988, 0.0967458, 0.104359, 0.116214, 0.135035, 0.165044", \
+            "0.0822758, 0.0827609, 0.0835231, 0.0847147, 0.0866046, 0.089623, 0.0943719, 0.101984, 0.113822, 0.132633, 0.162644", \
+            "0.0763085, 0.0767722, 0.0775221, 0.0786978, 0.0805696, 0.0835657, 0.0882919, 0.0958801, 0.107714, 0.126517, 0.1565", \
+            "0.0727413, 0.0731649, 0.0738582, 0.0749679, 0.0767635, 0.0796716, 0.0843074, 0.0917904, 0.103517, 0.122213, 0.152083", \
+            "0.0800167, 0.0802126, 0.080576, 0.0812388, 0.0824638, 0.084689, 0.0885757, 0.0952684, 0.106221, 0.124177, 0.153354", \
+            "0.156575, 0.156538, 0.156494, 0.15646, 0.156493, 0.156755, 0.157641, 0.160071, 0.165736, 0.177814, 0.201316", \
+            "0.299508, 0.29947, 0.299428, 0.29941, 0.29949, 0.29987, 0.301008, 0.303896, 0.310195, 0.322858, 0.346441" \
           );
         }
         fall_power (ostrack_pwr_11x11) {
@@ -169,17 +169,17 @@ library ("ostrack_t408__tt_027C_1v80_l0v40") {
             "0.0005, 0.000792, 0.00126, 0.00199, 0.00315, 0.005, 0.00792, 0.0126, 0.0199, 0.0315, 0.05" \
           );
           values ( \
-            "0.117026, 0.116463, 0.115589, 0.114252, 0.112171, 0.10893, 0.103926, 0.0960334, 0.0838817, 0.0647589, 0.0344654", \
-            "0.116894, 0.116336, 0.115455, 0.114119, 0.112037, 0.108804, 0.103794, 0.0959088, 0.0837552, 0.0646318, 0.034339", \
-            "0.116738, 0.116177, 0.115302, 0.113961, 0.111885, 0.108644, 0.103641, 0.0957503, 0.0836024, 0.0644782, 0.0341868", \
-            "0.116594, 0.116034, 0.115158, 0.113819, 0.111743, 0.108504, 0.103499, 0.0956083, 0.0834628, 0.0643413, 0.0340447", \
-            "0.1165, 0.115944, 0.115065, 0.113727, 0.111652, 0.108413, 0.103409, 0.0955208, 0.0833727, 0.0642514, 0.0339598", \
-            "0.116525, 0.115968, 0.115094, 0.113754, 0.11168, 0.108445, 0.103439, 0.0955541, 0.0834069, 0.0642895, 0.0339976", \
-            "0.116801, 0.116244, 0.115369, 0.114033, 0.111959, 0.108725, 0.103723, 0.0958395, 0.0836963, 0.0645799, 0.0342922", \
-            "0.11765, 0.117076, 0.11617, 0.114797, 0.112673, 0.109379, 0.104312, 0.0963546, 0.0841371, 0.0649401, 0.0345634", \
-            "0.120511, 0.119895, 0.118927, 0.117457, 0.115194, 0.111711, 0.10641, 0.0981857, 0.0856927, 0.0662264, 0.0356011", \
-            "0.126112, 0.125491, 0.124514, 0.123027, 0.120733, 0.117194, 0.111794, 0.103406, 0.0906713, 0.0708786, 0.0398564", \
-            "0.141472, 0.140844, 0.139858, 0.138359, 0.136047, 0.132485, 0.127055, 0.118628, 0.105839, 0.0859598, 0.0547905" \
+            "0.117067, 0.116509, 0.115634, 0.114293, 0.112216, 0.108976, 0.103969, 0.0960808, 0.0839297, 0.0648073, 0.0345134", \
+            "0.116937, 0.116379, 0.115503, 0.114162, 0.112084, 0.10885, 0.103843, 0.0959539, 0.0838042, 0.0646781, 0.0343912", \
+            "0.116781, 0.116226, 0.115348, 0.114011, 0.111933, 0.108692, 0.10369, 0.0957964, 0.0836494, 0.0645286, 0.0342331", \
+            "0.116639, 0.116082, 0.115206, 0.113867, 0.11179, 0.108552, 0.103546, 0.0956571, 0.083508, 0.0643882, 0.034094", \
+            "0.116546, 0.11599, 0.115112, 0.113775, 0.111698, 0.108461, 0.103457, 0.0955697, 0.0834212, 0.0643007, 0.034008", \
+            "0.116573, 0.116014, 0.115138, 0.113802, 0.111726, 0.108493, 0.103489, 0.0956028, 0.0834579, 0.0643363, 0.0340457", \
+            "0.116848, 0.116291, 0.115417, 0.114082, 0.112007, 0.108774, 0.103773, 0.0958884, 0.0837464, 0.0646309, 0.0343417", \
+            "0.117698, 0.117123, 0.11622, 0.114845, 0.112721, 0.10943, 0.104362, 0.0964054, 0.0841878, 0.0649897, 0.034615", \
+            "0.120557, 0.119942, 0.118975, 0.117505, 0.115243, 0.111761, 0.10646, 0.0982371, 0.0857446, 0.0662785, 0.0356535", \
+            "0.126159, 0.125538, 0.124562, 0.123075, 0.120782, 0.117244, 0.111845, 0.103457, 0.090723, 0.0709306, 0.0399084", \
+            "0.141518, 0.140892, 0.139906, 0.138407, 0.136097, 0.132535, 0.127106, 0.118679, 0.105891, 0.0860118, 0.0548426" \
           );
         }
       }
@@ -195,17 +195,17 @@ library ("ostrack_t408__tt_027C_1v80_l0v40") {
             "0.0005, 0.000792, 0.00126, 0.00199, 0.00315, 0.005, 0.00792, 0.0126, 0.0199, 0.0315, 0.05" \
           );
           values ( \
-            "92.1762, 93.2898, 94.8666, 96.9943, 99.8665, 103.75, 109.019, 116.519, 127.373, 144.02, 170.198", \
-            "97.2781, 98.3869, 99.9602, 102.089, 104.966, 108.849, 114.118, 121.617, 132.47, 149.115, 175.306", \
-            "109.962, 111.065, 112.641, 114.769, 117.648, 121.531, 126.798, 134.297, 145.149, 161.8, 187.988", \
-            "142.052, 143.173, 144.744, 146.873, 149.745, 153.629, 158.898, 166.396, 177.252, 193.9, 220.097", \
-            "223.129, 224.237, 225.818, 227.945, 230.821, 234.703, 239.971, 247.466, 258.316, 274.968, 301.153", \
-            "426.546, 427.673, 429.27, 431.402, 434.285, 438.168, 443.429, 450.915, 461.729, 478.345, 504.475", \
-            "875.955, 878.522, 882.133, 886.958, 893.335, 901.669, 912.466, 926.881, 946.059, 972.351, 1007.95", \
-            "1724.26, 1729.45, 1737.08, 1747.68, 1762.29, 1782.03, 1808.21, 1843.63, 1890.92, 1955.47, 2041.99", \
-            "3275.62, 3283.56, 3295.91, 3314.33, 3341.82, 3382.22, 3440, 3522.84, 3637.21, 3795.17, 4006.24", \
-            "6675.78, 6685.08, 6699.95, 6723.04, 6759.46, 6816.8, 6905.16, 7040.68, 7236.99, 7516.02, 7892.1", \
-            "14605.8, 14612.3, 14622.6, 14638.3, 14662.3, 14698.5, 14751, 14825.4, 14922.2, 15041.2, 15174.2" \
+            "92.2498, 93.3606, 94.9307, 97.0531, 99.9201, 103.8, 109.066, 116.562, 127.418, 144.065, 170.249", \
+            "97.3533, 98.4561, 100.024, 102.148, 105.02, 108.9, 114.165, 121.662, 132.515, 149.163, 175.349", \
+            "110.03, 111.133, 112.707, 114.829, 117.698, 121.58, 126.845, 134.34, 145.191, 161.844, 188.033", \
+            "142.13, 143.238, 144.81, 146.931, 149.799, 153.678, 158.944, 166.443, 177.296, 193.942, 220.127", \
+            "223.204, 224.307, 225.881, 228.002, 230.871, 234.752, 240.017, 247.511, 258.361, 275.01, 301.194", \
+            "426.624, 427.749, 429.33, 431.466, 434.339, 438.227, 443.476, 450.956, 461.774, 478.384, 504.514", \
+            "876.126, 878.692, 882.281, 887.091, 893.453, 901.772, 912.558, 926.964, 946.135, 972.417, 1008", \
+            "1724.62, 1729.8, 1737.4, 1747.99, 1762.56, 1782.28, 1808.43, 1843.83, 1891.1, 1955.63, 2042.12", \
+            "3276.24, 3284.17, 3296.5, 3314.9, 3342.37, 3382.74, 3440.48, 3523.29, 3637.62, 3795.52, 4006.54", \
+            "6676.31, 6685.61, 6700.47, 6723.56, 6759.98, 6817.31, 6905.67, 7041.17, 7237.46, 7516.45, 7892.48", \
+            "14606.6, 14613.1, 14623.4, 14639.1, 14663.1, 14699.2, 14751.7, 14826, 14922.9, 15041.8, 15174.8" \
           );
         }
         cell_fall (ostrack_del_11x11) {
@@ -216,17 +216,17 @@ library ("ostrack_t408__tt_027C_1v80_l0v40") {
             "0.0005, 0.000792, 0.00126, 0.00199, 0.00315, 0.005, 0.00792, 0.0126, 0.0199, 0.0315, 0.05" \
           );
           values ( \
-            "718.568, 722.381, 727.85, 735.266, 745.11, 757.531, 772.686, 790.618, 810.772, 833.62, 859.04", \
-            "715.488, 719.279, 724.595, 732.157, 741.798, 754.475, 769.491, 787.541, 807.739, 830.462, 855.913", \
-            "717.106, 720.892, 726.39, 733.828, 743.628, 756.1, 771.244, 789.186, 809.36, 832.15, 857.606", \
-            "735.61, 739.396, 744.886, 752.31, 762.129, 774.623, 789.738, 807.677, 827.898, 850.686, 876.103", \
-            "795.519, 799.321, 804.8, 812.221, 822.055, 834.535, 849.669, 867.601, 887.816, 910.602, 936.037", \
-            "959.488, 963.291, 968.777, 976.196, 986.022, 998.516, 1013.63, 1031.58, 1051.79, 1074.58, 1100.01", \
-            "1385.2, 1389.01, 1394.49, 1401.91, 1411.73, 1424.23, 1439.35, 1457.3, 1477.52, 1500.31, 1525.74", \
-            "2248.15, 2252.26, 2258.26, 2266.46, 2277.4, 2291.41, 2308.39, 2328.49, 2350.95, 2376.03, 2403.69", \
-            "3511.12, 3515.88, 3522.91, 3532.73, 3546.23, 3564.13, 3586.77, 3614.75, 3647.13, 3683.92, 3724.47", \
-            "5348.56, 5353.32, 5360.38, 5370.24, 5383.82, 5401.9, 5425.01, 5454.14, 5489.18, 5531.51, 5582.17", \
-            "8263.97, 8268.77, 8275.89, 8285.88, 8299.64, 8318.03, 8341.53, 8371.2, 8406.91, 8450.08, 8501.88" \
+            "718.823, 722.616, 728.057, 735.454, 745.269, 757.646, 772.807, 790.733, 810.877, 833.667, 859.133", \
+            "715.603, 719.415, 724.932, 732.198, 741.97, 754.584, 769.692, 787.634, 807.76, 830.463, 855.959", \
+            "717.341, 721.139, 726.603, 734.003, 743.771, 756.237, 771.34, 789.257, 809.485, 832.27, 857.678", \
+            "735.834, 739.624, 745.091, 752.487, 762.291, 774.758, 789.861, 807.793, 827.991, 850.781, 876.202", \
+            "795.748, 799.537, 805.002, 812.409, 822.202, 834.682, 849.78, 867.713, 887.912, 910.705, 936.125", \
+            "959.724, 963.506, 968.974, 976.383, 986.175, 998.652, 1013.75, 1031.68, 1051.89, 1074.67, 1100.1", \
+            "1385.44, 1389.22, 1394.69, 1402.1, 1411.89, 1424.37, 1439.48, 1457.41, 1477.62, 1500.41, 1525.83", \
+            "2248.41, 2252.51, 2258.49, 2266.66, 2277.59, 2291.57, 2308.53, 2328.61, 2351.06, 2376.14, 2403.79", \
+            "3511.44, 3516.18, 3523.2, 3533, 3546.47, 3564.35, 3586.97, 3614.93, 3647.29, 3684.07, 3724.62", \
+            "5348.91, 5353.67, 5360.7, 5370.54, 5384.09, 5402.16, 5425.24, 5454.36, 5489.39, 5531.71, 5582.37", \
+            "8264.38, 8269.17, 8276.28, 8286.23, 8299.98, 8318.34, 8341.83, 8371.48, 8407.18, 8450.35, 8502.14" \
           );
         }
         rise_transition (ostrack_del_11x11) {
@@ -237,17 +237,17 @@ library ("ostrack_t408__tt_027C_1v80_l0v40") {
             "0.0005, 0.000792, 0.00126, 0.00199, 0.00315, 0.005, 0.00792, 0.0126, 0.0199, 0.0315, 0.05" \
           );
           values ( \
-            "12.4872, 12.9648, 13.7966, 15.0435, 16.9825, 20.1273, 25.2113, 33.759, 47.7366, 70.8593, 108.214", \
-            "12.4771, 12.9487, 13.7665, 15.0348, 17.0238, 20.1346, 25.2171, 33.7576, 47.7553, 70.8456, 108.212", \
-            "12.4691, 12.9363, 13.7552, 15.0284, 17.0267, 20.1238, 25.2201, 33.7442, 47.7559, 70.8592, 108.217", \
-            "12.4638, 12.9802, 13.7973, 15.0376, 16.9873, 20.1272, 25.2166, 33.7634, 47.733, 70.8591, 108.216", \
-            "12.4394, 12.9566, 13.7752, 15.0166, 17.0235, 20.1284, 25.2205, 33.7524, 47.7504, 70.8396, 108.205", \
-            "12.7178, 13.2171, 13.9779, 15.1673, 17.1037, 20.1525, 25.2032, 33.7104, 47.6465, 70.6864, 107.831", \
-            "29.4863, 30.5623, 32.2646, 34.6704, 38.1849, 43.445, 51.4222, 63.6394, 81.3015, 105.532, 135.926", \
-            "63.5221, 67.1492, 72.5473, 80.0524, 90.707, 105.858, 127.547, 159.27, 203.45, 262.211, 330.784", \
-            "164.678, 171.227, 181.797, 198.25, 223.885, 263.07, 320.844, 404.636, 517.73, 662.281, 813.817", \
-            "1045.95, 1051.69, 1060.89, 1075.27, 1098.17, 1134.88, 1193.02, 1284.68, 1416.62, 1575.8, 1628.15", \
-            "864.543, 865.749, 867.562, 870.108, 873.478, 877.334, 880.228, 878.725, 866.187, 832.508, 769.354" \
+            "12.5138, 12.998, 13.8234, 15.0683, 17.0089, 20.1525, 25.2384, 33.7761, 47.7626, 70.8869, 108.242", \
+            "12.5048, 12.9749, 13.7918, 15.0596, 17.0497, 20.1493, 25.2437, 33.7816, 47.7825, 70.8867, 108.237", \
+            "12.4791, 12.9798, 13.7977, 15.0401, 17.0151, 20.156, 25.2492, 33.7821, 47.7822, 70.8867, 108.237", \
+            "12.5158, 12.9913, 13.8225, 15.0696, 17.0066, 20.1525, 25.2354, 33.7971, 47.765, 70.8866, 108.242", \
+            "12.4741, 12.979, 13.7971, 15.0362, 17.0104, 20.1536, 25.2462, 33.7788, 47.778, 70.8634, 108.231", \
+            "12.7388, 13.2404, 14.003, 15.1866, 17.1278, 20.1776, 25.2221, 33.7395, 47.6734, 70.714, 107.858", \
+            "29.5412, 30.5784, 32.32, 34.7099, 38.2204, 43.4664, 51.4269, 63.6634, 81.322, 105.541, 135.928", \
+            "63.6961, 67.3196, 72.6799, 80.1847, 90.8312, 105.953, 127.624, 159.333, 203.493, 262.23, 330.775", \
+            "164.942, 171.496, 182.067, 198.512, 224.135, 263.3, 321.043, 404.792, 517.833, 662.327, 813.785", \
+            "1046.04, 1051.78, 1060.98, 1075.36, 1098.26, 1134.98, 1193.13, 1284.79, 1416.73, 1575.87, 1628.13", \
+            "864.784, 865.986, 867.799, 870.334, 873.705, 877.543, 880.422, 878.901, 866.346, 832.65, 769.483" \
           );
         }
         fall_transition (ostrack_del_11x11) {
@@ -258,17 +258,17 @@ library ("ostrack_t408__tt_027C_1v80_l0v40") {
             "0.0005, 0.000792, 0.00126, 0.00199, 0.00315, 0.005, 0.00792, 0.0126, 0.0199, 0.0315, 0.05" \
           );
           values ( \
-            "68.9966, 70.5976, 72.8697, 75.9756, 79.9802, 84.8921, 90.5884, 96.9228, 103.661, 110.931, 118.826", \
-            "69.0464, 70.6224, 72.911, 75.9835, 80.017, 84.952, 90.6047, 96.9105, 103.669, 110.956, 118.839", \
-            "69.0947, 70.6563, 72.9428, 76.0315, 80.0582, 84.9414, 90.6235, 96.9457, 103.677, 110.969, 118.842", \
-            "69.1013, 70.6894, 72.9755, 76.0417, 80.0549, 84.9758, 90.6472, 96.9543, 103.709, 110.985, 118.843", \
-            "69.1481, 70.6906, 72.9937, 76.0583, 80.103, 84.9883, 90.6714, 96.9969, 103.726, 110.995, 118.855", \
-            "69.1158, 70.712, 72.998, 76.0575, 80.0789, 85.0175, 90.658, 96.9964, 103.724, 111.002, 118.85", \
-            "69.149, 70.7287, 73.0307, 76.0955, 80.1247, 85.0256, 90.689, 96.9935, 103.743, 110.999, 118.887", \
-            "83.8707, 85.2461, 87.3433, 90.24, 94.1258, 98.8654, 104.257, 110.143, 116.223, 122.669, 129.564", \
-            "112.61, 114.421, 117.338, 121.72, 128.034, 136.486, 146.811, 158.475, 170.18, 181.104, 190.525", \
-            "113.798, 115.788, 118.965, 123.876, 131.084, 141.254, 154.638, 171.848, 192.644, 217.51, 246.033", \
-            "117.647, 119.589, 122.73, 127.581, 134.802, 145, 158.529, 175.984, 197.255, 223.287, 254.959" \
+            "69.0859, 70.6743, 72.9654, 76.0539, 80.037, 84.9328, 90.6119, 96.9548, 103.689, 110.979, 118.857", \
+            "69.1043, 70.6993, 72.9757, 76.0486, 80.0714, 84.9815, 90.6302, 96.9639, 103.699, 110.981, 118.845", \
+            "69.1678, 70.7268, 73.0357, 76.088, 80.1013, 84.9822, 90.6625, 96.969, 103.728, 110.999, 118.876", \
+            "69.1738, 70.7464, 73.0169, 76.1036, 80.1392, 85.0376, 90.68, 96.9887, 103.742, 111.019, 118.882", \
+            "69.1878, 70.789, 73.0788, 76.1232, 80.1569, 85.0511, 90.7093, 96.9997, 103.768, 111.026, 118.888", \
+            "69.2105, 70.7871, 73.0721, 76.1156, 80.1545, 85.063, 90.6973, 97.0283, 103.765, 111.021, 118.88", \
+            "69.2396, 70.8167, 73.0874, 76.1399, 80.1714, 85.0656, 90.7247, 97.0205, 103.78, 111.037, 118.897", \
+            "83.9191, 85.3043, 87.4147, 90.3259, 94.1594, 98.879, 104.277, 110.166, 116.258, 122.672, 129.589", \
+            "112.706, 114.511, 117.438, 121.816, 128.099, 136.563, 146.855, 158.525, 170.221, 181.131, 190.537", \
+            "113.912, 115.881, 119.093, 123.962, 131.194, 141.344, 154.735, 171.922, 192.71, 217.555, 246.084", \
+            "117.755, 119.667, 122.837, 127.698, 134.906, 145.093, 158.615, 176.054, 197.332, 223.354, 255.023" \
           );
         }
       }

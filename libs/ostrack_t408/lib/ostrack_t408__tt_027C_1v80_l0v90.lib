@@ -3,10 +3,10 @@
  * tool char.py b2ff3373c3dfc1aa30c9cdecfc62fd747be3d6747463e8ad2801936f3f285be9
  * tool pdk d48df3a7568d854fc55435a1f9ec4350e747614d2a243bb877e91f20e39931d2
  * tool spice.py bc3e2ec33ed5c63c897ddf628044e5a4d960f7d99f3d5b62bc80ef58d87c74ee
- * cell ostrack_t408__lsdcvs_1 spec c93b487aff8a6ccfa01e3c54989893f27ce7edc1e9fdec344b6be22b242ead00 pex fea99e07de66d6ac2d7a2f3d7ccbfd0d526ff88591993361c101dc84c2a4d4cd
- * all 317ec4b3d47bb6fbc4a608dde1182484429987bf65a5d2955659e4f4d4742374
+ * cell ostrack_t408__lsdcvs_1 spec c93b487aff8a6ccfa01e3c54989893f27ce7edc1e9fdec344b6be22b242ead00 pex f660f23b648b39531b1bcf5eb31d26a7111949f402394f5e3450b21e1e697679
+ * all d9af3fd6d6a62bbfebc7f27e4d49ab4fe2caedc3aa6e4ec46cdfe8f1ab7847cb
  * output library 6f90fd10a249f0328ecbdca9f84a636446c67ea9ebf078414845e49cb57d55b4
- * output cell ostrack_t408__lsdcvs_1 9f16a6d5f63c527584af8f64af3f5c8f2f493b568fa6b890fd7e58962882a5a1
+ * output cell ostrack_t408__lsdcvs_1 a1294fa7795e11a64940d8b316cac7df3f5f1d40ca9e21ec9d607e0747a2c940
  */
 /* ostrack NLDM library, characterised with ngspice by ostrack.char
  * corner tt_027C_1v80_l0v90: models combined/sky130.lib.spice section tt, 27 C, VPWR 1.8 V, VDDL 0.9 V
@@ -85,7 +85,7 @@ library ("ostrack_t408__tt_027C_1v80_l0v90") {
   }
   cell ("ostrack_t408__lsdcvs_1") {
     area : 86.3328;
-    cell_leakage_power : 0.0405037;
+    cell_leakage_power : 0.0405021;
     is_level_shifter : true;
     level_shifter_type : "LH";
     leakage_power () {
@@ -93,7 +93,7 @@ library ("ostrack_t408__tt_027C_1v80_l0v90") {
       when : "!A";
     }
     leakage_power () {
-      value : 0.049529;
+      value : 0.0495258;
       when : "A";
     }
     pg_pin ("VDDL") {
@@ -122,9 +122,9 @@ library ("ostrack_t408__tt_027C_1v80_l0v90") {
     }
     pin ("A") {
       direction : input;
-      capacitance : 0.0166388;
-      rise_capacitance : 0.0178598;
-      fall_capacitance : 0.0154178;
+      capacitance : 0.0166558;
+      rise_capacitance : 0.0178737;
+      fall_capacitance : 0.015438;
       max_transition : 50;
       related_power_pin : "VDDL";
       related_ground_pin : "VGND";
@@ -148,17 +148,17 @@ library ("ostrack_t408__tt_027C_1v80_l0v90") {
             "0.0005, 0.000792, 0.00126, 0.00199, 0.00315, 0.005, 0.00792, 0.0126, 0.0199, 0.0315, 0.05" \
           );
           values ( \
-            "0.0867298, 0.0872151, 0.0879919, 0.0892005, 0.0911064, 0.0941203, 0.0988394, 0.106373, 0.118115, 0.136797, 0.166657", \
-            "0.0868411, 0.0873272, 0.0881031, 0.0893129, 0.0912182, 0.0942322, 0.0989511, 0.106482, 0.118221, 0.136901, 0.166758", \
-            "0.0868146, 0.0873007, 0.0880765, 0.0892866, 0.091192, 0.0942075, 0.0989292, 0.106462, 0.118203, 0.136883, 0.166739", \
-            "0.0859412, 0.0864276, 0.0872052, 0.0884175, 0.0903276, 0.0933497, 0.0980833, 0.105635, 0.117397, 0.136095, 0.165964", \
-            "0.0836471, 0.0841337, 0.084911, 0.0861232, 0.0880342, 0.0910633, 0.0958144, 0.103397, 0.115199, 0.133941, 0.163844", \
-            "0.0808506, 0.0813315, 0.0821004, 0.0833022, 0.0852087, 0.0882346, 0.0929933, 0.100595, 0.112427, 0.131208, 0.161153", \
-            "0.0788704, 0.0793371, 0.0800929, 0.0812742, 0.0831562, 0.0861666, 0.0909071, 0.0984968, 0.11032, 0.129106, 0.159069", \
-            "0.0791349, 0.07959, 0.0803229, 0.0814735, 0.0833141, 0.0862735, 0.0909651, 0.0985111, 0.110303, 0.129064, 0.159006", \
-            "0.0844507, 0.0848715, 0.0855584, 0.0866579, 0.0884301, 0.0913043, 0.0958989, 0.103328, 0.115002, 0.133643, 0.163478", \
-            "0.101646, 0.10198, 0.102551, 0.103501, 0.105105, 0.107787, 0.112176, 0.119383, 0.13081, 0.149173, 0.178743", \
-            "0.146934, 0.147144, 0.147523, 0.148204, 0.149443, 0.151675, 0.155565, 0.162254, 0.173174, 0.191028, 0.21999" \
+            "0.0868073, 0.087293, 0.0880687, 0.0892778, 0.0911833, 0.0941967, 0.0989178, 0.106449, 0.118191, 0.136871, 0.166732", \
+            "0.0869191, 0.0874045, 0.0881808, 0.0893907, 0.0912953, 0.094309, 0.0990275, 0.106558, 0.118298, 0.136977, 0.166832", \
+            "0.086893, 0.0873789, 0.0881541, 0.0893634, 0.0912695, 0.0942842, 0.0990051, 0.106538, 0.11828, 0.136956, 0.166815", \
+            "0.0860195, 0.0865071, 0.0872836, 0.0884953, 0.090405, 0.0934269, 0.0981602, 0.105712, 0.117474, 0.136171, 0.166039", \
+            "0.0837254, 0.084212, 0.0849892, 0.0862012, 0.088112, 0.091141, 0.0958919, 0.103475, 0.115278, 0.134018, 0.163921", \
+            "0.0809291, 0.0814099, 0.0821784, 0.0833806, 0.0852869, 0.0883128, 0.0930714, 0.100674, 0.112505, 0.131286, 0.16123", \
+            "0.0789487, 0.0794157, 0.0801711, 0.0813522, 0.0832346, 0.0862438, 0.0909858, 0.0985758, 0.110399, 0.129185, 0.159147", \
+            "0.0792122, 0.079666, 0.0803996, 0.0815505, 0.0833927, 0.0863515, 0.0910437, 0.0985888, 0.110381, 0.129143, 0.159086", \
+            "0.0845247, 0.084948, 0.085636, 0.0867327, 0.0885066, 0.091381, 0.0959765, 0.103406, 0.115081, 0.133721, 0.163556", \
+            "0.101711, 0.102047, 0.10262, 0.103573, 0.105178, 0.107863, 0.112252, 0.119459, 0.130886, 0.149249, 0.178819", \
+            "0.146987, 0.1472, 0.147582, 0.148265, 0.149507, 0.151743, 0.155635, 0.162326, 0.173247, 0.191101, 0.220064" \
           );
         }
         fall_power (ostrack_pwr_11x11) {
@@ -169,17 +169,17 @@ library ("ostrack_t408__tt_027C_1v80_l0v90") {
             "0.0005, 0.000792, 0.00126, 0.00199, 0.00315, 0.005, 0.00792, 0.0126, 0.0199, 0.0315, 0.05" \
           );
           values ( \
-            "0.111668, 0.111, 0.109955, 0.108375, 0.105956, 0.102261, 0.0966831, 0.0881176, 0.0752473, 0.0553788, 0.024353", \
-            "0.111382, 0.110711, 0.109668, 0.108087, 0.105669, 0.101975, 0.0963951, 0.0878345, 0.0749609, 0.0550938, 0.024067", \
-            "0.110904, 0.110237, 0.109188, 0.107611, 0.10519, 0.101496, 0.0959218, 0.0873584, 0.0744846, 0.0546133, 0.0235902", \
-            "0.110243, 0.109567, 0.108519, 0.106947, 0.104531, 0.10083, 0.0952553, 0.0866904, 0.0738222, 0.0539389, 0.0229148", \
-            "0.109495, 0.108829, 0.107787, 0.106207, 0.103787, 0.10009, 0.0945064, 0.0859417, 0.0730723, 0.0531956, 0.0221791", \
-            "0.108852, 0.108185, 0.107141, 0.105559, 0.10314, 0.0994419, 0.0938634, 0.0852953, 0.0724222, 0.0525525, 0.0215238", \
-            "0.108437, 0.107769, 0.106724, 0.105145, 0.102724, 0.0990264, 0.0934462, 0.0848803, 0.0720068, 0.0521358, 0.0211074", \
-            "0.108149, 0.10748, 0.106436, 0.104856, 0.102437, 0.0987393, 0.0931593, 0.0845909, 0.0717177, 0.051848, 0.02082", \
-            "0.109439, 0.108771, 0.107728, 0.106146, 0.103726, 0.100028, 0.0944489, 0.0858818, 0.0730073, 0.0531374, 0.02211", \
-            "0.114889, 0.114221, 0.113176, 0.111595, 0.109176, 0.105478, 0.0998977, 0.0913303, 0.0784558, 0.0585862, 0.0275606", \
-            "0.125664, 0.124995, 0.12395, 0.122368, 0.119947, 0.116247, 0.110663, 0.102092, 0.0892123, 0.0693374, 0.0383068" \
+            "0.111685, 0.11102, 0.109976, 0.108398, 0.105981, 0.102289, 0.0967133, 0.0881515, 0.0752815, 0.0554153, 0.0243878", \
+            "0.1114, 0.110732, 0.109688, 0.108111, 0.105695, 0.102002, 0.0964301, 0.087868, 0.074997, 0.0551285, 0.024103", \
+            "0.110921, 0.110253, 0.109213, 0.107633, 0.105221, 0.101528, 0.0959521, 0.0873879, 0.0745164, 0.0546532, 0.0236271", \
+            "0.110261, 0.109595, 0.10855, 0.106969, 0.10455, 0.100863, 0.0952895, 0.0867113, 0.0738508, 0.0539903, 0.0229556", \
+            "0.109514, 0.108848, 0.107811, 0.10623, 0.103812, 0.100115, 0.0945396, 0.0859819, 0.0731102, 0.0532359, 0.0222153", \
+            "0.108872, 0.108204, 0.107162, 0.105582, 0.103166, 0.099472, 0.0938927, 0.0853297, 0.0724573, 0.0525885, 0.0215602", \
+            "0.108456, 0.107789, 0.106747, 0.105168, 0.102751, 0.0990561, 0.0934778, 0.0849132, 0.0720418, 0.0521722, 0.0211436", \
+            "0.108168, 0.107502, 0.10646, 0.104881, 0.102463, 0.0987681, 0.0931908, 0.0846262, 0.0717519, 0.0518839, 0.0208558", \
+            "0.10946, 0.108794, 0.10775, 0.106171, 0.103754, 0.100059, 0.094482, 0.0859172, 0.0730444, 0.0531753, 0.0221489", \
+            "0.114915, 0.114248, 0.113205, 0.111627, 0.109209, 0.105514, 0.0999363, 0.0913712, 0.0784983, 0.0586295, 0.0276037", \
+            "0.125694, 0.125027, 0.123983, 0.122404, 0.119985, 0.116287, 0.110706, 0.102137, 0.0892594, 0.0693853, 0.0383545" \
           );
         }
       }
@@ -195,17 +195,17 @@ library ("ostrack_t408__tt_027C_1v80_l0v90") {
             "0.0005, 0.000792, 0.00126, 0.00199, 0.00315, 0.005, 0.00792, 0.0126, 0.0199, 0.0315, 0.05" \
           );
           values ( \
-            "0.108257, 0.112165, 0.118051, 0.126599, 0.139253, 0.158247, 0.187032, 0.232226, 0.302164, 0.413053, 0.589607", \
-            "0.112584, 0.116496, 0.122382, 0.130935, 0.143592, 0.162591, 0.191382, 0.236569, 0.306526, 0.417417, 0.593959", \
-            "0.123869, 0.127782, 0.133669, 0.142224, 0.154885, 0.173891, 0.202693, 0.247892, 0.317854, 0.428741, 0.60529", \
-            "0.152637, 0.156546, 0.162429, 0.170977, 0.18363, 0.202628, 0.231424, 0.276641, 0.346613, 0.4575, 0.634026", \
-            "0.225386, 0.229277, 0.23513, 0.243637, 0.256237, 0.275181, 0.303943, 0.349153, 0.419155, 0.530076, 0.706607", \
-            "0.404118, 0.408369, 0.41462, 0.423493, 0.436382, 0.45549, 0.48432, 0.529547, 0.599574, 0.710527, 0.887135", \
-            "0.780603, 0.787006, 0.796272, 0.808859, 0.825975, 0.849049, 0.880581, 0.927007, 0.997288, 1.10822, 1.28482", \
-            "1.53557, 1.54573, 1.56036, 1.58033, 1.60741, 1.64307, 1.68854, 1.74707, 1.82354, 1.93612, 2.11326", \
-            "3.07771, 3.09303, 3.11596, 3.14788, 3.19168, 3.25029, 3.32544, 3.42074, 3.53698, 3.68178, 3.87216", \
-            "6.31105, 6.33388, 6.36789, 6.41572, 6.48299, 6.57517, 6.69692, 6.85485, 7.04955, 7.29017, 7.58516", \
-            "13.653, 13.6846, 13.7324, 13.8004, 13.8972, 14.032, 14.2137, 14.4564, 14.7655, 15.1576, 15.6447" \
+            "0.108572, 0.112458, 0.118314, 0.126829, 0.139444, 0.158391, 0.187111, 0.232208, 0.301996, 0.412663, 0.588836", \
+            "0.112903, 0.11679, 0.122648, 0.131167, 0.143786, 0.162738, 0.191465, 0.236558, 0.306376, 0.417046, 0.593219", \
+            "0.124192, 0.128077, 0.133934, 0.142456, 0.155075, 0.174041, 0.202785, 0.247907, 0.317721, 0.42833, 0.604602", \
+            "0.152954, 0.156842, 0.162696, 0.171211, 0.183823, 0.202776, 0.231512, 0.27663, 0.34646, 0.457127, 0.633252", \
+            "0.225702, 0.229569, 0.235394, 0.243868, 0.25643, 0.275329, 0.304029, 0.349144, 0.419006, 0.529707, 0.705874", \
+            "0.404477, 0.408694, 0.414909, 0.423742, 0.436588, 0.455647, 0.484409, 0.529549, 0.599434, 0.710162, 0.886419", \
+            "0.781189, 0.787531, 0.796749, 0.809256, 0.8263, 0.849295, 0.880744, 0.927079, 0.997209, 1.10793, 1.28421", \
+            "1.53654, 1.54663, 1.56117, 1.58104, 1.608, 1.64354, 1.68889, 1.74728, 1.82359, 1.93594, 2.11272", \
+            "3.07931, 3.09457, 3.11736, 3.14912, 3.19276, 3.25119, 3.32617, 3.42129, 3.53733, 3.68191, 3.87193", \
+            "6.31357, 6.33629, 6.37017, 6.41776, 6.48481, 6.57677, 6.69827, 6.85594, 7.05041, 7.29075, 7.58541", \
+            "13.6565, 13.688, 13.7355, 13.8033, 13.8998, 14.0344, 14.2157, 14.4581, 14.767, 15.1587, 15.6454" \
           );
         }
         cell_fall (ostrack_del_11x11) {
@@ -216,17 +216,17 @@ library ("ostrack_t408__tt_027C_1v80_l0v90") {
             "0.0005, 0.000792, 0.00126, 0.00199, 0.00315, 0.005, 0.00792, 0.0126, 0.0199, 0.0315, 0.05" \
           );
           values ( \
-            "10.8014, 10.8288, 10.8695, 10.9268, 11.0069, 11.1161, 11.2596, 11.4472, 11.682, 11.9772, 12.3455", \
-            "10.7804, 10.8076, 10.8482, 10.9057, 10.9859, 11.095, 11.2385, 11.4262, 11.6609, 11.9562, 12.3245", \
-            "10.7503, 10.7778, 10.8181, 10.8757, 10.9555, 11.065, 11.2087, 11.3965, 11.6311, 11.9259, 12.2946", \
-            "10.7208, 10.7474, 10.7878, 10.8458, 10.9261, 11.0349, 11.1788, 11.3664, 11.6016, 11.8953, 12.2638", \
-            "10.7254, 10.7529, 10.7937, 10.851, 10.9309, 11.04, 11.1832, 11.371, 11.6061, 11.9007, 12.2698", \
-            "10.8489, 10.8762, 10.917, 10.9742, 11.0541, 11.1632, 11.3068, 11.4943, 11.7291, 12.0243, 12.3926", \
-            "11.2764, 11.3036, 11.3442, 11.4015, 11.4815, 11.5906, 11.7341, 11.9218, 12.1563, 12.4516, 12.8199", \
-            "12.4339, 12.4612, 12.5017, 12.5591, 12.639, 12.7481, 12.8916, 13.0792, 13.3139, 13.6091, 13.9774", \
-            "15.3869, 15.4143, 15.4549, 15.5122, 15.5922, 15.7012, 15.8448, 16.0322, 16.267, 16.5622, 16.9304", \
-            "21.5689, 21.5963, 21.6369, 21.6941, 21.7741, 21.8833, 22.0267, 22.2143, 22.449, 22.7442, 23.1124", \
-            "33.6783, 33.7057, 33.7465, 33.8038, 33.8839, 33.9933, 34.1371, 34.3251, 34.5604, 34.8564, 35.2255" \
+            "10.8063, 10.8337, 10.8742, 10.9312, 11.0111, 11.1201, 11.2634, 11.4509, 11.6855, 11.9807, 12.3489", \
+            "10.7853, 10.8126, 10.8529, 10.9103, 10.9902, 11.099, 11.2424, 11.4299, 11.6646, 11.9596, 12.3279", \
+            "10.7552, 10.7825, 10.8231, 10.88, 10.9602, 11.0691, 11.2125, 11.3999, 11.6344, 11.9299, 12.298", \
+            "10.7257, 10.753, 10.7934, 10.85, 10.9297, 11.0392, 11.1828, 11.3689, 11.6045, 11.9002, 12.2677", \
+            "10.7305, 10.7577, 10.7987, 10.8554, 10.9351, 11.0437, 11.1873, 11.3753, 11.6099, 11.9045, 12.2733", \
+            "10.8539, 10.881, 10.9215, 10.9785, 11.0583, 11.1672, 11.3104, 11.4979, 11.7324, 12.0276, 12.3959", \
+            "11.2813, 11.3084, 11.3489, 11.4059, 11.4857, 11.5946, 11.7378, 11.9253, 12.1598, 12.455, 12.8232", \
+            "12.4388, 12.466, 12.5065, 12.5634, 12.6433, 12.7521, 12.8955, 13.0828, 13.3173, 13.6125, 13.9808", \
+            "15.3918, 15.4192, 15.4596, 15.5166, 15.5964, 15.7052, 15.8486, 16.0358, 16.2705, 16.5656, 16.9338", \
+            "21.574, 21.6011, 21.6416, 21.6987, 21.7784, 21.8874, 22.0306, 22.218, 22.4525, 22.7477, 23.1159", \
+            "33.6835, 33.7108, 33.7513, 33.8085, 33.8884, 33.9976, 34.1411, 34.329, 34.5641, 34.86, 35.2292" \
           );
         }
         rise_transition (ostrack_del_11x11) {
@@ -237,17 +237,17 @@ library ("ostrack_t408__tt_027C_1v80_l0v90") {
             "0.0005, 0.000792, 0.00126, 0.00199, 0.00315, 0.005, 0.00792, 0.0126, 0.0199, 0.0315, 0.05" \
           );
           values ( \
-            "0.0364861, 0.0401086, 0.0459097, 0.0550168, 0.0696593, 0.0934909, 0.132383, 0.19591, 0.296786, 0.457609, 0.714177", \
-            "0.0364549, 0.0400983, 0.0459083, 0.0550151, 0.069663, 0.0934976, 0.132376, 0.195997, 0.29679, 0.457599, 0.714188", \
-            "0.0364708, 0.0401178, 0.0459234, 0.0550269, 0.0696736, 0.0935075, 0.132375, 0.196004, 0.296793, 0.457618, 0.714186", \
-            "0.036473, 0.0401335, 0.0459484, 0.0550281, 0.0696825, 0.0934906, 0.132332, 0.196004, 0.29676, 0.457572, 0.714115", \
-            "0.0364778, 0.0401317, 0.0459604, 0.055057, 0.0697049, 0.0935166, 0.132321, 0.195938, 0.296661, 0.457415, 0.713917", \
-            "0.0411067, 0.0444983, 0.0497743, 0.0581405, 0.071927, 0.0948762, 0.132926, 0.196151, 0.296471, 0.457187, 0.713621", \
-            "0.0618448, 0.0657269, 0.0716417, 0.080044, 0.092377, 0.112019, 0.144957, 0.202757, 0.298953, 0.458034, 0.713215", \
-            "0.0994673, 0.105713, 0.114717, 0.126487, 0.143108, 0.165368, 0.19589, 0.243657, 0.325179, 0.470122, 0.717475", \
-            "0.166509, 0.176614, 0.191556, 0.211648, 0.239676, 0.274633, 0.319512, 0.377193, 0.453166, 0.569269, 0.77668", \
-            "0.287655, 0.302771, 0.325373, 0.35702, 0.40182, 0.462763, 0.539937, 0.637018, 0.753269, 0.898039, 1.0886", \
-            "0.519418, 0.53945, 0.56965, 0.613723, 0.678137, 0.76863, 0.890593, 1.05153, 1.24971, 1.49041, 1.78003" \
+            "0.0366839, 0.040327, 0.0461147, 0.0551566, 0.0697216, 0.0934516, 0.132109, 0.195284, 0.295675, 0.455811, 0.710871", \
+            "0.0367099, 0.0403138, 0.0460655, 0.055156, 0.0697235, 0.0934212, 0.132109, 0.195376, 0.295684, 0.455619, 0.710904", \
+            "0.0367643, 0.0403209, 0.0460888, 0.055173, 0.0696825, 0.0935195, 0.132122, 0.195402, 0.295589, 0.455453, 0.710861", \
+            "0.0367325, 0.0403574, 0.0461328, 0.055174, 0.06974, 0.0934386, 0.132087, 0.195363, 0.295656, 0.455628, 0.71079", \
+            "0.0367334, 0.0403722, 0.046147, 0.0552003, 0.0697681, 0.0934333, 0.132067, 0.195304, 0.29556, 0.45545, 0.710637", \
+            "0.0413538, 0.0447123, 0.0499388, 0.0582748, 0.0719765, 0.0947869, 0.132723, 0.195544, 0.295344, 0.455243, 0.710359", \
+            "0.0621527, 0.0659845, 0.071826, 0.0801717, 0.0924573, 0.111943, 0.144687, 0.202108, 0.297787, 0.455961, 0.710058", \
+            "0.0999711, 0.10615, 0.115096, 0.126752, 0.143269, 0.16536, 0.195669, 0.243089, 0.324053, 0.468163, 0.714267", \
+            "0.167407, 0.177489, 0.192252, 0.212228, 0.240091, 0.274886, 0.319499, 0.376845, 0.452272, 0.5675, 0.773313", \
+            "0.288866, 0.303953, 0.326455, 0.357946, 0.402651, 0.463341, 0.540242, 0.637026, 0.752828, 0.896877, 1.08621", \
+            "0.521169, 0.541054, 0.571066, 0.615123, 0.679299, 0.769613, 0.891347, 1.05206, 1.24972, 1.48983, 1.77844" \
           );
         }
         fall_transition (ostrack_del_11x11) {
@@ -258,17 +258,17 @@ library ("ostrack_t408__tt_027C_1v80_l0v90") {
             "0.0005, 0.000792, 0.00126, 0.00199, 0.00315, 0.005, 0.00792, 0.0126, 0.0199, 0.0315, 0.05" \
           );
           values ( \
-            "0.509793, 0.5271, 0.551591, 0.587535, 0.636661, 0.703565, 0.789503, 0.898884, 1.03253, 1.19744, 1.40519", \
-            "0.510511, 0.526835, 0.552166, 0.587571, 0.63698, 0.703507, 0.789378, 0.89884, 1.03252, 1.19755, 1.40521", \
-            "0.509948, 0.526668, 0.552099, 0.587598, 0.636687, 0.703542, 0.789439, 0.899049, 1.03242, 1.19755, 1.4052", \
-            "0.510341, 0.527053, 0.551785, 0.587603, 0.636904, 0.703483, 0.789501, 0.898958, 1.03234, 1.19755, 1.4052", \
-            "0.510344, 0.526834, 0.55197, 0.587132, 0.636808, 0.703209, 0.789165, 0.898804, 1.03255, 1.19746, 1.40512", \
-            "0.510198, 0.527115, 0.552008, 0.587276, 0.636567, 0.703474, 0.789505, 0.898992, 1.03233, 1.19738, 1.40504", \
-            "0.510476, 0.52703, 0.552091, 0.58705, 0.636916, 0.70334, 0.789494, 0.898875, 1.03258, 1.19754, 1.40512", \
-            "0.510388, 0.527038, 0.552161, 0.587551, 0.636868, 0.703199, 0.789283, 0.898718, 1.03248, 1.19736, 1.40516", \
-            "0.51047, 0.526591, 0.551694, 0.587579, 0.636977, 0.703447, 0.789474, 0.898961, 1.03241, 1.19755, 1.40522", \
-            "0.509778, 0.527087, 0.551627, 0.587446, 0.636579, 0.703557, 0.789436, 0.899039, 1.03252, 1.1974, 1.40514", \
-            "0.511944, 0.528937, 0.553812, 0.589597, 0.638904, 0.705906, 0.792044, 0.901912, 1.03571, 1.20111, 1.40931" \
+            "0.511498, 0.528409, 0.552942, 0.588469, 0.637824, 0.70441, 0.790154, 0.899646, 1.03313, 1.19794, 1.4057", \
+            "0.511946, 0.528282, 0.553432, 0.588575, 0.637992, 0.704234, 0.790226, 0.899507, 1.03305, 1.19812, 1.40584", \
+            "0.511473, 0.528323, 0.55281, 0.588378, 0.637567, 0.704356, 0.790168, 0.899682, 1.03294, 1.19809, 1.40581", \
+            "0.51161, 0.528324, 0.553285, 0.588746, 0.637917, 0.704374, 0.790221, 0.899541, 1.033, 1.19809, 1.40584", \
+            "0.51192, 0.528385, 0.553373, 0.588395, 0.637921, 0.704078, 0.78989, 0.8995, 1.03316, 1.19811, 1.40577", \
+            "0.511796, 0.528368, 0.553104, 0.588186, 0.637745, 0.704409, 0.789987, 0.899676, 1.03318, 1.19801, 1.40581", \
+            "0.511957, 0.528412, 0.553281, 0.58855, 0.637853, 0.70416, 0.789906, 0.899403, 1.03317, 1.19809, 1.40582", \
+            "0.511954, 0.528134, 0.55338, 0.588492, 0.637874, 0.70419, 0.790198, 0.899582, 1.03313, 1.19801, 1.40569", \
+            "0.511172, 0.528179, 0.553346, 0.588747, 0.637919, 0.704351, 0.790216, 0.899637, 1.03293, 1.19813, 1.40584", \
+            "0.511393, 0.528411, 0.552853, 0.588391, 0.637502, 0.70437, 0.790093, 0.899646, 1.03314, 1.19793, 1.40573", \
+            "0.513113, 0.530385, 0.554862, 0.590637, 0.639751, 0.706748, 0.792722, 0.902536, 1.03635, 1.20164, 1.4099" \
           );
         }
       }
