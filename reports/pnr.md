@@ -72,34 +72,34 @@ written the same way must pass (`build/<lib>/signoff/routed_damage.json`).
 | result | **PASS** |
 | die / core area | 2029.5 / 1541.5 um2 |
 | cell area without fill (after placement) | 575.6 um2 |
-| utilisation (after placement / after route, incl. repair buffers) | 37.3 % / 39.8 % |
-| wire length (detailed route) | 808 um |
-| worst setup slack (virtual clock 60000.0 ns) | 6949.7 ns |
+| utilisation (after placement / after route, incl. repair buffers) | 37.3 % / 41.9 % |
+| wire length (detailed route) | 850 um |
+| worst setup slack (virtual clock 60000.0 ns) | 6414.8 ns |
 | Magic drc(full) | 0 |
 | KLayout feol/beol/offgrid | 0 |
 | netgen LVS | Circuits match uniquely. |
 | DRT pin-access warnings | 0 |
 | damaged copies of the routed GDS caught (`build/ostrack_t272/signoff/routed_damage.json`) | met1_short: caught by lvs; via1_removed: caught by lvs |
 | VDDL to every shifter strap (via2 under VDDL met3), none on met1 | yes |
-| runtime (flow + sign-off + routed damage) | 61 s + 10 s + 28 s on 2 cores |
+| runtime (flow + sign-off + routed damage) | 87 s + 10 s + 28 s on 2 cores |
 | Liberty | `ostrack_t272__tt_027C_0v40.lib`, `ostrack_t272__tt_027C_1v80_l0v40.lib`, `ostrack_t272__tt_027C_1v80_l0v90.lib` |
 
 - VDDL `u_lsdcvs` (ostrack_t272__lsdcvs_1, MX): strap (2.30, 30.31)-(12.88, 30.55), 2 via2 on it, 2 under a VDDL met3 strap
-- VDDL `u_lssa` (ostrack_t272__lssa_1, R0): strap (30.82, 40.17)-(41.40, 40.41), 2 via2 on it, 2 under a VDDL met3 strap
+- VDDL `u_lssa` (ostrack_t272__lssa_1, MX): strap (31.74, 30.31)-(42.32, 30.55), 2 via2 on it, 2 under a VDDL met3 strap
 
 - routed damage control: unchanged copy (read and written as the damaged ones): passes (as it must)
-- routed damage `met1_short`: met1 bar 0.140 x 0.340 um at (13.615, 20.230) between nets _002_ and s\[1\] (gap 0.200 um): caught by lvs (Magic 0, KLayout 0, LVS Netlists do not match.)
-- routed damage `via1_removed`: via1 cut of M1M2_PR on two-pin net _000_ removed at (13.110, 34.170) um: caught by lvs (Magic 0, KLayout 0, LVS Netlists do not match.)
+- routed damage `met1_short`: met1 bar 0.140 x 0.340 um at (7.290, 11.390) between nets _004_ and s_n\[2\] (gap 0.200 um): caught by lvs (Magic 0, KLayout 0, LVS Netlists do not match.)
+- routed damage `via1_removed`: via1 cut of M1M2_PR on two-pin net _000_ removed at (13.110, 29.410) um: caught by lvs (Magic 0, KLayout 0, LVS Netlists do not match.)
 
 | cell | count |
 |---|---|
 | ostrack_t272__a21oi_1 | 7 |
-| ostrack_t272__buf_1 | 9 |
-| ostrack_t272__buf_2 | 4 |
-| ostrack_t272__buf_4 | 2 |
-| ostrack_t272__fill_1 | 38 |
-| ostrack_t272__fill_2 | 34 |
-| ostrack_t272__fill_4 | 159 |
+| ostrack_t272__buf_1 | 12 |
+| ostrack_t272__buf_2 | 3 |
+| ostrack_t272__buf_4 | 4 |
+| ostrack_t272__fill_1 | 44 |
+| ostrack_t272__fill_2 | 42 |
+| ostrack_t272__fill_4 | 147 |
 | ostrack_t272__inv_1 | 14 |
 | ostrack_t272__inv_2 | 1 |
 | ostrack_t272__lsdcvs_1 | 1 |
@@ -123,34 +123,34 @@ Every library cell present (logic, ties, buffers, tap, fills, shifters): yes; ce
 | result | **PASS** |
 | die / core area | 2945.8 / 2229.6 um2 |
 | cell area without fill (after placement) | 869.0 um2 |
-| utilisation (after placement / after route, incl. repair buffers) | 39.0 % / 44.9 % |
-| wire length (detailed route) | 989 um |
-| worst setup slack (virtual clock 60000.0 ns) | 9019.7 ns |
+| utilisation (after placement / after route, incl. repair buffers) | 39.0 % / 43.1 % |
+| wire length (detailed route) | 1000 um |
+| worst setup slack (virtual clock 60000.0 ns) | 7881.5 ns |
 | Magic drc(full) | 0 |
 | KLayout feol/beol/offgrid | 0 |
 | netgen LVS | Circuits match uniquely. |
 | DRT pin-access warnings | 0 |
 | damaged copies of the routed GDS caught (`build/ostrack_t408/signoff/routed_damage.json`) | met1_short: caught by lvs; via1_removed: caught by lvs |
 | VDDL to every shifter strap (via2 under VDDL met3), none on met1 | yes |
-| runtime (flow + sign-off + routed damage) | 67 s + 8 s + 24 s on 2 cores |
+| runtime (flow + sign-off + routed damage) | 61 s + 8 s + 24 s on 2 cores |
 | Liberty | `ostrack_t408__tt_027C_0v40.lib`, `ostrack_t408__tt_027C_1v80_l0v40.lib`, `ostrack_t408__tt_027C_1v80_l0v90.lib` |
 
 - VDDL `u_lsdcvs` (ostrack_t408__lsdcvs_1, R0): strap (3.22, 11.61)-(13.80, 11.85), 2 via2 on it, 2 under a VDDL met3 strap
 - VDDL `u_lssa` (ostrack_t408__lssa_1, R0): strap (33.12, 11.61)-(43.70, 11.85), 2 via2 on it, 2 under a VDDL met3 strap
 
 - routed damage control: unchanged copy (read and written as the damaged ones): passes (as it must)
-- routed damage `met1_short`: met1 bar 0.140 x 0.340 um at (18.560, 30.770) between nets _002_ and net12 (gap 0.200 um): caught by lvs (Magic 0, KLayout 0, LVS Netlists do not match.)
-- routed damage `via1_removed`: via1 cut of M1M2_PR on two-pin net _000_ removed at (14.030, 10.030) um: caught by lvs (Magic 0, KLayout 0, LVS Netlists do not match.)
+- routed damage `met1_short`: met1 bar 0.140 x 0.340 um at (32.360, 34.170) between nets _004_ and net1 (gap 0.200 um): caught by lvs (Magic 0, KLayout 0, LVS Netlists do not match.)
+- routed damage `via1_removed`: via1 cut of M1M2_PR on two-pin net _000_ removed at (17.250, 10.030) um: caught by lvs (Magic 0, KLayout 0, LVS Netlists do not match.)
 
 | cell | count |
 |---|---|
 | ostrack_t408__a21oi_1 | 7 |
-| ostrack_t408__buf_1 | 12 |
-| ostrack_t408__buf_2 | 5 |
-| ostrack_t408__buf_4 | 4 |
-| ostrack_t408__fill_1 | 35 |
-| ostrack_t408__fill_2 | 44 |
-| ostrack_t408__fill_4 | 133 |
+| ostrack_t408__buf_1 | 11 |
+| ostrack_t408__buf_2 | 4 |
+| ostrack_t408__buf_4 | 3 |
+| ostrack_t408__fill_1 | 40 |
+| ostrack_t408__fill_2 | 36 |
+| ostrack_t408__fill_4 | 141 |
 | ostrack_t408__inv_1 | 14 |
 | ostrack_t408__inv_2 | 1 |
 | ostrack_t408__lsdcvs_1 | 1 |
