@@ -68,7 +68,7 @@ kitxor-%: build/ostrack_%/.built
 	$(PY) -m ostrack.verify.lookalike -t $*
 cells-report: build
 	$(PY) -m ostrack.report_cells > /dev/null
-unit: $(VENV)/.ok
+unit: build
 	$(PY) -m pytest -q tests --junitxml=build/unit.xml
 
 signoff-steps: drc lvs pex kitxor damage viewcheck libcheck cells-report unit pnr

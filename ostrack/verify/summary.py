@@ -83,7 +83,8 @@ def _pytest(build: Path, tnames: list) -> tuple[str, bool]:
         n, f, e, sk = (int(s.get(k, 0)) for k in ("tests", "failures", "errors", "skipped"))
     except (ET.ParseError, AttributeError, ValueError) as ex:
         return f"unreadable build/unit.xml ({ex})", False
-    ok = n > 0 and f == 0 and e == 0
+    # a skipped test is a check that did not run: the sign-off machine has every tool, so none may skip
+    ok = n > 0 and f == 0 and e == 0 and sk == 0
     return f"{n - f - e - sk} passed, {f} failed, {e} errors, {sk} skipped ({s.get('time', '?')} s)", ok
 
 
