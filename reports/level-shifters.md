@@ -19,15 +19,15 @@ lssa_1 and lsdcvs_1 from the PEX of each template; the paper mapping and the kit
 | | lssa_1 (t272 extracted) | lssa_1 (t408 extracted) | lsdcvs_1 (t272 extracted) | lsdcvs_1 (t408 extracted) | lssa_paper (schematic) | kit_lsbuf_lh (kit netlist) | paper (180 nm, measured) |
 |---|---|---|---|---|---|---|---|
 | corners passed (paper's 3) | 3/3 | 3/3 | 1/3 | 1/3 | 1/3 | 0/3 | - |
-| delay tt (rise / fall), ns | 451 (127 / 774) | 473 (127 / 819) | fails | fails | fails | fails | 31.7 |
+| delay tt (rise / fall), ns | 451 (127 / 775) | 474 (128 / 820) | fails | fails | fails | fails | 31.7 |
 | delay slow-n -25 C, ns | 1.34e+03 | 1.14e+03 | fails | fails | fails | fails | - |
-| energy/transition tt, fJ | 139 | 141 | (815, fails) | (816, fails) | (64.1, fails) | (69.5, fails) | 173 (MC post-layout mean) |
-| static power tt (mean of A=0/1), pW | 19.9 | 19.9 | - | - | 9.65 | - | < 60 |
-| min VDDL tt / worst corner | not run | not run | not run | not run | 0.418 / 0.585 V | 0.827 / 0.953 V | 0.096 V mean, 0.17 V worst chip |
-| MC @0.3 V: delay mean ns, sigma/mu | not run | not run | - | - | - | - | -, 0.21 |
-| MC @0.3 V: energy mean fJ, sigma/mu | not run | not run | - | - | - | - | -, 0.26 |
+| energy/transition tt, fJ | 139 | 141 | (816, fails) | (816, fails) | (64.1, fails) | (69.5, fails) | 173 (MC post-layout mean) |
+| static power tt (mean of A=0/1), pW | 19.9 | 19.7 | - | - | 9.65 | - | < 60 |
+| min VDDL tt / worst corner | 0.283 / 0.369 V | 0.283 / 0.369 V | 0.558 / 0.715 V | 0.558 / 0.715 V | 0.418 / 0.585 V | 0.827 / 0.953 V | 0.096 V mean, 0.17 V worst chip |
+| MC @0.3 V: delay mean ns, sigma/mu | 2129, 0.15 | 2172, 0.16 | - | - | - | - | -, 0.21 |
+| MC @0.3 V: energy mean fJ, sigma/mu | 117, 0.23 | 118, 0.25 | - | - | - | - | -, 0.26 |
 
-Against the paper, lssa_1 extracted (t272) at tt 27 C: delay 451 ns = 14.2x the paper's 31.7 ns; energy 139 fJ = 0.80x its 173 fJ; static power 19.9 pW (paper < 60 pW); on t408: 473 ns (14.9x), 141 fJ (0.81x).
+Against the paper, lssa_1 extracted (t272) at tt 27 C: delay 451 ns = 14.2x the paper's 31.7 ns; energy 139 fJ = 0.80x its 173 fJ; static power 19.9 pW (paper < 60 pW); on t408: 474 ns (14.9x), 141 fJ (0.81x).
 
 ## Reference: the same figures on the hand-written schematics
 
@@ -39,21 +39,21 @@ Against the paper, lssa_1 extracted (t272) at tt 27 C: delay 451 ns = 14.2x the 
 | energy/transition tt, fJ | 98.4 | (1.17e+03, fails) |
 | static power tt (mean of A=0/1), pW | 16.9 | - |
 | min VDDL tt / worst corner | 0.283 / 0.373 V | 0.549 / 0.679 V |
-| MC @0.3 V: delay mean ns, sigma/mu | 2048, 0.20 | - |
-| MC @0.3 V: energy mean fJ, sigma/mu | 105, 0.29 | - |
+| MC @0.3 V: delay mean ns, sigma/mu | 2107, 0.19 | - |
+| MC @0.3 V: energy mean fJ, sigma/mu | 106, 0.29 | - |
 
 ## ls-bench on the extracted layouts, template t272, VDDL 0.4 V
 
 | DUT | corner | pass | t_rise ns | t_fall ns | t_mean ns | E_H fJ | E_L fJ | E fJ | E_A fJ | P_stat A=0 pW | P_stat A=1 pW | netlist |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| lssa_1 | tt 27 C | PASS | 127.0 | 774.5 | 450.7 | 138.4 | 0.76 | 139.2 | 0.40 | 29.3 | 10.5 | ostrack_t272__lssa_1.spice |
-| lssa_1 | fs -25 C | PASS | 595.3 | 2087.4 | 1341.4 | 123.7 | 0.63 | 124.4 | 0.20 | 8.56 | 0.586 | ostrack_t272__lssa_1.spice |
-| lssa_1 | sf 125 C | PASS | 26.3 | 71.4 | 48.9 | 139.1 | 1.96 | 141.0 | 0.49 | 5.41e+03 | 2.32e+03 | ostrack_t272__lssa_1.spice |
+| lssa_1 | tt 27 C | PASS | 127.1 | 774.6 | 450.8 | 138.5 | 0.76 | 139.2 | 0.40 | 29.3 | 10.5 | ostrack_t272__lssa_1.spice |
+| lssa_1 | fs -25 C | PASS | 595.5 | 2084.4 | 1340.0 | 123.8 | 0.63 | 124.4 | 0.17 | 8.55 | 0.554 | ostrack_t272__lssa_1.spice |
+| lssa_1 | sf 125 C | PASS | 26.3 | 71.4 | 48.9 | 139.1 | 1.96 | 141.1 | 0.49 | 5.41e+03 | 2.32e+03 | ostrack_t272__lssa_1.spice |
 | lsdcvs_1 | tt 27 C | **FAIL** | - | - | - | 814.8 | 0.74 | 815.5 | 0.12 | - | - | ostrack_t272__lsdcvs_1.spice |
-| lsdcvs_1 | fs -25 C | **FAIL** | - | - | - | 6.7 | 0.24 | 6.9 | 0.04 | - | - | ostrack_t272__lsdcvs_1.spice |
-| lsdcvs_1 | sf 125 C | PASS | 18.0 | 106.2 | 62.1 | 518.4 | 3.73 | 522.2 | 0.44 | 1.25e+04 | 1.21e+04 | ostrack_t272__lsdcvs_1.spice |
-| lssa_1 | sf -25 C *literal* | **FAIL** | - | - | - | 4.4 | 0.10 | 4.5 | 0.16 | 9.62 | 0.607 | ostrack_t272__lssa_1.spice |
-| lssa_1 | fs 125 C *literal* | PASS | 45.3 | 58.2 | 51.8 | 189.6 | 13.62 | 203.2 | 0.47 | 3.35e+03 | 6.64e+03 | ostrack_t272__lssa_1.spice |
+| lsdcvs_1 | fs -25 C | **FAIL** | - | - | - | 6.7 | 0.24 | 6.9 | 0.05 | - | - | ostrack_t272__lsdcvs_1.spice |
+| lsdcvs_1 | sf 125 C | PASS | 18.0 | 106.2 | 62.1 | 518.5 | 3.73 | 522.3 | 0.44 | 1.25e+04 | 1.21e+04 | ostrack_t272__lsdcvs_1.spice |
+| lssa_1 | sf -25 C *literal* | **FAIL** | - | - | - | 4.4 | 0.10 | 4.5 | 0.15 | 9.56 | 0.571 | ostrack_t272__lssa_1.spice |
+| lssa_1 | fs 125 C *literal* | PASS | 45.4 | 58.2 | 51.8 | 189.6 | 13.62 | 203.2 | 0.47 | 3.35e+03 | 6.64e+03 | ostrack_t272__lssa_1.spice |
 
 Energy and delay of a FAIL row are what the simulation gave, not a valid figure.
 
@@ -61,14 +61,14 @@ Energy and delay of a FAIL row are what the simulation gave, not a valid figure.
 
 | DUT | corner | pass | t_rise ns | t_fall ns | t_mean ns | E_H fJ | E_L fJ | E fJ | E_A fJ | P_stat A=0 pW | P_stat A=1 pW | netlist |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| lssa_1 | tt 27 C | PASS | 127.5 | 819.5 | 473.5 | 140.1 | 0.82 | 140.9 | 0.37 | 29.3 | 10.5 | ostrack_t408__lssa_1.spice |
-| lssa_1 | fs -25 C | PASS | 595.0 | 1688.7 | 1141.9 | 123.7 | 0.69 | 124.4 | 0.17 | 8.45 | 0.495 | ostrack_t408__lssa_1.spice |
-| lssa_1 | sf 125 C | PASS | 26.5 | 75.0 | 50.7 | 140.5 | 2.03 | 142.6 | 0.46 | 5.41e+03 | 2.32e+03 | ostrack_t408__lssa_1.spice |
-| lsdcvs_1 | tt 27 C | **FAIL** | - | - | - | 814.7 | 0.80 | 815.5 | 0.11 | - | - | ostrack_t408__lsdcvs_1.spice |
+| lssa_1 | tt 27 C | PASS | 127.5 | 819.6 | 473.5 | 140.1 | 0.82 | 140.9 | 0.36 | 29.1 | 10.3 | ostrack_t408__lssa_1.spice |
+| lssa_1 | fs -25 C | PASS | 595.2 | 1688.9 | 1142.1 | 123.7 | 0.69 | 124.4 | 0.16 | 8.54 | 0.536 | ostrack_t408__lssa_1.spice |
+| lssa_1 | sf 125 C | PASS | 26.5 | 75.0 | 50.7 | 140.6 | 2.03 | 142.6 | 0.46 | 5.41e+03 | 2.32e+03 | ostrack_t408__lssa_1.spice |
+| lsdcvs_1 | tt 27 C | **FAIL** | - | - | - | 814.7 | 0.80 | 815.5 | 0.12 | - | - | ostrack_t408__lsdcvs_1.spice |
 | lsdcvs_1 | fs -25 C | **FAIL** | - | - | - | 6.7 | 0.24 | 6.9 | 0.04 | - | - | ostrack_t408__lsdcvs_1.spice |
-| lsdcvs_1 | sf 125 C | PASS | 17.8 | 109.8 | 63.8 | 520.9 | 3.79 | 524.7 | 0.43 | 1.25e+04 | 1.21e+04 | ostrack_t408__lsdcvs_1.spice |
-| lssa_1 | sf -25 C *literal* | **FAIL** | - | - | - | 5.4 | 0.10 | 5.5 | 0.15 | 9.42 | 0.419 | ostrack_t408__lssa_1.spice |
-| lssa_1 | fs 125 C *literal* | PASS | 45.6 | 59.2 | 52.4 | 191.7 | 13.68 | 205.4 | 0.45 | 3.35e+03 | 6.64e+03 | ostrack_t408__lssa_1.spice |
+| lsdcvs_1 | sf 125 C | PASS | 17.8 | 109.8 | 63.8 | 521.0 | 3.79 | 524.8 | 0.43 | 1.25e+04 | 1.21e+04 | ostrack_t408__lsdcvs_1.spice |
+| lssa_1 | sf -25 C *literal* | **FAIL** | - | - | - | 5.4 | 0.10 | 5.5 | 0.14 | 9.53 | 0.523 | ostrack_t408__lssa_1.spice |
+| lssa_1 | fs 125 C *literal* | PASS | 45.6 | 59.2 | 52.4 | 191.8 | 13.68 | 205.5 | 0.45 | 3.35e+03 | 6.64e+03 | ostrack_t408__lssa_1.spice |
 
 Energy and delay of a FAIL row are what the simulation gave, not a valid figure.
 
@@ -99,18 +99,18 @@ At 0.4 V only lssa_1 converts at tt, so energies are compared where the others c
 
 | VDDL V | DUT | netlist | pass | t_rise ns | t_fall ns | t_mean ns | E_H fJ | E_L fJ | E fJ | P_stat A=0 pW | P_stat A=1 pW |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| 0.6 | lssa_1 | t272 extracted | PASS | 21.3 | 142.3 | 81.8 | 149.9 | 1.73 | 151.7 | 29.6 | 15.8 |
-| 0.6 | lsdcvs_1 | t272 extracted | PASS | 4.5 | 76.9 | 40.7 | 257.6 | 2.22 | 259.9 | 29.6 | 28.1 |
-| 0.6 | lssa_1 | t408 extracted | PASS | 21.5 | 145.2 | 83.3 | 151.7 | 1.89 | 153.6 | 29.6 | 15.7 |
-| 0.6 | lsdcvs_1 | t408 extracted | PASS | 4.5 | 80.1 | 42.3 | 259.9 | 2.36 | 262.3 | 29.5 | 28 |
+| 0.6 | lssa_1 | t272 extracted | PASS | 21.3 | 142.3 | 81.8 | 150.0 | 1.74 | 151.7 | 29.6 | 15.7 |
+| 0.6 | lsdcvs_1 | t272 extracted | PASS | 4.5 | 76.9 | 40.7 | 257.7 | 2.22 | 259.9 | 29.6 | 28 |
+| 0.6 | lssa_1 | t408 extracted | PASS | 21.5 | 145.2 | 83.3 | 151.8 | 1.89 | 153.7 | 29.6 | 15.7 |
+| 0.6 | lsdcvs_1 | t408 extracted | PASS | 4.5 | 80.1 | 42.3 | 260.0 | 2.36 | 262.4 | 29.6 | 28 |
 | 0.6 | lssa_1 | schematic | PASS | 18.5 | 97.0 | 57.8 | 106.9 | 1.46 | 108.4 | 23.7 | 15.5 |
 | 0.6 | lsdcvs_1 | schematic | PASS | 2.7 | 59.8 | 31.3 | 221.9 | 1.76 | 223.7 | 29.7 | 33.6 |
 | 0.6 | lssa_paper | schematic | PASS | 59.9 | 49.9 | 54.9 | 54.4 | 0.22 | 54.6 | 14.6 | 5.76 |
 | 0.6 | kit_lsbuf_lh | schematic | **FAIL** | - | - | - | 8391.8 | 0.53 | 8392.3 | - | - |
-| 0.9 | lssa_1 | t272 extracted | PASS | 19.8 | 112.7 | 66.3 | 151.4 | 3.78 | 155.2 | 30.2 | 37.2 |
-| 0.9 | lsdcvs_1 | t272 extracted | PASS | 0.7 | 11.6 | 6.2 | 124.8 | 4.62 | 129.4 | 31.4 | 49.5 |
-| 0.9 | lssa_1 | t408 extracted | PASS | 20.0 | 113.0 | 66.5 | 153.2 | 4.13 | 157.4 | 30.1 | 37.2 |
-| 0.9 | lsdcvs_1 | t408 extracted | PASS | 0.7 | 11.8 | 6.2 | 125.7 | 4.94 | 130.6 | 31.4 | 49.5 |
+| 0.9 | lssa_1 | t272 extracted | PASS | 19.8 | 112.8 | 66.3 | 151.4 | 3.78 | 155.2 | 30.2 | 37.2 |
+| 0.9 | lsdcvs_1 | t272 extracted | PASS | 0.7 | 11.6 | 6.2 | 124.8 | 4.62 | 129.5 | 31.4 | 49.5 |
+| 0.9 | lssa_1 | t408 extracted | PASS | 20.0 | 113.1 | 66.5 | 153.3 | 4.13 | 157.4 | 30.2 | 37.2 |
+| 0.9 | lsdcvs_1 | t408 extracted | PASS | 0.7 | 11.8 | 6.2 | 125.7 | 4.93 | 130.7 | 31.5 | 49.5 |
 | 0.9 | lssa_1 | schematic | PASS | 17.2 | 72.8 | 45.0 | 108.4 | 3.15 | 111.5 | 24.3 | 37 |
 | 0.9 | lsdcvs_1 | schematic | PASS | 0.6 | 9.1 | 4.8 | 105.4 | 3.59 | 109.0 | 31.8 | 55.1 |
 | 0.9 | lssa_paper | schematic | PASS | 6.0 | 4.9 | 5.4 | 54.6 | 0.46 | 55.0 | 14.6 | 8.28 |
@@ -120,10 +120,10 @@ At 0.4 V only lssa_1 converts at tt, so energies are compared where the others c
 
 | DUT | netlist | corner | max step ns | t_rise ns | t_fall ns | E fJ | P_stat pW |
 |---|---|---|---|---|---|---|---|
-| lssa_1 | t272 extracted | tt 27 C | 20 | 127.004 | 774.474 | 139.166 | 19.93 |
-| lssa_1 | t272 extracted | tt 27 C | 2 | 126.987 | 776.621 | 139.434 | 19.93 |
-| lssa_1 | t408 extracted | tt 27 C | 20 | 127.457 | 819.479 | 140.882 | 19.88 |
-| lssa_1 | t408 extracted | tt 27 C | 2 | 127.437 | 821.397 | 141.139 | 19.88 |
+| lssa_1 | t272 extracted | tt 27 C | 20 | 127.062 | 774.611 | 139.218 | 19.89 |
+| lssa_1 | t272 extracted | tt 27 C | 2 | 127.043 | 776.753 | 139.487 | 19.89 |
+| lssa_1 | t408 extracted | tt 27 C | 20 | 127.503 | 819.592 | 140.928 | 19.71 |
+| lssa_1 | t408 extracted | tt 27 C | 2 | 127.473 | 821.482 | 141.181 | 19.71 |
 | lssa_1 | schematic | tt 27 C | 20 | 127.655 | 622.700 | 98.395 | 16.86 |
 | lssa_1 | schematic | tt 27 C | 2 | 127.614 | 624.923 | 98.549 | 16.86 |
 
@@ -135,12 +135,14 @@ Bisection between 0.05 V and 1.2 V to 5 mV; the value is the lowest VDDL that pa
 
 | DUT | netlist | tt 27 C | fs -25 C | sf 125 C | sf -25 C *literal* | fs 125 C *literal* |
 |---|---|---|---|---|---|---|
+| lssa_1 | t272 extracted | 0.283 V | 0.369 V | 0.108 V | 0.585 V | 0.216 V |
+| lsdcvs_1 | t272 extracted | 0.558 V | 0.715 V | 0.360 V | - | - |
+| lssa_1 | t408 extracted | 0.283 V | 0.369 V | 0.113 V | 0.589 V | 0.216 V |
+| lsdcvs_1 | t408 extracted | 0.558 V | 0.715 V | 0.360 V | - | - |
 | lssa_1 | schematic | 0.283 V | 0.373 V | 0.104 V | 0.549 V | 0.216 V |
 | lsdcvs_1 | schematic | 0.549 V | 0.679 V | 0.369 V | - | - |
 | lssa_paper | schematic | 0.418 V | 0.585 V | 0.198 V | - | - |
 | kit_lsbuf_lh | schematic | 0.827 V | 0.953 V | 0.643 V | - | - |
-
-Not yet run on the extracted netlists of t272, t408 (`make minvddl`).
 
 Paper (measured, 10 chips, typical conditions): 96 mV mean, 0.17 V worst.
 
@@ -150,14 +152,20 @@ Each run is one copy of the shifter (every device draws its own mismatch) with i
 
 | DUT | netlist | VDDL V | runs | pass | copies/netlist | delay mean ns | delay sigma/mu | E mean fJ | E sigma/mu | wall s | CPU s/run |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| lssa_1 | schematic | 0.3 | 1000 | 991 | - | 2047.5 | 0.202 | 105.4 | 0.294 | 544 | - |
-| lssa_1 | schematic | 0.4 | 1000 | 1000 | - | 386.8 | 0.122 | 101.1 | 0.070 | 234 | - |
+| lssa_1 | t272 extracted | 0.3 | 1000 | 991 | 10 | 2129.0 | 0.155 | 117.1 | 0.228 | 2145 | 3.23 |
+| lssa_1 | t272 extracted | 0.4 | 1000 | 1000 | 10 | 458.4 | 0.125 | 143.9 | 0.086 | 2684 | 1.59 |
+| lssa_1 | t408 extracted | 0.3 | 1000 | 989 | 10 | 2172.2 | 0.159 | 118.0 | 0.254 | 3556 | 2.63 |
+| lssa_1 | t408 extracted | 0.4 | 1000 | 1000 | 10 | 481.1 | 0.125 | 145.6 | 0.086 | 4296 | 2.23 |
+| lssa_1 | schematic | 0.3 | 1000 | 994 | 10 | 2106.6 | 0.192 | 106.2 | 0.289 | 568 | 1.69 |
+| lssa_1 | schematic | 0.4 | 1000 | 1000 | 10 | 385.1 | 0.124 | 101.0 | 0.072 | 1061 | 1.49 |
 
-MC decks use reltol 1e-5 (several copies per netlist); the same 10 copies re-run at the bench's reltol 1e-6 change by at most: schematic VDDL 0.3 V: delay 0.02 %, energy 0.14 %; schematic VDDL 0.4 V: delay 0.28 %, energy 0.37 %.
-
-Not yet run on the extracted netlists of t272, t408 (`make mc`).
+MC decks use reltol 1e-5 (several copies per netlist); the same 10 copies re-run at the bench's reltol 1e-6 change by at most: t272 extracted VDDL 0.3 V: delay 0.03 %, energy 0.06 %; t272 extracted VDDL 0.4 V: delay 0.14 %, energy 0.20 %; t408 extracted VDDL 0.3 V: delay 0.02 %, energy 0.03 %; t408 extracted VDDL 0.4 V: delay 0.23 %, energy 0.27 %; schematic VDDL 0.3 V: delay 0.02 %, energy 0.14 %; schematic VDDL 0.4 V: delay 0.28 %, energy 0.37 %.
 
 Paper (4000 runs, VDDL 0.3 V): sigma/mu 0.21 (delay), 0.26 (energy).
+
+![MC histogram, t272 extracted](ls/pex_t272/mc_hist.png)
+
+![MC histogram, t408 extracted](ls/pex_t408/mc_hist.png)
 
 ![MC histogram, schematic](ls/mc_hist.png)
 
@@ -201,8 +209,10 @@ Transient: a plain DCVS with nfet_01v8_lvt pull-downs of W per side (L 1 um, 4 u
 |---|---|---|---|---|
 | minvddl | schematic | 281 | 4 | 8 |
 | mc | schematic | 799 | 5 | 8 |
-| ls-bench | schematic+t272+t408 | 268 | 2 | 8 |
 | dcvs-limit | generated DCVS | 54 | 2 | 8 |
+| ls-bench | schematic+t272+t408 | 655 | 2 | 8 |
+| minvddl | schematic+t272+t408 | 1229 | 2 | 8 |
+| mc | schematic+t272+t408 | 4443 | 3 | 8 |
 
 Measured on a shared host (other jobs running); CI has 2 cores.
 
