@@ -156,12 +156,17 @@ netlists of both templates; the schematic figures are a separate reference table
   0.80x its 173 fJ energy, static power below its 60 pW. The delay gap is the process (a
   sub-threshold 0.4 V input, section 2). The layout costs lssa_1 20 % delay and 41 % energy
   against its schematic (375 ns, 98 fJ at tt): wiring and junction capacitance.
-- Minimum VDDL and Monte Carlo so far exist for the schematics only (the report's reference rows;
-  `make minvddl mc` now run the extracted netlists too, section 4): minimum VDDL tt 0.283 V,
-  slow-n -25 C 0.373 V, fast-n 125 C 0.104 V. MC, 1000 runs each, tt 27 C: at 0.4 V all pass,
-  sigma/mu of delay 0.12 and of energy 0.07; at 0.3 V 991 of 1000 pass, sigma/mu 0.20 and 0.29
-  (paper at 0.3 V: 0.21 and 0.26).
-- Plain DCVS (lsdcvs_1, schematic) needs 0.549 V (tt) / 0.679 V (slow-n -25 C); at 0.6 V it takes
+- Minimum VDDL, extracted (t272 / t408; report, "Minimum VDDL"): tt 27 C 0.283 / 0.283 V,
+  slow-n -25 C 0.369 / 0.369 V, fast-n 125 C 0.108 / 0.113 V (schematic: 0.283 / 0.373 / 0.104 V).
+  Paper: 96 mV mean, 0.17 V worst chip, measured.
+- Monte Carlo, local mismatch, 1000 runs per VDDL and template, tt 27 C, extracted (t272 / t408):
+  at 0.4 V all pass, delay 458 / 481 ns with sigma/mu 0.125 / 0.125, energy 144 / 146 fJ with
+  sigma/mu 0.086 / 0.086; at 0.3 V 991 / 989 pass, delay sigma/mu 0.155 / 0.159 and energy
+  sigma/mu 0.228 / 0.254 (paper at 0.3 V: 0.21 and 0.26; schematic: 0.19 and 0.29). 0.3 V sits
+  only ~17 mV above the tt minimum VDDL, so the ~1 % of runs that do not convert are left out of
+  sigma/mu, which biases it low; the paper's 0.3 V point is ~0.2 V above its minimum.
+- Plain DCVS (lsdcvs_1) needs 0.558 V (tt) / 0.715 V (slow-n -25 C) extracted on both templates
+  (schematic 0.549 / 0.679 V); at 0.6 V (schematic) it takes
   224 fJ against 108 fJ for lssa_1. The paper mapping (lssa_paper) needs 0.418 / 0.585 V but is the
   most frugal where it works (55 fJ at 0.6 V): lssa_1 pays ~2x energy for converting at 0.4 V in
   every corner.
@@ -219,7 +224,7 @@ LS_MC_RUNS=20` on the shared host (load ~12 on 8 CPUs): extracted t272 lssa_1 3.
 `make mc` (schematic + t272 + t408, 6000 runs, plus the reltol checks) ~1 h on 4 jobs. A full
 `make minvddl` (30 bisections to 5 mV, ~9 simulations each) ~12 min on 4 jobs.
 
-The full runs (after the final layouts are merged):
+The full runs (the committed report came from these, 2026-12-16, LS_JOBS 2 / 2 / 3 on the shared host: ls-bench 655 s, minvddl ~600 s, mc 4443 s):
 
 ```sh
 make ls-bench LS_JOBS=4        # ~5 min on 2 jobs; exit status = extracted lssa_1 at the 3 corners
