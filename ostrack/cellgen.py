@@ -494,13 +494,6 @@ def frame(c: db.Cell, t: Template, W: float, npc: bool = True, hvtp: bool = Fals
     pc.label(c, "pwell.label", "VNB", xb, 0)
 
 
-def _li1_crossings(t: Template, width: float, height: float) -> list[tuple[float, float]]:
-    (ox, px), (oy, py) = t.tracks["li1"]["x"], t.tracks["li1"]["y"]
-    xs = [round(ox + i * px, 4) for i in range(int((width - ox) / px + 1e-9) + 1)]
-    ys = [round(oy + i * py, 4) for i in range(int((height - oy) / py + 1e-9) + 1)]
-    return [(x, y) for x in xs if 0 < x < width for y in ys if 0 < y < height]
-
-
 def pin_access(c: db.Cell, ly: db.Layout, t: Template, pins: list, width: float) -> None:
     """li1 pins on tracks (docs/templates.md): give every signal pin whose li1 does not yet
     hold an mcon-sized square (ct.1) centred on a li1 track crossing the smallest li1 tab
@@ -523,7 +516,7 @@ def pin_access(c: db.Cell, ly: db.Layout, t: Template, pins: list, width: float)
     xmin, xmax = I(rule("li.3") / 2), I(width - rule("li.3") / 2)
     nets, _ = pin_shapes(ly, c)
     allli = db.Region(c.begin_shapes_rec(li_l)).merged()
-    squares = [db.Box(I(x - h), I(y - h), I(x + h), I(y + h)) for x, y in _li1_crossings(t, width, height)]
+    squares = [db.Box(I(x - h), I(y - h), I(x + h), I(y + h)) for x, y in t.track_crossings(width, height)]
 
     def faults(r: db.Region) -> int:
         return r.notch_check(sp).count() + r.isolated_check(sp).count()

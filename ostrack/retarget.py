@@ -480,10 +480,8 @@ def _map_polygon(p: db.Polygon, f, dbu: float) -> db.Polygon:
 def _crossings(t: Template, width: float, height: float, layer: str = "li1") -> list:
     """Track crossings (x, y) of the template whose mcon-sized box lies inside the cell."""
     h = rule("ct.1") / 2
-    (ox, px), (oy, py) = t.tracks[layer]["x"], t.tracks[layer]["y"]
-    xs = [round(ox + i * px, 4) for i in range(int((width - ox) / px) + 1)]
-    ys = [round(oy + i * py, 4) for i in range(int((height - oy) / py) + 1)]
-    return [(x, y) for x in xs if h <= x <= width - h for y in ys if h <= y <= height - h]
+    return [(x, y) for x, y in t.track_crossings(width, height, layer)
+            if h <= x <= width - h and h <= y <= height - h]
 
 
 def _xbox(x: float, y: float, dbu: float) -> db.Box:

@@ -75,6 +75,14 @@ class Template:
         n = int(math.floor((width - off) / pitch + 1e-9)) + 1
         return [round(off + i * pitch, 4) for i in range(n) if off + i * pitch < width]
 
+    def track_crossings(self, width: float, height: float, layer: str = "li1") -> list[tuple[float, float]]:
+        """Crossings (x, y) of the layer's x and y tracks strictly inside a cell of this size
+        (um, from the cell origin; a double-height cell gets the y tracks of both rows)."""
+        (ox, px), (oy, py) = self.tracks[layer]["x"], self.tracks[layer]["y"]
+        xs = [round(ox + i * px, 4) for i in range(int((width - ox) / px + 1e-9) + 1)]
+        ys = [round(oy + i * py, 4) for i in range(int((height - oy) / py + 1e-9) + 1)]
+        return [(x, y) for x in xs if 0 < x < width for y in ys if 0 < y < height]
+
     def sites_for(self, width_um: float) -> int:
         return int(math.ceil(width_um / self.site_width - 1e-9))
 

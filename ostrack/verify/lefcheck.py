@@ -69,15 +69,6 @@ def check(lef_text: str, gds: Path) -> list[str]:
     return probs
 
 
-def li1_crossings(t, width: float, height: float) -> list[tuple[float, float]]:
-    """Crossings of the template's li1 x and y tracks inside a cell of this size (um,
-    relative to the cell origin; a double-height cell has the y tracks of both rows)."""
-    (ox, px), (oy, py) = t.tracks["li1"]["x"], t.tracks["li1"]["y"]
-    xs = [round(ox + i * px, 4) for i in range(int((width - ox) / px + 1e-9) + 1)]
-    ys = [round(oy + i * py, 4) for i in range(int((height - oy) / py + 1e-9) + 1)]
-    return [(x, y) for x in xs if 0 < x < width for y in ys if 0 < y < height]
-
-
 def off_track(lef_text: str, t) -> list[str]:
     """Signal pins whose li1 (the LEF PIN geometry on li1) holds no mcon-sized square
     (ct.1) centred on a li1 track crossing of template t: a router that reaches li1 pins on
@@ -89,7 +80,7 @@ def off_track(lef_text: str, t) -> list[str]:
         if m["size"] is None:
             probs.append(f"{name}: no SIZE, cannot place its tracks")
             continue
-        cross = li1_crossings(t, *m["size"])
+        cross = t.track_crossings(*m["size"])
         for pin, rects in m["pins"].items():
             if m["use"].get(pin) != "SIGNAL":
                 continue
