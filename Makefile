@@ -10,6 +10,8 @@ ifeq ($(PDK_ROOT),)
 $(error PDK_ROOT is not set: point it at the folder that holds sky130A)
 endif
 export PDK_ROOT
+# ngspice (OpenMP) must not busy-wait when processes share the CPUs: see ostrack/__init__.py
+export OMP_WAIT_POLICY ?= passive
 export PDK ?= sky130A
 export PYTHONPATH := $(CURDIR)
 

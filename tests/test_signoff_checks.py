@@ -64,3 +64,21 @@ def test_tie_resistance_kit_tap_and_missing_licons(tmp_path):
     ly.write(str(g))
     r = pex.tie_resistance(g, "tap")
     assert r["VPWR"]["ohm"] is None and r["VGND"]["ohm"] is not None
+
+
+def test_liberty_controls_of_both_templates_share_one_summary_row():
+    """libchar names its controls with the library's own cell and file names; the summary must
+    put the same control of t272 and t408 on one row (else each shows DID NOT RUN for the
+    other template, as it once did), and keep two detectors of one damage apart."""
+    from ostrack.verify.summary import _liberty_control
+    rows = {}
+    for lib in ("ostrack_t272", "ostrack_t408"):
+        for what in (f"{lib}__tt_027C_0v40.lib copy, {lib}__a21oi_1 B1->Y (the re-simulated arc) "
+                     "cell_rise/cell_fall halved, header kept: output digest",
+                     f"{lib}__tt_027C_0v40.lib copy, {lib}__a21oi_1 B1->Y (the re-simulated arc) "
+                     "cell_rise/cell_fall halved, header kept: re-simulation compare",
+                     f"edited PEX netlist of {lib}__a21oi_1"):
+            rows.setdefault(_liberty_control(what, lib), []).append(lib)
+    assert len(rows) == 3
+    assert all(v == ["ostrack_t272", "ostrack_t408"] for v in rows.values())
+    assert not any("ostrack_t" in n or "ostrack_t" in c for n, c in rows)

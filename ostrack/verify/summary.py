@@ -10,6 +10,7 @@ Exit 1 if anything is not clean, was not caught, did not run or is from an older
 from __future__ import annotations
 
 import json
+import re
 import sys
 import xml.etree.ElementTree as ET
 from pathlib import Path
@@ -57,8 +58,21 @@ def _damage(t, build) -> tuple[dict, list]:
         probs.append(f"liberty controls {t.name}: {why}")
     else:
         for what, caught in json.loads(p.read_text()):
-            out[f"liberty: {what}"] = (bool(caught), "libcheck")
+            name, check = _liberty_control(what, t.library)
+            out[f"liberty: {name}|{check}"] = (bool(caught), check)   # one class per detector
     return out, probs
+
+
+def _liberty_control(what: str, library: str) -> tuple[str, str]:
+    """(class name, detector) of a Liberty control line of ostrack.libchar: the library name
+    is dropped so that both templates' controls land on one row; the detector follows the
+    last ': ' where libchar names it."""
+    what = re.sub(r"^\S+\.lib copy, ", "", what.replace(f"{library}__", ""))
+    name, _, check = what.rpartition(": ") if ": " in what else (what, "", "")
+    for a, b in (("(the re-simulated arc) ", "resim arc "), ("(not re-simulated) ", "other arc "),
+                 ("cell_rise/cell_fall halved, header kept", "delay halved")):
+        name = name.replace(a, b)
+    return name, "libcheck: " + check if check else "libcheck"
 
 
 def _views(t, build) -> tuple[str, bool]:
@@ -143,7 +157,7 @@ def main() -> int:
                 mark = "caught" if dmg[tn][k][0] else "NOT CAUGHT"
                 rc |= 0 if dmg[tn][k][0] else 1
             marks += f"{mark:>12}"
-        out.append(f"  {_cut(k, 40):40} {_cut(check, 22):22}{marks}")
+        out.append(f"  {_cut(k.split('|')[0], 44):44} {_cut(check, 28):28}{marks}")
     for p in probs:
         out.append(f"  FAIL {_cut(p, WIDTH - 7)}")
         rc = 1
