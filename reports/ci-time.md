@@ -1,26 +1,80 @@
 # CI wall time on 2 cores
 
-Measured 2026-12-16 on a clean clone (`git clone`, `../shared` beside it), pinned to two cores:
+Measured 2026-12-16 on a clean clone (`git clone`, a copy of `../shared` beside it, read-only), pinned to
+two cores, nothing else running:
 
 ```sh
-taskset -c 0,1 .ci/run        # nproc = 2 inside; make + make test (make -k -j2 signoff-steps)
+CI=true taskset -c 0,1 bash .ci/run        # make (venv + pip, build both libraries) + make test (make -k -j2 signoff-steps)
 ```
 
 | what | time |
 |---|---|
-| `.ci/run` total (venv + pip, build both libraries, full sign-off) | **1736 s (28 min 56 s)** (re-measured after the lssa_1 re-size; previous run 1676 s) |
-| `make test` summary | `sign-off: PASS`: 34 cells (17 per template) x 14 checks clean; 14 damage classes per template (10 layout/netlist/view copies + 4 Liberty controls), all 28 caught |
+| `.ci/run` total | **518 s (8 min 38 s)**, `sign-off: PASS` |
+| previous measurements | 1736 s and 1377 s (before the checks below were added); 48 min for this commit's checks *without* the OpenMP fix |
 
-Longest steps (they run side by side under `make -j2`, so they overlap):
+**Why it fell from 48 to 9 minutes.** ngspice is built with OpenMP, whose idle threads busy-wait by
+default. When two ngspice processes share the two CPUs (`make -j2`, and libcheck's own two
+processes), their threads spin against each other: one ss inv_2 arc took 3.4 s alone and 65 s with a
+second one beside it under `taskset -c 0,1`; with `OMP_WAIT_POLICY=passive` 3.5 s. (Pinned one process
+per CPU, 3.0 s: the slowdown is the spinning, not the CPUs.) `ostrack/__init__.py` and the Makefile set
+the passive policy for every ngspice run; results are unchanged. This was the "~35x slower under load"
+seen earlier.
+
+Steps (they overlap under `make -j2`; seconds from the run's own log):
 
 | step | time |
 |---|---|
-| `libcheck` (per template: hashes, OpenSTA, Yosys, function equivalence, 20 re-simulated arcs at tt and ss -40 C) | 812 s / 821 s |
-| `unit` (pytest, 68 tests) | 306 s |
-| `pnr` (both blocks, ORFS flow + Magic/KLayout/netgen on the merged GDS) | 137 s + 115 s |
-| `drc` (Magic drc(full) + KLayout deck on every context) | 62 s (t272), 30 s (t408) |
-| `lvs` | 1.2 s / 1.3 s |
+| `drc` (Magic drc(full) + KLayout deck, every context) | 43 s (t272), 24 s (t408) |
+| `lvs` | 0.7 s / 0.8 s |
+| `libcheck` (hashes, digests, OpenSTA, Yosys, functions, 20 re-simulated arcs, controls) | 101 s / 102 s |
+| `pnr` (ORFS flow + Magic/KLayout/netgen on the merged GDS + routed damage) | 88 s (t272), 67 s (t408) |
+| `unit` (pytest, 198 tests) | 144 s |
 
-The re-simulations dominate: each ss -40 C arc takes ~7 s alone and 60-70 s when both cores are
-busy. Full characterisation (`make char`, 41 min on 6 processes) stays out of CI; `libcheck`
-checks its result through the input hashes and one off-grid arc per cell and corner.
+The summary printed at the end of that run:
+
+```
+sign-off summary (reports/signoff.csv): clean cells per check
+        mDRC  kDRC   abM   abK    hd   lvs   pTT   pSL   p03   hys   kxr   lib   res   rte
+t272     all   all   all   all   all   all   all   all   all   all   all   all   all   all   (17 cells)
+t408     all   all   all   all   all   all   all   all   all   all   all   all   all   all   (17 cells)
+damage classes (33), caught by the check named:        t272        t408
+  aoi21_A1_B1_labels_swapped                   netgen lvs                        caught      caught
+  aoi21_A1_B1_schematic_swapped                netgen lvs                        caught      caught
+  fill_rail_strap                              netgen lvs                        caught      caught
+  fill_rail_strap_pex                          pex_tt (device-free)              caught      caught
+  kit_cell_renamed                             kit_xor                           caught      caught
+  kit_cell_renamed_shifted_5nm_plus_shape      kit_xor                           caught      caught
+  kit_inv_1_stretched_to_4v08                  kit_xor                           caught      caught
+  lef_pin_moved                                lef vs gds                        caught      caught
+  lef_pin_off_track                            lef li1 tracks                    caught      caught
+  li1_edge_tab_hd_row                          hd_row drc                        caught         n/a
+  li1_spacing_cut                              magic+klayout drc                 caught      caught
+  lone_contact_removed                         netgen lvs                        caught      caught
+  met1_edge_boxes_abut                         abut drc (both)                   caught      caught
+  met1_spacing_cut                             magic+klayout drc                 caught      caught
+  nand2_inner_node_cut                         netgen lvs                        caught      caught
+  nand2_inner_node_cut_pex                     pex_tt vs verilog                 caught      caught
+  pin_label_removed                            netgen lvs                        caught      caught
+  schmitt_feedback_removed                     hyst (pex)                        caught      caught
+  tap_ntap_licons_removed                      netgen lvs                        caught      caught
+  tap_ntap_licons_removed_pex                  pex_tt (device-free)              caught      caught
+  verilog_model_inverted                       pex_tt vs verilog                 caught      caught
+  verilog_model_inverted_0v30                  pex_0v30 vs verilog               caught      caught
+  verilog_model_inverted_slow                  pex_slow vs verilog               caught      caught
+  liberty: a21oi_1 A1->Y other arc delay ha... libcheck: output digest           caught      caught
+  liberty: a21oi_1 B1->Y resim arc delay ha... libcheck: output digest           caught      caught
+  liberty: a21oi_1 B1->Y resim arc delay ha... libcheck: re-simulation c...      caught      caught
+  liberty: a21oi_1 function of Y inverted      libcheck: function == Ver...      caught      caught
+  liberty: a21oi_1 timing arc with related_... libcheck: OpenSTA no-warn...      caught      caught
+  liberty: changed pex hash of a21oi_1 in t... libcheck                          caught      caught
+  liberty: edited PEX netlist of a21oi_1       libcheck                          caught      caught
+  liberty: inverted Verilog model of a21oi_1   libcheck                          caught      caught
+  routed: met1_short                           pnr sign-off                      caught      caught
+  routed: via1_removed                         pnr sign-off                      caught      caught
+views t272: ok
+views t408: ok
+hysteresis t272 schmitt_1 (PEX, tt 27 C, 0.4 V): VT+ 225.6 mV, VT- 134.4 mV, 91.2 mV >= 80 mV: pass
+hysteresis t408 schmitt_1 (PEX, tt 27 C, 0.4 V): VT+ 225.6 mV, VT- 134.4 mV, 91.2 mV >= 80 mV: pass
+pytest: 198 passed, 0 failed, 0 errors, 0 skipped (144.190 s)
+sign-off: PASS
+```

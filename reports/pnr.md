@@ -81,7 +81,7 @@ written the same way must pass (`build/<lib>/signoff/routed_damage.json`).
 | DRT pin-access warnings | 0 |
 | damaged copies of the routed GDS caught (`build/ostrack_t272/signoff/routed_damage.json`) | met1_short: caught by lvs; via1_removed: caught by lvs |
 | VDDL to every shifter strap (via2 under VDDL met3), none on met1 | yes |
-| runtime (flow + sign-off + routed damage) | 87 s + 10 s + 28 s on 2 cores |
+| runtime (flow + sign-off + routed damage) | 66 s + 5 s + 17 s on 2 cores |
 | Liberty | `ostrack_t272__tt_027C_0v40.lib`, `ostrack_t272__tt_027C_1v80_l0v40.lib`, `ostrack_t272__tt_027C_1v80_l0v90.lib` |
 
 - VDDL `u_lsdcvs` (ostrack_t272__lsdcvs_1, MX): strap (2.30, 30.31)-(12.88, 30.55), 2 via2 on it, 2 under a VDDL met3 strap
@@ -132,7 +132,7 @@ Every library cell present (logic, ties, buffers, tap, fills, shifters): yes; ce
 | DRT pin-access warnings | 0 |
 | damaged copies of the routed GDS caught (`build/ostrack_t408/signoff/routed_damage.json`) | met1_short: caught by lvs; via1_removed: caught by lvs |
 | VDDL to every shifter strap (via2 under VDDL met3), none on met1 | yes |
-| runtime (flow + sign-off + routed damage) | 61 s + 8 s + 24 s on 2 cores |
+| runtime (flow + sign-off + routed damage) | 42 s + 6 s + 19 s on 2 cores |
 | Liberty | `ostrack_t408__tt_027C_0v40.lib`, `ostrack_t408__tt_027C_1v80_l0v40.lib`, `ostrack_t408__tt_027C_1v80_l0v90.lib` |
 
 - VDDL `u_lsdcvs` (ostrack_t408__lsdcvs_1, R0): strap (3.22, 11.61)-(13.80, 11.85), 2 via2 on it, 2 under a VDDL met3 strap
