@@ -43,8 +43,10 @@ Long jobs (not in `make test`; each prints progress and writes a report):
 hashes, per-cell output digests, OpenSTA with no warning and a path through every cell, Yosys, function
 equivalence, one re-simulated arc per cell at tt and ss, damaged copies).
 
-The machine reports 8 CPUs but is sized for 2: under sustained load on all of them ngspice was once
-seen ~35x slower than alone (1760 s against 49 s for one unit), so `make test` uses `-j2` (`JOBS`).
+The sign-off machine has 2 cores, so `make test` runs `-j2` (`JOBS`); on a clean clone `.ci/run`
+takes about 9 minutes there (`reports/ci-time.md`). ngspice's OpenMP threads are set to wait
+passively (`OMP_WAIT_POLICY`, ostrack/__init__.py): with the default busy-wait two ngspice processes
+on two CPUs ran ~20x slower.
 
 ## Layout of the repository
 

@@ -17,7 +17,7 @@ libs/ostrack_<t>/lib/ostrack_<t>__tt_027C_1v80.lib   cells with power_domain "bo
 |---|---|---|
 | `make char` (`make char-t272`) | re-extract PEX, characterise every (cell, corner) whose inputs changed, rewrite the Liberty files whose inputs changed | full run: see reports/bench-char.md; no-op when nothing changed |
 | `make char CHAR_FORCE=1` | ignore the per-cell cache and the up-to-date test | full run |
-| `make libcheck` (`make libcheck-t272`) | the sign-off step: input hashes, output digests, OpenSTA, yosys, function equivalence, one re-simulated arc per cell, damaged-copy controls; writes `build/<lib>/signoff/col_liberty.json`, `col_resim.json`, `build/<lib>/libcheck/controls.json` | ~1.5 min per template on 2 processes of a lightly loaded machine (812 s in CI, see reports/ci-time.md), no full characterisation |
+| `make libcheck` (`make libcheck-t272`) | the sign-off step: input hashes, output digests, OpenSTA, yosys, function equivalence, one re-simulated arc per cell, damaged-copy controls; writes `build/<lib>/signoff/col_liberty.json`, `col_resim.json`, `build/<lib>/libcheck/controls.json` | ~100 s per template in CI on 2 cores (reports/ci-time.md), no full characterisation |
 | `python -m ostrack.libchar stamp -t t272` | add output digests to committed files made before digests existed, only for cells whose inputs are current (below) | ~15 s (PEX) |
 | `make bench-char` | everything from scratch into `build/bench-char/libs`, seconds per cell and corner, byte comparison with `libs/` -> `reports/bench-char.md` | full run |
 | `make compare-kit` | our cells (both templates) against sky130_fd_sc_hd at 0.40 V -> `reports/compare-kit.md`; `KIT_CELLS=inv_1` runs a subset into `build/kitcmp/compare-kit.md` | ~1600-2000 s of ngspice: ~5 min on 8 processes, ~15 min on 2 (estimate from a one-cell run: 217 s wall, 11 runs, 2 processes) |
