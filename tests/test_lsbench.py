@@ -120,7 +120,6 @@ def test_verdict_schematic_only_gates_schematic():
 
 
 # ---- the bench on the extracted netlist (the one the Liberty is made from)
-BUILT = (ROOT / "build" / "ostrack_t272" / "ostrack_t272.gds").exists()
 
 
 def _drop_mn1_pex(text: str) -> str:
@@ -140,8 +139,9 @@ def _drop_mn1_pex(text: str) -> str:
     return "\n".join(out) + "\n"
 
 
-@pytest.mark.skipif(not BUILT, reason="needs the built t272 library (make build)")
 def test_pex_lssa_1_passes_and_damaged_pex_fails(tmp_path):
+    # needs the built library: `make unit` depends on the build, so this fails rather than skips
+    assert (ROOT / "build" / "ostrack_t272" / "ostrack_t272.gds").exists(), "run `make build` first"
     good = [d for d in lb.pex_duts("t272", ROOT / "build") if d.label == "lssa_1"][0]
     r = lb._job((good, "tt", 27.0, 0.4, lb.MAXSTEP, False, str(tmp_path / "good")))
     assert "error" not in r and r["pass_"], r

@@ -6,7 +6,6 @@ KLayout started with KLAYOUT_PATH."""
 from __future__ import annotations
 
 import os
-import shutil
 import subprocess
 from pathlib import Path
 
@@ -20,7 +19,6 @@ ROOT = Path(__file__).resolve().parents[1]
 PLVT = "sky130_fd_pr__pfet_01v8_lvt"
 PHVT = "sky130_fd_pr__pfet_01v8_hvt"
 NLVT = "sky130_fd_pr__nfet_01v8_lvt"
-HAVE_KIT = bool(os.environ.get("PDK_ROOT")) and shutil.which("klayout") and shutil.which("magic")
 
 
 def _new():
@@ -201,7 +199,6 @@ def _layout_for_drc(path: Path) -> tuple[Path, list, list]:
     return path, [k.name for k in good], [k.name for k in bad]
 
 
-@pytest.mark.skipif(not HAVE_KIT, reason="needs $PDK_ROOT, klayout and magic")
 def test_fets_and_shared_pairs_pass_the_kit_decks(tmp_path):
     from ostrack.verify import kdrc, magic
     gds, good, bad = _layout_for_drc(tmp_path / "fets.gds")
@@ -247,7 +244,6 @@ def _klayout(tmp_path, **env_extra) -> str:
     return r.stdout + r.stderr
 
 
-@pytest.mark.skipif(not shutil.which("klayout"), reason="needs the klayout binary")
 def test_macro_registers_library(tmp_path):
     out = _klayout(tmp_path)
     assert "LIB True" in out, out
@@ -255,7 +251,6 @@ def test_macro_registers_library(tmp_path):
     assert "FET True" in out, out
 
 
-@pytest.mark.skipif(not shutil.which("klayout"), reason="needs the klayout binary")
 def test_macro_without_yaml_says_why(tmp_path):
     """KLayout's Python without PyYAML: one line saying so, no library (and the check
     above does see a missing library)."""
