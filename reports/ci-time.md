@@ -9,7 +9,7 @@ CI=true taskset -c 0,1 bash .ci/run        # make (venv + pip, build both librar
 
 | what | time |
 |---|---|
-| `.ci/run` total | **518 s (8 min 38 s)**, `sign-off: PASS` |
+| `.ci/run` total | **518 s (8 min 38 s)**, `sign-off: PASS`; re-run on the final commit of the session (tests without skip markers): **548 s**, PASS, 198 tests |
 | previous measurements | 1736 s and 1377 s (before the checks below were added); 48 min for this commit's checks *without* the OpenMP fix |
 
 **Why it fell from 48 to 9 minutes.** ngspice is built with OpenMP, whose idle threads busy-wait by
