@@ -126,3 +126,23 @@ def need(value_um: float, rule_name: str, what: str) -> None:
     if value_um + 1e-9 < lim:
         raise RuleError(f"{what} = {value_um:g} um is below {rule_name} "
                         f"({RULES[rule_name][1]}: {lim:g} um)")
+
+
+class KitError(RuntimeError):
+    pass
+
+
+def pdk_dir():
+    """$PDK_ROOT/$PDK: every path into the kit starts here (the kit's name is never written
+    in code). One line when either variable is unset or names no kit on this machine."""
+    import os
+    from pathlib import Path
+    root, pdk = os.environ.get("PDK_ROOT"), os.environ.get("PDK")
+    if not root:
+        raise KitError("PDK_ROOT is not set: point it at the folder that holds the kit")
+    if not pdk:
+        raise KitError(f"PDK is not set: name the kit under PDK_ROOT ({root})")
+    d = Path(root) / pdk
+    if not (d / "libs.tech").is_dir():
+        raise KitError(f"PDK {pdk}: no such kit under PDK_ROOT ({root}): {d}/libs.tech is missing")
+    return d
