@@ -10,14 +10,18 @@ ifeq ($(PDK_ROOT),)
 $(error PDK_ROOT is not set: point it at the folder that holds sky130A)
 endif
 export PDK_ROOT
+export PDK ?= sky130A
+ifeq ($(wildcard $(PDK_ROOT)/$(PDK)/libs.tech),)
+$(error PDK $(PDK): no such kit under PDK_ROOT ($(PDK_ROOT)): $(PDK_ROOT)/$(PDK)/libs.tech is missing)
+endif
 # ngspice (OpenMP) must not busy-wait when processes share the CPUs: see ostrack/__init__.py
 export OMP_WAIT_POLICY ?= passive
-export PDK ?= sky130A
 export PYTHONPATH := $(CURDIR)
 
-SOURCES := $(shell find ostrack schematics -name '*.py' -o -name '*.yaml' -o -name '*.cdl' 2>/dev/null)
+SOURCES := $(shell find ostrack schematics -name '*.py' -o -name '*.yaml' -o -name '*.cdl' 2>/dev/null) spec.yaml
 
-.PHONY: all setup build views test drc lvs pex kitxor damage viewcheck unit report clean bench-retarget sizing
+.PHONY: all setup build views test drc lvs pex kitxor damage viewcheck unit report clean bench-retarget sizing \
+        speccheck unmet release
 all: setup build
 
 setup: $(VENV)/.ok
@@ -73,7 +77,21 @@ cells-report: build
 unit: build
 	$(PY) -m pytest -q tests --junitxml=build/unit.xml
 
-signoff-steps: drc lvs pex kitxor damage viewcheck libcheck cells-report unit pnr
+## speccheck: what the flow used (committed Liberty, the routed block's SDC, derates and RC
+## corners) against spec.yaml, plus damaged copies that must fail -> build/speccheck.json
+speccheck: build pnr
+	$(PY) -m ostrack.verify.speccheck
+
+signoff-steps: drc lvs pex kitxor damage viewcheck libcheck cells-report unit pnr speccheck
+
+## unmet: every spec target not met and every part of the brief not built -> reports/unmet.md
+unmet: $(VENV)/.ok
+	$(PY) -m ostrack.unmet
+
+## release VERSION=vMAJOR.MINOR: tags only while the unmet list is empty
+release: $(VENV)/.ok
+	@test -n "$(VERSION)" || { echo "release: give VERSION=vMAJOR.MINOR"; exit 2; }
+	$(PY) -m ostrack.unmet --release $(VERSION)
 
 test: build
 	$(MAKE) -k -j$(JOBS) signoff-steps; rc=$$?; \

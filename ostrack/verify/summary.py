@@ -84,6 +84,19 @@ def _views(t, build) -> tuple[str, bool]:
     return ("ok" if not bad else "FAIL " + " ".join(bad)), not bad
 
 
+def _speccheck(build: Path) -> tuple[str, bool]:
+    """build/speccheck.json from `make speccheck`: the flow's numbers against spec.yaml, and its
+    damaged copies caught."""
+    p = build / "speccheck.json"
+    if not p.exists():
+        return "did not run (no build/speccheck.json: run `make speccheck`)", False
+    d = json.loads(p.read_text())
+    probs, missed = d.get("problems", []), [k for k, v in d.get("damaged", {}).items() if not v]
+    if probs or missed:
+        return "; ".join(probs[:3] + [f"damaged copy not caught: {k}" for k in missed]), False
+    return f"matches spec.yaml; {len(d.get('damaged', {}))} damaged copies caught", True
+
+
 def _pytest(build: Path, tnames: list) -> tuple[str, bool]:
     p = build / "unit.xml"
     if not p.exists():
@@ -126,9 +139,11 @@ def main() -> int:
                     groups.setdefault((tn, c, v or "not run"), []).append(r["cell"].split("__")[-1])
         out.append(line + f"   ({len(mine)} cells)")
     notes = [f"  {g}" for g in general]
+    fails = [("sign-off report", g) for g in general]     # (what, measured): the unmet list's rows
     for (tn, c, v), cells in groups.items():
         who = "all cells" if len(cells) == len([r for r in rows if r["template"] == tn]) else " ".join(cells)
         notes.append(f"  {tn} {c}: {_cut(who, 40)}: {v}")
+        fails.append((f"{tn} {c} ({who})", v))
     if notes:
         out.append(f"not clean ({len(notes)} distinct; every cell in {csv_path.name}):")
         out += [_cut(n, WIDTH) for n in notes[:10]]
@@ -153,18 +168,25 @@ def main() -> int:
                 # a class this template does not have (the hd row exists on t272 only) is n/a
                 mark = "DID NOT RUN" if k in want[tn] or k.startswith(("liberty", "routed")) else "n/a"
                 rc |= 0 if mark == "n/a" else 1
+                if mark != "n/a":
+                    fails.append((f"damage class {k.split('|')[0]} ({tn})", "did not run"))
             else:
                 mark = "caught" if dmg[tn][k][0] else "NOT CAUGHT"
                 rc |= 0 if dmg[tn][k][0] else 1
+                if not dmg[tn][k][0]:
+                    fails.append((f"damage class {k.split('|')[0]} ({tn})", "not caught"))
             marks += f"{mark:>12}"
         out.append(f"  {_cut(k.split('|')[0], 44):44} {_cut(check, 28):28}{marks}")
     for p in probs:
         out.append(f"  FAIL {_cut(p, WIDTH - 7)}")
+        fails.append(("damage", p))
         rc = 1
     for tn in tnames:
         v, ok = _views(templates.load(tn), build)
         out.append(f"views {tn}: {_cut(v, WIDTH - 12)}")
         rc |= 0 if ok else 1
+        if not ok:
+            fails.append((f"committed views {tn}", v))
     for tn in tnames:
         t = templates.load(tn)
         h = signoff.libdir(t, build) / "signoff" / "hyst.json"
@@ -172,6 +194,7 @@ def main() -> int:
             for cell, d in json.loads(h.read_text()).items():
                 if d.get("hysteresis_V") is None:
                     out.append(f"hysteresis {tn} {cell.split('__')[-1]}: FAIL {d.get('error', 'not measured')}")
+                    fails.append((f"hysteresis {tn} {cell}", d.get("error", "not measured")))
                     continue
                 out.append(f"hysteresis {tn} {cell.split('__')[-1]} (PEX, {d['corner']}, {d['vdd_V']} V): "
                            f"VT+ {d['vt_plus_V'] * 1e3:.1f} mV, VT- {d['vt_minus_V'] * 1e3:.1f} mV, "
@@ -180,6 +203,16 @@ def main() -> int:
     v, ok = _pytest(build, tnames)
     out.append(f"pytest: {v}")
     rc |= 0 if ok else 1
+    if not ok:
+        fails.append(("pytest", v))
+    v, ok = _speccheck(build)
+    out.append(f"spec check: {_cut(v, WIDTH - 12)}")
+    rc |= 0 if ok else 1
+    if not ok:
+        fails.append(("spec check (make speccheck)", v))
+    if rc and not fails:
+        fails.append(("sign-off summary", "FAIL"))
+    (build / "signoff-fails.json").write_text(json.dumps(fails, indent=1) + "\n")
     out.append(f"sign-off: {'PASS' if rc == 0 else 'FAIL'}")
     print("\n".join(out))
     return rc

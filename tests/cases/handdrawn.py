@@ -38,6 +38,9 @@ M1, M1_LBL, M1_PIN = (68, 20), (68, 5), (68, 16)
 AREAID, PRBND = (81, 4), (235, 4)
 
 CELLS = ("hand_nand2b_1", "hand_inv3_1", "hand_nor2t_1")
+# drawn as most hd-abutting cells are: plain svt nfets (no lvtn). The retargeter does not take
+# them yet (the unmet list measures that with this cell; issue "retargeter takes hd-abutting cells")
+SVT_CELLS = ("hand_inv3svt_1",)
 
 
 def _r(v: float) -> float:
@@ -64,7 +67,7 @@ class Drawer:
         self.rect(lay, xc - 0.085, y0, xc + 0.085, y0 + 0.17)
 
     # ---------------------------------------------------------------- the row frame
-    def frame(self, implants: bool = True, vpb_x: float = 0.23, vnb_x: float = 0.23):
+    def frame(self, implants: bool = True, vpb_x: float = 0.23, vnb_x: float = 0.23, lvt: bool = True):
         W = self.w
         for y in (0.0, H):
             self.rect(M1, 0, y - 0.24, W, y + 0.24)
@@ -81,7 +84,8 @@ class Drawer:
             self.rect(NSDM, 0, -0.19, W, 1.015)
             self.rect(PSDM, 0, 1.355, W, 2.91)
         self.rect(NPC, 0, 0.975, W, 1.345)
-        self.rect(LVTN, 0, 0, W, 1.065)
+        if lvt:
+            self.rect(LVTN, 0, 0, W, 1.065)
         self.rect(AREAID, 0, 0, W, H)
         self.rect(PRBND, 0, 0, W, H)
         # body pins: a pin box under each body label
@@ -151,10 +155,11 @@ def nand2b(lib):
 
 
 # ------------------------------------------------------------------- hand_inv3_1
-def inv3(lib):
-    """Columns at 0.26 + 0.43k: VGND/VPWR | A | Y | A | VGND/VPWR | A | Y."""
-    d = Drawer(lib, "hand_inv3_1", 1.84)
-    d.frame(vpb_x=1.61, vnb_x=1.61)
+def inv3(lib, lvt: bool = True):
+    """Columns at 0.26 + 0.43k: VGND/VPWR | A | Y | A | VGND/VPWR | A | Y.
+    lvt=False: the same cell with plain svt nfets (hand_inv3svt_1)."""
+    d = Drawer(lib, "hand_inv3_1" if lvt else "hand_inv3svt_1", 1.84)
+    d.frame(vpb_x=1.61, vnb_x=1.61, lvt=lvt)
     col = [0.26, 0.69, 1.12, 1.55]
     gx = [0.475, 0.905, 1.335]
     ny, py = (0.235, 0.735), (1.515, 2.415)   # nfet W 0.50, pfet W 0.90
@@ -252,6 +257,16 @@ def build(lib: gdstk.Library | None = None) -> gdstk.Library:
     inv3(lib)
     nor2t(lib)
     return lib
+
+
+def write_svt(path) -> list:
+    """The plain-svt cells (SVT_CELLS) into their own GDS; returns their names."""
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    lib = gdstk.Library("handdrawn_svt", unit=1e-6, precision=1e-9)
+    inv3(lib, lvt=False)
+    lib.write_gds(str(path))
+    return list(SVT_CELLS)
 
 
 def write(path) -> list:
