@@ -18,11 +18,29 @@ ss -40 C 0.4 V, tt 0.3 V), `hyst` (Schmitt hysteresis on the PEX), `kit_xor`, `l
 `0`/`match`/`pass` when clean, `n/a` where a check does not apply. Every check has damaged copies that it must
 catch; the summary lists each damage class as caught or not.
 
-Needs on PATH: magic, netgen, klayout, ngspice (and openroad, sta, yosys for later steps),
-the kit at `$PDK_ROOT` (`$PDK` = sky130A). `.ci/run` calls the same two commands.
+Programs the flow calls: `magic`, `netgen`, `klayout`, `ngspice`, `openroad`, `yosys`, `sta`
+(OpenSTA), `iverilog` and `vvp` (Icarus Verilog), `make`, `git`, `python3` with `venv`; the kit at
+`$PDK_ROOT/$PDK` (`$PDK` = sky130A; `PDK=nokit make` stops with one line) and
+OpenROAD-flow-scripts at `$FLOW_HOME`. `.ci/run` installs the Debian packages among them that are
+missing (after `apt-get update`), calls the same two commands, and prints the unmet list last.
 
-Single steps: `make drc`, `make lvs`, `make pex`, `make kitxor`, `make damage`, `make viewcheck`,
-`make libcheck`, `make pnr`, `make unit` (most also per template, e.g. `make drc-t272`);
+## The spec and the unmet list
+
+`spec.yaml` is the only place for the corners (kit model section, temperature, VPWR, VDDL, the
+RC corner each is timed with), the every-cell block's SDC and derates, the Liberty limits, every
+pass bound of the sign-off, the seeds of every random draw, the brief (templates and cells that
+must exist) and the targets that measured figures are compared with. Code reads it through
+`ostrack/spec.py`; `make speccheck` (part of `make test`) compares what the flow actually used
+with it: the committed Liberty (corner headers and limits), the SDC and derates OpenSTA read back
+after routing and the RC corner of each timing corner, and runs damaged copies that must fail.
+
+`make unmet` writes `reports/unmet.md` and prints it: every target not met by its last measured
+value, every part of the brief not built or not working, every sign-off bound that failed. A row
+never makes a check pass (a check that runs and fails still fails `make test`).
+`make release VERSION=vMAJOR.MINOR` tags only while the list is empty.
+
+Single steps (each exits non-zero when its step is not clean): `make drc`, `make lvs`, `make pex`,
+`make kitxor`, `make damage`, `make viewcheck`, `make libcheck`, `make pnr`, `make speccheck`, `make unit` (most also per template, e.g. `make drc-t272`);
 `make views` refreshes the committed LEF/CDL/Verilog. `python -m ostrack build -t my.yaml` tries a template
 file of your own; `KLAYOUT_PATH=$PWD/klayout klayout` opens the GUI with our PCells (docs/templates.md).
 
@@ -44,14 +62,17 @@ hashes, per-cell output digests, OpenSTA with no warning and a path through ever
 equivalence, one re-simulated arc per cell at tt and ss, damaged copies).
 
 The sign-off machine has 2 cores, so `make test` runs `-j2` (`JOBS`); on a clean clone `.ci/run`
-takes about 9 minutes there (`reports/ci-time.md`). ngspice's OpenMP threads are set to wait
-passively (`OMP_WAIT_POLICY`, ostrack/__init__.py): with the default busy-wait two ngspice processes
-on two CPUs ran ~20x slower.
+takes about 9 minutes there (`reports/ci-time.md`). Every ngspice run has a folder of its own whose
+`.spiceinit` sets `set num_threads=1` (this ngspice ignores `OMP_NUM_THREADS` and would start 2
+threads; tests/test_ngspice_threads.py reads the thread count of a running one), so parallel
+workers neither share scratch space nor fight for cores.
 
 ## Layout of the repository
 
 | path | what |
 |---|---|
+| `spec.yaml`, `ostrack/spec.py` | corners, block SDC, derates, limits, bounds, seeds, brief, targets; its loader |
+| `ostrack/unmet.py` | the unmet list and `make release` |
 | `ostrack/tech.py` | kit layers, device names, and the rules we draw to (named as in the kit) |
 | `ostrack/templates/*.yaml`, `templates.py` | row templates as data, checked on load; reasons in `docs/templates.md` |
 | `ostrack/pcells.py` | our PCells: fingered FET, tap, contact row, rail (also a KLayout library `ostrack`) |
