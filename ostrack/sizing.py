@@ -38,10 +38,12 @@ from dataclasses import dataclass, field, replace
 from pathlib import Path
 from typing import Callable
 
-from . import spice
+from . import spec, spice
 
 SUPPLY_PORTS = ("VGND", "VNB", "VPB", "VPWR")
-C_LOAD_F = 5e-15          # ~ FO4 of these cells (inv_1 input ~1.1 fF at 0.4 V, see docs)
+# output load of the delay benches: spec.yaml bounds.bench_load_pf (docs/sizing.md, Method, gives
+# inv_1's measured input capacitance and the fan-out this load is)
+C_LOAD_F = float(spec.get("bounds.bench_load_pf")) * 1e-12
 # gmin 1e-15 (the default 1e-12 S alone is 0.4 pA per node at 0.4 V). For DC/op, abstol
 # 1e-16 with reltol 1e-4 made big decks (hundreds of instances at ss -40 C) accept wrong
 # points after failed gmin stepping (non-monotonic VTCs); reltol 1e-3 / abstol 1e-15 gives
@@ -52,9 +54,68 @@ SITE_UM = 0.46            # t272 site = poly contacted pitch per finger at L = 0
 NDIFF_MAX, PDIFF_MAX = 0.65, 1.00
 SD_LEN_UM = 0.26          # kit nand2_1 extraction: ad = 0.169 um^2 for w = 0.65 -> 0.26 um
 
-# Corners: (library section, temperature C). The brief's set first, then stress extras.
-CORNERS_SPEC = [("tt", 27), ("ss", -40), ("ff", 125), ("fs", 125), ("sf", 125)]
-CORNERS_EXTRA = [("tt", -40), ("tt", 125), ("fs", -40), ("sf", -40)]
+# Corners, VDDs and the named points of the study: spec.yaml `studies.sizing` (nothing here
+# repeats them). Corners are (library section, temperature C), the brief's set first, then
+# stress extras; a point is (section, temperature, VDD).
+_SZ = spec.get("studies.sizing")
+CORNERS_SPEC = [tuple(c) for c in _SZ["corners_brief"]]
+CORNERS_EXTRA = [tuple(c) for c in _SZ["corners_extra"]]
+VDDS = tuple(_SZ["vdds_v"])              # logic VDD: nominal first, then the minimum
+HV_VDD = _SZ["hv_vdd_v"]                 # buffers and ties also here
+POINTS = {k: tuple(v) for k, v in _SZ["points"].items()}
+NOMINAL = POINTS["nominal"]              # VM, delays, leakage, input capacitance
+SLOW = POINTS["slow_0v3"]                # the slowest corner at the minimum VDD (delays)
+HOT = POINTS["hot_tt"]                   # leakage when hot
+
+
+def _mm(point: tuple) -> tuple:
+    """The local-mismatch (`_mm`) section of a point."""
+    return (point[0] + "_mm",) + tuple(point[1:])
+
+
+SWEEP_TRAN = {POINTS[k] for k in _SZ["sweep_tran"]}
+GRID_TRAN = {POINTS[k] for k in _SZ["grid_tran"]}
+GATE_TRAN = tuple(POINTS[k] for k in _SZ["gate_tran"])
+CONVERGENCE = tuple(POINTS[k] for k in _SZ["convergence"])
+INPUT_CAP = POINTS[_SZ["input_cap"]]
+TEMPERATURE = [POINTS[k] for k in _SZ["temperature"]]
+MISMATCH = tuple(_mm(POINTS[k]) for k in _SZ["mismatch"])
+MISMATCH_L = tuple(_mm(POINTS[k]) for k in _SZ["mismatch_l"])
+DIRECTION = _SZ["direction"]
+FINDINGS_COLD = [POINTS[k] for k in _SZ["findings_cold"]]
+VMIN = min(VDDS)                         # the brief's minimum logic VDD
+MM_SEED = spec.seed("sizing_mm")         # every *_mm deck (see _header)
+# the static check's pass bound: a 1 >= LEVEL_HI x VDD, a 0 <= LEVEL_LO x VDD (bounds.pex.swing_frac,
+# the sign-off's logic levels)
+LEVEL_HI = float(spec.get("bounds.pex.swing_frac"))
+LEVEL_LO = round(1.0 - LEVEL_HI, 12)
+
+
+def _pl(point: tuple) -> str:
+    """Label of a point: `tt 27 C 0.4 V`."""
+    return f"{point[0]} {point[1]:g} C {point[2]:g} V"
+
+
+def _cl(corners) -> str:
+    """Label of a corner list, grouped by temperature: `tt 27 C, ss -40 C, ff/fs/sf 125 C`."""
+    by: dict = {}
+    for c, t in corners:
+        by.setdefault(t, []).append(c)
+    return ", ".join(f"{'/'.join(cs)} {t:g} C" for t, cs in by.items())
+
+
+def _ff(x: float) -> str:
+    """Capacitance in fF."""
+    return f"{x * 1e15:g} fF"
+
+
+def _pt(point: tuple) -> dict:
+    """A point as row-selector keywords."""
+    return dict(corner=point[0], temp=point[1], vdd=point[2])
+
+
+def _is(r: dict, point: tuple) -> bool:
+    return (r["corner"], r["temp"], r["vdd"]) == tuple(point)
 
 
 # --------------------------------------------------------------------------- netlists
@@ -247,9 +308,13 @@ def check_rules(cell: Cell) -> list[str]:
 
 # --------------------------------------------------------------------- benches
 def _header(corner: str, temp: float, vdd: float, title: str) -> list[str]:
+    """Title, models, temperature, options, supply. A local-mismatch (`*_mm`) deck draws its
+    devices from the spec's seed (seeds.sizing_mm): without `.options seed` ngspice seeds from
+    its process id, and every run drew a different sample."""
     opt = OPTIONS_TRAN if "tran" in title else OPTIONS_DC
+    seed = [f".options seed={MM_SEED}"] if corner.endswith("_mm") else []
     return [f"* {title} {corner} {temp}C {vdd}V", spice.lib_line(corner), f".temp {temp}",
-            opt, f"Vdd vdd 0 {vdd}"]
+            opt] + seed + [f"Vdd vdd 0 {vdd}"]
 
 
 def _inst(cell: Cell, iname: str, conn: dict[str, str], vsup: str = "vdd") -> str:
@@ -312,7 +377,7 @@ def run_static(cells, corner, temp, vdd, wd: Path, copies: int = 1) -> list[dict
         for o in c.outputs:
             v = r[f"vo_{tag}_{o.lower()}".lower()]
             e = exp.get(o)
-            ok = None if e is None else (v >= 0.9 * vdd if e else v <= 0.1 * vdd)
+            ok = None if e is None else (v >= LEVEL_HI * vdd if e else v <= LEVEL_LO * vdd)
             rows.append({"cell": cn, "vector": "".join(f"{p}{vec[p]}" for p in sorted(vec)) or "-",
                          "copy": k, "out": o, "v": v, "expect": e, "ok": ok,
                          "ileak": abs(r[f"il_{tag}".lower()])})
@@ -327,7 +392,7 @@ def tie_drive(cells: list[Cell], corner, temp, vdd, wd: Path) -> dict[str, float
         L.append(c.subckt())
         o = c.outputs[0]
         hi = c.func({})[o] == 1
-        L.append(f"Vf_{c.name} f_{c.name} 0 {0.9 * vdd if hi else 0.1 * vdd}")
+        L.append(f"Vf_{c.name} f_{c.name} 0 {LEVEL_HI * vdd if hi else LEVEL_LO * vdd}")
         L.append(_inst(c, f"T_{c.name}", {o: f"f_{c.name}"}))
     L += [".control", "op"]
     for c in cells:
@@ -582,10 +647,7 @@ def _pool(jobs: int):
     return ThreadPoolExecutor(max_workers=max(1, jobs))
 
 
-SWEEP_TRAN = {("tt", 27, 0.4), ("tt", 27, 0.3), ("ss", -40, 0.3), ("ff", 125, 0.3)}
-
-
-def sweep(outdir: Path, jobs: int = 8, full: bool = True, vdds=(0.4, 0.3),
+def sweep(outdir: Path, jobs: int = 8, full: bool = True, vdds=VDDS,
           corners=None, tran_at=SWEEP_TRAN) -> list[dict]:
     """VTC (VM, noise margins) + delays (driver = the candidate itself) + leakage for every
     inverter candidate at every corner and VDD. One deck per (corner, VDD, bench)."""
@@ -792,7 +854,7 @@ def run_schmitt(cells, corner, temp, vdd, wd: Path, copies=1, nsteps: int = 200)
 
 
 def verify(cells: dict[str, Cell], outdir: Path, jobs: int = 8,
-           corners=None, vdds=(0.4, 0.3), hv_cells=(), hv_vdd: float = 1.8,
+           corners=None, vdds=VDDS, hv_cells=(), hv_vdd: float = HV_VDD,
            mm_copies: int = 50, do_tran: bool = True) -> list[dict]:
     """All cells at all corners and VDDs: static levels + leakage for every vector, VTC per
     arc (Schmitt: up/down), delays per arc (driver inv_1, load C_LOAD). hv_cells also at 1.8 V."""
@@ -818,7 +880,7 @@ def verify(cells: dict[str, Cell], outdir: Path, jobs: int = 8,
         st = run_static(cl, corner, temp, vdd, wd / "static")
         for c in cl:
             rs = [r for r in st if r["cell"] == c.name]
-            margin = min(((r["v"] / vdd - 0.9) if r["expect"] else (0.1 - r["v"] / vdd)) for r in rs)
+            margin = min(((r["v"] / vdd - LEVEL_HI) if r["expect"] else (LEVEL_LO - r["v"] / vdd)) for r in rs)
             out.append({"study": "cell_static", "cell": c.name, "corner": corner, "temp": temp,
                         "vdd": vdd, "all_vectors_ok": all(r["ok"] for r in rs),
                         "worst_level_margin_frac": margin,
@@ -864,7 +926,7 @@ def verify(cells: dict[str, Cell], outdir: Path, jobs: int = 8,
 
 
 def mismatch(cells: dict[str, Cell], outdir: Path, n: int = 50, jobs: int = 4,
-             runs=(("tt_mm", 27, 0.4), ("tt_mm", 27, 0.3))) -> list[dict]:
+             runs=MISMATCH) -> list[dict]:
     """Local mismatch: n copies of a cell (and of each of its arcs) in one netlist with the
     *_mm section; each instance draws its own Vth etc. Reports the spread of VM, the worst
     noise margin over the copies and whether every copy gives every vector right.
@@ -874,13 +936,13 @@ def mismatch(cells: dict[str, Cell], outdir: Path, n: int = 50, jobs: int = 4,
     def one(task):
         (corner, temp, vdd), c = task
         wd = outdir / f"mm_{corner}_{temp}_{vdd}" / c.name
-        key = _key([c.subckt(), str(n), "v3"])
+        key = _key([c.subckt(), str(n), f"seed {MM_SEED}", "v3"])
         return _cached(wd / "result.json", key, lambda: _retry(lambda: _one(task, wd)))
 
     def _one(task, wd):
         (corner, temp, vdd), c = task
         st = run_static([c], corner, temp, vdd, wd / "static", copies=n)
-        margin = min(((r["v"] / vdd - 0.9) if r["expect"] else (0.1 - r["v"] / vdd)) for r in st)
+        margin = min(((r["v"] / vdd - LEVEL_HI) if r["expect"] else (LEVEL_LO - r["v"] / vdd)) for r in st)
         out = [{"study": "mismatch_static", "cell": c.name, "corner": corner, "temp": temp,
                 "vdd": vdd, "copies": n, "all_vectors_ok": all(r["ok"] for r in st),
                 "worst_level_margin_frac": margin}]
@@ -921,22 +983,23 @@ def mismatch_l_study(outdir: Path, n: int = 40, jobs: int = 2) -> list[dict]:
         variants.append(("p_L", pl, make_inv(f"mmp{len(variants)}", (NSVT, 0.65, 0.5, 1), (PSVT, 1.0, pl, 2))))
     rows = []
 
-    def one(vdd):
+    def one(point):
+        corner, temp, vdd = point
         wd = outdir / f"mmL_{vdd}"
         duts = [(c, "A", {}, "Y") for (_, _, c) in variants]
-        v = run_vtc(duts, "tt_mm", 27, vdd, wd, copies=n)
+        v = run_vtc(duts, corner, temp, vdd, wd, copies=n)
         out = []
         for (kind, l, c), res in zip(variants, v):
             vms = [x["vm"] for x in res]
             out.append({"study": "mismatch_L", "cell": c.name, "vary": kind, "l": l,
                         "fixed": "p svt 0.22 1.0x2" if kind == "n_L" else "n svt 0.5 0.65x1",
-                        "corner": "tt_mm", "temp": 27, "vdd": vdd, "copies": n,
+                        "corner": corner, "temp": temp, "vdd": vdd, "copies": n,
                         "vm_mean": statistics.mean(vms), "vm_sigma": statistics.pstdev(vms),
                         "nm_min": min(min(x["nml"], x["nmh"]) for x in res)})
         return out
 
     with _pool(jobs) as ex:
-        for out in ex.map(one, (0.4, 0.3)):
+        for out in ex.map(one, MISMATCH_L):
             rows += out
     return rows
 
@@ -1006,7 +1069,7 @@ def tpl_buf(name="buf_1", k1=1, k2=1, nl=0.35, pl=0.2):
 
 
 def gate_study(variants: list[tuple[str, Cell]], outdir: Path, jobs: int = 6,
-               corners=None, vdds=(0.4, 0.3), tran_at=(("tt", 27, 0.4), ("tt", 27, 0.3))) -> list[dict]:
+               corners=None, vdds=VDDS, tran_at=GATE_TRAN) -> list[dict]:
     """VTC of every arc of every variant at every corner/VDD, delays at tran_at, leakage."""
     corners = corners or (CORNERS_SPEC + CORNERS_EXTRA)
     drv = tpl_inv("drv_inv")
@@ -1065,7 +1128,7 @@ def gate_study(variants: list[tuple[str, Cell]], outdir: Path, jobs: int = 6,
 
 # ------------------------------------------------------- numerical checks, input cap
 def tran_convergence(cells: dict[str, Cell], outdir: Path,
-                     points=(("tt", 27, 0.4), ("ss", -40, 0.3))) -> list[dict]:
+                     points=CONVERGENCE) -> list[dict]:
     """Re-run the delay bench of inv_1 and nand2_1 with a 10x smaller maximum step (same
     window) and report the relative change of every delay."""
     rows = []
@@ -1086,7 +1149,7 @@ def tran_convergence(cells: dict[str, Cell], outdir: Path,
     return rows
 
 
-def input_cap(cell: Cell, outdir: Path, corner="tt", temp=27, vdd=0.4) -> float:
+def input_cap(cell: Cell, outdir: Path, corner=INPUT_CAP[0], temp=INPUT_CAP[1], vdd=INPUT_CAP[2]) -> float:
     """Charge drawn by input A over a slow 0 -> VDD ramp (output switching included),
     divided by VDD. Used to check that C_LOAD = 5 fF is about a fan-out of 4."""
     T = _t_guess(corner, temp, vdd) * 10
@@ -1176,14 +1239,16 @@ def write_docs(rows: list[dict], cells: dict[str, Cell], path: Path, meta: dict)
     w("")
     w("Hand-written schematics: `schematics/<cell>.cdl`. This page is rewritten by the study; "
       "every number below comes from the simulations of this run (raw rows: `build/sizing/sizing.csv`, rebuilt by `make sizing`, not committed). "
-      "Models: the kit's `combined` library through `ostrack/spice.py`. Logic VDD 0.4 V, "
-      "minimum 0.3 V; buffers and ties also at 1.8 V.")
+      f"Models: the kit's `combined` library through `ostrack/spice.py`. Logic VDD {VDDS[0]:g} V, "
+      f"minimum {VMIN:g} V; buffers and ties also at {HV_VDD:g} V. Corners, VDDs and the named points: "
+      "spec.yaml `studies.sizing`.")
     w("")
     # ---------------- summary
     w("## Summary")
     w("")
-    w("| cell | NMOS | PMOS | width (sites of 0.46 um) | kit width | worst noise margin, brief's corners, 0.3 V | "
-      "all vectors OK at 0.3 V (brief's corners) | tpd fall / rise tt 0.4 V | same at ss -40 C 0.3 V | leakage tt 0.4 V |")
+    w(f"| cell | NMOS | PMOS | width (sites of 0.46 um) | kit width | worst noise margin, brief's corners, {VMIN:g} V | "
+      f"all vectors OK at {VMIN:g} V (brief's corners) | tpd fall / rise {_pl(NOMINAL)} | same at {_pl(SLOW)} | "
+      f"leakage {_pl(NOMINAL)} |")
     w("|---|---|---|---|---|---|---|---|---|---|")
     for n in ALL_CELLS:
         c = cells[n]
@@ -1192,9 +1257,9 @@ def write_docs(rows: list[dict], cells: dict[str, Cell], path: Path, meta: dict)
         fmt = lambda s_: "; ".join(f"{m.replace('_01v8', '')} {w_:g}/{l_:g} x{sum(1 for d in c.devs if (d.model, d.w, d.l) == (m, w_, l_))}" for m, w_, l_ in s_)
         we = width_estimate(c)
         kit = KIT_WIDTH_SITES.get(n)
-        st03 = [r for r in sel(study="cell_static", cell=n, vdd=0.3) if (r["corner"], r["temp"]) in spec]
+        st03 = [r for r in sel(study="cell_static", cell=n, vdd=VMIN) if (r["corner"], r["temp"]) in spec]
         ok03 = all(r["all_vectors_ok"] for r in st03) if st03 else None
-        arcs03 = [r for r in sel(study="cell_arc", cell=n, vdd=0.3) if (r["corner"], r["temp"]) in spec]
+        arcs03 = [r for r in sel(study="cell_arc", cell=n, vdd=VMIN) if (r["corner"], r["temp"]) in spec]
         if arcs03:
             wr = min(arcs03, key=nm)
             wnm = f"{_mv(nm(wr))} mV ({_cname(wr['corner'], wr['temp'])})"
@@ -1203,11 +1268,11 @@ def write_docs(rows: list[dict], cells: dict[str, Cell], path: Path, meta: dict)
             wnm = f"level margin {100 * wr['worst_level_margin_frac']:.1f} % of VDD ({_cname(wr['corner'], wr['temp'])})"
         else:
             wnm = "-"
-        t4 = sel(study="cell_arc", cell=n, vdd=0.4, corner="tt", temp=27)
-        s3 = sel(study="cell_arc", cell=n, vdd=0.3, corner="ss", temp=-40)
+        t4 = sel(study="cell_arc", cell=n, **_pt(NOMINAL))
+        s3 = sel(study="cell_arc", cell=n, **_pt(SLOW))
         dl = lambda rs: (f"{_si(max((r.get('tpf') or float('nan')) for r in rs), 's')} / "
                          f"{_si(max((r.get('tpr') or float('nan')) for r in rs), 's')}") if rs else "-"
-        lk = sel(study="cell_static", cell=n, vdd=0.4, corner="tt", temp=27)
+        lk = sel(study="cell_static", cell=n, **_pt(NOMINAL))
         w(f"| {n} | {fmt(nd) or '-'} | {fmt(pd) or '-'} | {we['sites']} ({we['width_um']} um) | "
           f"{kit if kit else 'none'} | {wnm} | {ok03} | {dl(t4)} | {dl(s3)} | "
           f"{_si(lk[0]['ileak_avg'], 'A') if lk else '-'} |")
@@ -1236,23 +1301,25 @@ def write_docs(rows: list[dict], cells: dict[str, Cell], path: Path, meta: dict)
         for r in foc:
             if r["cell"] not in tags:
                 tags.append(r["cell"])
-        w("Worst noise margin (min of NML, NMH from the DC transfer curve, in mV) at 0.3 V over the brief's corners "
-          "(tt 27 C, ss -40 C, ff/fs/sf 125 C), the corner where it occurs, and the same over the extra corners "
-          "(tt -40/125 C, fs/sf -40 C); switching threshold VM and delays at tt 27 C 0.4 V "
-          "(driver = a copy of the candidate, load 5 fF); delays at ss -40 C 0.3 V; mean leakage of the two "
+        w(f"Worst noise margin (min of NML, NMH from the DC transfer curve, in mV) at {VMIN:g} V over the brief's corners "
+          f"({_cl(CORNERS_SPEC)}), the corner where it occurs, and the same over the extra corners "
+          f"({_cl(CORNERS_EXTRA)}); switching threshold VM and delays at {_pl(NOMINAL)} "
+          f"(driver = a copy of the candidate, load {_ff(C_LOAD_F)}); delays at {_pl(SLOW)}; mean leakage of the two "
           "input states. Candidates whose margin is 0 do not flip at that corner.")
         w("")
-        w("| candidate (model, L, W x fingers) | worst NM 0.3 V, brief's corners | at | worst NM, extra corners 0.3 V | at | VM tt 0.4 V | tpd fall / rise tt 0.4 V | tpd fall / rise ss -40 C 0.3 V | leakage tt 0.4 V / tt 125 C 0.4 V |")
+        w(f"| candidate (model, L, W x fingers) | worst NM {VMIN:g} V, brief's corners | at | worst NM, extra corners "
+          f"{VMIN:g} V | at | VM {_pl(NOMINAL)} | tpd fall / rise {_pl(NOMINAL)} | tpd fall / rise {_pl(SLOW)} | "
+          f"leakage {_pl(NOMINAL)} / {_pl(HOT)} |")
         w("|---|---|---|---|---|---|---|---|---|")
         ranked = []
         for t in tags:
             rs = [r for r in foc if r["cell"] == t]
-            s3 = [r for r in rs if r["vdd"] == 0.3 and (r["corner"], r["temp"]) in spec]
-            e3 = [r for r in rs if r["vdd"] == 0.3 and (r["corner"], r["temp"]) not in spec]
+            s3 = [r for r in rs if r["vdd"] == VMIN and (r["corner"], r["temp"]) in spec]
+            e3 = [r for r in rs if r["vdd"] == VMIN and (r["corner"], r["temp"]) not in spec]
             ws, we_ = min(s3, key=nm), min(e3, key=nm)
-            tt4 = next(r for r in rs if r["vdd"] == 0.4 and r["corner"] == "tt" and r["temp"] == 27)
-            ss3 = next(r for r in rs if r["vdd"] == 0.3 and r["corner"] == "ss" and r["temp"] == -40)
-            h4 = next(r for r in rs if r["vdd"] == 0.4 and r["corner"] == "tt" and r["temp"] == 125)
+            tt4 = next(r for r in rs if _is(r, NOMINAL))
+            ss3 = next(r for r in rs if _is(r, SLOW))
+            h4 = next(r for r in rs if _is(r, HOT))
             ranked.append((nm(ws), t, ws, we_, tt4, ss3, h4))
         ranked.sort(key=lambda x: -x[0])
         for v, t, ws, we_, tt4, ss3, h4 in ranked:
@@ -1306,7 +1373,7 @@ def write_docs(rows: list[dict], cells: dict[str, Cell], path: Path, meta: dict)
           f"**{we['sites']} sites = {we['width_um']} um**" +
           (f" (kit: {kit} sites = {kit * SITE_UM:.2f} um)." if kit else " (no kit cell of this function in sky130_fd_sc_hd)."))
         w("")
-        vdds = [0.4, 0.3] + ([1.8] if n in BUFFERS + TIES else [])
+        vdds = list(VDDS) + ([HV_VDD] if n in BUFFERS + TIES else [])
         if n in TIES:
             w("| corner | VDD | output level | meets 90/10 % | drive at the 90/10 % limit | leakage |")
             w("|---|---|---|---|---|---|")
@@ -1361,10 +1428,10 @@ def write_docs(rows: list[dict], cells: dict[str, Cell], path: Path, meta: dict)
             w("")
         vv = [r for r in gv if r["cell"] == n]
         if vv:
-            w("Alternatives (same benches; worst NM over the brief's corners at 0.3 V, VM and delays at tt 0.4 V; "
-              "driver inv-like, load 5 fF x drive):")
+            w(f"Alternatives (same benches; worst NM over the brief's corners at {VMIN:g} V, VM and delays at "
+              f"{_pl(NOMINAL)}; driver inv-like, load {_ff(C_LOAD_F)} x drive):")
             w("")
-            w("| variant | sites | worst NM mV | at | VM tt 0.4 V mV | tpd fall / rise tt 0.4 V | static fails at |")
+            w(f"| variant | sites | worst NM mV | at | VM {_pl(NOMINAL)} mV | tpd fall / rise {_pl(NOMINAL)} | static fails at |")
             w("|---|---|---|---|---|---|---|")
             names = []
             for r in vv:
@@ -1374,9 +1441,9 @@ def write_docs(rows: list[dict], cells: dict[str, Cell], path: Path, meta: dict)
                 rs = [r for r in vv if r["variant"] == vn]
                 ar = [r for r in rs if r["arc"] != "static"]
                 stt = [r for r in rs if r["arc"] == "static"]
-                a3 = [r for r in ar if r["vdd"] == 0.3 and (r["corner"], r["temp"]) in spec]
+                a3 = [r for r in ar if r["vdd"] == VMIN and (r["corner"], r["temp"]) in spec]
                 wa = min(a3, key=nm)
-                t4 = [r for r in ar if r["vdd"] == 0.4 and r["corner"] == "tt" and r["temp"] == 27]
+                t4 = [r for r in ar if _is(r, NOMINAL)]
                 fails = sorted({f"{r['corner']} {r['temp']}C {r['vdd']}V" for r in stt if not r["all_vectors_ok"]})
                 vmk = "vm"
                 if n == "schmitt_1":
@@ -1393,12 +1460,12 @@ def write_docs(rows: list[dict], cells: dict[str, Cell], path: Path, meta: dict)
     w("Worst noise margin in mV over all arcs (Schmitt: min(VT+ - VOL, VOH - VT-)), 'FAIL' if a vector misses the 90/10 % level.")
     w("")
     ex = CORNERS_EXTRA
-    w("| cell | " + " | ".join(f"{_cname(c, t)} {v} V" for c, t in ex for v in (0.4, 0.3)) + " |")
+    w("| cell | " + " | ".join(f"{_cname(c, t)} {v} V" for c, t in ex for v in VDDS) + " |")
     w("|---|" + "---|" * (2 * len(ex)))
     for n in ALL_CELLS:
         cellv = []
         for c_, t_ in ex:
-            for v in (0.4, 0.3):
+            for v in VDDS:
                 st = sel(study="cell_static", cell=n, corner=c_, temp=t_, vdd=v)
                 ar = sel(study="cell_arc", cell=n, corner=c_, temp=t_, vdd=v)
                 if not st:
@@ -1420,8 +1487,8 @@ def write_docs(rows: list[dict], cells: dict[str, Cell], path: Path, meta: dict)
         w("## Numerical checks")
         w("")
         worst = max(conv, key=lambda r: r["rel_change"])
-        w(f"Delay bench re-run with a 10x smaller maximum time step (same window), inv_1 and nand2_1 at tt 27 C "
-          f"0.4 V and ss -40 C 0.3 V: largest change {100 * worst['rel_change']:.2f} % "
+        w(f"Delay bench re-run with a 10x smaller maximum time step (same window), inv_1 and nand2_1 at "
+          f"{' and '.join(_pl(x) for x in CONVERGENCE)}: largest change {100 * worst['rel_change']:.2f} % "
           f"({worst['cell']} {worst['arc']} {worst['meas']}, {worst['corner']} {worst['vdd']} V).")
         w("")
     for line in meta.get("checks_text", []):
@@ -1440,8 +1507,8 @@ def corner_direction(outdir: Path) -> dict[str, dict[str, float]]:
     """On-current of nfet_01v8 (0.65/0.15) and pfet_01v8 (1.0/0.15) at 1.8 V, 27 C, per
     section: shows which device each skewed section speeds up."""
     out = {}
-    for corner in ("tt", "sf", "fs"):
-        L = _header(corner, 27, 1.8, "op dir")
+    for corner in DIRECTION["sections"]:
+        L = _header(corner, DIRECTION["temp_c"], DIRECTION["vdd_v"], "op dir")
         L += ["Vn dn 0 0", "XN vdd vdd dn 0 sky130_fd_pr__nfet_01v8 w=0.65 l=0.15",
               "Vp dp 0 0", "XP dp 0 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15",
               ".control", "op", "let in_ = i(Vn)", "let ip_ = i(Vp)", "print in_", "print ip_",
@@ -1505,7 +1572,7 @@ def main(argv=None) -> int:
     rows += foc
     if a.grid == "full":
         step("broad grid (441 inverters)")
-        grid = sweep(out / "grid", jobs=a.jobs, full=True, tran_at={("tt", 27, 0.4)})
+        grid = sweep(out / "grid", jobs=a.jobs, full=True, tran_at=GRID_TRAN)
         for r in grid:
             r["study"] = "sweep_grid"
         rows += grid
@@ -1517,8 +1584,7 @@ def main(argv=None) -> int:
     step("schematics at every corner")
     rows += verify(cells, out / "verify", jobs=a.jobs, hv_cells=BUFFERS + TIES)
     step("schematics: local mismatch")
-    rows += mismatch(cells, out / "mm", n=a.mm_copies, jobs=a.jobs,
-                     runs=(("tt_mm", 27, 0.4), ("tt_mm", 27, 0.3), ("ss_mm", -40, 0.3), ("fs_mm", 125, 0.3)))
+    rows += mismatch(cells, out / "mm", n=a.mm_copies, jobs=a.jobs, runs=MISMATCH)
     step("numerical checks")
     rows += tran_convergence(cells, out / "conv")
     cin = input_cap(cells["inv_1"], out / "cin")
@@ -1542,22 +1608,24 @@ def build_meta(rows, cells, cin, cdir) -> dict:
 
     m: dict = {}
     m["method"] = [
-        "- **Corners** (`.lib` sections of the combined models): the brief's tt 27 C, ss -40 C, ff/fs/sf 125 C, plus "
-        "extra tt -40 C, tt 125 C, fs/sf -40 C (marked 'extra'). "
-        f"Which device a skewed section speeds up was measured (on-current at 1.8 V, 27 C, L = 0.15): `sf` gives NMOS "
+        f"- **Corners** (`.lib` sections of the combined models; spec.yaml `studies.sizing`): the brief's "
+        f"{_cl(CORNERS_SPEC)}, plus extra {_cl(CORNERS_EXTRA)} (marked 'extra'). "
+        f"Which device a skewed section speeds up was measured (on-current at {DIRECTION['vdd_v']:g} V, "
+        f"{DIRECTION['temp_c']:g} C, L = 0.15): `sf` gives NMOS "
         f"{cdir['sf']['n'] / cdir['tt']['n']:.2f}x / PMOS {cdir['sf']['p'] / cdir['tt']['p']:.2f}x of tt, `fs` gives NMOS "
         f"{cdir['fs']['n'] / cdir['tt']['n']:.2f}x / PMOS {cdir['fs']['p'] / cdir['tt']['p']:.2f}x. So in this model `sf` is "
         "fast-NMOS/slow-PMOS and `fs` slow-NMOS/fast-PMOS, the reverse of the comment in the library header; "
         "corners are named by section here.",
         "- **Static check** (the pass criterion): every input vector of every cell as its own instance with inputs "
-        "tied to the rails, one `.op`; a 1 must be >= 90 % of VDD, a 0 <= 10 %. The supply current of each instance "
+        f"tied to the rails, one `.op`; a 1 must be >= {LEVEL_HI * 100:.0f} % of VDD, a 0 <= {LEVEL_LO * 100:.0f} %. The supply current of each instance "
         "is its leakage for that vector.",
         "- **Noise margins**: DC sweep of one input per timing arc, the other inputs at values that sensitise the "
         "output (every such side vector); VM where vout = vin, VIL/VIH at the unity-gain points, NML = VIL - VOL, "
         "NMH = VOH - VIH. A cell 'flips' at a corner only if both are > 0.",
-        f"- **Delays**: ideal edge -> inv_1 (driver, realistic slope) -> cell input; output load C_LOAD = 5 fF "
-        f"(x2 for inv_2/buf_2, x4 for buf_4). The input capacitance of inv_1 at tt 0.4 V measured here is "
-        f"{cin * 1e15:.2f} fF, so 5 fF is about a fan-out of 4. tpd at 50 %; the window is widened x8 until every "
+        f"- **Delays**: ideal edge -> inv_1 (driver, realistic slope) -> cell input; output load C_LOAD = {_ff(C_LOAD_F)} "
+        f"(x2 for inv_2/buf_2, x4 for buf_4; spec.yaml bounds.bench_load_pf). The input capacitance of inv_1 at "
+        f"{_pl(INPUT_CAP)} measured here is {cin * 1e15:.2f} fF, so {_ff(C_LOAD_F)} is about a fan-out of "
+        f"{C_LOAD_F / cin:.0f}. tpd at 50 %; the window is widened x8 until every "
         "edge settles. 'fall' / 'rise' name the output edge.",
         "- **Leakage** needs source/drain areas: with ad = as = pd = ps = 0 BSIM4 falls back to a fixed 1e-14 A "
         "junction saturation current per device, a fake 10 fA floor that swamps the cold corners. The benches add "
@@ -1572,7 +1640,8 @@ def build_meta(rows, cells, cin, cdir) -> dict:
         "0 mV for a cell that has ~90 mV), and a linear ramp lags near the fold. Staircase 0 -> VDD -> 0 in VDD/200 "
         "steps, each held ~300 gate delays; VT+/VT- are read to one step (2 mV at 0.4 V).",
         "- **Mismatch**: the `*_mm` sections; N copies of each cell / arc in one netlist, each instance draws its own "
-        "parameters. Reported: every vector right in every copy, sigma of VM, worst margin over the copies.",
+        f"parameters, from the fixed seed {MM_SEED} (spec.yaml seeds.sizing_mm; `.options seed`). Reported: every "
+        "vector right in every copy, sigma of VM, worst margin over the copies.",
     ]
     # ---- device decision text
     foc = sel(study="sweep_inv")
@@ -1580,9 +1649,9 @@ def build_meta(rows, cells, cin, cdir) -> dict:
 
     def cand(tag):
         rs = [r for r in foc if r["cell"] == tag]
-        s3 = [r for r in rs if r["vdd"] == 0.3 and (r["corner"], r["temp"]) in spec]
+        s3 = [r for r in rs if r["vdd"] == VMIN and (r["corner"], r["temp"]) in spec]
         ws = min(s3, key=nm)
-        tt4 = next(r for r in rs if r["vdd"] == 0.4 and r["corner"] == "tt" and r["temp"] == 27)
+        tt4 = next(r for r in rs if _is(r, NOMINAL))
         return ws, tt4
     chosen = "nlvt_L0.5_0.65x1__psvt_L0.2_1x1"
     svt = "nsvt_L0.35_0.65x1__psvt_L0.22_1x1"
@@ -1598,13 +1667,13 @@ def build_meta(rows, cells, cin, cdir) -> dict:
         t += [
             "Reading the table:",
             "",
-            f"- **The brief's pair** (nfet_01v8 0.65/0.15, pfet_01v8 1.0/0.15) does pull down at tt 0.4 V "
+            f"- **The brief's pair** (nfet_01v8 0.65/0.15, pfet_01v8 1.0/0.15) does pull down at {_pl(NOMINAL)} "
             f"(VM {_mv(bt['vm'])} mV, fall {_si(bt['tpf'], 's')}); the 'stuck at 0.37 V' observation is a window "
             "effect: a 1.8 V-style 4 ns transient leaves the output at 0.41 V, because sub-threshold delays are "
-            "microseconds at tt 0.4 V and milliseconds at ss -40 C 0.3 V. Its real problem is the short PMOS: it leaks "
-            f"and wins at hot fs, worst margin {_mv(nm(bw))} mV ({_cname(bw['corner'], bw['temp'])}, 0.3 V).",
+            f"microseconds at {_pl(NOMINAL)} and milliseconds at {_pl(SLOW)}. Its real problem is the short PMOS: it leaks "
+            f"and wins at hot fs, worst margin {_mv(nm(bw))} mV ({_cname(bw['corner'], bw['temp'])}, {VMIN:g} V).",
             f"- **The kit's pair** (nfet_01v8 L = 0.15, pfet_01v8_hvt L = 0.15): the hvt PMOS is nearly off at cold "
-            f"(worst margin {_mv(nm(kw))} mV at {_cname(kw['corner'], kw['temp'])}, 0.3 V). No hvt.",
+            f"(worst margin {_mv(nm(kw))} mV at {_cname(kw['corner'], kw['temp'])}, {VMIN:g} V). No hvt.",
             "- **PMOS**: pfet_01v8 (svt) current falls steeply with L in this model (reverse of the NMOS), so L is the "
             "balance knob: 0.18 is too strong at hot fs, 0.25 too weak at cold ss; 0.2-0.22 is the window. "
             "pfet_01v8_lvt exists only from L = 0.35 and is ~100x stronger than any NMOS finger at tt and ~1e5x "
@@ -1617,37 +1686,38 @@ def build_meta(rows, cells, cin, cdir) -> dict:
             f"Chosen: nfet_01v8_lvt L = 0.5 / pfet_01v8 L = 0.2: worst margin {_mv(nm(cw))} mV "
             f"({_cname(cw['corner'], cw['temp'])}), fall/rise {_si(ct['tpf'], 's')} / {_si(ct['tpr'], 's')}, "
             f"leakage {_si(ct['ileak_avg'], 'A')}.",
-            f"- **lvt pays for the NMOS only**: +{_mv(nm(cw) - nm(sw_))} mV of worst-case margin at 0.3 V (against "
+            f"- **lvt pays for the NMOS only**: +{_mv(nm(cw) - nm(sw_))} mV of worst-case margin at {VMIN:g} V (against "
             "a local-mismatch sigma(VM) of ~8 mV, below) and about 3x shorter delays, for ~4x the leakage "
             "(still well under 1 pA per gate at 27 C) and the lvt implant over the NMOS row of the logic cells and "
             "buffers (the t272 layout now puts every NMOS row under an lvtn band, so the ties use lvt NMOS too). "
             "No lvt PMOS, no hvt anywhere.",
-            "- **Balance**: VM at tt 27 C 0.4 V is ~40 % of VDD and the fall is ~2x faster than the rise, on purpose: "
+            f"- **Balance**: VM at {_pl(NOMINAL)} is ~40 % of VDD and the fall is ~2x faster than the rise, on purpose: "
             "VM moves down at cold/fast-NMOS corners and up at hot/fast-PMOS corners, and the PMOS length is set so that "
             "the worst-case margins at the two ends are about equal (centring the corner spread, not the tt point). "
-            "A tt-centred inverter (VM = VDD/2) has no margin left at fs 125 C / 0.3 V.",
+            f"A tt-centred inverter (VM = VDD/2) has no margin left at {_pl(POINTS['fs_hot_0v3'])}.",
         ]
         if mmL:
-            a_ = mmL.get(("n_L", 0.15, 0.3))
-            b_ = mmL.get(("n_L", 0.5, 0.3))
+            a_ = mmL.get(("n_L", 0.15, VMIN))
+            b_ = mmL.get(("n_L", 0.5, VMIN))
             if a_ and b_:
-                t.append(f"- Mismatch: sigma(VM) at 0.3 V is {1000 * a_['vm_sigma']:.1f} mV with N L = 0.15 and "
+                t.append(f"- Mismatch: sigma(VM) at {VMIN:g} V is {1000 * a_['vm_sigma']:.1f} mV with N L = 0.15 and "
                          f"{1000 * b_['vm_sigma']:.1f} mV with N L = 0.5 (svt NMOS, PMOS fixed).")
     m["device_text"] = t
     # ---- temperature
     tt = []
     inv = {(r["corner"], r["temp"], r["vdd"]): r for r in sel(study="cell_arc", cell="inv_1")}
     if inv:
-        k = [("tt", -40, 0.4), ("tt", 27, 0.4), ("tt", 125, 0.4), ("ss", -40, 0.3), ("ff", 125, 0.3)]
+        k = TEMPERATURE
         tt.append("inv_1 delays (fall / rise): " + "; ".join(
             f"{c} {tp}C {v} V: {_si(inv[(c, tp, v)].get('tpf'), 's')} / {_si(inv[(c, tp, v)].get('tpr'), 's')}"
             for c, tp, v in k if (c, tp, v) in inv) + ".")
-        a, b = inv.get(("tt", -40, 0.4)), inv.get(("tt", 27, 0.4))
+        a, b = inv.get(POINTS["cold_tt"]), inv.get(NOMINAL)
         if a and b and a.get("tpf") and b.get("tpf"):
-            tt.append(f"Cooling from 27 C to -40 C at tt makes inv_1 {a['tpf'] / b['tpf']:.0f}x slower (fall) "
+            tt.append(f"Cooling from {NOMINAL[1]:g} C to {POINTS['cold_tt'][1]:g} C at {NOMINAL[0]} makes inv_1 "
+                      f"{a['tpf'] / b['tpf']:.0f}x slower (fall) "
                       "- the opposite of super-threshold logic, because sub-threshold current depends exponentially "
-                      "on (VGS - Vth)/(n kT/q) and Vth rises as it gets cold. The slowest corner is ss -40 C at 0.3 V; "
-                      "the fastest (and leakiest) ff 125 C.")
+                      f"on (VGS - Vth)/(n kT/q) and Vth rises as it gets cold. The slowest corner is {_pl(SLOW)}; "
+                      f"the fastest (and leakiest) {_pl(POINTS['fast_0v3'])}.")
     m["temperature_text"] = tt
     m["cell_text"] = CELL_TEXT
     # ---- grid summary
@@ -1656,22 +1726,22 @@ def build_meta(rows, cells, cin, cdir) -> dict:
         tags = {r["cell"] for r in g}
         flips = []
         for tg in tags:
-            rs = [r for r in g if r["cell"] == tg and r["vdd"] == 0.3 and (r["corner"], r["temp"]) in spec]
+            rs = [r for r in g if r["cell"] == tg and r["vdd"] == VMIN and (r["corner"], r["temp"]) in spec]
             if rs and min(nm(r) for r in rs) > 0.03:
                 flips.append(tg)
         plvt = [tg for tg in flips if "plvt" in tg]
         phvt = [tg for tg in flips if "phvt" in tg]
         m["grid_text"] = (f"{len(tags)} inverters (N: svt L 0.15/0.25/0.35/0.5, lvt 0.15/0.35/0.5; P: svt L 0.15-0.25, "
                           f"lvt 0.5, hvt 0.15; 0.42/0.65/2x0.65 N and 0.42/1.0/2x1.0 P). {len(flips)} keep > 30 mV of "
-                          f"margin at every brief corner at 0.3 V; of those {len(plvt)} use the lvt PMOS and "
+                          f"margin at every brief corner at {VMIN:g} V; of those {len(plvt)} use the lvt PMOS and "
                           f"{len(phvt)} the hvt PMOS. The focused set above is taken from this region.")
     else:
         m["grid_text"] = ""
     # ---- checks / findings
-    sfm = [r for r in sel(study="cell_static", vdd=0.3, corner="sf", temp=-40) if not r["all_vectors_ok"]]
-    sfm4 = [r for r in sel(study="cell_static", vdd=0.4, corner="sf", temp=-40) if not r["all_vectors_ok"]]
+    sfm = [r for r in sel(study="cell_static", **_pt(FINDINGS_COLD[0])) if not r["all_vectors_ok"]]
+    sfm4 = [r for r in sel(study="cell_static", **_pt(FINDINGS_COLD[1])) if not r["all_vectors_ok"]]
     f = [
-        "- The brief's 'output stuck at 0.37 V' for nfet_01v8 0.65/0.15 + pfet_01v8 1.0/0.15 at tt 0.4 V is not a DC "
+        f"- The brief's 'output stuck at 0.37 V' for nfet_01v8 0.65/0.15 + pfet_01v8 1.0/0.15 at {_pl(NOMINAL)} is not a DC "
         "failure: the DC output is < 1 mV; a ns-scale transient simply ends before the microsecond-scale edge.",
         "- Corner naming: `sf` = fast NMOS / slow PMOS and `fs` = slow NMOS / fast PMOS in these models (measured "
         "above), not what the library header says.",
@@ -1681,10 +1751,11 @@ def build_meta(rows, cells, cin, cdir) -> dict:
         "line is the SPICE title, so a deck must not start with the `.lib` line.",
         "- Without source/drain areas the models give a 10 fA per-device leakage floor (BSIM4 default), and ngspice's "
         "default gmin adds 0.4 pA per node: both must be handled before sub-threshold leakage means anything.",
-        f"- Beyond the brief's corners: at sf -40 C (fast NMOS, slow PMOS, cold) and 0.3 V static CMOS with these "
-        f"devices does not work ({len(sfm)} cells fail a vector there; {len(sfm4)} at 0.4 V): the cold, slow svt "
+        f"- Beyond the brief's corners: at {FINDINGS_COLD[0][0]} {FINDINGS_COLD[0][1]:g} C (fast NMOS, slow PMOS, cold) and "
+        f"{FINDINGS_COLD[0][2]:g} V static CMOS with these "
+        f"devices does not work ({len(sfm)} cells fail a vector there; {len(sfm4)} at {FINDINGS_COLD[1][2]:g} V): the cold, slow svt "
         "PMOS cannot be balanced against a fast NMOS at the same time as the hot fs corner. That corner needs VDD "
-        "above 0.4 V or body bias.",
+        f"above {FINDINGS_COLD[1][2]:g} V or body bias.",
         "- Widths: every multi-column cell is wider than its kit counterpart by 1-2 sites because of the longer "
         "NMOS gate (L = 0.3-0.5 instead of 0.15); see the table. No cell needs extra fingers for balance.",
     ]

@@ -1,24 +1,19 @@
 """Hand-written schematics (schematics/*.cdl): form, layout rules, and logic function by
-simulation at VDD = 0.4 V and 0.3 V (tt, 27 C) for every input vector; damaged copies must
-fail the same check. Needs ngspice and $PDK_ROOT (the kit's combined models)."""
+simulation at the study's nominal points (tt, 27 C, VDD 0.4 V and 0.3 V) for every input
+vector; damaged copies must fail the same check; the study's corners, points, load and seeds
+are the spec's. Needs ngspice and $PDK_ROOT (the kit's combined models; the sign-off machine
+has both, so a missing one fails instead of skipping)."""
 from __future__ import annotations
 
-import os
 import re
-import shutil
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-import pytest
-
-from ostrack import sizing
+from ostrack import sizing, spec
 
 ROOT = Path(__file__).resolve().parents[1]
 SDIR = ROOT / "schematics"
-
-needs_sim = pytest.mark.skipif(
-    shutil.which("ngspice") is None or not os.environ.get("PDK_ROOT"),
-    reason="needs ngspice and PDK_ROOT")
+NOMINAL = [tuple(spec.get(f"studies.sizing.points.{k}")) for k in ("nominal", "nominal_0v3")]
 
 
 def _truth(cell: str, vec: dict[str, int]) -> dict[str, int]:
@@ -39,11 +34,12 @@ def _truth(cell: str, vec: dict[str, int]) -> dict[str, int]:
     }[cell]()
 
 
-def _load(name: str, text: str | None = None, as_name: str | None = None) -> sizing.Cell:
+def _load(name: str, text: str | None = None, as_name: str | None = None,
+          tmp: Path | None = None) -> sizing.Cell:
     if text is None:
         c = sizing.parse_cdl(SDIR / f"{name}.cdl", name)
     else:
-        p = Path(os.environ.get("TMPDIR", "/tmp")) / f"ostrack_damaged_{as_name}.cdl"
+        p = tmp / f"ostrack_damaged_{as_name}.cdl"
         p.write_text(text)
         c = sizing.parse_cdl(p)
     base = name
@@ -53,23 +49,23 @@ def _load(name: str, text: str | None = None, as_name: str | None = None) -> siz
     return c
 
 
-def _damaged() -> list[sizing.Cell]:
+def _damaged(tmp: Path) -> list[sizing.Cell]:
     out = []
     # nand2 re-wired NOR-like: NMOS in parallel, PMOS in series
     t = (SDIR / "nand2_1.cdl").read_text()
     t = t.replace("XMNA Y A n1 ", "XMNA Y A VGND ").replace("XMNB n1 B VGND ", "XMNB Y B VGND ")
     t = t.replace("XMPA Y A VPWR ", "XMPA p1 A VPWR ").replace("XMPB Y B VPWR ", "XMPB Y B p1 ")
     t = t.replace("nand2_1", "dmg_nand2_norlike")
-    out.append(_load("nand2_1", t, "dmg_nand2_norlike"))
+    out.append(_load("nand2_1", t, "dmg_nand2_norlike", tmp))
     # inv_1 with its NMOS removed
     t = (SDIR / "inv_1.cdl").read_text()
     t = "\n".join(l for l in t.splitlines() if not l.startswith("XMN")).replace("inv_1", "dmg_inv_no_nfet")
-    out.append(_load("inv_1", t, "dmg_inv_no_nfet"))
+    out.append(_load("inv_1", t, "dmg_inv_no_nfet", tmp))
     # a21oi with A1 and B1 swapped on the NMOS side only
     t = (SDIR / "a21oi_1.cdl").read_text()
     t = t.replace("XMNA1 Y A1 n1", "XMNA1 Y B1 n1").replace("XMNB1 Y B1 VGND", "XMNB1 Y A1 VGND")
     t = t.replace("a21oi_1", "dmg_a21oi_swap")
-    out.append(_load("a21oi_1", t, "dmg_a21oi_swap"))
+    out.append(_load("a21oi_1", t, "dmg_a21oi_swap", tmp))
     return out
 
 
@@ -105,23 +101,23 @@ def test_schematic_form():
         assert c.ports == list(sizing.SUPPLY_PORTS) and c.devs == [], name
 
 
-def test_damaged_copies_are_really_different():
-    dm = {c.name: c for c in _damaged()}
+def test_damaged_copies_are_really_different(tmp_path):
+    dm = {c.name: c for c in _damaged(tmp_path)}
     assert len(dm["dmg_inv_no_nfet"].devs) == 1
     assert {d.d for d in dm["dmg_nand2_norlike"].devs if d.model.startswith("nfet")} == {"Y"}
 
 
-@needs_sim
 def test_logic_function_by_simulation(tmp_path):
     good = [_load(n) for n in sizing.ALL_CELLS]
-    bad = _damaged()
+    bad = _damaged(tmp_path)
     cells = good + bad
 
-    def run(vdd):
-        return vdd, sizing.run_static(cells, "tt", 27, vdd, tmp_path / f"v{vdd}")
+    def run(point):
+        corner, temp, vdd = point
+        return vdd, sizing.run_static(cells, corner, temp, vdd, tmp_path / f"v{vdd}")
 
     with ThreadPoolExecutor(2) as ex:
-        results = dict(ex.map(run, (0.4, 0.3)))
+        results = dict(ex.map(run, NOMINAL))
     for vdd, rows in results.items():
         by: dict[str, list[dict]] = {}
         for r in rows:
@@ -142,12 +138,12 @@ def test_logic_function_by_simulation(tmp_path):
                 f"damaged copy {c.name} passed the check at {vdd} V"
 
 
-@needs_sim
 def test_schmitt_has_hysteresis(tmp_path):
     c = _load("schmitt_1")
-    r = sizing.run_schmitt([c], "tt", 27, 0.4, tmp_path, nsteps=100)[0][0]
+    corner, temp, vdd = NOMINAL[0]
+    r = sizing.run_schmitt([c], corner, temp, vdd, tmp_path, nsteps=100)[0][0]
     assert r["vt_plus"] > r["vt_minus"] + 0.04, r      # > 40 mV at tt, 0.4 V
     inv = _load("inv_1")
     # an inverter on the same bench shows none (checks the bench, not just the cell)
-    ri = sizing.run_schmitt([inv], "tt", 27, 0.4, tmp_path / "inv", nsteps=100)[0][0]
-    assert abs(ri["vt_plus"] - ri["vt_minus"]) <= 0.4 / 100 + 1e-9, ri
+    ri = sizing.run_schmitt([inv], corner, temp, vdd, tmp_path / "inv", nsteps=100)[0][0]
+    assert abs(ri["vt_plus"] - ri["vt_minus"]) <= vdd / 100 + 1e-9, ri
