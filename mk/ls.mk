@@ -16,7 +16,7 @@ comma := ,
 LS_ARGS = --sources $(LS_SOURCES) --netlist-dir $(LS_NETLIST_DIR) --jobs $(LS_JOBS) --work $(LS_WORK) \
           --out $(LS_OUT) $(LS_EXTRA)
 
-.PHONY: ls-bench ls-bench-pex minvddl mc ls-report dcvs-limit
+.PHONY: ls-bench ls-bench-pex minvddl mc ls-corners ls-report dcvs-limit
 
 ## ls-bench: 0.4 V -> 1.8 V at tt 27 C / slow-n -25 C / fast-n 125 C; exit status: extracted
 ## lssa_1 passes every paper corner on every template (lsdcvs_1 and the rest are comparisons)
@@ -42,3 +42,11 @@ dcvs-limit: $(VENV)/.ok
 ## ls-report: rebuild reports/level-shifters.md from the CSVs
 ls-report: $(VENV)/.ok
 	$(PY) -m ostrack.lsbench report --out $(LS_OUT)
+
+## ls-corners: lssa_1 and lsdcvs_1, extracted (every template in LS_SOURCES; the schematic is left
+## out), at every corner of the spec targets in studies.ls_corners (targets.lssa_1_converts: 5
+## sections x -40/27/125 C + sf -25 C) at the target's VDDL, ls-bench deck and pass criterion
+## -> reports/ls/corners.csv and a section of reports/level-shifters.md; exit status 1 only if a
+## run gave no result
+ls-corners: $(VENV)/.ok build
+	$(PY) -m ostrack.lsbench ls-corners $(LS_ARGS)

@@ -1,4 +1,5 @@
-"""Level-shifter benches: ls-bench (delay / energy / static power), minvddl, mc, dcvs-limit.
+"""Level-shifter benches: ls-bench (delay / energy / static power), minvddl, mc, ls-corners
+(the spec targets' corner sweep), dcvs-limit.
 
 Netlist sources: `schematic` (schematics/, plus the paper mapping and the kit's lsbuf_lh) and
 each template, whose lssa_1 / lsdcvs_1 are the Magic PEX (R and C) in the canonical form the
@@ -21,6 +22,12 @@ end of every low half period, and both 50 % delays of the second period are meas
 
 Accuracy options (toolchain notes, section 8): gmin=1e-15 abstol=1e-15 reltol=1e-6 gear,
 max step 20 ns (`.tran 0.1n 21u 0 20n`).
+
+The numbers the spec holds come from spec.yaml: VDDH, the period and the pass fractions
+(`bounds.ls_bench`), the paper's and literal corners (`bounds.ls_bench.corners`,
+`literal_corners`: named `corners`), the MC seeds (`seeds.mc`, `seeds.mc_check`), the study
+corners (`studies.ls_bench`, `ls_mc`, `ls_corners`, `dcvs_limit`) and the sweep's corners
+(`targets`). Every simulation goes through `ostrack.spice.run`.
 """
 from __future__ import annotations
 
@@ -35,28 +42,60 @@ import time
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import spice
+from . import spec, spice
 
-VDDH = 1.8
-PERIOD = 10e-6
+# Bench conditions, pass bounds and corners come from spec.yaml (`bounds.ls_bench`, `corners`,
+# `seeds`, `studies.ls_*`, `targets`); nothing here repeats a number the spec holds.
+_LS = spec.get("bounds.ls_bench")
+VDDH = float(_LS["vddh_v"])
+PERIOD = float(_LS["period_s"])
 TD = 1e-6              # first A rise
 TEDGE = 1e-9           # input rise/fall time
-PASS_HI = 0.9          # fraction of VDDH
-PASS_LO = 0.1
+PASS_HI = float(_LS["pass_hi_frac"])     # fraction of VDDH
+PASS_LO = float(_LS["pass_lo_frac"])
+
+
+def spec_corner(name: str) -> tuple[str, float]:
+    """(kit model section, temperature) of a level-shifter corner of the spec; its VPWR must be
+    the bench's VDDH (bounds.ls_bench.vddh_v)."""
+    c = spec.corner(name)
+    if c.vddl_v is None or abs(c.vpwr_v - VDDH) > 1e-9:
+        raise spec.SpecError(f"{spec.path()}: corners.{name}: a level-shifter corner needs vddl_v and "
+                             f"vpwr_v = bounds.ls_bench.vddh_v ({VDDH} V), got {c.vpwr_v} / {c.vddl_v}")
+    return c.section, c.temp_c
+
+
+def spec_vddl(names) -> float:
+    """The one VDDL of a set of spec corners (they must agree)."""
+    vs = {spec.corner(n).vddl_v for n in names}
+    if len(vs) != 1:
+        raise spec.SpecError(f"{spec.path()}: corners {', '.join(names)}: want one vddl_v, got {sorted(vs)}")
+    return float(vs.pop())
+
+
 # Corners are (kit model section, temperature). The paper's worst case is slow n-MOS / fast p-MOS at
-# -25 C and its opposite fast n / slow p at 125 C. In this kit's `combined` (and legacy ngspice)
+# -25 C and its opposite fast n / slow p at hot. In this kit's `combined` (and legacy ngspice)
 # library the parameters of section `fs` are the slow-n / fast-p ones (nfet vth0 +27 mV, u0 -5 %;
 # pfet |vth0| -37 mV, u0 +10 %) although the file's header comment calls `sf` "Slow N/Fast P"; the
 # measured currents agree with the parameters (nfet_01v8 at VGS = 0.4 V: sf 8.3 nA, tt 1.6 nA,
-# fs 0.30 nA per um at 27 C). So the paper's corners are the kit's fs @ -25 C and sf @ 125 C. The
-# literal section names (sf @ -25 C, fs @ 125 C) are run too, for the primary DUT ("LITERAL").
-CORNERS = (("tt", 27.0), ("fs", -25.0), ("sf", 125.0))
-LITERAL = (("sf", -25.0), ("fs", 125.0))
-CORNER_MEANING = {("tt", 27.0): "typical, 27 C",
-                  ("fs", -25.0): "slow n / fast p, -25 C (paper's worst case)",
-                  ("sf", 125.0): "fast n / slow p, 125 C (paper's opposite corner)",
-                  ("sf", -25.0): "fast n / slow p, -25 C (section named sf, literal)",
-                  ("fs", 125.0): "slow n / fast p, 125 C (section named fs, literal)"}
+# fs 0.30 nA per um at 27 C). So the paper's corners (bounds.ls_bench.corners) use sections fs
+# (cold) and sf (hot). The literal section names (bounds.ls_bench.literal_corners) are run too,
+# for the primary DUT ("LITERAL").
+CORNER_NAMES = tuple(_LS["corners"])
+CORNERS = tuple(spec_corner(n) for n in CORNER_NAMES)
+LITERAL = tuple(spec_corner(n) for n in _LS["literal_corners"])
+VDDL = spec_vddl(CORNER_NAMES + tuple(_LS["literal_corners"]))    # the bench's input level
+# the report's headline columns and the reference runs (convergence, higher-VDDL comparison)
+_ST = spec.get("studies.ls_bench")
+TT = spec_corner(_ST["headline"]["tt"])
+SLOW = spec_corner(_ST["headline"]["slow"])
+COMPARE_VDDL = tuple(float(v) for v in _ST["compare_vddl_v"])
+# Monte Carlo: local mismatch on the `_mm` section of one corner, at these VDDLs; seeds from the spec
+_MC = spec.get("studies.ls_mc")
+MC_CORNER = spec_corner(_MC["corner"])
+MC_VDDL = tuple(float(v) for v in _MC["vddl_v"])
+MC_SEED = spec.seed("mc")             # batch k uses MC_SEED + k
+MC_CHECK_SEED = spec.seed("mc_check")
 OPTIONS = ".options gmin=1e-15 abstol=1e-15 reltol=1e-6 method=gear"
 MAXSTEP = 20e-9
 # Monte Carlo decks hold many copies; reltol 1e-6 costs ~3x the time of 1e-5 there, and 1e-5 moved
@@ -72,7 +111,7 @@ LSDIR = REPORTS / "ls"
 
 # paper figures (Lanuzza et al., 0.4 V -> 1.8 V, 180 nm, measured / MC post-layout)
 PAPER = {"delay_ns": 31.7, "energy_fJ": 173.0, "static_pW": 60.0, "minvddl_V": 0.17,
-         "mc_delay_sigma_mu": 0.21, "mc_energy_sigma_mu": 0.26}
+         "mc_delay_sigma_mu": 0.21, "mc_energy_sigma_mu": 0.26, "mc_vddl_V": 0.3}
 
 
 def log(msg: str) -> None:
@@ -160,6 +199,31 @@ def load_dut(path: str | Path, subckt: str, ports: list[str] | None = None,
     return Dut(label or subckt, path, subckt, roles, text, source)
 
 
+def input_inverter_node(dut: Dut) -> str | None:
+    """The output node of the DUT's VDDL input inverter (AN in the schematics): the other
+    terminal of the PMOS whose gate is A and whose source or drain is VDDL. In a PEX netlist a
+    net is split by its resistors into `net.tN` terminals; the PMOS's own terminal is returned."""
+    lines = _logical_lines(dut.text)
+    head = next((l.split() for l in lines if l.lower().startswith(".subckt ") and l.split()[1] == dut.subckt), None)
+    if head is None:
+        return None
+    names = [x for x in head[2:] if "=" not in x]
+    port = {r: n.lower() for r, n in zip(dut.ports, names)}
+    base = lambda n: n.split(".")[0].lower()
+    inside, found = False, []
+    for l in lines:
+        tok = l.split()
+        if not tok:
+            continue
+        if tok[0].lower() == ".subckt":
+            inside = tok[1] == dut.subckt
+        elif inside and tok[0][:1].upper() == "X" and len(tok) >= 6 and "pfet" in tok[5].lower():
+            d, g, s = tok[1], tok[2], tok[3]
+            if base(g) == port.get("A") and port.get("VDDL") in (base(d), base(s)):
+                found.append(s if base(d) == port["VDDL"] else d)
+    return found[0] if len(found) == 1 else None
+
+
 def kit_netlist() -> Path:
     return spice.pdk_dir() / "libs.ref" / "sky130_fd_sc_hd" / "spice" / "sky130_fd_sc_hd.spice"
 
@@ -188,8 +252,11 @@ def _head(corner: str, temp: float, dut: Dut, title: str, options: str | None = 
 
 
 def bench_deck(dut: Dut, corner: str, temp: float, vddl: float, maxstep: float = MAXSTEP,
-               static: bool = True) -> str:
-    """Two periods of the 100 kHz input; measurements are on the second period."""
+               static: bool = True, probe: str | None = None) -> str:
+    """Two periods of the 100 kHz input; measurements are on the second period. `probe`: an
+    internal node of the DUT (e.g. the VDDL inverter's output, `input_inverter_node`) whose
+    voltage is also read at the end of every half period (for the failure notes; the saved
+    vector does not change the solution)."""
     half = PERIOD / 2
     t1 = TD + PERIOD                       # second rise
     tend = TD + 2 * PERIOD
@@ -208,6 +275,9 @@ def bench_deck(dut: Dut, corner: str, temp: float, vddl: float, maxstep: float =
           f"targ v(x) val={VDDH / 2} td={t1 + half - 10e-9:.6g} fall=1"]
     for k, t in enumerate(ends):
         c.append(f"meas tran vx{k} find v(x) at={t - 10e-9:.6g}")
+    if probe:
+        c[2] += f" v(xdut.{probe.lower()})"
+        c += [f"meas tran vp{k} find v(xdut.{probe.lower()}) at={t - 10e-9:.6g}" for k, t in enumerate(ends)]
     w0, w1, w2 = t1 - 50e-9, t1 + half - 50e-9, t1 + PERIOD - 50e-9
     c += [f"meas tran qhr integ i(vh) from={w0:.6g} to={w1:.6g}",
           f"meas tran qhf integ i(vh) from={w1:.6g} to={w2:.6g}",
@@ -306,15 +376,19 @@ def evaluate(v: dict, vddl: float) -> dict:
 
 
 def _job(args):
-    dut, corner, temp, vddl, maxstep, static, workdir = args
+    dut, corner, temp, vddl, maxstep, static, workdir = args[:7]
+    probe = args[7] if len(args) > 7 else None
     t0 = time.time()
     try:
-        v = spice.run(bench_deck(dut, corner, temp, vddl, maxstep, static), workdir,
+        v = spice.run(bench_deck(dut, corner, temp, vddl, maxstep, static, probe), workdir,
                       name=f"{dut.label}_{corner}")
         if static:
             v.update(spice.run(static_deck(dut, corner, temp, vddl), workdir,
                                name=f"{dut.label}_{corner}_static"))
         r = evaluate(_clean(v), vddl)
+        if probe:
+            r["probe"] = probe
+            r.update({f"vp{k}": _clean(v).get(f"vp{k}") for k in range(4)})
     except spice.SpiceError as e:
         r = dict(pass_=False, error=str(e).splitlines()[0])
     r.update(dut=dut.label, source=dut.source, corner=corner, temp=temp, vddl=vddl,
@@ -339,13 +413,15 @@ def _tag(dut: Dut) -> str:
     return dut.label if dut.source == SCHEMATIC else f"{dut.label}[{dut.source}]"
 
 
-def run_bench(cases, vddl=0.4, jobs=2, workroot="build/ls", maxstep=MAXSTEP, static=True,
-              quiet=False):
+def run_bench(cases, vddl=VDDL, jobs=2, workroot="build/ls", maxstep=MAXSTEP, static=True,
+              quiet=False, probe=False):
     """cases: (Dut, model section, temperature) or (Dut, section, temperature, VDDL, max
-    step); the last two default to vddl / maxstep. Rows come back in the order of cases."""
+    step); the last two default to vddl / maxstep. Rows come back in the order of cases.
+    probe: also read the VDDL input inverter's output of each DUT (failure notes)."""
     full = [tuple(c) + (vddl, maxstep)[len(c) - 3:] for c in cases]
     items = [(d, c, t, v, ms, static,
               str(Path(workroot) / d.source / f"bench_{d.label}_{_cname(c, t)}_{v:g}_{ms * 1e9:g}ns"))
+             + ((input_inverter_node(d),) if probe else ())
              for d, c, t, v, ms in full]
     order = {(d.source, d.label, c, t, v, ms * 1e9): i for i, (d, c, t, v, ms) in enumerate(full)}
     out = []
@@ -357,8 +433,10 @@ def run_bench(cases, vddl=0.4, jobs=2, workroot="build/ls", maxstep=MAXSTEP, sta
             if "error" in r:
                 log(f"{tag} ERROR {r['error']}")
             else:
+                el = time.time() - t0
                 log(f"{tag} {'PASS' if r['pass_'] else 'FAIL'} td={r['td_ns']:.2f} ns "
-                    f"E={r.get('e_fJ', math.nan):.1f} fJ ({r['runtime_s']} s; {time.time() - t0:.0f} s in)")
+                    f"E={r.get('e_fJ', math.nan):.1f} fJ ({r['runtime_s']} s; {el:.0f} s in, "
+                    f"~{el / (len(out) + 1) * (len(items) - len(out) - 1):.0f} s to go)")
         out.append(r)
     return sorted(out, key=lambda r: order[(r["source"], r["dut"], r["corner"], r["temp"],
                                             r["vddl"], r["maxstep_ns"])])
@@ -405,7 +483,7 @@ def run_minvddl(cases, lo=MINV_LO, hi=MINV_HI, res=MINV_RES, jobs=2, workroot="b
 
 
 # ----------------------------------------------------------------------------- Monte Carlo
-def mc_deck(dut: Dut, vddl: float, n: int, seed: int, corner="tt_mm", temp=27.0,
+def mc_deck(dut: Dut, vddl: float, n: int, seed: int, corner=MC_CORNER[0] + "_mm", temp=MC_CORNER[1],
             options: str = MC_OPTIONS) -> str:
     """n mismatch copies in one netlist, one period (rise at 1 us from the DC state, fall at
     6 us), each copy with its own supplies and load. Energy = one period / 2."""
@@ -455,7 +533,7 @@ def _mc_job(args):
     return rows, time.time() - t0
 
 
-def run_mc_many(sets, runs=1000, jobs=2, workroot="build/ls", seed0=1):
+def run_mc_many(sets, runs=1000, jobs=2, workroot="build/ls", seed0=MC_SEED):
     """sets: [(Dut, VDDL, copies per netlist)]. All batches of all sets share one pool.
     Returns {(source, VDDL): (rows, wall s, CPU s)}; progress with an ETA per batch."""
     items = []
@@ -479,11 +557,11 @@ def run_mc_many(sets, runs=1000, jobs=2, workroot="build/ls", seed0=1):
     return res
 
 
-def run_mc(dut: Dut, vddl: float, runs=1000, batch=50, jobs=2, workroot="build/ls", seed0=1):
+def run_mc(dut: Dut, vddl: float, runs=1000, batch=50, jobs=2, workroot="build/ls", seed0=MC_SEED):
     return run_mc_many([(dut, vddl, batch)], runs, jobs, workroot, seed0)[(dut.source, vddl)][0]
 
 
-def mc_check_many(sets, n=10, seed=999, workroot="build/ls", jobs=2) -> list:
+def mc_check_many(sets, n=10, seed=MC_CHECK_SEED, workroot="build/ls", jobs=2) -> list:
     """Per (Dut, VDDL): the same n copies (same seed) at MC_OPTIONS and at the full-accuracy
     OPTIONS; worst per-copy relative change of delay and energy, the justification for
     MC_OPTIONS (checked on every MC run, on each netlist source)."""
@@ -511,7 +589,7 @@ def _mc_job_check(args):
     return ((args[0].source, args[1], int(args[5] == OPTIONS)), rows), dt
 
 
-def mc_check(dut: Dut, vddl: float, n=10, seed=999, workroot="build/ls", jobs=2) -> dict:
+def mc_check(dut: Dut, vddl: float, n=10, seed=MC_CHECK_SEED, workroot="build/ls", jobs=2) -> dict:
     return mc_check_many([(dut, vddl)], n, seed, workroot, jobs)[0]
 
 
@@ -554,7 +632,7 @@ def histogram_png(rows_by_vddl: dict, path: Path, what: str = "") -> None:
     for a in ax:
         a.set_ylabel("runs"); a.legend(fontsize=7)
     name = next(iter(rows_by_vddl.values()))[0]["dut"] if rows_by_vddl else ""
-    fig.suptitle(f"{name} {what} Monte Carlo (tt_mm, 27 C)".replace("  ", " "), fontsize=9)
+    fig.suptitle(f"{name} {what} Monte Carlo ({MC_CORNER[0]}_mm, {MC_CORNER[1]:g} C)".replace("  ", " "), fontsize=9)
     fig.tight_layout()
     fig.savefig(path)
     plt.close(fig)
@@ -590,8 +668,220 @@ def _corner_label(c, t) -> str:
     return f"{c} {float(t):g} C"
 
 
+# how the skewed sections behave in this kit (measured; see the CORNERS comment)
+SKEW = {"tt": "typical", "ss": "slow n / slow p", "ff": "fast n / fast p", "fs": "slow n / fast p",
+        "sf": "fast n / slow p"}
+SKEW_SHORT = {"fs": "slow-n", "sf": "fast-n"}
+
+
+def _and(parts) -> str:
+    """'a, b and c'."""
+    return parts[0] if len(parts) == 1 else ", ".join(parts[:-1]) + " and " + parts[-1]
+
+
+def _short(corner) -> str:
+    """Headline label of a (section, temperature): the section alone for the headline tt corner
+    (`tt`), else e.g. `slow-n -25 C`."""
+    c, t = corner
+    return c if (c, float(t)) == TT else f"{SKEW_SHORT.get(c, c)} {float(t):g} C"
+
+
 def _is_true(x) -> bool:
     return str(x) == "True"
+
+
+# ----------------------------------------------------------------------------- ls-corners
+# The target corner sweep: each shifter on the extracted netlist of every template, at every
+# corner of the spec targets named in `studies.ls_corners` (lssa_1: targets.lssa_1_converts,
+# sections x temps_c plus `also`; lsdcvs_1: its own target's corners and lssa_1's), at the
+# target's VDDL, on the ls-bench deck with the ls-bench pass criterion.
+CORNERS_CSV = "corners.csv"
+CORNER_FIELDS = ["dut", "source", "section", "temp_c", "vddl_v", "pass", "delay_ns", "energy_fJ",
+                 "static_pW", "note", "runtime_s", "t_rise_ns", "t_fall_ns", "static_A0_pW",
+                 "static_A1_pW", "x_hi_min_V", "x_lo_max_V", "an_node", "an_low_V", "an_high_V",
+                 "targets", "netlist", "error"]
+
+
+def target_corners(target: str) -> list[tuple[str, float]]:
+    """(section, temperature) of every corner of a spec target: `sections` x `temps_c`, then
+    `also` ([section, temp] pairs), then named `corners` of the spec."""
+    t = spec.get(f"targets.{target}")
+    out = [(s, float(tc)) for s in t.get("sections", []) for tc in t.get("temps_c", [])]
+    out += [(s, float(tc)) for s, tc in t.get("also", [])]
+    out += [spec_corner(n) for n in t.get("corners", [])]
+    for s, _ in out:
+        if s not in spec.SECTIONS:
+            raise spec.SpecError(f"{spec.path()}: targets.{target}: {s!r} is not a kit model section")
+    return list(dict.fromkeys(out))
+
+
+def corner_plan() -> list[tuple[str, str, float, float, list[str]]]:
+    """[(dut, section, temperature, VDDL, [targets])] from `studies.ls_corners`; per shifter its
+    corners in target order, a corner in several targets once (with each target's VDDL)."""
+    plan: dict = {}
+    for dut, targets in spec.get("studies.ls_corners").items():
+        for tg in targets:
+            vddl = float(spec.get(f"targets.{tg}.vddl_v"))
+            for c, t in target_corners(tg):
+                plan.setdefault((dut, c, t, vddl), []).append(tg)
+    order = {s: i for i, s in enumerate(spec.SECTIONS)}
+    rows = [(d, c, t, v, tg) for (d, c, t, v), tg in plan.items()]
+    duts = list(spec.get("studies.ls_corners"))
+    return sorted(rows, key=lambda r: (duts.index(r[0]), order[r[1]], r[2], r[3]))
+
+
+def failure_note(r: dict, vddl: float) -> str:
+    """Why a row fails, from v(X) at the end of each half period and the VDDL inverter's output
+    AN (probe): which edge of X is missing and how far AN got before it (X follows A: X rises
+    after A rises and AN falls, X falls after A falls and AN rises). AN counts as switched
+    within PASS_LO / PASS_HI of VDDL, as stuck on the wrong side of VDDL/2."""
+    if "error" in r:
+        return "simulator error: " + r["error"]
+    if r.get("pass_"):
+        return ""
+    hi, lo = PASS_HI * VDDH, PASS_LO * VDDH
+    xr, xf = r.get("vx_hi_min"), r.get("vx_lo_max")    # worst v(X) at the ends of the A-high / A-low halves
+    vp = [r.get(f"vp{k}") for k in range(4)]
+    an = (max(vp[0], vp[2]), min(vp[1], vp[3])) if r.get("probe") and None not in vp else None
+    mv = lambda v: f"{v * 1e3:.0f} mV"
+
+    def an_edge(level: float, rising: bool) -> str:
+        frac = level / vddl if rising else 1 - level / vddl          # how far AN got, 0..1
+        what = f"AN {'rises' if rising else 'falls'} {'only ' if frac < PASS_HI else ''}to {mv(level)}"
+        side = "PMOS" if rising else "NMOS"
+        if frac < 0.5:
+            return f": {what} (VDDL {mv(vddl)}), the VDDL inverter's {side} is too weak here"
+        if frac < PASS_HI:
+            return (f": {what} (VDDL {mv(vddl)}; the VDDL inverter's {side} is slow here) and the VDDH stage "
+                    "does not flip on that input within the half period")
+        return f" although {what}: the VDDH stage does not flip within the half period"
+
+    parts = []
+    if xr is not None and xr < hi:
+        parts.append(f"X does not rise ({xr:.2f} V at the end of an A-high half period, pass >= {hi:.2f} V)"
+                     + (an_edge(an[0], False) if an else ""))
+    if xf is not None and xf > lo:
+        parts.append(f"X does not fall ({xf:.2f} V at the end of an A-low half period, pass <= {lo:.2f} V)"
+                     + (an_edge(an[1], True) if an else ""))
+    if not parts:
+        parts.append("X reaches both levels but a 50 % delay was not measured")
+    elif an and len(parts) == 1:       # the other edge of AN, if it also failed
+        if xr is not None and xr < hi and an[1] < 0.5 * vddl:
+            parts.append(f"AN also rises only to {mv(an[1])} (the VDDL inverter's PMOS)")
+        if xf is not None and xf > lo and an[0] > 0.5 * vddl:
+            parts.append(f"AN also falls only to {mv(an[0])} (the VDDL inverter's NMOS)")
+    return "; ".join(parts)
+
+
+def corner_rows(rows) -> list[dict]:
+    """ls-bench rows -> corners.csv rows."""
+    out = []
+    for r in rows:
+        ok = bool(r.get("pass_"))
+        vp = [r.get(f"vp{k}") for k in range(4)]
+        num = lambda k: r.get(k) if ok else math.nan
+        out.append(dict(
+            dut=r["dut"], source=r["source"], section=r["corner"], temp_c=r["temp"], vddl_v=r["vddl"],
+            **{"pass": ok}, delay_ns=num("td_ns"), energy_fJ=num("e_fJ"), static_pW=num("ps_pW"),
+            note=failure_note(r, r["vddl"]), runtime_s=r["runtime_s"], t_rise_ns=num("tdr_ns"),
+            t_fall_ns=num("tdf_ns"), static_A0_pW=num("ps0_pW"), static_A1_pW=num("ps1_pW"),
+            x_hi_min_V=r.get("vx_hi_min", math.nan), x_lo_max_V=r.get("vx_lo_max", math.nan),
+            an_node=r.get("probe") or "",
+            an_low_V=max(vp[0], vp[2]) if None not in vp else math.nan,
+            an_high_V=min(vp[1], vp[3]) if None not in vp else math.nan,
+            targets=" ".join(r.get("targets", [])), netlist=r.get("netlist", ""), error=r.get("error", "")))
+    return out
+
+
+def run_corners(srcs: dict, jobs: int, work: str) -> list[dict]:
+    """The corner plan on each template's extracted shifters; rows as in corners.csv."""
+    plan = corner_plan()
+    cases, tags = [], []
+    for s, duts in srcs.items():
+        by = {d.label: d for d in duts}
+        for dut, c, t, v, tg in plan:
+            if dut not in by:
+                raise SystemExit(f"ls-corners: no {dut} among the {s} netlists ({', '.join(by)})")
+            cases.append((by[dut], c, t, v, MAXSTEP))
+            tags.append(tg)
+    log(f"ls-corners: {len(cases)} runs ({len(plan)} per template: "
+        + ", ".join(f"{d} {sum(p[0] == d for p in plan)}" for d in dict.fromkeys(p[0] for p in plan))
+        + f") on {jobs} jobs, ls-bench deck and pass criterion, static copies included")
+    rows = run_bench(cases, jobs=jobs, workroot=work, probe=True)
+    for r, tg in zip(rows, tags):
+        r["targets"] = tg
+    return corner_rows(rows)
+
+
+def corners_verdict(rows: list[dict]) -> int:
+    """Print the sweep per shifter, template and target; 1 if a run gave no result (simulator
+    error), else 0: a missed target corner is a measured result, which the unmet list reads
+    from corners.csv, not a failure of the sweep."""
+    err = [r for r in rows if r.get("error")]
+    for dut, targets in spec.get("studies.ls_corners").items():
+        for s in dict.fromkeys(r["source"] for r in rows):
+            rs = [r for r in rows if r["dut"] == dut and r["source"] == s]
+            for tg in targets:
+                want = target_corners(tg)
+                got = {(r["section"], float(r["temp_c"])): r for r in rs}
+                bad = [c for c in want if c in got and not _is_true(got[c]["pass"])]
+                miss = [c for c in want if c not in got]
+                log(f"{dut} [{s} extracted] at the {len(want)} corners of targets.{tg}: "
+                    f"{len(want) - len(bad) - len(miss)} pass"
+                    + (", fail at " + ", ".join(_cname(*c) for c in bad) if bad else "")
+                    + (", not run: " + ", ".join(_cname(*c) for c in miss) if miss else ""))
+    if err:
+        log(f"ls-corners: {len(err)} run(s) gave no result (simulator error)")
+    return 1 if err else 0
+
+
+def corners_section(outdir: Path) -> list:
+    rows = read_csv(outdir / CORNERS_CSV)
+    if not rows:
+        return []
+    vdd = sorted({float(r["vddl_v"]) for r in rows})
+    L = [f"## Corner sweep: the targets' corners at VDDL {', '.join(f'{v:g}' for v in vdd)} V (`make ls-corners`)", "",
+         "Each shifter on the **extracted** netlist of every template (the ls-bench PEX), at every corner of "
+         "spec.yaml `targets` named in `studies.ls_corners` ("
+         + "; ".join(f"{d}: " + ", ".join(f"`{x}`" for x in tg) for d, tg in spec.get("studies.ls_corners").items())
+         + "), on the ls-bench deck with the same pass criterion. Cell: PASS and the mean delay, or FAIL. "
+         "Raw rows, with energy, static power, the failure notes and run times: `reports/ls/corners.csv`.", ""]
+    temps = sorted({float(r["temp_c"]) for r in rows})
+    order = {s: i for i, s in enumerate(spec.SECTIONS)}
+    for d in dict.fromkeys(r["dut"] for r in rows):
+        for s in dict.fromkeys(r["source"] for r in rows):
+            rs = [r for r in rows if r["dut"] == d and r["source"] == s]
+            if not rs:
+                continue
+            secs = sorted({r["section"] for r in rs}, key=order.get)
+            npass = sum(_is_true(r["pass"]) for r in rs)
+            L += [f"**{d}, {s} extracted**: {npass}/{len(rs)} corners pass.", "",
+                  "| section | " + " | ".join(f"{t:g} C" for t in temps) + " |", "|---|" + "---|" * len(temps)]
+            for sec in secs:
+                cells = []
+                for t in temps:
+                    r = next((r for r in rs if r["section"] == sec and float(r["temp_c"]) == t), None)
+                    cells.append("" if r is None else
+                                 f"PASS {_f(r['delay_ns'], '{:.3g}')} ns" if _is_true(r["pass"]) else "**FAIL**")
+                L.append(f"| {sec} | " + " | ".join(cells) + " |")
+            L.append("")
+    own = {d: tg[0] for d, tg in spec.get("studies.ls_corners").items()}
+    fails = [r for r in rows if not _is_true(r["pass"])]
+    mine = [r for r in fails if own.get(r["dut"]) in str(r["targets"]).split()]
+    if fails:
+        L += ["Why the failing corners fail, at each shifter's own target's corners (from v(X) and the VDDL "
+              "inverter's output AN at the end of each half period; X follows A, so X rises after A rises and "
+              "AN falls, X falls after A falls and AN rises):", ""]
+        for r in mine:
+            L.append(f"- {r['dut']} {r['source']} {_corner_label(r['section'], r['temp_c'])}: {r['note']}")
+        if len(fails) > len(mine):
+            L.append(f"- the other {len(fails) - len(mine)} failing rows (comparison corners): `note` column of the CSV")
+        L += ["", "A note says what the two probes show, not every cause: lsdcvs_1's latch would not flip at "
+              "tt or slow-n even with an ideal input (docs/level-shifters.md, section 5).", ""]
+    L += [f"{len(rows)} runs, {sum(float(r['runtime_s']) for r in rows):.0f} CPU s in all "
+          f"({min(float(r['runtime_s']) for r in rows):.0f}-{max(float(r['runtime_s']) for r in rows):.0f} s per run, "
+          "bench and static copies); wall time in Runtimes below.", ""]
+    return L
 
 
 # ----------------------------------------------------------------------------- dcvs-limit
@@ -599,9 +889,9 @@ def _is_true(x) -> bool:
 # in the contention, per device, by .op; (2) a transient sweep of a DCVS whose pull-downs
 # grow (ideal complementary inputs, so the input inverter is not the limit) against the
 # weakest practical pull-ups, on the ls-bench deck and pass rule.
-DCVS_CORNERS = (("tt", 27.0), ("fs", -25.0))
-DCVS_VGS_N, DCVS_VDS_N = 0.4, 0.9          # pull-down: VDDL on the gate, its node half way
-DCVS_VSG_P, DCVS_VSD_P = 1.8, 0.5          # pull-up: fully on (the other node low)
+DCVS_CORNERS = tuple(spec_corner(n) for n in spec.get("studies.dcvs_limit.corners"))
+DCVS_VGS_N, DCVS_VDS_N = VDDL, 0.9         # pull-down: VDDL on the gate, its node half way
+DCVS_VSG_P, DCVS_VSD_P = VDDH, 0.5         # pull-up: fully on (the other node low)
 DCVS_NFET = "sky130_fd_pr__nfet_01v8_lvt"
 DCVS_NL = (0.15, 0.35, 0.6, 0.8, 1.0, 2.0)   # lvt pull-down L, um, at W 1 um
 DCVS_PUPS = (("sky130_fd_pr__pfet_01v8_hvt", 0.42, 20.0), ("sky130_fd_pr__pfet_01v8_hvt", 0.42, 4.0),
@@ -651,7 +941,7 @@ def dcvs_gate_area(w: float) -> float:
     return 2 * w * DCVS_L + 2 * pw * pl + sum(x * y for _, x, y in DCVS_OUT)
 
 
-def run_dcvs_limit(out: Path, jobs: int, work: str, vddl: float = 0.4) -> None:
+def run_dcvs_limit(out: Path, jobs: int, work: str, vddl: float = VDDL) -> None:
     devs = []
     for corner, temp in DCVS_CORNERS:
         v = spice.run(dcvs_dev_deck(corner, temp), Path(work) / "dcvs-limit", name=f"dev_{corner}")
@@ -720,7 +1010,7 @@ def write_report(outdir: Path = LSDIR, md: Path = REPORTS / "level-shifters.md")
     pex = [s for s in data if s != SCHEMATIC and data[s]["bench"]]
     rel = lambda p: p.relative_to(md.parent) if p.is_relative_to(md.parent) else p
     L = ["# Level shifters: bench results", "",
-         "Generated by `ostrack/lsbench.py` (`make ls-bench minvddl mc dcvs-limit`); do not edit by hand. "
+         "Generated by `ostrack/lsbench.py` (`make ls-bench minvddl mc ls-corners dcvs-limit`); do not edit by hand. "
          "Circuits, sizing and the readings of the paper: `docs/level-shifters.md`.", "",
          "**Netlists.** lssa_1 and lsdcvs_1 are benched on their **extracted** layouts: Magic PEX with R "
          "and C of `ostrack_<t>__lssa_1` / `__lsdcvs_1`, in the canonical form the Liberty is made from "
@@ -736,7 +1026,7 @@ def write_report(outdir: Path = LSDIR, md: Path = REPORTS / "level-shifters.md")
          f"every high half period and <= {PASS_LO:.0%} ({PASS_LO * VDDH:.2f} V) at the end of every "
          "low one (10 ns before the next input edge, both periods), and both 50 % delays measured. "
          "`make ls-bench` exits non-zero unless lssa_1 passes at the paper's three corners on the "
-         "extracted netlist of every template benched; lsdcvs_1 is a comparison (its 0.4 V failure "
+         f"extracted netlist of every template benched; lsdcvs_1 is a comparison (its {VDDL:g} V failure "
          "at tt and slow-n is expected, below) and does not set the exit status.", "",
          "**Figures.** Delay: 50 % of A (VDDL/2) to 50 % of X (0.9 V). Energy per transition: the "
          "shifter's supply charge over one full period x supply voltage / 2, VDDH and VDDL pins "
@@ -747,11 +1037,13 @@ def write_report(outdir: Path = LSDIR, md: Path = REPORTS / "level-shifters.md")
          "rests in the wrong state. (Not a `.op`: the latch has more than one DC solution with "
          "the right output level and `.op` may pick a contending one; not 20 us after the edge "
          "either: at the cold corner diode-fed nodes settle for milliseconds, drawing nA.)", "",
-         "**Corners.** The paper's corners are typical 27 C, slow n / fast p at -25 C and fast n / "
-         "slow p at 125 C. In this kit those are the model sections **fs** @ -25 C and **sf** @ "
-         "125 C: the parameters (and measured currents) of section `fs` are slow-n/fast-p, although "
+         "**Corners.** The paper's corners are " + _and([("typical " if c == "tt" else f"{SKEW[c]} at ")
+                                                        + f"{t:g} C" for c, t in CORNERS])
+         + ". In this kit those are the model sections "
+         + " and ".join(f"**{c}** @ {t:g} C" for c, t in CORNERS if c != "tt")
+         + ": the parameters (and measured currents) of section `fs` are slow-n/fast-p, although "
          "the library's header comment names `sf` \"Slow N/Fast P\". The literal section names "
-         "(sf @ -25 C, fs @ 125 C) are run for lssa_1 as well, marked *literal*.", ""]
+         "(" + ", ".join(f"{c} @ {t:g} C" for c, t in LITERAL) + ") are run for lssa_1 as well, marked *literal*.", ""]
 
     def row(src, dut, c, t, key="bench"):
         return next((r for r in data.get(src, {}).get(key, []) if r["dut"] == dut and r["corner"] == c
@@ -776,7 +1068,7 @@ def write_report(outdir: Path = LSDIR, md: Path = REPORTS / "level-shifters.md")
             return "not run"
         vals = [float(r["minvddl"]) for r in rs if r.get("minvddl") not in (None, "", "nan")]
         worst = "> %g V" % MINV_HI if len(vals) < len(rs) else f"{max(vals):.3f} V"
-        tt = next((r for r in rs if r["corner"] == "tt"), None)
+        tt = next((r for r in rs if (r["corner"], float(r["temp"])) == TT), None)
         return f"{_f(tt['minvddl'], '{:.3f}') if tt else '-'} / {worst}"
 
     def mcv(src, dut, vddl, k):
@@ -787,7 +1079,7 @@ def write_report(outdir: Path = LSDIR, md: Path = REPORTS / "level-shifters.md")
                 + ("" if int(r["n"]) >= 1000 else f" (only {r['n']} runs)"))
 
     def delay3(src, dut):
-        r = row(src, dut, "tt", 27.0)
+        r = row(src, dut, *TT)
         if not r:
             return "-"
         if not _is_true(r["pass_"]):
@@ -799,17 +1091,17 @@ def write_report(outdir: Path = LSDIR, md: Path = REPORTS / "level-shifters.md")
         pc = lambda x: f" | {x} |" if paper else " |"
         out = [hdr, "|---|" + "---|" * (len(cols) + (1 if paper else 0)),
                "| corners passed (paper's 3) | " + " | ".join(allpass(s, d) for _, s, d in cols) + pc("-"),
-               "| delay tt (rise / fall), ns | " + " | ".join(delay3(s, d) for _, s, d in cols) + pc(PAPER['delay_ns']),
-               "| delay slow-n -25 C, ns | " + " | ".join(get(s, d, "fs", -25.0, "td_ns") for _, s, d in cols) + pc("-"),
-               "| energy/transition tt, fJ | " + " | ".join(get(s, d, "tt", 27.0, "e_fJ") for _, s, d in cols)
+               f"| delay {_short(TT)} (rise / fall), ns | " + " | ".join(delay3(s, d) for _, s, d in cols) + pc(PAPER['delay_ns']),
+               f"| delay {_short(SLOW)}, ns | " + " | ".join(get(s, d, *SLOW, "td_ns") for _, s, d in cols) + pc("-"),
+               f"| energy/transition {_short(TT)}, fJ | " + " | ".join(get(s, d, *TT, "e_fJ") for _, s, d in cols)
                + pc(f"{PAPER['energy_fJ']:.0f} (MC post-layout mean)"),
-               "| static power tt (mean of A=0/1), pW | " + " | ".join(get(s, d, "tt", 27.0, "ps_pW") for _, s, d in cols)
+               f"| static power {_short(TT)} (mean of A=0/1), pW | " + " | ".join(get(s, d, *TT, "ps_pW") for _, s, d in cols)
                + pc(f"< {PAPER['static_pW']:.0f}"),
                "| min VDDL tt / worst corner | " + " | ".join(minv(s, d) for _, s, d in cols)
                + pc(f"0.096 V mean, {PAPER['minvddl_V']} V worst chip"),
-               "| MC @0.3 V: delay mean ns, sigma/mu | " + " | ".join(mcv(s, d, 0.3, "td_ns") for _, s, d in cols)
+               f"| MC @{PAPER['mc_vddl_V']:g} V: delay mean ns, sigma/mu | " + " | ".join(mcv(s, d, PAPER["mc_vddl_V"], "td_ns") for _, s, d in cols)
                + pc(f"-, {PAPER['mc_delay_sigma_mu']}"),
-               "| MC @0.3 V: energy mean fJ, sigma/mu | " + " | ".join(mcv(s, d, 0.3, "e_fJ") for _, s, d in cols)
+               f"| MC @{PAPER['mc_vddl_V']:g} V: energy mean fJ, sigma/mu | " + " | ".join(mcv(s, d, PAPER["mc_vddl_V"], "e_fJ") for _, s, d in cols)
                + pc(f"-, {PAPER['mc_energy_sigma_mu']}")]
         return out
 
@@ -818,38 +1110,38 @@ def write_report(outdir: Path = LSDIR, md: Path = REPORTS / "level-shifters.md")
         sch = data[SCHEMATIC]["bench"]
         cols += [(f"{d} ({'kit netlist' if d.startswith('kit') else 'schematic'})", SCHEMATIC, d)
                  for d in dict.fromkeys(r["dut"] for r in sch) if d not in (PRIMARY, "lsdcvs_1")]
-        L += ["## Side by side (0.4 V -> 1.8 V): extracted layouts", "",
+        L += [f"## Side by side ({VDDL:g} V -> {VDDH:g} V): extracted layouts", "",
               "lssa_1 and lsdcvs_1 from the PEX of each template; the paper mapping and the kit cell have "
               "no extracted form here (schematic / kit netlist). MC cells say `not run` until `make mc` "
               "has run on the extracted netlists.", ""] + side(cols) + [""]
         s0 = pex[0]
-        r = row(s0, PRIMARY, "tt", 27.0)
+        r = row(s0, PRIMARY, *TT)
         if r and _is_true(r["pass_"]):
             td, e = float(r["td_ns"]), float(r["e_fJ"])
-            L += [f"Against the paper, lssa_1 extracted ({s0}) at tt 27 C: delay {td:.0f} ns = "
+            L += [f"Against the paper, lssa_1 extracted ({s0}) at {_corner_label(*TT)}: delay {td:.0f} ns = "
                   f"{td / PAPER['delay_ns']:.1f}x the paper's {PAPER['delay_ns']} ns; energy {e:.0f} fJ = "
                   f"{e / PAPER['energy_fJ']:.2f}x its {PAPER['energy_fJ']:.0f} fJ; static power "
                   f"{_f(r.get('ps_pW'), '{:.3g}')} pW (paper < {PAPER['static_pW']:.0f} pW)"
                   + "".join(f"; on {s}: {float(x['td_ns']):.0f} ns ({float(x['td_ns']) / PAPER['delay_ns']:.1f}x), "
                             f"{float(x['e_fJ']):.0f} fJ ({float(x['e_fJ']) / PAPER['energy_fJ']:.2f}x)"
-                            for s in pex[1:] for x in [row(s, PRIMARY, "tt", 27.0)] if x and _is_true(x["pass_"]))
+                            for s in pex[1:] for x in [row(s, PRIMARY, *TT)] if x and _is_true(x["pass_"]))
                   + ".", ""]
     if data[SCHEMATIC]["bench"]:
         cols = [(f"{d} (schematic)", SCHEMATIC, d) for d in (PRIMARY, "lsdcvs_1")
                 if any(r["dut"] == d for r in data[SCHEMATIC]["bench"])]
         L += ["## Reference: the same figures on the hand-written schematics", ""] + side(cols, paper=False) + [""]
     for s in pex:
-        L += [f"## ls-bench on the extracted layouts, template {s}, VDDL 0.4 V", ""]
+        L += [f"## ls-bench on the extracted layouts, template {s}, VDDL {VDDL:g} V", ""]
         L += _bench_table(data[s]["bench"], main_c)
         L += ["", "Energy and delay of a FAIL row are what the simulation gave, not a valid figure.", ""]
     if data[SCHEMATIC]["bench"]:
-        L += ["## ls-bench on the schematics (reference), the paper mapping and the kit cell, VDDL 0.4 V", ""]
+        L += [f"## ls-bench on the schematics (reference), the paper mapping and the kit cell, VDDL {VDDL:g} V", ""]
         L += _bench_table(data[SCHEMATIC]["bench"], main_c)
         L += ["", "Energy and delay of a FAIL row are what the simulation gave, not a valid figure.", ""]
     comp = [dict(r, src=s) for s in data for r in data[s]["bench_compare"]]
     if comp:
-        L += ["## Comparison at higher VDDL (tt 27 C)", "",
-              "At 0.4 V only lssa_1 converts at tt, so energies are compared where the others convert too.", "",
+        L += [f"## Comparison at higher VDDL ({_corner_label(*TT)})", "",
+              f"At {VDDL:g} V only lssa_1 converts at {TT[0]}, so energies are compared where the others convert too.", "",
               "| VDDL V | DUT | netlist | pass | t_rise ns | t_fall ns | t_mean ns | E_H fJ | E_L fJ | E fJ | P_stat A=0 pW | P_stat A=1 pW |",
               "|---|---|---|---|---|---|---|---|---|---|---|---|"]
         for r in sorted(comp, key=lambda r: float(r["vddl"])):
@@ -902,7 +1194,7 @@ def write_report(outdir: Path = LSDIR, md: Path = REPORTS / "level-shifters.md")
     else:
         L += ["Not run (`make minvddl`).", ""]
     mcs = [(s, r) for s in data for r in data[s]["mc_summary"]]
-    L += ["## Monte Carlo, local mismatch (tt_mm, MC_MM_SWITCH=1), 27 C", ""]
+    L += [f"## Monte Carlo, local mismatch ({MC_CORNER[0]}_mm, MC_MM_SWITCH=1), {MC_CORNER[1]:g} C", ""]
     if mcs:
         L += ["Each run is one copy of the shifter (every device draws its own mismatch) with its own "
               "supplies and load, several copies per netlist; one period from the DC state (rise from a long "
@@ -923,7 +1215,7 @@ def write_report(outdir: Path = LSDIR, md: Path = REPORTS / "level-shifters.md")
         missing = [s for s in pex if not data[s]["mc_summary"]]
         if missing:
             L += ["", "Not yet run on the extracted netlists of " + ", ".join(missing) + " (`make mc`)."]
-        L += ["", f"Paper (4000 runs, VDDL 0.3 V): sigma/mu {PAPER['mc_delay_sigma_mu']} (delay), "
+        L += ["", f"Paper (4000 runs, VDDL {PAPER['mc_vddl_V']:g} V): sigma/mu {PAPER['mc_delay_sigma_mu']} (delay), "
               f"{PAPER['mc_energy_sigma_mu']} (energy).", ""]
         for s in data:
             png = data[s]["dir"] / "mc_hist.png"
@@ -931,6 +1223,7 @@ def write_report(outdir: Path = LSDIR, md: Path = REPORTS / "level-shifters.md")
                 L += [f"![MC histogram, {_src_label(s)}]({rel(png)})", ""]
     else:
         L += ["Not run (`make mc`).", ""]
+    L += corners_section(outdir)
     L += dcvs_limit_section(outdir)
     if meta:
         L += ["## Runtimes", "", "| target | netlists | wall s | jobs | host cores |", "|---|---|---|---|---|"]
@@ -947,7 +1240,7 @@ def dcvs_limit_section(outdir: Path) -> list:
     tran = read_csv(outdir / "dcvs_limit_tran.csv")
     if not dev and not tran:
         return []
-    L = ["## Plain DCVS at 0.4 V: how large it would have to be (`make dcvs-limit`)", ""]
+    L = [f"## Plain DCVS at {VDDL:g} V: how large it would have to be (`make dcvs-limit`)", ""]
     if dev:
         cs = list(dict.fromkeys((r["corner"], float(r["temp"])) for r in dev))
         L += [f"Device currents (`.op`). Pull-down: {DCVS_NFET}, W 1 um, VGS {DCVS_VGS_N} V, VDS {DCVS_VDS_N} V, "
@@ -971,7 +1264,7 @@ def dcvs_limit_section(outdir: Path) -> list:
               f"(L {DCVS_L:g} um, {DCVS_FINGER:g} um fingers) against {pm.replace('sky130_fd_pr__', '')} "
               f"{pw}/{pl:g} pull-ups, lsdcvs_1's output inverter, ideal complementary inputs (a behavioural "
               "AN = VDDL - A, so the input inverter is not the limit; no junction capacitance, so optimistic), "
-              "the ls-bench deck and pass rule at VDDL 0.4 V. Gate area = sum of W x L of all devices.", "",
+              f"the ls-bench deck and pass rule at VDDL {VDDL:g} V. Gate area = sum of W x L of all devices.", "",
               "| W per side um | gate area um2 | " + " | ".join(
                   f"{_corner_label(c, t)}: pass, t_rise / t_fall ns, E fJ" for c, t in cs) + " |",
               "|---|---|" + "---|" * len(cs)]
@@ -1090,7 +1383,7 @@ def _verdict(rows, srcs: dict, corners) -> int:
             rs = [r for r in rows if r["source"] == s and r["dut"] == d and not required(r)]
             note = ""
             if d == "lsdcvs_1" and any(not r["pass_"] for r in rs):
-                note = ("  <- expected: a plain DCVS does not convert 0.4 V at tt / slow-n "
+                note = (f"  <- expected: a plain DCVS does not convert {VDDL:g} V at tt / slow-n "
                         "(docs/level-shifters.md, make dcvs-limit)")
             log(f"  {d} [{_src_label(s)}]: " + ", ".join(
                 f"{_cname(r['corner'], r['temp'])} {'PASS' if r['pass_'] else 'FAIL'}" for r in rs) + note)
@@ -1104,7 +1397,7 @@ PEX_BATCH = 10   # MC copies per extracted netlist (see docs/level-shifters.md, 
 def main(argv=None) -> int:
     p = argparse.ArgumentParser(prog="python -m ostrack.lsbench",
                                 description="Level-shifter benches (see module docstring).")
-    p.add_argument("target", choices=("ls-bench", "minvddl", "mc", "report", "dcvs-limit"))
+    p.add_argument("target", choices=("ls-bench", "minvddl", "mc", "ls-corners", "report", "dcvs-limit"))
     p.add_argument("--sources", default=None,
                    help="comma list of netlist sources: 'schematic' and/or templates (their extracted "
                    "lssa_1 / lsdcvs_1); default schematic + every template")
@@ -1118,16 +1411,18 @@ def main(argv=None) -> int:
     p.add_argument("--no-kit", dest="kit", action="store_false", help="skip the kit's lsbuf_lh")
     p.add_argument("--no-paper", action="store_true", help="skip the paper-size mapping")
     p.add_argument("--no-literal", dest="literal", action="store_false",
-                   help="skip the literal sf@-25 / fs@125 corners for the primary DUT")
+                   help="skip the literal corners (spec bounds.ls_bench.literal_corners: "
+                   + ", ".join(_cname(c, t) for c, t in LITERAL) + ") for the primary DUT")
     p.add_argument("--vddl", type=float, nargs="+", default=None)
-    p.add_argument("--corners", default=None, help="SECTION@TEMP,... (default tt@27,fs@-25,sf@125)")
+    p.add_argument("--corners", default=None, help="SECTION@TEMP,... (default: the spec's paper corners, "
+                   + ",".join(_cname(c, t) for c, t in CORNERS) + ")")
     p.add_argument("--jobs", "-j", type=int, default=min(2, os.cpu_count() or 1))
     p.add_argument("--runs", type=int, default=1000, help="mc: runs per VDDL and netlist source")
     p.add_argument("--batch", type=int, default=10, help="mc: copies per schematic netlist (cost per run grows with copies)")
     p.add_argument("--pex-batch", type=int, default=PEX_BATCH, help="mc: copies per extracted netlist")
     p.add_argument("--minv-res", type=float, default=MINV_RES, help="minvddl: bisection resolution, V")
     p.add_argument("--no-convergence", dest="conv", action="store_false")
-    p.add_argument("--compare-vddl", type=float, nargs="*", default=[0.6, 0.9],
+    p.add_argument("--compare-vddl", type=float, nargs="*", default=list(COMPARE_VDDL),
                    help="ls-bench: extra tt-only runs of every DUT at these VDDL, for a side-by-side "
                    "where the plain DCVS and the kit cell also convert")
     p.add_argument("--out", default=str(LSDIR), help="CSV/PNG dir (PEX sources in pex_<t>/); the .md "
@@ -1137,7 +1432,13 @@ def main(argv=None) -> int:
     out = Path(a.out)
     md = out.parent / "level-shifters.md"
     corners = _parse_corners(a.corners)
-    sources = _sources(a) if a.target in ("ls-bench", "minvddl", "mc") else []
+    sources = _sources(a) if a.target in ("ls-bench", "minvddl", "mc", "ls-corners") else []
+    if a.target == "ls-corners":
+        if SCHEMATIC in sources:
+            log("ls-corners: extracted netlists only, the schematic source is left out")
+        sources = [s for s in sources if s != SCHEMATIC]
+        if not sources:
+            raise SystemExit("ls-corners: no template among the sources (it benches the extracted netlists)")
     out.mkdir(parents=True, exist_ok=True)
     for n, v in (("--runs", a.runs), ("--batch", a.batch), ("--pex-batch", a.pex_batch), ("--jobs", a.jobs)):
         if v < 1:
@@ -1161,6 +1462,19 @@ def main(argv=None) -> int:
         log(f"dcvs-limit done in {time.time() - t0:.0f} s")
         return 0
     srcs = {s: _source_duts(s, a) for s in sources}
+    if a.target == "ls-corners":
+        for s, duts in srcs.items():
+            for d in duts:
+                log(f"DUT {d.label} [{_src_label(s)}]: {d.subckt} from {d.path}; "
+                    f"VDDL inverter output (probed) {input_inverter_node(d)}")
+        rows = run_corners(srcs, a.jobs, a.work)
+        write_csv(rows, out / CORNERS_CSV, CORNER_FIELDS)
+        log(f"wrote {out / CORNERS_CSV} ({len(rows)} rows)")
+        rc = corners_verdict(rows)
+        _record_runtime(out, a.target, time.time() - t0, a.jobs, "+".join(srcs))
+        write_report(out, md)
+        log(f"{a.target} done in {time.time() - t0:.0f} s")
+        return rc
     dirs = {s: (out if s == SCHEMATIC else out / f"pex_{s}") for s in srcs}
     for s, duts in srcs.items():
         dirs[s].mkdir(parents=True, exist_ok=True)
@@ -1174,9 +1488,9 @@ def main(argv=None) -> int:
     rc = 0
     by_src = lambda rows, s: [r for r in rows if r["source"] == s]
     if a.target == "ls-bench":
-        vddl = (a.vddl or [0.4])[0]
-        conv = [(d[0], "tt", 27.0, vddl, MAXSTEP / 10) for d in srcs.values()] if a.conv else []
-        comp = [(d, "tt", 27.0, v, MAXSTEP) for v in a.compare_vddl if abs(v - vddl) > 1e-9
+        vddl = (a.vddl or [VDDL])[0]
+        conv = [(d[0], *TT, vddl, MAXSTEP / 10) for d in srcs.values()] if a.conv else []
+        comp = [(d, *TT, v, MAXSTEP) for v in a.compare_vddl if abs(v - vddl) > 1e-9
                 for duts in srcs.values() for d in duts]
         log(f"ls-bench: {len(cases)} cases at VDDL {vddl} V, {len(conv)} convergence, {len(comp)} "
             f"comparison runs on {a.jobs} jobs")
@@ -1186,8 +1500,8 @@ def main(argv=None) -> int:
         for s in srcs:
             write_csv(by_src(rows, s), dirs[s] / "bench.csv")
             if a.conv:
-                base = [r for r in by_src(rows, s) if r["dut"] == srcs[s][0].label and r["corner"] == "tt"
-                        and r["temp"] == 27.0]
+                base = [r for r in by_src(rows, s) if r["dut"] == srcs[s][0].label
+                        and (r["corner"], r["temp"]) == TT]
                 write_csv(base + by_src(crow, s), dirs[s] / "convergence.csv")
             if comp:
                 write_csv(by_src(comprows, s), dirs[s] / "bench_compare.csv")
@@ -1198,7 +1512,7 @@ def main(argv=None) -> int:
         for s in srcs:
             write_csv(by_src(rows, s), dirs[s] / "minvddl.csv")
     elif a.target == "mc":
-        vddls = a.vddl or [0.3, 0.4]
+        vddls = a.vddl or list(MC_VDDL)
         sets = [(duts[0], v, a.batch if s == SCHEMATIC else a.pex_batch) for s, duts in srcs.items() for v in vddls]
         log(f"mc: {a.runs} runs x {len(sets)} (netlist, VDDL) on {a.jobs} jobs, copies per netlist "
             + ", ".join(f"{_src_label(d.source)} {b}" for d, v, b in sets if v == vddls[0]))

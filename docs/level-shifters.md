@@ -10,7 +10,7 @@ Two shifters for sub-threshold front ends, VDDL down to ~0.3 V, VDDH = 1.8 V:
 
 Port order of all three: `A VDDL VGND VNB VPB VPWR X` (VPWR = VDDH, VPB = VDDH nwell, VNB = substrate;
 the PMOS of the VDDL input inverter sits in its own nwell tied to VDDL). X is non-inverting.
-Benches: `ostrack/lsbench.py`, `make ls-bench minvddl mc dcvs-limit` (`mk/ls.mk`); results in
+Benches: `ostrack/lsbench.py`, `make ls-bench minvddl mc ls-corners dcvs-limit` (`mk/ls.mk`); results in
 `reports/level-shifters.md`. The benches run lssa_1 and lsdcvs_1 on their **extracted** layouts
 (both templates) and on the schematics as a reference (section 4).
 
@@ -165,6 +165,15 @@ netlists of both templates; the schematic figures are a separate reference table
   sigma/mu 0.228 / 0.254 (paper at 0.3 V: 0.21 and 0.26; schematic: 0.19 and 0.29). 0.3 V sits
   only ~17 mV above the tt minimum VDDL, so the ~1 % of runs that do not convert are left out of
   sigma/mu, which biases it low; the paper's 0.3 V point is ~0.2 V above its minimum.
+- Target corners (`make ls-corners`, report section "Corner sweep"; spec.yaml
+  `targets.lssa_1_converts`: sections tt, ss, ff, sf, fs at -40 / 27 / 125 C and sf -25 C, VDDL
+  0.4 V, extracted): lssa_1 converts at 11 of the 16 on both templates and fails at tt, ss, ff and
+  sf -40 C and at sf -25 C; fs -40 C passes (2.0 us). At tt, sf -40/-25 C and ss -40 C the VDDL
+  inverter's output AN does not rise within the half period (its rvt PMOS at 0.4 V and cold: the
+  literal-sf reason below), so X does not fall; at ff -40 C AN gets to ~0.3 V only and the latch
+  does not flip on that; at ss and sf -40 C the X rise is also still under way (0.8 V) at the end
+  of the high half period. At -40 C only fs, the section with the fast PMOS and slow NMOS, converts. lsdcvs_1 converts at 2 of 17 (ff and sf
+  125 C).
 - Plain DCVS (lsdcvs_1) needs 0.558 V (tt) / 0.715 V (slow-n -25 C) extracted on both templates
   (schematic 0.549 / 0.679 V); at 0.6 V (schematic) it takes
   224 fJ against 108 fJ for lssa_1. The paper mapping (lssa_paper) needs 0.418 / 0.585 V but is the
@@ -177,18 +186,49 @@ not sf: `libs.tech/combined/continuous/parameters_fet_fs.spice` shifts nfet vth0
 -5 % (slow) and the pfets faster, and measured nfet_01v8 current at V_GS 0.4 V, 27 C is 8.3 nA (sf),
 1.6 nA (tt), 0.30 nA (fs) per um; the legacy `libs.tech/ngspice` library agrees. The header comment
 of `sky130.lib.spice` calls `sf` "Slow N/Fast P". The benches therefore run tt@27, fs@-25, sf@125
-(the paper's corners), and also the literal sf@-25 / fs@125 for lssa_1.
+(the paper's corners, spec.yaml `bounds.ls_bench.corners`: `ls_tt_027C`, `ls_fs_n25C`,
+`ls_sf_125C`), and also the literal sf@-25 / fs@125 for lssa_1 (`bounds.ls_bench.literal_corners`:
+`ls_sf_n25C`, `ls_fs_125C`).
 
 At the literal sf@-25 (fast n, *slow p*, cold) lssa_1 fails at 0.4 V, schematic and extracted (its
 minimum VDDL there is 0.549 V on the schematic, report): the VDDL inverter's rvt pfet gives
 79 pA/um at 0.4 V, so AN cannot rise within the half period. An lvt pfet would fix that corner but breaks fs@125 and fs@-25 (its off current, above).
 With SKY130's 1.8 V devices we found no VDDL inverter that works at 0.4 V in both cold corners and
-the hot fast-p corner. The literal fs@125 passes.
+the hot fast-p corner. The literal fs@125 passes. The corner sweep (`make ls-corners`) shows the
+same limit at -40 C: tt, ss, ff and sf fail there too and only fs converts (the report lists why
+per corner).
 
 ## 4. Benches
 See the header of `ostrack/lsbench.py` and the report. In short: 100 kHz, 1 ns edges, 20 minimum
 inverters of load on a separate supply, accuracy options from the toolchain notes section 8, pass =
 X within 90 % / 10 % of VDDH at the end of every half period in two periods.
+
+**Numbers from the spec.** VDDH, the period and the pass fractions are `bounds.ls_bench` of
+`spec.yaml`; the paper's and the literal corners are named corners there (`bounds.ls_bench.corners`,
+`literal_corners`, each `corners.ls_*` with its section, temperature, VPWR = VDDH and VDDL, which
+sets the bench's 0.4 V); the Monte Carlo seeds are `seeds.mc` (batch k uses mc + k) and
+`seeds.mc_check`; the MC corner and VDDLs, the headline and comparison runs and the dcvs-limit
+corners are `studies.ls_mc`, `studies.ls_bench`, `studies.dcvs_limit`; the corner sweep reads
+`targets` (below). lsbench refuses a shifter corner whose VPWR is not VDDH. Every ngspice run goes
+through `ostrack.spice.run` (one thread per run, see the README).
+
+**Corner sweep (`make ls-corners`).** lssa_1 and lsdcvs_1 on the extracted netlists of every
+template (the ls-bench PEX; `LS_SOURCES` picks templates, the schematic source is left out) at
+every corner of the spec targets that `studies.ls_corners` names for each: lssa_1 at
+`targets.lssa_1_converts` (sections x `temps_c` plus `also`: 16 corners), lsdcvs_1 at
+`targets.lsdcvs_1_converts` and at lssa_1's 16 for comparison (17), each at its target's
+`vddl_v`, on the ls-bench deck with the ls-bench pass criterion (static copies included). The deck
+also reads the VDDL inverter's output AN (the PMOS gated by A with VDDL on one side, found in the
+netlist) at the end of every half period, only for the note that says why a corner fails (which
+edge of X is missing and whether AN made its own edge first; the saved vector does not change the
+solution). Output `reports/ls/corners.csv`, one row per shifter, template and corner: `dut`,
+`source` (template), `section`, `temp_c`, `vddl_v`, `pass` (True/False), `delay_ns` (mean of rise
+and fall), `energy_fJ` (per transition), `static_pW` (mean of A = 0 / 1), empty (`nan`) when the row
+fails, `note`, `runtime_s`, then rise / fall, static per state, the worst v(X) levels, AN's node
+and levels, the targets the row serves. The exit status is non-zero only when a run gives no
+result (simulator error): a missed corner is a measured result, which the unmet list
+(`ostrack/unmet.py`) reads from the CSV. 66 runs (33 per template) take ~220 s on 3 processes
+(~9 s each, bench plus static copies).
 
 **Netlists.** `make ls-bench`, `make minvddl` and `make mc` bench lssa_1 and lsdcvs_1 on the
 extracted netlists of every template: Magic PEX with R and C, made canonical
@@ -224,12 +264,13 @@ LS_MC_RUNS=20` on the shared host (load ~12 on 8 CPUs): extracted t272 lssa_1 3.
 `make mc` (schematic + t272 + t408, 6000 runs, plus the reltol checks) ~1 h on 4 jobs. A full
 `make minvddl` (30 bisections to 5 mV, ~9 simulations each) ~12 min on 4 jobs.
 
-The full runs (the committed report came from these, 2026-12-16, LS_JOBS 2 / 2 / 3 on the shared host: ls-bench 655 s, minvddl ~600 s, mc 4443 s):
+The full runs (the committed report came from these, 2026-12-16, LS_JOBS 2 / 2 / 3 on the shared host: ls-bench 655 s, minvddl ~600 s, mc 4443 s; ls-corners 2026-12-17, LS_JOBS 3):
 
 ```sh
 make ls-bench LS_JOBS=4        # ~5 min on 2 jobs; exit status = extracted lssa_1 at the 3 corners
 make minvddl  LS_JOBS=4        # ~12 min
 make mc       LS_JOBS=4        # ~1 h (1000 runs x VDDL 0.3 / 0.4 x schematic, t272, t408)
+make ls-corners LS_JOBS=3      # ~3.5 min (66 runs: 2 shifters x 2 templates x 16-17 corners)
 make dcvs-limit                # ~1 min
 ```
 
