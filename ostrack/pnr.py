@@ -12,13 +12,17 @@ $FLOW_HOME into the repository):
               are a relative symlink in the kit tree), then overridden: tech LEF with our
               SITE, our LEF/GDS/CDL/Liberty, tracks and tap distance from the template,
               our tap/fill/tie cells, a PDN on the met1 rails, DONT_USE = every hd cell.
-  design/     config.mk, the cell-name header for tests/cases/block/ostrack_block.v, hooks.
+  design/     config.mk, the cell-name header for tests/cases/block/ostrack_block.v, hooks,
+              ostrack_block.sdc (written from spec.yaml block.sdc + block.derates: block_sdc).
   flow/       ORFS WORK_HOME (flat flow: OPENROAD_HIERARCHICAL=0, SWAP_ARITH_OPERATORS=).
   signoff/    Magic/KLayout DRC, Magic extraction, powered netlist, netgen LVS, result.json.
+  timing/<c>/ per spec timing corner: OpenRCX (kit rules of the corner's RC corner), SPEF,
+              OpenSTA slacks, the SDC it holds (write_sdc) -> build/<lib>/signoff/timing.json;
+              spec_problems() compares that record with the spec.
 
-Liberty: libs/<lib>/lib/<lib>__tt_027C_0v40.lib when it exists; otherwise a provisional
-Liberty characterised with ostrack.char from the schematics (tt, 27 C, 0.40 V, 3x3 tables),
-written to build/pnr/<t>/lib/<lib>__tt_027C_0v40.provisional.lib.
+Liberty: libs/<lib>/lib/<lib>__<c>.lib at the flow corner c (spec block.flow_corner,
+tt_027C_0v40) when it exists; otherwise a provisional Liberty characterised with ostrack.char
+from the schematics (3x3 tables), written to build/pnr/<t>/lib/<lib>__<c>.provisional.lib.
 
 Level shifters (cells with a VDDL pin, double height): the platform gets the double site
 (tech LEF + ADDITIONAL_SITES), a Liberty per shifter corner (libs/ or provisional), and the
@@ -41,13 +45,12 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from . import cells as lib
-from . import tech, templates
+from . import spec, tech, templates
 from .views import lef, netlists
 
 ROOT = Path(__file__).resolve().parents[1]
 BLOCK_DIR = ROOT / "tests" / "cases" / "block"
 TOP = "ostrack_block"
-CORNER = "tt_027C_0v40"
 HD = "sky130hd"
 # the library's logic cells (must all be in the block) and its physical-only cells
 LOGIC = [k for k, e in lib.CELLS.items() if e.function]
@@ -89,8 +92,14 @@ def cores() -> int:
 
 
 # ----------------------------------------------------------------------------- Liberty
-def committed_liberty(t) -> Path:
-    return ROOT / "libs" / t.library / "lib" / f"{t.library}__{CORNER}.lib"
+def flow_corner() -> str:
+    """The corner ORFS optimises the block at (its core Liberty, RCX_RULES, PDN voltage):
+    spec block.flow_corner, a corner of spec `corners`."""
+    return spec.corner(spec.get("block.flow_corner")).name
+
+
+def committed_liberty(t, corner: str | None = None) -> Path:
+    return ROOT / "libs" / t.library / "lib" / f"{t.library}__{corner or flow_corner()}.lib"
 
 
 def _lef_sizes(lef_text: str) -> dict:
@@ -107,8 +116,9 @@ def provisional_liberty(t, build: Path) -> Path:
     library name and each template gets a copy with its cell names and LEF areas."""
     from . import char
     sch = schematics_dir()
+    fc = flow_corner()
     common = Path(build).resolve() / "pnr" / "lib"
-    base = common / f"provisional__{CORNER}.lib"
+    base = common / f"provisional__{fc}.lib"
     text = netlists.cdl(_Named(NEUTRAL), CORE_LOGIC, sch)
     key = hashlib.sha1(text.encode()).hexdigest()   # re-characterise only when a schematic changes
     stamp = base.with_suffix(".sha1")
@@ -124,10 +134,10 @@ def provisional_liberty(t, build: Path) -> Path:
                 name=n, netlist=str(cdl), subckt=n, inputs=tuple(e.inputs), outputs=tuple(e.outputs),
                 functions=tuple(sorted(e.function.items())), area=1.0, no_inputs=not e.inputs))
         log(f"[pnr] no {committed_liberty(t).relative_to(ROOT)}: characterising a PROVISIONAL "
-            f"Liberty ({len(specs)} cells from {sch}, 3x3 tables, {CORNER})")
+            f"Liberty ({len(specs)} cells from {sch}, 3x3 tables, {fc})")
         t0 = time.time()
-        char.write_lib(base, specs, char.Corner.parse(CORNER), jobs=cores(), n_index=3,
-                       workdir=common / "char", lib_name=f"{NEUTRAL}__{CORNER}_provisional", quiet=True)
+        char.write_lib(base, specs, char.Corner.parse(fc), jobs=cores(), n_index=3,
+                       workdir=common / "char", lib_name=f"{NEUTRAL}__{fc}_provisional", quiet=True)
         log(f"[pnr] wrote {base} ({time.time() - t0:.0f} s)")
         stamp.write_text(key + "\n")
     sizes = _lef_sizes((Path(build) / t.library / "lef" / f"{t.library}.lef").read_text())
@@ -138,7 +148,7 @@ def provisional_liberty(t, build: Path) -> Path:
                           rf"\g<1>{sizes[n]:.4f};", text, count=1, flags=re.S)
         if c != 1:
             raise SystemExit(f"provisional Liberty: no area line for {n}")
-    out = work(t, build) / "lib" / f"{t.library}__{CORNER}.provisional.lib"
+    out = work(t, build) / "lib" / f"{t.library}__{fc}.provisional.lib"
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text(f"/* PROVISIONAL ({t.library}): characterised by ostrack.pnr from the schematics "
                    f"until libs/{t.library}/lib/ has the real Liberty */\n" + text)
@@ -552,8 +562,9 @@ def platform(t, build: Path) -> Path:
         shutil.copy(built_cdl, cdl)
     else:
         cdl.write_text(netlists.cdl(t, keys, schematics_dir()))
+    fc = flow_corner()
     lib_src = liberty(t, build)
-    shutil.copy(lib_src, dst / "lib" / f"{t.library}__{CORNER}.lib")
+    shutil.copy(lib_src, dst / "lib" / f"{t.library}__{fc}.lib")
     srcs, ls_libs = [lib_src], []
     for p in shifter_liberties(t, build):
         corner = re.search(r"__(\w+?)(?:\.provisional)?\.lib$", p.name).group(1)
@@ -576,7 +587,7 @@ export PROCESS = 130
 export TECH_LEF = $(PLATFORM_DIR)/lef/{t.library}_tech.tlef
 export SC_LEF = $(PLATFORM_DIR)/lef/{t.library}.lef
 # ours first; the hd Liberty stays for ORFS steps that expect it, every hd cell is dont_use
-export LIB_FILES = $(PLATFORM_DIR)/lib/{t.library}__{CORNER}.lib \\
+export LIB_FILES = $(PLATFORM_DIR)/lib/{t.library}__{fc}.lib \\
                    {' '.join('$(PLATFORM_DIR)/lib/' + p.name for p in ls_libs)} \\
                    $(PLATFORM_DIR)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib $(ADDITIONAL_LIBS)
 export GDS_FILES = $(PLATFORM_DIR)/gds/{t.library}.gds $(ADDITIONAL_GDS)
@@ -588,7 +599,8 @@ export TIEHI_CELL_AND_PORT = {n['tiehi_1']} HI
 export TIELO_CELL_AND_PORT = {n['tielo_1']} LO
 export MIN_BUF_CELL_AND_PORTS = {n['buf_1']} A X
 export ABC_DRIVER_CELL = {n['buf_1']}
-export ABC_LOAD_IN_FF = 5
+# ABC's output load for mapping (fF), spec block.abc_load_ff
+export ABC_LOAD_IN_FF = {_fmt(spec.get("block.abc_load_ff"))}
 export PLACE_SITE = {t.site_name}
 # double-height level shifters: rows of this site too (hybrid rows, placed on row pairs)
 export ADDITIONAL_SITES = {dbl_site(t)}
@@ -606,8 +618,10 @@ export FASTROUTE_TCL ?= $(PLATFORM_DIR)/fastroute.tcl
 export KLAYOUT_TECH_FILE = $(PLATFORM_DIR)/{HD}.lyt
 export FILL_CONFIG = $(PLATFORM_DIR)/fill.json
 export TEMPLATE_PGA_CFG ?= $(PLATFORM_DIR)/template_pga.cfg
-export RCX_RULES = $(PLATFORM_DIR)/rcx_patterns.rules
-export PWR_NETS_VOLTAGES ?= VDD 0.4
+# ORFS's own final extraction (6_report): the kit's OpenRCX rules of the flow corner's RC
+# corner (spec), not the platform's rcx_patterns.rules (a link to sky130hs patterns)
+export RCX_RULES = {spec.rcx_rules(spec.corner(fc).rc)}
+export PWR_NETS_VOLTAGES ?= VDD {_fmt(spec.corner(fc).vpwr_v)}
 export GND_NETS_VOLTAGES ?= VSS 0.0
 export IR_DROP_LAYER ?= met1
 export KLAYOUT_DRC_FILE = $(PLATFORM_DIR)/drc/{HD}.lydrc
@@ -622,6 +636,61 @@ export REMOVE_CELLS_FOR_LEC = {n[TAP]}
 
 
 # ----------------------------------------------------------------------------- design
+DERATE_TYPES = ("cell_delay", "net_delay")     # what spec block.derates applies to
+
+
+def _fmt(v) -> str:
+    """A spec number for Tcl: 10 significant digits, no float noise (0.1 * 60000 -> 6000)."""
+    return f"{float(v):.10g}"
+
+
+def block_sdc(t) -> str:
+    """The block's SDC, from spec block.sdc and block.derates (nothing here is a number of
+    its own): the virtual clock, input/output delays, the input driver, the output load and
+    the early/late derates of cell and net delays."""
+    s = spec.get("block.sdc")
+    period = float(s["period_ns"])
+    drv_key = s["input_driver"]
+    if drv_key not in lib.CELLS:
+        raise SystemExit(f"spec block.sdc.input_driver: {drv_key!r} is not a library cell ({', '.join(lib.CELLS)})")
+    drv = t.cell_name(*drv_key.rsplit("_", 1))
+    pin = s["input_driver_pin"]
+    if pin not in lib.CELLS[drv_key].outputs:
+        raise SystemExit(f"spec block.sdc.input_driver_pin: {pin!r} is not an output of {drv_key}")
+    der = spec.get("block.derates")
+    L = [f"# generated by ostrack.pnr for {t.library} from {spec.path().name} (block.sdc, block.derates):",
+         "# edit the spec, not this file",
+         "#",
+         "# ostrack_block is combinational: a virtual clock times every input -> output path, with",
+         f"# {100 * s['input_delay_frac']:g} % / {100 * s['output_delay_frac']:g} % of the period outside the "
+         "block at the input / output end.",
+         f"# Period {period / 1000:g} us ({1e6 / period:.1f} kHz; ns, the Liberty time unit). Why that long: the longest",
+         "# path is s_raw -> Schmitt -> ~10 gates -> u_buf4 -> u_lssa -> alarm_hv, and sub-threshold",
+         "# gates at 0.40 V take 1-12 us each (the Schmitt trigger's input is the driver's slow",
+         "# ramp). Routed and extracted, at tt 0.40 V with the late derate, it arrives at 44.4 us",
+         "# (t272) / 47.7 us (t408), the input delay included, so 60 us leaves 9.6 / 6.3 us of setup",
+         "# slack (reports/pnr.md, per-corner sign-off). Re-check the slack there after a library",
+         "# or Liberty change.",
+         f"current_design {TOP}",
+         f"create_clock -name {s['clock']} -period {_fmt(period)}",
+         f"# The comparator outputs come from 0.4 V logic: each input is driven by the library's",
+         f"# {drv_key}, so the Schmitt triggers see that driver's slew and the input net's load",
+         "# instead of an ideal edge.",
+         f"set_driving_cell -lib_cell {drv} -pin {pin} [all_inputs]",
+         f"set_input_delay  {_fmt(s['input_delay_frac'] * period)} -clock {s['clock']} [all_inputs]",
+         f"set_output_delay {_fmt(s['output_delay_frac'] * period)} -clock {s['clock']} [all_outputs]",
+         f"set_load {_fmt(s['output_load_pf'])} [all_outputs]",
+         "# on-chip variation: early (min) paths faster, late (max) paths slower, cells and wires"]
+    for el in ("early", "late"):
+        for ty in DERATE_TYPES:
+            L.append(f"set_timing_derate -{el} {_fmt(der[el])} -{ty}")
+    return "\n".join(L) + "\n"
+
+
+def sdc_path(t, build: Path) -> Path:
+    return work(t, build) / "design" / f"{TOP}.sdc"
+
+
 def design(t, build: Path, plat: Path) -> Path:
     d = work(t, build) / "design"
     d.mkdir(parents=True, exist_ok=True)
@@ -652,6 +721,8 @@ def design(t, build: Path, plat: Path) -> Path:
         "  if {$kept} { set_dont_touch $n }\n"
         "}\n" +
         "puts \"ostrack: dont_touch on [llength [get_cells u_*]] instances\"\n")
+    sdc = sdc_path(t, build)
+    sdc.write_text(block_sdc(t))
     cfg = d / "config.mk"
     cfg.write_text(f"""# generated by ostrack.pnr
 export PLATFORM = {HD}
@@ -660,7 +731,7 @@ export DESIGN_NAME = {TOP}
 export DESIGN_NICKNAME = {TOP}
 export VERILOG_FILES = {BLOCK_DIR / (TOP + '.v')}
 export VERILOG_INCLUDE_DIRS = {inc}
-export SDC_FILE = {BLOCK_DIR / (TOP + '.sdc')}
+export SDC_FILE = {sdc}
 export CORE_UTILIZATION = 30
 export CORE_MARGIN = 2
 export PRE_FLOORPLAN_TCL = {d / 'dont_touch.tcl'}
@@ -863,13 +934,8 @@ def metrics(t, build: Path) -> dict:
         "ws_ns": pick("finish__timing__setup__ws"),
         "placed_area_um2": pick("detailedplace__design__instance__area__stdcell"),
         "placed_utilization": pick("detailedplace__design__instance__utilization"),
-        "period_ns": _sdc_period(),
+        "period_ns": float(spec.get("block.sdc.period_ns")),
     }
-
-
-def _sdc_period():
-    m = re.search(r"^set period ([\d.]+)", (BLOCK_DIR / (TOP + ".sdc")).read_text(), re.M)
-    return float(m.group(1)) if m else None
 
 
 def blame(gds: Path, boxes: list) -> dict:
@@ -1095,6 +1161,405 @@ def signoff(t, build: Path) -> dict:
     return res
 
 
+# ----------------------------------------------------------------------------- timing sign-off
+# After the flow, the routed block is timed at every spec block.timing_corners corner, one
+# OpenROAD run each: 6_final.odb, that corner's Liberty (ours + the shifters' own, as the
+# flow reads them), parasitics extracted with the kit's OpenRCX rules of the corner's RC
+# corner (spec corners.<c>.rc), the generated SDC (spec block.sdc + block.derates); worst
+# setup and hold slack against spec bounds, and write_sdc of what OpenSTA holds. Result:
+# build/<lib>/signoff/timing.json, written like routed_damage.json (no stamp: signoff.stale
+# takes it as current when it is newer than the library GDS; a flow run deletes it first).
+def timing_json(t, build: Path) -> Path:
+    return Path(build).resolve() / t.library / "signoff" / "timing.json"
+
+
+def corner_liberty(t, build: Path, c: str) -> list:
+    """[our library's Liberty at corner c, the shifters' Liberty files]. At the flow corner the
+    same files as the flow (liberty(): committed, else provisional); elsewhere the committed
+    libs/<lib>/lib/<lib>__<c>.lib must exist."""
+    core = committed_liberty(t, c)
+    if not core.exists():
+        if c != flow_corner():
+            raise FileNotFoundError(f"no {core.relative_to(ROOT)} for timing corner {c} (make char)")
+        core = liberty(t, build)
+    return [core] + shifter_liberties(t, build)
+
+
+def lib_header(p) -> dict:
+    """library name, nom_temperature and nom_voltage of a Liberty file (its header)."""
+    text = Path(p).read_text(errors="replace")[:200000]
+    name = re.search(r'^\s*library\s*\(\s*"?([^")\s]+)"?\s*\)', text, re.M)
+    out = {"name": name.group(1) if name else None}
+    for k in ("nom_temperature", "nom_voltage"):
+        m = re.search(rf"^\s*{k}\s*:\s*([-\d.eE+]+)\s*;", text, re.M)
+        out[k] = float(m.group(1)) if m else None
+    return out
+
+
+def _sha256(p) -> str:
+    return hashlib.sha256(Path(p).read_bytes()).hexdigest()
+
+
+def timing_tcl(odb: Path, libs: list, sdc: Path, rules: Path, spef: Path, sdc_out: Path) -> str:
+    L = ["# generated by ostrack.pnr: timing sign-off of the routed block at one corner"]
+    L += [f"read_liberty {p}" for p in libs]
+    L += [f"read_db {odb}",
+          f"read_sdc {sdc}",
+          'foreach l [get_libs *] { puts "OSTRACK_LIB [get_name $l]" }',
+          "define_process_corner -ext_model_index 0 X",
+          f"extract_parasitics -ext_model_file {rules}",
+          f"write_spef {spef}",
+          f"read_spef {spef}",
+          "report_parasitic_annotation",
+          'puts "OSTRACK_CHECK_SETUP_BEGIN"', "check_setup -verbose", 'puts "OSTRACK_CHECK_SETUP_END"',
+          "report_checks -path_delay max -fields {slew cap input_pins} -digits 3",
+          "report_checks -path_delay min -fields {slew cap input_pins} -digits 3",
+          "report_worst_slack -max -digits 6",
+          "report_worst_slack -min -digits 6",
+          'puts "OSTRACK_DRV_BEGIN"', "report_check_types -max_slew -max_capacitance -violators",
+          'puts "OSTRACK_DRV_END"',
+          f"write_sdc -digits 6 -no_timestamp {sdc_out}"]
+    return "\n".join(L) + "\n"
+
+
+def _between(text: str, a: str, b: str) -> list:
+    m = re.search(rf"^{a}\n(.*?)^{b}$", text, re.M | re.S)
+    return [ln.rstrip() for ln in (m.group(1).splitlines() if m else []) if ln.strip()]
+
+
+def time_corner(t, build: Path, c: str, wd: Path) -> dict:
+    """One OpenROAD run: extraction with the kit's rules of corner c's RC corner, STA with the
+    generated SDC; worst setup/hold slack (ns), and the SDC OpenSTA holds (write_sdc)."""
+    cn = spec.corner(c)
+    rules = spec.rcx_rules(cn.rc)
+    wd.mkdir(parents=True, exist_ok=True)
+    r = {"corner": c, "rc": cn.rc, "rules": str(rules), "sdc_read": str(sdc_path(t, build)),
+         "spef": str(wd / f"{TOP}.{c}.spef"), "sdc_written": str(wd / f"{TOP}.{c}.written.sdc"),
+         "log": str(wd / "timing.log"), "setup_ws_ns": None, "hold_ws_ns": None}
+    t0 = time.time()
+    try:
+        if not rules.exists():
+            raise FileNotFoundError(f"no OpenRCX rules {rules} for RC corner {cn.rc}")
+        r["rules_sha256"] = _sha256(rules)
+        libs = corner_liberty(t, build, c)
+    except FileNotFoundError as e:
+        r["error"] = str(e)
+        return r
+    r["liberty"] = [str(p) for p in libs]
+    for k in ("spef", "sdc_written"):
+        Path(r[k]).unlink(missing_ok=True)
+    tcl = wd / "timing.tcl"
+    tcl.write_text(timing_tcl(results(t, build) / "6_final.odb", libs, sdc_path(t, build), rules,
+                              Path(r["spef"]), Path(r["sdc_written"])))
+    p = subprocess.run(["openroad", "-no_init", "-no_splash", "-exit", str(tcl)], capture_output=True,
+                       text=True, timeout=1800, stdin=subprocess.DEVNULL, cwd=wd)
+    text = p.stdout + p.stderr
+    Path(r["log"]).write_text(text)
+    r["seconds"] = round(time.time() - t0, 1)
+    r["liberty_names"] = re.findall(r"^OSTRACK_LIB (\S+)", text, re.M)
+    m = re.search(r"RCX-0435\] Reading extraction model file (\S+)", text)
+    r["rules_read"] = m.group(1) if m else None
+    m = re.search(r"RCX-0045\] Extract (\d+) nets", text)
+    r["extracted_nets"] = int(m.group(1)) if m else None
+    for key, pat in (("unannotated_drivers", r"Found (\d+) unannotated drivers"),
+                     ("partially_unannotated_drivers", r"Found (\d+) partially unannotated drivers")):
+        m = re.search(pat, text)
+        r[key] = int(m.group(1)) if m else None
+    for key, mm in (("setup_ws_ns", "max"), ("hold_ws_ns", "min")):
+        m = re.search(rf"^worst slack {mm} (\S+)", text, re.M)
+        try:
+            r[key] = float(m.group(1)) if m else None
+        except ValueError:
+            r[key] = None
+    r["check_setup"] = _between(text, "OSTRACK_CHECK_SETUP_BEGIN", "OSTRACK_CHECK_SETUP_END")
+    r["drv_violations"] = [ln for ln in _between(text, "OSTRACK_DRV_BEGIN", "OSTRACK_DRV_END") if "VIOLATED" in ln]
+    r["warnings"] = [ln.strip() for ln in text.splitlines() if "[WARNING" in ln]
+    errs = [ln.strip() for ln in text.splitlines() if "[ERROR" in ln or ln.startswith("Error")]
+    if p.returncode != 0 or errs or not Path(r["sdc_written"]).exists() or not Path(r["spef"]).exists():
+        r["error"] = f"openroad rc {p.returncode}: " + ("; ".join(errs[:3]) or "no SPEF/SDC written") + f" (see {r['log']})"
+    return r
+
+
+def corner_ok(r: dict) -> tuple:
+    """(ok, [why not]) of one corner's timing result against the spec bounds."""
+    why = []
+    if r.get("error"):
+        why.append(r["error"])
+    for key, bound in (("setup_ws_ns", "bounds.setup_slack_min_ns"), ("hold_ws_ns", "bounds.hold_slack_min_ns")):
+        v, b = r.get(key), float(spec.get(bound))
+        if not isinstance(v, (int, float)) or v != v or v in (float("inf"), float("-inf")):
+            why.append(f"no finite {key.split('_')[0]} slack (got {v})")
+        elif v < b:
+            why.append(f"{key.split('_')[0]} slack {v:.3f} ns < {bound} {b}")
+    if r.get("unannotated_drivers") != 0 or r.get("partially_unannotated_drivers") != 0:
+        why.append(f"parasitics not annotated on every driver ({r.get('unannotated_drivers')} unannotated, "
+                   f"{r.get('partially_unannotated_drivers')} partially)")
+    if r.get("check_setup"):
+        why.append("check_setup: " + "; ".join(r["check_setup"][:3]))
+    return not why, why
+
+
+def orfs_rules_read(t, build: Path):
+    """The OpenRCX rules ORFS's own final report (6_report) read, from its log."""
+    lg = logs(t, build) / "6_report.log"
+    m = re.search(r"RCX-0435\] Reading extraction model file (\S+)", lg.read_text(errors="replace")) if lg.exists() else None
+    return m.group(1) if m else None
+
+
+def timing_signoff(t, build: Path) -> dict:
+    """Every spec timing corner (block.timing_corners) -> timing.json; 'pass' when every corner
+    meets the spec bounds and spec_problems finds nothing."""
+    out = timing_json(t, build)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.unlink(missing_ok=True)
+    wd = work(t, build) / "timing"
+    if wd.exists():
+        shutil.rmtree(wd)
+    t0 = time.time()
+    res = {"template": t.name, "library": t.library, "spec": str(spec.path()),
+           "odb": str(results(t, build) / "6_final.odb"), "sdc": str(sdc_path(t, build)),
+           "orfs_sdc": str(results(t, build) / "6_final.sdc"),
+           "flow_corner": flow_corner(), "orfs_rules_read": orfs_rules_read(t, build),
+           "bounds": {k: float(spec.get(f"bounds.{k}")) for k in ("setup_slack_min_ns", "hold_slack_min_ns")},
+           "corners": {}}
+    for c in spec.get("block.timing_corners"):
+        r = time_corner(t, build, c, wd / c)
+        r["ok"], r["why"] = corner_ok(r)
+        res["corners"][c] = r
+        log(f"[pnr] {t.name}: timing {c} (RC {r['rc']}, {Path(r['rules']).name}): setup WS "
+            f"{r['setup_ws_ns']} ns, hold WS {r['hold_ws_ns']} ns: {'ok' if r['ok'] else 'FAIL ' + '; '.join(r['why'])}"
+            f" ({r.get('seconds', 0):.0f} s)")
+    res["timing_s"] = round(time.time() - t0, 1)
+    out.write_text(json.dumps(res, indent=1, sort_keys=True))
+    res["spec_problems"] = spec_problems(t, build, out)
+    for pr in res["spec_problems"]:
+        log(f"[pnr] {t.name}: spec problem: {pr}")
+    res["pass"] = all(r["ok"] for r in res["corners"].values()) and not res["spec_problems"]
+    out.write_text(json.dumps(res, indent=1, sort_keys=True))
+    log(f"[pnr] {t.name}: timing {'PASS' if res['pass'] else 'FAIL'} -> {out}")
+    return res
+
+
+# --- what the run used, compared with the spec
+def block_ports() -> tuple:
+    """(inputs, outputs) of the block, bit by bit, from its Verilog module header."""
+    text = (BLOCK_DIR / f"{TOP}.v").read_text()
+    text = re.sub(r"//[^\n]*", "", text)
+    head = re.search(rf"module\s+{TOP}\s*\((.*?)\);", text, re.S).group(1)
+    ins, outs = [], []
+    for d, rng, name in re.findall(r"\b(input|output)\s+(?:wire\s+)?(\[\s*\d+\s*:\s*\d+\s*\])?\s*(\w+)", head):
+        if rng:
+            a, b = map(int, re.findall(r"\d+", rng))
+            bits = [f"{name}[{i}]" for i in range(min(a, b), max(a, b) + 1)]
+        else:
+            bits = [name]
+        (ins if d == "input" else outs).extend(bits)
+    return ins, outs
+
+
+def _close(text_value: str, want: float) -> bool:
+    """A number as written (write_sdc rounds to its -digits) against the spec value: equal to
+    within half a unit of the last written digit."""
+    try:
+        v = float(text_value)
+    except ValueError:
+        return False
+    dec = len(text_value.split(".")[1]) if "." in text_value and "e" not in text_value.lower() else 0
+    return abs(v - want) <= 0.5 * 10 ** -dec + 1e-9 * abs(want)
+
+
+def _get_ports(rest: str) -> list:
+    """Port names of the [get_ports ...] in an SDC command (braced, bus bits like s_raw[0])."""
+    out = []
+    for m in re.finditer(r"\[get_ports\s+(\{(?:[^{}]|\{[^{}]*\})*\}|[^\]\s]+)\s*\]", rest):
+        g = m.group(1)
+        if g.startswith("{"):
+            g = g[1:-1]
+        out += [w.strip("{}") for w in re.findall(r"\{[^}]*\}|\S+", g)]
+    return out
+
+
+def _minmax(flags: str) -> tuple:
+    mm = tuple(k for k in ("min", "max") if re.search(rf"(^|\s)-{k}(\s|$)", flags))
+    return mm or ("min", "max")
+
+
+def sdc_problems(t, path) -> list:
+    """What an SDC written by OpenSTA (write_sdc) holds that differs from spec block.sdc and
+    block.derates: clock name and period, input/output delay of every port, the driving cell
+    and pin of every input, the load of every output, the early/late cell and net derates."""
+    if not path or not Path(path).exists():
+        return [f"no written SDC ({path})"]
+    text = Path(path).read_text()
+    s = spec.get("block.sdc")
+    period = float(s["period_ns"])
+    ins, outs = block_ports()
+    probs = []
+    clocks = re.findall(r"^create_clock\s+(.*)$", text, re.M)
+    if len(clocks) != 1:
+        probs.append(f"{len(clocks)} create_clock lines, want one (clock {s['clock']})")
+    for cl in clocks:
+        nm = re.search(r"-name\s+\{?([^\s}]+)\}?", cl)
+        pe = re.search(r"-period\s+(\S+)", cl)
+        if not nm or nm.group(1) != s["clock"]:
+            probs.append(f"clock name {nm and nm.group(1)!r}, spec block.sdc.clock {s['clock']!r}")
+        if not pe or not _close(pe.group(1), period):
+            probs.append(f"clock period {pe and pe.group(1)}, spec block.sdc.period_ns {period:g}")
+    for cmd, ports, frac in (("set_input_delay", ins, "input_delay_frac"), ("set_output_delay", outs, "output_delay_frac")):
+        want = float(s[frac]) * period
+        seen: dict = {}
+        for m in re.finditer(rf"^{cmd}\s+(\S+)\s+(.*)$", text, re.M):
+            val, rest = m.group(1), m.group(2)
+            clk = re.search(r"-clock\s+(?:\[get_clocks \{?([^\]}]+)\}?\]|(\S+))", rest)
+            clk = clk and (clk.group(1) or clk.group(2)).strip()
+            for p in _get_ports(rest):
+                for mm in _minmax(rest):
+                    seen.setdefault((p, mm), []).append((val, clk))
+                if clk != s["clock"]:
+                    probs.append(f"{cmd} on {p} relative to clock {clk!r}, spec {s['clock']!r}")
+                if not _close(val, want):
+                    probs.append(f"{cmd} {val} on {p}, spec {frac} x period = {want:g}")
+        miss = sorted({p for p in ports for mm in ("min", "max") if (p, mm) not in seen})
+        if miss:
+            probs.append(f"no {cmd} on {', '.join(miss)}")
+    drv = t.cell_name(*s["input_driver"].rsplit("_", 1))
+    got = set()
+    for m in re.finditer(r"^set_driving_cell\s+(.*)$", text, re.M):
+        rest = m.group(1)
+        lc = re.search(r"-lib_cell\s+\{?([^\s}]+)\}?", rest)
+        pin = re.search(r"-pin\s+\{?([^\s}]+)\}?", rest)
+        for p in _get_ports(rest):
+            got.add(p)
+            if not lc or lc.group(1) != drv:
+                probs.append(f"{p} driven by {lc and lc.group(1)}, spec block.sdc.input_driver {drv}")
+            if not pin or pin.group(1) != s["input_driver_pin"]:
+                probs.append(f"{p} driven from pin {pin and pin.group(1)}, spec block.sdc.input_driver_pin "
+                             f"{s['input_driver_pin']}")
+    if sorted(set(ins) - got):
+        probs.append(f"no driving cell on {', '.join(sorted(set(ins) - got))}")
+    got = set()
+    for m in re.finditer(r"^set_load\s+(.*)$", text, re.M):
+        rest = m.group(1)
+        if "-wire_load" in rest:
+            continue
+        val = re.search(r"(?:^|\s)(-?[\d.]+(?:[eE][-+]?\d+)?)\s+\[get_", rest)
+        for p in _get_ports(rest):
+            got.add(p)
+            if not val or not _close(val.group(1), float(s["output_load_pf"])):
+                probs.append(f"load {val and val.group(1)} pF on {p}, spec block.sdc.output_load_pf "
+                             f"{s['output_load_pf']}")
+    if sorted(set(outs) - got):
+        probs.append(f"no load on {', '.join(sorted(set(outs) - got))}")
+    # derates: a line without a type flag holds for cell and net delays, without -rise/-fall
+    # for both, without -clock/-data for both (OpenSTA merges equal factors into one line)
+    der = spec.get("block.derates")
+    seen = {}
+    for m in re.finditer(r"^set_timing_derate\s+(.*)$", text, re.M):
+        rest = m.group(1)
+        flags = set(re.findall(r"-(\w+)", rest))
+        val = rest.split()[-1]
+        types = [ty for ty in DERATE_TYPES if ty in flags] or (list(DERATE_TYPES) if "cell_check" not in flags else [])
+        els = [e for e in ("early", "late") if e in flags] or ["early", "late"]
+        rfs = [x for x in ("rise", "fall") if x in flags] or ["rise", "fall"]
+        paths = [x for x in ("clock", "data") if x in flags] or ["clock", "data"]
+        for ty in types:
+            for el in els:
+                for rf in rfs:
+                    for pth in paths:
+                        seen.setdefault((ty, el, rf, pth), []).append(val)
+    for ty in DERATE_TYPES:
+        for el in ("early", "late"):
+            vals = {v for (a, b, _, _), vs in seen.items() if (a, b) == (ty, el) for v in vs}
+            keys = [k for k in seen if k[:2] == (ty, el)]
+            if len(keys) < 4:
+                probs.append(f"no set_timing_derate -{el} for {ty.replace('_', ' ')}s "
+                             f"(spec block.derates.{el} {der[el]})")
+            bad = sorted(v for v in vals if not _close(v, float(der[el])))
+            if bad:
+                probs.append(f"set_timing_derate -{el} {', '.join(bad)} for {ty.replace('_', ' ')}s, "
+                             f"spec block.derates.{el} {der[el]}")
+    return probs
+
+
+def spec_problems(t, build: Path, timing=None) -> list:
+    """What the P&R run used that differs from the spec, [] when it matches: for every spec
+    timing corner a result (it was timed, with slacks), the RC corner and OpenRCX rules it
+    was extracted with (as the run recorded them and as OpenRCX reported reading them), its
+    Liberty corner (library name, nom_temperature, nom_voltage of our core Liberty, loaded by
+    OpenSTA), and the SDC OpenSTA wrote back (sdc_problems); also ORFS's own final SDC, its
+    corner and the OpenRCX rules of its final report.
+    timing: a timing.json (default: the build's, which must also be current)."""
+    if isinstance(t, str):
+        t = templates.load(t)
+    p = Path(timing) if timing else timing_json(t, build)
+    if not p.exists():
+        return [f"{p}: missing (make pnr writes it)"]
+    probs = []
+    if timing is None:
+        from .verify import signoff as so
+        why = so.stale(t, build, p)
+        if why:
+            probs.append(f"{p}: {why}")
+    try:
+        d = json.loads(p.read_text())
+    except ValueError as e:
+        return probs + [f"{p}: not JSON ({e})"]
+    corners = d.get("corners") or {}
+    for c in spec.get("block.timing_corners"):
+        r = corners.get(c)
+        if r is None:
+            probs.append(f"{c}: not timed (spec block.timing_corners has it, {p.name} does not)")
+            continue
+        if r.get("error"):
+            probs.append(f"{c}: timing run failed: {r['error']}")
+        for k in ("setup_ws_ns", "hold_ws_ns"):
+            v = r.get(k)
+            if not isinstance(v, (int, float)) or v != v or abs(v) == float("inf"):
+                probs.append(f"{c}: no {k.split('_')[0]} slack ({v})")
+        cn = spec.corner(c)
+        rules = spec.rcx_rules(cn.rc)
+        if r.get("rc") != cn.rc:
+            probs.append(f"{c}: extracted at RC corner {r.get('rc')!r}, spec corners.{c}.rc is {cn.rc!r}")
+        if r.get("rules") != str(rules):
+            probs.append(f"{c}: OpenRCX rules {r.get('rules')}, spec's RC corner {cn.rc} has {rules}")
+        if r.get("rules_read") != str(rules):
+            probs.append(f"{c}: OpenRCX reported reading {r.get('rules_read')}, want {rules}")
+        if rules.exists() and r.get("rules_sha256") != _sha256(rules):
+            probs.append(f"{c}: {rules.name} changed since the run (sha256)")
+        libs = r.get("liberty") or []
+        if not libs or not Path(libs[0]).exists():
+            probs.append(f"{c}: no core Liberty recorded ({libs[:1]})")
+        else:
+            h = lib_header(libs[0])
+            if h["name"] not in (f"{t.library}__{c}", f"{t.library}__{c}_provisional"):
+                probs.append(f"{c}: core Liberty {Path(libs[0]).name} is library {h['name']!r}, not corner {c}")
+            if h["nom_temperature"] is None or abs(h["nom_temperature"] - cn.temp_c) > 1e-6:
+                probs.append(f"{c}: core Liberty nom_temperature {h['nom_temperature']}, spec {cn.temp_c:g} C")
+            if h["nom_voltage"] is None or abs(h["nom_voltage"] - cn.vpwr_v) > 1e-6:
+                probs.append(f"{c}: core Liberty nom_voltage {h['nom_voltage']}, spec VPWR {cn.vpwr_v:g} V")
+            if h["name"] not in (r.get("liberty_names") or []):
+                probs.append(f"{c}: OpenSTA did not report loading library {h['name']!r}")
+        for sp in libs[1:]:
+            h = lib_header(sp) if Path(sp).exists() else {"name": None}
+            m = re.fullmatch(rf"{re.escape(t.library)}__(\w+?)(?:_provisional)?", h["name"] or "")
+            sc = m and spec.data()["corners"].get(m.group(1))
+            if not sc:
+                probs.append(f"{c}: shifter Liberty {sp}: library {h['name']!r} is not at a spec corner")
+            elif abs((h.get("nom_voltage") or -1) - sc["vpwr_v"]) > 1e-6:
+                probs.append(f"{c}: shifter Liberty {Path(sp).name}: nom_voltage {h.get('nom_voltage')}, "
+                             f"spec corner {m.group(1)} VPWR {sc['vpwr_v']}")
+        probs += [f"{c}: written SDC: {x}" for x in sdc_problems(t, r.get("sdc_written"))]
+    probs += [f"ORFS 6_final.sdc: {x}" for x in sdc_problems(t, d.get("orfs_sdc"))]
+    fc = spec.get("block.flow_corner")
+    if d.get("flow_corner") != fc:
+        probs.append(f"ORFS ran at corner {d.get('flow_corner')!r}, spec block.flow_corner is {fc!r}")
+    want = str(spec.rcx_rules(spec.corner(fc).rc))
+    if d.get("orfs_rules_read") != want:
+        probs.append(f"ORFS's final extraction read {d.get('orfs_rules_read')}, spec's flow corner {fc} "
+                     f"(RC {spec.corner(fc).rc}) has {want}")
+    return probs
+
+
 # ----------------------------------------------------------------------------- routed damage
 # After a block signs off, damaged copies of its merged GDS must fail the same sign-off (DRC or
 # LVS): otherwise a clean routed result would prove nothing. Result per class in
@@ -1257,13 +1722,23 @@ def image(t, build: Path, png: Path, size: int = 480) -> Path:
 # ----------------------------------------------------------------------------- report
 REPORT_INTRO = """# P&R of a block that uses every cell (ostrack_block)
 
-Written by `make pnr` (`python -m ostrack.pnr`); source `tests/cases/block/ostrack_block.v`
-(+ `.sdc`), ORFS flat flow on a platform derived at run time from sky130hd, sign-off of the
+Written by `make pnr` (`python -m ostrack.pnr`); source `tests/cases/block/ostrack_block.v`,
+ORFS flat flow on a platform derived at run time from sky130hd, sign-off of the
 merged 6_final.gds: Magic drc(full) flattened, KLayout sky130A_mr (feol, beol, offgrid),
 netgen LVS of the Magic extraction against the powered netlist (`write_verilog
 -include_pwr_gnd` after `global_connect`) + the library CDL (`build/<lib>/cdl/<lib>.cdl`,
-hand-written schematics renamed). Timing: `ostrack_block.sdc` (virtual clock, inputs driven by
-the library's buf_1), worst setup slack from ORFS's final report at the tt 0.40 V Liberty.
+hand-written schematics renamed). Timing: the SDC is generated into the run from `spec.yaml`
+(`block.sdc`: virtual clock, period, input/output delay, inputs driven by the library's buf_1,
+output load; `block.derates`: early/late `set_timing_derate` on cell and net delays) and ORFS
+uses that file (`ABC_LOAD_IN_FF` is `block.abc_load_ff`; ORFS's own final extraction uses the
+kit's OpenRCX rules of the flow corner's RC corner). After routing, the block is timed at every
+`block.timing_corners` corner in one OpenROAD run each: 6_final.odb, that corner's Liberty (ours
+plus the shifters' own), parasitics extracted with the kit's
+`rules.openrcx.<PDK>.<rc>.calibre` of the corner's RC corner (`corners.<c>.rc`), the generated
+SDC; worst setup and hold slack must meet `bounds.setup_slack_min_ns` / `hold_slack_min_ns`,
+and `pnr.spec_problems` compares what the run used (the SDC OpenSTA wrote back with
+`write_sdc`, its derates, the RC corner and rules file, the Liberty corner, ORFS's 6_final.sdc)
+with the spec (`build/<lib>/signoff/timing.json`).
 Damaged copies of each clean merged GDS (one via1 cut of a two-pin signal net removed; a met1
 bar between two nets' wires) go through the same DRC and LVS and must fail; an unchanged copy
 written the same way must pass (`build/<lib>/signoff/routed_damage.json`).
@@ -1333,19 +1808,21 @@ def report(build: Path, out: Path, tnames: list) -> None:
         r = json.loads(p.read_text())
         m = r["metrics"]
         fmt = lambda v, f="{:.1f}": "n/a" if v is None else f.format(v)
+        tl, tpass = timing_lines(t, build)
         libs = r["liberty"] if isinstance(r["liberty"], list) else [r["liberty"]]
         vd = r.get("vddl", {})
         L += [f"## {t.library}", "",
               f"![{t.library} routed](pnr_{t.name}.png)", "",
               "| item | value |", "|---|---|",
-              f"| result | **{'PASS' if r['pass'] and r.get('routed_damage_ok') else 'FAIL'}** |",
+              f"| result | **{'PASS' if r['pass'] and r.get('routed_damage_ok') and tpass else 'FAIL'}** |",
               f"| die / core area | {fmt(m['die_area_um2'])} / {fmt(m['core_area_um2'])} um2 |",
               f"| cell area without fill (after placement) | {fmt(m.get('placed_area_um2'))} um2 |",
               f"| utilisation (after placement / after route, incl. repair buffers) | "
               f"{fmt(m.get('placed_utilization') and 100 * m['placed_utilization'])} % / "
               f"{fmt(m['utilization'] and 100 * m['utilization'])} % |",
               f"| wire length (detailed route) | {fmt(m['wirelength_um'], '{:.0f}')} um |",
-              f"| worst setup slack (virtual clock {m.get('period_ns') or '?'} ns) | {fmt(m.get('ws_ns'))} ns |",
+              f"| worst setup slack, ORFS's own final report (flow corner, virtual clock {m.get('period_ns') or '?'} ns) | "
+              f"{fmt(m.get('ws_ns'))} ns |",
               f"| Magic drc(full) | {r['magic_drc']['total']} |",
               f"| KLayout feol/beol/offgrid | {r['klayout_drc']['total']} |",
               f"| netgen LVS | {r['lvs']['result']} |",
@@ -1355,9 +1832,10 @@ def report(build: Path, out: Path, tnames: list) -> None:
                            for k, v in sorted(r.get('routed_damage', {}).items())) or "not run") + " |",
               f"| VDDL to every shifter strap (via2 under VDDL met3), none on met1 | "
               f"{'yes' if vd.get('ok') else 'NO'} |",
-              f"| runtime (flow + sign-off + routed damage) | {r.get('flow_s', 0):.0f} s + {r['signoff_s']:.0f} s + "
-              f"{r.get('routed_damage_s', 0):.0f} s on {r.get('cores')} cores |",
+              f"| runtime (flow + sign-off + routed damage + timing) | {r.get('flow_s', 0):.0f} s + {r['signoff_s']:.0f} s + "
+              f"{r.get('routed_damage_s', 0):.0f} s + {r.get('timing_s', 0):.0f} s on {r.get('cores')} cores |",
               f"| Liberty | " + ", ".join(f"`{Path(x).name}`" for x in libs) + " |", ""]
+        L += tl
         for i, v in sorted(vd.get("instances", {}).items()):
             L.append(f"- VDDL `{i}` ({v['master']}, {v['orient']}): strap "
                      f"({v['strap_um'][0]:.2f}, {v['strap_um'][1]:.2f})-({v['strap_um'][2]:.2f}, {v['strap_um'][3]:.2f}), "
@@ -1407,6 +1885,37 @@ def report(build: Path, out: Path, tnames: list) -> None:
     log(f"[pnr] wrote {out}")
 
 
+def timing_lines(t, build: Path) -> tuple:
+    """(report lines, pass) of the per-corner timing sign-off (timing.json)."""
+    from .verify import signoff as so
+    p = timing_json(t, build)
+    why = so.stale(t, build, p)
+    if why:
+        return [f"Timing sign-off: **not available** ({why}).", ""], False
+    d = json.loads(p.read_text())
+    b = d["bounds"]
+    L = [f"Timing sign-off of the routed block (`build/{t.library}/signoff/timing.json`; bounds: setup "
+         f">= {b['setup_slack_min_ns']:g} ns, hold >= {b['hold_slack_min_ns']:g} ns; derates from the spec):", "",
+         "| corner | RC corner (OpenRCX rules) | Liberty | worst setup slack | worst hold slack | result |",
+         "|---|---|---|---|---|---|"]
+    f = lambda v: "n/a" if not isinstance(v, (int, float)) else f"{v:.1f} ns"
+    for c, r in d["corners"].items():
+        L.append(f"| {c} | {r['rc']} (`{Path(r['rules']).name}`) | "
+                 + ", ".join(f"`{Path(x).name}`" for x in r.get("liberty", [])) +
+                 f" | {f(r.get('setup_ws_ns'))} | {f(r.get('hold_ws_ns'))} | "
+                 + ("ok" if r.get("ok") else "**FAIL**: " + "; ".join(r.get("why", []))) + " |")
+    L.append("")
+    for c, r in d["corners"].items():
+        if r.get("drv_violations"):
+            L.append(f"- {c}: OpenSTA max slew/capacitance violations (not a spec bound; reported): "
+                     + "; ".join(" ".join(v.split()) for v in r["drv_violations"]))
+    pr = d.get("spec_problems", [])
+    L.append("- run against the spec (`pnr.spec_problems`): "
+             + ("matches" if not pr else "**" + str(len(pr)) + " problems**: " + "; ".join(pr)))
+    L.append("")
+    return L, bool(d.get("pass"))
+
+
 def cell_problems(build: Path, tnames: list) -> list:
     """The section on library cells / LEF abstracts that cause sign-off problems (from the
     results: cut-layer DRC markers on a cell's own cuts, layout metal missing from a LEF)."""
@@ -1446,7 +1955,7 @@ def main(argv=None) -> int:
     ap = argparse.ArgumentParser(prog="python -m ostrack.pnr")
     ap.add_argument("what", nargs="?", default="run", choices=["run", "report"])
     ap.add_argument("-t", "--template", action="append")
-    ap.add_argument("--step", default="all", choices=["platform", "flow", "signoff", "all"])
+    ap.add_argument("--step", default="all", choices=["platform", "flow", "signoff", "timing", "all"])
     ap.add_argument("--build", default=str(ROOT / "build"))
     ap.add_argument("--reports", default=str(ROOT / "reports"))
     a = ap.parse_args(argv)
@@ -1464,26 +1973,42 @@ def main(argv=None) -> int:
         if a.step == "platform":
             design(t, build, platform(t, build))
             continue
+        if a.step in ("flow", "all"):
+            # a new flow run: the previous run's timing result no longer describes the block
+            timing_json(t, build).unlink(missing_ok=True)
         flow_s = run_flow(t, build) if a.step in ("flow", "all") else None
         if a.step == "flow":
             continue
-        res = signoff(t, build)
         resp = work(t, build) / "result.json"
-        if flow_s is None and resp.exists():
-            flow_s = json.loads(resp.read_text()).get("flow_s")
-        res["flow_s"], res["cores"] = flow_s, cores()
-        res["total_s"] = round(time.time() - t0, 1)
+        if a.step == "timing":
+            if not resp.exists():
+                raise SystemExit(f"no {resp}: run the sign-off first (--step signoff or all)")
+            res = json.loads(resp.read_text())
+        else:
+            res = signoff(t, build)
+        tm = timing_signoff(t, build)
+        res["timing"] = {c: {k: r.get(k) for k in ("rc", "rules", "setup_ws_ns", "hold_ws_ns", "ok", "why", "liberty")}
+                         for c, r in tm["corners"].items()}
+        res["timing_pass"], res["timing_s"] = tm["pass"], tm["timing_s"]
+        res["spec_problems"] = tm["spec_problems"]
+        if a.step != "timing":      # a timing-only re-run keeps the run's own figures
+            if flow_s is None and resp.exists():
+                flow_s = json.loads(resp.read_text()).get("flow_s")
+            res["flow_s"], res["cores"] = flow_s, cores()
+            res["total_s"] = round(time.time() - t0, 1)
         resp.write_text(json.dumps(res, indent=1, sort_keys=True))
         try:
             image(t, build, Path(a.reports) / f"pnr_{t.name}.png")
         except Exception as e:  # the picture is a convenience, not a check
             log(f"[pnr] {t.name}: no image ({e})")
-        ok = res["pass"] and res["routed_damage_ok"]
+        ok = res["pass"] and res["routed_damage_ok"] and res["timing_pass"]
         log(f"[pnr] {t.name}: {'PASS' if ok else 'FAIL'} (Magic {res['magic_drc']['total']}, KLayout "
             f"{res['klayout_drc']['total']}, LVS {res['lvs']['result']}, missing "
             f"{res['missing_cells'] or 'none'}, routed damage "
             + ", ".join(f"{k} {'caught' if v['caught'] else 'NOT caught'}" for k, v in res["routed_damage"].items())
-            + f") in {res['total_s']:.0f} s")
+            + ", timing " + ", ".join(f"{c} setup {v['setup_ws_ns']} hold {v['hold_ws_ns']} ns "
+                                      f"{'ok' if v['ok'] else 'FAIL'}" for c, v in res["timing"].items())
+            + f", spec problems {len(res['spec_problems'])}) in {res['total_s']:.0f} s")
         rc |= 0 if ok else 1
     return rc
 
