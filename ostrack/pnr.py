@@ -1833,7 +1833,7 @@ def report(build: Path, out: Path, tnames: list) -> None:
               f"| VDDL to every shifter strap (via2 under VDDL met3), none on met1 | "
               f"{'yes' if vd.get('ok') else 'NO'} |",
               f"| runtime (flow + sign-off + routed damage + timing) | {r.get('flow_s', 0):.0f} s + {r['signoff_s']:.0f} s + "
-              f"{r.get('routed_damage_s', 0):.0f} s + {r.get('timing_s', 0):.0f} s on {r.get('cores')} cores |",
+              f"{r.get('routed_damage_s', 0):.0f} s + {r.get('timing_s', 0):.1f} s on {r.get('cores')} cores |",
               f"| Liberty | " + ", ".join(f"`{Path(x).name}`" for x in libs) + " |", ""]
         L += tl
         for i, v in sorted(vd.get("instances", {}).items()):

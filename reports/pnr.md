@@ -1,12 +1,22 @@
 # P&R of a block that uses every cell (ostrack_block)
 
-Written by `make pnr` (`python -m ostrack.pnr`); source `tests/cases/block/ostrack_block.v`
-(+ `.sdc`), ORFS flat flow on a platform derived at run time from sky130hd, sign-off of the
+Written by `make pnr` (`python -m ostrack.pnr`); source `tests/cases/block/ostrack_block.v`,
+ORFS flat flow on a platform derived at run time from sky130hd, sign-off of the
 merged 6_final.gds: Magic drc(full) flattened, KLayout sky130A_mr (feol, beol, offgrid),
 netgen LVS of the Magic extraction against the powered netlist (`write_verilog
 -include_pwr_gnd` after `global_connect`) + the library CDL (`build/<lib>/cdl/<lib>.cdl`,
-hand-written schematics renamed). Timing: `ostrack_block.sdc` (virtual clock, inputs driven by
-the library's buf_1), worst setup slack from ORFS's final report at the tt 0.40 V Liberty.
+hand-written schematics renamed). Timing: the SDC is generated into the run from `spec.yaml`
+(`block.sdc`: virtual clock, period, input/output delay, inputs driven by the library's buf_1,
+output load; `block.derates`: early/late `set_timing_derate` on cell and net delays) and ORFS
+uses that file (`ABC_LOAD_IN_FF` is `block.abc_load_ff`; ORFS's own final extraction uses the
+kit's OpenRCX rules of the flow corner's RC corner). After routing, the block is timed at every
+`block.timing_corners` corner in one OpenROAD run each: 6_final.odb, that corner's Liberty (ours
+plus the shifters' own), parasitics extracted with the kit's
+`rules.openrcx.<PDK>.<rc>.calibre` of the corner's RC corner (`corners.<c>.rc`), the generated
+SDC; worst setup and hold slack must meet `bounds.setup_slack_min_ns` / `hold_slack_min_ns`,
+and `pnr.spec_problems` compares what the run used (the SDC OpenSTA wrote back with
+`write_sdc`, its derates, the RC corner and rules file, the Liberty corner, ORFS's 6_final.sdc)
+with the spec (`build/<lib>/signoff/timing.json`).
 Damaged copies of each clean merged GDS (one via1 cut of a two-pin signal net removed; a met1
 bar between two nets' wires) go through the same DRC and LVS and must fail; an unchanged copy
 written the same way must pass (`build/<lib>/signoff/routed_damage.json`).
@@ -72,34 +82,43 @@ written the same way must pass (`build/<lib>/signoff/routed_damage.json`).
 | result | **PASS** |
 | die / core area | 2029.5 / 1541.5 um2 |
 | cell area without fill (after placement) | 575.6 um2 |
-| utilisation (after placement / after route, incl. repair buffers) | 37.3 % / 41.9 % |
-| wire length (detailed route) | 850 um |
-| worst setup slack (virtual clock 60000.0 ns) | 6414.8 ns |
+| utilisation (after placement / after route, incl. repair buffers) | 37.3 % / 42.9 % |
+| wire length (detailed route) | 874 um |
+| worst setup slack, ORFS's own final report (flow corner, virtual clock 60000.0 ns) | 9641.9 ns |
 | Magic drc(full) | 0 |
 | KLayout feol/beol/offgrid | 0 |
 | netgen LVS | Circuits match uniquely. |
 | DRT pin-access warnings | 0 |
-| damaged copies of the routed GDS caught (`build/ostrack_t272/signoff/routed_damage.json`) | met1_short: caught by lvs; via1_removed: caught by lvs |
+| damaged copies of the routed GDS caught (`build/ostrack_t272/signoff/routed_damage.json`) | met1_short: caught by magic_drc, klayout_drc, lvs; via1_removed: caught by lvs |
 | VDDL to every shifter strap (via2 under VDDL met3), none on met1 | yes |
-| runtime (flow + sign-off + routed damage) | 66 s + 5 s + 17 s on 2 cores |
+| runtime (flow + sign-off + routed damage + timing) | 54 s + 8 s + 26 s + 0.3 s on 2 cores |
 | Liberty | `ostrack_t272__tt_027C_0v40.lib`, `ostrack_t272__tt_027C_1v80_l0v40.lib`, `ostrack_t272__tt_027C_1v80_l0v90.lib` |
+
+Timing sign-off of the routed block (`build/ostrack_t272/signoff/timing.json`; bounds: setup >= 0 ns, hold >= 0 ns; derates from the spec):
+
+| corner | RC corner (OpenRCX rules) | Liberty | worst setup slack | worst hold slack | result |
+|---|---|---|---|---|---|
+| tt_027C_0v40 | nom (`rules.openrcx.sky130A.nom.calibre`) | `ostrack_t272__tt_027C_0v40.lib`, `ostrack_t272__tt_027C_1v80_l0v40.lib`, `ostrack_t272__tt_027C_1v80_l0v90.lib` | 9641.9 ns | 21910.0 ns | ok |
+
+- tt_027C_0v40: OpenSTA max slew/capacitance violations (not a spec bound; reported): u_lsdcvs/A 50.00 5542.32 -5492.32 (VIOLATED); u_lsdcvs/X 50.00 58.16 -8.16 (VIOLATED)
+- run against the spec (`pnr.spec_problems`): matches
 
 - VDDL `u_lsdcvs` (ostrack_t272__lsdcvs_1, MX): strap (2.30, 30.31)-(12.88, 30.55), 2 via2 on it, 2 under a VDDL met3 strap
 - VDDL `u_lssa` (ostrack_t272__lssa_1, MX): strap (31.74, 30.31)-(42.32, 30.55), 2 via2 on it, 2 under a VDDL met3 strap
 
 - routed damage control: unchanged copy (read and written as the damaged ones): passes (as it must)
-- routed damage `met1_short`: met1 bar 0.140 x 0.340 um at (7.290, 11.390) between nets _004_ and s_n\[2\] (gap 0.200 um): caught by lvs (Magic 0, KLayout 0, LVS Netlists do not match.)
+- routed damage `met1_short`: met1 bar 0.140 x 0.340 um at (17.410, 9.350) between nets _008_ and net10 (gap 0.200 um): caught by magic_drc, klayout_drc, lvs (Magic 8, KLayout 1, LVS Netlists do not match.)
 - routed damage `via1_removed`: via1 cut of M1M2_PR on two-pin net _000_ removed at (13.110, 29.410) um: caught by lvs (Magic 0, KLayout 0, LVS Netlists do not match.)
 
 | cell | count |
 |---|---|
 | ostrack_t272__a21oi_1 | 7 |
-| ostrack_t272__buf_1 | 12 |
-| ostrack_t272__buf_2 | 3 |
-| ostrack_t272__buf_4 | 4 |
-| ostrack_t272__fill_1 | 44 |
-| ostrack_t272__fill_2 | 42 |
-| ostrack_t272__fill_4 | 147 |
+| ostrack_t272__buf_1 | 14 |
+| ostrack_t272__buf_2 | 2 |
+| ostrack_t272__buf_4 | 5 |
+| ostrack_t272__fill_1 | 46 |
+| ostrack_t272__fill_2 | 43 |
+| ostrack_t272__fill_4 | 143 |
 | ostrack_t272__inv_1 | 14 |
 | ostrack_t272__inv_2 | 1 |
 | ostrack_t272__lsdcvs_1 | 1 |
@@ -123,34 +142,43 @@ Every library cell present (logic, ties, buffers, tap, fills, shifters): yes; ce
 | result | **PASS** |
 | die / core area | 2945.8 / 2229.6 um2 |
 | cell area without fill (after placement) | 869.0 um2 |
-| utilisation (after placement / after route, incl. repair buffers) | 39.0 % / 43.1 % |
-| wire length (detailed route) | 1000 um |
-| worst setup slack (virtual clock 60000.0 ns) | 7881.5 ns |
+| utilisation (after placement / after route, incl. repair buffers) | 39.0 % / 43.3 % |
+| wire length (detailed route) | 991 um |
+| worst setup slack, ORFS's own final report (flow corner, virtual clock 60000.0 ns) | 6332.6 ns |
 | Magic drc(full) | 0 |
 | KLayout feol/beol/offgrid | 0 |
 | netgen LVS | Circuits match uniquely. |
 | DRT pin-access warnings | 0 |
 | damaged copies of the routed GDS caught (`build/ostrack_t408/signoff/routed_damage.json`) | met1_short: caught by lvs; via1_removed: caught by lvs |
 | VDDL to every shifter strap (via2 under VDDL met3), none on met1 | yes |
-| runtime (flow + sign-off + routed damage) | 42 s + 6 s + 19 s on 2 cores |
+| runtime (flow + sign-off + routed damage + timing) | 53 s + 8 s + 21 s + 0.2 s on 2 cores |
 | Liberty | `ostrack_t408__tt_027C_0v40.lib`, `ostrack_t408__tt_027C_1v80_l0v40.lib`, `ostrack_t408__tt_027C_1v80_l0v90.lib` |
+
+Timing sign-off of the routed block (`build/ostrack_t408/signoff/timing.json`; bounds: setup >= 0 ns, hold >= 0 ns; derates from the spec):
+
+| corner | RC corner (OpenRCX rules) | Liberty | worst setup slack | worst hold slack | result |
+|---|---|---|---|---|---|
+| tt_027C_0v40 | nom (`rules.openrcx.sky130A.nom.calibre`) | `ostrack_t408__tt_027C_0v40.lib`, `ostrack_t408__tt_027C_1v80_l0v40.lib`, `ostrack_t408__tt_027C_1v80_l0v90.lib` | 6332.6 ns | 22703.5 ns | ok |
+
+- tt_027C_0v40: OpenSTA max slew/capacitance violations (not a spec bound; reported): u_lsdcvs/A 50.00 6417.99 -6367.99 (VIOLATED); u_lsdcvs/X 50.00 72.27 -22.27 (VIOLATED)
+- run against the spec (`pnr.spec_problems`): matches
 
 - VDDL `u_lsdcvs` (ostrack_t408__lsdcvs_1, R0): strap (3.22, 11.61)-(13.80, 11.85), 2 via2 on it, 2 under a VDDL met3 strap
 - VDDL `u_lssa` (ostrack_t408__lssa_1, R0): strap (33.12, 11.61)-(43.70, 11.85), 2 via2 on it, 2 under a VDDL met3 strap
 
 - routed damage control: unchanged copy (read and written as the damaged ones): passes (as it must)
-- routed damage `met1_short`: met1 bar 0.140 x 0.340 um at (32.360, 34.170) between nets _004_ and net1 (gap 0.200 um): caught by lvs (Magic 0, KLayout 0, LVS Netlists do not match.)
+- routed damage `met1_short`: met1 bar 0.140 x 0.340 um at (22.700, 42.330) between nets _003_ and net13 (gap 0.200 um): caught by lvs (Magic 0, KLayout 0, LVS Netlists do not match.)
 - routed damage `via1_removed`: via1 cut of M1M2_PR on two-pin net _000_ removed at (17.250, 10.030) um: caught by lvs (Magic 0, KLayout 0, LVS Netlists do not match.)
 
 | cell | count |
 |---|---|
 | ostrack_t408__a21oi_1 | 7 |
 | ostrack_t408__buf_1 | 11 |
-| ostrack_t408__buf_2 | 4 |
-| ostrack_t408__buf_4 | 3 |
+| ostrack_t408__buf_2 | 3 |
+| ostrack_t408__buf_4 | 4 |
 | ostrack_t408__fill_1 | 40 |
-| ostrack_t408__fill_2 | 36 |
-| ostrack_t408__fill_4 | 141 |
+| ostrack_t408__fill_2 | 41 |
+| ostrack_t408__fill_4 | 138 |
 | ostrack_t408__inv_1 | 14 |
 | ostrack_t408__inv_2 | 1 |
 | ostrack_t408__lsdcvs_1 | 1 |
