@@ -74,7 +74,8 @@ kitxor-%: build/ostrack_%/.built
 	$(PY) -m ostrack.verify.lookalike -t $*
 cells-report: build
 	$(PY) -m ostrack.report_cells > /dev/null
-unit: build
+# after pnr: tests/test_pnr_spec.py reads the routed block's timing.json
+unit: build pnr
 	$(PY) -m pytest -q tests --junitxml=build/unit.xml
 
 ## speccheck: what the flow used (committed Liberty, the routed block's SDC, derates and RC

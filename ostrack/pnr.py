@@ -599,8 +599,8 @@ export TIEHI_CELL_AND_PORT = {n['tiehi_1']} HI
 export TIELO_CELL_AND_PORT = {n['tielo_1']} LO
 export MIN_BUF_CELL_AND_PORTS = {n['buf_1']} A X
 export ABC_DRIVER_CELL = {n['buf_1']}
-# ABC's output load for mapping (fF), spec block.abc_load_ff
-export ABC_LOAD_IN_FF = {_fmt(spec.get("block.abc_load_ff"))}
+# ABC's output load for mapping (fF): the block's output load, spec block.sdc.output_load_pf
+export ABC_LOAD_IN_FF = {_fmt(1000 * spec.get("block.sdc.output_load_pf"))}
 export PLACE_SITE = {t.site_name}
 # double-height level shifters: rows of this site too (hybrid rows, placed on row pairs)
 export ADDITIONAL_SITES = {dbl_site(t)}

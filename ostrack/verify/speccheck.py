@@ -1,0 +1,165 @@
+"""What the flow actually used, against spec.yaml (`make speccheck`, part of `make test`):
+
+  * every committed Liberty file: the set of corner files each library must have, and in each
+    its corner's model section, temperature and voltages (header and operating conditions) and
+    its limits (max_transition, max_capacitance, max_fanout) -> libchar.spec_problems;
+  * the routed every-cell block of each template: the SDC and derates OpenSTA wrote back after
+    reading them, the RC corner and OpenRCX rules of each timing corner, the Liberty corner it
+    was timed with, every spec timing corner timed -> pnr.spec_problems.
+
+Then damaged copies that must each be caught by the same functions: the clock period changed,
+a derate dropped, an RC corner swapped for another, a max_transition doubled.
+Writes build/speccheck.json ({"problems": [...], "damaged": {name: caught}}); exit 1 when the
+flow differs from the spec or a damaged copy is not caught.
+"""
+from __future__ import annotations
+
+import argparse
+import json
+import re
+import shutil
+import sys
+import tempfile
+from pathlib import Path
+
+from .. import cells as lib
+from .. import libchar, pnr, spec, templates
+from . import signoff
+
+ROOT = spec.ROOT
+
+
+def _templates(build: Path) -> list:
+    out = []
+    for tn in spec.get("brief.templates"):
+        if (templates.TEMPLATE_DIR / f"{tn}.yaml").exists():
+            out.append(templates.load(tn))
+    return out
+
+
+def liberty_problems(t) -> list[str]:
+    d = ROOT / "libs" / t.library / "lib"
+    want = set(libchar.all_corners(list(lib.CELLS)))
+    have = {p.name[len(t.library) + 2:-4]: p for p in d.glob(f"{t.library}__*.lib")}
+    probs = [f"{t.library}: no Liberty at corner {c}" for c in sorted(want - set(have))]
+    probs += [f"{t.library}: Liberty at corner {c} that the spec does not characterise" for c in sorted(set(have) - want)]
+    for c, p in sorted(have.items()):
+        probs += [f"{p.relative_to(ROOT)}: {x}" for x in libchar.spec_problems(p)]
+    return probs
+
+
+# ----------------------------------------------------------------------------- damaged copies
+def _copy_timing(t, build: Path, work: Path) -> tuple[Path, dict]:
+    """timing.json and the SDC files it names, copied into work/ (the copy points at them)."""
+    src = pnr.timing_json(t, build)
+    d = json.loads(src.read_text())
+    for c, r in d.get("corners", {}).items():
+        if r.get("sdc_written"):
+            dst = work / f"{c}.written.sdc"
+            shutil.copy(r["sdc_written"], dst)
+            r["sdc_written"] = str(dst)
+    if d.get("orfs_sdc"):
+        dst = work / "orfs.sdc"
+        shutil.copy(d["orfs_sdc"], dst)
+        d["orfs_sdc"] = str(dst)
+    out = work / "timing.json"
+    out.write_text(json.dumps(d, indent=1))
+    return out, d
+
+
+def _first_corner(d: dict) -> tuple[str, dict]:
+    c = spec.get("block.timing_corners")[0]
+    return c, d["corners"][c]
+
+
+def damage_period(t, build: Path, work: Path) -> list[str]:
+    p, d = _copy_timing(t, build, work)
+    c, r = _first_corner(d)
+    sdc = Path(r["sdc_written"])
+    text, n = re.subn(r"(create_clock\b.*-period\s+)([\d.eE+-]+)",
+                      lambda m: m.group(1) + f"{2 * float(m.group(2)):.6f}", sdc.read_text(), count=1)
+    if not n:
+        return ["(no create_clock -period in the written SDC to damage)"]
+    sdc.write_text(text)
+    return pnr.spec_problems(t, build, timing=p)
+
+
+def damage_derate(t, build: Path, work: Path) -> list[str]:
+    p, d = _copy_timing(t, build, work)
+    c, r = _first_corner(d)
+    sdc = Path(r["sdc_written"])
+    lines = sdc.read_text().splitlines(True)
+    kept = [ln for ln in lines if not re.match(r"\s*set_timing_derate\b.*-late", ln)]
+    if len(kept) == len(lines):
+        return []          # nothing dropped: a written SDC without a late derate is itself wrong
+    sdc.write_text("".join(kept))
+    return pnr.spec_problems(t, build, timing=p)
+
+
+def damage_rc_swap(t, build: Path, work: Path) -> list[str]:
+    p, d = _copy_timing(t, build, work)
+    c, r = _first_corner(d)
+    other = next(x for x in spec.get("rc_corners") if x != r["rc"])
+    r["rc"] = other
+    r["rules"] = r["rules_read"] = str(spec.rcx_rules(other))
+    p.write_text(json.dumps(d, indent=1))
+    return pnr.spec_problems(t, build, timing=p)
+
+
+def damage_max_transition(t, build: Path, work: Path) -> list[str]:
+    src = libchar.lib_path(t, spec.get("liberty.core_corners")[0])
+    text = src.read_text()
+    m = re.search(r"(\n\s*max_transition\s*:\s*)([\d.eE+-]+)", text)
+    if not m:
+        return []
+    dst = work / src.name
+    dst.write_text(text[:m.start(2)] + repr(2 * float(m.group(2))) + text[m.end(2):])
+    return libchar.spec_problems(dst)
+
+
+DAMAGE = {"period changed": damage_period, "late derate dropped": damage_derate,
+          "RC corner swapped": damage_rc_swap, "max_transition doubled": damage_max_transition}
+
+
+def run(build: Path) -> dict:
+    probs: list[str] = []
+    ts = _templates(build)
+    for t in ts:
+        probs += liberty_problems(t)
+        probs += [f"{t.name} block: {x}" for x in pnr.spec_problems(t, build)]
+    damaged = {}
+    for t in ts:
+        for name, fn in DAMAGE.items():
+            with tempfile.TemporaryDirectory(prefix="speccheck_", dir=signoff.libdir(t, build)) as w:
+                try:
+                    got = fn(t, build, Path(w))
+                except (OSError, KeyError, ValueError, StopIteration) as e:
+                    got = []
+                    probs.append(f"{t.name} damaged copy '{name}' could not be made: {e}")
+            damaged[f"{t.name}: {name}"] = bool(got)
+    return {"problems": probs, "damaged": damaged}
+
+
+def main(argv=None) -> int:
+    ap = argparse.ArgumentParser(prog="python -m ostrack.verify.speccheck", description=__doc__.split("\n")[0])
+    ap.add_argument("--build", default=str(ROOT / "build"))
+    a = ap.parse_args(argv)
+    build = Path(a.build)
+    try:
+        res = run(build)
+    except spec.SpecError as e:
+        print(f"speccheck: {e}", file=sys.stderr)
+        return 1
+    (build / "speccheck.json").write_text(json.dumps(res, indent=1) + "\n")
+    for p in res["problems"]:
+        print(f"speccheck: differs from spec.yaml: {p}")
+    for k, v in res["damaged"].items():
+        print(f"speccheck: damaged copy {k}: {'caught' if v else 'NOT CAUGHT'}")
+    ok = not res["problems"] and all(res["damaged"].values())
+    print(f"speccheck: {'PASS' if ok else 'FAIL'} ({len(res['problems'])} differences, "
+          f"{sum(res['damaged'].values())}/{len(res['damaged'])} damaged copies caught)")
+    return 0 if ok else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())
