@@ -13,15 +13,23 @@ import klayout.db as db
 from . import cells as lib
 from . import templates
 from .tech import LAYERS
+from .views import lef
 
 ROOT = Path(__file__).resolve().parents[1]
-# closest kit cell and its area (um2), from the kit LEF
-KIT = {"inv_1": ("inv_1", 3.75), "inv_2": ("inv_2", 3.75), "nand2_1": ("nand2_1", 3.75),
-       "nor2_1": ("nor2_1", 3.75), "a21oi_1": ("a21oi_1", 5.00), "buf_1": ("buf_1", 3.75),
-       "buf_2": ("buf_2", 5.00), "buf_4": ("buf_4", 7.51), "tiehi_1": ("conb_1", 3.75),
-       "tielo_1": ("conb_1", 3.75), "tap_1": ("tapvpwrvgnd_1", 1.25), "fill_1": ("fill_1", 1.25),
-       "fill_2": ("fill_2", 2.50), "fill_4": ("fill_4", 5.01), "schmitt_1": ("(no Schmitt inverter)", None),
-       "lssa_1": ("lpflow_lsbuf_lh_isowell_tap_1", 35.03), "lsdcvs_1": ("lpflow_lsbuf_lh_isowell_tap_1", 35.03)}
+# closest kit cell of each of ours (its area is read from the kit library LEF, kit_area)
+KIT = {"inv_1": "inv_1", "inv_2": "inv_2", "nand2_1": "nand2_1", "nor2_1": "nor2_1",
+       "a21oi_1": "a21oi_1", "buf_1": "buf_1", "buf_2": "buf_2", "buf_4": "buf_4",
+       "tiehi_1": "conb_1", "tielo_1": "conb_1", "tap_1": "tapvpwrvgnd_1", "fill_1": "fill_1",
+       "fill_2": "fill_2", "fill_4": "fill_4", "schmitt_1": "(no Schmitt inverter)",
+       "lssa_1": "lpflow_lsbuf_lh_isowell_tap_1", "lsdcvs_1": "lpflow_lsbuf_lh_isowell_tap_1"}
+
+
+def kit_area(kit_cell: str, sizes: dict) -> float | None:
+    """Area (um2) of a kit cell from the kit LEF's SIZE; None for a cell the kit lacks."""
+    wh = sizes.get(lef.KIT_LIB + "__" + kit_cell)
+    return wh[0] * wh[1] if wh else None
+
+
 # why a t272 cell is wider than the kit cell of the same function and drive
 REASON = {
     "inv_2": "nfet L = 0.35 um (sub-threshold variability and leakage, docs/sizing.md) widens the contacted pitch",
@@ -49,6 +57,7 @@ def main() -> int:
            "Kit areas from its LEF. Sizes are the 0.4 V ones of docs/sizing.md; the kit cells do "
            "not work at 0.4 V at every corner (reports/compare-kit.md), so equal area is not equal "
            "function.", ""]
+    sizes = lef.kit_macro_sizes()
     for tn in templates.names():
         t = templates.load(tn)
         gdir = ROOT / "build" / t.library / "gds"
@@ -64,14 +73,16 @@ def main() -> int:
                 continue
             w, h = area(g, name)
             a = round(w * h, 3)
-            kc, ka = KIT.get(k, ("", None))
+            kc = KIT.get(k, "")
+            ka = kit_area(kc, sizes) if kc else None
             ratio = f"{a / ka:.2f}" if ka else ""
             why = ""
             if tn == "t272" and ka and a > ka + 0.01 and k in KIT and not kc.startswith("lpflow"):
                 why = REASON.get(k, "**no reason written**")
             elif kc.startswith("lpflow") and tn == "t272":
                 why = REASON.get(k, "")
-            out.append(f"| {name} | {w:.2f} x {h:.2f} | {a:.2f} | {kc} | {ka or ''} | {ratio} | {why} |")
+            out.append(f"| {name} | {w:.2f} x {h:.2f} | {a:.2f} | {kc} | {f'{ka:.2f}' if ka else ''} | "
+                       f"{ratio} | {why} |")
         out.append("")
     (ROOT / "reports" / "cells.md").write_text("\n".join(out) + "\n")
     print("\n".join(out))

@@ -6,7 +6,6 @@ that a DRC marker can be blamed on the cells it touches.
 """
 from __future__ import annotations
 
-import os
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -14,7 +13,7 @@ import klayout.db as db
 
 from ..tech import LAYERS
 from ..templates import Template
-from ..views.lef import kit_tlef, site_sizes
+from ..views.lef import kit_gds, kit_tlef, site_sizes
 
 GAP_UM = 4.0   # between contexts: beyond every FEOL/BEOL interaction distance
 
@@ -112,16 +111,20 @@ def abutment_array(ly: db.Layout, t: Template, cells: dict, tap: db.Cell, keys: 
     return ctx
 
 
+def hd_row_applies(t: Template) -> bool:
+    """Whether template t sits on a site of the kit's hd library (same name and size in the
+    kit tech LEF): then its cells share rows with sky130_fd_sc_hd cells (t272)."""
+    return site_sizes(kit_tlef().read_text()).get(t.site_name) == (t.site_width, t.height)
+
+
 def hd_mixed_row(ly: db.Layout, t: Template, cells: dict, keys: dict) -> Context | None:
     """Templates on the kit's hd site only (t272): our cells between sky130_fd_sc_hd tap and
     inv_1 cells in one row (test context; the kit GDS is read where it lies, nothing is
     copied into the repo)."""
-    if site_sizes(kit_tlef().read_text()).get(t.site_name) != (t.site_width, t.height):
+    if not hd_row_applies(t):
         return None
-    kit = Path(os.environ["PDK_ROOT"]) / os.environ.get("PDK", "sky130A") / "libs.ref" / \
-        "sky130_fd_sc_hd" / "gds" / "sky130_fd_sc_hd.gds"
     src = db.Layout()
-    src.read(str(kit))
+    src.read(str(kit_gds()))
     hd = {}
     for n in ("sky130_fd_sc_hd__tapvpwrvgnd_1", "sky130_fd_sc_hd__inv_1"):
         c = ly.create_cell(n)

@@ -5,11 +5,10 @@ under and over. Single-height contexts are in contexts.py; both feed signoff.run
 """
 from __future__ import annotations
 
-import os
-from pathlib import Path
 
 import klayout.db as db
 
+from ..views.lef import kit_gds
 from . import contexts as C
 
 LOGIC = ["inv_1", "nand2_1", "nor2_1", "a21oi_1", "schmitt_1", "buf_1", "tiehi_1", "tielo_1", "inv_2"]
@@ -138,10 +137,8 @@ def ctx_array(ly, t, cells, keys, mirror_rows=(1, 3)) -> C.Context:
 def ctx_hd(ly, t, cells, keys) -> C.Context:
     """sky130_fd_sc_hd tap and inv_1 beside each shifter in both rows, and hd rows under and
     over it (the kit GDS read where it lies)."""
-    kit = Path(os.environ["PDK_ROOT"]) / os.environ.get("PDK", "sky130A") / "libs.ref" / \
-        "sky130_fd_sc_hd" / "gds" / "sky130_fd_sc_hd.gds"
     src = db.Layout()
-    src.read(str(kit))
+    src.read(str(kit_gds()))
     hd = {}
     for n in ("sky130_fd_sc_hd__tapvpwrvgnd_1", "sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__nand2_1"):
         c = ly.create_cell(n)

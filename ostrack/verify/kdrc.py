@@ -1,23 +1,23 @@
-"""The kit's KLayout deck (sky130A_mr.drc) with FEOL, BEOL and OFFGRID on.
+"""The kit's KLayout deck (<pdk>_mr.drc, $PDK_ROOT/$PDK/libs.tech/klayout/drc) with FEOL, BEOL and OFFGRID on.
 
 Without the -rd feol/beol flags the deck runs no rule group and reports nothing (a false
 pass), so we pass them and also require the log to show the FEOL and BEOL sections ran.
 """
 from __future__ import annotations
 
-import os
 import subprocess
 from pathlib import Path
 
 import klayout.db as db
 import klayout.rdb as rdb
 
-from ..spice import pdk_dir
+from ..tech import pdk_dir
 from .magic import ToolError
 
 
 def deck() -> Path:
-    return pdk_dir() / "libs.tech" / "klayout" / "drc" / f"{os.environ.get('PDK', 'sky130A')}_mr.drc"
+    d = pdk_dir()
+    return d / "libs.tech" / "klayout" / "drc" / f"{d.name}_mr.drc"
 
 
 def drc(gds: Path, top: str, workdir: Path, threads: int = 1) -> dict:

@@ -6,17 +6,17 @@ in failing runs, so the verdict is the LAST "Final result:" line, which must rea
 """
 from __future__ import annotations
 
-import os
 import re
 import subprocess
 from pathlib import Path
 
-from ..spice import pdk_dir
+from ..tech import pdk_dir
 from .magic import ToolError
 
 
 def setup_file() -> Path:
-    return pdk_dir() / "libs.tech" / "netgen" / f"{os.environ.get('PDK', 'sky130A')}_setup.tcl"
+    d = pdk_dir()
+    return d / "libs.tech" / "netgen" / f"{d.name}_setup.tcl"
 
 
 def verdict(out: str) -> tuple[bool, str]:

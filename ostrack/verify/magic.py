@@ -5,12 +5,11 @@ the nwell-tap and latch-up rules, so we select drc(full) and flatten before coun
 """
 from __future__ import annotations
 
-import os
 import re
 import subprocess
 from pathlib import Path
 
-from ..spice import pdk_dir
+from ..tech import pdk_dir
 
 
 class ToolError(RuntimeError):
@@ -18,7 +17,8 @@ class ToolError(RuntimeError):
 
 
 def rcfile() -> Path:
-    return pdk_dir() / "libs.tech" / "magic" / f"{os.environ.get('PDK', 'sky130A')}.magicrc"
+    d = pdk_dir()
+    return d / "libs.tech" / "magic" / f"{d.name}.magicrc"
 
 
 def run_magic(script: str, workdir: Path, name: str, timeout_s: float = 900) -> str:

@@ -6,7 +6,7 @@ as a changed or missing pin. Everything else on li1/met1/met2 becomes OBS.
 """
 from __future__ import annotations
 
-import os
+import functools
 import re
 from pathlib import Path
 
@@ -161,13 +161,58 @@ def macro(ly: db.Layout, cell: db.Cell, t: Template, width: float, meta: dict) -
     return "\n".join(lines)
 
 
+KIT_LIB = "sky130_fd_sc_hd"        # the kit's standard-cell library our t272 cells abut
+
+
+def kit_lib_dir() -> Path:
+    """$PDK_ROOT/$PDK/libs.ref/<kit library> (tech.pdk_dir: one line when the kit is missing)."""
+    from ..tech import pdk_dir
+    return pdk_dir() / "libs.ref" / KIT_LIB
+
+
 def kit_tlef() -> Path:
     """The kit's hd tech LEF: the sites it defines are not repeated in our library LEF."""
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise LefError("PDK_ROOT is not set: the kit tech LEF (its SITEs) lives under $PDK_ROOT/$PDK")
-    return Path(root) / os.environ.get("PDK", "sky130A") / "libs.ref" / "sky130_fd_sc_hd" / \
-        "techlef" / "sky130_fd_sc_hd__nom.tlef"
+    return kit_lib_dir() / "techlef" / f"{KIT_LIB}__nom.tlef"
+
+
+def kit_lef() -> Path:
+    """The kit library's cell LEF (macro sizes)."""
+    return kit_lib_dir() / "lef" / f"{KIT_LIB}.lef"
+
+
+def kit_gds() -> Path:
+    """The kit library's GDS (read where it lies, never copied into the repository)."""
+    return kit_lib_dir() / "gds" / f"{KIT_LIB}.gds"
+
+
+@functools.lru_cache(maxsize=None)
+def _kit_row_um(tlef: str) -> float:
+    p = Path(tlef)
+    if not p.exists():
+        raise LefError(f"{p}: kit tech LEF not found (its row site gives the kit's row height)")
+    text = p.read_text()
+    core = [float(h) for _, h in re.findall(
+        r"^SITE (\S+)\s*\n(?:(?!^END).*\n)*?\s*CLASS CORE ;\s*\n(?:(?!^END).*\n)*?\s*SIZE [\d.]+ BY ([\d.]+)",
+        text, re.M)]
+    if not core:
+        raise LefError(f"{p}: no CORE site")
+    return min(core)
+
+
+def kit_row_um() -> float:
+    """The kit library's row height: its smallest CORE site in the kit tech LEF (a kit fact,
+    read from the kit, not typed here)."""
+    return _kit_row_um(str(kit_tlef()))
+
+
+def kit_macro_sizes() -> dict:
+    """{kit cell: (w, h) um} from the kit library LEF's SIZE lines."""
+    p = kit_lef()
+    if not p.exists():
+        raise LefError(f"{p}: kit library LEF not found")
+    return {m: (float(w), float(h)) for m, w, h in
+            re.findall(r"^MACRO (\S+)\s*\n(?:(?!^END).*\n)*?\s*SIZE ([\d.]+) BY ([\d.]+)",
+                       p.read_text(), re.M)}
 
 
 def site_sizes(text: str) -> dict:
