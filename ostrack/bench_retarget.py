@@ -10,14 +10,14 @@ import time
 from pathlib import Path
 
 from . import cells as lib
-from . import retarget, templates
+from . import retarget, spec, templates
 
 ROOT = Path(__file__).resolve().parents[1]
 RUNS = 3            # the machine is shared: the fastest of a few runs is the tool's own time
-LIMIT_S = 1.0       # the bound per cell
 
 
 def main() -> int:
+    limit_s = float(spec.get("bounds.retarget_s_max"))     # seconds per cell
     src, dst = templates.load("t272"), templates.load("t408")
     gds = ROOT / "build" / src.library / f"{src.library}.gds"
     if not gds.exists():
@@ -38,11 +38,11 @@ def main() -> int:
     lines = ["# Retarget benchmark (`make bench-retarget`)", "",
              f"{len(reps)} cells of {src.library} -> {dst.name} in {total:.2f} s: "
              f"**{per * 1000:.1f} ms per cell** on average, slowest {worst['cell']} "
-             f"{worst['seconds'] * 1000:.0f} ms (bound: {LIMIT_S:.0f} s per cell).", "",
+             f"{worst['seconds'] * 1000:.0f} ms (bound: {limit_s:g} s per cell, spec.yaml bounds.retarget_s_max).", "",
              "Per cell: LayoutToNetlist extraction of the source, re-emission, pins onto track "
              "crossings, extraction of the result and NetlistComparer, LEF macro. The total also "
              "holds the GDS read and the GDS, LEF, JSON and Markdown writes. "
-             f"Fastest of {RUNS} runs; load average at the end {load} (8 shared cores).", "",
+             f"Fastest of {RUNS} runs; load average at the end {load} ({os.cpu_count()} shared cores).", "",
              "| cell | ms | area um2 t272 -> t408 | devices | netlist | pins extended |",
              "|---|---|---|---|---|---|"]
     for r in reps:
@@ -52,7 +52,7 @@ def main() -> int:
     print(f"[bench-retarget] {len(reps)} cells in {total:.2f} s: {per*1000:.1f} ms per cell "
           f"(everything included; fastest of {RUNS})")
     (ROOT / "reports" / "bench-retarget.md").write_text("\n".join(lines) + "\n")
-    return 0 if worst["seconds"] < LIMIT_S and per < LIMIT_S else 1
+    return 0 if worst["seconds"] < limit_s and per < limit_s else 1
 
 
 if __name__ == "__main__":

@@ -40,7 +40,7 @@ def test_copies_are_caught_and_ours_pass(ours, tmp_path):
     assert max(r["ostrack_t272__inv_9"]["score"][L] or 0 for L in lookalike.XOR_LAYERS) == 0
     shifted = r["ostrack_t272__nand2_9"]
     assert shifted["lookalike"] and shifted["closest"] == "sky130_fd_sc_hd__nand2_1"
-    assert 0 < max(v for v in shifted["score"].values() if v is not None) < lookalike.LOOKALIKE_MAX
+    assert 0 < max(v for v in shifted["score"].values() if v is not None) < lookalike.lookalike_max()
     assert r["ostrack_t272__inv_8"]["lookalike"] and r["ostrack_t272__inv_8"]["closest"] == "sky130_fd_sc_hd__inv_1"
     for n in ours_:
         assert not r[n]["lookalike"], r[n]

@@ -6,7 +6,7 @@ import time
 
 import klayout.db as db
 
-from ostrack import templates
+from ostrack import spec, templates
 from ostrack.verify import damage, pex, signoff
 
 
@@ -56,10 +56,11 @@ def test_tie_resistance_kit_tap_and_missing_licons(tmp_path):
     ly.write(str(g))
     r = pex.tie_resistance(g, "tap")
     kv = pex.kit_extract_values()
+    r_max = spec.get("bounds.pex.tap_r_max_ohm")
     assert r["VPWR"]["licons"] >= 1 and r["VGND"]["licons"] >= 1
     # at least the licon cuts in parallel, and well below the bound
-    assert kv["contact"]["nsc"] / r["VPWR"]["licons"] <= r["VPWR"]["ohm"] < pex.TAP_R_MAX
-    assert kv["contact"]["psc"] / r["VGND"]["licons"] <= r["VGND"]["ohm"] < pex.TAP_R_MAX
+    assert kv["contact"]["nsc"] / r["VPWR"]["licons"] <= r["VPWR"]["ohm"] < r_max
+    assert kv["contact"]["psc"] / r["VGND"]["licons"] <= r["VGND"]["ohm"] < r_max
     damage.remove_ntap_licons(ly, c)
     ly.write(str(g))
     r = pex.tie_resistance(g, "tap")

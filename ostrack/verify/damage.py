@@ -1,10 +1,14 @@
 """Damaged copies: each must be caught by the check we rely on for it.
 
     python -m ostrack.verify.damage -t t272     # writes build/<lib>/signoff/damage.json
+    python -m ostrack.verify.damage -t t272 --case pin_label_removed   # only these classes
 
 A damage that passes its check means that check cannot fail: a defect of the sign-off.
 Every case runs an undamaged control through the same check first; a case that cannot run
-(any exception) counts as not caught.
+(any exception) counts as not caught. The run exits 1 when any class is not caught (or, on a
+full run, one of expected_classes is missing); a run of chosen --case classes writes nothing.
+Every damage is placed by rule (the first, nearest or rightmost shape), none is drawn at
+random, so no seed is needed.
 """
 from __future__ import annotations
 
@@ -20,9 +24,7 @@ import klayout.db as db
 from .. import cells as lib
 from .. import templates
 from ..tech import GRID_UM, LAYERS, rule
-from . import lefcheck, lvs, magic, signoff
-
-KIT_ROW_UM = 2.72          # sky130_fd_sc_hd's row: the hd-row context exists where t.height equals it
+from . import contexts, lefcheck, lvs, magic, signoff
 
 
 def _copy_cell(t, build, key) -> tuple[db.Layout, db.Cell]:
@@ -257,7 +259,7 @@ def pex_cases(t, build, tmp: Path) -> dict:
     from . import pex
     key = "nand2_1"
     name = t.cell_name(*key.rsplit("_", 1))
-    corners = tuple(pex.CORNERS)
+    corners = pex.columns()
     out = {}
 
     def bench(tag, gds, vfile, cs):
@@ -315,7 +317,7 @@ def hyst_cases(t, build, tmp: Path) -> dict:
     (the only ones whose gate is the output Y) removed: a plain stacked inverter, no
     hysteresis. The undamaged netlist passes."""
     from . import pex
-    key = pex.HYST_CELL
+    key = pex.hyst_cell()
     name = t.cell_name(*key.rsplit("_", 1))
     gds = signoff.libdir(t, build) / f"{t.library}.gds"
     net = magic.extract_pex_canonical(gds, [name], tmp / "hyst_pex", tmp / "hyst_canon")[name]
@@ -413,20 +415,62 @@ def kitxor_cases(t, build, tmp: Path) -> dict:
     return out
 
 
-# the classes the case functions below add (pex_cases, plain_pex_cases, hyst_cases, kitxor_cases)
-OTHER_CLASSES = ["nand2_inner_node_cut_pex", "verilog_model_inverted", "verilog_model_inverted_slow",
-                 "verilog_model_inverted_0v30", "fill_rail_strap_pex", "tap_ntap_licons_removed_pex",
-                 "schmitt_feedback_removed", "kit_cell_renamed", "kit_cell_renamed_shifted_5nm_plus_shape",
-                 "kit_inv_1_stretched_to_4v08", "lef_pin_moved"]
+def group_classes() -> dict:
+    """The classes each case function above adds, and the two LEF checks (lef_cases)."""
+    from . import pex
+    return {
+        "pex_cases": ["nand2_inner_node_cut_pex"] + ["verilog_model_inverted" + ("" if c == "tt" else f"_{c}")
+                                                     for c in pex.columns()],
+        "plain_pex_cases": ["fill_rail_strap_pex", "tap_ntap_licons_removed_pex"],
+        "hyst_cases": ["schmitt_feedback_removed"],
+        "kitxor_cases": ["kit_cell_renamed", "kit_cell_renamed_shifted_5nm_plus_shape",
+                         "kit_inv_1_stretched_to_4v08"],
+        "lef": ["lef_pin_moved", "lef_pin_off_track"],
+    }
+
+
+def other_classes() -> list[str]:
+    return [c for v in group_classes().values() for c in v]
 
 
 def expected_classes(t) -> list[str]:
     """Every damage class a run on template t must report (the summary flags a missing one)."""
-    return [c[0] for c in CASES if c[1] != "drc_hd" or t.height == KIT_ROW_UM] + OTHER_CLASSES
+    return [c[0] for c in CASES if c[1] != "drc_hd" or contexts.hd_row_applies(t)] + other_classes()
 
 
-def run(t, build, log=print) -> dict:
+def all_classes() -> list[str]:
+    return [c[0] for c in CASES] + other_classes()
+
+
+def lef_cases(t, build) -> dict:
+    """The LEF checks: a pin moved off its shape (lef vs gds); a pin's li1 moved half a li1 x
+    pitch off its track (li1 pins on tracks)."""
+    res = {}
+    lef = (signoff.libdir(t, build) / "lef" / f"{t.library}.lef").read_text()
+    gds = signoff.libdir(t, build) / f"{t.library}.gds"
+    probs = lefcheck.check(move_first_pin_rect(lef, dx_um=0.5), gds)
+    clean = lefcheck.check(lef, gds)
+    res["lef_pin_moved"] = dict(check="lef vs gds", caught=bool(probs) and not clean,
+                                detail=(probs or clean)[:2])
+    cell = t.cell_name("inv", 1)
+    off = lefcheck.off_track(move_pin_li1(lef, cell, "Y", t.tracks["li1"]["x"][1] / 2), t)
+    ctl = lefcheck.off_track(lef, t)
+    res["lef_pin_off_track"] = dict(check="lef li1 tracks", cell="inv_1",
+                                    caught=not ctl and any(f"{cell}: pin Y " in p for p in off),
+                                    detail=(off if not ctl else ["control failed"] + ctl)[:2])
+    return res
+
+
+def run(t, build, log=print, only: list | None = None) -> dict:
+    """{class: {check, cell, caught, detail}}; `only`: just these classes (all_classes())."""
     build = Path(build)
+    if only is not None:
+        unknown = sorted(set(only) - set(all_classes()))
+        if unknown:
+            raise ValueError(f"unknown damage class {', '.join(unknown)} (known: {', '.join(all_classes())})")
+    want = (lambda tag: True) if only is None else (lambda tag: tag in only)
+    groups = group_classes()
+    hd = contexts.hd_row_applies(t)
     res = {}
     tmp = Path(tempfile.mkdtemp(prefix=f"damage_{t.name}_", dir=signoff.libdir(t, build)))
     tapname = t.cell_name("tap", 1)
@@ -465,7 +509,9 @@ def run(t, build, log=print) -> dict:
         return out
 
     for tag, check, key, fn, args in CASES:
-        if check == "drc_hd" and t.height != KIT_ROW_UM:
+        if not want(tag):
+            continue
+        if check == "drc_hd" and not hd:
             continue                     # the hd-row context exists on t272 only
         # control first: the undamaged cell must pass the same check, else "caught" means nothing
         try:
@@ -478,25 +524,19 @@ def run(t, build, log=print) -> dict:
         detail = got["detail"] if ctl["clean"] else f"control failed: {ctl['detail']}"
         res[tag] = dict(check=got["check"], cell=key, caught=caught, detail=detail)
     for fn_cases in (pex_cases, plain_pex_cases, hyst_cases, kitxor_cases):
+        if not any(want(c) for c in groups[fn_cases.__name__]):
+            continue
         try:
-            res.update(fn_cases(t, build, tmp))
+            got = fn_cases(t, build, tmp)
+            res.update({k: v for k, v in got.items() if want(k)})
         except Exception as e:          # noqa: BLE001
             res[fn_cases.__name__] = dict(check=fn_cases.__name__, caught=False,
                                           detail=f"could not run: {e!r}"[:300])
-    # LEF pin moved off its shape
-    lef = (signoff.libdir(t, build) / "lef" / f"{t.library}.lef").read_text()
-    gds = signoff.libdir(t, build) / f"{t.library}.gds"
-    probs = lefcheck.check(move_first_pin_rect(lef, dx_um=0.5), gds)
-    clean = lefcheck.check(lef, gds)
-    res["lef_pin_moved"] = dict(check="lef vs gds", caught=bool(probs) and not clean,
-                                detail=(probs or clean)[:2])
-    # a pin's li1 moved half a li1 x pitch off its track (li1 pins on tracks)
-    cell = t.cell_name("inv", 1)
-    off = lefcheck.off_track(move_pin_li1(lef, cell, "Y", t.tracks["li1"]["x"][1] / 2), t)
-    ctl = lefcheck.off_track(lef, t)
-    res["lef_pin_off_track"] = dict(check="lef li1 tracks", cell="inv_1",
-                                    caught=not ctl and any(f"{cell}: pin Y " in p for p in off),
-                                    detail=(off if not ctl else ["control failed"] + ctl)[:2])
+    if any(want(c) for c in groups["lef"]):
+        try:
+            res.update({k: v for k, v in lef_cases(t, build).items() if want(k)})
+        except Exception as e:          # noqa: BLE001
+            res["lef_cases"] = dict(check="lef_cases", caught=False, detail=f"could not run: {e!r}"[:300])
     for k, v in res.items():
         log(f"[damage] {t.name} {k}: {'caught' if v['caught'] else 'NOT CAUGHT'} by {v['check']} ({v['detail']})")
     shutil.rmtree(tmp, ignore_errors=True)
@@ -504,14 +544,26 @@ def run(t, build, log=print) -> dict:
 
 
 def main(argv=None) -> int:
+    """Exit 1 when a damage class is not caught (or an expected one did not run), else 0."""
     ap = argparse.ArgumentParser()
     ap.add_argument("-t", "--template", required=True)
     ap.add_argument("--build", default=str(signoff.ROOT / "build"))
+    ap.add_argument("--case", action="append", metavar="CLASS",
+                    help="run only this damage class (repeatable); nothing is saved")
     a = ap.parse_args(argv)
     t = templates.load(a.template)
-    r = run(t, Path(a.build))
-    signoff.save(t, Path(a.build), "damage", r)
-    return 0
+    try:
+        r = run(t, Path(a.build), only=a.case)
+    except ValueError as e:
+        print(f"[damage] {e}", file=sys.stderr)
+        return 2
+    if a.case is None:
+        signoff.save(t, Path(a.build), "damage", r)
+    want = a.case if a.case is not None else expected_classes(t)
+    bad = [k for k, v in r.items() if not v["caught"]] + [k for k in want if k not in r]
+    print(f"[damage] {t.library}: " + (f"{len(bad)} not caught: {', '.join(sorted(set(bad)))}" if bad
+                                       else f"all {len(r)} damage classes caught"))
+    return 1 if bad else 0
 
 
 if __name__ == "__main__":

@@ -4,53 +4,56 @@ cell of the same width, by the share of non-overlapping area on diff, poly, li1 
     python -m ostrack.verify.lookalike -t t272    # build/<lib>/signoff/col_kit_xor.json, kit_xor.json
 
 Comparison frame: a cell is cut into rows (a double-height cell into two, the upper one
-mirrored as placed); every row is brought to the kit's single-row frame, 2.72 um high, with
-its n half aligned at VGND and its p half at VPWR: the lower KIT_ROW/2 of the row and the
-upper KIT_ROW/2 are kept, the middle of a taller row dropped. So a kit cell stretched to
-4.08 um (halves moved apart) lands back on the kit cell, and on t272 the frame is the cell.
+mirrored as placed); every row is brought to the kit's single-row frame (KIT_ROW high, the
+kit's row height read from its tech LEF: 2.72 um), with its n half aligned at VGND and its p
+half at VPWR: the lower KIT_ROW/2 of the row and the upper KIT_ROW/2 are kept, the middle of
+a taller row dropped. So a kit cell stretched to 4.08 um (halves moved apart) lands back on
+the kit cell, and on t272 the frame is the cell.
 Each of our rows is compared with every row of every kit cell of the same width (a kit
 double-height cell's rows too), and a double-height cell of ours as a whole with the kit's
 double-height cells of its width; each with and without a mirror about the cell's centre.
 
 Score per layer: area(A XOR B) / area(A OR B) over the frame (0 = the same shapes, 1 = no
 overlap), the rail bands left out (RAIL_LAYERS). A pair is a look-alike when every layer
-that either cell draws on scores below LOOKALIKE_MAX (a fill, rails only, has nothing). The closest
-kit cell and its score are reported per cell. Caught damaged copies (ostrack.verify.damage):
+that either cell draws on scores below spec.yaml bounds.lookalike_max (a fill, rails only,
+has nothing). The closest kit cell and its score are reported per cell; the run exits 1
+when any cell is a look-alike. Caught damaged copies (ostrack.verify.damage):
 a kit cell renamed into our library, the same with a small shape added and every shape
 moved 5 nm, and a kit inv_1 stretched to 4.08 um.
 """
 from __future__ import annotations
 
 import argparse
-import os
 import sys
 from pathlib import Path
 
 import klayout.db as db
 
-from .. import templates
+from .. import spec, templates
 from ..tech import LAYERS, GRID_UM
+from ..views import lef
 from . import signoff
 
 XOR_LAYERS = ("diff", "poly", "li1", "met1")
-KIT_PREFIX = "sky130_fd_sc_hd__"
-KIT_ROW_UM = 2.72          # the kit's row height (sky130_fd_sc_hd unithd)
+KIT_PREFIX = lef.KIT_LIB + "__"
 NM = 0.001                 # regions are compared in 1 nm units
 # The rails are the template's (the same in every cell of both libraries), not a cell's
 # design: the bands they occupy are left out on li1 and met1, so two cells are alike by what
 # they draw, and a cell with nothing but rails (a fill) has nothing to compare.
 RAIL_LAYERS = ("li1", "met1")
-# Look-alike threshold per layer. A copy moved by one manufacturing grid step (5 nm) costs
+# Look-alike threshold per layer (lookalike_max(), spec.yaml bounds.lookalike_max). A copy moved by one manufacturing grid step (5 nm) costs
 # 2 x 5 / (150 + 5) = 6.5 % on a minimum-length (0.15 um) poly gate and 5.7 % on a 0.17 um
 # li1 strip: the kit nand2_1 moved 5 nm scores poly 5.1 %, so 5 % would let it through. Our
 # own cells' closest kit cell scores >= 48 % on its worst layer (tap_1; logic cells >= 63 %;
 # build/<lib>/signoff/kit_xor.json), so 15 % leaves a factor of 3 on both sides.
-LOOKALIKE_MAX = 0.15
+
+
+def lookalike_max() -> float:
+    return float(spec.get("bounds.lookalike_max"))
 
 
 def kit_gds() -> Path:
-    return Path(os.environ["PDK_ROOT"]) / os.environ.get("PDK", "sky130A") / "libs.ref" / \
-        "sky130_fd_sc_hd" / "gds" / "sky130_fd_sc_hd.gds"
+    return lef.kit_gds()
 
 
 def _box(ly, c) -> db.DBox:
@@ -78,7 +81,7 @@ def rows(ly, c, row_um: float) -> tuple[int, list[dict]]:
     n = round(H * NM / row_um)
     if n < 1 or abs(n * row_um - H * NM) > GRID_UM:
         n = 1
-    rh, half = H // n, round(KIT_ROW_UM / NM) // 2
+    rh, half = H // n, round(lef.kit_row_um() / NM) // 2
     rail = _rail_half_nm()
     full = {L: db.Region(db.RecursiveShapeIterator(ly, c, ly.layer(*LAYERS[L]))).transformed(to_nm).merged()
             for L in XOR_LAYERS}
@@ -124,9 +127,12 @@ def _worst(s: dict) -> float | None:
 
 
 def compare_detail(ours: Path, names: list, kit: Path | None = None,
-                   row_um: float = KIT_ROW_UM) -> dict:
+                   row_um: float | None = None) -> dict:
     """{our cell: {'lookalike': bool, 'closest': kit cell, 'score': {layer: ratio},
-    'how': what was compared, 'candidates': n}}."""
+    'how': what was compared, 'candidates': n}}. row_um: our row height (default the kit's)."""
+    kit_row = lef.kit_row_um()
+    row_um = row_um or kit_row
+    bound = lookalike_max()
     kly = db.Layout()
     kly.read(str(kit or kit_gds()))
     kit_by_w: dict[int, list] = {}
@@ -146,7 +152,7 @@ def compare_detail(ours: Path, names: list, kit: Path | None = None,
         cands = kit_by_w.get(W, [])
         for k in cands:
             if k.name not in kit_rows:
-                kit_rows[k.name] = rows(kly, k, KIT_ROW_UM)[1]
+                kit_rows[k.name] = rows(kly, k, kit_row)[1]
             kr = kit_rows[k.name]
             pairs = [(f"row {i} vs {k.name} row {j}", [r], [q])
                      for i, r in enumerate(mine) for j, q in enumerate(kr)]
@@ -166,7 +172,7 @@ def compare_detail(ours: Path, names: list, kit: Path | None = None,
                    f"nothing drawn besides rails on {', '.join(XOR_LAYERS)}")
             res[n] = dict(lookalike=False, closest=None, score=None, candidates=len(cands), how=why)
         else:
-            res[n] = dict(lookalike=best[0] < LOOKALIKE_MAX, closest=best[1],
+            res[n] = dict(lookalike=best[0] < bound, closest=best[1], bound=bound,
                           score={L: None if v is None else round(v, 4) for L, v in best[2].items()},
                           how=best[3],
                           candidates=len(cands))
@@ -179,16 +185,17 @@ def verdict(d: dict) -> str:
     worst = _worst(d["score"])
     s = " ".join(f"{L} {'-' if v is None else f'{v:.1%}'}" for L, v in d["score"].items())
     if d["lookalike"]:
-        return f"fail: looks like {d['closest']} (every layer < {LOOKALIKE_MAX:.0%}: {s}; {d['how']})"
+        return f"fail: looks like {d['closest']} (every layer < {d['bound']:.0%}: {s}; {d['how']})"
     return f"pass (closest {d['closest']} of {d['candidates']}: {s}; max {worst:.1%})"
 
 
-def compare(ours: Path, names: list, kit: Path | None = None, row_um: float = KIT_ROW_UM) -> dict:
+def compare(ours: Path, names: list, kit: Path | None = None, row_um: float | None = None) -> dict:
     """{our cell: 'pass (...)' or 'fail: looks like <kit cell> (...)'}."""
     return {n: verdict(d) for n, d in compare_detail(ours, names, kit, row_um).items()}
 
 
 def main(argv=None) -> int:
+    """Exit 1 when any cell looks like a kit cell, 0 when none does."""
     ap = argparse.ArgumentParser()
     ap.add_argument("-t", "--template", required=True)
     ap.add_argument("--build", default=str(signoff.ROOT / "build"))
@@ -202,7 +209,10 @@ def main(argv=None) -> int:
     signoff.save(t, Path(a.build), "kit_xor", det)
     signoff.save(t, Path(a.build), "col_kit_xor",
                  {k: verdict(d) if d["lookalike"] else "pass" for k, d in det.items()})
-    return 0
+    bad = [k for k, d in det.items() if d["lookalike"]]
+    print(f"[kit-xor] {t.library}: " + (f"{len(bad)} look like a kit cell: {', '.join(bad)}" if bad
+                                        else f"{len(det)} cells, none looks like a kit cell"))
+    return 1 if bad else 0
 
 
 if __name__ == "__main__":

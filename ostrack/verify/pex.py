@@ -9,32 +9,35 @@ cells with no logic.
 Expected outputs come from simulating the Verilog model itself with Icarus Verilog, never
 from a table typed in Python. Each cell gets every input vector and every single-input
 transition (an Euler walk over the input hypercube), its output loaded; at the end of each
-step the output must be settled at >= 90% of VDD or <= 10% of VDD.
+step the output must be settled at >= 90% of VDD or <= 10% of VDD (bounds.pex.swing_frac).
 
-Corners: tt 27 C and the slow one, ss -40 C, at VDD = 0.40 V; and `0v30`, tt 27 C at the
-0.30 V minimum the cells are sized for (logic cells and ties; the level shifters' 0.3 V
-behaviour is in their own benches). In sub-threshold the drive current falls with
-temperature (the threshold rise wins over mobility), so cold is the slow corner: the sizing
-study measured inv_1 79x slower at tt -40 C than at tt 27 C (docs/sizing.md, 'Temperature:
-cold is slow'); ss -40 C is the slowest of the brief's corners there.
-Settle time per step (STEP_S): 10 us (tt), 20 ms (ss -40 C), 200 us (0.30 V tt) for the logic
-cells. `--settle` measures the longest time from an input edge to the output's 90/10 % level
-(both templates; numbers at STEP_S): at 0.30 V it is 68 us (a21oi_1), 7.7x the 8.8 us at
-0.40 V, so 200 us allows about 3x.
+Every corner, supply, step, load and bound is read from spec.yaml (see the notes below the
+imports). Corners (bounds.pex.corner): tt 27 C and the slow one, ss -40 C, at VDD = 0.40 V;
+and `0v30`, tt 27 C at the 0.30 V minimum the cells are sized for (logic cells and ties; the
+level shifters' 0.3 V behaviour is in their own benches). In sub-threshold the drive current
+falls with temperature (the threshold rise wins over mobility), so cold is the slow corner:
+the sizing study measured inv_1 79x slower at tt -40 C than at tt 27 C (docs/sizing.md,
+'Temperature: cold is slow'); ss -40 C is the slowest of the brief's corners there.
+Settle time per step (bounds.pex.step_s): 10 us (tt), 20 ms (ss -40 C), 200 us (0.30 V tt)
+for the logic cells. `--settle` measures the longest time from an input edge to the output's
+90/10 % level (both templates; numbers at those steps): at 0.30 V it is 68 us (a21oi_1), 7.7x
+the 8.8 us at 0.40 V, so 200 us allows about 3x.
 The level shifters (VDDL 0.4 V in, VDDH 1.8 V out) run at tt 27 C and at the paper's
-slow-n / fast-p -25 C corner (kit section `fs`), with the 5 us half period of the 100 kHz
-requirement at both.
+slow-n / fast-p -25 C corner (kit section `fs`; bounds.pex.ls_corner), with the 5 us half
+period of the 100 kHz requirement at both.
 
-Schmitt hysteresis (HYST_*): schmitt_1's extracted netlist at tt 27 C, 0.40 V, input ramped
-0 -> VDD -> 0 slowly enough to be quasi-static; VT+ / VT- are the input voltages where the
-output crosses VDD/2. Pass: both inside (0, VDD) and VT+ - VT- >= HYST_MIN_V.
+Schmitt hysteresis (bounds.hysteresis): schmitt_1's extracted netlist at tt 27 C, 0.40 V,
+input ramped 0 -> VDD -> 0 slowly enough to be quasi-static; VT+ / VT- are the input
+voltages where the output crosses VDD/2. Pass: both inside (0, VDD) and VT+ - VT- >= min_v.
 
 Tap and fill (device-free): Magic keeps every port (`ext2spice short resistor` writes a
 0-ohm resistor between ports it finds joined, instead of merging them), so the topology is
 read from the extraction: a fill must show VPWR, VGND, VPB and VNB as four separate nets; a
 tap exactly VPWR=VPB and VGND=VNB. Magic gives no resistance for a device-free cell, so the
 tap's tie resistance is computed from its layout (tie_resistance) with the kit's own
-extraction values and must be below TAP_R_MAX.
+extraction values and must be below bounds.pex.tap_r_max_ohm.
+
+The run exits 1 when any cell fails a column or the hysteresis check.
 """
 from __future__ import annotations
 
@@ -47,40 +50,85 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from .. import cells as lib
-from .. import spice, templates
+from .. import spec, spice, templates
 from ..views import netlists
 from . import magic, signoff
 
-VDD = 0.40
-VDD_MIN = 0.30                             # the lowest supply the logic cells are sized for
-VDDH = 1.80                                # level shifters: VDDL = VDD in, VPWR = VDDH out
-CORNERS = {"tt": ("tt", 27.0), "slow": ("ss", -40.0), "0v30": ("tt", 27.0)}
-CORNER_VDD = {"tt": VDD, "slow": VDD, "0v30": VDD_MIN}
-# The shifters' slow corner is the paper's weak-n/strong-p cold one, -25 C. The kit's section
-# named "fs" holds the slow-n/fast-p parameters (docs/level-shifters.md: the names are swapped).
-# They have no 0v30 column: their 0.3 V behaviour is in the shifter benches (make ls-bench).
-LS_CORNERS = {"tt": ("tt", 27.0), "slow": ("fs", -25.0)}
-# settle time allowed per vector. Longest settle measured by `--settle`, t272 / t408, all
-# a21oi_1 (its 3-high pull-up): tt 0.4 V 8.6 / 8.8 us, ss -40 C 6.1 / 6.2 ms, tt 0.3 V 67 / 68 us.
-# The tt step leaves only ~12 % over a21oi_1: a slower re-layout of it may need a longer one.
-STEP_S = {"tt": 10e-6, "slow": 20e-3, "0v30": 200e-6}
-# Shifters get the half period of the 100 kHz requirement at both corners (docs/level-shifters.md)
-LS_STEP_S = {"tt": 5e-6, "slow": 5e-6}
-LOAD_F = 5e-15                             # output load, about three minimum-inverter inputs
-TIE_LOAD_A = 1e-12                         # DC load on a tie output (20 gate inputs draw well under 1 pA at 0.4 V)
-TIE_TOL_V = 1e-3
-FILL_I_MAX_A = 1e-12                       # a fill draws no current between its rails
-# Tie resistance bound, rail to well: 1 uA of well current (the cells leak pA..nA) would move
-# the body by 10 mV, 2.5 % of VDD. Our taps compute to well under 1 kOhm (tie_resistance).
-TAP_R_MAX = 10e3
-# Schmitt hysteresis on the extracted schmitt_1, tt 27 C, VDD 0.4 V. docs/sizing.md states
-# 92 mV for the schematic at tt and a minimum of 80 mV over 50 mismatch copies (tt_mm 0.4 V).
-# A nominal extracted cell must keep at least that worst copy's hysteresis: parasitic C does
-# not move DC thresholds, so less than 80 mV means the layout itself lost hysteresis.
-HYST_CELL = "schmitt_1"
-HYST_MIN_V = 0.080
-HYST_RAMP_S = 1.0         # 0 -> VDD in 1 s: near the fold the cell is slow; a 2 s ramp moved the hysteresis by 0.8 mV (91.2 -> 90.4 mV)
-HYST_STEPS = 4000         # time points per ramp (0.1 mV of input per point)
+# Every corner, supply, settle step, load and pass bound below is read from spec.yaml
+# (`bounds.pex`, `bounds.hysteresis`, `bounds.bench_load_pf`, `bounds.ls_bench.period_s` and
+# the corners they name); nothing here repeats a number. The reasons for each are kept here:
+# * columns: `bounds.pex.corner` maps each PEX column (pex_tt, pex_slow, pex_0v30) to a spec
+#   corner, which gives the model section, temperature and VDD (vpwr_v). 0v30 is the lowest
+#   supply the logic cells are sized for.
+# * shifters: `bounds.pex.ls_corner`; their VPWR (VDDH) is that corner's vpwr_v, their input
+#   swing the VDDL of the cell's own entry. The slow one is the paper's weak-n/strong-p cold
+#   corner, -25 C; the kit's section named "fs" holds the slow-n/fast-p parameters
+#   (docs/level-shifters.md: the names are swapped). They have no 0v30 column: their 0.3 V
+#   behaviour is in the shifter benches (make ls-bench).
+# * settle time allowed per vector (`bounds.pex.step_s`). Longest settle measured by
+#   `--settle`, t272 / t408, all a21oi_1 (its 3-high pull-up): tt 0.4 V 8.6 / 8.8 us, ss -40 C
+#   6.1 / 6.2 ms, tt 0.3 V 67 / 68 us. The tt step leaves only ~12 % over a21oi_1: a slower
+#   re-layout of it may need a longer one. Shifters get the half period of the 100 kHz
+#   requirement (`bounds.ls_bench.period_s` / 2) at both corners (docs/level-shifters.md).
+# * output load `bounds.bench_load_pf`, about three minimum-inverter inputs.
+# * ties: DC load `bounds.pex.tie_load_a` (20 gate inputs draw well under 1 pA at 0.4 V),
+#   output within `tie_tol_v` of its rail. Fill: under `fill_i_max_a` between its rails.
+# * tap tie resistance, rail to well, below `tap_r_max_ohm`: 1 uA of well current (the cells
+#   leak pA..nA) would move the body by 10 mV, 2.5 % of VDD. Our taps compute to well under
+#   1 kOhm (tie_resistance).
+# * swing: an output counts as 1 at or above `swing_frac` of its rail, as 0 at or below
+#   1 - swing_frac.
+# * Schmitt hysteresis (`bounds.hysteresis`) on the extracted cell, at the tt column's corner.
+#   docs/sizing.md states 92 mV for the schematic at tt and a minimum of 80 mV over 50
+#   mismatch copies (tt_mm 0.4 V). A nominal extracted cell must keep at least that worst
+#   copy's hysteresis (min_v): parasitic C does not move DC thresholds, so less means the
+#   layout itself lost hysteresis. ramp_s: 0 -> VDD in 1 s, near the fold the cell is slow; a
+#   2 s ramp moved the hysteresis by 0.8 mV (91.2 -> 90.4 mV). steps: time points per ramp
+#   (0.1 mV of input per point).
+
+
+def _pex(key: str):
+    return spec.get(f"bounds.pex.{key}")
+
+
+def columns() -> tuple:
+    """The PEX columns, in spec order: ('tt', 'slow', '0v30')."""
+    return tuple(_pex("corner"))
+
+
+def col_corner(col: str) -> spec.Corner:
+    """The spec corner of a PEX column for the logic cells."""
+    return spec.corner(_pex("corner")[col])
+
+
+def col_ls_corner(col: str) -> spec.Corner | None:
+    """The level shifters' corner of a column (None: no shifter column there)."""
+    n = _pex("ls_corner").get(col)
+    return spec.corner(n) if n else None
+
+
+def col_vdd(col: str) -> float:
+    return col_corner(col).vpwr_v
+
+
+def load_f() -> float:
+    """The benches' output load in farads (spec bounds.bench_load_pf)."""
+    return float(f"{spec.get('bounds.bench_load_pf') * 1e-12:.6g}")
+
+
+def swing_frac() -> float:
+    return float(_pex("swing_frac"))
+
+
+def hyst_bound(key: str):
+    """spec bounds.hysteresis.<key>: cell, min_v, ramp_s, steps."""
+    return spec.get(f"bounds.hysteresis.{key}")
+
+
+def hyst_cell() -> str:
+    return hyst_bound("cell")
+
+
 PLAIN_FUNCS = ("tiehi", "tielo", "fill", "tap")
 
 
@@ -150,46 +198,53 @@ def is_shifter(e) -> bool:
     return "VDDL" in e.extra_power
 
 
-def supplies(e, vdd: float = VDD) -> tuple[float, float]:
-    """(input swing, output rail): a level shifter takes VDDL in and gives VDDH out. The plain
-    DCVS comparison shifter cannot convert 0.4 V (docs/level-shifters.md) and is checked at
-    the VDDL its entry states."""
-    return (e.vddl_v, VDDH) if is_shifter(e) else (vdd, vdd)
+def supplies(e, col: str) -> tuple[float, float]:
+    """(input swing, output rail) in a column: a level shifter takes VDDL in and gives VDDH
+    (its corner's vpwr_v) out. The plain DCVS comparison shifter cannot convert 0.4 V
+    (docs/level-shifters.md) and is checked at the VDDL its entry states."""
+    return (e.vddl_v, col_ls_corner(col).vpwr_v) if is_shifter(e) else (col_vdd(col), col_vdd(col))
 
 
-def corner_of(e, corner: str) -> tuple[str, float]:
-    return (LS_CORNERS if is_shifter(e) else CORNERS)[corner]
+def corner_of(e, col: str) -> tuple[str, float]:
+    """(model section, temperature C) of a cell in a column."""
+    c = col_ls_corner(col) if is_shifter(e) else col_corner(col)
+    return c.section, c.temp_c
 
 
-def step_s(e, corner: str) -> float:
-    return (LS_STEP_S if is_shifter(e) else STEP_S)[corner]
+def step_s(e, col: str) -> float:
+    if is_shifter(e):
+        return spec.get("bounds.ls_bench.period_s") / 2
+    return float(_pex("step_s")[col])
 
 
-def applies(e, corner: str) -> bool:
+def applies(e, col: str) -> bool:
     """Shifters have no low-voltage column (their own benches sweep VDDL)."""
-    return not (is_shifter(e) and corner not in LS_CORNERS)
+    return not (is_shifter(e) and col_ls_corner(col) is None)
 
 
 def logic_deck(cases: list, corner: str, model: str, temp: float, settle: bool = False,
                step: float | None = None) -> tuple[str, list]:
     """One deck for cases of one settle time. With `settle`, also measure per step the time
     the output needs to reach its final 90/10 % level (name s<case>_<out>_<step>)."""
-    vdd = CORNER_VDD[corner]
+    vdd = col_vdd(corner)
     steps = {step_s(c[2], corner) for c in cases}
     assert len(steps) == 1, "one settle time per deck: group cases by step_s"
     T = step or steps.pop()
     lines = [f"* ostrack PEX vs Verilog, {corner} ({model} {temp} C, VDD {vdd} V)", spice.lib_line(model),
              f".temp {temp}", ".options gmin=1e-15 abstol=1e-15 reltol=1e-5 method=gear",
-             f"VDD vdd 0 {vdd}", f"VDDH vddh 0 {VDDH}", "VSS vss 0 0"]
-    for v in sorted({supplies(c[2], vdd)[0] for c in cases} - {vdd}):
+             f"VDD vdd 0 {vdd}"]
+    for v in sorted({supplies(c[2], corner)[1] for c in cases} - {vdd}):
+        lines.append(f"VDDH vddh 0 {v}")
+    lines.append("VSS vss 0 0")
+    for v in sorted({supplies(c[2], corner)[0] for c in cases} - {vdd}):
         lines.append(f"VDDL{int(v * 1000)} vddl{int(v * 1000)} 0 {v}")
     meas, tstop = [], 0.0
     for ci, (key, pex, e, vectors, exp) in enumerate(cases):
         nets = {"VPWR": "vdd", "VPB": "vdd", "VGND": "vss", "VNB": "vss"}
         if is_shifter(e):
-            vl = supplies(e, vdd)[0]
+            vl = supplies(e, corner)[0]
             nets.update(VPWR="vddh", VPB="vddh", VDDL="vdd" if vl == vdd else f"vddl{int(vl * 1000)}")
-        vin, vout = supplies(e, vdd)
+        vin, vout = supplies(e, corner)
         for i in e.inputs:
             pts = []
             for s, v in enumerate(vectors):
@@ -202,7 +257,7 @@ def logic_deck(cases: list, corner: str, model: str, temp: float, settle: bool =
             lines.append(f"V{src} {src} 0 PWL({' '.join(pts)})")
         for o in e.outputs:
             nets[o] = f"c{ci}_{o}"
-            lines.append(f"C{ci}_{o} c{ci}_{o} 0 {LOAD_F}")
+            lines.append(f"C{ci}_{o} c{ci}_{o} 0 {load_f()}")
         lines.append(".include " + str(pex))
         lines.append(_inst(pex, f"D{ci}", nets))
         for s in range(len(vectors)):
@@ -212,7 +267,8 @@ def logic_deck(cases: list, corner: str, model: str, temp: float, settle: bool =
                 meas.append((ci, o, s, m))
                 want = exp[s][o] if exp else None
                 if settle and s and want in ("0", "1") and exp[s - 1][o] != want:
-                    thr, edge = (0.9 * vout, "RISE") if want == "1" else (0.1 * vout, "FALL")
+                    thr, edge = (swing_frac() * vout, "RISE") if want == "1" else \
+                        ((1 - swing_frac()) * vout, "FALL")
                     lines.append(f".meas tran s{ci}_{o}_{s} WHEN v(c{ci}_{o})={thr:.6g} "
                                  f"{edge}=1 TD={s * T:.6g}".lower())
         tstop = max(tstop, len(vectors) * T)
@@ -265,7 +321,8 @@ def _judge(cases, corner, model, temp, workdir) -> dict:
     vals = _run_cached(deck, workdir / f"spice_{corner}_{model}_{tag}", f"{tag}_{corner}", 1800)
     res = {}
     for ci, (k, _, e, vec, exp) in enumerate(cases):
-        vout = supplies(e, CORNER_VDD[corner])[1]
+        vout = supplies(e, corner)[1]
+        hi, lo = swing_frac() * vout, (1 - swing_frac()) * vout
         bad = []
         for (cj, o, s, m) in meas:
             if cj != ci:
@@ -274,7 +331,7 @@ def _judge(cases, corner, model, temp, workdir) -> dict:
             want = exp[s][o]
             if v is None:
                 bad.append(f"step {s} {o}: not measured")
-            elif want == "1" and v < 0.9 * vout or want == "0" and v > 0.1 * vout or want not in "01":
+            elif want == "1" and v < hi or want == "0" and v > lo or want not in "01":
                 bad.append(f"vector {vec[s]:0{max(1, len(e.inputs))}b} {o}={v:.3f} V, model {want}")
         res[k] = "pass" if not bad else "fail: " + "; ".join(bad[:3])
     return res
@@ -282,7 +339,7 @@ def _judge(cases, corner, model, temp, workdir) -> dict:
 
 def settle_times(t, keys, pexes, vfile, corner, workdir, stretch: float = 5.0) -> dict:
     """{cell: longest time (s) from an input edge to the output's final 90/10 % level} with
-    every step `stretch` times STEP_S long: the measurement STEP_S is chosen from."""
+    every step `stretch` times step_s long: the measurement bounds.pex.step_s is chosen from."""
     out = {}
     for (model, temp, _), group in _groups(_cases(t, keys, pexes, vfile, workdir), corner).items():
         T = stretch * step_s(group[0][2], corner)
@@ -302,26 +359,30 @@ def settle_times(t, keys, pexes, vfile, corner, workdir, stretch: float = 5.0) -
     return out
 
 
-def hysteresis(pex: Path, workdir: Path, ramp_s: float = HYST_RAMP_S) -> dict:
-    """VT+ / VT- of an extracted Schmitt inverter (A in, Y out) at tt 27 C, VDD: input ramped
-    0 -> VDD -> 0, each threshold the input voltage where Y crosses VDD/2. A DC sweep would
-    re-solve each point on one branch (docs/sizing.md, 'Schmitt hysteresis')."""
-    model, temp = CORNERS["tt"]
+def hysteresis(pex: Path, workdir: Path, ramp_s: float | None = None) -> dict:
+    """VT+ / VT- of an extracted Schmitt inverter (A in, Y out) at the tt column's corner
+    (tt 27 C, VDD 0.4 V): input ramped 0 -> VDD -> 0, each threshold the input voltage where Y
+    crosses VDD/2. A DC sweep would re-solve each point on one branch (docs/sizing.md,
+    'Schmitt hysteresis')."""
+    cn = col_corner("tt")
+    model, temp, VDD = cn.section, cn.temp_c, cn.vpwr_v
+    ramp_s = float(hyst_bound("ramp_s")) if ramp_s is None else ramp_s
+    steps, min_v = int(hyst_bound("steps")), float(hyst_bound("min_v"))
     nets = {"VPWR": "vdd", "VPB": "vdd", "VGND": "0", "VNB": "0", "A": "a", "Y": "y"}
     deck = [f"* Schmitt hysteresis {pex.name}", spice.lib_line(model), f".temp {temp}",
             ".options gmin=1e-15 abstol=1e-15 reltol=1e-5 method=gear", f".include {pex}",
             f"VDD vdd 0 {VDD}", f"VA a 0 PWL(0 0 {ramp_s:.6g} {VDD} {2 * ramp_s:.6g} 0)",
-            _inst(pex, "S", nets), f"CY y 0 {LOAD_F}",
+            _inst(pex, "S", nets), f"CY y 0 {load_f()}",
             f".meas tran vtp FIND v(a) WHEN v(y)={VDD / 2} FALL=1",
             f".meas tran vtm FIND v(a) WHEN v(y)={VDD / 2} RISE=1",
-            f".tran {ramp_s / HYST_STEPS:.4g} {2 * ramp_s:.6g} 0 {ramp_s / HYST_STEPS:.4g}", ".end"]
+            f".tran {ramp_s / steps:.4g} {2 * ramp_s:.6g} 0 {ramp_s / steps:.4g}", ".end"]
     vals = spice.run("\n".join(deck) + "\n", workdir, name="hyst")
     vtp, vtm = vals.get("vtp"), vals.get("vtm")
     ok = (vtp is not None and vtm is not None and 0 < vtm < VDD and 0 < vtp < VDD
-          and vtp - vtm >= HYST_MIN_V)
+          and vtp - vtm >= min_v)
     return {"vt_plus_V": vtp, "vt_minus_V": vtm,
             "hysteresis_V": None if vtp is None or vtm is None else vtp - vtm,
-            "bound_V": HYST_MIN_V, "vdd_V": VDD, "corner": "tt 27 C", "ramp_s": ramp_s,
+            "bound_V": min_v, "vdd_V": VDD, "corner": f"{model} {temp:g} C", "ramp_s": ramp_s,
             "pass": bool(ok)}
 
 
@@ -441,20 +502,22 @@ def check_tap(pex: Path, gds: Path, cell: str) -> tuple[str, dict]:
     if sorted(map(sorted, cl)) != sorted(map(sorted, want)):
         probs.append(f"extracted nets {_fmt_classes(cl)}, want VGND=VNB VPB=VPWR")
     tie = tie_resistance(gds, cell)
+    r_max = float(_pex("tap_r_max_ohm"))
     for rail, d in tie.items():
         if d["ohm"] is None:
             probs.append(f"{rail} tie: {d['why']}")
-        elif d["ohm"] > TAP_R_MAX:
-            probs.append(f"{rail} tie {d['ohm']:.0f} ohm > {TAP_R_MAX:.0f}")
+        elif d["ohm"] > r_max:
+            probs.append(f"{rail} tie {d['ohm']:.0f} ohm > {r_max:.0f}")
     return ("pass" if not probs else "fail: " + "; ".join(probs)), tie
 
 
 def check_plain(t, key, pex: Path, corner, workdir, gds: Path | None = None,
                 cell: str | None = None) -> str:
-    """Tie: DC at the rail within TIE_TOL_V under TIE_LOAD_A. Fill: four separate nets, no
-    device and no current between the rails. Tap: check_tap."""
-    model, temp = CORNERS[corner]
-    vdd = CORNER_VDD[corner]
+    """Tie: DC at the rail within bounds.pex.tie_tol_v under tie_load_a. Fill: four separate
+    nets, no device and under fill_i_max_a between the rails. Tap: check_tap."""
+    cn = col_corner(corner)
+    model, temp, vdd = cn.section, cn.temp_c, cn.vpwr_v
+    tie_tol = float(_pex("tie_tol_v"))
     text = pex.read_text()
     head = [f"* {key} {corner}", spice.lib_line(model), f".temp {temp}", ".options gmin=1e-15",
             f".include {pex}"]
@@ -463,12 +526,12 @@ def check_plain(t, key, pex: Path, corner, workdir, gds: Path | None = None,
         out = "HI" if fn == "tiehi" else "LO"
         nets = {"VPWR": "vdd", "VPB": "vdd", "VGND": "0", "VNB": "0", out: "o"}
         sign = "o 0" if fn == "tiehi" else "0 o"   # the load pulls the output off its rail
-        deck = head + [f"VDD vdd 0 {vdd}", _inst(pex, "T", nets), f"IL {sign} {TIE_LOAD_A}",
+        deck = head + [f"VDD vdd 0 {vdd}", _inst(pex, "T", nets), f"IL {sign} {_pex('tie_load_a')}",
                        ".control", "op", "let vo = v(o)", "print vo", ".endc", ".end"]
         v = spice.run("\n".join(deck), workdir / f"tie_{key}_{corner}", name=key).get("vo")
         want = vdd if fn == "tiehi" else 0.0
-        if v is None or abs(v - want) > TIE_TOL_V:
-            return f"fail: {out} = {v} V, want {want} V within {TIE_TOL_V * 1e3:.0f} mV"
+        if v is None or abs(v - want) > tie_tol:
+            return f"fail: {out} = {v} V, want {want} V within {tie_tol * 1e3:.0f} mV"
         return "pass"
     if fn == "fill":
         if re.search(r"(?m)^X", text):
@@ -480,7 +543,8 @@ def check_plain(t, key, pex: Path, corner, workdir, gds: Path | None = None,
         deck = head + [f"VDD vdd 0 {vdd}", _inst(pex, "F", nets), ".control", "op",
                        "let idd = i(VDD)", "print idd", ".endc", ".end"]
         i = spice.run("\n".join(deck), workdir / f"fill_{key}_{corner}", name=key).get("idd")
-        return "pass" if i is not None and abs(i) < FILL_I_MAX_A else f"fail: {i} A between the rails"
+        return "pass" if i is not None and abs(i) < float(_pex("fill_i_max_a")) else \
+            f"fail: {i} A between the rails"
     if fn == "tap":
         if gds is None or cell is None:
             return "fail: tap check needs the layout"
@@ -488,11 +552,12 @@ def check_plain(t, key, pex: Path, corner, workdir, gds: Path | None = None,
     return f"fail: no test for {key}"
 
 
-def run(t, build, corners=("tt", "slow", "0v30"), vfile: Path | None = None, gds: Path | None = None,
+def run(t, build, corners=None, vfile: Path | None = None, gds: Path | None = None,
         names: dict | None = None, jobs: int = 2, log=print, hyst: bool = False) -> dict:
     """{corner: {cell: verdict}} and, with `hyst`, 'hyst': {cell: verdict} plus
     'hyst_detail': the measured thresholds."""
     build = Path(build)
+    corners = tuple(corners or columns())
     names = names or signoff.cell_keys(t, build)
     gds = Path(gds or signoff.libdir(t, build) / f"{t.library}.gds")
     wd = signoff.libdir(t, build) / "pex"
@@ -537,7 +602,7 @@ def run(t, build, corners=("tt", "slow", "0v30"), vfile: Path | None = None, gds
     if hyst:
         out["hyst"], out["hyst_detail"] = {}, {}
         for k, n in keys.items():
-            if k != HYST_CELL:
+            if k != hyst_cell():
                 out["hyst"][n] = "n/a"
                 continue
             try:
@@ -559,11 +624,12 @@ def _hyst_text(d: dict) -> str:
 
 
 def main(argv=None) -> int:
+    """Exit 1 when any cell fails a PEX column or the hysteresis check, 0 when all are clean."""
     ap = argparse.ArgumentParser()
     ap.add_argument("-t", "--template", required=True)
     ap.add_argument("--build", default=str(signoff.ROOT / "build"))
     ap.add_argument("--settle", action="store_true",
-                    help="measure settle times (steps 5x STEP_S) instead of the sign-off run")
+                    help="measure settle times (steps 5x bounds.pex.step_s) instead of the sign-off run")
     a = ap.parse_args(argv)
     t = templates.load(a.template)
     build = Path(a.build)
@@ -576,19 +642,22 @@ def main(argv=None) -> int:
         pex_ = magic.extract_pex_canonical(gds, list(logic), wd, wd / "canon", jobs=2)
         vfile = wd / f"{t.library}.v"
         vfile.write_text(netlists.verilog(t, list(logic.values())))
-        for c in CORNERS:
+        for c in columns():
             st = settle_times(t, list(logic.values()), {k: pex_[n] for n, k in logic.items()},
                               vfile, c, wd / c)
             for k, v in st.items():
                 print(f"[settle] {t.name} {c} {k}: {'not settled' if v is None else f'{v * 1e6:.3g} us'}"
-                      f" (step allowed {STEP_S[c] * 1e6:.3g} us)")
+                      f" (step allowed {float(_pex('step_s')[c]) * 1e6:.3g} us)")
         return 0
     r = run(t, build, hyst=True)
-    for c in CORNERS:
+    for c in columns():
         signoff.save(t, build, f"col_pex_{c}", r[c])
     signoff.save(t, build, "col_hyst", r["hyst"])
     signoff.save(t, build, "hyst", r["hyst_detail"])
-    return 0
+    bad = [f"{col} {n}" for col in (*columns(), "hyst") for n, v in r[col].items()
+           if not signoff.clean(v)]
+    print(f"[pex] {t.library}: " + (f"{len(bad)} failing: {', '.join(bad)}" if bad else "clean"))
+    return 1 if bad else 0
 
 
 if __name__ == "__main__":

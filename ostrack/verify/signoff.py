@@ -3,7 +3,10 @@ report that merges them into reports/signoff.csv (one row per template and cell)
 
     python -m ostrack.verify.signoff drc  -t t272      # Magic drc(full) + KLayout deck
     python -m ostrack.verify.signoff lvs  -t t272      # netgen against schematics/
-    python -m ostrack.verify.signoff report            # reports/signoff.csv, exit 1 if dirty
+    python -m ostrack.verify.signoff report            # reports/signoff.csv
+
+Each exits 1 when its step is not clean (a DRC marker in any context, a cell that does not
+match), 0 when it is.
 """
 from __future__ import annotations
 
@@ -301,7 +304,7 @@ def main(argv=None) -> int:
     save(t, Path(a.build), a.step, r)
     print(f"[{a.step}] {t.library}: {'clean' if not dirty else f'{dirty} failing'} "
           f"({time.time() - t0:.1f} s)")
-    return 0
+    return 1 if dirty else 0
 
 
 if __name__ == "__main__":

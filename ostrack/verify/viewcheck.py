@@ -1,7 +1,7 @@
 """Committed views equal the regenerated ones, the committed LEF sits on the GDS, and its
 signal pins' li1 holds a square on a li1 track crossing (lefcheck.off_track).
 
-    python -m ostrack.verify.viewcheck -t t272
+    python -m ostrack.verify.viewcheck -t t272 [--build build]   # exit 1 unless every check is ok
 """
 from __future__ import annotations
 
@@ -14,10 +14,10 @@ from .. import templates
 from . import lefcheck, signoff
 
 
-def views(t) -> list[tuple[Path, Path]]:
-    """(committed, rebuilt) pairs: LEF now; Liberty files join when characterised."""
+def views(t, build: Path | None = None) -> list[tuple[Path, Path]]:
+    """(committed, rebuilt) pairs: LEF, CDL and Verilog (the rebuilt ones in `build`)."""
     lib = signoff.ROOT / "libs" / t.library
-    b = signoff.ROOT / "build" / t.library
+    b = signoff.libdir(t, Path(build or signoff.ROOT / "build"))
     pairs = [(lib / d / f"{t.library}.{ext}", b / d / f"{t.library}.{ext}")
              for d, ext in (("lef", "lef"), ("cdl", "cdl"), ("verilog", "v"))]
     return pairs
@@ -25,10 +25,13 @@ def views(t) -> list[tuple[Path, Path]]:
 
 def run(t, build: Path) -> dict:
     res = {}
-    for committed, rebuilt in views(t):
+    for committed, rebuilt in views(t, build):
         key = committed.relative_to(signoff.ROOT).as_posix()
         if not committed.exists():
             res[key] = dict(ok=False, detail="not committed (run `make views`)")
+            continue
+        if not rebuilt.exists():
+            res[key] = dict(ok=False, detail=f"no rebuilt view {rebuilt} (run `make`)")
             continue
         a, b = committed.read_text(), rebuilt.read_text()
         if a != b:
@@ -56,7 +59,7 @@ def main(argv=None) -> int:
     signoff.save(t, Path(a.build), "views", r)
     for k, v in r.items():
         print(f"[views] {k}: {'ok' if v['ok'] else 'FAIL'} {v['detail']}")
-    return 0
+    return 0 if all(v["ok"] for v in r.values()) else 1
 
 
 if __name__ == "__main__":
