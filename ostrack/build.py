@@ -34,6 +34,7 @@ def build_library(t: Template, out: Path, keys: list | None = None, log=print) -
     """Generate every cell on template t. Returns {key: cell name}."""
     out = Path(out) / t.library
     keys = keys or list(lib.CELLS)
+    lef.kit_tlef()              # the kit ($PDK_ROOT/$PDK) first: a missing one stops us here, in one line
     whole = new_layout()
     macros, names, done = [], {}, []
     for k in keys:
@@ -51,12 +52,13 @@ def build_library(t: Template, out: Path, keys: list | None = None, log=print) -
         h = c.dbbox_per_layer(ly.layer(*LAYERS["areaid.standardc"])).height()
         log(f"[build] {t.name} {c.name}: {w:.2f} x {h:.2f} um ({time.time()-t0:.2f} s)")
     # written only once every cell built: a cell that fails leaves no half-written library
+    lef_text = lef.library(macros, t)
     (out / "gds").mkdir(parents=True, exist_ok=True)
     (out / "lef").mkdir(parents=True, exist_ok=True)
     for ly, name in done:
         ly.write(str(out / "gds" / f"{name}.gds"))
     whole.write(str(out / f"{t.library}.gds"))
-    (out / "lef" / f"{t.library}.lef").write_text(lef.library(macros, t))
+    (out / "lef" / f"{t.library}.lef").write_text(lef_text)
     netlists.write(t, keys, out)
     return names
 
@@ -65,6 +67,7 @@ def retarget_library(src: Template, t: Template, out: Path, sizing: str = "keep"
     """Build library t by retargeting the built GDS of library src (not by calling the
     generator again). Returns {key: cell name}."""
     from . import retarget
+    lef.kit_tlef()              # the kit first (one line when $PDK_ROOT/$PDK is not a kit)
     out = Path(out)
     src_gds = out / src.library / f"{src.library}.gds"
     if not src_gds.exists():

@@ -5,7 +5,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from .tech import RuleError
+from .tech import KitError, RuleError, pdk_dir
 
 
 def main(argv=None) -> int:
@@ -33,6 +33,7 @@ def main(argv=None) -> int:
         from . import build, templates
         if args.cmd == "build":
             t = templates.load(args.template)
+            pdk_dir()           # the kit's tech LEF is read for every library LEF
             if args.src:
                 build.retarget_library(templates.load(args.src), t, Path(args.out))
             else:
@@ -40,15 +41,18 @@ def main(argv=None) -> int:
         elif args.cmd == "retarget":
             from . import retarget
             src, dst = templates.load(args.src), templates.load(args.dst)
+            pdk_dir()           # before any work: OUT.lef needs the kit's tech LEF
             out = Path(args.out)
             try:
                 reps = retarget.retarget_gds(Path(args.gds), src, dst, out,
                                              cells=None if args.all else args.cell, sizing=args.sizing)
+            except KitError:
+                raise
             except RuntimeError as e:     # a klayout failure on odd input: one line, no traceback
                 raise retarget.RetargetError(f"{args.gds}: {' '.join(str(e).split())}") from None
             print(f"[retarget] {len(reps)} cells -> {out}, {out.with_suffix('.lef')}, "
                   f"{out.with_suffix('.json')}, {out.with_suffix('.md')}")
         return 0
-    except (RuleError, KeyError, ValueError, OSError) as e:
+    except (RuleError, KitError, KeyError, ValueError, OSError) as e:
         print(f"ostrack: error: {e}", file=sys.stderr)
         return 2

@@ -389,8 +389,8 @@ def _resolve(name_or_path: str | Path) -> tuple[Path, str]:
         return p, s
     p = TEMPLATE_DIR / f"{s}.yaml"
     if not p.is_file():
-        raise TemplateError(f"unknown template {s!r} (known: {', '.join(names())}; "
-                            "or give the path of a .yaml file)")
+        raise TemplateError(f"unknown template {s!r}: no {p.name} in {TEMPLATE_DIR} (known: "
+                            f"{', '.join(names())}; or give the path of a .yaml file)")
     return p, p.name
 
 

@@ -8,8 +8,6 @@ netgen LVS of the Magic extraction against tests/cases/hand_*.cdl.
 from __future__ import annotations
 
 import importlib.util
-import os
-import shutil
 from pathlib import Path
 
 import klayout.db as db
@@ -21,11 +19,6 @@ from ostrack.verify import signoff
 HERE = Path(__file__).parent
 CASES = HERE / "cases"
 T272, T408 = templates.load("t272"), templates.load("t408")
-
-pytestmark = pytest.mark.skipif(
-    not os.environ.get("PDK_ROOT") or not shutil.which("magic") or not shutil.which("netgen")
-    or not shutil.which("klayout"), reason="needs $PDK_ROOT, magic, netgen and klayout")
-
 
 def _handdrawn():
     spec = importlib.util.spec_from_file_location("handdrawn", CASES / "handdrawn.py")

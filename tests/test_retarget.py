@@ -399,9 +399,20 @@ def test_cli_not_a_gds(tmp_path, capsys):
 
 
 def test_cli_unknown_template(tmp_path, lib272, capsys):
-    rc = cli(["retarget", str(lib272), "--from", "t272", "--to", "t999", "--all", "-o", str(tmp_path / "x.gds")])
-    assert rc == 2 and "unknown template 't999'" in capsys.readouterr().err
+    rc = cli(["retarget", str(lib272), "--from", "t272", "--to", "nokit", "--all", "-o", str(tmp_path / "x.gds")])
+    err = capsys.readouterr().err.strip()
+    assert rc == 2 and len(err.splitlines()) == 1
+    assert "unknown template 'nokit'" in err and str(templates.TEMPLATE_DIR) in err
     assert not (tmp_path / "x.gds").exists()
+
+
+def test_cli_unknown_kit(tmp_path, lib272, capsys, monkeypatch):
+    """$PDK naming no kit: one line naming it (tech.KitError), before any work, nothing written."""
+    monkeypatch.setenv("PDK", "nokit")
+    rc = cli(["retarget", str(lib272), "--from", "t272", "--to", "t408", "--all", "-o", str(tmp_path / "o" / "x.gds")])
+    err = capsys.readouterr().err.strip()
+    assert rc == 2 and len(err.splitlines()) == 1 and "PDK nokit" in err, err
+    assert not (tmp_path / "o").exists()
 
 
 def test_write_failure_leaves_nothing(tmp_path, lib272, monkeypatch):

@@ -148,10 +148,38 @@ def _one_error_line(err: str) -> str:
 
 
 def test_unknown_template_named(capsys, tmp_path):
-    assert cli(["build", "-t", "t999", "-o", str(tmp_path)]) == 2
+    assert cli(["build", "-t", "nokit", "-o", str(tmp_path)]) == 2
     err = _one_error_line(capsys.readouterr().err)
-    assert "unknown template 't999'" in err and "t272" in err
+    # names the template, where templates are looked up, and the ones there are
+    assert "unknown template 'nokit'" in err and str(templates.TEMPLATE_DIR) in err and "t272" in err
     assert not any(tmp_path.iterdir())
+
+
+def _process(args, tmp_path, **env):
+    e = dict(os.environ, PYTHONPATH=str(ROOT), **env)
+    return subprocess.run([sys.executable, "-m", "ostrack", *args], capture_output=True, text=True,
+                          env=e, cwd=tmp_path)
+
+
+def test_cli_process_unknown_template(tmp_path):
+    """`python -m ostrack build -t nokit`: exit 2, one line naming the template and the folder
+    templates are looked up in, no traceback, nothing written."""
+    out = tmp_path / "out"
+    r = _process(["build", "-t", "nokit", "-o", str(out)], tmp_path)
+    assert r.returncode == 2, r.stderr
+    line = _one_error_line(r.stderr)
+    assert "'nokit'" in line and str(templates.TEMPLATE_DIR) in line and "Traceback" not in r.stderr
+    assert not out.exists()
+
+
+def test_cli_process_unknown_kit(tmp_path):
+    """`PDK=nokit python -m ostrack build -t t272`: one line naming the kit (tech.KitError)."""
+    out = tmp_path / "out"
+    r = _process(["build", "-t", "t272", "-o", str(out)], tmp_path, PDK="nokit")
+    assert r.returncode == 2, r.stderr
+    line = _one_error_line(r.stderr)
+    assert "PDK nokit" in line and "Traceback" not in r.stderr
+    assert not out.exists()
 
 
 @pytest.mark.parametrize("case", ["met1_y_one_number", "met1_pitch_zero", "met1_y_missing",
