@@ -9,9 +9,7 @@ verify/contexts.py places single-height rows only; the double-height contexts ar
 """
 from __future__ import annotations
 
-import os
 import re
-import shutil
 from pathlib import Path
 
 import klayout.db as db
@@ -31,9 +29,6 @@ KEYS = ["lssa_1", "lsdcvs_1"]
 LOGIC = D.LOGIC
 quiet = lambda *_: None  # noqa: E731
 
-tools = pytest.mark.skipif(
-    not os.environ.get("PDK_ROOT") or not shutil.which("magic") or not shutil.which("netgen")
-    or not shutil.which("klayout"), reason="needs $PDK_ROOT, magic, netgen and klayout")
 
 
 # ----------------------------------------------------------------------------- build
@@ -169,7 +164,6 @@ def test_geometry(key):
 
 
 # ----------------------------------------------------------------------------- sign-off
-@tools
 def test_drc_contexts(built, tmp_path):
     """Zero Magic drc(full) and KLayout-deck markers in every context."""
     _, gds, names = built
@@ -178,7 +172,6 @@ def test_drc_contexts(built, tmp_path):
     assert not bad, bad
 
 
-@tools
 def test_lvs(built, tmp_path):
     _, gds, names = built
     res = signoff.run_lvs(T272, tmp_path, gds=gds, names={names[k]: k for k in KEYS}, log=quiet)
@@ -186,7 +179,6 @@ def test_lvs(built, tmp_path):
         assert res[k]["match"], (k, res[k])
 
 
-@tools
 def test_lvs_sees_a_finger_width(built, tmp_path):
     """netgen merges the parallel fingers and compares the summed W: a schematic whose MN1
     is 0.5 um narrower in total must fail (so the merge is not a blind pass)."""
@@ -202,7 +194,6 @@ def test_lvs_sees_a_finger_width(built, tmp_path):
     assert not res["lssa_1"]["match"]
 
 
-@tools
 def test_retarget_t408(built, tmp_path):
     """Double-height shifters retarget (each row mapped, the top one mirrored) and keep every
     device; LVS against the same schematics at t408."""
@@ -217,7 +208,6 @@ def test_retarget_t408(built, tmp_path):
         assert res[k]["match"], (k, res[k])
 
 
-@tools
 def test_drc_catches_island_too_close(built, tmp_path):
     """A damaged lssa_1 whose VDDL island reaches 0.3 um towards the VPWR nwell must fail
     the tap context (nwell.2a), so a clean context result is not a blind pass."""
@@ -240,7 +230,6 @@ def test_drc_catches_island_too_close(built, tmp_path):
     assert any("nwell.2a" in r for r in m["rules"]) and k["rules"].get("nwell.2a")
 
 
-@tools
 @pytest.mark.parametrize("key", KEYS)
 def test_drc_alone(built, tmp_path, key):
     """The cell by itself: the KLayout deck (no tap rules) finds nothing, so no rule depends
