@@ -157,7 +157,7 @@ def test_pex_lssa_1_passes_and_damaged_pex_fails(tmp_path):
 
 def test_bad_source_is_a_clear_error(tmp_path):
     with pytest.raises(SystemExit, match="neither 'schematic' nor a template"):
-        lb.main(["ls-bench", "--sources", "t999", "--out", str(tmp_path / "ls")])
+        lb.main(["ls-bench", "--sources", "nokit", "--out", str(tmp_path / "ls")])
     assert not (tmp_path / "ls" / "bench.csv").exists()
 
 

@@ -52,6 +52,13 @@ def _damage(t, build) -> tuple[dict, list]:
     else:
         for k, v in json.loads(p.read_text()).items():
             out[f"routed: {k}"] = (bool(v.get("caught")), "pnr sign-off")
+    # damaged copies of the spec check (ostrack.verify.speccheck, `make speccheck`)
+    p = build / "speccheck.json"
+    if p.exists():
+        for k, caught in json.loads(p.read_text()).get("damaged", {}).items():
+            tn, _, name = k.partition(": ")
+            if tn == t.name:
+                out[f"spec: {name}"] = (bool(caught), "speccheck")
     p = signoff.libdir(t, build) / "libcheck" / "controls.json"
     why = signoff.stale(t, build, p)
     if why:
@@ -166,7 +173,7 @@ def main() -> int:
         for tn in tnames:
             if k not in dmg[tn]:
                 # a class this template does not have (the hd row exists on t272 only) is n/a
-                mark = "DID NOT RUN" if k in want[tn] or k.startswith(("liberty", "routed")) else "n/a"
+                mark = "DID NOT RUN" if k in want[tn] or k.startswith(("liberty", "routed", "spec")) else "n/a"
                 rc |= 0 if mark == "n/a" else 1
                 if mark != "n/a":
                     fails.append((f"damage class {k.split('|')[0]} ({tn})", "did not run"))

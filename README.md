@@ -52,6 +52,7 @@ Long jobs (not in `make test`; each prints progress and writes a report):
 | `make bench-char` | characterisation from scratch, seconds per cell and corner | `reports/bench-char.md` |
 | `make compare-kit` | our cells (both templates) against `sky130_fd_sc_hd` at 0.40 V on one bench | `reports/compare-kit.md` |
 | `make ls-bench` | the 100 kHz 0.4 V -> 1.8 V shifter bench on the **extracted** shifters of both templates (schematics and the kit's shifter as reference rows) | `reports/level-shifters.md` |
+| `make ls-corners` | lssa_1 and lsdcvs_1 extracted (both templates) at every corner of the spec's conversion targets, 0.4 V -> 1.8 V (read by the unmet list) | `reports/ls/corners.csv` |
 | `make minvddl`, `make mc` | minimum VDDL per corner (bisection) and 1000-run local-mismatch Monte Carlo at 0.3 / 0.4 V, extracted netlists | same, `reports/ls/mc_hist.png` |
 | `make dcvs-limit` | device currents and a width sweep: why no plain DCVS of sane area converts 0.4 V at slow-n -25 C | `reports/ls/dcvs_limit*.csv` |
 | `make sizing` | the 0.4 V sizing study of the logic cells | `docs/sizing.md`, `build/sizing/sizing.csv` |
