@@ -272,6 +272,20 @@ def block_rows() -> list[Row]:
                         f"{spec.get('bounds.hold_slack_min_ns'):g} ns",
                         "not timed: the level shifters have no Liberty at this corner (lssa_1 does not "
                         "convert at every corner; lsdcvs_1 needs VDDL 0.9 V)", "spec.yaml block.timing_corners"))
+    # max slew / capacitance violations the routed block's timing reported (not a pass bound of
+    # the sign-off today, so they are listed here rather than failing it)
+    from . import pnr, templates
+    for tn in _ls_templates():
+        p = pnr.timing_json(templates.load(tn), ROOT / "build")
+        if not p.exists():
+            continue
+        for c, r in json.loads(p.read_text()).get("corners", {}).items():
+            for v in r.get("drv_violations") or []:
+                w = v.split()
+                if len(w) >= 4:
+                    rows.append(Row(f"every-cell block ({tn}, {c}): Liberty limit at {w[0]}",
+                                    f"<= {w[1]} (max_transition ns / max_capacitance pF)",
+                                    f"{w[2]} (slack {w[3]})", _rel(p)))
     return rows
 
 
