@@ -47,21 +47,22 @@ from . import spec, spice
 # Bench conditions, pass bounds and corners come from spec.yaml (`bounds.ls_bench`, `corners`,
 # `seeds`, `studies.ls_*`, `targets`); nothing here repeats a number the spec holds.
 _LS = spec.get("bounds.ls_bench")
-VDDH = float(_LS["vddh_v"])
+# VDDH: the VPWR of the paper corners (every level-shifter corner must have the same, spec_corner)
+VDDH = spec.corner(_LS["corners"][0]).vpwr_v
 PERIOD = float(_LS["period_s"])
 TD = 1e-6              # first A rise
 TEDGE = 1e-9           # input rise/fall time
-PASS_HI = float(_LS["pass_hi_frac"])     # fraction of VDDH
-PASS_LO = float(_LS["pass_lo_frac"])
+PASS_HI = float(spec.get("bounds.swing_frac"))     # X high >= PASS_HI x VDDH, low <= PASS_LO x VDDH
+PASS_LO = round(1.0 - PASS_HI, 12)
 
 
 def spec_corner(name: str) -> tuple[str, float]:
     """(kit model section, temperature) of a level-shifter corner of the spec; its VPWR must be
-    the bench's VDDH (bounds.ls_bench.vddh_v)."""
+    the bench's VDDH (the paper corners' vpwr_v)."""
     c = spec.corner(name)
     if c.vddl_v is None or abs(c.vpwr_v - VDDH) > 1e-9:
         raise spec.SpecError(f"{spec.path()}: corners.{name}: a level-shifter corner needs vddl_v and "
-                             f"vpwr_v = bounds.ls_bench.vddh_v ({VDDH} V), got {c.vpwr_v} / {c.vddl_v}")
+                             f"vpwr_v = the paper corners' ({VDDH} V), got {c.vpwr_v} / {c.vddl_v}")
     return c.section, c.temp_c
 
 
@@ -721,7 +722,8 @@ def corner_plan() -> list[tuple[str, str, float, float, list[str]]]:
     plan: dict = {}
     for dut, targets in spec.get("studies.ls_corners").items():
         for tg in targets:
-            vddl = float(spec.get(f"targets.{tg}.vddl_v"))
+            t_ = spec.get(f"targets.{tg}")
+            vddl = float(t_["vddl_v"]) if "vddl_v" in t_ else spec_vddl(t_["corners"])
             for c, t in target_corners(tg):
                 plan.setdefault((dut, c, t, vddl), []).append(tg)
     order = {s: i for i, s in enumerate(spec.SECTIONS)}

@@ -85,9 +85,9 @@ DIRECTION = _SZ["direction"]
 FINDINGS_COLD = [POINTS[k] for k in _SZ["findings_cold"]]
 VMIN = min(VDDS)                         # the brief's minimum logic VDD
 MM_SEED = spec.seed("sizing_mm")         # every *_mm deck (see _header)
-# the static check's pass bound: a 1 >= LEVEL_HI x VDD, a 0 <= LEVEL_LO x VDD (bounds.pex.swing_frac,
+# the static check's pass bound: a 1 >= LEVEL_HI x VDD, a 0 <= LEVEL_LO x VDD (bounds.swing_frac,
 # the sign-off's logic levels)
-LEVEL_HI = float(spec.get("bounds.pex.swing_frac"))
+LEVEL_HI = float(spec.get("bounds.swing_frac"))
 LEVEL_LO = round(1.0 - LEVEL_HI, 12)
 
 

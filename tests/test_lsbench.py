@@ -164,8 +164,9 @@ def test_bad_source_is_a_clear_error(tmp_path):
 # ---- the spec is the only source of the bench's conditions, corners and seeds
 def test_bench_conditions_from_spec():
     b = spec.get("bounds.ls_bench")
-    assert (lb.VDDH, lb.PERIOD, lb.PASS_HI, lb.PASS_LO) == (b["vddh_v"], b["period_s"], b["pass_hi_frac"],
-                                                            b["pass_lo_frac"])
+    sw = spec.get("bounds.swing_frac")
+    assert (lb.VDDH, lb.PERIOD, lb.PASS_HI, lb.PASS_LO) == (spec.corner(b["corners"][0]).vpwr_v, b["period_s"],
+                                                            sw, round(1 - sw, 12))
     corner = lambda n: (spec.corner(n).section, spec.corner(n).temp_c)
     assert lb.CORNERS == tuple(corner(n) for n in b["corners"])
     assert lb.LITERAL == tuple(corner(n) for n in b["literal_corners"])
@@ -207,7 +208,7 @@ def test_corner_sweep_list_is_the_targets():
     dcvs = {(c, t): v for d, c, t, v, _ in plan if d == "lsdcvs_1"}
     assert set(dcvs) == set(_target("lsdcvs_1_converts")) | set(_target("lssa_1_converts"))
     for c in _target("lsdcvs_1_converts"):
-        assert dcvs[c] == spec.get("targets.lsdcvs_1_converts.vddl_v")
+        assert dcvs[c] == lb.spec_vddl(spec.get("targets.lsdcvs_1_converts.corners"))
 
 
 def test_corner_sweep_follows_the_spec(tmp_path, monkeypatch):

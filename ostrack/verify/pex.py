@@ -9,7 +9,7 @@ cells with no logic.
 Expected outputs come from simulating the Verilog model itself with Icarus Verilog, never
 from a table typed in Python. Each cell gets every input vector and every single-input
 transition (an Euler walk over the input hypercube), its output loaded; at the end of each
-step the output must be settled at >= 90% of VDD or <= 10% of VDD (bounds.pex.swing_frac).
+step the output must be settled at >= 90% of VDD or <= 10% of VDD (bounds.swing_frac).
 
 Every corner, supply, step, load and bound is read from spec.yaml (see the notes below the
 imports). Corners (bounds.pex.corner): tt 27 C and the slow one, ss -40 C, at VDD = 0.40 V;
@@ -117,7 +117,7 @@ def load_f() -> float:
 
 
 def swing_frac() -> float:
-    return float(_pex("swing_frac"))
+    return float(spec.get("bounds.swing_frac"))
 
 
 def hyst_bound(key: str):
