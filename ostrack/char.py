@@ -3,18 +3,23 @@
 Method (see docs/characterisation.md):
   * arcs, unateness and sensitising side-input values come from the Liberty `function`
     by enumerating the truth table;
+  * corners come from spec.yaml (`corners.<name>`: model section, temperature, VPWR, VDDL);
+    the name alone decides nothing. The table indices and the Liberty limits come from
+    `liberty.limits.<corner>`: the slew index is geometric from max_transition/slew_span to
+    max_transition (>= 1 V corners: the kit hd grid, whose top must equal the spec), the
+    load index from load_min_pf to max_capacitance; max_fanout is written as given;
   * one ngspice run per (cell, input pin, sensitising vector) sweeps every slew x load
     point in a `.control` loop (`alter` of the input PWL/pulse source and the load cap);
     each point is one transient with an input rise then fall, with an adaptive window
-    that grows until the output has settled (within 0.5 % of VDD of its rail, or on a
-    plateau beyond the slew threshold);
+    that grows until the output has settled (within `bounds.char.settle_tol` of VDD of its
+    rail, or on a plateau beyond the slew threshold);
   * one ngspice run per cell does all leakage states (`op` per input state);
   * thresholds follow the kit's hd Liberty: delay 50 % -> 50 %, transition 20 % -> 80 %
     (slew_derate 1.0), input ramps are linear with their 20-80 % time equal to the index;
   * units: time ns, capacitance pF, leakage nW, internal energy pJ (V x pF), as the kit.
 
 Public API: CellSpec, Corner, characterise, write_lib, resim_check, sta_check, yosys_check,
-load_specs, default_indices, corner_time_scale, read_lib, lib_tables, interp_table.
+load_specs, spec_indices, spec_keys, corner_time_scale, read_lib, lib_tables, interp_table.
 """
 from __future__ import annotations
 
@@ -32,16 +37,36 @@ import tempfile
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from . import spec as pspec
 from . import spice
 
 # ---------------------------------------------------------------------------------------
 # thresholds (fractions of the swing) - match sky130_fd_sc_hd Liberty headers
 DELAY_TH = 0.5
 SLEW_LO, SLEW_HI = 0.2, 0.8
-SETTLE_TOL = 0.005          # output within 0.5 % of VDD of its rail (or on a plateau) at window ends
 SIM_OPTIONS = ".options gmin=1e-15 abstol=1e-15 reltol=1e-6 method=gear"  # notes section 8
-STEPS_PER_WINDOW = 500       # max time step = window / STEPS_PER_WINDOW
-MAX_GROW = 12                # window grows x4 at most this many times per point
+
+
+def settle_tol() -> float:
+    """Output within this fraction of VDD of its rail (or on a plateau) at window ends."""
+    return float(pspec.get("bounds.char.settle_tol"))
+
+
+def steps_per_window() -> int:
+    """Max time step = window / steps_per_window()."""
+    return int(pspec.get("bounds.char.steps_per_window"))
+
+
+def max_grow() -> int:
+    """The window grows x4 at most this many times per point."""
+    return int(pspec.get("bounds.char.max_grow"))
+
+
+def spec_keys(corner: str) -> list[str]:
+    """The parts of spec.yaml a characterisation at `corner` reads (what spec.digest covers in
+    the Liberty input record: a change to any of them makes that corner's Liberty stale)."""
+    return [f"corners.{corner}", f"liberty.limits.{corner}", "liberty.n_index", "liberty.index",
+            "bounds.char.settle_tol", "bounds.char.steps_per_window", "bounds.char.max_grow"]
 
 
 # ---------------------------------------------------------------------------------------
@@ -134,15 +159,13 @@ class Corner:
         return min(self.vdd, self.vddl) if self.vddl is not None else self.vdd
 
     @staticmethod
-    def parse(name: str) -> "Corner":
-        """`tt_027C_0v40`, `ss_n40C_0v40`, `ff_125C_1v80`, optional `_l0v30` VDDL suffix."""
-        m = re.fullmatch(r"([a-z]{2}(?:_mm)?)_(n?)(\d+)C_(\d+)v(\d+)(?:_l(\d+)v(\d+))?", name)
-        if not m:
-            raise ValueError(f"corner name {name!r} is not like tt_027C_0v40")
-        sec, neg, t, vi, vf, li, lf = m.groups()
-        temp = -float(t) if neg else float(t)
-        vddl = float(f"{li}.{lf}") if li is not None else None
-        return Corner(name, sec, temp, float(f"{vi}.{vf}"), vddl)
+    def of(name: str) -> "Corner":
+        """The corner `name` of spec.yaml (section, temperature, VPWR, VDDL); the name itself
+        decides nothing. An unknown name is one spec.SpecError line."""
+        c = pspec.corner(name)
+        return Corner(c.name, c.section, c.temp_c, c.vpwr_v, c.vddl_v)
+
+    parse = of      # the old name (callers outside this module)
 
 
 def _geom(lo: float, hi: float, n: int) -> list[float]:
@@ -151,45 +174,65 @@ def _geom(lo: float, hi: float, n: int) -> list[float]:
     return [float(f"{lo * (hi / lo) ** (k / (n - 1)):.3g}") for k in range(n)]
 
 
-def default_indices(vdd: float, n: int = 7, time_scale: float = 1.0) -> tuple[list[float], list[float]]:
-    """(slews ns, loads pF). 1.8 V: the kit's tt_025C_1v80 hd grid for n=7 (10 ps..1.5 ns,
-    0.5 fF..0.167 pF). Sub-threshold (< 1 V): 5 ns..50 us slews x time_scale (see
-    corner_time_scale), 0.5 fF..50 fF loads, geometric, rounded to 3 significant digits."""
-    if vdd >= 1.0:
-        if n == 7 and time_scale == 1.0:
-            return ([0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5],
-                    [0.0005, 0.00131655, 0.00346659, 0.00912787, 0.0240345, 0.0632852, 0.166636])
-        return _geom(0.01 * time_scale, 1.5 * time_scale, n), _geom(0.0005, 0.166636, n)
-    # up to 50 us at tt: a 0.4 V a21oi rising into 10 fF from a 4 us input already takes 5.5 us,
-    # and the top of the index is each pin's max_transition (beyond it a tool extrapolates)
-    return _geom(5.0 * time_scale, 50000.0 * time_scale, n), _geom(0.0005, 0.05, n)
+def _close(a: float, b: float) -> bool:
+    return math.isclose(a, b, rel_tol=1e-9, abs_tol=0.0)
 
 
-# Reference inverter for the sub-threshold time scale of a corner (same sizing as the test
-# inverter in tests/cases/char): the slew grid is 5 ns..5 us at tt_027C_0v40 and moves with the
-# corner's speed. ss/-40C at 0.4 V is ~100x slower than tt, ff/125C ~10x faster.
+def limits(corner: str) -> dict:
+    """spec.yaml liberty.limits.<corner>: max_transition_ns, max_capacitance_pf, max_fanout."""
+    lim = pspec.data()["liberty"]["limits"].get(corner)
+    if lim is None:
+        raise pspec.SpecError(f"{pspec.path()}: liberty.limits.{corner}: missing (a Liberty corner needs "
+                              f"max_transition_ns, max_capacitance_pf, max_fanout)")
+    return lim
+
+
+def spec_indices(corner: "Corner", n: int | None = None) -> tuple[list[float], list[float]]:
+    """(slews ns, loads pF) of `corner` from spec.yaml, geometric, 3 significant digits.
+    Sub-threshold (grid voltage < 1 V): slews max_transition/slew_span..max_transition, loads
+    load_min_pf..max_capacitance (liberty.index, liberty.limits). >= 1 V: the kit's hd
+    tt_025C_1v80 grid (liberty.index.hd_slew_ns / hd_load_pf); its rounded tops must be the
+    corner's max_transition and max_capacitance. n defaults to liberty.n_index."""
+    n = int(pspec.get("liberty.n_index")) if n is None else n
+    lim = limits(corner.name)
+    mt, mc = float(lim["max_transition_ns"]), float(lim["max_capacitance_pf"])
+    ix = pspec.get("liberty.index")
+    if corner.grid_voltage() >= 1.0:
+        (s0, s1), (l0, l1) = ix["hd_slew_ns"], ix["hd_load_pf"]
+        for what, top, want in (("max_transition_ns", s1, mt), ("max_capacitance_pf", l1, mc)):
+            if not _close(float(f"{top:.3g}"), want):
+                raise pspec.SpecError(
+                    f"{pspec.path()}: liberty.limits.{corner.name}.{what}: {want:g} is not the top of the kit hd "
+                    f"grid ({float(f'{top:.3g}'):g}, liberty.index) that corners at >= 1 V use")
+        return _geom(float(s0), float(s1), n), _geom(float(l0), float(l1), n)
+    return _geom(mt / float(ix["slew_span"]), mt, n), _geom(float(ix["load_min_pf"]), mc, n)
+
+
+# Sanity check of the spec's sub-threshold limits (it decides no number): a reference inverter
+# (the sizing of the test inverter in tests/cases/char) is timed at each corner; its speed
+# relative to the reference corner (liberty.core_corners[0]), rounded to half decades, should be
+# the ratio of the two corners' max_transition in liberty.limits. ss/-40C at 0.4 V is ~100x
+# slower than tt, ff/125C ~30x faster.
 _REF_INV = """.subckt ostrack_char_refinv a y vdd
 XMN y a 0 0 sky130_fd_pr__nfet_01v8 w=2.6 l=0.15 nf=4
 XMP y a vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 .ends"""
-_REF_TT_TRANSITION = 4.65e-7  # s: mean 20-80 % output transition of _REF_INV, 5 fF, tt_027C_0v40 (measured)
-_scale_cache: dict[tuple, float] = {}
+_probe_cache: dict[tuple, float] = {}
 
 
-def corner_time_scale(corner: Corner, workdir: str | Path | None = None) -> float:
-    """Speed of `corner` relative to tt_027C_0v40 (reference inverter, 5 fF load), rounded to
-    half decades (1, 3.16, 10, ...) so that close corners share a grid. 1.0 at >= 1 V."""
+def _probe_transition(corner: Corner, workdir: str | Path | None = None) -> float:
+    """Mean 20-80 % output transition (s) of the reference inverter at the grid voltage of
+    `corner`, loaded with bounds.bench_load_pf."""
     vg = corner.grid_voltage()
-    if vg >= 1.0:
-        return 1.0
-    key = (corner.section, corner.temp, vg)
-    if key in _scale_cache:
-        return _scale_cache[key]
+    load = float(pspec.get("bounds.bench_load_pf"))
+    key = (corner.section, corner.temp, vg, load)
+    if key in _probe_cache:
+        return _probe_cache[key]
     v = _num(vg)
     deck = "\n".join([
         "* ostrack.char corner time-scale probe", spice.lib_line(corner.section), _REF_INV,
         f".temp {_num(corner.temp)}", SIM_OPTIONS, f"VDD vdd 0 {v}", "VIN a 0 0",
-        "XI a y vdd ostrack_char_refinv", "CL y 0 5f", ".control",
+        "XI a y vdd ostrack_char_refinv", f"CL y 0 {_num(load * 1e-12)}", ".control",
         "let w = 1e-7", "let ok = 0", "let tries = 0",
         "while ok = 0 and tries lt 14",
         "  let per = 2*w", "  let tmax = w/500",
@@ -207,11 +250,44 @@ def corner_time_scale(corner: Corner, workdir: str | Path | None = None) -> floa
     tf, tr = res.get("tf"), res.get("tr")
     if not tf or not tr or tf <= 0 or tr <= 0:
         raise spice.SpiceError(f"corner time-scale probe failed at {corner.name}")
-    raw = (tf + tr) / 2 / _REF_TT_TRANSITION
-    scale = 10 ** (round(2 * math.log10(raw)) / 2)
-    scale = float(f"{scale:.3g}")
-    _scale_cache[key] = scale
-    return scale
+    _probe_cache[key] = (tf + tr) / 2
+    return _probe_cache[key]
+
+
+def reference_corner() -> str:
+    return pspec.get("liberty.core_corners")[0]
+
+
+def corner_time_scale(corner: Corner, workdir: str | Path | None = None) -> float:
+    """Measured speed of `corner` relative to the reference corner (reference inverter), rounded
+    to half decades (1, 3.16, 10, ...). 1.0 at >= 1 V. A sanity check only: the grids come
+    from the spec (spec_indices)."""
+    if corner.grid_voltage() >= 1.0:
+        return 1.0
+    ref = Corner.of(reference_corner())
+    wd = Path(workdir) if workdir is not None else None
+    raw = _probe_transition(corner, wd / corner.name if wd else None) / \
+        _probe_transition(ref, wd / ref.name if wd else None)
+    return float(f"{10 ** (round(2 * math.log10(raw)) / 2):.3g}")
+
+
+def spec_time_scale(corner: Corner) -> float:
+    """The spec's speed of `corner` relative to the reference corner: the ratio of their
+    max_transition (liberty.limits)."""
+    return (float(limits(corner.name)["max_transition_ns"])
+            / float(limits(reference_corner())["max_transition_ns"]))
+
+
+def check_time_scale(corner: Corner, workdir: str | Path | None = None) -> str | None:
+    """None when the spec's max_transition of a sub-threshold corner matches the measured
+    corner speed (within a quarter decade), else one line saying how far apart they are."""
+    if corner.grid_voltage() >= 1.0:
+        return None
+    got, want = corner_time_scale(corner, workdir), spec_time_scale(corner)
+    if abs(math.log10(got / want)) <= 0.25:
+        return None
+    return (f"{corner.name}: spec liberty.limits max_transition_ns {limits(corner.name)['max_transition_ns']:g} "
+            f"implies {want:.3g}x the speed of {reference_corner()}, the reference inverter measures {got:.3g}x")
 
 
 # ---------------------------------------------------------------------------------------
@@ -411,7 +487,7 @@ def arc_deck(spec: CellSpec, corner: Corner, case: ArcCase, slews: list[float],
     o = f"out_{case.out}"
     i = f"in_{case.pin}"
     r1, r2 = ("rise", "fall") if case.positive else ("fall", "rise")   # output edges 1, 2
-    tol = SETTLE_TOL * vout
+    tol = settle_tol() * vout
     v_start = 0.0 if case.positive else vout          # rail before edge 1
     v_mid = vout - v_start                            # rail after edge 1
     body = ["let w = %s" % _num((4.0 * slews[0] / (SLEW_HI - SLEW_LO) + (1.0 if vout < 1 else 0.05)) * 1e-9)]
@@ -424,10 +500,10 @@ def arc_deck(spec: CellSpec, corner: Corner, case: ArcCase, slews: list[float],
             body += [
                 f"alter cl_{case.out} {_num(c * 1e-12)}",
                 "let ok = 0", "let tries = 0",
-                f"while ok = 0 and tries lt {MAX_GROW}",
+                f"while ok = 0 and tries lt {max_grow()}",
                 f"  let tr = {_num(tr)}",
                 "  let td = tr/10",
-                "  let e1 = td+tr+w", "  let tstop = 2*(tr+w)+td", "  let tmax = w/%d" % STEPS_PER_WINDOW,
+                "  let e1 = td+tr+w", "  let tstop = 2*(tr+w)+td", "  let tmax = w/%d" % steps_per_window(),
                 f"  alter @vi_{case.pin}[pulse] = [ 0 {_num(vin)} $&td $&tr $&tr $&w 1 ]",
                 "  tran $&tmax $&tstop 0 $&tmax",
                 "  let te1 = e1-w/50", "  let te2 = tstop-w/50", "  let vx1 = 1e99", "  let vx2 = 1e99",
@@ -549,7 +625,7 @@ def _run_job_inner(job: _Job):
             if res.get(f"p{a}_{b}_ok") == 0:
                 raise spice.SpiceError(
                     f"{job.label()} @ {job.corner.name}: output did not settle within "
-                    f"{100 * SETTLE_TOL:g} % of VDD of its rail or on a plateau at slew {job.slews[a]} ns load {job.loads[b]} pF "
+                    f"{100 * settle_tol():g} % of VDD of its rail or on a plateau at slew {job.slews[a]} ns load {job.loads[b]} pF "
                     f"(window grown to {res.get(f'p{a}_{b}_w', 0):.3g} s; see {wd}/arc.log)")
     out = {}
     for q in ("d1", "d2", "t1", "t2", "e1", "e2", "q1", "q2", "ok", "w"):
@@ -570,7 +646,8 @@ def _leak_states(spec: CellSpec) -> list[dict[str, int]]:
 
 
 def _workers_init():
-    # keep BLAS / ngspice single-threaded per worker
+    # keep BLAS single-threaded per worker (ngspice ignores this: its one thread comes from the
+    # run folder's .spiceinit, spice.prepare_dir)
     os.environ.setdefault("OMP_NUM_THREADS", "1")
 
 
@@ -659,6 +736,7 @@ def _build_library(cells: list[CellSpec], corner: Corner, data: dict, slews, loa
     from liberty.types import Attribute, Define, EscapedString as S, Group  # noqa: F401
 
     n, m = len(slews), len(loads)
+    fanout = _fanout(corner)
     tmpl = f"ostrack_del_{n}x{m}"
     ptmpl = f"ostrack_pwr_{n}x{m}"
     A = Attribute
@@ -679,6 +757,7 @@ def _build_library(cells: list[CellSpec], corner: Corner, data: dict, slews, loa
         A("default_inout_pin_cap", "0"), A("default_input_pin_cap", "0"), A("default_output_pin_cap", "0"),
         A("default_leakage_power_density", "0"),
         A("default_max_transition", _f(slews[-1])), A("default_max_capacitance", _f(loads[-1])),
+        *([A("default_max_fanout", _f(fanout))] if fanout is not None else []),
         A("default_operating_conditions", S(corner.name)),
     ]
     # voltage_map over all pg pins in the library
@@ -742,6 +821,8 @@ def _build_library(cells: list[CellSpec], corner: Corner, data: dict, slews, loa
             arcs = {k: v for k, v in d["arcs"].items() if k[1] == o}
             if arcs:
                 pa += [A("max_capacitance", _f(loads[-1])), A("max_transition", _f(slews[-1]))]
+                if fanout is not None:
+                    pa.append(A("max_fanout", _f(fanout)))
             for (pin, _o), t in sorted(arcs.items()):
                 og.groups.append(Group("internal_power", [], [A("related_pin", S(pin))],
                                        [table("rise_power", ptmpl, t["rise_power"]),
@@ -756,40 +837,60 @@ def _build_library(cells: list[CellSpec], corner: Corner, data: dict, slews, loa
     return lib
 
 
-def _header(corner: Corner, slews, loads, cells) -> str:
+def _fanout(corner: Corner) -> float | None:
+    """max_fanout of the corner's liberty.limits (None for a corner without limits)."""
+    lim = pspec.data()["liberty"]["limits"].get(corner.name)
+    return float(lim["max_fanout"]) if lim else None
+
+
+def _header(corner: Corner, slews, loads, cells, grid: str = "spec") -> str:
+    if grid == "spec":
+        ix = pspec.get("liberty.index")
+        if corner.grid_voltage() >= 1.0:
+            how = [f" * grids (spec.yaml liberty): the kit hd tt_025C_1v80 grid, slews {_f(ix['hd_slew_ns'][0])}.."
+                   f"{_f(ix['hd_slew_ns'][1])} ns, loads {_f(ix['hd_load_pf'][0])}..{_f(ix['hd_load_pf'][1])} pF, geometric;"]
+        else:
+            how = [f" * grids (spec.yaml liberty): slews geometric from max_transition/{_f(ix['slew_span'])} to "
+                   f"max_transition, loads from {_f(ix['load_min_pf'])} pF to max_capacitance;"]
+        how.append(" *   3 significant digits; the tops are this corner's liberty.limits.")
+    else:
+        how = [" * grids: given by the caller (not the spec's Liberty grid)."]
+    fo = _fanout(corner)
     return "\n".join([
         "/* ostrack NLDM library, characterised with ngspice by ostrack.char",
         f" * corner {corner.name}: models combined/sky130.lib.spice section {corner.section}, "
         f"{_f(corner.temp)} C, VPWR {_f(corner.vdd)} V" + (f", VDDL {_f(corner.vddl)} V" if corner.vddl else ""),
         f" * slew index (ns, 20-80 %, input ramp linear): {_row(slews)}",
         f" * load index (pF): {_row(loads)}",
-        " * grids: 1.8 V = kit hd tt_025C_1v80 grid; sub-threshold = 5 ns..5 us x corner time scale",
-        " *   (reference-inverter speed vs tt_027C_0v40, half-decade steps), loads 0.5..50 fF.",
+        *how,
+        f" * limits: max_transition {_f(slews[-1])} ns, max_capacitance {_f(loads[-1])} pF"
+        + (f", max_fanout {_f(fo)}" if fo is not None else "") + " (library defaults and every pin).",
         " * delay 50 % -> 50 %; transition 20 % -> 80 %; slew_derate 1.0 (kit hd convention)",
         " * units: time ns, cap pF, leakage nW, internal energy pJ (= V x pF).",
         " * internal_power = supply energy over the edge window - leakage - C_load*V^2/2 (kit split);",
         " * input capacitance = input-source charge during the input ramp / swing (middle slew, smallest load).",
-        f" * {SIM_OPTIONS[1:]}; max step = window/{STEPS_PER_WINDOW}; settled = within {100 * SETTLE_TOL:g} % of VDD of the rail or flat over the last half window.",
+        f" * {SIM_OPTIONS[1:]}; max step = window/{steps_per_window()}; settled = within {100 * settle_tol():g} % of VDD of the rail or flat over the last half window.",
         " */", ""])
 
 
-def render(cells, corner, data, slews, loads, lib_name) -> str:
+def render(cells, corner, data, slews, loads, lib_name, grid: str = "spec") -> str:
     lib = _build_library(cells, corner, data, slews, loads, lib_name)
-    return _header(corner, slews, loads, cells) + str(lib) + "\n"
+    return _header(corner, slews, loads, cells, grid) + str(lib) + "\n"
 
 
 # ---------------------------------------------------------------------------------------
 # public entry points
 
 def characterise(cells: list[CellSpec], corner: Corner, jobs: int = 1, *, slews=None, loads=None,
-                 n_index: int = 7, workdir: str | Path | None = None, lib_name: str | None = None,
+                 n_index: int | None = None, workdir: str | Path | None = None, lib_name: str | None = None,
                  quiet: bool = False) -> str:
-    """Characterise `cells` at `corner` and return the Liberty text (deterministic)."""
+    """Characterise `cells` at `corner` and return the Liberty text (deterministic). Without
+    slews/loads the grid is the spec's (spec_indices, n_index points; default liberty.n_index)."""
+    grid = "spec" if slews is None and loads is None else "caller"
     if slews is None or loads is None:
-        scale = corner_time_scale(corner) if slews is None else 1.0
-        ds, dl = default_indices(corner.grid_voltage(), n_index, scale)
-        slews = list(slews or ds)
-        loads = list(loads or dl)
+        ds, dl = spec_indices(corner, n_index)
+        slews = list(ds if slews is None else slews)
+        loads = list(dl if loads is None else loads)
     slews, loads = sorted(slews), sorted(loads)
     names = [c.name for c in cells]
     if len(set(names)) != len(names):
@@ -813,7 +914,7 @@ def characterise(cells: list[CellSpec], corner: Corner, jobs: int = 1, *, slews=
         data[c.name] = _assemble(c, corner, arcres, leak, slews, loads)
     if own:
         shutil.rmtree(root, ignore_errors=True)
-    return render(cells, corner, data, slews, loads, lib_name or f"ostrack_{corner.name}")
+    return render(cells, corner, data, slews, loads, lib_name or f"ostrack_{corner.name}", grid)
 
 
 def write_lib(path: str | Path, cells: list[CellSpec], corner: Corner, jobs: int = 1, **kw) -> str:
@@ -889,10 +990,12 @@ class ResimResult:
 
 
 def resim_check(lib_path: str | Path, cell: CellSpec, arc: str, corner: Corner, *,
-                slew: float | None = None, load: float | None = None, tol: float = 0.10,
+                slew: float | None = None, load: float | None = None, tol: float | None = None,
                 workdir: str | Path | None = None) -> ResimResult:
     """Re-simulate arc "A->Y" at an off-grid point (default: geometric mid-point of the middle
-    index intervals) and compare cell_rise/cell_fall/rise_/fall_transition with the table lookup."""
+    index intervals) and compare cell_rise/cell_fall/rise_/fall_transition with the table lookup.
+    tol (relative) defaults to spec bounds.resim_tol."""
+    tol = float(pspec.get("bounds.resim_tol")) if tol is None else tol
     pin, out = [s.strip() for s in arc.split("->")]
     lib = read_lib(lib_path)
     tabs = lib_tables(lib, cell.name, pin, out)
@@ -958,10 +1061,10 @@ def main(argv=None) -> int:
     sub = ap.add_subparsers(dest="cmd", required=True)
     c = sub.add_parser("char", help="characterise cells into a Liberty file")
     c.add_argument("specs", help="JSON cell list")
-    c.add_argument("--corner", required=True, help="e.g. tt_027C_0v40 (VDDL: tt_027C_1v80_l0v40)")
+    c.add_argument("--corner", required=True, help="a corner of spec.yaml, e.g. tt_027C_0v40 (VDDL: tt_027C_1v80_l0v40)")
     c.add_argument("--cells", nargs="*", help="only these cell names")
     c.add_argument("-j", "--jobs", type=int, default=os.cpu_count() or 1)
-    c.add_argument("-n", "--n-index", type=int, default=7)
+    c.add_argument("-n", "--n-index", type=int, help="points per index (default: spec liberty.n_index)")
     c.add_argument("--slews", help="comma list, ns")
     c.add_argument("--loads", help="comma list, pF")
     c.add_argument("-o", "--out", required=True)
@@ -978,18 +1081,26 @@ def main(argv=None) -> int:
     k = sub.add_parser("check", help="OpenSTA + yosys read the Liberty without warnings")
     k.add_argument("lib")
     a = ap.parse_args(argv)
+    try:
+        return _main(a)
+    except pspec.SpecError as e:      # an unknown corner, a missing limit: one line
+        print(f"char: {e}", file=sys.stderr)
+        return 2
+
+
+def _main(a) -> int:
     if a.cmd == "char":
         specs = load_specs(a.specs)
         if a.cells:
             specs = [s for s in specs if s.name in a.cells]
         fl = lambda s: [float(x) for x in s.split(",")] if s else None
-        write_lib(a.out, specs, Corner.parse(a.corner), a.jobs, slews=fl(a.slews), loads=fl(a.loads),
+        write_lib(a.out, specs, Corner.of(a.corner), a.jobs, slews=fl(a.slews), loads=fl(a.loads),
                   n_index=a.n_index, workdir=a.workdir, lib_name=a.lib_name)
         print(f"[char] wrote {a.out}")
         return 0
     if a.cmd == "resim":
         spec = next(s for s in load_specs(a.specs) if s.name == a.cell)
-        res = resim_check(a.lib, spec, a.arc, Corner.parse(a.corner), slew=a.slew, load=a.load)
+        res = resim_check(a.lib, spec, a.arc, Corner.of(a.corner), slew=a.slew, load=a.load)
         print(f"[resim] {res.cell} {res.arc} slew {res.slew:.6g} ns load {res.load:.6g} pF")
         for q in res.sim:
             print(f"  {q:16s} sim {res.sim[q]:.6g} table {res.table[q]:.6g} err {100 * res.rel_err[q]:+.2f} %")

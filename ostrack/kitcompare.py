@@ -1,56 +1,87 @@
-"""Our cells against the kit's closest sky130_fd_sc_hd cells at 0.40 V (reports/compare-kit.md).
+"""Our cells against the kit's closest sky130_fd_sc_hd cells at 0.40 V (reports/compare-kit.md
+and reports/compare-kit.csv).
 
     python -m ostrack.libchar kit [-t t272 -t t408] [--cells inv_1,nand2_1] [-j N]   (make compare-kit)
 
 Both libraries by default (t408 holds the same transistors as t272, retargeted; its parasitics
-differ). --cells runs a subset and writes build/kitcmp/compare-kit.md, not the committed report.
+differ). --cells runs a subset and writes build/kitcmp/compare-kit.md (and .csv), not the
+committed report.
 
 Same bench for both: ostrack.char (linear input ramps, 50 % delays, 20-80 % transitions,
-supply energy) on the same slew x load points at tt_027C_0v40. Kit cells are simulated from
-the kit's own netlist, read where it lies:
-${PDK_ROOT}/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice (devices only, no
-parasitics). Ours are simulated twice: from the canonical Magic PEX netlist (R and C, what the
+supply energy) on the same slew x load points at the first core corner of spec.yaml
+(liberty.core_corners[0], tt_027C_0v40): slews bounds.char.kit_slews_ns, loads
+bounds.char.kit_light_load_pf and bounds.bench_load_pf. Kit cells are simulated from the kit's
+own netlist, read where it lies: $PDK_ROOT/$PDK/libs.ref/sky130_fd_sc_hd/spice/
+sky130_fd_sc_hd.spice (tech.pdk_dir; devices only, no parasitics). Ours are simulated twice:
+from the canonical Magic PEX netlist (R and C, what the
 Liberty is made from) and from the device-only Magic extraction (like the kit netlist), so
 the layout parasitics and the sizing can be told apart.
-Then every kit cell (and ours) is run at one mid-grid point at ss_n40C_0v40 and ff_125C_0v40:
-a cell whose output does not settle to its rail is reported as not working there.
+Then every kit cell (and ours) is run at one mid-grid point at the other core corners
+(ss_n40C_0v40, ff_125C_0v40; the larger slew scaled by the ratio of the corners'
+max_transition, bench_load_pf): a cell whose output does not settle to its rail is reported
+as not working there.
+
+The CSV has one row per template and cell pair at the reference point (the larger slew,
+bench_load_pf): areas, energy per output cycle, delays, transitions and their ratios ours / kit,
+plus the worst energy ratio over all compared points.
 """
 from __future__ import annotations
 
+import csv
 import itertools
 import multiprocessing as mp
-import os
 import time
 from pathlib import Path
 
 from . import cells as lib
 from . import char, libchar, spice, templates
+from . import spec as pspec
+from .tech import pdk_dir
 from .verify import magic, signoff
 
-KIT_NETLIST = "${PDK_ROOT}/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+KIT_LIB = "sky130_fd_sc_hd"
+
+
+def kit_netlist() -> Path:
+    """The kit's hd spice netlist ($PDK_ROOT/$PDK via tech.pdk_dir)."""
+    return pdk_dir() / "libs.ref" / KIT_LIB / "spice" / f"{KIT_LIB}.spice"
+
+
+def kit_lef() -> Path:
+    return pdk_dir() / "libs.ref" / KIT_LIB / "lef" / f"{KIT_LIB}.lef"
+
+
 PAIRS = [("inv_1", "inv_1"), ("inv_2", "inv_2"), ("nand2_1", "nand2_1"), ("nor2_1", "nor2_1"),
          ("a21oi_1", "a21oi_1"), ("buf_1", "buf_1"), ("buf_2", "buf_2"), ("buf_4", "buf_4"),
          ("tiehi_1", "conb_1"), ("tielo_1", "conb_1")]
-CORNER = "tt_027C_0v40"
-# two fixed points at tt_027C_0v40 (on the old 7-point grid; the bench simulates them directly)
-SLEWS = [15.8, 158.0]          # ns, 20-80 %
-LOADS = [0.00108, 0.005]       # pF
-OTHER_CORNERS = ("ss_n40C_0v40", "ff_125C_0v40")
-AREA_KIT = {}                  # filled from the kit LEF
+# from spec.yaml: the bench corner and the others, and the fixed points (ns 20-80 %, pF)
+CORNER = pspec.get("liberty.core_corners")[0]
+OTHER_CORNERS = tuple(pspec.get("liberty.core_corners")[1:])
+SLEWS = [float(x) for x in pspec.get("bounds.char.kit_slews_ns")]
+LOADS = [float(pspec.get("bounds.char.kit_light_load_pf")), float(pspec.get("bounds.bench_load_pf"))]
+REF_POINT = (SLEWS[-1], LOADS[-1])      # the CSV's point: the larger slew, bench_load_pf
+
+
+def other_corner_slew(corner: str) -> float:
+    """The larger bench slew moved to `corner` by the ratio of the corners' max_transition
+    (liberty.limits), 3 significant digits."""
+    r = float(char.limits(corner)["max_transition_ns"]) / float(char.limits(CORNER)["max_transition_ns"])
+    return float(f"{SLEWS[-1] * r:.3g}")
 
 
 def kit_spec(kit: str) -> char.CellSpec:
-    name = f"sky130_fd_sc_hd__{kit}"
+    name = f"{KIT_LIB}__{kit}"
+    nl = str(kit_netlist())
     if kit == "conb_1":
-        return char.CellSpec(name, KIT_NETLIST, name, (), ("HI", "LO"), (("HI", "1"), ("LO", "0")),
+        return char.CellSpec(name, nl, name, (), ("HI", "LO"), (("HI", "1"), ("LO", "0")),
                              no_inputs=True)
     e = lib.CELLS[kit]
-    return char.CellSpec(name, KIT_NETLIST, name, tuple(e.inputs), tuple(e.outputs),
+    return char.CellSpec(name, nl, name, tuple(e.inputs), tuple(e.outputs),
                          tuple(sorted(e.function.items())))
 
 
 def kit_areas(names) -> dict[str, float]:
-    lef = Path(os.path.expandvars("${PDK_ROOT}/sky130A/libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef"))
+    lef = kit_lef()
     out, cur = {}, None
     for ln in lef.read_text().splitlines():
         w = ln.split()
@@ -65,7 +96,7 @@ def _unit(args):
     label, spec, corner, slews, loads, wd = args
     t0 = time.monotonic()
     try:
-        text = char.characterise([spec], char.Corner.parse(corner), jobs=1, slews=slews, loads=loads,
+        text = char.characterise([spec], char.Corner.of(corner), jobs=1, slews=slews, loads=loads,
                                  quiet=True, workdir=wd)
         return label, corner, text, None, time.monotonic() - t0
     except Exception as e:
@@ -75,11 +106,16 @@ def _unit(args):
         return label, corner, None, f"{type(e).__name__}: {msg[:300]}", time.monotonic() - t0
 
 
+def swing() -> float:
+    """The PEX bench's pass level (spec bounds.pex.swing_frac): a 1 is >= this x VDD, a 0 <= (1 - this) x VDD."""
+    return float(pspec.get("bounds.pex.swing_frac"))
+
+
 def dc_levels(args):
     """Output DC level for every input state (op), like the PEX bench's static test: a state
-    passes when the output is >= 90 % of VDD for a 1 and <= 10 % for a 0."""
+    passes when the output is >= swing() x VDD for a 1 and <= (1 - swing()) x VDD for a 0."""
     label, spec, corner, wd = args
-    co = char.Corner.parse(corner)
+    co = char.Corner.of(corner)
     states = [dict(zip(spec.inputs, bits)) for bits in itertools.product((0, 1), repeat=len(spec.inputs))]
     body = []
     for k, st in enumerate(states):
@@ -168,12 +204,11 @@ def main(build: Path, root: Path, jobs: int, tnames=None, only=None, log=libchar
         units.append(((variant, k), sp, CORNER, SLEWS, LOADS, str(simdir(variant) / CORNER)))
     # can each kit cell (and each of ours) work at the other 0.4 V corners? one mid-grid point
     for corner in OTHER_CORNERS:
-        sc = char.corner_time_scale(char.Corner.parse(corner))
-        sl = [float(f"{158.0 * sc:.3g}")]
+        sl = [other_corner_slew(corner)]
         for (variant, k), sp in sorted(specs.items()):
             if variant.startswith("dev") or sp.no_inputs:
                 continue
-            units.append(((variant, k), sp, corner, sl, [0.005], str(simdir(variant) / corner)))
+            units.append(((variant, k), sp, corner, sl, [LOADS[-1]], str(simdir(variant) / corner)))
     log(f"[kit] {', '.join(t.library for t in ts)}: {len(units)} runs on {min(jobs, len(units))} processes")
     t0 = time.monotonic()
     res = {}
@@ -189,10 +224,11 @@ def main(build: Path, root: Path, jobs: int, tnames=None, only=None, log=libchar
         for label, corner, rows, err in pool.imap_unordered(dc_levels, dcu):
             dc[(label, corner)] = (rows, err)
     log(f"[kit] {len(dcu)} DC runs done")
-    kit_area = kit_areas({f"sky130_fd_sc_hd__{k}" for _o, k in pairs})
+    kit_area = kit_areas({f"{KIT_LIB}__{k}" for _o, k in pairs})
     out = (build / "kitcmp" / "compare-kit.md") if only else (root / "reports" / "compare-kit.md")
     report(res, dc, specs, kit_area, our_area, bykey, out, ts, pairs, time.monotonic() - t0)
-    log(f"[kit] wrote {out} ({time.monotonic() - t0:.0f} s)")
+    write_csv(res, specs, kit_area, our_area, bykey, out.with_suffix(".csv"), ts, pairs)
+    log(f"[kit] wrote {out} and {out.with_suffix('.csv').name} ({time.monotonic() - t0:.0f} s)")
     return 0
 
 
@@ -212,11 +248,13 @@ def _si(x: float, unit: str) -> str:
 
 
 def report(res, dc, specs, kit_area, our_area, bykey, out: Path, ts, pairs=PAIRS, wall=None) -> None:
-    L = ["# Our cells against the kit's closest cells at 0.40 V", "",
+    co = char.Corner.of(CORNER)
+    L = [f"# Our cells against the kit's closest cells at {co.vdd:.2f} V", "",
          "Generated by `make compare-kit` (`python -m ostrack.libchar kit`, module `ostrack/kitcompare.py`).", "",
          "Bench: `ostrack.char`, the same for both (linear input ramps with the given 20-80 % time, delay 50 % -> 50 %, "
-         "transition 20-80 %, `combined` models, gmin 1e-15). Corner tt_027C_0v40 (VPWR = VPB = 0.40 V). "
-         "Kit cells: `sky130_fd_sc_hd` netlists from `$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice` "
+         f"transition 20-80 %, `combined` models, gmin 1e-15). Corner {CORNER} (spec.yaml: section {co.section}, "
+         f"{co.temp:g} C, VPWR = VPB = {co.vdd:.2f} V). "
+         f"Kit cells: `{KIT_LIB}` netlists from `$PDK_ROOT/$PDK/libs.ref/{KIT_LIB}/spice/{KIT_LIB}.spice` "
          "(devices only). Ours: libraries " + ", ".join(f"`{t.library}`" for t in ts) + " (the same transistors; t408 is "
          "retargeted from t272, docs/retarget.md), each simulated from its Magic PEX netlist (R and C; what the Liberty "
          "uses) and from the device-only Magic extraction (comparable with the kit netlist). The kit cells are simulated "
@@ -250,7 +288,7 @@ def report(res, dc, specs, kit_area, our_area, bykey, out: Path, ts, pairs=PAIRS
                      f"{_r(pd, kd)} ({_r(dd, kd)}) | {_r(pt, kt)} ({_r(dt, kt)}) | "
                      f"{_r(p['energy'], k['energy'])} ({_r(d['energy'], k['energy']) if d else 'n/a'}) |")
         L.append("")
-    L += ["## Static figures (tt_027C_0v40)", "",
+    L += [f"## Static figures ({CORNER})", "",
           "| library | ours | kit | area ours / kit (um2) | leakage ours PEX / kit (pW) | leakage ratio | input cap ours / kit (fF) | cap ratio |",
           "|---|---|---|---:|---:|---:|---:|---:|"]
     for t, (ours, kit) in itertools.product(ts, pairs):
@@ -261,18 +299,21 @@ def report(res, dc, specs, kit_area, our_area, bykey, out: Path, ts, pairs=PAIRS
         if not mk or not mp_:
             L.append(f"| {t.library} | {ours} | {kit} | | failed | | | |")
             continue
-        a_o, a_k = our_area[t.name][bk[ours]], kit_area.get(f"sky130_fd_sc_hd__{kit}", 0.0)
+        a_o, a_k = our_area[t.name][bk[ours]], kit_area.get(f"{KIT_LIB}__{kit}", 0.0)
         cap = (f"{mp_['cap'] * 1e3:.3g} / {mk['cap'] * 1e3:.3g}", _r(mp_["cap"], mk["cap"])) if mk["cap"] else ("n/a", "n/a")
         L.append(f"| {t.library} | {ours} | {kit} | {a_o:.3g} / {a_k:.3g} | {mp_['leak'] * 1e3:.3g} / {mk['leak'] * 1e3:.3g} | "
                  f"{_r(mp_['leak'], mk['leak'])} | {cap[0]} | {cap[1]} |")
     L += ["", "Kit conb_1 holds no transistor (two poly resistors, HI to VPWR and LO to VGND), so its leakage is 0 and "
           "a ratio is meaningless; tiehi_1/tielo_1 each use a transistor pair.", "",
-          "## Do the cells work at 0.40 V at every corner?", "",
+          f"## Do the cells work at {co.vdd:.2f} V at every corner?", "",
           "**DC**: every input state, `op`, output loaded by nothing but the 1 fF bench cap; a state passes when the output "
-          "is >= 90 % of VDD for a 1 and <= 10 % of VDD for a 0 (the PEX bench's criterion). Shown: the lowest high level "
+          f"is >= {100 * swing():g} % of VDD for a 1 and <= {100 * (1 - swing()):g} % of VDD for a 0 (the PEX bench's "
+          "criterion, spec bounds.pex.swing_frac). Shown: the lowest high level "
           "and the highest low level over all states, in % of VDD. **Transient**: one point in the middle of each corner's "
-          "grid (slew 158 ns x the corner time scale, 5 fF); \"settles\" = the characteriser's settle test passed for every "
-          "arc (output within 0.5 % of VDD of its rail, or on a plateau past the 20/80 % level); the worst delay is given.", "",
+          f"grid (slew {_si(SLEWS[-1], 'ns')} x the ratio of the corner's max_transition to {CORNER}'s: "
+          + ", ".join(f"{c} {_si(other_corner_slew(c), 'ns')}" for c in OTHER_CORNERS)
+          + f"; load {LOADS[-1] * 1e3:g} fF); \"settles\" = the characteriser's settle test passed for every "
+          f"arc (output within {100 * char.settle_tol():g} % of VDD of its rail, or on a plateau past the 20/80 % level); the worst delay is given.", "",
           "| cell | " + " | ".join(f"{c} DC" for c in (CORNER,) + OTHER_CORNERS) + " | "
           + " | ".join(f"{c} transient" for c in OTHER_CORNERS) + " |",
           "|---|" + "---|" * (1 + 2 * len(OTHER_CORNERS))]
@@ -288,8 +329,9 @@ def report(res, dc, specs, kit_area, our_area, bykey, out: Path, ts, pairs=PAIRS
                 continue
             hi = [v for _s, _o, w, v in rows if w and v is not None]
             lo = [v for _s, _o, w, v in rows if not w and v is not None]
-            vdd = char.Corner.parse(c).vdd
-            bad = [(st, o, v) for st, o, w, v in rows if v is None or (w and v < 0.9 * vdd) or (not w and v > 0.1 * vdd)]
+            vdd = char.Corner.of(c).vdd
+            bad = [(st, o, v) for st, o, w, v in rows
+                   if v is None or (w and v < swing() * vdd) or (not w and v > (1 - swing()) * vdd)]
             txt = (f"hi >= {100 * min(hi) / vdd:.1f} %" if hi else "") + (", " if hi and lo else "") + \
                   (f"lo <= {100 * max(lo) / vdd:.1f} %" if lo else "")
             if bad:
@@ -316,18 +358,73 @@ def report(res, dc, specs, kit_area, our_area, bykey, out: Path, ts, pairs=PAIRS
     fails = [(k, c) for ((v, k), c), (text, err, _) in res.items() if v == "kit" and not text]
     L += ["", "## Findings", ""]
     if dc_fail:
-        L.append("* DC failures at 0.40 V (output not within 10 % of its rail in some input state):")
+        L.append(f"* DC failures at {co.vdd:.2f} V (output not within {100 * (1 - swing()):g} % of its rail in some input state):")
         L += [f"  * {n} at {c}: {w}" for n, c, w in sorted(dc_fail)]
     if fails:
         L.append("* Kit cells whose transient did not settle at the mid-grid point: "
                  + ", ".join(f"{k} at {c}" for k, c in sorted(fails)) + ".")
     if not dc_fail and not fails:
-        L.append("* Every cell compared here works at all three 0.40 V corners.")
+        L.append(f"* Every cell compared here works at all {1 + len(OTHER_CORNERS)} {co.vdd:.2f} V corners.")
     tot = sum(dt for _t, _e, dt in res.values())
     L += ["", f"Simulation time: {tot:.0f} s of ngspice runs in total (sum over runs)"
           + (f"; {wall:.0f} s wall time." if wall is not None else "."), ""]
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text("\n".join(L) + "\n")
+
+
+CSV_FIELDS = ["template", "library", "ours", "kit", "our_cell", "kit_cell", "corner", "slew_ns", "load_pf",
+              "our_area_um2", "kit_area_um2", "area_ratio",
+              "our_energy_fJ", "kit_energy_fJ", "energy_ratio", "our_dev_energy_fJ", "energy_ratio_worst",
+              "our_delay_ns", "kit_delay_ns", "delay_ratio", "our_transition_ns", "kit_transition_ns",
+              "transition_ratio", "our_leakage_pW", "kit_leakage_pW", "status"]
+
+
+def csv_rows(res, specs, kit_area, our_area, bykey, ts, pairs=PAIRS) -> list[dict]:
+    """One row per template and cell pair at REF_POINT (see the module doc). Ours = the PEX
+    netlist; energy = supply energy per output cycle (mean over arcs); delay/transition =
+    worst over arcs and edges; energy_ratio_worst = the largest ours/kit energy ratio over all
+    compared points. Empty fields where a figure does not exist (ties: no arc) or a run failed."""
+    def g(x, fmt="{:.6g}"):
+        return "" if x is None else fmt.format(x)
+    rows = []
+    for t, (ours, kit) in itertools.product(ts, pairs):
+        bk = bykey[t.name]
+        if ours not in bk:
+            continue
+        mk, mp_ = _m(res, ("kit", kit), specs), _m(res, (f"pex:{t.name}", ours), specs)
+        md = _m(res, (f"dev:{t.name}", ours), specs)
+        a_o, a_k = our_area[t.name][bk[ours]], kit_area.get(f"{KIT_LIB}__{kit}")
+        row = dict(template=t.name, library=t.library, ours=ours, kit=kit, our_cell=bk[ours],
+                   kit_cell=f"{KIT_LIB}__{kit}", corner=CORNER, slew_ns=g(REF_POINT[0]), load_pf=g(REF_POINT[1]),
+                   our_area_um2=g(a_o), kit_area_um2=g(a_k), area_ratio=g(a_o / a_k if a_k else None, "{:.4g}"))
+        if not mk or not mp_:
+            rows.append(dict(row, status="failed"))
+            continue
+        row.update(our_leakage_pW=g(mp_["leak"] * 1e3), kit_leakage_pW=g(mk["leak"] * 1e3), status="ok")
+        if mk["pts"] and mp_["pts"]:
+            k, p = mk["pts"][REF_POINT], mp_["pts"][REF_POINT]
+            d = md["pts"][REF_POINT] if md and md["pts"] else None
+            kd, pd = max(k["cell_rise"], k["cell_fall"]), max(p["cell_rise"], p["cell_fall"])
+            kt = max(k["rise_transition"], k["fall_transition"])
+            pt = max(p["rise_transition"], p["fall_transition"])
+            worst = max(mp_["pts"][x]["energy"] / mk["pts"][x]["energy"] for x in mk["pts"])
+            row.update(our_energy_fJ=g(p["energy"] * 1e3), kit_energy_fJ=g(k["energy"] * 1e3),
+                       energy_ratio=g(p["energy"] / k["energy"], "{:.4g}"),
+                       our_dev_energy_fJ=g(d["energy"] * 1e3 if d else None),
+                       energy_ratio_worst=g(worst, "{:.4g}"),
+                       our_delay_ns=g(pd), kit_delay_ns=g(kd), delay_ratio=g(pd / kd, "{:.4g}"),
+                       our_transition_ns=g(pt), kit_transition_ns=g(kt), transition_ratio=g(pt / kt, "{:.4g}"))
+        rows.append(row)
+    return rows
+
+
+def write_csv(res, specs, kit_area, our_area, bykey, out: Path, ts, pairs=PAIRS) -> None:
+    out.parent.mkdir(parents=True, exist_ok=True)
+    with open(out, "w", newline="") as fh:
+        w = csv.DictWriter(fh, fieldnames=CSV_FIELDS, lineterminator="\n")
+        w.writeheader()
+        for r in csv_rows(res, specs, kit_area, our_area, bykey, ts, pairs):
+            w.writerow({k: r.get(k, "") for k in CSV_FIELDS})
 
 
 def _m(res, label, specs, corner=CORNER):

@@ -16,14 +16,21 @@ Flow (docs/libchar.md):
     areaid.standardc box); logic cells and buffers get NLDM tables; ties (function "1"/"0") get
     leakage only; tap and fill cells are physical-only cells (area, pg pins, leakage 0 since
     their extraction holds no device, `dont_touch`/`dont_use`), in every file.
-  * corners: tt_027C_0v40, ss_n40C_0v40, ff_125C_0v40 for every cell; tt_027C_1v80 for the
-    cells with power_domain "both" (buffers, ties) in a separate file.
+  * corners (spec.yaml liberty): core_corners (tt_027C_0v40, ss_n40C_0v40, ff_125C_0v40) for
+    every cell; hv_corners (tt_027C_1v80) for the cells with power_domain "both" (buffers,
+    ties) in a separate file; each level shifter in the shifter_corners file whose VDDL is its
+    own. A corner's section, temperature and voltages are its `corners.<name>` entry; the
+    table grids and limits its `liberty.limits.<name>` (char.spec_indices).
   * each (cell, corner) is one unit of work (char.characterise of that cell, jobs=1) in a
     process pool; results are cached in build/<lib>/char/cells by the hash of their inputs,
     merged per corner, and the Liberty header records the sha256 of every input (each
     cell's canonical PEX text and CellSpec, the corner, char.py, spice.py, this flow's
-    format number, the PDK's nodeinfo.json). `check` re-extracts the PEX and recomputes
+    format number, the PDK's nodeinfo.json, and spec.digest of the spec parts the corner's
+    characterisation reads, char.spec_keys). `check` re-extracts the PEX and recomputes
     those hashes: a mismatch means the committed Liberty is stale (run `make char`).
+  * `spec_problems(lib)` compares one Liberty with the spec: the corner's section, temperature
+    and voltages in the header comment, nom_*, operating_conditions and voltage_map; the
+    library defaults and every pin's max_transition/max_capacitance/max_fanout.
   * the header also records an output digest per cell group (and one of the rest of the file),
     each bound to the recorded input hash; `check` recomputes them from the committed text, so
     a Liberty edited after `char` wrote it is caught (docs/libchar.md: what the check proves).
@@ -49,14 +56,18 @@ from pathlib import Path
 
 from . import cells as lib
 from . import char, spice, templates
+from . import spec as pspec
 from .verify import magic, signoff
 
 ROOT = Path(__file__).resolve().parents[1]
-CORE_CORNERS = ("tt_027C_0v40", "ss_n40C_0v40", "ff_125C_0v40")
-HV_CORNERS = ("tt_027C_1v80",)
-RESIM_CORNERS = ("tt_027C_0v40", "ss_n40C_0v40")
-N_INDEX = 11         # 5 ns..50 us x corner scale, 2.5x apart (7 points 3.16x apart missed the inv_1 ss knee by 11 %)
-FORMAT = 1          # bump when this module changes what it writes into a Liberty file
+# from spec.yaml (liberty:). N_INDEX 11: 2.5x apart over the 10000x slew span (7 points 3.16x
+# apart over 1000x missed the inv_1 ss knee by 11 %)
+CORE_CORNERS = tuple(pspec.get("liberty.core_corners"))
+HV_CORNERS = tuple(pspec.get("liberty.hv_corners"))
+RESIM_CORNERS = tuple(pspec.get("liberty.resim_corners"))
+SHIFTER_CORNERS = tuple(pspec.get("liberty.shifter_corners"))
+N_INDEX = int(pspec.get("liberty.n_index"))
+FORMAT = 2          # bump when this module changes what it writes into a Liberty file (2: spec digest, max_fanout)
 ROUND_SIG = magic.ROUND_SIG
 canonical_netlist = magic.canonical_pex   # shared with the PEX bench (verify/pex.py)
 HASH_TAG = "ostrack.libchar inputs"
@@ -92,9 +103,15 @@ def kind(key: str) -> str:
 
 
 def shifter_corner(key: str) -> str:
-    """Level shifters: VPWR 1.8 V, VDDL = the cell's own check voltage (Entry.vddl_v), tt 27 C."""
-    v = getattr(lib.CELLS[key], "vddl_v", 0.40)
-    return f"tt_027C_1v80_l{int(v)}v{round(100 * (v - int(v))):02d}"
+    """Level shifters: the spec's liberty.shifter_corners entry whose VDDL is the cell's own
+    check voltage (Entry.vddl_v). None or two such corners is one SpecError line."""
+    v = float(getattr(lib.CELLS[key], "vddl_v", 0.40))
+    hit = [n for n in SHIFTER_CORNERS if pspec.corner(n).vddl_v is not None
+           and math.isclose(pspec.corner(n).vddl_v, v, abs_tol=1e-9)]
+    if len(hit) != 1:
+        raise pspec.SpecError(f"{pspec.path()}: liberty.shifter_corners: {len(hit)} corners with vddl_v {v:g} V "
+                              f"for {key} (want exactly one)")
+    return hit[0]
 
 
 def corners_for(key: str) -> tuple[str, ...]:
@@ -214,8 +231,16 @@ def tool_hashes() -> dict[str, str]:
             "pdk": _file_hash(nodeinfo)}
 
 
+def spec_digest(corner: str) -> str:
+    """spec.digest of the spec parts a characterisation at `corner` reads (char.spec_keys)."""
+    return pspec.digest(*char.spec_keys(corner))
+
+
 def record(library: str, corner: str, cells: list[CellIn], tools: dict | None = None) -> dict:
-    tools = tools or tool_hashes()
+    """The input record of one Liberty file; its tools include `spec` (spec_digest(corner))
+    unless `tools` already names one."""
+    tools = dict(tools or tool_hashes())
+    tools.setdefault("spec", spec_digest(corner))
     return {"library": library, "corner": corner, "format": str(FORMAT), "n_index": str(N_INDEX),
             "tools": dict(sorted(tools.items())),
             "cells": {c.name: dict(zip(("spec", "pex"), c.hashes())) for c in sorted(cells, key=lambda c: c.name)}}
@@ -453,7 +478,7 @@ def _char_unit(args):
     """Worker: one cell at one corner (char.characterise with jobs=1). Returns text, seconds."""
     name, spec, corner, cache, wd, library = args
     t0 = time.monotonic()
-    text = char.characterise([spec], char.Corner.parse(corner), jobs=1, n_index=N_INDEX, quiet=True,
+    text = char.characterise([spec], char.Corner.of(corner), jobs=1, n_index=N_INDEX, quiet=True,
                              workdir=wd, lib_name=f"{library}__{corner}")
     dt = time.monotonic() - t0
     Path(cache).parent.mkdir(parents=True, exist_ok=True)
@@ -550,13 +575,19 @@ def run_char(tnames, build: Path, root: Path, jobs: int, corners=None, force: bo
             for c in cs:
                 if c.spec is None:
                     continue
-                cache = signoff.libdir(t, build) / "char" / "cells" / corner / f"{c.name}.{_unit_key(c, corner, tools)}.lib"
+                cache = signoff.libdir(t, build) / "char" / "cells" / corner / f"{c.name}.{_unit_key(c, corner, rec['tools'])}.lib"
                 if cache.exists() and not force:
                     st["texts"][c.name] = cache.read_text()
                     st["times"][c.name] = None
                     continue
                 wd = signoff.libdir(t, build) / "char" / "sim"
                 todo.append((c.name, c.spec, corner, str(cache), str(wd), t.library, tn))
+    # sanity check of the spec (decides no number): the measured speed of each sub-threshold
+    # corner against the ratio of its max_transition to the reference corner's
+    for corner in sorted({u[2] for u in todo}):
+        msg = char.check_time_scale(char.Corner.of(corner))
+        log(f"[libchar] {corner}: spec max_transition " + ("matches the measured corner speed" if msg is None
+                                                            else f"WARNING: {msg}"))
     t0 = time.monotonic()
     if todo:
         # longest first (more arcs, slower corner) so the pool's tail is short
@@ -661,6 +692,163 @@ def stamp(tnames, build: Path, root: Path, jobs: int, log=_log) -> int:
 
 def have_clean(h: dict) -> dict:
     return {k: h.get(k) for k in ("library", "corner", "format", "n_index", "tools", "cells")}
+
+
+# ---------------------------------------------------------------------------------------
+# the Liberty against spec.yaml: corner (section, temperature, voltages) and limits
+
+_HEAD_CORNER = re.compile(r"^ \* corner (\S+): models \S+ section (\S+), (\S+) C, VPWR (\S+) V"
+                          r"(?:, VDDL (\S+) V)?\s*$", re.M)
+_SIMPLE = re.compile(r"([A-Za-z_]\w*)\s*:\s*([^;{}]*?)\s*;")
+_COMPLEX = re.compile(r"([A-Za-z_]\w*)\s*\(([^(){};]*)\)\s*;")
+
+
+def _own_text(text: str, lo: int, hi: int) -> str:
+    """text[lo:hi] with the groups directly inside it blanked (their attributes are not its own)."""
+    parts, pos = [], lo
+    for _n, _a, a, b in child_groups(text, lo, hi):
+        parts.append(text[pos:a])
+        pos = b
+    parts.append(text[pos:hi])
+    return re.sub(r"/\*.*?\*/", " ", "".join(parts), flags=re.S)
+
+
+def _own_attrs(text: str, lo: int, hi: int) -> tuple[dict[str, str], list[tuple[str, str]]]:
+    """({simple attribute: value unquoted}, [(complex attribute, argument text)]) of a group's interior."""
+    own = _own_text(text, lo, hi)
+    simple = {k: v.strip().strip('"') for k, v in _SIMPLE.findall(own)}
+    return simple, [(k, v) for k, v in _COMPLEX.findall(own)]
+
+
+def _num_or_none(v) -> float | None:
+    try:
+        return float(str(v).strip().strip('"'))
+    except (TypeError, ValueError):
+        return None
+
+
+def spec_problems(lib_path) -> list[str]:
+    """One Liberty file against spec.yaml; [] when it matches. The corner is named by the header
+    comment (and must be the same in the input record, the library name, operating_conditions
+    and default_operating_conditions); its `corners.<name>` section, temperature, VPWR and VDDL
+    must be what the header comment, nom_temperature/nom_voltage, operating_conditions and
+    voltage_map say; default_max_transition/_capacitance/_fanout and every pin's max_transition/
+    max_capacitance/max_fanout must be its `liberty.limits.<name>`, and the top of every table
+    index the max_transition (index_1) and max_capacitance (index_2)."""
+    f = Path(lib_path)
+    tag = f.name
+    try:
+        text = f.read_text()
+    except OSError as e:
+        return [f"{tag}: cannot read ({e.strerror})"]
+    out: list[str] = []
+    m = _HEAD_CORNER.search(text)
+    if not m:
+        return [f"{tag}: no ` * corner <name>: models ... section ..., T C, VPWR V V` line in the header comment"]
+    name, sec, temp, vpwr, vddl = m.groups()
+    try:
+        lib_span = next(g for g in child_groups(text) if g[0] == "library")
+    except (StopIteration, ValueError) as e:
+        return [f"{tag}: no library group ({e})" if str(e) else f"{tag}: no library group"]
+    lo, hi = _interior(text, lib_span)
+    attrs, cplx = _own_attrs(text, lo, hi)
+    # every place that names the corner names the same one
+    names = {"header comment": name}
+    rec = parse_header(text)
+    if rec is not None and rec.get("corner"):
+        names["input record"] = rec["corner"]
+    if "__" in lib_span[1]:
+        names["library name"] = lib_span[1].rsplit("__", 1)[1]
+    if "default_operating_conditions" in attrs:
+        names["default_operating_conditions"] = attrs["default_operating_conditions"]
+    ocs = [g for g in child_groups(text, lo, hi) if g[0] == "operating_conditions"]
+    for g in ocs:
+        names[f"operating_conditions ({g[1]})"] = g[1]
+    for where, n in names.items():
+        if n != name:
+            out.append(f"{tag}: {where} names corner {n}, the header comment {name}")
+    try:
+        c = pspec.corner(name)
+    except pspec.SpecError:
+        return out + [f"{tag}: corner {name} is not in spec corners ({pspec.path()})"]
+    lim = pspec.data()["liberty"]["limits"].get(name)
+    if lim is None:
+        out.append(f"{tag}: corner {name} has no liberty.limits in the spec")
+
+    def num(where: str, got, want: float | None, key: str) -> None:
+        g = _num_or_none(got)
+        if want is None:
+            if got is not None:
+                out.append(f"{tag}: {where} {got} but the spec has no {key}")
+            return
+        if g is None:
+            out.append(f"{tag}: {where} missing (spec {key} {want:g})")
+        elif not math.isclose(g, want, rel_tol=1e-6, abs_tol=1e-12):
+            out.append(f"{tag}: {where} {got} != spec {key} {want:g}")
+
+    ck = f"corners.{name}"
+    # header comment
+    if sec != c.section:
+        out.append(f"{tag}: header comment section {sec} != spec {ck}.section {c.section}")
+    num("header comment temperature", temp, c.temp_c, f"{ck}.temp_c")
+    num("header comment VPWR", vpwr, c.vpwr_v, f"{ck}.vpwr_v")
+    num("header comment VDDL", vddl, c.vddl_v, f"{ck}.vddl_v")
+    # library attributes and operating conditions
+    num("nom_temperature", attrs.get("nom_temperature"), c.temp_c, f"{ck}.temp_c")
+    num("nom_voltage", attrs.get("nom_voltage"), c.vpwr_v, f"{ck}.vpwr_v")
+    if not ocs:
+        out.append(f"{tag}: no operating_conditions group")
+    for g in ocs:
+        oa, _ = _own_attrs(text, *_interior(text, g))
+        num(f"operating_conditions ({g[1]}) temperature", oa.get("temperature"), c.temp_c, f"{ck}.temp_c")
+        num(f"operating_conditions ({g[1]}) voltage", oa.get("voltage"), c.vpwr_v, f"{ck}.vpwr_v")
+    vmap = {}
+    for k, v in cplx:
+        if k == "voltage_map":
+            a = [x.strip().strip('"') for x in v.split(",")]
+            if len(a) == 2:
+                vmap[a[0]] = a[1]
+    want_v = {"VPWR": c.vpwr_v, "VPB": c.vpwr_v, "VGND": 0.0, "VNB": 0.0}
+    for pg, v in sorted(vmap.items()):
+        if pg == "VDDL":
+            num("voltage_map VDDL", v, c.vddl_v, f"{ck}.vddl_v")
+        elif pg in want_v:
+            num(f"voltage_map {pg}", v, want_v[pg], f"{ck}.vpwr_v" if want_v[pg] else "ground (0 V)")
+        else:
+            out.append(f"{tag}: voltage_map {pg} {v}: a supply the spec does not define")
+    if "VPWR" not in vmap:
+        out.append(f"{tag}: no voltage_map VPWR")
+    if c.vddl_v is not None and "VDDL" not in vmap:
+        out.append(f"{tag}: no voltage_map VDDL (spec {ck}.vddl_v {c.vddl_v:g})")
+    if lim is None:
+        return out
+    lk = f"liberty.limits.{name}"
+    mt, mc, mf = (float(lim[k]) for k in ("max_transition_ns", "max_capacitance_pf", "max_fanout"))
+    num("default_max_transition", attrs.get("default_max_transition"), mt, f"{lk}.max_transition_ns")
+    num("default_max_capacitance", attrs.get("default_max_capacitance"), mc, f"{lk}.max_capacitance_pf")
+    num("default_max_fanout", attrs.get("default_max_fanout"), mf, f"{lk}.max_fanout")
+    for cname, carg, ca, cb in child_groups(text, lo, hi):
+        if cname != "cell":
+            continue
+        for pname, parg, pa, pb in child_groups(text, *_interior(text, (cname, carg, ca, cb))):
+            if pname != "pin":
+                continue
+            pat, _ = _own_attrs(text, *_interior(text, (pname, parg, pa, pb)))
+            where = f"cell {carg} pin {parg}"
+            timed = any(g[0] == "timing" for g in child_groups(text, *_interior(text, (pname, parg, pa, pb))))
+            if pat.get("direction") == "input" or "max_transition" in pat:
+                num(f"{where} max_transition", pat.get("max_transition"), mt, f"{lk}.max_transition_ns")
+            if timed or "max_capacitance" in pat:
+                num(f"{where} max_capacitance", pat.get("max_capacitance"), mc, f"{lk}.max_capacitance_pf")
+            if timed or "max_fanout" in pat:
+                num(f"{where} max_fanout", pat.get("max_fanout"), mf, f"{lk}.max_fanout")
+        # the tops of every table's indices (templates outside the cells hold placeholders)
+        seg = text[ca:cb]
+        for k, want, key in (("index_1", mt, "max_transition_ns"), ("index_2", mc, "max_capacitance_pf")):
+            tops = {v.split(",")[-1].strip() for v in re.findall(rf'\b{k}\s*\(\s*\\?\s*"([^"]*)"', seg)}
+            for top in sorted(tops):
+                num(f"cell {carg} table {k} top", top, want, f"{lk}.{key}")
+    return out
 
 
 # ---------------------------------------------------------------------------------------
@@ -896,6 +1084,19 @@ def damage_function(text: str, cell: str, out: str) -> str:
     return text[:og[2]] + seg + text[og[3]:]
 
 
+def damage_limit(text: str, cell: str, attr: str, factor: float) -> str:
+    """`text` with the first `attr` (max_transition, max_capacitance, max_fanout) of one pin of
+    `cell` multiplied by `factor`."""
+    lg = _find_group(text, text.index("*/") + 2 if HASH_TAG in text[:200] else 0, len(text), "library")
+    cg = _find_group(text, *_interior(text, lg), "cell", cell)
+    seg = text[cg[2]:cg[3]]
+    m = re.search(rf"(\n\s*{attr} : )([^;]+);", seg)
+    if not m:
+        raise ValueError(f"{cell}: no pin {attr}")
+    seg = seg[:m.start(2)] + char._f(float(m.group(2)) * factor) + seg[m.end(2):]
+    return text[:cg[2]] + seg + text[cg[3]:]
+
+
 def damaged_halved(lib_file: Path, cell: str, arc: str, out_file: Path) -> Path:
     """Copy of a Liberty with the cell_rise and cell_fall tables of one arc halved (header and
     output digests kept, as a hand edit would leave them)."""
@@ -907,7 +1108,7 @@ def _resim_unit(args):
     lib_file, spec, arc, corner, wd = args
     t0 = time.monotonic()
     try:
-        r = char.resim_check(lib_file, spec, arc, char.Corner.parse(corner), workdir=wd)
+        r = char.resim_check(lib_file, spec, arc, char.Corner.of(corner), workdir=wd)
     except Exception as e:   # a failing simulation is a failed check, not a crash
         return spec.name, corner, None, f"{type(e).__name__}: {str(e).splitlines()[0][:200]}", time.monotonic() - t0
     return spec.name, corner, r, None, time.monotonic() - t0
@@ -932,7 +1133,7 @@ def resim_compare(lib_file: Path, r: "char.ResimResult") -> tuple[bool, str]:
 
 # what each detector writes into a cell's problems (the controls look for these words)
 DETECT = {"digest": "output digest mismatch", "sta": "OpenSTA: ", "function": "Liberty function differs",
-          "stale": "stale Liberty"}
+          "stale": "stale Liberty", "spec": "not as spec.yaml: "}
 
 
 def check_file(f: Path, rec: dict, cs: list[CellIn], wd: Path, vfile: Path, jobs: int,
@@ -1003,6 +1204,12 @@ def run_check(tn: str, build: Path, root: Path, jobs: int, resim_corners=RESIM_C
     for corner, (cs, rec) in per.items():
         for n, v in check_file(files[corner], rec, cs, wd / "files" / corner, vfile, jobs).items():
             problems[n] += v
+        # 6. the file against spec.yaml: corner and limits
+        if files[corner].exists():
+            sp = spec_problems(files[corner])
+            for c in cs:
+                problems[c.name] += [f"{DETECT['spec']}{x}" for x in sp[:3]] + \
+                    ([f"{DETECT['spec']}(+{len(sp) - 3} more)"] if len(sp) > 3 else [])
         bad = sum(bool(v) for v in problems.values())
         log(f"[libcheck] {t.library} {files[corner].name}: inputs/digests/OpenSTA/yosys/functions done "
             f"({bad} cells with a problem so far)")
@@ -1098,6 +1305,13 @@ def run_check(tn: str, build: Path, root: Path, jobs: int, resim_corners=RESIM_C
         tampered = text.replace(h, h[:-1] + ("0" if h[-1] != "0" else "1"), 1)
         r2 = compare_records(rec, parse_header(tampered))
         controls.append((f"changed pex hash of {n} in the header", DETECT["stale"] in r2[n]))
+        # the file against the spec: one pin's max_transition doubled
+        dmt = damage_limit(text, n, "max_transition", 2.0)
+        p_e = dd / "doubled_max_transition" / f0.name
+        p_e.parent.mkdir(parents=True, exist_ok=True)
+        p_e.write_text(dmt)
+        controls.append((f"{f0.name} copy, {n} one pin's max_transition doubled: spec limits",
+                         any("max_transition" in x for x in spec_problems(p_e))))
     phase["controls"] = time.monotonic() - t1
 
     col_lib = {n: ("pass" if not p else "fail: " + "; ".join(p[:3]) + (f" (+{len(p) - 3} more)" if len(p) > 3 else ""))

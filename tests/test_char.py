@@ -1,22 +1,104 @@
-"""ostrack.char: characterise the hand-written test inverter at 0.4 V and check the result."""
+"""ostrack.char: characterise the hand-written test inverter at 0.4 V and check the result;
+corners, grids and bounds come from spec.yaml. No skip markers: the sign-off machine has
+ngspice, OpenSTA, yosys and the kit, and a missing one fails."""
 from __future__ import annotations
 
-import os
-import shutil
+import re
 from pathlib import Path
 
 import pytest
+import yaml
 
 from ostrack import char
+from ostrack import spec as pspec
 
+ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).parent / "cases" / "char"
-CORNER = char.Corner.parse("tt_027C_0v40")
+CORNER = char.Corner.of("tt_027C_0v40")
 # small 3x3 grid inside the sub-threshold range (ns, pF)
 SLEWS = [20.0, 60.0, 180.0]
 LOADS = [0.001, 0.003, 0.009]
 
-needs_tools = pytest.mark.skipif(
-    not (os.environ.get("PDK_ROOT") and shutil.which("ngspice")), reason="needs PDK_ROOT and ngspice")
+
+def damaged_spec(tmp_path: Path, monkeypatch, edit) -> dict:
+    """A copy of spec.yaml changed by edit(data), made the project spec (OSTRACK_SPEC)."""
+    data = yaml.safe_load((ROOT / "spec.yaml").read_text())
+    edit(data)
+    # a new name each time: spec.py caches a file's contents by its path
+    p = tmp_path / f"spec{len(list(tmp_path.glob('spec*.yaml')))}.yaml"
+    p.write_text(yaml.safe_dump(data, sort_keys=False))
+    monkeypatch.setenv("OSTRACK_SPEC", str(p))
+    return data
+
+
+def test_corner_comes_from_the_spec(tmp_path, monkeypatch):
+    for c in pspec.corners():
+        k = char.Corner.of(c.name)
+        assert (k.name, k.section, k.temp, k.vdd, k.vddl) == (c.name, c.section, c.temp_c, c.vpwr_v, c.vddl_v)
+    # an unknown name is one clear line, whatever it looks like
+    with pytest.raises(pspec.SpecError) as e:
+        char.Corner.of("ss_n40C_0v30")
+    assert "corners.ss_n40C_0v30: missing" in str(e.value) and "\n" not in str(e.value)
+    assert char.main(["char", str(CASES / "cells.json"), "--corner", "xx_000C_0v10", "-o",
+                      str(tmp_path / "x.lib")]) == 2
+    # the name decides nothing: the spec's values are used
+    def edit(d):
+        d["corners"]["tt_027C_0v40"].update(section="ff", temp_c=85, vpwr_v=0.45)
+    damaged_spec(tmp_path, monkeypatch, edit)
+    k = char.Corner.of("tt_027C_0v40")
+    assert (k.section, k.temp, k.vdd) == ("ff", 85.0, 0.45)
+    deck = char.leakage_deck(specs()["ostrack_test__inv_1"], k, [{"A": 0}])
+    assert " ff\n" in deck.splitlines()[1] + "\n" and ".temp 85" in deck and "VS_VPWR pg_VPWR 0 0.45" in deck
+
+
+def _file_indices(text: str) -> tuple[set, set]:
+    body = text[text.index("cell ("):]
+    row = lambda v: tuple(float(x) for x in v.split(","))
+    return ({row(v) for v in re.findall(r'\bindex_1\s*\(\s*\\?\s*"([^"]*)"', body)},
+            {row(v) for v in re.findall(r'\bindex_2\s*\(\s*\\?\s*"([^"]*)"', body)})
+
+
+def test_spec_indices_reproduce_every_committed_liberty():
+    """The grids from spec.yaml (liberty.limits, liberty.index, n_index) are the committed
+    Liberty's indices, every table of every file (the 1.8 V file: the kit hd grid)."""
+    files = sorted(ROOT.glob("libs/*/lib/*.lib"))
+    assert len(files) >= 12
+    for f in files:
+        text = f.read_text()
+        corner = re.search(r"^ \* corner (\S+):", text, re.M).group(1)
+        s, l = char.spec_indices(char.Corner.of(corner))
+        got_s, got_l = _file_indices(text)
+        assert got_s == {tuple(s)} and got_l == {tuple(l)}, f.name
+        lim = char.limits(corner)
+        assert s[-1] == lim["max_transition_ns"] and l[-1] == lim["max_capacitance_pf"], f.name
+
+
+def test_hd_grid_top_must_be_the_spec_limit(tmp_path, monkeypatch):
+    damaged_spec(tmp_path, monkeypatch,
+                 lambda d: d["liberty"]["limits"]["tt_027C_1v80"].update(max_transition_ns=3.0))
+    with pytest.raises(pspec.SpecError, match="max_transition_ns: 3 is not the top of the kit hd grid"):
+        char.spec_indices(char.Corner.of("tt_027C_1v80"))
+    # a sub-threshold corner follows its limit: doubled max_transition, doubled index
+    def edit(d):
+        d["liberty"]["limits"]["tt_027C_0v40"].update(max_transition_ns=100000, max_capacitance_pf=0.1)
+    damaged_spec(tmp_path, monkeypatch, edit)
+    s, l = char.spec_indices(char.Corner.of("tt_027C_0v40"))
+    assert s[0] == 10.0 and s[-1] == 100000.0 and l[-1] == 0.1
+
+
+def test_char_bounds_come_from_the_spec(tmp_path, monkeypatch):
+    inv = specs()["ostrack_test__inv_1"]
+    case = char.derive_arcs(inv)[0]
+    deck = char.arc_deck(inv, CORNER, case, SLEWS, LOADS)
+    b = pspec.get("bounds.char")
+    assert f"tries lt {b['max_grow']}" in deck and f"let tmax = w/{b['steps_per_window']}" in deck
+    def edit(d):
+        d["bounds"]["char"].update(max_grow=7, steps_per_window=250, settle_tol=0.01)
+    damaged_spec(tmp_path, monkeypatch, edit)
+    deck2 = char.arc_deck(inv, CORNER, case, SLEWS, LOADS)
+    assert "tries lt 7" in deck2 and "let tmax = w/250" in deck2
+    # settle tolerance 1 % of 0.4 V
+    assert "lt 0.004" in deck2 and "lt 0.004" not in deck
 
 
 def specs():
@@ -50,7 +132,6 @@ def inv_lib(tmp_path_factory):
     return inv, path, t1, t2
 
 
-@needs_tools
 def test_deterministic_and_round_trip(inv_lib):
     inv, path, t1, t2 = inv_lib
     assert t1 == t2
@@ -64,24 +145,20 @@ def test_deterministic_and_round_trip(inv_lib):
         assert all(row[0] < row[1] < row[2] for row in v), k
 
 
-@needs_tools
-@pytest.mark.skipif(not shutil.which("sta"), reason="needs OpenSTA")
 def test_opensta_reads_without_warning(inv_lib):
     ok, out = char.sta_check(inv_lib[1])
     assert ok, out
 
 
-@needs_tools
-@pytest.mark.skipif(not shutil.which("yosys"), reason="needs yosys")
 def test_yosys_reads(inv_lib):
     ok, out = char.yosys_check(inv_lib[1])
     assert ok, out
 
 
-@needs_tools
 def test_resim_passes_and_damaged_fails(inv_lib, tmp_path):
     inv, path, _t1, _t2 = inv_lib
     good = char.resim_check(path, inv, "A->Y", CORNER, workdir=tmp_path / "g")
+    assert good.tol == pspec.get("bounds.resim_tol")
     assert good.slew not in SLEWS and good.load not in LOADS
     assert good.passed, good
 

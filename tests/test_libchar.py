@@ -1,20 +1,22 @@
 """ostrack.libchar: canonical PEX text, input hashes, output digests, stamping, Liberty assembly,
 OpenSTA paths, function equivalence and re-simulation, each with a damaged copy that must be
 caught. Kept fast: one 3x3 characterisation of the hand-written test inverter (tests/cases/char);
-the digest tests read a committed Liberty (no simulation)."""
+the digest and spec tests read the committed Liberty (no simulation). No skip markers: the
+sign-off machine has ngspice, OpenSTA, yosys and the kit; a missing one fails."""
 from __future__ import annotations
 
 import copy
+import csv
 import dataclasses
-import os
 import random
 import re
-import shutil
 from pathlib import Path
 
 import pytest
+import yaml
 
 from ostrack import char, libchar
+from ostrack import spec as pspec
 
 CASES = Path(__file__).parent / "cases" / "char"
 CORNER = "tt_027C_0v40"
@@ -22,10 +24,6 @@ SLEWS = [20.0, 60.0, 180.0]
 LOADS = [0.001, 0.003, 0.009]
 INV = "ostrack_test__inv_1"
 
-needs_spice = pytest.mark.skipif(not (os.environ.get("PDK_ROOT") and shutil.which("ngspice")),
-                                 reason="needs PDK_ROOT and ngspice")
-needs_sta = pytest.mark.skipif(not shutil.which("sta"), reason="needs OpenSTA")
-needs_yosys = pytest.mark.skipif(not shutil.which("yosys"), reason="needs yosys")
 
 PEX = """* NGSPICE file created from x.ext - technology: sky130A
 
@@ -96,6 +94,8 @@ def test_hash_check_catches_edited_netlist_and_header(tmp_path):
     spec2 = dataclasses.replace(c.spec, functions=(("Y", "A"),))
     r = libchar.compare_records(libchar.record("ostrack_test", CORNER, [dataclasses.replace(c, spec=spec2)]), have)[INV]
     assert "CellSpec changed" in r
+    # the record holds the digest of the spec parts this corner's characterisation reads
+    assert rec["tools"]["spec"] == pspec.digest(*char.spec_keys(CORNER))
     # another corner, or another char.py -> stale
     assert libchar.compare_records(libchar.record("ostrack_test", "ss_n40C_0v40", [c]), have)[INV].startswith("fail")
     tools = dict(libchar.tool_hashes(), **{"char.py": "0" * 64})
@@ -119,7 +119,7 @@ def inv_lib(tmp_path_factory):
     """The test inverter characterised on a 3x3 grid, assembled with a physical-only cell."""
     wd = tmp_path_factory.mktemp("libchar")
     spec = inv_spec(CASES / "cells.spice")
-    text = char.characterise([spec], char.Corner.parse(CORNER), jobs=1, slews=SLEWS, loads=LOADS,
+    text = char.characterise([spec], char.Corner.of(CORNER), jobs=1, slews=SLEWS, loads=LOADS,
                              workdir=wd / "sim", quiet=True)
     sub = (CASES / "cells.spice").read_text()
     sub = sub[sub.index(".subckt ostrack_test__inv_1"):]
@@ -138,7 +138,6 @@ def inv_lib(tmp_path_factory):
     return out
 
 
-@needs_spice
 def test_assembled_liberty(inv_lib):
     spec, path, _m, _wd, full, rec = inv_lib
     have = libchar.parse_header(full)
@@ -153,8 +152,6 @@ def test_assembled_liberty(inv_lib):
     assert re.search(r'library \("ostrack_test__tt_027C_0v40"\)', full)
 
 
-@needs_spice
-@needs_sta
 def test_opensta_reads_and_reports_each_arc(inv_lib):
     _s, path, _m, wd, _f, _r = inv_lib
     clean, log, res = libchar.sta_paths(path, wd / "sta")
@@ -172,8 +169,6 @@ def test_opensta_reads_and_reports_each_arc(inv_lib):
     assert res2[INV].startswith("fail") and "no timing arc" in res2[INV]
 
 
-@needs_spice
-@needs_yosys
 def test_function_equivalence_catches_inverted_model(inv_lib):
     _s, path, model, wd, _f, _r = inv_lib
     assert libchar.function_check(path, model, INV, wd / "eq") == "pass"
@@ -187,12 +182,11 @@ def test_function_equivalence_catches_inverted_model(inv_lib):
     assert ok, out
 
 
-@needs_spice
 def test_resim_catches_halved_delay(inv_lib):
     spec, path, _m, wd, _f, _r = inv_lib
     arc = libchar.resim_arc(spec)
     assert arc == "A->Y"
-    r = char.resim_check(path, spec, arc, char.Corner.parse(CORNER), workdir=wd / "rs")
+    r = char.resim_check(path, spec, arc, char.Corner.of(CORNER), workdir=wd / "rs")
     assert r.slew not in SLEWS and r.load not in LOADS        # off the grid
     assert r.passed, r.rel_err
     assert libchar.resim_compare(path, r)[0]
@@ -204,7 +198,7 @@ def test_resim_catches_halved_delay(inv_lib):
     ok, line = libchar.resim_compare(bad, r)
     assert not ok and "-50" in line
     # ... and a full re-simulation against it both fail
-    r2 = char.resim_check(bad, spec, arc, char.Corner.parse(CORNER), workdir=wd / "rs2")
+    r2 = char.resim_check(bad, spec, arc, char.Corner.of(CORNER), workdir=wd / "rs2")
     assert not r2.passed
     assert r2.rel_err["cell_rise"] == pytest.approx((r2.table["cell_rise"] - r2.sim["cell_rise"]) / r2.sim["cell_rise"])
     assert r2.table["cell_rise"] == pytest.approx(r.table["cell_rise"] / 2, rel=1e-6)
@@ -290,9 +284,6 @@ def test_stamp_only_fresh_cells_and_never_over_a_clash():
     assert clash == [NAND]
 
 
-@needs_spice
-@needs_sta
-@needs_yosys
 def test_check_file_catches_damaged_copies(inv_lib):
     """The damaged copies of `check` (libchar.run_check's controls) on the test library, through
     the same check_file: halved delays -> digest; undefined related_pin -> OpenSTA warning;
@@ -310,3 +301,137 @@ def test_check_file_catches_damaged_copies(inv_lib):
     w = run("relpin", libchar.damage_related_pin(full, INV, "A->Y", "a"))
     assert any("OpenSTA: Warning" in x for x in w), w
     assert any("Liberty function differs" in x for x in run("func", libchar.damage_function(full, INV, "Y")))
+
+
+# ---------------------------------------------------------------------------------------
+# the committed Liberty against spec.yaml (libchar.spec_problems), and damaged copies of each
+
+ROOT = Path(__file__).resolve().parents[1]
+LIBS = sorted(ROOT.glob("libs/*/lib/*.lib"))
+
+
+def _damaged_spec(tmp_path: Path, monkeypatch, edit) -> None:
+    data = yaml.safe_load((ROOT / "spec.yaml").read_text())
+    edit(data)
+    p = tmp_path / f"spec{len(list(tmp_path.glob('spec*.yaml')))}.yaml"   # spec.py caches by path
+    p.write_text(yaml.safe_dump(data, sort_keys=False))
+    monkeypatch.setenv("OSTRACK_SPEC", str(p))
+
+
+def test_every_committed_liberty_is_as_the_spec():
+    assert len(LIBS) >= 12
+    for f in LIBS:
+        assert libchar.spec_problems(f) == [], f.name
+    # every core, 1.8 V and shifter corner of the spec has its file for each library
+    want = set(pspec.get("liberty.core_corners") + pspec.get("liberty.hv_corners")
+               + pspec.get("liberty.shifter_corners"))
+    for d in ROOT.glob("libs/*/lib"):
+        assert {f.name.split("__", 1)[1][:-4] for f in d.glob("*.lib")} == want, d
+
+
+def test_committed_liberty_records_the_current_spec():
+    """The input record of each committed file holds the digest of the spec parts its corner
+    reads: a spec change there makes the file stale (make libcheck fails until make char)."""
+    for f in LIBS:
+        rec = libchar.parse_header(f.read_text())
+        assert rec["tools"]["spec"] == libchar.spec_digest(rec["corner"]), f.name
+
+
+def _replace_in(text: str, group_start: str, old: str, new: str) -> str:
+    """`text` with the first `old` after `group_start` replaced (one edit, as a hand edit would)."""
+    a = text.index(group_start)
+    b = text.index(old, a)
+    return text[:b] + new + text[b + len(old):]
+
+
+@pytest.mark.parametrize("f", [LIB, LIB.parent / "ostrack_t272__tt_027C_1v80_l0v40.lib",
+                               LIB.parents[2] / "ostrack_t408" / "lib" / "ostrack_t408__tt_027C_1v80.lib"],
+                         ids=lambda p: p.name)
+def test_spec_problems_catch_damaged_copies(f, tmp_path):
+    text = f.read_text()
+    corner = libchar.parse_header(text)["corner"]
+    c = pspec.corner(corner)
+    lim = char.limits(corner)
+    cell = next(n for n, g in sorted(libchar.split_liberty(text)[1].items()) if "max_capacitance" in g)
+
+    def problems(label: str, dtext: str) -> list[str]:
+        assert dtext != text, label
+        p = tmp_path / label / f.name
+        p.parent.mkdir()
+        p.write_text(dtext)
+        return libchar.spec_problems(p)
+
+    mt = lim["max_transition_ns"]
+    t = f"{c.temp_c:g}"
+    cases = {
+        # one pin's max_transition doubled
+        "max_transition": (libchar.damage_limit(text, cell, "max_transition", 2.0),
+                           f"cell {cell} pin", "max_transition"),
+        "max_capacitance": (libchar.damage_limit(text, cell, "max_capacitance", 2.0), f"cell {cell} pin",
+                            "max_capacitance"),
+        "max_fanout": (libchar.damage_limit(text, cell, "max_fanout", 0.5), f"cell {cell} pin", "max_fanout"),
+        "default_max_transition": (_replace_in(text, "library (", f"default_max_transition : {char._f(mt)};",
+                                               f"default_max_transition : {char._f(2 * mt)};"),
+                                   "default_max_transition", str(char._f(2 * mt))),
+        # the temperature changed (operating conditions; then nom_temperature; then the comment)
+        "temperature": (_replace_in(text, "operating_conditions (", f"temperature : {t};", "temperature : 85;"),
+                        "operating_conditions", "temperature 85"),
+        "nom_temperature": (_replace_in(text, "library (", f"nom_temperature : {t};", "nom_temperature : 85;"),
+                            "nom_temperature 85", "temp_c"),
+        "comment_temperature": (text.replace(f"section {c.section}, {t} C,", f"section {c.section}, 85 C,", 1),
+                                "header comment temperature 85", "temp_c"),
+        # the section changed
+        "section": (text.replace(f"section {c.section},", "section ss," if c.section != "ss" else "section ff,", 1),
+                    "header comment section", "section"),
+        "nom_voltage": (_replace_in(text, "library (", f"nom_voltage : {c.vpwr_v:g};", "nom_voltage : 0.5;"),
+                        "nom_voltage 0.5", "vpwr_v"),
+        "voltage_map": (_replace_in(text, "library (", f"voltage_map (VPWR, {c.vpwr_v:g});", "voltage_map (VPWR, 0.5);"),
+                        "voltage_map VPWR 0.5", "vpwr_v"),
+        "corner_name": (_replace_in(text, "library (", f'default_operating_conditions : "{corner}";',
+                                    'default_operating_conditions : "tt_027C_0v30";'),
+                        "default_operating_conditions names corner tt_027C_0v30", corner),
+    }
+    if c.vddl_v is not None:
+        cases["vddl"] = (_replace_in(text, "library (", f"voltage_map (VDDL, {c.vddl_v:g});", "voltage_map (VDDL, 0.3);"),
+                         "voltage_map VDDL 0.3", "vddl_v")
+    for label, (dtext, what, detail) in cases.items():
+        got = problems(label, dtext)
+        assert any(what in x and detail in x for x in got), (label, got)
+
+
+def test_spec_problems_follow_the_spec(tmp_path, monkeypatch):
+    """The committed file against a changed spec: the changed number is named."""
+    _damaged_spec(tmp_path, monkeypatch,
+                  lambda d: d["liberty"]["limits"][CORNER].update(max_capacitance_pf=0.1))
+    got = libchar.spec_problems(LIB)
+    assert any("default_max_capacitance 0.05 != spec liberty.limits.tt_027C_0v40.max_capacitance_pf 0.1" in x
+               for x in got), got
+    assert any("pin Y max_capacitance" in x for x in got) and any("index_2 top" in x for x in got)
+    _damaged_spec(tmp_path, monkeypatch, lambda d: d["corners"][CORNER].update(section="fs"))
+    assert any("section tt != spec corners.tt_027C_0v40.section fs" in x for x in libchar.spec_problems(LIB))
+    # a spec change the corner's characterisation reads makes its record stale; another corner's does not
+    _damaged_spec(tmp_path, monkeypatch, lambda d: d["bounds"]["char"].update(max_grow=13))
+    rec = libchar.parse_header(LIB.read_text())
+    assert libchar.spec_digest(CORNER) != rec["tools"]["spec"]
+    _damaged_spec(tmp_path, monkeypatch,
+                  lambda d: d["liberty"]["limits"]["ss_n40C_0v40"].update(max_fanout=5))
+    assert libchar.spec_digest(CORNER) == rec["tools"]["spec"]
+
+
+def test_compare_kit_csv():
+    """reports/compare-kit.csv: one row per template and cell pair, at the spec's corner and load."""
+    from ostrack import kitcompare
+    rows = list(csv.DictReader((ROOT / "reports" / "compare-kit.csv").open()))
+    assert rows and list(rows[0]) == kitcompare.CSV_FIELDS
+    pairs = {(r["template"], r["ours"], r["kit"]) for r in rows}
+    assert len(pairs) == len(rows)
+    for t in ("t272", "t408"):
+        assert {(o, k) for tt, o, k in pairs if tt == t} == set(kitcompare.PAIRS)
+    for r in rows:
+        assert r["status"] == "ok" and r["corner"] == pspec.get("liberty.core_corners")[0]
+        assert float(r["load_pf"]) == pspec.get("bounds.bench_load_pf")
+        assert float(r["our_area_um2"]) > 0 and float(r["kit_area_um2"]) > 0
+        if r["kit"] != "conb_1":
+            e, k = float(r["our_energy_fJ"]), float(r["kit_energy_fJ"])
+            assert float(r["energy_ratio"]) == pytest.approx(e / k, rel=1e-3)
+            assert float(r["our_delay_ns"]) > 0 and float(r["kit_delay_ns"]) > 0
