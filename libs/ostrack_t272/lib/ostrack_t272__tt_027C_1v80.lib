@@ -1,8 +1,9 @@
 /* ostrack.libchar inputs (sha256; `python -m ostrack.libchar check` recomputes them):
- * library ostrack_t272 corner tt_027C_1v80 format 1 n_index 11
- * tool char.py b2ff3373c3dfc1aa30c9cdecfc62fd747be3d6747463e8ad2801936f3f285be9
+ * library ostrack_t272 corner tt_027C_1v80 format 2 n_index 11
+ * tool char.py 12c9a67c64e9148c3945b27f8734df651ecb29c908135221e164b14fc4cb3074
  * tool pdk d48df3a7568d854fc55435a1f9ec4350e747614d2a243bb877e91f20e39931d2
- * tool spice.py bc3e2ec33ed5c63c897ddf628044e5a4d960f7d99f3d5b62bc80ef58d87c74ee
+ * tool spec 7b8e81c3c900fec8be2c1ec583465405d9240502036351ec8fc1dcd84e3607c2
+ * tool spice.py 4c3b4aef93ce1bd55ba06e02917145173a9043ab3cb4782f2b0fda80b34ddb25
  * cell ostrack_t272__buf_1 spec d6688e43733498698231693e424dc47fab963a228b32d4291a83f7bed80e6b52 pex a9ee8d6994bd089efc508687667a2d1ecb2ce12c0a011d6e2af80552805d8be9
  * cell ostrack_t272__buf_2 spec 30f0a9163dd2bc4cb39d790a81635810355a76a27d4f8b9c1e183faf7bfc2e4c pex 23f88e44c37425fb18bbdb5f719f1667925f52c6ad498b4e069f157b89240625
  * cell ostrack_t272__buf_4 spec 67268b00bda05002a7785f8dcb4ea6729e399128fd4f8118afa919ca5f9b09ce pex 4ec75014a50067ca59a8450fd33f64d38b718adc676c5ae5a32790a736417793
@@ -12,24 +13,25 @@
  * cell ostrack_t272__tap_1 spec 186db4a424cc86c2de31764faa712d01782964536f7346065e237e28a1c724db pex d70c55931c4d71cb34b6a496dd55053e2f9f25f93aeb1f5e02be595b58c5e461
  * cell ostrack_t272__tiehi_1 spec 99ee9281073d660b3d3ba9f8ebf04eaa7260f6a790154bab96738d355fab05d2 pex b3180b8db1954ee44cc98fc669dc8b33731101a3e446c911e44be46b00e06fcf
  * cell ostrack_t272__tielo_1 spec 35273b1d9cedc1b200c1d3ce180d68eaf51820f51bb68be546896568526b633a pex bb49e0a85bfb122ad88142b2c257f1a4cec4a46a8d795d32b1eac5d7b2e8332a
- * all 93e2fa0ead2d78d65657b10ea2c6cb5f6f1f87fcc03b15836a81c96c5db20484
- * output library d6490a63c9496c3451895e99d79cbdbcbe69e58018192a7c15a5039d08146837
- * output cell ostrack_t272__buf_1 53d8c8de2b73c2a1811808217e6682f3eeaf7974793fc5a5a5cebe058805d418
- * output cell ostrack_t272__buf_2 8d1723ecfd3381250d852ccb916187175afd9a8dfa86fc5f4dac5420965d415b
- * output cell ostrack_t272__buf_4 bbcd2c5cb09111e072aba9030a9bb32d9657cef648a7fbeb02314cecc54ea838
- * output cell ostrack_t272__fill_1 ecc2a7b516945d28930b25f804c115f605e25e3738e6eae981d9d40fc12bdfd3
- * output cell ostrack_t272__fill_2 a6cf2170900ae269cd7bbed73c6cd2c2649140b105b5bb7383c1433b92d2ecdf
- * output cell ostrack_t272__fill_4 9b79e4068c45f16faebd64ca217be0a450c75c8050d766d044337cfb0b9ddfeb
- * output cell ostrack_t272__tap_1 1458ed1c8dec6630f694a3a6b1b23e5ed5aed2c672cae38c83ba496c35819343
- * output cell ostrack_t272__tiehi_1 7e0401617c2e9f6387245ca0af37332ef1ce8d1c8fcadf9cbbf2deaafa59b32c
- * output cell ostrack_t272__tielo_1 55d67f8e8f80af63f048701645a901f896d1f83fe9275b5f0ef6a33570f9876a
+ * all 495a1ebe7936fe0b899eadc29d6b4640e73e9587b894fac47e41b9c617aa1d0f
+ * output library ffae6ed1d126822d5f929d2619863e5128a02463f41a2a2d9bfed8ccbffe1c35
+ * output cell ostrack_t272__buf_1 028183f92563e0f26c04b3743f482e89cbe98828585a4e449960fb9ffe08b587
+ * output cell ostrack_t272__buf_2 86e96e44d90dd2f0887a061b76efcdfe2a718b5823c60be5f78772bbbef4f04f
+ * output cell ostrack_t272__buf_4 ca08f22cbc5c37b470f36960cc009e6228d6b128fc45e37da520327a9f8a796b
+ * output cell ostrack_t272__fill_1 57d6e3f0567f865aa09cb4db514740756fbe2a4727464170edba880875a69d03
+ * output cell ostrack_t272__fill_2 47a12b6d7f01211ca324ab85c39452850a7091b84a010e4cf4b0207ec3ecc837
+ * output cell ostrack_t272__fill_4 8c278580ff4ab6fc2ce9a16034bfb44db9245efd7ce3d4daaa133265af7ac4e8
+ * output cell ostrack_t272__tap_1 e2bc8dabf89e7fe78d72b3704ee2696684a1c1462e32cc55568377f03a4eb96a
+ * output cell ostrack_t272__tiehi_1 39d16848027ed73854c4a2a7a988848a2d359e25a1b9a54109f6468989c3fd1e
+ * output cell ostrack_t272__tielo_1 ffeb397e559ae826ce1189e975234c008cdb9a5e4781d11a9f1a47e5aac226af
  */
 /* ostrack NLDM library, characterised with ngspice by ostrack.char
  * corner tt_027C_1v80: models combined/sky130.lib.spice section tt, 27 C, VPWR 1.8 V
  * slew index (ns, 20-80 %, input ramp linear): 0.01, 0.0165, 0.0272, 0.045, 0.0742, 0.122, 0.202, 0.334, 0.551, 0.909, 1.5
  * load index (pF): 0.0005, 0.000894, 0.0016, 0.00286, 0.00511, 0.00913, 0.0163, 0.0292, 0.0521, 0.0932, 0.167
- * grids: 1.8 V = kit hd tt_025C_1v80 grid; sub-threshold = 5 ns..5 us x corner time scale
- *   (reference-inverter speed vs tt_027C_0v40, half-decade steps), loads 0.5..50 fF.
+ * grids (spec.yaml liberty): the kit hd tt_025C_1v80 grid, slews 0.01..1.5 ns, loads 0.0005..0.166636 pF, geometric;
+ *   3 significant digits; the tops are this corner's liberty.limits.
+ * limits: max_transition 1.5 ns, max_capacitance 0.167 pF, max_fanout 10 (library defaults and every pin).
  * delay 50 % -> 50 %; transition 20 % -> 80 %; slew_derate 1.0 (kit hd convention)
  * units: time ns, cap pF, leakage nW, internal energy pJ (= V x pF).
  * internal_power = supply energy over the edge window - leakage - C_load*V^2/2 (kit split);
@@ -67,6 +69,7 @@ library ("ostrack_t272__tt_027C_1v80") {
   default_leakage_power_density : 0;
   default_max_transition : 1.5;
   default_max_capacitance : 0.167;
+  default_max_fanout : 10;
   default_operating_conditions : "tt_027C_1v80";
   voltage_map (VGND, 0);
   voltage_map (VNB, 0);
@@ -146,6 +149,7 @@ library ("ostrack_t272__tt_027C_1v80") {
       power_down_function : "(!VPWR + VGND)";
       max_capacitance : 0.167;
       max_transition : 1.5;
+      max_fanout : 10;
       internal_power () {
         related_pin : "A";
         rise_power (ostrack_pwr_11x11) {
@@ -330,6 +334,7 @@ library ("ostrack_t272__tt_027C_1v80") {
       power_down_function : "(!VPWR + VGND)";
       max_capacitance : 0.167;
       max_transition : 1.5;
+      max_fanout : 10;
       internal_power () {
         related_pin : "A";
         rise_power (ostrack_pwr_11x11) {
@@ -514,6 +519,7 @@ library ("ostrack_t272__tt_027C_1v80") {
       power_down_function : "(!VPWR + VGND)";
       max_capacitance : 0.167;
       max_transition : 1.5;
+      max_fanout : 10;
       internal_power () {
         related_pin : "A";
         rise_power (ostrack_pwr_11x11) {

@@ -1,19 +1,21 @@
 /* ostrack.libchar inputs (sha256; `python -m ostrack.libchar check` recomputes them):
- * library ostrack_t272 corner tt_027C_1v80_l0v40 format 1 n_index 11
- * tool char.py b2ff3373c3dfc1aa30c9cdecfc62fd747be3d6747463e8ad2801936f3f285be9
+ * library ostrack_t272 corner tt_027C_1v80_l0v40 format 2 n_index 11
+ * tool char.py 12c9a67c64e9148c3945b27f8734df651ecb29c908135221e164b14fc4cb3074
  * tool pdk d48df3a7568d854fc55435a1f9ec4350e747614d2a243bb877e91f20e39931d2
- * tool spice.py bc3e2ec33ed5c63c897ddf628044e5a4d960f7d99f3d5b62bc80ef58d87c74ee
+ * tool spec 8e711ee47892e1a3465d5ee6de5511e669532bdceed8c94b0efc5c8960d19af0
+ * tool spice.py 4c3b4aef93ce1bd55ba06e02917145173a9043ab3cb4782f2b0fda80b34ddb25
  * cell ostrack_t272__lssa_1 spec 127b79bcba5d575388ff73a28d611fdd669497fe0adc11a18403076ff240daee pex 3280a227105893f1f015a6fffb49f9b74fb6e65da5eed302f70359ca6677fef5
- * all d4d6bd00d853eef907541ecb695aecbb606f054d8edc6015cfce178157da4cff
- * output library a33c8d8eeaf793373bee3e555d7d4c06ce8c50f7af597100a45bc2a01ac3467c
- * output cell ostrack_t272__lssa_1 3ab6187f7452ef86da4c8713be4fcf868a588f574fea925286598be444b0b79b
+ * all 289a13f756a316fbbb82b5b2ac29b829562996df4e8dec0eca5b1d05ebbc4010
+ * output library 322e71651077cefe6cec419c46c94841d1f9f8f7f703c74e1132ea1a53ee2ddb
+ * output cell ostrack_t272__lssa_1 d6b190411f2a04b6e2d5868fc5319f5759b9e7f763600cdc15dcbad7d1299ca4
  */
 /* ostrack NLDM library, characterised with ngspice by ostrack.char
  * corner tt_027C_1v80_l0v40: models combined/sky130.lib.spice section tt, 27 C, VPWR 1.8 V, VDDL 0.4 V
  * slew index (ns, 20-80 %, input ramp linear): 5, 12.6, 31.5, 79.2, 199, 500, 1260, 3150, 7920, 19900, 50000
  * load index (pF): 0.0005, 0.000792, 0.00126, 0.00199, 0.00315, 0.005, 0.00792, 0.0126, 0.0199, 0.0315, 0.05
- * grids: 1.8 V = kit hd tt_025C_1v80 grid; sub-threshold = 5 ns..5 us x corner time scale
- *   (reference-inverter speed vs tt_027C_0v40, half-decade steps), loads 0.5..50 fF.
+ * grids (spec.yaml liberty): slews geometric from max_transition/10000 to max_transition, loads from 0.0005 pF to max_capacitance;
+ *   3 significant digits; the tops are this corner's liberty.limits.
+ * limits: max_transition 50000 ns, max_capacitance 0.05 pF, max_fanout 10 (library defaults and every pin).
  * delay 50 % -> 50 %; transition 20 % -> 80 %; slew_derate 1.0 (kit hd convention)
  * units: time ns, cap pF, leakage nW, internal energy pJ (= V x pF).
  * internal_power = supply energy over the edge window - leakage - C_load*V^2/2 (kit split);
@@ -51,6 +53,7 @@ library ("ostrack_t272__tt_027C_1v80_l0v40") {
   default_leakage_power_density : 0;
   default_max_transition : 50000;
   default_max_capacitance : 0.05;
+  default_max_fanout : 10;
   default_operating_conditions : "tt_027C_1v80_l0v40";
   voltage_map (VDDL, 0.4);
   voltage_map (VGND, 0);
@@ -138,6 +141,7 @@ library ("ostrack_t272__tt_027C_1v80_l0v40") {
       power_down_function : "(!VPWR + !VDDL + VGND)";
       max_capacitance : 0.05;
       max_transition : 50000;
+      max_fanout : 10;
       internal_power () {
         related_pin : "A";
         rise_power (ostrack_pwr_11x11) {

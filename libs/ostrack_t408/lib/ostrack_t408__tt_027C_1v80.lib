@@ -1,8 +1,9 @@
 /* ostrack.libchar inputs (sha256; `python -m ostrack.libchar check` recomputes them):
- * library ostrack_t408 corner tt_027C_1v80 format 1 n_index 11
- * tool char.py b2ff3373c3dfc1aa30c9cdecfc62fd747be3d6747463e8ad2801936f3f285be9
+ * library ostrack_t408 corner tt_027C_1v80 format 2 n_index 11
+ * tool char.py 12c9a67c64e9148c3945b27f8734df651ecb29c908135221e164b14fc4cb3074
  * tool pdk d48df3a7568d854fc55435a1f9ec4350e747614d2a243bb877e91f20e39931d2
- * tool spice.py bc3e2ec33ed5c63c897ddf628044e5a4d960f7d99f3d5b62bc80ef58d87c74ee
+ * tool spec 7b8e81c3c900fec8be2c1ec583465405d9240502036351ec8fc1dcd84e3607c2
+ * tool spice.py 4c3b4aef93ce1bd55ba06e02917145173a9043ab3cb4782f2b0fda80b34ddb25
  * cell ostrack_t408__buf_1 spec 518f3802ab08115c067fff86476b2f91f22b179585b1964f327a49bb3b73da5f pex 00775d41e0246b8aa24a2ac161ac22804fa4eb129f6602de94699126196b6761
  * cell ostrack_t408__buf_2 spec 3281f95b54f0939129d9582e927755f2a0e077a32c0483f0a68e0543434c81c7 pex c5f4b3ff3716b135f6431364ee38bc4b2453d7be2bc382c49db2fc58515e2a9d
  * cell ostrack_t408__buf_4 spec bcda68cfd5ff2d55230c545b849fc19a4c05eca23486300b79b18f99c8ebfe7f pex 0ee3dcf9b7f517b759b6e726ea389f861d0b12aafa8cede6c936ec66aba794bf
@@ -12,24 +13,25 @@
  * cell ostrack_t408__tap_1 spec d0ba390c52aca900cae99e2c4dc4efb8d862de650971147e4f1958ecce44e536 pex 3c359b522fe5e8d703c636542534ec033866385f66cef0e5727433032c91936d
  * cell ostrack_t408__tiehi_1 spec 417f142fbc648f2528c21094543df9ea9d5e783f1a0b6d4bdedaea6fc677e67a pex 5b6307b46a4aac9aabdfae6a96562756bafc3b80d52a317810956caa008fbfce
  * cell ostrack_t408__tielo_1 spec 4a499aaa9fdaf6fc3d1ff97d06e047dd747b5922584bd3746aa29a543c1fcfbd pex bd56046e1660ef9b6aa0410401e43c8be6626c81ab8487e8347c632c593f542a
- * all 5cfbd8c7935c73186c5f892ddb59b15d7d226443f083ac7038781e4fba6b60b3
- * output library a9e99f246a4ece3d14455878a310fda8c7c22e23f70ce7c9766e134243163216
- * output cell ostrack_t408__buf_1 a9767451748f1c6b1e6d44b1c506d59f1d999722081124385e26a4543307ea08
- * output cell ostrack_t408__buf_2 57dd83a1de0c7e84d2ebf0857be7ca60d27a151a5595d199420debaa8047bc32
- * output cell ostrack_t408__buf_4 7cd64eb84f332fe2c195cf50ad984f2763bc91ae03517c923df444e0938fd308
- * output cell ostrack_t408__fill_1 848c8004744b6629ea04a947ceeff2dad10f20dfa93155b0305742f29dc0b244
- * output cell ostrack_t408__fill_2 6063a9d53ec87600224bb293ee48eb6e3977048f3a44d315cb1d6bce1f0f65dc
- * output cell ostrack_t408__fill_4 6fe0b503ae15217d32181f6a26e64df6fe9e41cca35d46b1a6f44a54a45167d7
- * output cell ostrack_t408__tap_1 12ce64cef86416b955f0010dfa279da9fb91af5cdd79de03e37841a43084bc95
- * output cell ostrack_t408__tiehi_1 8beb137f86d33f7c3460fc294f8bdf3f0189304e32dc3334e794b18dbba077a8
- * output cell ostrack_t408__tielo_1 58cb1f8c87b94273f01a8e44025e73952d8ec14490d8e2ddf7bfb961583d3c69
+ * all 141b37ed5c0915e09ad4771e31caa7cd0f8db996d95d7f151f43ae3bd028eef1
+ * output library 12a958a49418afdf25a2ef50694561e88118692ba486ee9bee98e63a93632f1f
+ * output cell ostrack_t408__buf_1 550d794b6a534343cf3fa7556dac8287b7aeb8a9dcbbd893ece19e097eb63da8
+ * output cell ostrack_t408__buf_2 30d7bc74042b56f9b7fee88a913475b0f12f3be10c19c9ff373e32ee5b1400ac
+ * output cell ostrack_t408__buf_4 271033effb683a38e25ff61644592710150da31e8f5de7aa5ec1684412b45370
+ * output cell ostrack_t408__fill_1 b2ef087a51498f27a64e6ed6aabbb356b1bfcf2e11fdbc43532f92f7b1fa592a
+ * output cell ostrack_t408__fill_2 af96d10100acb06a1724f9ee1f9498a9eeeb2cc1f5e63cb8cb9d77e74810a4cf
+ * output cell ostrack_t408__fill_4 c49f886262ce3345d5b0e5b92f78564c355b57fb3d2f1960433c4262b739727c
+ * output cell ostrack_t408__tap_1 cde9057149a459be73dba460145e99adbd9f03192d0d720e223d46e9dc67cf3b
+ * output cell ostrack_t408__tiehi_1 b351ef680b2dffa8d73d370b7af1f06c842a5252488963343e49f0531a96f432
+ * output cell ostrack_t408__tielo_1 7463ebe016d55ac1b15badfb268a4840572f3f27efa9c82cb6d9c016673248a5
  */
 /* ostrack NLDM library, characterised with ngspice by ostrack.char
  * corner tt_027C_1v80: models combined/sky130.lib.spice section tt, 27 C, VPWR 1.8 V
  * slew index (ns, 20-80 %, input ramp linear): 0.01, 0.0165, 0.0272, 0.045, 0.0742, 0.122, 0.202, 0.334, 0.551, 0.909, 1.5
  * load index (pF): 0.0005, 0.000894, 0.0016, 0.00286, 0.00511, 0.00913, 0.0163, 0.0292, 0.0521, 0.0932, 0.167
- * grids: 1.8 V = kit hd tt_025C_1v80 grid; sub-threshold = 5 ns..5 us x corner time scale
- *   (reference-inverter speed vs tt_027C_0v40, half-decade steps), loads 0.5..50 fF.
+ * grids (spec.yaml liberty): the kit hd tt_025C_1v80 grid, slews 0.01..1.5 ns, loads 0.0005..0.166636 pF, geometric;
+ *   3 significant digits; the tops are this corner's liberty.limits.
+ * limits: max_transition 1.5 ns, max_capacitance 0.167 pF, max_fanout 10 (library defaults and every pin).
  * delay 50 % -> 50 %; transition 20 % -> 80 %; slew_derate 1.0 (kit hd convention)
  * units: time ns, cap pF, leakage nW, internal energy pJ (= V x pF).
  * internal_power = supply energy over the edge window - leakage - C_load*V^2/2 (kit split);
@@ -67,6 +69,7 @@ library ("ostrack_t408__tt_027C_1v80") {
   default_leakage_power_density : 0;
   default_max_transition : 1.5;
   default_max_capacitance : 0.167;
+  default_max_fanout : 10;
   default_operating_conditions : "tt_027C_1v80";
   voltage_map (VGND, 0);
   voltage_map (VNB, 0);
@@ -146,6 +149,7 @@ library ("ostrack_t408__tt_027C_1v80") {
       power_down_function : "(!VPWR + VGND)";
       max_capacitance : 0.167;
       max_transition : 1.5;
+      max_fanout : 10;
       internal_power () {
         related_pin : "A";
         rise_power (ostrack_pwr_11x11) {
@@ -330,6 +334,7 @@ library ("ostrack_t408__tt_027C_1v80") {
       power_down_function : "(!VPWR + VGND)";
       max_capacitance : 0.167;
       max_transition : 1.5;
+      max_fanout : 10;
       internal_power () {
         related_pin : "A";
         rise_power (ostrack_pwr_11x11) {
@@ -514,6 +519,7 @@ library ("ostrack_t408__tt_027C_1v80") {
       power_down_function : "(!VPWR + VGND)";
       max_capacitance : 0.167;
       max_transition : 1.5;
+      max_fanout : 10;
       internal_power () {
         related_pin : "A";
         rise_power (ostrack_pwr_11x11) {

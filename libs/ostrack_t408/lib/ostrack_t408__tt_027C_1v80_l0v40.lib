@@ -1,19 +1,21 @@
 /* ostrack.libchar inputs (sha256; `python -m ostrack.libchar check` recomputes them):
- * library ostrack_t408 corner tt_027C_1v80_l0v40 format 1 n_index 11
- * tool char.py b2ff3373c3dfc1aa30c9cdecfc62fd747be3d6747463e8ad2801936f3f285be9
+ * library ostrack_t408 corner tt_027C_1v80_l0v40 format 2 n_index 11
+ * tool char.py 12c9a67c64e9148c3945b27f8734df651ecb29c908135221e164b14fc4cb3074
  * tool pdk d48df3a7568d854fc55435a1f9ec4350e747614d2a243bb877e91f20e39931d2
- * tool spice.py bc3e2ec33ed5c63c897ddf628044e5a4d960f7d99f3d5b62bc80ef58d87c74ee
+ * tool spec 8e711ee47892e1a3465d5ee6de5511e669532bdceed8c94b0efc5c8960d19af0
+ * tool spice.py 4c3b4aef93ce1bd55ba06e02917145173a9043ab3cb4782f2b0fda80b34ddb25
  * cell ostrack_t408__lssa_1 spec f4895f02d83925552c26e69e9605059cde730ce42b7cf43c905d06312e48b168 pex 790b4e672349569ea4b235819a93f674561bd90c6ef185da9501b9d1e4e31990
- * all f0e7f96c3089e6b2601b1922e5b5c299767957169dc2923c286f65e14400bc87
- * output library ae7954644c6a81f292f0a954dc29d5dd6c35d0e75486c75ed94d45cf194bb934
- * output cell ostrack_t408__lssa_1 47c6db70a0db8569f6e85b8556335f8b0cec57c9fa172d60988ad2581a529815
+ * all 6788f033d07ec7fddbe46e9b3fe9d0551b8ac592a6eba22133b39be133a3de23
+ * output library 70fd1a845099d4729e1de32e3916a7d449d372a53ff805ee109558796b3e043f
+ * output cell ostrack_t408__lssa_1 557acad1f45b9518121095f27ab3bae85d54e24e3ad01069c505f30055853a89
  */
 /* ostrack NLDM library, characterised with ngspice by ostrack.char
  * corner tt_027C_1v80_l0v40: models combined/sky130.lib.spice section tt, 27 C, VPWR 1.8 V, VDDL 0.4 V
  * slew index (ns, 20-80 %, input ramp linear): 5, 12.6, 31.5, 79.2, 199, 500, 1260, 3150, 7920, 19900, 50000
  * load index (pF): 0.0005, 0.000792, 0.00126, 0.00199, 0.00315, 0.005, 0.00792, 0.0126, 0.0199, 0.0315, 0.05
- * grids: 1.8 V = kit hd tt_025C_1v80 grid; sub-threshold = 5 ns..5 us x corner time scale
- *   (reference-inverter speed vs tt_027C_0v40, half-decade steps), loads 0.5..50 fF.
+ * grids (spec.yaml liberty): slews geometric from max_transition/10000 to max_transition, loads from 0.0005 pF to max_capacitance;
+ *   3 significant digits; the tops are this corner's liberty.limits.
+ * limits: max_transition 50000 ns, max_capacitance 0.05 pF, max_fanout 10 (library defaults and every pin).
  * delay 50 % -> 50 %; transition 20 % -> 80 %; slew_derate 1.0 (kit hd convention)
  * units: time ns, cap pF, leakage nW, internal energy pJ (= V x pF).
  * internal_power = supply energy over the edge window - leakage - C_load*V^2/2 (kit split);
@@ -51,6 +53,7 @@ library ("ostrack_t408__tt_027C_1v80_l0v40") {
   default_leakage_power_density : 0;
   default_max_transition : 50000;
   default_max_capacitance : 0.05;
+  default_max_fanout : 10;
   default_operating_conditions : "tt_027C_1v80_l0v40";
   voltage_map (VDDL, 0.4);
   voltage_map (VGND, 0);
@@ -138,6 +141,7 @@ library ("ostrack_t408__tt_027C_1v80_l0v40") {
       power_down_function : "(!VPWR + !VDDL + VGND)";
       max_capacitance : 0.05;
       max_transition : 50000;
+      max_fanout : 10;
       internal_power () {
         related_pin : "A";
         rise_power (ostrack_pwr_11x11) {

@@ -1,19 +1,21 @@
 /* ostrack.libchar inputs (sha256; `python -m ostrack.libchar check` recomputes them):
- * library ostrack_t408 corner tt_027C_1v80_l0v90 format 1 n_index 11
- * tool char.py b2ff3373c3dfc1aa30c9cdecfc62fd747be3d6747463e8ad2801936f3f285be9
+ * library ostrack_t408 corner tt_027C_1v80_l0v90 format 2 n_index 11
+ * tool char.py 12c9a67c64e9148c3945b27f8734df651ecb29c908135221e164b14fc4cb3074
  * tool pdk d48df3a7568d854fc55435a1f9ec4350e747614d2a243bb877e91f20e39931d2
- * tool spice.py bc3e2ec33ed5c63c897ddf628044e5a4d960f7d99f3d5b62bc80ef58d87c74ee
+ * tool spec 7ffd2ab101f9e1921b0fc82a611c73f1b21d00e286173c4b8fab2ebfd1255233
+ * tool spice.py 4c3b4aef93ce1bd55ba06e02917145173a9043ab3cb4782f2b0fda80b34ddb25
  * cell ostrack_t408__lsdcvs_1 spec c93b487aff8a6ccfa01e3c54989893f27ce7edc1e9fdec344b6be22b242ead00 pex f660f23b648b39531b1bcf5eb31d26a7111949f402394f5e3450b21e1e697679
- * all d9af3fd6d6a62bbfebc7f27e4d49ab4fe2caedc3aa6e4ec46cdfe8f1ab7847cb
- * output library 6f90fd10a249f0328ecbdca9f84a636446c67ea9ebf078414845e49cb57d55b4
- * output cell ostrack_t408__lsdcvs_1 a1294fa7795e11a64940d8b316cac7df3f5f1d40ca9e21ec9d607e0747a2c940
+ * all d00f04375650caf8b43e5ee5bbc88ed5b0ec7dccddeeed2d0e6f5e713974e9ca
+ * output library 66422fd58becc7f7e35f18fb8028d7c0db8d810aa9751ac12aaab0f41140b8ed
+ * output cell ostrack_t408__lsdcvs_1 b83d614f218b45973528293b9878d7c71e84b27b5e425d8320584888ffe67990
  */
 /* ostrack NLDM library, characterised with ngspice by ostrack.char
  * corner tt_027C_1v80_l0v90: models combined/sky130.lib.spice section tt, 27 C, VPWR 1.8 V, VDDL 0.9 V
  * slew index (ns, 20-80 %, input ramp linear): 0.005, 0.0126, 0.0315, 0.0792, 0.199, 0.5, 1.26, 3.15, 7.92, 19.9, 50
  * load index (pF): 0.0005, 0.000792, 0.00126, 0.00199, 0.00315, 0.005, 0.00792, 0.0126, 0.0199, 0.0315, 0.05
- * grids: 1.8 V = kit hd tt_025C_1v80 grid; sub-threshold = 5 ns..5 us x corner time scale
- *   (reference-inverter speed vs tt_027C_0v40, half-decade steps), loads 0.5..50 fF.
+ * grids (spec.yaml liberty): slews geometric from max_transition/10000 to max_transition, loads from 0.0005 pF to max_capacitance;
+ *   3 significant digits; the tops are this corner's liberty.limits.
+ * limits: max_transition 50 ns, max_capacitance 0.05 pF, max_fanout 10 (library defaults and every pin).
  * delay 50 % -> 50 %; transition 20 % -> 80 %; slew_derate 1.0 (kit hd convention)
  * units: time ns, cap pF, leakage nW, internal energy pJ (= V x pF).
  * internal_power = supply energy over the edge window - leakage - C_load*V^2/2 (kit split);
@@ -51,6 +53,7 @@ library ("ostrack_t408__tt_027C_1v80_l0v90") {
   default_leakage_power_density : 0;
   default_max_transition : 50;
   default_max_capacitance : 0.05;
+  default_max_fanout : 10;
   default_operating_conditions : "tt_027C_1v80_l0v90";
   voltage_map (VDDL, 0.9);
   voltage_map (VGND, 0);
@@ -138,6 +141,7 @@ library ("ostrack_t408__tt_027C_1v80_l0v90") {
       power_down_function : "(!VPWR + !VDDL + VGND)";
       max_capacitance : 0.05;
       max_transition : 50;
+      max_fanout : 10;
       internal_power () {
         related_pin : "A";
         rise_power (ostrack_pwr_11x11) {
