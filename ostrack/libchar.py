@@ -585,7 +585,11 @@ def run_char(tnames, build: Path, root: Path, jobs: int, corners=None, force: bo
     # sanity check of the spec (decides no number): the measured speed of each sub-threshold
     # corner against the ratio of its max_transition to the reference corner's
     for corner in sorted({u[2] for u in todo}):
-        msg = char.check_time_scale(char.Corner.of(corner))
+        co = char.Corner.of(corner)
+        if co.grid_voltage() >= 1.0:
+            log(f"[libchar] {corner}: the kit hd grid (its tops are the spec's limits)")
+            continue
+        msg = char.check_time_scale(co)
         log(f"[libchar] {corner}: spec max_transition " + ("matches the measured corner speed" if msg is None
                                                             else f"WARNING: {msg}"))
     t0 = time.monotonic()

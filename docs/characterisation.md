@@ -12,15 +12,15 @@ nominal 1.8 V corners.
 python -m ostrack.char char tests/cases/char/cells.json --corner tt_027C_0v40 -j 8 \
        -o build/char/test_tt_027C_0v40.lib --workdir build/char/w   # --workdir keeps decks and logs
 python -m ostrack.char resim build/char/test_tt_027C_0v40.lib tests/cases/char/cells.json \
-       ostrack_test__nand2_1 "A->Y" --corner tt_027C_0v40        # exit 1 if the error is above 10 %
+       ostrack_test__nand2_1 "A->Y" --corner tt_027C_0v40        # exit 1 above spec bounds.resim_tol
 python -m ostrack.char check build/char/test_tt_027C_0v40.lib    # OpenSTA + yosys, no warnings
 ```
 
 ```python
 from ostrack import char
 cells = char.load_specs("tests/cases/char/cells.json")           # or CellSpec(...) directly
-corner = char.Corner.parse("tt_027C_0v40")   # Corner(name, section, temp, vdd, vddl=None)
-text = char.characterise(cells, corner, jobs=8)                   # Liberty text
+corner = char.Corner.of("tt_027C_0v40")      # from spec.yaml: Corner(name, section, temp, vdd, vddl)
+text = char.characterise(cells, corner, jobs=8)                   # Liberty text, the spec's grid
 char.write_lib("build/x.lib", cells, corner, jobs=8, n_index=5)   # keywords: slews=, loads=, workdir=
 r = char.resim_check("build/x.lib", cells[0], "A->Y", corner)     # r.sim, r.table, r.rel_err, r.passed
 ok, log = char.sta_check("build/x.lib"); ok, log = char.yosys_check("build/x.lib")
@@ -35,8 +35,27 @@ VDDL), `no_inputs` (tie cells: leakage and a constant function only), and `level
 This applies both to hand-written netlists and to Magic PEX netlists, whose order differs. A port that is neither
 a pin nor a pg pin is an error. Pg pins that the subckt lacks are left out.
 
-Corner names follow the kit: `tt_027C_0v40`, `ss_n40C_0v40`, `ff_125C_0v40`, `tt_025C_1v80`. A VDDL
-suffix gives the second supply, for example `tt_027C_1v80_l0v40`. The model section is the first field.
+**Corners come from `spec.yaml`** (`corners.<name>`: model section of the `combined` library, temperature,
+VPWR, VDDL; docs of the spec at its top). The name decides nothing: `Corner.of("tt_027C_0v40")` reads the spec
+entry, and a name the spec lacks is one `SpecError` line naming the file and the key (the CLI exits 2 with it).
+Names follow the kit's style (`tt_027C_0v40`, `ss_n40C_0v40`, `tt_027C_1v80_l0v40` with VDDL); in this kit the
+section `sf` is fast-n/slow-p, so a name is no safe guide to the models anyway. `Corner.parse` is the old name
+of `Corner.of`.
+
+**Settings from the spec**: the settle tolerance (`bounds.char.settle_tol`, 0.5 % of VDD), the maximum step
+(window / `bounds.char.steps_per_window`, 500), the window growths (`bounds.char.max_grow`, 12), the
+re-simulation tolerance (`bounds.resim_tol`, 10 %), the table grids and the Liberty limits (`liberty.limits`,
+below). libchar records `spec.digest` of exactly these parts per corner (`char.spec_keys`) in each Liberty's
+input record, so a change to one of them makes that corner's committed Liberty stale.
+
+**One thread per ngspice**: every run goes through `spice.run`, whose folder is prepared by
+`spice.prepare_dir`: `.spiceinit` = the kit's `libs.tech/ngspice/spinit` (hsa semantics for nf/m) plus
+`set num_threads=1`. This ngspice (45, OpenMP) otherwise starts 2 threads per run and ignores
+`OMP_NUM_THREADS`; with a pool of N processes that is 2N threads on N cores. `tests/test_ngspice_threads.py`
+reads `Threads:` of a running ngspice from /proc: 1 in a prepared folder, 2 in a control folder without the line.
+On that test's deck the 2-thread control also ran ~3x longer than the 1-thread run (measured once, both side by
+side). Each run has its own folder; `spice.run` holds an flock on it while ngspice runs, and a second run in a
+held folder fails at once ("another ngspice run is using this folder").
 
 ## Method
 
@@ -50,14 +69,14 @@ suffix gives the second supply, for example `tt_027C_1v80_l0v40`. The model sect
   one block per point: `alter` of the load capacitor and of the input `pulse` vector, then one `tran` with the
   input rising and then falling, then `meas`. This saves ngspice start-up with the kit models
   (about 3–5 s per run). The window after each input ramp starts at the previous point's window and grows x4
-  until the output has settled at both window ends. Settled means within 0.5 % of VDD of its rail, or flat
-  (less than 0.1 % of VDD of change over the last half window) and beyond the 20/80 % point. The second case
-  accepts ratioed outputs. After at most 12 growths, the run stops and a clear error names the point.
+  until the output has settled at both window ends. Settled means within `settle_tol` (0.5 %) of VDD of its rail,
+  or flat (less than a fifth of that over the last half window) and beyond the 20/80 % point. The second case
+  accepts ratioed outputs. After at most `max_grow` (12) growths, the run stops and a clear error names the point.
   One more run per cell does every leakage state (`alter` of the DC inputs, `op`).
 * **Parallelism**: `multiprocessing` (fork) over all these runs (`jobs`). Each finished run prints
   `[char] <cell> <pin>-><out> [side vector] k/n (seconds)`.
 * **Accuracy options** (toolchain notes, section 8): `.options gmin=1e-15 abstol=1e-15 reltol=1e-6
-  method=gear`, maximum step = window/500. The default gmin of 1e-12 is not harmless here: it added about 0.4 pA
+  method=gear`, maximum step = window/`steps_per_window` (500). The default gmin of 1e-12 is not harmless here: it added about 0.4 pA
   to every node at 0.4 V and made the off-state leakage of the test inverter (A=0) 4.8x too high (0.20 against 0.042 pW).
   Convergence: the full 5x5 tables of the test inverter and nand2 at tt_027C_0v40, re-run with a **10x smaller**
   maximum step (window/5000), changed by at most **0.30 %** in delay, 0.06 % in transition, 0.16 % in input
@@ -89,36 +108,56 @@ suffix gives the second supply, for example `tt_027C_1v80_l0v40`. The model sect
   formatter. A fixed comment header goes first. The tests parse the text back with the same package and check that it
   re-serialises byte-identically.
 
-## Table indices
+## Table indices and Liberty limits (from `spec.yaml`)
+
+`char.spec_indices(corner, n)` (n defaults to `liberty.n_index` = 11), geometric, rounded to 3 significant digits:
 
 | corner kind | slew index (ns, 20–80 %) | load index (pF) |
 |---|---|---|
-| ≥ 1 V (for example tt_025C_1v80), n=7 | the kit's hd tt_025C_1v80 grid: 0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5 | 0.0005, 0.00131655, 0.00346659, 0.00912787, 0.0240345, 0.0632852, 0.166636 |
-| sub-threshold (< 1 V), at tt_027C_0v40 | geometric 5 ns–50 us (the library uses n=11: 5, 12.6, 31.5, 79.2, 199, 500, 1260, 3150, 7920, 19900, 50000) | geometric 0.5–50 fF |
+| sub-threshold (grid voltage < 1 V) | `max_transition/slew_span` .. `max_transition` (`liberty.index.slew_span` = 10000) | `load_min_pf` (0.0005) .. `max_capacitance` |
+| ≥ 1 V (tt_027C_1v80) | the kit's hd tt_025C_1v80 grid ends, `liberty.index.hd_slew_ns` 0.01 .. 1.5 | `hd_load_pf` 0.0005 .. 0.166636 |
 
-`n_index=5` (or any n) gives the same end points, geometric, rounded to 3 significant digits.
-The sub-threshold top was 5 us until the block flow showed it too low: at tt 0.4 V an a21oi_1 rising into
-10 fF from a 4 us input takes 5.5 us and a Schmitt output into 30 fF 14 us, so the resizer saw max_transition
-(= the top of the index) violated on nets it could not touch. The library (`libchar.N_INDEX` = 11) keeps the
-points 2.5x apart, close enough for the off-grid re-simulation to stay within 10 % on the transition knee
-(docs/libchar.md).
-Sub-threshold speed changes by orders of magnitude over corners. At 0.4 V the test inverter is **~100x
-slower at ss/−40 °C and ~30x faster at ff/125 °C** than at tt/27 °C. A fixed grid would leave half of the
-table off the cell's range. With 5 µs slews at ff_125C, delays went negative over most of the table.
-So the sub-threshold slew grid is the tt grid × a **corner time scale**. A reference inverter (the test inverter's
-sizing) drives 5 fF in one short ngspice run, and its mean 20–80 % output transition is divided by its value at
-tt_027C_0v40 (465 ns). The result is rounded to half decades (1, 3.16, 10, …), so nearby corners share a grid:
-tt_027C_0v40 ×1, ss_027C_0v40 ×3.16, tt_n40C_0v40 ×31.6, ss_n40C_0v40 ×100 (500 ns–500 µs),
-ff_125C_0v40 ×0.0316 (0.158–158 ns). Loads are physical and stay fixed. The kit also uses different grids per
-corner (its ss_n40C_1v60 slews go to 5 ns). For a level shifter, the grid follows the lower of VPWR and VDDL.
-`slews=`/`loads=` override all of this.
+`max_transition` and `max_capacitance` are the corner's `liberty.limits`; they are also written as
+`default_max_transition`/`default_max_capacitance` and on every pin (inputs: max_transition; outputs with an arc:
+max_transition and max_capacitance), and `max_fanout` from the same entry as `default_max_fanout` and on every
+output pin with an arc. For a ≥ 1 V corner the kit grid is kept (its intermediate points are not those of a
+grid ending at the rounded 0.167); `spec_indices` refuses a spec whose limits are not that grid's rounded tops.
+For a level shifter the grid voltage is the lower of VPWR and VDDL, so tt_027C_1v80_l0v40 has a sub-threshold grid.
+With the spec of this commit the indices are exactly the ones the committed Liberty had before the spec existed
+(checked for every table of every file by `tests/test_char.py`):
+
+| corner | slew index | load index |
+|---|---|---|
+| tt_027C_0v40, tt_027C_1v80_l0v40 | 5 ns .. 50 µs | 0.5 .. 50 fF |
+| ss_n40C_0v40 | 500 ns .. 5 ms | 0.5 .. 50 fF |
+| ff_125C_0v40 | 0.158 .. 1580 ns | 0.5 .. 50 fF |
+| tt_027C_1v80_l0v90 | 5 ps .. 50 ns | 0.5 .. 50 fF |
+| tt_027C_1v80 | 10 ps .. 1.5 ns | 0.5 .. 167 fF |
+
+`slews=`/`loads=` override the grid (the header then says so); the limits written are then the tops of the
+given grid, and max_fanout still the corner's.
+
+Why these numbers. The sub-threshold top at tt was 5 µs until the block flow showed it too low: at tt 0.4 V an
+a21oi_1 rising into 10 fF from a 4 µs input takes 5.5 µs and a Schmitt output into 30 fF 14 µs, so the resizer
+saw max_transition (= the top of the index) violated on nets it could not touch. 11 points keep the slews 2.5x
+apart, close enough for the off-grid re-simulation to stay within 10 % on the transition knee (docs/libchar.md).
+Sub-threshold speed changes by orders of magnitude over corners: at 0.4 V the test inverter is **~100x slower at
+ss/−40 °C and ~30x faster at ff/125 °C** than at tt/27 °C, and a fixed grid would leave half of each table off
+the cell's range (with 5 µs slews at ff_125C, delays went negative over most of the table). So each corner's
+max_transition in the spec is the tt value times the corner's speed, in half decades. Until this commit the
+characteriser measured that speed itself and built the grid from it; now it only **checks** the spec: a
+reference inverter (the test inverter's sizing) drives `bounds.bench_load_pf` (5 fF) at the corner and at the
+reference corner (`liberty.core_corners[0]`), the ratio of their 20–80 % transitions is rounded to half decades
+(1, 3.16, 10, …), and `make char` logs a WARNING when it is more than a quarter decade from the ratio of the two
+corners' max_transition (measured now: ff ×0.0316, ss ×100, l0v90 ×0.001, l0v40 ×1, all as the spec). Loads are
+physical and stay fixed. The kit also uses different grids per corner (its ss_n40C_1v60 slews go to 5 ns).
 
 ## Checks
 
 * `resim_check(lib, cell, "A->Y", corner)` re-simulates the arc at a point that is **not** on the grid. By default this is the
   geometric mid-point of the middle slew and load intervals. It interpolates the four tables bilinearly, in the index
   values with linear extrapolation, as Liberty/OpenSTA do. It reports both numbers and the relative error, and
-  passes if all four errors are within 10 %. Results:
+  passes if all four errors are within `bounds.resim_tol` (10 %). Results:
 
   | lib (7x7 unless noted) | arc, point | max \|error\| |
   |---|---|---|
@@ -138,7 +177,7 @@ corner (its ss_n40C_1v60 slews go to 5 ns). For a level shifter, the grid follow
 
 ## Sanity check against the kit (sky130_fd_sc_hd__nand2_1, tt_025C_1v80, kit grid)
 
-Kit netlist: `${PDK_ROOT}/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice`, read in place. The
+Kit netlist: `$PDK_ROOT/$PDK/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice`, read in place. The
 kit Liberty is `sky130_fd_sc_hd__tt_025C_1v80.lib`. Ours / kit, A->Y (B->Y is similar):
 
 | table | [0,0] 10 ps, 0.5 fF | [2,2] 53 ps, 3.5 fF | [3,3] 122 ps, 9.1 fF | [4,4] 282 ps, 24 fF | [6,6] 1.5 ns, 167 fF |

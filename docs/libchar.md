@@ -9,7 +9,21 @@ libs/ostrack_<t>/lib/ostrack_<t>__ss_n40C_0v40.lib   every cell (slow corner at 
 libs/ostrack_<t>/lib/ostrack_<t>__ff_125C_0v40.lib   every cell (fast is hot)
 libs/ostrack_<t>/lib/ostrack_<t>__tt_027C_1v80.lib   cells with power_domain "both" (buffers, ties)
                                                       + the physical-only cells
+libs/ostrack_<t>/lib/ostrack_<t>__tt_027C_1v80_l0v40.lib   lssa_1 (VPWR 1.8 V, VDDL 0.4 V)
+libs/ostrack_<t>/lib/ostrack_<t>__tt_027C_1v80_l0v90.lib   lsdcvs_1 (VPWR 1.8 V, VDDL 0.9 V)
 ```
+
+**Everything about a corner comes from `spec.yaml`**: which corners exist for which cells
+(`liberty.core_corners`, `hv_corners`, `shifter_corners`; a shifter goes to the shifter corner whose `vddl_v` is
+the cell's own `vddl_v`), what a corner is (`corners.<name>`: section, temperature, VPWR, VDDL), its grids and
+limits (`liberty.limits.<name>`, `liberty.index`, `liberty.n_index`; docs/characterisation.md), the
+characteriser's settle bounds (`bounds.char`), the re-simulated corners (`liberty.resim_corners`) and tolerance
+(`bounds.resim_tol`). Each file's input record holds `spec.digest` of the parts its corner reads
+(`char.spec_keys`: `corners.<c>`, `liberty.limits.<c>`, `liberty.n_index`, `liberty.index`,
+`bounds.char.{settle_tol,steps_per_window,max_grow}`), so changing one of them makes that file stale
+(`libcheck` fails with "spec changed" until `make char`); a change elsewhere in the spec does not.
+`libchar.spec_problems(lib)` reads one Liberty and compares it with the spec (below); `libcheck` runs it on every
+file.
 
 ## Commands
 
@@ -20,14 +34,16 @@ libs/ostrack_<t>/lib/ostrack_<t>__tt_027C_1v80.lib   cells with power_domain "bo
 | `make libcheck` (`make libcheck-t272`) | the sign-off step: input hashes, output digests, OpenSTA, yosys, function equivalence, one re-simulated arc per cell, damaged-copy controls; writes `build/<lib>/signoff/col_liberty.json`, `col_resim.json`, `build/<lib>/libcheck/controls.json` | ~100 s per template in CI on 2 cores (reports/ci-time.md), no full characterisation |
 | `python -m ostrack.libchar stamp -t t272` | add output digests to committed files made before digests existed, only for cells whose inputs are current (below) | ~15 s (PEX) |
 | `make bench-char` | everything from scratch into `build/bench-char/libs`, seconds per cell and corner, byte comparison with `libs/` -> `reports/bench-char.md` | full run |
-| `make compare-kit` | our cells (both templates) against sky130_fd_sc_hd at 0.40 V -> `reports/compare-kit.md`; `KIT_CELLS=inv_1` runs a subset into `build/kitcmp/compare-kit.md` | ~1600-2000 s of ngspice: ~5 min on 8 processes, ~15 min on 2 (estimate from a one-cell run: 217 s wall, 11 runs, 2 processes) |
+| `make compare-kit` | our cells (both templates) against sky130_fd_sc_hd at 0.40 V -> `reports/compare-kit.md` and `reports/compare-kit.csv` (one row per template and cell pair at the larger slew and `bounds.bench_load_pf`: areas, energy per output cycle, delays, transitions, ratios ours / kit, and the worst energy ratio over the compared points); `KIT_CELLS=inv_1` runs a subset into `build/kitcmp/` | ~1600-2000 s of ngspice: ~5 min on 8 processes, ~15 min on 2 (estimate from a one-cell run: 217 s wall, 11 runs, 2 processes) |
 
 `python -m ostrack.libchar {char,check,stamp,bench,kit} [-t t272 ...] [-j N] [--corners a,b] [--force] [--cells inv_1]`.
 `-j` defaults to the CPUs this process may use (`CHAR_JOBS` in make, default `nproc`).
 
 ## Cells and corners (decisions)
 
-* **Logic cells and buffers**: NLDM tables (11x11, `libchar.N_INDEX`), internal power, leakage per state, pin caps.
+* **Logic cells and buffers**: NLDM tables (11x11, `liberty.n_index`), internal power, leakage per state, pin caps;
+  `max_transition` on every pin, `max_capacitance` and `max_fanout` on every output with an arc, and the library
+  defaults, all from `liberty.limits.<corner>`.
 * **Ties** (`tiehi_1`, `tielo_1`): function `"1"`/`"0"`, leakage only, no timing (as the kit's conb_1).
 * **Tap and fill** are in every file as **physical-only cells**: area, the four pg pins, `cell_leakage_power : 0`,
   `dont_touch : true`, `dont_use : true`. The kit leaves its tap/fill cells out of its Liberty. We keep them in, so
@@ -61,10 +77,11 @@ Each Liberty starts with a comment that records the sha256 of every input that d
 
 ```
 /* ostrack.libchar inputs (sha256; `python -m ostrack.libchar check` recomputes them):
- * library ostrack_t272 corner tt_027C_0v40 format 1 n_index 11
+ * library ostrack_t272 corner tt_027C_0v40 format 2 n_index 11
  * tool char.py <sha256>        ostrack/char.py (the characteriser)
- * tool pdk <sha256>           $PDK_ROOT/sky130A/.config/nodeinfo.json (which PDK build)
- * tool spice.py <sha256>      ostrack/spice.py (model file and ngspice runner)
+ * tool pdk <sha256>           $PDK_ROOT/$PDK/.config/nodeinfo.json (which PDK build)
+ * tool spec <sha256>          spec.digest(*char.spec_keys(corner)): the spec parts this corner reads
+ * tool spice.py <sha256>      ostrack/spice.py (model file, ngspice runner, the run folder's .spiceinit)
  * cell <name> spec <sha256 of the CellSpec as JSON without its netlist path> pex <sha256 of the canonical PEX text>
  * all <sha256 of the lines above>   (a hand-edited header is caught)
  * output library <sha256(file-level input hash + text outside the cell groups)>
@@ -100,7 +117,7 @@ edited or unstamped file is re-assembled from the per-cell cache, or re-characte
 ### What `libcheck` proves, and what it does not
 
 * **Input record matches** (step 1): the header says the file was made from the current canonical PEX, CellSpec,
-  corner, char.py, spice.py, format and PDK build.
+  corner, char.py, spice.py, format, PDK build and the spec parts the corner reads.
 * **Output digests match** (step 2): each cell group, and the rest of the file, is byte for byte the text that was
   digested when the file was written for *those recorded inputs*. A digest cannot be moved to another cell or to
   other inputs, because it is bound to the input hash. Any edit of a number, a pin, a function or a unit after `char`
@@ -112,7 +129,7 @@ edited or unstamped file is re-assembled from the per-cell cache, or re-characte
   scratch, byte comparison with `libs/`) does; bump `FORMAT` when the written text changes on purpose.
 * **Together**: the text is what `char` wrote for the current inputs. That the tables are *right* for those inputs rests
   on the characteriser (docs/characterisation.md: convergence, the kit comparison) and on one arc per cell,
-  re-simulated now (step 6) at an off-grid point, lands within 10 % of the interpolated table.
+  re-simulated now (step 6) at an off-grid point, lands within `bounds.resim_tol` (10 %) of the interpolated table.
 * **Not proved**: the other arcs, the power tables, leakage and pin caps are not re-simulated. They are covered only by
   the digest, that is, by the fact that they are what the characteriser produced. A digest is a checksum, not a
   signature. Someone who edits a table and re-computes the digest on purpose (for example by running `stamp` on an
@@ -140,8 +157,8 @@ below go through the same function.
    (`views.netlists.verilog`, the same text as the library's Verilog view) as `gold`. `read_liberty` (without `-lib`) builds
    the cell from its Liberty `function` as `gate`. Then `equiv_make gold gate; equiv_simple; equiv_induct; equiv_status -assert`.
    A physical cell passes if its model has no signal port.
-6. **re-simulation**: one arc per logic cell at **tt_027C_0v40 and ss_n40C_0v40**, run in parallel (`char.resim_check` at
-   the off-grid mid-point, on the fresh PEX). It must be within 10 % of the interpolated table for cell_rise, cell_fall,
+6. **re-simulation**: one arc per logic cell at the `liberty.resim_corners` (**tt_027C_0v40 and ss_n40C_0v40**), run in parallel (`char.resim_check` at
+   the off-grid mid-point, on the fresh PEX). It must be within `bounds.resim_tol` (10 %) of the interpolated table for cell_rise, cell_fall,
    rise_transition and fall_transition. The arc is the one with the most sensitising vectors (for example a21oi B1, 3 vectors).
 
    One ngspice run per arc vector: 24 runs for the 20 arcs of a template. Each costs ~5.6 s, almost all of it loading the `combined`
@@ -149,6 +166,14 @@ below go through the same function.
    at DC) was tried. The larger circuit made each transient so much slower that the step took 212 s instead of 81 s (a
    2-process compare-kit run was on the machine at the same time, but that does not explain a 2.6x gap).
    The merged run also moved the errors by up to 0.3 percentage points. It was dropped.
+
+7. **the file against the spec** (`spec_problems`, every file): the corner named in the header comment must be the
+   one in the input record, the library name, `operating_conditions` and `default_operating_conditions`, and a corner
+   of the spec; its section, temperature, VPWR and VDDL must be what the header comment, `nom_temperature`,
+   `nom_voltage`, `operating_conditions` and `voltage_map` (VPWR/VPB, VGND/VNB, VDDL) say; `default_max_transition`,
+   `default_max_capacitance`, `default_max_fanout` and every pin's `max_transition`/`max_capacitance`/`max_fanout`
+   must be its `liberty.limits`, and the top of every table's index_1/index_2 its max_transition/max_capacitance.
+   A problem names the file, the cell and pin, the number and the spec key. `[]` = the file matches.
 
 **Controls**, run every time. Damaged copies of the committed `tt_027C_0v40` file keep the header and the digests, as a
 hand edit would. Each is written to `build/<lib>/libcheck/damaged/<what>/` and run through `check_file`. The resim
@@ -163,6 +188,7 @@ control uses the same `resim_compare` as the real check. The target is the first
 | the Verilog model inverted | function == Verilog model |
 | a PEX netlist with one added capacitor | the input record (stale) |
 | one pex hash in the header changed | the input record (the header's own `all` hash) |
+| one pin's `max_transition` doubled | `spec_problems` (the spec's limits) |
 
 Each control checks for its detector's own message, not just for any failure. The list goes to
 `build/<lib>/libcheck/controls.json` as `[what, caught]`. If any control is **not** caught, every cell fails
@@ -182,3 +208,12 @@ edited under existing digests is refused. Assembly writes verifying digests, wit
 a copy without the timing group fails. Function equivalence: an inverted model fails. Damaged copies through
 `check_file` (halved -> digest, undefined related_pin -> OpenSTA warning, inverted function -> function check).
 Re-simulation: a halved-delay copy fails by digest, by `resim_compare`, and by a full re-simulation.
+Spec: every committed Liberty gives `spec_problems == []` and records the current spec digest; damaged copies of a
+core, a shifter and a 1.8 V file (one pin's max_transition or max_capacitance doubled, max_fanout halved,
+default_max_transition doubled, the temperature changed in operating_conditions, in nom_temperature and in the
+header comment, the section changed, nom_voltage and voltage_map VPWR/VDDL changed, default_operating_conditions
+naming another corner) each give a problem naming it; a changed spec (max_capacitance, section) against the
+committed file too; a spec change the corner reads changes its digest, another corner's does not.
+`reports/compare-kit.csv` has one row per template and pair at the spec's corner and load.
+`tests/test_ngspice_threads.py`: a running ngspice started in a `spice.prepare_dir` folder has 1 thread, in a control
+folder without `set num_threads=1` 2; a folder held by a running ngspice is refused.
