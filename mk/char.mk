@@ -1,6 +1,7 @@
 # Liberty for every cell and corner (ostrack/libchar.py, docs/libchar.md). Included from the
 # top Makefile. `make char` re-extracts PEX and re-characterises whatever changed (a cell whose
-# PEX netlist, CellSpec, corner or ostrack/char.py changed); unchanged files are left alone.
+# PEX netlist, CellSpec, corner, ostrack/char.py or the spec.yaml parts its corner reads changed);
+# unchanged files are left alone. Corners, grids, limits and bounds come from spec.yaml.
 # CHAR_FORCE=1 ignores the caches. `make libcheck` is the cheap sign-off step (no full
 # re-characterisation): input hashes, output digests, OpenSTA, yosys, function equivalence, one
 # re-simulated arc per cell, damaged-copy controls. `python -m ostrack.libchar stamp` adds output
@@ -23,8 +24,8 @@ char-%: build/ostrack_%/.built
 bench-char: build
 	$(PY) -m ostrack.libchar bench $(TEMPLATES:%=-t %) -j $(CHAR_JOBS)
 
-## compare-kit: our cells (every template) vs sky130_fd_sc_hd at 0.40 V -> reports/compare-kit.md
-## (KIT_CELLS=inv_1,nand2_1: a subset, report in build/kitcmp/compare-kit.md)
+## compare-kit: our cells (every template) vs sky130_fd_sc_hd at 0.40 V -> reports/compare-kit.md and .csv
+## (KIT_CELLS=inv_1,nand2_1: a subset, report in build/kitcmp/compare-kit.md and .csv)
 compare-kit: build
 	$(PY) -m ostrack.libchar kit $(TEMPLATES:%=-t %) -j $(CHAR_JOBS) $(if $(KIT_CELLS),--cells $(KIT_CELLS),)
 
