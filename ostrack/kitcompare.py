@@ -107,8 +107,8 @@ def _unit(args):
 
 
 def swing() -> float:
-    """The PEX bench's pass level (spec bounds.pex.swing_frac): a 1 is >= this x VDD, a 0 <= (1 - this) x VDD."""
-    return float(pspec.get("bounds.pex.swing_frac"))
+    """The PEX bench's pass level (spec bounds.swing_frac): a 1 is >= this x VDD, a 0 <= (1 - this) x VDD."""
+    return float(pspec.get("bounds.swing_frac"))
 
 
 def dc_levels(args):
@@ -308,7 +308,7 @@ def report(res, dc, specs, kit_area, our_area, bykey, out: Path, ts, pairs=PAIRS
           f"## Do the cells work at {co.vdd:.2f} V at every corner?", "",
           "**DC**: every input state, `op`, output loaded by nothing but the 1 fF bench cap; a state passes when the output "
           f"is >= {100 * swing():g} % of VDD for a 1 and <= {100 * (1 - swing()):g} % of VDD for a 0 (the PEX bench's "
-          "criterion, spec bounds.pex.swing_frac). Shown: the lowest high level "
+          "criterion, spec bounds.swing_frac). Shown: the lowest high level "
           "and the highest low level over all states, in % of VDD. **Transient**: one point in the middle of each corner's "
           f"grid (slew {_si(SLEWS[-1], 'ns')} x the ratio of the corner's max_transition to {CORNER}'s: "
           + ", ".join(f"{c} {_si(other_corner_slew(c), 'ns')}" for c in OTHER_CORNERS)

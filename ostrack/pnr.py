@@ -136,7 +136,7 @@ def provisional_liberty(t, build: Path) -> Path:
         log(f"[pnr] no {committed_liberty(t).relative_to(ROOT)}: characterising a PROVISIONAL "
             f"Liberty ({len(specs)} cells from {sch}, 3x3 tables, {fc})")
         t0 = time.time()
-        char.write_lib(base, specs, char.Corner.parse(fc), jobs=cores(), n_index=3,
+        char.write_lib(base, specs, char.Corner.of(fc), jobs=cores(), n_index=3,
                        workdir=common / "char", lib_name=f"{NEUTRAL}__{fc}_provisional", quiet=True)
         log(f"[pnr] wrote {base} ({time.time() - t0:.0f} s)")
         stamp.write_text(key + "\n")
@@ -170,10 +170,10 @@ def liberty(t, build: Path) -> Path:
 
 
 def shifter_corner(key: str) -> str:
-    """A level shifter's corner as ostrack.libchar names it: tt 27 C, VPWR 1.8 V, VDDL the
-    cell's own check voltage (Entry.vddl_v), e.g. tt_027C_1v80_l0v40."""
-    v = float(getattr(lib.CELLS[key], "vddl_v", 0.40) or 0.40)
-    return f"tt_027C_1v80_l{int(v)}v{round(100 * (v - int(v))):02d}"
+    """A level shifter's Liberty corner: the one ostrack.libchar characterises it at (spec
+    liberty.shifter_corners, picked by the cell's own VDDL)."""
+    from .libchar import shifter_corner as sc
+    return sc(key)
 
 
 def provisional_shifter_liberty(t, build: Path, corner: str, keys: list) -> Path:
@@ -202,7 +202,7 @@ def provisional_shifter_liberty(t, build: Path, corner: str, keys: list) -> Path
                 level_shifter_type="LH"))
         log(f"[pnr] characterising a PROVISIONAL shifter Liberty ({', '.join(keys)}, {corner}, 3x3)")
         t0 = time.time()
-        char.write_lib(base, specs, char.Corner.parse(corner), jobs=cores(), n_index=3,
+        char.write_lib(base, specs, char.Corner.of(corner), jobs=cores(), n_index=3,
                        workdir=common / f"char_{corner}", lib_name=f"{NEUTRAL}__{corner}_provisional", quiet=True)
         log(f"[pnr] wrote {base} ({time.time() - t0:.0f} s)")
         stamp.write_text(key + "\n")

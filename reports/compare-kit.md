@@ -139,7 +139,7 @@ Kit conb_1 holds no transistor (two poly resistors, HI to VPWR and LO to VGND), 
 
 ## Do the cells work at 0.40 V at every corner?
 
-**DC**: every input state, `op`, output loaded by nothing but the 1 fF bench cap; a state passes when the output is >= 90 % of VDD for a 1 and <= 10 % of VDD for a 0 (the PEX bench's criterion, spec bounds.pex.swing_frac). Shown: the lowest high level and the highest low level over all states, in % of VDD. **Transient**: one point in the middle of each corner's grid (slew 158 ns x the ratio of the corner's max_transition to tt_027C_0v40's: ss_n40C_0v40 15.8 us, ff_125C_0v40 4.99 ns; load 5 fF); "settles" = the characteriser's settle test passed for every arc (output within 0.5 % of VDD of its rail, or on a plateau past the 20/80 % level); the worst delay is given.
+**DC**: every input state, `op`, output loaded by nothing but the 1 fF bench cap; a state passes when the output is >= 90 % of VDD for a 1 and <= 10 % of VDD for a 0 (the PEX bench's criterion, spec bounds.swing_frac). Shown: the lowest high level and the highest low level over all states, in % of VDD. **Transient**: one point in the middle of each corner's grid (slew 158 ns x the ratio of the corner's max_transition to tt_027C_0v40's: ss_n40C_0v40 15.8 us, ff_125C_0v40 4.99 ns; load 5 fF); "settles" = the characteriser's settle test passed for every arc (output within 0.5 % of VDD of its rail, or on a plateau past the 20/80 % level); the worst delay is given.
 
 | cell | tt_027C_0v40 DC | ss_n40C_0v40 DC | ff_125C_0v40 DC | ss_n40C_0v40 transient | ff_125C_0v40 transient |
 |---|---|---|---|---|---|
