@@ -229,6 +229,24 @@ def clean(v) -> bool:
     return v in (0, "0", "match", "pass", "n/a")
 
 
+def na_reason(col: str, t, key: str) -> str | None:
+    """Why `col` does not apply to cell `key` on template t (spec.yaml not_applicable), or None
+    when the spec does not say so: then `n/a` is not clean."""
+    from .. import spec
+    from ..libchar import kind
+    from .contexts import hd_row_applies
+    na = (spec.get("not_applicable") or {}).get(col)
+    if not na or key not in lib.CELLS:
+        return None
+    if kind(key) in na.get("classes", ()):
+        return na["reason"]
+    if na.get("all_but_hysteresis_cell") and key != spec.get("bounds.hysteresis.cell"):
+        return na["reason"]
+    if na.get("templates_off_kit_row") and not hd_row_applies(t):
+        return na["reason"]
+    return None
+
+
 def report(build, out_csv: Path, names=None, quiet: bool = False, problems: list | None = None) -> int:
     """Write the CSV; exit code 1 if anything is not clean. `problems` collects what is not
     about one cell (stale files, markers in a context)."""
@@ -262,6 +280,11 @@ def report(build, out_csv: Path, names=None, quiet: bool = False, problems: list
             for r in rows:
                 if r["template"] == t.name and r["cell"] in vals:
                     r[col] = vals[r["cell"]]
+    # n/a only where the spec says a check does not apply (with its reason); any other is a failure
+    for r in rows:
+        for c in cols[2:]:
+            if r.get(c) == "n/a" and not na_reason(c, templates.load(r["template"]), r["cell"].split("__", 1)[-1]):
+                r[c] = "n/a not allowed by spec.yaml not_applicable"
     out_csv.parent.mkdir(parents=True, exist_ok=True)
     with out_csv.open("w", newline="") as f:
         w = csv.DictWriter(f, fieldnames=cols)
@@ -274,6 +297,7 @@ def report(build, out_csv: Path, names=None, quiet: bool = False, problems: list
         for c in cols[2:]:
             if c in r and not clean(r[c]):
                 bad.append(f"{r['template']} {r['cell']}: {c} = {r[c]}")
+
             if c not in r or r[c] == "":
                 bad.append(f"{r['template']} {r['cell']}: {c} not run")
     if not quiet:

@@ -15,7 +15,7 @@ make test   # the sign-off -> reports/signoff.csv and a one-screen summary
 `klayout_drc` (cell between taps), `abut_magic`, `abut_klayout` (abutment array), `hd_row` (t272 in a row with
 hd cells), `lvs`, `pex_tt`, `pex_slow`, `pex_0v30` (extracted netlist against the Verilog model: tt 0.4 V,
 ss -40 C 0.4 V, tt 0.3 V), `hyst` (Schmitt hysteresis on the PEX), `kit_xor`, `liberty`, `resim`, `routed`;
-`0`/`match`/`pass` when clean, `n/a` where a check does not apply. Every check has damaged copies that it must
+`0`/`match`/`pass` when clean, `n/a` only where `spec.yaml` (`not_applicable`) says a check does not apply to that cell class, with the reason; any other `n/a` fails. Every check has damaged copies that it must
 catch; the summary lists each damage class as caught or not.
 
 Programs the flow calls: `magic`, `netgen`, `klayout`, `ngspice`, `openroad`, `yosys`, `sta`
