@@ -165,6 +165,7 @@ class Corner:
         c = pspec.corner(name)
         return Corner(c.name, c.section, c.temp_c, c.vpwr_v, c.vddl_v)
 
+    parse = of      # the old name (callers outside this module)
 
 
 def _geom(lo: float, hi: float, n: int) -> list[float]:
