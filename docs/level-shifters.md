@@ -320,4 +320,4 @@ The fix is the re-size of section 3 (L = 0.6 um lvt pull-downs: ~11x the current
 corner) and two layout fixes it needed (`docs/shifter-layout.md`). After it, extracted lssa_1
 passes all three corners on both templates (`reports/level-shifters.md`, PEX tables), and the
 sign-off PEX step (`make pex`) now gives the shifters the 5 us half period of the requirement
-at both its corners (`LS_STEP_S` in `ostrack/verify/pex.py`).
+at both its corners (half of `bounds.ls_bench.period_s` in `spec.yaml`).
