@@ -63,7 +63,7 @@ hashes, per-cell output digests, OpenSTA with no warning and a path through ever
 equivalence, one re-simulated arc per cell at tt and ss, damaged copies).
 
 The sign-off machine has 2 cores, so `make test` runs `-j2` (`JOBS`); on a clean clone `.ci/run`
-takes about 9 minutes there (`reports/ci-time.md`). Every ngspice run has a folder of its own whose
+takes about 14 minutes there (`reports/ci-time.md`). Every ngspice run has a folder of its own whose
 `.spiceinit` sets `set num_threads=1` (this ngspice ignores `OMP_NUM_THREADS` and would start 2
 threads; tests/test_ngspice_threads.py reads the thread count of a running one), so parallel
 workers neither share scratch space nor fight for cores.

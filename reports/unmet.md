@@ -2,7 +2,7 @@
 
 Written by `make unmet` (`python -m ostrack.unmet`) and printed at the end of every `.ci/run`: each spec target (spec.yaml `targets`) not met by its last measured value, each part of the brief (spec.yaml `brief`) not built or not working, and each sign-off bound that failed. No release is cut while it holds a row (`make release`).
 
-**56 rows.**
+**74 rows.**
 
 | # | what | target | measured | where measured |
 |---:|---|---|---|---|
@@ -58,7 +58,25 @@ Written by `make unmet` (`python -m ostrack.unmet`) and printed at the end of ev
 | 50 | ostrack_t272__buf_1 area / kit buf_1 | <= 1 | 1.67 (6.26 / 3.75 um2) | libs/ostrack_t272/lef/ostrack_t272.lef, kit LEF |
 | 51 | ostrack_t272__buf_2 area / kit buf_2 | <= 1 | 1.75 (8.76 / 5.00 um2) | libs/ostrack_t272/lef/ostrack_t272.lef, kit LEF |
 | 52 | ostrack_t272__buf_4 area / kit buf_4 | <= 1 | 1.50 (11.26 / 7.51 um2) | libs/ostrack_t272/lef/ostrack_t272.lef, kit LEF |
-| 53 | compare-kit energy per cycle, ours / kit, 0.4 V | <= 1 | not measured | reports/compare-kit.csv (make compare-kit) |
-| 54 | every-cell block timed at ss_n40C_0v40 (RC max) | setup >= 0 ns, hold >= 0 ns | not timed: the level shifters have no Liberty at this corner (lssa_1 does not convert at every corner; lsdcvs_1 needs VDDL 0.9 V) | spec.yaml block.timing_corners |
-| 55 | every-cell block timed at ff_125C_0v40 (RC min) | setup >= 0 ns, hold >= 0 ns | not timed: the level shifters have no Liberty at this corner (lssa_1 does not convert at every corner; lsdcvs_1 needs VDDL 0.9 V) | spec.yaml block.timing_corners |
-| 56 | sign-off (make test) | every check clean, every damage class caught | not run in this build | build/signoff-fails.json |
+| 53 | compare-kit energy per cycle, ours / kit, 0.4 V: ostrack_t272 a21oi_1 | <= 1 | 1.29 (worst load 0.005 pF) | reports/compare-kit.csv (make compare-kit) |
+| 54 | compare-kit energy per cycle, ours / kit, 0.4 V: ostrack_t272 buf_1 | <= 1 | 1.48 (worst load 0.005 pF) | reports/compare-kit.csv (make compare-kit) |
+| 55 | compare-kit energy per cycle, ours / kit, 0.4 V: ostrack_t272 buf_2 | <= 1 | 1.37 (worst load 0.005 pF) | reports/compare-kit.csv (make compare-kit) |
+| 56 | compare-kit energy per cycle, ours / kit, 0.4 V: ostrack_t272 buf_4 | <= 1 | 1.50 (worst load 0.005 pF) | reports/compare-kit.csv (make compare-kit) |
+| 57 | compare-kit energy per cycle, ours / kit, 0.4 V: ostrack_t272 inv_1 | <= 1 | 1.24 (worst load 0.005 pF) | reports/compare-kit.csv (make compare-kit) |
+| 58 | compare-kit energy per cycle, ours / kit, 0.4 V: ostrack_t272 inv_2 | <= 1 | 1.41 (worst load 0.005 pF) | reports/compare-kit.csv (make compare-kit) |
+| 59 | compare-kit energy per cycle, ours / kit, 0.4 V: ostrack_t272 nand2_1 | <= 1 | 1.26 (worst load 0.005 pF) | reports/compare-kit.csv (make compare-kit) |
+| 60 | compare-kit energy per cycle, ours / kit, 0.4 V: ostrack_t272 nor2_1 | <= 1 | 1.26 (worst load 0.005 pF) | reports/compare-kit.csv (make compare-kit) |
+| 61 | compare-kit energy per cycle, ours / kit, 0.4 V: ostrack_t408 a21oi_1 | <= 1 | 1.31 (worst load 0.005 pF) | reports/compare-kit.csv (make compare-kit) |
+| 62 | compare-kit energy per cycle, ours / kit, 0.4 V: ostrack_t408 buf_1 | <= 1 | 1.52 (worst load 0.005 pF) | reports/compare-kit.csv (make compare-kit) |
+| 63 | compare-kit energy per cycle, ours / kit, 0.4 V: ostrack_t408 buf_2 | <= 1 | 1.40 (worst load 0.005 pF) | reports/compare-kit.csv (make compare-kit) |
+| 64 | compare-kit energy per cycle, ours / kit, 0.4 V: ostrack_t408 buf_4 | <= 1 | 1.52 (worst load 0.005 pF) | reports/compare-kit.csv (make compare-kit) |
+| 65 | compare-kit energy per cycle, ours / kit, 0.4 V: ostrack_t408 inv_1 | <= 1 | 1.26 (worst load 0.005 pF) | reports/compare-kit.csv (make compare-kit) |
+| 66 | compare-kit energy per cycle, ours / kit, 0.4 V: ostrack_t408 inv_2 | <= 1 | 1.45 (worst load 0.005 pF) | reports/compare-kit.csv (make compare-kit) |
+| 67 | compare-kit energy per cycle, ours / kit, 0.4 V: ostrack_t408 nand2_1 | <= 1 | 1.28 (worst load 0.005 pF) | reports/compare-kit.csv (make compare-kit) |
+| 68 | compare-kit energy per cycle, ours / kit, 0.4 V: ostrack_t408 nor2_1 | <= 1 | 1.28 (worst load 0.005 pF) | reports/compare-kit.csv (make compare-kit) |
+| 69 | every-cell block timed at ss_n40C_0v40 (RC max) | setup >= 0 ns, hold >= 0 ns | not timed: the level shifters have no Liberty at this corner (lssa_1 does not convert at every corner; lsdcvs_1 needs VDDL 0.9 V) | spec.yaml block.timing_corners |
+| 70 | every-cell block timed at ff_125C_0v40 (RC min) | setup >= 0 ns, hold >= 0 ns | not timed: the level shifters have no Liberty at this corner (lssa_1 does not convert at every corner; lsdcvs_1 needs VDDL 0.9 V) | spec.yaml block.timing_corners |
+| 71 | every-cell block (t272, tt_027C_0v40): Liberty limit at u_lsdcvs/A | <= 50.00 (max_transition ns / max_capacitance pF) | 5542.32 (slack -5492.32) | build/ostrack_t272/signoff/timing.json |
+| 72 | every-cell block (t272, tt_027C_0v40): Liberty limit at u_lsdcvs/X | <= 50.00 (max_transition ns / max_capacitance pF) | 58.16 (slack -8.16) | build/ostrack_t272/signoff/timing.json |
+| 73 | every-cell block (t408, tt_027C_0v40): Liberty limit at u_lsdcvs/A | <= 50.00 (max_transition ns / max_capacitance pF) | 6417.99 (slack -6367.99) | build/ostrack_t408/signoff/timing.json |
+| 74 | every-cell block (t408, tt_027C_0v40): Liberty limit at u_lsdcvs/X | <= 50.00 (max_transition ns / max_capacitance pF) | 72.27 (slack -22.27) | build/ostrack_t408/signoff/timing.json |
