@@ -1,7 +1,7 @@
 # CI wall time on 2 cores
 
-**2026-12-17 (issue 13: spec, unmet list, one ngspice thread):** clean clone of commit `HEAD~` of this
-report's commit, `HOME` an empty folder, `env HOME=<empty> CI=true taskset -c 0,1 bash .ci/run`:
+**2026-12-17 (issue 13: spec, unmet list, one ngspice thread):** clean clone of commit `79d05da` (later commits:
+docs and reports only), `HOME` an empty folder, `env HOME=<empty> CI=true taskset -c 0,1 bash .ci/run`:
 **826 s**, `sign-off: PASS`, 277 tests passed, 0 skipped, spec check matching with 8/8 damaged copies
 caught, unmet list printed last (74 rows, `reports/unmet.md`). The ~5 minutes more than below are the
 new steps (routed-block timing with OpenRCX, speccheck, ~80 more tests) and one ngspice thread per run.
