@@ -36,19 +36,9 @@ from pathlib import Path
 from . import cells as lib
 from . import char, libchar, spice, templates
 from . import spec as pspec
-from .tech import pdk_dir
 from .verify import magic, signoff
-
-KIT_LIB = "sky130_fd_sc_hd"
-
-
-def kit_netlist() -> Path:
-    """The kit's hd spice netlist ($PDK_ROOT/$PDK via tech.pdk_dir)."""
-    return pdk_dir() / "libs.ref" / KIT_LIB / "spice" / f"{KIT_LIB}.spice"
-
-
-def kit_lef() -> Path:
-    return pdk_dir() / "libs.ref" / KIT_LIB / "lef" / f"{KIT_LIB}.lef"
+from .verify.pex import swing_frac as swing
+from .views.lef import KIT_LIB, kit_macro_sizes, kit_spice
 
 
 PAIRS = [("inv_1", "inv_1"), ("inv_2", "inv_2"), ("nand2_1", "nand2_1"), ("nor2_1", "nor2_1"),
@@ -71,7 +61,7 @@ def other_corner_slew(corner: str) -> float:
 
 def kit_spec(kit: str) -> char.CellSpec:
     name = f"{KIT_LIB}__{kit}"
-    nl = str(kit_netlist())
+    nl = str(kit_spice())
     if kit == "conb_1":
         return char.CellSpec(name, nl, name, (), ("HI", "LO"), (("HI", "1"), ("LO", "0")),
                              no_inputs=True)
@@ -81,15 +71,8 @@ def kit_spec(kit: str) -> char.CellSpec:
 
 
 def kit_areas(names) -> dict[str, float]:
-    lef = kit_lef()
-    out, cur = {}, None
-    for ln in lef.read_text().splitlines():
-        w = ln.split()
-        if w[:1] == ["MACRO"]:
-            cur = w[1]
-        elif w[:1] == ["SIZE"] and cur in names:
-            out[cur] = float(w[1]) * float(w[3])
-    return out
+    """{kit cell: area um2} of the named kit cells (kit library LEF)."""
+    return {m: w * h for m, (w, h) in kit_macro_sizes().items() if m in names}
 
 
 def _unit(args):
@@ -104,11 +87,6 @@ def _unit(args):
         if "did not settle" in msg:
             msg = msg[:msg.index("(window")].strip() if "(window" in msg else msg
         return label, corner, None, f"{type(e).__name__}: {msg[:300]}", time.monotonic() - t0
-
-
-def swing() -> float:
-    """The PEX bench's pass level (spec bounds.swing_frac): a 1 is >= this x VDD, a 0 <= (1 - this) x VDD."""
-    return float(pspec.get("bounds.swing_frac"))
 
 
 def dc_levels(args):

@@ -226,7 +226,8 @@ def input_inverter_node(dut: Dut) -> str | None:
 
 
 def kit_netlist() -> Path:
-    return spice.pdk_dir() / "libs.ref" / "sky130_fd_sc_hd" / "spice" / "sky130_fd_sc_hd.spice"
+    from .views.lef import kit_spice
+    return kit_spice()
 
 
 def default_duts(netlist_dir: str | Path, kit: bool = True, paper: bool = True) -> list[Dut]:

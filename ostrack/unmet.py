@@ -22,6 +22,7 @@ import sys
 from pathlib import Path
 
 from . import spec
+from .views.lef import kit_macro_sizes, macro_sizes
 
 ROOT = spec.ROOT
 REPORT = ROOT / "reports" / "unmet.md"
@@ -47,23 +48,10 @@ def _fmt(v: float) -> str:
 
 
 # ------------------------------------------------------------------------------- the brief
-def _lef_sizes(path: Path) -> dict[str, tuple[float, float]]:
-    out, cur = {}, None
-    if not path.exists():
-        return out
-    for ln in path.read_text().splitlines():
-        w = ln.split()
-        if w[:1] == ["MACRO"]:
-            cur = w[1]
-        elif w[:1] == ["SIZE"] and cur:
-            out[cur] = (float(w[1]), float(w[3]))
-    return out
-
-
 def _view_cells(lib: str) -> dict[str, set]:
     """Cells each committed view of a library holds."""
     d = ROOT / "libs" / lib
-    got = {"lef": set(_lef_sizes(d / "lef" / f"{lib}.lef"))}
+    got = {"lef": set(macro_sizes(d / "lef" / f"{lib}.lef"))}
     cdl = d / "cdl" / f"{lib}.cdl"
     got["cdl"] = set(re.findall(r"^\.subckt\s+(\S+)", cdl.read_text(), re.M | re.I)) if cdl.exists() else set()
     v = d / "verilog" / f"{lib}.v"
@@ -200,11 +188,6 @@ def _max_row(what: str, bound: float, unit: str, val: float | None, where: str) 
     return []
 
 
-def _kit_lef() -> Path:
-    from .tech import pdk_dir
-    return pdk_dir() / "libs.ref" / "sky130_fd_sc_hd" / "lef" / "sky130_fd_sc_hd.lef"
-
-
 def target_rows() -> list[Row]:
     from . import cells as lib_cells
     tg = spec.get("targets")
@@ -221,14 +204,14 @@ def target_rows() -> list[Row]:
     a = tg["lssa_1_area_um2"]
     lib = f"ostrack_{a['template']}"
     lef = ROOT / "libs" / lib / "lef" / f"{lib}.lef"
-    sizes = _lef_sizes(lef)
+    sizes = macro_sizes(lef)
     s = sizes.get(f"{lib}__lssa_1")
     rows += _max_row(a["what"], a["max"], "um2", s[0] * s[1] if s else None, _rel(lef))
     la = tg["logic_area_vs_kit"]
     lib = f"ostrack_{la['template']}"
     lef = ROOT / "libs" / lib / "lef" / f"{lib}.lef"
-    sizes = _lef_sizes(lef)
-    kit = _lef_sizes(_kit_lef())
+    sizes = macro_sizes(lef)
+    kit = kit_macro_sizes()
     for key in spec.get("brief.cells"):
         kname = f"sky130_fd_sc_hd__{key}"
         ours = sizes.get(f"{lib}__{key}")

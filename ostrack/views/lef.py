@@ -185,6 +185,11 @@ def kit_gds() -> Path:
     return kit_lib_dir() / "gds" / f"{KIT_LIB}.gds"
 
 
+def kit_spice() -> Path:
+    """The kit library's spice netlist (devices only)."""
+    return kit_lib_dir() / "spice" / f"{KIT_LIB}.spice"
+
+
 @functools.lru_cache(maxsize=None)
 def _kit_row_um(tlef: str) -> float:
     p = Path(tlef)
@@ -205,14 +210,22 @@ def kit_row_um() -> float:
     return _kit_row_um(str(kit_tlef()))
 
 
+def macro_sizes(path) -> dict:
+    """{macro: (w, h) um} from a LEF's SIZE lines ({} when the file does not exist)."""
+    p = Path(path)
+    if not p.exists():
+        return {}
+    return {m: (float(w), float(h)) for m, w, h in
+            re.findall(r"^MACRO (\S+)\s*\n(?:(?!^END).*\n)*?\s*SIZE ([\d.]+) BY ([\d.]+)",
+                       p.read_text(), re.M)}
+
+
 def kit_macro_sizes() -> dict:
     """{kit cell: (w, h) um} from the kit library LEF's SIZE lines."""
     p = kit_lef()
     if not p.exists():
         raise LefError(f"{p}: kit library LEF not found")
-    return {m: (float(w), float(h)) for m, w, h in
-            re.findall(r"^MACRO (\S+)\s*\n(?:(?!^END).*\n)*?\s*SIZE ([\d.]+) BY ([\d.]+)",
-                       p.read_text(), re.M)}
+    return macro_sizes(p)
 
 
 def site_sizes(text: str) -> dict:
