@@ -107,13 +107,12 @@ def damage_rc_swap(t, build: Path, work: Path) -> list[str]:
 
 
 def damage_max_transition(t, build: Path, work: Path) -> list[str]:
+    """One pin's max_transition doubled in the first logic cell of the first core corner's file
+    (libchar.damage_limit, as libcheck's own control)."""
     src = libchar.lib_path(t, spec.get("liberty.core_corners")[0])
-    text = src.read_text()
-    m = re.search(r"(\n\s*max_transition\s*:\s*)([\d.eE+-]+)", text)
-    if not m:
-        return []
+    key = next(k for k in lib.CELLS if libchar.kind(k) == "logic")
     dst = work / src.name
-    dst.write_text(text[:m.start(2)] + repr(2 * float(m.group(2))) + text[m.end(2):])
+    dst.write_text(libchar.damage_limit(src.read_text(), t.cell_name(*key.rsplit("_", 1)), "max_transition", 2.0))
     return libchar.spec_problems(dst)
 
 
