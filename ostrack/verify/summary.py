@@ -126,7 +126,7 @@ def main() -> int:
     build = signoff.ROOT / "build"
     csv_path = signoff.ROOT / "reports" / "signoff.csv"
     general: list = []
-    rc = signoff.report(build, csv_path, quiet=True, problems=general)
+    report_rc = signoff.report(build, csv_path, quiet=True, problems=general)
     rows = _rows(csv_path)
     tnames = [tn for tn in templates.names() if (signoff.libdir(templates.load(tn), build) / "gds").exists()]
     checks = [c for c in (list(signoff.COLUMNS) + list(signoff.LATER)) if c not in ("template", "cell")]
@@ -174,12 +174,10 @@ def main() -> int:
             if k not in dmg[tn]:
                 # a class this template does not have (the hd row exists on t272 only) is n/a
                 mark = "DID NOT RUN" if k in want[tn] or k.startswith(("liberty", "routed", "spec")) else "n/a"
-                rc |= 0 if mark == "n/a" else 1
                 if mark != "n/a":
                     fails.append((f"damage class {k.split('|')[0]} ({tn})", "did not run"))
             else:
                 mark = "caught" if dmg[tn][k][0] else "NOT CAUGHT"
-                rc |= 0 if dmg[tn][k][0] else 1
                 if not dmg[tn][k][0]:
                     fails.append((f"damage class {k.split('|')[0]} ({tn})", "not caught"))
             marks += f"{mark:>12}"
@@ -187,11 +185,9 @@ def main() -> int:
     for p in probs:
         out.append(f"  FAIL {_cut(p, WIDTH - 7)}")
         fails.append(("damage", p))
-        rc = 1
     for tn in tnames:
         v, ok = _views(templates.load(tn), build)
         out.append(f"views {tn}: {_cut(v, WIDTH - 12)}")
-        rc |= 0 if ok else 1
         if not ok:
             fails.append((f"committed views {tn}", v))
     for tn in tnames:
@@ -209,16 +205,16 @@ def main() -> int:
                            f"{'pass' if d['pass'] else 'FAIL'}")
     v, ok = _pytest(build, tnames)
     out.append(f"pytest: {v}")
-    rc |= 0 if ok else 1
     if not ok:
         fails.append(("pytest", v))
     v, ok = _speccheck(build)
     out.append(f"spec check: {_cut(v, WIDTH - 12)}")
-    rc |= 0 if ok else 1
     if not ok:
         fails.append(("spec check (make speccheck)", v))
-    if rc and not fails:
-        fails.append(("sign-off summary", "FAIL"))
+    # every failure above is a row of `fails`; the report's own verdict covers the CSV
+    if report_rc and not fails:
+        fails.append(("sign-off report", "FAIL"))
+    rc = 1 if fails else 0
     (build / "signoff-fails.json").write_text(json.dumps(fails, indent=1) + "\n")
     out.append(f"sign-off: {'PASS' if rc == 0 else 'FAIL'}")
     print("\n".join(out))
