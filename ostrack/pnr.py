@@ -1730,7 +1730,7 @@ netgen LVS of the Magic extraction against the powered netlist (`write_verilog
 hand-written schematics renamed). Timing: the SDC is generated into the run from `spec.yaml`
 (`block.sdc`: virtual clock, period, input/output delay, inputs driven by the library's buf_1,
 output load; `block.derates`: early/late `set_timing_derate` on cell and net delays) and ORFS
-uses that file (`ABC_LOAD_IN_FF` is `block.abc_load_ff`; ORFS's own final extraction uses the
+uses that file (`ABC_LOAD_IN_FF` is `block.sdc.output_load_pf`; ORFS's own final extraction uses the
 kit's OpenRCX rules of the flow corner's RC corner). After routing, the block is timed at every
 `block.timing_corners` corner in one OpenROAD run each: 6_final.odb, that corner's Liberty (ours
 plus the shifters' own), parasitics extracted with the kit's

@@ -70,7 +70,7 @@ from . import magic, signoff
 #   6.1 / 6.2 ms, tt 0.3 V 67 / 68 us. The tt step leaves only ~12 % over a21oi_1: a slower
 #   re-layout of it may need a longer one. Shifters get the half period of the 100 kHz
 #   requirement (`bounds.ls_bench.period_s` / 2) at both corners (docs/level-shifters.md).
-# * output load `bounds.bench_load_pf`, about three minimum-inverter inputs.
+# * output load `bounds.bench_load_pf`, about two inv_1 inputs (docs/sizing.md).
 # * ties: DC load `bounds.pex.tie_load_a` (20 gate inputs draw well under 1 pA at 0.4 V),
 #   output within `tie_tol_v` of its rail. Fill: under `fill_i_max_a` between its rails.
 # * tap tie resistance, rail to well, below `tap_r_max_ohm`: 1 uA of well current (the cells

@@ -297,7 +297,6 @@ def report(build, out_csv: Path, names=None, quiet: bool = False, problems: list
         for c in cols[2:]:
             if c in r and not clean(r[c]):
                 bad.append(f"{r['template']} {r['cell']}: {c} = {r[c]}")
-
             if c not in r or r[c] == "":
                 bad.append(f"{r['template']} {r['cell']}: {c} not run")
     if not quiet:
