@@ -135,22 +135,23 @@ def _ls_templates() -> list[str]:
     return [tn for tn in spec.get("brief.templates") if (templates.TEMPLATE_DIR / f"{tn}.yaml").exists()]
 
 
+SHIFTER_TARGETS = {"lssa_1": "lssa_1_converts", "lsdcvs_1": "lsdcvs_1_converts"}
+
+
 def shifter_rows() -> list[Row]:
+    """Each shifter at each corner of its own conversion target: the corners, VDDL and VDDH of
+    the sweep that measured them (lsbench.corner_plan, `make ls-corners`)."""
+    from . import lsbench
     rows = []
-    tg = spec.get("targets")
-    conv = tg["lssa_1_converts"]
-    corners = [(s, float(t)) for s in conv["sections"] for t in conv["temps_c"]]
-    corners += [(s, float(t)) for s, t in conv.get("also", [])]
     path = ROOT / "reports" / "ls" / "corners.csv"
     data = _csv(path)
     where = f"{_rel(path)} (make ls-corners)"
-    want = f"converts at VDDL {conv['vddl_v']} V"
-    dc = tg["lsdcvs_1_converts"]
-    dcvs = [(spec.corner(c).section, spec.corner(c).temp_c) for c in dc["corners"]]
+    plan = lsbench.corner_plan()
     for tn in _ls_templates():
-        for dut, cs in (("lssa_1", corners), ("lsdcvs_1", dcvs)):
-            for sec, temp in cs:
-                what = f"{dut} extracted ({tn}) 0.4 V -> 1.8 V, section {sec} {temp:g} C"
+        for dut, target in SHIFTER_TARGETS.items():
+            for sec, temp, vddl in [(s, t, v) for d, s, t, v, tgs in plan if d == dut and target in tgs]:
+                what = f"{dut} extracted ({tn}) {vddl:g} V -> {lsbench.VDDH:g} V, section {sec} {temp:g} C"
+                want = f"converts at VDDL {vddl:g} V"
                 hit = [r for r in data or [] if r.get("dut") == dut and r.get("source") == tn
                        and r.get("section") == sec and _f(r.get("temp_c")) == temp]
                 if not hit:
