@@ -18,7 +18,7 @@ endif
 export OMP_WAIT_POLICY ?= passive
 export PYTHONPATH := $(CURDIR)
 
-SOURCES := $(shell find ostrack schematics -name '*.py' -o -name '*.yaml' -o -name '*.cdl' 2>/dev/null) spec.yaml
+SOURCES := $(shell find ostrack schematics -name '*.py' -o -name '*.yaml' -o -name '*.cdl' 2>/dev/null)
 
 .PHONY: all setup build views test drc lvs pex kitxor damage viewcheck unit report clean bench-retarget sizing \
         speccheck unmet release
