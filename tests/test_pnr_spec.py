@@ -5,13 +5,12 @@ corner) must match the spec, and damaged copies of the run's record must not.
 Needs `make pnr` (build/<lib>/signoff/timing.json of both templates); a missing file fails.
 """
 import json
-import re
-import shutil
 from pathlib import Path
 
 import pytest
 
 from ostrack import pnr, spec, templates
+from ostrack.verify import speccheck
 
 ROOT = Path(__file__).resolve().parents[1]
 BUILD = ROOT / "build"
@@ -26,47 +25,29 @@ def _real(tn):
 
 
 def _copy(t, p, tmp_path):
-    """The run's timing.json and each corner's written SDC copied into tmp_path (the copy
-    points at the copied SDCs). Returns (record, path of the copied json)."""
-    d = json.loads(p.read_text())
-    for c, r in d["corners"].items():
-        dst = tmp_path / f"{c}.written.sdc"
-        shutil.copy(r["sdc_written"], dst)
-        r["sdc_written"] = str(dst)
-    out = tmp_path / "timing.json"
-    out.write_text(json.dumps(d, indent=1))
+    """The run's timing.json and its written SDCs copied into tmp_path (speccheck.copy_timing).
+    Returns (record, path of the copied json)."""
+    out, d = speccheck.copy_timing(p, tmp_path)
     return d, out
 
 
 def _corner(d):
-    c = spec.get("block.timing_corners")[0]
+    c = speccheck.first_corner(d)
     assert c in d["corners"], f"timing corner {c} not in the run"
     return c
 
 
-def _edit_sdc(d, pattern, repl, flags=re.M):
-    c = _corner(d)
-    p = Path(d["corners"][c]["sdc_written"])
-    text, n = re.subn(pattern, repl, p.read_text(), count=1, flags=flags)
-    assert n == 1, f"damage did not apply to {p}: no match for {pattern!r}"
-    p.write_text(text)
+def _edit_sdc(d, pattern, repl):
+    _corner(d)
+    assert speccheck.edit_written_sdc(d, pattern, repl), f"damage did not apply: no match for {pattern!r}"
 
 
-def damage_period(d):
-    period = float(spec.get("block.sdc.period_ns"))
-    _edit_sdc(d, r"(^create_clock .*-period )\S+", rf"\g<1>{period * 1.1:.6f}")
-
-
-def damage_derate_dropped(d):
-    _edit_sdc(d, r"^set_timing_derate\b.*-late\b.*\n", "")
-
-
-def damage_rc_swapped(d):
-    c = _corner(d)
-    want = spec.corner(c).rc
-    other = next(rc for rc in ("max", "min", "nom") if rc != want)
-    d["corners"][c]["rc"] = other
-    d["corners"][c]["rules"] = str(spec.rcx_rules(other))
+def _applied(fn):
+    """A speccheck record damage that must apply."""
+    def damage(d):
+        _corner(d)
+        assert fn(d), f"{fn.__name__} did not apply"
+    return damage
 
 
 def damage_output_load(d):
@@ -87,9 +68,9 @@ def damage_corner_dropped(d):
 
 # damage -> a word the problem must contain (caught for the right reason)
 DAMAGES = {
-    "period_changed": (damage_period, "period"),
-    "late_derate_dropped": (damage_derate_dropped, "set_timing_derate -late"),
-    "rc_corner_swapped": (damage_rc_swapped, "RC corner"),
+    "period_changed": (_applied(speccheck.damage_period), "period"),
+    "late_derate_dropped": (_applied(speccheck.damage_derate), "set_timing_derate -late"),
+    "rc_corner_swapped": (_applied(speccheck.damage_rc_swap), "RC corner"),
     "output_load_changed": (damage_output_load, "load"),
     "liberty_corner_swapped": (damage_liberty_corner, "Liberty"),
     "timing_corner_dropped": (damage_corner_dropped, "not timed"),
@@ -117,7 +98,7 @@ def test_damaged_copy_fails(tn, damage, tmp_path):
     d, out = _copy(t, p, tmp_path)
     fn, word = DAMAGES[damage]
     fn(d)
-    out.write_text(json.dumps(d, indent=1))
+    speccheck.write_record(out, d)
     probs = pnr.spec_problems(t, BUILD, out)
     assert probs, f"{damage}: not caught"
     assert any(word in x for x in probs), f"{damage}: caught only as {probs}"

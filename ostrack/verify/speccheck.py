@@ -49,10 +49,10 @@ def liberty_problems(t) -> list[str]:
 
 
 # ----------------------------------------------------------------------------- damaged copies
-def _copy_timing(t, build: Path, work: Path) -> tuple[Path, dict]:
-    """timing.json and the SDC files it names, copied into work/ (the copy points at them)."""
-    src = pnr.timing_json(t, build)
-    d = json.loads(src.read_text())
+def copy_timing(src: Path, work: Path) -> tuple[Path, dict]:
+    """A timing.json and the SDC files it names copied into work/ (the copy points at them):
+    (path of the copied json, its record). Edit the record, write_record, then check the copy."""
+    d = json.loads(Path(src).read_text())
     for c, r in d.get("corners", {}).items():
         if r.get("sdc_written"):
             dst = work / f"{c}.written.sdc"
@@ -63,47 +63,56 @@ def _copy_timing(t, build: Path, work: Path) -> tuple[Path, dict]:
         shutil.copy(d["orfs_sdc"], dst)
         d["orfs_sdc"] = str(dst)
     out = work / "timing.json"
-    out.write_text(json.dumps(d, indent=1))
+    write_record(out, d)
     return out, d
 
 
-def _first_corner(d: dict) -> tuple[str, dict]:
-    c = spec.get("block.timing_corners")[0]
-    return c, d["corners"][c]
+def write_record(path: Path, d: dict) -> None:
+    path.write_text(json.dumps(d, indent=1))
 
 
-def damage_period(t, build: Path, work: Path) -> list[str]:
-    p, d = _copy_timing(t, build, work)
-    c, r = _first_corner(d)
-    sdc = Path(r["sdc_written"])
-    text, n = re.subn(r"(create_clock\b.*-period\s+)([\d.eE+-]+)",
-                      lambda m: m.group(1) + f"{2 * float(m.group(2)):.6f}", sdc.read_text(), count=1)
-    if not n:
-        return ["(no create_clock -period in the written SDC to damage)"]
+def first_corner(d: dict) -> str:
+    """The first spec timing corner (the one every record damage edits)."""
+    return spec.get("block.timing_corners")[0]
+
+
+def edit_written_sdc(d: dict, pattern: str, repl) -> bool:
+    """Replace the first match of `pattern` (multi-line) in the first timing corner's written
+    SDC; False when nothing matched (the damage did not apply)."""
+    sdc = Path(d["corners"][first_corner(d)]["sdc_written"])
+    text, n = re.subn(pattern, repl, sdc.read_text(), count=1, flags=re.M)
     sdc.write_text(text)
-    return pnr.spec_problems(t, build, timing=p)
+    return n == 1
 
 
-def damage_derate(t, build: Path, work: Path) -> list[str]:
-    p, d = _copy_timing(t, build, work)
-    c, r = _first_corner(d)
-    sdc = Path(r["sdc_written"])
-    lines = sdc.read_text().splitlines(True)
-    kept = [ln for ln in lines if not re.match(r"\s*set_timing_derate\b.*-late", ln)]
-    if len(kept) == len(lines):
-        return []          # nothing dropped: a written SDC without a late derate is itself wrong
-    sdc.write_text("".join(kept))
-    return pnr.spec_problems(t, build, timing=p)
+# record damages: each edits a copied record (and its SDC copies), True when it applied
+def damage_period(d: dict) -> bool:
+    return edit_written_sdc(d, r"(^create_clock\b.*-period\s+)([\d.eE+-]+)",
+                            lambda m: m.group(1) + f"{2 * float(m.group(2)):.6f}")
 
 
-def damage_rc_swap(t, build: Path, work: Path) -> list[str]:
-    p, d = _copy_timing(t, build, work)
-    c, r = _first_corner(d)
+def damage_derate(d: dict) -> bool:
+    return edit_written_sdc(d, r"^\s*set_timing_derate\b.*-late\b.*\n", "")
+
+
+def damage_rc_swap(d: dict) -> bool:
+    r = d["corners"][first_corner(d)]
     other = next(x for x in spec.get("rc_corners") if x != r["rc"])
     r["rc"] = other
     r["rules"] = r["rules_read"] = str(spec.rcx_rules(other))
-    p.write_text(json.dumps(d, indent=1))
-    return pnr.spec_problems(t, build, timing=p)
+    return True
+
+
+def record_damage(fn):
+    """A damage of the routed block's record, run on a copy: the problems pnr.spec_problems
+    finds in it ([] when the damage could not be applied, i.e. not caught)."""
+    def run_on_copy(t, build: Path, work: Path) -> list[str]:
+        p, d = copy_timing(pnr.timing_json(t, build), work)
+        if not fn(d):
+            return []
+        write_record(p, d)
+        return pnr.spec_problems(t, build, timing=p)
+    return run_on_copy
 
 
 def damage_max_transition(t, build: Path, work: Path) -> list[str]:
@@ -116,8 +125,8 @@ def damage_max_transition(t, build: Path, work: Path) -> list[str]:
     return libchar.spec_problems(dst)
 
 
-DAMAGE = {"period changed": damage_period, "late derate dropped": damage_derate,
-          "RC corner swapped": damage_rc_swap, "max_transition doubled": damage_max_transition}
+DAMAGE = {"period changed": record_damage(damage_period), "late derate dropped": record_damage(damage_derate),
+          "RC corner swapped": record_damage(damage_rc_swap), "max_transition doubled": damage_max_transition}
 
 
 def run(build: Path) -> dict:
