@@ -1,0 +1,46 @@
+"""Foreign test cells: hd-abutting 2.72 um cells drawn by scripts of their own (gdstk), one
+module per cell in this folder (see common.py). `write(path)` puts them all in one GDS."""
+from __future__ import annotations
+
+import importlib
+from pathlib import Path
+
+import gdstk
+
+HERE = Path(__file__).parent
+# every module here but the helpers is a cell
+_SKIP = {"__init__", "common", "check"}
+
+
+def modules() -> dict:
+    """{cell name: module}, sorted by name."""
+    out = {}
+    for p in sorted(HERE.glob("*.py")):
+        if p.stem in _SKIP:
+            continue
+        m = importlib.import_module(f"{__name__}.{p.stem}")
+        out[m.NAME] = m
+    return dict(sorted(out.items()))
+
+
+def cells(accepted_only: bool = True) -> list:
+    """Names of the cells; accepted_only leaves out the cells that must be refused
+    (REFUSED = the message the retargeter must give)."""
+    return [n for n, m in modules().items() if not (accepted_only and getattr(m, "REFUSED", None))]
+
+
+def write(path, names=None) -> list:
+    """Write the cells (default: every accepted one) to one GDS; returns their names."""
+    mods = modules()
+    names = list(names or cells())
+    lib = gdstk.Library("foreign", unit=1e-6, precision=1e-9)
+    for n in names:
+        mods[n].draw(lib)
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    lib.write_gds(str(path))
+    return names
+
+
+def schematic(name: str) -> Path:
+    return HERE / f"{name}.cdl"
