@@ -35,6 +35,7 @@ import klayout.db as db
 
 from . import cells as lib
 from . import pcells as pc
+from . import vt
 from .cellgen import frame
 from .tech import DEVICES, LAYERS, LAYER_NAMES, RuleError, rule
 from .templates import Template
@@ -47,13 +48,21 @@ class RetargetError(RuleError):
 
 # layers a standard cell may carry beyond LAYERS (kit text/boundary purposes)
 EXTRA_OK = {(83, 44): "text (cell name)", (236, 0): "hd boundary"}
-REEMIT = {"diff", "nwell", "areaid.standardc", "prBoundary", "lvtn", "hvtp"}
-RAIL_LAYERS = {"met1", "li1", "mcon", "met1.pin"}
+# re-drawn from the target template (and vt.layers), never carried over; a source nwell is
+# carried over where it reaches beyond the template's band (a cell's own well edges)
+REEMIT = {"diff", "areaid.standardc", "prBoundary", "lvtn", "hvtp"}
+# layers on which a source shape that the target frame already covers is not drawn again
+# (rails, rail contacts, the well band); any other source shape is kept, rail pieces too
+FRAME_COVERED = ("met1", "li1", "mcon", "met1.pin", "nwell")
 POWER = ("VPWR", "VGND", "VPB", "VNB")     # row supplies and bodies (LEF power pins)
 CONDUCTORS = ("tap", "poly", "licon1", "li1", "mcon", "met1", "via", "met2", "nwell")
 STACK = (("licon1", "li1"), ("li1", "mcon"), ("mcon", "met1"), ("met1", "via"),
          ("via", "met2"), ("poly", "licon1"), ("tap", "licon1"), ("tap", "nwell"))
 EPS = 1e-6          # um: comparisons of values that are on the 1 nm database grid
+# um: a device's position is its gate's centre snapped to the 1 nm database grid, so a gate
+# whose edges are on the 5 nm grid but an odd number of nm apart sits half a nm off it
+POS_TOL = 0.001 + EPS
+BODY_LABELS = {"VPB": "nwell.label", "VNB": "pwell.label"}
 
 
 @dataclass
@@ -113,6 +122,26 @@ def check_layers(ly: db.Layout, cell: db.Cell) -> None:
     if bad:
         raise RetargetError(f"cell {cell.name}: unknown layers {', '.join(sorted(bad))} "
                             "(not a kit layer this tool maps)")
+
+
+def check_body_labels(ly: db.Layout, cell: db.Cell) -> None:
+    """VPB (nwell) and VNB (substrate) are pins of every row cell: the netlist names its body
+    nets by these labels and the target frame draws them, so a cell without one is refused
+    here, naming the label, rather than later as a netlist difference."""
+    for lab, lname in BODY_LABELS.items():
+        li = ly.layer(*LAYERS[lname])
+        it = db.RecursiveShapeIterator(ly, cell, li)
+        found = False
+        while not it.at_end():
+            if it.shape().is_text() and it.shape().text_string == lab:
+                found = True
+                break
+            it.next()
+        if not found:
+            lay = "/".join(map(str, LAYERS[lname]))
+            well = "nwell" if lab == "VPB" else "substrate (pwell)"
+            raise RetargetError(f"cell {cell.name}: no {lab} label (text {lab!r} on {lname} {lay}): "
+                                f"the {well} body net has no pin name; label it as hd cells do")
 
 
 def boundary(ly, cell) -> db.DBox:
@@ -223,6 +252,7 @@ def extract(ly: db.Layout, cell: db.Cell, t: Template) -> Extracted:
         raise RetargetError(f"cell {cell.name}: boundary {bb} is not one or two {t.name} rows "
                             f"(0,0 to W,{t.height} or W,{2 * t.height})")
     dbu = ly.dbu
+    check_body_labels(ly, cell)
     R = {n: _region(ly, cell, n) for n in ("diff", "poly", "nsdm", "psdm", "nwell", "lvtn", "hvtp")}
     # --- strips: the geometry the re-emitter needs (rectangular diffusions and their
     # straight gates); which device each gate is comes from the extracted netlist below
@@ -276,8 +306,8 @@ def extract(ly: db.Layout, cell: db.Cell, t: Template) -> Extracted:
         yc = round((s.box.bottom + s.box.top) / 2, 4)
         w_ = round(s.box.height(), 4)
         for gx, gl in s.gates:
-            hit = [d for d in free if d.row == s.row and abs(d.x - gx) < EPS
-                   and abs(d.y - yc) < EPS and abs(d.w - w_) < EPS and abs(d.l - gl) < EPS]
+            hit = [d for d in free if d.row == s.row and abs(d.x - gx) <= POS_TOL
+                   and abs(d.y - yc) <= POS_TOL and abs(d.w - w_) < EPS and abs(d.l - gl) < EPS]
             if len(hit) != 1:
                 raise RetargetError(f"cell {cell.name}: gate at x={gx} on the {s.row}-diffusion "
                                     f"{s.box} is not one extracted device (W {w_}, L {gl}): "
@@ -459,6 +489,64 @@ def band_map(src: Template, dst: Template):
     return f, (s_n, s_g, s_p)
 
 
+def cell_map(ex: Extracted, src: Template, dst: Template):
+    """The vertical map of one single-height cell: band_map, with two more cuts at the rails
+    (src rail_met1_width / 2 from each row edge) so that the n band and the p band may move
+    by their own amounts while everything within the rails stays on them. The n band is
+    lifted as far as the Vt scheme needs for a non-lvt nfet under an lvtn band
+    (vt.svt_floor), the p band held down as far as an hvt or lvt pfet needs (vt.p_window).
+    Shifts are (rail VGND, n band, gate band, p band, rail VPWR), monotone by construction
+    or refused; for a cell that needs neither, the map is band_map's."""
+    _, (s_n, s_g, s_p) = band_map(src, dst)
+    need_n = [vt.svt_floor(dst) - s.box.bottom for s in ex.strips
+              if s.row == "n" and vt.vt_of(s.device) != "lvtn"]
+    if need_n and dst.lvtn_n_band:
+        s_n = max(s_n, snap_up(max(need_n)))
+    s_pb = s_p
+    flav = [s for s in ex.strips if s.row == "p" and vt.vt_of(s.device)]
+    if flav:
+        lo, hi = vt.p_window(dst)
+        s_pb = min(s_p, snap_down(hi - max(s.box.top for s in flav)))
+        if min(s.box.bottom for s in flav) + s_pb < lo - EPS:
+            span = round(max(s.box.top for s in flav) - min(s.box.bottom for s in flav), 4)
+            raise RetargetError(f"cell {ex.name}: its hvt/lvt pfet diffusions span {span} um; on "
+                                f"{dst.name} they must fit {lo}..{hi} um (lvtn.9 from the n band, "
+                                f"half of hvtp.2 from VPWR, hvtp.3 round the gates)")
+    s_top = round(dst.height - src.height, 4)
+    seq = (0.0, s_n, s_g, s_pb, s_top)
+    up = all(a <= b + EPS for a, b in zip(seq, seq[1:]))
+    down = all(a >= b - EPS for a, b in zip(seq, seq[1:]))
+    if not (up or down):
+        why = (f" (a non-lvt nfet needs its diffusion {vt.svt_floor(dst)} um above VGND under the "
+               "lvtn band: lvtn.1a + lvtn.3a)" if need_n and dst.lvtn_n_band else "")
+        raise RetargetError(f"cell {ex.name}: on {dst.name} its n band would move by {s_n} um, "
+                            f"its gate-contact band by {s_g} um and its p band by {s_pb} um: they "
+                            f"would cross{why}")
+    c0 = src.rail_met1_width / 2
+    c1, c2 = src.retarget_cuts
+    c3 = src.height - c0
+
+    def f(y_um: float) -> float:
+        if y_um <= c0 + 1e-9:
+            return y_um
+        if y_um < c1 - 1e-9:
+            return y_um + s_n
+        if y_um <= c2 + 1e-9:
+            return y_um + s_g
+        if y_um < c3 - 1e-9:
+            return y_um + s_pb
+        return y_um + s_top
+    return f, (0.0, s_n, s_g, s_pb, s_top)
+
+
+def snap_down(v: float) -> float:
+    return round(math.floor(v / 0.005 + 1e-9) * 0.005, 3)
+
+
+def snap_up(v: float) -> float:
+    return round(math.ceil(v / 0.005 - 1e-9) * 0.005, 3)
+
+
 RIGID = {"licon1", "mcon", "via"}   # cuts keep their size: moved by where their centre goes
 
 
@@ -579,12 +667,14 @@ def retarget_cell(ly: db.Layout, cell: db.Cell, src: Template, dst: Template, ou
     if sizing not in ("keep", "fill"):
         raise RetargetError(f"--sizing {sizing!r}: use keep or fill")
     ex = extract(ly, cell, src)
-    f, shifts = band_map(src, dst)
     if ex.rows == 2:
         if sizing != "keep":
             raise RetargetError(f"cell {cell.name}: --sizing {sizing} is not supported for "
                                 "double-height cells")
+        f, shifts = band_map(src, dst)
         f = double_map(f, src, dst)
+    else:
+        f, shifts = cell_map(ex, src, dst)
     name = new_name or cell.name
     if out.has_cell(name):
         raise RetargetError(f"cell {name}: already in the output")
@@ -597,28 +687,52 @@ def retarget_cell(ly: db.Layout, cell: db.Cell, src: Template, dst: Template, ou
         raise
 
 
+def _strip_band(s: Strip, dst: Template, flip: bool = False):
+    """Where strip s may lie on dst: its row's diffusion band, narrowed by the Vt scheme
+    (vt.py) for a non-lvt nfet under an lvtn band and for an hvt or lvt pfet."""
+    Band = type(dst.ndiff)
+    if s.row == "n":
+        lo = dst.ndiff.lo
+        if not flip and vt.vt_of(s.device) != "lvtn":
+            lo = max(lo, vt.svt_floor(dst))
+        return Band(lo, dst.ndiff.hi)
+    if vt.vt_of(s.device) and not flip:
+        lo, hi = vt.p_window(dst)
+        return Band(max(lo, dst.pdiff.lo), min(hi, dst.pdiff.hi))
+    return dst.pdiff
+
+
+def _double_band(band, dst: Template):
+    Band = type(band)
+    return Band(round(2 * dst.height - band.hi, 4), round(2 * dst.height - band.lo, 4))
+
+
 def _emit(ly, cell, ex, src, dst, out, oc, f, shifts, width, sizing, signals) -> dict:
     dbu = ly.dbu
+    one = ex.rows == 1
     # 1. frame from the target template. A double-height cell keeps its own wells, implants
     # and rails (mapped below): its nwell pieces and Vt bands are its design, not the row's.
-    hv = any(d.device.endswith("_hvt") for d in ex.devices)
-    has_pads = not _region(ly, cell, "npc").is_empty() and ex.rows == 1
-    reemit = REEMIT if ex.rows == 1 else {"diff"}
-    if ex.rows == 1:
-        frame(oc, dst, round(width, 4), npc=False, hvtp=hv, implants=False)
+    has_pads = not _region(ly, cell, "npc").is_empty() and one
+    reemit = REEMIT if one else {"diff"}
+    cover = {}      # layer -> what the frame drew there (a source shape inside it is dropped)
+    if one:
+        frame(oc, dst, round(width, 4), npc=False, hvtp=False, implants=False)
+        for lname in FRAME_COVERED:
+            cover[LAYERS[lname]] = db.Region(oc.shapes(out.layer(*LAYERS[lname])))
     # 2. devices with the FET PCell (one call per strip), W kept or grown into the band
-    changed, new_w, emitted = [], {}, []
+    changed, new_w, emitted, placed = [], {}, [], []
     for i, s in enumerate(ex.strips):
         w = round(s.box.height(), 4)
         # a strip moves rigidly with its centre (it may straddle a cut: then its contacts,
         # also moved by their centres, stay on it and everything else moves away from it)
         yc = (s.box.bottom + s.box.top) / 2
         y0 = round(f(yc) - w / 2, 4)
-        band = dst.ndiff if s.row == "n" else dst.pdiff
-        if ex.rows == 2 and yc > src.height:      # the flipped top row
-            band = type(band)(round(2 * dst.height - band.hi, 4), round(2 * dst.height - band.lo, 4))
+        top_half = ex.rows == 2 and yc > src.height      # the flipped top row
+        band = _strip_band(s, dst, flip=not one)
+        if top_half:
+            band = _double_band(band, dst)
         if sizing == "fill":
-            w_new = round(band.hi - y0, 4) if s.row == "n" else round(f(s.box.top) - band.lo, 4)
+            w_new = round(band.hi - y0, 4) if s.row == "n" else round(min(f(s.box.top), band.hi) - band.lo, 4)
             if s.row == "p":
                 y0 = band.lo
             if abs(w_new - w) > EPS:
@@ -635,48 +749,66 @@ def _emit(ly, cell, ex, src, dst, out, oc, f, shifts, width, sizing, signals) ->
             fits = half[0] < y0 and y0 + w < half[1]
         if not fits:
             raise RetargetError(f"cell {cell.name}: {s.device} strip at {s.box} (W {w} um) does not "
-                                f"fit the {s.row}-diffusion band of {dst.name} "
+                                f"fit the {s.row}-diffusion band of {dst.name} for this device "
                                 f"({band.lo}..{band.hi} um)")
-        vt = not (dst.lvtn_n_band and s.row == "n") and ex.rows == 1
         try:
             pc.fet_diffusion(oc, s.device, w, [g[1] for g in s.gates], s.box.left, s.box.right, y0,
-                             [g[0] for g in s.gates], vt_layer=vt)
+                             [g[0] for g in s.gates], vt_layer=False)
         except RuleError as e:
             raise RetargetError(f"cell {cell.name}: {_one_line(e)}") from None
         emitted += [(s.device, w, gl, gx, round(y0 + w / 2, 4)) for gx, gl in s.gates]
-    if dst.lvtn_n_band and ex.rows == 1:
-        bad = {s.device for s in ex.strips if s.row == "n"} - {"sky130_fd_pr__nfet_01v8_lvt"}
-        if bad:
-            raise RetargetError(f"cell {cell.name}: {sorted(bad)} cannot sit under the lvtn band of "
-                                f"{dst.name} (lvtn.3a)")
+        placed.append((s.row, s.device, db.DBox(s.box.left, y0, s.box.right, round(y0 + w, 4)),
+                       list(s.gates)))
+    # Vt layers of a single-height cell: the template's n band with notches, p islands
+    if one:
+        try:
+            regs = vt.layers(dst, round(width, 4), placed, dbu, cell.name)
+        except vt.VtError as e:
+            raise RetargetError(_one_line(e)) from None
+        for name, r in regs.items():
+            li = out.layer(*LAYERS[name])
+            if db.Region(oc.shapes(li)).merged() != r:
+                oc.shapes(li).clear()
+                oc.shapes(li).insert(r)
+    # contacts inside a diffusion strip move with the strip (cell_map may lift a strip
+    # more than the band its contact's centre sits in)
+    strip_dy = [(s.box.to_itype(dbu), round((f(s.box.center().y) - s.box.center().y) / dbu))
+                for s in ex.strips] if one else []
     # 3. everything else by the vertical map (wiring, contacts, poly, taps, implants, labels)
+    mcon_key = LAYERS["mcon"]
+    kept_mcons = []
     for li in ly.layer_indexes():
         info = ly.get_info(li)
-        lname = LAYER_NAMES.get((info.layer, info.datatype))
+        key = (info.layer, info.datatype)
+        lname = LAYER_NAMES.get(key)
         if lname is None or lname in reemit:
             continue
         olay = out.layer(info.layer, info.datatype)
-        it = db.RecursiveShapeIterator(ly, cell, li)
-        while not it.at_end():
-            sh = it.shape()
-            tr = it.trans()
-            # rail shapes (met1/li1/mcon wholly inside a rail) are redrawn by the frame at the
-            # target's contact pitch; carrying the source's over would double the contacts
-            if lname in RAIL_LAYERS and not sh.is_text() and ex.rows == 1:
-                b = sh.bbox().transformed(tr).to_dtype(dbu)
-                if any(b.bottom >= y - hw - EPS and b.top <= y + hw + EPS
-                       for y, hw in ((0.0, src.rail_met1_width / 2), (src.height, src.rail_met1_width / 2))):
-                    it.next()
-                    continue
-            if sh.is_text():
-                tt = sh.text.transformed(tr)
-                p = tt.trans.disp
-                oc.shapes(olay).insert(db.Text(tt.string, db.Trans(db.Vector(p.x, round(f(p.y * dbu) / dbu)))))
-            elif sh.is_polygon() or sh.is_box() or sh.is_path():
-                pg = sh.polygon.transformed(tr)
-                oc.shapes(olay).insert(_move_rigid(pg, f, dbu) if lname in RIGID
-                                       else _map_polygon(pg, f, dbu))
-            it.next()
+        cov = cover.get(key)
+        for pg, texts in _source_shapes(ly, cell, li, lname in RIGID):
+            if texts is not None:
+                for tt in texts:
+                    p = tt.trans.disp
+                    oc.shapes(olay).insert(db.Text(tt.string, db.Trans(db.Vector(p.x, round(f(p.y * dbu) / dbu)))))
+                continue
+            if lname in RIGID:
+                dy = next((d for b, d in strip_dy if b.contains(pg.bbox().center())), None)
+                new = pg.moved(0, dy) if dy is not None else _move_rigid(pg, f, dbu)
+            else:
+                new = _map_polygon(pg, f, dbu)
+            # what the frame already drew (its rails, rail contacts, well band) is not drawn
+            # twice; anything else of the source's rails is kept: it carries connections
+            if cov is not None and (db.Region(new) - cov).is_empty():
+                continue
+            # a rail contact (on the frame's li1 rail, under its met1 rail) is the frame's
+            # business: the frame's own contacts, at the target pitch, join the same rails
+            if key == mcon_key and one and _rail_contact(new, cover):
+                continue
+            oc.shapes(olay).insert(new)
+            if key == mcon_key and one:
+                kept_mcons.append(new.bbox())
+    if kept_mcons:
+        _drop_frame_mcons(out, oc, cover.get(mcon_key), kept_mcons)
     if has_pads:
         pc.box(oc, "npc", 0, dst.npc.lo, width, dst.npc.hi)
     # 4. signal pins onto a track crossing of the target
@@ -688,10 +820,14 @@ def _emit(ly, cell, ex, src, dst, out, oc, f, shifts, width, sizing, signals) ->
     # the source's (W as emitted), nets and pins by name
     nx = extract(out, oc, dst)
     got = sorted((d.device, d.w, d.l, d.x, d.y) for d in nx.devices)
-    if got != sorted(emitted):
-        miss = sorted(set(emitted) - set(got)) or sorted(set(got) - set(emitted))
+    want = sorted(emitted)
+    same = len(got) == len(want) and all(
+        g[:3] == e[:3] and abs(g[3] - e[3]) <= POS_TOL and abs(g[4] - e[4]) <= POS_TOL
+        for g, e in zip(got, want))
+    if not same:
+        miss = [e for e, g in zip(want, got) if e != g] or ["count"]
         raise RetargetError(f"cell {cell.name}: the re-emitted devices are not the extracted ones "
-                            f"(first difference: {miss[0] if miss else 'count'})")
+                            f"(first difference: {miss[0]})")
     diff = compare_netlists(ex, nx, new_w)
     if diff:
         raise RetargetError(f"cell {cell.name}: the retargeted netlist differs from the source "
@@ -699,10 +835,65 @@ def _emit(ly, cell, ex, src, dst, out, oc, f, shifts, width, sizing, signals) ->
     return dict(cell=cell.name, new=oc.name, area_old=round(ex.width * src.height * ex.rows, 4),
                 area_new=round(width * dst.height * ex.rows, 4), rows=ex.rows,
                 width_old=ex.width, width=round(width, 4), devices=len(ex.devices),
+                device_types=sorted({d.device for d in ex.devices}),
                 strips=len(ex.strips), nets=ex.nets, pins=sorted(ex.pins), roles=roles,
                 label_layers=ex.label_layers,
                 body_ties=ex.body_ties, changed=changed, sizing=sizing, shifts=list(shifts),
                 netlist="equal", pins_extended=pins_ext, pins_off_track=pins_off)
+
+
+def _source_shapes(ly, cell, li, rigid: bool):
+    """(polygon, None) for every shape of layer li in cell (flattened), in their order, and
+    (None, [texts]) for its texts. Contacts (rigid) that touch each other are one merged
+    polygon: a cut written in pieces moves as one."""
+    it = db.RecursiveShapeIterator(ly, cell, li)
+    polys, texts = [], []
+    while not it.at_end():
+        sh = it.shape()
+        if sh.is_text():
+            texts.append(sh.text.transformed(it.trans()))
+        elif sh.is_polygon() or sh.is_box() or sh.is_path():
+            polys.append(sh.polygon.transformed(it.trans()))
+        it.next()
+    if rigid and polys:
+        groups = list(db.Region(polys).merged().each())
+        if len(groups) < len(polys):
+            done, out = set(), []
+            for p in polys:
+                k = next(i for i, g in enumerate(groups) if db.Region(g).interacting(db.Region(p)).count())
+                if groups[k] == p:          # a cut on its own (or drawn twice, identically)
+                    out.append(p)
+                elif k not in done:         # the pieces of one cut: moved as one
+                    done.add(k)
+                    out.append(groups[k])
+            polys = out
+    for p in polys:
+        yield p, None
+    if texts:
+        yield None, texts
+
+
+def _rail_contact(p: db.Polygon, cover: dict) -> bool:
+    r = db.Region(p)
+    return (r - cover[LAYERS["met1"]]).is_empty() and not (r & cover[LAYERS["li1"]]).is_empty()
+
+
+def _drop_frame_mcons(out, oc, frame_mcons, kept: list) -> None:
+    """The source's own rail contacts stay where it put them; a frame rail mcon that would
+    overlap one or sit closer than ct.2 to it is removed (the source's connects the rails)."""
+    if frame_mcons is None:
+        return
+    li = out.layer(*LAYERS["mcon"])
+    dbu = out.dbu
+    sp = round(rule("ct.2") / dbu)
+    fr = {b.bbox() for b in frame_mcons.each()}
+    bad = []
+    for sh in oc.shapes(li).each():
+        b = sh.bbox()
+        if b in fr and any(k != b and k.enlarged(sp - 1, sp - 1).overlaps(b) for k in kept):
+            bad.append(sh)
+    for sh in bad:
+        oc.shapes(li).erase(sh)
 
 
 # ------------------------------------------------------------------ GDS in, views out

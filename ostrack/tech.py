@@ -66,7 +66,13 @@ RULES: dict[str, tuple[float, str]] = {
     "hvtp.4": (0.36, "pfet spacing to other-vt pfet across hvtp edge"),
     "lvtn.1a": (0.38, "min lvtn width"),
     "lvtn.4b": (0.18, "lvtn enclosure of gate"),
-    "lvtn.3a": (0.36, "non-lvt fet spacing to lvtn"),
+    "lvtn.3a": (0.36, "non-lvt fet spacing to lvtn (Magic's form: gate to gate)"),
+    # the Vt layer rules as the periphery rules state them (Magic checks them gate to gate:
+    # lvtn.4b + lvtn.3a_layer = 0.36, lvtn.4b + lvtn.9 + hvtp.3 = 0.74); ostrack/vt.py
+    "lvtn.2": (0.38, "min lvtn spacing"),
+    "lvtn.3a_layer": (0.18, "lvtn spacing to a non-lvt gate"),
+    "hvtp.4_layer": (0.18, "hvtp spacing to a non-hvt pfet gate"),
+    "lvtn.9": (0.38, "lvtn spacing to hvtp, no overlap"),
     "li.1": (0.17, "min li1 width"),
     "li.3": (0.17, "min li1 spacing"),
     "li.5": (0.08, "li1 enclosure of licon, two opposite sides"),
