@@ -20,7 +20,7 @@ export PYTHONPATH := $(CURDIR)
 
 SOURCES := $(shell find ostrack schematics -name '*.py' -o -name '*.yaml' -o -name '*.cdl' 2>/dev/null)
 
-.PHONY: all setup build views test drc lvs pex kitxor damage viewcheck unit report clean bench-retarget sizing \
+.PHONY: all setup build views test drc lvs pex kitxor damage viewcheck unit report clean bench-retarget sizing retarget-foreign \
         speccheck unmet release
 all: setup build
 
@@ -47,6 +47,10 @@ sizing: $(VENV)/.ok
 
 bench-retarget: build/ostrack_t272/.built
 	$(PY) -m ostrack.bench_retarget
+
+## retarget-foreign: the cells drawn by others (tests/cases/foreign) t272 -> t408 -> reports/retarget-foreign.md
+retarget-foreign: $(VENV)/.ok
+	$(PY) -m ostrack.bench_retarget --foreign
 
 # refresh the committed small views (LEF) from a fresh build
 views: build

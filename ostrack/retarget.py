@@ -809,6 +809,8 @@ def _emit(ly, cell, ex, src, dst, out, oc, f, shifts, width, sizing, signals) ->
                 kept_mcons.append(new.bbox())
     if kept_mcons:
         _drop_frame_mcons(out, oc, cover.get(mcon_key), kept_mcons)
+    if one:
+        _rail_li1(out, oc, dst, width)
     if has_pads:
         pc.box(oc, "npc", 0, dst.npc.lo, width, dst.npc.hi)
     # 4. signal pins onto a track crossing of the target
@@ -871,6 +873,35 @@ def _source_shapes(ly, cell, li, rigid: bool):
         yield p, None
     if texts:
         yield None, texts
+
+
+def _rail_li1(out, oc, t: Template, width: float) -> None:
+    """li1 at the rails is the frame's: within the met1 rail's height, the source's li1 is
+    replaced by the frame's li1 rail plus, under every strap that leaves the rail zone, the
+    strap carried down (up) to that rail. A source rail taller than the frame's (Magic writes
+    0.19) would otherwise stick into the next row, and a strap that ended on its edge would
+    end short of the frame's. Nothing changes where the source's li1 there already is that."""
+    dbu = out.dbu
+    I = lambda v: round(v / dbu)   # noqa: E731,E741
+    li = out.layer(*LAYERS["li1"])
+    L = db.Region(oc.shapes(li)).merged()
+    W, hm, hl = I(width), I(t.rail_met1_width / 2), I(t.rail_li1_width / 2)
+    new_all, zones = db.Region(), db.Region()
+    for y in (0, I(t.height)):
+        zone = db.Region(db.Box(0, y - hm, W, y + hm))
+        keep = db.Region(db.Box(0, y - hl, W, y + hl))
+        for edge, lo, hi in ((y + hm - 1, y + hl, y + hm), (y - hm, y - hm, y - hl)):
+            line = L & db.Region(db.Box(0, edge, W, edge + 1))
+            for p in line.merged().each():
+                b = p.bbox()
+                keep.insert(db.Box(b.left, lo, b.right, hi))
+        new_all += keep
+        zones += zone
+    want = new_all.merged()
+    if ((L & zones) ^ want).is_empty():
+        return
+    oc.shapes(li).clear()
+    oc.shapes(li).insert(((L - zones) + want).merged())
 
 
 def _rail_contact(p: db.Polygon, cover: dict) -> bool:

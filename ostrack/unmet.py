@@ -89,25 +89,31 @@ def brief_rows() -> list[Row]:
 
 # ---------------------------------------------------------------------- cells drawn by others
 def foreign_rows(work: Path) -> list[Row]:
-    """Retarget a hand-drawn hd-abutting cell with plain svt nfets t272 -> t408."""
+    """Retarget the hd-abutting cells drawn by others (tests/cases/foreign: plain svt nfets and
+    mixed flavours) t272 -> t408 as the CLI does; a row for each that is refused. Their DRC
+    and LVS on both templates are tests/test_foreign.py (make test)."""
     sys.path.insert(0, str(ROOT / "tests" / "cases"))
     try:
-        import handdrawn
+        import foreign
     finally:
         sys.path.pop(0)
     work.mkdir(parents=True, exist_ok=True)
-    src = work / "foreign_svt.gds"
-    names = handdrawn.write_svt(src)
-    out = work / "foreign_svt_t408.gds"
-    p = subprocess.run([sys.executable, "-m", "ostrack", "retarget", str(src), "--from", "t272", "--to", "t408",
-                        "-o", str(out)], capture_output=True, text=True, cwd=ROOT, stdin=subprocess.DEVNULL)
-    if p.returncode == 0:
-        return []
-    msg = " ".join((p.stderr.strip().splitlines() or ["(no message)"])[-1].split())
-    return [Row(f"hd-abutting cell drawn by others, plain sky130_fd_pr__nfet_01v8 ({', '.join(names)}), "
-                "retargeted t272 -> t408", "retargets; DRC and LVS clean",
-                f"refused: {msg.removeprefix('ostrack: error: ')}",
-                "ostrack retarget on tests/cases/handdrawn.py SVT_CELLS (make unmet)")]
+    rows = []
+    for name in foreign.cells():
+        src = work / f"{name}.gds"
+        foreign.write(src, [name])
+        out = work / f"{name}_t408.gds"
+        p = subprocess.run([sys.executable, "-m", "ostrack", "retarget", str(src), "--from", "t272", "--to", "t408",
+                            "-o", str(out)], capture_output=True, text=True, cwd=ROOT, stdin=subprocess.DEVNULL)
+        if p.returncode == 0:
+            continue
+        msg = " ".join((p.stderr.strip().splitlines() or ["(no message)"])[-1].split())
+        rows.append(Row(f"hd-abutting cell drawn by others ({name}: "
+                        f"{', '.join(d.replace('sky130_fd_pr__', '') for d in foreign.modules()[name].DEVICES)}), "
+                        "retargeted t272 -> t408", "retargets; DRC and LVS clean",
+                        f"refused: {msg.removeprefix('ostrack: error: ')}",
+                        "ostrack retarget on tests/cases/foreign (make unmet)"))
+    return rows
 
 
 # ------------------------------------------------------------------------- level shifters

@@ -23,8 +23,8 @@ def test_rows_hold_the_named_gaps(tmp_path):
     assert "template t333" in whats
     for tn in ("t272", "t408"):
         assert f"cell ostrack_{tn}__schmitt_nand2_1" in whats
-    foreign = [r for r in rows if "plain sky130_fd_pr__nfet_01v8" in r.what]
-    assert foreign and "lvtn" in foreign[0].measured
+    # cells drawn by others (tests/cases/foreign) all retarget: no row for them
+    assert not [r for r in rows if "drawn by others" in r.what]
     # the shifters' failing corners, with a measured value each (not "not measured")
     for tn in ("t272", "t408"):
         for sec, temp in (("sf", -25), ("ss", -40), ("ff", -40)):

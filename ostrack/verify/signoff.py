@@ -84,8 +84,10 @@ def cell_keys(t, build) -> dict:
 
 
 # ------------------------------------------------------------------------- DRC
-def build_contexts(t, build, gds: Path | None = None, names: dict | None = None):
-    """Write the context GDS; returns (path, [Context])."""
+def build_contexts(t, build, gds: Path | None = None, names: dict | None = None,
+                   which: tuple = ("taps", "array", "hd")):
+    """Write the context GDS; returns (path, [Context]). `which`: the contexts to build
+    (between taps, abutment array, the row with hd cells where the template has one)."""
     gds = gds or libdir(t, build) / f"{t.library}.gds"
     names = names or cell_keys(t, build)
     ly = db.Layout()
@@ -102,9 +104,10 @@ def build_contexts(t, build, gds: Path | None = None, names: dict | None = None)
     odd = [n for n in names if n not in cells and names[n] not in double]
     if odd:
         raise SystemExit(f"{t.library}: cells of a height contexts cannot place: {odd}")
-    ctxs = [contexts.between_taps(ly, t, cells, tap, names),
-            contexts.abutment_array(ly, t, {n: c for n, c in cells.items()}, tap, names)]
-    hd = contexts.hd_mixed_row(ly, t, cells, names)
+    ctxs = ([contexts.between_taps(ly, t, cells, tap, names)] if "taps" in which else []) + \
+        ([contexts.abutment_array(ly, t, {n: c for n, c in cells.items()}, tap, names)]
+         if "array" in which else [])
+    hd = contexts.hd_mixed_row(ly, t, cells, names) if "hd" in which else None
     if hd:
         ctxs.append(hd)
     if double:
@@ -121,9 +124,10 @@ def build_contexts(t, build, gds: Path | None = None, names: dict | None = None)
     return out, ctxs, bbs
 
 
-def run_drc(t, build, gds=None, names=None, jobs: int = 2, log=print) -> dict:
+def run_drc(t, build, gds=None, names=None, jobs: int = 2, log=print,
+            which: tuple = ("taps", "array", "hd")) -> dict:
     names = names or cell_keys(t, build)
-    path, ctxs, bbs = build_contexts(t, build, gds, names)
+    path, ctxs, bbs = build_contexts(t, build, gds, names, which)
     wd = path.parent
     tasks = []
     with ThreadPoolExecutor(max_workers=jobs) as ex:

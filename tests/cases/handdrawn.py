@@ -38,9 +38,8 @@ M1, M1_LBL, M1_PIN = (68, 20), (68, 5), (68, 16)
 AREAID, PRBND = (81, 4), (235, 4)
 
 CELLS = ("hand_nand2b_1", "hand_inv3_1", "hand_nor2t_1")
-# drawn as most hd-abutting cells are: plain svt nfets (no lvtn). The retargeter does not take
-# them yet (the unmet list measures that with this cell; issue "retargeter takes hd-abutting cells")
-SVT_CELLS = ("hand_inv3svt_1",)
+# cells drawn as most hd-abutting cells are (plain svt nfets, hvt pfets, other styles) are in
+# tests/cases/foreign/
 
 
 def _r(v: float) -> float:
@@ -155,11 +154,10 @@ def nand2b(lib):
 
 
 # ------------------------------------------------------------------- hand_inv3_1
-def inv3(lib, lvt: bool = True):
-    """Columns at 0.26 + 0.43k: VGND/VPWR | A | Y | A | VGND/VPWR | A | Y.
-    lvt=False: the same cell with plain svt nfets (hand_inv3svt_1)."""
-    d = Drawer(lib, "hand_inv3_1" if lvt else "hand_inv3svt_1", 1.84)
-    d.frame(vpb_x=1.61, vnb_x=1.61, lvt=lvt)
+def inv3(lib):
+    """Columns at 0.26 + 0.43k: VGND/VPWR | A | Y | A | VGND/VPWR | A | Y."""
+    d = Drawer(lib, "hand_inv3_1", 1.84)
+    d.frame(vpb_x=1.61, vnb_x=1.61)
     col = [0.26, 0.69, 1.12, 1.55]
     gx = [0.475, 0.905, 1.335]
     ny, py = (0.235, 0.735), (1.515, 2.415)   # nfet W 0.50, pfet W 0.90
@@ -257,16 +255,6 @@ def build(lib: gdstk.Library | None = None) -> gdstk.Library:
     inv3(lib)
     nor2t(lib)
     return lib
-
-
-def write_svt(path) -> list:
-    """The plain-svt cells (SVT_CELLS) into their own GDS; returns their names."""
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    lib = gdstk.Library("handdrawn_svt", unit=1e-6, precision=1e-9)
-    inv3(lib, lvt=False)
-    lib.write_gds(str(path))
-    return list(SVT_CELLS)
 
 
 def write(path) -> list:

@@ -62,8 +62,9 @@ def main(argv=None) -> int:
     build.build_library(T272, d / "lib", ["tap_1"], log=quiet)
     g272 = merge([d / "foreign.gds", d / "lib" / T272.library / "gds" / f"{tap272}.gds"],
                  d / "foreign_t272.gds")
+    # t272: between taps and in a row with hd cells (tests/test_foreign.py says why no array)
     drc = signoff.run_drc(T272, d / "b272", gds=g272, names={**{c: c for c in names}, tap272: "tap_1"},
-                          log=quiet)
+                          log=quiet, which=("taps", "hd"))
     lvs = signoff.run_lvs(T272, d / "b272", gds=g272, names={c: c for c in names}, log=quiet,
                           schematics=HERE)
     bad = show("t272", drc, lvs)
@@ -73,8 +74,16 @@ def main(argv=None) -> int:
                                      rename=lambda n: n, log=print)
         lib408 = ROOT / "build" / T408.library / f"{T408.library}.gds"
         merged = merge([g408, lib408], d / "foreign_t408_lib.gds")
-        tap408 = T408.cell_name("tap", 1)
-        drc = signoff.run_drc(T408, d / "b408", gds=merged, names={**{c: c for c in names}, tap408: "tap_1"},
+        # the array mixes them with the library's own single-height cells
+        ly = db.Layout()
+        ly.read(str(lib408))
+        own = {}
+        from ostrack import cells as lib
+        for k in lib.CELLS:
+            n = T408.cell_name(*k.rsplit("_", 1))
+            if ly.has_cell(n) and abs(ly.cell(n).dbbox().height() - T408.height) < 1:
+                own[n] = k
+        drc = signoff.run_drc(T408, d / "b408", gds=merged, names={**{c: c for c in names}, **own},
                               log=quiet)
         lvs = signoff.run_lvs(T408, d / "b408", gds=merged, names={c: c for c in names}, log=quiet,
                               schematics=HERE)

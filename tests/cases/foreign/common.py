@@ -86,8 +86,8 @@ class Drawer:
               implants: bool = True, npc: bool = True, body_labels: bool = True,
               vpb_x: float | None = None, vnb_x: float | None = None):
         """The hd row edges: met1 rails 0.48 with mcons every 0.46 (x = 0.23 + 0.46k), li1
-        rails 0.17 tall (hd) and, with li_rail > 0.17, that tall 0.17 um in from the side
-        edges (as Magic writes some cells: 0.19), nwell 1.305..2.91
+        rails 0.17 tall (hd) and, with li_rail > 0.17, that tall towards the cell, from li.3
+        inside one side edge to li.3 inside the other (a rail as Magic writes some cells: 0.19), nwell 1.305..2.91
         (0.19 past the side edges), nsdm -0.19..1.015 and psdm 1.355..2.91 (implants=False:
         the cell draws its own), npc 0.975..1.345, hvtp 1.25..2.72 (hvt pfets, as hd),
         areaid.standardc and prBoundary, and VPWR/VGND/VPB/VNB labels with pin shapes.
@@ -97,8 +97,11 @@ class Drawer:
             self.rect(M1, 0, y - 0.24, W, y + 0.24, cuts=rail_cuts)
             self.rect(M1_PIN, 0, y - 0.24, W, y + 0.24)
             self.rect(LI, 0, y - 0.085, W, y + 0.085, cuts=rail_cuts)
-            if li_rail > 0.17:   # taller inside only: a jog at the edge would sit li.3 from hd straps
-                self.rect(LI, 0.17, y - li_rail / 2, W - 0.17, y + li_rail / 2, cuts=rail_cuts)
+            if li_rail > 0.17:
+                # taller towards the cell only, and li.3 in from the side edges: a jog there
+                # or in the next row would sit closer than li.3 to its neighbours' straps
+                inner = (y + 0.085, y - 0.085 + li_rail) if y == 0.0 else (y + 0.085 - li_rail, y - 0.085)
+                self.rect(LI, 0.17, inner[0], W - 0.17, inner[1], cuts=rail_cuts)
             x = SITE / 2
             while x < W:
                 self.sqc(MCON, x, y)

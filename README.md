@@ -57,6 +57,7 @@ Long jobs (not in `make test`; each prints progress and writes a report):
 | `make dcvs-limit` | device currents and a width sweep: why no plain DCVS of sane area converts 0.4 V at slow-n -25 C | `reports/ls/dcvs_limit*.csv` |
 | `make sizing` | the 0.4 V sizing study of the logic cells | `docs/sizing.md`, `build/sizing/sizing.csv` |
 | `make bench-retarget` | retarget the whole library, seconds per cell | `reports/bench-retarget.md` |
+| `make retarget-foreign` | retarget the cells drawn by others (`tests/cases/foreign`), features, areas, seconds | `reports/retarget-foreign.md` |
 
 `make test` checks the committed Liberty cheaply instead of re-characterising (`make libcheck`: input
 hashes, per-cell output digests, OpenSTA with no warning and a path through every cell, Yosys, function
@@ -88,7 +89,8 @@ workers neither share scratch space nor fight for cores.
 | `schematics/` | hand-written schematics (not derived from layout); `schematics/paper/`: the paper-sized shifter |
 | `libs/<library>/` | committed small views: LEF, CDL, Verilog, Liberty |
 | `klayout/pymacros/` | autorun macro that registers the `ostrack` PCell library in the KLayout GUI |
-| `tests/`, `tests/cases/` | pytest; test inputs we wrote (hand-drawn cells, the P&R block, char test cells) |
+| `ostrack/vt.py` | how lvtn and hvtp are drawn for any mix of Vt flavours (docs/templates.md) |
+| `tests/`, `tests/cases/` | pytest; test inputs we wrote (hand-drawn cells, the P&R block, char test cells; `tests/cases/foreign/`: hd-abutting cells drawn by scripts of their own, plain svt nfets and mixed flavours, each with its hand-written schematic) |
 | `build/` | everything rebuilt from source (GDS, extraction, contexts); never committed |
 
 Names: libraries `ostrack_t272`, `ostrack_t408`; cells `ostrack_<template>__<function>_<drive>`.

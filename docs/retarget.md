@@ -34,23 +34,45 @@ strip, sharing (several gates on one strip) and breaks (separate strips). `extra
 every strip gate to exactly one extracted device (type, W, L, x, y) and refuses a device that
 is on no strip, or a strip gate that is not one device.
 
+It reads geometry, not its decomposition: diffusion and poly are merged before strips and
+gates are read, LayoutToNetlist joins touching pieces of any layer, and a contact written in
+pieces moves as one. W and L may be any value on the kit's 5 nm grid: a device's position
+(its gate centre, snapped to the 1 nm database grid) is compared with the strip's to 1 nm,
+since a gate whose edges are an odd number of nm apart has its centre half a nm off it.
+
 It refuses, naming the cell and the cause (one line; the CLI exits 2 and writes nothing):
-an unreadable file; a missing cell; a cell with no `areaid.standardc`/`prBoundary` or not one
+an unreadable file; a missing cell; a cell without its VPB (nwell.label 64/5) or VNB
+(pwell.label 64/59) label (its body nets would have no pin names); a cell with no `areaid.standardc`/`prBoundary` or not one
 or two source rows high; `--all` on a GDS with no standard cell; layers that are not kit
 layers it maps; a diffusion that is not a rectangle, has no implant or both, sits in the wrong
 well or has no gate; a bent or partial gate; a gate under no kit flavour (e.g. hvtp over an
 nfet) or under parts of two (half under lvtn); a pin label on no metal; a device that does not
-fit the target band; `-o` that is a directory, not `.gds`, or in a place it cannot write.
+fit the target band (for its flavour: see below); `-o` that is a directory, not `.gds`, or in a place it cannot write.
 
 ## 2. The vertical map
 Both templates share the x grid (site 0.46 um, li1/met1 x tracks), so x is kept. In y, the
-source row is cut in three bands at the template's `retarget_cuts_um` (t272: 0.97, 1.38):
+source row is cut in three bands at the template's `retarget_cuts_um` (t272: 0.97, 1.38)
+and, for a single-height cell, two more at the rails (half the met1 rail from each row
+edge, t272: 0.24 and 2.48), so that the rails stay on the rails while the n band and the p
+band may move by their own amounts (`cell_map`):
 
 | band | what lives there | moves by (t272 -> t408) |
 |---|---|---|
 | below 0.97 | VGND rail, n-diffusion, n straps, met1 tracks 0.51/0.85 | 0 (stays on VGND) |
 | 0.97 .. 1.38 | gate contacts, npc, met1 track 1.19 | +1.05 (to the t408 gate-contact band) |
 | above 1.38 | p-diffusion, p straps, met1 tracks 1.53..2.21, VPWR rail | +1.36 (stays on VPWR) |
+
+A cell whose devices the threshold scheme (docs/templates.md, ostrack/vt.py) needs
+elsewhere gets its own map: a non-lvt nfet under t408's lvtn band must start 0.56 above
+VGND, so the cell's whole n band (0.24 .. 0.97) is lifted by what its lowest non-lvt strip
+needs (an hd-style nfet at 0.235: +0.325) while the VGND rail zone stays; an hvt or lvt
+pfet must end 0.37 under VPWR and start 0.74 above the lvtn band, so the p band (1.38 ..
+2.48) moves by less than VPWR does (an hd-style pfet ending at 2.485: 1.36 - 0.135). Shapes
+that cross a rail cut (straps to the rail, gate endcaps) are stretched. The five shifts
+(VGND rail, n band, gate band, p band, VPWR rail) must be monotone; a cell whose needs would
+cross them, or whose flavoured pfets span more than the window, is refused in one line.
+For our own cells both lifts are zero and the map is the three-band one: their t408 layout
+is unchanged shape for shape.
 
 Each polygon vertex moves with its band, so a shape inside one band is translated and a shape
 that crosses a cut (a gate, a vertical wire, a strap) is stretched. The shifts are monotone
@@ -61,7 +83,8 @@ the t408 ones (e.g. nsdm top 1.015 -> 2.065, nwell bottom 1.305 -> 2.355).
 
 Cuts (licon, mcon, via) and diffusion strips are moved rigidly, by the band of their centre,
 so a contact never stretches and a device that straddles a cut (the level shifter's raised
-svt nfet) keeps its contacts; everything else still only moves away from it.
+svt nfet) keeps its contacts; everything else still only moves away from it. In a
+single-height cell a contact inside a diffusion strip moves with that strip.
 
 ### Double-height cells
 A cell two rows high (the level shifters: VGND, VPWR, VGND, top row flipped) is mapped row by
@@ -72,10 +95,23 @@ the VPWR nwell and the hole in the lvtn band are its design, not the row's. Only
 
 ## 3. What it re-emits from the target template
 - the frame: met1/li1 rails with mcons at the target pitch, nwell, areaid.standardc,
-  prBoundary, npc band, the lvtn band (t408 puts lvtn over the n row, like t272), power pins
-  and labels; the width is rounded up to whole sites;
+  prBoundary, npc band, power pins and labels; the width is rounded up to whole sites;
 - every transistor strip with the fingered-FET PCell (`pcells.fet_diffusion`): diffusion,
-  gate stripes with poly.8 endcaps, local Vt layer where the template has no band.
+  gate stripes with poly.8 endcaps;
+- the threshold layers by `vt.layers`: the template's lvtn band over the n half with a notch
+  for each non-lvt nfet, and an hvtp or lvtn island for each hvt or lvt pfet strip
+  (docs/templates.md, "Threshold flavours"); the source's own lvtn and hvtp are not carried
+  over. The result is checked inside the cell (enclosure, spacing to other flavours' gates,
+  lvtn.9, widths and spacings) and a cell that cannot get its flavours so is refused.
+
+The source's own shapes are carried over unless the frame already covers them (its rails
+and rail contacts, its well band): a rail drawn as Magic writes it (li1 0.19 tall, straps
+ending at its edge, everything in pieces) keeps every strap. Within the height of the met1
+rail, li1 is then the frame's rail plus each strap that leaves the rail zone, carried to
+it, so a taller source rail does not reach into the next row. A source mcon on the frame's
+li1 rail under its met1 rail is a rail contact and is redrawn at the target pitch; any
+other source mcon stays, and a frame rail contact closer than ct.2 to it is left out. A
+source nwell is kept where it reaches beyond the template's band (a cell's own well edges).
 
 ## 4. Pins on the target's tracks
 A LEF pin is usable by the router when an mcon-sized box (0.17 x 0.17, `ct.1`) centred on a

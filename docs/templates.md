@@ -58,6 +58,49 @@ cell in one row (checked: `CTX_HD_t272`, our cells between hd tap and hd inv_1).
 | tracks | as t272 | 12 met1 tracks at 0.17 + 0.34k |
 | retarget cuts | 2.02, 2.43 | the t408 gate-contact band edges |
 
+## Threshold flavours: how lvtn and hvtp are drawn (ostrack/vt.py)
+
+A row may hold any mix of the kit's 1.8 V devices: `nfet_01v8`, `nfet_01v8_lvt`,
+`pfet_01v8`, `pfet_01v8_hvt`, `pfet_01v8_lvt` (L >= 0.35, poly.1b). Cells of different
+flavours must abut in any order, flipped or not, with both decks at zero. What the decks
+check decides the drawing:
+
+- KLayout (`sky130A_mr.drc`) checks the layers only: lvtn.1a, lvtn.2, hvtp.1, hvtp.2 (0.38
+  width and spacing). Two Vt shapes of two cells that touch only at a corner fail both
+  (measured: two lvtn boxes kissing at a corner give lvtn.1a and lvtn.2 markers), so a
+  scheme in which a band may end at a cell corner while the diagonal neighbour's band starts
+  there fails in flipped rows.
+- Magic checks gate to gate: lvt to non-lvt 0.36 (lvtn.3a), lvt to hvt 0.74 (lvtn.9), hvt to
+  other pfets 0.36 (hvtp.4), 0.415 from a non-lvt gate through diffusion to an lvt gate
+  (lvtn.3b). These are the periphery layer rules seen from the gates: enclosure 0.18
+  (lvtn.4b, hvtp.3), spacing to another flavour's gate 0.18 (`lvtn.3a_layer`,
+  `hvtp.4_layer` in tech.py), lvtn to hvtp 0.38 (lvtn.9). We draw to the layer rules, so
+  Magic's gate distances follow (0.18 + 0.18 = 0.36, 0.18 + 0.38 + 0.18 = 0.74).
+
+The scheme (both templates carry `lvtn_n_band`):
+
+| where | what is drawn | why |
+|---|---|---|
+| n half, every cell | lvtn over [0, W] x [0, ndiff.hi + lvtn.4b] (t408: to 2.115) | our nfets are lvt; bands of abutting and flipped cells merge (as before) |
+| n half, a non-lvt nfet | a notch in that band from its top down to y = lvtn.1a (0.38), lvtn.3a_layer (0.18) round the gates; a notch closer than lvtn.1a to a side edge runs to it; notches closer than lvtn.1a merge | the lvtn.1a strip under the notch runs the full width of every cell, so round any cell corner on a VGND rail all four quadrants carry lvtn and no two cells meet corner to corner; the strip alone meets lvtn.1a at a row end; a neighbour's band ending at a notch that reaches the edge is lvtn.3a_layer from the gate because gates sit poly.7 + difftap.3/2 = 0.385 inside |
+| so | a non-lvt nfet's diffusion starts at `svt_floor` = lvtn.1a + lvtn.3a_layer = 0.56 above VGND | t408's n band (0.235 .. 1.935) has room: the retargeter lifts the cell's n band by what it needs (an hd-style nfet at 0.235: +0.325) |
+| p half | no band; an hvt or lvt pfet gets an island: its strip's gates enclosed by lvtn.4b (hvtp.3), islands of one layer closer than its .2 rule merged, every island at least half of hvtp.2 (0.19) inside each side edge and the VPWR edge | islands of any two cells, abutting or flipped, are then 0.38 apart whatever their layer (hvtp.2, lvtn.2, lvtn.9); gates sit 0.385 inside the side edges, so the island fits |
+| so | a flavoured pfet's diffusion lies in `p_window`: from band top + lvtn.9 + hvtp.3 (t408: 2.675) to H - 0.19 - hvtp.3 (t408: 3.71) | lvtn.9 from the n band (and Magic's 0.74 from any lvt nfet under it); the retargeter holds the p band down by what it needs (an hd-style hvt pfet at 2.485: -0.135) |
+
+Our own cells (lvt nfets, svt pfets) have no notch and no island: their t408 layout is the
+same shapes as before (checked: every layer of every cell, shape by shape). The level
+shifters (double height) keep their own Vt design (docs/shifter-layout.md), which is the
+same idea: a lvtn.1a strip under the raised svt nfet, hvtp where the hvt pfets are.
+
+t272 as a target: an svt nfet would need 0.56 + W <= 0.885, so W <= 0.325, below the kit's
+0.42; the retargeter refuses it in one line. t272 as a source is hd's row: hd cells carry an
+hvtp band over the whole p half in every cell, our t272 cells an lvtn band over the n half.
+In one row they abut cleanly (`CTX_HD_t272`); in flipped rows a cell with the hd hvtp band
+and a cell without one can meet the diagonal neighbour's band corner to corner (hvtp.1,
+hvtp.2 in KLayout). That is a limit of mixing the two conventions at 2.72 um, not of a cell;
+the foreign cells are therefore checked at 2.72 um between taps and in a row with hd cells,
+and in an abutment array on t408, where every cell follows the scheme above.
+
 ## Checks on load (ostrack/templates.py)
 
 First the form (`SPEC`): every key present (only `name`, default the file name, and
