@@ -40,19 +40,6 @@ REQUIRED = ["svt nfet", "Magic-style rails", "cut into pieces", "odd-nm W", "hd-
             "internal well or implant edges", "mixed nfet flavours", "mixed pfet flavours"]
 
 
-def _merge(parts: list, out: Path, keep=None) -> Path:
-    ly = db.Layout()
-    ly.dbu = 0.001
-    for p in parts:
-        src = db.Layout()
-        src.read(str(p))
-        for c in src.top_cells():
-            if (keep is None or keep(c.name)) and not ly.has_cell(c.name):
-                ly.create_cell(c.name).copy_tree(c)
-    ly.write(str(out))
-    return out
-
-
 def _single_height(gds: Path, t) -> dict:
     """{cell name: key} of the library's single-height cells in a built library GDS."""
     ly = db.Layout()
@@ -83,7 +70,7 @@ def work(tmp_path_factory):
     d = tmp_path_factory.mktemp("foreign")
     foreign.write(d / "foreign.gds", CELLS)
     build.build_library(T272, d / "lib", ["tap_1"], log=quiet)
-    g272 = _merge([d / "foreign.gds", d / "lib" / T272.library / "gds" / f"{TAP272}.gds"],
+    g272 = foreign.merge([d / "foreign.gds", d / "lib" / T272.library / "gds" / f"{TAP272}.gds"],
                   d / "foreign_t272.gds")
     own = {c: c for c in CELLS}
     # at 2.72 um: between two taps and in a row with hd cells. No t272 abutment array of the
@@ -98,7 +85,7 @@ def work(tmp_path_factory):
     reps = retarget.retarget_gds(g272, T272, T408, g408, cells=CELLS, log=quiet)
     lib408 = _lib408(d / "lib408")
     libcells = _single_height(lib408, T408)
-    mixed = _merge([g408, lib408], d / "foreign_t408_lib.gds",
+    mixed = foreign.merge([g408, lib408], d / "foreign_t408_lib.gds",
                    keep=lambda n: n in own or n in libcells)
     r408 = dict(drc=signoff.run_drc(T408, d / "b408", gds=mixed, names={**own, **libcells}, log=quiet),
                 lvs=signoff.run_lvs(T408, d / "b408", gds=mixed, names=own, log=quiet,
@@ -349,3 +336,23 @@ def test_report_matches(work):
         assert row, f"{n} not in reports/retarget-foreign.md"
         nums = re.findall(r"\| ([0-9.]+) \| ([0-9.]+) \|", row)
         assert nums and (float(nums[0][0]), float(nums[0][1])) == (r["area_old"], r["area_new"]), row
+
+
+def test_damaged_copy_fails_lvs_after_retarget(work, tmp_path):
+    """A damaged copy (fx_inv_1's VGND contact removed: the nfet's source floats) is still a
+    legal input and retargets, but its t408 version fails LVS against the same schematic."""
+    cell = "fx_inv_1"
+    ly = db.Layout()
+    ly.read(str(work["g272"]))
+    c = ly.cell(cell)
+    li = ly.layer(*LAYERS["licon1"])
+    hit = [s for s in c.shapes(li).each() if s.dbbox() == db.DBox(0.39, 0.295, 0.56, 0.465)]
+    assert len(hit) == 1
+    c.shapes(li).erase(hit[0])
+    bad272 = tmp_path / "bad_t272.gds"
+    ly.write(str(bad272))
+    bad408 = tmp_path / "bad_t408.gds"
+    retarget.retarget_gds(bad272, T272, T408, bad408, cells=[cell], log=quiet)
+    r = signoff.run_lvs(T408, tmp_path / "b", gds=bad408, names={cell: cell}, log=quiet,
+                        schematics=foreign.HERE)
+    assert not r[cell]["match"], r[cell]

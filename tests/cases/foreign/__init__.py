@@ -42,5 +42,20 @@ def write(path, names=None) -> list:
     return names
 
 
+def merge(parts: list, out, keep=None) -> Path:
+    """One GDS holding the top cells of several GDS files (those `keep(name)` accepts)."""
+    import klayout.db as db
+    ly = db.Layout()
+    ly.dbu = 0.001
+    for p in parts:
+        src = db.Layout()
+        src.read(str(p))
+        for c in src.top_cells():
+            if (keep is None or keep(c.name)) and not ly.has_cell(c.name):
+                ly.create_cell(c.name).copy_tree(c)
+    ly.write(str(out))
+    return Path(out)
+
+
 def schematic(name: str) -> Path:
     return HERE / f"{name}.cdl"

@@ -24,19 +24,6 @@ from ostrack.verify import signoff  # noqa: E402
 quiet = lambda *_: None  # noqa: E731
 
 
-def merge(parts: list, out: Path) -> Path:
-    ly = db.Layout()
-    ly.dbu = 0.001
-    for p in parts:
-        src = db.Layout()
-        src.read(str(p))
-        for c in src.top_cells():
-            if not ly.has_cell(c.name):
-                ly.create_cell(c.name).copy_tree(c)
-    ly.write(str(out))
-    return out
-
-
 def show(tn: str, drc: dict, lvs: dict) -> int:
     bad = 0
     for k, v in sorted(drc.items()):
@@ -60,7 +47,7 @@ def main(argv=None) -> int:
     foreign.write(d / "foreign.gds", names)
     tap272 = T272.cell_name("tap", 1)
     build.build_library(T272, d / "lib", ["tap_1"], log=quiet)
-    g272 = merge([d / "foreign.gds", d / "lib" / T272.library / "gds" / f"{tap272}.gds"],
+    g272 = foreign.merge([d / "foreign.gds", d / "lib" / T272.library / "gds" / f"{tap272}.gds"],
                  d / "foreign_t272.gds")
     # t272: between taps and in a row with hd cells (tests/test_foreign.py says why no array)
     drc = signoff.run_drc(T272, d / "b272", gds=g272, names={**{c: c for c in names}, tap272: "tap_1"},
@@ -73,7 +60,7 @@ def main(argv=None) -> int:
         reps = retarget.retarget_gds(g272, T272, T408, g408, cells=names,
                                      rename=lambda n: n, log=print)
         lib408 = ROOT / "build" / T408.library / f"{T408.library}.gds"
-        merged = merge([g408, lib408], d / "foreign_t408_lib.gds")
+        merged = foreign.merge([g408, lib408], d / "foreign_t408_lib.gds")
         # the array mixes them with the library's own single-height cells
         ly = db.Layout()
         ly.read(str(lib408))
