@@ -356,3 +356,31 @@ def test_damaged_copy_fails_lvs_after_retarget(work, tmp_path):
     r = signoff.run_lvs(T408, tmp_path / "b", gds=bad408, names={cell: cell}, log=quiet,
                         schematics=foreign.HERE)
     assert not r[cell]["match"], r[cell]
+
+
+def test_library_cells_need_no_relayout(tmp_path):
+    """Our own single-height cells (lvt nfets under the band, svt pfets) need neither a lift
+    nor a notch nor an island: cell_map gives the plain three-band map and vt.layers the bare
+    band, so their t408 layout is what it was (the committed LEF and the Liberty's PEX hashes,
+    checked by make viewcheck and make libcheck, say the same)."""
+    g = ROOT / "build" / T272.library / f"{T272.library}.gds"
+    if not g.exists():
+        build.build_library(T272, tmp_path, log=quiet)
+        g = tmp_path / T272.library / f"{T272.library}.gds"
+    ly = db.Layout()
+    ly.read(str(g))
+    _, (s_n, s_g, s_p) = retarget.band_map(T272, T408)
+    seen = 0
+    for n, k in _single_height(g, T272).items():
+        ex = retarget.extract(ly, ly.cell(n), T272)
+        _, shifts = retarget.cell_map(ex, T272, T408)
+        assert shifts == (0.0, s_n, s_g, s_p, s_p), (k, shifts)
+        w = ex.width
+        strips = [(s.row, s.device, db.DBox(s.box.left, s.box.bottom + (s_n if s.row == "n" else s_p),
+                                            s.box.right, s.box.top + (s_n if s.row == "n" else s_p)),
+                   list(s.gates)) for s in ex.strips]
+        r = vt.layers(T408, w, strips, 0.001, n)
+        band = db.Region(db.DBox(0, 0, w, vt.band_top(T408)).to_itype(0.001))
+        assert (r["lvtn"] ^ band).is_empty() and r["hvtp"].is_empty(), k
+        seen += 1
+    assert seen >= 15
