@@ -603,7 +603,8 @@ def place_pins(ly: db.Layout, cell: db.Cell, t: Template, signals: list, width: 
     """Make every signal pin's li1 cover a track crossing of t (an mcon-sized box centred on
     the crossing of an li1 x and y track): where it does not, add the smallest straight li1
     extension that reaches one and is DRC-safe (li.1 width, li.3 to all other li1 and to
-    the cell edge for abutment, no new notch). Returns (extensions, pins not placeable)."""
+    the cell edge for abutment, no new notch), or where no straight one is, the smallest with
+    one bend. Returns (extensions, pins not placeable)."""
     dbu = ly.dbu
     pins, _ = lef.pin_shapes(ly, cell)
     li_layer = ly.layer(*LAYERS["li1"])
@@ -627,35 +628,57 @@ def place_pins(ly: db.Layout, cell: db.Cell, t: Template, signals: list, width: 
         others = (all_li - r).merged()
         old_w, old_s = r.width_check(w_li).count(), r.space_check(s_li).count()
         win = r.bbox().enlarged(reach, reach)
-        cands = []
-        for x, y in xli:
-            b = _xbox(x, y, dbu)
-            if not win.contains(b.center()):
-                continue
-            for e in _bridges(r, b):
-                cands.append(((db.Region(e) - r).area(), x, y, e))
+        win2 = r.bbox().enlarged(2 * reach, 2 * reach)
         done = None
-        for _, x, y, e in sorted(cands, key=lambda c: (c[0], c[1], c[2])):
-            if e.left < edge or e.right > W - edge:
-                continue
-            er = db.Region(e)
-            if not others.interacting(er).is_empty() or \
-                    er.separation_check(others, s_li).count():
-                continue
-            new = (r + er).merged()
-            if new.width_check(w_li).count() > old_w or new.space_check(s_li).count() > old_s:
-                continue
-            done = (x, y, e)
-            break
+        # straight tabs first; only where none fits, a tab with one bend (a pad between two
+        # close neighbours reaches a crossing below or above them), up to two pitches away
+        for shapes_of, wn in ((_bridges, win), (lambda r_, b_: _elbows(r_, b_, w_li), win2)):
+            near = [(x, y, _xbox(x, y, dbu)) for x, y in xli if wn.contains(_xbox(x, y, dbu).center())]
+            cands = []
+            for x, y, b in near:
+                for e in shapes_of(r, b):
+                    er = db.Region(e) if isinstance(e, db.Box) else e
+                    cands.append(((er - r).area(), x, y, er))
+            for _, x, y, er in sorted(cands, key=lambda c: (c[0], c[1], c[2])):
+                e = er.bbox()
+                if e.left < edge or e.right > W - edge:
+                    continue
+                if not others.interacting(er).is_empty() or \
+                        er.separation_check(others, s_li).count():
+                    continue
+                new = (r + er).merged()
+                if new.width_check(w_li).count() > old_w or new.space_check(s_li).count() > old_s:
+                    continue
+                done = (x, y, er)
+                break
+            if done:
+                break
         if done is None:
             off.append(p)
             continue
-        x, y, e = done
-        cell.shapes(li_layer).insert(e)
-        all_li = (all_li + db.Region(e)).merged()
+        x, y, er = done
+        cell.shapes(li_layer).insert(er - r)
+        all_li = (all_li + er).merged()
+        e = er.bbox()
         ext.append(dict(pin=p, crossing=[x, y], li1_added=[round(v * dbu, 4) for v in
                                                           (e.left, e.bottom, e.right, e.top)]))
     return ext, off
+
+
+def _elbows(r: db.Region, b: db.Box, w: int):
+    """Regions of two boxes joining crossing box b to a rectangle of pin region r with one
+    bend: a stub li.1 wide from the rectangle's side nearest b to b's height and an arm
+    along b's row to it, or an arm from the rectangle to b's column and a stub along it."""
+    for q in r.decompose_trapezoids_to_region().each():
+        q = q.bbox()
+        sx = (q.left, min(q.right, q.left + w)) if b.center().x < q.center().x else (max(q.left, q.right - w), q.right)
+        stub = db.Box(sx[0], min(q.bottom, b.bottom), sx[1], max(q.top, b.top))
+        arm = db.Box(min(b.left, stub.left), b.bottom, max(b.right, stub.right), b.top)
+        yield db.Region(stub) + db.Region(arm)
+        sy = (q.bottom, min(q.top, q.bottom + w)) if b.center().y < q.center().y else (max(q.bottom, q.top - w), q.top)
+        arm = db.Box(min(q.left, b.left), sy[0], max(q.right, b.right), sy[1])
+        stub = db.Box(b.left, min(arm.bottom, b.bottom), b.right, max(arm.top, b.top))
+        yield db.Region(arm) + db.Region(stub)
 
 
 # ------------------------------------------------------------------ one cell

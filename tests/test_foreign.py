@@ -149,6 +149,8 @@ def test_lvs_match(work, tn, cell):
 def test_retarget_keeps_devices(work, cell):
     r = work["reports"][cell]
     assert r["netlist"] == "equal" and r["changed"] == []
+    # every signal pin reaches a li1 track crossing of t408 (straight or with one bend)
+    assert r["pins_off_track"] == [], r["pins_off_track"]
     assert r["area_new"] == pytest.approx(r["width"] * T408.height)
     src, dst = db.Layout(), db.Layout()
     src.read(str(work["g272"]))

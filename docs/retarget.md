@@ -122,7 +122,11 @@ emission, `place_pins` checks every signal pin (a library cell's inputs and outp
 another cell every labelled net that is no supply or body) and, where no crossing is covered,
 adds the smallest straight li1 extension (up, down, left or right) that covers one within one
 pitch and is DRC-safe: li.3 (0.17 um) to every other li1 and to half of it from the cell
-edge (the neighbour keeps the other half), no new li.1/li.3 violation within the pin. A pin it
+edge (the neighbour keeps the other half), no new li.1/li.3 violation within the pin. Where no
+straight extension fits (a pad between two neighbours closer than a track box and li.3 on
+each side, common in hd-style cells), one with a single bend is tried, up to two pitches
+away: a stub li.1 wide from the pad to the crossing's row and an arm along it (or the arm
+first), under the same checks; the library's own pins never need one. A pin it
 cannot place is listed under `pins off track` in the report and the log, naming cell and pin.
 A pin with no li1 (met1 only) is checked on the met1 tracks and never moved.
 
