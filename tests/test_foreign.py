@@ -328,16 +328,36 @@ def test_cell_map_bounds():
 
 
 # ---------------------------------------------------------------------- the report
+def _measured(gds: Path, cell: str) -> tuple:
+    """(area um2 from areaid.standardc, lowest n-diffusion bottom, highest p-diffusion top),
+    read from the layout itself (not from the retargeter's report)."""
+    ly = db.Layout()
+    ly.read(str(gds))
+    c = ly.cell(cell)
+    b = c.dbbox_per_layer(ly.layer(*LAYERS["areaid.standardc"]))
+    diff = db.Region(c.begin_shapes_rec(ly.layer(*LAYERS["diff"]))).merged()
+    nw = db.Region(c.begin_shapes_rec(ly.layer(*LAYERS["nwell"]))).merged()
+    n = [p.bbox() for p in (diff - nw).each()]
+    pp = [p.bbox() for p in (diff & nw).each()]
+    return (round(b.width() * b.height(), 4), round(min(q.bottom for q in n) * ly.dbu, 4),
+            round(max(q.top for q in pp) * ly.dbu, 4))
+
+
 def test_report_matches(work):
-    """reports/retarget-foreign.md (make retarget-foreign) lists every cell with the areas
-    measured here."""
+    """reports/retarget-foreign.md (make retarget-foreign): every cell, its areas and how far
+    its n and p bands moved, each compared with what the layouts written here measure."""
     text = (ROOT / "reports" / "retarget-foreign.md").read_text()
+    s_top = round(T408.height - T272.height, 4)
     for n in CELLS:
-        r = work["reports"][n]
         row = next((ln for ln in text.splitlines() if ln.startswith(f"| {n} |")), None)
         assert row, f"{n} not in reports/retarget-foreign.md"
-        nums = re.findall(r"\| ([0-9.]+) \| ([0-9.]+) \|", row)
-        assert nums and (float(nums[0][0]), float(nums[0][1])) == (r["area_old"], r["area_new"]), row
+        cols = [c.strip() for c in row.strip("|").split("|")]
+        a272, n272, p272 = _measured(work["g272"], n)
+        a408, n408, p408 = _measured(work["g408"], n)
+        assert (float(cols[3]), float(cols[4])) == pytest.approx((a272, a408), abs=1e-4), row
+        dn, dp = (float(v) for v in cols[5].split(","))
+        assert dn == pytest.approx(n408 - n272, abs=1e-4), (n, dn, n408 - n272)
+        assert dp == pytest.approx(p408 - p272 - s_top, abs=1e-4), (n, dp, p408 - p272 - s_top)
 
 
 def test_damaged_copy_fails_lvs_after_retarget(work, tmp_path):
