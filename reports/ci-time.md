@@ -1,5 +1,10 @@
 # CI wall time on 2 cores
 
+**2026-12-17 (issue 14: cells drawn by others):** clean clone of commit `2d0b39a`, `HOME` an empty
+folder, `env -i ... HOME=<empty> CI=true taskset -c 0,1 bash .ci/run`: **600 s**, `sign-off: PASS`,
+331 tests passed, 0 skipped (54 of them `tests/test_foreign.py`: 10 foreign cells signed off at
+2.72 um and on t408, about 20 s of the run), unmet list printed last (73 rows, `reports/unmet.md`).
+
 **2026-12-17 (issue 13: spec, unmet list, one ngspice thread):** clean clone of commit `79d05da` (later commits:
 docs and reports only), `HOME` an empty folder, `env HOME=<empty> CI=true taskset -c 0,1 bash .ci/run`:
 **826 s**, `sign-off: PASS`, 277 tests passed, 0 skipped, spec check matching with 8/8 damaged copies
