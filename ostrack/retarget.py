@@ -37,7 +37,7 @@ from . import cells as lib
 from . import pcells as pc
 from . import vt
 from .cellgen import frame
-from .tech import DEVICES, LAYERS, LAYER_NAMES, RuleError, rule
+from .tech import DEVICES, LAYERS, LAYER_NAMES, RuleError, rule, snap_down, snap_up
 from .templates import Template
 from .views import lef
 
@@ -539,14 +539,6 @@ def cell_map(ex: Extracted, src: Template, dst: Template):
     return f, (0.0, s_n, s_g, s_pb, s_top)
 
 
-def snap_down(v: float) -> float:
-    return round(math.floor(v / 0.005 + 1e-9) * 0.005, 3)
-
-
-def snap_up(v: float) -> float:
-    return round(math.ceil(v / 0.005 - 1e-9) * 0.005, 3)
-
-
 RIGID = {"licon1", "mcon", "via"}   # cuts keep their size: moved by where their centre goes
 
 
@@ -710,16 +702,17 @@ def retarget_cell(ly: db.Layout, cell: db.Cell, src: Template, dst: Template, ou
         raise
 
 
-def _strip_band(s: Strip, dst: Template, flip: bool = False):
+def _strip_band(s: Strip, dst: Template, single: bool = True):
     """Where strip s may lie on dst: its row's diffusion band, narrowed by the Vt scheme
-    (vt.py) for a non-lvt nfet under an lvtn band and for an hvt or lvt pfet."""
+    (vt.py) for a non-lvt nfet under an lvtn band and for an hvt or lvt pfet of a
+    single-height cell (a double-height cell keeps its own Vt design)."""
     Band = type(dst.ndiff)
     if s.row == "n":
         lo = dst.ndiff.lo
-        if not flip and vt.vt_of(s.device) != "lvtn":
+        if single and vt.vt_of(s.device) != "lvtn":
             lo = max(lo, vt.svt_floor(dst))
         return Band(lo, dst.ndiff.hi)
-    if vt.vt_of(s.device) and not flip:
+    if vt.vt_of(s.device) and single:
         lo, hi = vt.p_window(dst)
         return Band(max(lo, dst.pdiff.lo), min(hi, dst.pdiff.hi))
     return dst.pdiff
@@ -751,7 +744,7 @@ def _emit(ly, cell, ex, src, dst, out, oc, f, shifts, width, sizing, signals) ->
         yc = (s.box.bottom + s.box.top) / 2
         y0 = round(f(yc) - w / 2, 4)
         top_half = ex.rows == 2 and yc > src.height      # the flipped top row
-        band = _strip_band(s, dst, flip=not one)
+        band = _strip_band(s, dst, single=one)
         if top_half:
             band = _double_band(band, dst)
         if sizing == "fill":

@@ -126,6 +126,11 @@ def snap_up(v_um: float) -> float:
     return round(math.ceil(v_um / GRID_UM - 1e-9) * GRID_UM, 3)
 
 
+def snap_down(v_um: float) -> float:
+    import math
+    return round(math.floor(v_um / GRID_UM + 1e-9) * GRID_UM, 3)
+
+
 def need(value_um: float, rule_name: str, what: str) -> None:
     """Raise a RuleError naming the rule when value is below it."""
     lim = rule(rule_name)

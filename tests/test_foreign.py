@@ -18,7 +18,6 @@ import klayout.db as db
 import pytest
 
 from ostrack import build, retarget, templates, vt
-from ostrack import cells as lib
 from ostrack.tech import LAYERS, rule
 from ostrack.verify import signoff
 
@@ -38,20 +37,6 @@ REQUIRED = ["svt nfet", "Magic-style rails", "cut into pieces", "odd-nm W", "hd-
             "met1 wiring", "met2 wiring", "several diffusion strips", "odd finger count",
             "shared diffusion", "broken diffusion", "self-tapped", "poly jog",
             "internal well or implant edges", "mixed nfet flavours", "mixed pfet flavours"]
-
-
-def _single_height(gds: Path, t) -> dict:
-    """{cell name: key} of the library's single-height cells in a built library GDS."""
-    ly = db.Layout()
-    ly.read(str(gds))
-    out = {}
-    for k in lib.CELLS:
-        n = t.cell_name(*k.rsplit("_", 1))
-        if ly.has_cell(n):
-            h = ly.cell(n).dbbox_per_layer(ly.layer(*LAYERS["areaid.standardc"])).height()
-            if abs(h - t.height) < 1e-6:
-                out[n] = k
-    return out
 
 
 def _lib408(d: Path) -> Path:
@@ -84,7 +69,7 @@ def work(tmp_path_factory):
     g408 = d / "foreign_t408.gds"
     reps = retarget.retarget_gds(g272, T272, T408, g408, cells=CELLS, log=quiet)
     lib408 = _lib408(d / "lib408")
-    libcells = _single_height(lib408, T408)
+    libcells = foreign.library_cells(lib408, T408)
     mixed = foreign.merge([g408, lib408], d / "foreign_t408_lib.gds",
                    keep=lambda n: n in own or n in libcells)
     r408 = dict(drc=signoff.run_drc(T408, d / "b408", gds=mixed, names={**own, **libcells}, log=quiet),
@@ -393,7 +378,7 @@ def test_library_cells_need_no_relayout(tmp_path):
     ly.read(str(g))
     _, (s_n, s_g, s_p) = retarget.band_map(T272, T408)
     seen = 0
-    for n, k in _single_height(g, T272).items():
+    for n, k in foreign.library_cells(g, T272).items():
         ex = retarget.extract(ly, ly.cell(n), T272)
         _, shifts = retarget.cell_map(ex, T272, T408)
         assert shifts == (0.0, s_n, s_g, s_p, s_p), (k, shifts)

@@ -8,6 +8,7 @@ netgen LVS of the Magic extraction against tests/cases/hand_*.cdl.
 from __future__ import annotations
 
 import importlib.util
+import sys
 from pathlib import Path
 
 import klayout.db as db
@@ -28,22 +29,11 @@ def _handdrawn():
 
 
 HD = _handdrawn()
+sys.path.insert(0, str(CASES))
+import foreign  # noqa: E402  (tests/cases/foreign: its GDS helpers)
 CELLS = list(HD.CELLS)
 TAP272, TAP408 = T272.cell_name("tap", 1), T408.cell_name("tap", 1)
 quiet = lambda *_: None  # noqa: E731
-
-
-def _merge(parts: list, out: Path) -> Path:
-    """One GDS holding the top cells of several GDS files."""
-    ly = db.Layout()
-    ly.dbu = 0.001
-    for p in parts:
-        src = db.Layout()
-        src.read(str(p))
-        for c in src.top_cells():
-            ly.create_cell(c.name).copy_tree(c)
-    ly.write(str(out))
-    return out
 
 
 def _rename408(n: str) -> str:
@@ -95,7 +85,7 @@ def work(tmp_path_factory):
         (schem / f"{c}.cdl").write_text(_apply_shorts((CASES / f"{c}.cdl").read_text()))
     HD.write(d / "hand_only.gds")
     build.build_library(T272, d / "lib", ["tap_1"], log=quiet)
-    g272 = _merge([d / "hand_only.gds", d / "lib" / T272.library / "gds" / f"{TAP272}.gds"],
+    g272 = foreign.merge([d / "hand_only.gds", d / "lib" / T272.library / "gds" / f"{TAP272}.gds"],
                   d / "hand_t272.gds")
     g408 = d / "hand_t408.gds"
     reports = retarget.retarget_gds(g272, T272, T408, g408, sizing="keep", rename=_rename408,

@@ -66,7 +66,7 @@ class Drawer:
         self.rect(lay, xc - 0.085, y0, xc + 0.085, y0 + 0.17)
 
     # ---------------------------------------------------------------- the row frame
-    def frame(self, implants: bool = True, vpb_x: float = 0.23, vnb_x: float = 0.23, lvt: bool = True):
+    def frame(self, implants: bool = True, vpb_x: float = 0.23, vnb_x: float = 0.23):
         W = self.w
         for y in (0.0, H):
             self.rect(M1, 0, y - 0.24, W, y + 0.24)
@@ -83,8 +83,7 @@ class Drawer:
             self.rect(NSDM, 0, -0.19, W, 1.015)
             self.rect(PSDM, 0, 1.355, W, 2.91)
         self.rect(NPC, 0, 0.975, W, 1.345)
-        if lvt:
-            self.rect(LVTN, 0, 0, W, 1.065)
+        self.rect(LVTN, 0, 0, W, 1.065)
         self.rect(AREAID, 0, 0, W, H)
         self.rect(PRBND, 0, 0, W, H)
         # body pins: a pin box under each body label

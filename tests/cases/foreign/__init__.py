@@ -57,5 +57,23 @@ def merge(parts: list, out, keep=None) -> Path:
     return Path(out)
 
 
+def library_cells(gds, t) -> dict:
+    """{cell name: key} of the library's single-height cells (areaid.standardc one row of
+    template t high) in a built library GDS: the neighbours of the foreign cells on t."""
+    import klayout.db as db
+    from ostrack import cells as lib
+    from ostrack.tech import LAYERS
+    ly = db.Layout()
+    ly.read(str(gds))
+    out = {}
+    for k in lib.CELLS:
+        n = t.cell_name(*k.rsplit("_", 1))
+        if ly.has_cell(n):
+            h = ly.cell(n).dbbox_per_layer(ly.layer(*LAYERS["areaid.standardc"])).height()
+            if abs(h - t.height) < 1e-6:
+                out[n] = k
+    return out
+
+
 def schematic(name: str) -> Path:
     return HERE / f"{name}.cdl"

@@ -15,8 +15,6 @@ HERE = Path(__file__).resolve().parent
 ROOT = HERE.parents[2]
 sys.path[:0] = [str(ROOT), str(HERE.parent)]
 
-import klayout.db as db  # noqa: E402
-
 import foreign  # noqa: E402
 from ostrack import build, retarget, templates  # noqa: E402
 from ostrack.verify import signoff  # noqa: E402
@@ -62,14 +60,7 @@ def main(argv=None) -> int:
         lib408 = ROOT / "build" / T408.library / f"{T408.library}.gds"
         merged = foreign.merge([g408, lib408], d / "foreign_t408_lib.gds")
         # the array mixes them with the library's own single-height cells
-        ly = db.Layout()
-        ly.read(str(lib408))
-        own = {}
-        from ostrack import cells as lib
-        for k in lib.CELLS:
-            n = T408.cell_name(*k.rsplit("_", 1))
-            if ly.has_cell(n) and abs(ly.cell(n).dbbox().height() - T408.height) < 1:
-                own[n] = k
+        own = foreign.library_cells(lib408, T408)
         drc = signoff.run_drc(T408, d / "b408", gds=merged, names={**{c: c for c in names}, **own},
                               log=quiet)
         lvs = signoff.run_lvs(T408, d / "b408", gds=merged, names={c: c for c in names}, log=quiet,
