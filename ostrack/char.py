@@ -9,11 +9,14 @@ Method (see docs/characterisation.md):
     max_transition (>= 1 V corners: the kit hd grid, whose top must equal the spec), the
     load index from load_min_pf to max_capacitance; max_fanout is written as given;
   * one ngspice run per (cell, input pin, sensitising vector) sweeps every slew x load
-    point in a `.control` loop (`alter` of the input PWL/pulse source and the load cap);
-    each point is one transient with an input rise then fall, with an adaptive window
-    that grows until the output has settled (within `bounds.char.settle_tol` of VDD of its
-    rail, or on a plateau beyond the slew threshold);
-  * one ngspice run per cell does all leakage states (`op` per input state);
+    point in a `.control` loop (`alter` of the input pulse source and the load cap); each
+    edge of a point is a transient of its own that starts from the DC operating point of the
+    state before it, with a window that grows until the output has settled (within
+    `bounds.char.settle_tol` of VDD of its rail, or on a plateau beyond the slew threshold)
+    and the edge energy has stopped changing; the DC power of the old state is taken off up
+    to the output's 50 % crossing, the new state's after it (arc_deck);
+  * one ngspice run per cell does all leakage states (`op` per input state, each supply's
+    current read with that supply at 0 V, at bounds.char.leak_gmin and 1000x lower);
   * thresholds follow the kit's hd Liberty: delay 50 % -> 50 %, transition 20 % -> 80 %
     (slew_derate 1.0), input ramps are linear with their 20-80 % time equal to the index;
   * units: time ns, capacitance pF, leakage nW, internal energy pJ (V x pF), as the kit.
@@ -34,6 +37,7 @@ import shutil
 import subprocess
 import sys
 import tempfile
+import dataclasses
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -44,7 +48,17 @@ from . import spice
 # thresholds (fractions of the swing) - match sky130_fd_sc_hd Liberty headers
 DELAY_TH = 0.5
 SLEW_LO, SLEW_HI = 0.2, 0.8
-SIM_OPTIONS = ".options gmin=1e-15 abstol=1e-15 reltol=1e-6 method=gear"  # notes section 8
+# itl1: Newton iterations of a DC operating point before gmin and source stepping. The
+# default 100 (and 1000) were too few for sub-threshold stack and diode-connected nodes at ss
+# (a21oi_1, nor2_1, schmitt_1, tiehi_1), and ngspice then falls back to a 10 us "transient
+# op": a state that is not DC (see _no_fallback).
+SIM_OPTIONS = ".options gmin=1e-15 abstol=1e-15 reltol=1e-6 method=gear itl1=10000"  # notes section 8
+# what ngspice prints when no DC solution was found and it took a short transient instead
+OP_FALLBACK = "Transient op started"
+# a run with an `op` that fell back is run again with these lines first in its .control, in
+# turn (Newton iterations and stepping counts; t408 a21oi_1 and schmitt_1 at ss needed the
+# second); every `op` of the last attempt must be DC or the run fails
+OP_RETRY = ("", "option itl1=100000", "option itl1=100000 gminsteps=1000 srcsteps=100")
 
 
 def settle_tol() -> float:
@@ -66,7 +80,8 @@ def spec_keys(corner: str) -> list[str]:
     """The parts of spec.yaml a characterisation at `corner` reads (what spec.digest covers in
     the Liberty input record: a change to any of them makes that corner's Liberty stale)."""
     return [f"corners.{corner}", f"liberty.limits.{corner}", "liberty.n_index", "liberty.index",
-            "bounds.char.settle_tol", "bounds.char.steps_per_window", "bounds.char.max_grow"]
+            "bounds.char.settle_tol", "bounds.char.steps_per_window", "bounds.char.max_grow",
+            "bounds.char.leak_gmin", "bounds.char.leak_gmin_tol", "bounds.char.leak_res_a"]
 
 
 # ---------------------------------------------------------------------------------------
@@ -441,8 +456,10 @@ def _num(x: float) -> str:
     return f"{x:.9g}"
 
 
-def _bench(spec: CellSpec, corner: Corner, sources: dict[str, str]) -> str:
-    """Common deck head: models, DUT with port order from the netlist, pg sources."""
+def _bench(spec: CellSpec, corner: Corner, sources: dict[str, str], shift: float = 0.0) -> str:
+    """Common deck head: models, DUT with port order from the netlist, pg sources (each at its
+    voltage - `shift`: the same circuit seen from another reference; the caller shifts the
+    input sources it gives), load capacitors to the ground pin."""
     ports = spec.ports()
     pg = dict(spec.pg_pins())
     node = {}
@@ -461,12 +478,12 @@ def _bench(spec: CellSpec, corner: Corner, sources: dict[str, str]) -> str:
     lines = [f"* ostrack.char {spec.name} @ {corner.name}", spice.lib_line(corner.section),
              f'.include "{spec.netlist_path().resolve()}"', f".temp {_num(corner.temp)}", SIM_OPTIONS]
     for p, _t in spec.pg_pins():
-        lines.append(f"VS_{p} pg_{p} 0 {_num(corner.voltage(p, spec))}")
+        lines.append(f"VS_{p} pg_{p} 0 {_num(corner.voltage(p, spec) - shift)}")
     for p in spec.inputs:
-        lines.append(f"VI_{p} in_{p} 0 {sources.get(p, '0')}")
+        lines.append(f"VI_{p} in_{p} 0 {sources.get(p, _num(-shift))}")
     lines.append(f"XDUT {' '.join(node[p] for p in ports)} {spec.subckt}")
     for o in spec.outputs:
-        lines.append(f"CL_{o} out_{o} 0 1f")
+        lines.append(f"CL_{o} out_{o} pg_{spec.ground} 1f")
     return "\n".join(lines)
 
 
@@ -477,106 +494,267 @@ def _supplies(spec: CellSpec, corner: Corner) -> list[tuple[str, float]]:
 def arc_deck(spec: CellSpec, corner: Corner, case: ArcCase, slews: list[float],
              loads: list[float]) -> str:
     """All slew x load points of one ArcCase in one ngspice run. Results printed as
-    p<i>_<j>_<q> with q in d1 d2 t1 t2 e1 e2 q1 q2 (edge 1: input rises, edge 2: falls)."""
+    p<i>_<j>_<q><k> with q in d t e q w and k the edge (1: input rises, 2: falls).
+
+    * Each edge is a transient of its own that starts from the DC operating point of the state
+      before it (the input at its old level, the side inputs held): every node, the inner
+      nodes of a stack too, is settled, however long the cell would have to sit in that state.
+    * The window after the ramp grows x4 until the output has settled and the edge's energy
+      has stopped changing: the part drawn in the last half window is below settle_tol of the
+      larger of |E| and C_load*VDD^2. A node that still draws current after the output has
+      settled (a stack node creeping to its DC level through a device in sub-threshold) is
+      inside the window.
+    * Energy of an edge = supply energy from the start of the ramp to the window end - the old
+      state's DC supply power up to the output's 50 % crossing - the new state's after it.
+      Both DC powers come from `op`s of the two states in this run, with the transients'
+      options and netlist, so gmin's own current cancels. C*V^2/2 is taken off in _assemble.
+    * The deck is written with every source shifted by -VPWR (the same circuit seen from its
+      power rail): a supply current is the sum of branch currents at its node, and at a node
+      at 0.4 V those carry terms of ~1e-3 A whose rounding (~1e-18..1e-17 A) integrated over
+      a second-long ss window moved the energy by half (see leakage_deck). At 0 V they vanish.
+      Levels and thresholds below are physical; `lv` writes them in the shifted frame."""
+    shift = corner.voltage(spec.power, spec)
+    lv = lambda x: _num(x - shift)
     vin = corner.voltage(spec.input_supply(case.pin), spec)
     vout = corner.vdd
-    src = {p: _num(corner.voltage(spec.input_supply(p), spec) if b else 0.0) for p, b in case.side}
-    src[case.pin] = f"pulse(0 {_num(vin)} 1n 1n 1n 1n 1)"
-    head = _bench(spec, corner, src)
+    src = {p: lv(corner.voltage(spec.input_supply(p), spec) if b else 0.0) for p, b in case.side}
+    src[case.pin] = f"pulse({lv(0.0)} {lv(vin)} 1n 1n 1n 1n 1)"
+    head = _bench(spec, corner, src, shift)
     sup = _supplies(spec, corner)
     o = f"out_{case.out}"
-    i = f"in_{case.pin}"
-    r1, r2 = ("rise", "fall") if case.positive else ("fall", "rise")   # output edges 1, 2
     tol = settle_tol() * vout
-    v_start = 0.0 if case.positive else vout          # rail before edge 1
-    v_mid = vout - v_start                            # rail after edge 1
-    body = ["let w = %s" % _num((4.0 * slews[0] / (SLEW_HI - SLEW_LO) + (1.0 if vout < 1 else 0.05)) * 1e-9)]
-    body.append("let wrow = w")
+    lo_out = 0.0 if case.positive else vout           # output with the input low
+    hi_out = vout - lo_out                            # output with the input high
+    power = " + ".join(f"{_num(v)}*(-i(vs_{p}))" for p, v in sup) or "0"
+    # vectors made before the first analysis live in the `const` plot and survive every later
+    # `op`/`tran` (a vector first made after one is lost with its plot at the next)
+    keep = ["ps0", "ps1", "vs0", "vs1", "wrow1", "wrow2", "w1", "w2", "w", "ok", "tries", "tr", "td", "tstop",
+            "tmax", "te", "th", "vx", "vh", "t50", "ew", "eh", "emag", "oko", "oke", "tq", "t1", "t2", "q1", "q2"]
+    keep += [f"j{x}_{p.lower()}" for p, _v in sup for x in ("w", "h")]
+    body = [f"let {x} = 0" for x in keep]
+    # the two DC states: steady supply power, and the output each holds (the function's value)
+    for k, lvl, want in (("0", 0.0, lo_out), ("1", vin, hi_out)):
+        body += [f"alter @vi_{case.pin}[pulse] = [ {lv(lvl)} {lv(lvl)} 1e-9 1e-9 1e-9 1 2 ]", "op",
+                 f"let ps{k} = {power}", f"let vs{k} = v({o})",
+                 f"if abs(vs{k}-({lv(want)})) gt {_num(SLEW_LO * vout)}", f"  let dc{k}_bad = vs{k}+{_num(shift)}",
+                 f"  print dc{k}_bad", "  quit", "end"]
+    w0 = (4.0 * slews[0] / (SLEW_HI - SLEW_LO) + (1.0 if vout < 1 else 0.05)) * 1e-9
+    body += [f"let wrow1 = {_num(w0)}", f"let wrow2 = {_num(w0)}"]
     for a, s in enumerate(slews):
         tr = s / (SLEW_HI - SLEW_LO) * 1e-9
-        body.append("let w = wrow")
+        body += ["let w1 = wrow1", "let w2 = wrow2"]
         for b, c in enumerate(loads):
             tag = f"p{a}_{b}"
-            body += [
-                f"alter cl_{case.out} {_num(c * 1e-12)}",
-                "let ok = 0", "let tries = 0",
-                f"while ok = 0 and tries lt {max_grow()}",
-                f"  let tr = {_num(tr)}",
-                "  let td = tr/10",
-                "  let e1 = td+tr+w", "  let tstop = 2*(tr+w)+td", "  let tmax = w/%d" % steps_per_window(),
-                f"  alter @vi_{case.pin}[pulse] = [ 0 {_num(vin)} $&td $&tr $&tr $&w 1 ]",
-                "  tran $&tmax $&tstop 0 $&tmax",
-                "  let te1 = e1-w/50", "  let te2 = tstop-w/50", "  let vx1 = 1e99", "  let vx2 = 1e99",
-                f"  meas tran vx1 find v({o}) at=$&te1",
-                f"  meas tran vx2 find v({o}) at=$&te2",
-                "  let th1 = e1-w/2", "  let th2 = tstop-w/2", "  let vh1 = 1e99", "  let vh2 = 1e99",
-                f"  meas tran vh1 find v({o}) at=$&th1",
-                f"  meas tran vh2 find v({o}) at=$&th2",
-                # settled = at the rail, or on a plateau (moved < tol/5 over the last half window)
-                # beyond the slew threshold: a ratioed output (e.g. 97 % of VDD) is accepted
-                # (`<`, `|` in a `let` are shell redirections in ngspice: use lt/or/and)
-                f"  let ok1 = abs(vx1-{_num(v_mid)}) lt {_num(tol)} or (abs(vx1-vh1) lt {_num(tol / 5)}"
-                f" and abs(vx1-{_num(v_mid)}) lt {_num(SLEW_LO * vout)})",
-                f"  let ok2 = abs(vx2-{_num(v_start)}) lt {_num(tol)} or (abs(vx2-vh2) lt {_num(tol / 5)}"
-                f" and abs(vx2-{_num(v_start)}) lt {_num(SLEW_LO * vout)})",
-                "  if ok1 and ok2",
-                "    let ok = 1",
-                "  else",
-                "    let w = w*4",
-                "  end",
-                "  let tries = tries+1",
-                "end",
-            ]
-            # a point that never settles ends the run at once (reported by _run_job)
-            body += ["if ok = 0", f"  let {tag}_ok = 0", f"  let {tag}_w = w", f"  print {tag}_ok",
-                     f"  print {tag}_w", "  quit", "end"]
-            if b == 0:
-                body.append("let wrow = w")
-            meas = [
-                ("d1", f"trig v({i}) val={_num(DELAY_TH * vin)} rise=1 targ v({o}) val={_num(DELAY_TH * vout)} {r1}=LAST"),
-                ("d2", f"trig v({i}) val={_num(DELAY_TH * vin)} fall=1 targ v({o}) val={_num(DELAY_TH * vout)} {r2}=LAST"),
-            ]
-            lo, hi = SLEW_LO * vout, SLEW_HI * vout
-            for k, r in (("t1", r1), ("t2", r2)):
-                a_, b_ = (lo, hi) if r == "rise" else (hi, lo)
-                meas.append((k, f"trig v({o}) val={_num(a_)} {r}=LAST targ v({o}) val={_num(b_)} {r}=LAST"))
-            # steady-state (leakage) currents are sampled just before each input edge
-            # and just before the end; a sample exactly on a source breakpoint is not steady
-            for k, (fr, to, sa, sb) in (("1", ("td", "e1", "t0s", "te1")), ("2", ("e1", "tstop", "te1", "te2"))):
+            cv2 = c * 1e-12 * vout ** 2
+            body += [f"alter cl_{case.out} {_num(c * 1e-12)}", f"let tr = {_num(tr)}", "let td = tr/10"]
+            for k in ("1", "2"):
+                v0, v1 = (0.0, vin) if k == "1" else (vin, 0.0)
+                o_end = hi_out if k == "1" else lo_out
+                p_old, p_new = ("ps0", "ps1") if k == "1" else ("ps1", "ps0")
+                r = "rise" if o_end > vout / 2 else "fall"
+                body += [
+                    "let ok = 0", "let tries = 0",
+                    f"while ok = 0 and tries lt {max_grow()}",
+                    f"  let w = w{k}",
+                    "  let tstop = td+tr+w", "  let tmax = (tr+w)/%d" % steps_per_window(),
+                    f"  alter @vi_{case.pin}[pulse] = [ {lv(v0)} {lv(v1)} $&td $&tr $&tr 1e6 2e6 ]",
+                    "  tran $&tmax $&tstop 0 $&tmax",
+                    "  let te = tstop-w/50", "  let th = tstop-w/2",
+                    "  let vx = 1e99", "  let vh = 1e99", "  let t50 = 1e99",
+                    f"  meas tran vx find v({o}) at=$&te",
+                    f"  meas tran vh find v({o}) at=$&th",
+                    f"  meas tran t50 when v({o})={lv(DELAY_TH * vout)} {r}=LAST",
+                ]
                 for p, _v in sup:
-                    meas.append((f"j{k}_{p.lower()}", f"integ i(vs_{p}) from=$&{fr} to=$&{to}"))
-                    meas.append((f"ia{k}_{p.lower()}", f"find i(vs_{p}) at=$&{sa}"))
-                    meas.append((f"ib{k}_{p.lower()}", f"find i(vs_{p}) at=$&{sb}"))
-                meas.append((f"q{k}", f"integ i(vi_{case.pin}) from=$&{fr} to=$&{'tq' + k}"))
-            body += ["let t0s = td/2", "let tq1 = td+tr", "let tq2 = e1+tr"]
-            for k, m in meas:
-                body += [f"let {k} = 1e99", f"meas tran {k} {m}"]
-            e = {}
-            for k, fr, to in (("1", "td", "e1"), ("2", "e1", "tstop")):
-                terms = [f"{_num(v)}*(-j{k}_{p.lower()} + (ia{k}_{p.lower()}+ib{k}_{p.lower()})/2*({to}-{fr}))"
-                         for p, v in sup]
-                e[k] = " + ".join(terms) or "0"
-            body += [f"let {tag}_d1 = d1", f"let {tag}_d2 = d2", f"let {tag}_t1 = t1", f"let {tag}_t2 = t2",
-                     f"let {tag}_e1 = {e['1']}", f"let {tag}_e2 = {e['2']}",
-                     f"let {tag}_q1 = -q1", f"let {tag}_q2 = q2", f"let {tag}_ok = ok", f"let {tag}_w = w",
-                     f"print {tag}_d1 {tag}_d2", f"print {tag}_t1", f"print {tag}_t2", f"print {tag}_e1",
-                     f"print {tag}_e2", f"print {tag}_q1", f"print {tag}_q2", f"print {tag}_ok", f"print {tag}_w"]
-    # `print a b` prints a table for vectors, so print one scalar per line
-    body = [ln if not (ln.startswith("print ") and len(ln.split()) > 2) else
-            "\n".join(f"print {x}" for x in ln.split()[1:]) for ln in body]
+                    body += [f"  let jw_{p.lower()} = 1e99", f"  let jh_{p.lower()} = 1e99",
+                             f"  meas tran jw_{p.lower()} integ i(vs_{p}) from=$&td to=$&tstop",
+                             f"  meas tran jh_{p.lower()} integ i(vs_{p}) from=$&td to=$&th"]
+                ew = " + ".join(f"{_num(v)}*(-jw_{p.lower()})" for p, v in sup) or "0"
+                eh = " + ".join(f"{_num(v)}*(-jh_{p.lower()})" for p, v in sup) or "0"
+                body += [
+                    f"  let ew = {ew} - {p_old}*(t50-td) - {p_new}*(tstop-t50)",
+                    f"  let eh = {eh} - {p_old}*(t50-td) - {p_new}*(th-t50)",
+                    # settled output: at the rail, or on a plateau (moved < tol/5 over the last
+                    # half window) beyond the slew threshold (a ratioed output, e.g. 97 % of VDD);
+                    # (`<`, `|` in a `let` are shell redirections in ngspice: use lt/or/and)
+                    f"  let oko = abs(vx-({lv(o_end)})) lt {_num(tol)} or (abs(vx-vh) lt {_num(tol / 5)}"
+                    f" and abs(vx-({lv(o_end)})) lt {_num(SLEW_LO * vout)})",
+                    # settled energy (the output crossed 50 % before the last half window)
+                    "  let emag = abs(ew)", f"  if emag lt {_num(cv2)}", f"    let emag = {_num(cv2)}", "  end",
+                    f"  let oke = t50 lt th and abs(ew-eh) lt {_num(settle_tol())}*emag",
+                    "  if oko and oke", "    let ok = 1", "  else", f"    let w{k} = w*4", "  end",
+                    "  let tries = tries+1",
+                    "end",
+                    # a point that never settles ends the run at once (reported by _run_job)
+                    "if ok = 0", f"  let {tag}_ok = 0", f"  let {tag}_w = w", f"  print {tag}_ok",
+                    f"  print {tag}_w", "  quit", "end",
+                ]
+                lo, hi = SLEW_LO * vout, SLEW_HI * vout
+                a_, b_ = (lo, hi) if r == "rise" else (hi, lo)
+                body += [
+                    # the input crosses 50 % of its swing half way up its linear ramp
+                    f"let {tag}_d{k} = t50-(td+tr*{_num(DELAY_TH)})",
+                    f"let t{k} = 1e99",
+                    f"meas tran t{k} trig v({o}) val={lv(a_)} {r}=LAST targ v({o}) val={lv(b_)} {r}=LAST",
+                    f"let {tag}_t{k} = t{k}",
+                    f"let {tag}_e{k} = ew",
+                    # input charge during the ramp (positive into the pin on the rising edge)
+                    "let tq = td+tr", f"let q{k} = 1e99", f"meas tran q{k} integ i(vi_{case.pin}) from=$&td to=$&tq",
+                    f"let {tag}_q{k} = {'-' if k == '1' else ''}q{k}",
+                    f"let {tag}_w{k} = w",
+                ]
+                # printed now: a vector made after an analysis is gone after the next one
+                body += [f"print {tag}_{q}{k}" for q in ("d", "t", "e", "q", "w")]
+            body += [f"let {tag}_ok = 1", f"print {tag}_ok"]
+            if b == 0:
+                body += ["let wrow1 = w1", "let wrow2 = w2"]
     return head + "\n.control\n" + "\n".join(body) + "\n.endc\n.end\n"
 
 
+def leak_gmin() -> float:
+    """gmin (S) of the leakage `op`s; the value must not move by more than leak_gmin_tol when
+    it is lowered 1000x (at the transients' 1e-15 S, gmin's own current across each junction
+    was most of the ss leakage)."""
+    return float(pspec.get("bounds.char.leak_gmin"))
+
+
+def leak_gmin_tol() -> float:
+    return float(pspec.get("bounds.char.leak_gmin_tol"))
+
+
+def leak_floor(corner: Corner) -> float:
+    """The smallest leakage power (W) the pair of `op`s resolves: what one conductance of the
+    lower gmin (leak_gmin/1000) across the highest supply dissipates. A value below it is
+    written as 0 (the tie cells: no DC path within their devices, +-1e-28 W of rounding)."""
+    v = max([corner.vdd] + ([corner.vddl] if corner.vddl else []))
+    return leak_gmin() / 1000 * v * v
+
+
+def _no_fallback(job: "_Job", wd: Path, name: str) -> None:
+    """A run any of whose operating points came from ngspice's transient fallback is refused:
+    that state is where a 10 us transient stopped, not a settled DC state."""
+    log = (wd / f"{name}.log").read_text(errors="replace")
+    if OP_FALLBACK in log:
+        raise spice.SpiceError(f"{job.label()} @ {job.corner.name}: a DC operating point did not converge "
+                               f"and ngspice took its transient fallback, not a DC state (see {wd}/{name}.log)")
+
+
+def _run_dc_safe(job: "_Job", deck: str, wd: Path, name: str, **kw) -> dict:
+    """spice.run of `deck`, again with each OP_RETRY line while an `op` fell back; the last
+    attempt goes through _no_fallback."""
+    for k, extra in enumerate(OP_RETRY):
+        last = k == len(OP_RETRY) - 1
+        try:
+            res = spice.run(deck.replace("\n.control\n", f"\n.control\n{extra}\n", 1) if extra else deck,
+                            wd, name=name, **kw)
+        except spice.SpiceError:     # the fallback itself failed ("timestep too small"): next attempt
+            if last or OP_FALLBACK not in (wd / f"{name}.log").read_text(errors="replace"):
+                raise
+            continue
+        if last or OP_FALLBACK not in (wd / f"{name}.log").read_text(errors="replace"):
+            break
+    _no_fallback(job, wd, name)
+    return res
+
+
+def dc_netlist(text: str) -> str:
+    """The netlist as DC sees it: in every subckt the ends of each resistor are merged into one
+    node (two ports are never merged: their resistor stays) and capacitors are dropped. At DC
+    an extracted resistor carries at most pA, whose drop (< 1 nV) is below the solver's
+    tolerance; in the matrix its conductance (up to 0.6 S in a PEX) sits beside the 1e-21 S
+    of the leakage `op`s, and Newton then failed on sub-threshold nodes at ss (t408 schmitt_1)
+    or stopped 2 % off (the value then moved with every solver setting)."""
+    lines: list[str] = []
+    for ln in text.splitlines():                       # join `+` continuation lines
+        if ln.lstrip().startswith("+") and lines:
+            lines[-1] += " " + ln.lstrip()[1:]
+        else:
+            lines.append(ln)
+    out, body, head, ports = [], [], None, []
+    for ln in lines:
+        t = ln.split()
+        if t and t[0].lower() == ".subckt":
+            head, ports, body = ln, [w for w in t[2:] if "=" not in w], []
+            continue
+        if head is None:
+            out.append(ln)
+            continue
+        if not (t and t[0].lower() == ".ends"):
+            if t and not t[0].startswith("*"):
+                body.append(t)
+            continue
+        par: dict[str, str] = {}
+
+        def root(x: str) -> str:
+            while par.get(x, x) != x:
+                x = par[x]
+            return x
+        kept = []
+        for e in body:
+            kind = e[0][0].upper()
+            if kind == "C":
+                continue
+            if kind == "R":
+                a, b = root(e[1]), root(e[2])
+                if a == b:
+                    continue
+                if a in ports and b in ports:
+                    kept.append(e)
+                    continue
+                if b in ports:
+                    a, b = b, a
+                par[b] = a
+                continue
+            kept.append(e)
+        out.append(head)
+        out += [" ".join([e[0]] + [w if "=" in w else root(w) for w in e[1:]]) for e in kept]
+        out.append(t and " ".join(t) or ".ends")
+        head = None
+    return "\n".join(out) + "\n"
+
+
+def leak_res_a() -> float:
+    """Supply-current resolution (A) of ngspice on the kit's models, used where two ways of
+    reading one leakage current must agree (bounds.char.leak_res_a)."""
+    return float(pspec.get("bounds.char.leak_res_a"))
+
+
 def leakage_deck(spec: CellSpec, corner: Corner, states: list[dict[str, int]]) -> str:
+    """`op` per input state; leakage power = sum of V x I over the non-zero supplies.
+
+    Each supply's current is read from an `op` in which every source is shifted so that this
+    supply sits at 0 V (the circuit is the same, only the reference moves). A supply current
+    is solved as the sum of the branch currents at its node, and at a node at 0.4 V those
+    carry terms of ~1e-3 A (the models' 50 ohm body resistor networks, the PEX resistors)
+    whose rounding leaves the current in steps of 2^-60 A (8.7e-19 A) and off by up to 6e-17 A:
+    more than a whole sub-threshold state's leakage at ss. At 0 V those terms vanish (inv_1 at
+    ss: the supply current then equals the off pfet's drain current as the model gives it).
+    Each state is solved at gmin = leak_gmin and at leak_gmin/1000 (lk<state>_<group>_<g>,
+    the current each supply group delivers), and once more unshifted, where the grounds sit at
+    0 V, for the current that returns through them (lk<state>_gnd): by KCL the same current,
+    read where the other rounding vanishes. The caller runs it on dc_netlist's text."""
     head = _bench(spec, corner, {})
-    sup = _supplies(spec, corner)
+    groups: dict[float, list[str]] = {}
+    for p, v in _supplies(spec, corner):
+        groups.setdefault(v, []).append(p)
+    pg = [(p, corner.voltage(p, spec)) for p, _t in spec.pg_pins()]
+    grounds = [p for p, v in pg if v == 0.0]
     body = []
     for k, st in enumerate(states):
-        for p, b in st.items():
-            body.append(f"alter vi_{p} {_num(corner.voltage(spec.input_supply(p), spec) if b else 0.0)}")
-        body.append("op")
-        expr = " + ".join(f"{_num(v)}*(-i(vs_{p}))" for p, v in sup) or "0"
-        body += [f"let lk{k} = {expr}", f"print lk{k}"]
+        frames = [(gi, vref, pins, gk, g) for gi, (vref, pins) in enumerate(sorted(groups.items()))
+                  for gk, g in enumerate((leak_gmin(), leak_gmin() / 1000))]
+        for gi, vref, pins, gk, g in frames + [(None, 0.0, grounds, 0, leak_gmin())]:
+            body.append(f"option gmin={_num(g)}")
+            body += [f"alter vs_{p} {_num(v - vref)}" for p, v in pg]
+            for p in spec.inputs:
+                lvl = corner.voltage(spec.input_supply(p), spec) if st.get(p) else 0.0
+                body.append(f"alter vi_{p} {_num(lvl - vref)}")
+            body.append("op")
+            if gi is None:        # returned through the grounds (into the sources' + nodes)
+                name, expr = f"lk{k}_gnd", " + ".join(f"i(vs_{p})" for p in pins) or "0"
+            else:                 # delivered by the supply group
+                name, expr = f"lk{k}_{gi}_{gk}", " + ".join(f"-i(vs_{p})" for p in pins)
+            body += [f"let {name} = {expr}", f"print {name}"]
     return head + "\n.control\n" + "\n".join(body) + "\n.endc\n.end\n"
 
 
@@ -612,23 +790,50 @@ def _run_job_inner(job: _Job):
     wd = Path(job.workdir)
     if job.kind == "leak":
         states = _leak_states(job.spec)
-        res = spice.run(leakage_deck(job.spec, job.corner, states), wd, name="leak")
-        return job, {"states": states, "w": [res[f"lk{k}"] for k in range(len(states))]}
+        wd.mkdir(parents=True, exist_ok=True)
+        dc = wd / "dc.spice"                   # the netlist with its resistors merged (dc_netlist)
+        dc.write_text(dc_netlist(job.spec.netlist_path().read_text(errors="replace")))
+        spec = dataclasses.replace(job.spec, netlist=str(dc))
+        res = _run_dc_safe(job, leakage_deck(spec, job.corner, states), wd, "leak")
+        volts = sorted({v for _p, v in _supplies(job.spec, job.corner)})
+        floor = leak_floor(job.corner)
+        w = []
+        for k, st in enumerate(states):
+            what = f"{job.label()} @ {job.corner.name}: leakage {_when(st) or '(no inputs)'}"
+            got = [sum(v * res[f"lk{k}_{gi}_{gk}"] for gi, v in enumerate(volts)) for gk in (0, 1)]
+            if abs(got[0] - got[1]) > leak_gmin_tol() * abs(got[0]) + floor:
+                raise spice.SpiceError(
+                    f"{what} moves from {got[0]:.4g} to {got[1]:.4g} W when gmin is lowered from {leak_gmin():g} "
+                    f"to {leak_gmin() / 1000:g} S (bounds.char.leak_gmin_tol {leak_gmin_tol():g}; see {wd}/leak.log)")
+            i_sup = sum(res[f"lk{k}_{gi}_0"] for gi in range(len(volts)))
+            i_gnd = res[f"lk{k}_gnd"]
+            if abs(i_sup - i_gnd) > leak_gmin_tol() * abs(i_gnd) + leak_res_a():
+                raise spice.SpiceError(
+                    f"{what}: the supplies deliver {i_sup:.4g} A but {i_gnd:.4g} A returns through the grounds "
+                    f"(KCL, each read at 0 V; bounds.char.leak_res_a {leak_res_a():g} A; see {wd}/leak.log)")
+            w.append(got[0] if abs(got[0]) >= floor else 0.0)
+        return job, {"states": states, "w": w}
     deck = arc_deck(job.spec, job.corner, job.case, list(job.slews), list(job.loads))
-    res = spice.run(deck, wd, name="arc", timeout_s=3600)
+    res = _run_dc_safe(job, deck, wd, "arc", timeout_s=3600)
     log = (wd / "arc.log").read_text(errors="replace")
     if "No such file or directory" in log:   # a control line ngspice took as a redirection
         raise spice.SpiceError(f"{job.label()}: ngspice control script error (see {wd}/arc.log)")
+    for k in ("0", "1"):
+        if res.get(f"dc{k}_bad") is not None:
+            raise spice.SpiceError(
+                f"{job.label()} @ {job.corner.name}: with {job.case.pin}={k} the DC output is "
+                f"{res[f'dc{k}_bad']:.4g} V, not the function's value (see {wd}/arc.log)")
     n, m = len(job.slews), len(job.loads)
     for a in range(n):
         for b in range(m):
             if res.get(f"p{a}_{b}_ok") == 0:
                 raise spice.SpiceError(
-                    f"{job.label()} @ {job.corner.name}: output did not settle within "
-                    f"{100 * settle_tol():g} % of VDD of its rail or on a plateau at slew {job.slews[a]} ns load {job.loads[b]} pF "
+                    f"{job.label()} @ {job.corner.name}: output or edge energy did not settle (output within "
+                    f"{100 * settle_tol():g} % of VDD of its rail or on a plateau, energy of the last half window "
+                    f"below {100 * settle_tol():g} %) at slew {job.slews[a]} ns load {job.loads[b]} pF "
                     f"(window grown to {res.get(f'p{a}_{b}_w', 0):.3g} s; see {wd}/arc.log)")
     out = {}
-    for q in ("d1", "d2", "t1", "t2", "e1", "e2", "q1", "q2", "ok", "w"):
+    for q in ("d1", "d2", "t1", "t2", "e1", "e2", "q1", "q2", "w1", "w2", "ok"):
         tab = [[None] * m for _ in range(n)]
         for a in range(n):
             for b in range(m):
@@ -867,9 +1072,16 @@ def _header(corner: Corner, slews, loads, cells, grid: str = "spec") -> str:
         + (f", max_fanout {_f(fo)}" if fo is not None else "") + " (library defaults and every pin).",
         " * delay 50 % -> 50 %; transition 20 % -> 80 %; slew_derate 1.0 (kit hd convention)",
         " * units: time ns, cap pF, leakage nW, internal energy pJ (= V x pF).",
-        " * internal_power = supply energy over the edge window - leakage - C_load*V^2/2 (kit split);",
+        " * each edge starts from the DC operating point of the state before it;",
+        " * internal_power = supply energy from the start of the input ramp to the end of the settled window",
+        " *   - the old state's DC power up to the output's 50 % crossing - the new state's after it",
+        " *   - C_load*V^2/2 (kit split);",
         " * input capacitance = input-source charge during the input ramp / swing (middle slew, smallest load).",
-        f" * {SIM_OPTIONS[1:]}; max step = window/{steps_per_window()}; settled = within {100 * settle_tol():g} % of VDD of the rail or flat over the last half window.",
+        f" * {SIM_OPTIONS[1:]}; max step = (ramp + window)/{steps_per_window()}; settled = output within {100 * settle_tol():g} % of VDD",
+        f" *   of the rail or flat over the last half window, and the last half window adds < {100 * settle_tol():g} % of the",
+        " *   larger of |energy| and C_load*VDD^2;",
+        f" * leakage: op per state, each supply's current with that supply at 0 V, gmin {leak_gmin():g} S (and 1000x",
+        f" *   lower: within {100 * leak_gmin_tol():g} %); values below (gmin/1000)*VDD^2 are written as 0.",
         " */", ""])
 
 

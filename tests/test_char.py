@@ -91,12 +91,12 @@ def test_char_bounds_come_from_the_spec(tmp_path, monkeypatch):
     case = char.derive_arcs(inv)[0]
     deck = char.arc_deck(inv, CORNER, case, SLEWS, LOADS)
     b = pspec.get("bounds.char")
-    assert f"tries lt {b['max_grow']}" in deck and f"let tmax = w/{b['steps_per_window']}" in deck
+    assert f"tries lt {b['max_grow']}" in deck and f"let tmax = (tr+w)/{b['steps_per_window']}" in deck
     def edit(d):
         d["bounds"]["char"].update(max_grow=7, steps_per_window=250, settle_tol=0.01)
     damaged_spec(tmp_path, monkeypatch, edit)
     deck2 = char.arc_deck(inv, CORNER, case, SLEWS, LOADS)
-    assert "tries lt 7" in deck2 and "let tmax = w/250" in deck2
+    assert "tries lt 7" in deck2 and "let tmax = (tr+w)/250" in deck2
     # settle tolerance 1 % of 0.4 V
     assert "lt 0.004" in deck2 and "lt 0.004" not in deck
 
@@ -180,3 +180,32 @@ def test_resim_passes_and_damaged_fails(inv_lib, tmp_path):
     bad = char.resim_check(bad_path, inv, "A->Y", CORNER, workdir=tmp_path / "b")
     assert bad.sim == good.sim
     assert not bad.passed and abs(bad.rel_err["cell_rise"]) > bad.tol, bad
+
+
+def test_leakage_is_gmin_free_and_a_fallback_op_is_refused(tmp_path, monkeypatch):
+    """Leakage: each supply's current with that supply at 0 V, at bounds.char.leak_gmin and 1000x
+    lower; a value that moves more than leak_gmin_tol is refused (the damaged spec puts leak_gmin
+    back at the transients' 1e-15 S, where gmin's own junction current made most of the ss
+    leakage). A run whose log shows ngspice's transient fallback for an `op` is refused."""
+    # the devices of the library's inv_1 as Magic extracts them (junction areas and perimeters:
+    # gmin sits across each junction)
+    net = tmp_path / "inv.spice"
+    net.write_text(".subckt pexinv VGND VPWR VPB VNB A Y\n"
+                   "X0 Y A VGND VNB sky130_fd_pr__nfet_01v8_lvt ad=0.17225 pd=1.83 as=0.17225 ps=1.83 w=0.65 l=0.5\n"
+                   "X1 Y A VPWR VPB sky130_fd_pr__pfet_01v8 ad=0.415 pd=2.83 as=0.415 ps=2.83 w=1 l=0.2\n.ends\n")
+    inv = char.CellSpec("pexinv", str(net), "pexinv", ("A",), ("Y",), (("Y", "!A"),))
+    ss = char.Corner.of("ss_n40C_0v40")
+    job = char._Job("leak", inv, ss, None, (), (), str(tmp_path / "ok"))
+    _j, r = char._run_job(job)
+    # A low: the nfet's drain current, A high: the off pfet's (1.11e-18 A), times 0.4 V
+    assert r["w"][0] == pytest.approx(1.27e-16, rel=0.02) and r["w"][1] == pytest.approx(4.55e-19, rel=0.02), r
+    damaged_spec(tmp_path, monkeypatch, lambda d: d["bounds"]["char"].update(leak_gmin=1.0e-15))
+    bad = char._Job("leak", inv, ss, None, (), (), str(tmp_path / "bad"))
+    with pytest.raises(char.spice.SpiceError, match="moves from .* when gmin is lowered from 1e-15"):
+        char._run_job(bad)
+    wd = tmp_path / "fallback"
+    wd.mkdir()
+    (wd / "leak.log").write_text("Note: Starting source stepping\nWarning: source stepping failed\n"
+                                 "Note: Transient op started\nNote: Transient op finished successfully\n")
+    with pytest.raises(char.spice.SpiceError, match="transient fallback"):
+        char._no_fallback(job, wd, "leak")

@@ -201,7 +201,8 @@ def test_resim_catches_halved_delay(inv_lib):
     r2 = char.resim_check(bad, spec, arc, char.Corner.of(CORNER), workdir=wd / "rs2")
     assert not r2.passed
     assert r2.rel_err["cell_rise"] == pytest.approx((r2.table["cell_rise"] - r2.sim["cell_rise"]) / r2.sim["cell_rise"])
-    assert r2.table["cell_rise"] == pytest.approx(r.table["cell_rise"] / 2, rel=1e-6)
+    # the halved copy is written with 6 significant digits (char._f): within 5e-6 of half
+    assert r2.table["cell_rise"] == pytest.approx(r.table["cell_rise"] / 2, rel=5e-6)
 
 
 # ---------------------------------------------------------------------------------------

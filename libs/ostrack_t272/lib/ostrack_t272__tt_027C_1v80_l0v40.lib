@@ -1,13 +1,13 @@
 /* ostrack.libchar inputs (sha256; `python -m ostrack.libchar check` recomputes them):
  * library ostrack_t272 corner tt_027C_1v80_l0v40 format 2 n_index 11
- * tool char.py 12c9a67c64e9148c3945b27f8734df651ecb29c908135221e164b14fc4cb3074
+ * tool char.py a455e051e9abae7f8b335dd3daa8ec8b3e2b3193442069697e3ad11331439c4a
  * tool pdk d48df3a7568d854fc55435a1f9ec4350e747614d2a243bb877e91f20e39931d2
- * tool spec 8e711ee47892e1a3465d5ee6de5511e669532bdceed8c94b0efc5c8960d19af0
+ * tool spec a0dc8eb9eb2a8c937e7d9cd6a8b1fa30d8888e65d441575b404a86cdee5fb7b1
  * tool spice.py 4c3b4aef93ce1bd55ba06e02917145173a9043ab3cb4782f2b0fda80b34ddb25
  * cell ostrack_t272__lssa_1 spec 127b79bcba5d575388ff73a28d611fdd669497fe0adc11a18403076ff240daee pex 3280a227105893f1f015a6fffb49f9b74fb6e65da5eed302f70359ca6677fef5
- * all 289a13f756a316fbbb82b5b2ac29b829562996df4e8dec0eca5b1d05ebbc4010
- * output library 322e71651077cefe6cec419c46c94841d1f9f8f7f703c74e1132ea1a53ee2ddb
- * output cell ostrack_t272__lssa_1 d6b190411f2a04b6e2d5868fc5319f5759b9e7f763600cdc15dcbad7d1299ca4
+ * all b64c2d7359038fc4d0b0c58c5901d251339e688d9373f5222032cc427100ed32
+ * output library 64635c7f0f40c6a661cb650fb3d8fe68cc48249b62b3af18a05f353b50731855
+ * output cell ostrack_t272__lssa_1 1e3446b4dcb8ee8b92e7a07e4b7b1cad1ba1a86808c6746e0d8de566c0979de4
  */
 /* ostrack NLDM library, characterised with ngspice by ostrack.char
  * corner tt_027C_1v80_l0v40: models combined/sky130.lib.spice section tt, 27 C, VPWR 1.8 V, VDDL 0.4 V
@@ -18,9 +18,16 @@
  * limits: max_transition 50000 ns, max_capacitance 0.05 pF, max_fanout 10 (library defaults and every pin).
  * delay 50 % -> 50 %; transition 20 % -> 80 %; slew_derate 1.0 (kit hd convention)
  * units: time ns, cap pF, leakage nW, internal energy pJ (= V x pF).
- * internal_power = supply energy over the edge window - leakage - C_load*V^2/2 (kit split);
+ * each edge starts from the DC operating point of the state before it;
+ * internal_power = supply energy from the start of the input ramp to the end of the settled window
+ *   - the old state's DC power up to the output's 50 % crossing - the new state's after it
+ *   - C_load*V^2/2 (kit split);
  * input capacitance = input-source charge during the input ramp / swing (middle slew, smallest load).
- * options gmin=1e-15 abstol=1e-15 reltol=1e-6 method=gear; max step = window/500; settled = within 0.5 % of VDD of the rail or flat over the last half window.
+ * options gmin=1e-15 abstol=1e-15 reltol=1e-6 method=gear itl1=10000; max step = (ramp + window)/500; settled = output within 0.5 % of VDD
+ *   of the rail or flat over the last half window, and the last half window adds < 0.5 % of the
+ *   larger of |energy| and C_load*VDD^2;
+ * leakage: op per state, each supply's current with that supply at 0 V, gmin 1e-21 S (and 1000x
+ *   lower: within 1 %); values below (gmin/1000)*VDD^2 are written as 0.
  */
 library ("ostrack_t272__tt_027C_1v80_l0v40") {
   delay_model : table_lookup;
@@ -88,15 +95,15 @@ library ("ostrack_t272__tt_027C_1v80_l0v40") {
   }
   cell ("ostrack_t272__lssa_1") {
     area : 57.5552;
-    cell_leakage_power : 0.0198784;
+    cell_leakage_power : 0.0197318;
     is_level_shifter : true;
     level_shifter_type : "LH";
     leakage_power () {
-      value : 0.0292734;
+      value : 0.0290938;
       when : "!A";
     }
     leakage_power () {
-      value : 0.0104834;
+      value : 0.0103698;
       when : "A";
     }
     pg_pin ("VDDL") {
@@ -125,9 +132,9 @@ library ("ostrack_t272__tt_027C_1v80_l0v40") {
     }
     pin ("A") {
       direction : input;
-      capacitance : 0.0202385;
-      rise_capacitance : 0.0212155;
-      fall_capacitance : 0.0192615;
+      capacitance : 0.0201761;
+      rise_capacitance : 0.0211945;
+      fall_capacitance : 0.0191578;
       max_transition : 50000;
       related_power_pin : "VDDL";
       related_ground_pin : "VGND";
@@ -152,17 +159,17 @@ library ("ostrack_t272__tt_027C_1v80_l0v40") {
             "0.0005, 0.000792, 0.00126, 0.00199, 0.00315, 0.005, 0.00792, 0.0126, 0.0199, 0.0315, 0.05" \
           );
           values ( \
-            "0.081588, 0.0820722, 0.0828396, 0.0840354, 0.0859352, 0.0889607, 0.0937137, 0.101336, 0.113191, 0.132005, 0.162023", \
-            "0.0815841, 0.0820638, 0.0828354, 0.0840317, 0.0859317, 0.0889515, 0.0937125, 0.101329, 0.113182, 0.132003, 0.162023", \
-            "0.0815584, 0.082035, 0.0828095, 0.084006, 0.0859061, 0.0889256, 0.093684, 0.101305, 0.113152, 0.131973, 0.16199", \
-            "0.0814693, 0.0819547, 0.0827254, 0.083918, 0.0858162, 0.0888351, 0.0935949, 0.101217, 0.113072, 0.131886, 0.161897", \
-            "0.0813927, 0.081875, 0.0826372, 0.0838408, 0.0857373, 0.0887588, 0.0935185, 0.101136, 0.112984, 0.131808, 0.161826", \
-            "0.0791097, 0.0795893, 0.0803542, 0.0815455, 0.0834373, 0.0864517, 0.0912112, 0.09881, 0.11066, 0.129471, 0.159479", \
-            "0.0733737, 0.0738404, 0.0745884, 0.0757633, 0.0776357, 0.0806258, 0.0853554, 0.0929425, 0.104778, 0.123576, 0.153555", \
-            "0.0700482, 0.0704617, 0.0711438, 0.072243, 0.074031, 0.0769316, 0.0815646, 0.0890462, 0.100772, 0.119456, 0.14931", \
-            "0.0775924, 0.0777606, 0.0780867, 0.0787048, 0.0798807, 0.0820586, 0.0859045, 0.0925642, 0.103492, 0.121432, 0.150586", \
-            "0.153923, 0.15388, 0.153825, 0.153774, 0.153783, 0.154008, 0.154843, 0.157211, 0.162819, 0.174876, 0.198388", \
-            "0.292003, 0.291957, 0.291905, 0.291872, 0.291936, 0.292304, 0.293451, 0.296395, 0.302824, 0.315703, 0.339575" \
+            "0.0868335, 0.0873121, 0.0881099, 0.0892839, 0.0911905, 0.0942317, 0.0989951, 0.106615, 0.118533, 0.137364, 0.167377", \
+            "0.0868319, 0.0873288, 0.0880956, 0.0892828, 0.0911897, 0.0942313, 0.098992, 0.106633, 0.118525, 0.137358, 0.167374", \
+            "0.0868126, 0.0873063, 0.0880686, 0.0892533, 0.091165, 0.0942106, 0.0989739, 0.10662, 0.118481, 0.137347, 0.167355", \
+            "0.0867436, 0.0872377, 0.0879974, 0.0891844, 0.0910999, 0.0941417, 0.0989053, 0.106545, 0.118417, 0.137278, 0.167283", \
+            "0.0866976, 0.0871763, 0.0879678, 0.089159, 0.0910545, 0.0940894, 0.0988563, 0.106495, 0.118388, 0.137229, 0.167236", \
+            "0.0845097, 0.0849824, 0.0857543, 0.0869242, 0.0888254, 0.0918471, 0.0965986, 0.104227, 0.116114, 0.134927, 0.164939", \
+            "0.0789, 0.0793667, 0.0801145, 0.0813014, 0.0831564, 0.0861474, 0.0909168, 0.0985024, 0.110378, 0.129218, 0.159172", \
+            "0.0758544, 0.0762648, 0.0769416, 0.0780283, 0.0798296, 0.0827391, 0.0873863, 0.0948948, 0.106643, 0.125375, 0.155173", \
+            "0.0831904, 0.0833674, 0.0836752, 0.0843198, 0.0854981, 0.0876727, 0.0915248, 0.0982074, 0.109166, 0.127097, 0.156159", \
+            "0.158074, 0.158067, 0.158052, 0.15804, 0.158085, 0.158337, 0.159229, 0.161622, 0.167267, 0.179271, 0.202744", \
+            "0.294268, 0.294292, 0.294308, 0.294318, 0.294421, 0.294829, 0.295999, 0.298982, 0.305426, 0.318287, 0.342153" \
           );
         }
         fall_power (ostrack_pwr_11x11) {
@@ -173,17 +180,17 @@ library ("ostrack_t272__tt_027C_1v80_l0v40") {
             "0.0005, 0.000792, 0.00126, 0.00199, 0.00315, 0.005, 0.00792, 0.0126, 0.0199, 0.0315, 0.05" \
           );
           values ( \
-            "0.117718, 0.117152, 0.116265, 0.114923, 0.112839, 0.109594, 0.104581, 0.0966955, 0.0845504, 0.0654357, 0.035146", \
-            "0.117576, 0.117013, 0.116128, 0.114779, 0.112692, 0.109452, 0.104442, 0.0965511, 0.0844045, 0.0652935, 0.0350037", \
-            "0.117399, 0.116834, 0.115946, 0.114599, 0.112513, 0.109274, 0.104266, 0.0963734, 0.0842305, 0.0651149, 0.0348296", \
-            "0.117226, 0.11666, 0.115775, 0.114427, 0.112342, 0.1091, 0.104091, 0.0962027, 0.0840587, 0.0649429, 0.0346579", \
-            "0.117105, 0.116539, 0.115649, 0.114303, 0.112223, 0.108981, 0.103969, 0.0960819, 0.0839382, 0.064826, 0.0345415", \
-            "0.117074, 0.116512, 0.115627, 0.114279, 0.112198, 0.108957, 0.103951, 0.0960641, 0.0839218, 0.0648043, 0.0345232", \
-            "0.117264, 0.1167, 0.115817, 0.114472, 0.112389, 0.10915, 0.104145, 0.0962603, 0.0841193, 0.0650063, 0.0347238", \
-            "0.118085, 0.1175, 0.116583, 0.115194, 0.113054, 0.109746, 0.104665, 0.0966992, 0.0844738, 0.0652715, 0.0348922", \
-            "0.120839, 0.120213, 0.119233, 0.117748, 0.115469, 0.111971, 0.106656, 0.0984223, 0.0859225, 0.0664519, 0.0358239", \
-            "0.126498, 0.125868, 0.124878, 0.123376, 0.121065, 0.117509, 0.112092, 0.103691, 0.0909473, 0.0711513, 0.040132", \
-            "0.142205, 0.141569, 0.140571, 0.139056, 0.136728, 0.133149, 0.127704, 0.119263, 0.106465, 0.0865782, 0.0554048" \
+            "0.136066, 0.135519, 0.134646, 0.133279, 0.13126, 0.128091, 0.123114, 0.115267, 0.103165, 0.0840946, 0.053841", \
+            "0.135829, 0.135294, 0.134426, 0.133095, 0.13104, 0.127863, 0.122888, 0.115031, 0.102941, 0.0838645, 0.0535964", \
+            "0.135537, 0.134998, 0.134139, 0.132795, 0.130744, 0.127559, 0.122591, 0.114718, 0.102643, 0.0835324, 0.0532938", \
+            "0.135269, 0.134724, 0.133862, 0.132531, 0.130439, 0.127291, 0.122322, 0.114469, 0.102364, 0.0832934, 0.053036", \
+            "0.135041, 0.134499, 0.133634, 0.132311, 0.130245, 0.127067, 0.122093, 0.114245, 0.102145, 0.0830615, 0.0527929", \
+            "0.134856, 0.134316, 0.133457, 0.13213, 0.130062, 0.126852, 0.121886, 0.114062, 0.101961, 0.082882, 0.0526233", \
+            "0.13471, 0.134159, 0.133281, 0.131957, 0.129876, 0.126692, 0.121747, 0.113901, 0.101798, 0.0827126, 0.0524278", \
+            "0.134013, 0.133442, 0.132551, 0.131183, 0.129061, 0.125813, 0.120733, 0.112789, 0.100621, 0.0814054, 0.051066", \
+            "0.133526, 0.132906, 0.131945, 0.130472, 0.12823, 0.124763, 0.119484, 0.111265, 0.0987775, 0.0793696, 0.0487852", \
+            "0.136646, 0.136033, 0.135046, 0.13355, 0.131242, 0.127698, 0.122302, 0.113924, 0.101212, 0.0814365, 0.0504524", \
+            "0.151078, 0.150447, 0.149447, 0.147932, 0.145628, 0.142057, 0.13662, 0.128184, 0.115402, 0.095515, 0.0643493" \
           );
         }
       }
@@ -199,17 +206,17 @@ library ("ostrack_t272__tt_027C_1v80_l0v40") {
             "0.0005, 0.000792, 0.00126, 0.00199, 0.00315, 0.005, 0.00792, 0.0126, 0.0199, 0.0315, 0.05" \
           );
           values ( \
-            "91.017, 92.2437, 93.9493, 96.2045, 99.1919, 103.166, 108.499, 116.035, 126.906, 143.551, 169.748", \
-            "96.1309, 97.3645, 99.0658, 101.322, 104.309, 108.282, 113.617, 121.151, 132.024, 148.664, 174.849", \
-            "108.806, 110.04, 111.741, 113.998, 116.984, 120.958, 126.284, 133.827, 144.692, 161.348, 187.528", \
-            "140.879, 142.109, 143.813, 146.07, 149.055, 153.03, 158.362, 165.898, 176.77, 193.415, 219.593", \
-            "221.977, 223.2, 224.91, 227.162, 230.151, 234.125, 239.456, 246.991, 257.857, 274.509, 300.684", \
-            "425.365, 426.61, 428.338, 430.603, 433.601, 437.581, 442.903, 450.425, 461.261, 477.868, 503.987", \
-            "873.098, 875.922, 879.882, 885.016, 891.701, 900.292, 911.288, 925.857, 945.156, 971.557, 1007.26", \
-            "1718.1, 1723.67, 1731.78, 1742.92, 1758.08, 1778.37, 1805.01, 1840.82, 1888.43, 1953.31, 2040.12", \
-            "3263.69, 3271.81, 3284.44, 3303.25, 3331.27, 3372.31, 3430.81, 3514.45, 3629.69, 3788.58, 4000.47", \
-            "6664.37, 6673.67, 6688.53, 6711.6, 6748, 6805.27, 6893.55, 7028.91, 7224.92, 7502.91, 7874.42", \
-            "14443.4, 14449.8, 14459.9, 14475.3, 14498.8, 14534.1, 14585.1, 14657.2, 14750.9, 14866.2, 14995.8" \
+            "91.021, 92.2433, 93.9534, 96.2068, 99.1926, 103.167, 108.5, 116.036, 126.905, 143.572, 169.755", \
+            "96.1374, 97.3655, 99.0711, 101.321, 104.31, 108.285, 113.619, 121.155, 132.027, 148.689, 174.873", \
+            "108.808, 110.034, 111.74, 113.993, 116.98, 120.955, 126.288, 133.825, 144.696, 161.354, 187.528", \
+            "140.884, 142.111, 143.816, 146.07, 149.056, 153.031, 158.365, 165.901, 176.772, 193.429, 219.617", \
+            "221.839, 223.061, 224.77, 227.023, 230.01, 233.983, 239.315, 246.851, 257.717, 274.387, 300.561", \
+            "425.206, 426.453, 428.18, 430.444, 433.442, 437.418, 442.743, 450.261, 461.105, 477.718, 503.82", \
+            "872.657, 875.483, 879.418, 884.566, 891.258, 899.873, 910.893, 925.488, 944.819, 971.26, 1007", \
+            "1717.29, 1722.86, 1730.92, 1742.05, 1757.19, 1777.44, 1804.1, 1839.95, 1887.64, 1952.61, 2039.48", \
+            "3263.41, 3271.34, 3283.86, 3302.5, 3330.35, 3371.3, 3429.78, 3513.29, 3628.49, 3787.42, 3999.07", \
+            "6658.72, 6668.64, 6684.14, 6709.54, 6746.14, 6804.31, 6893.22, 7028.59, 7224.54, 7502.29, 7872.79", \
+            "14412.9, 14421.6, 14434.4, 14450.8, 14475.8, 14512.4, 14564.2, 14637.4, 14731.3, 14848.9, 14979.8" \
           );
         }
         cell_fall (ostrack_del_11x11) {
@@ -220,17 +227,17 @@ library ("ostrack_t272__tt_027C_1v80_l0v40") {
             "0.0005, 0.000792, 0.00126, 0.00199, 0.00315, 0.005, 0.00792, 0.0126, 0.0199, 0.0315, 0.05" \
           );
           values ( \
-            "671.211, 675.29, 681.191, 689.014, 699.22, 712.105, 727.47, 745.606, 765.968, 788.802, 814.205", \
-            "667.848, 671.974, 677.77, 685.555, 695.81, 708.719, 724.019, 742.163, 762.528, 785.448, 810.802", \
-            "669.634, 673.781, 679.627, 687.432, 697.645, 710.524, 725.878, 744.06, 764.381, 787.266, 812.665", \
-            "688.502, 692.594, 698.454, 706.27, 716.505, 729.358, 744.75, 762.902, 783.24, 806.101, 831.548", \
-            "748.858, 752.969, 758.812, 766.643, 776.871, 789.727, 805.125, 823.265, 843.6, 866.472, 891.92", \
-            "913.468, 917.577, 923.433, 931.251, 941.487, 954.341, 969.741, 987.894, 1008.23, 1031.08, 1056.54", \
-            "1338.75, 1342.85, 1348.71, 1356.55, 1366.77, 1379.63, 1395.05, 1413.2, 1433.55, 1456.41, 1481.87", \
-            "2160.98, 2165.41, 2171.81, 2180.47, 2191.94, 2206.46, 2223.93, 2244.44, 2267.27, 2292.65, 2320.55", \
-            "3350.72, 3355.76, 3363.18, 3373.45, 3387.43, 3405.8, 3428.85, 3457.11, 3489.63, 3526.48, 3567.06", \
-            "5094.23, 5099.28, 5106.72, 5117.05, 5131.12, 5149.72, 5173.29, 5202.83, 5238.21, 5280.8, 5331.64", \
-            "7898.16, 7903.25, 7910.76, 7921.19, 7935.46, 7954.35, 7978.32, 8008.4, 8044.44, 8087.89, 8139.91" \
+            "693.726, 697.793, 703.611, 711.398, 721.578, 734.394, 749.735, 767.81, 788.072, 810.852, 836.234", \
+            "690.397, 694.455, 700.281, 708.067, 718.259, 731.075, 746.412, 764.489, 784.754, 807.527, 832.919", \
+            "691.313, 695.374, 701.189, 708.979, 719.174, 731.988, 747.318, 765.408, 785.678, 808.467, 833.824", \
+            "708.48, 712.545, 718.382, 726.178, 736.352, 749.182, 764.524, 782.596, 802.872, 825.664, 851.047", \
+            "768.726, 772.795, 778.619, 786.406, 796.597, 809.419, 824.761, 842.842, 863.112, 885.892, 911.295", \
+            "932.625, 936.686, 942.518, 950.304, 960.499, 973.322, 988.662, 1006.75, 1027.02, 1049.79, 1075.19", \
+            "1357.19, 1361.27, 1367.1, 1374.89, 1385.08, 1397.91, 1413.26, 1431.36, 1451.63, 1474.43, 1499.83", \
+            "2188.13, 2192.5, 2198.85, 2207.36, 2218.74, 2232.97, 2249.97, 2269.95, 2292.22, 2316.92, 2344.47", \
+            "3395.97, 3401.05, 3408.39, 3418.71, 3432.64, 3450.79, 3473.33, 3500.68, 3531.82, 3566.85, 3605.64", \
+            "5144.68, 5149.8, 5157.29, 5167.59, 5181.7, 5200.3, 5223.81, 5253.25, 5288.47, 5330.78, 5381.27", \
+            "7939.81, 7944.85, 7952.33, 7962.72, 7976.96, 7995.76, 8019.68, 8049.73, 8085.69, 8129.02, 8180.9" \
           );
         }
         rise_transition (ostrack_del_11x11) {
@@ -241,17 +248,17 @@ library ("ostrack_t272__tt_027C_1v80_l0v40") {
             "0.0005, 0.000792, 0.00126, 0.00199, 0.00315, 0.005, 0.00792, 0.0126, 0.0199, 0.0315, 0.05" \
           );
           values ( \
-            "11.9595, 12.4802, 13.3134, 14.5749, 16.521, 19.6598, 24.7327, 33.26, 47.2039, 70.2919, 107.575", \
-            "11.9564, 12.4568, 13.3135, 14.571, 16.5303, 19.6605, 24.7357, 33.2523, 47.1972, 70.2806, 107.573", \
-            "11.9557, 12.4584, 13.3135, 14.5702, 16.5317, 19.6614, 24.7309, 33.257, 47.2182, 70.2949, 107.573", \
-            "11.9639, 12.473, 13.312, 14.5798, 16.5195, 19.6592, 24.7322, 33.2599, 47.2034, 70.2923, 107.571", \
-            "11.8963, 12.464, 13.3005, 14.5536, 16.5572, 19.6523, 24.7351, 33.2355, 47.2149, 70.2813, 107.562", \
-            "12.2381, 12.7269, 13.5087, 14.737, 16.6497, 19.7014, 24.7188, 33.2023, 47.1136, 70.1184, 107.159", \
-            "28.2814, 29.6227, 31.3876, 33.8291, 37.4231, 42.7162, 50.7368, 63.0179, 80.7604, 105.085, 135.371", \
-            "60.1196, 64.0243, 69.7222, 77.5922, 88.5719, 103.982, 125.857, 157.801, 202.251, 261.263, 329.285", \
-            "159.863, 166.331, 176.867, 193.382, 219.223, 258.804, 317.138, 401.665, 515.562, 660.555, 807.708", \
-            "1044.84, 1050.53, 1059.65, 1073.89, 1096.53, 1132.74, 1189.91, 1279.64, 1407.24, 1553.17, 1576.66", \
-            "790.802, 792.017, 793.866, 796.494, 800.066, 804.367, 808.234, 808.74, 800.035, 773.362, 721.943" \
+            "11.8945, 12.4616, 13.2998, 14.5657, 16.5205, 19.6589, 24.7281, 33.2504, 47.2552, 70.2702, 107.595", \
+            "11.9292, 12.4766, 13.3001, 14.5725, 16.5333, 19.6596, 24.73, 33.2622, 47.2879, 70.2926, 107.578", \
+            "11.9234, 12.4753, 13.3115, 14.5796, 16.5394, 19.6598, 24.7275, 33.2557, 47.2012, 70.2889, 107.535", \
+            "11.9237, 12.4756, 13.3112, 14.5794, 16.54, 19.6597, 24.7275, 33.2561, 47.2068, 70.2896, 107.596", \
+            "11.9038, 12.4639, 13.3055, 14.5711, 16.52, 19.655, 24.7239, 33.2414, 47.2656, 70.2567, 107.526", \
+            "12.2281, 12.7222, 13.5082, 14.7413, 16.6425, 19.7027, 24.7177, 33.1916, 47.1494, 70.111, 107.135", \
+            "28.4908, 29.6908, 31.4242, 33.8729, 37.4753, 42.7787, 50.8197, 63.1469, 80.9244, 105.261, 135.52", \
+            "60.4488, 64.3326, 70.0162, 77.8357, 88.8439, 104.317, 126.24, 158.186, 202.712, 261.742, 329.488", \
+            "160.363, 166.82, 177.379, 193.837, 219.743, 259.386, 317.749, 402.429, 516.343, 661.261, 807.11", \
+            "1042.2, 1048.11, 1057.61, 1072, 1094.86, 1131.08, 1188.54, 1278.24, 1405.3, 1550, 1571.25", \
+            "780.946, 783.813, 785.172, 788.686, 792.36, 797.84, 801.971, 803.239, 795.02, 769.907, 719.857" \
           );
         }
         fall_transition (ostrack_del_11x11) {
@@ -262,17 +269,17 @@ library ("ostrack_t272__tt_027C_1v80_l0v40") {
             "0.0005, 0.000792, 0.00126, 0.00199, 0.00315, 0.005, 0.00792, 0.0126, 0.0199, 0.0315, 0.05" \
           );
           values ( \
-            "66.705, 68.368, 70.8482, 74.1499, 78.4094, 83.557, 89.4067, 95.9375, 102.825, 110.237, 118.244", \
-            "66.6962, 68.4277, 70.8718, 74.1726, 78.4282, 83.5752, 89.4403, 95.9527, 102.852, 110.242, 118.253", \
-            "66.7333, 68.4054, 70.8797, 74.1931, 78.4397, 83.5897, 89.4551, 95.9641, 102.861, 110.271, 118.266", \
-            "66.7709, 68.434, 70.9277, 74.2291, 78.4554, 83.6105, 89.4622, 95.9872, 102.877, 110.276, 118.275", \
-            "66.7791, 68.4466, 70.9262, 74.241, 78.4788, 83.6223, 89.4591, 95.9992, 102.885, 110.28, 118.279", \
-            "66.7797, 68.4843, 70.9328, 74.2416, 78.4847, 83.6295, 89.4941, 95.986, 102.89, 110.283, 118.274", \
-            "66.8704, 68.5733, 71.0168, 74.3023, 78.5464, 83.6867, 89.542, 96.0181, 102.927, 110.322, 118.287", \
-            "82.5792, 84.0249, 86.2449, 89.3494, 93.4261, 98.448, 104.095, 110.211, 116.465, 123.011, 129.965", \
-            "110.722, 112.458, 115.346, 119.764, 126.187, 134.797, 145.276, 157.082, 168.909, 180.009, 189.688", \
-            "112.052, 113.971, 117.156, 122.101, 129.494, 139.885, 153.541, 170.968, 191.94, 216.81, 245.069", \
-            "115.703, 117.58, 120.711, 125.637, 133.002, 143.462, 157.278, 175.005, 196.543, 222.815, 254.72" \
+            "66.7358, 68.2993, 70.7277, 73.9841, 78.2068, 83.4859, 89.1794, 95.8644, 102.796, 110.173, 118.295", \
+            "66.7607, 68.2695, 70.6472, 73.9545, 78.2077, 83.5232, 89.2698, 95.8812, 102.8, 110.183, 118.318", \
+            "66.7796, 68.2997, 70.6442, 73.9411, 78.3745, 83.4951, 89.344, 95.8629, 102.787, 110.153, 118.273", \
+            "66.7122, 68.3738, 70.7913, 73.9958, 78.2365, 83.3803, 89.3186, 95.8923, 102.808, 110.269, 118.248", \
+            "66.8071, 68.3608, 70.7659, 74.0225, 78.2568, 83.5632, 89.3072, 95.9143, 102.822, 110.198, 118.345", \
+            "66.8195, 68.3457, 70.757, 74.0211, 78.2598, 83.5727, 89.3247, 95.9228, 102.827, 110.228, 118.333", \
+            "66.8822, 68.469, 70.8946, 74.1546, 78.3149, 83.4191, 89.3552, 95.9386, 102.897, 110.348, 118.388", \
+            "79.3752, 80.8688, 83.1891, 86.3924, 90.3927, 95.5448, 101.307, 107.547, 114.138, 121.052, 128.296", \
+            "109.483, 111.301, 113.89, 117.973, 124.074, 131.999, 141.673, 152.359, 163.236, 173.431, 182.43", \
+            "112.182, 114.308, 117.418, 122.313, 129.65, 139.983, 153.58, 170.945, 191.721, 216.108, 243.359", \
+            "116.024, 117.591, 120.658, 125.472, 132.978, 143.308, 157.161, 174.88, 196.468, 222.758, 254.687" \
           );
         }
       }

@@ -1,13 +1,13 @@
 /* ostrack.libchar inputs (sha256; `python -m ostrack.libchar check` recomputes them):
  * library ostrack_t408 corner tt_027C_1v80_l0v40 format 2 n_index 11
- * tool char.py 12c9a67c64e9148c3945b27f8734df651ecb29c908135221e164b14fc4cb3074
+ * tool char.py a455e051e9abae7f8b335dd3daa8ec8b3e2b3193442069697e3ad11331439c4a
  * tool pdk d48df3a7568d854fc55435a1f9ec4350e747614d2a243bb877e91f20e39931d2
- * tool spec 8e711ee47892e1a3465d5ee6de5511e669532bdceed8c94b0efc5c8960d19af0
+ * tool spec a0dc8eb9eb2a8c937e7d9cd6a8b1fa30d8888e65d441575b404a86cdee5fb7b1
  * tool spice.py 4c3b4aef93ce1bd55ba06e02917145173a9043ab3cb4782f2b0fda80b34ddb25
  * cell ostrack_t408__lssa_1 spec f4895f02d83925552c26e69e9605059cde730ce42b7cf43c905d06312e48b168 pex 790b4e672349569ea4b235819a93f674561bd90c6ef185da9501b9d1e4e31990
- * all 6788f033d07ec7fddbe46e9b3fe9d0551b8ac592a6eba22133b39be133a3de23
- * output library 70fd1a845099d4729e1de32e3916a7d449d372a53ff805ee109558796b3e043f
- * output cell ostrack_t408__lssa_1 557acad1f45b9518121095f27ab3bae85d54e24e3ad01069c505f30055853a89
+ * all 1fc9ba8a8de80148538800eb212a108ae2080f129d7f8094271e21c5eada3a21
+ * output library 2f31324a9eeb68eba1582dd05a19d4aac001d92358bf56d0487e3d8bff60d3e3
+ * output cell ostrack_t408__lssa_1 5c5f32d599e99c143bb6f6434e654a55faf0df4c16c5a50f17e2e03d31daef18
  */
 /* ostrack NLDM library, characterised with ngspice by ostrack.char
  * corner tt_027C_1v80_l0v40: models combined/sky130.lib.spice section tt, 27 C, VPWR 1.8 V, VDDL 0.4 V
@@ -18,9 +18,16 @@
  * limits: max_transition 50000 ns, max_capacitance 0.05 pF, max_fanout 10 (library defaults and every pin).
  * delay 50 % -> 50 %; transition 20 % -> 80 %; slew_derate 1.0 (kit hd convention)
  * units: time ns, cap pF, leakage nW, internal energy pJ (= V x pF).
- * internal_power = supply energy over the edge window - leakage - C_load*V^2/2 (kit split);
+ * each edge starts from the DC operating point of the state before it;
+ * internal_power = supply energy from the start of the input ramp to the end of the settled window
+ *   - the old state's DC power up to the output's 50 % crossing - the new state's after it
+ *   - C_load*V^2/2 (kit split);
  * input capacitance = input-source charge during the input ramp / swing (middle slew, smallest load).
- * options gmin=1e-15 abstol=1e-15 reltol=1e-6 method=gear; max step = window/500; settled = within 0.5 % of VDD of the rail or flat over the last half window.
+ * options gmin=1e-15 abstol=1e-15 reltol=1e-6 method=gear itl1=10000; max step = (ramp + window)/500; settled = output within 0.5 % of VDD
+ *   of the rail or flat over the last half window, and the last half window adds < 0.5 % of the
+ *   larger of |energy| and C_load*VDD^2;
+ * leakage: op per state, each supply's current with that supply at 0 V, gmin 1e-21 S (and 1000x
+ *   lower: within 1 %); values below (gmin/1000)*VDD^2 are written as 0.
  */
 library ("ostrack_t408__tt_027C_1v80_l0v40") {
   delay_model : table_lookup;
@@ -88,15 +95,15 @@ library ("ostrack_t408__tt_027C_1v80_l0v40") {
   }
   cell ("ostrack_t408__lssa_1") {
     area : 86.3328;
-    cell_leakage_power : 0.0198784;
+    cell_leakage_power : 0.0197318;
     is_level_shifter : true;
     level_shifter_type : "LH";
     leakage_power () {
-      value : 0.0292734;
+      value : 0.0290938;
       when : "!A";
     }
     leakage_power () {
-      value : 0.0104834;
+      value : 0.0103698;
       when : "A";
     }
     pg_pin ("VDDL") {
@@ -125,9 +132,9 @@ library ("ostrack_t408__tt_027C_1v80_l0v40") {
     }
     pin ("A") {
       direction : input;
-      capacitance : 0.0235143;
-      rise_capacitance : 0.0244961;
-      fall_capacitance : 0.0225326;
+      capacitance : 0.0234553;
+      rise_capacitance : 0.024477;
+      fall_capacitance : 0.0224335;
       max_transition : 50000;
       related_power_pin : "VDDL";
       related_ground_pin : "VGND";
@@ -152,17 +159,17 @@ library ("ostrack_t408__tt_027C_1v80_l0v40") {
             "0.0005, 0.000792, 0.00126, 0.00199, 0.00315, 0.005, 0.00792, 0.0126, 0.0199, 0.0315, 0.05" \
           );
           values ( \
-            "0.0848163, 0.0852935, 0.0860684, 0.0872657, 0.0891706, 0.0921826, 0.0969439, 0.104555, 0.116416, 0.135234, 0.165238", \
-            "0.0848144, 0.0852979, 0.0860597, 0.0872574, 0.0891624, 0.0921766, 0.0969381, 0.104551, 0.116406, 0.135225, 0.165232", \
-            "0.0847854, 0.0852624, 0.0860359, 0.0872284, 0.0891325, 0.0921523, 0.0969106, 0.104524, 0.116379, 0.135202, 0.165205", \
-            "0.0847016, 0.0851785, 0.0859539, 0.0871512, 0.089047, 0.0920685, 0.0968277, 0.104448, 0.116303, 0.135117, 0.165128", \
-            "0.0846222, 0.0850985, 0.0858715, 0.0870645, 0.0889592, 0.091988, 0.0967458, 0.104359, 0.116214, 0.135035, 0.165044", \
-            "0.0822758, 0.0827609, 0.0835231, 0.0847147, 0.0866046, 0.089623, 0.0943719, 0.101984, 0.113822, 0.132633, 0.162644", \
-            "0.0763085, 0.0767722, 0.0775221, 0.0786978, 0.0805696, 0.0835657, 0.0882919, 0.0958801, 0.107714, 0.126517, 0.1565", \
-            "0.0727413, 0.0731649, 0.0738582, 0.0749679, 0.0767635, 0.0796716, 0.0843074, 0.0917904, 0.103517, 0.122213, 0.152083", \
-            "0.0800167, 0.0802126, 0.080576, 0.0812388, 0.0824638, 0.084689, 0.0885757, 0.0952684, 0.106221, 0.124177, 0.153354", \
-            "0.156575, 0.156538, 0.156494, 0.15646, 0.156493, 0.156755, 0.157641, 0.160071, 0.165736, 0.177814, 0.201316", \
-            "0.299508, 0.29947, 0.299428, 0.29941, 0.29949, 0.29987, 0.301008, 0.303896, 0.310195, 0.322858, 0.346441" \
+            "0.0904667, 0.0909465, 0.091723, 0.0929118, 0.0947893, 0.0978431, 0.102607, 0.110243, 0.122132, 0.140978, 0.170992", \
+            "0.0904664, 0.0909475, 0.0917044, 0.0929068, 0.0948081, 0.0978404, 0.102608, 0.110227, 0.122119, 0.140974, 0.170992", \
+            "0.090445, 0.0909246, 0.0916948, 0.0928881, 0.0947794, 0.0978192, 0.102601, 0.110223, 0.122127, 0.14095, 0.170973", \
+            "0.0903817, 0.0908618, 0.0916372, 0.0928252, 0.0947039, 0.0977569, 0.102522, 0.110159, 0.122047, 0.140894, 0.170909", \
+            "0.0903397, 0.090816, 0.0915678, 0.0927763, 0.0946721, 0.097712, 0.102487, 0.110097, 0.121984, 0.140841, 0.170859", \
+            "0.0880808, 0.0885482, 0.0893164, 0.0904855, 0.0923906, 0.0954172, 0.10018, 0.107796, 0.119661, 0.138498, 0.168508", \
+            "0.0822513, 0.0827255, 0.0834751, 0.0846385, 0.0865221, 0.0895109, 0.0942575, 0.101857, 0.113721, 0.132556, 0.162534", \
+            "0.0789887, 0.0793787, 0.0801039, 0.0812059, 0.0830076, 0.0859243, 0.090559, 0.0980786, 0.109829, 0.128567, 0.158365", \
+            "0.0860765, 0.0862668, 0.0866268, 0.0872995, 0.0885186, 0.0907548, 0.0946448, 0.101371, 0.112344, 0.130299, 0.159376", \
+            "0.161143, 0.16113, 0.161109, 0.16113, 0.161195, 0.161506, 0.162435, 0.164901, 0.170577, 0.182609, 0.206074", \
+            "0.302055, 0.302119, 0.302184, 0.302202, 0.302338, 0.302744, 0.30392, 0.306848, 0.313146, 0.325777, 0.34936" \
           );
         }
         fall_power (ostrack_pwr_11x11) {
@@ -173,17 +180,17 @@ library ("ostrack_t408__tt_027C_1v80_l0v40") {
             "0.0005, 0.000792, 0.00126, 0.00199, 0.00315, 0.005, 0.00792, 0.0126, 0.0199, 0.0315, 0.05" \
           );
           values ( \
-            "0.117067, 0.116509, 0.115634, 0.114293, 0.112216, 0.108976, 0.103969, 0.0960808, 0.0839297, 0.0648073, 0.0345134", \
-            "0.116937, 0.116379, 0.115503, 0.114162, 0.112084, 0.10885, 0.103843, 0.0959539, 0.0838042, 0.0646781, 0.0343912", \
-            "0.116781, 0.116226, 0.115348, 0.114011, 0.111933, 0.108692, 0.10369, 0.0957964, 0.0836494, 0.0645286, 0.0342331", \
-            "0.116639, 0.116082, 0.115206, 0.113867, 0.11179, 0.108552, 0.103546, 0.0956571, 0.083508, 0.0643882, 0.034094", \
-            "0.116546, 0.11599, 0.115112, 0.113775, 0.111698, 0.108461, 0.103457, 0.0955697, 0.0834212, 0.0643007, 0.034008", \
-            "0.116573, 0.116014, 0.115138, 0.113802, 0.111726, 0.108493, 0.103489, 0.0956028, 0.0834579, 0.0643363, 0.0340457", \
-            "0.116848, 0.116291, 0.115417, 0.114082, 0.112007, 0.108774, 0.103773, 0.0958884, 0.0837464, 0.0646309, 0.0343417", \
-            "0.117698, 0.117123, 0.11622, 0.114845, 0.112721, 0.10943, 0.104362, 0.0964054, 0.0841878, 0.0649897, 0.034615", \
-            "0.120557, 0.119942, 0.118975, 0.117505, 0.115243, 0.111761, 0.10646, 0.0982371, 0.0857446, 0.0662785, 0.0356535", \
-            "0.126159, 0.125538, 0.124562, 0.123075, 0.120782, 0.117244, 0.111845, 0.103457, 0.090723, 0.0709306, 0.0399084", \
-            "0.141518, 0.140892, 0.139906, 0.138407, 0.136097, 0.132535, 0.127106, 0.118679, 0.105891, 0.0860118, 0.0548426" \
+            "0.136205, 0.135678, 0.134817, 0.133497, 0.131411, 0.128229, 0.123261, 0.115444, 0.103344, 0.0842581, 0.0540031", \
+            "0.135995, 0.135451, 0.134597, 0.133278, 0.131209, 0.128025, 0.123064, 0.115224, 0.103114, 0.0840496, 0.0537832", \
+            "0.135693, 0.135165, 0.134311, 0.132995, 0.130928, 0.127718, 0.122787, 0.114937, 0.102834, 0.0837589, 0.053493", \
+            "0.135432, 0.134887, 0.134036, 0.13272, 0.130646, 0.127454, 0.122515, 0.114638, 0.102545, 0.0834451, 0.0532009", \
+            "0.135197, 0.134653, 0.133772, 0.13248, 0.1304, 0.127212, 0.122279, 0.114429, 0.102315, 0.0832544, 0.0529838", \
+            "0.135002, 0.134473, 0.133616, 0.132289, 0.130197, 0.127024, 0.122086, 0.11424, 0.102133, 0.083058, 0.0527847", \
+            "0.134845, 0.13432, 0.133433, 0.132143, 0.130075, 0.126895, 0.121936, 0.114084, 0.10197, 0.0828615, 0.0526322", \
+            "0.134152, 0.133561, 0.132706, 0.131364, 0.129281, 0.126006, 0.120955, 0.112989, 0.100793, 0.0816102, 0.051303", \
+            "0.133575, 0.132996, 0.132021, 0.130573, 0.128352, 0.124908, 0.119635, 0.111449, 0.0989711, 0.0795566, 0.0489826", \
+            "0.136484, 0.13589, 0.134913, 0.133439, 0.131153, 0.127614, 0.122235, 0.113852, 0.101172, 0.0813863, 0.0503935", \
+            "0.150507, 0.149856, 0.148877, 0.147377, 0.145089, 0.141482, 0.136127, 0.127704, 0.114943, 0.0950751, 0.0639251" \
           );
         }
       }
@@ -199,17 +206,17 @@ library ("ostrack_t408__tt_027C_1v80_l0v40") {
             "0.0005, 0.000792, 0.00126, 0.00199, 0.00315, 0.005, 0.00792, 0.0126, 0.0199, 0.0315, 0.05" \
           );
           values ( \
-            "92.2498, 93.3606, 94.9307, 97.0531, 99.9201, 103.8, 109.066, 116.562, 127.418, 144.065, 170.249", \
-            "97.3533, 98.4561, 100.024, 102.148, 105.02, 108.9, 114.165, 121.662, 132.515, 149.163, 175.349", \
-            "110.03, 111.133, 112.707, 114.829, 117.698, 121.58, 126.845, 134.34, 145.191, 161.844, 188.033", \
-            "142.13, 143.238, 144.81, 146.931, 149.799, 153.678, 158.944, 166.443, 177.296, 193.942, 220.127", \
-            "223.204, 224.307, 225.881, 228.002, 230.871, 234.752, 240.017, 247.511, 258.361, 275.01, 301.194", \
-            "426.624, 427.749, 429.33, 431.466, 434.339, 438.227, 443.476, 450.956, 461.774, 478.384, 504.514", \
-            "876.126, 878.692, 882.281, 887.091, 893.453, 901.772, 912.558, 926.964, 946.135, 972.417, 1008", \
-            "1724.62, 1729.8, 1737.4, 1747.99, 1762.56, 1782.28, 1808.43, 1843.83, 1891.1, 1955.63, 2042.12", \
-            "3276.24, 3284.17, 3296.5, 3314.9, 3342.37, 3382.74, 3440.48, 3523.29, 3637.62, 3795.52, 4006.54", \
-            "6676.31, 6685.61, 6700.47, 6723.56, 6759.98, 6817.31, 6905.67, 7041.17, 7237.46, 7516.45, 7892.48", \
-            "14606.6, 14613.1, 14623.4, 14639.1, 14663.1, 14699.2, 14751.7, 14826, 14922.9, 15041.8, 15174.8" \
+            "92.2522, 93.3558, 94.9312, 97.0516, 99.921, 103.8, 109.066, 116.564, 127.417, 144.083, 170.259", \
+            "97.3523, 98.4689, 100.025, 102.149, 105.019, 108.899, 114.166, 121.662, 132.516, 149.183, 175.361", \
+            "110.029, 111.135, 112.708, 114.826, 117.697, 121.577, 126.845, 134.341, 145.195, 161.838, 188.028", \
+            "142.112, 143.215, 144.791, 146.911, 149.78, 153.66, 158.925, 166.423, 177.276, 193.942, 220.12", \
+            "223.076, 224.181, 225.749, 227.871, 230.742, 234.622, 239.887, 247.381, 258.236, 274.897, 301.088", \
+            "426.478, 427.599, 429.182, 431.316, 434.193, 438.072, 443.329, 450.807, 461.633, 478.235, 504.372", \
+            "875.69, 878.219, 881.817, 886.625, 893.008, 901.347, 912.155, 926.591, 945.791, 972.112, 1007.73", \
+            "1723.87, 1728.97, 1736.52, 1747.09, 1761.68, 1781.42, 1807.57, 1843, 1890.32, 1954.94, 2041.51", \
+            "3276.28, 3284, 3296.13, 3314.42, 3341.74, 3381.93, 3439.57, 3522.37, 3636.67, 3794.51, 4005.25", \
+            "6671.05, 6680.44, 6697.12, 6720.28, 6758.16, 6816.58, 6905.47, 7040.83, 7237.23, 7515.87, 7891.25", \
+            "14576.9, 14587.1, 14600.1, 14617.5, 14642.8, 14679.8, 14733.6, 14808.2, 14906.4, 15026.5, 15161" \
           );
         }
         cell_fall (ostrack_del_11x11) {
@@ -220,17 +227,17 @@ library ("ostrack_t408__tt_027C_1v80_l0v40") {
             "0.0005, 0.000792, 0.00126, 0.00199, 0.00315, 0.005, 0.00792, 0.0126, 0.0199, 0.0315, 0.05" \
           );
           values ( \
-            "718.823, 722.616, 728.057, 735.454, 745.269, 757.646, 772.807, 790.733, 810.877, 833.667, 859.133", \
-            "715.603, 719.415, 724.932, 732.198, 741.97, 754.584, 769.692, 787.634, 807.76, 830.463, 855.959", \
-            "717.341, 721.139, 726.603, 734.003, 743.771, 756.237, 771.34, 789.257, 809.485, 832.27, 857.678", \
-            "735.834, 739.624, 745.091, 752.487, 762.291, 774.758, 789.861, 807.793, 827.991, 850.781, 876.202", \
-            "795.748, 799.537, 805.002, 812.409, 822.202, 834.682, 849.78, 867.713, 887.912, 910.705, 936.125", \
-            "959.724, 963.506, 968.974, 976.383, 986.175, 998.652, 1013.75, 1031.68, 1051.89, 1074.67, 1100.1", \
-            "1385.44, 1389.22, 1394.69, 1402.1, 1411.89, 1424.37, 1439.48, 1457.41, 1477.62, 1500.41, 1525.83", \
-            "2248.41, 2252.51, 2258.49, 2266.66, 2277.59, 2291.57, 2308.53, 2328.61, 2351.06, 2376.14, 2403.79", \
-            "3511.44, 3516.18, 3523.2, 3533, 3546.47, 3564.35, 3586.97, 3614.93, 3647.29, 3684.07, 3724.62", \
-            "5348.91, 5353.67, 5360.7, 5370.54, 5384.09, 5402.16, 5425.24, 5454.36, 5489.39, 5531.71, 5582.37", \
-            "8264.38, 8269.17, 8276.28, 8286.23, 8299.98, 8318.34, 8341.83, 8371.48, 8407.18, 8450.35, 8502.14" \
+            "742.554, 746.249, 751.689, 759.038, 768.785, 781.214, 796.225, 814.072, 834.196, 856.888, 882.224", \
+            "739.59, 743.342, 748.747, 756.108, 765.866, 778.289, 793.307, 811.151, 831.269, 853.973, 879.312", \
+            "740.54, 744.283, 749.701, 757.055, 766.81, 779.235, 794.257, 812.103, 832.219, 854.935, 880.268", \
+            "757.953, 761.696, 767.106, 774.476, 784.227, 796.647, 811.674, 829.529, 849.656, 872.344, 897.699", \
+            "817.438, 821.19, 826.606, 833.963, 843.73, 856.151, 871.177, 889.028, 909.127, 931.861, 957.208", \
+            "980.494, 984.231, 989.662, 997.032, 1006.8, 1019.22, 1034.24, 1052.09, 1072.22, 1094.93, 1120.27", \
+            "1404.85, 1408.6, 1414.03, 1421.39, 1431.15, 1443.58, 1458.62, 1476.47, 1496.6, 1519.33, 1544.67", \
+            "2276.2, 2280.23, 2286.16, 2294.19, 2305.02, 2318.71, 2335.21, 2354.74, 2376.64, 2401.06, 2428.34", \
+            "3558.62, 3563.42, 3570.37, 3580.22, 3593.64, 3611.29, 3633.41, 3660.42, 3691.34, 3726.25, 3764.77", \
+            "5403.3, 5408.11, 5415.15, 5424.98, 5438.59, 5456.65, 5479.67, 5508.69, 5543.57, 5585.63, 5635.99", \
+            "8312.36, 8317.13, 8324.2, 8334.11, 8347.82, 8366.09, 8389.51, 8419.15, 8454.76, 8497.81, 8549.47" \
           );
         }
         rise_transition (ostrack_del_11x11) {
@@ -241,17 +248,17 @@ library ("ostrack_t408__tt_027C_1v80_l0v40") {
             "0.0005, 0.000792, 0.00126, 0.00199, 0.00315, 0.005, 0.00792, 0.0126, 0.0199, 0.0315, 0.05" \
           );
           values ( \
-            "12.5138, 12.998, 13.8234, 15.0683, 17.0089, 20.1525, 25.2384, 33.7761, 47.7626, 70.8869, 108.242", \
-            "12.5048, 12.9749, 13.7918, 15.0596, 17.0497, 20.1493, 25.2437, 33.7816, 47.7825, 70.8867, 108.237", \
-            "12.4791, 12.9798, 13.7977, 15.0401, 17.0151, 20.156, 25.2492, 33.7821, 47.7822, 70.8867, 108.237", \
-            "12.5158, 12.9913, 13.8225, 15.0696, 17.0066, 20.1525, 25.2354, 33.7971, 47.765, 70.8866, 108.242", \
-            "12.4741, 12.979, 13.7971, 15.0362, 17.0104, 20.1536, 25.2462, 33.7788, 47.778, 70.8634, 108.231", \
-            "12.7388, 13.2404, 14.003, 15.1866, 17.1278, 20.1776, 25.2221, 33.7395, 47.6734, 70.714, 107.858", \
-            "29.5412, 30.5784, 32.32, 34.7099, 38.2204, 43.4664, 51.4269, 63.6634, 81.322, 105.541, 135.928", \
-            "63.6961, 67.3196, 72.6799, 80.1847, 90.8312, 105.953, 127.624, 159.333, 203.493, 262.23, 330.775", \
-            "164.942, 171.496, 182.067, 198.512, 224.135, 263.3, 321.043, 404.792, 517.833, 662.327, 813.785", \
-            "1046.04, 1051.78, 1060.98, 1075.36, 1098.26, 1134.98, 1193.13, 1284.79, 1416.73, 1575.87, 1628.13", \
-            "864.784, 865.986, 867.799, 870.334, 873.705, 877.543, 880.422, 878.901, 866.346, 832.65, 769.483" \
+            "12.4469, 12.981, 13.8038, 15.0419, 17.0183, 20.1521, 25.2356, 33.7976, 47.7554, 70.8548, 108.259", \
+            "12.4881, 13.0007, 13.797, 15.0683, 17.0214, 20.1517, 25.2391, 33.7938, 47.8146, 70.8744, 108.268", \
+            "12.4653, 13.0039, 13.821, 15.0722, 17.0257, 20.1516, 25.2464, 33.8015, 47.8482, 70.9145, 108.248", \
+            "12.4482, 12.983, 13.8055, 15.046, 17.0145, 20.1525, 25.2349, 33.7972, 47.7554, 70.8563, 108.261", \
+            "12.472, 12.9667, 13.7884, 15.0595, 17.037, 20.1471, 25.2462, 33.7772, 47.7976, 70.8585, 108.251", \
+            "12.7443, 13.2453, 14.0074, 15.2031, 17.1315, 20.183, 25.2243, 33.7324, 47.6974, 70.7266, 107.805", \
+            "29.6846, 30.7544, 32.4002, 34.775, 38.2286, 43.5866, 51.5202, 63.7894, 81.4721, 105.729, 136.092", \
+            "64.0658, 67.5951, 73.0046, 80.5129, 91.1253, 106.27, 127.979, 159.751, 203.951, 262.713, 330.99", \
+            "165.335, 171.889, 182.371, 198.935, 224.594, 263.798, 321.574, 405.46, 518.571, 663.005, 813.307", \
+            "1043.56, 1048.95, 1058.7, 1073.11, 1096.31, 1133.52, 1191.96, 1283.76, 1415.32, 1573.05, 1623.26", \
+            "852.838, 855.167, 858.856, 862.737, 865.697, 870.121, 874.235, 872.927, 861.359, 828.722, 767.202" \
           );
         }
         fall_transition (ostrack_del_11x11) {
@@ -262,17 +269,17 @@ library ("ostrack_t408__tt_027C_1v80_l0v40") {
             "0.0005, 0.000792, 0.00126, 0.00199, 0.00315, 0.005, 0.00792, 0.0126, 0.0199, 0.0315, 0.05" \
           );
           values ( \
-            "69.0859, 70.6743, 72.9654, 76.0539, 80.037, 84.9328, 90.6119, 96.9548, 103.689, 110.979, 118.857", \
-            "69.1043, 70.6993, 72.9757, 76.0486, 80.0714, 84.9815, 90.6302, 96.9639, 103.699, 110.981, 118.845", \
-            "69.1678, 70.7268, 73.0357, 76.088, 80.1013, 84.9822, 90.6625, 96.969, 103.728, 110.999, 118.876", \
-            "69.1738, 70.7464, 73.0169, 76.1036, 80.1392, 85.0376, 90.68, 96.9887, 103.742, 111.019, 118.882", \
-            "69.1878, 70.789, 73.0788, 76.1232, 80.1569, 85.0511, 90.7093, 96.9997, 103.768, 111.026, 118.888", \
-            "69.2105, 70.7871, 73.0721, 76.1156, 80.1545, 85.063, 90.6973, 97.0283, 103.765, 111.021, 118.88", \
-            "69.2396, 70.8167, 73.0874, 76.1399, 80.1714, 85.0656, 90.7247, 97.0205, 103.78, 111.037, 118.897", \
-            "83.9191, 85.3043, 87.4147, 90.3259, 94.1594, 98.879, 104.277, 110.166, 116.258, 122.672, 129.589", \
-            "112.706, 114.511, 117.438, 121.816, 128.099, 136.563, 146.855, 158.525, 170.221, 181.131, 190.537", \
-            "113.912, 115.881, 119.093, 123.962, 131.194, 141.344, 154.735, 171.922, 192.71, 217.555, 246.084", \
-            "117.755, 119.667, 122.837, 127.698, 134.906, 145.093, 158.615, 176.054, 197.332, 223.354, 255.023" \
+            "69.0108, 70.404, 72.8136, 75.8773, 79.8105, 84.6954, 90.3881, 96.6556, 103.457, 110.869, 118.798", \
+            "69.0263, 70.5336, 72.6693, 75.7962, 79.7596, 84.7937, 90.3435, 96.7981, 103.496, 110.869, 118.852", \
+            "69.0498, 70.5961, 72.7798, 75.847, 79.794, 84.7829, 90.3187, 96.8091, 103.57, 110.927, 118.875", \
+            "69.008, 70.5343, 72.7365, 75.8278, 79.716, 84.8676, 90.4562, 96.7797, 103.525, 110.909, 118.762", \
+            "69.0648, 70.5901, 72.7034, 75.8106, 79.7826, 84.8577, 90.4218, 96.8363, 103.626, 110.845, 118.858", \
+            "68.8785, 70.6093, 72.8645, 75.9105, 79.9978, 84.7313, 90.4227, 96.7686, 103.555, 110.935, 118.861", \
+            "69.0806, 70.6858, 72.8619, 75.9463, 79.892, 84.8783, 90.4082, 96.8882, 103.644, 110.987, 118.908", \
+            "80.8674, 82.0217, 84.2065, 87.2026, 90.9741, 95.8686, 101.385, 107.411, 113.867, 120.669, 127.883", \
+            "111.382, 113.343, 116.024, 120.046, 125.903, 133.599, 143.036, 153.443, 164.05, 173.931, 182.663", \
+            "113.922, 116.091, 119.283, 124.073, 131.347, 141.394, 154.804, 171.881, 192.467, 216.955, 244.448", \
+            "117.743, 119.409, 122.824, 127.524, 134.829, 144.97, 158.494, 175.908, 197.239, 223.278, 254.962" \
           );
         }
       }

@@ -61,7 +61,10 @@ Long jobs (not in `make test`; each prints progress and writes a report):
 
 `make test` checks the committed Liberty cheaply instead of re-characterising (`make libcheck`: input
 hashes, per-cell output digests, OpenSTA with no warning and a path through every cell, Yosys, function
-equivalence, one re-simulated arc per cell at tt and ss, damaged copies).
+equivalence, one re-simulated arc per cell at tt and ss, damaged copies); `make unit` also holds 12 of its
+entries (delays, internal energies, ss leakage) to the values an independent simulation gave (shared case
+c-lib-indep, `tests/test_lib_indep.py`). How each edge and state is simulated, and how far ss leakage below
+1e-9 nW can be trusted: docs/characterisation.md, Method.
 
 The sign-off machine has 2 cores, so `make test` runs `-j2` (`JOBS`); on a clean clone `.ci/run`
 takes about 14 minutes there (`reports/ci-time.md`). Every ngspice run has a folder of its own whose

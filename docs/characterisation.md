@@ -42,10 +42,12 @@ Names follow the kit's style (`tt_027C_0v40`, `ss_n40C_0v40`, `tt_027C_1v80_l0v4
 section `sf` is fast-n/slow-p, so a name is no safe guide to the models anyway. `Corner.parse` is the old name
 of `Corner.of`.
 
-**Settings from the spec**: the settle tolerance (`bounds.char.settle_tol`, 0.5 % of VDD), the maximum step
-(window / `bounds.char.steps_per_window`, 500), the window growths (`bounds.char.max_grow`, 12), the
-re-simulation tolerance (`bounds.resim_tol`, 10 %), the table grids and the Liberty limits (`liberty.limits`,
-below). libchar records `spec.digest` of exactly these parts per corner (`char.spec_keys`) in each Liberty's
+**Settings from the spec**: the settle tolerance (`bounds.char.settle_tol`: 0.5 % of VDD for the output,
+0.5 % of the edge energy), the maximum step (window / `bounds.char.steps_per_window`, 500), the window growths
+(`bounds.char.max_grow`, 12), the gmin of the leakage `op`s (`bounds.char.leak_gmin`, 1e-21 S) and how far a
+leakage value may move when it is lowered 1000x (`bounds.char.leak_gmin_tol`, 1 %), the re-simulation
+tolerance (`bounds.resim_tol`, 10 %), the table grids and the Liberty limits (`liberty.limits`, below).
+libchar records `spec.digest` of exactly these parts per corner (`char.spec_keys`) in each Liberty's
 input record, so a change to one of them makes that corner's committed Liberty stale.
 
 **One thread per ngspice**: every run goes through `spice.run`, whose folder is prepared by
@@ -65,22 +67,53 @@ held folder fails at once ("another ngspice run is using this folder").
   Each vector is simulated. If a pin has several vectors (for example xor, or an aoi with two sensitising
   vectors), the unconditional timing group takes the **element-wise maximum** of delay and transition.
   Internal energy uses the mean.
-* **One ngspice run per (cell, pin, vector)** covers all slew x load points. A `.control` script holds
-  one block per point: `alter` of the load capacitor and of the input `pulse` vector, then one `tran` with the
-  input rising and then falling, then `meas`. This saves ngspice start-up with the kit models
-  (about 3–5 s per run). The window after each input ramp starts at the previous point's window and grows x4
-  until the output has settled at both window ends. Settled means within `settle_tol` (0.5 %) of VDD of its rail,
-  or flat (less than a fifth of that over the last half window) and beyond the 20/80 % point. The second case
-  accepts ratioed outputs. After at most `max_grow` (12) growths, the run stops and a clear error names the point.
-  One more run per cell does every leakage state (`alter` of the DC inputs, `op`).
+* **One ngspice run per (cell, pin, vector)** covers all slew x load points. A `.control` script first
+  solves the two DC states of the vector (`op` with the pin low and high, side inputs held): their steady
+  supply power, and a check that each holds the function's output (else one line naming the cell). Then,
+  per point (`alter` of the load capacitor and of the input `pulse`), **each edge is a transient of its
+  own** that starts from the DC operating point of the state before it. So every node is settled when an
+  edge starts, the inner node of a stack too, however long the cell would have to sit in that state.
+  (Until issue 33 one transient held the rising and then the falling edge, the second starting where
+  the first window ended. The a21oi_1 A1 rise delay then depended on how long the pfet stack node had had
+  to creep down: +18 % against a settled start.) The window after each input ramp starts at the previous
+  point's and grows x4 until both have settled:
+  * the output: within `settle_tol` (0.5 %) of VDD of its rail, or flat (less than a fifth of that over the
+    last half window) and beyond the 20/80 % point; the second case accepts ratioed outputs;
+  * the edge energy: what the last half window adds is below `settle_tol` of the larger of |E| and
+    C_load·VDD². A node that keeps drawing current after the output has settled is inside the window:
+    in a21oi_1 (A1 rising, B1 low) the node between the pfets creeps from 0.4 V towards its DC level of
+    0.11 V through the B1 pfet in sub-threshold, logarithmically (0.24 V at 10 µs, 0.13 V at 1 ms at tt),
+    and the energy it draws took a 9 ms window at tt and 0.9 s at ss; the output had settled after 1 µs.
+  After at most `max_grow` (12) growths, the run stops and one line names the cell, arc and point.
+  One more run per cell does every leakage state (below).
+* **DC operating points are DC.** `itl1=10000` Newton iterations (ngspice's default 100, and 1000, were too
+  few for sub-threshold stack and diode-connected nodes at ss: a21oi_1, nor2_1, schmitt_1, tiehi_1). When
+  Newton, gmin stepping and source stepping all fail, ngspice 45 falls back to a 10 µs "transient op" and
+  goes on with the state where that transient stopped. At ss that state leaked 10^4 times the real
+  value, and the same at two gmin values, so a gmin comparison alone does not catch it. A run whose log
+  shows the fallback is run again with `itl1=100000`, then also `gminsteps=1000 srcsteps=100`
+  (`char.OP_RETRY`; t408 a21oi_1 and schmitt_1 at ss needed the second); if the last attempt still falls
+  back, the run fails with one line.
+* **Shifted supplies.** A supply's current is solved as the sum of the branch currents at its node. At a
+  node at 0.4 V those carry terms of ~1e-3 A (the models' body resistor networks, `rbodymod=1`, and the PEX
+  resistors down to 1.6 Ω), and their rounding leaves the current quantised in steps of 2^-60 A
+  (8.7e-19 A) and off by up to 6e-17 A: inv_1 at ss with A high gives VPWR + VPB = 2.2e-18 A where its
+  off pfet conducts 1.11e-18 A, and KCL over the four supplies misses by 1e-18 A (5.7e-17 A with A low).
+  At a node at 0 V those terms vanish. So every deck is written with all sources shifted by -VPWR (the same
+  circuit seen from its power rail; the load capacitor goes to the ground pin), and the leakage `op`s are
+  solved once per supply voltage with that supply at 0 V. Integrated over a second-long ss window, the
+  unshifted rounding (a 2.6e-18 W offset between the transient's steady current and the `op`'s) had moved
+  the a21oi_1 edge energy by half.
 * **Parallelism**: `multiprocessing` (fork) over all these runs (`jobs`). Each finished run prints
   `[char] <cell> <pin>-><out> [side vector] k/n (seconds)`.
 * **Accuracy options** (toolchain notes, section 8): `.options gmin=1e-15 abstol=1e-15 reltol=1e-6
-  method=gear`, maximum step = window/`steps_per_window` (500). The default gmin of 1e-12 is not harmless here: it added about 0.4 pA
+  method=gear itl1=10000`, maximum step = window/`steps_per_window` (500). The default gmin of 1e-12 is not harmless here: it added about 0.4 pA
   to every node at 0.4 V and made the off-state leakage of the test inverter (A=0) 4.8x too high (0.20 against 0.042 pW).
+  1e-15 is not harmless for leakage at ss either (below), so leakage has its own gmin; in the transients
+  its current cancels, because the steady power taken off is solved with the same options.
   Convergence: the full 5x5 tables of the test inverter and nand2 at tt_027C_0v40, re-run with a **10x smaller**
   maximum step (window/5000), changed by at most **0.30 %** in delay, 0.06 % in transition, 0.16 % in input
-  capacitance and 4e-6 pJ in internal energy. That run took 127 s instead of 67 s.
+  capacitance and 4e-6 pJ in internal energy. That run took 127 s instead of 67 s (measured before issue 33).
 * **Thresholds** match the kit's hd Liberty headers (`input/output_threshold_pct_* 50`,
   `slew_lower/upper_threshold_pct_* 20/80`, `slew_derate_from_library 1.0`). Delay is 50 % input to
   50 % output. Transition is the 20 %–80 % time. The input is a linear ramp whose 20–80 % time equals the slew
@@ -91,12 +124,42 @@ held folder fails at once ("another ngspice run is using this folder").
   while the input moves. `rise_capacitance`/`fall_capacitance` are the maximum over the pin's vectors, and
   `capacitance` is their mean.
 * **Internal power** (`rise_power`/`fall_power` per arc, keyed by output edge) = energy from all
-  non-zero supplies (VPWR, VPB, VDDL) over the edge window, minus the leakage (mean of the steady currents
-  sampled just before the edge and just before the window end, times the window), minus C_load·VDD²/2. This
+  non-zero supplies (VPWR, VPB, VDDL) from the start of the input ramp to the end of the settled window,
+  minus the old state's DC supply power up to the output's 50 % crossing and the new state's after it
+  (both from the `op`s of the two states, same options and netlist), minus C_load·VDD²/2. This
   is the kit's split: its hd tables go to about +C·V²/2 on rise and −C·V²/2 on fall at large loads. There is no
-  internal power on input pins.
-* **Leakage**: `op` per input state; power = Σ V·I over non-zero supplies. One `leakage_power` per
-  state (`when`); `cell_leakage_power` = mean over states.
+  internal power on input pins. (Until issue 33 the leakage taken off was the mean of the supply current
+  sampled just before the edge and at the window end, over the whole window, and the window ended when
+  the output had settled. Where the two states leak very differently, or an inner node still drew
+  current, that was off by up to 3.5x: a21oi_1 A1 fall_power [0,0] 3.07e-5 pJ against 1.09e-4 pJ.)
+* **Leakage**: `op` per input state; power = Σ V·I over the non-zero supplies, each supply's current
+  read from an `op` with that supply at 0 V (shifted supplies, above), at gmin = `leak_gmin` (1e-21 S) and
+  again at `leak_gmin`/1000. At the transients' 1e-15 S, gmin's own current across each junction was
+  most of the ss leakage: inv_1 at ss_n40C_0v40, A high, 1.61e-7 nW before against 4.55e-10 nW now
+  (the off pfet's drain current as the model gives it, 1.11e-18 A, x 0.4 V).
+  * The leakage `op`s solve the netlist as DC sees it (`char.dc_netlist`): the ends of each extracted
+    resistor merged (never two ports), capacitors dropped. A resistor carries at most pA at DC (drop < 1 nV),
+    but its conductance, up to 0.6 S beside 1e-21 S, made Newton fail on sub-threshold nodes at ss or stop
+    where the value moved by 2 % with each solver setting (t408 schmitt_1); merged, the two gmins agree to
+    0.3 % or better over every state of both libraries, and t408 schmitt_1 lands within 0.3 % of the
+    ground-return current of the full netlist.
+  * Checks, each stopping the run with one line: the value must move by less than `leak_gmin_tol` (1 %)
+    plus the floor below when gmin is lowered 1000x; and what the supplies deliver (each read at 0 V) must
+    equal what returns through the grounds (an unshifted `op`, where they sit at 0 V) within 1 % plus
+    `bounds.char.leak_res_a` (1e-18 A). That bound is this solver's resolution on these models, measured:
+    supply currents at a 0.4 V node come in steps of 2^-60 A (8.7e-19 A). Measured on both libraries (make
+    char of issue 33): at tt, ff and the 1.8 V corners the two readings agree to 0.002 % or better; at ss
+    the states whose current flows through two off pfets in series differ by up to 1.7e-19 A, i.e. by 7-18 %
+    (nor2_1 A&B, 1.9e-10 nW), 17-19 % (a21oi_1 A1&A2&!B1, 3.7e-10 nW) and 78-142 % (a21oi_1 A1&A2&B1:
+    1.2e-19 A returned against 2.9e-19 A delivered, written 1.2e-10 nW): the stack node between the pfets
+    is held by ~1e-17 S, and where it settles depends on the last bits. Those entries are good to about
+    ±1e-10 nW, not to 10 %; every other ss state agrees within 2 % (nor2_1 A&!B, 4.2e-10 nW), and the
+    rest to 0.2 %. Where it matters (tt: smallest state 5.8e-6 nW; ff 0.021 nW; 1.8 V 0.0012 nW) the
+    bound is 1e-4 of the value or less.
+  * A value below what one conductance of the lower gmin dissipates across the highest supply
+    (`leak_gmin`/1000·VDD²) is written as 0: the tie cells have no DC path within their extracted devices
+    (±1e-28 W of rounding, where the old bench wrote ±1e-8 nW).
+  One `leakage_power` per state (`when`); `cell_leakage_power` = mean over states.
 * **Units** (as the kit's hd libraries, so they mix in one STA run): time 1 ns, capacitance 1 pF,
   leakage 1 nW, current 1 uA, and internal energy in pJ (V x pF). Sub-threshold numbers are small in these units
   (leakage about 1e-4 nW), so values are written with 6 significant digits in `%g` form, for example

@@ -130,7 +130,23 @@ edited or unstamped file is re-assembled from the per-cell cache, or re-characte
 * **Together**: the text is what `char` wrote for the current inputs. That the tables are *right* for those inputs rests
   on the characteriser (docs/characterisation.md: convergence, the kit comparison) and on one arc per cell,
   re-simulated now (step 6) at an off-grid point, lands within `bounds.resim_tol` (10 %) of the interpolated table.
-* **Not proved**: the other arcs, the power tables, leakage and pin caps are not re-simulated. They are covered only by
+* **Against an independent simulation** (`tests/test_lib_indep.py`, part of `make unit`; shared case
+  c-lib-indep, copied to `tests/fixtures/c-lib-indep/`): delays, internal energies and ss leakage of inv_1,
+  a21oi_1, nor2_1, buf_2 and schmitt_1 at the case's index points (12 entries), measured by the issue's
+  author with no code of this project, must lie within `bounds.resim_tol` (10 %) of the committed tt/ss
+  tables (an energy below `bounds.lib_indep.energy_small_pj` within `energy_abs_pj`). The test first checks
+  that those cells' PEX hashes are still the ones the values were measured on (c509d44). Its leakage rows
+  are also measured by the test itself (fresh Magic extraction, `op` with the input tied, VPWR x the
+  current returned through the ground pins, which ngspice resolves at 0 V) at `bounds.char.leak_gmin` and
+  1000x lower, and the Liberty must be within 10 % of that; the case's own leakage number is held to 10 %
+  where its method (the supply-side current at 0.4 V) closes KCL within 1 % in the same run. For inv_1 at
+  ss with A high it does not: the supply currents there are multiples of 2^-60 A (8.7e-19 A), their sum
+  misses the ground return by 1e-18 A, and the case's 3.8e-9 nW (9.5e-18 A) moved by 22 % between gmin 1e-18
+  and 1e-21 in the case's own README; the resolved value is 4.55e-10 nW, the off pfet's drain current
+  (1.11e-18 A, read from the model) x 0.4 V. Issue 33 found the characteriser off there by up to 3.5x
+  (energies) and 350x (ss leakage); docs/characterisation.md, Method, says what changed.
+* **Not proved**: the other arcs, the power tables, leakage and pin caps are not re-simulated (beyond the
+  case's 12 entries above). They are covered only by
   the digest, that is, by the fact that they are what the characteriser produced. A digest is a checksum, not a
   signature. Someone who edits a table and re-computes the digest on purpose (for example by running `stamp` on an
   edited file that has no digests yet) is not caught. `make bench-char` (full re-characterisation, byte comparison)
