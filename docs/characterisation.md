@@ -220,7 +220,8 @@ physical and stay fixed. The kit also uses different grids per corner (its ss_n4
 * `resim_check(lib, cell, "A->Y", corner)` re-simulates the arc at a point that is **not** on the grid. By default this is the
   geometric mid-point of the middle slew and load intervals. It interpolates the four tables bilinearly, in the index
   values with linear extrapolation, as Liberty/OpenSTA do. It reports both numbers and the relative error, and
-  passes if all four errors are within `bounds.resim_tol` (10 %). Results:
+  passes if all four errors are within `bounds.resim_tol` (10 %). Results (before issue 33; `make libcheck` logs
+  today's for the library, up to 8.1 % on inv_2's tt fall_transition, as before):
 
   | lib (7x7 unless noted) | arc, point | max \|error\| |
   |---|---|---|
@@ -239,6 +240,9 @@ physical and stay fixed. The kit also uses different grids per corner (its ss_n4
 * `yosys_check`: `yosys -p 'read_liberty -lib …'`; passes.
 
 ## Sanity check against the kit (sky130_fd_sc_hd__nand2_1, tt_025C_1v80, kit grid)
+
+Measured with the method before issue 33 (one transient for both edges, mean leakage over the window);
+the delays and transitions at 1.8 V do not depend on that, the internal energies may.
 
 Kit netlist: `$PDK_ROOT/$PDK/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice`, read in place. The
 kit Liberty is `sky130_fd_sc_hd__tt_025C_1v80.lib`. Ours / kit, A->Y (B->Y is similar):
@@ -263,7 +267,10 @@ kit Liberty is `sky130_fd_sc_hd__tt_025C_1v80.lib`. Ours / kit, A->Y (B->Y is si
   50 % of VDD, so with a slow input the output crosses 50 % before the input does. Negative NLDM delays are legal,
   and OpenSTA reads them.
 
-## Runtime (measured; this host was shared, load average 18–37 on 8 cores during these runs)
+## Runtime (measured before issue 33; this host was shared, load average 18–37 on 8 cores during these runs)
+
+Since issue 33: `make char` of both libraries, every corner, 843 s on 8 processes (reports/bench-char.md has
+per cell and corner times).
 
 | run | wall time |
 |---|---|
@@ -277,7 +284,8 @@ kit Liberty is `sky130_fd_sc_hd__tt_025C_1v80.lib`. Ours / kit, A->Y (B->Y is si
 
 * The kit's `sky130_fd_sc_hd__nand2_1` (hvt pfets) **does not work at ss_n40C_0v40**. With A=1, B=0, the DC output
   high is 0.118 V (30 % of VDD): the hvt pull-up loses against the nfet stack's leakage. The characteriser
-  stops with "did not settle … (window grown to 0.576 s)" instead of writing a table. At tt_027C_0v40 it works, but it
+  stops instead of writing a table (before issue 33 with "did not settle … (window grown to 0.576 s)"; now
+  the DC state before the edge is checked first: "the DC output is … V, not the function's value"). At tt_027C_0v40 it works, but it
   is ~20x slower than the test cells: cell_rise is 3.0 µs at 5 ns/0.5 fF and 89 µs at 5 µs/50 fF.
 * Not characterised: sequential cells, timing constraints, tristate, input-pin internal power, CCS/noise, and
   `when`-conditioned timing arcs (several sensitising vectors are merged into one worst-case arc).
