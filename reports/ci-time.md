@@ -1,5 +1,13 @@
 # CI wall time on 2 cores
 
+**2026-12-17 (issue 33: Liberty entries against an independent simulation):** clean clone of commit
+`953ebf9`, `HOME` an empty folder, `env -i ... HOME=<empty> CI=true taskset -c 0,1 bash .ci/run`:
+**1682 s**, `sign-off: PASS`, 346 tests passed, 0 skipped, unmet list printed last (73 rows). Not an
+idle machine: `make bench-char` ran on the other six cores at the same time. Of the ~1080 s more than
+before, `make libcheck` is ~190 s per template more (its 22 re-simulated arcs per template now start
+each edge from DC and run until the edge energy has settled as well: 290 s against ~100 s), and
+pytest took 468 s (tests/test_lib_indep.py ~50 s of it).
+
 **2026-12-17 (issue 14: cells drawn by others):** clean clone of commit `2d0b39a`, `HOME` an empty
 folder, `env -i ... HOME=<empty> CI=true taskset -c 0,1 bash .ci/run`: **600 s**, `sign-off: PASS`,
 331 tests passed, 0 skipped (54 of them `tests/test_foreign.py`: 10 foreign cells signed off at

@@ -75,7 +75,7 @@ Written by `make unmet` (`python -m ostrack.unmet`) and printed at the end of ev
 | 67 | compare-kit energy per cycle, ours / kit, 0.4 V: ostrack_t408 nor2_1 | <= 1 | 1.28 (worst load 0.005 pF) | reports/compare-kit.csv (make compare-kit) |
 | 68 | every-cell block timed at ss_n40C_0v40 (RC max) | setup >= 0 ns, hold >= 0 ns | not timed: the level shifters have no Liberty at this corner (lssa_1 does not convert at every corner; lsdcvs_1 needs VDDL 0.9 V) | spec.yaml block.timing_corners |
 | 69 | every-cell block timed at ff_125C_0v40 (RC min) | setup >= 0 ns, hold >= 0 ns | not timed: the level shifters have no Liberty at this corner (lssa_1 does not convert at every corner; lsdcvs_1 needs VDDL 0.9 V) | spec.yaml block.timing_corners |
-| 70 | every-cell block (t272, tt_027C_0v40): Liberty limit at u_lsdcvs/A | <= 50.00 (max_transition ns / max_capacitance pF) | 5542.32 (slack -5492.32) | build/ostrack_t272/signoff/timing.json |
-| 71 | every-cell block (t272, tt_027C_0v40): Liberty limit at u_lsdcvs/X | <= 50.00 (max_transition ns / max_capacitance pF) | 58.16 (slack -8.16) | build/ostrack_t272/signoff/timing.json |
-| 72 | every-cell block (t408, tt_027C_0v40): Liberty limit at u_lsdcvs/A | <= 50.00 (max_transition ns / max_capacitance pF) | 6417.99 (slack -6367.99) | build/ostrack_t408/signoff/timing.json |
+| 70 | every-cell block (t272, tt_027C_0v40): Liberty limit at u_lsdcvs/A | <= 50.00 (max_transition ns / max_capacitance pF) | 5542.20 (slack -5492.20) | build/ostrack_t272/signoff/timing.json |
+| 71 | every-cell block (t272, tt_027C_0v40): Liberty limit at u_lsdcvs/X | <= 50.00 (max_transition ns / max_capacitance pF) | 58.15 (slack -8.15) | build/ostrack_t272/signoff/timing.json |
+| 72 | every-cell block (t408, tt_027C_0v40): Liberty limit at u_lsdcvs/A | <= 50.00 (max_transition ns / max_capacitance pF) | 6417.88 (slack -6367.88) | build/ostrack_t408/signoff/timing.json |
 | 73 | every-cell block (t408, tt_027C_0v40): Liberty limit at u_lsdcvs/X | <= 50.00 (max_transition ns / max_capacitance pF) | 72.27 (slack -22.27) | build/ostrack_t408/signoff/timing.json |
