@@ -10,130 +10,130 @@ Figures per cell: **delay** = worst of cell_rise/cell_fall over all arcs; **tran
 
 | ours | kit | kit delay | kit transition | kit energy (fJ) | delay ratio PEX (dev) | transition ratio PEX (dev) | energy ratio PEX (dev) |
 |---|---|---:|---:|---:|---:|---:|---:|
-| inv_1 | inv_1 | 3.52 us | 4.07 us | 0.31 | 0.20 (0.16) | 0.17 (0.14) | 1.74 (1.41) |
-| inv_2 | inv_2 | 2.6 us | 2.76 us | 0.44 | 0.23 (0.17) | 0.21 (0.15) | 2.06 (1.49) |
-| nand2_1 | nand2_1 | 4.69 us | 5.33 us | 0.384 | 0.30 (0.24) | 0.26 (0.19) | 1.74 (1.32) |
-| nor2_1 | nor2_1 | 11 us | 10.8 us | 0.372 | 0.15 (0.11) | 0.13 (0.10) | 1.73 (1.32) |
-| a21oi_1 | a21oi_1 | 13.7 us | 12.2 us | 0.416 | 0.21 (0.18) | 0.20 (0.16) | 1.69 (1.32) |
-| buf_1 | buf_1 | 5.46 us | 3.1 us | 0.567 | 0.24 (0.20) | 0.22 (0.17) | 1.87 (1.66) |
+| inv_1 | inv_1 | 3.52 us | 4.07 us | 0.311 | 0.20 (0.16) | 0.17 (0.14) | 1.75 (1.41) |
+| inv_2 | inv_2 | 2.6 us | 2.76 us | 0.449 | 0.23 (0.17) | 0.21 (0.15) | 2.02 (1.46) |
+| nand2_1 | nand2_1 | 4.7 us | 5.37 us | 0.395 | 0.30 (0.24) | 0.26 (0.19) | 1.72 (1.31) |
+| nor2_1 | nor2_1 | 11.5 us | 10.8 us | 0.389 | 0.15 (0.12) | 0.13 (0.10) | 1.72 (1.33) |
+| a21oi_1 | a21oi_1 | 14.1 us | 12.3 us | 0.448 | 0.24 (0.19) | 0.20 (0.16) | 1.79 (1.40) |
+| buf_1 | buf_1 | 5.46 us | 3.1 us | 0.568 | 0.24 (0.20) | 0.22 (0.17) | 2.02 (1.67) |
 | buf_2 | buf_2 | 7.25 us | 3.3 us | 0.956 | 0.24 (0.20) | 0.13 (0.10) | 1.63 (1.37) |
-| buf_4 | buf_4 | 17.4 us | 4.73 us | 1.55 | 0.15 (0.13) | 0.11 (0.10) | 1.71 (1.41) |
+| buf_4 | buf_4 | 17.4 us | 4.73 us | 1.68 | 0.15 (0.13) | 0.11 (0.10) | 1.57 (1.30) |
 
 ## ostrack_t408: input slew 15.8 ns, load 1.08 fF
 
 | ours | kit | kit delay | kit transition | kit energy (fJ) | delay ratio PEX (dev) | transition ratio PEX (dev) | energy ratio PEX (dev) |
 |---|---|---:|---:|---:|---:|---:|---:|
-| inv_1 | inv_1 | 3.52 us | 4.07 us | 0.31 | 0.21 (0.16) | 0.18 (0.14) | 1.80 (1.41) |
-| inv_2 | inv_2 | 2.6 us | 2.76 us | 0.44 | 0.24 (0.17) | 0.22 (0.15) | 2.15 (1.49) |
-| nand2_1 | nand2_1 | 4.69 us | 5.33 us | 0.384 | 0.31 (0.24) | 0.27 (0.19) | 1.79 (1.32) |
-| nor2_1 | nor2_1 | 11 us | 10.8 us | 0.372 | 0.15 (0.11) | 0.14 (0.10) | 1.79 (1.32) |
-| a21oi_1 | a21oi_1 | 13.7 us | 12.2 us | 0.416 | 0.22 (0.18) | 0.21 (0.16) | 1.74 (1.32) |
-| buf_1 | buf_1 | 5.46 us | 3.1 us | 0.567 | 0.24 (0.20) | 0.23 (0.17) | 1.88 (1.66) |
+| inv_1 | inv_1 | 3.52 us | 4.07 us | 0.311 | 0.21 (0.16) | 0.18 (0.14) | 1.83 (1.41) |
+| inv_2 | inv_2 | 2.6 us | 2.76 us | 0.449 | 0.24 (0.17) | 0.22 (0.15) | 2.12 (1.46) |
+| nand2_1 | nand2_1 | 4.7 us | 5.37 us | 0.395 | 0.31 (0.24) | 0.27 (0.19) | 1.78 (1.31) |
+| nor2_1 | nor2_1 | 11.5 us | 10.8 us | 0.389 | 0.15 (0.12) | 0.14 (0.10) | 1.78 (1.33) |
+| a21oi_1 | a21oi_1 | 14.1 us | 12.3 us | 0.448 | 0.24 (0.19) | 0.21 (0.16) | 1.85 (1.40) |
+| buf_1 | buf_1 | 5.46 us | 3.1 us | 0.568 | 0.24 (0.20) | 0.23 (0.17) | 2.09 (1.67) |
 | buf_2 | buf_2 | 7.25 us | 3.3 us | 0.956 | 0.24 (0.20) | 0.13 (0.10) | 1.68 (1.37) |
-| buf_4 | buf_4 | 17.4 us | 4.73 us | 1.55 | 0.15 (0.13) | 0.11 (0.10) | 1.74 (1.41) |
+| buf_4 | buf_4 | 17.4 us | 4.73 us | 1.68 | 0.15 (0.13) | 0.11 (0.10) | 1.61 (1.30) |
 
 ## ostrack_t272: input slew 15.8 ns, load 5 fF
 
 | ours | kit | kit delay | kit transition | kit energy (fJ) | delay ratio PEX (dev) | transition ratio PEX (dev) | energy ratio PEX (dev) |
 |---|---|---:|---:|---:|---:|---:|---:|
-| inv_1 | inv_1 | 10.1 us | 13.6 us | 0.938 | 0.14 (0.13) | 0.12 (0.11) | 1.25 (1.14) |
+| inv_1 | inv_1 | 10.1 us | 13.6 us | 0.939 | 0.14 (0.13) | 0.12 (0.11) | 1.25 (1.14) |
 | inv_2 | inv_2 | 5.91 us | 7.52 us | 1.08 | 0.16 (0.14) | 0.14 (0.12) | 1.43 (1.20) |
-| nand2_1 | nand2_1 | 11.4 us | 15 us | 1.01 | 0.22 (0.19) | 0.19 (0.16) | 1.28 (1.12) |
-| nor2_1 | nor2_1 | 27.6 us | 32.2 us | 1.01 | 0.11 (0.10) | 0.10 (0.09) | 1.27 (1.11) |
-| a21oi_1 | a21oi_1 | 30.3 us | 33.9 us | 1.05 | 0.17 (0.15) | 0.15 (0.13) | 1.30 (1.15) |
-| buf_1 | buf_1 | 9.3 us | 10.6 us | 1.19 | 0.16 (0.14) | 0.15 (0.14) | 1.50 (1.34) |
-| buf_2 | buf_2 | 10.1 us | 8.03 us | 1.6 | 0.18 (0.16) | 0.11 (0.10) | 1.38 (1.23) |
-| buf_4 | buf_4 | 19.1 us | 5.28 us | 2.19 | 0.14 (0.12) | 0.11 (0.10) | 1.50 (1.29) |
+| nand2_1 | nand2_1 | 11.4 us | 15 us | 1.02 | 0.22 (0.19) | 0.19 (0.16) | 1.28 (1.12) |
+| nor2_1 | nor2_1 | 27.9 us | 32.2 us | 1.02 | 0.11 (0.10) | 0.10 (0.09) | 1.28 (1.13) |
+| a21oi_1 | a21oi_1 | 30.7 us | 34 us | 1.08 | 0.18 (0.15) | 0.15 (0.13) | 1.33 (1.17) |
+| buf_1 | buf_1 | 9.28 us | 10.6 us | 1.2 | 0.16 (0.14) | 0.15 (0.14) | 1.49 (1.33) |
+| buf_2 | buf_2 | 10.1 us | 8.03 us | 1.6 | 0.18 (0.16) | 0.11 (0.10) | 1.38 (1.22) |
+| buf_4 | buf_4 | 19.1 us | 5.29 us | 2.34 | 0.14 (0.12) | 0.11 (0.10) | 1.41 (1.21) |
 
 ## ostrack_t408: input slew 15.8 ns, load 5 fF
 
 | ours | kit | kit delay | kit transition | kit energy (fJ) | delay ratio PEX (dev) | transition ratio PEX (dev) | energy ratio PEX (dev) |
 |---|---|---:|---:|---:|---:|---:|---:|
-| inv_1 | inv_1 | 10.1 us | 13.6 us | 0.938 | 0.15 (0.13) | 0.12 (0.11) | 1.28 (1.14) |
+| inv_1 | inv_1 | 10.1 us | 13.6 us | 0.939 | 0.15 (0.13) | 0.12 (0.11) | 1.28 (1.14) |
 | inv_2 | inv_2 | 5.91 us | 7.52 us | 1.08 | 0.17 (0.14) | 0.14 (0.12) | 1.47 (1.20) |
-| nand2_1 | nand2_1 | 11.4 us | 15 us | 1.01 | 0.22 (0.19) | 0.19 (0.16) | 1.30 (1.12) |
-| nor2_1 | nor2_1 | 27.6 us | 32.2 us | 1.01 | 0.11 (0.10) | 0.10 (0.09) | 1.30 (1.11) |
-| a21oi_1 | a21oi_1 | 30.3 us | 33.9 us | 1.05 | 0.17 (0.15) | 0.15 (0.13) | 1.33 (1.15) |
-| buf_1 | buf_1 | 9.3 us | 10.6 us | 1.19 | 0.16 (0.14) | 0.16 (0.14) | 1.54 (1.34) |
-| buf_2 | buf_2 | 10.1 us | 8.03 us | 1.6 | 0.19 (0.16) | 0.11 (0.10) | 1.41 (1.23) |
-| buf_4 | buf_4 | 19.1 us | 5.28 us | 2.19 | 0.15 (0.12) | 0.12 (0.10) | 1.53 (1.29) |
+| nand2_1 | nand2_1 | 11.4 us | 15 us | 1.02 | 0.22 (0.19) | 0.19 (0.16) | 1.30 (1.12) |
+| nor2_1 | nor2_1 | 27.9 us | 32.2 us | 1.02 | 0.11 (0.10) | 0.10 (0.09) | 1.30 (1.13) |
+| a21oi_1 | a21oi_1 | 30.7 us | 34 us | 1.08 | 0.18 (0.15) | 0.15 (0.13) | 1.35 (1.17) |
+| buf_1 | buf_1 | 9.28 us | 10.6 us | 1.2 | 0.16 (0.14) | 0.16 (0.14) | 1.52 (1.33) |
+| buf_2 | buf_2 | 10.1 us | 8.03 us | 1.6 | 0.19 (0.16) | 0.11 (0.10) | 1.41 (1.22) |
+| buf_4 | buf_4 | 19.1 us | 5.29 us | 2.34 | 0.15 (0.12) | 0.12 (0.10) | 1.43 (1.21) |
 
 ## ostrack_t272: input slew 158 ns, load 1.08 fF
 
 | ours | kit | kit delay | kit transition | kit energy (fJ) | delay ratio PEX (dev) | transition ratio PEX (dev) | energy ratio PEX (dev) |
 |---|---|---:|---:|---:|---:|---:|---:|
-| inv_1 | inv_1 | 3.59 us | 4.07 us | 0.309 | 0.21 (0.17) | 0.17 (0.14) | 1.68 (1.35) |
-| inv_2 | inv_2 | 2.67 us | 2.76 us | 0.438 | 0.24 (0.19) | 0.21 (0.15) | 1.99 (1.41) |
-| nand2_1 | nand2_1 | 4.76 us | 5.33 us | 0.383 | 0.31 (0.25) | 0.26 (0.19) | 1.70 (1.28) |
-| nor2_1 | nor2_1 | 11.1 us | 10.8 us | 0.37 | 0.15 (0.12) | 0.13 (0.10) | 1.69 (1.29) |
-| a21oi_1 | a21oi_1 | 13.7 us | 12.2 us | 0.417 | 0.22 (0.18) | 0.20 (0.16) | 1.66 (1.29) |
-| buf_1 | buf_1 | 5.54 us | 3.1 us | 0.566 | 0.25 (0.21) | 0.22 (0.17) | 1.88 (1.64) |
+| inv_1 | inv_1 | 3.58 us | 4.07 us | 0.309 | 0.21 (0.17) | 0.17 (0.14) | 1.68 (1.34) |
+| inv_2 | inv_2 | 2.66 us | 2.76 us | 0.444 | 0.24 (0.19) | 0.21 (0.15) | 1.96 (1.39) |
+| nand2_1 | nand2_1 | 4.77 us | 5.36 us | 0.394 | 0.30 (0.25) | 0.26 (0.19) | 1.68 (1.28) |
+| nor2_1 | nor2_1 | 11.6 us | 10.8 us | 0.388 | 0.15 (0.12) | 0.13 (0.10) | 1.68 (1.29) |
+| a21oi_1 | a21oi_1 | 14.1 us | 12.3 us | 0.447 | 0.24 (0.19) | 0.20 (0.16) | 1.77 (1.38) |
+| buf_1 | buf_1 | 5.54 us | 3.1 us | 0.566 | 0.24 (0.21) | 0.22 (0.17) | 1.99 (1.64) |
 | buf_2 | buf_2 | 7.34 us | 3.3 us | 0.955 | 0.24 (0.21) | 0.13 (0.10) | 1.62 (1.36) |
-| buf_4 | buf_4 | 17.5 us | 4.73 us | 1.55 | 0.15 (0.13) | 0.11 (0.10) | 1.70 (1.40) |
+| buf_4 | buf_4 | 17.4 us | 4.73 us | 1.68 | 0.15 (0.13) | 0.11 (0.10) | 1.57 (1.29) |
 
 ## ostrack_t408: input slew 158 ns, load 1.08 fF
 
 | ours | kit | kit delay | kit transition | kit energy (fJ) | delay ratio PEX (dev) | transition ratio PEX (dev) | energy ratio PEX (dev) |
 |---|---|---:|---:|---:|---:|---:|---:|
-| inv_1 | inv_1 | 3.59 us | 4.07 us | 0.309 | 0.22 (0.17) | 0.18 (0.14) | 1.75 (1.35) |
-| inv_2 | inv_2 | 2.67 us | 2.76 us | 0.438 | 0.25 (0.19) | 0.22 (0.15) | 2.08 (1.41) |
-| nand2_1 | nand2_1 | 4.76 us | 5.33 us | 0.383 | 0.32 (0.25) | 0.27 (0.19) | 1.76 (1.28) |
-| nor2_1 | nor2_1 | 11.1 us | 10.8 us | 0.37 | 0.15 (0.12) | 0.14 (0.10) | 1.76 (1.29) |
-| a21oi_1 | a21oi_1 | 13.7 us | 12.2 us | 0.417 | 0.22 (0.18) | 0.21 (0.16) | 1.72 (1.29) |
-| buf_1 | buf_1 | 5.54 us | 3.1 us | 0.566 | 0.25 (0.21) | 0.23 (0.17) | 1.89 (1.64) |
+| inv_1 | inv_1 | 3.58 us | 4.07 us | 0.309 | 0.22 (0.17) | 0.18 (0.14) | 1.77 (1.34) |
+| inv_2 | inv_2 | 2.66 us | 2.76 us | 0.444 | 0.25 (0.19) | 0.22 (0.15) | 2.05 (1.39) |
+| nand2_1 | nand2_1 | 4.77 us | 5.36 us | 0.394 | 0.31 (0.25) | 0.27 (0.19) | 1.74 (1.28) |
+| nor2_1 | nor2_1 | 11.6 us | 10.8 us | 0.388 | 0.16 (0.12) | 0.14 (0.10) | 1.75 (1.29) |
+| a21oi_1 | a21oi_1 | 14.1 us | 12.3 us | 0.447 | 0.24 (0.19) | 0.21 (0.16) | 1.83 (1.38) |
+| buf_1 | buf_1 | 5.54 us | 3.1 us | 0.566 | 0.25 (0.21) | 0.23 (0.17) | 2.06 (1.64) |
 | buf_2 | buf_2 | 7.34 us | 3.3 us | 0.955 | 0.25 (0.21) | 0.13 (0.10) | 1.67 (1.36) |
-| buf_4 | buf_4 | 17.5 us | 4.73 us | 1.55 | 0.16 (0.13) | 0.11 (0.10) | 1.74 (1.40) |
+| buf_4 | buf_4 | 17.4 us | 4.73 us | 1.68 | 0.16 (0.13) | 0.11 (0.10) | 1.60 (1.29) |
 
 ## ostrack_t272: input slew 158 ns, load 5 fF
 
 | ours | kit | kit delay | kit transition | kit energy (fJ) | delay ratio PEX (dev) | transition ratio PEX (dev) | energy ratio PEX (dev) |
 |---|---|---:|---:|---:|---:|---:|---:|
-| inv_1 | inv_1 | 10.2 us | 13.6 us | 0.938 | 0.15 (0.13) | 0.12 (0.11) | 1.24 (1.12) |
-| inv_2 | inv_2 | 5.99 us | 7.52 us | 1.07 | 0.17 (0.15) | 0.14 (0.12) | 1.41 (1.17) |
-| nand2_1 | nand2_1 | 11.4 us | 15 us | 1.02 | 0.22 (0.20) | 0.19 (0.16) | 1.26 (1.11) |
-| nor2_1 | nor2_1 | 27.7 us | 32.2 us | 1.01 | 0.11 (0.10) | 0.10 (0.09) | 1.26 (1.09) |
-| a21oi_1 | a21oi_1 | 30.3 us | 33.9 us | 1.05 | 0.17 (0.15) | 0.15 (0.13) | 1.29 (1.14) |
-| buf_1 | buf_1 | 9.39 us | 10.6 us | 1.19 | 0.16 (0.15) | 0.15 (0.14) | 1.48 (1.32) |
+| inv_1 | inv_1 | 10.2 us | 13.6 us | 0.938 | 0.15 (0.13) | 0.12 (0.11) | 1.24 (1.13) |
+| inv_2 | inv_2 | 5.99 us | 7.52 us | 1.07 | 0.17 (0.15) | 0.14 (0.12) | 1.41 (1.18) |
+| nand2_1 | nand2_1 | 11.4 us | 15 us | 1.02 | 0.22 (0.20) | 0.19 (0.16) | 1.27 (1.11) |
+| nor2_1 | nor2_1 | 27.9 us | 32.2 us | 1.02 | 0.11 (0.10) | 0.10 (0.09) | 1.27 (1.12) |
+| a21oi_1 | a21oi_1 | 30.8 us | 34 us | 1.08 | 0.18 (0.16) | 0.15 (0.13) | 1.33 (1.16) |
+| buf_1 | buf_1 | 9.38 us | 10.6 us | 1.2 | 0.16 (0.15) | 0.15 (0.14) | 1.47 (1.31) |
 | buf_2 | buf_2 | 10.2 us | 8.03 us | 1.6 | 0.19 (0.16) | 0.11 (0.10) | 1.37 (1.22) |
-| buf_4 | buf_4 | 19.1 us | 5.28 us | 2.19 | 0.15 (0.13) | 0.11 (0.10) | 1.50 (1.29) |
+| buf_4 | buf_4 | 19.1 us | 5.29 us | 2.33 | 0.15 (0.13) | 0.11 (0.10) | 1.40 (1.21) |
 
 ## ostrack_t408: input slew 158 ns, load 5 fF
 
 | ours | kit | kit delay | kit transition | kit energy (fJ) | delay ratio PEX (dev) | transition ratio PEX (dev) | energy ratio PEX (dev) |
 |---|---|---:|---:|---:|---:|---:|---:|
-| inv_1 | inv_1 | 10.2 us | 13.6 us | 0.938 | 0.15 (0.13) | 0.12 (0.11) | 1.26 (1.12) |
-| inv_2 | inv_2 | 5.99 us | 7.52 us | 1.07 | 0.18 (0.15) | 0.14 (0.12) | 1.45 (1.17) |
-| nand2_1 | nand2_1 | 11.4 us | 15 us | 1.02 | 0.23 (0.20) | 0.19 (0.16) | 1.28 (1.11) |
-| nor2_1 | nor2_1 | 27.7 us | 32.2 us | 1.01 | 0.11 (0.10) | 0.10 (0.09) | 1.28 (1.09) |
-| a21oi_1 | a21oi_1 | 30.3 us | 33.9 us | 1.05 | 0.17 (0.15) | 0.15 (0.13) | 1.31 (1.14) |
-| buf_1 | buf_1 | 9.39 us | 10.6 us | 1.19 | 0.17 (0.15) | 0.16 (0.14) | 1.52 (1.32) |
+| inv_1 | inv_1 | 10.2 us | 13.6 us | 0.938 | 0.15 (0.13) | 0.12 (0.11) | 1.26 (1.13) |
+| inv_2 | inv_2 | 5.99 us | 7.52 us | 1.07 | 0.18 (0.15) | 0.14 (0.12) | 1.45 (1.18) |
+| nand2_1 | nand2_1 | 11.4 us | 15 us | 1.02 | 0.23 (0.20) | 0.19 (0.16) | 1.29 (1.11) |
+| nor2_1 | nor2_1 | 27.9 us | 32.2 us | 1.02 | 0.11 (0.10) | 0.10 (0.09) | 1.29 (1.12) |
+| a21oi_1 | a21oi_1 | 30.8 us | 34 us | 1.08 | 0.18 (0.16) | 0.15 (0.13) | 1.35 (1.16) |
+| buf_1 | buf_1 | 9.38 us | 10.6 us | 1.2 | 0.17 (0.15) | 0.16 (0.14) | 1.51 (1.31) |
 | buf_2 | buf_2 | 10.2 us | 8.03 us | 1.6 | 0.19 (0.16) | 0.11 (0.10) | 1.40 (1.22) |
-| buf_4 | buf_4 | 19.1 us | 5.28 us | 2.19 | 0.15 (0.13) | 0.12 (0.10) | 1.52 (1.29) |
+| buf_4 | buf_4 | 19.1 us | 5.29 us | 2.33 | 0.15 (0.13) | 0.12 (0.10) | 1.43 (1.21) |
 
 ## Static figures (tt_027C_0v40)
 
 | library | ours | kit | area ours / kit (um2) | leakage ours PEX / kit (pW) | leakage ratio | input cap ours / kit (fF) | cap ratio |
 |---|---|---|---:|---:|---:|---:|---:|
-| ostrack_t272 | inv_1 | inv_1 | 3.75 / 3.75 | 0.073 / 0.00915 | 7.97 | 2.5 / 1.11 | 2.25 |
-| ostrack_t272 | inv_2 | inv_2 | 5 / 3.75 | 0.135 / 0.0183 | 7.40 | 4.24 / 2.2 | 1.93 |
-| ostrack_t272 | nand2_1 | nand2_1 | 5 / 3.75 | 0.074 / 0.013 | 5.69 | 2.31 / 1.12 | 2.06 |
-| ostrack_t272 | nor2_1 | nor2_1 | 5 / 3.75 | 0.0696 / 0.0123 | 5.65 | 2.23 / 1.12 | 1.99 |
-| ostrack_t272 | a21oi_1 | a21oi_1 | 6.26 / 5 | 0.0745 / 0.0149 | 5.00 | 2.18 / 1.12 | 1.95 |
-| ostrack_t272 | buf_1 | buf_1 | 6.26 / 3.75 | 0.135 / 0.0143 | 9.45 | 2.13 / 0.884 | 2.41 |
-| ostrack_t272 | buf_2 | buf_2 | 8.76 / 5 | 0.183 / 0.0241 | 7.59 | 2 / 0.721 | 2.78 |
-| ostrack_t272 | buf_4 | buf_4 | 11.3 / 7.51 | 0.304 / 0.0457 | 6.65 | 2 / 1.13 | 1.77 |
-| ostrack_t272 | tiehi_1 | conb_1 | 3.75 / 3.75 | 1.4e-05 / 0 | n/a | n/a | n/a |
-| ostrack_t272 | tielo_1 | conb_1 | 3.75 / 3.75 | -1.6e-06 / 0 | n/a | n/a | n/a |
-| ostrack_t408 | inv_1 | inv_1 | 5.63 / 3.75 | 0.0735 / 0.00915 | 8.03 | 2.75 / 1.11 | 2.48 |
-| ostrack_t408 | inv_2 | inv_2 | 7.51 / 3.75 | 0.136 / 0.0183 | 7.42 | 4.64 / 2.2 | 2.11 |
-| ostrack_t408 | nand2_1 | nand2_1 | 7.51 / 3.75 | 0.0739 / 0.013 | 5.69 | 2.66 / 1.12 | 2.38 |
-| ostrack_t408 | nor2_1 | nor2_1 | 7.51 / 3.75 | 0.0698 / 0.0123 | 5.67 | 2.55 / 1.12 | 2.28 |
-| ostrack_t408 | a21oi_1 | a21oi_1 | 9.38 / 5 | 0.0744 / 0.0149 | 4.99 | 2.64 / 1.12 | 2.37 |
-| ostrack_t408 | buf_1 | buf_1 | 9.38 / 3.75 | 0.136 / 0.0143 | 9.47 | 2.35 / 0.884 | 2.66 |
-| ostrack_t408 | buf_2 | buf_2 | 13.1 / 5 | 0.182 / 0.0241 | 7.57 | 2.21 / 0.721 | 3.07 |
-| ostrack_t408 | buf_4 | buf_4 | 16.9 / 7.51 | 0.304 / 0.0457 | 6.65 | 2.22 / 1.13 | 1.96 |
-| ostrack_t408 | tiehi_1 | conb_1 | 5.63 / 3.75 | 5.55e-06 / 0 | n/a | n/a | n/a |
-| ostrack_t408 | tielo_1 | conb_1 | 5.63 / 3.75 | -0.000713 / 0 | n/a | n/a | n/a |
+| ostrack_t272 | inv_1 | inv_1 | 3.75 / 3.75 | 0.0728 / 0.00899 | 8.10 | 2.5 / 1.11 | 2.24 |
+| ostrack_t272 | inv_2 | inv_2 | 5 / 3.75 | 0.135 / 0.018 | 7.52 | 4.25 / 2.2 | 1.93 |
+| ostrack_t272 | nand2_1 | nand2_1 | 5 / 3.75 | 0.0738 / 0.0127 | 5.79 | 2.31 / 1.12 | 2.07 |
+| ostrack_t272 | nor2_1 | nor2_1 | 5 / 3.75 | 0.0693 / 0.0121 | 5.74 | 2.23 / 1.12 | 1.99 |
+| ostrack_t272 | a21oi_1 | a21oi_1 | 6.26 / 5 | 0.0742 / 0.0146 | 5.07 | 2.18 / 1.12 | 1.95 |
+| ostrack_t272 | buf_1 | buf_1 | 6.26 / 3.75 | 0.135 / 0.014 | 9.65 | 2.13 / 0.884 | 2.41 |
+| ostrack_t272 | buf_2 | buf_2 | 8.76 / 5 | 0.182 / 0.0236 | 7.71 | 2.01 / 0.724 | 2.77 |
+| ostrack_t272 | buf_4 | buf_4 | 11.3 / 7.51 | 0.303 / 0.0449 | 6.74 | 2.01 / 1.13 | 1.77 |
+| ostrack_t272 | tiehi_1 | conb_1 | 3.75 / 3.75 | 0 / 0 | n/a | n/a | n/a |
+| ostrack_t272 | tielo_1 | conb_1 | 3.75 / 3.75 | 0 / 0 | n/a | n/a | n/a |
+| ostrack_t408 | inv_1 | inv_1 | 5.63 / 3.75 | 0.0728 / 0.00899 | 8.10 | 2.76 / 1.11 | 2.47 |
+| ostrack_t408 | inv_2 | inv_2 | 7.51 / 3.75 | 0.135 / 0.018 | 7.52 | 4.65 / 2.2 | 2.11 |
+| ostrack_t408 | nand2_1 | nand2_1 | 7.51 / 3.75 | 0.0738 / 0.0127 | 5.79 | 2.67 / 1.12 | 2.39 |
+| ostrack_t408 | nor2_1 | nor2_1 | 7.51 / 3.75 | 0.0693 / 0.0121 | 5.74 | 2.55 / 1.12 | 2.27 |
+| ostrack_t408 | a21oi_1 | a21oi_1 | 9.38 / 5 | 0.0742 / 0.0146 | 5.07 | 2.64 / 1.12 | 2.36 |
+| ostrack_t408 | buf_1 | buf_1 | 9.38 / 3.75 | 0.135 / 0.014 | 9.65 | 2.35 / 0.884 | 2.66 |
+| ostrack_t408 | buf_2 | buf_2 | 13.1 / 5 | 0.182 / 0.0236 | 7.71 | 2.22 / 0.724 | 3.06 |
+| ostrack_t408 | buf_4 | buf_4 | 16.9 / 7.51 | 0.303 / 0.0449 | 6.74 | 2.22 / 1.13 | 1.95 |
+| ostrack_t408 | tiehi_1 | conb_1 | 5.63 / 3.75 | 0 / 0 | n/a | n/a | n/a |
+| ostrack_t408 | tielo_1 | conb_1 | 5.63 / 3.75 | 0 / 0 | n/a | n/a | n/a |
 
 Kit conb_1 holds no transistor (two poly resistors, HI to VPWR and LO to VGND), so its leakage is 0 and a ratio is meaningless; tiehi_1/tielo_1 each use a transistor pair.
 
@@ -143,31 +143,31 @@ Kit conb_1 holds no transistor (two poly resistors, HI to VPWR and LO to VGND), 
 
 | cell | tt_027C_0v40 DC | ss_n40C_0v40 DC | ff_125C_0v40 DC | ss_n40C_0v40 transient | ff_125C_0v40 transient |
 |---|---|---|---|---|---|
-| sky130_fd_sc_hd__a21oi_1 | hi >= 100.0 %, lo <= 0.0 % | **fails**: Y = 0.016 V at A1=1, A2=0, B1=0 (hi >= 4.0 %, lo <= 0.1 %) | hi >= 100.0 %, lo <= 0.1 % | **does not settle**: sky130_fd_sc_hd__a21oi_1 A1->Y [A21B10]: does not settle | settles (delay 130 ns) |
-| sky130_fd_sc_hd__buf_1 | hi >= 100.0 %, lo <= 0.0 % | hi >= 94.6 %, lo <= 0.1 % | hi >= 100.0 %, lo <= 0.1 % | **does not settle**: sky130_fd_sc_hd__buf_1 A->X: does not settle | settles (delay 61.2 ns) |
-| sky130_fd_sc_hd__buf_2 | hi >= 100.0 %, lo <= 0.0 % | hi >= 93.8 %, lo <= 0.0 % | hi >= 100.0 %, lo <= 0.0 % | settles (delay 75.7 ms) | settles (delay 55.2 ns) |
-| sky130_fd_sc_hd__buf_4 | hi >= 100.0 %, lo <= 0.0 % | hi >= 94.1 %, lo <= 0.0 % | hi >= 100.0 %, lo <= 0.0 % | settles (delay 130 ms) | settles (delay 73.4 ns) |
+| sky130_fd_sc_hd__a21oi_1 | hi >= 100.0 %, lo <= 0.0 % | **fails**: Y = 0.016 V at A1=1, A2=0, B1=0 (hi >= 4.0 %, lo <= 0.1 %) | hi >= 100.0 %, lo <= 0.1 % | **does not settle**: sky130_fd_sc_hd__a21oi_1 A1->Y [A21B10] @ ss_n40C_0v40: with A1=0 the DC output is 0.05735 V, not the function's value (see /work/main/build/kitcmp/sim/kit/ss_n40C_0v40/ss_n40C_0v40/sky130_fd_sc_hd__a21oi_1/A1_Y_A21B10/arc.log) | settles (delay 130 ns) |
+| sky130_fd_sc_hd__buf_1 | hi >= 100.0 %, lo <= 0.0 % | hi >= 94.6 %, lo <= 0.1 % | hi >= 100.0 %, lo <= 0.1 % | settles (delay 98.1 ms) | settles (delay 61.2 ns) |
+| sky130_fd_sc_hd__buf_2 | hi >= 100.0 %, lo <= 0.0 % | hi >= 93.8 %, lo <= 0.0 % | hi >= 100.0 %, lo <= 0.0 % | settles (delay 75.7 ms) | settles (delay 55 ns) |
+| sky130_fd_sc_hd__buf_4 | hi >= 100.0 %, lo <= 0.0 % | hi >= 94.1 %, lo <= 0.0 % | hi >= 100.0 %, lo <= 0.0 % | settles (delay 129 ms) | settles (delay 73.2 ns) |
 | sky130_fd_sc_hd__conb_1 | hi >= 100.0 %, lo <= 0.0 % | hi >= 100.0 %, lo <= 0.0 % | hi >= 100.0 %, lo <= 0.0 % | n/a | n/a |
-| sky130_fd_sc_hd__inv_1 | hi >= 100.0 %, lo <= 0.0 % | hi >= 94.1 %, lo <= 0.0 % | hi >= 100.0 %, lo <= 0.0 % | **does not settle**: sky130_fd_sc_hd__inv_1 A->Y: does not settle | settles (delay 41.3 ns) |
+| sky130_fd_sc_hd__inv_1 | hi >= 100.0 %, lo <= 0.0 % | hi >= 94.1 %, lo <= 0.0 % | hi >= 100.0 %, lo <= 0.0 % | settles (delay 111 ms) | settles (delay 41.2 ns) |
 | sky130_fd_sc_hd__inv_2 | hi >= 100.0 %, lo <= 0.0 % | hi >= 94.1 %, lo <= 0.0 % | hi >= 100.0 %, lo <= 0.0 % | settles (delay 63 ms) | settles (delay 25.5 ns) |
-| sky130_fd_sc_hd__nand2_1 | hi >= 100.0 %, lo <= 0.0 % | **fails**: Y = 0.118 V at A=1, B=0 (hi >= 29.5 %, lo <= 0.1 %) | hi >= 100.0 %, lo <= 0.2 % | **does not settle**: sky130_fd_sc_hd__nand2_1 B->Y [A1]: does not settle | settles (delay 112 ns) |
-| sky130_fd_sc_hd__nor2_1 | hi >= 100.0 %, lo <= 0.0 % | **fails**: Y = 0.051 V at A=0, B=0 (hi >= 12.9 %, lo <= 0.0 %) | hi >= 100.0 %, lo <= 0.0 % | **does not settle**: sky130_fd_sc_hd__nor2_1 A->Y [B0]: does not settle | settles (delay 48.2 ns) |
-| ostrack_t272__a21oi_1 | hi >= 100.0 %, lo <= 0.0 % | hi >= 100.0 %, lo <= 0.0 % | hi >= 100.0 %, lo <= 0.0 % | settles (delay 3.5 ms) | settles (delay 49.2 ns) |
-| ostrack_t408__a21oi_1 | hi >= 100.0 %, lo <= 0.0 % | hi >= 100.0 %, lo <= 0.0 % | hi >= 100.0 %, lo <= 0.0 % | settles (delay 3.55 ms) | settles (delay 49.9 ns) |
+| sky130_fd_sc_hd__nand2_1 | hi >= 100.0 %, lo <= 0.0 % | **fails**: Y = 0.118 V at A=1, B=0 (hi >= 29.5 %, lo <= 0.1 %) | hi >= 100.0 %, lo <= 0.2 % | **does not settle**: sky130_fd_sc_hd__nand2_1 B->Y [A1] @ ss_n40C_0v40: with B=0 the DC output is 0.118 V, not the function's value (see /work/main/build/kitcmp/sim/kit/ss_n40C_0v40/ss_n40C_0v40/sky130_fd_sc_hd__nand2_1/B_Y_A1/arc.log) | settles (delay 112 ns) |
+| sky130_fd_sc_hd__nor2_1 | hi >= 100.0 %, lo <= 0.0 % | **fails**: Y = 0.051 V at A=0, B=0 (hi >= 12.9 %, lo <= 0.0 %) | hi >= 100.0 %, lo <= 0.0 % | **does not settle**: sky130_fd_sc_hd__nor2_1 A->Y [B0] @ ss_n40C_0v40: with A=0 the DC output is 0.05142 V, not the function's value (see /work/main/build/kitcmp/sim/kit/ss_n40C_0v40/ss_n40C_0v40/sky130_fd_sc_hd__nor2_1/A_Y_B0/arc.log) | settles (delay 48.2 ns) |
+| ostrack_t272__a21oi_1 | hi >= 100.0 %, lo <= 0.0 % | hi >= 100.0 %, lo <= 0.0 % | hi >= 100.0 %, lo <= 0.0 % | settles (delay 3.55 ms) | settles (delay 50.2 ns) |
+| ostrack_t408__a21oi_1 | hi >= 100.0 %, lo <= 0.0 % | hi >= 100.0 %, lo <= 0.0 % | hi >= 100.0 %, lo <= 0.0 % | settles (delay 3.61 ms) | settles (delay 50.9 ns) |
 | ostrack_t272__buf_1 | hi >= 100.0 %, lo <= 0.0 % | hi >= 100.0 %, lo <= 0.0 % | hi >= 100.0 %, lo <= 0.0 % | settles (delay 679 us) | settles (delay 23.5 ns) |
 | ostrack_t408__buf_1 | hi >= 100.0 %, lo <= 0.0 % | hi >= 100.0 %, lo <= 0.0 % | hi >= 100.0 %, lo <= 0.0 % | settles (delay 692 us) | settles (delay 24.1 ns) |
-| ostrack_t272__buf_2 | hi >= 100.0 %, lo <= 0.0 % | hi >= 100.0 %, lo <= 0.0 % | hi >= 100.0 %, lo <= 0.0 % | settles (delay 766 us) | settles (delay 27.5 ns) |
-| ostrack_t408__buf_2 | hi >= 100.0 %, lo <= 0.0 % | hi >= 100.0 %, lo <= 0.0 % | hi >= 100.0 %, lo <= 0.0 % | settles (delay 784 us) | settles (delay 28 ns) |
-| ostrack_t272__buf_4 | hi >= 100.0 %, lo <= 0.0 % | hi >= 100.0 %, lo <= 0.0 % | hi >= 100.0 %, lo <= 0.0 % | settles (delay 1.15 ms) | settles (delay 38.4 ns) |
+| ostrack_t272__buf_2 | hi >= 100.0 %, lo <= 0.0 % | hi >= 100.0 %, lo <= 0.0 % | hi >= 100.0 %, lo <= 0.0 % | settles (delay 764 us) | settles (delay 27.5 ns) |
+| ostrack_t408__buf_2 | hi >= 100.0 %, lo <= 0.0 % | hi >= 100.0 %, lo <= 0.0 % | hi >= 100.0 %, lo <= 0.0 % | settles (delay 783 us) | settles (delay 28 ns) |
+| ostrack_t272__buf_4 | hi >= 100.0 %, lo <= 0.0 % | hi >= 100.0 %, lo <= 0.0 % | hi >= 100.0 %, lo <= 0.0 % | settles (delay 1.14 ms) | settles (delay 38.4 ns) |
 | ostrack_t408__buf_4 | hi >= 100.0 %, lo <= 0.0 % | hi >= 100.0 %, lo <= 0.0 % | hi >= 100.0 %, lo <= 0.0 % | settles (delay 1.17 ms) | settles (delay 39 ns) |
-| ostrack_t272__inv_1 | hi >= 100.0 %, lo <= 0.0 % | hi >= 100.0 %, lo <= 0.0 % | hi >= 100.0 %, lo <= 0.0 % | settles (delay 685 us) | settles (delay 17.2 ns) |
+| ostrack_t272__inv_1 | hi >= 100.0 %, lo <= 0.0 % | hi >= 100.0 %, lo <= 0.0 % | hi >= 100.0 %, lo <= 0.0 % | settles (delay 684 us) | settles (delay 17.2 ns) |
 | ostrack_t408__inv_1 | hi >= 100.0 %, lo <= 0.0 % | hi >= 100.0 %, lo <= 0.0 % | hi >= 100.0 %, lo <= 0.0 % | settles (delay 701 us) | settles (delay 17.6 ns) |
 | ostrack_t272__inv_2 | hi >= 100.0 %, lo <= 0.0 % | hi >= 100.0 %, lo <= 0.0 % | hi >= 100.0 %, lo <= 0.0 % | settles (delay 459 us) | settles (delay 12.3 ns) |
 | ostrack_t408__inv_2 | hi >= 100.0 %, lo <= 0.0 % | hi >= 100.0 %, lo <= 0.0 % | hi >= 100.0 %, lo <= 0.0 % | settles (delay 472 us) | settles (delay 12.6 ns) |
-| ostrack_t272__nand2_1 | hi >= 100.0 %, lo <= 0.0 % | hi >= 100.0 %, lo <= 0.0 % | hi >= 100.0 %, lo <= 0.0 % | settles (delay 1.48 ms) | settles (delay 26.2 ns) |
-| ostrack_t408__nand2_1 | hi >= 100.0 %, lo <= 0.0 % | hi >= 100.0 %, lo <= 0.0 % | hi >= 100.0 %, lo <= 0.0 % | settles (delay 1.5 ms) | settles (delay 26.6 ns) |
-| ostrack_t272__nor2_1 | hi >= 100.0 %, lo <= 0.0 % | hi >= 100.0 %, lo <= 0.0 % | hi >= 100.0 %, lo <= 0.0 % | settles (delay 1.67 ms) | settles (delay 32.9 ns) |
-| ostrack_t408__nor2_1 | hi >= 100.0 %, lo <= 0.0 % | hi >= 100.0 %, lo <= 0.0 % | hi >= 100.0 %, lo <= 0.0 % | settles (delay 1.7 ms) | settles (delay 33.4 ns) |
+| ostrack_t272__nand2_1 | hi >= 100.0 %, lo <= 0.0 % | hi >= 100.0 %, lo <= 0.0 % | hi >= 100.0 %, lo <= 0.0 % | settles (delay 1.48 ms) | settles (delay 26.1 ns) |
+| ostrack_t408__nand2_1 | hi >= 100.0 %, lo <= 0.0 % | hi >= 100.0 %, lo <= 0.0 % | hi >= 100.0 %, lo <= 0.0 % | settles (delay 1.5 ms) | settles (delay 26.5 ns) |
+| ostrack_t272__nor2_1 | hi >= 100.0 %, lo <= 0.0 % | hi >= 100.0 %, lo <= 0.0 % | hi >= 100.0 %, lo <= 0.0 % | settles (delay 1.69 ms) | settles (delay 33 ns) |
+| ostrack_t408__nor2_1 | hi >= 100.0 %, lo <= 0.0 % | hi >= 100.0 %, lo <= 0.0 % | hi >= 100.0 %, lo <= 0.0 % | settles (delay 1.72 ms) | settles (delay 33.5 ns) |
 | ostrack_t272__tiehi_1 | hi >= 100.0 % | hi >= 100.0 % | hi >= 100.0 % | n/a | n/a |
 | ostrack_t408__tiehi_1 | hi >= 100.0 % | hi >= 100.0 % | hi >= 100.0 % | n/a | n/a |
 | ostrack_t272__tielo_1 | lo <= -0.0 % | lo <= 0.0 % | lo <= -0.0 % | n/a | n/a |
@@ -179,7 +179,7 @@ Kit conb_1 holds no transistor (two poly resistors, HI to VPWR and LO to VGND), 
   * sky130_fd_sc_hd__a21oi_1 at ss_n40C_0v40: Y = 0.016 V (4 % of VDD) at A1=1, A2=0, B1=0
   * sky130_fd_sc_hd__nand2_1 at ss_n40C_0v40: Y = 0.118 V (30 % of VDD) at A=1, B=0
   * sky130_fd_sc_hd__nor2_1 at ss_n40C_0v40: Y = 0.051 V (13 % of VDD) at A=0, B=0
-* Kit cells whose transient did not settle at the mid-grid point: a21oi_1 at ss_n40C_0v40, buf_1 at ss_n40C_0v40, inv_1 at ss_n40C_0v40, nand2_1 at ss_n40C_0v40, nor2_1 at ss_n40C_0v40.
+* Kit cells whose transient did not settle at the mid-grid point: a21oi_1 at ss_n40C_0v40, nand2_1 at ss_n40C_0v40, nor2_1 at ss_n40C_0v40.
 
-Simulation time: 1139 s of ngspice runs in total (sum over runs); 531 s wall time.
+Simulation time: 2148 s of ngspice runs in total (sum over runs); 499 s wall time.
 
