@@ -1,5 +1,10 @@
 # CI wall time on 2 cores
 
+**2026-12-17 (issue 33, final commit `8bb35b4`):** clean clone, `HOME` an empty folder, `env -i ...
+HOME=<empty> CI=true taskset -c 0,1 bash .ci/run`, nothing else running: **1532 s**, `sign-off: PASS`,
+346 tests passed (pytest 472 s), 0 skipped, unmet list printed last (73 rows). `make libcheck` 234 s per
+template (re-simulation 210 s of it; two templates side by side on the 2 cores).
+
 **2026-12-17 (issue 33: Liberty entries against an independent simulation):** clean clone of commit
 `953ebf9`, `HOME` an empty folder, `env -i ... HOME=<empty> CI=true taskset -c 0,1 bash .ci/run`:
 **1682 s**, `sign-off: PASS`, 346 tests passed, 0 skipped, unmet list printed last (73 rows). Not an

@@ -57,22 +57,22 @@ Written by `make unmet` (`python -m ostrack.unmet`) and printed at the end of ev
 | 49 | ostrack_t272__buf_1 area / kit buf_1 | <= 1 | 1.67 (6.26 / 3.75 um2) | libs/ostrack_t272/lef/ostrack_t272.lef, kit LEF |
 | 50 | ostrack_t272__buf_2 area / kit buf_2 | <= 1 | 1.75 (8.76 / 5.00 um2) | libs/ostrack_t272/lef/ostrack_t272.lef, kit LEF |
 | 51 | ostrack_t272__buf_4 area / kit buf_4 | <= 1 | 1.50 (11.26 / 7.51 um2) | libs/ostrack_t272/lef/ostrack_t272.lef, kit LEF |
-| 52 | compare-kit energy per cycle, ours / kit, 0.4 V: ostrack_t272 a21oi_1 | <= 1 | 1.29 (worst load 0.005 pF) | reports/compare-kit.csv (make compare-kit) |
-| 53 | compare-kit energy per cycle, ours / kit, 0.4 V: ostrack_t272 buf_1 | <= 1 | 1.48 (worst load 0.005 pF) | reports/compare-kit.csv (make compare-kit) |
+| 52 | compare-kit energy per cycle, ours / kit, 0.4 V: ostrack_t272 a21oi_1 | <= 1 | 1.33 (worst load 0.005 pF) | reports/compare-kit.csv (make compare-kit) |
+| 53 | compare-kit energy per cycle, ours / kit, 0.4 V: ostrack_t272 buf_1 | <= 1 | 1.47 (worst load 0.005 pF) | reports/compare-kit.csv (make compare-kit) |
 | 54 | compare-kit energy per cycle, ours / kit, 0.4 V: ostrack_t272 buf_2 | <= 1 | 1.37 (worst load 0.005 pF) | reports/compare-kit.csv (make compare-kit) |
-| 55 | compare-kit energy per cycle, ours / kit, 0.4 V: ostrack_t272 buf_4 | <= 1 | 1.50 (worst load 0.005 pF) | reports/compare-kit.csv (make compare-kit) |
+| 55 | compare-kit energy per cycle, ours / kit, 0.4 V: ostrack_t272 buf_4 | <= 1 | 1.41 (worst load 0.005 pF) | reports/compare-kit.csv (make compare-kit) |
 | 56 | compare-kit energy per cycle, ours / kit, 0.4 V: ostrack_t272 inv_1 | <= 1 | 1.24 (worst load 0.005 pF) | reports/compare-kit.csv (make compare-kit) |
 | 57 | compare-kit energy per cycle, ours / kit, 0.4 V: ostrack_t272 inv_2 | <= 1 | 1.41 (worst load 0.005 pF) | reports/compare-kit.csv (make compare-kit) |
-| 58 | compare-kit energy per cycle, ours / kit, 0.4 V: ostrack_t272 nand2_1 | <= 1 | 1.26 (worst load 0.005 pF) | reports/compare-kit.csv (make compare-kit) |
-| 59 | compare-kit energy per cycle, ours / kit, 0.4 V: ostrack_t272 nor2_1 | <= 1 | 1.26 (worst load 0.005 pF) | reports/compare-kit.csv (make compare-kit) |
-| 60 | compare-kit energy per cycle, ours / kit, 0.4 V: ostrack_t408 a21oi_1 | <= 1 | 1.31 (worst load 0.005 pF) | reports/compare-kit.csv (make compare-kit) |
-| 61 | compare-kit energy per cycle, ours / kit, 0.4 V: ostrack_t408 buf_1 | <= 1 | 1.52 (worst load 0.005 pF) | reports/compare-kit.csv (make compare-kit) |
+| 58 | compare-kit energy per cycle, ours / kit, 0.4 V: ostrack_t272 nand2_1 | <= 1 | 1.27 (worst load 0.005 pF) | reports/compare-kit.csv (make compare-kit) |
+| 59 | compare-kit energy per cycle, ours / kit, 0.4 V: ostrack_t272 nor2_1 | <= 1 | 1.27 (worst load 0.005 pF) | reports/compare-kit.csv (make compare-kit) |
+| 60 | compare-kit energy per cycle, ours / kit, 0.4 V: ostrack_t408 a21oi_1 | <= 1 | 1.35 (worst load 0.005 pF) | reports/compare-kit.csv (make compare-kit) |
+| 61 | compare-kit energy per cycle, ours / kit, 0.4 V: ostrack_t408 buf_1 | <= 1 | 1.51 (worst load 0.005 pF) | reports/compare-kit.csv (make compare-kit) |
 | 62 | compare-kit energy per cycle, ours / kit, 0.4 V: ostrack_t408 buf_2 | <= 1 | 1.40 (worst load 0.005 pF) | reports/compare-kit.csv (make compare-kit) |
-| 63 | compare-kit energy per cycle, ours / kit, 0.4 V: ostrack_t408 buf_4 | <= 1 | 1.52 (worst load 0.005 pF) | reports/compare-kit.csv (make compare-kit) |
+| 63 | compare-kit energy per cycle, ours / kit, 0.4 V: ostrack_t408 buf_4 | <= 1 | 1.43 (worst load 0.005 pF) | reports/compare-kit.csv (make compare-kit) |
 | 64 | compare-kit energy per cycle, ours / kit, 0.4 V: ostrack_t408 inv_1 | <= 1 | 1.26 (worst load 0.005 pF) | reports/compare-kit.csv (make compare-kit) |
 | 65 | compare-kit energy per cycle, ours / kit, 0.4 V: ostrack_t408 inv_2 | <= 1 | 1.45 (worst load 0.005 pF) | reports/compare-kit.csv (make compare-kit) |
-| 66 | compare-kit energy per cycle, ours / kit, 0.4 V: ostrack_t408 nand2_1 | <= 1 | 1.28 (worst load 0.005 pF) | reports/compare-kit.csv (make compare-kit) |
-| 67 | compare-kit energy per cycle, ours / kit, 0.4 V: ostrack_t408 nor2_1 | <= 1 | 1.28 (worst load 0.005 pF) | reports/compare-kit.csv (make compare-kit) |
+| 66 | compare-kit energy per cycle, ours / kit, 0.4 V: ostrack_t408 nand2_1 | <= 1 | 1.29 (worst load 0.005 pF) | reports/compare-kit.csv (make compare-kit) |
+| 67 | compare-kit energy per cycle, ours / kit, 0.4 V: ostrack_t408 nor2_1 | <= 1 | 1.29 (worst load 0.005 pF) | reports/compare-kit.csv (make compare-kit) |
 | 68 | every-cell block timed at ss_n40C_0v40 (RC max) | setup >= 0 ns, hold >= 0 ns | not timed: the level shifters have no Liberty at this corner (lssa_1 does not convert at every corner; lsdcvs_1 needs VDDL 0.9 V) | spec.yaml block.timing_corners |
 | 69 | every-cell block timed at ff_125C_0v40 (RC min) | setup >= 0 ns, hold >= 0 ns | not timed: the level shifters have no Liberty at this corner (lssa_1 does not convert at every corner; lsdcvs_1 needs VDDL 0.9 V) | spec.yaml block.timing_corners |
 | 70 | every-cell block (t272, tt_027C_0v40): Liberty limit at u_lsdcvs/A | <= 50.00 (max_transition ns / max_capacitance pF) | 5542.20 (slack -5492.20) | build/ostrack_t272/signoff/timing.json |
