@@ -84,8 +84,9 @@ def _unit(args):
         return label, corner, text, None, time.monotonic() - t0
     except Exception as e:
         msg = " ".join(str(e).split())
-        if "did not settle" in msg:
-            msg = msg[:msg.index("(window")].strip() if "(window" in msg else msg
+        # the report names the cause, not this machine's run folder
+        for tail in ("(window", "(see "):
+            msg = msg[:msg.index(tail)].strip() if tail in msg else msg
         return label, corner, None, f"{type(e).__name__}: {msg[:300]}", time.monotonic() - t0
 
 
@@ -330,8 +331,10 @@ def report(res, dc, specs, kit_area, our_area, bykey, out: Path, ts, pairs=PAIRS
                 row.append(f"settles (delay {_si(max(pt['cell_rise'], pt['cell_fall']), 'ns')})")
             else:
                 e = err.split(": ", 1)[-1]
-                e = e.split(" @ ")[0] + ": does not settle" if "did not settle" in e else e
-                row.append("**does not settle**: " + e.replace("|", "/"))
+                if "did not settle" in e:
+                    row.append("**does not settle**: " + e.split(" @ ")[0].replace("|", "/"))
+                else:    # e.g. the DC state before an edge is not the function's value
+                    row.append("**fails**: " + e.replace("|", "/"))
         L.append(f"| {sp.name} | " + " | ".join(row) + " |")
     fails = [(k, c) for ((v, k), c), (text, err, _) in res.items() if v == "kit" and not text]
     L += ["", "## Findings", ""]
@@ -339,7 +342,8 @@ def report(res, dc, specs, kit_area, our_area, bykey, out: Path, ts, pairs=PAIRS
         L.append(f"* DC failures at {co.vdd:.2f} V (output not within {100 * (1 - swing()):g} % of its rail in some input state):")
         L += [f"  * {n} at {c}: {w}" for n, c, w in sorted(dc_fail)]
     if fails:
-        L.append("* Kit cells whose transient did not settle at the mid-grid point: "
+        L.append("* Kit cells that could not be characterised at the mid-grid point (the transient did not settle, "
+                 "or the DC state before an edge is not the function's value): "
                  + ", ".join(f"{k} at {c}" for k, c in sorted(fails)) + ".")
     if not dc_fail and not fails:
         L.append(f"* Every cell compared here works at all {1 + len(OTHER_CORNERS)} {co.vdd:.2f} V corners.")

@@ -143,15 +143,15 @@ Kit conb_1 holds no transistor (two poly resistors, HI to VPWR and LO to VGND), 
 
 | cell | tt_027C_0v40 DC | ss_n40C_0v40 DC | ff_125C_0v40 DC | ss_n40C_0v40 transient | ff_125C_0v40 transient |
 |---|---|---|---|---|---|
-| sky130_fd_sc_hd__a21oi_1 | hi >= 100.0 %, lo <= 0.0 % | **fails**: Y = 0.016 V at A1=1, A2=0, B1=0 (hi >= 4.0 %, lo <= 0.1 %) | hi >= 100.0 %, lo <= 0.1 % | **does not settle**: sky130_fd_sc_hd__a21oi_1 A1->Y [A21B10] @ ss_n40C_0v40: with A1=0 the DC output is 0.05735 V, not the function's value (see /work/main/build/kitcmp/sim/kit/ss_n40C_0v40/ss_n40C_0v40/sky130_fd_sc_hd__a21oi_1/A1_Y_A21B10/arc.log) | settles (delay 130 ns) |
+| sky130_fd_sc_hd__a21oi_1 | hi >= 100.0 %, lo <= 0.0 % | **fails**: Y = 0.016 V at A1=1, A2=0, B1=0 (hi >= 4.0 %, lo <= 0.1 %) | hi >= 100.0 %, lo <= 0.1 % | **fails**: sky130_fd_sc_hd__a21oi_1 A1->Y [A21B10] @ ss_n40C_0v40: with A1=0 the DC output is 0.05735 V, not the function's value | settles (delay 130 ns) |
 | sky130_fd_sc_hd__buf_1 | hi >= 100.0 %, lo <= 0.0 % | hi >= 94.6 %, lo <= 0.1 % | hi >= 100.0 %, lo <= 0.1 % | settles (delay 98.1 ms) | settles (delay 61.2 ns) |
 | sky130_fd_sc_hd__buf_2 | hi >= 100.0 %, lo <= 0.0 % | hi >= 93.8 %, lo <= 0.0 % | hi >= 100.0 %, lo <= 0.0 % | settles (delay 75.7 ms) | settles (delay 55 ns) |
 | sky130_fd_sc_hd__buf_4 | hi >= 100.0 %, lo <= 0.0 % | hi >= 94.1 %, lo <= 0.0 % | hi >= 100.0 %, lo <= 0.0 % | settles (delay 129 ms) | settles (delay 73.2 ns) |
 | sky130_fd_sc_hd__conb_1 | hi >= 100.0 %, lo <= 0.0 % | hi >= 100.0 %, lo <= 0.0 % | hi >= 100.0 %, lo <= 0.0 % | n/a | n/a |
 | sky130_fd_sc_hd__inv_1 | hi >= 100.0 %, lo <= 0.0 % | hi >= 94.1 %, lo <= 0.0 % | hi >= 100.0 %, lo <= 0.0 % | settles (delay 111 ms) | settles (delay 41.2 ns) |
 | sky130_fd_sc_hd__inv_2 | hi >= 100.0 %, lo <= 0.0 % | hi >= 94.1 %, lo <= 0.0 % | hi >= 100.0 %, lo <= 0.0 % | settles (delay 63 ms) | settles (delay 25.5 ns) |
-| sky130_fd_sc_hd__nand2_1 | hi >= 100.0 %, lo <= 0.0 % | **fails**: Y = 0.118 V at A=1, B=0 (hi >= 29.5 %, lo <= 0.1 %) | hi >= 100.0 %, lo <= 0.2 % | **does not settle**: sky130_fd_sc_hd__nand2_1 B->Y [A1] @ ss_n40C_0v40: with B=0 the DC output is 0.118 V, not the function's value (see /work/main/build/kitcmp/sim/kit/ss_n40C_0v40/ss_n40C_0v40/sky130_fd_sc_hd__nand2_1/B_Y_A1/arc.log) | settles (delay 112 ns) |
-| sky130_fd_sc_hd__nor2_1 | hi >= 100.0 %, lo <= 0.0 % | **fails**: Y = 0.051 V at A=0, B=0 (hi >= 12.9 %, lo <= 0.0 %) | hi >= 100.0 %, lo <= 0.0 % | **does not settle**: sky130_fd_sc_hd__nor2_1 A->Y [B0] @ ss_n40C_0v40: with A=0 the DC output is 0.05142 V, not the function's value (see /work/main/build/kitcmp/sim/kit/ss_n40C_0v40/ss_n40C_0v40/sky130_fd_sc_hd__nor2_1/A_Y_B0/arc.log) | settles (delay 48.2 ns) |
+| sky130_fd_sc_hd__nand2_1 | hi >= 100.0 %, lo <= 0.0 % | **fails**: Y = 0.118 V at A=1, B=0 (hi >= 29.5 %, lo <= 0.1 %) | hi >= 100.0 %, lo <= 0.2 % | **fails**: sky130_fd_sc_hd__nand2_1 B->Y [A1] @ ss_n40C_0v40: with B=0 the DC output is 0.118 V, not the function's value | settles (delay 112 ns) |
+| sky130_fd_sc_hd__nor2_1 | hi >= 100.0 %, lo <= 0.0 % | **fails**: Y = 0.051 V at A=0, B=0 (hi >= 12.9 %, lo <= 0.0 %) | hi >= 100.0 %, lo <= 0.0 % | **fails**: sky130_fd_sc_hd__nor2_1 A->Y [B0] @ ss_n40C_0v40: with A=0 the DC output is 0.05142 V, not the function's value | settles (delay 48.2 ns) |
 | ostrack_t272__a21oi_1 | hi >= 100.0 %, lo <= 0.0 % | hi >= 100.0 %, lo <= 0.0 % | hi >= 100.0 %, lo <= 0.0 % | settles (delay 3.55 ms) | settles (delay 50.2 ns) |
 | ostrack_t408__a21oi_1 | hi >= 100.0 %, lo <= 0.0 % | hi >= 100.0 %, lo <= 0.0 % | hi >= 100.0 %, lo <= 0.0 % | settles (delay 3.61 ms) | settles (delay 50.9 ns) |
 | ostrack_t272__buf_1 | hi >= 100.0 %, lo <= 0.0 % | hi >= 100.0 %, lo <= 0.0 % | hi >= 100.0 %, lo <= 0.0 % | settles (delay 679 us) | settles (delay 23.5 ns) |
@@ -179,7 +179,7 @@ Kit conb_1 holds no transistor (two poly resistors, HI to VPWR and LO to VGND), 
   * sky130_fd_sc_hd__a21oi_1 at ss_n40C_0v40: Y = 0.016 V (4 % of VDD) at A1=1, A2=0, B1=0
   * sky130_fd_sc_hd__nand2_1 at ss_n40C_0v40: Y = 0.118 V (30 % of VDD) at A=1, B=0
   * sky130_fd_sc_hd__nor2_1 at ss_n40C_0v40: Y = 0.051 V (13 % of VDD) at A=0, B=0
-* Kit cells whose transient did not settle at the mid-grid point: a21oi_1 at ss_n40C_0v40, nand2_1 at ss_n40C_0v40, nor2_1 at ss_n40C_0v40.
+* Kit cells that could not be characterised at the mid-grid point (the transient did not settle, or the DC state before an edge is not the function's value): a21oi_1 at ss_n40C_0v40, nand2_1 at ss_n40C_0v40, nor2_1 at ss_n40C_0v40.
 
-Simulation time: 2148 s of ngspice runs in total (sum over runs); 499 s wall time.
+Simulation time: 1926 s of ngspice runs in total (sum over runs); 358 s wall time.
 
