@@ -1,6 +1,9 @@
 # CI wall time on 2 cores
 
-**2026-12-17 (issue 33, final commit `8bb35b4`):** clean clone, `HOME` an empty folder, `env -i ...
+**2026-12-17 (issue 33, commit `ca13259`, the last code change of the issue):** the same way: **1508 s**,
+`sign-off: PASS`, 346 tests passed (pytest 460 s), 0 skipped, 73 unmet rows.
+
+**2026-12-17 (issue 33, commit `8bb35b4`):** clean clone, `HOME` an empty folder, `env -i ...
 HOME=<empty> CI=true taskset -c 0,1 bash .ci/run`, nothing else running: **1532 s**, `sign-off: PASS`,
 346 tests passed (pytest 472 s), 0 skipped, unmet list printed last (73 rows). `make libcheck` 234 s per
 template (re-simulation 210 s of it; two templates side by side on the 2 cores).
