@@ -125,7 +125,10 @@ def test_entry_within_the_independent_value(row):
 # this file's own leakage bench
 
 def _extract(cell: str, wd: Path) -> Path:
-    """Magic extraction with R and C of `cell` from the built library GDS (the case's recipe)."""
+    """Magic extraction with R and C of `cell` from the built library GDS (the case's recipe).
+    The same recipe as ostrack.verify.magic.extract_pex, written out here on purpose: that function
+    feeds the characteriser (libchar's canonical PEX), and the case asks for a bench that shares
+    no code with it. For the same reason _op writes its own .spiceinit (spice.prepare_dir)."""
     wd.mkdir(parents=True, exist_ok=True)
     rc = Path(os.environ["PDK_ROOT"]) / os.environ.get("PDK", "sky130A") / "libs.tech" / "magic"
     rc = next(rc.glob("*.magicrc"))
