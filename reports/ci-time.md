@@ -1,5 +1,9 @@
 # CI wall time on 2 cores
 
+**2026-12-17 (issue 33, commit `1eb38cf`):** `git clone` + `../shared` copied beside it, `HOME=$(mktemp -d)
+CI=true bash .ci/run </dev/null`, no taskset (8 cores): **1411 s**, `sign-off: PASS`, 346 tests passed,
+73 unmet rows (the committed reports/unmet.md, unchanged).
+
 **2026-12-17 (issue 33, commit `ca13259`, the last code change of the issue):** the same way: **1508 s**,
 `sign-off: PASS`, 346 tests passed (pytest 460 s), 0 skipped, 73 unmet rows.
 
