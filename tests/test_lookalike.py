@@ -1,17 +1,26 @@
 """The kit look-alike check: a kit cell renamed into our library, the same moved 5 nm with a
-shape added, and a kit inv_1 stretched to the t408 height are each found; our cells are not."""
+shape added, a kit inv_1 stretched to the t408 height, the shared case c-xor-veto (one layer
+redrawn) and a copy with everything above its transistors removed are each found; our cells
+are not; a rails-only fill is not judged, and says so."""
+from pathlib import Path
+
 import klayout.db as db
 import pytest
 
 from ostrack import build, templates
-from ostrack.verify import damage, lookalike
+from ostrack.verify import damage, lookalike, signoff
+
+CASE = Path(__file__).parent / "fixtures" / "c-xor-veto"
+SHARED = Path(__file__).resolve().parents[2] / "shared" / "cases" / "c-xor-veto"
+NAND = "sky130_fd_sc_hd__nand2_1"
+OURS = ["inv_1", "nand2_1", "tap_1", "fill_2"]
 
 
 @pytest.fixture(scope="module")
 def ours(tmp_path_factory):
     tmp = tmp_path_factory.mktemp("lookalike")
     t = templates.load("t272")
-    build.build_library(t, tmp, ["inv_1", "nand2_1", "tap_1"], log=lambda *_: None)
+    build.build_library(t, tmp, OURS, log=lambda *_: None)
     return t, tmp / "ostrack_t272" / "ostrack_t272.gds"
 
 
@@ -29,23 +38,110 @@ def _with_copies(gds, out, copies):
 def test_copies_are_caught_and_ours_pass(ours, tmp_path):
     t, gds = ours
     copies = {"ostrack_t272__inv_9": ("sky130_fd_sc_hd__inv_1", None),
-              "ostrack_t272__nand2_9": ("sky130_fd_sc_hd__nand2_1",
-                                        lambda ly, c: damage.shift_and_add(ly, c, 0.005)),
+              "ostrack_t272__nand2_9": (NAND, lambda ly, c: damage.shift_and_add(ly, c, 0.005)),
               "ostrack_t272__inv_8": ("sky130_fd_sc_hd__inv_1",
                                       lambda ly, c: damage.stretch_rows(ly, c, 4.08))}
     bad = _with_copies(gds, tmp_path / "bad.gds", copies)
-    ours_ = ["ostrack_t272__inv_1", "ostrack_t272__nand2_1", "ostrack_t272__tap_1"]
+    ours_ = [t.cell_name(*k.rsplit("_", 1)) for k in OURS if not k.startswith("fill")]
     r = lookalike.compare_detail(bad, ours_ + list(copies), row_um=t.height)
     assert r["ostrack_t272__inv_9"]["lookalike"] and r["ostrack_t272__inv_9"]["closest"] == "sky130_fd_sc_hd__inv_1"
     assert max(r["ostrack_t272__inv_9"]["score"][L] or 0 for L in lookalike.XOR_LAYERS) == 0
+    assert r["ostrack_t272__inv_9"]["rule"] == "every layer"
     shifted = r["ostrack_t272__nand2_9"]
-    assert shifted["lookalike"] and shifted["closest"] == "sky130_fd_sc_hd__nand2_1"
+    assert shifted["lookalike"] and shifted["closest"] == NAND
     assert 0 < max(v for v in shifted["score"].values() if v is not None) < lookalike.lookalike_max()
     assert r["ostrack_t272__inv_8"]["lookalike"] and r["ostrack_t272__inv_8"]["closest"] == "sky130_fd_sc_hd__inv_1"
     for n in ours_:
         assert not r[n]["lookalike"], r[n]
         assert r[n]["candidates"] > 0            # compared with kit cells of its width, not vacuous
+        assert r[n]["likeness"] >= 2 * lookalike.lookalike_max(), r[n]     # not near the bound
     assert lookalike.compare(bad, ["ostrack_t272__inv_9"])["ostrack_t272__inv_9"].startswith("fail: looks like")
+
+
+def test_shared_case_c_xor_veto(ours, tmp_path):
+    """The case's recipe: nand2_1 flattened and renamed, its li1 removed (nand2_6) or an li1
+    box added (nand2_7); diff, poly and met1 are the kit's, so both are look-alikes."""
+    if SHARED.is_dir():
+        assert (SHARED / "README.md").read_bytes() == (CASE / "README.md").read_bytes()
+    t, gds = ours
+    copies = {"ostrack_t272__nand2_5": (NAND, None),
+              "ostrack_t272__nand2_6": (NAND, lambda ly, c: damage.remove_layers(ly, c, ["li1"])),
+              "ostrack_t272__nand2_7": (NAND, damage.add_li1_box)}
+    g = _with_copies(gds, tmp_path / "veto.gds", copies)
+    r = lookalike.compare_detail(g, list(copies), row_um=t.height)
+    for n in copies:
+        assert r[n]["lookalike"] and r[n]["closest"] == NAND, (n, r[n])
+    # the planted layer does differ: the catch is not because the damage failed to apply
+    assert r["ostrack_t272__nand2_6"]["score"]["li1"] == 1.0
+    assert r["ostrack_t272__nand2_7"]["score"]["li1"] > lookalike.lookalike_max()
+    # the brief's XOR (diffusion, poly, met1) is empty for both, as the case says
+    for n in ("ostrack_t272__nand2_6", "ostrack_t272__nand2_7"):
+        assert all(not r[n]["score"][L] for L in ("diff", "poly", "met1")), r[n]
+
+
+@pytest.mark.parametrize("kit_cell", [NAND, "sky130_fd_sc_hd__a21oi_1"])
+def test_no_single_redrawn_layer_clears_a_copy(ours, tmp_path, kit_cell):
+    """Each layer the kit cell draws, removed on its own; and every layer above the
+    transistors removed together: every one is still a look-alike."""
+    t, gds = ours
+    ly = db.Layout()
+    ly.read(str(lookalike.kit_gds()))
+    kc = ly.cell(kit_cell)
+    drawn = [L for L in lookalike.XOR_LAYERS
+             if not db.Region(db.RecursiveShapeIterator(ly, kc, ly.layer(*damage.LAYERS[L]))).is_empty()]
+    assert {"diff", "poly", "licon1", "li1"} <= set(drawn)
+    copies = {f"ostrack_t272__x_{i}": (kit_cell, (lambda L: lambda ly_, c: damage.remove_layers(ly_, c, [L]))(L))
+              for i, L in enumerate(drawn)}
+    copies["ostrack_t272__x_wiring"] = (kit_cell, lambda ly_, c: damage.remove_layers(ly_, c, damage.WIRING))
+    g = _with_copies(gds, tmp_path / "one.gds", copies)
+    r = lookalike.compare_detail(g, list(copies), row_um=t.height)
+    for n, d in r.items():
+        assert d["lookalike"] and d["closest"] == kit_cell, (n, d)
+    assert r["ostrack_t272__x_wiring"]["rule"].startswith("transistors")
+
+
+def test_the_limit_the_readme_states(ours, tmp_path):
+    """A copy whose transistors differ (poly removed) AND one more layer (li1) is not found:
+    README ('kit look-alike check') says so; this holds that sentence true."""
+    t, gds = ours
+    copies = {"ostrack_t272__x_1": (NAND, lambda ly, c: damage.remove_layers(ly, c, ["poly", "li1"]))}
+    g = _with_copies(gds, tmp_path / "two.gds", copies)
+    assert not lookalike.compare_detail(g, list(copies), row_um=t.height)["ostrack_t272__x_1"]["lookalike"]
+
+
+@pytest.mark.parametrize("scores,rule", [
+    ({"diff": 0.0, "poly": 0.0, "li1": 1.0, "met1": 1.0, "licon1": 1.0}, "transistors"),
+    ({"diff": 1.0, "poly": 0.0, "li1": 0.0, "licon1": 0.0}, "all but one layer"),
+    ({"tap": 0.0, "li1": 0.0}, "every layer"),
+])
+def test_each_rule_one_step_each_side_of_the_bound(scores, rule):
+    """Every rule of likeness() at the bound minus and plus 0.001: a look-alike just inside,
+    not one just past (each score that decides is moved, the others are kept)."""
+    b = lookalike.lookalike_max()
+    for dv, alike in ((-0.001, True), (+0.001, False)):
+        s = {L: (b + dv if v == 0.0 else v) for L, v in scores.items()}
+        s.update({L: None for L in lookalike.XOR_LAYERS if L not in s})
+        v, why = lookalike.likeness(s)
+        assert why.startswith(rule) and (v < b) == alike, (s, v, why)
+
+
+def test_rails_only_is_not_judged_and_says_so(ours, tmp_path):
+    t, gds = ours
+    n = t.cell_name("fill", 2)
+    d = lookalike.compare_detail(gds, [n], row_um=t.height)[n]
+    assert d["judged"] is False and not d["lookalike"]
+    assert "rails only" in d["how"] and "sky130_fd_sc_hd__fill_2" in d["how"]
+    assert signoff.na_reason("kit_xor", t, "fill_2")          # the column's n/a is allowed there
+    assert not signoff.na_reason("kit_xor", t, "tap_1")       # and nowhere else
+    # a planted shape makes a fill a judged cell (it is no longer rails only)
+    ly = db.Layout()
+    ly.read(str(gds))
+    c = ly.cell(n)
+    b = damage.cell_box(ly, c)
+    c.shapes(ly.layer(*damage.LAYERS["poly"])).insert(db.DBox(b.left + 0.2, 1.0, b.left + 0.35, 1.5))
+    ly.write(str(tmp_path / "f.gds"))
+    d = lookalike.compare_detail(tmp_path / "f.gds", [n], row_um=t.height)[n]
+    assert d.get("judged") is not False and d["closest"]
 
 
 def test_stretched_copy_is_taller_and_banding_restores_it(tmp_path):

@@ -20,6 +20,7 @@ def test_spec_loads_and_pairs_every_corner_with_an_rc_corner():
     ("hd_row", T408, "inv_1", True), ("hd_row", T272, "inv_1", False),
     ("resim", T272, "tiehi_1", True), ("resim", T272, "fill_4", True), ("resim", T272, "inv_1", False),
     ("pex_0v30", T272, "tap_1", True), ("pex_0v30", T272, "lssa_1", True), ("pex_0v30", T272, "nand2_1", False),
+    ("kit_xor", T408, "fill_4", True), ("kit_xor", T272, "tap_1", False), ("kit_xor", T272, "inv_1", False),
     ("pex_tt", T272, "fill_1", False), ("lvs", T408, "tap_1", False), ("routed", T272, "inv_1", False),
 ])
 def test_na_only_where_the_spec_says(col, t, key, allowed):

@@ -42,8 +42,9 @@ def tap_cell(t: Template, ly: db.Layout, sites: int = 1, function: str = "tap", 
 
 def fill_cell(t: Template, ly: db.Layout, sites: int) -> db.Cell:
     """Filler: met1 rails, nwell and implant bands, so rows stay continuous. No li1 rail:
-    nothing in a filler draws power from li1 (met1 carries the row), and a rails-only filler
-    with li1 would coincide with the kit's fill cells on diff/poly/li1/met1 (kit XOR check)."""
+    nothing in a filler draws power from li1 (met1 carries the row). Rails only, it equals the
+    kit's fill cells on diff/poly/met1; the look-alike check cannot judge it (spec.yaml
+    not_applicable.kit_xor)."""
     c = ly.create_cell(t.cell_name("fill", sites))
     frame(c, t, round(sites * t.site_width, 4), npc=False, li1_rails=False)
     return c

@@ -380,10 +380,29 @@ def stretch_rows(ly, c, to_um: float):
             sh.insert(tx)
 
 
+def remove_layers(ly, c, names):
+    """Every shape of these layers removed (a layer 'redrawn' as far as a copy goes)."""
+    for n in names:
+        c.shapes(_layer(ly, n)).clear()
+
+
+def add_li1_box(ly, c):
+    """Shared case c-xor-veto: one li1 box, x from left + 0.1 to right - 0.1 um, y 0.9 to
+    1.8 um above the cell's bottom (areaid frame)."""
+    b = cell_box(ly, c)
+    c.shapes(_layer(ly, "li1")).insert(db.DBox(b.left + 0.1, b.bottom + 0.9, b.right - 0.1, b.bottom + 1.8))
+
+
+# what a copy would redraw above its transistors: contacts, li1 and met1 (diff and poly kept)
+WIRING = ("licon1", "li1", "mcon", "met1")
+
+
 def kitxor_cases(t, build, tmp: Path) -> dict:
     """The kit look-alike check on kit cells put into a copy of our library: renamed; renamed
-    with a shape added and every shape moved 5 nm; inv_1 stretched to the t408 height. Our
-    own inv_1 is the control (it must not look like any kit cell)."""
+    with a shape added and every shape moved 5 nm; inv_1 stretched to the t408 height; the
+    shared case c-xor-veto (nand2_1 with its li1 removed, and with an li1 box added: one
+    redrawn layer must not clear a copy); nand2_1 with everything above its transistors
+    removed. Our own inv_1 is the control (it must not look like any kit cell)."""
     from . import lookalike
     to_um = templates.load("t408").height
     cases = {
@@ -392,6 +411,10 @@ def kitxor_cases(t, build, tmp: Path) -> dict:
                                                     lambda ly, c: shift_and_add(ly, c, GRID_UM)),
         "kit_inv_1_stretched_to_4v08": ("sky130_fd_sc_hd__inv_1",
                                         lambda ly, c: stretch_rows(ly, c, to_um)),
+        "kit_cell_li1_removed": ("sky130_fd_sc_hd__nand2_1", lambda ly, c: remove_layers(ly, c, ["li1"])),
+        "kit_cell_li1_box_added": ("sky130_fd_sc_hd__nand2_1", add_li1_box),
+        "kit_cell_wiring_removed": ("sky130_fd_sc_hd__nand2_1",
+                                    lambda ly, c: remove_layers(ly, c, WIRING)),
     }
     ly = db.Layout()
     ly.read(str(signoff.libdir(t, build) / f"{t.library}.gds"))
@@ -424,7 +447,8 @@ def group_classes() -> dict:
         "plain_pex_cases": ["fill_rail_strap_pex", "tap_ntap_licons_removed_pex"],
         "hyst_cases": ["schmitt_feedback_removed"],
         "kitxor_cases": ["kit_cell_renamed", "kit_cell_renamed_shifted_5nm_plus_shape",
-                         "kit_inv_1_stretched_to_4v08"],
+                         "kit_inv_1_stretched_to_4v08", "kit_cell_li1_removed", "kit_cell_li1_box_added",
+                         "kit_cell_wiring_removed"],
         "lef": ["lef_pin_moved", "lef_pin_off_track"],
     }
 

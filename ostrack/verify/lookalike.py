@@ -14,12 +14,31 @@ double-height cell's rows too), and a double-height cell of ours as a whole with
 double-height cells of its width; each with and without a mirror about the cell's centre.
 
 Score per layer: area(A XOR B) / area(A OR B) over the frame (0 = the same shapes, 1 = no
-overlap), the rail bands left out (RAIL_LAYERS). A pair is a look-alike when every layer
-that either cell draws on scores below spec.yaml bounds.lookalike_max (a fill, rails only,
-has nothing). The closest kit cell and its score are reported per cell; the run exits 1
-when any cell is a look-alike. Caught damaged copies (ostrack.verify.damage):
-a kit cell renamed into our library, the same with a small shape added and every shape
-moved 5 nm, and a kit inv_1 stretched to 4.08 um.
+overlap), on every layer a cell designer draws below met2 (XOR_LAYERS: diff, tap, poly, licon1,
+li1, mcon, met1; the brief's XOR is of diffusion, poly and first metal), the rail bands left
+out (RAIL_LAYERS). A layer that neither cell draws on has no score.
+
+Verdict (likeness()): a pair is a look-alike when ANY of these scores below spec.yaml
+bounds.lookalike_max:
+  - the transistors: the larger of diff and poly, when either cell draws on both (a kit cell
+    whose devices are kept is a copy whatever is redrawn above them: li1, contacts, met1);
+  - all but one layer: the second-largest layer score, when three or more layers are drawn (a
+    single redrawn layer, on any layer, does not clear a copy);
+  - every layer: the largest layer score (a cell with one or two drawn layers, a tap).
+So a copy clears the check only when its transistors differ (diff or poly past the bound) AND
+a second layer differs too. The smallest of the three is the pair's likeness; the closest kit
+cell (smallest likeness) is reported per cell and the run exits 1 when any cell is a
+look-alike.
+Not judged: a cell that draws nothing besides the rails on these layers (the fills) is equal
+to the kit's fill and tap_2 cells on diffusion, poly and met1 through the rails alone, which
+t272 must share with the kit to abut it; such a cell holds no design to compare and is
+reported as 'not judged: rails only' (column `n/a`, accepted only for the cells spec.yaml
+not_applicable.kit_xor lists). Only kit cells of the same width are compared: a kit cell
+padded to another width, or part of a wider cell, is not looked for.
+Caught damaged copies (ostrack.verify.damage): a kit cell renamed into our library, the same
+with a small shape added and every shape moved 5 nm, a kit inv_1 stretched to 4.08 um, a kit
+cell with its li1 removed and one with an li1 box added (shared case c-xor-veto), and a kit
+cell with everything above its transistors removed.
 """
 from __future__ import annotations
 
@@ -34,18 +53,22 @@ from ..tech import LAYERS, GRID_UM
 from ..views import lef
 from . import signoff
 
-XOR_LAYERS = ("diff", "poly", "li1", "met1")
+XOR_LAYERS = ("diff", "tap", "poly", "licon1", "li1", "mcon", "met1")
+DEVICE_LAYERS = ("diff", "poly")      # together they draw every transistor of a cell
 KIT_PREFIX = lef.KIT_LIB + "__"
 NM = 0.001                 # regions are compared in 1 nm units
 # The rails are the template's (the same in every cell of both libraries), not a cell's
-# design: the bands they occupy are left out on li1 and met1, so two cells are alike by what
-# they draw, and a cell with nothing but rails (a fill) has nothing to compare.
-RAIL_LAYERS = ("li1", "met1")
-# Look-alike threshold per layer (lookalike_max(), spec.yaml bounds.lookalike_max). A copy moved by one manufacturing grid step (5 nm) costs
-# 2 x 5 / (150 + 5) = 6.5 % on a minimum-length (0.15 um) poly gate and 5.7 % on a 0.17 um
-# li1 strip: the kit nand2_1 moved 5 nm scores poly 5.1 %, so 5 % would let it through. Our
-# own cells' closest kit cell scores >= 48 % on its worst layer (tap_1; logic cells >= 63 %;
-# build/<lib>/signoff/kit_xor.json), so 15 % leaves a factor of 3 on both sides.
+# design: the bands they occupy (li1 and met1, and the mcons between them) are left out, so
+# two cells are alike by what they draw, and a cell with nothing but rails (a fill) has
+# nothing to compare.
+RAIL_LAYERS = ("li1", "mcon", "met1")
+# Look-alike threshold (lookalike_max(), spec.yaml bounds.lookalike_max). A copy moved by one
+# manufacturing grid step (5 nm) costs 2 x 5 / (150 + 5) = 6.5 % on a minimum-length (0.15 um)
+# poly gate and 5.7 % on a 0.17 um licon or li1 strip: the kit nand2_1 moved 5 nm scores poly
+# 5.1 %, licon1 5.7 %, so 5 % would let it through. Our own cells' likeness to their closest
+# kit cell is >= 30 % (t272 tiehi_1: its diff and poly against lpflow_clkinvkapwr_1; tap_1
+# 43 % on all but one layer; logic cells >= 43 %; build/<lib>/signoff/kit_xor.json), so 15 %
+# leaves a factor of 2 on both sides.
 
 
 def lookalike_max() -> float:
@@ -65,7 +88,8 @@ def _box(ly, c) -> db.DBox:
 
 def _rail_half_nm() -> dict:
     t = templates.load("t272")               # the kit's rails (t272 abuts sky130_fd_sc_hd)
-    return {"li1": round(t.rail_li1_width / NM) // 2, "met1": round(t.rail_met1_width / NM) // 2}
+    li1 = round(t.rail_li1_width / NM) // 2
+    return {"li1": li1, "mcon": li1, "met1": round(t.rail_met1_width / NM) // 2}
 
 
 def rows(ly, c, row_um: float) -> tuple[int, list[dict]]:
@@ -121,9 +145,23 @@ def score(a: list, b: list) -> dict:
     return out
 
 
-def _worst(s: dict) -> float | None:
-    v = [x for x in s.values() if x is not None]
-    return max(v) if v else None
+def likeness(s: dict) -> tuple[float, str] | None:
+    """(likeness, which rule gives it) of one pair's layer scores, None when neither cell draws
+    on any compared layer. Look-alike when likeness < lookalike_max() (rules: module doc)."""
+    drawn = sorted((v for v in s.values() if v is not None), reverse=True)
+    if not drawn:
+        return None
+    out = [(drawn[0], 0, "every layer")]
+    if all(s.get(L) is not None for L in DEVICE_LAYERS):
+        out.append((max(s[L] for L in DEVICE_LAYERS), 1, "transistors (" + " and ".join(DEVICE_LAYERS) + ")"))
+    if len(drawn) >= 3:
+        out.append((drawn[1], 2, "all but one layer"))
+    v, _, rule_ = min(out)                # on a tie, the rule that asks the most
+    return v, rule_
+
+
+def _empty(rows_: list) -> bool:
+    return all(r[L].is_empty() for r in rows_ for L in XOR_LAYERS)
 
 
 def compare_detail(ours: Path, names: list, kit: Path | None = None,
@@ -150,10 +188,23 @@ def compare_detail(ours: Path, names: list, kit: Path | None = None,
         W, mine = rows(oly, c, row_um)
         best = None
         cands = kit_by_w.get(W, [])
-        for k in cands:
+
+        def krows(k):
             if k.name not in kit_rows:
                 kit_rows[k.name] = rows(kly, k, kit_row)[1]
-            kr = kit_rows[k.name]
+            return kit_rows[k.name]
+
+        if _empty(mine):
+            # rails only: equal on every compared layer to each kit cell that is rails only too
+            same = [k.name for k in cands if _empty(krows(k))]
+            res[n] = dict(lookalike=False, judged=False, closest=None, score=None,
+                          candidates=len(cands),
+                          how="not judged: rails only (nothing drawn besides the template's rails on "
+                              f"{', '.join(XOR_LAYERS)}; equal through the rails alone to "
+                              f"{', '.join(same) or 'no kit cell'})")
+            continue
+        for k in cands:
+            kr = krows(k)
             pairs = [(f"row {i} vs {k.name} row {j}", [r], [q])
                      for i, r in enumerate(mine) for j, q in enumerate(kr)]
             if len(mine) > 1 and len(kr) == len(mine):
@@ -162,17 +213,17 @@ def compare_detail(ours: Path, names: list, kit: Path | None = None,
                 for mir in (False, True):
                     aa = [_mirror(r, W) for r in a] if mir else a
                     s = score(aa, b)
-                    worst = _worst(s)
-                    if worst is None:          # nothing drawn on either side: not a likeness
+                    lk = likeness(s)
+                    if lk is None:             # nothing drawn on either side: not a likeness
                         continue
-                    if best is None or worst < best[0]:
-                        best = (worst, k.name, s, how + (" mirrored" if mir else ""))
+                    if best is None or lk[0] < best[0]:
+                        best = (lk[0], k.name, s, how + (" mirrored" if mir else ""), lk[1])
         if best is None:
-            why = (f"no kit cell {W * NM:.2f} um wide" if not cands else
-                   f"nothing drawn besides rails on {', '.join(XOR_LAYERS)}")
-            res[n] = dict(lookalike=False, closest=None, score=None, candidates=len(cands), how=why)
+            res[n] = dict(lookalike=False, closest=None, score=None, candidates=0,
+                          how=f"no kit cell {W * NM:.2f} um wide")
         else:
             res[n] = dict(lookalike=best[0] < bound, closest=best[1], bound=bound,
+                          likeness=round(best[0], 4), rule=best[4],
                           score={L: None if v is None else round(v, 4) for L, v in best[2].items()},
                           how=best[3],
                           candidates=len(cands))
@@ -182,11 +233,11 @@ def compare_detail(ours: Path, names: list, kit: Path | None = None,
 def verdict(d: dict) -> str:
     if d["closest"] is None:
         return f"pass ({d['how']})"
-    worst = _worst(d["score"])
     s = " ".join(f"{L} {'-' if v is None else f'{v:.1%}'}" for L, v in d["score"].items())
     if d["lookalike"]:
-        return f"fail: looks like {d['closest']} (every layer < {d['bound']:.0%}: {s}; {d['how']})"
-    return f"pass (closest {d['closest']} of {d['candidates']}: {s}; max {worst:.1%})"
+        return (f"fail: looks like {d['closest']} ({d['rule']} {d['likeness']:.1%} < {d['bound']:.0%}: "
+                f"{s}; {d['how']})")
+    return (f"pass (closest {d['closest']} of {d['candidates']}: {d['rule']} {d['likeness']:.1%}; {s})")
 
 
 def compare(ours: Path, names: list, kit: Path | None = None, row_um: float | None = None) -> dict:
@@ -207,8 +258,10 @@ def main(argv=None) -> int:
     for k, d in det.items():
         print(f"[kit-xor] {k}: {verdict(d)}")
     signoff.save(t, Path(a.build), "kit_xor", det)
+    # n/a for a rails-only cell: report() accepts it only where spec.yaml not_applicable lists it
     signoff.save(t, Path(a.build), "col_kit_xor",
-                 {k: verdict(d) if d["lookalike"] else "pass" for k, d in det.items()})
+                 {k: verdict(d) if d["lookalike"] else "n/a" if d.get("judged") is False else "pass"
+                  for k, d in det.items()})
     bad = [k for k, d in det.items() if d["lookalike"]]
     print(f"[kit-xor] {t.library}: " + (f"{len(bad)} look like a kit cell: {', '.join(bad)}" if bad
                                         else f"{len(det)} cells, none looks like a kit cell"))

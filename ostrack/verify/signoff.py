@@ -242,7 +242,7 @@ def na_reason(col: str, t, key: str) -> str | None:
     na = (spec.get("not_applicable") or {}).get(col)
     if not na or key not in lib.CELLS:
         return None
-    if kind(key) in na.get("classes", ()):
+    if kind(key) in na.get("classes", ()) or key in na.get("cells", ()):
         return na["reason"]
     if na.get("all_but_hysteresis_cell") and key != spec.get("bounds.hysteresis.cell"):
         return na["reason"]

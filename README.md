@@ -15,7 +15,7 @@ make test   # the sign-off -> reports/signoff.csv and a one-screen summary
 `klayout_drc` (cell between taps), `abut_magic`, `abut_klayout` (abutment array), `hd_row` (t272 in a row with
 hd cells), `lvs`, `pex_tt`, `pex_slow`, `pex_0v30` (extracted netlist against the Verilog model: tt 0.4 V,
 ss -40 C 0.4 V, tt 0.3 V), `hyst` (Schmitt hysteresis on the PEX), `kit_xor`, `liberty`, `resim`, `routed`;
-`0`/`match`/`pass` when clean, `n/a` only where `spec.yaml` (`not_applicable`) says a check does not apply to that cell class, with the reason; any other `n/a` fails. Every check has damaged copies that it must
+`0`/`match`/`pass` when clean, `n/a` only where `spec.yaml` (`not_applicable`) says a check does not apply to that cell class or cell, with the reason; any other `n/a` fails. Every check has damaged copies that it must
 catch; the summary lists each damage class as caught or not.
 
 Programs the flow calls: `magic`, `netgen`, `klayout`, `ngspice`, `openroad`, `yosys`, `sta`
@@ -23,6 +23,25 @@ Programs the flow calls: `magic`, `netgen`, `klayout`, `ngspice`, `openroad`, `y
 `$PDK_ROOT/$PDK` (`$PDK` = sky130A; `PDK=nokit make` stops with one line) and
 OpenROAD-flow-scripts at `$FLOW_HOME`. `.ci/run` installs the Debian packages among them that are
 missing (after `apt-get update`), calls the same two commands, and prints the unmet list last.
+
+### The kit look-alike check (`kit_xor`, `make kitxor`)
+
+Each cell is compared with every `sky130_fd_sc_hd` cell of the same width, row by row in the kit's
+2.72 um frame (a t408 row's n and p halves brought back together), by XOR area over OR area per
+layer on diff, tap, poly, licon1, li1, mcon and met1 (the brief's diffusion, poly and first metal,
+and the layers between them), the rail bands left out. A cell fails as a look-alike when, against
+some kit cell, its transistors (diff and poly) are both within `bounds.lookalike_max` (15 %), or
+all its drawn layers but one are, or every one is: so no single redrawn layer, and no redrawing of
+everything above the transistors, clears a copy (damage classes `kit_cell_li1_removed`,
+`kit_cell_li1_box_added` from shared case c-xor-veto, `kit_cell_wiring_removed`, besides the renamed,
+5 nm-moved and stretched copies). Our cells' closest likeness is 30 % (t272 tiehi_1); the rest are at 43 % or more
+(`build/<lib>/signoff/kit_xor.json`). What it cannot judge or find:
+- **Rails-only cells** (fill_1, fill_2, fill_4): they draw nothing but the rails, which t272 must
+  share with the kit to abut it, so on diffusion, poly and met1 they equal the kit's fill cells
+  (and `tap_2`) by construction. The column says `n/a`, which `spec.yaml` `not_applicable.kit_xor`
+  allows for exactly these cells; a listed cell that draws anything more is judged.
+- A copy whose transistors differ (diff or poly past 15 %) **and** one more layer is redrawn; a kit
+  cell padded to another width or placed inside a wider cell (only equal widths are compared).
 
 ## The spec and the unmet list
 
