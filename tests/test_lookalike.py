@@ -49,7 +49,13 @@ def test_copies_are_caught_and_ours_pass(ours, tmp_path):
     assert r["ostrack_t272__inv_9"]["rule"] == "every layer"
     shifted = r["ostrack_t272__nand2_9"]
     assert shifted["lookalike"] and shifted["closest"] == NAND
-    assert 0 < max(v for v in shifted["score"].values() if v is not None) < lookalike.lookalike_max()
+    # corners aligned (no move), the 5 nm copy is inside the bound on its own: XOR, not equality
+    ly, kit = db.Layout(), db.Layout()
+    ly.read(str(bad))
+    kit.read(str(lookalike.kit_gds()))
+    corner = lookalike.score(lookalike.rows(ly, ly.cell("ostrack_t272__nand2_9"), t.height)[1],
+                             lookalike.rows(kit, kit.cell(NAND), 2.72)[1])
+    assert 0 < lookalike.likeness(corner)[0] < lookalike.lookalike_max(), corner
     assert r["ostrack_t272__inv_8"]["lookalike"] and r["ostrack_t272__inv_8"]["closest"] == "sky130_fd_sc_hd__inv_1"
     for n in ours_:
         assert not r[n]["lookalike"], r[n]
@@ -98,6 +104,19 @@ def test_no_single_redrawn_layer_clears_a_copy(ours, tmp_path, kit_cell):
     for n, d in r.items():
         assert d["lookalike"] and d["closest"] == kit_cell, (n, d)
     assert r["ostrack_t272__x_wiring"]["rule"].startswith("transistors")
+
+
+@pytest.mark.parametrize("dx,dy", [(0.05, 0.0), (-0.23, 0.0), (0.0, 0.05), (0.1, -0.03)])
+def test_a_copy_moved_inside_its_boundary_is_found(ours, tmp_path, dx, dy):
+    """Corner-aligned XOR alone loses a copy moved by 15 nm (poly 15 %); the check also aligns
+    the boxes around the transistors."""
+    t, gds = ours
+    copies = {"ostrack_t272__x_1": (NAND, lambda ly, c: damage.move_shapes(ly, c, dx, dy)),
+              "ostrack_t272__x_2": ("sky130_fd_sc_hd__a21oi_1", lambda ly, c: damage.move_shapes(ly, c, dx, dy))}
+    g = _with_copies(gds, tmp_path / "moved.gds", copies)
+    r = lookalike.compare_detail(g, list(copies), row_um=t.height)
+    for n, (kc, _) in copies.items():
+        assert r[n]["lookalike"] and r[n]["closest"] == kc and "moved" in r[n]["how"], r[n]
 
 
 def test_the_limit_the_readme_states(ours, tmp_path):

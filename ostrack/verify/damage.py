@@ -380,6 +380,14 @@ def stretch_rows(ly, c, to_um: float):
             sh.insert(tx)
 
 
+def move_shapes(ly, c, dx_um: float, dy_um: float):
+    """Every drawn shape moved by (dx, dy); the cell's boundary stays."""
+    keep = {ly.layer(*LAYERS[n]) for n in ("areaid.standardc", "prBoundary")}
+    for li in ly.layer_indexes():
+        if li not in keep:
+            c.shapes(li).transform(db.DTrans(dx_um, dy_um))
+
+
 def remove_layers(ly, c, names):
     """Every shape of these layers removed (a layer 'redrawn' as far as a copy goes)."""
     for n in names:
@@ -402,7 +410,7 @@ def kitxor_cases(t, build, tmp: Path) -> dict:
     with a shape added and every shape moved 5 nm; inv_1 stretched to the t408 height; the
     shared case c-xor-veto (nand2_1 with its li1 removed, and with an li1 box added: one
     redrawn layer must not clear a copy); nand2_1 with everything above its transistors
-    removed. Our own inv_1 is the control (it must not look like any kit cell)."""
+    removed; a21oi_1 with every shape moved (0.1, -0.03) um inside its boundary. Our own inv_1 is the control (it must not look like any kit cell)."""
     from . import lookalike
     to_um = templates.load("t408").height
     cases = {
@@ -415,6 +423,8 @@ def kitxor_cases(t, build, tmp: Path) -> dict:
         "kit_cell_li1_box_added": ("sky130_fd_sc_hd__nand2_1", add_li1_box),
         "kit_cell_wiring_removed": ("sky130_fd_sc_hd__nand2_1",
                                     lambda ly, c: remove_layers(ly, c, WIRING)),
+        "kit_cell_moved_inside_boundary": ("sky130_fd_sc_hd__a21oi_1",
+                                           lambda ly, c: move_shapes(ly, c, 0.1, -0.03)),
     }
     ly = db.Layout()
     ly.read(str(signoff.libdir(t, build) / f"{t.library}.gds"))
@@ -448,7 +458,7 @@ def group_classes() -> dict:
         "hyst_cases": ["schmitt_feedback_removed"],
         "kitxor_cases": ["kit_cell_renamed", "kit_cell_renamed_shifted_5nm_plus_shape",
                          "kit_inv_1_stretched_to_4v08", "kit_cell_li1_removed", "kit_cell_li1_box_added",
-                         "kit_cell_wiring_removed"],
+                         "kit_cell_wiring_removed", "kit_cell_moved_inside_boundary"],
         "lef": ["lef_pin_moved", "lef_pin_off_track"],
     }
 

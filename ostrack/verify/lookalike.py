@@ -11,7 +11,9 @@ a taller row dropped. So a kit cell stretched to 4.08 um (halves moved apart) la
 the kit cell, and on t272 the frame is the cell.
 Each of our rows is compared with every row of every kit cell of the same width (a kit
 double-height cell's rows too), and a double-height cell of ours as a whole with the kit's
-double-height cells of its width; each with and without a mirror about the cell's centre.
+double-height cells of its width; each with and without a mirror about the cell's centre, and
+each with the cell corners aligned (the brief's XOR) and moved so that the boxes around the two
+cells' transistors share a corner (_offsets: a copy moved inside its boundary is found).
 
 Score per layer: area(A XOR B) / area(A OR B) over the frame (0 = the same shapes, 1 = no
 overlap), on every layer a cell designer draws below met2 (XOR_LAYERS: diff, tap, poly, licon1,
@@ -38,7 +40,8 @@ padded to another width, or part of a wider cell, is not looked for.
 Caught damaged copies (ostrack.verify.damage): a kit cell renamed into our library, the same
 with a small shape added and every shape moved 5 nm, a kit inv_1 stretched to 4.08 um, a kit
 cell with its li1 removed and one with an li1 box added (shared case c-xor-veto), and a kit
-cell with everything above its transistors removed.
+cell with everything above its transistors removed, and one moved (0.1, -0.03) um inside its
+boundary.
 """
 from __future__ import annotations
 
@@ -160,6 +163,28 @@ def likeness(s: dict) -> tuple[float, str] | None:
     return v, rule_
 
 
+def _device_box(rows_: list) -> db.Box:
+    b = db.Box()
+    for r in rows_:
+        for L in DEVICE_LAYERS:
+            b += r[L].bbox()
+    return b
+
+
+def _offsets(a: list, b: list) -> list:
+    """Where to put `a` over `b`: corners aligned (the brief's XOR), and moved so that the boxes
+    around their transistors (diff and poly) share the lower-left or the upper-right corner, so
+    a copy moved inside its boundary is compared where it lies. Each move stays inside the
+    cell."""
+    out = [(0, 0)]
+    ba, bb = _device_box(a), _device_box(b)
+    if not ba.empty() and not bb.empty():
+        for d in ((bb.left - ba.left, bb.bottom - ba.bottom), (bb.right - ba.right, bb.top - ba.top)):
+            if d not in out:
+                out.append(d)
+    return out
+
+
 def _empty(rows_: list) -> bool:
     return all(r[L].is_empty() for r in rows_ for L in XOR_LAYERS)
 
@@ -211,13 +236,16 @@ def compare_detail(ours: Path, names: list, kit: Path | None = None,
                 pairs.append((f"cell vs {k.name}", mine, kr))
             for how, a, b in pairs:
                 for mir in (False, True):
-                    aa = [_mirror(r, W) for r in a] if mir else a
-                    s = score(aa, b)
-                    lk = likeness(s)
-                    if lk is None:             # nothing drawn on either side: not a likeness
-                        continue
-                    if best is None or lk[0] < best[0]:
-                        best = (lk[0], k.name, s, how + (" mirrored" if mir else ""), lk[1])
+                    am = [_mirror(r, W) for r in a] if mir else a
+                    for dx, dy in _offsets(am, b):
+                        aa = [{L: r.moved(dx, dy) for L, r in row.items()} for row in am] if dx or dy else am
+                        s = score(aa, b)
+                        lk = likeness(s)
+                        if lk is None:         # nothing drawn on either side: not a likeness
+                            continue
+                        if best is None or lk[0] < best[0]:
+                            moved = f" moved ({dx * NM:+.3f}, {dy * NM:+.3f}) um" if dx or dy else ""
+                            best = (lk[0], k.name, s, how + (" mirrored" if mir else "") + moved, lk[1])
         if best is None:
             res[n] = dict(lookalike=False, closest=None, score=None, candidates=0,
                           how=f"no kit cell {W * NM:.2f} um wide")

@@ -27,15 +27,18 @@ missing (after `apt-get update`), calls the same two commands, and prints the un
 ### The kit look-alike check (`kit_xor`, `make kitxor`)
 
 Each cell is compared with every `sky130_fd_sc_hd` cell of the same width, row by row in the kit's
-2.72 um frame (a t408 row's n and p halves brought back together), by XOR area over OR area per
-layer on diff, tap, poly, licon1, li1, mcon and met1 (the brief's diffusion, poly and first metal,
-and the layers between them), the rail bands left out. A cell fails as a look-alike when, against
-some kit cell, its transistors (diff and poly) are both within `bounds.lookalike_max` (15 %), or
-all its drawn layers but one are, or every one is: so no single redrawn layer, and no redrawing of
-everything above the transistors, clears a copy (damage classes `kit_cell_li1_removed`,
-`kit_cell_li1_box_added` from shared case c-xor-veto, `kit_cell_wiring_removed`, besides the renamed,
-5 nm-moved and stretched copies). Our cells' closest likeness is 30 % (t272 tiehi_1); the rest are at 43 % or more
-(`build/<lib>/signoff/kit_xor.json`). What it cannot judge or find:
+2.72 um frame (a t408 row's n and p halves brought back together), mirrored or not, with the cell
+corners aligned and also moved so that the boxes around the two cells' transistors meet (a copy
+moved inside its boundary is found), by XOR area over OR area per layer on diff, tap, poly, licon1,
+li1, mcon and met1 (the brief's diffusion, poly and first metal, and the layers between them), the
+rail bands left out. A cell fails as a look-alike when, against some kit cell, its transistors
+(diff and poly) are both within `bounds.lookalike_max` (15 %), or all its drawn layers but one
+are, or every one is: so no single redrawn layer, and no redrawing of everything above the
+transistors, clears a copy (damage classes `kit_cell_li1_removed` and `kit_cell_li1_box_added`
+from shared case c-xor-veto, `kit_cell_wiring_removed`, `kit_cell_moved_inside_boundary`, besides
+the renamed, 5 nm-moved and stretched copies). Our cells' closest likeness is 30 % (t272 tiehi_1)
+and 39 % (t408 tiehi_1), the others' 43 % or more (`build/<lib>/signoff/kit_xor.json`).
+What it cannot judge or find:
 - **Rails-only cells** (fill_1, fill_2, fill_4): they draw nothing but the rails, which t272 must
   share with the kit to abut it, so on diffusion, poly and met1 they equal the kit's fill cells
   (and `tap_2`) by construction. The column says `n/a`, which `spec.yaml` `not_applicable.kit_xor`
