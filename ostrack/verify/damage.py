@@ -347,10 +347,7 @@ def kit_copy(ly: db.Layout, name: str, kit_cell: str) -> db.Cell:
 
 def shift_and_add(ly, c, dx_um: float):
     """Every drawn shape moved by dx (the cell's boundary stays), one min li1 square added."""
-    keep = {ly.layer(*LAYERS[n]) for n in ("areaid.standardc", "prBoundary")}
-    for li in ly.layer_indexes():
-        if li not in keep:
-            c.shapes(li).transform(db.DTrans(dx_um, 0))
+    move_shapes(ly, c, dx_um, 0.0)
     b = cell_box(ly, c)
     w = rule("li.1")
     c.shapes(_layer(ly, "li1")).insert(db.DBox(b.center().x - w / 2, b.center().y - w / 2,
