@@ -1,5 +1,10 @@
 # CI wall time on 2 cores
 
+**2026-12-17 (issue 34: look-alike check, commit `c410ddb`):** clean clone, `../shared` copied beside it,
+`HOME` an empty folder, `CI=true taskset -c 0,1 bash .ci/run </dev/null`, nothing else running: **1139 s**
+(the run's own line: 1134 s), `sign-off: PASS`, 361 tests passed (pytest 362 s), 0 skipped, 73 unmet rows.
+`make libcheck` 180 s and 175 s (re-simulation 165 s, 158 s). The look-alike step takes ~3 s per template.
+
 **2026-12-17 (issue 33, commit `1eb38cf`):** `git clone` + `../shared` copied beside it, `HOME=$(mktemp -d)
 CI=true bash .ci/run </dev/null`, no taskset (8 cores): **1411 s**, `sign-off: PASS`, 346 tests passed,
 73 unmet rows (the committed reports/unmet.md, unchanged).
