@@ -160,7 +160,7 @@ def test_rails_only_is_not_judged_and_says_so(ours, tmp_path):
     c.shapes(ly.layer(*damage.LAYERS["poly"])).insert(db.DBox(b.left + 0.2, 1.0, b.left + 0.35, 1.5))
     ly.write(str(tmp_path / "f.gds"))
     d = lookalike.compare_detail(tmp_path / "f.gds", [n], row_um=t.height)[n]
-    assert d.get("judged") is not False and d["closest"]
+    assert d["judged"] and d["closest"]
 
 
 def test_stretched_copy_is_taller_and_banding_restores_it(tmp_path):

@@ -407,7 +407,8 @@ def kitxor_cases(t, build, tmp: Path) -> dict:
     with a shape added and every shape moved 5 nm; inv_1 stretched to the t408 height; the
     shared case c-xor-veto (nand2_1 with its li1 removed, and with an li1 box added: one
     redrawn layer must not clear a copy); nand2_1 with everything above its transistors
-    removed; a21oi_1 with every shape moved (0.1, -0.03) um inside its boundary. Our own inv_1 is the control (it must not look like any kit cell)."""
+    removed; a21oi_1 with every shape moved (0.1, -0.03) um inside its boundary. Our own inv_1
+    is the control (it must not look like any kit cell)."""
     from . import lookalike
     to_um = templates.load("t408").height
     cases = {

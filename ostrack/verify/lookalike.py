@@ -174,8 +174,7 @@ def _device_box(rows_: list) -> db.Box:
 def _offsets(a: list, b: list) -> list:
     """Where to put `a` over `b`: corners aligned (the brief's XOR), and moved so that the boxes
     around their transistors (diff and poly) share the lower-left or the upper-right corner, so
-    a copy moved inside its boundary is compared where it lies. Each move stays inside the
-    cell."""
+    a copy moved inside its boundary is compared where it lies."""
     out = [(0, 0)]
     ba, bb = _device_box(a), _device_box(b)
     if not ba.empty() and not bb.empty():
@@ -191,7 +190,8 @@ def _empty(rows_: list) -> bool:
 
 def compare_detail(ours: Path, names: list, kit: Path | None = None,
                    row_um: float | None = None) -> dict:
-    """{our cell: {'lookalike': bool, 'closest': kit cell, 'score': {layer: ratio},
+    """{our cell: {'lookalike': bool, 'judged': False when rails only, 'closest': kit cell,
+    'likeness', 'rule', 'score': {layer: ratio},
     'how': what was compared, 'candidates': n}}. row_um: our row height (default the kit's)."""
     kit_row = lef.kit_row_um()
     row_um = row_um or kit_row
@@ -203,6 +203,12 @@ def compare_detail(ours: Path, names: list, kit: Path | None = None,
         if c.name.startswith(KIT_PREFIX) and not _box(kly, c).empty():
             kit_by_w.setdefault(round(_box(kly, c).width() / NM), []).append(c)
     kit_rows: dict[str, list] = {}
+
+    def krows(k):
+        if k.name not in kit_rows:
+            kit_rows[k.name] = rows(kly, k, kit_row)[1]
+        return kit_rows[k.name]
+
     oly = db.Layout()
     oly.read(str(ours))
     res = {}
@@ -213,12 +219,6 @@ def compare_detail(ours: Path, names: list, kit: Path | None = None,
         W, mine = rows(oly, c, row_um)
         best = None
         cands = kit_by_w.get(W, [])
-
-        def krows(k):
-            if k.name not in kit_rows:
-                kit_rows[k.name] = rows(kly, k, kit_row)[1]
-            return kit_rows[k.name]
-
         if _empty(mine):
             # rails only: equal on every compared layer to each kit cell that is rails only too
             same = [k.name for k in cands if _empty(krows(k))]
@@ -247,10 +247,10 @@ def compare_detail(ours: Path, names: list, kit: Path | None = None,
                             moved = f" moved ({dx * NM:+.3f}, {dy * NM:+.3f}) um" if dx or dy else ""
                             best = (lk[0], k.name, s, how + (" mirrored" if mir else "") + moved, lk[1])
         if best is None:
-            res[n] = dict(lookalike=False, closest=None, score=None, candidates=0,
+            res[n] = dict(lookalike=False, judged=True, closest=None, score=None, candidates=0,
                           how=f"no kit cell {W * NM:.2f} um wide")
         else:
-            res[n] = dict(lookalike=best[0] < bound, closest=best[1], bound=bound,
+            res[n] = dict(lookalike=best[0] < bound, judged=True, closest=best[1], bound=bound,
                           likeness=round(best[0], 4), rule=best[4],
                           score={L: None if v is None else round(v, 4) for L, v in best[2].items()},
                           how=best[3],
@@ -288,7 +288,7 @@ def main(argv=None) -> int:
     signoff.save(t, Path(a.build), "kit_xor", det)
     # n/a for a rails-only cell: report() accepts it only where spec.yaml not_applicable lists it
     signoff.save(t, Path(a.build), "col_kit_xor",
-                 {k: verdict(d) if d["lookalike"] else "n/a" if d.get("judged") is False else "pass"
+                 {k: verdict(d) if d["lookalike"] else "pass" if d["judged"] else "n/a"
                   for k, d in det.items()})
     bad = [k for k, d in det.items() if d["lookalike"]]
     print(f"[kit-xor] {t.library}: " + (f"{len(bad)} look like a kit cell: {', '.join(bad)}" if bad
