@@ -20,7 +20,7 @@ export PYTHONPATH := $(CURDIR)
 
 SOURCES := $(shell find ostrack schematics -name '*.py' -o -name '*.yaml' -o -name '*.cdl' 2>/dev/null)
 
-.PHONY: all setup build views test drc lvs pex kitxor damage viewcheck unit report clean bench-retarget sizing retarget-foreign \
+.PHONY: all setup build views test drc lvs pex kitxor hdmix damage viewcheck unit report clean bench-retarget sizing retarget-foreign \
         speccheck unmet release
 all: setup build
 
@@ -64,6 +64,7 @@ damage: $(TEMPLATES:%=damage-%)
 viewcheck: $(TEMPLATES:%=viewcheck-%)
 pex: $(TEMPLATES:%=pex-%)
 kitxor: $(TEMPLATES:%=kitxor-%)
+hdmix: $(TEMPLATES:%=hdmix-%)
 drc-%: build/ostrack_%/.built
 	$(PY) -m ostrack.verify.signoff drc -t $* -j 1
 lvs-%: build/ostrack_%/.built
@@ -76,6 +77,9 @@ pex-%: build/ostrack_%/.built
 	$(PY) -m ostrack.verify.pex -t $*
 kitxor-%: build/ostrack_%/.built
 	$(PY) -m ostrack.verify.lookalike -t $*
+# t272 beside hd cells in flipped rows: shared case c-hdmix, random mixes, the README's rule kept
+hdmix-%: build/ostrack_%/.built
+	$(PY) -m ostrack.verify.hdmix -t $* -j 1
 cells-report: build
 	$(PY) -m ostrack.report_cells > /dev/null
 # after pnr: tests/test_pnr_spec.py reads the routed block's timing.json
@@ -87,7 +91,7 @@ unit: build pnr
 speccheck: build pnr
 	$(PY) -m ostrack.verify.speccheck
 
-signoff-steps: drc lvs pex kitxor damage viewcheck libcheck cells-report unit pnr speccheck
+signoff-steps: drc lvs pex kitxor hdmix damage viewcheck libcheck cells-report unit pnr speccheck
 
 ## unmet: every spec target not met and every part of the brief not built -> reports/unmet.md
 unmet: $(VENV)/.ok

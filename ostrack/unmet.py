@@ -279,6 +279,42 @@ def block_rows() -> list[Row]:
     return rows
 
 
+# ------------------------------------------------------------ t272 beside hd in flipped rows
+def hdmix_rows(build: Path) -> list[Row]:
+    """The brief's rows that abut sky130_fd_sc_hd, in flipped rows: shared case c-hdmix (a t272
+    cell diagonal to hd cells across a shared rail) must give 0 from both decks. `make hdmix`
+    checks that the decks fail exactly where the README's limit says; the gap is listed here."""
+    from . import templates
+    from .verify import contexts
+    rows = []
+    for tn in templates.names():
+        t = templates.load(tn)
+        if not contexts.hd_row_applies(t):
+            continue
+        p = build / t.library / "signoff" / "hdmix.json"
+        what = (f"{t.library} beside sky130_fd_sc_hd in flipped rows, a cell diagonal to hd cells "
+                "across a shared rail (shared case c-hdmix)")
+        target = "0 from both decks (brief: rows that abut sky130_fd_sc_hd)"
+        if not p.exists():
+            rows.append(Row(what, target, "not measured (no hdmix.json: run `make hdmix`)", _rel(p)))
+            continue
+        d = json.loads(p.read_text())["mixes"]
+        c = d.get("c-hdmix")
+        if c is None:
+            rows.append(Row(what, target, "not measured (c-hdmix missing from hdmix.json)", _rel(p)))
+            continue
+        n = c["klayout"]["total"] + (c.get("magic") or {}).get("total", 0)
+        if n:
+            k = c["klayout"]
+            rnd = [r for name, r in d.items() if name.startswith("random")]
+            rows.append(Row(what, target,
+                            f"KLayout {k['total']} ({', '.join(f'{a} {b}' for a, b in sorted(k['rules'].items()))}), "
+                            f"Magic {(c.get('magic') or {}).get('total', 'not run')}; "
+                            f"{sum(len(r['predicted']) for r in rnd)} such corners in {len(rnd)} random mixes. "
+                            "Mixing is limited to placements without them (README)", "make hdmix"))
+    return rows
+
+
 # -------------------------------------------------------------------- sign-off that failed
 def signoff_rows(build: Path) -> list[Row]:
     p = build / "signoff-fails.json"
@@ -299,6 +335,7 @@ def collect(build: Path) -> list[Row]:
     rows += shifter_rows()
     rows += target_rows()
     rows += block_rows()
+    rows += hdmix_rows(build)
     rows += signoff_rows(build)
     return rows
 

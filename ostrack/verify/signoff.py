@@ -182,7 +182,7 @@ def run_lvs(t, build, gds=None, names=None, log=print, schematics: Path | None =
 # ------------------------------------------------------------------------- report
 COLUMNS = ["template", "cell", "magic_drc", "klayout_drc", "abut_magic", "abut_klayout", "hd_row", "lvs"]
 # written by later steps as col_<name>.json; each must be there, or the sign-off did not run it
-LATER = ["pex_tt", "pex_slow", "pex_0v30", "hyst", "kit_xor", "liberty", "resim", "routed"]
+LATER = ["hd_rows", "pex_tt", "pex_slow", "pex_0v30", "hyst", "kit_xor", "liberty", "resim", "routed"]
 
 
 def _fresh_json(t, build, p: Path):

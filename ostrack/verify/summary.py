@@ -20,7 +20,7 @@ from . import signoff
 
 WIDTH = 100        # characters per line: the summary must fit one screen
 ABBREV = {"magic_drc": "mDRC", "klayout_drc": "kDRC", "abut_magic": "abM", "abut_klayout": "abK",
-          "hd_row": "hd", "lvs": "lvs", "pex_tt": "pTT", "pex_slow": "pSL", "pex_0v30": "p03",
+          "hd_row": "hd", "hd_rows": "hdF", "lvs": "lvs", "pex_tt": "pTT", "pex_slow": "pSL", "pex_0v30": "p03",
           "hyst": "hys", "kit_xor": "kxr", "liberty": "lib", "resim": "res", "routed": "rte"}
 
 
@@ -89,6 +89,39 @@ def _views(t, build) -> tuple[str, bool]:
         return f"did not run ({why})", False
     bad = [k for k, v in json.loads(p.read_text()).items() if not v.get("ok")]
     return ("ok" if not bad else "FAIL " + " ".join(bad)), not bad
+
+
+def _hdmix(t, build) -> list[tuple[str, bool]]:
+    """Lines of `make hdmix` (ostrack/verify/hdmix.py): our cells beside hd cells in flipped rows.
+    The placements past the README's rule must fail exactly at the predicted corners, the ones
+    that keep it must be clean."""
+    from .contexts import hd_row_applies
+    if not hd_row_applies(t):
+        return []
+    p = signoff.libdir(t, build) / "signoff" / "hdmix.json"
+    why = signoff.stale(t, build, p)
+    if why:
+        return [(f"did not run ({why})", False)]
+    d = json.loads(p.read_text())
+    out = []
+    for name, r in d["mixes"].items():
+        k = r["klayout"]
+        v = (f"{name}: {len(r['predicted'])} diagonal corners predicted, KLayout {k['total']}"
+             + (f" ({', '.join(f'{a} {b}' for a, b in sorted(k['rules'].items()))})" if k["rules"] else "")
+             + (f", Magic {r['magic']['total']}" if r.get("magic") else "")
+             + (": " + "; ".join(r["problems"]) if r["problems"] else ": as predicted"))
+        if name == "c-hdmix" or r["problems"]:
+            out.append((v, not r["problems"]))
+    rnd = [r for n, r in d["mixes"].items() if n.startswith("random")]
+    kept = [r for n, r in d["mixes"].items() if r["expect"] == "clean"]
+    out.append((f"{len(rnd)} random mixes: {sum(len(r['predicted']) for r in rnd)} diagonal corners, each flagged, "
+                f"nothing else; {len(kept)} placements keeping the rule: "
+                f"{sum(r['klayout']['total'] + (r['magic'] or {}).get('total', 0) for r in kept)} markers",
+                not any(r["problems"] for r in rnd + kept)))
+    for pr in d["problems"]:
+        if not any(pr.startswith(n + ":") for n in d["mixes"]):
+            out.append((pr, False))
+    return out
 
 
 def _speccheck(build: Path) -> tuple[str, bool]:
@@ -190,6 +223,11 @@ def main() -> int:
         out.append(f"views {tn}: {_cut(v, WIDTH - 12)}")
         if not ok:
             fails.append((f"committed views {tn}", v))
+    for tn in tnames:
+        for v, ok in _hdmix(templates.load(tn), build):
+            out.append(f"hd mix {tn}: {_cut(v, WIDTH - 12)}")
+            if not ok:
+                fails.append((f"hd mix {tn} (make hdmix)", v))
     for tn in tnames:
         t = templates.load(tn)
         h = signoff.libdir(t, build) / "signoff" / "hyst.json"

@@ -2,7 +2,8 @@
 
 A SKY130 standard-cell library for sub-threshold sensor front ends, and the Python tool
 that makes it: cells are generated on a 2.72 um row template that abuts
-`sky130_fd_sc_hd` (`t272`) and re-emitted on a 12-track 4.08 um template (`t408`).
+`sky130_fd_sc_hd` (`t272`: in a row in any order; in flipped rows not diagonally to hd cells,
+see "t272 beside sky130_fd_sc_hd cells") and re-emitted on a 12-track 4.08 um template (`t408`).
 
 ## Set-up and use (two commands)
 
@@ -13,7 +14,7 @@ make test   # the sign-off -> reports/signoff.csv and a one-screen summary
 
 `reports/signoff.csv` has one row per template and cell and one column per check: `magic_drc`,
 `klayout_drc` (cell between taps), `abut_magic`, `abut_klayout` (abutment array), `hd_row` (t272 in a row with
-hd cells), `lvs`, `pex_tt`, `pex_slow`, `pex_0v30` (extracted netlist against the Verilog model: tt 0.4 V,
+hd cells), `hd_rows` (t272 with hd cells in flipped rows, the rule below kept), `lvs`, `pex_tt`, `pex_slow`, `pex_0v30` (extracted netlist against the Verilog model: tt 0.4 V,
 ss -40 C 0.4 V, tt 0.3 V), `hyst` (Schmitt hysteresis on the PEX), `kit_xor`, `liberty`, `resim`, `routed`;
 `0`/`match`/`pass` when clean, `n/a` only where `spec.yaml` (`not_applicable`) says a check does not apply to that cell class or cell, with the reason; any other `n/a` fails. Every check has damaged copies that it must
 catch; the summary lists each damage class as caught or not.
@@ -23,6 +24,62 @@ Programs the flow calls: `magic`, `netgen`, `klayout`, `ngspice`, `openroad`, `y
 `$PDK_ROOT/$PDK` (`$PDK` = sky130A; `PDK=nokit make` stops with one line) and
 OpenROAD-flow-scripts at `$FLOW_HOME`. `.ci/run` installs the Debian packages among them that are
 missing (after `apt-get update`), calls the same two commands, and prints the unmet list last.
+
+### t272 beside `sky130_fd_sc_hd` cells (`hd_row`, `hd_rows`, `make hdmix`)
+
+t272 rows are hd rows (site `unithd`, rails, wells and implant edges at the hd values), so our
+cells and hd cells share a row in any order (`hd_row`: each cell between an hd tap and hd
+inv_1, both decks at 0). Flipped rows have one limit, which comes from the threshold implants:
+
+- Every hd cell draws hvtp over its p half up to both side edges (its pfets are hvt) and no
+  lvtn. Every t272 cell of ours draws lvtn over its n half up to both side edges (our nfets
+  are lvt) and no hvtp at its VPWR corners. `tests/test_hdmix.py` checks this for every hd cell
+  and every cell of ours.
+- Four cells meet at a corner on a shared rail. When the two cells on one diagonal carry a
+  threshold layer at that corner and the two on the other diagonal do not, the layer touches
+  itself corner to corner. The kit's KLayout deck then reports hvtp.1 and hvtp.2 (or lvtn.1a
+  and lvtn.2). This happens in two cases:
+  - hd cells diagonal across a VPWR rail, with ours on the other diagonal;
+  - ours diagonal across a VGND rail, with hd cells on the other diagonal.
+
+  Magic checks these layers only through the gates, so it reports nothing. Shared case
+  `c-hdmix` is one such corner: KLayout gives 4 markers at (1.84, 2.72).
+- **So, in flipped rows, mix t272 and hd cells only where no such corner arises.** Two
+  placements that keep the rule:
+  - Our cells in columns (placement regions) whose left and right edges are at the same x in
+    every row, and hd cells outside them. Each side keeps its own taps and fills inside its
+    columns, because hd taps and fills carry the hd hvtp band too.
+  - Whole rows of one kind over rows of the other.
+
+  A placer that is left free will make such corners: a shuffled mix does (see below).
+- **Mending it needs a re-sizing, which has not been done.** Our cells would have to carry
+  hvtp at their VPWR corners and no lvtn at their VGND corners. That means every gate
+  0.37 um from each rail: 0.19 (half of the 0.38 width and space rules) plus 0.18 (hvtp.4 and
+  lvtn.4b from the gate). This limits W_p to 0.865 um (1.00 now) and W_n to 0.515 um (0.65
+  now) in every cell (docs/sizing.md).
+
+  Patches on the implants alone do not work; each fails another arrangement:
+  - Chamfered lvtn corners fail where a neighbour's band runs straight across the rail
+    (lvtn.2, measured).
+  - Corner patches that reach across a rail land on the gates of a cell placed across it.
+  - Patches kept inside the cell are narrower than 0.38 um at a row end.
+
+  The gap is a row of the unmet list.
+- **`make hdmix`** (part of `make test`) runs three kinds of placement through the kit deck
+  (feol, beol and offgrid) and Magic drc(full):
+  - c-hdmix;
+  - 8 seeded random mixes of every cell of the library (shifters included, cells flipped left
+    to right at random) with hd cells, in flipped rows (Magic on one of them);
+  - 2 placements that keep the rule.
+
+  It requires that:
+  - every KLayout marker sits at a corner that the rule predicts from the placed cells' own
+    shapes;
+  - every predicted corner is flagged;
+  - Magic finds nothing;
+  - the placements that keep the rule are clean.
+
+  `hd_rows` in `signoff.csv` counts the markers on each cell in those placements (0 when clean).
 
 ### The kit look-alike check (`kit_xor`, `make kitxor`)
 

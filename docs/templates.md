@@ -16,7 +16,9 @@ Rule names are the kit's (Magic `sky130A.tech` / KLayout `sky130A_mr.drc`), valu
 ## t272 — 2.72 um rows that abut `sky130_fd_sc_hd`
 
 Every edge that a neighbour sees is the hd value, so a t272 cell may sit next to an hd
-cell in one row (checked: `CTX_HD_t272`, our cells between hd tap and hd inv_1).
+cell in one row (checked: `CTX_HD_t272`, our cells between hd tap and hd inv_1). In flipped
+rows, a t272 cell must not be diagonal to hd cells across a shared rail (the threshold
+implants meet corner to corner; README "t272 beside sky130_fd_sc_hd cells", `make hdmix`).
 
 | number | value | reason |
 |---|---|---|
@@ -95,10 +97,18 @@ same idea: a lvtn.1a strip under the raised svt nfet, hvtp where the hvt pfets a
 t272 as a target: an svt nfet would need 0.56 + W <= 0.885, so W <= 0.325, below the kit's
 0.42; the retargeter refuses it in one line. t272 as a source is hd's row: hd cells carry an
 hvtp band over the whole p half in every cell, our t272 cells an lvtn band over the n half.
-In one row they abut cleanly (`CTX_HD_t272`); in flipped rows a cell with the hd hvtp band
-and a cell without one can meet the diagonal neighbour's band corner to corner (hvtp.1,
-hvtp.2 in KLayout). That is a limit of mixing the two conventions at 2.72 um, not of a cell;
-the foreign cells are therefore checked at 2.72 um between taps and in a row with hd cells,
+In one row they abut cleanly (`CTX_HD_t272`). In flipped rows, two cells that carry a band
+at a corner, sitting diagonally with two cells that do not, meet corner to corner: hd cells
+across a VPWR rail give hvtp.1 and hvtp.2 in KLayout, ours across a VGND rail give lvtn.1a and
+lvtn.2 (shared case c-hdmix; `make hdmix` checks that the deck fails exactly at the corners
+this predicts and nowhere else). It is a limit of mixing the two conventions at 2.72 um, not
+of one cell.
+
+No implant patch mends it in every arrangement. Only a re-sizing would: our gates 0.37 um from
+each rail (half of hvtp.1/lvtn.1a plus hvtp.4/lvtn.4b), so that a t272 cell could carry hvtp
+straddling VPWR and keep lvtn off VGND. The README states the placement rule that holds.
+
+The foreign cells are therefore checked at 2.72 um between taps and in a row with hd cells,
 and in an abutment array on t408, where every cell follows the scheme above.
 
 ## Checks on load (ostrack/templates.py)
