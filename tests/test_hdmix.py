@@ -115,8 +115,9 @@ def test_generated_mixes_probe_and_keep(L):
         seen |= {p[2] for p in hdmix.checkerboards(L, m)}
     assert seen == {"hvtp", "lvtn"}
     for s in hdmix.KEPT_SEEDS + (7, 11):
-        m = hdmix.keeping_mix(L, s, f"T_K{s}")
-        assert hdmix.checkerboards(L, m) == [] and hdmix.mixed_corners(m, T.library) > 0
+        for fn in (hdmix.keeping_mix, hdmix.keeping_rows):
+            m = fn(L, s, f"T_K{s}_{fn.__name__}")
+            assert hdmix.checkerboards(L, m) == [] and hdmix.mixed_corners(m, T.library) > 0, fn
 
 
 def test_bad_case_lines_stop_in_one_line(L, tmp_path):

@@ -329,6 +329,54 @@ def keeping_mix(L: Layout, seed: int, top: str) -> Mix:
     return place(L, top, items)
 
 
+def keeping_rows(L: Layout, seed: int, top: str) -> Mix:
+    """The README's rule kept the other way: whole rows of one kind (ours with our taps and
+    fills, hd with hd taps), in a random order of kinds; the shifters stand in rows 0-1, which
+    are ours. Cells in random order and left-right flips; a tap of the row's kind every few
+    cells (LU)."""
+    rnd = random.Random(seed)
+    singles, doubles = _library(L)
+    tap = L.t.cell_name("tap", 1)
+    ours_q = [n for n in singles if n != tap]
+    rnd.shuffle(ours_q)
+    kinds = [True, True, True, False, False, True, False]
+    rest = kinds[2:]
+    rnd.shuffle(rest)
+    kinds = kinds[:2] + rest
+    n_ours = sum(kinds)
+    per = -(-len(ours_q) // n_ours)
+    items = []
+    for r, ours in enumerate(kinds):
+        x = 0.0
+        if r < 2:                    # the shifters, standing in rows 0 and 1
+            if r == 0:
+                xx = L.size(tap)[0]
+                for d in doubles:
+                    items.append((d, xx, 0, rnd.random() < 0.5))
+                    xx += L.size(d)[0]
+            items.append((tap, 0.0, r, False))
+            x = L.size(tap)[0] + sum(L.size(d)[0] for d in doubles)
+            items.append((tap, x, r, False))
+            x += L.size(tap)[0]
+        seq = [ours_q.pop() for _ in range(min(per, len(ours_q)))] if ours else \
+            [rnd.choice(HD_MIX) for _ in range(5)]
+        rnd.shuffle(seq)
+        t_ = tap if ours else HD_TAP
+        items.append((t_, x, r, False))
+        x += L.size(t_)[0]
+        run = 0.0
+        for n in seq:
+            items.append((n, x, r, rnd.random() < 0.5))
+            x += L.size(n)[0]
+            run += L.size(n)[0]
+            if run > 8.0:
+                items.append((t_, x, r, False))
+                x += L.size(t_)[0]
+                run = 0.0
+        items.append((t_, x, r, False))
+    return place(L, top, items)
+
+
 # ------------------------------------------------------------------------ the run
 def run(t, build: Path, jobs: int = 2, log=print) -> dict:
     from concurrent.futures import ThreadPoolExecutor
@@ -340,7 +388,10 @@ def run(t, build: Path, jobs: int = 2, log=print) -> dict:
     runs = [("c-hdmix", place(L, "HDMIX_CASE", read_case(CASE / "placement.csv")), "predicted", True)]
     runs += [(f"random mix, seed {s}", random_mix(L, s, f"HDMIX_RANDOM_{s}"), "predicted", s == SEEDS[0])
              for s in SEEDS]
-    runs += [(f"rule kept, seed {s}", keeping_mix(L, s, f"HDMIX_KEPT_{s}"), "clean", True) for s in KEPT_SEEDS]
+    runs += [(f"rule kept (columns), seed {s}", keeping_mix(L, s, f"HDMIX_KEPT_{s}"), "clean", True)
+             for s in KEPT_SEEDS]
+    runs += [(f"rule kept (rows), seed {s}", keeping_rows(L, s, f"HDMIX_ROWS_{s}"), "clean", True)
+             for s in KEPT_SEEDS]
     wd = signoff.libdir(t, build) / "hdmix"
     wd.mkdir(parents=True, exist_ok=True)
     out = wd / "hdmix.gds"

@@ -70,7 +70,7 @@ inv_1, both decks at 0). Flipped rows have one limit, which comes from the thres
   - c-hdmix;
   - 8 seeded random mixes of every cell of the library (shifters included, cells flipped left
     to right at random) with hd cells, in flipped rows (Magic on one of them);
-  - 2 placements that keep the rule.
+  - 4 placements that keep the rule, 2 by columns and 2 by rows.
 
   It requires that:
   - every KLayout marker sits at a corner that the rule predicts from the placed cells' own
