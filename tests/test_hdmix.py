@@ -128,3 +128,12 @@ def test_bad_case_lines_stop_in_one_line(L, tmp_path):
     bad.write_text("row,orientation,x_um,cell\n0,R0,0.00,nokit_inv_1\n")
     with pytest.raises(SystemExit, match="nokit_inv_1: not a cell of ostrack_t272"):
         hdmix.place(L, "T_BAD", hdmix.read_case(bad))
+
+
+def test_overlapping_cells_and_bad_lines_are_refused(L, tmp_path):
+    with pytest.raises(SystemExit, match="overlaps"):
+        hdmix.place(L, "T_OVL", [(INV, 0.0, 0, False), (HD_INV, 0.46, 0, False)])
+    bad = tmp_path / "p.csv"
+    bad.write_text("row,orientation,x_um,cell\n0,R0,zero,%s\n" % HD_TAP)
+    with pytest.raises(SystemExit, match="line 2: want row, orientation, x_um, cell"):
+        hdmix.read_case(bad)

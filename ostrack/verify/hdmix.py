@@ -129,8 +129,12 @@ def place(L: Layout, top: str, items) -> Mix:
             tr = db.DTrans(db.DTrans.M90, db.DVector(x + w, y0))
         else:
             tr = db.DTrans(db.DVector(x, y0))
+        box = db.DBox(x, y0, x + w, y0 + h)
+        other = next((p for p in mix.placed if p.box.enlarged(-EPS, -EPS).overlaps(box)), None)
+        if other:
+            raise SystemExit(f"hdmix: {name} at x {x} row {row} overlaps {other.name} (cells abut, never overlap)")
         tc.insert(db.DCellInstArray(L.cell(name).cell_index(), tr))
-        mix.placed.append(Placed(name, db.DBox(x, y0, x + w, y0 + h), tr))
+        mix.placed.append(Placed(name, box, tr))
     return mix
 
 
@@ -138,18 +142,21 @@ def read_case(path: Path) -> list:
     """placement.csv of c-hdmix: row, orientation (R0 / MX), x_um (left edge), cell."""
     items = []
     with open(path, newline="") as f:
-        for r in csv.DictReader(f):
-            row, orient = int(r["row"]), r["orientation"].strip()
+        for i, r in enumerate(csv.DictReader(f), start=2):
+            try:
+                row, orient, x = int(r["row"]), r["orientation"].strip(), float(r["x_um"])
+            except (KeyError, TypeError, ValueError, AttributeError):
+                raise SystemExit(f"hdmix: {path}: line {i}: want row, orientation, x_um, cell") from None
             if orient not in ("R0", "MX") or (orient == "MX") != (row % 2 == 1):
                 raise SystemExit(f"hdmix: {path}: row {row} {r['cell']}: orientation {orient} "
                                  "(rows alternate R0, MX from row 0)")
-            items.append((r["cell"].strip(), float(r["x_um"]), row, False))
+            items.append(((r.get("cell") or "").strip(), x, row, False))
     return items
 
 
 # ------------------------------------------------------------------------ the rule
 def _covers(L: Layout, p: Placed, x: float, y: float, layer: str) -> bool:
-    """Whether the cell placed as p draws `layer` over the EPS square at (x, y) .. its inside."""
+    """Whether the cell placed as p draws `layer` over the whole EPS square centred on (x, y)."""
     inv = p.trans.inverted()
     b = db.DBox(x - EPS / 2, y - EPS / 2, x + EPS / 2, y + EPS / 2).transformed(inv)
     sq = db.Region(b.to_itype(L.ly.dbu))
