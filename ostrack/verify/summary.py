@@ -106,16 +106,17 @@ def _hdmix(t, build) -> list[tuple[str, bool]]:
     out = []
     for name, r in d["mixes"].items():
         k = r["klayout"]
-        v = (f"{name}: {len(r['predicted'])} diagonal corners predicted, KLayout {k['total']}"
+        v = (f"{name}: KLayout {k['total']}"
              + (f" ({', '.join(f'{a} {b}' for a, b in sorted(k['rules'].items()))})" if k["rules"] else "")
+             + f" at {len(r['predicted'])} predicted corner(s)"
              + (f", Magic {r['magic']['total']}" if r.get("magic") else "")
-             + (": " + "; ".join(r["problems"]) if r["problems"] else ": as predicted"))
+             + (": " + "; ".join(r["problems"]) if r["problems"] else ""))
         if name == "c-hdmix" or r["problems"]:
             out.append((v, not r["problems"]))
     rnd = [r for n, r in d["mixes"].items() if n.startswith("random")]
     kept = [r for n, r in d["mixes"].items() if r["expect"] == "clean"]
-    out.append((f"{len(rnd)} random mixes: {sum(len(r['predicted']) for r in rnd)} diagonal corners, each flagged, "
-                f"nothing else; {len(kept)} placements keeping the rule: "
+    out.append((f"{len(rnd)} random mixes: {sum(len(r['predicted']) for r in rnd)} predicted corners flagged, "
+                f"no other marker; rule kept ({len(kept)}): "
                 f"{sum(r['klayout']['total'] + (r['magic'] or {}).get('total', 0) for r in kept)} markers",
                 not any(r["problems"] for r in rnd + kept)))
     for pr in d["problems"]:
