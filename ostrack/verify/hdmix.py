@@ -48,7 +48,7 @@ HD_MIX = [HD + n for n in ("inv_1", "nand2_1", "a21oi_1", "dfxtp_1", "buf_2", "n
 HD_FILL = [HD + "fill_1", HD + "fill_2"]
 VT = ("hvtp", "lvtn")
 VT_RULES = {"hvtp": ("hvtp.1", "hvtp.2"), "lvtn": ("lvtn.1a", "lvtn.2")}
-SEEDS = tuple(range(1, 9))  # random mixes: fixed seeds, so a run is repeatable
+SEEDS = tuple(range(1, 13))  # random mixes: fixed seeds, so a run is repeatable
 KEPT_SEEDS = (1, 2)
 ROW_UM = 24.0              # a row's length before its closing tap (LU: 15 um to a tap)
 EPS = 0.01                 # side of the square sampled inside each quadrant of a corner
@@ -268,7 +268,8 @@ def random_mix(L: Layout, seed: int, top: str) -> Mix:
         for r in (r0, r0 + 1):
             items.append((HD_TAP, x, r, False))
         x += L.size(HD_TAP)[0]
-        while (queue or dq) and x < ROW_UM - 2 * L.t.height * 2:
+        widest = max([L.size(n)[0] for n in doubles] + [3 * max(L.size(n)[0] for n in queue + HD_MIX)])
+        while (queue or dq) and x + widest <= ROW_UM:      # the row stays within ROW_UM
             if dq and (rnd.random() < 0.3 or not queue):
                 n = dq.pop()
                 items.append((n, x, r0, rnd.random() < 0.5))
@@ -346,10 +347,9 @@ def keeping_rows(L: Layout, seed: int, top: str) -> Mix:
     tap = L.t.cell_name("tap", 1)
     ours_q = [n for n in singles if n != tap]
     rnd.shuffle(ours_q)
-    kinds = [True, True, True, False, False, True, False]
-    rest = kinds[2:]
+    rest = [True, False, False, True, False]      # rows 2..6: three hd, two ours, in random order
     rnd.shuffle(rest)
-    kinds = kinds[:2] + rest
+    kinds = [True, True] + rest
     n_ours = sum(kinds)
     per = -(-len(ours_q) // n_ours)
     items = []
@@ -393,8 +393,10 @@ def run(t, build: Path, jobs: int = 2, log=print) -> dict:
     L = Layout(t, gds)
     # (name, mix, what must come out, Magic too)
     runs = [("c-hdmix", place(L, "HDMIX_CASE", read_case(CASE / "placement.csv")), "predicted", True)]
-    runs += [(f"random mix, seed {s}", random_mix(L, s, f"HDMIX_RANDOM_{s}"), "predicted", s == SEEDS[0])
-             for s in SEEDS]
+    rnd = [(s, random_mix(L, s, f"HDMIX_RANDOM_{s}")) for s in SEEDS]
+    # Magic on the random mix with the most diagonal corners (the others: KLayout only)
+    most = max(rnd, key=lambda sm: len(checkerboards(L, sm[1])))[0]
+    runs += [(f"random mix, seed {s}", m, "predicted", s == most) for s, m in rnd]
     runs += [(f"rule kept (columns), seed {s}", keeping_mix(L, s, f"HDMIX_KEPT_{s}"), "clean", True)
              for s in KEPT_SEEDS]
     runs += [(f"rule kept (rows), seed {s}", keeping_rows(L, s, f"HDMIX_ROWS_{s}"), "clean", True)

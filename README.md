@@ -68,8 +68,8 @@ inv_1, both decks at 0). Flipped rows have one limit, which comes from the thres
 - **`make hdmix`** (part of `make test`) runs three kinds of placement through the kit deck
   (feol, beol and offgrid) and Magic drc(full):
   - c-hdmix;
-  - 8 seeded random mixes of every cell of the library (shifters included, cells flipped left
-    to right at random) with hd cells, in flipped rows (Magic on one of them);
+  - 12 seeded random mixes of every cell of the library (shifters included, cells flipped left
+    to right at random) with hd cells, in flipped rows (Magic on the one with most such corners);
   - 4 placements that keep the rule, 2 by columns and 2 by rows.
 
   It requires that:
