@@ -14,6 +14,18 @@ from . import contexts as C
 LOGIC = ["inv_1", "nand2_1", "nor2_1", "a21oi_1", "schmitt_1", "buf_1", "tiehi_1", "tielo_1", "inv_2"]
 
 
+def trans_for(x, y, w, h, mirror_y=False, mirror_x=False) -> db.DTrans:
+    """The placement that puts a w x h cell's box at (x, y) .. (x + w, y + h), flipped upside
+    down (about its own middle) and/or left-right."""
+    if mirror_y and mirror_x:
+        return db.DTrans(db.DTrans.R180, db.DVector(x + w, y + h))
+    if mirror_y:
+        return db.DTrans(db.DTrans.M0, db.DVector(x, y + h))
+    if mirror_x:
+        return db.DTrans(db.DTrans.M90, db.DVector(x + w, y))
+    return db.DTrans(db.DVector(x, y))
+
+
 class Placer:
     """Places cells of one layout into a context top cell and remembers their boxes."""
 
@@ -28,14 +40,7 @@ class Placer:
         """Put cell c with its box at (x, y) .. (x + w, y + h); mirror_y flips it upside down
         (about its own middle), mirror_x flips it left-right."""
         w = self.w(c)
-        if mirror_y and mirror_x:
-            tr = db.DTrans(db.DTrans.R180, db.DVector(x + w, y + h))
-        elif mirror_y:
-            tr = db.DTrans(db.DTrans.M0, db.DVector(x, y + h))
-        elif mirror_x:
-            tr = db.DTrans(db.DTrans.M90, db.DVector(x + w, y))
-        else:
-            tr = db.DTrans(db.DVector(x, y))
+        tr = trans_for(x, y, w, h, mirror_y, mirror_x)
         self.top.insert(db.DCellInstArray(c.cell_index(), tr))
         self.ctx.placed.append((key, db.DBox(x, y, x + w, y + h)))
         return w

@@ -37,7 +37,7 @@ import klayout.db as db
 from .. import templates
 from ..tech import LAYERS
 from ..views.lef import kit_gds
-from . import contexts, kdrc, magic, signoff
+from . import contexts, contexts_dbl, kdrc, magic, signoff
 
 ROOT = Path(__file__).resolve().parents[2]
 CASE = ROOT / "tests" / "fixtures" / "c-hdmix"
@@ -121,14 +121,7 @@ def place(L: Layout, top: str, items) -> Mix:
             raise SystemExit(f"hdmix: {name}: a double-height cell must stand on an even row, not row {row}")
         mirror = row % 2 == 1 and abs(h - H) < 1e-6
         y0 = row * H
-        if mirror and flip_x:
-            tr = db.DTrans(db.DTrans.R180, db.DVector(x + w, y0 + h))
-        elif mirror:
-            tr = db.DTrans(db.DTrans.M0, db.DVector(x, y0 + h))
-        elif flip_x:
-            tr = db.DTrans(db.DTrans.M90, db.DVector(x + w, y0))
-        else:
-            tr = db.DTrans(db.DVector(x, y0))
+        tr = contexts_dbl.trans_for(x, y0, w, h, mirror, flip_x)
         box = db.DBox(x, y0, x + w, y0 + h)
         other = next((p for p in mix.placed if p.box.enlarged(-EPS, -EPS).overlaps(box)), None)
         if other:
