@@ -295,8 +295,10 @@ def hdmix_rows(build: Path) -> list[Row]:
         what = (f"{t.library} beside sky130_fd_sc_hd in flipped rows, a cell diagonal to hd cells "
                 "across a shared rail (shared case c-hdmix)")
         target = "0 from both decks (brief: rows that abut sky130_fd_sc_hd)"
-        if not p.exists():
-            rows.append(Row(what, target, "not measured (no hdmix.json: run `make hdmix`)", _rel(p)))
+        from .verify import signoff
+        why = signoff.stale(t, build, p)
+        if why:
+            rows.append(Row(what, target, f"not measured on this build ({why}): run `make hdmix`", _rel(p)))
             continue
         d = json.loads(p.read_text())["mixes"]
         c = d.get("c-hdmix")

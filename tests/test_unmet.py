@@ -87,3 +87,20 @@ def test_spec_errors_are_one_line(tmp_path):
                        env=_env(OSTRACK_SPEC=str(bad)))
     assert p.returncode == 1
     assert p.stderr.count("\n") == 1 and "rc: 'nokit' is not one of rc_corners" in p.stderr
+
+
+def test_hdmix_row_follows_the_case(tmp_path):
+    """c-hdmix flagged -> a row with the measured markers; clean -> none; missing -> not measured."""
+    from ostrack import templates
+    from ostrack.verify import signoff
+    t = templates.load("t272")
+    (tmp_path / t.library).mkdir()
+    (tmp_path / t.library / f"{t.library}.gds").write_bytes(b"gds")
+    assert unmet.hdmix_rows(tmp_path)[0].measured.startswith("not measured")
+    case = {"klayout": {"total": 4, "rules": {"hvtp.1": 2, "hvtp.2": 2}}, "magic": {"total": 0}, "predicted": []}
+    signoff.save(t, tmp_path, "hdmix", {"mixes": {"c-hdmix": case}, "problems": []})
+    (row,) = unmet.hdmix_rows(tmp_path)
+    assert row.measured.startswith("KLayout 4 (hvtp.1 2, hvtp.2 2), Magic 0") and "c-hdmix" in row.what
+    case["klayout"] = {"total": 0, "rules": {}}
+    signoff.save(t, tmp_path, "hdmix", {"mixes": {"c-hdmix": case}, "problems": []})
+    assert unmet.hdmix_rows(tmp_path) == []
