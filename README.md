@@ -56,7 +56,7 @@ inv_1, both decks at 0). Flipped rows have one limit, which comes from the thres
   hvtp at their VPWR corners and no lvtn at their VGND corners. That means every gate
   0.37 um from each rail: 0.19 (half of the 0.38 width and space rules) plus 0.18 (hvtp.4 and
   lvtn.4b from the gate). This limits W_p to 0.865 um (1.00 now) and W_n to 0.515 um (0.65
-  now) in every cell (docs/sizing.md).
+  now) in every cell (docs/sizing.md), and moves the level shifters' outer nfets off VGND.
 
   Patches on the implants alone do not work; each fails another arrangement:
   - Chamfered lvtn corners fail where a neighbour's band runs straight across the rail
