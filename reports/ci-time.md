@@ -1,5 +1,10 @@
 # CI wall time on 2 cores
 
+**2026-12-17 (issue 35: t272 beside hd cells in flipped rows, commit `1d850aa`):** `git clone` + `../shared`
+copied beside it, `HOME=$(mktemp -d) CI=true bash .ci/run </dev/null`, no taskset (8 cores): **1231 s**,
+`sign-off: PASS`, 374 tests passed (pytest 465 s), 0 skipped, 74 unmet rows (the new one: c-hdmix).
+`make hdmix` takes ~105 s on one core (17 placements through the kit deck, 7 of them through Magic too).
+
 **2026-12-17 (issue 34: look-alike check, commit `c410ddb`):** clean clone, `../shared` copied beside it,
 `HOME` an empty folder, `CI=true taskset -c 0,1 bash .ci/run </dev/null`, nothing else running: **1139 s**
 (the run's own line: 1134 s), `sign-off: PASS`, 361 tests passed (pytest 362 s), 0 skipped, 73 unmet rows.

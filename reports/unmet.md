@@ -2,7 +2,7 @@
 
 Written by `make unmet` (`python -m ostrack.unmet`) and printed at the end of every `.ci/run`: each spec target (spec.yaml `targets`) not met by its last measured value, each part of the brief (spec.yaml `brief`) not built or not working, and each sign-off bound that failed. No release is cut while it holds a row (`make release`).
 
-**73 rows.**
+**74 rows.**
 
 | # | what | target | measured | where measured |
 |---:|---|---|---|---|
@@ -79,3 +79,4 @@ Written by `make unmet` (`python -m ostrack.unmet`) and printed at the end of ev
 | 71 | every-cell block (t272, tt_027C_0v40): Liberty limit at u_lsdcvs/X | <= 50.00 (max_transition ns / max_capacitance pF) | 58.15 (slack -8.15) | build/ostrack_t272/signoff/timing.json |
 | 72 | every-cell block (t408, tt_027C_0v40): Liberty limit at u_lsdcvs/A | <= 50.00 (max_transition ns / max_capacitance pF) | 6417.88 (slack -6367.88) | build/ostrack_t408/signoff/timing.json |
 | 73 | every-cell block (t408, tt_027C_0v40): Liberty limit at u_lsdcvs/X | <= 50.00 (max_transition ns / max_capacitance pF) | 72.27 (slack -22.27) | build/ostrack_t408/signoff/timing.json |
+| 74 | ostrack_t272 beside sky130_fd_sc_hd in flipped rows, a cell diagonal to hd cells across a shared rail (shared case c-hdmix) | 0 from both decks (brief: rows that abut sky130_fd_sc_hd) | KLayout 4 (hvtp.1 2, hvtp.2 2), Magic 0; 6 such corners in 12 random mixes. Mixing is limited to placements without them (README) | make hdmix |
