@@ -156,23 +156,23 @@ def _covers(L: Layout, p: Placed, x: float, y: float, layer: str) -> bool:
     return (sq - L.region(p.name, layer)).is_empty()
 
 
+def _corners(mix: Mix):
+    """Each cell corner of the placement: (x, y, the points EPS inside its quadrants Q1..Q4,
+    the placed cell holding each or None)."""
+    pts = {(round(x, 4), round(y, 4)) for p in mix.placed
+           for x in (p.box.left, p.box.right) for y in (p.box.bottom, p.box.top)}
+    for x, y in sorted(pts):
+        quads = [(x + EPS, y + EPS), (x - EPS, y + EPS), (x - EPS, y - EPS), (x + EPS, y - EPS)]
+        owner = [next((p for p in mix.placed if p.box.contains(db.DPoint(*q))), None) for q in quads]
+        yield x, y, quads, owner
+
+
 def checkerboards(L: Layout, mix: Mix) -> list:
     """[(x, y, layer)]: cell corners where `layer` covers one diagonal pair of quadrants and
     not the other, read from the cells that hold each quadrant (an empty quadrant draws
     nothing)."""
-    pts = set()
-    for p in mix.placed:
-        for x in (p.box.left, p.box.right):
-            for y in (p.box.bottom, p.box.top):
-                pts.add((round(x, 4), round(y, 4)))
     out = []
-    d = EPS
-    for x, y in sorted(pts):
-        quads = [(x + d, y + d), (x - d, y + d), (x - d, y - d), (x + d, y - d)]   # Q1..Q4
-        owner = []
-        for qx, qy in quads:
-            hit = [p for p in mix.placed if p.box.contains(db.DPoint(qx, qy))]
-            owner.append(hit[0] if hit else None)
+    for x, y, quads, owner in _corners(mix):
         for layer in VT:
             cov = [o is not None and _covers(L, o, qx, qy, layer) for o, (qx, qy) in zip(owner, quads)]
             if cov in ([True, False, True, False], [False, True, False, True]):
@@ -182,16 +182,10 @@ def checkerboards(L: Layout, mix: Mix) -> list:
 
 def mixed_corners(mix: Mix, lib: str) -> int:
     """Corners where four cells meet, ours and hd among them: where the rule is put to test."""
-    pts = {}
-    for p in mix.placed:
-        for x in (p.box.left, p.box.right):
-            for y in (p.box.bottom, p.box.top):
-                pts.setdefault((round(x, 4), round(y, 4)), set()).add(p.name)
     n = 0
-    for (x, y), names in pts.items():
-        quads = [(x + EPS, y + EPS), (x - EPS, y + EPS), (x - EPS, y - EPS), (x + EPS, y - EPS)]
-        owners = [next((p.name for p in mix.placed if p.box.contains(db.DPoint(*q))), None) for q in quads]
-        if None not in owners and any(o.startswith(HD) for o in owners) and any(o.startswith(lib) for o in owners):
+    for _, _, _, owner in _corners(mix):
+        names = [o.name for o in owner if o is not None]
+        if len(names) == 4 and any(o.startswith(HD) for o in names) and any(o.startswith(lib) for o in names):
             n += 1
     return n
 
@@ -232,6 +226,16 @@ def _pad(L: Layout, width: float, ours: bool) -> list:
     if gap > 1e-6:
         raise SystemExit(f"hdmix: {width} um cannot be filled with {_fills(L, ours)}")
     return out
+
+
+def _place_run(L: Layout, items: list, seq: list, x: float, row: int, width: float, ours: bool, rnd) -> None:
+    """seq padded with fills of one side to `width`, shuffled, placed from x in `row`, each cell
+    flipped left-right at random."""
+    seq = seq + _pad(L, width - sum(L.size(n)[0] for n in seq), ours)
+    rnd.shuffle(seq)
+    for n in seq:
+        items.append((n, x, row, rnd.random() < 0.5))
+        x += L.size(n)[0]
 
 
 def _library(L: Layout) -> tuple[list, list]:
@@ -275,12 +279,7 @@ def random_mix(L: Layout, seed: int, top: str) -> Mix:
                 rows.append((r, seq))
             w = max(sum(L.size(n)[0] for n in seq) for _, seq in rows)
             for r, seq in rows:
-                seq = seq + _pad(L, w - sum(L.size(n)[0] for n in seq), rnd.random() < 0.5)
-                rnd.shuffle(seq)
-                xx = x
-                for n in seq:
-                    items.append((n, xx, r, rnd.random() < 0.5))
-                    xx += L.size(n)[0]
+                _place_run(L, items, seq, x, r, w, rnd.random() < 0.5, rnd)
             x += w
         for r in (r0, r0 + 1):
             items.append((HD_TAP, x, r, False))
@@ -320,12 +319,7 @@ def keeping_mix(L: Layout, seed: int, top: str) -> Mix:
         if dbl:
             items.append((dbl, x, 0, rnd.random() < 0.5))
         for r, seq in rows.items():
-            seq = seq + _pad(L, w - sum(L.size(n)[0] for n in seq), ours)
-            rnd.shuffle(seq)
-            xx = x
-            for n in seq:
-                items.append((n, xx, r, rnd.random() < 0.5))
-                xx += L.size(n)[0]
+            _place_run(L, items, seq, x, r, w, ours, rnd)
         x += w
     return place(L, top, items)
 
@@ -387,8 +381,9 @@ def run(t, build: Path, jobs: int = 2, log=print) -> dict:
     # (name, mix, what must come out, Magic too)
     runs = [("c-hdmix", place(L, "HDMIX_CASE", read_case(CASE / "placement.csv")), "predicted", True)]
     rnd = [(s, random_mix(L, s, f"HDMIX_RANDOM_{s}")) for s in SEEDS]
+    preds = {m.top: checkerboards(L, m) for _, m in rnd}
     # Magic on the random mix with the most diagonal corners (the others: KLayout only)
-    most = max(rnd, key=lambda sm: len(checkerboards(L, sm[1])))[0]
+    most = max(rnd, key=lambda sm: len(preds[sm[1].top]))[0]
     runs += [(f"random mix, seed {s}", m, "predicted", s == most) for s, m in rnd]
     runs += [(f"rule kept (columns), seed {s}", keeping_mix(L, s, f"HDMIX_KEPT_{s}"), "clean", True)
              for s in KEPT_SEEDS]
@@ -408,7 +403,7 @@ def run(t, build: Path, jobs: int = 2, log=print) -> dict:
                 if with_magic else None
             futs.append((name, mix, expect, fk, fm))
         for name, mix, expect, fk, fm in futs:
-            pred = checkerboards(L, mix)
+            pred = preds[mix.top] if mix.top in preds else checkerboards(L, mix)
             k = fk.result()
             m = fm.result() if fm else None
             unexplained, missing = compare(pred, k["boxes"], mix)
