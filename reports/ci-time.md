@@ -1,5 +1,9 @@
 # CI wall time on 2 cores
 
+**2026-12-17 (issue 35, final head `58b9a85`):** the same way (`git clone` + `../shared`, `HOME` empty,
+`CI=true bash .ci/run </dev/null`, 8 cores): **1012 s**, `sign-off: PASS`, 374 tests passed (pytest 380 s),
+0 skipped, 74 unmet rows.
+
 **2026-12-17 (issue 35: t272 beside hd cells in flipped rows, commit `1d850aa`):** `git clone` + `../shared`
 copied beside it, `HOME=$(mktemp -d) CI=true bash .ci/run </dev/null`, no taskset (8 cores): **1231 s**,
 `sign-off: PASS`, 374 tests passed (pytest 465 s), 0 skipped, 74 unmet rows (the new one: c-hdmix).
