@@ -52,7 +52,11 @@ SLEW_LO, SLEW_HI = 0.2, 0.8
 # default 100 (and 1000) were too few for sub-threshold stack and diode-connected nodes at ss
 # (a21oi_1, nor2_1, schmitt_1, tiehi_1), and ngspice then falls back to a 10 us "transient
 # op": a state that is not DC (see _no_fallback).
-SIM_OPTIONS = ".options gmin=1e-15 abstol=1e-15 reltol=1e-6 method=gear itl1=10000"  # notes section 8
+# reltol 1e-7 (notes section 8 gave 1e-6): the edge energy of a stack node that creeps for ms
+# converges only there; independent bench (verify/libindep.py) on a21oi_1 A1 fall_power at tt
+# [0,0]: 9.62e-5 pJ at 1e-5, 1.060e-4 at 1e-6, 1.082e-4 at 1e-7; at 1e-6 the committed ss
+# nor2_1 A fall_power [5,0] was 12 % below the bench
+SIM_OPTIONS = ".options gmin=1e-15 abstol=1e-15 reltol=1e-7 method=gear itl1=10000"
 # what ngspice prints when no DC solution was found and it took a short transient instead
 OP_FALLBACK = "Transient op started"
 # a run with an `op` that fell back is run again with these lines first in its .control, in

@@ -1,13 +1,13 @@
 /* ostrack.libchar inputs (sha256; `python -m ostrack.libchar check` recomputes them):
  * library ostrack_t272 corner tt_027C_1v80_l0v40 format 2 n_index 11
- * tool char.py a455e051e9abae7f8b335dd3daa8ec8b3e2b3193442069697e3ad11331439c4a
+ * tool char.py 9a1f2008dc890243d583015947dac10bd490c57131a1d62a608e37cc57a73019
  * tool pdk d48df3a7568d854fc55435a1f9ec4350e747614d2a243bb877e91f20e39931d2
  * tool spec a0dc8eb9eb2a8c937e7d9cd6a8b1fa30d8888e65d441575b404a86cdee5fb7b1
  * tool spice.py 4c3b4aef93ce1bd55ba06e02917145173a9043ab3cb4782f2b0fda80b34ddb25
  * cell ostrack_t272__lssa_1 spec 127b79bcba5d575388ff73a28d611fdd669497fe0adc11a18403076ff240daee pex 3280a227105893f1f015a6fffb49f9b74fb6e65da5eed302f70359ca6677fef5
- * all b64c2d7359038fc4d0b0c58c5901d251339e688d9373f5222032cc427100ed32
- * output library 64635c7f0f40c6a661cb650fb3d8fe68cc48249b62b3af18a05f353b50731855
- * output cell ostrack_t272__lssa_1 1e3446b4dcb8ee8b92e7a07e4b7b1cad1ba1a86808c6746e0d8de566c0979de4
+ * all 37e8984fe7396f780e34fc528888ea36ca5e5e77c8d7a71b46a01349155afc20
+ * output library 4b1de5f427a419640409d5cdf536704e40de86a4fc2639483db2f63e7e271d72
+ * output cell ostrack_t272__lssa_1 27a3754aa816243286b139b1cfb8ed8d03af56784f8caa685fe51239efccf373
  */
 /* ostrack NLDM library, characterised with ngspice by ostrack.char
  * corner tt_027C_1v80_l0v40: models combined/sky130.lib.spice section tt, 27 C, VPWR 1.8 V, VDDL 0.4 V
@@ -23,7 +23,7 @@
  *   - the old state's DC power up to the output's 50 % crossing - the new state's after it
  *   - C_load*V^2/2 (kit split);
  * input capacitance = input-source charge during the input ramp / swing (middle slew, smallest load).
- * options gmin=1e-15 abstol=1e-15 reltol=1e-6 method=gear itl1=10000; max step = (ramp + window)/500; settled = output within 0.5 % of VDD
+ * options gmin=1e-15 abstol=1e-15 reltol=1e-7 method=gear itl1=10000; max step = (ramp + window)/500; settled = output within 0.5 % of VDD
  *   of the rail or flat over the last half window, and the last half window adds < 0.5 % of the
  *   larger of |energy| and C_load*VDD^2;
  * leakage: op per state, each supply's current with that supply at 0 V, gmin 1e-21 S (and 1000x
@@ -132,9 +132,9 @@ library ("ostrack_t272__tt_027C_1v80_l0v40") {
     }
     pin ("A") {
       direction : input;
-      capacitance : 0.0201761;
-      rise_capacitance : 0.0211945;
-      fall_capacitance : 0.0191578;
+      capacitance : 0.0201979;
+      rise_capacitance : 0.0212126;
+      fall_capacitance : 0.0191831;
       max_transition : 50000;
       related_power_pin : "VDDL";
       related_ground_pin : "VGND";
@@ -159,17 +159,17 @@ library ("ostrack_t272__tt_027C_1v80_l0v40") {
             "0.0005, 0.000792, 0.00126, 0.00199, 0.00315, 0.005, 0.00792, 0.0126, 0.0199, 0.0315, 0.05" \
           );
           values ( \
-            "0.0868335, 0.0873121, 0.0881099, 0.0892839, 0.0911905, 0.0942317, 0.0989951, 0.106615, 0.118533, 0.137364, 0.167377", \
-            "0.0868319, 0.0873288, 0.0880956, 0.0892828, 0.0911897, 0.0942313, 0.098992, 0.106633, 0.118525, 0.137358, 0.167374", \
-            "0.0868126, 0.0873063, 0.0880686, 0.0892533, 0.091165, 0.0942106, 0.0989739, 0.10662, 0.118481, 0.137347, 0.167355", \
-            "0.0867436, 0.0872377, 0.0879974, 0.0891844, 0.0910999, 0.0941417, 0.0989053, 0.106545, 0.118417, 0.137278, 0.167283", \
-            "0.0866976, 0.0871763, 0.0879678, 0.089159, 0.0910545, 0.0940894, 0.0988563, 0.106495, 0.118388, 0.137229, 0.167236", \
-            "0.0845097, 0.0849824, 0.0857543, 0.0869242, 0.0888254, 0.0918471, 0.0965986, 0.104227, 0.116114, 0.134927, 0.164939", \
-            "0.0789, 0.0793667, 0.0801145, 0.0813014, 0.0831564, 0.0861474, 0.0909168, 0.0985024, 0.110378, 0.129218, 0.159172", \
-            "0.0758544, 0.0762648, 0.0769416, 0.0780283, 0.0798296, 0.0827391, 0.0873863, 0.0948948, 0.106643, 0.125375, 0.155173", \
-            "0.0831904, 0.0833674, 0.0836752, 0.0843198, 0.0854981, 0.0876727, 0.0915248, 0.0982074, 0.109166, 0.127097, 0.156159", \
-            "0.158074, 0.158067, 0.158052, 0.15804, 0.158085, 0.158337, 0.159229, 0.161622, 0.167267, 0.179271, 0.202744", \
-            "0.294268, 0.294292, 0.294308, 0.294318, 0.294421, 0.294829, 0.295999, 0.298982, 0.305426, 0.318287, 0.342153" \
+            "0.0871132, 0.0875922, 0.0883601, 0.0895548, 0.0914519, 0.0944748, 0.0992379, 0.106858, 0.118725, 0.137559, 0.167568", \
+            "0.0871102, 0.0875893, 0.0883584, 0.089553, 0.0914495, 0.0944723, 0.0992354, 0.106855, 0.118723, 0.137556, 0.167566", \
+            "0.0870944, 0.0875722, 0.0883408, 0.0895358, 0.0914332, 0.0944537, 0.0992182, 0.106838, 0.118706, 0.137539, 0.167548", \
+            "0.0870272, 0.0875054, 0.0882731, 0.0894673, 0.0913651, 0.0943885, 0.0991511, 0.106771, 0.118638, 0.137471, 0.167481", \
+            "0.0869768, 0.0874555, 0.0882228, 0.0894187, 0.0913151, 0.0943376, 0.0990999, 0.106721, 0.118587, 0.137421, 0.167429", \
+            "0.0847676, 0.0852436, 0.0860073, 0.0871989, 0.0890913, 0.092107, 0.0968615, 0.104473, 0.116332, 0.135155, 0.165157", \
+            "0.0791682, 0.0796348, 0.0803842, 0.081559, 0.083431, 0.0864236, 0.091152, 0.0987431, 0.110583, 0.129392, 0.159375", \
+            "0.0760861, 0.0764943, 0.0771798, 0.0782736, 0.0800633, 0.0829613, 0.0875971, 0.0950861, 0.106824, 0.125533, 0.155401", \
+            "0.0833447, 0.0835119, 0.0838386, 0.0844536, 0.0856336, 0.0878129, 0.091659, 0.098323, 0.10926, 0.127197, 0.156348", \
+            "0.158462, 0.158427, 0.158391, 0.158346, 0.158363, 0.158592, 0.159439, 0.161813, 0.167425, 0.179467, 0.20298", \
+            "0.294898, 0.294875, 0.294842, 0.294834, 0.294907, 0.295287, 0.296442, 0.299393, 0.305822, 0.318702, 0.342572" \
           );
         }
         fall_power (ostrack_pwr_11x11) {
@@ -180,17 +180,17 @@ library ("ostrack_t272__tt_027C_1v80_l0v40") {
             "0.0005, 0.000792, 0.00126, 0.00199, 0.00315, 0.005, 0.00792, 0.0126, 0.0199, 0.0315, 0.05" \
           );
           values ( \
-            "0.136066, 0.135519, 0.134646, 0.133279, 0.13126, 0.128091, 0.123114, 0.115267, 0.103165, 0.0840946, 0.053841", \
-            "0.135829, 0.135294, 0.134426, 0.133095, 0.13104, 0.127863, 0.122888, 0.115031, 0.102941, 0.0838645, 0.0535964", \
-            "0.135537, 0.134998, 0.134139, 0.132795, 0.130744, 0.127559, 0.122591, 0.114718, 0.102643, 0.0835324, 0.0532938", \
-            "0.135269, 0.134724, 0.133862, 0.132531, 0.130439, 0.127291, 0.122322, 0.114469, 0.102364, 0.0832934, 0.053036", \
-            "0.135041, 0.134499, 0.133634, 0.132311, 0.130245, 0.127067, 0.122093, 0.114245, 0.102145, 0.0830615, 0.0527929", \
-            "0.134856, 0.134316, 0.133457, 0.13213, 0.130062, 0.126852, 0.121886, 0.114062, 0.101961, 0.082882, 0.0526233", \
-            "0.13471, 0.134159, 0.133281, 0.131957, 0.129876, 0.126692, 0.121747, 0.113901, 0.101798, 0.0827126, 0.0524278", \
-            "0.134013, 0.133442, 0.132551, 0.131183, 0.129061, 0.125813, 0.120733, 0.112789, 0.100621, 0.0814054, 0.051066", \
-            "0.133526, 0.132906, 0.131945, 0.130472, 0.12823, 0.124763, 0.119484, 0.111265, 0.0987775, 0.0793696, 0.0487852", \
-            "0.136646, 0.136033, 0.135046, 0.13355, 0.131242, 0.127698, 0.122302, 0.113924, 0.101212, 0.0814365, 0.0504524", \
-            "0.151078, 0.150447, 0.149447, 0.147932, 0.145628, 0.142057, 0.13662, 0.128184, 0.115402, 0.095515, 0.0643493" \
+            "0.136518, 0.135961, 0.135088, 0.133756, 0.131686, 0.128469, 0.123482, 0.115619, 0.103498, 0.0844086, 0.0541502", \
+            "0.136301, 0.135742, 0.134871, 0.133537, 0.131471, 0.128251, 0.123265, 0.115401, 0.103282, 0.0841911, 0.0539348", \
+            "0.136023, 0.135467, 0.134591, 0.133259, 0.131194, 0.127972, 0.122987, 0.115123, 0.103002, 0.0839148, 0.0536556", \
+            "0.135751, 0.135195, 0.134322, 0.132989, 0.130919, 0.127702, 0.122715, 0.11485, 0.102729, 0.0836409, 0.0533832", \
+            "0.135517, 0.13496, 0.134087, 0.132755, 0.130685, 0.127466, 0.122479, 0.114615, 0.102497, 0.0834066, 0.0531447", \
+            "0.135322, 0.134767, 0.133893, 0.132561, 0.130492, 0.127273, 0.122285, 0.11442, 0.102301, 0.0832093, 0.05295", \
+            "0.135164, 0.134608, 0.133734, 0.132401, 0.130331, 0.127113, 0.122124, 0.114258, 0.10214, 0.0830461, 0.0527885", \
+            "0.134343, 0.133766, 0.132862, 0.131493, 0.129375, 0.126093, 0.121038, 0.113098, 0.100896, 0.081721, 0.0513663", \
+            "0.133825, 0.133207, 0.132236, 0.130761, 0.128499, 0.125026, 0.119742, 0.111546, 0.099089, 0.0796607, 0.049074", \
+            "0.136952, 0.136322, 0.135335, 0.133835, 0.131526, 0.127973, 0.122563, 0.114172, 0.101444, 0.0816703, 0.050683", \
+            "0.151486, 0.150852, 0.149857, 0.148344, 0.14602, 0.142444, 0.137003, 0.128567, 0.115774, 0.095895, 0.0647337" \
           );
         }
       }
@@ -206,17 +206,17 @@ library ("ostrack_t272__tt_027C_1v80_l0v40") {
             "0.0005, 0.000792, 0.00126, 0.00199, 0.00315, 0.005, 0.00792, 0.0126, 0.0199, 0.0315, 0.05" \
           );
           values ( \
-            "91.021, 92.2433, 93.9534, 96.2068, 99.1926, 103.167, 108.5, 116.036, 126.905, 143.572, 169.755", \
-            "96.1374, 97.3655, 99.0711, 101.321, 104.31, 108.285, 113.619, 121.155, 132.027, 148.689, 174.873", \
-            "108.808, 110.034, 111.74, 113.993, 116.98, 120.955, 126.288, 133.825, 144.696, 161.354, 187.528", \
-            "140.884, 142.111, 143.816, 146.07, 149.056, 153.031, 158.365, 165.901, 176.772, 193.429, 219.617", \
-            "221.839, 223.061, 224.77, 227.023, 230.01, 233.983, 239.315, 246.851, 257.717, 274.387, 300.561", \
-            "425.206, 426.453, 428.18, 430.444, 433.442, 437.418, 442.743, 450.261, 461.105, 477.718, 503.82", \
-            "872.657, 875.483, 879.418, 884.566, 891.258, 899.873, 910.893, 925.488, 944.819, 971.26, 1007", \
-            "1717.29, 1722.86, 1730.92, 1742.05, 1757.19, 1777.44, 1804.1, 1839.95, 1887.64, 1952.61, 2039.48", \
-            "3263.41, 3271.34, 3283.86, 3302.5, 3330.35, 3371.3, 3429.78, 3513.29, 3628.49, 3787.42, 3999.07", \
-            "6658.72, 6668.64, 6684.14, 6709.54, 6746.14, 6804.31, 6893.22, 7028.59, 7224.54, 7502.29, 7872.79", \
-            "14412.9, 14421.6, 14434.4, 14450.8, 14475.8, 14512.4, 14564.2, 14637.4, 14731.3, 14848.9, 14979.8" \
+            "91.1151, 92.3316, 94.032, 96.2816, 99.2656, 103.236, 108.568, 116.104, 126.973, 143.622, 169.815", \
+            "96.2254, 97.4431, 99.1429, 101.392, 104.377, 108.348, 113.679, 121.215, 132.084, 148.742, 174.93", \
+            "108.94, 110.158, 111.858, 114.106, 117.091, 121.062, 126.394, 133.93, 144.799, 161.451, 187.64", \
+            "141.046, 142.263, 143.964, 146.213, 149.197, 153.168, 158.499, 166.036, 176.905, 193.561, 219.75", \
+            "221.995, 223.214, 224.912, 227.161, 230.145, 234.115, 239.446, 246.981, 257.849, 274.5, 300.692", \
+            "425.354, 426.59, 428.307, 430.571, 433.565, 437.538, 442.863, 450.381, 461.221, 477.83, 503.956", \
+            "873.004, 875.832, 879.757, 884.891, 891.566, 900.159, 911.157, 925.734, 945.043, 971.463, 1007.18", \
+            "1717.85, 1723.4, 1731.49, 1742.63, 1757.79, 1778.07, 1804.72, 1840.55, 1888.19, 1953.1, 2039.94", \
+            "3263.63, 3271.7, 3284.28, 3303.06, 3331.05, 3372.06, 3430.55, 3514.18, 3629.42, 3788.31, 4000.19", \
+            "6662.63, 6672.24, 6687.87, 6711.13, 6747.68, 6804.96, 6893.45, 7028.84, 7224.84, 7502.77, 7874.06", \
+            "14435.8, 14442.7, 14453.4, 14469.6, 14493.4, 14529.2, 14580.6, 14652.9, 14746.8, 14862.4, 14992.2" \
           );
         }
         cell_fall (ostrack_del_11x11) {
@@ -227,17 +227,17 @@ library ("ostrack_t272__tt_027C_1v80_l0v40") {
             "0.0005, 0.000792, 0.00126, 0.00199, 0.00315, 0.005, 0.00792, 0.0126, 0.0199, 0.0315, 0.05" \
           );
           values ( \
-            "693.726, 697.793, 703.611, 711.398, 721.578, 734.394, 749.735, 767.81, 788.072, 810.852, 836.234", \
-            "690.397, 694.455, 700.281, 708.067, 718.259, 731.075, 746.412, 764.489, 784.754, 807.527, 832.919", \
-            "691.313, 695.374, 701.189, 708.979, 719.174, 731.988, 747.318, 765.408, 785.678, 808.467, 833.824", \
-            "708.48, 712.545, 718.382, 726.178, 736.352, 749.182, 764.524, 782.596, 802.872, 825.664, 851.047", \
-            "768.726, 772.795, 778.619, 786.406, 796.597, 809.419, 824.761, 842.842, 863.112, 885.892, 911.295", \
-            "932.625, 936.686, 942.518, 950.304, 960.499, 973.322, 988.662, 1006.75, 1027.02, 1049.79, 1075.19", \
-            "1357.19, 1361.27, 1367.1, 1374.89, 1385.08, 1397.91, 1413.26, 1431.36, 1451.63, 1474.43, 1499.83", \
-            "2188.13, 2192.5, 2198.85, 2207.36, 2218.74, 2232.97, 2249.97, 2269.95, 2292.22, 2316.92, 2344.47", \
-            "3395.97, 3401.05, 3408.39, 3418.71, 3432.64, 3450.79, 3473.33, 3500.68, 3531.82, 3566.85, 3605.64", \
-            "5144.68, 5149.8, 5157.29, 5167.59, 5181.7, 5200.3, 5223.81, 5253.25, 5288.47, 5330.78, 5381.27", \
-            "7939.81, 7944.85, 7952.33, 7962.72, 7976.96, 7995.76, 8019.68, 8049.73, 8085.69, 8129.02, 8180.9" \
+            "695.477, 699.561, 705.4, 713.202, 723.391, 736.194, 751.552, 769.637, 789.927, 812.739, 838.142", \
+            "692.518, 696.61, 702.45, 710.249, 720.439, 733.254, 748.608, 766.696, 786.975, 809.785, 835.202", \
+            "694.196, 698.287, 704.125, 711.928, 722.12, 734.932, 750.284, 768.379, 788.66, 811.467, 836.872", \
+            "712.246, 716.338, 722.179, 729.981, 740.176, 752.992, 768.349, 786.439, 806.723, 829.53, 854.938", \
+            "772.146, 776.236, 782.076, 789.879, 800.074, 812.894, 828.248, 846.342, 866.63, 889.436, 914.844", \
+            "935.935, 940.028, 945.869, 953.672, 963.866, 976.685, 992.046, 1010.14, 1030.42, 1053.24, 1078.65", \
+            "1359.89, 1363.98, 1369.83, 1377.63, 1387.84, 1400.66, 1416.02, 1434.13, 1454.42, 1477.24, 1502.65", \
+            "2191.53, 2195.89, 2202.2, 2210.72, 2221.94, 2236.09, 2253.1, 2273.09, 2295.38, 2320.26, 2347.67", \
+            "3399.33, 3404.38, 3411.78, 3422.02, 3435.88, 3454.04, 3476.61, 3504.03, 3535.25, 3570.44, 3609.13", \
+            "5149.72, 5154.77, 5162.23, 5172.56, 5186.63, 5205.24, 5228.8, 5258.32, 5293.67, 5336.18, 5386.79", \
+            "7947.13, 7952.22, 7959.71, 7970.13, 7984.38, 8003.25, 8027.2, 8057.24, 8093.25, 8136.65, 8188.63" \
           );
         }
         rise_transition (ostrack_del_11x11) {
@@ -248,17 +248,17 @@ library ("ostrack_t272__tt_027C_1v80_l0v40") {
             "0.0005, 0.000792, 0.00126, 0.00199, 0.00315, 0.005, 0.00792, 0.0126, 0.0199, 0.0315, 0.05" \
           );
           values ( \
-            "11.8945, 12.4616, 13.2998, 14.5657, 16.5205, 19.6589, 24.7281, 33.2504, 47.2552, 70.2702, 107.595", \
-            "11.9292, 12.4766, 13.3001, 14.5725, 16.5333, 19.6596, 24.73, 33.2622, 47.2879, 70.2926, 107.578", \
-            "11.9234, 12.4753, 13.3115, 14.5796, 16.5394, 19.6598, 24.7275, 33.2557, 47.2012, 70.2889, 107.535", \
-            "11.9237, 12.4756, 13.3112, 14.5794, 16.54, 19.6597, 24.7275, 33.2561, 47.2068, 70.2896, 107.596", \
-            "11.9038, 12.4639, 13.3055, 14.5711, 16.52, 19.655, 24.7239, 33.2414, 47.2656, 70.2567, 107.526", \
-            "12.2281, 12.7222, 13.5082, 14.7413, 16.6425, 19.7027, 24.7177, 33.1916, 47.1494, 70.111, 107.135", \
-            "28.4908, 29.6908, 31.4242, 33.8729, 37.4753, 42.7787, 50.8197, 63.1469, 80.9244, 105.261, 135.52", \
-            "60.4488, 64.3326, 70.0162, 77.8357, 88.8439, 104.317, 126.24, 158.186, 202.712, 261.742, 329.488", \
-            "160.363, 166.82, 177.379, 193.837, 219.743, 259.386, 317.749, 402.429, 516.343, 661.261, 807.11", \
-            "1042.2, 1048.11, 1057.61, 1072, 1094.86, 1131.08, 1188.54, 1278.24, 1405.3, 1550, 1571.25", \
-            "780.946, 783.813, 785.172, 788.686, 792.36, 797.84, 801.971, 803.239, 795.02, 769.907, 719.857" \
+            "11.797, 12.3583, 13.2148, 14.4907, 16.4735, 19.6241, 24.7053, 33.2281, 47.2061, 70.3029, 107.58", \
+            "11.7949, 12.3624, 13.2117, 14.5022, 16.4744, 19.6237, 24.7047, 33.2263, 47.2115, 70.2984, 107.589", \
+            "11.8005, 12.3625, 13.2126, 14.5023, 16.4751, 19.6218, 24.7036, 33.2256, 47.2044, 70.3038, 107.589", \
+            "11.7919, 12.3581, 13.2154, 14.5004, 16.4734, 19.6239, 24.7052, 33.2279, 47.206, 70.3036, 107.591", \
+            "11.7914, 12.3598, 13.2114, 14.4929, 16.4707, 19.621, 24.7017, 33.218, 47.1996, 70.2982, 107.58", \
+            "12.1243, 12.6356, 13.4357, 14.653, 16.5795, 19.6633, 24.6943, 33.1658, 47.1013, 70.1273, 107.17", \
+            "28.1385, 29.3731, 31.1803, 33.6699, 37.2837, 42.6431, 50.6723, 63.0069, 80.7821, 105.119, 135.404", \
+            "60.1348, 64.0321, 69.7013, 77.602, 88.5784, 104.008, 125.916, 157.894, 202.367, 261.397, 329.361", \
+            "159.986, 166.416, 176.97, 193.481, 219.334, 258.913, 317.279, 401.818, 515.744, 660.709, 807.57", \
+            "1044.56, 1050.12, 1059.38, 1073.58, 1096.17, 1132.41, 1189.64, 1279.32, 1406.81, 1552.35, 1575.33", \
+            "788.808, 790.044, 791.968, 794.798, 798.465, 802.839, 806.825, 807.513, 799.01, 772.562, 721.47" \
           );
         }
         fall_transition (ostrack_del_11x11) {
@@ -269,17 +269,17 @@ library ("ostrack_t272__tt_027C_1v80_l0v40") {
             "0.0005, 0.000792, 0.00126, 0.00199, 0.00315, 0.005, 0.00792, 0.0126, 0.0199, 0.0315, 0.05" \
           );
           values ( \
-            "66.7358, 68.2993, 70.7277, 73.9841, 78.2068, 83.4859, 89.1794, 95.8644, 102.796, 110.173, 118.295", \
-            "66.7607, 68.2695, 70.6472, 73.9545, 78.2077, 83.5232, 89.2698, 95.8812, 102.8, 110.183, 118.318", \
-            "66.7796, 68.2997, 70.6442, 73.9411, 78.3745, 83.4951, 89.344, 95.8629, 102.787, 110.153, 118.273", \
-            "66.7122, 68.3738, 70.7913, 73.9958, 78.2365, 83.3803, 89.3186, 95.8923, 102.808, 110.269, 118.248", \
-            "66.8071, 68.3608, 70.7659, 74.0225, 78.2568, 83.5632, 89.3072, 95.9143, 102.822, 110.198, 118.345", \
-            "66.8195, 68.3457, 70.757, 74.0211, 78.2598, 83.5727, 89.3247, 95.9228, 102.827, 110.228, 118.333", \
-            "66.8822, 68.469, 70.8946, 74.1546, 78.3149, 83.4191, 89.3552, 95.9386, 102.897, 110.348, 118.388", \
-            "79.3752, 80.8688, 83.1891, 86.3924, 90.3927, 95.5448, 101.307, 107.547, 114.138, 121.052, 128.296", \
-            "109.483, 111.301, 113.89, 117.973, 124.074, 131.999, 141.673, 152.359, 163.236, 173.431, 182.43", \
-            "112.182, 114.308, 117.418, 122.313, 129.65, 139.983, 153.58, 170.945, 191.721, 216.108, 243.359", \
-            "116.024, 117.591, 120.658, 125.472, 132.978, 143.308, 157.161, 174.88, 196.468, 222.758, 254.687" \
+            "66.2089, 67.8952, 70.3548, 73.6448, 77.9177, 83.0935, 89.013, 95.5983, 102.499, 109.96, 118.04", \
+            "66.2192, 67.8987, 70.3646, 73.6576, 77.9363, 83.0935, 89.0203, 95.5743, 102.503, 110.008, 118.05", \
+            "66.2415, 67.9103, 70.3681, 73.6855, 77.9365, 83.1181, 89.0154, 95.5877, 102.537, 110.003, 118.054", \
+            "66.2671, 67.9421, 70.3987, 73.6838, 77.9571, 83.1431, 89.0478, 95.6265, 102.539, 110.017, 118.061", \
+            "66.2785, 67.9496, 70.4126, 73.7148, 77.9668, 83.1303, 89.0347, 95.6244, 102.555, 110.004, 118.059", \
+            "66.265, 67.958, 70.4216, 73.7141, 77.9846, 83.1514, 89.0625, 95.6067, 102.537, 110.036, 118.076", \
+            "66.3605, 68.032, 70.488, 73.7871, 78.0391, 83.1982, 89.0933, 95.6952, 102.605, 110.05, 118.061", \
+            "78.6874, 80.157, 82.4449, 85.6458, 89.8255, 94.9568, 100.74, 107.033, 113.581, 120.455, 127.764", \
+            "109.37, 111.003, 113.686, 117.806, 123.772, 131.73, 141.287, 151.913, 162.481, 172.399, 181.347", \
+            "112.023, 114.078, 117.189, 122.094, 129.468, 139.843, 153.492, 170.86, 191.653, 215.962, 243.042", \
+            "115.444, 117.285, 120.46, 125.344, 132.764, 143.203, 157.034, 174.758, 196.332, 222.623, 254.561" \
           );
         }
       }

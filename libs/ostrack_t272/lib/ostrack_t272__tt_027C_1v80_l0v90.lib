@@ -1,13 +1,13 @@
 /* ostrack.libchar inputs (sha256; `python -m ostrack.libchar check` recomputes them):
  * library ostrack_t272 corner tt_027C_1v80_l0v90 format 2 n_index 11
- * tool char.py a455e051e9abae7f8b335dd3daa8ec8b3e2b3193442069697e3ad11331439c4a
+ * tool char.py 9a1f2008dc890243d583015947dac10bd490c57131a1d62a608e37cc57a73019
  * tool pdk d48df3a7568d854fc55435a1f9ec4350e747614d2a243bb877e91f20e39931d2
  * tool spec 43bf20bea13ed0cfe39e5ffc10295f83e8326e42b3e599c07c9806c30935ed0d
  * tool spice.py 4c3b4aef93ce1bd55ba06e02917145173a9043ab3cb4782f2b0fda80b34ddb25
  * cell ostrack_t272__lsdcvs_1 spec 2cc54d66d57eeabe58d1f82c3dd21955a00a224c12fdae768bdcb1604e1838d5 pex 7371bb9cd23a07814976ab4f16b26e0d1ea2e36d3b90d6340fb949b8a13cb26d
- * all 3733dc99d23fcf56b63dab36c937ac77121b42907d0299bf3a8dbcbf74eb885d
- * output library 23ac85b2f75daa3563b2f178025bdb8df5f1b9b4ace4fe0724b4115449f51887
- * output cell ostrack_t272__lsdcvs_1 ebf119645acc8a105d7a9f89d5453c63ac4e3081961325f3c653f7393701281d
+ * all fa25401af4046b108c68a94a7211d1e6979ed32c7ae5acf74a7cfae6472e8dac
+ * output library 40f8daa867cb5e12a53b2883f8f625be5929c44a848b374d6a3988ce8b52bbb9
+ * output cell ostrack_t272__lsdcvs_1 fbfa53b6b7ba397163f42a617ca06e3efc89fe22699b00d3d8e9446f7cf08df2
  */
 /* ostrack NLDM library, characterised with ngspice by ostrack.char
  * corner tt_027C_1v80_l0v90: models combined/sky130.lib.spice section tt, 27 C, VPWR 1.8 V, VDDL 0.9 V
@@ -23,7 +23,7 @@
  *   - the old state's DC power up to the output's 50 % crossing - the new state's after it
  *   - C_load*V^2/2 (kit split);
  * input capacitance = input-source charge during the input ramp / swing (middle slew, smallest load).
- * options gmin=1e-15 abstol=1e-15 reltol=1e-6 method=gear itl1=10000; max step = (ramp + window)/500; settled = output within 0.5 % of VDD
+ * options gmin=1e-15 abstol=1e-15 reltol=1e-7 method=gear itl1=10000; max step = (ramp + window)/500; settled = output within 0.5 % of VDD
  *   of the rail or flat over the last half window, and the last half window adds < 0.5 % of the
  *   larger of |energy| and C_load*VDD^2;
  * leakage: op per state, each supply's current with that supply at 0 V, gmin 1e-21 S (and 1000x
@@ -132,9 +132,9 @@ library ("ostrack_t272__tt_027C_1v80_l0v90") {
     }
     pin ("A") {
       direction : input;
-      capacitance : 0.0138872;
-      rise_capacitance : 0.0151313;
-      fall_capacitance : 0.0126432;
+      capacitance : 0.0138876;
+      rise_capacitance : 0.015135;
+      fall_capacitance : 0.0126401;
       max_transition : 50;
       related_power_pin : "VDDL";
       related_ground_pin : "VGND";
@@ -159,17 +159,17 @@ library ("ostrack_t272__tt_027C_1v80_l0v90") {
             "0.0005, 0.000792, 0.00126, 0.00199, 0.00315, 0.005, 0.00792, 0.0126, 0.0199, 0.0315, 0.05" \
           );
           values ( \
-            "0.086703, 0.08719, 0.0879687, 0.089181, 0.0910917, 0.0941083, 0.0988347, 0.10637, 0.118106, 0.136775, 0.166589", \
-            "0.0868312, 0.08732, 0.088097, 0.0893088, 0.0912181, 0.0942344, 0.0989594, 0.106491, 0.118225, 0.136891, 0.166697", \
-            "0.0868189, 0.0873079, 0.0880851, 0.0892946, 0.0912041, 0.094221, 0.0989464, 0.106481, 0.118218, 0.136882, 0.166689", \
-            "0.0859093, 0.086398, 0.087178, 0.0883929, 0.0903042, 0.0933283, 0.0980649, 0.105618, 0.117376, 0.136058, 0.165887", \
-            "0.0836253, 0.0841142, 0.0848946, 0.0861074, 0.0880217, 0.0910516, 0.0958047, 0.103388, 0.115187, 0.133913, 0.163775", \
-            "0.0808845, 0.0813613, 0.0821306, 0.0833346, 0.0852413, 0.0882675, 0.0930267, 0.100628, 0.112457, 0.131226, 0.161122", \
-            "0.0789674, 0.0794348, 0.080187, 0.081367, 0.0832473, 0.0862555, 0.090996, 0.0985809, 0.110399, 0.129172, 0.159091", \
-            "0.0792445, 0.0796946, 0.080424, 0.0815709, 0.0834059, 0.0863619, 0.0910491, 0.0985909, 0.110378, 0.129121, 0.159024", \
-            "0.0845457, 0.0849546, 0.0856302, 0.0867161, 0.0884809, 0.0913463, 0.0959308, 0.103353, 0.115016, 0.13364, 0.163433", \
-            "0.101843, 0.102158, 0.102704, 0.10363, 0.105213, 0.107879, 0.112255, 0.119451, 0.130866, 0.149209, 0.178713", \
-            "0.147536, 0.147719, 0.14807, 0.148711, 0.149909, 0.152106, 0.155972, 0.162647, 0.173554, 0.191365, 0.220294" \
+            "0.0867348, 0.0872243, 0.0880044, 0.089215, 0.0911237, 0.0941413, 0.0988686, 0.106412, 0.118163, 0.136852, 0.166695", \
+            "0.0868743, 0.0873635, 0.0881433, 0.0893531, 0.091261, 0.0942773, 0.0990032, 0.106544, 0.118292, 0.136977, 0.166819", \
+            "0.086867, 0.0873562, 0.0881358, 0.0893455, 0.0912533, 0.0942703, 0.0989971, 0.106539, 0.118288, 0.136974, 0.166815", \
+            "0.085943, 0.0864332, 0.0872149, 0.0884275, 0.0903397, 0.0933641, 0.0981039, 0.105665, 0.117436, 0.136141, 0.165997", \
+            "0.0836522, 0.0841421, 0.0849239, 0.0861368, 0.0880507, 0.0910828, 0.0958398, 0.103433, 0.115245, 0.133994, 0.163884", \
+            "0.0809201, 0.0814019, 0.0821734, 0.0833755, 0.0852822, 0.0883111, 0.093075, 0.100686, 0.11253, 0.131317, 0.161247", \
+            "0.0789946, 0.0794643, 0.0802194, 0.0814017, 0.0832846, 0.0862915, 0.0910363, 0.0986352, 0.110475, 0.129271, 0.159219", \
+            "0.0792591, 0.0797114, 0.0804426, 0.0815931, 0.0834356, 0.0863936, 0.0910875, 0.098637, 0.110436, 0.129199, 0.159128", \
+            "0.0845423, 0.0849529, 0.0856311, 0.0867176, 0.0884859, 0.0913571, 0.095949, 0.103381, 0.115059, 0.133707, 0.163536", \
+            "0.101866, 0.102183, 0.102731, 0.103657, 0.105238, 0.107907, 0.112287, 0.11949, 0.130918, 0.149285, 0.178821", \
+            "0.147577, 0.147764, 0.148114, 0.148759, 0.149959, 0.152156, 0.156019, 0.162693, 0.173603, 0.19143, 0.220375" \
           );
         }
         fall_power (ostrack_pwr_11x11) {
@@ -180,17 +180,17 @@ library ("ostrack_t272__tt_027C_1v80_l0v90") {
             "0.0005, 0.000792, 0.00126, 0.00199, 0.00315, 0.005, 0.00792, 0.0126, 0.0199, 0.0315, 0.05" \
           );
           values ( \
-            "0.114731, 0.114053, 0.113, 0.111397, 0.108957, 0.105239, 0.0996446, 0.0910696, 0.078192, 0.0583358, 0.0273134", \
-            "0.114404, 0.113727, 0.112674, 0.111075, 0.108632, 0.104916, 0.09932, 0.0907459, 0.0778689, 0.0580055, 0.0269901", \
-            "0.113865, 0.113196, 0.112134, 0.110535, 0.108097, 0.104377, 0.0987809, 0.0902072, 0.0773369, 0.0574662, 0.0264454", \
-            "0.113104, 0.112436, 0.111373, 0.109776, 0.107339, 0.10362, 0.0980219, 0.089448, 0.0765745, 0.0567078, 0.025685", \
-            "0.112212, 0.111531, 0.110471, 0.108874, 0.106436, 0.102714, 0.0971184, 0.0885437, 0.0756693, 0.0558043, 0.0247807", \
-            "0.111374, 0.110693, 0.109636, 0.10804, 0.105601, 0.101878, 0.0962821, 0.0877084, 0.0748308, 0.0549666, 0.0239441", \
-            "0.110706, 0.110032, 0.10898, 0.107378, 0.104933, 0.101214, 0.095618, 0.0870424, 0.0741677, 0.0543014, 0.0232816", \
-            "0.110139, 0.109461, 0.108405, 0.106809, 0.104364, 0.100645, 0.0950483, 0.0864718, 0.0735952, 0.0537326, 0.0227106", \
-            "0.111003, 0.110317, 0.109259, 0.107664, 0.105218, 0.101497, 0.0959009, 0.0873253, 0.0744494, 0.0545862, 0.0235658", \
-            "0.114625, 0.113954, 0.112885, 0.111274, 0.108831, 0.105108, 0.0995107, 0.0909359, 0.0780618, 0.0581993, 0.027184", \
-            "0.124496, 0.123801, 0.12273, 0.121132, 0.118683, 0.114954, 0.109354, 0.100774, 0.0878994, 0.0680297, 0.0370089" \
+            "0.114747, 0.114065, 0.113001, 0.1114, 0.108959, 0.10524, 0.0996428, 0.0910647, 0.0781857, 0.0583171, 0.0272979", \
+            "0.114423, 0.113741, 0.112678, 0.111076, 0.108636, 0.104918, 0.0993207, 0.0907426, 0.0778637, 0.0579956, 0.0269761", \
+            "0.11389, 0.113208, 0.112144, 0.110543, 0.108102, 0.104385, 0.0987875, 0.0902096, 0.0773312, 0.0574627, 0.0264434", \
+            "0.113137, 0.112453, 0.111389, 0.109787, 0.107346, 0.103629, 0.0980315, 0.0894535, 0.0765745, 0.0567064, 0.0256873", \
+            "0.112255, 0.111571, 0.110508, 0.108906, 0.106464, 0.102746, 0.0971479, 0.0885691, 0.0756902, 0.0558219, 0.024802", \
+            "0.111439, 0.110756, 0.109692, 0.10809, 0.105649, 0.10193, 0.0963322, 0.0877537, 0.0748745, 0.0550055, 0.0239856", \
+            "0.110777, 0.110094, 0.10903, 0.107429, 0.104987, 0.101268, 0.0956705, 0.0870917, 0.0742121, 0.0543435, 0.0233234", \
+            "0.110185, 0.109501, 0.108436, 0.106835, 0.104393, 0.100674, 0.0950763, 0.0864977, 0.0736185, 0.0537501, 0.0227303", \
+            "0.111011, 0.110329, 0.109264, 0.107662, 0.10522, 0.101501, 0.0959035, 0.0873251, 0.0744461, 0.0545775, 0.0235572", \
+            "0.11462, 0.113937, 0.112873, 0.11127, 0.108828, 0.105108, 0.0995105, 0.0909319, 0.0780532, 0.058185, 0.0271657", \
+            "0.124461, 0.123779, 0.122713, 0.121111, 0.118666, 0.114944, 0.109343, 0.100761, 0.0878765, 0.0680029, 0.0369776" \
           );
         }
       }
@@ -206,17 +206,17 @@ library ("ostrack_t272__tt_027C_1v80_l0v90") {
             "0.0005, 0.000792, 0.00126, 0.00199, 0.00315, 0.005, 0.00792, 0.0126, 0.0199, 0.0315, 0.05" \
           );
           values ( \
-            "0.104103, 0.10826, 0.114422, 0.123244, 0.136133, 0.155291, 0.18415, 0.229333, 0.299184, 0.409818, 0.585986", \
-            "0.108498, 0.112654, 0.118818, 0.127643, 0.140535, 0.159697, 0.188563, 0.23375, 0.303604, 0.414244, 0.590333", \
-            "0.119904, 0.124062, 0.130231, 0.139057, 0.151946, 0.171121, 0.199993, 0.245185, 0.315042, 0.425688, 0.601773", \
-            "0.148802, 0.152959, 0.159126, 0.167946, 0.180832, 0.199982, 0.228845, 0.274045, 0.343909, 0.45453, 0.630684", \
-            "0.221707, 0.225853, 0.231985, 0.240764, 0.253592, 0.272693, 0.301502, 0.346676, 0.416561, 0.52721, 0.703287", \
-            "0.400415, 0.405, 0.411639, 0.420885, 0.434038, 0.453322, 0.482204, 0.527357, 0.597229, 0.707958, 0.884081", \
-            "0.775353, 0.782285, 0.792186, 0.805567, 0.823437, 0.847152, 0.879053, 0.925564, 0.99575, 1.10641, 1.28256", \
-            "1.52665, 1.53753, 1.55322, 1.57441, 1.60269, 1.63954, 1.68603, 1.7453, 1.82206, 1.93446, 2.11113", \
-            "3.06284, 3.07965, 3.10394, 3.13731, 3.18291, 3.24324, 3.32, 3.41668, 3.53395, 3.6794, 3.86981", \
-            "6.29513, 6.31933, 6.35508, 6.40485, 6.47426, 6.56856, 6.69208, 6.85195, 7.04815, 7.28991, 7.5855", \
-            "13.6455, 13.6791, 13.7288, 13.7992, 13.8992, 14.0368, 14.2209, 14.466, 14.7773, 15.1712, 15.6596" \
+            "0.104121, 0.108274, 0.114428, 0.123234, 0.136109, 0.155264, 0.184125, 0.229289, 0.299116, 0.409687, 0.585731", \
+            "0.108527, 0.112682, 0.118837, 0.127645, 0.140523, 0.159685, 0.18855, 0.233721, 0.303544, 0.41413, 0.590187", \
+            "0.119941, 0.124098, 0.130256, 0.139067, 0.151948, 0.171115, 0.199988, 0.245167, 0.315001, 0.425582, 0.601637", \
+            "0.148847, 0.153005, 0.159162, 0.167969, 0.18084, 0.199995, 0.228861, 0.274044, 0.343881, 0.454451, 0.630492", \
+            "0.22176, 0.225897, 0.232024, 0.240787, 0.253605, 0.272699, 0.30152, 0.34669, 0.416537, 0.527138, 0.703172", \
+            "0.400568, 0.405155, 0.411788, 0.421011, 0.434149, 0.453416, 0.482289, 0.527452, 0.597299, 0.707932, 0.88402", \
+            "0.775651, 0.782592, 0.792491, 0.805825, 0.823676, 0.847353, 0.879209, 0.925695, 0.995862, 1.10654, 1.28259", \
+            "1.52713, 1.53801, 1.55366, 1.57486, 1.60318, 1.63999, 1.68643, 1.74563, 1.8223, 1.93469, 2.11137", \
+            "3.06365, 3.08031, 3.10453, 3.13797, 3.18357, 3.24393, 3.32065, 3.41731, 3.5345, 3.67981, 3.87002", \
+            "6.29584, 6.32, 6.35559, 6.4055, 6.47487, 6.56913, 6.69267, 6.85246, 7.04883, 7.29043, 7.58604", \
+            "13.647, 13.6804, 13.7302, 13.8008, 13.9004, 14.038, 14.2222, 14.4674, 14.7788, 15.1725, 15.6611" \
           );
         }
         cell_fall (ostrack_del_11x11) {
@@ -227,17 +227,17 @@ library ("ostrack_t272__tt_027C_1v80_l0v90") {
             "0.0005, 0.000792, 0.00126, 0.00199, 0.00315, 0.005, 0.00792, 0.0126, 0.0199, 0.0315, 0.05" \
           );
           values ( \
-            "10.6659, 10.6949, 10.7374, 10.7968, 10.8793, 10.9905, 11.1359, 11.3246, 11.5599, 11.8547, 12.2219", \
-            "10.6448, 10.6739, 10.7165, 10.7759, 10.8583, 10.9696, 11.1149, 11.3039, 11.5392, 11.8339, 12.201", \
-            "10.6149, 10.644, 10.6866, 10.746, 10.8285, 10.9399, 11.0852, 11.274, 11.5096, 11.8042, 12.1713", \
-            "10.5862, 10.6153, 10.6578, 10.7172, 10.7997, 10.911, 11.0561, 11.245, 11.4802, 11.7754, 12.1427", \
-            "10.59, 10.6188, 10.6614, 10.7208, 10.8033, 10.9145, 11.0597, 11.2487, 11.484, 11.7787, 12.146", \
-            "10.7104, 10.7393, 10.7818, 10.8413, 10.9237, 11.035, 11.1801, 11.3691, 11.6041, 11.8994, 12.2663", \
-            "11.1314, 11.1604, 11.2028, 11.2626, 11.3446, 11.4561, 11.6013, 11.7902, 12.0251, 12.3201, 12.6872", \
-            "12.2899, 12.3186, 12.361, 12.4204, 12.503, 12.614, 12.7593, 12.9481, 13.1834, 13.4782, 13.8453", \
-            "15.2221, 15.2512, 15.2935, 15.353, 15.4354, 15.5466, 15.6919, 15.8806, 16.1158, 16.4108, 16.7779", \
-            "21.3106, 21.3397, 21.382, 21.4415, 21.524, 21.6353, 21.7806, 21.9692, 22.2043, 22.4993, 22.8666", \
-            "33.1987, 33.228, 33.2704, 33.3301, 33.4124, 33.5241, 33.6697, 33.8587, 34.0945, 34.3902, 34.7581" \
+            "10.6661, 10.6951, 10.7378, 10.7974, 10.8799, 10.9912, 11.1366, 11.3255, 11.5609, 11.856, 12.2233", \
+            "10.6458, 10.6747, 10.7175, 10.7771, 10.8595, 10.971, 11.1164, 11.3053, 11.5406, 11.8358, 12.2031", \
+            "10.6165, 10.6455, 10.6882, 10.7478, 10.8303, 10.9417, 11.0871, 11.2761, 11.5115, 11.8066, 12.174", \
+            "10.588, 10.6169, 10.6596, 10.7192, 10.8017, 10.913, 11.0585, 11.2474, 11.4828, 11.7779, 12.1453", \
+            "10.594, 10.6229, 10.6655, 10.7251, 10.8075, 10.9188, 11.0642, 11.2532, 11.4885, 11.7836, 12.1509", \
+            "10.7163, 10.7451, 10.7878, 10.8473, 10.9297, 11.0411, 11.1864, 11.3753, 11.6107, 11.9058, 12.2731", \
+            "11.1374, 11.1663, 11.209, 11.2685, 11.3509, 11.4622, 11.6076, 11.7965, 12.0318, 12.327, 12.6943", \
+            "12.2923, 12.3212, 12.3638, 12.4234, 12.5058, 12.6171, 12.7625, 12.9514, 13.1867, 13.4818, 13.8491", \
+            "15.2226, 15.2515, 15.2942, 15.3537, 15.4361, 15.5474, 15.6928, 15.8817, 16.117, 16.4122, 16.7794", \
+            "21.3115, 21.3404, 21.383, 21.4426, 21.525, 21.6363, 21.7816, 21.9706, 22.2059, 22.5009, 22.8683", \
+            "33.2001, 33.2292, 33.2719, 33.3315, 33.4141, 33.5257, 33.6714, 33.8608, 34.0966, 34.3925, 34.7608" \
           );
         }
         rise_transition (ostrack_del_11x11) {
@@ -248,17 +248,17 @@ library ("ostrack_t272__tt_027C_1v80_l0v90") {
             "0.0005, 0.000792, 0.00126, 0.00199, 0.00315, 0.005, 0.00792, 0.0126, 0.0199, 0.0315, 0.05" \
           );
           values ( \
-            "0.0333223, 0.0369206, 0.042711, 0.0517159, 0.0661768, 0.0897328, 0.128183, 0.191293, 0.291174, 0.45081, 0.70567", \
-            "0.0332964, 0.0369302, 0.0426877, 0.0517294, 0.0661876, 0.0897425, 0.12819, 0.191301, 0.291232, 0.450672, 0.706287", \
-            "0.0333287, 0.0369341, 0.0427125, 0.0517351, 0.0661323, 0.0898066, 0.128183, 0.191327, 0.291166, 0.450585, 0.70629", \
-            "0.0333117, 0.0369896, 0.0427966, 0.0517533, 0.0661882, 0.0897916, 0.128166, 0.191235, 0.291054, 0.450697, 0.70605", \
-            "0.033358, 0.0370026, 0.0427971, 0.0517569, 0.0661845, 0.0897897, 0.128163, 0.191105, 0.290988, 0.450659, 0.706036", \
-            "0.0382033, 0.0416878, 0.0469135, 0.0551604, 0.0686207, 0.09122, 0.128756, 0.191315, 0.290853, 0.450192, 0.705736", \
-            "0.0582444, 0.0624329, 0.0685097, 0.0773338, 0.0897886, 0.109061, 0.141401, 0.198358, 0.293718, 0.451265, 0.706013", \
-            "0.0941348, 0.100858, 0.110552, 0.123302, 0.140292, 0.162616, 0.1932, 0.240262, 0.32073, 0.463787, 0.710258", \
-            "0.156492, 0.168166, 0.184158, 0.20566, 0.2342, 0.271063, 0.316104, 0.374136, 0.449653, 0.564293, 0.769832", \
-            "0.272838, 0.287937, 0.312264, 0.34546, 0.392322, 0.454277, 0.533725, 0.631948, 0.748145, 0.892753, 1.08217", \
-            "0.501983, 0.522379, 0.553543, 0.59838, 0.663877, 0.756238, 0.880768, 1.04281, 1.24374, 1.48519, 1.77489" \
+            "0.0331012, 0.0367749, 0.0425691, 0.0515577, 0.0660029, 0.0896227, 0.128033, 0.191086, 0.29089, 0.450307, 0.704902", \
+            "0.0331183, 0.0367969, 0.0425767, 0.0515697, 0.0660102, 0.0896344, 0.128036, 0.191099, 0.290861, 0.450398, 0.705051", \
+            "0.0331394, 0.0368197, 0.0426008, 0.051593, 0.0660198, 0.0896557, 0.12805, 0.191108, 0.290872, 0.450399, 0.705041", \
+            "0.0331516, 0.0368259, 0.0426239, 0.0515933, 0.0660401, 0.0896531, 0.12804, 0.191076, 0.290866, 0.450256, 0.704903", \
+            "0.0331556, 0.0368399, 0.0426382, 0.0516359, 0.0660777, 0.0896618, 0.128018, 0.191034, 0.290756, 0.450219, 0.704691", \
+            "0.0380247, 0.0414229, 0.0467057, 0.054948, 0.0684497, 0.0910869, 0.128681, 0.191214, 0.290727, 0.450035, 0.704507", \
+            "0.0577638, 0.0620258, 0.0682111, 0.0768401, 0.0893776, 0.108742, 0.141147, 0.198054, 0.293402, 0.450644, 0.704455", \
+            "0.0934931, 0.100235, 0.109869, 0.122614, 0.139523, 0.162054, 0.192635, 0.239604, 0.32006, 0.462938, 0.708621", \
+            "0.15591, 0.166812, 0.182968, 0.2046, 0.233307, 0.269871, 0.315173, 0.373239, 0.448696, 0.563213, 0.768313", \
+            "0.271183, 0.287323, 0.310943, 0.344594, 0.391088, 0.453161, 0.5323, 0.630494, 0.747066, 0.89169, 1.08125", \
+            "0.500274, 0.520434, 0.551423, 0.596868, 0.66263, 0.755041, 0.87909, 1.04177, 1.24146, 1.4831, 1.77238" \
           );
         }
         fall_transition (ostrack_del_11x11) {
@@ -269,17 +269,17 @@ library ("ostrack_t272__tt_027C_1v80_l0v90") {
             "0.0005, 0.000792, 0.00126, 0.00199, 0.00315, 0.005, 0.00792, 0.0126, 0.0199, 0.0315, 0.05" \
           );
           values ( \
-            "0.494028, 0.510409, 0.535225, 0.572067, 0.623473, 0.692299, 0.779347, 0.890575, 1.02327, 1.19101, 1.39742", \
-            "0.493113, 0.511678, 0.535624, 0.572664, 0.622398, 0.692473, 0.77798, 0.890651, 1.02462, 1.18898, 1.39756", \
-            "0.492589, 0.509831, 0.535607, 0.572768, 0.623707, 0.691098, 0.777903, 0.888421, 1.02451, 1.19075, 1.3964", \
-            "0.494116, 0.509122, 0.535963, 0.571591, 0.622687, 0.691082, 0.779544, 0.890421, 1.0249, 1.19063, 1.39795", \
-            "0.493522, 0.510425, 0.536386, 0.571883, 0.62303, 0.691567, 0.778406, 0.890652, 1.0249, 1.18795, 1.39809", \
-            "0.493572, 0.510142, 0.536257, 0.572883, 0.623909, 0.691172, 0.779084, 0.889352, 1.02506, 1.19049, 1.39642", \
-            "0.492647, 0.510021, 0.535931, 0.573012, 0.623309, 0.691152, 0.778363, 0.889701, 1.02491, 1.18951, 1.39644", \
-            "0.493746, 0.509439, 0.537132, 0.572695, 0.624071, 0.690669, 0.779455, 0.890246, 1.02439, 1.18839, 1.3968", \
-            "0.492452, 0.510018, 0.535125, 0.571449, 0.623087, 0.690443, 0.779175, 0.89057, 1.02319, 1.1893, 1.39891", \
-            "0.492694, 0.510236, 0.534882, 0.572073, 0.623927, 0.691206, 0.778315, 0.888606, 1.02466, 1.19012, 1.39833", \
-            "0.494244, 0.512963, 0.537751, 0.574507, 0.625236, 0.693454, 0.780797, 0.891293, 1.02597, 1.19391, 1.40297" \
+            "0.490216, 0.507602, 0.533571, 0.57046, 0.621442, 0.689582, 0.776768, 0.887362, 1.02207, 1.18715, 1.39389", \
+            "0.490372, 0.507685, 0.533503, 0.570435, 0.621309, 0.689492, 0.776927, 0.887322, 1.02222, 1.1879, 1.39494", \
+            "0.490396, 0.507673, 0.533515, 0.570375, 0.621412, 0.689484, 0.776944, 0.887396, 1.02191, 1.18725, 1.39471", \
+            "0.490394, 0.507689, 0.533529, 0.570418, 0.621428, 0.689606, 0.777023, 0.887501, 1.0218, 1.18795, 1.3938", \
+            "0.490323, 0.507602, 0.533586, 0.570373, 0.621438, 0.689548, 0.776959, 0.887477, 1.02187, 1.18736, 1.39499", \
+            "0.490353, 0.507651, 0.533541, 0.570456, 0.621359, 0.689477, 0.776957, 0.887421, 1.02143, 1.18732, 1.39497", \
+            "0.490126, 0.507639, 0.533583, 0.570369, 0.621432, 0.689589, 0.776896, 0.887492, 1.02225, 1.18777, 1.3948", \
+            "0.490344, 0.507594, 0.533577, 0.570379, 0.621363, 0.689603, 0.776875, 0.887462, 1.02214, 1.18761, 1.39413", \
+            "0.490302, 0.507683, 0.533534, 0.570406, 0.621367, 0.689603, 0.776942, 0.887517, 1.02242, 1.18751, 1.39482", \
+            "0.490357, 0.507676, 0.533623, 0.570449, 0.621403, 0.689615, 0.776811, 0.887498, 1.02161, 1.18792, 1.39487", \
+            "0.492192, 0.509497, 0.535503, 0.57244, 0.623433, 0.691826, 0.779497, 0.890347, 1.02507, 1.19135, 1.39862" \
           );
         }
       }

@@ -1,13 +1,13 @@
 /* ostrack.libchar inputs (sha256; `python -m ostrack.libchar check` recomputes them):
  * library ostrack_t408 corner tt_027C_1v80_l0v40 format 2 n_index 11
- * tool char.py a455e051e9abae7f8b335dd3daa8ec8b3e2b3193442069697e3ad11331439c4a
+ * tool char.py 9a1f2008dc890243d583015947dac10bd490c57131a1d62a608e37cc57a73019
  * tool pdk d48df3a7568d854fc55435a1f9ec4350e747614d2a243bb877e91f20e39931d2
  * tool spec a0dc8eb9eb2a8c937e7d9cd6a8b1fa30d8888e65d441575b404a86cdee5fb7b1
  * tool spice.py 4c3b4aef93ce1bd55ba06e02917145173a9043ab3cb4782f2b0fda80b34ddb25
  * cell ostrack_t408__lssa_1 spec f4895f02d83925552c26e69e9605059cde730ce42b7cf43c905d06312e48b168 pex 790b4e672349569ea4b235819a93f674561bd90c6ef185da9501b9d1e4e31990
- * all 1fc9ba8a8de80148538800eb212a108ae2080f129d7f8094271e21c5eada3a21
- * output library 2f31324a9eeb68eba1582dd05a19d4aac001d92358bf56d0487e3d8bff60d3e3
- * output cell ostrack_t408__lssa_1 5c5f32d599e99c143bb6f6434e654a55faf0df4c16c5a50f17e2e03d31daef18
+ * all 9d7a4b326bbafd5ba97efe3d71fb3bcb95f4f746aa68e97050daca89c63661b4
+ * output library c51d78aea1e7cec903481d7eeda9f90555a85fb8b58f9bd9897955cd997775bd
+ * output cell ostrack_t408__lssa_1 d8c5f5078e38fb3c032285df0fa55a3b8d30451c5c22e33d1ae846b088fd2e13
  */
 /* ostrack NLDM library, characterised with ngspice by ostrack.char
  * corner tt_027C_1v80_l0v40: models combined/sky130.lib.spice section tt, 27 C, VPWR 1.8 V, VDDL 0.4 V
@@ -23,7 +23,7 @@
  *   - the old state's DC power up to the output's 50 % crossing - the new state's after it
  *   - C_load*V^2/2 (kit split);
  * input capacitance = input-source charge during the input ramp / swing (middle slew, smallest load).
- * options gmin=1e-15 abstol=1e-15 reltol=1e-6 method=gear itl1=10000; max step = (ramp + window)/500; settled = output within 0.5 % of VDD
+ * options gmin=1e-15 abstol=1e-15 reltol=1e-7 method=gear itl1=10000; max step = (ramp + window)/500; settled = output within 0.5 % of VDD
  *   of the rail or flat over the last half window, and the last half window adds < 0.5 % of the
  *   larger of |energy| and C_load*VDD^2;
  * leakage: op per state, each supply's current with that supply at 0 V, gmin 1e-21 S (and 1000x
@@ -132,9 +132,9 @@ library ("ostrack_t408__tt_027C_1v80_l0v40") {
     }
     pin ("A") {
       direction : input;
-      capacitance : 0.0234553;
-      rise_capacitance : 0.024477;
-      fall_capacitance : 0.0224335;
+      capacitance : 0.0234746;
+      rise_capacitance : 0.0244947;
+      fall_capacitance : 0.0224545;
       max_transition : 50000;
       related_power_pin : "VDDL";
       related_ground_pin : "VGND";
@@ -159,17 +159,17 @@ library ("ostrack_t408__tt_027C_1v80_l0v40") {
             "0.0005, 0.000792, 0.00126, 0.00199, 0.00315, 0.005, 0.00792, 0.0126, 0.0199, 0.0315, 0.05" \
           );
           values ( \
-            "0.0904667, 0.0909465, 0.091723, 0.0929118, 0.0947893, 0.0978431, 0.102607, 0.110243, 0.122132, 0.140978, 0.170992", \
-            "0.0904664, 0.0909475, 0.0917044, 0.0929068, 0.0948081, 0.0978404, 0.102608, 0.110227, 0.122119, 0.140974, 0.170992", \
-            "0.090445, 0.0909246, 0.0916948, 0.0928881, 0.0947794, 0.0978192, 0.102601, 0.110223, 0.122127, 0.14095, 0.170973", \
-            "0.0903817, 0.0908618, 0.0916372, 0.0928252, 0.0947039, 0.0977569, 0.102522, 0.110159, 0.122047, 0.140894, 0.170909", \
-            "0.0903397, 0.090816, 0.0915678, 0.0927763, 0.0946721, 0.097712, 0.102487, 0.110097, 0.121984, 0.140841, 0.170859", \
-            "0.0880808, 0.0885482, 0.0893164, 0.0904855, 0.0923906, 0.0954172, 0.10018, 0.107796, 0.119661, 0.138498, 0.168508", \
-            "0.0822513, 0.0827255, 0.0834751, 0.0846385, 0.0865221, 0.0895109, 0.0942575, 0.101857, 0.113721, 0.132556, 0.162534", \
-            "0.0789887, 0.0793787, 0.0801039, 0.0812059, 0.0830076, 0.0859243, 0.090559, 0.0980786, 0.109829, 0.128567, 0.158365", \
-            "0.0860765, 0.0862668, 0.0866268, 0.0872995, 0.0885186, 0.0907548, 0.0946448, 0.101371, 0.112344, 0.130299, 0.159376", \
-            "0.161143, 0.16113, 0.161109, 0.16113, 0.161195, 0.161506, 0.162435, 0.164901, 0.170577, 0.182609, 0.206074", \
-            "0.302055, 0.302119, 0.302184, 0.302202, 0.302338, 0.302744, 0.30392, 0.306848, 0.313146, 0.325777, 0.34936" \
+            "0.0907366, 0.0912158, 0.0919832, 0.0931778, 0.0950757, 0.0980974, 0.10286, 0.11048, 0.122347, 0.141181, 0.171191", \
+            "0.0907336, 0.0912133, 0.0919809, 0.0931748, 0.0950711, 0.0980934, 0.102857, 0.110477, 0.122345, 0.141177, 0.171188", \
+            "0.0907177, 0.0911982, 0.0919655, 0.0931604, 0.095057, 0.0980779, 0.102842, 0.110461, 0.122329, 0.141162, 0.171173", \
+            "0.090657, 0.0911371, 0.0919042, 0.0930984, 0.0949953, 0.0980175, 0.102779, 0.110401, 0.122269, 0.141101, 0.171113", \
+            "0.0906079, 0.0910866, 0.0918538, 0.0930477, 0.0949446, 0.0979667, 0.10273, 0.110349, 0.122214, 0.14105, 0.171059", \
+            "0.0883404, 0.088818, 0.0895818, 0.0907739, 0.0926657, 0.0956806, 0.100435, 0.108046, 0.119905, 0.138729, 0.168733", \
+            "0.082514, 0.0829818, 0.0837347, 0.0849104, 0.0867818, 0.0897756, 0.0945067, 0.102096, 0.113937, 0.132747, 0.162736", \
+            "0.0792188, 0.0796398, 0.0803357, 0.0814422, 0.0832381, 0.0861454, 0.0907864, 0.0982751, 0.110015, 0.128727, 0.1586", \
+            "0.0862042, 0.0864025, 0.0867634, 0.0874257, 0.0886531, 0.0908809, 0.0947683, 0.101465, 0.112427, 0.13038, 0.159548", \
+            "0.161498, 0.161475, 0.161442, 0.161413, 0.161456, 0.161719, 0.16262, 0.165059, 0.170725, 0.182787, 0.206283", \
+            "0.302708, 0.302691, 0.302674, 0.30267, 0.302764, 0.303155, 0.304297, 0.307194, 0.313496, 0.326159, 0.349743" \
           );
         }
         fall_power (ostrack_pwr_11x11) {
@@ -180,17 +180,17 @@ library ("ostrack_t408__tt_027C_1v80_l0v40") {
             "0.0005, 0.000792, 0.00126, 0.00199, 0.00315, 0.005, 0.00792, 0.0126, 0.0199, 0.0315, 0.05" \
           );
           values ( \
-            "0.136205, 0.135678, 0.134817, 0.133497, 0.131411, 0.128229, 0.123261, 0.115444, 0.103344, 0.0842581, 0.0540031", \
-            "0.135995, 0.135451, 0.134597, 0.133278, 0.131209, 0.128025, 0.123064, 0.115224, 0.103114, 0.0840496, 0.0537832", \
-            "0.135693, 0.135165, 0.134311, 0.132995, 0.130928, 0.127718, 0.122787, 0.114937, 0.102834, 0.0837589, 0.053493", \
-            "0.135432, 0.134887, 0.134036, 0.13272, 0.130646, 0.127454, 0.122515, 0.114638, 0.102545, 0.0834451, 0.0532009", \
-            "0.135197, 0.134653, 0.133772, 0.13248, 0.1304, 0.127212, 0.122279, 0.114429, 0.102315, 0.0832544, 0.0529838", \
-            "0.135002, 0.134473, 0.133616, 0.132289, 0.130197, 0.127024, 0.122086, 0.11424, 0.102133, 0.083058, 0.0527847", \
-            "0.134845, 0.13432, 0.133433, 0.132143, 0.130075, 0.126895, 0.121936, 0.114084, 0.10197, 0.0828615, 0.0526322", \
-            "0.134152, 0.133561, 0.132706, 0.131364, 0.129281, 0.126006, 0.120955, 0.112989, 0.100793, 0.0816102, 0.051303", \
-            "0.133575, 0.132996, 0.132021, 0.130573, 0.128352, 0.124908, 0.119635, 0.111449, 0.0989711, 0.0795566, 0.0489826", \
-            "0.136484, 0.13589, 0.134913, 0.133439, 0.131153, 0.127614, 0.122235, 0.113852, 0.101172, 0.0813863, 0.0503935", \
-            "0.150507, 0.149856, 0.148877, 0.147377, 0.145089, 0.141482, 0.136127, 0.127704, 0.114943, 0.0950751, 0.0639251" \
+            "0.136644, 0.136097, 0.135232, 0.133909, 0.13185, 0.128636, 0.123655, 0.115792, 0.103674, 0.0845842, 0.054322", \
+            "0.136433, 0.135884, 0.135019, 0.133698, 0.131638, 0.128423, 0.123443, 0.11558, 0.103461, 0.0843719, 0.0541097", \
+            "0.136157, 0.135607, 0.134744, 0.133419, 0.131362, 0.128148, 0.123166, 0.115304, 0.103184, 0.0840944, 0.0538322", \
+            "0.135883, 0.135335, 0.134471, 0.133147, 0.131088, 0.127873, 0.122893, 0.115028, 0.102911, 0.0838211, 0.0535583", \
+            "0.135647, 0.135097, 0.134233, 0.132911, 0.130848, 0.127635, 0.122655, 0.114792, 0.102675, 0.0835824, 0.053319", \
+            "0.135448, 0.134899, 0.134037, 0.132713, 0.130654, 0.127439, 0.122458, 0.114594, 0.102474, 0.0833837, 0.0531206", \
+            "0.135293, 0.134744, 0.133881, 0.132557, 0.130497, 0.127282, 0.122299, 0.114434, 0.102316, 0.0832253, 0.0529623", \
+            "0.134504, 0.133937, 0.133045, 0.131691, 0.129588, 0.126319, 0.121277, 0.113346, 0.10115, 0.0819798, 0.0516303", \
+            "0.133894, 0.133284, 0.132329, 0.130871, 0.128624, 0.125172, 0.119904, 0.111717, 0.0992717, 0.0798526, 0.0492678", \
+            "0.136801, 0.136182, 0.135208, 0.133723, 0.131432, 0.127897, 0.122504, 0.114127, 0.101407, 0.081637, 0.0506482", \
+            "0.150908, 0.150285, 0.1493, 0.147805, 0.145498, 0.141941, 0.136516, 0.128094, 0.11531, 0.0954401, 0.0642834" \
           );
         }
       }
@@ -206,17 +206,17 @@ library ("ostrack_t408__tt_027C_1v80_l0v40") {
             "0.0005, 0.000792, 0.00126, 0.00199, 0.00315, 0.005, 0.00792, 0.0126, 0.0199, 0.0315, 0.05" \
           );
           values ( \
-            "92.2522, 93.3558, 94.9312, 97.0516, 99.921, 103.8, 109.066, 116.564, 127.417, 144.083, 170.259", \
-            "97.3523, 98.4689, 100.025, 102.149, 105.019, 108.899, 114.166, 121.662, 132.516, 149.183, 175.361", \
-            "110.029, 111.135, 112.708, 114.826, 117.697, 121.577, 126.845, 134.341, 145.195, 161.838, 188.028", \
-            "142.112, 143.215, 144.791, 146.911, 149.78, 153.66, 158.925, 166.423, 177.276, 193.942, 220.12", \
-            "223.076, 224.181, 225.749, 227.871, 230.742, 234.622, 239.887, 247.381, 258.236, 274.897, 301.088", \
-            "426.478, 427.599, 429.182, 431.316, 434.193, 438.072, 443.329, 450.807, 461.633, 478.235, 504.372", \
-            "875.69, 878.219, 881.817, 886.625, 893.008, 901.347, 912.155, 926.591, 945.791, 972.112, 1007.73", \
-            "1723.87, 1728.97, 1736.52, 1747.09, 1761.68, 1781.42, 1807.57, 1843, 1890.32, 1954.94, 2041.51", \
-            "3276.28, 3284, 3296.13, 3314.42, 3341.74, 3381.93, 3439.57, 3522.37, 3636.67, 3794.51, 4005.25", \
-            "6671.05, 6680.44, 6697.12, 6720.28, 6758.16, 6816.58, 6905.47, 7040.83, 7237.23, 7515.87, 7891.25", \
-            "14576.9, 14587.1, 14600.1, 14617.5, 14642.8, 14679.8, 14733.6, 14808.2, 14906.4, 15026.5, 15161" \
+            "92.3346, 93.4347, 94.9997, 97.1156, 99.9819, 103.859, 109.124, 116.62, 127.473, 144.131, 170.32", \
+            "97.446, 98.5466, 100.111, 102.228, 105.094, 108.97, 114.235, 121.732, 132.584, 149.238, 175.431", \
+            "110.162, 111.26, 112.827, 114.944, 117.809, 121.686, 126.951, 134.448, 145.3, 161.948, 188.148", \
+            "142.274, 143.373, 144.939, 147.056, 149.921, 153.798, 159.063, 166.56, 177.411, 194.068, 220.258", \
+            "223.219, 224.316, 225.881, 227.998, 230.863, 234.739, 240.003, 247.499, 258.351, 274.999, 301.196", \
+            "426.622, 427.731, 429.31, 431.438, 434.311, 438.188, 443.444, 450.922, 461.746, 478.363, 504.494", \
+            "876.039, 878.572, 882.163, 886.962, 893.32, 901.643, 912.429, 926.843, 946.025, 972.326, 1007.93", \
+            "1724.37, 1729.54, 1737.12, 1747.69, 1762.27, 1781.98, 1808.14, 1843.56, 1890.85, 1955.41, 2041.94", \
+            "3276.21, 3284.09, 3296.38, 3314.75, 3342.19, 3382.52, 3440.25, 3523.04, 3637.38, 3795.29, 4006.31", \
+            "6674.96, 6684.71, 6699.88, 6722.83, 6759.66, 6817.02, 6905.56, 7041.12, 7237.45, 7516.36, 7892.22", \
+            "14599.4, 14606.6, 14617.5, 14633.6, 14658.2, 14694.7, 14747.4, 14822, 14919.1, 15038.3, 15171.5" \
           );
         }
         cell_fall (ostrack_del_11x11) {
@@ -227,17 +227,17 @@ library ("ostrack_t408__tt_027C_1v80_l0v40") {
             "0.0005, 0.000792, 0.00126, 0.00199, 0.00315, 0.005, 0.00792, 0.0126, 0.0199, 0.0315, 0.05" \
           );
           values ( \
-            "742.554, 746.249, 751.689, 759.038, 768.785, 781.214, 796.225, 814.072, 834.196, 856.888, 882.224", \
-            "739.59, 743.342, 748.747, 756.108, 765.866, 778.289, 793.307, 811.151, 831.269, 853.973, 879.312", \
-            "740.54, 744.283, 749.701, 757.055, 766.81, 779.235, 794.257, 812.103, 832.219, 854.935, 880.268", \
-            "757.953, 761.696, 767.106, 774.476, 784.227, 796.647, 811.674, 829.529, 849.656, 872.344, 897.699", \
-            "817.438, 821.19, 826.606, 833.963, 843.73, 856.151, 871.177, 889.028, 909.127, 931.861, 957.208", \
-            "980.494, 984.231, 989.662, 997.032, 1006.8, 1019.22, 1034.24, 1052.09, 1072.22, 1094.93, 1120.27", \
-            "1404.85, 1408.6, 1414.03, 1421.39, 1431.15, 1443.58, 1458.62, 1476.47, 1496.6, 1519.33, 1544.67", \
-            "2276.2, 2280.23, 2286.16, 2294.19, 2305.02, 2318.71, 2335.21, 2354.74, 2376.64, 2401.06, 2428.34", \
-            "3558.62, 3563.42, 3570.37, 3580.22, 3593.64, 3611.29, 3633.41, 3660.42, 3691.34, 3726.25, 3764.77", \
-            "5403.3, 5408.11, 5415.15, 5424.98, 5438.59, 5456.65, 5479.67, 5508.69, 5543.57, 5585.63, 5635.99", \
-            "8312.36, 8317.13, 8324.2, 8334.11, 8347.82, 8366.09, 8389.51, 8419.15, 8454.76, 8497.81, 8549.47" \
+            "744.46, 748.225, 753.668, 761.035, 770.789, 783.206, 798.225, 816.08, 836.206, 858.926, 884.286", \
+            "741.74, 745.509, 750.953, 758.32, 768.073, 780.496, 795.524, 813.399, 833.524, 856.257, 881.622", \
+            "743.383, 747.15, 752.594, 759.964, 769.719, 782.136, 797.162, 815.027, 835.16, 857.88, 883.233", \
+            "761.134, 764.899, 770.344, 777.714, 787.472, 799.892, 814.927, 832.8, 852.934, 875.657, 901.022", \
+            "820.588, 824.359, 829.799, 837.171, 846.93, 859.34, 874.383, 892.249, 912.388, 935.111, 960.479", \
+            "983.583, 987.35, 992.795, 1000.17, 1009.92, 1022.35, 1037.4, 1055.25, 1075.39, 1098.12, 1123.49", \
+            "1407.69, 1411.45, 1416.9, 1424.28, 1434.04, 1446.46, 1461.5, 1479.38, 1499.52, 1522.25, 1547.62", \
+            "2279.32, 2283.35, 2289.21, 2297.24, 2307.88, 2321.52, 2338.02, 2357.59, 2379.48, 2404.06, 2431.22", \
+            "3561.62, 3566.36, 3573.38, 3583.11, 3596.49, 3614.18, 3636.33, 3663.37, 3694.38, 3729.36, 3767.9", \
+            "5407.1, 5411.86, 5418.91, 5428.75, 5442.3, 5460.37, 5483.45, 5512.54, 5547.55, 5589.81, 5640.28", \
+            "8316.96, 8321.74, 8328.82, 8338.76, 8352.49, 8370.83, 8394.29, 8423.91, 8459.57, 8502.69, 8554.42" \
           );
         }
         rise_transition (ostrack_del_11x11) {
@@ -248,17 +248,17 @@ library ("ostrack_t408__tt_027C_1v80_l0v40") {
             "0.0005, 0.000792, 0.00126, 0.00199, 0.00315, 0.005, 0.00792, 0.0126, 0.0199, 0.0315, 0.05" \
           );
           values ( \
-            "12.4469, 12.981, 13.8038, 15.0419, 17.0183, 20.1521, 25.2356, 33.7976, 47.7554, 70.8548, 108.259", \
-            "12.4881, 13.0007, 13.797, 15.0683, 17.0214, 20.1517, 25.2391, 33.7938, 47.8146, 70.8744, 108.268", \
-            "12.4653, 13.0039, 13.821, 15.0722, 17.0257, 20.1516, 25.2464, 33.8015, 47.8482, 70.9145, 108.248", \
-            "12.4482, 12.983, 13.8055, 15.046, 17.0145, 20.1525, 25.2349, 33.7972, 47.7554, 70.8563, 108.261", \
-            "12.472, 12.9667, 13.7884, 15.0595, 17.037, 20.1471, 25.2462, 33.7772, 47.7976, 70.8585, 108.251", \
-            "12.7443, 13.2453, 14.0074, 15.2031, 17.1315, 20.183, 25.2243, 33.7324, 47.6974, 70.7266, 107.805", \
-            "29.6846, 30.7544, 32.4002, 34.775, 38.2286, 43.5866, 51.5202, 63.7894, 81.4721, 105.729, 136.092", \
-            "64.0658, 67.5951, 73.0046, 80.5129, 91.1253, 106.27, 127.979, 159.751, 203.951, 262.713, 330.99", \
-            "165.335, 171.889, 182.371, 198.935, 224.594, 263.798, 321.574, 405.46, 518.571, 663.005, 813.307", \
-            "1043.56, 1048.95, 1058.7, 1073.11, 1096.31, 1133.52, 1191.96, 1283.76, 1415.32, 1573.05, 1623.26", \
-            "852.838, 855.167, 858.856, 862.737, 865.697, 870.121, 874.235, 872.927, 861.359, 828.722, 767.202" \
+            "12.3441, 12.8861, 13.7247, 14.9954, 16.9612, 20.1148, 25.2147, 33.7646, 47.7614, 70.8888, 108.253", \
+            "12.3463, 12.889, 13.7241, 14.9925, 16.9612, 20.1146, 25.2169, 33.7642, 47.7738, 70.8922, 108.252", \
+            "12.3485, 12.8875, 13.7202, 14.9898, 16.9613, 20.115, 25.2151, 33.7657, 47.7754, 70.8951, 108.252", \
+            "12.3468, 12.888, 13.7241, 14.9896, 16.962, 20.1157, 25.2153, 33.7613, 47.7748, 70.8917, 108.257", \
+            "12.3466, 12.8852, 13.7215, 14.9797, 16.957, 20.113, 25.2124, 33.757, 47.7702, 70.8889, 108.249", \
+            "12.6189, 13.1196, 13.9086, 15.1242, 17.0475, 20.1478, 25.1985, 33.6987, 47.6576, 70.7124, 107.869", \
+            "29.3277, 30.4515, 32.1334, 34.5426, 38.0755, 43.3642, 51.3775, 63.6535, 81.3412, 105.575, 135.97", \
+            "63.7192, 67.3333, 72.69, 80.211, 90.8391, 105.987, 127.672, 159.418, 203.608, 262.37, 330.863", \
+            "165.072, 171.584, 182.151, 198.613, 224.224, 263.408, 321.158, 404.953, 517.999, 662.493, 813.682", \
+            "1045.77, 1051.43, 1060.69, 1075.05, 1097.92, 1134.66, 1192.9, 1284.57, 1416.37, 1575.17, 1627.05", \
+            "862.221, 863.767, 865.753, 868.432, 872.016, 875.957, 878.878, 877.601, 865.207, 831.719, 768.876" \
           );
         }
         fall_transition (ostrack_del_11x11) {
@@ -269,17 +269,17 @@ library ("ostrack_t408__tt_027C_1v80_l0v40") {
             "0.0005, 0.000792, 0.00126, 0.00199, 0.00315, 0.005, 0.00792, 0.0126, 0.0199, 0.0315, 0.05" \
           );
           values ( \
-            "69.0108, 70.404, 72.8136, 75.8773, 79.8105, 84.6954, 90.3881, 96.6556, 103.457, 110.869, 118.798", \
-            "69.0263, 70.5336, 72.6693, 75.7962, 79.7596, 84.7937, 90.3435, 96.7981, 103.496, 110.869, 118.852", \
-            "69.0498, 70.5961, 72.7798, 75.847, 79.794, 84.7829, 90.3187, 96.8091, 103.57, 110.927, 118.875", \
-            "69.008, 70.5343, 72.7365, 75.8278, 79.716, 84.8676, 90.4562, 96.7797, 103.525, 110.909, 118.762", \
-            "69.0648, 70.5901, 72.7034, 75.8106, 79.7826, 84.8577, 90.4218, 96.8363, 103.626, 110.845, 118.858", \
-            "68.8785, 70.6093, 72.8645, 75.9105, 79.9978, 84.7313, 90.4227, 96.7686, 103.555, 110.935, 118.861", \
-            "69.0806, 70.6858, 72.8619, 75.9463, 79.892, 84.8783, 90.4082, 96.8882, 103.644, 110.987, 118.908", \
-            "80.8674, 82.0217, 84.2065, 87.2026, 90.9741, 95.8686, 101.385, 107.411, 113.867, 120.669, 127.883", \
-            "111.382, 113.343, 116.024, 120.046, 125.903, 133.599, 143.036, 153.443, 164.05, 173.931, 182.663", \
-            "113.922, 116.091, 119.283, 124.073, 131.347, 141.394, 154.804, 171.881, 192.467, 216.955, 244.448", \
-            "117.743, 119.409, 122.824, 127.524, 134.829, 144.97, 158.494, 175.908, 197.239, 223.278, 254.962" \
+            "68.4488, 70.032, 72.3028, 75.4082, 79.426, 84.3742, 90.059, 96.4756, 103.285, 110.648, 118.55", \
+            "68.5005, 70.05, 72.3303, 75.403, 79.438, 84.3864, 90.0689, 96.4788, 103.315, 110.653, 118.567", \
+            "68.4997, 70.0583, 72.3326, 75.4253, 79.4547, 84.4041, 90.0959, 96.4961, 103.327, 110.64, 118.569", \
+            "68.5132, 70.0907, 72.3604, 75.4574, 79.4814, 84.4213, 90.1311, 96.5168, 103.337, 110.641, 118.587", \
+            "68.5534, 70.1046, 72.3736, 75.4763, 79.4779, 84.436, 90.1306, 96.5456, 103.337, 110.681, 118.613", \
+            "68.5632, 70.1278, 72.3997, 75.4754, 79.5114, 84.4512, 90.1374, 96.5565, 103.355, 110.661, 118.59", \
+            "68.5853, 70.1651, 72.4377, 75.5347, 79.5556, 84.4821, 90.1875, 96.5768, 103.39, 110.717, 118.613", \
+            "79.9097, 81.3528, 83.5131, 86.4972, 90.4347, 95.248, 100.81, 106.9, 113.344, 120.104, 127.358", \
+            "111.336, 113.031, 115.681, 119.771, 125.594, 133.332, 142.65, 153.042, 163.334, 172.983, 181.543", \
+            "113.966, 115.929, 119.112, 123.961, 131.165, 141.297, 154.691, 171.825, 192.469, 216.819, 244.163", \
+            "117.419, 119.427, 122.551, 127.375, 134.594, 144.81, 158.326, 175.79, 197.079, 223.134, 254.819" \
           );
         }
       }

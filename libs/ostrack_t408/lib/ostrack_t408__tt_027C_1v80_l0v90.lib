@@ -1,13 +1,13 @@
 /* ostrack.libchar inputs (sha256; `python -m ostrack.libchar check` recomputes them):
  * library ostrack_t408 corner tt_027C_1v80_l0v90 format 2 n_index 11
- * tool char.py a455e051e9abae7f8b335dd3daa8ec8b3e2b3193442069697e3ad11331439c4a
+ * tool char.py 9a1f2008dc890243d583015947dac10bd490c57131a1d62a608e37cc57a73019
  * tool pdk d48df3a7568d854fc55435a1f9ec4350e747614d2a243bb877e91f20e39931d2
  * tool spec 43bf20bea13ed0cfe39e5ffc10295f83e8326e42b3e599c07c9806c30935ed0d
  * tool spice.py 4c3b4aef93ce1bd55ba06e02917145173a9043ab3cb4782f2b0fda80b34ddb25
  * cell ostrack_t408__lsdcvs_1 spec c93b487aff8a6ccfa01e3c54989893f27ce7edc1e9fdec344b6be22b242ead00 pex f660f23b648b39531b1bcf5eb31d26a7111949f402394f5e3450b21e1e697679
- * all e68330c00fb0c7ab339991de3b395b2b98b05e88342f1e2c489885da9a0ac8ba
- * output library 3ece2ad6d2ce685d2ea4c0fc82939645dbd090c0af1490d5788e3e3d2b76d001
- * output cell ostrack_t408__lsdcvs_1 8176990b2452afbf6c7b0351f0c08b3318f32ac1378d11acebbd829d21617311
+ * all 978b9cb66be0d69a4e8008276850785d1fc0db3e68c1b836c0b755710fcf9134
+ * output library 968bc1242dc0034110e2ee79cf114f9053566858779948cbc5d226daea45cef1
+ * output cell ostrack_t408__lsdcvs_1 535d438396a55295bcff00e9fb4df5a31689b3f4a058fad281141f5ed50ae73d
  */
 /* ostrack NLDM library, characterised with ngspice by ostrack.char
  * corner tt_027C_1v80_l0v90: models combined/sky130.lib.spice section tt, 27 C, VPWR 1.8 V, VDDL 0.9 V
@@ -23,7 +23,7 @@
  *   - the old state's DC power up to the output's 50 % crossing - the new state's after it
  *   - C_load*V^2/2 (kit split);
  * input capacitance = input-source charge during the input ramp / swing (middle slew, smallest load).
- * options gmin=1e-15 abstol=1e-15 reltol=1e-6 method=gear itl1=10000; max step = (ramp + window)/500; settled = output within 0.5 % of VDD
+ * options gmin=1e-15 abstol=1e-15 reltol=1e-7 method=gear itl1=10000; max step = (ramp + window)/500; settled = output within 0.5 % of VDD
  *   of the rail or flat over the last half window, and the last half window adds < 0.5 % of the
  *   larger of |energy| and C_load*VDD^2;
  * leakage: op per state, each supply's current with that supply at 0 V, gmin 1e-21 S (and 1000x
@@ -132,9 +132,9 @@ library ("ostrack_t408__tt_027C_1v80_l0v90") {
     }
     pin ("A") {
       direction : input;
-      capacitance : 0.0166556;
-      rise_capacitance : 0.0178733;
-      fall_capacitance : 0.0154379;
+      capacitance : 0.0166539;
+      rise_capacitance : 0.0178749;
+      fall_capacitance : 0.0154328;
       max_transition : 50;
       related_power_pin : "VDDL";
       related_ground_pin : "VGND";
@@ -159,17 +159,17 @@ library ("ostrack_t408__tt_027C_1v80_l0v90") {
             "0.0005, 0.000792, 0.00126, 0.00199, 0.00315, 0.005, 0.00792, 0.0126, 0.0199, 0.0315, 0.05" \
           );
           values ( \
-            "0.0875024, 0.0879882, 0.0887643, 0.0899728, 0.0918789, 0.0948933, 0.0996157, 0.107148, 0.118885, 0.137553, 0.167364", \
-            "0.0876214, 0.0881061, 0.0888827, 0.0900922, 0.0919968, 0.0950118, 0.099733, 0.107263, 0.118998, 0.137663, 0.167473", \
-            "0.0875924, 0.0880787, 0.0888539, 0.0900625, 0.0919684, 0.0949846, 0.0997086, 0.107242, 0.118977, 0.13764, 0.167452", \
-            "0.0867041, 0.0871914, 0.0879672, 0.0891783, 0.0910881, 0.094112, 0.0988465, 0.106398, 0.118155, 0.136838, 0.166661", \
-            "0.0843632, 0.0848498, 0.0856272, 0.0868393, 0.0887499, 0.0917786, 0.0965312, 0.104113, 0.115911, 0.134638, 0.164495", \
-            "0.0815033, 0.081985, 0.0827535, 0.0839552, 0.0858602, 0.0888866, 0.0936466, 0.101246, 0.113074, 0.131841, 0.161743", \
-            "0.0794512, 0.0799187, 0.0806728, 0.0818572, 0.0837369, 0.0867473, 0.0914886, 0.099076, 0.110893, 0.129668, 0.15958", \
-            "0.0796036, 0.0800596, 0.0807926, 0.0819436, 0.0837852, 0.0867427, 0.0914344, 0.09898, 0.110769, 0.129514, 0.159415", \
-            "0.0847427, 0.0851615, 0.0858501, 0.0869456, 0.0887202, 0.0915946, 0.096185, 0.103613, 0.115281, 0.133909, 0.163705", \
-            "0.101722, 0.102056, 0.102629, 0.103579, 0.105185, 0.10787, 0.11226, 0.119465, 0.130889, 0.149239, 0.178749", \
-            "0.146946, 0.147151, 0.147531, 0.148213, 0.149455, 0.151693, 0.155591, 0.162289, 0.17321, 0.191031, 0.219964" \
+            "0.087536, 0.0880234, 0.0888012, 0.0900092, 0.091914, 0.0949279, 0.0996517, 0.107192, 0.118943, 0.137631, 0.167474", \
+            "0.0876621, 0.0881496, 0.088927, 0.0901346, 0.0920392, 0.0950525, 0.0997756, 0.107315, 0.119062, 0.137748, 0.167589", \
+            "0.0876417, 0.0881292, 0.0889066, 0.0901143, 0.0920193, 0.0950343, 0.0997598, 0.107301, 0.11905, 0.137736, 0.167575", \
+            "0.0867321, 0.0872206, 0.0879998, 0.0892101, 0.0911193, 0.0941416, 0.0988802, 0.10644, 0.118211, 0.136915, 0.166767", \
+            "0.0843915, 0.0848797, 0.0856585, 0.0868685, 0.0887799, 0.0918095, 0.0965658, 0.104158, 0.115969, 0.134716, 0.164603", \
+            "0.0815424, 0.0820242, 0.0827955, 0.0839973, 0.0859029, 0.0889313, 0.0936944, 0.101305, 0.113148, 0.131934, 0.161861", \
+            "0.0794785, 0.0799495, 0.0807065, 0.0818904, 0.0837744, 0.0867823, 0.0915283, 0.0991278, 0.110967, 0.129763, 0.159709", \
+            "0.0796205, 0.0800762, 0.0808117, 0.0819664, 0.0838126, 0.0867743, 0.0914718, 0.099024, 0.110825, 0.129589, 0.159518", \
+            "0.0847386, 0.0851605, 0.085849, 0.0869476, 0.088725, 0.0916045, 0.0962035, 0.103642, 0.115325, 0.133977, 0.163809", \
+            "0.101745, 0.102082, 0.102655, 0.103607, 0.105212, 0.107899, 0.112293, 0.119506, 0.130942, 0.149315, 0.178857", \
+            "0.146984, 0.147195, 0.147578, 0.148261, 0.149503, 0.151742, 0.155637, 0.162335, 0.173259, 0.191095, 0.220046" \
           );
         }
         fall_power (ostrack_pwr_11x11) {
@@ -180,17 +180,17 @@ library ("ostrack_t408__tt_027C_1v80_l0v90") {
             "0.0005, 0.000792, 0.00126, 0.00199, 0.00315, 0.005, 0.00792, 0.0126, 0.0199, 0.0315, 0.05" \
           );
           values ( \
-            "0.116431, 0.115766, 0.11473, 0.11315, 0.110734, 0.107039, 0.101463, 0.0929033, 0.0800339, 0.0601723, 0.0291491", \
-            "0.11611, 0.115442, 0.114407, 0.112826, 0.11041, 0.106716, 0.101139, 0.0925787, 0.079711, 0.0598503, 0.028833", \
-            "0.115569, 0.114903, 0.113869, 0.112289, 0.109871, 0.106179, 0.100604, 0.0920447, 0.0791763, 0.0593223, 0.028298", \
-            "0.114791, 0.114122, 0.113088, 0.111508, 0.109089, 0.105396, 0.0998203, 0.0912601, 0.0783937, 0.0585303, 0.0275072", \
-            "0.113899, 0.113237, 0.112194, 0.110617, 0.108201, 0.104502, 0.0989267, 0.090367, 0.0775006, 0.0576378, 0.0266188", \
-            "0.113058, 0.112393, 0.111356, 0.109775, 0.107358, 0.103664, 0.0980878, 0.089525, 0.0766588, 0.0567949, 0.0257711", \
-            "0.112383, 0.111715, 0.110676, 0.109104, 0.106682, 0.102986, 0.097409, 0.0888483, 0.0759811, 0.0561183, 0.0251007", \
-            "0.111802, 0.111135, 0.110096, 0.108523, 0.106099, 0.102403, 0.096826, 0.0882653, 0.0753979, 0.0555354, 0.0245138", \
-            "0.112518, 0.111866, 0.11082, 0.109237, 0.106818, 0.103122, 0.0975458, 0.0889851, 0.0761166, 0.056253, 0.0252352", \
-            "0.116088, 0.115413, 0.114367, 0.11279, 0.110367, 0.106663, 0.101086, 0.0925262, 0.0796596, 0.0598003, 0.0287834", \
-            "0.125779, 0.125099, 0.124039, 0.122451, 0.120019, 0.116315, 0.110734, 0.10217, 0.089299, 0.0694323, 0.0384157" \
+            "0.116449, 0.115781, 0.114734, 0.113153, 0.110735, 0.10704, 0.101462, 0.0928982, 0.0800273, 0.0601614, 0.0291397", \
+            "0.116125, 0.115456, 0.114411, 0.112831, 0.110412, 0.106717, 0.10114, 0.0925767, 0.0797061, 0.0598404, 0.0288186", \
+            "0.11559, 0.114921, 0.113876, 0.112296, 0.109878, 0.106183, 0.100606, 0.0920427, 0.0791723, 0.0593066, 0.0282856", \
+            "0.114831, 0.11416, 0.113114, 0.111533, 0.109115, 0.10542, 0.0998423, 0.0912791, 0.0784088, 0.0585433, 0.0275214", \
+            "0.113941, 0.11327, 0.112224, 0.110643, 0.108223, 0.104528, 0.0989502, 0.0903865, 0.0775158, 0.0576502, 0.0266285", \
+            "0.113117, 0.112448, 0.111401, 0.10982, 0.1074, 0.103704, 0.0981267, 0.0895624, 0.0766913, 0.0568256, 0.0258031", \
+            "0.112446, 0.111776, 0.110729, 0.109148, 0.106729, 0.103032, 0.0974549, 0.0888906, 0.0760194, 0.0561532, 0.0251313", \
+            "0.111847, 0.111177, 0.110131, 0.10855, 0.106131, 0.102434, 0.0968566, 0.0882927, 0.0754207, 0.0555547, 0.0245321", \
+            "0.112541, 0.11187, 0.110823, 0.109241, 0.106821, 0.103126, 0.0975477, 0.0889838, 0.0761124, 0.0562467, 0.0252242", \
+            "0.11608, 0.11541, 0.114363, 0.112781, 0.110362, 0.106665, 0.101087, 0.092523, 0.0796526, 0.0597865, 0.0287647", \
+            "0.125725, 0.125054, 0.124006, 0.122424, 0.120002, 0.116303, 0.110722, 0.102153, 0.0892776, 0.0694063, 0.0383784" \
           );
         }
       }
@@ -206,17 +206,17 @@ library ("ostrack_t408__tt_027C_1v80_l0v90") {
             "0.0005, 0.000792, 0.00126, 0.00199, 0.00315, 0.005, 0.00792, 0.0126, 0.0199, 0.0315, 0.05" \
           );
           values ( \
-            "0.108572, 0.112458, 0.118314, 0.126829, 0.139444, 0.158391, 0.187111, 0.232208, 0.301996, 0.412663, 0.588899", \
-            "0.112903, 0.11679, 0.122648, 0.131167, 0.143786, 0.162738, 0.191465, 0.236558, 0.306376, 0.417046, 0.593245", \
-            "0.124192, 0.128077, 0.133934, 0.142456, 0.155075, 0.174041, 0.202785, 0.247907, 0.317721, 0.42833, 0.604479", \
-            "0.152954, 0.156842, 0.162696, 0.171211, 0.183823, 0.202776, 0.231512, 0.27663, 0.34646, 0.457127, 0.633338", \
-            "0.225703, 0.229569, 0.235394, 0.243868, 0.25643, 0.275329, 0.304029, 0.349145, 0.419006, 0.529707, 0.705888", \
-            "0.404476, 0.408695, 0.414909, 0.423743, 0.436588, 0.455648, 0.484408, 0.529547, 0.599434, 0.710163, 0.886337", \
-            "0.781222, 0.787588, 0.796727, 0.809262, 0.826291, 0.849292, 0.880744, 0.927066, 0.997201, 1.1079, 1.28414", \
-            "1.53633, 1.54642, 1.56091, 1.58085, 1.60779, 1.64335, 1.6887, 1.7471, 1.82342, 1.93577, 2.11258", \
-            "3.07838, 3.09402, 3.11675, 3.14842, 3.19208, 3.25054, 3.32554, 3.42075, 3.53686, 3.68147, 3.87151", \
-            "6.31314, 6.33597, 6.36992, 6.41736, 6.48446, 6.57645, 6.69771, 6.85536, 7.05008, 7.2903, 7.58498", \
-            "13.6551, 13.6869, 13.7342, 13.8016, 13.8985, 14.033, 14.2143, 14.4565, 14.7653, 15.1569, 15.6439" \
+            "0.108587, 0.112467, 0.118312, 0.126815, 0.139419, 0.158366, 0.187093, 0.232186, 0.301975, 0.412572, 0.588706", \
+            "0.112925, 0.116805, 0.122652, 0.131156, 0.143765, 0.16272, 0.191453, 0.236555, 0.306348, 0.416944, 0.593077", \
+            "0.124221, 0.128103, 0.133951, 0.142457, 0.15507, 0.174033, 0.202778, 0.247889, 0.317689, 0.428277, 0.604399", \
+            "0.152995, 0.156876, 0.162721, 0.17122, 0.183824, 0.202778, 0.231521, 0.276649, 0.346464, 0.457054, 0.633166", \
+            "0.225749, 0.229609, 0.235424, 0.243883, 0.256436, 0.275337, 0.304048, 0.349165, 0.419007, 0.529621, 0.705728", \
+            "0.404635, 0.408839, 0.415045, 0.423868, 0.436687, 0.45574, 0.4845, 0.529624, 0.599479, 0.710141, 0.88632", \
+            "0.781593, 0.787874, 0.796996, 0.809497, 0.826518, 0.849484, 0.880894, 0.927199, 0.997346, 1.10805, 1.2842", \
+            "1.53694, 1.5469, 1.56139, 1.58129, 1.60824, 1.64376, 1.68908, 1.74741, 1.82363, 1.93596, 2.1127", \
+            "3.07927, 3.09469, 3.11736, 3.14906, 3.19279, 3.25124, 3.32624, 3.4214, 3.53741, 3.68187, 3.87171", \
+            "6.31393, 6.33654, 6.37029, 6.41795, 6.48503, 6.57701, 6.69829, 6.85602, 7.05066, 7.2909, 7.5855", \
+            "13.6562, 13.6877, 13.7352, 13.8031, 13.8997, 14.0342, 14.2155, 14.4579, 14.7668, 15.1585, 15.6453" \
           );
         }
         cell_fall (ostrack_del_11x11) {
@@ -227,17 +227,17 @@ library ("ostrack_t408__tt_027C_1v80_l0v90") {
             "0.0005, 0.000792, 0.00126, 0.00199, 0.00315, 0.005, 0.00792, 0.0126, 0.0199, 0.0315, 0.05" \
           );
           values ( \
-            "10.8226, 10.8496, 10.89, 10.9471, 11.0271, 11.1358, 11.279, 11.4664, 11.7008, 11.9956, 12.3639", \
-            "10.8014, 10.8286, 10.869, 10.9264, 11.0062, 11.115, 11.2581, 11.4455, 11.6801, 11.9748, 12.3427", \
-            "10.7714, 10.7989, 10.8391, 10.8964, 10.9762, 11.085, 11.2283, 11.4157, 11.6501, 11.9449, 12.3131", \
-            "10.7405, 10.7678, 10.8081, 10.8651, 10.9452, 11.0538, 11.1971, 11.3845, 11.6192, 11.9141, 12.282", \
-            "10.7454, 10.7728, 10.8129, 10.8701, 10.9499, 11.0587, 11.2018, 11.3892, 11.6239, 11.9185, 12.2865", \
-            "10.8652, 10.8922, 10.9327, 10.9898, 11.0696, 11.1784, 11.3216, 11.509, 11.7433, 12.0383, 12.4062", \
-            "11.2845, 11.312, 11.3521, 11.4093, 11.4888, 11.5978, 11.7411, 11.9284, 12.1626, 12.4577, 12.8253", \
-            "12.4383, 12.4654, 12.5059, 12.5629, 12.6428, 12.7514, 12.8948, 13.0822, 13.3164, 13.6115, 13.9796", \
-            "15.391, 15.4183, 15.4586, 15.5156, 15.5956, 15.7043, 15.8476, 16.0348, 16.2691, 16.5639, 16.9321", \
-            "21.5731, 21.6005, 21.6405, 21.6975, 21.7775, 21.8862, 22.0295, 22.2167, 22.451, 22.7458, 23.1141", \
-            "33.6811, 33.7082, 33.7488, 33.806, 33.8859, 33.9948, 34.1383, 34.3261, 34.5612, 34.8568, 35.2259" \
+            "10.8227, 10.85, 10.8904, 10.9476, 11.0275, 11.1364, 11.2797, 11.4671, 11.7017, 11.9967, 12.365", \
+            "10.8022, 10.8294, 10.87, 10.9272, 11.0071, 11.116, 11.2594, 11.4469, 11.6814, 11.9765, 12.3446", \
+            "10.7727, 10.7999, 10.8404, 10.8976, 10.9775, 11.0866, 11.23, 11.4174, 11.652, 11.9471, 12.3153", \
+            "10.7433, 10.7706, 10.8111, 10.8683, 10.9482, 11.0571, 11.2004, 11.3879, 11.6225, 11.9176, 12.2858", \
+            "10.7484, 10.7757, 10.8161, 10.8732, 10.953, 11.0619, 11.2052, 11.3927, 11.6273, 11.9224, 12.2905", \
+            "10.8698, 10.8971, 10.9375, 10.9946, 11.0744, 11.1833, 11.3267, 11.5141, 11.7486, 12.0436, 12.4119", \
+            "11.2896, 11.3167, 11.3573, 11.4143, 11.4941, 11.603, 11.7463, 11.9337, 12.1683, 12.4633, 12.8315", \
+            "12.4413, 12.4685, 12.5089, 12.566, 12.6459, 12.7547, 12.8981, 13.0854, 13.3199, 13.615, 13.9831", \
+            "15.3915, 15.4188, 15.4592, 15.5163, 15.5961, 15.705, 15.8483, 16.0357, 16.2702, 16.5653, 16.9334", \
+            "21.5738, 21.601, 21.6415, 21.6986, 21.7784, 21.8873, 22.0306, 22.2179, 22.4525, 22.7475, 23.1156", \
+            "33.6824, 33.7097, 33.7502, 33.8074, 33.8874, 33.9966, 34.1402, 34.328, 34.5632, 34.8589, 35.228" \
           );
         }
         rise_transition (ostrack_del_11x11) {
@@ -248,17 +248,17 @@ library ("ostrack_t408__tt_027C_1v80_l0v90") {
             "0.0005, 0.000792, 0.00126, 0.00199, 0.00315, 0.005, 0.00792, 0.0126, 0.0199, 0.0315, 0.05" \
           );
           values ( \
-            "0.0366839, 0.040327, 0.0461147, 0.0551566, 0.0697216, 0.0934516, 0.132109, 0.195284, 0.295675, 0.455698, 0.710999", \
-            "0.0367099, 0.0403138, 0.0460655, 0.055156, 0.0697235, 0.0934212, 0.132109, 0.195376, 0.295684, 0.455537, 0.71116", \
-            "0.0367643, 0.0403209, 0.0460888, 0.055173, 0.0696825, 0.0935195, 0.132122, 0.195402, 0.295589, 0.455479, 0.711476", \
-            "0.0367325, 0.0403574, 0.0461328, 0.055174, 0.06974, 0.0934386, 0.132087, 0.195363, 0.295656, 0.455583, 0.710823", \
-            "0.0367493, 0.0403788, 0.046143, 0.0552009, 0.069768, 0.0934322, 0.132067, 0.195303, 0.29556, 0.455386, 0.710926", \
-            "0.0413858, 0.0447103, 0.0499292, 0.0582689, 0.0719727, 0.094858, 0.13273, 0.195544, 0.295343, 0.455302, 0.710867", \
-            "0.0620038, 0.0659773, 0.0716517, 0.0801328, 0.0925034, 0.111971, 0.144658, 0.202178, 0.298035, 0.455868, 0.710428", \
-            "0.100128, 0.106286, 0.115308, 0.127371, 0.14312, 0.165143, 0.195755, 0.243161, 0.32423, 0.467777, 0.714898", \
-            "0.167515, 0.177101, 0.191798, 0.212715, 0.240123, 0.275671, 0.319363, 0.377032, 0.45253, 0.567429, 0.774419", \
-            "0.288712, 0.30307, 0.3261, 0.357967, 0.403313, 0.463611, 0.541485, 0.637247, 0.752682, 0.897163, 1.08654", \
-            "0.523685, 0.542187, 0.572145, 0.616233, 0.679923, 0.7701, 0.892506, 1.05339, 1.25212, 1.49098, 1.78024" \
+            "0.0365184, 0.0401614, 0.0459372, 0.0549792, 0.0695451, 0.0933416, 0.131966, 0.19525, 0.29524, 0.455076, 0.710188", \
+            "0.0365398, 0.0401716, 0.0459365, 0.0549822, 0.0695514, 0.0933636, 0.131973, 0.19524, 0.295242, 0.455103, 0.710225", \
+            "0.0365371, 0.0401826, 0.0459624, 0.0549929, 0.0695642, 0.0933689, 0.131975, 0.195257, 0.295278, 0.455023, 0.710136", \
+            "0.0365465, 0.040188, 0.0459609, 0.0549946, 0.0695668, 0.0933686, 0.131951, 0.195208, 0.295215, 0.455038, 0.710145", \
+            "0.0365604, 0.0401971, 0.0459772, 0.0550312, 0.0695966, 0.0933598, 0.131946, 0.195165, 0.295152, 0.454815, 0.709796", \
+            "0.0411173, 0.0444602, 0.049746, 0.0580965, 0.0717885, 0.0947028, 0.132558, 0.19536, 0.295062, 0.454656, 0.709672", \
+            "0.0615189, 0.0654664, 0.071332, 0.0796551, 0.0920301, 0.111562, 0.144388, 0.201815, 0.29766, 0.455261, 0.709637", \
+            "0.099526, 0.105659, 0.114503, 0.126444, 0.142761, 0.164797, 0.195155, 0.242438, 0.323566, 0.467267, 0.713603", \
+            "0.166065, 0.176157, 0.191197, 0.211652, 0.238752, 0.27429, 0.318919, 0.376368, 0.451626, 0.566626, 0.772766", \
+            "0.287296, 0.30256, 0.3252, 0.357026, 0.402041, 0.462517, 0.539986, 0.636353, 0.751985, 0.895734, 1.08523", \
+            "0.520638, 0.540309, 0.570414, 0.614529, 0.678595, 0.769102, 0.890923, 1.05153, 1.24927, 1.48954, 1.7781" \
           );
         }
         fall_transition (ostrack_del_11x11) {
@@ -269,17 +269,17 @@ library ("ostrack_t408__tt_027C_1v80_l0v90") {
             "0.0005, 0.000792, 0.00126, 0.00199, 0.00315, 0.005, 0.00792, 0.0126, 0.0199, 0.0315, 0.05" \
           );
           values ( \
-            "0.515326, 0.529579, 0.555917, 0.589217, 0.639502, 0.704929, 0.790838, 0.902305, 1.03415, 1.20152, 1.41011", \
-            "0.513705, 0.529683, 0.554352, 0.589249, 0.638428, 0.705646, 0.790642, 0.902235, 1.03582, 1.20061, 1.40946", \
-            "0.513081, 0.530192, 0.554463, 0.589371, 0.637861, 0.705906, 0.790411, 0.902295, 1.03636, 1.20217, 1.40882", \
-            "0.512809, 0.528805, 0.554527, 0.589617, 0.639324, 0.704747, 0.792233, 0.900195, 1.03528, 1.20208, 1.4086", \
-            "0.513666, 0.531625, 0.554048, 0.588527, 0.638363, 0.706091, 0.790818, 0.902338, 1.03577, 1.20034, 1.40965", \
-            "0.512851, 0.530365, 0.555985, 0.590259, 0.639469, 0.704994, 0.791875, 0.901181, 1.03567, 1.20168, 1.40806", \
-            "0.513239, 0.529574, 0.555218, 0.590618, 0.638986, 0.705162, 0.790916, 0.901185, 1.03644, 1.20185, 1.41069", \
-            "0.515087, 0.530457, 0.554811, 0.589376, 0.639391, 0.70447, 0.792371, 0.900816, 1.03444, 1.20218, 1.40987", \
-            "0.515112, 0.529539, 0.55591, 0.58947, 0.639586, 0.705313, 0.790601, 0.901004, 1.03596, 1.20182, 1.40927", \
-            "0.513592, 0.52969, 0.553493, 0.589271, 0.639188, 0.705263, 0.790706, 0.900653, 1.03625, 1.20214, 1.41075", \
-            "0.515637, 0.532251, 0.557281, 0.591855, 0.641684, 0.708208, 0.793102, 0.905127, 1.03965, 1.20548, 1.4141" \
+            "0.510684, 0.527412, 0.552248, 0.587439, 0.636957, 0.703443, 0.789454, 0.899196, 1.03305, 1.19841, 1.40611", \
+            "0.510941, 0.527445, 0.552151, 0.587523, 0.636787, 0.703544, 0.789384, 0.899155, 1.03294, 1.19879, 1.40705", \
+            "0.511019, 0.527374, 0.552155, 0.587535, 0.63693, 0.703487, 0.789527, 0.899033, 1.03309, 1.19893, 1.40688", \
+            "0.510746, 0.527408, 0.552175, 0.587517, 0.636953, 0.703481, 0.789402, 0.899171, 1.03333, 1.19942, 1.40707", \
+            "0.510957, 0.527418, 0.552137, 0.587536, 0.636962, 0.703431, 0.789533, 0.899101, 1.03315, 1.19901, 1.40692", \
+            "0.510921, 0.527421, 0.552177, 0.587514, 0.636903, 0.703378, 0.789551, 0.898989, 1.03325, 1.19938, 1.40677", \
+            "0.511018, 0.527388, 0.552142, 0.587608, 0.636934, 0.703522, 0.789504, 0.899191, 1.03288, 1.19853, 1.40613", \
+            "0.510833, 0.527217, 0.552368, 0.587484, 0.636957, 0.703361, 0.789497, 0.899045, 1.03314, 1.19928, 1.40679", \
+            "0.510838, 0.527464, 0.552185, 0.58757, 0.636863, 0.703434, 0.78952, 0.899135, 1.03351, 1.19913, 1.40703", \
+            "0.51094, 0.527317, 0.552078, 0.587643, 0.636813, 0.703467, 0.78951, 0.899197, 1.03343, 1.19867, 1.40704", \
+            "0.512778, 0.529394, 0.554279, 0.589664, 0.639006, 0.705834, 0.792094, 0.902052, 1.03596, 1.2021, 1.41123" \
           );
         }
       }

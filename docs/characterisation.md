@@ -106,8 +106,12 @@ held folder fails at once ("another ngspice run is using this folder").
   the a21oi_1 edge energy by half.
 * **Parallelism**: `multiprocessing` (fork) over all these runs (`jobs`). Each finished run prints
   `[char] <cell> <pin>-><out> [side vector] k/n (seconds)`.
-* **Accuracy options** (toolchain notes, section 8): `.options gmin=1e-15 abstol=1e-15 reltol=1e-6
-  method=gear itl1=10000`, maximum step = window/`steps_per_window` (500). The default gmin of 1e-12 is not harmless here: it added about 0.4 pA
+* **Accuracy options**: `.options gmin=1e-15 abstol=1e-15 reltol=1e-7 method=gear itl1=10000`, maximum step =
+  window/`steps_per_window` (500). reltol was 1e-6 (toolchain notes, section 8) until issue 36: the edge energy
+  drawn by a stack node that creeps for milliseconds converges only at 1e-7. The independent bench
+  (`ostrack/verify/libindep.py`, `make libcheck`) gives a21oi_1 A1->Y fall_power at tt [0,0] as 9.62e-5 pJ at
+  reltol 1e-5, 1.060e-4 at 1e-6 and 1.082e-4 at 1e-7 (shared case c-lib-indep: 1.089e-4); at 1e-6 the committed
+  ss nor2_1 A->Y fall_power [5,0] was 12 % below the bench. All Liberty was characterised again at 1e-7. The default gmin of 1e-12 is not harmless here: it added about 0.4 pA
   to every node at 0.4 V and made the off-state leakage of the test inverter (A=0) 4.8x too high (0.20 against 0.042 pW).
   1e-15 is not harmless for leakage at ss either (below), so leakage has its own gmin; in the transients
   its current cancels, because the steady power taken off is solved with the same options.
