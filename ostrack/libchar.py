@@ -57,14 +57,13 @@ from pathlib import Path
 from . import cells as lib
 from . import char, spice, templates
 from . import spec as pspec
-from .verify import magic, signoff
+from .verify import libindep, magic, signoff
 
 ROOT = Path(__file__).resolve().parents[1]
 # from spec.yaml (liberty:). N_INDEX 11: 2.5x apart over the 10000x slew span (7 points 3.16x
 # apart over 1000x missed the inv_1 ss knee by 11 %)
 CORE_CORNERS = tuple(pspec.get("liberty.core_corners"))
 HV_CORNERS = tuple(pspec.get("liberty.hv_corners"))
-RESIM_CORNERS = tuple(pspec.get("liberty.resim_corners"))
 SHIFTER_CORNERS = tuple(pspec.get("liberty.shifter_corners"))
 N_INDEX = int(pspec.get("liberty.n_index"))
 FORMAT = 2          # bump when this module changes what it writes into a Liberty file (2: spec digest, max_fanout)
@@ -1067,6 +1066,83 @@ def damage_halve(text: str, cell: str, arc: str, tables=("cell_rise", "cell_fall
     return text
 
 
+def arc_span(text: str, cell: str, pin: str, out: str, group: str = "timing") -> tuple:
+    """The `timing ()` or `internal_power ()` group of arc pin->out of `cell`."""
+    if group == "timing":
+        return timing_span(text, cell, pin, out)
+    body = text[text.index("*/") + 2:] if HASH_TAG in text[:200] else text
+    lg = _find_group(text, len(text) - len(body), len(text), "library")
+    cg = _find_group(text, *_interior(text, lg), "cell", cell)
+    og = _find_group(text, *_interior(text, cg), "pin", out)
+    return _find_group(text, *_interior(text, og), group,
+                       where=lambda t: re.search(rf'related_pin : "{re.escape(pin)}";', t) is not None)
+
+
+def _values(seg: str) -> tuple[int, int]:
+    v = seg.index("values (")
+    return v, seg.index(");", v) + 2
+
+
+def damage_scale(text: str, cell: str, arc: str, tables: tuple[str, ...], factor: float) -> str:
+    """`text` with every value of the named tables of one arc (timing or internal_power, by
+    table name) multiplied by `factor`."""
+    pin, out = [x.strip() for x in arc.split("->")]
+    for tab in tables:
+        grp = "internal_power" if tab.endswith("_power") else "timing"
+        sp = arc_span(text, cell, pin, out, grp)
+        g = _find_group(text, *_interior(text, sp), tab)
+        seg = text[g[2]:g[3]]
+        v, e = _values(seg)
+        vals = re.sub(r'"[^"]*"', lambda m: '"' + ", ".join(char._f(float(x) * factor) for x in m.group(0)[1:-1].split(","))
+                      + '"', seg[v:e])
+        text = text[:g[2]] + seg[:v] + vals + seg[e:] + text[g[3]:]
+    return text
+
+
+def damage_swap(text: str, cell: str, arc: str, a: str, b: str) -> str:
+    """`text` with the values of tables `a` and `b` of one arc exchanged (a swapped edge)."""
+    pin, out = [x.strip() for x in arc.split("->")]
+    sp = arc_span(text, cell, pin, out, "internal_power" if a.endswith("_power") else "timing")
+    lo, hi = _interior(text, sp)
+    ga, gb = _find_group(text, lo, hi, a), _find_group(text, lo, hi, b)
+    sa, sb = text[ga[2]:ga[3]], text[gb[2]:gb[3]]
+    (va, ea), (vb, eb) = _values(sa), _values(sb)
+    na, nb = sa[:va] + sb[vb:eb] + sa[ea:], sb[:vb] + sa[va:ea] + sb[eb:]
+    first, second = sorted([(ga, na), (gb, nb)], key=lambda x: x[0][2])
+    return (text[:first[0][2]] + first[1] + text[first[0][3]:second[0][2]] + second[1] + text[second[0][3]:])
+
+
+def damage_sense(text: str, cell: str, arc: str) -> str:
+    """`text` with the timing_sense of one arc flipped (negative <-> positive unate)."""
+    pin, out = [x.strip() for x in arc.split("->")]
+    sp = timing_span(text, cell, pin, out)
+    seg = text[sp[2]:sp[3]]
+    m = re.search(r"timing_sense : (\w+);", seg)
+    flip = {"negative_unate": "positive_unate", "positive_unate": "negative_unate"}.get(m.group(1), "positive_unate")
+    return text[:sp[2]] + seg[:m.start(1)] + flip + seg[m.end(1):] + text[sp[3]:]
+
+
+def damage_attr(text: str, cell: str, pattern: str, factor: float, count: int = 0) -> str:
+    """`text` with the numeric values of `cell`'s attributes matching `pattern` (a regex whose
+    group 1 is `name : ` and group 2 the number) multiplied by `factor` (count 0: all)."""
+    lg = _find_group(text, text.index("*/") + 2 if HASH_TAG in text[:200] else 0, len(text), "library")
+    cg = _find_group(text, *_interior(text, lg), "cell", cell)
+    seg = text[cg[2]:cg[3]]
+    seg = re.sub(pattern, lambda m: m.group(1) + char._f(float(m.group(2)) * factor) + ";", seg, count=count)
+    return text[:cg[2]] + seg + text[cg[3]:]
+
+
+def restamp(text: str, rec: dict, cells) -> str:
+    """`text` with the output digests of `cells` computed again from its body, as `stamp` writes
+    them for a fresh cell: a copy edited and then re-stamped, which the digests cannot catch."""
+    have = parse_header(text)
+    keep = {k: v for k, v in have["outputs"].items() if k not in set(cells)}
+    out, _skipped, clash = stamp_text(with_digests(text, keep), rec)
+    if clash:
+        raise RuntimeError(f"re-stamp clashed on {clash}")
+    return out
+
+
 def damage_related_pin(text: str, cell: str, arc: str, new_pin: str) -> str:
     """`text` with the related_pin of one timing arc renamed (a typo: a pin the cell lacks)."""
     pin, out = [x.strip() for x in arc.split("->")]
@@ -1106,16 +1182,6 @@ def damaged_halved(lib_file: Path, cell: str, arc: str, out_file: Path) -> Path:
     output digests kept, as a hand edit would leave them)."""
     Path(out_file).write_text(damage_halve(Path(lib_file).read_text(), cell, arc))
     return Path(out_file)
-
-
-def _resim_unit(args):
-    lib_file, spec, arc, corner, wd = args
-    t0 = time.monotonic()
-    try:
-        r = char.resim_check(lib_file, spec, arc, char.Corner.of(corner), workdir=wd)
-    except Exception as e:   # a failing simulation is a failed check, not a crash
-        return spec.name, corner, None, f"{type(e).__name__}: {str(e).splitlines()[0][:200]}", time.monotonic() - t0
-    return spec.name, corner, r, None, time.monotonic() - t0
 
 
 def lookup_again(r: "char.ResimResult", lib_file: Path) -> dict[str, float]:
@@ -1186,7 +1252,78 @@ def check_file(f: Path, rec: dict, cs: list[CellIn], wd: Path, vfile: Path, jobs
     return problems
 
 
-def run_check(tn: str, build: Path, root: Path, jobs: int, resim_corners=RESIM_CORNERS, log=_log) -> dict:
+def _indep_caught(lib_file: Path, sims: dict, corner: str, cell: str, words: list[str]) -> bool:
+    """The independent bench's comparison of one cell of `lib_file` names one of `words`."""
+    sim = sims.get((corner, cell))
+    if sim is None:
+        return False
+    return any(w in x for x in libindep.compare_file(lib_file, {cell: sim})[cell] for w in words)
+
+
+def indep_controls(f0: Path, rec: dict, logic: list, sims: dict, corner: str, dd: Path) -> list[tuple[str, bool]]:
+    """Copies of the committed file, each with one entry type of one cell damaged and that
+    cell's output digest re-stamped (`restamp`, what `stamp` does for a fresh cell), so that
+    the digests pass: only the independent bench can catch them. Every logic cell with two or
+    more arcs gets each damage, on its arcs in turn (issue 36: doubled internal power, swapped
+    rise/fall tables, a flipped timing_sense; also swapped transitions and powers, a doubled
+    leakage state, a halved input capacitance, and min over the vectors taken for max)."""
+    out = []
+    text = f0.read_text()
+    parsed_text = libindep.parse(f0)
+    b = libindep.bounds()
+    for c in logic:
+        sim = sims.get((corner, c.name))
+        arcs = sorted(libindep.sim_arcs(sim)) if sim is not None and not sim.nodev else []
+        if len(arcs) < 2:
+            continue
+        n = c.name
+        name = lambda a: f"{a[0]}->{a[1]}"
+        a0, a1, a2 = arcs[0], arcs[1 % len(arcs)], arcs[-1]
+        big = max(range(len(sim.leak)), key=lambda k: sim.leak[k][0])
+        when = next((w for w in libindep.lib_cell(*parsed_text, n).leakage
+                     if libindep.parse_when(w) == sim.states[big]), "?")
+        damages = [
+            (f"{name(a0)} rise_power and fall_power doubled", damage_scale(text, n, name(a0), ("rise_power", "fall_power"), 2.0),
+             [f"{name(a0)} rise_power", f"{name(a0)} fall_power"]),
+            (f"{name(a1)} cell_rise and cell_fall swapped", damage_swap(text, n, name(a1), "cell_rise", "cell_fall"),
+             [f"{name(a1)} cell_rise", f"{name(a1)} cell_fall"]),
+            (f"{name(a2)} timing_sense flipped", damage_sense(text, n, name(a2)), [f"{name(a2)} timing_sense"]),
+            (f"{name(a0)} rise_transition and fall_transition swapped",
+             damage_swap(text, n, name(a0), "rise_transition", "fall_transition"),
+             [f"{name(a0)} rise_transition", f"{name(a0)} fall_transition"]),
+            (f"{name(a1)} rise_power and fall_power swapped", damage_swap(text, n, name(a1), "rise_power", "fall_power"),
+             [f"{name(a1)} rise_power", f"{name(a1)} fall_power"]),
+            (f"leakage_power when {when} doubled",
+             damage_attr(text, n, rf'(leakage_power \(\) {{\s*value : )([^;]+);(?=\s*when : "{re.escape(when)}")', 2.0),
+             [f"leakage_power when {when}"]),
+            (f"pin {a0[0]} capacitance halved",
+             damage_attr(text, n, rf'(pin \("{re.escape(a0[0])}"\) {{\s*direction : input;\s*capacitance : )([^;]+);', 0.5, 1),
+             [f"pin {a0[0]} capacitance"]),
+        ]
+        # min over the vectors taken for max: the arc whose vectors differ most in delay
+        spread = []
+        for a in arcs:
+            for up, tab in ((1, "cell_rise"), (0, "cell_fall")):
+                ds = [m["delay"] for e, m in sim.edges.items() if (e.pin, e.out) == a and e.point == tuple(b["points"][0])
+                      and libindep.edge_up(sim, e) == up]
+                if len(ds) > 1:
+                    spread.append((min(ds) / max(ds), a, tab))
+        if spread:
+            r, a, tab = min(spread)
+            damages.append((f"{name(a)} {tab} min over its vectors taken for max (x{r:.3g})",
+                            damage_scale(text, n, name(a), (tab,), r), [f"{name(a)} {tab}"]))
+        for k, (what, dtext, words) in enumerate(damages):
+            p = dd / f"{n}_{k}" / f0.name
+            p.parent.mkdir(parents=True, exist_ok=True)
+            p.write_text(restamp(dtext, rec, [n]))
+            out.append((f"{f0.name} copy, {n} {what}, digests re-stamped: independent bench",
+                        _indep_caught(p, sims, corner, n, words)))
+    if not out:
+        out.append((f"{f0.name}: no logic cell with two arcs for the re-stamped copies", False))
+    return out
+
+
+def run_check(tn: str, build: Path, root: Path, jobs: int, log=_log) -> dict:
     """All Liberty checks of one template; writes col_liberty.json, col_resim.json and
     libcheck/controls.json (damaged copies that must be caught)."""
     t = templates.load(tn)
@@ -1219,42 +1356,17 @@ def run_check(tn: str, build: Path, root: Path, jobs: int, resim_corners=RESIM_C
             f"({bad} cells with a problem so far)")
     phase["files"] = time.monotonic() - t1
 
-    # one arc per cell re-simulated off-grid (tt 0.40 V, ss -40 C 0.40 V; shifters at their own corner)
+    # every cell of every committed file against the independent bench (ostrack/verify/libindep.py:
+    # its own extraction, truth table, decks and measurements; no code of char.py)
     t1 = time.monotonic()
-    resim = {n: [] for n in names}
-    results: dict[tuple[str, str], "char.ResimResult"] = {}
-    units = []
-    for corner in resim_corners:
-        f = files.get(corner)
-        if f is None or not f.exists():
-            continue
-        for c in per[corner][0]:
-            if c.spec is not None and kind(c.key) == "logic":
-                units.append((str(f), c.spec, resim_arc(c.spec), corner, str(wd / "resim" / corner / c.name)))
-    for c in cells:
-        if kind(c.key) == "shifter" and files[shifter_corner(c.key)].exists():
-            co = shifter_corner(c.key)
-            units.append((str(files[co]), c.spec, resim_arc(c.spec), co, str(wd / "resim" / co / c.name)))
-    # one ngspice run per arc vector. (Tried: every arc of a corner in ONE run, to pay the ~5.6 s
-    # model load once. The bigger circuit made each transient slower: 212 s against 81 s; docs/libchar.md.)
-    log(f"[libcheck] {t.library}: {len(units)} re-simulations on {min(jobs, max(1, len(units)))} processes")
-    if units:
-        ctx = mp.get_context("fork")
-        with ctx.Pool(min(jobs, len(units))) as pool:
-            for n, corner, r, err, dt in pool.imap_unordered(_resim_unit, units):
-                if r is None:
-                    resim[n].append(f"{corner}: {err}")
-                    log(f"[libcheck] resim {n} @ {corner}: FAIL {err} ({dt:.1f} s)")
-                    continue
-                results[(n, corner)] = r
-                ok, line = resim_compare(files[corner], r)
-                if not ok:
-                    resim[n].append(f"{corner} {line}")
-                log(f"[libcheck] resim {n} @ {corner}: {'pass' if ok else 'FAIL'} {line} ({dt:.1f} s)")
-    phase["re-simulation"] = time.monotonic() - t1
+    present = {co: f for co, f in files.items() if f.exists()}
+    iprob, sims = libindep.run_library(present, {co: [c.name for c in per[co][0]] for co in present},
+                                       signoff.libdir(t, build) / f"{t.library}.gds", wd / "indep", jobs, log=log)
+    phase["independent bench"] = time.monotonic() - t1
 
     # controls: damaged copies of the committed tt file (header and digests kept) through check_file
-    # and resim_compare; an inverted Verilog model; an edited PEX netlist; an edited header hash
+    # and the independent bench; an inverted Verilog model; an edited PEX netlist; an edited header
+    # hash; and copies damaged, then re-stamped, through the independent bench (indep_controls)
     t1 = time.monotonic()
     co = CORE_CORNERS[0]
     f0 = files.get(co)
@@ -1282,13 +1394,12 @@ def run_check(tn: str, build: Path, root: Path, jobs: int, resim_corners=RESIM_C
             return any(DETECT[what] in x for x in pr)
 
         p_a = run_damaged("halved_resim_arc", damage_halve(text, n, arc))
-        what_a = f"{f0.name} copy, {n} {arc} (the re-simulated arc) cell_rise/cell_fall halved, header kept"
+        what_a = f"{f0.name} copy, {n} {arc} (the arc with the most vectors) cell_rise/cell_fall halved, header kept"
         controls.append((what_a + ": output digest", has(p_a, "digest")))
-        r = results.get((n, co))
-        caught = r is not None and not resim_compare(dd / "halved_resim_arc" / f0.name, r)[0]
-        controls.append((what_a + ": re-simulation compare", caught))
+        controls.append((what_a + ": independent bench", _indep_caught(dd / "halved_resim_arc" / f0.name, sims, co, n,
+                                                                       [f"{arc} cell_rise", f"{arc} cell_fall"])))
         p_b = run_damaged("halved_other_arc", damage_halve(text, n, other))
-        controls.append((f"{f0.name} copy, {n} {other} (not re-simulated) cell_rise/cell_fall halved, header kept: "
+        controls.append((f"{f0.name} copy, {n} {other} (another arc) cell_rise/cell_fall halved, header kept: "
                          "output digest", has(p_b, "digest")))
         bad_pin = other.split("->")[0].lower()
         p_c = run_damaged("undefined_related_pin", damage_related_pin(text, n, other, bad_pin))
@@ -1316,19 +1427,19 @@ def run_check(tn: str, build: Path, root: Path, jobs: int, resim_corners=RESIM_C
         p_e.write_text(dmt)
         controls.append((f"{f0.name} copy, {n} one pin's max_transition doubled: spec limits",
                          any("max_transition" in x for x in spec_problems(p_e))))
+        controls += indep_controls(f0, rec, [c for c in logic], sims, co, dd / "restamped")
     phase["controls"] = time.monotonic() - t1
 
     col_lib = {n: ("pass" if not p else "fail: " + "; ".join(p[:3]) + (f" (+{len(p) - 3} more)" if len(p) > 3 else ""))
                for n, p in problems.items()}
     col_res = {}
-    done = {u[1].name for u in units}
-    for n, c in names.items():
-        if c.spec is None or kind(c.key) not in ("logic", "shifter"):
-            col_res[n] = "n/a"
-        elif n not in done:
-            col_res[n] = "fail: not re-simulated (no Liberty)"
+    done = {n for (_co, n) in sims}
+    for n in names:
+        p = iprob.get(n, [])
+        if p:
+            col_res[n] = "fail: " + "; ".join(p[:3]) + (f" (+{len(p) - 3} more)" if len(p) > 3 else "")
         else:
-            col_res[n] = "pass" if not resim[n] else "fail: " + "; ".join(resim[n])
+            col_res[n] = "pass" if n in done else "fail: not simulated (no Liberty)"
     # a damage control that is not caught fails every cell: the check itself is broken
     for what, caught in controls:
         log(f"[libcheck] control {what}: {'caught' if caught else 'NOT CAUGHT'}")
@@ -1410,7 +1521,7 @@ def main(argv=None) -> int:
     ap.add_argument("-j", "--jobs", type=int, default=nproc())
     ap.add_argument("--build", default=str(ROOT / "build"))
     ap.add_argument("--root", default=str(ROOT), help="where libs/ and reports/ are")
-    ap.add_argument("--corners", help="comma list (char) / re-simulation corners (check)")
+    ap.add_argument("--corners", help="char: comma list of corners")
     ap.add_argument("--force", action="store_true", help="char: ignore caches and up-to-date headers")
     ap.add_argument("--cells", help="kit: comma list of our cell keys (e.g. inv_1); partial report in build/kitcmp/")
     a = ap.parse_args(argv)
@@ -1423,9 +1534,8 @@ def main(argv=None) -> int:
         return 0
     if a.cmd == "check":
         rc = 0
-        rc_corners = tuple(a.corners.split(",")) if a.corners else RESIM_CORNERS
         for x in tn:
-            r = run_check(x, build, root, a.jobs, rc_corners)
+            r = run_check(x, build, root, a.jobs)
             rc |= 0 if r["ok"] else 1
         return rc
     if a.cmd == "stamp":

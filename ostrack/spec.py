@@ -79,7 +79,7 @@ def _check(p: Path, data) -> None:
         if _need(p, c, "rc", k + ".rc") not in rcs:
             raise SpecError(f"{p}: {k}.rc: {c['rc']!r} is not one of rc_corners {rcs}")
     lib = data["liberty"]
-    for grp in ("core_corners", "hv_corners", "resim_corners"):
+    for grp in ("core_corners", "hv_corners"):
         for cn in _need(p, lib, grp, f"liberty.{grp}"):
             if cn not in data["corners"]:
                 raise SpecError(f"{p}: liberty.{grp}: corner {cn!r} is not in corners")

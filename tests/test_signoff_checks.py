@@ -74,12 +74,14 @@ def test_liberty_controls_of_both_templates_share_one_summary_row():
     from ostrack.verify.summary import _liberty_control
     rows = {}
     for lib in ("ostrack_t272", "ostrack_t408"):
-        for what in (f"{lib}__tt_027C_0v40.lib copy, {lib}__a21oi_1 B1->Y (the re-simulated arc) "
+        for what in (f"{lib}__tt_027C_0v40.lib copy, {lib}__a21oi_1 B1->Y (the arc with the most vectors) "
                      "cell_rise/cell_fall halved, header kept: output digest",
-                     f"{lib}__tt_027C_0v40.lib copy, {lib}__a21oi_1 B1->Y (the re-simulated arc) "
-                     "cell_rise/cell_fall halved, header kept: re-simulation compare",
+                     f"{lib}__tt_027C_0v40.lib copy, {lib}__a21oi_1 B1->Y (the arc with the most vectors) "
+                     "cell_rise/cell_fall halved, header kept: independent bench",
+                     f"{lib}__tt_027C_0v40.lib copy, {lib}__nand2_1 B->Y timing_sense flipped, digests re-stamped: "
+                     "independent bench",
                      f"edited PEX netlist of {lib}__a21oi_1"):
             rows.setdefault(_liberty_control(what, lib), []).append(lib)
-    assert len(rows) == 3
+    assert len(rows) == 4
     assert all(v == ["ostrack_t272", "ostrack_t408"] for v in rows.values())
     assert not any("ostrack_t" in n or "ostrack_t" in c for n, c in rows)

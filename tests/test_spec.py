@@ -19,7 +19,7 @@ def test_spec_loads_and_pairs_every_corner_with_an_rc_corner():
     ("hyst", T272, "inv_1", True), ("hyst", T272, "schmitt_1", False),
     ("hd_row", T408, "inv_1", True), ("hd_row", T272, "inv_1", False),
     ("hd_rows", T408, "lssa_1", True), ("hd_rows", T272, "lssa_1", False), ("hd_rows", T272, "tap_1", False),
-    ("resim", T272, "tiehi_1", True), ("resim", T272, "fill_4", True), ("resim", T272, "inv_1", False),
+    ("resim", T272, "tiehi_1", False), ("resim", T272, "fill_4", False), ("resim", T272, "inv_1", False),
     ("pex_0v30", T272, "tap_1", True), ("pex_0v30", T272, "lssa_1", True), ("pex_0v30", T272, "nand2_1", False),
     ("kit_xor", T408, "fill_4", True), ("kit_xor", T272, "tap_1", False), ("kit_xor", T272, "inv_1", False),
     ("pex_tt", T272, "fill_1", False), ("lvs", T408, "tap_1", False), ("routed", T272, "inv_1", False),

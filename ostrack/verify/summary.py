@@ -76,7 +76,7 @@ def _liberty_control(what: str, library: str) -> tuple[str, str]:
     last ': ' where libchar names it."""
     what = re.sub(r"^\S+\.lib copy, ", "", what.replace(f"{library}__", ""))
     name, _, check = what.rpartition(": ") if ": " in what else (what, "", "")
-    for a, b in (("(the re-simulated arc) ", "resim arc "), ("(not re-simulated) ", "other arc "),
+    for a, b in (("(the arc with the most vectors) ", "most-vector arc "), ("(another arc) ", "other arc "),
                  ("cell_rise/cell_fall halved, header kept", "delay halved")):
         name = name.replace(a, b)
     return name, "libcheck: " + check if check else "libcheck"

@@ -1,0 +1,159 @@
+"""ostrack.verify.libindep, the independent bench of `make libcheck` (issue 36).
+
+* its bounds, with a case just inside and just past each limit, on each side;
+* its own Liberty function reader and the resistor merge of its DC netlist;
+* issue 36's damages (internal power doubled, cell_rise/cell_fall swapped, timing_sense
+  flipped) and more, applied to every committed t272 tt cell with two or more arcs and
+  re-stamped with libchar's own digests: the digests pass them, the bench names each;
+* bad input stops in one line.
+No skip markers: the sign-off machine has magic, ngspice and the kit."""
+from __future__ import annotations
+
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from ostrack import libchar, templates
+from ostrack.verify import libindep
+
+ROOT = Path(__file__).resolve().parents[1]
+LIB = ROOT / "libs" / "ostrack_t272" / "lib" / "ostrack_t272__tt_027C_0v40.lib"
+GDS = ROOT / "build" / "ostrack_t272" / "ostrack_t272.gds"
+
+
+# ---------------------------------------------------------------------------------------
+# bounds: just inside passes, just past fails, on each side
+
+def test_relative_bound_both_sides():
+    b = libindep.bounds()
+    tol = b["tol"]
+    for ref in (100.0, -100.0):
+        for sign in (1, -1):
+            assert libindep.within(ref + sign * 0.999 * tol * abs(ref), ref, b)
+            assert not libindep.within(ref + sign * 1.001 * tol * abs(ref), ref, b)
+
+
+def test_energy_bound_both_sides():
+    """Relative above, C*V^2 floor below (at the case's 0.5 fF, 0.4 V: 2e-6 pJ, its own bound)."""
+    b = libindep.bounds()
+    cv2 = 0.0005 * 0.4 ** 2
+    floor = b["energy_abs_cv2"] * cv2
+    assert floor == pytest.approx(b["energy_abs_pj"])
+    for ref in (0.0, 1e-6, -1e-6):
+        for sign in (1, -1):
+            assert libindep.within(ref + sign * 0.999 * floor, ref, b, energy_cv2=cv2)
+            assert not libindep.within(ref + sign * 1.001 * floor, ref, b, energy_cv2=cv2)
+    ref = 1e-3                                          # relative rules: 10 %
+    assert libindep.within(ref * 1.0999, ref, b, energy_cv2=cv2)
+    assert not libindep.within(ref * 1.1001, ref, b, energy_cv2=cv2)
+    assert not libindep.within(2 * ref, ref, b, energy_cv2=cv2)     # a doubled energy
+
+
+def test_leakage_floor_both_sides():
+    """Leakage: resim_tol of the bench's value plus the floor (what the lower gmin dissipates)."""
+    b = libindep.bounds()
+    ref, floor = 1e-8, 1e-9
+    lim = b["tol"] * ref + floor
+    for sign in (1, -1):
+        assert libindep.within(ref + sign * 0.999 * lim, ref, b, floor=floor)
+        assert not libindep.within(ref + sign * 1.001 * lim, ref, b, floor=floor)
+
+
+# ---------------------------------------------------------------------------------------
+# its own readers
+
+@pytest.mark.parametrize("expr,table", [
+    ("!((A1&A2)|B1)", lambda s: int(not ((s["A1"] and s["A2"]) or s["B1"]))),
+    ("!(A&B)", lambda s: int(not (s["A"] and s["B"]))),
+    ("!(A|B)", lambda s: int(not (s["A"] or s["B"]))),
+    ("A B + !C", lambda s: int((s["A"] and s["B"]) or not s["C"])),
+    ("(A^B)'", lambda s: int(s["A"] == s["B"])),
+    ("1", lambda s: 1),
+])
+def test_function_reader(expr, table):
+    pins = sorted(set(re.findall(r"[A-Z]\d?", expr)))
+    import itertools
+    for bits in itertools.product((0, 1), repeat=len(pins)):
+        st = dict(zip(pins, bits))
+        assert libindep.evaluate(expr, st) == table(st), (expr, st)
+
+
+def test_function_reader_refuses_bad_text():
+    with pytest.raises(libindep.IndepError):
+        libindep.evaluate("!(A&B", {"A": 1, "B": 1})
+    with pytest.raises(libindep.IndepError):
+        libindep.evaluate("A&Z", {"A": 1})
+
+
+def test_dc_netlist_merges_resistors_not_ports():
+    text = ".subckt c A Y VPWR VGND\nR1 A a_1 10\nR2 a_1 a_2 5\nC1 a_2 VGND 1f\nR3 Y VPWR 1\n" \
+           "X1 Y a_2 VGND VGND sky130_fd_pr__nfet_01v8 w=1 l=0.15\n.ends\n"
+    out = libindep.dc_text(text)
+    assert "C1" not in out and "R1" not in out and "R2" not in out
+    assert "R3 Y VPWR 1" in out                        # between two ports: kept
+    assert "X1 Y A VGND VGND sky130_fd_pr__nfet_01v8 w=1 l=0.15" in out
+
+
+# ---------------------------------------------------------------------------------------
+# issue 36: damaged and re-stamped copies of the committed file
+
+MULTI = ("ostrack_t272__a21oi_1", "ostrack_t272__nand2_1", "ostrack_t272__nor2_1")
+
+
+@pytest.fixture(scope="module")
+def sims(tmp_path_factory):
+    wd = tmp_path_factory.mktemp("libindep")
+    probs, sims = libindep.run_library({"tt_027C_0v40": LIB}, {"tt_027C_0v40": list(MULTI)}, GDS, wd, 3,
+                                       log=lambda m: None)
+    assert not any(probs.values()), probs              # the committed file is as the bench measures
+    return sims
+
+
+def test_issue_36_damages_pass_the_digests_and_fail_the_bench(sims, tmp_path):
+    t = templates.load("t272")
+    build = ROOT / "build"
+    _cells, per, _tools = libchar.plan(t, build, 2, sub="libcheck")
+    rec = per["tt_027C_0v40"][1]
+    text = LIB.read_text()
+    cells = [type("C", (), {"name": n}) for n in MULTI]
+    controls = libchar.indep_controls(LIB, rec, cells, sims, "tt_027C_0v40", tmp_path)
+    assert len(controls) >= 3 * len(MULTI)
+    missed = [w for w, caught in controls if not caught]
+    assert not missed, missed
+    # the three damages of the issue, on a21oi_1 and nand2_1, exactly as filed: the re-stamped
+    # copy passes the output digests, and the bench names each damaged entry
+    d = libchar.damage_scale(text, "ostrack_t272__a21oi_1", "A1->Y", ("rise_power", "fall_power"), 2.0)
+    d = libchar.damage_swap(d, "ostrack_t272__a21oi_1", "A2->Y", "cell_rise", "cell_fall")
+    d = libchar.damage_sense(d, "ostrack_t272__nand2_1", "B->Y")
+    d = libchar.restamp(d, rec, ["ostrack_t272__a21oi_1", "ostrack_t272__nand2_1"])
+    assert all(v == "pass" for v in libchar.verify_outputs(d, libchar.parse_header(d)).values())
+    f = tmp_path / LIB.name
+    f.write_text(d)
+    got = libindep.compare_file(f, {n: sims[("tt_027C_0v40", n)] for n in MULTI})
+    a21 = " | ".join(got["ostrack_t272__a21oi_1"])
+    assert re.search(r"A1->Y (rise|fall)_power", a21), a21
+    assert re.search(r"A2->Y cell_(rise|fall)", a21), a21
+    assert "B->Y timing_sense positive_unate" in " | ".join(got["ostrack_t272__nand2_1"])
+    assert not got["ostrack_t272__nor2_1"]
+
+
+# ---------------------------------------------------------------------------------------
+# bad input: one line
+
+def test_unknown_cell_is_one_line(tmp_path):
+    p = subprocess.run([sys.executable, "-m", "ostrack.verify.libindep", str(LIB), "ostrack_t272__nokit_1",
+                        "--gds", str(GDS), "--workdir", str(tmp_path)], capture_output=True, text=True, cwd=ROOT)
+    assert p.returncode == 2
+    assert len(p.stderr.strip().splitlines()) == 1 and "ostrack_t272__nokit_1" in p.stderr, p.stderr
+    assert "Traceback" not in p.stderr
+
+
+def test_liberty_without_corner_line_is_one_line(tmp_path):
+    bad = tmp_path / "x.lib"
+    bad.write_text(LIB.read_text().replace("section tt,", "section,", 1))
+    p = subprocess.run([sys.executable, "-m", "ostrack.verify.libindep", str(bad), "ostrack_t272__inv_1",
+                        "--gds", str(GDS), "--workdir", str(tmp_path / "w")], capture_output=True, text=True, cwd=ROOT)
+    assert p.returncode == 2 and len(p.stderr.strip().splitlines()) == 1, p.stderr

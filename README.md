@@ -138,11 +138,18 @@ Long jobs (not in `make test`; each prints progress and writes a report):
 | `make bench-retarget` | retarget the whole library, seconds per cell | `reports/bench-retarget.md` |
 | `make retarget-foreign` | retarget the cells drawn by others (`tests/cases/foreign`), features, areas, seconds | `reports/retarget-foreign.md` |
 
-`make test` checks the committed Liberty cheaply instead of re-characterising (`make libcheck`: input
-hashes, per-cell output digests, OpenSTA with no warning and a path through every cell, Yosys, function
-equivalence, one re-simulated arc per cell at tt and ss, damaged copies); `make unit` also holds 12 of its
-entries (delays, internal energies, ss leakage) to the values an independent simulation gave (shared case
-c-lib-indep, `tests/test_lib_indep.py`). How each edge and state is simulated, and how far ss leakage below
+`make test` checks the committed Liberty without re-characterising (`make libcheck`: input hashes,
+per-cell output digests, OpenSTA with no warning and a path through every cell, Yosys, function equivalence,
+damaged copies) and holds every file to an independent bench (`ostrack/verify/libindep.py`, no code of the
+characteriser: its own Magic extraction, DC truth table, decks and waveform measurements). For every cell of
+every Liberty file it checks the function, every arc and its timing_sense, cell_rise, cell_fall, both
+transitions and both internal powers of every arc at four index points (three on the grid, one off it), every
+pin's capacitances, every leakage state and cell_leakage_power, within 10 % (an energy within 2.5 % of
+C_load·VDD² where that is larger). Copies damaged and then re-stamped with the characteriser's own digests
+(issue 36: doubled internal power, swapped rise/fall tables, a flipped timing_sense, and more) must fail it.
+It checks the index points of `spec.yaml` `bounds.lib_indep.points`, not every table entry. `make unit`
+also holds 12 entries to the values an outside simulation gave (shared case c-lib-indep,
+`tests/test_lib_indep.py`), and the bench must reproduce them. How each edge and state is simulated, and how far ss leakage below
 1e-9 nW can be trusted: docs/characterisation.md, Method.
 
 The sign-off machine has 2 cores, so `make test` runs `-j2` (`JOBS`); on a clean clone `.ci/run`

@@ -17,8 +17,8 @@ libs/ostrack_<t>/lib/ostrack_<t>__tt_027C_1v80_l0v90.lib   lsdcvs_1 (VPWR 1.8 V,
 (`liberty.core_corners`, `hv_corners`, `shifter_corners`; a shifter goes to the shifter corner whose `vddl_v` is
 the cell's own `vddl_v`), what a corner is (`corners.<name>`: section, temperature, VPWR, VDDL), its grids and
 limits (`liberty.limits.<name>`, `liberty.index`, `liberty.n_index`; docs/characterisation.md), the
-characteriser's settle bounds (`bounds.char`), the re-simulated corners (`liberty.resim_corners`) and tolerance
-(`bounds.resim_tol`). Each file's input record holds `spec.digest` of the parts its corner reads
+characteriser's settle bounds (`bounds.char`), the independent bench's points and settings (`bounds.lib_indep`)
+and tolerance (`bounds.resim_tol`). Each file's input record holds `spec.digest` of the parts its corner reads
 (`char.spec_keys`: `corners.<c>`, `liberty.limits.<c>`, `liberty.n_index`, `liberty.index`,
 `bounds.char.{settle_tol,steps_per_window,max_grow}`), so changing one of them makes that file stale
 (`libcheck` fails with "spec changed" until `make char`); a change elsewhere in the spec does not.
@@ -127,30 +127,26 @@ edited or unstamped file is re-assembled from the per-cell cache, or re-characte
   Those get new text and new digests. `char` does not rewrite a file whose inputs and digests are unchanged, so
   nothing compares an unchanged committed file with what the current libchar.py would write. `make bench-char` (from
   scratch, byte comparison with `libs/`) does; bump `FORMAT` when the written text changes on purpose.
-* **Together**: the text is what `char` wrote for the current inputs. That the tables are *right* for those inputs rests
-  on the characteriser (docs/characterisation.md: convergence, the kit comparison) and on one arc per cell,
-  re-simulated now (step 6) at an off-grid point, lands within `bounds.resim_tol` (10 %) of the interpolated table.
-* **Against an independent simulation** (`tests/test_lib_indep.py`, part of `make unit`; shared case
-  c-lib-indep, copied to `tests/fixtures/c-lib-indep/`): delays, internal energies and ss leakage of inv_1,
-  a21oi_1, nor2_1, buf_2 and schmitt_1 at the case's index points (12 entries), measured by the issue's
-  author with no code of this project, must lie within `bounds.resim_tol` (10 %) of the committed tt/ss
-  tables (an energy below `bounds.lib_indep.energy_small_pj` within `energy_abs_pj`). The test first checks
-  that those cells' PEX hashes are still the ones the values were measured on (c509d44). Its leakage rows
-  are also measured by the test itself (fresh Magic extraction, `op` with the input tied, VPWR x the
-  current returned through the ground pins, which ngspice resolves at 0 V) at `bounds.char.leak_gmin` and
-  1000x lower, and the Liberty must be within 10 % of that; the case's own leakage number is held to 10 %
-  where its method (the supply-side current at 0.4 V) closes KCL within 1 % in the same run. For inv_1 at
-  ss with A high it does not: the supply currents there are multiples of 2^-60 A (8.7e-19 A), their sum
-  misses the ground return by 1e-18 A, and the case's 3.8e-9 nW (9.5e-18 A) moved by 22 % between gmin 1e-18
-  and 1e-21 in the case's own README; the resolved value is 4.55e-10 nW, the off pfet's drain current
-  (1.11e-18 A, read from the model) x 0.4 V. Issue 33 found the characteriser off there by up to 3.5x
-  (energies) and 350x (ss leakage); docs/characterisation.md, Method, says what changed.
-* **Not proved**: the other arcs, the power tables, leakage and pin caps are not re-simulated (beyond the
-  case's 12 entries above). They are covered only by
-  the digest, that is, by the fact that they are what the characteriser produced. A digest is a checksum, not a
-  signature. Someone who edits a table and re-computes the digest on purpose (for example by running `stamp` on an
-  edited file that has no digests yet) is not caught. `make bench-char` (full re-characterisation, byte comparison)
-  is the only complete check. The ff corner and the 1.8 V file are not re-simulated.
+* **Together**: the text is what `char` wrote for the current inputs. Digests cannot say that the tables are
+  *right*: a file edited and then re-stamped (`stamp` on a copy whose digests were removed, as issue 36 did) passes
+  them. That is step 6's job.
+* **Against an independent bench** (step 6, every file, every cell): the function, every arc, its timing_sense,
+  cell_rise, cell_fall, rise_/fall_transition and rise_/fall_power of every arc at the index positions of
+  `bounds.lib_indep.points` ([0,0], [5,5], [10,10] on the grid and [4.5,4.5] between it, where the table's
+  bilinear lookup is checked), every input pin's capacitance, rise_ and fall_capacitance (middle slew, smallest
+  load), every `when` leakage state and cell_leakage_power. The bench shares no code with `ostrack.char`.
+* **Against an outside simulation** (`tests/test_lib_indep.py`, part of `make unit`; shared case c-lib-indep,
+  copied to `tests/fixtures/c-lib-indep/`): 12 entries of inv_1, a21oi_1, nor2_1, buf_2 and schmitt_1 measured
+  by the issue's author with no code of this project. The committed tables must lie within `bounds.resim_tol`
+  (10 %) of them (an energy below `bounds.lib_indep.energy_small_pj` within `energy_abs_pj`), and so must the
+  bench's own values at the same points. The test first checks that those cells' PEX hashes are still the ones
+  the values were measured on (c509d44). Leakage rows: the Liberty within 10 % of the bench, and the case's
+  number is printed beside it. The case's README shows its own value moving with gmin, because at a node at 0.4 V
+  ngspice rounds the supply current by more than an ss state leaks. The bench reads each supply at 0 V.
+* **Not proved**: table entries away from the four index positions are held only by the digests (they are
+  what the characteriser produced) and by the smoothness the off-grid point samples. A table edited at one
+  entry only, away from those positions, and then re-stamped, is not caught. `make bench-char` (full
+  re-characterisation, byte comparison) is the only complete check.
 
 ## `make libcheck` (sign-off; cheap)
 
@@ -173,15 +169,32 @@ below go through the same function.
    (`views.netlists.verilog`, the same text as the library's Verilog view) as `gold`. `read_liberty` (without `-lib`) builds
    the cell from its Liberty `function` as `gate`. Then `equiv_make gold gate; equiv_simple; equiv_induct; equiv_status -assert`.
    A physical cell passes if its model has no signal port.
-6. **re-simulation**: one arc per logic cell at the `liberty.resim_corners` (**tt_027C_0v40 and ss_n40C_0v40**), run in parallel (`char.resim_check` at
-   the off-grid mid-point, on the fresh PEX). It must be within `bounds.resim_tol` (10 %) of the interpolated table for cell_rise, cell_fall,
-   rise_transition and fall_transition. The arc is the one with the most sensitising vectors (for example a21oi B1, 3 vectors).
-
-   One ngspice run per arc vector: 24 runs for the 20 arcs of a template. Each costs ~5.6 s, almost all of it loading the `combined`
-   models, and ~0.2 s of simulation. Putting every arc of a corner into one run (names suffixed per block, idle DUTs
-   at DC) was tried. The larger circuit made each transient so much slower that the step took 212 s instead of 81 s (a
-   2-process compare-kit run was on the machine at the same time, but that does not explain a 2.6x gap).
-   The merged run also moved the errors by up to 0.3 percentage points. It was dropped.
+6. **independent bench** (`ostrack/verify/libindep.py`, every cell of every file, in parallel; it imports nothing
+   of `ostrack.char`, `ostrack.spice` or `ostrack.libchar`):
+   * device under test: its own Magic extraction with R and C of the cell from the built GDS (shared case
+     c-lib-indep's recipe), not libchar's canonical PEX; conditions as the file states them (header corner line,
+     `voltage_map`, each pin's `related_power_pin`), read with liberty-parser;
+   * a DC `op` of every input state gives the truth table. The file's `function` must agree with it, and its
+     arcs, sensitising vectors and senses come from it, never from the file;
+   * both edges of every arc vector at each point: a transient from the DC state before it, with the window
+     grown x4 until the output has settled and the edge energy has stopped moving (`bounds.lib_indep`:
+     settle_tol, steps_per_window, max_grow; tran_options with reltol 1e-7, or tran_options_hv with 1e-6 where the
+     output swings 1 V or more: at 1e-7 ngspice's step control stalled on t408 lsdcvs_1 at the end of its 8 ps input
+     ramp). Every source is shifted by -VDD so
+     that supply currents are read at 0 V; unshifted, the rounding kept a21oi_1's ss energy from ever settling.
+     Delay, transition, energy and input charge are computed in numpy from the waveform (`wrdata`). Delay and
+     transition are the maximum over an arc's vectors, energy the mean, capacitance the maximum;
+   * leakage: `op`s of every state on the extraction with its resistors merged, each supply read at 0 V, at
+     `bounds.char.leak_gmin` and 1000x lower, which must agree within `leak_gmin_tol`. With the resistors,
+     Newton gave NaN on lssa_1; with every cell of a file in one run, it fell back to ngspice's transient op at
+     ss whatever the tolerances. Each cell therefore gets a run of its own;
+   * bounds: `bounds.resim_tol` (10 %). An energy passes within the larger of that and
+     `energy_abs_cv2` x C_load·VDD² (2.5 %: the case's 2e-6 pJ at its 0.5 fF, 0.4 V rows; a fall energy is a
+     small difference of terms of that size). Leakage passes within 10 % plus what the lower gmin dissipates
+     across the highest supply.
+   A cell fails `resim` with one line per entry: file, cell, arc, entry, index position, slew, load, both
+   numbers. Cost: about 11 CPU-minutes per template (~80 s wall on 8 cores), mostly ngspice loading the
+   `combined` models (~6.5 s a run) and the ss transients.
 
 7. **the file against the spec** (`spec_problems`, every file): the corner named in the header comment must be the
    one in the input record, the library name, `operating_conditions` and `default_operating_conditions`, and a corner
@@ -192,13 +205,13 @@ below go through the same function.
    A problem names the file, the cell and pin, the number and the spec key. `[]` = the file matches.
 
 **Controls**, run every time. Damaged copies of the committed `tt_027C_0v40` file keep the header and the digests, as a
-hand edit would. Each is written to `build/<lib>/libcheck/damaged/<what>/` and run through `check_file`. The resim
-control uses the same `resim_compare` as the real check. The target is the first logic cell with two arcs (a21oi_1):
+hand edit would. Each is written to `build/<lib>/libcheck/damaged/<what>/` and run through `check_file`. The first
+logic cell with two arcs (a21oi_1) is the target:
 
 | control | must be caught by |
 |---|---|
-| its re-simulated arc (B1->Y) cell_rise/cell_fall halved | the output digest, and the re-simulation compare (the real simulation against the copy's tables) |
-| another arc (A1->Y, not re-simulated) halved: the audit's case | the output digest |
+| its arc with the most vectors (B1->Y) cell_rise/cell_fall halved | the output digest, and the independent bench (its values against the copy's tables) |
+| another arc (A1->Y) halved: the audit's case | the output digest |
 | a timing arc whose `related_pin` is `a1` (a case typo; no such pin) | the OpenSTA no-warning rule (`Warning 1294 ... port a1 not found`) |
 | the Liberty function of Y inverted (`!(...)`) | function == Verilog model (Yosys equivalence) |
 | the Verilog model inverted | function == Verilog model |
@@ -206,12 +219,21 @@ control uses the same `resim_compare` as the real check. The target is the first
 | one pex hash in the header changed | the input record (the header's own `all` hash) |
 | one pin's `max_transition` doubled | `spec_problems` (the spec's limits) |
 
+Re-stamped copies (`libchar.indep_controls`): for **every** logic cell with two or more arcs (a21oi_1, nand2_1,
+nor2_1), each of these damages in turn, with that cell's output digest computed again from the damaged text
+(`libchar.restamp`, what `stamp` writes for a fresh cell), so the digests pass. The independent bench must name
+the damaged entry: rise_power and fall_power of an arc doubled; cell_rise and cell_fall swapped; timing_sense
+flipped; rise_transition and fall_transition swapped; rise_power and fall_power swapped; the largest leakage state
+doubled; a pin's capacitance halved; and, where an arc has vectors whose delays differ by more than the bound,
+that arc's table scaled to its fastest vector (min taken for max).
+
 Each control checks for its detector's own message, not just for any failure. The list goes to
 `build/<lib>/libcheck/controls.json` as `[what, caught]`. If any control is **not** caught, every cell fails
 `liberty` with "check is blind".
 
 Results: `build/<lib>/signoff/col_liberty.json` (hashes + OpenSTA + yosys + function) and `col_resim.json`
-(`n/a` for ties and physical cells). The sign-off report merges them as the columns `liberty` and `resim`.
+(the independent bench; a tie is held on its function and leakage, a tap or fill on having no device and no
+leakage). The sign-off report merges them as the columns `liberty` and `resim`.
 
 `tests/test_libchar.py` (pytest, part of `make unit`) tests the same functions on the 3x3-characterised test inverter
 from tests/cases/char, and the digest tests on a committed Liberty. Canonical form: shuffled and renumbered elements
