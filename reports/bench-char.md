@@ -1,5 +1,9 @@
 # Characterisation runtime (`make bench-char`)
 
+**Note (2026-12-17, issue 36):** measured before char.py's reltol went from 1e-6 to 1e-7. The committed Liberty
+was characterised again after that (`make char CHAR_JOBS=6`: 1123 s of characterisation on 6 processes for both
+templates, against the 1220 s of units below on 6); the per-cell seconds below are the old ones.
+
 Measured by `python -m ostrack.libchar bench -j 6` on 6 cores (load average 1.3 before, 2.7 after). Each number is the wall time of one cell at one corner, characterised alone with jobs=1 (11x11 tables, one ngspice run per sensitising vector + one leakage run + the corner time-scale probe), while up to 6 such units ran side by side. Physical-only cells (tap, fill) are not simulated.
 
 Total wall time, PEX extraction + all units of t272, t408: **1261 s** (units only: 1220 s).
