@@ -1260,14 +1260,17 @@ def _indep_caught(lib_file: Path, sims: dict, corner: str, cell: str, words: lis
     return any(w in x for x in libindep.compare_file(lib_file, {cell: sim})[cell] for w in words)
 
 
-def indep_controls(f0: Path, rec: dict, logic: list, sims: dict, corner: str, dd: Path) -> list[tuple[str, bool]]:
+def indep_controls(f0: Path, rec: dict, logic: list, sims: dict, corner: str, dd: Path,
+                   failing: set | frozenset = frozenset()) -> list[tuple[str, bool]]:
     """Copies of the committed file, each with one entry type of one cell damaged and that
     cell's output digest re-stamped (`restamp`, what `stamp` does for a fresh cell), so that
     the digests pass: only the independent bench can catch them. Every logic cell with two or
     more arcs gets each damage, on its arcs in turn (issue 36: doubled internal power, swapped
     rise/fall tables, a flipped timing_sense; also swapped transitions and powers, a doubled
-    leakage state, a halved input capacitance, and min over the vectors taken for max)."""
-    out = []
+    leakage state, a halved input capacitance, and min over the vectors taken for max). A cell in
+    `failing` (its committed entries already fail the bench) gets none: a damage applied to a
+    damaged table can undo it (a swap or a flip twice), and that cell fails `resim` anyway."""
+    out, skipped = [], []
     text = f0.read_text()
     parsed_text = libindep.parse(f0)
     b = libindep.bounds()
@@ -1277,6 +1280,9 @@ def indep_controls(f0: Path, rec: dict, logic: list, sims: dict, corner: str, dd
         if len(arcs) < 2:
             continue
         n = c.name
+        if n in failing:
+            skipped.append(n)
+            continue
         name = lambda a: f"{a[0]}->{a[1]}"
         a0, a1, a2 = arcs[0], arcs[1 % len(arcs)], arcs[-1]
         big = max(range(len(sim.leak)), key=lambda k: sim.leak[k][0])
@@ -1318,7 +1324,7 @@ def indep_controls(f0: Path, rec: dict, logic: list, sims: dict, corner: str, dd
             p.write_text(restamp(dtext, rec, [n]))
             out.append((f"{f0.name} copy, {n} {what}, digests re-stamped: independent bench",
                         _indep_caught(p, sims, corner, n, words)))
-    if not out:
+    if not out and not skipped:
         out.append((f"{f0.name}: no logic cell with two arcs for the re-stamped copies", False))
     return out
 
@@ -1427,7 +1433,8 @@ def run_check(tn: str, build: Path, root: Path, jobs: int, log=_log) -> dict:
         p_e.write_text(dmt)
         controls.append((f"{f0.name} copy, {n} one pin's max_transition doubled: spec limits",
                          any("max_transition" in x for x in spec_problems(p_e))))
-        controls += indep_controls(f0, rec, [c for c in logic], sims, co, dd / "restamped")
+        controls += indep_controls(f0, rec, logic, sims, co, dd / "restamped",
+                                   {c.name for c in logic if any(x.startswith(f"{f0.name} {c.name}:") for x in iprob[c.name])})
     phase["controls"] = time.monotonic() - t1
 
     col_lib = {n: ("pass" if not p else "fail: " + "; ".join(p[:3]) + (f" (+{len(p) - 3} more)" if len(p) > 3 else ""))
@@ -1436,8 +1443,9 @@ def run_check(tn: str, build: Path, root: Path, jobs: int, log=_log) -> dict:
     done = {n for (_co, n) in sims}
     for n in names:
         p = iprob.get(n, [])
-        if p:
-            col_res[n] = "fail: " + "; ".join(p[:3]) + (f" (+{len(p) - 3} more)" if len(p) > 3 else "")
+        if p:      # the first lines whole, then every other entry by name (the log has each line)
+            rest = sorted({libindep.entry_name(x) for x in p[3:]} - {libindep.entry_name(x) for x in p[:3]})
+            col_res[n] = "fail: " + "; ".join(p[:3]) + (f" (+{len(p) - 3} more: {', '.join(rest)})" if len(p) > 3 else "")
         else:
             col_res[n] = "pass" if n in done else "fail: not simulated (no Liberty)"
     # a damage control that is not caught fails every cell: the check itself is broken

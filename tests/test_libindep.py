@@ -123,6 +123,9 @@ def test_issue_36_damages_pass_the_digests_and_fail_the_bench(sims, tmp_path):
     assert len(controls) >= 3 * len(MULTI)
     missed = [w for w, caught in controls if not caught]
     assert not missed, missed
+    # a cell whose committed entries already fail the bench gets no control (a swap or a flip of
+    # an already swapped or flipped table would undo the damage); no cell left is not "blind"
+    assert libchar.indep_controls(LIB, rec, cells, sims, "tt_027C_0v40", tmp_path / "f", set(MULTI)) == []
     # the three damages of the issue, on a21oi_1 and nand2_1, exactly as filed: the re-stamped
     # copy passes the output digests, and the bench names each damaged entry
     d = libchar.damage_scale(text, "ostrack_t272__a21oi_1", "A1->Y", ("rise_power", "fall_power"), 2.0)
@@ -138,6 +141,9 @@ def test_issue_36_damages_pass_the_digests_and_fail_the_bench(sims, tmp_path):
     assert re.search(r"A2->Y cell_(rise|fall)", a21), a21
     assert "B->Y timing_sense positive_unate" in " | ".join(got["ostrack_t272__nand2_1"])
     assert not got["ostrack_t272__nor2_1"]
+    names = {libindep.entry_name(x) for x in got["ostrack_t272__a21oi_1"]}
+    assert {"A1->Y rise_power", "A1->Y fall_power", "A2->Y cell_rise", "A2->Y cell_fall"} <= names, names
+    assert {libindep.entry_name(x) for x in got["ostrack_t272__nand2_1"]} == {"B->Y timing_sense"}
 
 
 # ---------------------------------------------------------------------------------------

@@ -935,6 +935,13 @@ def compare_file(lib_file: Path, sims: dict[str, Sim], b: dict | None = None) ->
     return out
 
 
+def entry_name(problem: str) -> str:
+    """The entry a problem line names, without file, cell and numbers ("A2->Y cell_rise",
+    "B->Y timing_sense", "leakage_power when A&!B", "pin A capacitance")."""
+    what = problem.split(": ", 1)[1] if ": " in problem else problem
+    return re.split(r"\[|:| \(|, the |, but | positive| negative| non_unate", what, maxsplit=1)[0].strip()
+
+
 def _pct(a: float, b: float) -> str:
     return f"{100 * (a - b) / b:+.1f} %" if b else "n/a"
 
@@ -993,6 +1000,8 @@ def run_library(files: dict[str, Path], cells: dict[str, list[str]], gds: Path, 
             pr, _rows = compare(lib_cell(*parsed[co], n), sim, tag, b)
             problems[n] += pr
             log(f"[libindep] {tag}: {'pass' if not pr else f'FAIL ({len(pr)})'}, {len(sim.edges)} edges ({dt:.1f} s)")
+            for x in pr:
+                log(f"[libindep]   {x}")
     return problems, sims
 
 
