@@ -3,9 +3,10 @@
 # PEX netlist, CellSpec, corner, ostrack/char.py or the spec.yaml parts its corner reads changed);
 # unchanged files are left alone. Corners, grids, limits and bounds come from spec.yaml.
 # CHAR_FORCE=1 ignores the caches. `make libcheck` is the cheap sign-off step (no full
-# re-characterisation): input hashes, output digests, OpenSTA, yosys, function equivalence, one
-# re-simulated arc per cell, damaged-copy controls. `python -m ostrack.libchar stamp` adds output
-# digests to files made before they existed (fresh cells only).
+# re-characterisation): input hashes, output digests, OpenSTA, yosys, function equivalence, every
+# cell of every file against the independent bench (ostrack/verify/libindep.py), damaged-copy
+# controls. `python -m ostrack.libchar stamp` adds output digests to files made before they
+# existed (fresh cells only).
 CHAR_JOBS ?= $(shell nproc)
 LIBCHECK_JOBS ?= $(JOBS)
 CHAR_ARGS = $(if $(filter 1,$(CHAR_FORCE)),--force,)

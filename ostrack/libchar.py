@@ -855,7 +855,7 @@ def spec_problems(lib_path) -> list[str]:
 
 
 # ---------------------------------------------------------------------------------------
-# checks: OpenSTA paths, yosys, function equivalence, hashes, re-simulation
+# checks: OpenSTA paths, yosys, function equivalence, hashes
 
 def sta_netlist(cellgroups: dict[str, dict]) -> str:
     """Verilog top with every cell once; every pin on its own top-level port.
@@ -1017,7 +1017,7 @@ def invert_model(vtext: str, cell: str) -> str:
 
 
 def resim_arc(spec: char.CellSpec) -> str:
-    """The arc re-simulated for a cell: the pin with the most sensitising vectors (ties: first)."""
+    """The arc with the most sensitising vectors (ties: first): libcheck's halved-arc control."""
     arcs = char.derive_arcs(spec)
     cnt: dict[tuple[str, str], int] = {}
     for a in arcs:
@@ -1208,7 +1208,7 @@ DETECT = {"digest": "output digest mismatch", "sta": "OpenSTA: ", "function": "L
 
 def check_file(f: Path, rec: dict, cs: list[CellIn], wd: Path, vfile: Path, jobs: int,
                only: set | None = None) -> dict[str, list[str]]:
-    """Every check of one Liberty file except the re-simulation: input record, output digests,
+    """Every check of one Liberty file except the independent bench: input record, output digests,
     OpenSTA (no warning, a path through every arc), Yosys, function == Verilog model.
     {cell: [problem, ...]} for the cells of `cs` (function checks only for `only`, if given)."""
     f = Path(f)
@@ -1377,7 +1377,7 @@ def run_check(tn: str, build: Path, root: Path, jobs: int, log=_log) -> dict:
     co = CORE_CORNERS[0]
     f0 = files.get(co)
     logic = [c for c in per.get(co, ([], None))[0] if kind(c.key) == "logic"]
-    # the first logic cell with two arcs: one re-simulated, one not
+    # the first logic cell with two arcs: its arc with the most vectors, and another
     target = next((c for c in logic if len({(a.pin, a.out) for a in char.derive_arcs(c.spec)}) > 1), None)
     if target is None or f0 is None or not f0.exists():
         controls.append((f"damaged copies of {co}: no committed file or no logic cell with two arcs", False))
