@@ -1299,7 +1299,7 @@ def indep_controls(f0: Path, rec: dict, logic: list, sims: dict, corner: str, dd
              [f"{name(a0)} rise_transition", f"{name(a0)} fall_transition"]),
             (f"{name(a1)} rise_power and fall_power swapped", damage_swap(text, n, name(a1), "rise_power", "fall_power"),
              [f"{name(a1)} rise_power", f"{name(a1)} fall_power"]),
-            (f"leakage_power when {when} doubled",
+            ("its largest leakage_power state doubled",    # named without the state: a row for both templates
              damage_attr(text, n, rf'(leakage_power \(\) {{\s*value : )([^;]+);(?=\s*when : "{re.escape(when)}")', 2.0),
              [f"leakage_power when {when}"]),
             (f"pin {a0[0]} capacitance halved",
@@ -1314,10 +1314,11 @@ def indep_controls(f0: Path, rec: dict, logic: list, sims: dict, corner: str, dd
                       and libindep.edge_up(sim, e) == up]
                 if len(ds) > 1:
                     spread.append((min(ds) / max(ds), a, tab))
-        if spread:
+        if spread and min(spread)[0] < 1 / (1 + 2 * b["tol"]):     # beyond the bound, or undetectable
             r, a, tab = min(spread)
-            damages.append((f"{name(a)} {tab} min over its vectors taken for max (x{r:.3g})",
-                            damage_scale(text, n, name(a), (tab,), r), [f"{name(a)} {tab}"]))
+            # named without the arc and ratio (measured, so they may differ between templates)
+            damages.append(("the delay table of its arc whose vectors differ most scaled to the fastest vector "
+                            "(min taken for max)", damage_scale(text, n, name(a), (tab,), r), [f"{name(a)} {tab}"]))
         for k, (what, dtext, words) in enumerate(damages):
             p = dd / f"{n}_{k}" / f0.name
             p.parent.mkdir(parents=True, exist_ok=True)

@@ -123,6 +123,9 @@ def test_issue_36_damages_pass_the_digests_and_fail_the_bench(sims, tmp_path):
     assert len(controls) >= 3 * len(MULTI)
     missed = [w for w, caught in controls if not caught]
     assert not missed, missed
+    # the names hold nothing measured (the sign-off summary puts t272's and t408's on one row)
+    assert not [w for w, _c in controls if re.search(r"\d\.\d|when |\(x", w)]
+    assert any("min taken for max" in w for w, _c in controls)
     # a cell whose committed entries already fail the bench gets no control (a swap or a flip of
     # an already swapped or flipped table would undo the damage); no cell left is not "blind"
     assert libchar.indep_controls(LIB, rec, cells, sims, "tt_027C_0v40", tmp_path / "f", set(MULTI)) == []

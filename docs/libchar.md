@@ -193,7 +193,8 @@ below go through the same function.
      small difference of terms of that size). Leakage passes within 10 % plus what the lower gmin dissipates
      across the highest supply.
    A cell fails `resim` with one line per entry: file, cell, arc, entry, index position, slew, load, both
-   numbers. Cost: about 11 CPU-minutes per template (~80 s wall on 8 cores), mostly ngspice loading the
+   numbers. Cost: about 12 CPU-minutes per template; in CI (2 processes per template, both templates side by
+   side) 410 s and 384 s. Most of it is ngspice loading the
    `combined` models (~6.5 s a run) and the ss transients.
 
 7. **the file against the spec** (`spec_problems`, every file): the corner named in the header comment must be the
