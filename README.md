@@ -149,8 +149,8 @@ C_load·VDD² where that is larger). Copies damaged and then re-stamped with the
 (issue 36: doubled internal power, swapped rise/fall tables, a flipped timing_sense, and more) must fail it.
 It checks the index points of `spec.yaml` `bounds.lib_indep.points`, not every table entry. `make unit`
 also holds 12 entries to the values an outside simulation gave (shared case c-lib-indep,
-`tests/test_lib_indep.py`), and the bench must reproduce them. How each edge and state is simulated, and how far ss leakage below
-1e-9 nW can be trusted: docs/characterisation.md, Method.
+`tests/test_lib_indep.py`), and the bench must reproduce them. How each edge and state is simulated,
+and how far ss leakage below 1e-9 nW can be trusted: docs/characterisation.md, Method.
 
 The sign-off machine has 2 cores, so `make test` runs `-j2` (`JOBS`); on a clean clone `.ci/run`
 takes about 14 minutes there (`reports/ci-time.md`). Every ngspice run has a folder of its own whose
