@@ -135,7 +135,7 @@ def all_corners(keys) -> tuple[str, ...]:
 
 
 def devices(text: str) -> int:
-    return sum(1 for ln in text.splitlines() if ln[:1] in "XMxm")
+    return sum(1 for ln in text.splitlines() if ln[:1] and ln[0] in "XMxm")     # ("" is in any string)
 
 
 def extract(t, build: Path, jobs: int, names: dict | None = None, sub: str = "char") -> dict[str, Path]:

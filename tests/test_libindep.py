@@ -97,6 +97,30 @@ def test_dc_netlist_merges_resistors_not_ports():
     assert "X1 Y A VGND VGND sky130_fd_pr__nfet_01v8 w=1 l=0.15" in out
 
 
+def test_device_count_ignores_blank_lines(tmp_path):
+    """A fill's extraction (capacitors and blank lines only) has no device; one X line is one."""
+    net = tmp_path / "f.spice"
+    net.write_text("* fill\n\n.subckt f VGND VPWR\nC0 VGND VPWR 0.1f\n.ends\n\n")
+    assert not libindep.has_devices(net) and libchar.devices(net.read_text()) == 0
+    net.write_text(net.read_text() + "X0 a b c d sky130_fd_pr__nfet_01v8 w=1 l=0.15\n")
+    assert libindep.has_devices(net) and libchar.devices(net.read_text()) == 1
+
+
+def test_fill_cell_has_no_device_and_no_leakage(tmp_path):
+    """A fill cell is held to having no device: its committed entry passes, one with a leakage
+    value or a pin fails."""
+    import dataclasses
+    net = libindep.extract(GDS, "ostrack_t272__fill_2", tmp_path)
+    text, lib = libindep.parse(LIB)
+    cell = libindep.lib_cell(text, lib, "ostrack_t272__fill_2")
+    sim = libindep.simulate(cell, net, tmp_path / "w")
+    assert sim.nodev and libindep.compare(cell, sim, "fill")[0] == []
+    leaky = dataclasses.replace(cell, leakage={"": 1e-6}, cell_leakage=1e-6)
+    assert len(libindep.compare(leaky, sim, "fill")[0]) == 2
+    pinned = dataclasses.replace(cell, inputs={"A": "VPWR"})
+    assert libindep.compare(pinned, sim, "fill")[0]
+
+
 # ---------------------------------------------------------------------------------------
 # issue 36: damaged and re-stamped copies of the committed file
 

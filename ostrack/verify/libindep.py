@@ -747,7 +747,8 @@ def leakage(cells: list[tuple[LibCell, Path]], wd: Path, b: dict | None = None) 
 
 
 def has_devices(net: Path) -> bool:
-    return any(ln[:1] in "XMxm" for ln in net.read_text().splitlines())
+    """A device line (X or M element) in the netlist; blank lines are none."""
+    return any(ln[:1] and ln[0] in "XMxm" for ln in net.read_text().splitlines())
 
 
 def simulate(cell: LibCell, net: Path, wd: Path, b: dict | None = None, only: dict | None = None,
