@@ -1042,34 +1042,16 @@ def _find_group(text: str, lo: int, hi: int, name: str, arg: str | None = None, 
 
 def timing_span(text: str, cell: str, pin: str, out: str) -> tuple:
     """The `timing ()` group of arc pin->out of `cell` in a Liberty text."""
-    body = text[text.index("*/") + 2:] if HASH_TAG in text[:200] else text
-    off = len(text) - len(body)
-    lg = _find_group(text, off, len(text), "library")
-    cg = _find_group(text, *_interior(text, lg), "cell", cell)
-    og = _find_group(text, *_interior(text, cg), "pin", out)
-    return _find_group(text, *_interior(text, og), "timing",
-                       where=lambda t: re.search(rf'related_pin : "{re.escape(pin)}";', t) is not None)
+    return arc_span(text, cell, pin, out, "timing")
 
 
 def damage_halve(text: str, cell: str, arc: str, tables=("cell_rise", "cell_fall")) -> str:
     """`text` with every value of the named tables of one arc halved; the rest byte-identical."""
-    pin, out = [x.strip() for x in arc.split("->")]
-    for tab in tables:
-        tg = timing_span(text, cell, pin, out)
-        g = _find_group(text, *_interior(text, tg), tab)
-        seg = text[g[2]:g[3]]
-        v = seg.index("values (")
-        e = seg.index(");", v)
-        vals = re.sub(r'"[^"]*"', lambda m: '"' + ", ".join(char._f(float(x) / 2) for x in m.group(0)[1:-1].split(",")) + '"',
-                      seg[v:e])
-        text = text[:g[2]] + seg[:v] + vals + seg[e:] + text[g[3]:]
-    return text
+    return damage_scale(text, cell, arc, tables, 0.5)
 
 
 def arc_span(text: str, cell: str, pin: str, out: str, group: str = "timing") -> tuple:
     """The `timing ()` or `internal_power ()` group of arc pin->out of `cell`."""
-    if group == "timing":
-        return timing_span(text, cell, pin, out)
     body = text[text.index("*/") + 2:] if HASH_TAG in text[:200] else text
     lg = _find_group(text, len(text) - len(body), len(text), "library")
     cg = _find_group(text, *_interior(text, lg), "cell", cell)
