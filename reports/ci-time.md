@@ -1,5 +1,12 @@
 # CI wall time on 2 cores
 
+**2026-12-17 (issue 36: Liberty against an independent bench, commit `951ef72`):** `git clone` + `../shared`,
+`HOME` empty, `CI=true bash .ci/run </dev/null`, no taskset (8 cores): **1340 s**, `sign-off: PASS`, 400 tests
+passed (pytest 471 s), 0 skipped, 74 unmet rows. `make libcheck` 333 s and 337 s (the independent bench 319 s and
+322 s of it, 2 processes per template, both templates side by side), against ~180 s with the one char-resimulated
+arc per cell it replaces. Not measured on 2 cores this time: the bench is ~12 CPU-minutes per template, so expect
+`make libcheck` near 12 minutes there.
+
 **2026-12-17 (issue 35, final head `58b9a85`):** the same way (`git clone` + `../shared`, `HOME` empty,
 `CI=true bash .ci/run </dev/null`, 8 cores): **1012 s**, `sign-off: PASS`, 374 tests passed (pytest 380 s),
 0 skipped, 74 unmet rows.

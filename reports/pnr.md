@@ -84,23 +84,23 @@ written the same way must pass (`build/<lib>/signoff/routed_damage.json`).
 | cell area without fill (after placement) | 575.6 um2 |
 | utilisation (after placement / after route, incl. repair buffers) | 37.3 % / 42.9 % |
 | wire length (detailed route) | 874 um |
-| worst setup slack, ORFS's own final report (flow corner, virtual clock 60000.0 ns) | 9263.9 ns |
+| worst setup slack, ORFS's own final report (flow corner, virtual clock 60000.0 ns) | 9221.0 ns |
 | Magic drc(full) | 0 |
 | KLayout feol/beol/offgrid | 0 |
 | netgen LVS | Circuits match uniquely. |
 | DRT pin-access warnings | 0 |
 | damaged copies of the routed GDS caught (`build/ostrack_t272/signoff/routed_damage.json`) | met1_short: caught by magic_drc, klayout_drc, lvs; via1_removed: caught by lvs |
 | VDDL to every shifter strap (via2 under VDDL met3), none on met1 | yes |
-| runtime (flow + sign-off + routed damage + timing) | 89 s + 10 s + 26 s + 0.2 s on 2 cores |
+| runtime (flow + sign-off + routed damage + timing) | 69 s + 11 s + 32 s + 0.3 s on 8 cores |
 | Liberty | `ostrack_t272__tt_027C_0v40.lib`, `ostrack_t272__tt_027C_1v80_l0v40.lib`, `ostrack_t272__tt_027C_1v80_l0v90.lib` |
 
 Timing sign-off of the routed block (`build/ostrack_t272/signoff/timing.json`; bounds: setup >= 0 ns, hold >= 0 ns; derates from the spec):
 
 | corner | RC corner (OpenRCX rules) | Liberty | worst setup slack | worst hold slack | result |
 |---|---|---|---|---|---|
-| tt_027C_0v40 | nom (`rules.openrcx.sky130A.nom.calibre`) | `ostrack_t272__tt_027C_0v40.lib`, `ostrack_t272__tt_027C_1v80_l0v40.lib`, `ostrack_t272__tt_027C_1v80_l0v90.lib` | 9263.9 ns | 21990.4 ns | ok |
+| tt_027C_0v40 | nom (`rules.openrcx.sky130A.nom.calibre`) | `ostrack_t272__tt_027C_0v40.lib`, `ostrack_t272__tt_027C_1v80_l0v40.lib`, `ostrack_t272__tt_027C_1v80_l0v90.lib` | 9221.0 ns | 22008.6 ns | ok |
 
-- tt_027C_0v40: OpenSTA max slew/capacitance violations (not a spec bound; reported): u_lsdcvs/A 50.00 5542.20 -5492.20 (VIOLATED); u_lsdcvs/X 50.00 58.15 -8.15 (VIOLATED)
+- tt_027C_0v40: OpenSTA max slew/capacitance violations (not a spec bound; reported): u_lsdcvs/A 50.00 5543.12 -5493.12 (VIOLATED); u_lsdcvs/X 50.00 58.13 -8.13 (VIOLATED)
 - run against the spec (`pnr.spec_problems`): matches
 
 - VDDL `u_lsdcvs` (ostrack_t272__lsdcvs_1, MX): strap (2.30, 30.31)-(12.88, 30.55), 2 via2 on it, 2 under a VDDL met3 strap
@@ -142,43 +142,43 @@ Every library cell present (logic, ties, buffers, tap, fills, shifters): yes; ce
 | result | **PASS** |
 | die / core area | 2945.8 / 2229.6 um2 |
 | cell area without fill (after placement) | 869.0 um2 |
-| utilisation (after placement / after route, incl. repair buffers) | 39.0 % / 43.1 % |
+| utilisation (after placement / after route, incl. repair buffers) | 39.0 % / 42.8 % |
 | wire length (detailed route) | 992 um |
-| worst setup slack, ORFS's own final report (flow corner, virtual clock 60000.0 ns) | 6331.8 ns |
+| worst setup slack, ORFS's own final report (flow corner, virtual clock 60000.0 ns) | 6045.6 ns |
 | Magic drc(full) | 0 |
 | KLayout feol/beol/offgrid | 0 |
 | netgen LVS | Circuits match uniquely. |
 | DRT pin-access warnings | 0 |
-| damaged copies of the routed GDS caught (`build/ostrack_t408/signoff/routed_damage.json`) | met1_short: caught by lvs; via1_removed: caught by lvs |
+| damaged copies of the routed GDS caught (`build/ostrack_t408/signoff/routed_damage.json`) | met1_short: caught by magic_drc, klayout_drc, lvs; via1_removed: caught by lvs |
 | VDDL to every shifter strap (via2 under VDDL met3), none on met1 | yes |
-| runtime (flow + sign-off + routed damage + timing) | 62 s + 11 s + 31 s + 0.2 s on 2 cores |
+| runtime (flow + sign-off + routed damage + timing) | 61 s + 11 s + 31 s + 0.3 s on 8 cores |
 | Liberty | `ostrack_t408__tt_027C_0v40.lib`, `ostrack_t408__tt_027C_1v80_l0v40.lib`, `ostrack_t408__tt_027C_1v80_l0v90.lib` |
 
 Timing sign-off of the routed block (`build/ostrack_t408/signoff/timing.json`; bounds: setup >= 0 ns, hold >= 0 ns; derates from the spec):
 
 | corner | RC corner (OpenRCX rules) | Liberty | worst setup slack | worst hold slack | result |
 |---|---|---|---|---|---|
-| tt_027C_0v40 | nom (`rules.openrcx.sky130A.nom.calibre`) | `ostrack_t408__tt_027C_0v40.lib`, `ostrack_t408__tt_027C_1v80_l0v40.lib`, `ostrack_t408__tt_027C_1v80_l0v90.lib` | 6331.8 ns | 22669.0 ns | ok |
+| tt_027C_0v40 | nom (`rules.openrcx.sky130A.nom.calibre`) | `ostrack_t408__tt_027C_0v40.lib`, `ostrack_t408__tt_027C_1v80_l0v40.lib`, `ostrack_t408__tt_027C_1v80_l0v90.lib` | 6045.6 ns | 22682.0 ns | ok |
 
-- tt_027C_0v40: OpenSTA max slew/capacitance violations (not a spec bound; reported): u_lsdcvs/A 50.00 6417.88 -6367.88 (VIOLATED); u_lsdcvs/X 50.00 72.27 -22.27 (VIOLATED)
+- tt_027C_0v40: OpenSTA max slew/capacitance violations (not a spec bound; reported): u_lsdcvs/A 50.00 6418.29 -6368.29 (VIOLATED); u_lsdcvs/X 50.00 72.26 -22.26 (VIOLATED)
 - run against the spec (`pnr.spec_problems`): matches
 
 - VDDL `u_lsdcvs` (ostrack_t408__lsdcvs_1, R0): strap (3.22, 11.61)-(13.80, 11.85), 2 via2 on it, 2 under a VDDL met3 strap
 - VDDL `u_lssa` (ostrack_t408__lssa_1, R0): strap (33.12, 11.61)-(43.70, 11.85), 2 via2 on it, 2 under a VDDL met3 strap
 
 - routed damage control: unchanged copy (read and written as the damaged ones): passes (as it must)
-- routed damage `met1_short`: met1 bar 0.140 x 0.340 um at (22.700, 42.330) between nets _003_ and net13 (gap 0.200 um): caught by lvs (Magic 0, KLayout 0, LVS Netlists do not match.)
+- routed damage `met1_short`: met1 bar 0.140 x 0.340 um at (30.290, 34.510) between nets _003_ and _005_ (gap 0.200 um): caught by magic_drc, klayout_drc, lvs (Magic 7, KLayout 1, LVS Netlists do not match.)
 - routed damage `via1_removed`: via1 cut of M1M2_PR on two-pin net _000_ removed at (17.250, 10.030) um: caught by lvs (Magic 0, KLayout 0, LVS Netlists do not match.)
 
 | cell | count |
 |---|---|
 | ostrack_t408__a21oi_1 | 7 |
-| ostrack_t408__buf_1 | 11 |
-| ostrack_t408__buf_2 | 4 |
-| ostrack_t408__buf_4 | 3 |
-| ostrack_t408__fill_1 | 40 |
+| ostrack_t408__buf_1 | 10 |
+| ostrack_t408__buf_2 | 3 |
+| ostrack_t408__buf_4 | 4 |
+| ostrack_t408__fill_1 | 39 |
 | ostrack_t408__fill_2 | 40 |
-| ostrack_t408__fill_4 | 139 |
+| ostrack_t408__fill_4 | 140 |
 | ostrack_t408__inv_1 | 14 |
 | ostrack_t408__inv_2 | 1 |
 | ostrack_t408__lsdcvs_1 | 1 |

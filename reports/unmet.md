@@ -75,8 +75,8 @@ Written by `make unmet` (`python -m ostrack.unmet`) and printed at the end of ev
 | 67 | compare-kit energy per cycle, ours / kit, 0.4 V: ostrack_t408 nor2_1 | <= 1 | 1.29 (worst load 0.005 pF) | reports/compare-kit.csv (make compare-kit) |
 | 68 | every-cell block timed at ss_n40C_0v40 (RC max) | setup >= 0 ns, hold >= 0 ns | not timed: the level shifters have no Liberty at this corner (lssa_1 does not convert at every corner; lsdcvs_1 needs VDDL 0.9 V) | spec.yaml block.timing_corners |
 | 69 | every-cell block timed at ff_125C_0v40 (RC min) | setup >= 0 ns, hold >= 0 ns | not timed: the level shifters have no Liberty at this corner (lssa_1 does not convert at every corner; lsdcvs_1 needs VDDL 0.9 V) | spec.yaml block.timing_corners |
-| 70 | every-cell block (t272, tt_027C_0v40): Liberty limit at u_lsdcvs/A | <= 50.00 (max_transition ns / max_capacitance pF) | 5542.20 (slack -5492.20) | build/ostrack_t272/signoff/timing.json |
-| 71 | every-cell block (t272, tt_027C_0v40): Liberty limit at u_lsdcvs/X | <= 50.00 (max_transition ns / max_capacitance pF) | 58.15 (slack -8.15) | build/ostrack_t272/signoff/timing.json |
-| 72 | every-cell block (t408, tt_027C_0v40): Liberty limit at u_lsdcvs/A | <= 50.00 (max_transition ns / max_capacitance pF) | 6417.88 (slack -6367.88) | build/ostrack_t408/signoff/timing.json |
-| 73 | every-cell block (t408, tt_027C_0v40): Liberty limit at u_lsdcvs/X | <= 50.00 (max_transition ns / max_capacitance pF) | 72.27 (slack -22.27) | build/ostrack_t408/signoff/timing.json |
+| 70 | every-cell block (t272, tt_027C_0v40): Liberty limit at u_lsdcvs/A | <= 50.00 (max_transition ns / max_capacitance pF) | 5543.12 (slack -5493.12) | build/ostrack_t272/signoff/timing.json |
+| 71 | every-cell block (t272, tt_027C_0v40): Liberty limit at u_lsdcvs/X | <= 50.00 (max_transition ns / max_capacitance pF) | 58.13 (slack -8.13) | build/ostrack_t272/signoff/timing.json |
+| 72 | every-cell block (t408, tt_027C_0v40): Liberty limit at u_lsdcvs/A | <= 50.00 (max_transition ns / max_capacitance pF) | 6418.29 (slack -6368.29) | build/ostrack_t408/signoff/timing.json |
+| 73 | every-cell block (t408, tt_027C_0v40): Liberty limit at u_lsdcvs/X | <= 50.00 (max_transition ns / max_capacitance pF) | 72.26 (slack -22.26) | build/ostrack_t408/signoff/timing.json |
 | 74 | ostrack_t272 beside sky130_fd_sc_hd in flipped rows, a cell diagonal to hd cells across a shared rail (shared case c-hdmix) | 0 from both decks (brief: rows that abut sky130_fd_sc_hd) | KLayout 4 (hvtp.1 2, hvtp.2 2), Magic 0; 6 such corners in 12 random mixes. Mixing is limited to placements without them (README) | make hdmix |
