@@ -24,12 +24,17 @@ digests, is not reproduced here. What it takes from elsewhere and how:
     old state's DC power up to the output's 50 % crossing - the new state's after it
     - C_load*V^2/2 (the convention the header states); delays and transitions of an arc are the
     maximum over its vectors, energies the mean, capacitances the maximum;
-  * leakage: `op` of each state with every supply read at 0 V (the sources shifted: the same
-    circuit from another reference), at bounds.char.leak_gmin and 1000x lower, which must agree.
+  * leakage: `op` of each state on the extraction with its resistors merged (dc_text), every
+    supply read at 0 V (the sources shifted: the same circuit from another reference), at
+    bounds.char.leak_gmin and 1000x lower, which must agree; a run of its own per cell;
+  * taps and fills: no device in the extraction, so no pin and no leakage in the file.
 
-Bounds (spec.yaml): bounds.resim_tol relative; an energy whose magnitude is below
-bounds.lib_indep.energy_small_pj is held to bounds.lib_indep.energy_abs_pj instead; a leakage to
-resim_tol plus what the lower gmin across the highest supply dissipates.
+Bounds (spec.yaml): bounds.resim_tol relative; an energy within the larger of that and
+bounds.lib_indep.energy_abs_cv2 x C_load*VDD^2; a leakage within resim_tol plus what the lower
+gmin across the highest supply dissipates. Settings: bounds.lib_indep (points, settle_tol,
+steps_per_window, max_grow, tran_options, tran_options_hv for outputs swinging >= 1 V,
+leak_options). Use: `make libcheck` (libchar.run_check -> run_library), or one cell:
+    python -m ostrack.verify.libindep LIB CELL --gds GDS --workdir DIR
 """
 from __future__ import annotations
 
