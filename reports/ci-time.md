@@ -1,5 +1,10 @@
 # CI wall time on 2 cores
 
+**2026-12-17 (issue 36, final head `2e9d00c`):** `git clone` + `../shared`, `HOME` empty,
+`CI=true taskset -c 0,1 bash .ci/run </dev/null` (2 cores, nothing else on them): **1700 s**, `sign-off: PASS`,
+400 tests passed (pytest 460 s), 0 skipped, 74 unmet rows. `make libcheck` 610 s and 613 s (both templates side
+by side, the independent bench 588 s and 591 s of it), against 180 s and 175 s before (issue 34's 2-core run).
+
 **2026-12-17 (issue 36: Liberty against an independent bench, commit `951ef72`):** `git clone` + `../shared`,
 `HOME` empty, `CI=true bash .ci/run </dev/null`, no taskset (8 cores): **1340 s**, `sign-off: PASS`, 400 tests
 passed (pytest 471 s), 0 skipped, 74 unmet rows. `make libcheck` 333 s and 337 s (the independent bench 319 s and
