@@ -1050,11 +1050,15 @@ def damage_halve(text: str, cell: str, arc: str, tables=("cell_rise", "cell_fall
     return damage_scale(text, cell, arc, tables, 0.5)
 
 
+def cell_span(text: str, cell: str) -> tuple:
+    """The `cell ()` group of `cell` in a Liberty text (after libchar's header comment)."""
+    lg = _find_group(text, text.index("*/") + 2 if HASH_TAG in text[:200] else 0, len(text), "library")
+    return _find_group(text, *_interior(text, lg), "cell", cell)
+
+
 def arc_span(text: str, cell: str, pin: str, out: str, group: str = "timing") -> tuple:
     """The `timing ()` or `internal_power ()` group of arc pin->out of `cell`."""
-    body = text[text.index("*/") + 2:] if HASH_TAG in text[:200] else text
-    lg = _find_group(text, len(text) - len(body), len(text), "library")
-    cg = _find_group(text, *_interior(text, lg), "cell", cell)
+    cg = cell_span(text, cell)
     og = _find_group(text, *_interior(text, cg), "pin", out)
     return _find_group(text, *_interior(text, og), group,
                        where=lambda t: re.search(rf'related_pin : "{re.escape(pin)}";', t) is not None)
@@ -1107,8 +1111,7 @@ def damage_sense(text: str, cell: str, arc: str) -> str:
 def damage_attr(text: str, cell: str, pattern: str, factor: float, count: int = 0) -> str:
     """`text` with the numeric values of `cell`'s attributes matching `pattern` (a regex whose
     group 1 is `name : ` and group 2 the number) multiplied by `factor` (count 0: all)."""
-    lg = _find_group(text, text.index("*/") + 2 if HASH_TAG in text[:200] else 0, len(text), "library")
-    cg = _find_group(text, *_interior(text, lg), "cell", cell)
+    cg = cell_span(text, cell)
     seg = text[cg[2]:cg[3]]
     seg = re.sub(pattern, lambda m: m.group(1) + char._f(float(m.group(2)) * factor) + ";", seg, count=count)
     return text[:cg[2]] + seg + text[cg[3]:]
@@ -1135,8 +1138,7 @@ def damage_related_pin(text: str, cell: str, arc: str, new_pin: str) -> str:
 
 def damage_function(text: str, cell: str, out: str) -> str:
     """`text` with the function of output `out` of `cell` inverted."""
-    lg = _find_group(text, text.index("*/") + 2 if HASH_TAG in text[:200] else 0, len(text), "library")
-    cg = _find_group(text, *_interior(text, lg), "cell", cell)
+    cg = cell_span(text, cell)
     og = _find_group(text, *_interior(text, cg), "pin", out)
     seg = text[og[2]:og[3]]
     m = re.search(r'function : "([^"]*)";', seg)
@@ -1149,8 +1151,7 @@ def damage_function(text: str, cell: str, out: str) -> str:
 def damage_limit(text: str, cell: str, attr: str, factor: float) -> str:
     """`text` with the first `attr` (max_transition, max_capacitance, max_fanout) of one pin of
     `cell` multiplied by `factor`."""
-    lg = _find_group(text, text.index("*/") + 2 if HASH_TAG in text[:200] else 0, len(text), "library")
-    cg = _find_group(text, *_interior(text, lg), "cell", cell)
+    cg = cell_span(text, cell)
     seg = text[cg[2]:cg[3]]
     m = re.search(rf"(\n\s*{attr} : )([^;]+);", seg)
     if not m:

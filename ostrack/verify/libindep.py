@@ -363,6 +363,11 @@ class Edge:
     rising: bool                # the input rises
 
 
+def old_new(e: Edge) -> tuple[tuple, tuple]:
+    """The input states before and after edge `e`, as state keys (_key)."""
+    return (_key(dict(e.side, **{e.pin: 0 if e.rising else 1})), _key(dict(e.side, **{e.pin: 1 if e.rising else 0})))
+
+
 def states(cell: LibCell) -> list[dict[str, int]]:
     pins = sorted(cell.inputs)
     return [dict(zip(pins, b)) for b in itertools.product((0, 1), repeat=len(pins))]
@@ -470,9 +475,7 @@ def deck(cell: LibCell, net: Path, edges: list[Edge], b: dict) -> str:
     last: dict[tuple, str] = {}
     for k, e in enumerate(edges):
         vin = _level(cell, e.pin, 1)
-        old = dict(e.side, **{e.pin: 0 if e.rising else 1})
-        new = dict(e.side, **{e.pin: 1 if e.rising else 0})
-        ko, kn = idx[_key(old)], idx[_key(new)]
+        ko, kn = (idx[x] for x in old_new(e))
         o = e.out.lower()
         tr = e.slew / (HI - LO) * 1e-9
         cv2 = e.load * 1e-12 * vo * vo
@@ -518,39 +521,34 @@ def deck(cell: LibCell, net: Path, edges: list[Edge], b: dict) -> str:
     return "\n".join(lines) + "\n.control\nset wr_singlescale\nset wr_vecnames\n" + "\n".join(body) + "\n.endc\n.end\n"
 
 
-def leak_deck(cells: list[tuple[LibCell, Path]], b: dict) -> str:
-    """`op`s of every input state of the cells, side by side in one run, on the resistor-merged
-    extraction.
-    Each supply group is read in a frame where it sits at 0 V (at a 0.4 V node the branch
-    currents' rounding is more than an ss state leaks), at leak_gmin and 1000x lower, with
-    leak_options (an ss state's current is far below the transients' abstol)."""
-    c0 = cells[0][0]
-    lines = [f"* ostrack libindep leakage @ {c0.corner}", *_models(c0, b)[:2],
-             f".options {_options(c0, b)} {b['leak_options']}"]
-    body, per = [], []
-    vols = sorted({v for c, _n_ in cells for v in c.supply.values() if v != 0.0})
-    for ci, (c, net) in enumerate(cells):
-        pn = ports(net, c.name)
-        lines.append(f'.include "{net.resolve()}"')
-        lines += [f"VS{ci}_{p} c{ci}_{p} 0 0" for p in pn if p in c.supply]
-        lines += [f"VI{ci}_{p} c{ci}_{p} 0 pulse(0 0 1e-9 1e-9 1e-9 1 2)" for p in pn if p in c.inputs]
-        lines += [f"X{ci} {' '.join(f'c{ci}_{p}' for p in pn)} {c.name}"]
-        per.append((c, pn, states(c)))
-    n_states = max(len(st) for _c, _p, st in per)
-    for k in range(n_states):
-        for gi, vref in enumerate(vols):
+def leak_deck(cell: LibCell, net: Path, b: dict) -> str:
+    """`op`s of every input state on the resistor-merged extraction `net`. Each supply group is
+    read in a frame where it sits at 0 V (at a 0.4 V node the branch currents' rounding is more
+    than an ss state leaks), at leak_gmin and 1000x lower, with leak_options (an ss state's
+    current is far below the transients' abstol). Printed as lk<state>_<group>_<gmin>."""
+    pn = ports(net, cell.name)
+    lines = [f"* ostrack libindep leakage {cell.name} @ {cell.corner}", *_models(cell, b)[:2],
+             f".options {_options(cell, b)} {b['leak_options']}", f'.include "{net.resolve()}"']
+    lines += [f"VS_{p} n_{p} 0 0" for p in pn if p in cell.supply]
+    lines += [f"VI_{p} n_{p} 0 pulse(0 0 1e-9 1e-9 1e-9 1 2)" for p in pn if p in cell.inputs]
+    lines.append(f"XDUT {' '.join('n_' + p for p in pn)} {cell.name}")
+    body = []
+    for k, st in enumerate(states(cell)):
+        for gi, (vref, pins) in enumerate(_groups(cell, pn)):
             for gk, g in enumerate((b["leak_gmin"], b["leak_gmin"] / 1000)):
                 body.append(f"option gmin={g:g}")
-                for ci, (c, pn, sts) in enumerate(per):
-                    body += [f"alter vs{ci}_{p} {_n(c.supply[p] - vref)}" for p in pn if p in c.supply]
-                    body += _set_inputs(c, sts[min(k, len(sts) - 1)], vref, f"vi{ci}")
-                body.append("op")
-                for ci, (c, pn, sts) in enumerate(per):
-                    pins = [p for p in pn if c.supply.get(p) == vref]
-                    if k < len(sts) and pins:
-                        body += [f"let lk{ci}_{k}_{gi}_{gk} = " + " + ".join(f"-i(vs{ci}_{p})" for p in pins),
-                                 f"print lk{ci}_{k}_{gi}_{gk}"]
+                body += [f"alter vs_{p} {_n(cell.supply[p] - vref)}" for p in pn if p in cell.supply]
+                body += _set_inputs(cell, st, vref)
+                body += ["op", f"let lk{k}_{gi}_{gk} = " + " + ".join(f"-i(vs_{p})" for p in pins), f"print lk{k}_{gi}_{gk}"]
     return "\n".join(lines) + "\n.control\n" + "\n".join(body) + "\n.endc\n.end\n"
+
+
+def _groups(cell: LibCell, pnames) -> list[tuple[float, list[str]]]:
+    """[(volts, the supply pins at it)] of the supplies above 0 V, lowest first."""
+    out: dict[float, list[str]] = {}
+    for p, v in _sup(cell, pnames):
+        out.setdefault(v, []).append(p)
+    return sorted(out.items())
 
 
 _VAL = re.compile(r"^\s*([A-Za-z_][\w]*)\s*=\s*([-+0-9.eE]+)\s*$", re.M)
@@ -650,8 +648,7 @@ class Sim:
 
 def edge_up(sim: Sim, e: Edge) -> int:
     """1 when edge `e` makes its output rise (the DC truth table's new state is high)."""
-    idx = {_key(st): k for k, st in enumerate(sim.states)}
-    return int(sim.truth[idx[_key(dict(e.side, **{e.pin: 1 if e.rising else 0}))]][e.out] > 0)
+    return int(sim.truth[[_key(st) for st in sim.states].index(old_new(e)[1])][e.out] > 0)
 
 
 def sim_arcs(sim: Sim) -> dict[tuple[str, str], dict]:
@@ -722,33 +719,21 @@ def lookup(table: tuple, i: float, j: float) -> float:
     return ((1 - u) * (1 - w) * v[a0][b0] + u * (1 - w) * v[a1][b0] + (1 - u) * w * v[a0][b1] + u * w * v[a1][b1])
 
 
-def leakage(cells: list[tuple[LibCell, Path]], wd: Path, b: dict | None = None) -> dict[str, tuple[list, float]]:
-    """{cell: ([(nW at leak_gmin, nW at 1000x lower) per state], floor nW)} for cells of one
-    Liberty file with their RC extractions (merged here for DC), in one ngspice run. (Every
-    cell of a file in one run, to load the models once, fell back to ngspice's transient op at
-    ss whatever the tolerances: run_library gives each cell a run of its own.)"""
-    b = b or bounds()
-    todo = []
-    for c, net in cells:
-        if not c.inputs and not c.outputs or not has_devices(net):
-            continue
-        dc = wd / f"{c.name}.dc.spice"
-        dc.parent.mkdir(parents=True, exist_ok=True)
-        dc.write_text(dc_text(net.read_text()))
-        todo.append((c, dc))
-    if not todo:
-        return {}
-    vals = run(leak_deck(todo, b), wd, "leak")
-    out = {}
-    for ci, (c, dc) in enumerate(todo):
-        pn = ports(dc, c.name)
-        vols = sorted({v for p, v in c.supply.items() if v != 0.0 and p in pn})
-        allv = sorted({v for cc, _d in todo for v in cc.supply.values() if v != 0.0})
-        res = []
-        for k in range(len(states(c))):
-            res.append(tuple(sum(v * vals[f"lk{ci}_{k}_{allv.index(v)}_{gk}"] for v in vols) * 1e9 for gk in (0, 1)))
-        out[c.name] = (res, b["leak_gmin"] / 1000 * max(vols) ** 2 * 1e9)
-    return out
+def leakage(cell: LibCell, net: Path, wd: Path, b: dict) -> tuple[list, float]:
+    """([(nW at leak_gmin, nW at 1000x lower) per state], floor nW) of a cell with devices and
+    pins, from its RC extraction merged for DC, in a run of its own (every cell of a file in one
+    run, to load the models once, fell back to ngspice's transient op at ss whatever the
+    tolerances)."""
+    if not cell.inputs and not cell.outputs:
+        return [], 0.0
+    wd.mkdir(parents=True, exist_ok=True)
+    dc = wd / f"{cell.name}.dc.spice"
+    dc.write_text(dc_text(net.read_text()))
+    vals = run(leak_deck(cell, dc, b), wd, "leak")
+    groups = _groups(cell, ports(dc, cell.name))
+    res = [tuple(sum(v * vals[f"lk{k}_{gi}_{gk}"] for gi, (v, _p) in enumerate(groups)) * 1e9 for gk in (0, 1))
+           for k in range(len(states(cell)))]
+    return res, b["leak_gmin"] / 1000 * groups[-1][0] ** 2 * 1e9
 
 
 def has_devices(net: Path) -> bool:
@@ -756,16 +741,13 @@ def has_devices(net: Path) -> bool:
     return any(ln[:1] and ln[0] in "XMxm" for ln in net.read_text().splitlines())
 
 
-def simulate(cell: LibCell, net: Path, wd: Path, b: dict | None = None, only: dict | None = None,
-             leak: tuple[list, float] | None = None) -> Sim:
+def simulate(cell: LibCell, net: Path, wd: Path, b: dict | None = None, only: dict | None = None) -> Sim:
     """Run the bench on `net` (extract's RC netlist). `only` ({"A->Y": [(i, j), ...]}): these
-    points instead of spec's (and no capacitance point). `leak`: this cell's entry of
-    leakage() when the file's leakage run has been made (else one is made for the cell)."""
+    points instead of spec's (and no capacitance point)."""
     b = b or bounds()
     if not has_devices(net):
         return Sim(cell.name, [], [], [], 0.0, {}, [], nodev=True)
-    if leak is None:
-        leak = leakage([(cell, net)], wd / "leak", b).get(cell.name, ([], 0.0))
+    leak = leakage(cell, net, wd / "leak", b)
     pnames = ports(net, cell.name)
     if only is None:
         pts = points(cell, b)
@@ -782,8 +764,7 @@ def simulate(cell: LibCell, net: Path, wd: Path, b: dict | None = None, only: di
     idx = {_key(st): k for k, st in enumerate(sts)}
     meas, unsettled = {}, []
     for k, e in enumerate(edges):
-        ko = idx[_key(dict(e.side, **{e.pin: 0 if e.rising else 1}))]
-        kn = idx[_key(dict(e.side, **{e.pin: 1 if e.rising else 0}))]
+        ko, kn = (idx[x] for x in old_new(e))
         if e.out not in outs or truth[ko][e.out] == truth[kn][e.out]:
             continue
         if vals.get(f"x{k}_ok") != 1:
@@ -872,8 +853,7 @@ def compare(cell: LibCell, sim: Sim, tag: str, b: dict | None = None) -> tuple[l
     # tables: delay and transition the maximum over the arc's vectors, energy the mean
     by: dict[tuple, list] = {}
     for e, m in sim.edges.items():
-        up = int(sim.truth[idx[_key(dict(e.side, **{e.pin: 1 if e.rising else 0}))]][e.out] > 0)
-        by.setdefault((e.pin, e.out, e.point, up, e.slew, e.load), []).append(m)
+        by.setdefault((e.pin, e.out, e.point, edge_up(sim, e), e.slew, e.load), []).append(m)
     for (pin, out, (i, j), up, s, l), ms in sorted(by.items()):
         a = (pin, out)
         if a not in cell.tables:
