@@ -1,5 +1,9 @@
 # CI wall time on 2 cores
 
+**2026-12-17 (issue 36, after the review commit `40dfcfe`):** `git clone` + `../shared`, `HOME` empty,
+`CI=true bash .ci/run </dev/null`, no taskset (8 cores): **1201 s**, `sign-off: PASS`, 400 tests passed
+(pytest 416 s), 0 skipped, 74 unmet rows; `make libcheck` 296 s and 303 s; 44 re-stamped controls caught, none missed.
+
 **2026-12-17 (issue 36, final head `2e9d00c`):** `git clone` + `../shared`, `HOME` empty,
 `CI=true taskset -c 0,1 bash .ci/run </dev/null` (2 cores, nothing else on them): **1700 s**, `sign-off: PASS`,
 400 tests passed (pytest 460 s), 0 skipped, 74 unmet rows. `make libcheck` 610 s and 613 s (both templates side
