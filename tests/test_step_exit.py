@@ -51,10 +51,10 @@ def _rc(r: subprocess.CompletedProcess) -> int:
     return r.returncode
 
 
-@pytest.mark.parametrize("broken", [False, True], ids=["clean", "met1_spacing_cut"])
+@pytest.mark.parametrize("broken", [False, True], ids=["met1_at_m1.2", "met1_one_step_past_m1.2"])
 def test_drc(tmp_path, broken):
-    b = _lib(tmp_path, ["inv_1", "tap_1"], "inv_1", damage.spacing_cut if broken else None,
-             "met1", "m1.2")
+    """A met1 box at m1.2 under the rail is clean; one grid step closer, the step exits 1."""
+    b = _lib(tmp_path, ["inv_1", "tap_1"], "inv_1", damage.box_below_rail, "met1", int(broken))
     r = _step("signoff", "drc", "-t", "t272", "--build", b, "-j", "2")
     assert _rc(r) == (1 if broken else 0), r.stdout[-2000:]
 

@@ -49,6 +49,88 @@ def spacing_cut(ly, c, layer_name: str, rule_name: str):
     c.shapes(L).insert(db.DBox(x - w / 2, railbot - d - w, x + w / 2, railbot - d))
 
 
+# ---- just past / just inside (issue 37): each DRC pair puts one box at a rule's limit (the
+# inside case, which must be clean) and one grid step past it (which both decks must flag with
+# that rule). The limits are the kit rules of ostrack.tech; the step is the manufacturing grid.
+# Width, spacing and area rules of li1 and met1, as (width, spacing, area) rule names:
+RULES = {"li1": ("li.1", "li.3", "li.6"), "met1": ("m1.1", "m1.2", "m1.6")}
+
+
+def _on_grid(x: float, up: bool = True) -> float:
+    n = round(x / GRID_UM, 6)          # 0.07 / 0.005 is 14.000000000000002
+    return round((-(-n // 1) if up else n // 1) * GRID_UM, 6)
+
+
+def min_box(layer: str, w: float) -> tuple[float, float]:
+    """(width, height) of a box w wide, twice the width rule tall, taller where the area rule
+    asks (then two grid steps over it): the pair puts no other rule at its limit."""
+    return w, max(2 * rule(RULES[layer][0]), _on_grid(rule(RULES[layer][2]) / w) + 2 * GRID_UM)
+
+
+def free_x(ly, c, layer: str, w: float, y0: float, y1: float, skip: db.DBox | None = None) -> float:
+    """Left x of a w-wide box from y0 to y1 in cell c, nearest the cell's middle, on the grid,
+    at least the layer's spacing rule from every other shape of the layer (`skip`: an area
+    left out, the rail band the pair measures against) and from the cell's side edges (a
+    neighbour's shape may sit at its own edge): only the pair's own distance is at a limit."""
+    d = ly.dbu
+    s = rule(RULES[layer][1])
+    others = db.Region(c.shapes(_layer(ly, layer))).merged()
+    if skip is not None:
+        others -= db.Region(skip.to_itype(d))
+    b = cell_box(ly, c)
+    lo, hi = b.left + s, b.right - s - w
+    xs = [round(lo + i * GRID_UM, 6) for i in range(int(round((hi - lo) / GRID_UM)) + 1)]
+    for x in sorted(xs, key=lambda x: abs(x + w / 2 - b.center().x)):
+        box = db.Region(db.DBox(x, y0, x + w, y1).to_itype(d))
+        if (box & others).is_empty() and box.separation_check(others, round(s / d)).is_empty():
+            return x
+    raise ValueError(f"{c.name}: no room for a {w:g} um wide {layer} box {s:g} um from every shape")
+
+
+def vpwr_rail(ly, c, layer: str) -> db.DBox:
+    """The layer's VPWR rail of cell c: the band of the widest shape at the top, across the cell."""
+    L = _layer(ly, layer)
+    H = max(s_.dbbox().top for s_ in c.shapes(L).each())
+    top = max((s_.dbbox() for s_ in c.shapes(L).each() if s_.dbbox().top >= H - 1e-6),
+              key=lambda bx: bx.width())
+    b = cell_box(ly, c)
+    return db.DBox(min(b.left, top.left), top.bottom, max(b.right, top.right), top.top)
+
+
+def box_below_rail(ly, c, layer: str, steps: int):
+    """A minimum box (width rule, area rule) the spacing rule minus `steps` grid steps below
+    the VPWR rail (steps 0: at the limit, clean; 1: one step past). Shared case c-justpast-drc
+    is this box for li1 in t272 inv_1, drawn by its author."""
+    rail = vpwr_rail(ly, c, layer)
+    w, h = min_box(layer, rule(RULES[layer][0]))
+    top = rail.bottom - rule(RULES[layer][1]) + steps * GRID_UM
+    x = free_x(ly, c, layer, w, top - h, top, skip=rail)
+    c.shapes(_layer(ly, layer)).insert(db.DBox(x, top - h, x + w, top))
+
+
+def narrow_box(ly, c, layer: str, steps: int):
+    """A box the width rule minus `steps` grid steps wide, long enough for the area rule, in
+    free space at the cell's middle height."""
+    w, h = min_box(layer, rule(RULES[layer][0]) - steps * GRID_UM)
+    y = _on_grid(cell_box(ly, c).center().y - h / 2, up=False)
+    x = free_x(ly, c, layer, w, y, y + h)
+    c.shapes(_layer(ly, layer)).insert(db.DBox(x, y, x + w, y + h))
+
+
+def abut_boxes_at(ly, c, steps: int):
+    """Two minimum met1 boxes at mid height, one at each side edge, whose insets add up to
+    m1.2 minus `steps` grid steps: apart inside the cell, but that close to the same cell's
+    opposite box where the cell abuts itself (the abutment array has every ordered pair)."""
+    b = cell_box(ly, c)
+    gap = rule("m1.2") - steps * GRID_UM
+    left = _on_grid(gap / 2, up=False)
+    w, h = min_box("met1", rule("m1.1"))
+    y = _on_grid(b.center().y - h / 2, up=False)
+    L = _layer(ly, "met1")
+    c.shapes(L).insert(db.DBox(b.left + left, y, b.left + left + w, y + h))
+    c.shapes(L).insert(db.DBox(b.right - (gap - left) - w, y, b.right - (gap - left), y + h))
+
+
 def remove_label(ly, c, text: str):
     for ln in ("li1.label", "met1.label"):
         sh = c.shapes(_layer(ly, ln))
@@ -156,6 +238,55 @@ def drc_verdict(check: str, per: dict) -> tuple[bool, bool]:
     return fail, clean
 
 
+def drc_counts(t, r: dict) -> dict:
+    """{context: {tool: {rule: markers}}} of a signoff.run_drc result."""
+    return {ctx: {tool: r[f"CTX_{ctx}_{t.name}:{tool}"]["rules"] for tool in DRC_TOOLS
+                  if f"CTX_{ctx}_{t.name}:{tool}" in r} for ctx in ("TAPS", "ARRAY", "HD")}
+
+
+def names_rule(found: dict, rule_name: str) -> bool:
+    """A DRC result names the rule: KLayout by the kit deck's name (li.3, m1.2), Magic in its
+    message ('... (li.3)'; met1 rules as met1.N)."""
+    alias = {rule_name, rule_name.replace("m1.", "met1.")}
+    return any(k in alias or any(f"({a})" in k for a in alias) for k, n in found.items() if n)
+
+
+def drc_result(check: str, per: dict, rule_name: str | None = None) -> dict:
+    """drc_verdict on the totals; with `rule_name` (a just-past pair) a failure counts only when
+    both tools name that rule in the check's context."""
+    fail, clean = drc_verdict(check, {ctx: {tool: sum(r.values()) for tool, r in v.items()}
+                                      for ctx, v in per.items()})
+    if rule_name:
+        target = {"drc": "TAPS", "drc_abut": "ARRAY", "drc_hd": "HD"}[check]
+        fail = fail and all(names_rule(per[target].get(tool, {}), rule_name) for tool in DRC_TOOLS)
+    detail = {ctx: {tool: sum(r.values()) for tool, r in v.items()} for ctx, v in per.items() if v}
+    if rule_name:
+        detail = " ".join(f"{ctx}:{tool}={sum(r.values())}" + (f"({','.join(sorted(r))})" if r else "")
+                          for ctx, v in per.items() for tool, r in v.items())
+    return dict(check={"drc": "magic+klayout drc", "drc_abut": "abut drc (both)",
+                       "drc_hd": "hd_row drc"}[check], fail=fail, clean=clean, detail=detail)
+
+
+def justpast_case(t, tmp: Path) -> dict:
+    """Shared case c-justpast-drc as given: inv_1 between taps (and in the other contexts) from
+    each of its two GDS files through the DRC gate; 0.170 must be clean, 0.165 flagged li.3 by
+    both decks."""
+    names = {t.cell_name("inv", "1"): "inv_1", t.cell_name("tap", "1"): "tap_1"}
+    got = {}
+    try:
+        for v in ("165", "170"):
+            g = JUSTPAST_CASE / f"inv1_li1_{v}.gds"
+            if not g.exists():
+                raise FileNotFoundError(f"{g}: the shared cases are not beside the checkout")
+            got[v] = drc_result("drc", drc_counts(t, signoff.run_drc(t, tmp / f"case_{v}", gds=g, names=names,
+                                                                    log=lambda *_: None)), "li.3")
+    except Exception as e:              # noqa: BLE001 - a case that cannot run is not caught
+        return dict(check="magic+klayout drc", cell="inv_1", caught=False, detail=f"could not run: {e!r}"[:300])
+    return dict(check=got["165"]["check"], cell="inv_1", rule="li.3",
+                caught=got["170"]["clean"] and got["165"]["fail"],
+                detail=f"0.165 um: {got['165']['detail']}; 0.170 um: {got['170']['detail']}")
+
+
 def swapped_schematic(key: str, a: str, b: str, where: Path) -> Path:
     """A copy of the schematic directory with two nets exchanged in one cell's body."""
     where.mkdir(parents=True, exist_ok=True)
@@ -195,12 +326,12 @@ def abut_edge_boxes(ly, c):
     c.shapes(L).insert(db.DBox(b.right - s - w, y - h / 2, b.right - s, y + h / 2))
 
 
-def li1_edge_tab(ly, c):
-    """The rightmost li1 island of the p half (not the rail) grown to ~li.3/6 from the cell's
-    right edge (a tab li.1 tall at the island's middle). Our tap's li1 keeps 0.145 um from its
-    edges and our cells more, so next to our own cells the tab stays li.3 clear; the
-    sky130_fd_sc_hd tap and inv_1 carry li1 across their full width there, so in the hd-row
-    context it is closer than li.3 to them."""
+def li1_edge_tab(ly, c, gap: float | None = None):
+    """The rightmost li1 island of the p half (not the rail) grown to `gap` (default ~li.3/6)
+    from the cell's right edge (a tab li.1 tall at the island's middle). Our tap's li1 keeps
+    0.145 um from its edges and our cells more, so next to our own cells the tab stays li.3
+    clear; the sky130_fd_sc_hd tap and inv_1 carry li1 across their full width there, so in the
+    hd-row context it is closer than li.3 to them."""
     L = _layer(ly, "li1")
     b = cell_box(ly, c)
     d = ly.dbu
@@ -212,8 +343,40 @@ def li1_edge_tab(ly, c):
     part = max(isl, key=lambda q: q.right).to_dtype(d)
     h = rule("li.1")
     y = round(part.center().y / GRID_UM) * GRID_UM
-    gap = -(-rule("li.3") / 6 // GRID_UM) * GRID_UM          # li.3/6 rounded up to the grid
-    c.shapes(L).insert(db.DBox(part.left, y - h / 2, b.right - gap, y + h / 2))
+    gap = _on_grid(rule("li.3") / 6) if gap is None else gap     # li.3/6 rounded up to the grid
+    tab = db.DBox(part.left, y - h / 2, b.right - gap, y + h / 2)
+    c.shapes(L).insert(tab)
+    return tab
+
+
+def hd_tab_at(ly, c, steps: int):
+    """li1_edge_tab at the gap that leaves exactly li.3 (less `steps` grid steps) to the li1 of
+    the sky130_fd_sc_hd cells the hd-row context puts at the cell's right edge (inv_1 and the
+    tap, contexts.hd_mixed_row), measured here on the kit's own layout."""
+    from .lookalike import kit_gds
+    kit = db.Layout()
+    kit.read(str(kit_gds()))
+    b, d = cell_box(ly, c), ly.dbu
+    near = db.Region()
+    for n in ("sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__tapvpwrvgnd_1"):
+        kc = kit.cell(n)
+        li = db.Region(db.RecursiveShapeIterator(kit, kc, kit.layer(*LAYERS["li1"])))
+        near += li.transformed(db.ICplxTrans(kit.dbu / d, 0, False, round(b.right / d), round(b.bottom / d)))
+    probe = db.Layout()
+    probe.dbu = d
+    pc = probe.create_cell("probe")
+    pc.copy_tree(c)
+    tab = li1_edge_tab(probe, pc, 0.0)                     # where the tab lies (its y band)
+    s = round(rule("li.3") / d)
+    for i in range(round(rule("li.3") / GRID_UM) + 1):
+        g = round(i * GRID_UM, 6)
+        r = db.Region(db.DBox(tab.left, tab.bottom, b.right - g, tab.top).to_itype(d))
+        if r.separation_check(near, s).is_empty():
+            if i < steps:
+                raise ValueError(f"{c.name}: the hd cells' li1 is li.3 away from the tab at any gap")
+            li1_edge_tab(ly, c, round(g - steps * GRID_UM, 6))
+            return
+    raise ValueError(f"{c.name}: no gap up to li.3 keeps the tab li.3 from the hd cells' li1")
 
 
 def rail_strap(ly, c):
@@ -250,6 +413,23 @@ CASES = [
     ("aoi21_A1_B1_schematic_swapped", "lvs_sch", "a21oi_1", noop, ("A1", "B1")),
     ("nand2_inner_node_cut", "lvs", "nand2_1", cut_inner_node, ()),
 ]
+# Just past / just inside (issue 37): (tag, check, cell key, damage, args, control, control
+# args, rule). The control is the same box at the rule's limit, which must be clean in every
+# context; the damage is one grid step past it, which both decks must flag in the check's
+# context naming that rule. Each side of the DRC gate: within the cell between taps (spacing
+# to the rail and width, li1 and met1), across the abutment of a cell with itself, and (t272)
+# against the sky130_fd_sc_hd cells of the hd row.
+PAIRS = [
+    ("li1_spacing_just_past", "drc", "inv_1", box_below_rail, ("li1", 1), ("li1", 0), "li.3"),
+    ("met1_spacing_just_past", "drc", "inv_1", box_below_rail, ("met1", 1), ("met1", 0), "m1.2"),
+    ("li1_width_just_past", "drc", "fill_4", narrow_box, ("li1", 1), ("li1", 0), "li.1"),
+    ("met1_width_just_past", "drc", "fill_4", narrow_box, ("met1", 1), ("met1", 0), "m1.1"),
+    ("met1_abut_spacing_just_past", "drc_abut", "buf_2", abut_boxes_at, (1,), (0,), "m1.2"),
+    ("li1_hd_row_spacing_just_past", "drc_hd", "inv_1", hd_tab_at, (1,), (0,), "li.3"),
+]
+# shared case c-justpast-drc (issue 37): the t272 library of c509d44 with one li1 box in inv_1
+# 0.165 um (past li.3) and 0.170 um (at it) under the VPWR rail, run as given
+JUSTPAST_CASE = signoff.ROOT.parent / "shared" / "cases" / "c-justpast-drc"
 
 
 def pex_cases(t, build, tmp: Path) -> dict:
@@ -466,12 +646,15 @@ def other_classes() -> list[str]:
 
 
 def expected_classes(t) -> list[str]:
-    """Every damage class a run on template t must report (the summary flags a missing one)."""
-    return [c[0] for c in CASES if c[1] != "drc_hd" or contexts.hd_row_applies(t)] + other_classes()
+    """Every damage class a run on template t must report (the summary flags a missing one);
+    the hd row, and with it the shared case drawn in t272, exists on t272 only."""
+    hd = contexts.hd_row_applies(t)
+    return [c[0] for c in CASES + PAIRS if c[1] != "drc_hd" or hd] + (["c_justpast_drc"] if hd else []) \
+        + other_classes()
 
 
 def all_classes() -> list[str]:
-    return [c[0] for c in CASES] + other_classes()
+    return [c[0] for c in CASES + PAIRS] + ["c_justpast_drc"] + other_classes()
 
 
 def lef_cases(t, build) -> dict:
@@ -509,7 +692,7 @@ def run(t, build, log=print, only: list | None = None) -> dict:
 
     controls = {}       # an undamaged cell gives the same tool results for every case
 
-    def one(tag, check, key, fn, args):
+    def one(tag, check, key, fn, args, rule_name=None):
         name = t.cell_name(*key.rsplit("_", 1))
         memo = ("drc" if check.startswith("drc") else check, key) if fn is noop else None
         if memo in controls and memo[0] == "lvs":
@@ -518,20 +701,21 @@ def run(t, build, log=print, only: list | None = None) -> dict:
         if check != "lvs_sch":
             fn(ly, c, *args)
         g = tmp / f"{tag}.gds"
+        if check.startswith("drc") and rule_name:
+            ly.write(str(g))
+            per = drc_counts(t, signoff.run_drc(t, tmp / tag, gds=g, names={name: key, tapname: "tap_1"},
+                                                log=lambda *_: None))
+            return drc_result(check, per, rule_name)
         ly.write(str(g))
         if check.startswith("drc"):
             if memo in controls:
                 per = controls[memo]
             else:
                 names = {name: key, tapname: "tap_1"}
-                r = signoff.run_drc(t, tmp / tag, gds=g, names=names, log=lambda *_: None)
-                per = {ctx: {tool: r[f"CTX_{ctx}_{t.name}:{tool}"]["total"] for tool in DRC_TOOLS
-                             if f"CTX_{ctx}_{t.name}:{tool}" in r} for ctx in ("TAPS", "ARRAY", "HD")}
+                per = drc_counts(t, signoff.run_drc(t, tmp / tag, gds=g, names=names, log=lambda *_: None))
                 if memo:
                     controls[memo] = per
-            fail, clean = drc_verdict(check, per)
-            return dict(check={"drc": "magic+klayout drc", "drc_abut": "abut drc (both)",
-                               "drc_hd": "hd_row drc"}[check], fail=fail, clean=clean, detail=per)
+            return drc_result(check, per)
         sch = swapped_schematic(key, *args, tmp / f"{tag}_sch") if check == "lvs_sch" else None
         r = signoff.run_lvs(t, tmp / tag, gds=g, names={name: key}, log=lambda *_: None,
                             schematics=sch)[key]
@@ -555,6 +739,19 @@ def run(t, build, log=print, only: list | None = None) -> dict:
         caught = ctl["clean"] and got["fail"]
         detail = got["detail"] if ctl["clean"] else f"control failed: {ctl['detail']}"
         res[tag] = dict(check=got["check"], cell=key, caught=caught, detail=detail)
+    for tag, check, key, fn, args, cargs, rname in PAIRS:
+        if not want(tag) or (check == "drc_hd" and not hd):
+            continue
+        try:
+            ctl = one(f"inside_{tag}", check, key, fn, cargs, rname)
+            got = one(tag, check, key, fn, args, rname)
+        except Exception as e:          # noqa: BLE001
+            res[tag] = dict(check=check, cell=key, caught=False, detail=f"could not run: {e!r}"[:300])
+            continue
+        res[tag] = dict(check=got["check"], cell=key, rule=rname, caught=ctl["clean"] and got["fail"],
+                        detail=f"past: {got['detail']}; inside: {ctl['detail']}")
+    if want("c_justpast_drc") and hd:
+        res["c_justpast_drc"] = justpast_case(t, tmp)
     for fn_cases in (pex_cases, plain_pex_cases, hyst_cases, kitxor_cases):
         if not any(want(c) for c in groups[fn_cases.__name__]):
             continue
