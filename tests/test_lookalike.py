@@ -177,3 +177,27 @@ def test_stretched_copy_is_taller_and_banding_restores_it(tmp_path):
     full = db.Region(db.RecursiveShapeIterator(ly, c, ly.layer(66, 20)))
     kfull = db.Region(db.RecursiveShapeIterator(kit, kit.cell("sky130_fd_sc_hd__inv_1"), kit.layer(66, 20)))
     assert not (full ^ kfull).is_empty()
+
+
+def test_pairs_at_the_bound(tmp_path, monkeypatch):
+    """Issue 37: each pair's copy one 5 x 5 nm square inside the look-alike region is flagged,
+    the one at/one square outside is not, at the planted likeness and rule; a drifted bound
+    (read 10x, or one step low) or the transistors rule switched off is caught by a pair."""
+    t = templates.load("t272")
+    r = lookalike.pair_cases(t, None, tmp_path)
+    assert set(r) == set(lookalike.PAIR_CLASSES)
+    for k, v in r.items():
+        assert v["caught"], (k, v["detail"])
+        assert "NOT WHERE PLANTED" not in v["detail"]
+    b = lookalike.lookalike_max()
+    for drift in (10 * b, b - 3e-5):          # a tolerance read 10x; the bound 1-3 squares low
+        monkeypatch.setattr(lookalike, "lookalike_max", lambda d=drift: d)
+        assert not all(v["caught"] for v in lookalike.pair_cases(t, None, tmp_path).values()), drift
+    monkeypatch.undo()
+
+    def no_transistor_rule(s):                # likeness() with its transistors rule switched off
+        drawn = sorted((v for v in s.values() if v is not None), reverse=True)
+        return min((drawn[0], "every layer"), (drawn[1], "all but one layer"))
+    monkeypatch.setattr(lookalike, "likeness", no_transistor_rule)
+    r = lookalike.pair_cases(t, None, tmp_path)
+    assert not r["kit_xor_transistors_added_pair"]["caught"] and r["kit_xor_all_but_one_added_pair"]["caught"]

@@ -42,11 +42,16 @@ with a small shape added and every shape moved 5 nm, a kit inv_1 stretched to 4.
 cell with its li1 removed and one with an li1 box added (shared case c-xor-veto), and a kit
 cell with everything above its transistors removed, and one moved (0.1, -0.03) um inside its
 boundary.
+Pairs at the bound (pair_cases, PAIR_CLASSES; issue 37): a kit copy one 5 x 5 nm square inside
+the look-alike region must be flagged and one at/one square outside must not, for each binding
+rule (transistors, all but one layer) with area added and removed.
 """
 from __future__ import annotations
 
 import argparse
+import math
 import sys
+from fractions import Fraction
 from pathlib import Path
 
 import klayout.db as db
@@ -271,6 +276,116 @@ def verdict(d: dict) -> str:
 def compare(ours: Path, names: list, kit: Path | None = None, row_um: float | None = None) -> dict:
     """{our cell: 'pass (...)' or 'fail: looks like <kit cell> (...)'}."""
     return {n: verdict(d) for n, d in compare_detail(ours, names, kit, row_um).items()}
+
+
+# ----------------------------------------------------------------------------- pairs at the bound
+# Issue 37: a kit nand2_1 copy with ONE layer's area changed so that the likeness lands one
+# step inside the look-alike region (must be flagged) and at/one step outside it (must not).
+# The bound is spec.yaml's (never lookalike_max(), which the pair checks), the planted score is
+# computed from the areas alone (not from score()), the copies go through compare_detail().
+# Step: every shape on the 5 nm grid has an area that is a multiple of one 5 x 5 nm square, so
+# the score moves in steps of that square over the OR area (1.0e-5 to 2.6e-5 on nand2_1's diff
+# and poly); the planted area is whole rows of squares plus a partial row.
+# The rule that binds is set by what else is removed (score 1 on a removed layer):
+#   transistors: licon1/li1/mcon/met1 removed (all-but-one >= 1), poly varied;
+#   all but one layer: poly removed (transistors = 1), diff varied.
+# "every layer" cannot bind against the kit: every judged kit cell draws >= 3 of the
+# XOR_LAYERS (only the rails-only fills draw fewer), so the second-largest score is <= the
+# largest and the all-but-one rule always applies with it.
+PAIR_CELL = "sky130_fd_sc_hd__nand2_1"
+# class: (layers removed, layer varied, added/removed, box in nm from the cell's lower left
+# that the squares fill row by row (free of that layer when added, inside it when removed,
+# both inside the transistors' box so the _offsets placement is unchanged), rule that binds)
+PAIRS = {
+    "kit_xor_transistors_added_pair": (("licon1", "li1", "mcon", "met1"), "poly", "added",
+                                       (570, 200, 830, 2500), "transistors"),
+    "kit_xor_transistors_removed_pair": (("licon1", "li1", "mcon", "met1"), "poly", "removed",
+                                         (415, 1400, 565, 2550), "transistors"),
+    "kit_xor_all_but_one_added_pair": (("poly",), "diff", "added", (155, 935, 1245, 1435), "all but one"),
+    "kit_xor_all_but_one_removed_pair": (("poly",), "diff", "removed", (160, 1535, 1240, 2435), "all but one"),
+}
+PAIR_CLASSES = tuple(PAIRS)
+
+
+def _squares(box: tuple, n: int, g: int) -> db.Region:
+    """n grid squares (side g) filling box row by row from its bottom."""
+    cols = (box[2] - box[0]) // g
+    full, rem = divmod(n, cols)
+    if full + (rem > 0) > (box[3] - box[1]) // g:
+        raise ValueError(f"{n} squares of {g} do not fit in {box}")
+    r = db.Region(db.Box(box[0], box[1], box[2], box[1] + full * g))
+    if rem:
+        r.insert(db.Box(box[0], box[1] + full * g, box[0] + rem * g, box[1] + (full + 1) * g))
+    return r.merged()
+
+
+def plant(K: int, sq: int, bound: Fraction, side: str) -> dict:
+    """{'inside'/'outside': (squares, score as a Fraction)}: the most squares whose score
+    (added: A/(K+A), removed: R/K, K the layer's area) stays below the bound, and one more."""
+    lim = bound * K / (sq * (1 - bound)) if side == "added" else bound * K / sq
+    n = math.ceil(lim) - 1
+    sc = (lambda m: Fraction(m * sq, K + m * sq)) if side == "added" else (lambda m: Fraction(m * sq, K))
+    return {"inside": (n, sc(n)), "outside": (n + 1, sc(n + 1))}
+
+
+def pair_cases(t, build, tmp: Path) -> dict:
+    """{class: dict(check='kit_xor', cell=PAIR_CELL, caught, detail)} for PAIR_CLASSES (build is
+    not read: the copies need no cell of ours). caught = the copy one step inside the
+    look-alike region is flagged, the one at/one step outside is not, both with the planted
+    likeness measured (aligned frame, unrounded), the planted rule binding, and PAIR_CELL
+    the closest kit cell found, aligned (not mirrored or moved)."""
+    from .damage import cell_box, kit_copy, remove_layers
+    bound = Fraction(repr(float(spec.get("bounds.lookalike_max"))))
+    ly = db.Layout()
+    g = round(GRID_UM / ly.dbu)
+    planted, names = {}, {}
+    for i, (cls, (cleared, L, side, box_nm, rule_)) in enumerate(PAIRS.items()):
+        for j, where in enumerate(("inside", "outside")):
+            n = t.cell_name("kitpair", str(2 * i + j + 1))
+            c = kit_copy(ly, n, PAIR_CELL)
+            remove_layers(ly, c, cleared)
+            cb = cell_box(ly, c).to_itype(ly.dbu)
+            li = ly.layer(*LAYERS[L])
+            K = db.Region(c.shapes(li)).merged() & db.Region(cb)
+            if where == "inside":
+                p = plant(K.area(), g * g, bound, side)
+            box = db.Box(*(round(v * NM / ly.dbu) for v in box_nm)).moved(cb.left, cb.bottom)
+            R = _squares((box.left, box.bottom, box.right, box.top), p[where][0], g)
+            ok = (R & K).is_empty() if side == "added" else (R - K).is_empty()
+            if not ok:
+                raise ValueError(f"{cls}: box {box_nm} nm is not {'free of' if side == 'added' else 'inside'} {L}")
+            c.shapes(li).clear()
+            c.shapes(li).insert((K + R if side == "added" else K - R).merged())
+            names[(cls, where)], planted[(cls, where)] = n, p[where]
+    gds = Path(tmp) / "kitxor_pairs.gds"
+    ly.write(str(gds))
+    det = compare_detail(gds, list(names.values()), row_um=t.height)
+    # the unrounded likeness of the aligned frame (compare_detail rounds to 4 digits)
+    oly, kly = db.Layout(), db.Layout()
+    oly.read(str(gds))
+    kly.read(str(kit_gds()))
+    kr = rows(kly, kly.cell(PAIR_CELL), lef.kit_row_um())[1]
+    out = {}
+    for cls, (cleared, L, side, _, rule_) in PAIRS.items():
+        parts, caught, bad = [], True, []
+        for where in ("inside", "outside"):
+            n = names[(cls, where)]
+            d, (m, sc) = det[n], planted[(cls, where)]
+            raw, rule_got = likeness(score(rows(oly, oly.cell(n), t.height)[1], kr))
+            want_flag = where == "inside"
+            if d["lookalike"] != want_flag:
+                caught = False
+            if (abs(raw - float(sc)) > 1e-12 or not rule_got.startswith(rule_) or d.get("closest") != PAIR_CELL
+                    or d.get("how") != f"row 0 vs {PAIR_CELL} row 0"):
+                bad.append(f"{where}: measured {raw:.6f} ({rule_got}; closest {d.get('closest')}, {d.get('how')})"
+                           f" != planted {float(sc):.6f} ({rule_})")
+            parts.append(f"{where}: {L} {side} {m} x {GRID_UM * 1000:g} nm squares -> planted {float(sc):.6f}, "
+                         f"measured {raw:.6f} ({rule_got}) -> {'look-alike' if d['lookalike'] else 'not a look-alike'}")
+        step = float(planted[(cls, 'outside')][1] - planted[(cls, 'inside')][1])
+        out[cls] = dict(check="kit_xor", cell=PAIR_CELL, caught=caught and not bad,
+                        detail=f"bound {float(bound)} (< flags), step {step:.2e}; " + "; ".join(parts)
+                        + ("; NOT WHERE PLANTED: " + "; ".join(bad) if bad else ""))
+    return out
 
 
 def main(argv=None) -> int:
