@@ -4,7 +4,8 @@
 # OpenSTA with the SDC generated from spec block.sdc + block.derates). Outputs: build/pnr/<t>/,
 # reports/pnr.md, reports/pnr_<t>.png, build/ostrack_<t>/signoff/col_routed.json,
 # routed_damage.json ({"via1_removed": {"caught": bool, ...}, "met1_short": {...}}: damaged
-# copies of the routed GDS through the same sign-off) and timing.json (per corner: Liberty,
+# copies of the routed GDS through the same sign-off; setup/hold_slack_just_past: the block
+# re-timed with its worst slack one step past / inside the spec bound) and timing.json (per corner: Liberty,
 # RC corner and rules, SPEF, written SDC, worst setup/hold slack; spec_problems). Exits
 # non-zero when a block fails DRC or LVS, misses a library cell, a level shifter misses its
 # VDDL via2s, a damaged copy is not caught, a corner misses a spec slack bound, or the run

@@ -35,6 +35,7 @@ from __future__ import annotations
 import argparse
 import hashlib
 import json
+import math
 import os
 import re
 import shutil
@@ -1227,13 +1228,15 @@ def _between(text: str, a: str, b: str) -> list:
     return [ln.rstrip() for ln in (m.group(1).splitlines() if m else []) if ln.strip()]
 
 
-def time_corner(t, build: Path, c: str, wd: Path) -> dict:
+def time_corner(t, build: Path, c: str, wd: Path, sdc: Path | None = None) -> dict:
     """One OpenROAD run: extraction with the kit's rules of corner c's RC corner, STA with the
-    generated SDC; worst setup/hold slack (ns), and the SDC OpenSTA holds (write_sdc)."""
+    generated SDC (or `sdc`: the slack pairs' moved copy); worst setup/hold slack (ns), and the
+    SDC OpenSTA holds (write_sdc)."""
     cn = spec.corner(c)
     rules = spec.rcx_rules(cn.rc)
+    sdc = Path(sdc or sdc_path(t, build))
     wd.mkdir(parents=True, exist_ok=True)
-    r = {"corner": c, "rc": cn.rc, "rules": str(rules), "sdc_read": str(sdc_path(t, build)),
+    r = {"corner": c, "rc": cn.rc, "rules": str(rules), "sdc_read": str(sdc),
          "spef": str(wd / f"{TOP}.{c}.spef"), "sdc_written": str(wd / f"{TOP}.{c}.written.sdc"),
          "log": str(wd / "timing.log"), "setup_ws_ns": None, "hold_ws_ns": None}
     t0 = time.time()
@@ -1249,7 +1252,7 @@ def time_corner(t, build: Path, c: str, wd: Path) -> dict:
     for k in ("spef", "sdc_written"):
         Path(r[k]).unlink(missing_ok=True)
     tcl = wd / "timing.tcl"
-    tcl.write_text(timing_tcl(results(t, build) / "6_final.odb", libs, sdc_path(t, build), rules,
+    tcl.write_text(timing_tcl(results(t, build) / "6_final.odb", libs, sdc, rules,
                               Path(r["spef"]), Path(r["sdc_written"])))
     p = subprocess.run(["openroad", "-no_init", "-no_splash", "-exit", str(tcl)], capture_output=True,
                        text=True, timeout=1800, stdin=subprocess.DEVNULL, cwd=wd)
@@ -1330,6 +1333,11 @@ def timing_signoff(t, build: Path) -> dict:
             f"{r['setup_ws_ns']} ns, hold WS {r['hold_ws_ns']} ns: {'ok' if r['ok'] else 'FAIL ' + '; '.join(r['why'])}"
             f" ({r.get('seconds', 0):.0f} s)")
     res["timing_s"] = round(time.time() - t0, 1)
+    t1 = time.time()
+    res["slack_pairs"] = slack_pairs(t, build, res["corners"], wd / "pairs")
+    res["slack_pairs_s"] = round(time.time() - t1, 1)
+    for k, v in res["slack_pairs"].items():
+        log(f"[pnr] {t.name}: {k}: {'caught' if v['caught'] else 'NOT CAUGHT'}: {v['detail']}")
     out.write_text(json.dumps(res, indent=1, sort_keys=True))
     res["spec_problems"] = spec_problems(t, build, out)
     for pr in res["spec_problems"]:
@@ -1338,6 +1346,88 @@ def timing_signoff(t, build: Path) -> dict:
     out.write_text(json.dumps(res, indent=1, sort_keys=True))
     log(f"[pnr] {t.name}: timing {'PASS' if res['pass'] else 'FAIL'} -> {out}")
     return res
+
+
+# --- slack pairs at the bound (issue 37)
+# The routed block re-timed through time_corner (extraction + OpenSTA, as the sign-off) and
+# judged by corner_ok with the SDC moved so that the worst setup (hold) slack lands one step
+# past its spec bound (must fail) and one step inside it (must pass). The move is one line,
+# set_clock_uncertainty -setup (-hold) U on the virtual clock: it lowers every path's setup
+# (hold) slack by U and nothing else; U = the unmodified run's worst slack - the target. Each
+# run is one OpenROAD process of ~0.3 s, so the four use the sign-off's own code end to end.
+# Reported as routed damage classes (routed_damage.json).
+SLACK_PAIRS = {"setup_slack_just_past": ("setup", "setup_ws_ns", "bounds.setup_slack_min_ns"),
+               "hold_slack_just_past": ("hold", "hold_ws_ns", "bounds.hold_slack_min_ns")}
+# OpenSTA keeps times as 32-bit floats in seconds: near the 60 us period a slack moves in steps
+# of one float ulp (3.6 ps; a planted +-1 ps both gave 0.000000), and lands within one ulp.
+STA_SIGNIFICAND_BITS = 24        # IEEE float32
+STEP_ULPS = 2                    # the pair's step: a slack landing within 1 ulp keeps its side
+
+
+def sta_ulp_ns(period_ns: float) -> float:
+    """One float32 ulp (ns) of a time in seconds as large as the period."""
+    return 2.0 ** (math.floor(math.log2(period_ns * 1e-9)) - (STA_SIGNIFICAND_BITS - 1)) * 1e9
+
+
+def slack_pair(kind: str, key: str, bound_key: str, base: dict, runs: dict, targets: dict,
+               tol: float) -> dict:
+    """One pair judged by corner_ok: runs = {'inside': r, 'past': r} (time_corner results),
+    targets = {'inside': ns, 'past': ns}. caught = inside passes, past fails on this slack,
+    each lands within tol of its target and the other side's slack is the base's."""
+    other = "hold_ws_ns" if key == "setup_ws_ns" else "setup_ws_ns"
+    parts, caught, bad = [], True, []
+    for where in ("inside", "past"):
+        r = runs[where]
+        ok, why = corner_ok(r)
+        v = r.get(key)
+        if where == "inside" and not ok or where == "past" and (ok or not any(w.startswith(f"{kind} slack") for w in why)):
+            caught = False
+        if not isinstance(v, (int, float)) or abs(v - targets[where]) > tol or r.get(other) != base.get(other):
+            bad.append(f"{where}: {kind} {v} (planted {targets[where]:+.6f}), {other.split('_')[0]} "
+                       f"{r.get(other)} (base {base.get(other)})")
+        parts.append(f"{where}: uncertainty -{kind} {r.get('uncertainty_ns')} ns -> {kind} slack {v} ns "
+                     f"(planted {targets[where]:+.6f}) -> {'pass' if ok else 'FAIL: ' + '; '.join(why)}")
+    return dict(caught=caught and not bad, bound=float(spec.get(bound_key)), base_ws_ns=base.get(key),
+                slacks={w: runs[w].get(key) for w in runs}, targets=targets,
+                detail=f"{base['corner']}: base {kind} WS {base.get(key)} ns, bound {spec.get(bound_key)}, "
+                       f"tolerance {tol:.6f} ns; " + "; ".join(parts)
+                       + ("; NOT WHERE PLANTED: " + "; ".join(bad) if bad else ""))
+
+
+def slack_pairs(t, build: Path, corners: dict, wd: Path) -> dict:
+    """{SLACK_PAIRS class: {caught, detail, per_corner}} over every timed corner (caught at
+    all of them)."""
+    s = spec.get("block.sdc")
+    ulp = sta_ulp_ns(float(s["period_ns"]))
+    step = STEP_ULPS * ulp
+    sdc_text = sdc_path(t, build).read_text()
+    out = {k: {"caught": True, "detail": [], "per_corner": {}, "step_ns": step} for k in SLACK_PAIRS}
+    for c, base in corners.items():
+        for cls, (kind, key, bound_key) in SLACK_PAIRS.items():
+            o = out[cls]
+            if base.get("error") or not isinstance(base.get(key), (int, float)):
+                o["caught"] = False
+                o["detail"].append(f"{c}: not run, the unmodified run has no {kind} slack ({base.get('error')})")
+                continue
+            b = float(spec.get(bound_key))
+            targets = {"inside": b + step, "past": b - step}
+            runs = {}
+            for where, tgt in targets.items():
+                u = float(f"{base[key] - tgt:.6f}")     # SDC digits as write_sdc -digits 6
+                d = wd / c / f"{kind}_{where}"
+                d.mkdir(parents=True, exist_ok=True)
+                (d / f"{TOP}.sdc").write_text(sdc_text + f"# slack pair: {kind} slack moved to {tgt:+.6f} ns\n"
+                                              f"set_clock_uncertainty -{kind} {u:.6f} [get_clocks {s['clock']}]\n")
+                runs[where] = time_corner(t, build, c, d, sdc=d / f"{TOP}.sdc")
+                runs[where]["uncertainty_ns"] = u
+            p = slack_pair(kind, key, bound_key, base, runs, targets, ulp)
+            o["per_corner"][c] = p
+            o["caught"] &= p["caught"]
+            o["detail"].append(p["detail"])
+    for o in out.values():
+        o["detail"] = " | ".join(o["detail"]) or "no timing corner"
+        o["caught"] = o["caught"] and bool(o["per_corner"])
+    return out
 
 
 # --- what the run used, compared with the spec
@@ -1847,6 +1937,9 @@ def report(build: Path, out: Path, tnames: list) -> None:
             L.append(f"- routed damage control: {ctl['what']}: " + (
                 "passes (as it must)" if not ctl["caught"] else f"**fails** ({', '.join(ctl['by'])})"))
         for k, v in sorted(r.get("routed_damage", {}).items()):
+            if k in SLACK_PAIRS:
+                L.append(f"- timing pair `{k}`: {'caught' if v['caught'] else '**not caught**'}: {v['detail']}")
+                continue
             L.append(f"- routed damage `{k}`: {v['what']}: " + (
                 f"caught by {', '.join(v['by'])} (Magic {v['magic_drc']}, KLayout {v['klayout_drc']}, "
                 f"LVS {v['lvs']})" if v["caught"] else "**not caught**"))
@@ -1991,6 +2084,15 @@ def main(argv=None) -> int:
                          for c, r in tm["corners"].items()}
         res["timing_pass"], res["timing_s"] = tm["pass"], tm["timing_s"]
         res["spec_problems"] = tm["spec_problems"]
+        # the slack pairs are routed damage classes too (issue 37): into routed_damage.json
+        res["routed_damage"] = {k: v for k, v in res.get("routed_damage", {}).items() if k not in SLACK_PAIRS}
+        res["routed_damage"].update({k: dict(caught=v["caught"], by=["corner_ok"] if v["caught"] else [],
+                                             what=f"{SLACK_PAIRS[k][0]} slack one step past / inside its bound",
+                                             detail=v["detail"], step_ns=v["step_ns"],
+                                             slacks={c: p["slacks"] for c, p in v["per_corner"].items()})
+                                     for k, v in tm["slack_pairs"].items()})
+        res["routed_damage_ok"] = all(v["caught"] for v in res["routed_damage"].values())
+        write_routed_damage(t, build, res["routed_damage"])
         if a.step != "timing":      # a timing-only re-run keeps the run's own figures
             if flow_s is None and resp.exists():
                 flow_s = json.loads(resp.read_text()).get("flow_s")
