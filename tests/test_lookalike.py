@@ -182,7 +182,8 @@ def test_stretched_copy_is_taller_and_banding_restores_it(tmp_path):
 def test_pairs_at_the_bound(tmp_path, monkeypatch):
     """Issue 37: each pair's copy one 5 x 5 nm square inside the look-alike region is flagged,
     the one at/one square outside is not, at the planted likeness and rule; a drifted bound
-    (read 10x, or one step low) or the transistors rule switched off is caught by a pair."""
+    (read 10x, or 1-3 squares low), the transistors rule, the move or the mirror search
+    switched off is caught by a pair."""
     t = templates.load("t272")
     r = lookalike.pair_cases(t, None, tmp_path)
     assert set(r) == set(lookalike.PAIR_CLASSES)
@@ -201,3 +202,11 @@ def test_pairs_at_the_bound(tmp_path, monkeypatch):
     monkeypatch.setattr(lookalike, "likeness", no_transistor_rule)
     r = lookalike.pair_cases(t, None, tmp_path)
     assert not r["kit_xor_transistors_added_pair"]["caught"] and r["kit_xor_all_but_one_added_pair"]["caught"]
+    monkeypatch.undo()
+    monkeypatch.setattr(lookalike, "_offsets", lambda a, b: [(0, 0)])      # the move search off
+    r = lookalike.pair_cases(t, None, tmp_path)
+    assert not r["kit_xor_moved_pair"]["caught"] and r["kit_xor_mirrored_pair"]["caught"]
+    monkeypatch.undo()
+    monkeypatch.setattr(lookalike, "_mirror", lambda row, W: row)          # the mirror search off
+    r = lookalike.pair_cases(t, None, tmp_path)
+    assert not r["kit_xor_mirrored_pair"]["caught"] and r["kit_xor_moved_pair"]["caught"]

@@ -44,7 +44,8 @@ cell with everything above its transistors removed, and one moved (0.1, -0.03) u
 boundary.
 Pairs at the bound (pair_cases, PAIR_CLASSES; issue 37): a kit copy one 5 x 5 nm square inside
 the look-alike region must be flagged and one at/one square outside must not, for each binding
-rule (transistors, all but one layer) with area added and removed.
+rule (transistors, all but one layer) with area added and removed, and found through the
+mirror and the move (_offsets) search.
 """
 from __future__ import annotations
 
@@ -293,9 +294,13 @@ def compare(ours: Path, names: list, kit: Path | None = None, row_um: float | No
 # XOR_LAYERS (only the rails-only fills draw fewer), so the second-largest score is <= the
 # largest and the all-but-one rule always applies with it.
 PAIR_CELL = "sky130_fd_sc_hd__nand2_1"
+# The search sides: the same transistors pair with the copy mirrored about the cell's centre,
+# and moved inside its boundary, must be found (at the planted likeness) by the mirror and the
+# _offsets placement of compare_detail.
 # class: (layers removed, layer varied, added/removed, box in nm from the cell's lower left
 # that the squares fill row by row (free of that layer when added, inside it when removed,
-# both inside the transistors' box so the _offsets placement is unchanged), rule that binds)
+# both inside the transistors' box so the _offsets placement is unchanged), rule that binds,
+# then None, 'mirrored' or (dx, dy) um every drawn shape is moved by)
 PAIRS = {
     "kit_xor_transistors_added_pair": (("licon1", "li1", "mcon", "met1"), "poly", "added",
                                        (570, 200, 830, 2500), "transistors"),
@@ -303,6 +308,10 @@ PAIRS = {
                                          (415, 1400, 565, 2550), "transistors"),
     "kit_xor_all_but_one_added_pair": (("poly",), "diff", "added", (155, 935, 1245, 1435), "all but one"),
     "kit_xor_all_but_one_removed_pair": (("poly",), "diff", "removed", (160, 1535, 1240, 2435), "all but one"),
+    "kit_xor_mirrored_pair": (("licon1", "li1", "mcon", "met1"), "poly", "added", (570, 200, 830, 2500),
+                              "transistors", "mirrored"),
+    "kit_xor_moved_pair": (("licon1", "li1", "mcon", "met1"), "poly", "added", (570, 200, 830, 2500),
+                           "transistors", (0.1, -0.03)),   # as damage.kitxor_cases' moved copy
 }
 PAIR_CLASSES = tuple(PAIRS)
 
@@ -334,12 +343,12 @@ def pair_cases(t, build, tmp: Path) -> dict:
     look-alike region is flagged, the one at/one step outside is not, both with the planted
     likeness measured (aligned frame, unrounded), the planted rule binding, and PAIR_CELL
     the closest kit cell found, aligned (not mirrored or moved)."""
-    from .damage import cell_box, kit_copy, remove_layers
+    from .damage import cell_box, kit_copy, move_shapes, remove_layers
     bound = Fraction(repr(float(spec.get("bounds.lookalike_max"))))
     ly = db.Layout()
     g = round(GRID_UM / ly.dbu)
     planted, names = {}, {}
-    for i, (cls, (cleared, L, side, box_nm, rule_)) in enumerate(PAIRS.items()):
+    for i, (cls, (cleared, L, side, box_nm, rule_, *tr)) in enumerate(PAIRS.items()):
         for j, where in enumerate(("inside", "outside")):
             n = t.cell_name("kitpair", str(2 * i + j + 1))
             c = kit_copy(ly, n, PAIR_CELL)
@@ -356,6 +365,13 @@ def pair_cases(t, build, tmp: Path) -> dict:
                 raise ValueError(f"{cls}: box {box_nm} nm is not {'free of' if side == 'added' else 'inside'} {L}")
             c.shapes(li).clear()
             c.shapes(li).insert((K + R if side == "added" else K - R).merged())
+            if tr and tr[0] == "mirrored":
+                keep = {ly.layer(*LAYERS[n]) for n in ("areaid.standardc", "prBoundary")}
+                for lj in ly.layer_indexes():
+                    if lj not in keep:
+                        c.shapes(lj).transform(db.Trans(db.Trans.M90, cb.left + cb.right, 0))
+            elif tr:
+                move_shapes(ly, c, *tr[0])
             names[(cls, where)], planted[(cls, where)] = n, p[where]
     gds = Path(tmp) / "kitxor_pairs.gds"
     ly.write(str(gds))
@@ -366,24 +382,32 @@ def pair_cases(t, build, tmp: Path) -> dict:
     kly.read(str(kit_gds()))
     kr = rows(kly, kly.cell(PAIR_CELL), lef.kit_row_um())[1]
     out = {}
-    for cls, (cleared, L, side, _, rule_) in PAIRS.items():
+    for cls, (cleared, L, side, _, rule_, *tr) in PAIRS.items():
         parts, caught, bad = [], True, []
         for where in ("inside", "outside"):
+            how = f"row 0 vs {PAIR_CELL} row 0"
             n = names[(cls, where)]
             d, (m, sc) = det[n], planted[(cls, where)]
-            raw, rule_got = likeness(score(rows(oly, oly.cell(n), t.height)[1], kr))
+            W, mine = rows(oly, oly.cell(n), t.height)
+            if tr and tr[0] == "mirrored":         # undone as the gate's search does
+                mine, how = [_mirror(r, W) for r in mine], how + " mirrored"
+            elif tr:
+                dx, dy = (-round(v / NM) for v in tr[0])
+                mine = [{k: r.moved(dx, dy) for k, r in row.items()} for row in mine]
+                how = f"row 0 vs {PAIR_CELL} row 0 moved ({dx * NM:+.3f}, {dy * NM:+.3f}) um"
+            raw, rule_got = likeness(score(mine, kr))
             want_flag = where == "inside"
             if d["lookalike"] != want_flag:
                 caught = False
             if (abs(raw - float(sc)) > 1e-12 or not rule_got.startswith(rule_) or d.get("closest") != PAIR_CELL
-                    or d.get("how") != f"row 0 vs {PAIR_CELL} row 0"):
+                    or d.get("how") != how):
                 bad.append(f"{where}: measured {raw:.6f} ({rule_got}; closest {d.get('closest')}, {d.get('how')})"
                            f" != planted {float(sc):.6f} ({rule_})")
             parts.append(f"{where}: {L} {side} {m} x {GRID_UM * 1000:g} nm squares -> planted {float(sc):.6f}, "
                          f"measured {raw:.6f} ({rule_got}) -> {'look-alike' if d['lookalike'] else 'not a look-alike'}")
         step = float(planted[(cls, 'outside')][1] - planted[(cls, 'inside')][1])
         out[cls] = dict(check="kit_xor", cell=PAIR_CELL, caught=caught and not bad,
-                        detail=f"bound {float(bound)} (< flags), step {step:.2e}; " + "; ".join(parts)
+                        detail=f"bound {float(bound)} (< flags), step {step:.2e}, found as {how}; " + "; ".join(parts)
                         + ("; NOT WHERE PLANTED: " + "; ".join(bad) if bad else ""))
     return out
 
