@@ -626,9 +626,16 @@ def kitxor_cases(t, build, tmp: Path) -> dict:
     return out
 
 
+def lookalike_pairs(t, build, tmp: Path) -> dict:
+    """The look-alike gate at bounds.lookalike_max (issue 37): kit cell copies one grid square
+    inside the look-alike region and at / one square outside it (lookalike.pair_cases)."""
+    from . import lookalike
+    return lookalike.pair_cases(t, build, tmp)
+
+
 def group_classes() -> dict:
     """The classes each case function above adds, and the two LEF checks (lef_cases)."""
-    from . import pex
+    from . import lookalike, pex
     return {
         "pex_cases": ["nand2_inner_node_cut_pex"] + ["verilog_model_inverted" + ("" if c == "tt" else f"_{c}")
                                                      for c in pex.columns()],
@@ -637,6 +644,7 @@ def group_classes() -> dict:
         "kitxor_cases": ["kit_cell_renamed", "kit_cell_renamed_shifted_5nm_plus_shape",
                          "kit_inv_1_stretched_to_4v08", "kit_cell_li1_removed", "kit_cell_li1_box_added",
                          "kit_cell_wiring_removed", "kit_cell_moved_inside_boundary"],
+        "lookalike_pairs": list(lookalike.PAIR_CLASSES),
         "lef": ["lef_pin_moved", "lef_pin_off_track"],
     }
 
@@ -752,7 +760,7 @@ def run(t, build, log=print, only: list | None = None) -> dict:
                         detail=f"past: {got['detail']}; inside: {ctl['detail']}")
     if want("c_justpast_drc") and hd:
         res["c_justpast_drc"] = justpast_case(t, tmp)
-    for fn_cases in (pex_cases, plain_pex_cases, hyst_cases, kitxor_cases):
+    for fn_cases in (pex_cases, plain_pex_cases, hyst_cases, kitxor_cases, lookalike_pairs):
         if not any(want(c) for c in groups[fn_cases.__name__]):
             continue
         try:

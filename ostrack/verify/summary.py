@@ -197,7 +197,10 @@ def main() -> int:
         dmg[tn] = d
         probs += p
     from .damage import expected_classes
-    want = {tn: set(expected_classes(templates.load(tn))) for tn in tnames}
+    from ..pnr import SLACK_PAIRS
+    # the routed block's slack pairs are expected in routed_damage.json: a timing run that
+    # stopped before them must not leave their rows out
+    want = {tn: set(expected_classes(templates.load(tn))) | {f"routed: {k}" for k in SLACK_PAIRS} for tn in tnames}
     classes = sorted(set(k for tn in tnames for k in list(dmg[tn]) + list(want[tn])),
                      key=lambda k: (k.split(":")[0] if ":" in k else "", k))
     out.append(f"damage classes ({len(classes)}), caught by the check named:" + "".join(f"{tn:>12}" for tn in tnames))
