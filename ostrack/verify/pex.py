@@ -337,6 +337,77 @@ def _judge(cases, corner, model, temp, workdir) -> dict:
     return res
 
 
+# ---- issue 37: the output-level bound (bounds.swing_frac) one step past and one step inside.
+# A behavioural inverter with the ports of the library's inv_1 drives levels known exactly
+# (hi x VPWR for a 1, lo x VPWR for a 0) through _judge, the judge check_logic uses, in one
+# deck. Cases: inside (both levels one step inside), hi_past (the 1-level one step below the
+# 90 % bound, the 0-level inside), lo_past (the reverse). A drift of the bound, its side or
+# the rail it scales shows as an inside case failing or a past case passing.
+LEVEL_PAIR_CLASSES = ("pex_level_hi_just_past", "pex_level_lo_just_past")
+LEVEL_PAIR_CELL, LEVEL_PAIR_COL = "inv_1", "tt"   # walk 0,1,0: Y is 1 at the DC start, falls, rises
+LEVEL_PAIR_STEP_V = 1e-3   # the judge reports levels to 1 mV; gear + a resistor settle them to uV
+LEVEL_PAIR_R_OHM = 1e3     # output resistance: with the bench load tau is ps, a step is us
+
+
+def _level_pair_netlist(path: Path, name: str, ports: list, hi: float, lo: float) -> Path:
+    path.write_text(f".subckt {name} {' '.join(ports)}\n"
+                    f"B1 yi VGND V = V(A,VGND) < V(VPWR,VGND)/2 ? {hi!r}*V(VPWR,VGND) : {lo!r}*V(VPWR,VGND)\n"
+                    f"R1 yi Y {LEVEL_PAIR_R_OHM:g}\n.ends {name}\n")
+    return path
+
+
+def level_pair_cases(t, build, tmp) -> dict:
+    """{class: dict(check, cell, caught, detail)} for LEVEL_PAIR_CLASSES; caught = the inside
+    case passes and the past case fails at (only) the vectors of its side. Raises when a case
+    did not run (a step not measured)."""
+    tmp = Path(tmp)
+    tmp.mkdir(parents=True, exist_ok=True)
+    key, col = LEVEL_PAIR_CELL, LEVEL_PAIR_COL
+    e, real = lib.CELLS[key], t.cell_name(*key.rsplit("_", 1))
+    cdl = signoff.libdir(t, build) / "cdl" / f"{t.library}.cdl"
+    m = re.search(rf"(?mi)^\.subckt\s+{re.escape(real)}\s+(.*)$", cdl.read_text())
+    if not m:
+        raise RuntimeError(f"{cdl}: no .subckt {real}")
+    # the bound and the rail straight from the spec, not swing_frac() / col_vdd(): those are
+    # what the pair has to catch drifting
+    sf = float(spec.get("bounds.swing_frac"))
+    vdd = spec.corner(spec.get("bounds.pex.corner")[col]).vpwr_v
+    d = LEVEL_PAIR_STEP_V / vdd
+    levels = {"inside": (sf + d, 1 - sf - d), "hi_past": (sf - d, 1 - sf - d),
+              "lo_past": (sf + d, 1 - sf + d)}
+    vfile = tmp / f"{t.library}.v"
+    vfile.write_text(netlists.verilog(t, [key]))
+    vec = walk(len(e.inputs))
+    exp = verilog_expect(t, key, vec, vfile, tmp / "iv")
+    cases = [(f"{key}@{c}", _level_pair_netlist(tmp / f"lvl_{c}.spice", f"lvlpair_{c}", m.group(1).split(), hi, lo),
+              e, vec, exp) for c, (hi, lo) in levels.items()]
+    model, temp = corner_of(e, col)
+    verdict = _judge(cases, col, model, temp, tmp)
+    # the levels behind the verdicts: the same deck, so the run _judge just made (cached)
+    deck, meas = logic_deck(cases, col, model, temp)
+    vals = _run_cached(deck, tmp / f"spice_{col}_{model}_logic", f"logic_{col}", 1800)
+    got = {}
+    for ci, o, s, name in meas:
+        if vals.get(name) is None:
+            raise RuntimeError(f"level pair {cases[ci][0]}: step {s} {o} not measured")
+        got.setdefault(cases[ci][0], {}).setdefault(exp[s][o], []).append(vals[name])
+
+    def text(c):
+        g = got[f"{key}@{c}"]
+        return (f"{c} (hi {levels[c][0]:.5f}, lo {levels[c][1]:.5f} x VPWR): 1-level min "
+                f"{min(g['1']):.4f} V, 0-level max {max(g['0']):.4f} V -> {verdict[f'{key}@{c}']}")
+    out = {}
+    for cls, past, side in zip(LEVEL_PAIR_CLASSES, ("hi_past", "lo_past"), "10"):
+        v_in, v_past = verdict[f"{key}@inside"], verdict[f"{key}@{past}"]
+        wants = re.findall(r"model (\w+)", v_past)
+        caught = v_in == "pass" and v_past.startswith("fail") and bool(wants) and set(wants) == {side}
+        out[cls] = dict(check=f"pex_{col} output levels (_judge, bounds.swing_frac {sf:g}, VDD {vdd:g} V)",
+                        cell=real, caught=caught,
+                        detail=f"bound: 1 >= {sf * vdd:.4f} V, 0 <= {(1 - sf) * vdd:.4f} V; "
+                               f"inside: {text('inside')}; past: {text(past)}")
+    return out
+
+
 def settle_times(t, keys, pexes, vfile, corner, workdir, stretch: float = 5.0) -> dict:
     """{cell: longest time (s) from an input edge to the output's final 90/10 % level} with
     every step `stretch` times step_s long: the measurement bounds.pex.step_s is chosen from."""
