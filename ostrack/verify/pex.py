@@ -338,54 +338,55 @@ def _judge(cases, corner, model, temp, workdir) -> dict:
 
 
 # ---- issue 37: the output-level bound (bounds.swing_frac) one step past and one step inside.
-# A behavioural inverter with the ports of the library's inv_1 drives levels known exactly
-# (hi x VPWR for a 1, lo x VPWR for a 0) through _judge, the judge check_logic uses, in one
-# deck. Cases: inside (both levels one step inside), hi_past (the 1-level one step below the
-# 90 % bound, the 0-level inside), lo_past (the reverse). A drift of the bound, its side or
-# the rail it scales shows as an inside case failing or a past case passing.
-LEVEL_PAIR_CLASSES = ("pex_level_hi_just_past", "pex_level_lo_just_past")
-LEVEL_PAIR_CELL, LEVEL_PAIR_COL = "inv_1", "tt"   # walk 0,1,0: Y is 1 at the DC start, falls, rises
+# A behavioural cell with the ports of the library's inv_1 (and of lssa_1: the shifters' levels
+# are judged on VDDH) drives levels known exactly (hi x VPWR for a 1, lo x VPWR for a 0) through
+# _judge, the judge check_logic uses, one deck per cell. Cases: inside (both levels one step
+# inside), hi_past (the 1-level one step below the 90 % bound, the 0-level inside), lo_past
+# (the reverse). A drift of the bound, its side or the rail it scales shows as an inside case
+# failing or a past case passing.
+LEVEL_PAIR_COL = "tt"
+# class prefix -> (cell, its switching condition, the spec corner map of its rail); both walk
+# 0,1,0: the output starts at one level, is driven to the other and back
+LEVEL_PAIR_CELLS = {"pex_level": ("inv_1", "V(A,VGND) < V(VPWR,VGND)/2", "corner"),
+                    "pex_level_ls": ("lssa_1", "V(A,VGND) > V(VDDL,VGND)/2", "ls_corner")}
+LEVEL_PAIR_CLASSES = tuple(f"{p}_{s}_just_past" for p in LEVEL_PAIR_CELLS for s in ("hi", "lo"))
 LEVEL_PAIR_STEP_V = 1e-3   # the judge reports levels to 1 mV; gear + a resistor settle them to uV
 LEVEL_PAIR_R_OHM = 1e3     # output resistance: with the bench load tau is ps, a step is us
 
 
-def _level_pair_netlist(path: Path, name: str, ports: list, hi: float, lo: float) -> Path:
-    path.write_text(f".subckt {name} {' '.join(ports)}\n"
-                    f"B1 yi VGND V = V(A,VGND) < V(VPWR,VGND)/2 ? {hi!r}*V(VPWR,VGND) : {lo!r}*V(VPWR,VGND)\n"
-                    f"R1 yi Y {LEVEL_PAIR_R_OHM:g}\n.ends {name}\n")
-    return path
-
-
-def level_pair_cases(t, build, tmp) -> dict:
-    """{class: dict(check, cell, caught, detail)} for LEVEL_PAIR_CLASSES; caught = the inside
-    case passes and the past case fails at (only) the vectors of its side. Raises when a case
-    did not run (a step not measured)."""
-    tmp = Path(tmp)
+def _level_pair(t, build, tmp: Path, prefix: str) -> dict:
+    key, cond, rail = LEVEL_PAIR_CELLS[prefix]
+    col, e, real = LEVEL_PAIR_COL, lib.CELLS[key], t.cell_name(*key.rsplit("_", 1))
     tmp.mkdir(parents=True, exist_ok=True)
-    key, col = LEVEL_PAIR_CELL, LEVEL_PAIR_COL
-    e, real = lib.CELLS[key], t.cell_name(*key.rsplit("_", 1))
     cdl = signoff.libdir(t, build) / "cdl" / f"{t.library}.cdl"
     m = re.search(rf"(?mi)^\.subckt\s+{re.escape(real)}\s+(.*)$", cdl.read_text())
     if not m:
         raise RuntimeError(f"{cdl}: no .subckt {real}")
-    # the bound and the rail straight from the spec, not swing_frac() / col_vdd(): those are
+    out_port = e.outputs[0]
+    # the bound and the rail straight from the spec, not swing_frac() / supplies(): those are
     # what the pair has to catch drifting
     sf = float(spec.get("bounds.swing_frac"))
-    vdd = spec.corner(spec.get("bounds.pex.corner")[col]).vpwr_v
-    d = LEVEL_PAIR_STEP_V / vdd
+    vout = spec.corner(spec.get(f"bounds.pex.{rail}")[col]).vpwr_v
+    d = LEVEL_PAIR_STEP_V / vout
     levels = {"inside": (sf + d, 1 - sf - d), "hi_past": (sf - d, 1 - sf - d),
               "lo_past": (sf + d, 1 - sf + d)}
     vfile = tmp / f"{t.library}.v"
     vfile.write_text(netlists.verilog(t, [key]))
     vec = walk(len(e.inputs))
     exp = verilog_expect(t, key, vec, vfile, tmp / "iv")
-    cases = [(f"{key}@{c}", _level_pair_netlist(tmp / f"lvl_{c}.spice", f"lvlpair_{c}", m.group(1).split(), hi, lo),
-              e, vec, exp) for c, (hi, lo) in levels.items()]
+    cases = []
+    for c, (hi, lo) in levels.items():
+        p = tmp / f"lvl_{c}.spice"
+        p.write_text(f".subckt lvlpair_{key}_{c} {m.group(1)}\n"
+                     f"B1 oi VGND V = {cond} ? {hi!r}*V(VPWR,VGND) : {lo!r}*V(VPWR,VGND)\n"
+                     f"R1 oi {out_port} {LEVEL_PAIR_R_OHM:g}\n.ends lvlpair_{key}_{c}\n")
+        cases.append((f"{key}@{c}", p, e, vec, exp))
     model, temp = corner_of(e, col)
     verdict = _judge(cases, col, model, temp, tmp)
     # the levels behind the verdicts: the same deck, so the run _judge just made (cached)
     deck, meas = logic_deck(cases, col, model, temp)
-    vals = _run_cached(deck, tmp / f"spice_{col}_{model}_logic", f"logic_{col}", 1800)
+    tag = "ls" if is_shifter(e) else "logic"
+    vals = _run_cached(deck, tmp / f"spice_{col}_{model}_{tag}", f"{tag}_{col}", 1800)
     got = {}
     for ci, o, s, name in meas:
         if vals.get(name) is None:
@@ -397,15 +398,28 @@ def level_pair_cases(t, build, tmp) -> dict:
         return (f"{c} (hi {levels[c][0]:.5f}, lo {levels[c][1]:.5f} x VPWR): 1-level min "
                 f"{min(g['1']):.4f} V, 0-level max {max(g['0']):.4f} V -> {verdict[f'{key}@{c}']}")
     out = {}
-    for cls, past, side in zip(LEVEL_PAIR_CLASSES, ("hi_past", "lo_past"), "10"):
+    for side, past, want in (("hi", "hi_past", "1"), ("lo", "lo_past", "0")):
         v_in, v_past = verdict[f"{key}@inside"], verdict[f"{key}@{past}"]
+        # the judge's own list of failing steps: every step of that side, no other (it lists up
+        # to 3; these cells have at most 2 per side)
         wants = re.findall(r"model (\w+)", v_past)
-        caught = v_in == "pass" and v_past.startswith("fail") and bool(wants) and set(wants) == {side}
-        out[cls] = dict(check=f"pex_{col} output levels (_judge, bounds.swing_frac {sf:g}, VDD {vdd:g} V)",
-                        cell=real, caught=caught,
-                        detail=f"bound: 1 >= {sf * vdd:.4f} V, 0 <= {(1 - sf) * vdd:.4f} V; "
-                               f"inside: {text('inside')}; past: {text(past)}")
+        n_side = sum(r[out_port] == want for r in exp)
+        out[f"{prefix}_{side}_just_past"] = dict(
+            check=f"pex_{col} output levels (_judge, bounds.swing_frac {sf:g}, {out_port} rail {vout:g} V)",
+            cell=real, caught=v_in == "pass" and v_past.startswith("fail") and wants == [want] * n_side,
+            detail=f"bound: 1 >= {sf * vout:.4f} V, 0 <= {(1 - sf) * vout:.4f} V; "
+                   f"inside: {text('inside')}; past: {text(past)}")
     return out
+
+
+def level_pair_cases(t, build, tmp) -> dict:
+    """{class: dict(check, cell, caught, detail)} for LEVEL_PAIR_CLASSES; caught = the inside
+    case passes and the past case fails at every step of its side and no other. Raises when a case
+    did not run (a simulator error, a step not measured). Two decks, side by side."""
+    tmp = Path(tmp)
+    with ThreadPoolExecutor(max_workers=2) as ex:
+        parts = list(ex.map(lambda p: _level_pair(t, build, tmp / p, p), LEVEL_PAIR_CELLS))
+    return {k: v for r in parts for k, v in r.items()}
 
 
 def settle_times(t, keys, pexes, vfile, corner, workdir, stretch: float = 5.0) -> dict:
