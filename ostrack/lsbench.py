@@ -448,17 +448,19 @@ def run_bench(cases, vddl=VDDL, jobs=2, workroot="build/ls", maxstep=MAXSTEP, st
 # one step inside. make ls-bench is not in CI, so this is CI's only run of evaluate. A
 # behavioural buffer with lssa_1's ports gives X = hi x VPWR after A rises, lo x VPWR after it
 # falls, through a resistor; each case goes the ls-bench way (run_bench: bench_deck, spice.run,
-# evaluate) at the tt headline corner. Cases: inside (both levels one step inside), hi_past
-# (the high one step below the bound, the low inside), lo_past (the reverse).
+# evaluate) at the tt headline corner. evaluate reads X at the end of each half period of both
+# periods, so a past level is set in one period at a time (the other inside): inside, and
+# hi_past / lo_past in period 1 or 2; a comparison dropped for one period shows too.
 LEVEL_PAIR_CLASSES = ("ls_level_hi_just_past", "ls_level_lo_just_past")
 LEVEL_PAIR_STEP_V = 1e-3   # as the PEX pair: 1 mV; gear, reltol 1e-6 and a resistor settle X to uV
 LEVEL_PAIR_R_OHM = 1e3     # output resistance: into the 20-inverter load tau is tens of ps, a half period us
+LEVEL_PAIR_SPLIT = TD + PERIOD   # period 2's A rise: period 1's levels are read before it, 2's after
 
 
 def level_pair_cases(tmp) -> dict:
     """{class: dict(check, cell, caught, detail)} for LEVEL_PAIR_CLASSES; caught = the inside
-    case passes and the past case fails with both 50 % delays measured (so on its level).
-    Raises when a case did not run."""
+    case passes and the case past in period 1 and the one past in period 2 both fail, each with
+    both 50 % delays measured (so on its level). Raises when a case did not run."""
     tmp = Path(tmp)
     tmp.mkdir(parents=True, exist_ok=True)
     # the bound and the rail straight from the spec, not PASS_HI / VDDH: those are what the
@@ -466,14 +468,16 @@ def level_pair_cases(tmp) -> dict:
     sf = float(spec.get("bounds.swing_frac"))
     vddh = spec.corner(_LS["corners"][0]).vpwr_v
     d = LEVEL_PAIR_STEP_V / vddh
-    levels = {"inside": (sf + d, 1 - sf - d), "hi_past": (sf - d, 1 - sf - d),
-              "lo_past": (sf + d, 1 - sf + d)}
+    ok, hi_past, lo_past = (sf + d, 1 - sf - d), (sf - d, 1 - sf - d), (sf + d, 1 - sf + d)
+    levels = {"inside": (ok, ok), "hi_past_1": (hi_past, ok), "hi_past_2": (ok, hi_past),
+              "lo_past_1": (lo_past, ok), "lo_past_2": (ok, lo_past)}     # (hi, lo) in periods 1, 2
     ports = _subckts(spec.ROOT / "schematics" / "lssa_1.cdl")["lssa_1"][0]
     duts = []
-    for c, (hi, lo) in levels.items():
-        p = tmp / f"lvl_{c}.spice"
+    for c, ((h1, l1), (h2, l2)) in levels.items():
+        p, ts = tmp / f"lvl_{c}.spice", f"{LEVEL_PAIR_SPLIT:.6g}"
         p.write_text(f".subckt lvlpair_{c} {' '.join(ports)}\n"
-                     f"B1 xi VGND V = V(A,VGND) > V(VDDL,VGND)/2 ? {hi!r}*V(VPWR,VGND) : {lo!r}*V(VPWR,VGND)\n"
+                     f"B1 xi VGND V = V(A,VGND) > V(VDDL,VGND)/2 ? (time < {ts} ? {h1!r} : {h2!r})*V(VPWR,VGND)"
+                     f" : (time < {ts} ? {l1!r} : {l2!r})*V(VPWR,VGND)\n"
                      f"R1 xi X {LEVEL_PAIR_R_OHM:g}\n.ends lvlpair_{c}\n")
         duts.append(load_dut(p, f"lvlpair_{c}", label=f"lvlpair_{c}"))
     rows = {}
@@ -484,17 +488,18 @@ def level_pair_cases(tmp) -> dict:
 
     def text(c):
         r = rows[c]
-        return (f"{c} (hi {levels[c][0]:.5f}, lo {levels[c][1]:.5f} x VPWR): X high min "
-                f"{r['vx_hi_min']:.4f} V, low max {r['vx_lo_max']:.4f} V -> {'PASS' if r['pass_'] else 'FAIL'}")
+        return (f"{c} (X high min {r['vx_hi_min']:.4f} V, low max {r['vx_lo_max']:.4f} V -> "
+                f"{'PASS' if r['pass_'] else 'FAIL'})")
     out = {}
-    for cls, past in zip(LEVEL_PAIR_CLASSES, ("hi_past", "lo_past")):
+    for cls, side in zip(LEVEL_PAIR_CLASSES, ("hi", "lo")):
+        past = [f"{side}_past_1", f"{side}_past_2"]
         out[cls] = dict(check=f"ls-bench evaluate ({_cname(*TT)}, bounds.swing_frac {sf:g}, VDDH {vddh:g} V)",
                         cell="lssa_1 ports (behavioural)",
-                        caught=bool(rows["inside"]["pass_"] and not rows[past]["pass_"]),
+                        caught=bool(rows["inside"]["pass_"] and not any(rows[c]["pass_"] for c in past)),
                         detail=f"bound: high >= {sf * vddh:.4f} V, low <= {(1 - sf) * vddh:.4f} V; "
-                               f"inside: {text('inside')}; past: {text(past)}")
+                               f"inside: {text('inside')}; past (one period each): "
+                               + ", ".join(text(c) for c in past))
     return out
-
 
 # ----------------------------------------------------------------------------- minvddl
 MINV_LO, MINV_HI, MINV_RES = 0.05, 1.2, 0.005

@@ -22,7 +22,7 @@ def _check(res: dict, classes) -> None:
         assert r["caught"], f"{cls}: {r['detail']}"
         # the detail names both cases' measured levels and verdicts
         assert re.search(r"inside: .*-> (pass|PASS)", r["detail"]) and \
-            re.search(r"past: .*-> (fail|FAIL)", r["detail"]), r["detail"]
+            re.search(r"past\b.*-> (fail|FAIL)", r["detail"]), r["detail"]
 
 
 def _pex_pairs(tmp_path):
@@ -51,8 +51,10 @@ def test_ls_level_pairs_caught(tmp_path):
 
 
 def test_ls_level_pairs_show_a_drifted_bound(tmp_path, monkeypatch):
-    # high bound at 50 % of VDDH; low bound a tolerance read as 100 % (X <= VDDH always passes)
+    # one bench run, two drifts: the high bound at 50 % of VDDH, and a judge that reads period
+    # 1's low level for period 2's (the period-2 comparison dropped)
     monkeypatch.setattr(lb, "PASS_HI", 0.5)
-    monkeypatch.setattr(lb, "PASS_LO", 1.0)
+    judge = lb.evaluate
+    monkeypatch.setattr(lb, "evaluate", lambda v, vddl: judge(dict(v, vx3=v.get("vx1")), vddl))
     res = lb.level_pair_cases(tmp_path)
     assert not any(r["caught"] for r in res.values()), res
