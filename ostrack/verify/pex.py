@@ -43,6 +43,7 @@ from __future__ import annotations
 
 import argparse
 import hashlib
+import math
 import re
 import subprocess
 import sys
@@ -550,6 +551,199 @@ def check_plain(t, key, pex: Path, corner, workdir, gds: Path | None = None,
             return "fail: tap check needs the layout"
         return check_tap(pex, gds, cell)[0]
     return f"fail: no test for {key}"
+
+
+# --- Pairs at each plain bound (issue 37) -------------------------------------------------
+# Per gate and per side/kind of its bound: a planted case one step PAST the spec bound (must
+# fail) and one step INSIDE it (must pass), both judged by the gate's own function (hysteresis,
+# check_plain, check_tap). The planted values come from spec.get and the kit, never through
+# _pex / hyst_bound (what the gates read) nor tie_resistance: a drift there (a unit, a side, a
+# rule off) shows as a pair not caught. Exactly at the bound is not used: 80 mV planted reads
+# 79.99999999999999 mV in floating point.
+PLAIN_PAIR_CLASSES = ["hyst_just_past", "tiehi_just_past", "tielo_just_past",
+                      "fill_current_just_past", "tap_vpwr_r_just_past", "tap_vgnd_r_just_past"]
+PAIR_HYST_POINTS = 3     # hysteresis step in bench points (VDD/steps each, 0.1 mV): the switch's thresholds read back exactly
+PAIR_DC_STEP = 1e-3      # tie / fill step, relative: 1 uV at a 1 mV tie tolerance, 10x what ngspice prints (7 digits) at 0.4 V
+PAIR_TAP_GRID = 3        # tap step in layout grid points of li1 path (5 nm = 0.38 ohm of li1 each): ~1.1 ohm
+PAIR_R_UP = 1e6          # Schmitt stand-in pull-up: x bench load (5 fF) = 5 ns, far below the 0.25 ms per bench point
+
+
+def _pair(check, cell, inside: tuple, past: tuple, why: str) -> dict:
+    """inside / past: (planted text, verdict text, passed); caught when the inside case passes
+    and the past one fails on the bound itself: regex `why` (a measured value against the
+    bound) in its verdict, not on a lost measurement."""
+    caught = inside[2] and not past[2] and re.search(why, past[1]) is not None
+    return dict(check=check, cell=cell, caught=bool(caught),
+                detail=f"inside {inside[0]}: {inside[1]}; past {past[0]}: {past[1]}")
+
+
+def _planted(src: Path, dst: Path, body: list[str]) -> Path:
+    """A netlist with the real extraction's subckt name and ports and a planted body."""
+    name, ports = subckt_ports(src)
+    dst.parent.mkdir(parents=True, exist_ok=True)
+    dst.write_text("\n".join([f".subckt {name} {' '.join(ports)}", *body, ".ends"]) + "\n")
+    return dst
+
+
+def _hyst_arm(net: Path, wd: Path) -> tuple[str, bool]:
+    d = hysteresis(net, wd)
+    got = "" if d.get("hysteresis_V") is None else f", measured {d['hysteresis_V'] * 1e3:.4f} mV"
+    return f"{'pass' if d['pass'] else 'fail'} ({_hyst_text(d)}{got})", bool(d["pass"])
+
+
+def _plain_arm(t, key: str, net: Path, wd: Path) -> tuple[str, bool]:
+    v = check_plain(t, key, net, "tt", wd)
+    return v, v == "pass"
+
+
+def _plan_hyst(src: Path, tmp: Path) -> dict:
+    """Schmitt stand-in: a voltage-controlled switch pulls Y low against a pull-up; it closes
+    above VT+VH and opens below VT-VH, so its hysteresis is exactly 2 VH."""
+    vdd = spec.corner(spec.get("bounds.pex.corner")["tt"]).vpwr_v
+    min_v = float(spec.get("bounds.hysteresis.min_v"))
+    step = PAIR_HYST_POINTS * vdd / int(spec.get("bounds.hysteresis.steps"))
+    arms = {}
+    for side, h in (("inside", min_v + step), ("past", min_v - step)):
+        net = _planted(src, tmp / f"hyst_{side}.spice", [
+            # ron / roff: 1e-6 / 1e9 of the pull-up, Y at 0 / VDD to well under a bench point
+            f".model pairsw sw vt={vdd / 2:.9g} vh={h / 2:.9g} ron=1 roff=1e15",
+            f"RUP VPWR Y {PAIR_R_UP:g}", "S0 Y VGND A VGND pairsw"])
+        arms[side] = (f"{h * 1e3:.2f} mV planted", _hyst_arm, (net, tmp / f"hyst_{side}"))
+    return dict(tag="hyst_just_past", check="hyst (pex)", cell=hyst_cell(),
+                why=r"^fail .*hysteresis [-\d.]+ mV", arms=arms)
+
+
+def _plan_dc(t, key: str, src: Path, tmp: Path) -> dict:
+    """Tie: its output R x tie_load off its rail, R = tie_tol / tie_load x (1 -/+ step); fill: a
+    leak VDD / R between the rails through an internal node (a resistor straight between two
+    ports would read as a short), R = VDD / fill_i_max / (1 -/+ step)."""
+    fn = key.rsplit("_", 1)[0]
+    vdd = spec.corner(spec.get("bounds.pex.corner")["tt"]).vpwr_v
+    arms = {}
+    for side, s in (("inside", -PAIR_DC_STEP), ("past", PAIR_DC_STEP)):
+        if fn == "fill":
+            i = float(spec.get("bounds.pex.fill_i_max_a")) * (1 + s)
+            r = vdd / i
+            body, what = [f"R0 VPWR leak {r / 2:.9g}", f"R1 leak VGND {r / 2:.9g}"], f"{i:.6g} A leak"
+        else:
+            out, rail = ("HI", "VPWR") if fn == "tiehi" else ("LO", "VGND")
+            dv = float(spec.get("bounds.pex.tie_tol_v")) * (1 + s)
+            r = dv / float(spec.get("bounds.pex.tie_load_a"))
+            body, what = [f"R0 {rail} {out} {r:.9g}"], f"{out} {dv * 1e3:.4f} mV off {rail}"
+        net = _planted(src, tmp / f"{fn}_{side}.spice", body)
+        arms[side] = (f"{what} ({r:.6g} ohm)", _plain_arm, (t, key, net, tmp / f"{fn}_{side}"))
+    if fn == "fill":
+        return dict(tag="fill_current_just_past", check="pex_tt (device-free)", cell=key,
+                    why=r"^fail: -?[\d.]+(e[-+]\d+)? A between the rails", arms=arms)
+    return dict(tag=f"{fn}_just_past", check="pex_tt (tie)", cell=key,
+                why=r"^fail: \w+ = -?[\d.]+(e[-+]\d+)? V, want", arms=arms)
+
+
+def _stretched_tap(gds: Path, cell: str, rail: str, r_ohm: float, up: bool,
+                   dst: Path) -> tuple[Path, float]:
+    """The tap with one tie's tap diffusion, implant, licons (and for VPWR its n-well) moved
+    right, joined back by a min-width li1 bar, so that rail's tie computes to about r_ohm with
+    the kit's values: R = R_mcon / n_mcon + li1 sheet x path / li.1 + R_licon / n_licon. The
+    move is on the layout grid, rounded `up` (R >= r_ohm) or down; returns (gds, the R planted)."""
+    import klayout.db as db
+    from ..tech import GRID_UM, LAYERS, rule
+    ly = db.Layout()
+    ly.read(str(gds))
+    c = ly.cell(cell)
+    L = {n: ly.layer(*LAYERS[n]) for n in ("tap", "nwell", "licon1", "li1", "mcon", "met1", "met1.label",
+                                           "nsdm", "psdm")}
+    impl = "nsdm" if rail == "VPWR" else "psdm"
+    reg = {n: db.Region(c.shapes(li)) for n, li in L.items() if n != "met1.label"}
+    tie = reg["tap"] & reg[impl]
+    tie = tie & reg["nwell"] if rail == "VPWR" else tie - reg["nwell"]
+    cuts = reg["licon1"].inside(tie)
+    lab = [s.text.trans.disp for s in c.shapes(L["met1.label"]).each() if s.is_text() and s.text_string == rail]
+    m1 = reg["met1"].interacting(db.Region(db.Box(lab[0].x - 1, lab[0].y - 1, lab[0].x + 1, lab[0].y + 1)))
+    vias = reg["mcon"].inside(m1)
+    if not cuts.count() or not vias.count():
+        raise RuntimeError(f"{cell}: no {rail} tie to stretch ({cuts.count()} licons, {vias.count()} mcons)")
+    kv = kit_extract_values()
+    sheet, li_w, grid = kv["resist"]["(allli)/locali"], round(rule("li.1") / ly.dbu), round(GRID_UM / ly.dbu)
+    fixed = kv["contact"]["mcon"] / vias.count() + kv["contact"]["nsc" if rail == "VPWR" else "psc"] / cuts.count()
+    a, b = cuts.bbox().center(), vias.bbox().center()
+    path = (r_ohm - fixed) / sheet * li_w                 # dbu of li1 path for r_ohm
+    dx = (path - abs(a.y - b.y) - (a.x - b.x)) / grid       # moving right by dx grid points
+    dx = int(math.ceil(dx) if up else math.floor(dx)) * grid
+    if a.x + dx < b.x:
+        raise RuntimeError(f"{cell}: {rail} tie: the path cannot reach {r_ohm:.0f} ohm")
+    planted = fixed + sheet * (a.x + dx - b.x + abs(a.y - b.y)) / li_w
+    t = db.Trans(int(dx), 0)
+    for n in ("tap", impl, "nwell"):
+        for s in list(c.shapes(L[n]).each()):
+            if db.Region(s.polygon).interacting(cuts).count():
+                # the n-well is stretched, not copied: the moved n-tap must still tie VPB
+                box = s.bbox() + s.bbox().transformed(t)
+                c.shapes(L[n]).insert(box if n == "nwell" else s.polygon.transformed(t))
+                if n in ("tap", "nwell"):
+                    c.shapes(L[n]).erase(s)
+    for s in list(c.shapes(L["licon1"]).each()):
+        if db.Region(s.polygon).inside(tie).count():
+            c.shapes(L["licon1"]).insert(s.polygon.transformed(t))
+            c.shapes(L["licon1"]).erase(s)
+    cb = cuts.bbox()
+    c.shapes(L["li1"]).insert(cb.transformed(t))                                  # li1 over the moved cuts
+    c.shapes(L["li1"]).insert(db.Box(cb.left, cb.bottom, cb.right + dx, cb.bottom + li_w))   # the bar
+    opt = db.SaveLayoutOptions()
+    opt.select_cell(c.cell_index())
+    dst.parent.mkdir(parents=True, exist_ok=True)
+    ly.write(str(dst), opt)
+    return dst, planted
+
+
+def _pair_tap(gds: Path, cell: str, tmp: Path) -> dict:
+    """A tie's li1 path stretched to one step (PAIR_TAP_GRID grid points) past and inside
+    tap_r_max_ohm, each rail; check_tap on that layout and its own extraction, as run() does
+    (Magic still finds VPWR=VPB and VGND=VNB on the stretched cell)."""
+    r_max = float(spec.get("bounds.pex.tap_r_max_ohm"))
+    kv = kit_extract_values()
+    from ..tech import GRID_UM, rule
+    step = PAIR_TAP_GRID * GRID_UM / rule("li.1") * kv["resist"]["(allli)/locali"]
+    out = {}
+    for rail in ("VPWR", "VGND"):
+        arms = {}
+        for side, r, up in (("inside", r_max - step, False), ("past", r_max + step, True)):
+            g, planted = _stretched_tap(gds, cell, rail, r, up, tmp / f"tap_{rail}_{side}.gds")
+            net = magic.extract_pex_canonical(g, [cell], g.with_suffix(""), g.with_suffix(""),
+                                              plain={cell}, jobs=1, short_ports=True)[cell]
+            v, tie = check_tap(net, g, cell)
+            got = tie[rail]["ohm"]
+            arms[side] = (f"{rail} tie {planted:.2f} ohm planted, check_tap reads "
+                          f"{'none' if got is None else f'{got:.2f}'} ohm", v, v == "pass")
+        out[f"tap_{rail.lower()}_r_just_past"] = _pair("pex_tt tap tie R (layout)", "tap_1",
+                                                       arms["inside"], arms["past"], rf"{rail} tie \d+ ohm >")
+    return out
+
+
+def plain_pair_cases(t, build, tmp: Path, only=None) -> dict:
+    """{class in PLAIN_PAIR_CLASSES: dict(check, cell, caught, detail)}: the bound pairs of the
+    hysteresis, tie, fill and tap gates. Planted netlists take the ports of the cells' real
+    extraction; ngspice runs two at a time. `only`: a subset of the classes. Raises when a
+    case cannot run."""
+    want = list(only or PLAIN_PAIR_CLASSES)
+    build, tmp = Path(build), Path(tmp)
+    names = {k: t.cell_name(*k.rsplit("_", 1)) for k in (hyst_cell(), "tiehi_1", "tielo_1", "fill_1", "tap_1")}
+    gds = signoff.libdir(t, build) / f"{t.library}.gds"
+    plain = {n for k, n in names.items() if not lib.CELLS[k].inputs and not lib.CELLS[k].outputs}
+    nets = magic.extract_pex_canonical(gds, list(names.values()), tmp / "pex", tmp / "canon",
+                                       plain=plain, jobs=2, short_ports=True)
+    src = {k: nets[n] for k, n in names.items()}
+    out = _pair_tap(gds, names["tap_1"], tmp / "tap") if any(
+        w.startswith("tap_") for w in want) else {}
+    plans = [_plan_hyst(src[hyst_cell()], tmp / "hyst")]
+    plans += [_plan_dc(t, k, src[k], tmp / k) for k in ("tiehi_1", "tielo_1", "fill_1")]
+    plans = [p for p in plans if p["tag"] in want]
+    runs = [(p["tag"], side, a) for p in plans for side, a in p["arms"].items()]
+    with ThreadPoolExecutor(max_workers=2) as ex:
+        got = dict(zip([r[:2] for r in runs], ex.map(lambda r: r[2][1](*r[2][2]), runs)))
+    for p in plans:
+        arm = {side: (a[0], *got[p["tag"], side]) for side, a in p["arms"].items()}
+        out[p["tag"]] = _pair(p["check"], p["cell"], arm["inside"], arm["past"], p["why"])
+    return {k: out[k] for k in want}
 
 
 def run(t, build, corners=None, vfile: Path | None = None, gds: Path | None = None,
