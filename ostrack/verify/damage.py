@@ -633,8 +633,24 @@ def lookalike_pairs(t, build, tmp: Path) -> dict:
     return lookalike.pair_cases(t, build, tmp)
 
 
+def level_pairs(t, build, tmp: Path) -> dict:
+    """The output-level judges at bounds.swing_frac (issue 37): the PEX bench's (logic rail and
+    shifter VDDH) and the level-shifter bench's, a behavioural cell one step past / inside."""
+    from .. import lsbench
+    from . import pex
+    return {**pex.level_pair_cases(t, build, tmp), **lsbench.level_pair_cases(tmp / "ls_levels")}
+
+
+def plain_pairs(t, build, tmp: Path) -> dict:
+    """The bounds of the device-free and tie checks and the Schmitt's hysteresis (issue 37):
+    hysteresis, tie output, fill current and tap tie resistance one step past / inside."""
+    from . import pex
+    return pex.plain_pair_cases(t, build, tmp)
+
+
 def group_classes() -> dict:
     """The classes each case function above adds, and the two LEF checks (lef_cases)."""
+    from .. import lsbench
     from . import lookalike, pex
     return {
         "pex_cases": ["nand2_inner_node_cut_pex"] + ["verilog_model_inverted" + ("" if c == "tt" else f"_{c}")
@@ -645,6 +661,8 @@ def group_classes() -> dict:
                          "kit_inv_1_stretched_to_4v08", "kit_cell_li1_removed", "kit_cell_li1_box_added",
                          "kit_cell_wiring_removed", "kit_cell_moved_inside_boundary"],
         "lookalike_pairs": list(lookalike.PAIR_CLASSES),
+        "level_pairs": list(pex.LEVEL_PAIR_CLASSES) + list(lsbench.LEVEL_PAIR_CLASSES),
+        "plain_pairs": list(pex.PLAIN_PAIR_CLASSES),
         "lef": ["lef_pin_moved", "lef_pin_off_track"],
     }
 
@@ -760,7 +778,8 @@ def run(t, build, log=print, only: list | None = None) -> dict:
                         detail=f"past: {got['detail']}; inside: {ctl['detail']}")
     if want("c_justpast_drc") and hd:
         res["c_justpast_drc"] = justpast_case(t, tmp)
-    for fn_cases in (pex_cases, plain_pex_cases, hyst_cases, kitxor_cases, lookalike_pairs):
+    for fn_cases in (pex_cases, plain_pex_cases, hyst_cases, kitxor_cases, lookalike_pairs, level_pairs,
+                     plain_pairs):
         if not any(want(c) for c in groups[fn_cases.__name__]):
             continue
         try:
