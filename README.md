@@ -17,7 +17,8 @@ make test   # the sign-off -> reports/signoff.csv and a one-screen summary
 hd cells), `hd_rows` (t272 with hd cells in flipped rows, the rule below kept), `lvs`, `pex_tt`, `pex_slow`, `pex_0v30` (extracted netlist against the Verilog model: tt 0.4 V,
 ss -40 C 0.4 V, tt 0.3 V), `hyst` (Schmitt hysteresis on the PEX), `kit_xor`, `liberty`, `resim`, `routed`;
 `0`/`match`/`pass` when clean, `n/a` only where `spec.yaml` (`not_applicable`) says a check does not apply to that cell class or cell, with the reason; any other `n/a` fails. Every check has damaged copies that it must
-catch; the summary lists each damage class as caught or not.
+catch, and every pass bound a pair one step past it and one step inside it (below); the summary
+lists each damage class and pair as caught or not.
 
 Programs the flow calls: `magic`, `netgen`, `klayout`, `ngspice`, `openroad`, `yosys`, `sta`
 (OpenSTA), `iverilog` and `vvp` (Icarus Verilog), `make`, `git`, `python3` with `venv`; the kit at
@@ -102,6 +103,43 @@ What it cannot judge or find:
   allows for exactly these cells; a listed cell that draws anything more is judged.
 - A copy whose transistors differ (diff or poly past 15 %) **and** one more layer is redrawn; a kit
   cell padded to another width or placed inside a wider cell (only equal widths are compared).
+
+### Every bound at its limit (damage classes `*_just_past`, `*_pair`)
+
+Damaged copies far past a bound show that a check can fail, not where it fails. So every pass
+bound of the sign-off also has a pair: one case one step past the bound, which the gate must fail,
+and one at or one step inside it, which it must pass, for each side and kind of the bound. A pair
+counts as caught only when both hold. The values come from `spec.yaml` or the kit rule, never from
+the gate's own code, and the gate's own judging code is run. A bound that has drifted shows as
+NOT CAUGHT in the summary: a wrong unit, the wrong side, a rule switched off, or 100 % read for
+10 %.
+
+| gate | bound | pair: past (must fail) / inside (must pass) | step | runs in |
+|---|---|---|---|---|
+| DRC, both decks, cell between taps | kit li.3, m1.2 (spacing), li.1, m1.1 (width) | a minimum box the rule less 5 nm under the VPWR rail / at the rule; a box the width rule less 5 nm wide / at it. The past case must be named by that rule in both decks | 5 nm grid | `make damage` |
+| DRC across an abutment | m1.2 | met1 boxes at both side edges of buf_2, insets adding up to m1.2 less 5 nm / m1.2 (the cell beside itself in the array) | 5 nm | `make damage` |
+| DRC beside hd cells (t272) | li.3 | an li1 tab li.3 less 5 nm / li.3 from the kit inv_1 and tap's li1 (measured on the kit's layout) | 5 nm | `make damage` |
+| DRC, shared case c-justpast-drc (t272) | li.3 | the case's two files as given, 0.165 / 0.170 um | 5 nm | `make damage` (class `c_justpast_drc`) |
+| Liberty against the independent bench | 10 % | see below (`make libcheck`) | | `make libcheck` |
+| Schmitt hysteresis | >= 80 mV | a switch with thresholds 79.7 / 80.3 mV apart | 0.3 mV (3 bench points) | `make damage` |
+| tie output | within 1 mV of its rail under 1 pA | tiehi and tielo 1.001 / 0.999 mV off their rails | 0.1 % | `make damage` |
+| fill current | < 1 pA | a leak through an internal node, 1.001 / 0.999 pA | 0.1 % | `make damage` |
+| tap tie resistance (from the layout) | < 10 kOhm | the built tap_1 with one tie's li1 path stretched, VPWR and VGND each, 10001 / 9999 ohm | 3 grid steps of li1 (1.1 ohm) | `make damage` |
+| PEX bench levels | 1 >= 90 %, 0 <= 10 % of the rail | a behavioural inv_1 (0.4 V) and lssa_1 (VDDH 1.8 V), high 1 mV under / over 90 %, low 1 mV over / under 10 % | 1 mV | `make damage` |
+| level-shifter bench levels | the same at each half period | a behavioural shifter through `bench_deck` and `evaluate`, each level past in one period at a time | 1 mV | `make damage` |
+| kit look-alike | a layer score < 15 % | kit nand2_1 copies one 5 nm square inside / at or outside the look-alike region, for each rule that can decide (transistors, all but one layer), with area added and removed, mirrored, and moved | 25 nm^2 / OR area | `make damage` |
+| routed block timing | setup, hold slack >= 0 | the block re-timed with `set_clock_uncertainty` moving the worst slack to -7.3 / +7.3 ps | 2 float32 steps of OpenSTA at the 60 us period (3.6 ps each: 1 ps does not move a slack) | `make pnr` |
+
+What the pairs do not pin:
+- **The bound itself.** Each pair sits one step to each side. A value exactly at a bound can fall
+  either way in floating point: 0.9 x 0.4 V is 0.36000000000000004 V, and a hysteresis planted at
+  80 mV measures 79.99999999999999 mV.
+- **The timing bound below 7.3 ps.** A drift smaller than that goes unseen. The fast test
+  `tests/test_slack_pairs.py` feeds the judge slacks exactly at the bound.
+- **The "every layer" rule of the look-alike check.** It never decides a verdict against a kit
+  cell: every judged kit cell draws at least three compared layers.
+- **Other corners.** Ties, fill and the PEX levels are paired at the tt column only; the slow and
+  0.3 V columns use the same functions and bounds.
 
 ## The spec and the unmet list
 
