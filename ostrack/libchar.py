@@ -1313,6 +1313,142 @@ def indep_controls(f0: Path, rec: dict, logic: list, sims: dict, corner: str, dd
     return out
 
 
+# issue 37: one entry planted one step past the bound (must fail, naming it) and just inside it
+# (must pass), on each side of the bench value, for every entry kind the bench compares.
+# The step, relative to the bench value: 20x the worst rounding of a 6-significant-digit entry
+# (char._f: 5e-6 of the value); the pair reuses the bench result, so its own run-to-run spread
+# does not enter the verdict.
+PAIR_STEP = 1e-4
+
+
+def plant_entry(text: str, cell: str, arc: str, tab: str, i: int, j: int, value: float) -> str:
+    """`text` with entry [i][j] (index_1 row i, index_2 column j) of one table of one arc set to
+    `value`; every other byte unchanged."""
+    pin, out = [x.strip() for x in arc.split("->")]
+    sp = arc_span(text, cell, pin, out, "internal_power" if tab.endswith("_power") else "timing")
+    g = _find_group(text, *_interior(text, sp), tab)
+    seg = text[g[2]:g[3]]
+    v, e = _values(seg)
+    rows = list(re.finditer(r'"([^"]*)"', seg[v:e]))
+    r = rows[i]
+    xs = r.group(1).split(",")
+    xs[j] = (" " if j else "") + char._f(value)
+    lo, hi = g[2] + v + r.start(1), g[2] + v + r.end(1)
+    return text[:lo] + ",".join(xs) + text[hi:]
+
+
+def plant_attr(text: str, cell: str, pattern: str, value: float) -> str:
+    """`text` with the one numeric attribute of `cell` matching `pattern` (group 1 `name : `,
+    group 2 the number) set to `value`."""
+    cg = cell_span(text, cell)
+    seg, k = re.subn(pattern, lambda m: m.group(1) + char._f(value) + ";", text[cg[2]:cg[3]], count=1)
+    if k != 1:
+        raise ValueError(f"{cell}: no attribute matching {pattern}")
+    return text[:cg[2]] + seg + text[cg[3]:]
+
+
+def indep_pairs(f0: Path, rec: dict, logic: list, sims: dict, corner: str, dd: Path,
+                failing: set | frozenset = frozenset(), log=_log) -> tuple[list[tuple[str, bool]], list[dict]]:
+    """Issue 37: for the first logic cell with two arcs whose committed entries pass the bench,
+    every entry kind the bench compares (the six tables of its first arc, that arc's input pin's
+    capacitance, rise_ and fall_capacitance, its largest leakage state, cell_leakage_power) and
+    each side of the bench value, two re-stamped copies with that one entry planted: one step
+    past the bound (must fail, naming the entry) and one step inside it (must pass). The bound
+    is computed here from spec.yaml (bounds.resim_tol; an energy's energy_abs_cv2 x C_load*V^2
+    floor, avoided by the point chosen where it can be; a leakage's gmin floor, the bench's),
+    not by libindep.within; the copies are judged by libindep.compare, as `resim` judges the
+    committed file. Returns (control lines, one dict of values per pair)."""
+    tol = float(pspec.get("bounds.resim_tol"))
+    cv2_abs = float(pspec.get("bounds.lib_indep.energy_abs_cv2"))
+    text = f0.read_text()
+    parsed = libindep.parse(f0)
+    cand = [c.name for c in logic if c.name not in failing and sims.get((corner, c.name)) is not None
+            and not sims[(corner, c.name)].nodev and len(libindep.sim_arcs(sims[(corner, c.name)])) >= 2]
+    if not cand:
+        return [(f"{f0.name}: no logic cell with two arcs that passes the bench, for the just-past pairs", False)], []
+    n = cand[0]
+    sim = sims[(corner, n)]
+    cell = libindep.lib_cell(*parsed, n)
+    probs, rows = libindep.compare(cell, sim, n)
+    if probs:        # an inside copy can pass only where the committed entries do
+        return [(f"{f0.name} {n}: committed entries fail the bench, no just-past pairs", False)], []
+    arc = sorted(libindep.sim_arcs(sim))[0]
+    a, pin = f"{arc[0]}->{arc[1]}", arc[0]
+    vo = max(cell.supply.values())
+    # an entry beside an off-grid point is read there by interpolation too: not planted
+    near = {(x, y) for r in rows if "index_1" in r and not (float(r["index_1"]).is_integer() and float(r["index_2"]).is_integer())
+            for x in (math.floor(r["index_1"]), math.ceil(r["index_1"])) for y in (math.floor(r["index_2"]), math.ceil(r["index_2"]))}
+
+    def bound(entry: str, ref: float, load: float | None = None) -> tuple[float, str]:
+        """(|Liberty - bench| the spec allows, what governs it)."""
+        rel = tol * abs(ref)
+        if entry in ("rise_power", "fall_power"):
+            fl = cv2_abs * load * vo ** 2
+            return (rel, "resim_tol") if rel >= fl else (fl, "energy_abs_cv2 floor")
+        if "leakage" in entry:
+            return rel + sim.floor, f"resim_tol + gmin floor {sim.floor:.3g} nW"
+        return rel, "resim_tol"
+
+    # (label, entry name in a problem line, ref, bound, governs, planter, reader)
+    kinds = []
+    for tab in libindep.ENTRIES:
+        rs = [r for r in rows if r["arc"] == a and r["entry"] == tab and float(r["index_1"]).is_integer()
+              and float(r["index_2"]).is_integer() and (int(r["index_1"]), int(r["index_2"])) not in near]
+        # the relative bound governing where it can (an energy's floor the least), then the first point
+        r = min(rs, key=lambda r: (bound(tab, r["sim"], r["load_pf"])[1] != "resim_tol", r["index_1"], r["index_2"]))
+        i, j = int(r["index_1"]), int(r["index_2"])
+        kinds.append((f"{a} {tab}", f"{a} {tab}[{i},{j}]", r["sim"], *bound(tab, r["sim"], r["load_pf"]),
+                      lambda t, v, tab=tab, i=i, j=j: plant_entry(t, n, a, tab, i, j, v),
+                      lambda c, tab=tab, i=i, j=j: c.tables[arc][tab][2][i][j], f"[{i},{j}]"))
+    for k in ("capacitance", "rise_capacitance", "fall_capacitance"):
+        r = next(r for r in rows if r["arc"] == pin and r["entry"] == k)
+        kinds.append((f"pin {pin} {k}", f"pin {pin} {k}:", r["sim"], *bound(k, r["sim"]),
+                      lambda t, v, k=k: plant_attr(t, n, rf'(pin \("{re.escape(pin)}"\) {{[^}}]*?\s{k} : )([^;]+);', v),
+                      lambda c, k=k: c.caps[pin][k], ""))
+    big = max(range(len(sim.leak)), key=lambda k: sim.leak[k][0])
+    w = next(w for w in cell.leakage if libindep.parse_when(w) == sim.states[big])
+    r = next(r for r in rows if r["entry"] == "leakage_power" and r["arc"] == f"when {w}")
+    kinds.append(("its largest leakage_power state", f"leakage_power when {w}:", r["sim"], *bound("leakage_power", r["sim"]),
+                  lambda t, v: plant_attr(t, n, rf'(leakage_power \(\) {{\s*value : )([^;]+);(?=\s*when : "{re.escape(w)}")', v),
+                  lambda c: c.leakage[w], f"when {w}"))
+    mean = sum(x[0] for x in sim.leak) / len(sim.leak)      # the header's cell_leakage_power: mean over the states
+    kinds.append(("cell_leakage_power", "cell_leakage_power ", mean, *bound("cell_leakage_power", mean),
+                  lambda t, v: plant_attr(t, n, r"(cell_leakage_power : )([^;]+);", v), lambda c: c.cell_leakage, ""))
+
+    out, vals = [], []
+    for label, names, ref, bnd, governs, plant, read, at in kinds:
+        for side, sgn in (("above", 1), ("below", -1)):
+            d = {"cell": n, "entry": label, "at": at, "side": side, "bench": ref, "bound": bnd, "governs": governs,
+                 "step": PAIR_STEP}
+            # a step of the value (an entry at a floor: of the value that would have that bound)
+            step = PAIR_STEP * max(abs(ref), bnd / tol)
+            verdict = {}
+            for how, dist in (("past", bnd + step), ("inside", bnd - step)):
+                want = ref + sgn * dist
+                p = dd / f"pair_{len(vals)}_{how}" / f0.name
+                p.parent.mkdir(parents=True, exist_ok=True)
+                try:
+                    p.write_text(restamp(plant(text, want), rec, [n]))
+                    c = libindep.lib_cell(*libindep.parse(p), n)
+                    got, pr = read(c), libindep.compare(c, sim, f"{f0.name} {n}")[0]
+                except Exception as e:      # a copy that cannot be made or read is a pair not shown
+                    got, pr = float("nan"), [f"{type(e).__name__}: {str(e).splitlines()[0][:200]}"]
+                # the text holds the intended value (6 digits), on the intended side of the bound
+                held = abs(got - want) <= 0.1 * step and (abs(got - ref) > bnd) == (how == "past")
+                named = bool(pr) and all(names in x for x in pr)
+                verdict[how] = held and (named if how == "past" else not pr)
+                d[how], d[how + "_problems"] = got, pr
+            d["caught"] = bool(verdict["past"] and verdict["inside"])
+            vals.append(d)
+            what = (f"{f0.name} copy, {label} {side} the bench one step past the bound and one inside it, on {n}, "
+                    "digests re-stamped: independent bench pair")
+            out.append((what, d["caught"]))
+            log(f"[libcheck] pair {n} {label}{' ' + at if at else ''} {side}: bench {ref:.6g}, bound {bnd:.4g} ({governs}); "
+                f"past {d['past']:.6g}: {'fails naming it' if verdict['past'] else 'NOT AS REQUIRED ' + str(d['past_problems'][:2])}; "
+                f"inside {d['inside']:.6g}: {'passes' if verdict['inside'] else 'NOT AS REQUIRED ' + str(d['inside_problems'][:2])}")
+    return out, vals
+
+
 def run_check(tn: str, build: Path, root: Path, jobs: int, log=_log) -> dict:
     """All Liberty checks of one template; writes col_liberty.json, col_resim.json and
     libcheck/controls.json (damaged copies that must be caught)."""
@@ -1329,7 +1465,7 @@ def run_check(tn: str, build: Path, root: Path, jobs: int, log=_log) -> dict:
     problems: dict[str, list[str]] = {n: [] for n in names}
     vfile = wd / f"{t.library}.v"
     vfile.write_text(verilog_models(t, [c.key for c in cells]))
-    controls = []
+    controls, pair_vals = [], []
     files = {c: lib_path(t, c, root) for c in per}
     t1 = time.monotonic()
     for corner, (cs, rec) in per.items():
@@ -1417,8 +1553,11 @@ def run_check(tn: str, build: Path, root: Path, jobs: int, log=_log) -> dict:
         p_e.write_text(dmt)
         controls.append((f"{f0.name} copy, {n} one pin's max_transition doubled: spec limits",
                          any("max_transition" in x for x in spec_problems(p_e))))
-        controls += indep_controls(f0, rec, logic, sims, co, dd / "restamped",
-                                   {c.name for c in logic if any(x.startswith(f"{f0.name} {c.name}:") for x in iprob[c.name])})
+        failing = {c.name for c in logic if any(x.startswith(f"{f0.name} {c.name}:") for x in iprob[c.name])}
+        controls += indep_controls(f0, rec, logic, sims, co, dd / "restamped", failing)
+        # issue 37: each entry kind one step past the bound (caught) and just inside (passes), both sides
+        pairs, pair_vals = indep_pairs(f0, rec, logic, sims, co, dd / "pairs", failing, log)
+        controls += pairs
     phase["controls"] = time.monotonic() - t1
 
     col_lib = {n: ("pass" if not p else "fail: " + "; ".join(p[:3]) + (f" (+{len(p) - 3} more)" if len(p) > 3 else ""))
@@ -1441,6 +1580,7 @@ def run_check(tn: str, build: Path, root: Path, jobs: int, log=_log) -> dict:
     signoff.save(t, build, "col_liberty", col_lib)
     signoff.save(t, build, "col_resim", col_res)
     (wd / "controls.json").write_text(json.dumps(controls, indent=1))
+    (wd / "pairs.json").write_text(json.dumps(pair_vals, indent=1))     # the pairs' values (not in their names)
     bad = sum(v != "pass" for v in col_lib.values()) + sum(v not in ("pass", "n/a") for v in col_res.values())
     for n, v in col_lib.items():
         if v != "pass":
