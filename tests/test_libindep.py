@@ -190,3 +190,120 @@ def test_liberty_without_corner_line_is_one_line(tmp_path):
     p = subprocess.run([sys.executable, "-m", "ostrack.verify.libindep", str(bad), "ostrack_t272__inv_1",
                         "--gds", str(GDS), "--workdir", str(tmp_path / "w")], capture_output=True, text=True, cwd=ROOT)
     assert p.returncode == 2 and len(p.stderr.strip().splitlines()) == 1, p.stderr
+
+
+# ---------------------------------------------------------------------------------------
+# issue 37: libcheck's just-past / just-inside pairs (libchar.indep_pairs) catch a drifted bound
+
+CELL, CORNER = "ostrack_t272__a21oi_1", "tt_027C_0v40"
+
+
+def _one_cell_file(tmp_path: Path) -> tuple[Path, dict]:
+    """The committed file cut to CELL (fast to parse), its output digests stamped again."""
+    text = LIB.read_text()
+    for m in libchar.parse_header(text)["cells"]:
+        if m != CELL:
+            sp = libchar.cell_span(text, m)
+            text = text[:sp[2]] + text[sp[3]:]
+    rec = libchar.parse_header(text)
+    text = libchar.stamp_text(libchar.with_digests(text, {CELL: rec["outputs"][CELL]}), rec)[0]
+    f = tmp_path / LIB.name
+    f.write_text(text)
+    return f, rec
+
+
+def _bench_as_file(cell: libindep.LibCell) -> libindep.Sim:
+    """A Sim by hand that measures exactly what the file states (no simulation): every arc's
+    vectors at the bench's points, input charge = capacitance x swing, leakage per state."""
+    sts = libindep.states(cell)
+    truth = [{o: libindep.evaluate(f, st) for o, f in cell.outputs.items()} for st in sts]
+    leak = [(v, v) for st in sts for w, v in cell.leakage.items() if libindep.parse_when(w) == st]
+    sim = libindep.Sim(cell.name, sts, truth, leak, 0.0, {}, [])
+    for i, j, s, l in libindep.points(cell, libindep.bounds()):
+        for (pin, out), arc in libindep.sim_arcs(sim).items():
+            t = cell.tables[(pin, out)]
+            for side in arc["sides"]:
+                for rising in (True, False):
+                    e = libindep.Edge(pin, out, side, (i, j), s, l, rising)
+                    rf = ("rise", "cell_rise") if libindep.edge_up(sim, e) else ("fall", "cell_fall")
+                    sim.edges[e] = {"delay": libindep.lookup(t[rf[1]], i, j),
+                                    "transition": libindep.lookup(t[f"{rf[0]}_transition"], i, j),
+                                    "energy": libindep.lookup(t[f"{rf[0]}_power"], i, j),
+                                    "charge": cell.caps[pin]["rise_capacitance" if rising else "fall_capacitance"]
+                                    * cell.supply[cell.inputs[pin]]}
+    return sim
+
+
+def _within_drifted(kind: str):
+    """libindep.within with one drift of issue 37."""
+    def w(lib_v, ref, b, floor=0.0, energy_cv2=None):
+        tol, base, diff = b["tol"], abs(ref), abs(lib_v - ref)
+        if kind == "tol 1.0":
+            tol = 1.0
+        elif kind == "tol two steps wide":
+            tol += 2 * libchar.PAIR_STEP
+        elif kind == "relative to the Liberty value":
+            base = abs(lib_v)
+        elif kind == "above unchecked":
+            diff = ref - lib_v
+        elif kind == "below unchecked":
+            diff = lib_v - ref
+        elif kind == "energy floor 10x":
+            b = dict(b, energy_abs_cv2=10 * b["energy_abs_cv2"])
+        if energy_cv2 is not None:
+            return diff <= max(tol * base, float(b["energy_abs_cv2"]) * energy_cv2)
+        return diff <= tol * base + floor
+    return w
+
+
+def test_just_past_pairs_catch_a_drifted_bound(tmp_path, monkeypatch):
+    f, rec = _one_cell_file(tmp_path)
+    text, lib = libindep.parse(f)
+    sims = {(CORNER, CELL): _bench_as_file(libindep.lib_cell(text, lib, CELL))}
+    assert libindep.compare_file(f, {CELL: sims[(CORNER, CELL)]})[CELL] == []     # file == bench
+    cells = [type("C", (), {"name": CELL})]
+    # each drift makes the same 44 copies: each text parsed once (the liberty parser is the time)
+    memo, parse = {}, libindep.parse
+    monkeypatch.setattr(libindep, "parse", lambda p: memo[t] if (t := Path(p).read_text()) in memo
+                        else memo.setdefault(t, parse(p)))
+
+    def pairs(d):
+        out, vals = libchar.indep_pairs(f, rec, cells, sims, CORNER, tmp_path / d, log=lambda m: None)
+        return {(v["entry"], v["side"]): c for (_w, c), v in zip(out, vals)}, out, vals
+
+    got, out, vals = pairs("as_is")
+    # every entry kind the bench compares, each side; all caught with the gate as it is
+    kinds = {k for k, _s in got}
+    assert len(kinds) == 11 and {s for _k, s in got} == {"above", "below"} and len(got) == 22
+    assert all(got.values()), [k for k, c in got.items() if not c]
+    assert all(v["governs"].startswith("resim_tol") for v in vals)
+    # past = bench x (1 +- (tol + step)), inside = bench x (1 +- (tol - step)), as the text holds them
+    tol = float(libchar.pspec.get("bounds.resim_tol"))
+    for v in vals:
+        s = 1 if v["side"] == "above" else -1
+        assert v["past"] == pytest.approx(v["bench"] * (1 + s * (tol + libchar.PAIR_STEP)), rel=1e-5)
+        assert v["inside"] == pytest.approx(v["bench"] * (1 + s * (tol - libchar.PAIR_STEP)), rel=1e-5)
+    # the copies pass the output digests: only the bench can catch them
+    p = next((tmp_path / "as_is").glob(f"pair_0_past/{LIB.name}")).read_text()
+    assert libchar.verify_outputs(p, libchar.parse_header(p))[CELL] == "pass"      # (the cut file lacks the others)
+    # names hold nothing measured (t272's and t408's controls share a summary row)
+    assert not [w for w, _c in out if re.search(r"\d\.\d|when |\(x", w)]
+
+    power = {k for k in kinds if k.endswith("_power") and "leakage" not in k}
+    # (relative to the Liberty value: above, the past copy passes; below, the inside copy fails)
+    want_missed = {"tol 1.0": set(got), "tol two steps wide": set(got), "relative to the Liberty value": set(got),
+                   "above unchecked": {k for k in got if k[1] == "above"},
+                   "below unchecked": {k for k in got if k[1] == "below"}}
+    for drift, want in want_missed.items():
+        monkeypatch.setattr(libindep, "within", _within_drifted(drift))
+        missed = {k for k, c in pairs(drift.replace(" ", "_"))[0].items() if not c}
+        assert missed == want, (drift, sorted(missed ^ want))
+    # an energy floor 10x too wide hides a small energy's 10 % (the pair's point: C*V^2 floor below 10 %)
+    monkeypatch.setattr(libindep, "within", _within_drifted("energy floor 10x"))
+    missed = {k for k, c in pairs("floor")[0].items() if not c}
+    assert missed and {k for k, _s in missed} <= power, missed
+    # tol read from spec.yaml as a per cent (10 for 0.10): the gate's bounds(), not within
+    monkeypatch.setattr(libindep, "within", _within_drifted("none"))
+    real = libindep.bounds
+    monkeypatch.setattr(libindep, "bounds", lambda: dict(real(), tol=100 * real()["tol"]))
+    assert not any(pairs("percent")[0].values())
