@@ -1408,7 +1408,7 @@ def indep_pairs(f0: Path, rec: dict, logic: list, sims: dict, corner: str, dd: P
     big = max(range(len(sim.leak)), key=lambda k: sim.leak[k][0])
     w = next(w for w in cell.leakage if libindep.parse_when(w) == sim.states[big])
     r = next(r for r in rows if r["entry"] == "leakage_power" and r["arc"] == f"when {w}")
-    kinds.append(("its largest leakage_power state", f"leakage_power when {w}:", r["sim"], *bound("leakage_power", r["sim"]),
+    kinds.append(("largest leakage_power state", f"leakage_power when {w}:", r["sim"], *bound("leakage_power", r["sim"]),
                   lambda t, v: plant_attr(t, n, rf'(leakage_power \(\) {{\s*value : )([^;]+);(?=\s*when : "{re.escape(w)}")', v),
                   lambda c: c.leakage[w], f"when {w}"))
     mean = sum(x[0] for x in sim.leak) / len(sim.leak)      # the header's cell_leakage_power: mean over the states
