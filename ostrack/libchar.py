@@ -1319,6 +1319,7 @@ def indep_controls(f0: Path, rec: dict, logic: list, sims: dict, corner: str, dd
 # (char._f: 5e-6 of the value); the pair reuses the bench result, so its own run-to-run spread
 # does not enter the verdict.
 PAIR_STEP = 1e-4
+LEAK_GMIN_LOWER = 1000      # the bench's second leakage gmin is leak_gmin / this (libindep docstring)
 
 
 def plant_entry(text: str, cell: str, arc: str, tab: str, i: int, j: int, value: float) -> str:
@@ -1355,9 +1356,9 @@ def indep_pairs(f0: Path, rec: dict, logic: list, sims: dict, corner: str, dd: P
     each side of the bench value, two re-stamped copies with that one entry planted: one step
     past the bound (must fail, naming the entry) and one step inside it (must pass). The bound
     is computed here from spec.yaml (bounds.resim_tol; an energy's energy_abs_cv2 x C_load*V^2
-    floor, avoided by the point chosen where it can be; a leakage's gmin floor, the bench's),
-    not by libindep.within; the copies are judged by libindep.compare, as `resim` judges the
-    committed file. Returns (control lines, one dict of values per pair)."""
+    floor, avoided by the point chosen where it can be; a leakage's gmin floor), not by
+    libindep.within or the bench's own floor; the copies are judged by libindep.compare, as
+    `resim` judges the committed file. Returns (control lines, one dict of values per pair)."""
     tol = float(pspec.get("bounds.resim_tol"))
     cv2_abs = float(pspec.get("bounds.lib_indep.energy_abs_cv2"))
     text = f0.read_text()
@@ -1375,6 +1376,8 @@ def indep_pairs(f0: Path, rec: dict, logic: list, sims: dict, corner: str, dd: P
     arc = sorted(libindep.sim_arcs(sim))[0]
     a, pin = f"{arc[0]}->{arc[1]}", arc[0]
     vo = max(cell.supply.values())
+    # a leakage's floor: what the lower gmin across the highest supply dissipates, nW
+    leak_floor = float(pspec.get("bounds.char.leak_gmin")) / LEAK_GMIN_LOWER * vo ** 2 * 1e9
     # an entry beside an off-grid point is read there by interpolation too: not planted
     near = {(x, y) for r in rows if "index_1" in r and not (float(r["index_1"]).is_integer() and float(r["index_2"]).is_integer())
             for x in (math.floor(r["index_1"]), math.ceil(r["index_1"])) for y in (math.floor(r["index_2"]), math.ceil(r["index_2"]))}
@@ -1386,7 +1389,7 @@ def indep_pairs(f0: Path, rec: dict, logic: list, sims: dict, corner: str, dd: P
             fl = cv2_abs * load * vo ** 2
             return (rel, "resim_tol") if rel >= fl else (fl, "energy_abs_cv2 floor")
         if "leakage" in entry:
-            return rel + sim.floor, f"resim_tol + gmin floor {sim.floor:.3g} nW"
+            return rel + leak_floor, f"resim_tol + gmin floor {leak_floor:.3g} nW"
         return rel, "resim_tol"
 
     # (label, entry name in a problem line, ref, bound, governs, planter, reader)

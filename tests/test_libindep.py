@@ -9,6 +9,7 @@
 No skip markers: the sign-off machine has magic, ngspice and the kit."""
 from __future__ import annotations
 
+import dataclasses
 import re
 import subprocess
 import sys
@@ -302,8 +303,13 @@ def test_just_past_pairs_catch_a_drifted_bound(tmp_path, monkeypatch):
     monkeypatch.setattr(libindep, "within", _within_drifted("energy floor 10x"))
     missed = {k for k, c in pairs("floor")[0].items() if not c}
     assert missed and {k for k, _s in missed} <= power, missed
-    # tol read from spec.yaml as a per cent (10 for 0.10): the gate's bounds(), not within
     monkeypatch.setattr(libindep, "within", _within_drifted("none"))
+    # the bench's leakage floor far too wide (a unit slip): only the leakage pairs miss
+    wide = {k: dataclasses.replace(s, floor=1e-5) for k, s in sims.items()}
+    got = {(v["entry"], v["side"]): c for (_w, c), v in
+           zip(*libchar.indep_pairs(f, rec, cells, wide, CORNER, tmp_path / "floor_nw", log=lambda m: None))}
+    assert {k for k, c in got.items() if not c} == {k for k in got if "leakage" in k[0]}
+    # tol read from spec.yaml as a per cent (10 for 0.10): the gate's bounds(), not within
     real = libindep.bounds
     monkeypatch.setattr(libindep, "bounds", lambda: dict(real(), tol=100 * real()["tol"]))
     assert not any(pairs("percent")[0].values())
