@@ -313,3 +313,22 @@ def test_just_past_pairs_catch_a_drifted_bound(tmp_path, monkeypatch):
     real = libindep.bounds
     monkeypatch.setattr(libindep, "bounds", lambda: dict(real(), tol=100 * real()["tol"]))
     assert not any(pairs("percent")[0].values())
+
+
+def test_just_past_pairs_at_the_energy_floor(tmp_path, monkeypatch):
+    """spec.yaml's energy_abs_cv2 10x wider (read by both the gate and the pairs): where no point
+    of an energy table has the relative bound governing, its pair is planted at the C*V^2 floor,
+    and every pair is still caught."""
+    import yaml
+    data = yaml.safe_load((ROOT / "spec.yaml").read_text())
+    data["bounds"]["lib_indep"]["energy_abs_cv2"] *= 10
+    p = tmp_path / "spec.yaml"
+    p.write_text(yaml.safe_dump(data, sort_keys=False))
+    monkeypatch.setenv("OSTRACK_SPEC", str(p))
+    f, rec = _one_cell_file(tmp_path)
+    sims = {(CORNER, CELL): _bench_as_file(libindep.lib_cell(*libindep.parse(f), CELL))}
+    out, vals = libchar.indep_pairs(f, rec, [type("C", (), {"name": CELL})], sims, CORNER, tmp_path / "p",
+                                    log=lambda m: None)
+    assert all(c for _w, c in out), [w for w, c in out if not c]
+    floor = [v for v in vals if v["governs"] == "energy_abs_cv2 floor"]
+    assert floor and all("_power" in v["entry"] for v in floor)
