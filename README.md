@@ -120,7 +120,7 @@ NOT CAUGHT in the summary: a wrong unit, the wrong side, a rule switched off, or
 | DRC across an abutment | m1.2 | met1 boxes at both side edges of buf_2, insets adding up to m1.2 less 5 nm / m1.2 (the cell beside itself in the array) | 5 nm | `make damage` |
 | DRC beside hd cells (t272) | li.3 | an li1 tab li.3 less 5 nm / li.3 from the kit inv_1 and tap's li1 (measured on the kit's layout) | 5 nm | `make damage` |
 | DRC, shared case c-justpast-drc (t272) | li.3 | the case's two files as given, 0.165 / 0.170 um | 5 nm | `make damage` (class `c_justpast_drc`) |
-| Liberty against the independent bench | 10 % | see below (`make libcheck`) | | `make libcheck` |
+| Liberty against the independent bench | 10 % of the bench value | each entry kind (delays, transitions, powers, three pin capacitances, a leakage state, cell_leakage_power) of a21oi_1, above and below the bench, planted one step past / inside and re-stamped (docs/libchar.md) | 1e-4 of the value | `make libcheck` |
 | Schmitt hysteresis | >= 80 mV | a switch with thresholds 79.7 / 80.3 mV apart | 0.3 mV (3 bench points) | `make damage` |
 | tie output | within 1 mV of its rail under 1 pA | tiehi and tielo 1.001 / 0.999 mV off their rails | 0.1 % | `make damage` |
 | fill current | < 1 pA | a leak through an internal node, 1.001 / 0.999 pA | 0.1 % | `make damage` |

@@ -228,6 +228,20 @@ flipped; rise_transition and fall_transition swapped; rise_power and fall_power 
 doubled; a pin's capacitance halved; and, where an arc has vectors whose delays differ by more than the bound,
 that arc's table scaled to its fastest vector (min taken for max).
 
+Pairs at the bound (`libchar.indep_pairs`, issue 37): the damages above are far past the 10 % bound, so they
+show that the bench can fail, not where. For the first logic cell with two arcs that passes the bench (a21oi_1),
+each entry kind the bench compares (cell_rise, cell_fall, rise_transition, fall_transition, rise_power,
+fall_power of its first arc at an on-grid point not beside the off-grid one; the arc pin's capacitance,
+rise_capacitance and fall_capacitance; its largest leakage state; cell_leakage_power), on each side of the
+bench value, two re-stamped copies with that one entry planted: one step past the bound, which must fail
+naming the entry, and one step inside it, which must pass. The bound is computed from `spec.yaml`
+(`bounds.resim_tol`; an energy's `energy_abs_cv2` x C_load·VDD² floor where it governs; leakage's gmin floor
+from `bounds.char.leak_gmin`), not by the bench's own `within`. The step is 1e-4 of the value, 20x the
+rounding of a 6-digit entry; each planted value is read back from the file. That makes 22 pairs per
+template. Their values are in the log and in `build/<lib>/libcheck/pairs.json`. A bound that has
+drifted shows: tol read as 1.0 or as 10 (per cent), a bound relative to the Liberty value, one side unchecked, or
+the energy floor widened (`tests/test_libindep.py`).
+
 Each control checks for its detector's own message, not just for any failure. The list goes to
 `build/<lib>/libcheck/controls.json` as `[what, caught]`. If any control is **not** caught, every cell fails
 `liberty` with "check is blind".
