@@ -89,9 +89,9 @@ written the same way must pass (`build/<lib>/signoff/routed_damage.json`).
 | KLayout feol/beol/offgrid | 0 |
 | netgen LVS | Circuits match uniquely. |
 | DRT pin-access warnings | 0 |
-| damaged copies of the routed GDS caught (`build/ostrack_t272/signoff/routed_damage.json`) | met1_short: caught by magic_drc, klayout_drc, lvs; via1_removed: caught by lvs |
+| damaged copies of the routed GDS caught (`build/ostrack_t272/signoff/routed_damage.json`) | hold_slack_just_past: caught by corner_ok; met1_short: caught by magic_drc, klayout_drc, lvs; setup_slack_just_past: caught by corner_ok; via1_removed: caught by lvs |
 | VDDL to every shifter strap (via2 under VDDL met3), none on met1 | yes |
-| runtime (flow + sign-off + routed damage + timing) | 132 s + 9 s + 29 s + 0.2 s on 2 cores |
+| runtime (flow + sign-off + routed damage + timing) | 67 s + 11 s + 30 s + 0.3 s on 8 cores |
 | Liberty | `ostrack_t272__tt_027C_0v40.lib`, `ostrack_t272__tt_027C_1v80_l0v40.lib`, `ostrack_t272__tt_027C_1v80_l0v90.lib` |
 
 Timing sign-off of the routed block (`build/ostrack_t272/signoff/timing.json`; bounds: setup >= 0 ns, hold >= 0 ns; derates from the spec):
@@ -107,7 +107,9 @@ Timing sign-off of the routed block (`build/ostrack_t272/signoff/timing.json`; b
 - VDDL `u_lssa` (ostrack_t272__lssa_1, MX): strap (31.74, 30.31)-(42.32, 30.55), 2 via2 on it, 2 under a VDDL met3 strap
 
 - routed damage control: unchanged copy (read and written as the damaged ones): passes (as it must)
+- timing pair `hold_slack_just_past`: caught: tt_027C_0v40: base hold WS 22008.564453 ns, bound 0.0, tolerance 0.003638 ns; inside: uncertainty -hold 22008.557177 ns -> hold slack 0.007276 ns (planted +0.007276) -> pass; past: uncertainty -hold 22008.571729 ns -> hold slack -0.007276 ns (planted -0.007276) -> FAIL: hold slack -0.007 ns < bounds.hold_slack_min_ns 0.0
 - routed damage `met1_short`: met1 bar 0.140 x 0.340 um at (17.410, 9.350) between nets _008_ and net10 (gap 0.200 um): caught by magic_drc, klayout_drc, lvs (Magic 8, KLayout 1, LVS Netlists do not match.)
+- timing pair `setup_slack_just_past`: caught: tt_027C_0v40: base setup WS 9220.966797 ns, bound 0.0, tolerance 0.003638 ns; inside: uncertainty -setup 9220.959521 ns -> setup slack 0.007276 ns (planted +0.007276) -> pass; past: uncertainty -setup 9220.974073 ns -> setup slack -0.007276 ns (planted -0.007276) -> FAIL: setup slack -0.007 ns < bounds.setup_slack_min_ns 0.0
 - routed damage `via1_removed`: via1 cut of M1M2_PR on two-pin net _000_ removed at (13.110, 29.410) um: caught by lvs (Magic 0, KLayout 0, LVS Netlists do not match.)
 
 | cell | count |
@@ -149,9 +151,9 @@ Every library cell present (logic, ties, buffers, tap, fills, shifters): yes; ce
 | KLayout feol/beol/offgrid | 0 |
 | netgen LVS | Circuits match uniquely. |
 | DRT pin-access warnings | 0 |
-| damaged copies of the routed GDS caught (`build/ostrack_t408/signoff/routed_damage.json`) | met1_short: caught by magic_drc, klayout_drc, lvs; via1_removed: caught by lvs |
+| damaged copies of the routed GDS caught (`build/ostrack_t408/signoff/routed_damage.json`) | hold_slack_just_past: caught by corner_ok; met1_short: caught by magic_drc, klayout_drc, lvs; setup_slack_just_past: caught by corner_ok; via1_removed: caught by lvs |
 | VDDL to every shifter strap (via2 under VDDL met3), none on met1 | yes |
-| runtime (flow + sign-off + routed damage + timing) | 62 s + 11 s + 31 s + 0.3 s on 2 cores |
+| runtime (flow + sign-off + routed damage + timing) | 60 s + 9 s + 30 s + 0.2 s on 8 cores |
 | Liberty | `ostrack_t408__tt_027C_0v40.lib`, `ostrack_t408__tt_027C_1v80_l0v40.lib`, `ostrack_t408__tt_027C_1v80_l0v90.lib` |
 
 Timing sign-off of the routed block (`build/ostrack_t408/signoff/timing.json`; bounds: setup >= 0 ns, hold >= 0 ns; derates from the spec):
@@ -167,7 +169,9 @@ Timing sign-off of the routed block (`build/ostrack_t408/signoff/timing.json`; b
 - VDDL `u_lssa` (ostrack_t408__lssa_1, R0): strap (33.12, 11.61)-(43.70, 11.85), 2 via2 on it, 2 under a VDDL met3 strap
 
 - routed damage control: unchanged copy (read and written as the damaged ones): passes (as it must)
+- timing pair `hold_slack_just_past`: caught: tt_027C_0v40: base hold WS 22681.980469 ns, bound 0.0, tolerance 0.003638 ns; inside: uncertainty -hold 22681.973193 ns -> hold slack 0.007276 ns (planted +0.007276) -> pass; past: uncertainty -hold 22681.987745 ns -> hold slack -0.007276 ns (planted -0.007276) -> FAIL: hold slack -0.007 ns < bounds.hold_slack_min_ns 0.0
 - routed damage `met1_short`: met1 bar 0.140 x 0.340 um at (30.290, 34.510) between nets _003_ and _005_ (gap 0.200 um): caught by magic_drc, klayout_drc, lvs (Magic 7, KLayout 1, LVS Netlists do not match.)
+- timing pair `setup_slack_just_past`: caught: tt_027C_0v40: base setup WS 6045.60791 ns, bound 0.0, tolerance 0.003638 ns; inside: uncertainty -setup 6045.600634 ns -> setup slack 0.007276 ns (planted +0.007276) -> pass; past: uncertainty -setup 6045.615186 ns -> setup slack -0.007276 ns (planted -0.007276) -> FAIL: setup slack -0.007 ns < bounds.setup_slack_min_ns 0.0
 - routed damage `via1_removed`: via1 cut of M1M2_PR on two-pin net _000_ removed at (17.250, 10.030) um: caught by lvs (Magic 0, KLayout 0, LVS Netlists do not match.)
 
 | cell | count |
