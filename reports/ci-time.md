@@ -1,6 +1,6 @@
 # CI wall time on 2 cores
 
-**2026-12-17 (issue 37: every bound at its limit, commit `c5ed1d6`):** `git clone` + `../shared`, `HOME` empty,
+**2026-12-17 (issue 37: every bound at its limit, commit `0190835`):** `git clone` + `../shared`, `HOME` empty,
 `CI=true bash .ci/run </dev/null`, no taskset (8 cores): **1571 s**, `sign-off: PASS`, 441 tests passed
 (pytest 494 s), 0 skipped, 74 unmet rows; 113 damage classes (52 on t272, 49 on t408, the pairs among them)
 caught, 4 routed slack pairs caught, 22 Liberty pairs per template caught; `make libcheck` 337 s and 346 s.
