@@ -254,13 +254,12 @@ def names_rule(found: dict, rule_name: str) -> bool:
 def drc_result(check: str, per: dict, rule_name: str | None = None) -> dict:
     """drc_verdict on the totals; with `rule_name` (a just-past pair) a failure counts only when
     both tools name that rule in the check's context."""
-    fail, clean = drc_verdict(check, {ctx: {tool: sum(r.values()) for tool, r in v.items()}
-                                      for ctx, v in per.items()})
+    totals = {ctx: {tool: sum(r.values()) for tool, r in v.items()} for ctx, v in per.items()}
+    fail, clean = drc_verdict(check, totals)
+    detail = {ctx: v for ctx, v in totals.items() if v}
     if rule_name:
         target = {"drc": "TAPS", "drc_abut": "ARRAY", "drc_hd": "HD"}[check]
         fail = fail and all(names_rule(per[target].get(tool, {}), rule_name) for tool in DRC_TOOLS)
-    detail = {ctx: {tool: sum(r.values()) for tool, r in v.items()} for ctx, v in per.items() if v}
-    if rule_name:
         detail = " ".join(f"{ctx}:{tool}={sum(r.values())}" + (f"({','.join(sorted(r))})" if r else "")
                           for ctx, v in per.items() for tool, r in v.items())
     return dict(check={"drc": "magic+klayout drc", "drc_abut": "abut drc (both)",
