@@ -1,5 +1,11 @@
 # CI wall time on 2 cores
 
+**2026-12-17 (issue 37, final code head `bf68db6`):** `git clone` + `../shared`, `HOME` empty,
+`CI=true taskset -c 0,1 bash .ci/run </dev/null` (2 cores, nothing else running): **2103 s**, `sign-off: PASS`,
+441 tests passed (pytest 497 s), 0 skipped, 74 unmet rows; 113 damage classes caught (52 on t272 with the
+shared case c_justpast_drc, 49 on t408); `make libcheck` 715 s and 698 s. About 400 s more than issue 36's
+1700 s: the pairs add ~6 min of DRC, ngspice and OpenSTA runs to `make damage` and `make pnr`.
+
 **2026-12-17 (issue 37: every bound at its limit, commit `0190835`):** `git clone` + `../shared`, `HOME` empty,
 `CI=true bash .ci/run </dev/null`, no taskset (8 cores): **1571 s**, `sign-off: PASS`, 441 tests passed
 (pytest 494 s), 0 skipped, 74 unmet rows; 113 damage classes (52 on t272, 49 on t408, the pairs among them)
