@@ -16,6 +16,8 @@ from ..templates import Template
 from ..views.lef import kit_gds, kit_tlef, site_sizes
 
 GAP_UM = 4.0   # between contexts: beyond every FEOL/BEOL interaction distance
+# the sky130_fd_sc_hd cells of the hd-row context (hd_mixed_row): a tap and an inverter
+HD_CELLS = ("sky130_fd_sc_hd__tapvpwrvgnd_1", "sky130_fd_sc_hd__inv_1")
 
 
 @dataclass
@@ -126,13 +128,13 @@ def hd_mixed_row(ly: db.Layout, t: Template, cells: dict, keys: dict) -> Context
     src = db.Layout()
     src.read(str(kit_gds()))
     hd = {}
-    for n in ("sky130_fd_sc_hd__tapvpwrvgnd_1", "sky130_fd_sc_hd__inv_1"):
+    for n in HD_CELLS:
         c = ly.create_cell(n)
         c.copy_tree(src.cell(n))
         hd[n] = c
     ctx = Context(f"CTX_HD_{t.name}")
     top = ly.create_cell(ctx.top)
-    tap, inv = hd["sky130_fd_sc_hd__tapvpwrvgnd_1"], hd["sky130_fd_sc_hd__inv_1"]
+    tap, inv = (hd[n] for n in HD_CELLS)
     for r, (k, c) in enumerate(cells.items()):
         # hd tap | ours | hd inv | ours | hd tap, one row per cell, rows apart
         _row(ly, top, t, [tap, c, inv, c, tap], 0.0, r * (t.height + GAP_UM), False, ctx, keys)

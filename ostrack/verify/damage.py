@@ -331,6 +331,11 @@ def li1_edge_tab(ly, c, gap: float | None = None):
     0.145 um from its edges and our cells more, so next to our own cells the tab stays li.3
     clear; the sky130_fd_sc_hd tap and inv_1 carry li1 across their full width there, so in the
     hd-row context it is closer than li.3 to them."""
+    c.shapes(_layer(ly, "li1")).insert(edge_tab(ly, c, gap))
+
+
+def edge_tab(ly, c, gap: float | None = None) -> db.DBox:
+    """The tab li1_edge_tab draws, not drawn."""
     L = _layer(ly, "li1")
     b = cell_box(ly, c)
     d = ly.dbu
@@ -343,9 +348,7 @@ def li1_edge_tab(ly, c, gap: float | None = None):
     h = rule("li.1")
     y = round(part.center().y / GRID_UM) * GRID_UM
     gap = _on_grid(rule("li.3") / 6) if gap is None else gap     # li.3/6 rounded up to the grid
-    tab = db.DBox(part.left, y - h / 2, b.right - gap, y + h / 2)
-    c.shapes(L).insert(tab)
-    return tab
+    return db.DBox(part.left, y - h / 2, b.right - gap, y + h / 2)
 
 
 def hd_tab_at(ly, c, steps: int):
@@ -357,15 +360,11 @@ def hd_tab_at(ly, c, steps: int):
     kit.read(str(kit_gds()))
     b, d = cell_box(ly, c), ly.dbu
     near = db.Region()
-    for n in ("sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__tapvpwrvgnd_1"):
+    for n in contexts.HD_CELLS:
         kc = kit.cell(n)
         li = db.Region(db.RecursiveShapeIterator(kit, kc, kit.layer(*LAYERS["li1"])))
         near += li.transformed(db.ICplxTrans(kit.dbu / d, 0, False, round(b.right / d), round(b.bottom / d)))
-    probe = db.Layout()
-    probe.dbu = d
-    pc = probe.create_cell("probe")
-    pc.copy_tree(c)
-    tab = li1_edge_tab(probe, pc, 0.0)                     # where the tab lies (its y band)
+    tab = edge_tab(ly, c, 0.0)                              # where the tab lies (its y band)
     s = round(rule("li.3") / d)
     for i in range(round(rule("li.3") / GRID_UM) + 1):
         g = round(i * GRID_UM, 6)
