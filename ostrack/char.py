@@ -7,7 +7,9 @@ Method (see docs/characterisation.md):
     the name alone decides nothing. The table indices and the Liberty limits come from
     `liberty.limits.<corner>`: the slew index is geometric from max_transition/slew_span to
     max_transition (>= 1 V corners: the kit hd grid, whose top must equal the spec), the
-    load index from load_min_pf to max_capacitance; max_fanout is written as given;
+    load index from load_min_pf to max_capacitance; max_fanout is written as given; each
+    output's max_capacitance is the largest load at which its own transition tables stay within
+    max_transition (pin_max_capacitance), so a load the pin allows never drives a slew it forbids;
   * one ngspice run per (cell, input pin, sensitising vector) sweeps every slew x load
     point in a `.control` loop (`alter` of the input pulse source and the load cap); each
     edge of a point is a transient of its own that starts from the DC operating point of the
@@ -941,7 +943,8 @@ def _row(xs) -> str:
     return ", ".join(_f(x) for x in xs)
 
 
-def _build_library(cells: list[CellSpec], corner: Corner, data: dict, slews, loads, lib_name: str):
+def _build_library(cells: list[CellSpec], corner: Corner, data: dict, slews, loads, lib_name: str,
+                   strict: bool = True):
     from liberty.types import Attribute, Define, EscapedString as S, Group  # noqa: F401
 
     n, m = len(slews), len(loads)
@@ -1029,7 +1032,16 @@ def _build_library(cells: list[CellSpec], corner: Corner, data: dict, slews, loa
             og = Group("pin", [S(o)], pa, [])
             arcs = {k: v for k, v in d["arcs"].items() if k[1] == o}
             if arcs:
-                pa += [A("max_capacitance", _f(loads[-1])), A("max_transition", _f(slews[-1]))]
+                tabs = [(f"{pin}->{o} {k}", t[k]) for (pin, _o), t in sorted(arcs.items())
+                        for k in ("rise_transition", "fall_transition")]
+                try:
+                    pa.append(A("max_capacitance", _f(pin_max_capacitance(tabs, slews, loads, slews[-1]))))
+                except ValueError as e:
+                    # a library on the spec's grid must not claim a limit its tables break; a
+                    # caller's grid (a comparison, not a library) makes no claim for that pin
+                    if strict:
+                        raise ValueError(f"{c.name} pin {o} at {corner.name}: {e}") from None
+                pa.append(A("max_transition", _f(slews[-1])))
                 if fanout is not None:
                     pa.append(A("max_fanout", _f(fanout)))
             for (pin, _o), t in sorted(arcs.items()):
@@ -1044,6 +1056,34 @@ def _build_library(cells: list[CellSpec], corner: Corner, data: dict, slews, loa
             cg.groups.append(og)
         lib.groups.append(cg)
     return lib
+
+
+def _floor_sig(x: float, sig: int = 3) -> float:
+    """x rounded down to `sig` significant digits (a limit written shorter must stay a limit)."""
+    e = math.floor(math.log10(x)) - (sig - 1)
+    return float(f"{math.floor(x / 10.0 ** e)}e{e}")
+
+
+def pin_max_capacitance(tables, slews, loads, max_tr: float) -> float:
+    """An output pin's max_capacitance from its own transition tables (issue 38): the largest
+    load, at most the top of the load index, up to which every table in `tables` ((name, rows),
+    rows over `slews`, columns over `loads`) stays within `max_tr` at every input slew of the
+    index. Between load points the tables are linear (as an STA looks them up; a slew between
+    two rows lies between them), so the first crossing of each row is exact; below the top the
+    value is rounded down to 3 significant digits. ValueError when a row is over `max_tr`
+    already at the smallest load: no load makes that pin legal."""
+    lim = loads[-1]
+    for name, rows in tables:
+        for s, row in zip(slews, rows):
+            if row[0] > max_tr:
+                raise ValueError(f"{name} is {_f(row[0])} ns at input slew {_f(s)} ns and the smallest load "
+                                 f"{_f(loads[0])} pF, over max_transition {_f(max_tr)} ns: no max_capacitance fits")
+            for k in range(1, len(loads)):
+                if row[k] > max_tr:
+                    lim = min(lim, loads[k - 1] + (max_tr - row[k - 1]) * (loads[k] - loads[k - 1])
+                              / (row[k] - row[k - 1]))
+                    break
+    return lim if lim >= loads[-1] else _floor_sig(lim)
 
 
 def _fanout(corner: Corner) -> float | None:
@@ -1072,8 +1112,10 @@ def _header(corner: Corner, slews, loads, cells, grid: str = "spec") -> str:
         f" * slew index (ns, 20-80 %, input ramp linear): {_row(slews)}",
         f" * load index (pF): {_row(loads)}",
         *how,
-        f" * limits: max_transition {_f(slews[-1])} ns, max_capacitance {_f(loads[-1])} pF"
-        + (f", max_fanout {_f(fo)}" if fo is not None else "") + " (library defaults and every pin).",
+        f" * limits: max_transition {_f(slews[-1])} ns (library default and every pin), max_capacitance"
+        f" {_f(loads[-1])} pF" + (f", max_fanout {_f(fo)}" if fo is not None else "") + " (library defaults);",
+        " *   an output's max_capacitance is the largest load, up to that, at which each of its transition",
+        " *   tables stays within max_transition at every input slew (3 significant digits, rounded down).",
         " * delay 50 % -> 50 %; transition 20 % -> 80 %; slew_derate 1.0 (kit hd convention)",
         " * units: time ns, cap pF, leakage nW, internal energy pJ (= V x pF).",
         " * each edge starts from the DC operating point of the state before it;",
@@ -1090,7 +1132,7 @@ def _header(corner: Corner, slews, loads, cells, grid: str = "spec") -> str:
 
 
 def render(cells, corner, data, slews, loads, lib_name, grid: str = "spec") -> str:
-    lib = _build_library(cells, corner, data, slews, loads, lib_name)
+    lib = _build_library(cells, corner, data, slews, loads, lib_name, strict=grid == "spec")
     return _header(corner, slews, loads, cells, grid) + str(lib) + "\n"
 
 

@@ -57,7 +57,7 @@ from pathlib import Path
 from . import cells as lib
 from . import char, spice, templates
 from . import spec as pspec
-from .verify import libindep, magic, signoff
+from .verify import libindep, liblimits, magic, signoff
 
 ROOT = Path(__file__).resolve().parents[1]
 # from spec.yaml (liberty:). N_INDEX 11: 2.5x apart over the 10000x slew span (7 points 3.16x
@@ -736,8 +736,9 @@ def spec_problems(lib_path) -> list[str]:
     and default_operating_conditions); its `corners.<name>` section, temperature, VPWR and VDDL
     must be what the header comment, nom_temperature/nom_voltage, operating_conditions and
     voltage_map say; default_max_transition/_capacitance/_fanout and every pin's max_transition/
-    max_capacitance/max_fanout must be its `liberty.limits.<name>`, and the top of every table
-    index the max_transition (index_1) and max_capacitance (index_2)."""
+    max_fanout must be its `liberty.limits.<name>`, every output's max_capacitance at most that
+    (its value is the tables': verify/liblimits.py), and the top of every table index the
+    max_transition (index_1) and max_capacitance (index_2)."""
     f = Path(lib_path)
     tag = f.name
     try:
@@ -842,7 +843,14 @@ def spec_problems(lib_path) -> list[str]:
             if pat.get("direction") == "input" or "max_transition" in pat:
                 num(f"{where} max_transition", pat.get("max_transition"), mt, f"{lk}.max_transition_ns")
             if timed or "max_capacitance" in pat:
-                num(f"{where} max_capacitance", pat.get("max_capacitance"), mc, f"{lk}.max_capacitance_pf")
+                # an output's own limit comes from its tables (c-lib-limits, verify/liblimits.py):
+                # here only that it is there and not above the spec's (the top of the load index)
+                g = _num_or_none(pat.get("max_capacitance"))
+                if g is None:
+                    out.append(f"{tag}: {where} max_capacitance missing (spec {lk}.max_capacitance_pf {mc:g})")
+                elif not 0 < g <= mc * (1 + 1e-6):
+                    out.append(f"{tag}: {where} max_capacitance {pat['max_capacitance']} is not in (0, spec "
+                               f"{lk}.max_capacitance_pf {mc:g}]")
             if timed or "max_fanout" in pat:
                 num(f"{where} max_fanout", pat.get("max_fanout"), mf, f"{lk}.max_fanout")
         # the tops of every table's indices (templates outside the cells hold placeholders)
@@ -1186,7 +1194,7 @@ def resim_compare(lib_file: Path, r: "char.ResimResult") -> tuple[bool, str]:
 
 # what each detector writes into a cell's problems (the controls look for these words)
 DETECT = {"digest": "output digest mismatch", "sta": "OpenSTA: ", "function": "Liberty function differs",
-          "stale": "stale Liberty", "spec": "not as spec.yaml: "}
+          "stale": "stale Liberty", "spec": "not as spec.yaml: ", "limits": "c-lib-limits: "}
 
 
 def check_file(f: Path, rec: dict, cs: list[CellIn], wd: Path, vfile: Path, jobs: int,
@@ -1452,6 +1460,68 @@ def indep_pairs(f0: Path, rec: dict, logic: list, sims: dict, corner: str, dd: P
     return out, vals
 
 
+def limit_pairs(files: dict, per: dict, sims: dict, dd: Path, iprob: dict, log=_log) -> tuple[list, list]:
+    """Issue 38: the independent bench's max_capacitance bound, one step past and one inside,
+    each side. The bench simulated each output at its max_capacitance (libindep.limit_points);
+    a re-stamped copy with that pin's max_transition planted from the bench's transition there
+    and spec.yaml's bounds.resim_tol must fail naming the limit (past) or pass (inside):
+      * over: the transition over max_transition x (1 + tol): planted ref / (1 + tol) x (1 -+ step),
+        on the first logic cell of the core corners that passes the bench;
+      * under (a limit below the top of the load index): the transition under max_transition
+        x (1 - tol): planted ref / (1 - tol) x (1 +- step), on the first such cell.
+    Returns (control lines, one dict of values per pair)."""
+    tol = float(pspec.get("bounds.resim_tol"))
+    out, vals = [], []
+    cands = []
+    for co in CORE_CORNERS:
+        f = files.get(co)
+        if f is None or not f.exists():
+            continue
+        parsed = libindep.parse(f)
+        for c in per[co][0]:
+            sim = sims.get((co, c.name))
+            if kind(c.key) != "logic" or sim is None or sim.nodev or any(x.startswith(f"{f.name} {c.name}:") for x in iprob.get(c.name, [])):
+                continue
+            cell = libindep.lib_cell(*parsed, c.name)
+            for r in libindep.compare(cell, sim, c.name)[1]:
+                if r["entry"] == "max_capacitance":
+                    cands.append((co, f, c.name, r))
+    for side, pick, past_f, in_f in (
+            ("over", lambda r: True, lambda ref: ref / (1 + tol) * (1 - PAIR_STEP), lambda ref: ref / (1 + tol) * (1 + PAIR_STEP)),
+            ("under", lambda r: r["below_top"], lambda ref: ref / (1 - tol) * (1 + PAIR_STEP), lambda ref: ref / (1 - tol) * (1 - PAIR_STEP))):
+        what = f"max_capacitance {side} the bench one step past the bound and one inside it, digests re-stamped: independent bench pair"
+        got = next((x for x in cands if pick(x[3])), None)
+        if got is None:
+            out.append((f"no logic cell passing the bench{' with a limit below the index top' if side == 'under' else ''}: {what}", False))
+            continue
+        co, f, n, r = got
+        o, ref = r["arc"], r["sim"]
+        text = f.read_text()
+        d = {"cell": n, "corner": co, "entry": f"{o} max_capacitance", "side": side, "bench_transition_ns": ref,
+             "max_capacitance_pf": r["load_pf"], "slew_ns": r["slew_ns"], "tol": tol, "step": PAIR_STEP}
+        verdict = {}
+        for how, v in (("past", past_f(ref)), ("inside", in_f(ref))):
+            q = dd / f"limit_{side}_{how}" / f.name
+            q.parent.mkdir(parents=True, exist_ok=True)
+            try:
+                q.write_text(restamp(plant_attr(text, n, rf'(pin \("{re.escape(o)}"\) {{[^}}]*?\smax_transition : )([^;]+);', v),
+                                     per[co][1], [n]))
+                c = libindep.lib_cell(*libindep.parse(q), n)
+                held, pr = c.limits[o][1], libindep.compare(c, sims[(co, n)], f"{f.name} {n}")[0]
+            except Exception as e:
+                held, pr = float("nan"), [f"{type(e).__name__}: {str(e).splitlines()[0][:200]}"]
+            ok_v = abs(held - v) <= 0.1 * PAIR_STEP * v
+            verdict[how] = ok_v and ((bool(pr) and all(f"{o} max_capacitance" in x for x in pr)) if how == "past" else not pr)
+            d[how], d[how + "_problems"] = held, pr
+        d["caught"] = bool(verdict["past"] and verdict["inside"])
+        vals.append(d)
+        out.append((f"{co} {what}", d["caught"]))
+        log(f"[libcheck] pair {n} @ {co} {o} max_capacitance {side}: bench transition {ref:.6g} ns at {r['load_pf']:g} pF; "
+            f"max_transition past {d['past']:.6g}: {'fails naming it' if verdict['past'] else 'NOT AS REQUIRED ' + str(d['past_problems'][:2])}; "
+            f"inside {d['inside']:.6g}: {'passes' if verdict['inside'] else 'NOT AS REQUIRED ' + str(d['inside_problems'][:2])}")
+    return out, vals
+
+
 def run_check(tn: str, build: Path, root: Path, jobs: int, log=_log) -> dict:
     """All Liberty checks of one template; writes col_liberty.json, col_resim.json and
     libcheck/controls.json (damaged copies that must be caught)."""
@@ -1483,6 +1553,25 @@ def run_check(tn: str, build: Path, root: Path, jobs: int, log=_log) -> dict:
         bad = sum(bool(v) for v in problems.values())
         log(f"[libcheck] {t.library} {files[corner].name}: inputs/digests/OpenSTA/yosys/functions done "
             f"({bad} cells with a problem so far)")
+    # 7. c-lib-limits: in every committed file of the template (also one no corner makes) no load
+    # an output allows drives a transition over max_transition; a pin planted just past each
+    # bound in a copy of each file must fail, one just inside must pass (verify/liblimits.py)
+    limit_vals = []
+    lib_dir = lib_path(t, CORE_CORNERS[0], root).parent
+    for f in sorted(set(files.values()) | set(lib_dir.glob("*.lib"))):
+        if not f.exists():
+            continue
+        lp, rows = liblimits.problems(f)
+        for cell, m in lp:
+            for n in ([cell] if cell in problems else list(problems)):
+                problems[n].append(f"{DETECT['limits']}{m}")
+        worst = max(rows, key=lambda r: r["ratio"], default=None)
+        log(f"[libcheck] {f.name}: c-lib-limits {len(rows)} output pins, {len(lp)} problems"
+            + (f"; closest {worst['cell'].split('__')[-1]} {worst['pin']} {worst['ratio']:.4f} x max_transition "
+               f"at max_capacitance {worst['max_capacitance_pf']:g} pF" if worst else ""))
+        ctl, vals = liblimits.pairs(f, wd / "limits", log=log)
+        controls += [(f"{w}: c-lib-limits", c) for w, c in ctl]
+        limit_vals += vals
     phase["files"] = time.monotonic() - t1
 
     # every cell of every committed file against the independent bench (ostrack/verify/libindep.py:
@@ -1561,6 +1650,10 @@ def run_check(tn: str, build: Path, root: Path, jobs: int, log=_log) -> dict:
         # issue 37: each entry kind one step past the bound (caught) and just inside (passes), both sides
         pairs, pair_vals = indep_pairs(f0, rec, logic, sims, co, dd / "pairs", failing, log)
         controls += pairs
+        # issue 38: the bench's max_capacitance bound, the same way
+        lpairs, lvals = limit_pairs(files, per, sims, dd / "limit_pairs", iprob, log)
+        controls += lpairs
+        pair_vals += lvals
     phase["controls"] = time.monotonic() - t1
 
     col_lib = {n: ("pass" if not p else "fail: " + "; ".join(p[:3]) + (f" (+{len(p) - 3} more)" if len(p) > 3 else ""))
@@ -1584,6 +1677,7 @@ def run_check(tn: str, build: Path, root: Path, jobs: int, log=_log) -> dict:
     signoff.save(t, build, "col_resim", col_res)
     (wd / "controls.json").write_text(json.dumps(controls, indent=1))
     (wd / "pairs.json").write_text(json.dumps(pair_vals, indent=1))     # the pairs' values (not in their names)
+    (wd / "limit_pairs.json").write_text(json.dumps(limit_vals, indent=1))
     bad = sum(v != "pass" for v in col_lib.values()) + sum(v not in ("pass", "n/a") for v in col_res.values())
     for n, v in col_lib.items():
         if v != "pass":
@@ -1664,7 +1758,12 @@ def main(argv=None) -> int:
     build, root = Path(a.build), Path(a.root)
     if a.cmd == "char":
         corners = tuple(a.corners.split(",")) if a.corners else None
-        s = run_char(tn, build, root, a.jobs, corners, a.force)
+        try:
+            s = run_char(tn, build, root, a.jobs, corners, a.force)
+        except (ValueError, spice.SpiceError, pspec.SpecError) as e:
+            # a cell that cannot be characterised (or has no legal load): one line, no file written
+            print(f"[libchar] char stopped: {' '.join(str(e).split())}")
+            return 1
         print(f"[libchar] done ({s['_wall']:.0f} s of characterisation)")
         return 0
     if a.cmd == "check":

@@ -407,7 +407,13 @@ def test_spec_problems_follow_the_spec(tmp_path, monkeypatch):
     got = libchar.spec_problems(LIB)
     assert any("default_max_capacitance 0.05 != spec liberty.limits.tt_027C_0v40.max_capacitance_pf 0.1" in x
                for x in got), got
-    assert any("pin Y max_capacitance" in x for x in got) and any("index_2 top" in x for x in got)
+    # an output's max_capacitance is its tables' (c-lib-limits), at most the spec's: 0.05 <= 0.1 is no problem
+    assert not any("pin Y max_capacitance" in x for x in got) and any("index_2 top" in x for x in got)
+    _damaged_spec(tmp_path, monkeypatch,
+                  lambda d: d["liberty"]["limits"][CORNER].update(max_capacitance_pf=0.01))
+    got = libchar.spec_problems(LIB)
+    assert any("pin Y max_capacitance 0.05 is not in (0, spec liberty.limits.tt_027C_0v40.max_capacitance_pf 0.01]"
+               in x for x in got), got
     _damaged_spec(tmp_path, monkeypatch, lambda d: d["corners"][CORNER].update(section="fs"))
     assert any("section tt != spec corners.tt_027C_0v40.section fs" in x for x in libchar.spec_problems(LIB))
     # a spec change the corner's characterisation reads makes its record stale; another corner's does not

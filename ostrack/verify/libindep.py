@@ -4,7 +4,9 @@
 the function and each timing_sense, the set of timing and internal_power arcs, cell_rise,
 cell_fall, rise_transition, fall_transition, rise_power and fall_power of every arc at the
 index points of spec.yaml `bounds.lib_indep.points`, every input pin's capacitance,
-rise_capacitance and fall_capacitance, every `when` leakage state and cell_leakage_power.
+rise_capacitance and fall_capacitance, every `when` leakage state and cell_leakage_power, and
+every output's max_capacitance against its max_transition (limit_points: at max_capacitance the
+cell's transition is within max_transition, and at it when the limit is below the index top).
 
 It shares no code with the characteriser (ostrack.char, ostrack.spice, ostrack.libchar): a
 damage the characteriser makes, or a damaged file re-stamped with the characteriser's own
@@ -209,6 +211,9 @@ class LibCell:
     caps: dict[str, dict[str, float]]         # pin -> {capacitance, rise_capacitance, fall_capacitance}
     leakage: dict[str, float]                 # when -> nW
     cell_leakage: float | None
+    # output pin -> (max_capacitance pF, max_transition ns) as the file gives them (the library
+    # defaults where the pin has none; None where neither is given)
+    limits: dict[str, tuple] = dataclasses.field(default_factory=dict)
 
 
 def header(text: str) -> tuple[str, str, float]:
@@ -236,7 +241,8 @@ def lib_cell(text: str, lib, name: str) -> LibCell:
         cg = select_cell(lib, name)
     except Exception:
         raise IndepError(f"{name}: no such cell in the Liberty file") from None
-    ins, outs, tables, parcs, caps = {}, {}, {}, set(), {}
+    ins, outs, tables, parcs, caps, lims = {}, {}, {}, set(), {}, {}
+    dcap, dtr = (_attr(lib, k) for k in ("default_max_capacitance", "default_max_transition"))
     for pg in cg.get_groups("pin"):
         pin = _unq(pg.args[0])
         d = _unq(_attr(pg, "direction"))
@@ -247,6 +253,9 @@ def lib_cell(text: str, lib, name: str) -> LibCell:
         elif d == "output":
             f = _attr(pg, "function")
             outs[pin] = _unq(f) if f is not None else ""
+            mc, mt = (_attr(pg, k) for k in ("max_capacitance", "max_transition"))
+            mc, mt = (mc if mc is not None else dcap), (mt if mt is not None else dtr)
+            lims[pin] = (float(_unq(mc)) if mc is not None else None, float(_unq(mt)) if mt is not None else None)
             for tg in pg.get_groups("timing"):
                 rp = _unq(_attr(tg, "related_pin"))
                 e = tables.setdefault((rp, pin), {})
@@ -266,7 +275,7 @@ def lib_cell(text: str, lib, name: str) -> LibCell:
         leak[_unq(_attr(g, "when") or "")] = float(_unq(_attr(g, "value")))
     cl = _attr(cg, "cell_leakage_power")
     return LibCell(name, corner, section, temp, supply, ins, outs, tables, parcs, caps, leak,
-                   float(_unq(cl)) if cl is not None else None)
+                   float(_unq(cl)) if cl is not None else None, lims)
 
 
 # ---------------------------------------------------------------------------------------
@@ -644,6 +653,7 @@ class Sim:
     edges: dict[Edge, dict]                     # measured edges (those that move the output)
     unsettled: list[str]
     nodev: bool = False
+    limits: bool = True                         # the limit points were simulated (not `only`)
 
 
 def edge_up(sim: Sim, e: Edge) -> int:
@@ -692,8 +702,33 @@ def _at(index: list[float], i: float) -> float:
     return index[lo] if lo == hi else math.sqrt(index[lo] * index[hi])
 
 
+def limit_points(cell: LibCell) -> dict[str, tuple]:
+    """{output: (i, j, slew, load)}: where each output's max_capacitance is checked. The load is
+    its max_capacitance (j its position in the load index, linear); the slew the index row whose
+    transition tables, looked up there, are the largest: the slew at which the file says the
+    pin reaches its limit."""
+    g = grid(cell)
+    out = {}
+    if g is None:
+        return out
+    i1, i2 = g
+    for o, (mc, mt) in sorted(cell.limits.items()):
+        tabs = [e[k] for (_p, oo), e in cell.tables.items() if oo == o for k in ("rise_transition", "fall_transition")
+                if k in e]
+        if mc is None or mt is None or not tabs:
+            continue
+        # every row of the index (its top is max_transition: spec_problems), not only those
+        # under this pin's max_transition, so that the point does not move with that number
+        i = max(range(len(i1)), key=lambda i: max(lookup_xy(t, i1[i], mc) for t in tabs))
+        k = min(max(sum(1 for v in i2 if v <= mc) - 1, 0), len(i2) - 2)
+        j = k + (mc - i2[k]) / (i2[k + 1] - i2[k])
+        out[o] = (i, float(j) if not float(j).is_integer() else int(j), i1[i], mc)
+    return out
+
+
 def points(cell: LibCell, b: dict) -> list[tuple]:
-    """(i, j, slew, load): spec's points and the capacitance point (middle slew, smallest load)."""
+    """(i, j, slew, load): spec's points, the capacitance point (middle slew, smallest load) and
+    each output's limit point (limit_points)."""
     g = grid(cell)
     if g is None:
         return []
@@ -702,6 +737,9 @@ def points(cell: LibCell, b: dict) -> list[tuple]:
     for i, j in [tuple(p) for p in b["points"]] + [(len(i1) // 2, 0)]:
         if (i, j) not in [(x[0], x[1]) for x in out]:
             out.append((i, j, _at(i1, i), _at(i2, j)))
+    for pt in limit_points(cell).values():
+        if pt[:2] not in [(x[0], x[1]) for x in out]:
+            out.append(pt)
     return out
 
 
@@ -711,11 +749,20 @@ def lookup(table: tuple, i: float, j: float) -> float:
     i1, i2, v = table
     if float(i).is_integer() and float(j).is_integer():
         return v[int(i)][int(j)]
-    x, y = _at(i1, i), _at(i2, j)
-    a0, a1 = math.floor(i), min(math.floor(i) + 1, len(i1) - 1)
-    b0, b1 = math.floor(j), min(math.floor(j) + 1, len(i2) - 1)
-    u = (x - i1[a0]) / (i1[a1] - i1[a0]) if a1 != a0 else 0.0
-    w = (y - i2[b0]) / (i2[b1] - i2[b0]) if b1 != b0 else 0.0
+    return lookup_xy(table, _at(i1, i), _at(i2, j))
+
+
+def lookup_xy(table: tuple, x: float, y: float) -> float:
+    """The table's value at slew x and load y, bilinear between the index points around them
+    (linear along the end segment outside the index), as OpenSTA looks a table up."""
+    i1, i2, v = table
+
+    def seg(ix, t):
+        k = min(max(sum(1 for q in ix if q <= t) - 1, 0), max(len(ix) - 2, 0))
+        k1 = min(k + 1, len(ix) - 1)
+        return k, k1, ((t - ix[k]) / (ix[k1] - ix[k]) if k1 != k else 0.0)
+    a0, a1, u = seg(i1, x)
+    b0, b1, w = seg(i2, y)
     return ((1 - u) * (1 - w) * v[a0][b0] + u * (1 - w) * v[a1][b0] + (1 - u) * w * v[a0][b1] + u * w * v[a1][b1])
 
 
@@ -773,7 +820,7 @@ def simulate(cell: LibCell, net: Path, wd: Path, b: dict | None = None, only: di
             continue
         meas[e] = measure(wd / f"e{k}.dat", sup, vo, e, vals[f"x{k}_td"], vals[f"x{k}_tr"], vals[f"ps{ko}"],
                           vals[f"ps{kn}"], truth[kn][e.out] > truth[ko][e.out])
-    return Sim(cell.name, sts, truth, leak[0], leak[1], meas, unsettled)
+    return Sim(cell.name, sts, truth, leak[0], leak[1], meas, unsettled, limits=only is None)
 
 
 def within(lib_v: float, ref: float, b: dict, floor: float = 0.0, energy_cv2: float | None = None) -> bool:
@@ -854,12 +901,19 @@ def compare(cell: LibCell, sim: Sim, tag: str, b: dict | None = None) -> tuple[l
     by: dict[tuple, list] = {}
     for e, m in sim.edges.items():
         by.setdefault((e.pin, e.out, e.point, edge_up(sim, e), e.slew, e.load), []).append(m)
+    g = grid(cell)
+    regular = {(x[0], x[1]) for x in points(dataclasses.replace(cell, limits={}), b)}
     for (pin, out, (i, j), up, s, l), ms in sorted(by.items()):
         a = (pin, out)
         if a not in cell.tables:
             continue
         for entry, (q, want_up) in ENTRIES.items():
             if want_up != up:
+                continue
+            # a limit point off the spec's points is there for the limit only (below): the tables
+            # are held to the bench at the spec's points (at ss_n40C_0v40 a21oi_1's fall_transition
+            # at 5 ms and its limit, 7.7 fF, interpolates 12-13 % above the bench; docs/libchar.md)
+            if (i, j) not in regular:
                 continue
             if entry not in cell.tables[a]:
                 problems.append(f"{tag}: {pin}->{out} has no {entry}")
@@ -872,9 +926,29 @@ def compare(cell: LibCell, sim: Sim, tag: str, b: dict | None = None) -> tuple[l
             if not within(lib_v, ref, b, energy_cv2=l * _out_v(cell) ** 2 if q == "energy" else None):
                 problems.append(f"{tag}: {pin}->{out} {entry}[{i},{j}] (slew {s:g} ns, load {l:g} pF): Liberty "
                                 f"{lib_v:.4g} {UNIT[q]}, independent {ref:.4g} {UNIT[q]} ({_pct(lib_v, ref)})")
+    # each output's max_capacitance: at it, and at the input slew where the file says the pin is
+    # closest to its limit, the independent transition (the largest over arcs, vectors and both
+    # edges) is within max_transition (+ resim_tol); below the top of the load index it is also
+    # at max_transition (- resim_tol), else the limit is not what the cell drives (issue 38)
+    for o, (i, j, s, l) in (limit_points(cell) if sim.limits else {}).items():
+        mc, mt = cell.limits[o]
+        xs = [m["transition"] for e, m in sim.edges.items() if e.out == o and e.point == (i, j)]
+        if not xs:
+            problems.append(f"{tag}: {o} max_capacitance {mc:g} pF: no edge measured there")
+            continue
+        ref = max(xs)
+        top = g[1][-1] if g else mc
+        rows.append({"cell": cell.name, "arc": o, "entry": "max_capacitance", "index_1": i, "index_2": j,
+                     "slew_ns": s, "load_pf": l, "liberty": mt, "sim": ref, "below_top": mc < top})
+        if ref > mt * (1 + b["tol"]):
+            problems.append(f"{tag}: {o} max_capacitance {mc:g} pF: independent transition {ref:.4g} ns at input slew "
+                            f"{s:.4g} ns, over max_transition {mt:g} ns ({_pct(ref, mt)})")
+        elif mc < top and ref < mt * (1 - b["tol"]):
+            problems.append(f"{tag}: {o} max_capacitance {mc:g} pF: independent transition {ref:.4g} ns at input slew "
+                            f"{s:.4g} ns, under max_transition {mt:g} ns ({_pct(ref, mt)}): the limit is below what "
+                            "the cell drives")
     # input capacitance: input charge during the ramp / swing at the middle slew and the smallest
     # load (the header's definition), the maximum over vectors and outputs
-    g = grid(cell)
     for pin in sorted(cell.inputs):
         if g is None:
             break
@@ -983,9 +1057,11 @@ def run_library(files: dict[str, Path], cells: dict[str, list[str]], gds: Path, 
             sims[(co, n)] = sim
             if co not in parsed:
                 parsed[co] = parse(files[co])
-            pr, _rows = compare(lib_cell(*parsed[co], n), sim, tag, b)
+            pr, rows = compare(lib_cell(*parsed[co], n), sim, tag, b)
             problems[n] += pr
-            log(f"[libindep] {tag}: {'pass' if not pr else f'FAIL ({len(pr)})'}, {len(sim.edges)} edges ({dt:.1f} s)")
+            lim = "".join(f"; {r['arc']} at max_capacitance {r['load_pf']:g} pF, slew {r['slew_ns']:.4g} ns: transition "
+                          f"{r['sim'] / r['liberty']:.3f} x max_transition" for r in rows if r["entry"] == "max_capacitance")
+            log(f"[libindep] {tag}: {'pass' if not pr else f'FAIL ({len(pr)})'}, {len(sim.edges)} edges ({dt:.1f} s){lim}")
             for x in pr:
                 log(f"[libindep]   {x}")
     return problems, sims

@@ -1,6 +1,6 @@
 /* ostrack.libchar inputs (sha256; `python -m ostrack.libchar check` recomputes them):
  * library ostrack_t272 corner tt_027C_1v80 format 2 n_index 11
- * tool char.py 9a1f2008dc890243d583015947dac10bd490c57131a1d62a608e37cc57a73019
+ * tool char.py cf6f295b2e077827832386ceb7f2ad97bcb088b87bff5fc54e38f2d03d198579
  * tool pdk d48df3a7568d854fc55435a1f9ec4350e747614d2a243bb877e91f20e39931d2
  * tool spec a2708aba45b59dc653d5688b9478269da1b2902c37aa0939410878477f85d63f
  * tool spice.py 4c3b4aef93ce1bd55ba06e02917145173a9043ab3cb4782f2b0fda80b34ddb25
@@ -13,17 +13,17 @@
  * cell ostrack_t272__tap_1 spec 186db4a424cc86c2de31764faa712d01782964536f7346065e237e28a1c724db pex d70c55931c4d71cb34b6a496dd55053e2f9f25f93aeb1f5e02be595b58c5e461
  * cell ostrack_t272__tiehi_1 spec 99ee9281073d660b3d3ba9f8ebf04eaa7260f6a790154bab96738d355fab05d2 pex b3180b8db1954ee44cc98fc669dc8b33731101a3e446c911e44be46b00e06fcf
  * cell ostrack_t272__tielo_1 spec 35273b1d9cedc1b200c1d3ce180d68eaf51820f51bb68be546896568526b633a pex bb49e0a85bfb122ad88142b2c257f1a4cec4a46a8d795d32b1eac5d7b2e8332a
- * all d4e4eb5d844c4dcdb3c7ceebd2b01d94f5bd8e45f847f2201b70dabbab6820e1
- * output library 26769d7d016d8cc1f22296184231efd3461dfbbb778a1a1ba3954c17c6e8d0b7
- * output cell ostrack_t272__buf_1 c3522c853ec33dbb762e8d4214cd1993a6c8020eb182f2876a62f85e2a64cb82
- * output cell ostrack_t272__buf_2 95220c3356daf644ce9a9da9a80d31103ccc02d148567374374a2b64082c1d2d
- * output cell ostrack_t272__buf_4 29c8a4a816532b2a20e66f27bd4ee174825e7d172b9b72e78c1063841fbaf99b
- * output cell ostrack_t272__fill_1 6c6b111f06e18f8781346ae3a6c635d9682c9f5393523a31c38462b319da05e0
- * output cell ostrack_t272__fill_2 9ca5c78a301e43f5917ec57281e9dbe1ea8c98e998bec61d3ab236ef9b4e3cdb
- * output cell ostrack_t272__fill_4 5a691c1abfd8d3ff7b46205569d554d295042271c5496c351cb418095781c443
- * output cell ostrack_t272__tap_1 07e2e45f9f1ed736e83500b2f6a92740fd1cf3d3fb6874349264230f7c18d272
- * output cell ostrack_t272__tiehi_1 c39e02a6615caeb51a3bd766b685a881f9dcb99e59670c16870769f2d87a272b
- * output cell ostrack_t272__tielo_1 8bcd571883cefc2227976c8870542d6233f45452fbf14a4a67ffdedbcc6b94c2
+ * all 7bab930872f11f5e3f0b81d50112931bafd098ae1e55f65c6d2d458b00b2a45c
+ * output library 3fb0c178479a943df94f462465a26f31794064ba95a07abbf68ad58e3f1e5839
+ * output cell ostrack_t272__buf_1 6917b2cc5be85ade1ba5d3ab8943216df689571a273782807f156fef180872ed
+ * output cell ostrack_t272__buf_2 a905be2438db266742192b0dcb1ac7714ed72041ebe43cb2cd6b553cfe7eb1ce
+ * output cell ostrack_t272__buf_4 962b8d910e5b64aac3836bcffecff9844a0ebca2e47f4885f422f02475960914
+ * output cell ostrack_t272__fill_1 9d99a6ba761d2ef7cadc0fe16b77a39c603aa8acac37d465af03226085f9477f
+ * output cell ostrack_t272__fill_2 89a1642a9d6df907f7630aaab144af39ba7b4bc25af5ede666979ada6107289d
+ * output cell ostrack_t272__fill_4 372fdad601959d27ce0701100e5e6d7cccad1234b61d861093e8f7e01c74a653
+ * output cell ostrack_t272__tap_1 755c4633adb263b6b068b70354b84c68b504cb3447be89ee710bb6992b7d09d2
+ * output cell ostrack_t272__tiehi_1 278bc0c1a7bae733c17cde5e170e13e36d6b3895cc83f6cf9a1436f35cfa8b63
+ * output cell ostrack_t272__tielo_1 c599eb743d4a065b8a4c2852a06ae20f69618eeb93653b38ff88584817f98d3e
  */
 /* ostrack NLDM library, characterised with ngspice by ostrack.char
  * corner tt_027C_1v80: models combined/sky130.lib.spice section tt, 27 C, VPWR 1.8 V
@@ -31,7 +31,9 @@
  * load index (pF): 0.0005, 0.000894, 0.0016, 0.00286, 0.00511, 0.00913, 0.0163, 0.0292, 0.0521, 0.0932, 0.167
  * grids (spec.yaml liberty): the kit hd tt_025C_1v80 grid, slews 0.01..1.5 ns, loads 0.0005..0.166636 pF, geometric;
  *   3 significant digits; the tops are this corner's liberty.limits.
- * limits: max_transition 1.5 ns, max_capacitance 0.167 pF, max_fanout 10 (library defaults and every pin).
+ * limits: max_transition 1.5 ns (library default and every pin), max_capacitance 0.167 pF, max_fanout 10 (library defaults);
+ *   an output's max_capacitance is the largest load, up to that, at which each of its transition
+ *   tables stays within max_transition at every input slew (3 significant digits, rounded down).
  * delay 50 % -> 50 %; transition 20 % -> 80 %; slew_derate 1.0 (kit hd convention)
  * units: time ns, cap pF, leakage nW, internal energy pJ (= V x pF).
  * each edge starts from the DC operating point of the state before it;
@@ -154,7 +156,7 @@ library ("ostrack_t272__tt_027C_1v80") {
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
       power_down_function : "(!VPWR + VGND)";
-      max_capacitance : 0.167;
+      max_capacitance : 0.121;
       max_transition : 1.5;
       max_fanout : 10;
       internal_power () {

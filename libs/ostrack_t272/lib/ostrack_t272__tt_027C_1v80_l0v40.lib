@@ -1,13 +1,13 @@
 /* ostrack.libchar inputs (sha256; `python -m ostrack.libchar check` recomputes them):
  * library ostrack_t272 corner tt_027C_1v80_l0v40 format 2 n_index 11
- * tool char.py 9a1f2008dc890243d583015947dac10bd490c57131a1d62a608e37cc57a73019
+ * tool char.py cf6f295b2e077827832386ceb7f2ad97bcb088b87bff5fc54e38f2d03d198579
  * tool pdk d48df3a7568d854fc55435a1f9ec4350e747614d2a243bb877e91f20e39931d2
  * tool spec a0dc8eb9eb2a8c937e7d9cd6a8b1fa30d8888e65d441575b404a86cdee5fb7b1
  * tool spice.py 4c3b4aef93ce1bd55ba06e02917145173a9043ab3cb4782f2b0fda80b34ddb25
  * cell ostrack_t272__lssa_1 spec 127b79bcba5d575388ff73a28d611fdd669497fe0adc11a18403076ff240daee pex 3280a227105893f1f015a6fffb49f9b74fb6e65da5eed302f70359ca6677fef5
- * all 37e8984fe7396f780e34fc528888ea36ca5e5e77c8d7a71b46a01349155afc20
- * output library 4b1de5f427a419640409d5cdf536704e40de86a4fc2639483db2f63e7e271d72
- * output cell ostrack_t272__lssa_1 27a3754aa816243286b139b1cfb8ed8d03af56784f8caa685fe51239efccf373
+ * all b6d8b0366d0e5fcf472d6d1de0c4834f2e13567a59c053a1e94b5a48d4bdea30
+ * output library 0ce724f4dbc1b617459bc4959656bdb47cbde668db47c4b8ff1b86eea3dbb018
+ * output cell ostrack_t272__lssa_1 b1c440363f885d00f1664838af7497aa02220fc6123eb119ac289118153cf90f
  */
 /* ostrack NLDM library, characterised with ngspice by ostrack.char
  * corner tt_027C_1v80_l0v40: models combined/sky130.lib.spice section tt, 27 C, VPWR 1.8 V, VDDL 0.4 V
@@ -15,7 +15,9 @@
  * load index (pF): 0.0005, 0.000792, 0.00126, 0.00199, 0.00315, 0.005, 0.00792, 0.0126, 0.0199, 0.0315, 0.05
  * grids (spec.yaml liberty): slews geometric from max_transition/10000 to max_transition, loads from 0.0005 pF to max_capacitance;
  *   3 significant digits; the tops are this corner's liberty.limits.
- * limits: max_transition 50000 ns, max_capacitance 0.05 pF, max_fanout 10 (library defaults and every pin).
+ * limits: max_transition 50000 ns (library default and every pin), max_capacitance 0.05 pF, max_fanout 10 (library defaults);
+ *   an output's max_capacitance is the largest load, up to that, at which each of its transition
+ *   tables stays within max_transition at every input slew (3 significant digits, rounded down).
  * delay 50 % -> 50 %; transition 20 % -> 80 %; slew_derate 1.0 (kit hd convention)
  * units: time ns, cap pF, leakage nW, internal energy pJ (= V x pF).
  * each edge starts from the DC operating point of the state before it;

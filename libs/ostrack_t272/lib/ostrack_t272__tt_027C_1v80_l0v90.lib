@@ -1,13 +1,13 @@
 /* ostrack.libchar inputs (sha256; `python -m ostrack.libchar check` recomputes them):
  * library ostrack_t272 corner tt_027C_1v80_l0v90 format 2 n_index 11
- * tool char.py 9a1f2008dc890243d583015947dac10bd490c57131a1d62a608e37cc57a73019
+ * tool char.py cf6f295b2e077827832386ceb7f2ad97bcb088b87bff5fc54e38f2d03d198579
  * tool pdk d48df3a7568d854fc55435a1f9ec4350e747614d2a243bb877e91f20e39931d2
  * tool spec 43bf20bea13ed0cfe39e5ffc10295f83e8326e42b3e599c07c9806c30935ed0d
  * tool spice.py 4c3b4aef93ce1bd55ba06e02917145173a9043ab3cb4782f2b0fda80b34ddb25
  * cell ostrack_t272__lsdcvs_1 spec 2cc54d66d57eeabe58d1f82c3dd21955a00a224c12fdae768bdcb1604e1838d5 pex 7371bb9cd23a07814976ab4f16b26e0d1ea2e36d3b90d6340fb949b8a13cb26d
- * all fa25401af4046b108c68a94a7211d1e6979ed32c7ae5acf74a7cfae6472e8dac
- * output library 40f8daa867cb5e12a53b2883f8f625be5929c44a848b374d6a3988ce8b52bbb9
- * output cell ostrack_t272__lsdcvs_1 fbfa53b6b7ba397163f42a617ca06e3efc89fe22699b00d3d8e9446f7cf08df2
+ * all 867b1130ad12d55c800317f03c00892d542a384c046690afefe2ed9cf7b6c225
+ * output library 0e5402239444a2b2e1f363ef20bb26a8dc023afa6e09a827c0b81ebe2c1aaa7d
+ * output cell ostrack_t272__lsdcvs_1 86b5eba294c479da205a1d2eaed8fe53015bd9d972ada4d959d5782c5b241504
  */
 /* ostrack NLDM library, characterised with ngspice by ostrack.char
  * corner tt_027C_1v80_l0v90: models combined/sky130.lib.spice section tt, 27 C, VPWR 1.8 V, VDDL 0.9 V
@@ -15,7 +15,9 @@
  * load index (pF): 0.0005, 0.000792, 0.00126, 0.00199, 0.00315, 0.005, 0.00792, 0.0126, 0.0199, 0.0315, 0.05
  * grids (spec.yaml liberty): slews geometric from max_transition/10000 to max_transition, loads from 0.0005 pF to max_capacitance;
  *   3 significant digits; the tops are this corner's liberty.limits.
- * limits: max_transition 50 ns, max_capacitance 0.05 pF, max_fanout 10 (library defaults and every pin).
+ * limits: max_transition 50 ns (library default and every pin), max_capacitance 0.05 pF, max_fanout 10 (library defaults);
+ *   an output's max_capacitance is the largest load, up to that, at which each of its transition
+ *   tables stays within max_transition at every input slew (3 significant digits, rounded down).
  * delay 50 % -> 50 %; transition 20 % -> 80 %; slew_derate 1.0 (kit hd convention)
  * units: time ns, cap pF, leakage nW, internal energy pJ (= V x pF).
  * each edge starts from the DC operating point of the state before it;

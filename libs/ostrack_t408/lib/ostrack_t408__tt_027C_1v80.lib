@@ -1,6 +1,6 @@
 /* ostrack.libchar inputs (sha256; `python -m ostrack.libchar check` recomputes them):
  * library ostrack_t408 corner tt_027C_1v80 format 2 n_index 11
- * tool char.py 9a1f2008dc890243d583015947dac10bd490c57131a1d62a608e37cc57a73019
+ * tool char.py cf6f295b2e077827832386ceb7f2ad97bcb088b87bff5fc54e38f2d03d198579
  * tool pdk d48df3a7568d854fc55435a1f9ec4350e747614d2a243bb877e91f20e39931d2
  * tool spec a2708aba45b59dc653d5688b9478269da1b2902c37aa0939410878477f85d63f
  * tool spice.py 4c3b4aef93ce1bd55ba06e02917145173a9043ab3cb4782f2b0fda80b34ddb25
@@ -13,17 +13,17 @@
  * cell ostrack_t408__tap_1 spec d0ba390c52aca900cae99e2c4dc4efb8d862de650971147e4f1958ecce44e536 pex 3c359b522fe5e8d703c636542534ec033866385f66cef0e5727433032c91936d
  * cell ostrack_t408__tiehi_1 spec 417f142fbc648f2528c21094543df9ea9d5e783f1a0b6d4bdedaea6fc677e67a pex 5b6307b46a4aac9aabdfae6a96562756bafc3b80d52a317810956caa008fbfce
  * cell ostrack_t408__tielo_1 spec 4a499aaa9fdaf6fc3d1ff97d06e047dd747b5922584bd3746aa29a543c1fcfbd pex bd56046e1660ef9b6aa0410401e43c8be6626c81ab8487e8347c632c593f542a
- * all 1494775e41ce14d0d1ca9127aa75a5e3fcc43576194917acb62961cae838122d
- * output library 17710f72aceb8f08d9faf2f0be8e05d3b9363dd0095326af9ec54cf481db362c
- * output cell ostrack_t408__buf_1 c0093a566ff3491c9cc81a1f42aa4fcfd793bdb8372152c7bb81bf3dd1ad1dcc
- * output cell ostrack_t408__buf_2 310b62dfabddb9eeaf1b97d95ad84f85c7b199793f70bb798b5b1ddee35f582a
- * output cell ostrack_t408__buf_4 ecceca76d1e206028e7b1dda4a105008edb5ca0f08b6e2b127646249599594a3
- * output cell ostrack_t408__fill_1 56039534ece576bb23d509be1636b0b919cd4a6230fb82e93642b05a749bd2ea
- * output cell ostrack_t408__fill_2 dbd73ed18e390f4dc519dd47663e76d7b20c72267611c98cf6a3f9bceec8aded
- * output cell ostrack_t408__fill_4 4b6586a941087afbabe261a24fc417182bc5383602f4780b8d094de700991b70
- * output cell ostrack_t408__tap_1 d8fbca79f786d77657bec220b9423b729bddebd6bc1388836b3cf47a3846788e
- * output cell ostrack_t408__tiehi_1 70e853454ce6d34c4a0632ee367df25745a39c649c81ffef65aef0429d099ec8
- * output cell ostrack_t408__tielo_1 5f5f645d0d1f1916471fb7ba68b889d87acb0518d9df0ed8cb9153468f82f04c
+ * all 8937c6f641440a2698a60f349ebe1769118a77e489fa7d4e18b2e164e271f4b3
+ * output library 65b7aea8078450838b57bb600748bf393b6f21a910cdf1c00de9e3f0a846411a
+ * output cell ostrack_t408__buf_1 3ee7a63132fd9ae1e52c960e0647cee428588d9c4016123d50d587f82037e9ae
+ * output cell ostrack_t408__buf_2 809a913bf58bca3e6d66b50c80c19c66e50df7b0a7af9aeb51893a609fc5f384
+ * output cell ostrack_t408__buf_4 162b4b7b38cb6d0bb77d40d198899068d6809574dedefddae377d48cc2483434
+ * output cell ostrack_t408__fill_1 442af16c06ebe33f5a813d435c175f130f69f3a56d7c816817f5b8f2a2d91765
+ * output cell ostrack_t408__fill_2 0495efc36a181bc13e48db7a5dc32de4d5b27a972fc6fc2d72d98c5b05f379e3
+ * output cell ostrack_t408__fill_4 c174f82c02c4b3858f9979a599404e2757e50de6e3f1ffbad74998e99087e8f8
+ * output cell ostrack_t408__tap_1 d51ad13cd72bc71595f91e2c4e16e07b122eae6c4cb5b4eba2fbc6e49ad2cc9e
+ * output cell ostrack_t408__tiehi_1 3dc33477b6577bf0def38ee52d7cd64a35d2d9f6537205ad8bee19dc78e78a19
+ * output cell ostrack_t408__tielo_1 d1a20a86b4ff2d4f0ca420b1de53f48b7e29f4eaf7ce054249714bd7e97f906b
  */
 /* ostrack NLDM library, characterised with ngspice by ostrack.char
  * corner tt_027C_1v80: models combined/sky130.lib.spice section tt, 27 C, VPWR 1.8 V
@@ -31,7 +31,9 @@
  * load index (pF): 0.0005, 0.000894, 0.0016, 0.00286, 0.00511, 0.00913, 0.0163, 0.0292, 0.0521, 0.0932, 0.167
  * grids (spec.yaml liberty): the kit hd tt_025C_1v80 grid, slews 0.01..1.5 ns, loads 0.0005..0.166636 pF, geometric;
  *   3 significant digits; the tops are this corner's liberty.limits.
- * limits: max_transition 1.5 ns, max_capacitance 0.167 pF, max_fanout 10 (library defaults and every pin).
+ * limits: max_transition 1.5 ns (library default and every pin), max_capacitance 0.167 pF, max_fanout 10 (library defaults);
+ *   an output's max_capacitance is the largest load, up to that, at which each of its transition
+ *   tables stays within max_transition at every input slew (3 significant digits, rounded down).
  * delay 50 % -> 50 %; transition 20 % -> 80 %; slew_derate 1.0 (kit hd convention)
  * units: time ns, cap pF, leakage nW, internal energy pJ (= V x pF).
  * each edge starts from the DC operating point of the state before it;
@@ -154,7 +156,7 @@ library ("ostrack_t408__tt_027C_1v80") {
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
       power_down_function : "(!VPWR + VGND)";
-      max_capacitance : 0.167;
+      max_capacitance : 0.121;
       max_transition : 1.5;
       max_fanout : 10;
       internal_power () {

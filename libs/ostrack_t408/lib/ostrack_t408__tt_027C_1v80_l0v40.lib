@@ -1,13 +1,13 @@
 /* ostrack.libchar inputs (sha256; `python -m ostrack.libchar check` recomputes them):
  * library ostrack_t408 corner tt_027C_1v80_l0v40 format 2 n_index 11
- * tool char.py 9a1f2008dc890243d583015947dac10bd490c57131a1d62a608e37cc57a73019
+ * tool char.py cf6f295b2e077827832386ceb7f2ad97bcb088b87bff5fc54e38f2d03d198579
  * tool pdk d48df3a7568d854fc55435a1f9ec4350e747614d2a243bb877e91f20e39931d2
  * tool spec a0dc8eb9eb2a8c937e7d9cd6a8b1fa30d8888e65d441575b404a86cdee5fb7b1
  * tool spice.py 4c3b4aef93ce1bd55ba06e02917145173a9043ab3cb4782f2b0fda80b34ddb25
  * cell ostrack_t408__lssa_1 spec f4895f02d83925552c26e69e9605059cde730ce42b7cf43c905d06312e48b168 pex 790b4e672349569ea4b235819a93f674561bd90c6ef185da9501b9d1e4e31990
- * all 9d7a4b326bbafd5ba97efe3d71fb3bcb95f4f746aa68e97050daca89c63661b4
- * output library c51d78aea1e7cec903481d7eeda9f90555a85fb8b58f9bd9897955cd997775bd
- * output cell ostrack_t408__lssa_1 d8c5f5078e38fb3c032285df0fa55a3b8d30451c5c22e33d1ae846b088fd2e13
+ * all 687fb7ceff31ee31c70bfaf9cbcd20320918f727267033573254efec68c7c1ca
+ * output library 808c86feedb4ae43ea930fbad019bd0440927d9bd4e1aa18b9a5ecd11945adce
+ * output cell ostrack_t408__lssa_1 5154dd61c318644a948a5f8f0633bdc8a787e5fd941f2981456040e3f9d0027a
  */
 /* ostrack NLDM library, characterised with ngspice by ostrack.char
  * corner tt_027C_1v80_l0v40: models combined/sky130.lib.spice section tt, 27 C, VPWR 1.8 V, VDDL 0.4 V
@@ -15,7 +15,9 @@
  * load index (pF): 0.0005, 0.000792, 0.00126, 0.00199, 0.00315, 0.005, 0.00792, 0.0126, 0.0199, 0.0315, 0.05
  * grids (spec.yaml liberty): slews geometric from max_transition/10000 to max_transition, loads from 0.0005 pF to max_capacitance;
  *   3 significant digits; the tops are this corner's liberty.limits.
- * limits: max_transition 50000 ns, max_capacitance 0.05 pF, max_fanout 10 (library defaults and every pin).
+ * limits: max_transition 50000 ns (library default and every pin), max_capacitance 0.05 pF, max_fanout 10 (library defaults);
+ *   an output's max_capacitance is the largest load, up to that, at which each of its transition
+ *   tables stays within max_transition at every input slew (3 significant digits, rounded down).
  * delay 50 % -> 50 %; transition 20 % -> 80 %; slew_derate 1.0 (kit hd convention)
  * units: time ns, cap pF, leakage nW, internal energy pJ (= V x pF).
  * each edge starts from the DC operating point of the state before it;

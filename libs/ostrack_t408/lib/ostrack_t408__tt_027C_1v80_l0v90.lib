@@ -1,13 +1,13 @@
 /* ostrack.libchar inputs (sha256; `python -m ostrack.libchar check` recomputes them):
  * library ostrack_t408 corner tt_027C_1v80_l0v90 format 2 n_index 11
- * tool char.py 9a1f2008dc890243d583015947dac10bd490c57131a1d62a608e37cc57a73019
+ * tool char.py cf6f295b2e077827832386ceb7f2ad97bcb088b87bff5fc54e38f2d03d198579
  * tool pdk d48df3a7568d854fc55435a1f9ec4350e747614d2a243bb877e91f20e39931d2
  * tool spec 43bf20bea13ed0cfe39e5ffc10295f83e8326e42b3e599c07c9806c30935ed0d
  * tool spice.py 4c3b4aef93ce1bd55ba06e02917145173a9043ab3cb4782f2b0fda80b34ddb25
  * cell ostrack_t408__lsdcvs_1 spec c93b487aff8a6ccfa01e3c54989893f27ce7edc1e9fdec344b6be22b242ead00 pex f660f23b648b39531b1bcf5eb31d26a7111949f402394f5e3450b21e1e697679
- * all 978b9cb66be0d69a4e8008276850785d1fc0db3e68c1b836c0b755710fcf9134
- * output library 968bc1242dc0034110e2ee79cf114f9053566858779948cbc5d226daea45cef1
- * output cell ostrack_t408__lsdcvs_1 535d438396a55295bcff00e9fb4df5a31689b3f4a058fad281141f5ed50ae73d
+ * all c9f822fea65c673c52b058ff6f581e6c85bc364607544ff835ba9551b2ce8600
+ * output library 6e9eac6f8f03915687b9885e82187e96c9e9e231232fe80d10ffea31f3607807
+ * output cell ostrack_t408__lsdcvs_1 e050e5cfa96c2811a3bec333585351b0b3435317f7d81fbd886f19d0e6319172
  */
 /* ostrack NLDM library, characterised with ngspice by ostrack.char
  * corner tt_027C_1v80_l0v90: models combined/sky130.lib.spice section tt, 27 C, VPWR 1.8 V, VDDL 0.9 V
@@ -15,7 +15,9 @@
  * load index (pF): 0.0005, 0.000792, 0.00126, 0.00199, 0.00315, 0.005, 0.00792, 0.0126, 0.0199, 0.0315, 0.05
  * grids (spec.yaml liberty): slews geometric from max_transition/10000 to max_transition, loads from 0.0005 pF to max_capacitance;
  *   3 significant digits; the tops are this corner's liberty.limits.
- * limits: max_transition 50 ns, max_capacitance 0.05 pF, max_fanout 10 (library defaults and every pin).
+ * limits: max_transition 50 ns (library default and every pin), max_capacitance 0.05 pF, max_fanout 10 (library defaults);
+ *   an output's max_capacitance is the largest load, up to that, at which each of its transition
+ *   tables stays within max_transition at every input slew (3 significant digits, rounded down).
  * delay 50 % -> 50 %; transition 20 % -> 80 %; slew_derate 1.0 (kit hd convention)
  * units: time ns, cap pF, leakage nW, internal energy pJ (= V x pF).
  * each edge starts from the DC operating point of the state before it;

@@ -121,6 +121,8 @@ NOT CAUGHT in the summary: a wrong unit, the wrong side, a rule switched off, or
 | DRC beside hd cells (t272) | li.3 | an li1 tab li.3 less 5 nm / li.3 from the kit inv_1 and tap's li1 (measured on the kit's layout) | 5 nm | `make damage` |
 | DRC, shared case c-justpast-drc (t272) | li.3 | the case's two files as given, 0.165 / 0.170 um | 5 nm | `make damage` (class `c_justpast_drc`) |
 | Liberty against the independent bench | 10 % of the bench value | each entry kind (delays, transitions, powers, three pin capacitances, a leakage state, cell_leakage_power) of a21oi_1, above and below the bench, planted one step past / inside and re-stamped (docs/libchar.md) | 1e-4 of the value | `make libcheck` |
+| Liberty limits (c-lib-limits), every committed file | transitions at loads up to each output's max_capacitance <= max_transition; the limit inside the load index; below its top within 1 % of what the tables allow | per file, one transition entry max_transition x (1 + / - step); the lowest limit where its tables cross max_transition x (1 + / - step), or the index top x (1 + step) / the top; that limit 1 % + / - one step under the crossing | 1e-4 | `make libcheck` |
+| Liberty max_capacitance against the independent bench | transition at max_capacitance within max_transition + 10 %, and - 10 % below the index top | the pin's max_transition planted from the bench's transition, over (tt) and under (ss), one step each side, re-stamped | 1e-4 | `make libcheck` |
 | Schmitt hysteresis | >= 80 mV | a switch with thresholds 79.7 / 80.3 mV apart | 0.3 mV (3 bench points) | `make damage` |
 | tie output | within 1 mV of its rail under 1 pA | tiehi and tielo 1.001 / 0.999 mV off their rails | 0.1 % | `make damage` |
 | fill current | < 1 pA | a leak through an internal node, 1.001 / 0.999 pA | 0.1 % | `make damage` |
@@ -144,7 +146,8 @@ What the pairs do not pin:
 ## The spec and the unmet list
 
 `spec.yaml` is the only place for the corners (kit model section, temperature, VPWR, VDDL, the
-RC corner each is timed with), the every-cell block's SDC and derates, the Liberty limits, every
+RC corner each is timed with), the every-cell block's SDC and derates, the Liberty limits (each
+output's max_capacitance is then its own tables', at most the spec's: c-lib-limits below), every
 pass bound of the sign-off, the seeds of every random draw, the brief (templates and cells that
 must exist) and the targets that measured figures are compared with. Code reads it through
 `ostrack/spec.py`; `make speccheck` (part of `make test`) compares what the flow actually used
@@ -183,7 +186,11 @@ characteriser: its own Magic extraction, DC truth table, decks and waveform meas
 every Liberty file it checks the function, every arc and its timing_sense, cell_rise, cell_fall, both
 transitions and both internal powers of every arc at four index points (three on the grid, one off it), every
 pin's capacitances, every leakage state and cell_leakage_power, within 10 % (an energy within 2.5 % of
-C_load·VDD² where that is larger). Copies damaged and then re-stamped with the characteriser's own digests
+C_load·VDD² where that is larger), and each output at its max_capacitance (its transition within
+max_transition). Every committed file also keeps the c-lib-limits rule (issue 38,
+`ostrack/verify/liblimits.py`): no load an output allows (up to its max_capacitance, which `make char`
+takes from the pin's own transition tables) drives a transition over max_transition at any input slew
+the library allows; a copy of each file with one pin planted just past must fail. Copies damaged and then re-stamped with the characteriser's own digests
 (issue 36: doubled internal power, swapped rise/fall tables, a flipped timing_sense, and more) must fail it.
 It checks the index points of `spec.yaml` `bounds.lib_indep.points`, not every table entry. `make unit`
 also holds 12 entries to the values an outside simulation gave (shared case c-lib-indep,

@@ -185,9 +185,18 @@ held folder fails at once ("another ngspice run is using this folder").
 | ≥ 1 V (tt_027C_1v80) | the kit's hd tt_025C_1v80 grid ends, `liberty.index.hd_slew_ns` 0.01 .. 1.5 | `hd_load_pf` 0.0005 .. 0.166636 |
 
 `max_transition` and `max_capacitance` are the corner's `liberty.limits`; they are also written as
-`default_max_transition`/`default_max_capacitance` and on every pin (inputs: max_transition; outputs with an arc:
-max_transition and max_capacitance), and `max_fanout` from the same entry as `default_max_fanout` and on every
-output pin with an arc. For a ≥ 1 V corner the kit grid is kept (its intermediate points are not those of a
+`default_max_transition`/`default_max_capacitance`, max_transition on every pin, and `max_fanout` from the same
+entry as `default_max_fanout` and on every output pin with an arc. **An output's `max_capacitance` is its own**
+(issue 38, `char.pin_max_capacitance`): the largest load, at most the top of the load index, up to which every
+rise_transition and fall_transition table of the pin stays within max_transition at every input slew of the
+index (linear between load points, as an STA looks it up; a slew between two rows lies between them), rounded
+down to 3 significant digits. So a load the pin allows never drives a slew the library forbids. Until issue 38
+every output got the top of the index: at ss_n40C_0v40 a21oi_1 drove 5x max_transition at it, nor2_1 2.7x,
+buf_1 at 1.8 V 1.36x (shared case c-lib-limits). A pin whose tables are over max_transition already at the
+smallest load has no legal load: `make char` stops naming the cell, the pin, the table and the slew. Limits
+below the top (both templates alike within 2 %): ss_n40C_0v40 a21oi_1 7.6-7.7 fF, schmitt_1 14-15 fF, nor2_1
+17 fF, nand2_1 19 fF, inv_1 and buf_1 39 fF; tt_027C_1v80 buf_1 121 fF. Every other output keeps the top.
+`make libcheck` holds every committed file to the rule (docs/libchar.md, c-lib-limits). For a ≥ 1 V corner the kit grid is kept (its intermediate points are not those of a
 grid ending at the rounded 0.167); `spec_indices` refuses a spec whose limits are not that grid's rounded tops.
 For a level shifter the grid voltage is the lower of VPWR and VDDL, so tt_027C_1v80_l0v40 has a sub-threshold grid.
 With the spec of this commit the indices are exactly the ones the committed Liberty had before the spec existed
@@ -202,7 +211,8 @@ With the spec of this commit the indices are exactly the ones the committed Libe
 | tt_027C_1v80 | 10 ps .. 1.5 ns | 0.5 .. 167 fF |
 
 `slews=`/`loads=` override the grid (the header then says so); the limits written are then the tops of the
-given grid, and max_fanout still the corner's.
+given grid (an output's max_capacitance from its tables as above, left out where no load of that grid keeps
+it within the top slew: such a file is a comparison, not a library), and max_fanout still the corner's.
 
 Why these numbers. The sub-threshold top at tt was 5 µs until the block flow showed it too low: at tt 0.4 V an
 a21oi_1 rising into 10 fF from a 4 µs input takes 5.5 µs and a Schmitt output into 30 fF 14 µs, so the resizer

@@ -42,8 +42,10 @@ file.
 ## Cells and corners (decisions)
 
 * **Logic cells and buffers**: NLDM tables (11x11, `liberty.n_index`), internal power, leakage per state, pin caps;
-  `max_transition` on every pin, `max_capacitance` and `max_fanout` on every output with an arc, and the library
-  defaults, all from `liberty.limits.<corner>`.
+  `max_transition` on every pin, `max_fanout` on every output with an arc, and the library defaults, all from
+  `liberty.limits.<corner>`; `max_capacitance` on every output with an arc is the largest load at which its own
+  transition tables stay within max_transition (at most the spec's, the top of the load index;
+  docs/characterisation.md, issue 38).
 * **Ties** (`tiehi_1`, `tielo_1`): function `"1"`/`"0"`, leakage only, no timing (as the kit's conb_1).
 * **Tap and fill** are in every file as **physical-only cells**: area, the four pg pins, `cell_leakage_power : 0`,
   `dont_touch : true`, `dont_use : true`. The kit leaves its tap/fill cells out of its Liberty. We keep them in, so
@@ -201,9 +203,26 @@ below go through the same function.
    one in the input record, the library name, `operating_conditions` and `default_operating_conditions`, and a corner
    of the spec; its section, temperature, VPWR and VDDL must be what the header comment, `nom_temperature`,
    `nom_voltage`, `operating_conditions` and `voltage_map` (VPWR/VPB, VGND/VNB, VDDL) say; `default_max_transition`,
-   `default_max_capacitance`, `default_max_fanout` and every pin's `max_transition`/`max_capacitance`/`max_fanout`
-   must be its `liberty.limits`, and the top of every table's index_1/index_2 its max_transition/max_capacitance.
+   `default_max_capacitance`, `default_max_fanout` and every pin's `max_transition`/`max_fanout` must be its
+   `liberty.limits`, every output's `max_capacitance` in (0, `max_capacitance_pf`], and the top of every table's
+   index_1/index_2 its max_transition/max_capacitance.
    A problem names the file, the cell and pin, the number and the spec key. `[]` = the file matches.
+
+8. **c-lib-limits** (`ostrack/verify/liblimits.py`, issue 38; every `.lib` in the template's `libs/<lib>/lib/`,
+   also one that no corner makes): for every output pin with timing, every transition its tables give at an input
+   slew up to max_transition (the smallest the file gives any pin) and a load from the smallest of the index up to
+   the pin's max_capacitance (linear between index points, as OpenSTA) is at most max_transition; the limit is
+   inside the load index; and below the top it is what the tables allow: at max_capacitance x (1 +
+   `bounds.lib_limits.tight_rel`, 1 %) some transition is over max_transition (a limit far below the tables'
+   makes the flow buffer nets the cell drives legally). It reads the file with liberty-parser and shares no code
+   with `char.pin_max_capacitance`, which writes the limit. A problem names the file, cell, pin, table, slew, load
+   and the ratio. `python -m ostrack.verify.liblimits [FILE ...]` runs it alone (default every committed file).
+   The independent bench also simulates each output at its max_capacitance (`libindep.limit_points`: the index
+   slew at which the file's tables are largest there): the transition must be within max_transition
+   (+ `resim_tol`), and at it (- `resim_tol`) when the limit is below the top of the load index. At such a point
+   only the limit is judged, not the tables: they are held to the bench at the spec's points. (Compared there
+   too, ss_n40C_0v40 a21oi_1's fall_transition at 5 ms and 7.72 fF interpolates 12-13 % above the bench, on
+   both templates: the 11x11 grid is pessimistic between load points where the output follows a slow input.)
 
 **Controls**, run every time. Damaged copies of the committed `tt_027C_0v40` file keep the header and the digests, as a
 hand edit would. Each is written to `build/<lib>/libcheck/damaged/<what>/` and run through `check_file`. The first
@@ -219,6 +238,16 @@ logic cell with two arcs (a21oi_1) is the target:
 | a PEX netlist with one added capacitor | the input record (stale) |
 | one pex hash in the header changed | the input record (the header's own `all` hash) |
 | one pin's `max_transition` doubled | `spec_problems` (the spec's limits) |
+
+**c-lib-limits pairs** (`liblimits.pairs`, every committed file; `bounds.lib_limits.pair_step` = 1e-4): in a copy
+of the file one pin is planted one step past a bound (must fail, naming that pin) and, in another copy, one step
+inside it (must pass). `entry`: one transition entry (largest slew, smallest load) of the output with the most room
+at max_transition x (1 +- step). `cap crossing`: the lowest limit below the top moved to where its tables cross
+max_transition x (1 +- step). `cap tight`: that limit at the crossing / (1 + tight_rel) x (1 -+ step). A file
+whose limits are all at the top: `cap top`, the top x (1 + step) against the top. Control names:
+`limits <corner> <kind> pair`. The bench's limit bound has its own pair (`libchar.limit_pairs`): the pin's
+max_transition planted from the bench's transition at max_capacitance and resim_tol, over (tt, a21oi_1) and under
+(the first core corner with a limit below the top: ss, a21oi_1), one step each side, re-stamped.
 
 Re-stamped copies (`libchar.indep_controls`): for **every** logic cell with two or more arcs (a21oi_1, nand2_1,
 nor2_1), each of these damages in turn, with that cell's output digest computed again from the damaged text
