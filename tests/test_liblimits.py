@@ -193,3 +193,22 @@ def test_committed_limits_are_the_writers(f):
         t0 = p.tables[0]
         want = char.pin_max_capacitance([(t.label, t.rows) for t in p.tables], t0.slews, t0.loads, lib.max_tr)
         assert p.max_cap == float(char._f(want)), (p.cell, p.pin, p.max_cap, want)
+
+
+@pytest.mark.parametrize("name", ["ostrack_t272__tt_027C_0v40.lib", "ostrack_t408__ss_n40C_0v40.lib"])
+def test_spec_problems_pin_limit_at_the_spec(name, tmp_path):
+    """spec_problems holds an output's max_capacitance to (0, liberty.limits max_capacitance_pf]:
+    one step over the spec's is named, the spec's itself is not (that bound's pair)."""
+    from ostrack import libchar
+    f = next(x for x in FILES if x.name == name)
+    corner = libchar.parse_header(f.read_text())["corner"]
+    mc = float(char.limits(corner)["max_capacitance_pf"])
+    p = liblimits.read(f).pins[0]
+    got = {}
+    for how, v in (("past", mc * (1 + 1e-4)), ("inside", mc)):
+        q = tmp_path / how / f.name
+        q.parent.mkdir()
+        q.write_text(liblimits.plant_cap(f.read_text(), p.cell, p.pin, v))
+        got[how] = [x for x in libchar.spec_problems(q) if "max_capacitance" in x]
+    assert got["past"] and all(f"cell {p.cell} pin {p.pin} max_capacitance" in x for x in got["past"]), got
+    assert got["inside"] == []
