@@ -1,5 +1,12 @@
 # CI wall time on 2 cores
 
+**2026-12-17 (issue 38: Liberty limits from the tables, code head `a44bf64`):** `git clone` + `../shared`,
+`HOME` empty, `CI=true taskset -c 0,1 bash .ci/run </dev/null` (2 cores, nothing else running): **2285 s**,
+`sign-off: PASS`, 490 tests passed (pytest 599 s), 0 skipped, 74 unmet rows; 129 damage classes caught (the
+16 c-lib-limits pairs and the 2 bench limit pairs among them); `make libcheck` 765 s and 766 s, ~50 s more than
+issue 37's: the independent bench simulates each output at its max_capacitance where that is off its points.
+The same clone of `a2971a9` on 8 cores: 1609 s, PASS, 488 tests.
+
 **2026-12-17 (issue 37, final code head `bf68db6`):** `git clone` + `../shared`, `HOME` empty,
 `CI=true taskset -c 0,1 bash .ci/run </dev/null` (2 cores, nothing else running): **2103 s**, `sign-off: PASS`,
 441 tests passed (pytest 497 s), 0 skipped, 74 unmet rows; 113 damage classes caught (52 on t272 with the
