@@ -725,11 +725,6 @@ def run(t, build, log=print, only: list | None = None) -> dict:
         if check != "lvs_sch":
             fn(ly, c, *args)
         g = tmp / f"{tag}.gds"
-        if check.startswith("drc") and rule_name:
-            ly.write(str(g))
-            per = drc_counts(t, signoff.run_drc(t, tmp / tag, gds=g, names={name: key, tapname: "tap_1"},
-                                                log=lambda *_: None))
-            return drc_result(check, per, rule_name)
         ly.write(str(g))
         if check.startswith("drc"):
             if memo in controls:
@@ -739,7 +734,7 @@ def run(t, build, log=print, only: list | None = None) -> dict:
                 per = drc_counts(t, signoff.run_drc(t, tmp / tag, gds=g, names=names, log=lambda *_: None))
                 if memo:
                     controls[memo] = per
-            return drc_result(check, per)
+            return drc_result(check, per, rule_name)
         sch = swapped_schematic(key, *args, tmp / f"{tag}_sch") if check == "lvs_sch" else None
         r = signoff.run_lvs(t, tmp / tag, gds=g, names={name: key}, log=lambda *_: None,
                             schematics=sch)[key]

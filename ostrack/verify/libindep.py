@@ -720,15 +720,15 @@ def limit_points(cell: LibCell) -> dict[str, tuple]:
         # every row of the index (its top is max_transition: spec_problems), not only those
         # under this pin's max_transition, so that the point does not move with that number
         i = max(range(len(i1)), key=lambda i: max(lookup_xy(t, i1[i], mc) for t in tabs))
-        k = min(max(sum(1 for v in i2 if v <= mc) - 1, 0), len(i2) - 2)
-        j = k + (mc - i2[k]) / (i2[k + 1] - i2[k])
+        k, _k1, w = _segment(i2, mc)
+        j = k + w
         out[o] = (i, float(j) if not float(j).is_integer() else int(j), i1[i], mc)
     return out
 
 
-def points(cell: LibCell, b: dict) -> list[tuple]:
-    """(i, j, slew, load): spec's points, the capacitance point (middle slew, smallest load) and
-    each output's limit point (limit_points)."""
+def spec_points(cell: LibCell, b: dict) -> list[tuple]:
+    """(i, j, slew, load): spec's points and the capacitance point (middle slew, smallest load),
+    where the tables are held to the bench."""
     g = grid(cell)
     if g is None:
         return []
@@ -737,6 +737,12 @@ def points(cell: LibCell, b: dict) -> list[tuple]:
     for i, j in [tuple(p) for p in b["points"]] + [(len(i1) // 2, 0)]:
         if (i, j) not in [(x[0], x[1]) for x in out]:
             out.append((i, j, _at(i1, i), _at(i2, j)))
+    return out
+
+
+def points(cell: LibCell, b: dict) -> list[tuple]:
+    """(i, j, slew, load): spec_points and each output's limit point (limit_points)."""
+    out = spec_points(cell, b)
     for pt in limit_points(cell).values():
         if pt[:2] not in [(x[0], x[1]) for x in out]:
             out.append(pt)
@@ -752,17 +758,20 @@ def lookup(table: tuple, i: float, j: float) -> float:
     return lookup_xy(table, _at(i1, i), _at(i2, j))
 
 
+def _segment(ix: list[float], t: float) -> tuple[int, int, float]:
+    """(k, k + 1, fraction of t from ix[k] to ix[k + 1]): the index segment holding t, the end
+    one outside the index (a one-point index: (0, 0, 0))."""
+    k = min(max(sum(1 for q in ix if q <= t) - 1, 0), max(len(ix) - 2, 0))
+    k1 = min(k + 1, len(ix) - 1)
+    return k, k1, ((t - ix[k]) / (ix[k1] - ix[k]) if k1 != k else 0.0)
+
+
 def lookup_xy(table: tuple, x: float, y: float) -> float:
     """The table's value at slew x and load y, bilinear between the index points around them
     (linear along the end segment outside the index), as OpenSTA looks a table up."""
     i1, i2, v = table
-
-    def seg(ix, t):
-        k = min(max(sum(1 for q in ix if q <= t) - 1, 0), max(len(ix) - 2, 0))
-        k1 = min(k + 1, len(ix) - 1)
-        return k, k1, ((t - ix[k]) / (ix[k1] - ix[k]) if k1 != k else 0.0)
-    a0, a1, u = seg(i1, x)
-    b0, b1, w = seg(i2, y)
+    a0, a1, u = _segment(i1, x)
+    b0, b1, w = _segment(i2, y)
     return ((1 - u) * (1 - w) * v[a0][b0] + u * (1 - w) * v[a1][b0] + (1 - u) * w * v[a0][b1] + u * w * v[a1][b1])
 
 
@@ -902,7 +911,7 @@ def compare(cell: LibCell, sim: Sim, tag: str, b: dict | None = None) -> tuple[l
     for e, m in sim.edges.items():
         by.setdefault((e.pin, e.out, e.point, edge_up(sim, e), e.slew, e.load), []).append(m)
     g = grid(cell)
-    regular = {(x[0], x[1]) for x in points(dataclasses.replace(cell, limits={}), b)}
+    regular = {(x[0], x[1]) for x in spec_points(cell, b)}
     for (pin, out, (i, j), up, s, l), ms in sorted(by.items()):
         a = (pin, out)
         if a not in cell.tables:
