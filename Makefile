@@ -20,20 +20,28 @@ export PYTHONPATH := $(CURDIR)
 
 SOURCES := $(shell find ostrack schematics -name '*.py' -o -name '*.yaml' -o -name '*.cdl' 2>/dev/null)
 
-.PHONY: all setup build views test drc lvs pex kitxor hdmix damage viewcheck unit report clean bench-retarget sizing retarget-foreign \
+.PHONY: all setup build views test drc lvs pex kitxor hdmix damage viewcheck unit report clean bench-retarget sizing retarget-foreign reportcheck \
         speccheck unmet release
 all: setup build
 
-setup: $(VENV)/.ok
+setup: $(VENV)/.ok $(VENV)/bin/ostrack
 $(VENV)/.ok: requirements.txt
 	$(PYTHON) -m venv $(VENV)
 	$(VENV)/bin/pip install -q --upgrade pip
 	$(VENV)/bin/pip install -q -r requirements.txt
 	touch $@
+# the `ostrack` command, as an editable install would make it (pip's editable install needs the
+# `wheel` package, which the project does not import): a .pth that puts this folder on the venv's
+# path, so `python -m ostrack` works from any folder, and a launcher of ostrack.cli.main
+$(VENV)/bin/ostrack: $(VENV)/.ok
+	$(PY) -c 'import sys, sysconfig; from pathlib import Path; \
+	  Path(sysconfig.get_paths()["purelib"], "ostrack.pth").write_text(sys.argv[1] + "\n")' "$(CURDIR)"
+	printf '#!%s\nimport sys\nfrom ostrack.cli import main\nsys.exit(main())\n' "$(PY)" > $@.tmp
+	chmod +x $@.tmp && mv $@.tmp $@
 
 build: $(TEMPLATES:%=build/ostrack_%/.built)
 # t272 is generated; t408 is retargeted from the t272 GDS (not generated a second time)
-build/ostrack_t272/.built: $(VENV)/.ok $(SOURCES)
+build/ostrack_t272/.built: $(VENV)/.ok $(VENV)/bin/ostrack $(SOURCES)
 	$(PY) -m ostrack build -t t272 -o build
 	touch $@
 build/ostrack_t408/.built: build/ostrack_t272/.built
@@ -91,7 +99,11 @@ unit: build pnr
 speccheck: build pnr
 	$(PY) -m ostrack.verify.speccheck
 
-signoff-steps: drc lvs pex kitxor hdmix damage viewcheck libcheck cells-report unit pnr speccheck
+## reportcheck: every committed report that is cheap to make, made again and compared (ostrack/verify/reports.py)
+reportcheck: build
+	$(PY) -m ostrack.verify.reports regen
+
+signoff-steps: drc lvs pex kitxor hdmix damage viewcheck libcheck reportcheck unit pnr speccheck
 
 ## unmet: every spec target not met and every part of the brief not built -> reports/unmet.md
 unmet: $(VENV)/.ok

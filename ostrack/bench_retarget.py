@@ -8,6 +8,7 @@ far the Vt scheme moved the n and p bands, pins off track, seconds). Their DRC a
 both templates run in tests/test_foreign.py (make test)."""
 from __future__ import annotations
 
+import argparse
 import os
 import sys
 import tempfile
@@ -21,7 +22,7 @@ ROOT = Path(__file__).resolve().parents[1]
 RUNS = 3            # the machine is shared: the fastest of a few runs is the tool's own time
 
 
-def main() -> int:
+def main(report: Path = ROOT / "reports" / "bench-retarget.md") -> int:
     limit_s = float(spec.get("bounds.retarget_s_max"))     # seconds per cell
     src, dst = templates.load("t272"), templates.load("t408")
     gds = ROOT / "build" / src.library / f"{src.library}.gds"
@@ -56,11 +57,11 @@ def main() -> int:
         print(f"{r['cell']:36s} {r['seconds']*1000:7.1f} ms  {r['area_old']:7.3f} -> {r['area_new']:7.3f} um2")
     print(f"[bench-retarget] {len(reps)} cells in {total:.2f} s: {per*1000:.1f} ms per cell "
           f"(everything included; fastest of {RUNS})")
-    (ROOT / "reports" / "bench-retarget.md").write_text("\n".join(lines) + "\n")
+    report.write_text("\n".join(lines) + "\n")
     return 0 if worst["seconds"] < limit_s and per < limit_s else 1
 
 
-def foreign() -> int:
+def foreign(report: Path = ROOT / "reports" / "retarget-foreign.md") -> int:
     sys.path.insert(0, str(ROOT / "tests" / "cases"))
     import foreign as fx      # the test cells' own package (tests/cases/foreign)
     src, dst = templates.load("t272"), templates.load("t408")
@@ -106,9 +107,15 @@ def foreign() -> int:
         lines += ["", "Refused, as they must be (one line naming the cell and the cause):", ""]
         for n in refused:
             lines.append(f"- {n}: {'; '.join(mods[n].FEATURES)}")
-    (ROOT / "reports" / "retarget-foreign.md").write_text("\n".join(lines) + "\n")
+    report.write_text("\n".join(lines) + "\n")
     return 0
 
 
 if __name__ == "__main__":
-    sys.exit(foreign() if "--foreign" in sys.argv[1:] else main())
+    ap = argparse.ArgumentParser(prog="python -m ostrack.bench_retarget", description=__doc__.split("\n")[0])
+    ap.add_argument("--foreign", action="store_true", help="the cells drawn by others (make retarget-foreign)")
+    ap.add_argument("--out", type=Path, help="the report (default reports/bench-retarget.md or "
+                    "reports/retarget-foreign.md)")
+    a = ap.parse_args()
+    run = foreign if a.foreign else main
+    sys.exit(run(a.out) if a.out else run())

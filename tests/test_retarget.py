@@ -218,9 +218,11 @@ def _crossing_in(region: db.Region, t, W, H, dbu) -> bool:
 
 
 def test_library_pins_on_track_crossings(tmp_path, lib272, hand272):
+    extended = {}
     for src, n in ((lib272, "l"), (hand272, "h")):
         out = tmp_path / f"{n}.gds"
         reps = retarget.retarget_gds(src, T272, T408, out, log=quiet)
+        extended[n] = {r["new"]: len(r["pins_extended"]) for r in reps}
         ly = _load(out)
         for r in reps:
             assert r["pins_off_track"] == [], (r["new"], r["pins_off_track"])
@@ -230,8 +232,10 @@ def test_library_pins_on_track_crossings(tmp_path, lib272, hand272):
             for p, role in r["roles"].items():
                 if role != "power":
                     assert _crossing_in(pins[p]["li1"], T408, r["width"], H, ly.dbu), (r["new"], p)
-    # the middle band moved by a non-multiple of the y pitch: some pins had to be extended
-    assert any(r["pins_extended"] for r in reps)
+    # docs/retarget.md section 4: the library's own t272 pins already cover an li1 crossing and
+    # stay on one, so none is extended; the hand-drawn cells' pins (off the x tracks) are
+    assert not any(extended["l"].values()), extended["l"]
+    assert any(extended["h"].values()), extended["h"]
 
 
 def _pin_cell(blockers):

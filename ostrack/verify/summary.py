@@ -138,6 +138,17 @@ def _speccheck(build: Path) -> tuple[str, bool]:
     return f"matches spec.yaml; {len(d.get('damaged', {}))} damaged copies caught", True
 
 
+def _reports_regen(build: Path) -> tuple[str, bool]:
+    """build/reports/regen.json from `make reportcheck`: cheap reports remade and compared."""
+    p = build / "reports" / "regen.json"
+    if not p.exists():
+        return "did not run (no build/reports/regen.json: run `make reportcheck`)", False
+    d = json.loads(p.read_text())
+    if d["problems"]:
+        return f"{len(d['problems'])} problems: " + "; ".join(d["problems"][:2]), False
+    return f"{d['compared']} files equal to what their commands make now", True
+
+
 def _pytest(build: Path, tnames: list) -> tuple[str, bool]:
     p = build / "unit.xml"
     if not p.exists():
@@ -253,11 +264,26 @@ def main() -> int:
     out.append(f"spec check: {_cut(v, WIDTH - 12)}")
     if not ok:
         fails.append(("spec check (make speccheck)", v))
+    v, ok = _reports_regen(build)
+    out.append(f"reports remade: {_cut(v, WIDTH - 16)}")
+    if not ok:
+        fails.append(("committed reports (make reportcheck)", v))
     # every failure above is a row of `fails`; the report's own verdict covers the CSV
     if report_rc and not fails:
         fails.append(("sign-off report", "FAIL"))
-    rc = 1 if fails else 0
     (build / "signoff-fails.json").write_text(json.dumps(fails, indent=1) + "\n")
+    # last, once the unmet list can be made from the rows above: this run's own reports
+    # (signoff.csv, pnr.md, unmet.md) against the committed ones
+    from . import reports
+    probs = reports.committed()
+    n = sum(1 for f in reports.committed_files() if getattr(reports.entry(f), "kind", "") == "sign-off")
+    out.append(f"reports of this run: " + (f"{n} files equal to the committed ones" if not probs else
+                                           _cut(f"{len(probs)} differ: {probs[0]}", WIDTH - 22)))
+    out += [f"  {_cut(p, WIDTH - 2)}" for p in probs[1:4]]
+    if probs:
+        fails.append(("sign-off reports differ from the committed ones", "; ".join(probs)))
+        (build / "signoff-fails.json").write_text(json.dumps(fails, indent=1) + "\n")
+    rc = 1 if fails else 0
     out.append(f"sign-off: {'PASS' if rc == 0 else 'FAIL'}")
     print("\n".join(out))
     return rc

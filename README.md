@@ -8,9 +8,15 @@ see "t272 beside sky130_fd_sc_hd cells") and re-emitted on a 12-track 4.08 um te
 ## Set-up and use (two commands)
 
 ```sh
-make        # venv + pip install (requirements.txt), then build both libraries into build/
+make        # venv + pip install (requirements.txt), the ostrack command, both libraries into build/
 make test   # the sign-off -> reports/signoff.csv and a one-screen summary
 ```
+
+`make` installs the `ostrack` command in the project's virtual environment as `.venv/bin/ostrack`
+(`. .venv/bin/activate` puts it on PATH; it runs from any folder, with `$PDK_ROOT` set):
+`ostrack retarget IN.gds --from t272 --to t408 -o OUT.gds` (docs/retarget.md), `ostrack build -t t272`.
+Every `python -m` command in these pages means that environment's Python,
+`.venv/bin/python`, which also finds the package from any folder.
 
 `reports/signoff.csv` has one row per template and cell and one column per check: `magic_drc`,
 `klayout_drc` (cell between taps), `abut_magic`, `abut_klayout` (abutment array), `hd_row` (t272 in a row with
@@ -161,7 +167,7 @@ never makes a check pass (a check that runs and fails still fails `make test`).
 
 Single steps (each exits non-zero when its step is not clean): `make drc`, `make lvs`, `make pex`,
 `make kitxor`, `make damage`, `make viewcheck`, `make libcheck`, `make pnr`, `make speccheck`, `make unit` (most also per template, e.g. `make drc-t272`);
-`make views` refreshes the committed LEF/CDL/Verilog. `python -m ostrack build -t my.yaml` tries a template
+`make views` refreshes the committed LEF/CDL/Verilog. `ostrack build -t my.yaml` tries a template
 file of your own; `KLAYOUT_PATH=$PWD/klayout klayout` opens the GUI with our PCells (docs/templates.md).
 
 Long jobs (not in `make test`; each prints progress and writes a report):
@@ -178,6 +184,22 @@ Long jobs (not in `make test`; each prints progress and writes a report):
 | `make sizing` | the 0.4 V sizing study of the logic cells | `docs/sizing.md`, `build/sizing/sizing.csv` |
 | `make bench-retarget` | retarget the whole library, seconds per cell | `reports/bench-retarget.md` |
 | `make retarget-foreign` | retarget the cells drawn by others (`tests/cases/foreign`), features, areas, seconds | `reports/retarget-foreign.md` |
+
+### What holds the committed reports and these pages to the product
+
+Every file under `reports/` (and `docs/sizing.md`) is one of three kinds
+(`ostrack/verify/reports.py`; a file it does not list fails the sign-off):
+
+| kind | files | how the sign-off holds it |
+|---|---|---|
+| remade | `reports/bench-retarget.md`, `reports/retarget-foreign.md`, `reports/cells.md`, `reports/level-shifters.md`, `reports/ls/*.png`, `reports/ls/pex_*/*.png` | `make reportcheck` runs the command again into `build/reports/` and the committed file must equal it, seconds and load average aside (the level-shifter page and plots are remade from the committed CSVs) |
+| written by the sign-off | `reports/signoff.csv`, `reports/unmet.md`, `reports/pnr.md`, `reports/pnr_*.png` | after `make test` writes them, each must equal the committed one (git HEAD; pnr.md's runtime line aside): commit them with the change that moves them |
+| measured | `reports/ls/*.csv`, `reports/ls/pex_*/*.csv`, `reports/bench-char.md`, `reports/compare-kit.md`, `reports/compare-kit.csv`, `reports/ci-time.md`, `docs/sizing.md` | long jobs, **not run again by the sign-off**: their numbers hold for the commit and code named at their top (notes there say what changed since); the file must name the command that remakes it |
+
+`tests/test_docclaims.py` (`ostrack/verify/docclaims.py`) reads every command, make target,
+module, function, repository path, test name and spec.yaml key that README.md, docs/ and
+reports/ quote in code and checks that it exists as quoted (`ostrack SUB --help` lists each
+option). It does not read figures in prose: a page points to the report that holds a figure.
 
 `make test` checks the committed Liberty without re-characterising (`make libcheck`: input hashes,
 per-cell output digests, OpenSTA with no warning and a path through every cell, Yosys, function equivalence,
@@ -197,8 +219,11 @@ also holds 12 entries to the values an outside simulation gave (shared case c-li
 `tests/test_lib_indep.py`), and the bench must reproduce them. How each edge and state is simulated,
 and how far ss leakage below 1e-9 nW can be trusted: docs/characterisation.md, Method.
 
-The sign-off machine has 2 cores, so `make test` runs `-j2` (`JOBS`); on a clean clone `.ci/run`
-takes about 14 minutes there (`reports/ci-time.md`). Every ngspice run has a folder of its own whose
+The sign-off machine has 2 cores, so `make test` runs `-j2` (`JOBS`). On a clean clone `.ci/run`
+took 2285 s (38 min) on 2 cores (commit a44bf64, 2 cores of an 8-core VM by `taskset -c 0,1`, nothing else
+running; the first row of `reports/ci-time.md`, which names each run's machine). It takes longer as checks
+are added: `.ci/run` prints its own time beside that figure at the end and fails above spec.yaml
+`bounds.ci_wall_s_max` (3600 s, the brief's bound). Every ngspice run has a folder of its own whose
 `.spiceinit` sets `set num_threads=1` (this ngspice ignores `OMP_NUM_THREADS` and would start 2
 threads; tests/test_ngspice_threads.py reads the thread count of a running one), so parallel
 workers neither share scratch space nor fight for cores.
@@ -214,7 +239,7 @@ workers neither share scratch space nor fight for cores.
 | `ostrack/pcells.py` | our PCells: fingered FET, tap, contact row, rail (also a KLayout library `ostrack`) |
 | `ostrack/cellgen.py` | cell descriptions (two rows of columns) and the composer |
 | `ostrack/cells/` | the library's cells (logic, buffers, ties, tap, fill; `shifters.py`: the level shifters) |
-| `ostrack/retarget.py` | the retargeter: `ostrack retarget IN.gds --from t272 --to t408 [--cell N / --all] -o OUT.gds` (docs/retarget.md) |
+| `ostrack/retarget.py`, `ostrack/cli.py` | the retargeter and the `ostrack` command (`.venv/bin/ostrack`): `ostrack retarget IN.gds --from t272 --to t408 [--cell N / --all] -o OUT.gds` (docs/retarget.md) |
 | `ostrack/views/` | LEF written from the GDS, CDL and Verilog views |
 | `ostrack/verify/` | Magic DRC, KLayout deck, netgen LVS, PEX benches, kit look-alike XOR, contexts, damage tests, sign-off report and summary |
 | `ostrack/char.py`, `libchar.py` | ngspice NLDM characterisation and the Liberty writer/checker |

@@ -3,6 +3,8 @@
 ```sh
 ostrack retarget IN.gds --from t272 --to t408 [--cell NAME ... | --all] -o OUT.gds [--sizing keep|fill]
 ```
+`make` installs the command as `.venv/bin/ostrack` (`. .venv/bin/activate` puts it on PATH); it
+runs from any folder, as does `.venv/bin/python -m ostrack retarget ...`.
 Python: `ostrack.retarget.retarget_gds(in_gds, src, dst, out_gds, cells=None, sizing="keep")`
 (one cell: `retarget_cell`). The library's t408 cells are made this way from the t272 GDS
 (`make build` runs `python -m ostrack build -t t408 --from t272`), never by running the
@@ -130,12 +132,15 @@ first), under the same checks; the library's own pins never need one. A pin it
 cannot place is listed under `pins off track` in the report and the log, naming cell and pin.
 A pin with no li1 (met1 only) is checked on the met1 tracks and never moved.
 
-On the library (t272 -> t408), 24 of the 28 signal pins were extended, all in x, by
-0.02..0.145 um: the t272 cells themselves have those pins off the li1 x tracks
-(x = 0.23 + k 0.46), and x is what the map keeps. The gate pads are
-0.33 um tall, so the +1.05 shift alone left every library pin on a y track; the extension
-for that case (0.03 um down) is shown by `tests/test_retarget.py::test_pin_extended_onto_crossing`.
-No library pin is off track.
+On the library (t272 -> t408) no pin is extended: every signal pin of a t272 cell already
+holds a 0.17 um box on an li1 x and y track crossing, and its gate pad (0.33 um tall) still
+holds one after the +1.05 um shift. `pins extended` is 0 for every cell in
+`build/ostrack_t408/retarget.json` and in reports/bench-retarget.md, which `make test` makes
+again and compares (`make reportcheck`). Cells drawn by others do need it: the hand-drawn test
+cells (tests/cases/handdrawn.py) get one extension each in hand_inv3_1 and hand_nand2b_1 and
+three in hand_nor2t_1 (`tests/test_retarget.py::test_library_pins_on_track_crossings`); the
+0.03 um case is `tests/test_retarget.py::test_pin_extended_onto_crossing`. No pin of the
+library, of those cells or of the cells in tests/cases/foreign is off track.
 
 ## 5. Verification: the netlists must be equal
 The new cell is extracted again the same way and
@@ -166,6 +171,7 @@ makes a wrong wire fail at the retargeter, before any of that.)
 name, area and width, device count, resized devices (device, x, L, old and new W), the
 netlist comparison, pins and their roles, body ties, pins extended (crossing and the li1 box
 added), pins off track, band shifts and seconds. `OUT.md` is the same as a table.
-`make bench-retarget` times the whole library as the CLI runs it (`reports/bench-retarget.md`:
-about 25 ms per cell on average and under 0.1 s for the level shifters, including both
-extractions and the comparison).
+`make bench-retarget` times the whole library as the CLI runs it (`reports/bench-retarget.md`,
+including both extractions and the comparison; the bound is spec.yaml
+`bounds.retarget_s_max` per cell). Its seconds depend on the machine; everything else in it is
+compared with a fresh run by `make reportcheck`.

@@ -1,5 +1,24 @@
 # CI wall time on 2 cores
 
+How it is measured: `git clone` of the commit, a copy of `../shared` beside it, `HOME` an empty
+folder, nothing else running, `CI=true taskset -c 0,1 bash .ci/run </dev/null` (2 cores of the
+machine). `.ci/run` prints its own wall time at the end and fails above spec.yaml
+`bounds.ci_wall_s_max` (the brief's 60 minutes). The README quotes the first row below
+(`tests/test_docclaims.py` holds it to that row); the notes under the table say what each run was.
+
+| date | commit | machine | cores | `.ci/run` s | result |
+|---|---|---|---|---|---|
+| 2026-12-17 | a44bf64 | 8-core VM, CPU not recorded | 2 | 2285 | PASS |
+| 2026-12-17 | bf68db6 | 8-core VM, CPU not recorded | 2 | 2103 | PASS |
+| 2026-12-17 | 2e9d00c | 8-core VM, CPU not recorded | 2 | 1700 | PASS |
+| 2026-12-17 | c410ddb | 8-core VM, CPU not recorded | 2 | 1139 | PASS |
+| 2026-12-17 | 8bb35b4 | 8-core VM, CPU not recorded | 2 | 1532 | PASS |
+| 2026-12-17 | c509d44 | not recorded (issue 39's two runs; the second 1461 s) | 2 | 1487 | PASS |
+| 2026-12-17 | 2d0b39a | 8-core VM, CPU not recorded | 2 | 600 | PASS |
+
+Runs on all 8 cores (no taskset) are in the notes only: they do not say what 2 cores take.
+
+## Notes, newest first
 **2026-12-17 (issue 38: Liberty limits from the tables, code head `a44bf64`):** `git clone` + `../shared`,
 `HOME` empty, `CI=true taskset -c 0,1 bash .ci/run </dev/null` (2 cores, nothing else running): **2285 s**,
 `sign-off: PASS`, 490 tests passed (pytest 599 s), 0 skipped, 74 unmet rows; 129 damage classes caught (the
