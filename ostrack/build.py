@@ -63,9 +63,10 @@ def build_library(t: Template, out: Path, keys: list | None = None, log=print) -
     return names
 
 
-def retarget_library(src: Template, t: Template, out: Path, sizing: str = "keep", log=print) -> dict:
+def retarget_library(src: Template, t: Template, out: Path, sizing: str = "keep", log=print,
+                     keys: list | None = None) -> dict:
     """Build library t by retargeting the built GDS of library src (not by calling the
-    generator again). Returns {key: cell name}."""
+    generator again); `keys` (function_drive) only those cells. Returns {key: cell name}."""
     from . import retarget
     lef.kit_tlef()              # the kit first (one line when $PDK_ROOT/$PDK is not a kit)
     out = Path(out)
@@ -75,8 +76,12 @@ def retarget_library(src: Template, t: Template, out: Path, sizing: str = "keep"
     dst = out / t.library
     (dst / "gds").mkdir(parents=True, exist_ok=True)
     (dst / "lef").mkdir(parents=True, exist_ok=True)
-    keys = {src.cell_name(*k.rsplit("_", 1)): k for k, e in lib.CELLS.items() if e.retarget}
-    skipped = [k for k, e in lib.CELLS.items() if not e.retarget]
+    unknown = [k for k in keys or [] if k not in lib.CELLS]
+    if unknown:
+        raise KeyError(f"{t.library}: no cell {', '.join(unknown)} in the library (known: {', '.join(lib.CELLS)})")
+    want = keys or list(lib.CELLS)
+    keys = {src.cell_name(*k.rsplit("_", 1)): k for k, e in lib.CELLS.items() if e.retarget and k in want}
+    skipped = [k for k, e in lib.CELLS.items() if not e.retarget and k in want]
     if skipped:
         log(f"[retarget] not retargeted (double height, not supported yet): {', '.join(skipped)}")
     reports = retarget.retarget_gds(src_gds, src, t, dst / f"{t.library}.gds", cells=list(keys),

@@ -35,7 +35,7 @@ def main(argv=None) -> int:
             t = templates.load(args.template)
             pdk_dir()           # the kit's tech LEF is read for every library LEF
             if args.src:
-                build.retarget_library(templates.load(args.src), t, Path(args.out))
+                build.retarget_library(templates.load(args.src), t, Path(args.out), keys=args.cell)
             else:
                 build.build_library(t, Path(args.out), args.cell)
         elif args.cmd == "retarget":
@@ -54,5 +54,6 @@ def main(argv=None) -> int:
                   f"{out.with_suffix('.json')}, {out.with_suffix('.md')}")
         return 0
     except (RuleError, KitError, KeyError, ValueError, OSError) as e:
-        print(f"ostrack: error: {e}", file=sys.stderr)
+        # a KeyError's str() is its repr: print the message itself
+        print(f"ostrack: error: {e.args[0] if isinstance(e, KeyError) and e.args else e}", file=sys.stderr)
         return 2

@@ -34,7 +34,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-from .. import templates
+from .. import spec, templates
 from ..tech import LAYERS
 from ..views.lef import kit_gds
 from . import contexts, contexts_dbl, kdrc, magic, signoff
@@ -48,8 +48,9 @@ HD_MIX = [HD + n for n in ("inv_1", "nand2_1", "a21oi_1", "dfxtp_1", "buf_2", "n
 HD_FILL = [HD + "fill_1", HD + "fill_2"]
 VT = ("hvtp", "lvtn")
 VT_RULES = {"hvtp": ("hvtp.1", "hvtp.2"), "lvtn": ("lvtn.1a", "lvtn.2")}
-SEEDS = tuple(range(1, 13))  # random mixes: fixed seeds, so a run is repeatable
-KEPT_SEEDS = (1, 2)
+# fixed seeds (spec.yaml seeds.hdmix, seeds.hdmix_kept), so a run is repeatable; counts from bounds.hdmix
+SEEDS = tuple(spec.seed("hdmix") + k for k in range(int(spec.get("bounds.hdmix.random_mixes"))))
+KEPT_SEEDS = tuple(spec.seed("hdmix_kept") + k for k in range(int(spec.get("bounds.hdmix.kept_mixes"))))
 ROW_UM = 24.0              # a row's length before its closing tap (LU: 15 um to a tap)
 EPS = 0.01                 # side of the square sampled inside each quadrant of a corner
 

@@ -62,8 +62,9 @@ inv_1, both decks at 0). Flipped rows have one limit, which comes from the thres
 - **Mending it needs a re-sizing, which has not been done.** Our cells would have to carry
   hvtp at their VPWR corners and no lvtn at their VGND corners. That means every gate
   0.37 um from each rail: 0.19 (half of the 0.38 width and space rules) plus 0.18 (hvtp.4 and
-  lvtn.4b from the gate). This limits W_p to 0.865 um (1.00 now) and W_n to 0.515 um (0.65
-  now) in every cell (docs/sizing.md), and moves the level shifters' outer nfets off VGND.
+  lvtn.4b from the gate). This limits W_p to 0.865 um and W_n to 0.515 um, where the logic
+  cells and buffers now draw 1.00 um pfets and 0.65 um nfets (buf_4's output nfets 1.00 um;
+  schematics/, docs/sizing.md), and moves the level shifters' outer nfets off VGND.
 
   Patches on the implants alone do not work; each fails another arrangement:
   - Chamfered lvtn corners fail where a neighbour's band runs straight across the rail
@@ -154,7 +155,8 @@ What the pairs do not pin:
 `spec.yaml` is the only place for the corners (kit model section, temperature, VPWR, VDDL, the
 RC corner each is timed with), the every-cell block's SDC and derates, the Liberty limits (each
 output's max_capacitance is then its own tables', at most the spec's: c-lib-limits below), every
-pass bound of the sign-off, the seeds of every random draw, the brief (templates and cells that
+pass bound of the sign-off, the seeds of every random draw of the flow (Monte Carlo, sizing, the
+hd mixes; a test's own random inputs carry their seed in the test), the brief (templates and cells that
 must exist) and the targets that measured figures are compared with. Code reads it through
 `ostrack/spec.py`; `make speccheck` (part of `make test`) compares what the flow actually used
 with it: the committed Liberty (corner headers and limits), the SDC and derates OpenSTA read back
@@ -167,8 +169,8 @@ never makes a check pass (a check that runs and fails still fails `make test`).
 
 Single steps (each exits non-zero when its step is not clean): `make drc`, `make lvs`, `make pex`,
 `make kitxor`, `make damage`, `make viewcheck`, `make libcheck`, `make pnr`, `make speccheck`, `make unit` (most also per template, e.g. `make drc-t272`);
-`make views` refreshes the committed LEF/CDL/Verilog. `ostrack build -t my.yaml` tries a template
-file of your own; `KLAYOUT_PATH=$PWD/klayout klayout` opens the GUI with our PCells (docs/templates.md).
+`make views` refreshes the committed LEF/CDL/Verilog. `ostrack build -t my.yaml --from t272` retargets the
+library onto a template file of your own (docs/templates.md); `KLAYOUT_PATH=$PWD/klayout klayout` opens the GUI with our PCells (docs/templates.md).
 
 Long jobs (not in `make test`; each prints progress and writes a report):
 
@@ -249,7 +251,7 @@ workers neither share scratch space nor fight for cores.
 | `libs/<library>/` | committed small views: LEF, CDL, Verilog, Liberty |
 | `klayout/pymacros/` | autorun macro that registers the `ostrack` PCell library in the KLayout GUI |
 | `ostrack/vt.py` | how lvtn and hvtp are drawn for any mix of Vt flavours (docs/templates.md) |
-| `tests/`, `tests/cases/` | pytest; test inputs we wrote (hand-drawn cells, the P&R block, char test cells; `tests/cases/foreign/`: hd-abutting cells drawn by scripts of their own, plain svt nfets and mixed flavours, each with its hand-written schematic) |
+| `tests/`, `tests/cases/` | pytest; test inputs we wrote (hand-drawn cells, the P&R block, char test cells; `tests/cases/foreign/`: hd-abutting cells drawn by scripts of their own, plain svt nfets and mixed flavours, each with its hand-written schematic but fx_nobody_1, which must be refused) |
 | `build/` | everything rebuilt from source (GDS, extraction, contexts); never committed |
 
 Names: libraries `ostrack_t272`, `ostrack_t408`; cells `ostrack_<template>__<function>_<drive>`.

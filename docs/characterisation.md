@@ -45,10 +45,13 @@ of `Corner.of`.
 **Settings from the spec**: the settle tolerance (`bounds.char.settle_tol`: 0.5 % of VDD for the output,
 0.5 % of the edge energy), the maximum step (window / `bounds.char.steps_per_window`, 500), the window growths
 (`bounds.char.max_grow`, 12), the gmin of the leakage `op`s (`bounds.char.leak_gmin`, 1e-21 S) and how far a
-leakage value may move when it is lowered 1000x (`bounds.char.leak_gmin_tol`, 1 %), the re-simulation
-tolerance (`bounds.resim_tol`, 10 %), the table grids and the Liberty limits (`liberty.limits`, below).
-libchar records `spec.digest` of exactly these parts per corner (`char.spec_keys`) in each Liberty's
-input record, so a change to one of them makes that corner's committed Liberty stale.
+leakage value may move when it is lowered 1000x (`bounds.char.leak_gmin_tol`, 1 %) and the absolute slack
+(`bounds.char.leak_res_a`, ngspice's current resolution) when what the supplies deliver is compared with what
+returns through the grounds, the table grids and the Liberty limits
+(`liberty.limits`, below). libchar records `spec.digest` of exactly these parts per corner (`char.spec_keys`) in
+each Liberty's input record, so a change to one of them makes that corner's committed Liberty stale. The
+re-simulation tolerance (`bounds.resim_tol`, 10 %) is read by the checks, not by the characteriser: it is not
+in the record.
 
 **One thread per ngspice**: every run goes through `spice.run`, whose folder is prepared by
 `spice.prepare_dir`: `.spiceinit` = the kit's `libs.tech/ngspice/spinit` (hsa semantics for nf/m) plus
@@ -234,8 +237,9 @@ physical and stay fixed. The kit also uses different grids per corner (its ss_n4
 * `resim_check(lib, cell, "A->Y", corner)` re-simulates the arc at a point that is **not** on the grid. By default this is the
   geometric mid-point of the middle slew and load intervals. It interpolates the four tables bilinearly, in the index
   values with linear extrapolation, as Liberty/OpenSTA do. It reports both numbers and the relative error, and
-  passes if all four errors are within `bounds.resim_tol` (10 %). Results (before issue 33; `make libcheck` logs
-  today's for the library, up to 8.1 % on inv_2's tt fall_transition, as before):
+  passes if all four errors are within `bounds.resim_tol` (10 %). `make libcheck` no longer calls it (issue 36: it
+  holds the library to the independent bench, docs/libchar.md, which also compares one point off the grid).
+  Results of the test cells (before issue 33):
 
   | lib (7x7 unless noted) | arc, point | max \|error\| |
   |---|---|---|
@@ -283,8 +287,8 @@ kit Liberty is `sky130_fd_sc_hd__tt_025C_1v80.lib`. Ours / kit, A->Y (B->Y is si
 
 ## Runtime (measured before issue 33; this host was shared, load average 18–37 on 8 cores during these runs)
 
-Since issue 33: `make char` of both libraries, every corner, 843 s on 8 processes (reports/bench-char.md has
-per cell and corner times).
+Since issue 33: `make char` of both libraries, every corner, from scratch: reports/bench-char.md (per cell and
+corner, with the process count and the notes on what changed since).
 
 | run | wall time |
 |---|---|
@@ -305,5 +309,6 @@ per cell and corner times).
   `when`-conditioned timing arcs (several sensitising vectors are merged into one worst-case arc).
 * Level shifters: the input swings 0..VDDL, and the 50 % input threshold is 50 % of VDDL. `is_level_shifter`,
   `level_shifter_type`, `input_signal_level` and `power_down_function` include VDDL. No `input/output_voltage_range`
-  is written. This was exercised only on a made-up two-inverter "shifter" and a tie cell (both passed OpenSTA/yosys).
-  It is not in the committed tests.
+  is written. lssa_1 and lsdcvs_1 are characterised so into the committed `*_l0v40.lib` and `*_l0v90.lib`;
+  `make libcheck` runs OpenSTA, Yosys and the independent bench on them, and tests/test_libchar.py holds those files
+  to the spec.

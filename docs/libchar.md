@@ -4,9 +4,9 @@ The library's Liberty files are made from the layout: Magic PEX (R and C) of eac
 with `ostrack.char` (docs/characterisation.md). They are committed as views:
 
 ```
-libs/ostrack_<t>/lib/ostrack_<t>__tt_027C_0v40.lib   every cell
-libs/ostrack_<t>/lib/ostrack_<t>__ss_n40C_0v40.lib   every cell (slow corner at 0.4 V is cold)
-libs/ostrack_<t>/lib/ostrack_<t>__ff_125C_0v40.lib   every cell (fast is hot)
+libs/ostrack_<t>/lib/ostrack_<t>__tt_027C_0v40.lib   every cell but the level shifters (15)
+libs/ostrack_<t>/lib/ostrack_<t>__ss_n40C_0v40.lib   the same (slow corner at 0.4 V is cold)
+libs/ostrack_<t>/lib/ostrack_<t>__ff_125C_0v40.lib   the same (fast is hot)
 libs/ostrack_<t>/lib/ostrack_<t>__tt_027C_1v80.lib   cells with power_domain "both" (buffers, ties)
                                                       + the physical-only cells
 libs/ostrack_<t>/lib/ostrack_<t>__tt_027C_1v80_l0v40.lib   lssa_1 (VPWR 1.8 V, VDDL 0.4 V)
@@ -20,7 +20,7 @@ limits (`liberty.limits.<name>`, `liberty.index`, `liberty.n_index`; docs/charac
 characteriser's settle bounds (`bounds.char`), the independent bench's points and settings (`bounds.lib_indep`)
 and tolerance (`bounds.resim_tol`). Each file's input record holds `spec.digest` of the parts its corner reads
 (`char.spec_keys`: `corners.<c>`, `liberty.limits.<c>`, `liberty.n_index`, `liberty.index`,
-`bounds.char.{settle_tol,steps_per_window,max_grow}`), so changing one of them makes that file stale
+`bounds.char.{settle_tol,steps_per_window,max_grow,leak_gmin,leak_gmin_tol,leak_res_a}`), so changing one of them makes that file stale
 (`libcheck` fails with "spec changed" until `make char`); a change elsewhere in the spec does not.
 `libchar.spec_problems(lib)` reads one Liberty and compares it with the spec (below); `libcheck` runs it on every
 file.
@@ -31,13 +31,14 @@ file.
 |---|---|---|
 | `make char` (`make char-t272`) | re-extract PEX, characterise every (cell, corner) whose inputs changed, rewrite the Liberty files whose inputs changed | full run: see reports/bench-char.md; no-op when nothing changed |
 | `make char CHAR_FORCE=1` | ignore the per-cell cache and the up-to-date test | full run |
-| `make libcheck` (`make libcheck-t272`) | the sign-off step: input hashes, output digests, OpenSTA, yosys, function equivalence, every cell of every file against the independent bench (ostrack/verify/libindep.py), damaged-copy controls; writes `build/<lib>/signoff/col_liberty.json`, `col_resim.json`, `build/<lib>/libcheck/controls.json` | ~100 s per template in CI on 2 cores (reports/ci-time.md), no full characterisation |
+| `make libcheck` (`make libcheck-t272`) | the sign-off step: input hashes, output digests, OpenSTA, yosys, function equivalence, every cell of every file against the independent bench (ostrack/verify/libindep.py), damaged-copy controls; writes `build/<lib>/signoff/col_liberty.json`, `col_resim.json`, `build/<lib>/libcheck/controls.json` | no characterisation; on 2 cores most of the CI's time (reports/ci-time.md names it per run) |
 | `python -m ostrack.libchar stamp -t t272` | add output digests to committed files made before digests existed, only for cells whose inputs are current (below) | ~15 s (PEX) |
 | `make bench-char` | everything from scratch into `build/bench-char/libs`, seconds per cell and corner, byte comparison with `libs/` -> `reports/bench-char.md` | full run |
-| `make compare-kit` | our cells (both templates) against sky130_fd_sc_hd at 0.40 V -> `reports/compare-kit.md` and `reports/compare-kit.csv` (one row per template and cell pair at the larger slew and `bounds.bench_load_pf`: areas, energy per output cycle, delays, transitions, ratios ours / kit, and the worst energy ratio over the compared points); `KIT_CELLS=inv_1` runs a subset into `build/kitcmp/` | 502 s on 6 processes (issue 33's characteriser); before it ~5 min on 8 processes, ~15 min on 2 (estimate from a one-cell run: 217 s wall, 11 runs, 2 processes) |
+| `make compare-kit` | our cells (both templates) against sky130_fd_sc_hd at 0.40 V -> `reports/compare-kit.md` and `reports/compare-kit.csv` (one row per template and cell pair at the larger slew and `bounds.bench_load_pf`: areas, energy per output cycle, delays, transitions, ratios ours / kit, and the worst energy ratio over the compared points); `KIT_CELLS=inv_1` runs a subset into `build/kitcmp/` | the wall time of the last run is at the end of reports/compare-kit.md |
 
 `python -m ostrack.libchar {char,check,stamp,bench,kit} [-t t272 ...] [-j N] [--corners a,b] [--force] [--cells inv_1]`.
-`-j` defaults to the CPUs this process may use (`CHAR_JOBS` in make, default `nproc`).
+`-j` defaults to the CPUs this process may use. In make: `CHAR_JOBS` (default `nproc`) for char, bench
+and kit; `LIBCHECK_JOBS` (default `JOBS`, 2) for libcheck.
 
 ## Cells and corners (decisions)
 
@@ -47,7 +48,7 @@ file.
   transition tables stay within max_transition (at most the spec's, the top of the load index;
   docs/characterisation.md, issue 38).
 * **Ties** (`tiehi_1`, `tielo_1`): function `"1"`/`"0"`, leakage only, no timing (as the kit's conb_1).
-* **Tap and fill** are in every file as **physical-only cells**: area, the four pg pins, `cell_leakage_power : 0`,
+* **Tap and fill** are in every core and 1.8 V file (not in the shifters' files) as **physical-only cells**: area, the four pg pins, `cell_leakage_power : 0`,
   `dont_touch : true`, `dont_use : true`. The kit leaves its tap/fill cells out of its Liberty. We keep them in, so
   that a flow that reads only the Liberty knows their area and never maps or removes them. Their leakage is 0 because their
   extraction holds no device. `make char` fails if a physical cell ever gains one. (The nwell/substrate diode of the tap is not
@@ -72,7 +73,7 @@ runs). With ASLR disabled (`setarch -R`), Magic's output was identical from run 
 order. libchar therefore rewrites each PEX netlist in a **canonical form**: the subckt line with Magic's port order, then
 the elements sorted and renumbered, with R/C terminals sorted and R/C values rounded to 4 significant digits. Comments are
 dropped. That text is what gets simulated and hashed. Over 12 extractions of every t272 cell it was identical every time.
-The rounding is electrically irrelevant (relative 5e-5 at most). A value that sits exactly on a rounding boundary could still flip. If
+The rounding is electrically irrelevant (relative 5e-4 at most). A value that sits exactly on a rounding boundary could still flip. If
 that happens, `libcheck` reports "PEX netlist changed" for that cell, and `make char` re-characterises only that cell.
 
 Each Liberty starts with a comment that records the sha256 of every input that determines it:
@@ -196,7 +197,7 @@ below go through the same function.
      across the highest supply.
    A cell fails `resim` with one line per entry: file, cell, arc, entry, index position, slew, load, both
    numbers. Cost: about 12 CPU-minutes per template; in CI (2 processes per template, both templates side by
-   side) 410 s and 384 s. Most of it is ngspice loading the
+   side) most of `make libcheck`, whose time the notes of reports/ci-time.md give. Most of it is ngspice loading the
    `combined` models (~6.5 s a run) and the ss transients.
 
 7. **the file against the spec** (`spec_problems`, every file): the corner named in the header comment must be the
@@ -221,8 +222,8 @@ below go through the same function.
    slew at which the file's tables are largest there): the transition must be within max_transition
    (+ `resim_tol`), and at it (- `resim_tol`) when the limit is below the top of the load index. At such a point
    only the limit is judged, not the tables: they are held to the bench at the spec's points. (Compared there
-   too, ss_n40C_0v40 a21oi_1's fall_transition at 5 ms and 7.72 fF interpolates 12-13 % above the bench, on
-   both templates: the 11x11 grid is pessimistic between load points where the output follows a slow input.)
+   too, ss_n40C_0v40 a21oi_1's fall_transition at 5 ms and its max_capacitance, 7.72 fF on t272 and 7.57 fF
+   on t408, interpolates 12-13 % above the bench on both templates: the 11x11 grid is pessimistic between load points where the output follows a slow input.)
 
 **Controls**, run every time. Damaged copies of the committed `tt_027C_0v40` file keep the header and the digests, as a
 hand edit would. Each is written to `build/<lib>/libcheck/damaged/<what>/` and run through `check_file`. The first
@@ -254,8 +255,8 @@ nor2_1), each of these damages in turn, with that cell's output digest computed 
 (`libchar.restamp`, what `stamp` writes for a fresh cell), so the digests pass. The independent bench must name
 the damaged entry: rise_power and fall_power of an arc doubled; cell_rise and cell_fall swapped; timing_sense
 flipped; rise_transition and fall_transition swapped; rise_power and fall_power swapped; the largest leakage state
-doubled; a pin's capacitance halved; and, where an arc has vectors whose delays differ by more than the bound,
-that arc's table scaled to its fastest vector (min taken for max).
+doubled; a pin's capacitance halved; and, where an arc has vectors whose delays differ by more than twice the
+bound, that arc's table scaled to its fastest vector (min taken for max).
 
 Pairs at the bound (`libchar.indep_pairs`, issue 37): the damages above are far past the 10 % bound, so they
 show that the bench can fail, not where. For the first logic cell with two arcs that passes the bench (a21oi_1),

@@ -1,7 +1,7 @@
 # Retargeting a 2.72 um cell to the 12-track template
 
 ```sh
-ostrack retarget IN.gds --from t272 --to t408 [--cell NAME ... | --all] -o OUT.gds [--sizing keep|fill]
+ostrack retarget IN.gds --from t272 --to t408 [--cell NAME [--cell NAME ...] | --all] -o OUT.gds [--sizing keep|fill]
 ```
 `make` installs the command as `.venv/bin/ostrack` (`. .venv/bin/activate` puts it on PATH); it
 runs from any folder, as does `.venv/bin/python -m ostrack retarget ...`.
@@ -68,7 +68,8 @@ A cell whose devices the threshold scheme (docs/templates.md, ostrack/vt.py) nee
 elsewhere gets its own map: a non-lvt nfet under t408's lvtn band must start 0.56 above
 VGND, so the cell's whole n band (0.24 .. 0.97) is lifted by what its lowest non-lvt strip
 needs (an hd-style nfet at 0.235: +0.325) while the VGND rail zone stays; an hvt or lvt
-pfet must end 0.37 under VPWR and start 0.74 above the lvtn band, so the p band (1.38 ..
+pfet must end 0.37 under VPWR and start 0.56 above the lvtn band (lvtn.9 + hvtp.3; 0.74 above the
+n diffusion), so the p band (1.38 ..
 2.48) moves by less than VPWR does (an hd-style pfet ending at 2.485: 1.36 - 0.135). Shapes
 that cross a rail cut (straps to the rail, gate endcaps) are stretched. The five shifts
 (VGND rail, n band, gate band, p band, VPWR rail) must be monotone; a cell whose needs would

@@ -8,8 +8,10 @@ names the rule a bad number breaks (tests in `tests/test_templates.py`).
 `-t` takes a built-in name or the path of a YAML file, so a template of your own can be
 tried without adding it to the package: copy `t408.yaml`, change `name` and the numbers,
 then `python -m ostrack build -t my.yaml --from t272 -o build` (retargeted, as t408 is;
-`--cell tap_1` builds one cell with the generator). A bad file stops with one line,
-`ostrack: error: <file>: <key>: <what> (<rule>: ...)`, exit status 2, and nothing written.
+`--cell tap_1` builds one cell with the generator, `--from t272 --cell inv_1` retargets one). A bad file stops
+with one line naming the file and the key, exit status 2, and nothing written: `ostrack: error: <file>: <key>:
+<what> (<rule>: ...)` where a kit rule is broken (e.g. `(li.1: min li1 width, 0.17 um)`), and without the rule
+for a malformed value (`lvtn_n_band = 3 is not true or false`, a number off the kit's 0.005 um grid).
 
 Rule names are the kit's (Magic `sky130A.tech` / KLayout `sky130A_mr.drc`), values in um.
 
@@ -42,7 +44,8 @@ implants meet corner to corner; README "t272 beside sky130_fd_sc_hd cells", `mak
 
 4.08 um = 12 x 0.34 um horizontal tracks. Rails, tracks and site width are kept from t272
 (the x grid does not change, so retargeting moves shapes only vertically). The extra
-1.36 um goes mostly to n-diffusion because at 0.4 V the svt nfet is the weak device.
+1.36 um goes mostly to n-diffusion because at 0.4 V the nfet is the weak device in these models, even as
+the lvt nfet our cells use (schematics/inv_1.cdl).
 
 | number | value | reason |
 |---|---|---|
@@ -149,7 +152,7 @@ contact-room check, which is what cellgen needs (the diffusion itself may run un
   uncontacted shared node: poly.2/2 + L/2.
 - Contacted gates 0.43 apart; their poly pads (0.27 wide: licon.8 each side) need 0.48,
   so a pad may sit up to 0.03 off its gate; more than that widens the pitch.
-- First and last S/D column 0.26 from the cell edge: licon.5a + half of difftap.3, so any
+- First and last S/D column 0.26 from the cell edge: licon.1/2 + licon.5a + half of difftap.3, so any
   two cells abut without a diffusion spacing error.
 - S/D li1 straps stop li.3 short of the gate pads and of the li1 rails; met1 landings are
   0.29 x 0.23 (m1.5 in x, m1.4 in y) on the first/last met1 track clear of the rails
