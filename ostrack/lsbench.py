@@ -1093,7 +1093,8 @@ def write_report(outdir: Path = LSDIR, md: Path = REPORTS / "level-shifters.md")
          "separately, E = E_H + E_L (the load inverters' own supply is not counted, the charge into "
          "their gates is). E_A: energy the ideal source puts into pin A (not in E). Static power: "
          "both supplies of two more copies (with the same load), 20 ms after their one input "
-         "edge (one falls to A = 0, one rises to A = VDDL), from a transient; '-' if a copy "
+         "edge (one falls to A = 0, one rises to A = VDDL), from a transient at reltol=1e-5 (the "
+         "same currents to 5 digits as 1e-6, checked at tt 27 C); '-' if a copy "
          "rests in the wrong state. (Not a `.op`: the latch has more than one DC solution with "
          "the right output level and `.op` may pick a contending one; not 20 us after the edge "
          "either: at the cold corner diode-fed nodes settle for milliseconds, drawing nA.)", "",

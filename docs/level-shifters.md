@@ -149,9 +149,9 @@ the benches; if the two differ, the report is right). Its headline table uses th
 netlists of both templates; the schematic figures are a separate reference table.
 
 - At 0.4 V lssa_1 passes the paper's three corners extracted on both templates, and as a schematic.
-- Extracted, tt 27 C (t272 / t408): delay 451 / 473 ns (rise 127 / 127, fall 774 / 819), energy
+- Extracted, tt 27 C (t272 / t408): delay 451 / 474 ns (rise 127 / 128, fall 774 / 820), energy
   139 / 141 fJ per transition, static power 29 / 10 pW (A = 0 / 1, both templates). Slow-n -25 C:
-  1341 / 1142 ns mean; the fall (2087 / 1689 ns) is the longest part of the 5 us half period.
+  1340 / 1142 ns mean; the fall (2084 / 1689 ns) is the longest part of the 5 us half period.
 - Against the paper (the report's "Against the paper" line, t272): 14.2x its 31.7 ns delay and
   0.80x its 173 fJ energy, static power below its 60 pW. The delay gap is the process (a
   sub-threshold 0.4 V input, section 2). The layout costs lssa_1 20 % delay and 41 % energy
@@ -237,8 +237,8 @@ extracted netlists of every template: Magic PEX with R and C, made canonical
 kit cell exist only as netlists. `LS_SOURCES` picks the sources (e.g. `LS_SOURCES=t272`), `LS_JOBS`
 the processes, `LS_EXTRA` passes options (a short check: `LS_EXTRA="--corners tt@27
 --no-convergence --compare-vddl"`). The three targets depend on the venv and the build, so they
-run from a clean clone, and each prints one progress line per simulation (or MC batch, with an
-estimate of the time left).
+run from a clean clone, and each prints one progress line per simulation (per bisection in
+`make minvddl`; per MC batch, with an estimate of the time left).
 
 **Exit status of `make ls-bench`:** non-zero unless lssa_1 passes at the paper's three corners
 (tt 27 C, fs -25 C, sf 125 C) on the extracted netlist of every template benched. The schematic
@@ -259,16 +259,18 @@ against a mismatch spread of 7-29 %). R and C stay in the netlist (no
 reduction was needed). With 10 copies, measured with `make mc LS_SOURCES=schematic,t272
 LS_MC_RUNS=20` on the shared host (load ~12 on 8 CPUs): extracted t272 lssa_1 3.9 CPU s/run at
 0.3 V and 2.5 at 0.4 V (schematic: 0.9 and 0.8); the reltol check on the extracted netlist gave
-<= 0.03 % (0.3 V) and <= 0.25 % (0.4 V). So 1000 runs at both VDDL on one template's PEX take
+<= 0.03 % (0.3 V) and <= 0.25 % (0.4 V) in that 20-run check (the committed full runs' figures are
+in reports/level-shifters.md). So 1000 runs at both VDDL on one template's PEX take
 ~6300 CPU s, ~26 min on 4 jobs (less on a quiet host), under the ~40 min budget; the full
 `make mc` (schematic + t272 + t408, 6000 runs, plus the reltol checks) ~1 h on 4 jobs. A full
 `make minvddl` (30 bisections to 5 mV, ~9 simulations each) ~12 min on 4 jobs.
 
-The full runs (the committed report came from these, 2026-12-16, LS_JOBS 2 / 2 / 3 on the shared host: ls-bench 655 s, minvddl ~600 s, mc 4443 s; ls-corners 2026-12-17, LS_JOBS 3):
+The full runs (the committed report came from these, 2026-12-16, LS_JOBS 2 / 2 / 3 on the shared host: ls-bench 655 s, minvddl 1229 s, mc 4443 s, as `reports/ls/runtime.csv` and the report's
+Runtimes table give them; ls-corners 2026-12-17, LS_JOBS 3):
 
 ```sh
-make ls-bench LS_JOBS=4        # ~5 min on 2 jobs; exit status = extracted lssa_1 at the 3 corners
-make minvddl  LS_JOBS=4        # ~12 min
+make ls-bench LS_JOBS=4        # ~11 min on 2 jobs; exit status = extracted lssa_1 at the 3 corners
+make minvddl  LS_JOBS=4        # ~20 min on 2 jobs (1229 s)
 make mc       LS_JOBS=4        # ~1 h (1000 runs x VDDL 0.3 / 0.4 x schematic, t272, t408)
 make ls-corners LS_JOBS=3      # ~3.5 min (66 runs: 2 shifters x 2 templates x 16-17 corners)
 make dcvs-limit                # ~1 min

@@ -10,7 +10,7 @@ a `db.Cell`). Checks: `tests/test_shifters_layout.py`. Schematics (the reference
 | `ostrack_t272__lsdcvs_1` | 10.58 x 5.44 um | 23 x `unithddbl` | 57.6 um^2 | 17 / 30 |
 
 Both cells are **double height** (two t272 rows, 5.44 um, the kit's `unithddbl` site). For
-scale: the kit's `lpflow_lsbuf_lh_isowell_4` is 7.36 x 5.44 um with 17 devices.
+scale: the kit's `lpflow_lsbuf_lh_isowell_4` is 7.36 x 5.44 um with 22 devices (its spice netlist).
 
 Ports (schematic order): `A VDDL VGND VNB VPB VPWR X`. VPWR = VDDH (1.8 V), VDDL = 0.4 V.
 A is an li1 pin (gate contact of MN1, joined on met1/met2 to MNI and MPI), X an li1 pin (the
@@ -45,10 +45,10 @@ from 9.565; the two L = 4 um pFETs MP1 (B) and MP2 (T) fill the left side.
 Why this floorplan:
 - VPWR in the middle, VGND at both outer edges: the rows above and below bring only
   p-substrate and n rows near the cell's edges, so no neighbour's nwell comes near the island.
-- The p rows carry ~10 um of pFETs plus the island's dead zone and set the width; the n rows
-  (lssa_1: 8 and 6 fingers of L = 0.6 um at 0.88 um pitch, plus MN3) now come within 0.2 um
-  of it. The width is set by the p rows: 0.135 + left p strips + 0.18 + 1.27 + 1.04
-  (island) + 1.27 + 0.18 + right p strips + 0.135.
+- The p rows carry ~10 um of pFETs plus the island's dead zone. In lssa_1 the width is set by
+  the top half's n strip (MN2 + MNI: 8 fingers of L = 0.6 um at 0.88 um pitch), which must end
+  under MPI: it pushes the left nwell edge 0.79 um right of where the p strips alone would put it
+  (`shifters.py`, the top-half plan), so the cell is 23 sites, not 22.
 - Each half has a channel with **two gate-contact rows**: n gates of a multi-finger device are
   joined by a poly bar (licon row just above the widest n finger, licon.14), p gates by a bar
   just below the widest p finger (0.235 um: licon.9 + psdm.5a as Magic checks). So n and p
@@ -83,7 +83,8 @@ Why this floorplan:
 ## 3. VDDL
 
 - One met2 strap, x 0 .. W, y 4.81 .. 5.05 (centre 4.93: `strap_y(t)`, the highest met2 track
-  whose 0.24 um strap keeps m2.2 from the rail), the only VDDL pin.
+  whose 0.24 um strap keeps m2.2 from the rail); with the met2 column down to the island it is the
+  VDDL pin (all VDDL met2).
   Abutted shifters continue it (same y in every shifter; flipped shifters put it 0.39 um from
   their bottom edge instead, and stacked shifters' straps stay >= 0.78 um apart).
 - It stays 0.15 um (> m2.2) below the top VGND met1 rail (5.20), and no other met2 of the cell
@@ -107,10 +108,10 @@ lvtn pieces meeting corner to corner or closer than lvtn.2 (seen in the array co
   round the gate; reaching the cell's side edge if closer than lvtn.1a). A neighbour's band
   across the rail always meets a whole strip.
 - Its diffusion now stands above the n band: it gets its own nsdm, and the nwell above it
-  starts difftap.9 higher (y 1.5 instead of 1.305, over x from MN3 - 0.34 to the nwell's edge
-  at the dead zone, so no nwell tooth narrower than nwell.1 remains). That is why MN3 sits
-  next to the dead zone, not at the cell edge, where a neighbour's nwell overhang (0.19 um
-  into the cell at y 1.305) would be too close.
+  starts difftap.9 higher (y 1.5 instead of 1.305, over x = MN3 +- 0.34, reaching the nwell's
+  edge at the dead zone only where the tooth left beside it would be narrower than nwell.1; in
+  lssa_1 it is 1.06 um wide and stays). MN3 sits inside the cell, not at its edge, where a
+  neighbour's nwell overhang (0.19 um into the cell at y 1.305) would be too close.
 - Its gate contact is under the diffusion, on the n-row met1 landing track, i.e. on the
   NH (N1) trunk that its gate needs.
 - MN3 keeps the schematic's svt (its comment: low leakage at A = 1). If the circuit owner
@@ -142,7 +143,7 @@ MP1, MP2 0.42 / 4.0 hvt, MN3 0.42 svt, MPI 1.0: one finger each.
 
 **What changed vs the schematic, and why:** only the finger split. n fingers are at most the
 n band (0.65 um), p fingers at most 0.5 um (the two gate-contact rows of the channel), so
-1.0 um lines become 0.6 or 0.5 um fingers and MP9's 0.84 um two 0.42 um fingers. Total W, L and
+1.0 um lines become 0.5 um fingers and MP9's 0.84 um two 0.42 um fingers. Total W, L and
 flavours are the schematic's. netgen (sky130A setup: `parallel enable`, `{l critical}`,
 `{w add}`) merges parallel devices of equal L and compares the summed W: layout 30 devices
 merge to 14, schematic 22 to 14, "Circuits match uniquely.", no property errors. That the
@@ -197,8 +198,8 @@ in `lssa_1`, 8.51 in `lsdcvs_1`) over the gate-contact band, X's column gets a t
 - `views/lef.py`: `SIZE W BY 5.44` from areaid; `SITE unithddbl` (kit tech LEF) on t272 and
   `SITE ostrack408dbl` (0.46 x 8.16, defined at the top of the t408 library LEF, as is
   `ostrack408`) on t408; VPB is the nwell minus the pieces tied to VDDL (the island); VNB the
-  cell box minus nwell; VDDL's pin is the met2 strap and its other metal (MPI source, island
-  tap) goes to OBS, so the router sees it.
+  cell box minus nwell; VDDL's pin is all its met2 (the strap and the column down to the
+  island); its li1 and met1 (MPI source, island tap) go to OBS, so the router sees them.
 - `verify/contexts_dbl.py` places a double-height cell over a row pair whose shared middle
   rail is VPWR (bottom row as drawn, top row flipped), single-height neighbours bottom as
   drawn / top flipped, taps in both rows, the pair walk over left-right-mirrored variants,

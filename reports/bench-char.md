@@ -2,7 +2,10 @@
 
 **Note (2026-12-17, issue 36):** measured before char.py's reltol went from 1e-6 to 1e-7. The committed Liberty
 was characterised again after that (`make char CHAR_JOBS=6`: 1123 s of characterisation on 6 processes for both
-templates, against the 1220 s of units below on 6); the per-cell seconds below are the old ones.
+templates, against the 1220 s of units below on 6); the per-cell seconds below are the old ones. The byte
+comparison at the end was made then (commit 903e0c3) against the Liberty of that date; `libs/` has been
+characterised again since (fb16de2: reltol 1e-7; a2971a9: max_capacitance from the tables), so it says nothing
+about today's files, which `make libcheck` holds to their inputs and to the independent bench.
 
 Measured by `python -m ostrack.libchar bench -j 6` on 6 cores (load average 1.3 before, 2.7 after). Each number is the wall time of one cell at one corner, characterised alone with jobs=1 (11x11 tables, one ngspice run per sensitising vector + one leakage run + the corner time-scale probe), while up to 6 such units ran side by side. Physical-only cells (tap, fill) are not simulated.
 
