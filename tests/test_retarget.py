@@ -3,6 +3,7 @@ views written together, and a clear error naming the cell and the cause with no 
 output."""
 import importlib.util
 import json
+import shutil
 from pathlib import Path
 
 import klayout.db as db
@@ -448,3 +449,18 @@ def test_rail_contacts_redrawn_once(tmp_path, lib272):
             if s.dbox.top <= 0.1 or s.dbox.bottom >= 3.98]
     xs = sorted(round(b.left, 3) for b in rail)
     assert len(xs) == 6 and all(round((x - 0.145) / 0.46, 6) % 1 == 0 for x in xs)
+
+
+def test_cli_build_from_honours_cell(tmp_path, lib272, capsys):
+    """`ostrack build -t t408 --from t272 --cell K` retargets those cells only (it used to
+    retarget the whole library and ignore --cell); an unknown one is one line, exit 2."""
+    out = tmp_path / "b"
+    shutil.copytree(lib272.parent, out / "ostrack_t272")
+    assert cli(["build", "-t", "t408", "--from", "t272", "-o", str(out), "--cell", "inv_1",
+                     "--cell", "tap_1"]) == 0
+    assert sorted(p.name for p in (out / "ostrack_t408" / "gds").iterdir()) == \
+        ["ostrack_t408__inv_1.gds", "ostrack_t408__tap_1.gds"]
+    capsys.readouterr()
+    assert cli(["build", "-t", "t408", "--from", "t272", "-o", str(out), "--cell", "nokit_1"]) == 2
+    err = capsys.readouterr().err.strip().splitlines()
+    assert len(err) == 1 and "no cell nokit_1" in err[0] and not err[0].startswith("ostrack: error: '"), err
