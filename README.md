@@ -196,7 +196,7 @@ Every file under `reports/` (and `docs/sizing.md`) is one of three kinds
 |---|---|---|
 | remade | `reports/bench-retarget.md`, `reports/retarget-foreign.md`, `reports/cells.md`, `reports/level-shifters.md`, `reports/ls/*.png`, `reports/ls/pex_*/*.png` | `make reportcheck` runs the command again into `build/reports/` and the committed file must equal it, seconds and load average aside (the level-shifter page and plots are remade from the committed CSVs) |
 | written by the sign-off | `reports/signoff.csv`, `reports/unmet.md`, `reports/pnr.md`, `reports/pnr_*.png` | after `make test` writes them, each must equal the committed one (git HEAD; pnr.md's runtime line aside): commit them with the change that moves them |
-| measured | `reports/ls/*.csv`, `reports/ls/pex_*/*.csv`, `reports/bench-char.md`, `reports/compare-kit.md`, `reports/compare-kit.csv`, `reports/ci-time.md`, `docs/sizing.md` | long jobs, **not run again by the sign-off**: their numbers hold for the commit and code named at their top (notes there say what changed since); the file must name the command that remakes it |
+| measured | `reports/ls/*.csv`, `reports/ls/pex_*/*.csv`, `reports/bench-char.md`, `reports/compare-kit.md`, `reports/compare-kit.csv`, `reports/ci-time.md`, `docs/sizing.md` | long jobs, **not run again by the sign-off**: their numbers hold for the run their first lines describe (notes there say what changed since); the file must name the command that remakes it |
 
 `tests/test_docclaims.py` (`ostrack/verify/docclaims.py`) reads every command, make target,
 module, function, repository path, test name and spec.yaml key that README.md, docs/ and
