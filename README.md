@@ -222,8 +222,9 @@ also holds 12 entries to the values an outside simulation gave (shared case c-li
 and how far ss leakage below 1e-9 nW can be trusted: docs/characterisation.md, Method.
 
 The sign-off machine has 2 cores, so `make test` runs `-j2` (`JOBS`). On a clean clone `.ci/run`
-took 2285 s (38 min) on 2 cores (commit a44bf64, 2 cores of an 8-core VM by `taskset -c 0,1`, nothing else
-running; the first row of `reports/ci-time.md`, which names each run's machine). It takes longer as checks
+took 1660 s (28 min) on 2 cores (commit c8d8311, 2 cores of an AMD EPYC 8-core VM by `taskset -c 0,1`,
+nothing else running; the first row of `reports/ci-time.md`, which names each run's machine; an earlier run of
+nearly the same checks took 2285 s, so expect that spread between hosts). It takes longer as checks
 are added: `.ci/run` prints its own time beside that figure at the end and fails above spec.yaml
 `bounds.ci_wall_s_max` (3600 s, the brief's bound). Every ngspice run has a folder of its own whose
 `.spiceinit` sets `set num_threads=1` (this ngspice ignores `OMP_NUM_THREADS` and would start 2

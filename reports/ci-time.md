@@ -8,6 +8,7 @@ machine). `.ci/run` prints its own wall time at the end and fails above spec.yam
 
 | date | commit | machine | cores | `.ci/run` s | result |
 |---|---|---|---|---|---|
+| 2026-12-17 | c8d8311 | AMD EPYC, 8-core VM, Debian 13 | 2 | 1660 | PASS |
 | 2026-12-17 | a44bf64 | 8-core VM, CPU not recorded | 2 | 2285 | PASS |
 | 2026-12-17 | bf68db6 | 8-core VM, CPU not recorded | 2 | 2103 | PASS |
 | 2026-12-17 | 2e9d00c | 8-core VM, CPU not recorded | 2 | 1700 | PASS |
@@ -19,6 +20,14 @@ machine). `.ci/run` prints its own wall time at the end and fails above spec.yam
 Runs on all 8 cores (no taskset) are in the notes only: they do not say what 2 cores take.
 
 ## Notes, newest first
+**2026-12-17 (issue 39: docs held to the product, code head `c8d8311`):** `git clone` + `../shared`, `HOME`
+empty, `CI=true taskset -c 0,1 bash .ci/run </dev/null` (2 cores of an AMD EPYC 8-core VM, Debian 13, nothing
+else running): **1660 s**, `sign-off: PASS`, 507 tests passed (pytest 411 s), 0 skipped, 74 unmet rows;
+`make libcheck` 468 s and 474 s; `make reportcheck` (new) ~10 s. The same checks as a44bf64's 2285 s run plus
+the docs and reports checks; 27 % less, which is the host, as far as can be told: `make libcheck`, whose code did
+not change, took 765 s there and 468 s here (both runs PASS, well under 3600 s).
+The same commit's predecessor d2b6349 on all 8 cores with three audit helpers beside it: 1822 s, PASS.
+
 **2026-12-17 (issue 38: Liberty limits from the tables, code head `a44bf64`):** `git clone` + `../shared`,
 `HOME` empty, `CI=true taskset -c 0,1 bash .ci/run </dev/null` (2 cores, nothing else running): **2285 s**,
 `sign-off: PASS`, 490 tests passed (pytest 599 s), 0 skipped, 74 unmet rows; 129 damage classes caught (the

@@ -91,7 +91,7 @@ written the same way must pass (`build/<lib>/signoff/routed_damage.json`).
 | DRT pin-access warnings | 0 |
 | damaged copies of the routed GDS caught (`build/ostrack_t272/signoff/routed_damage.json`) | hold_slack_just_past: caught by corner_ok; met1_short: caught by magic_drc, klayout_drc, lvs; setup_slack_just_past: caught by corner_ok; via1_removed: caught by lvs |
 | VDDL to every shifter strap (via2 under VDDL met3), none on met1 | yes |
-| runtime (flow + sign-off + routed damage + timing) | 74 s + 10 s + 29 s + 0.2 s on 2 cores |
+| runtime (flow + sign-off + routed damage + timing) | 57 s + 9 s + 22 s + 0.2 s on 2 cores |
 | Liberty | `ostrack_t272__tt_027C_0v40.lib`, `ostrack_t272__tt_027C_1v80_l0v40.lib`, `ostrack_t272__tt_027C_1v80_l0v90.lib` |
 
 Timing sign-off of the routed block (`build/ostrack_t272/signoff/timing.json`; bounds: setup >= 0 ns, hold >= 0 ns; derates from the spec):
@@ -153,7 +153,7 @@ Every library cell present (logic, ties, buffers, tap, fills, shifters): yes; ce
 | DRT pin-access warnings | 0 |
 | damaged copies of the routed GDS caught (`build/ostrack_t408/signoff/routed_damage.json`) | hold_slack_just_past: caught by corner_ok; met1_short: caught by magic_drc, klayout_drc, lvs; setup_slack_just_past: caught by corner_ok; via1_removed: caught by lvs |
 | VDDL to every shifter strap (via2 under VDDL met3), none on met1 | yes |
-| runtime (flow + sign-off + routed damage + timing) | 55 s + 7 s + 23 s + 0.2 s on 2 cores |
+| runtime (flow + sign-off + routed damage + timing) | 40 s + 6 s + 18 s + 0.2 s on 2 cores |
 | Liberty | `ostrack_t408__tt_027C_0v40.lib`, `ostrack_t408__tt_027C_1v80_l0v40.lib`, `ostrack_t408__tt_027C_1v80_l0v90.lib` |
 
 Timing sign-off of the routed block (`build/ostrack_t408/signoff/timing.json`; bounds: setup >= 0 ns, hold >= 0 ns; derates from the spec):
