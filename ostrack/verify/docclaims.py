@@ -98,12 +98,13 @@ def _words(cmd: str) -> list[str]:
         w = shlex.split(_strip_comment(cmd))
     except ValueError:
         return []
-    while w and (ENV.match(w[0]) or w[0] in WRAPPERS or (w[0].startswith("-") and len(w) > 1 and w[0] != "-m")):
-        # env/taskset wrappers and their options (taskset -c 0,1): drop them
-        if w[0] == "taskset" and len(w) > 2:
-            w = w[3:] if w[1].startswith("-") else w[2:]
-        else:
+    # what runs the command, not the command: VAR=x, env -i, time -p, taskset -c 0,1 / taskset 0x3
+    while w and (ENV.match(w[0]) or w[0] in WRAPPERS):
+        wrapper, w = w[0], w[1:]
+        while w and w[0].startswith("-"):
             w = w[1:]
+        if wrapper == "taskset" and w:
+            w = w[1:]                    # its CPU list or mask
     return w
 
 

@@ -85,6 +85,11 @@ def committed_files() -> list[str]:
     return files + ["docs/sizing.md"]
 
 
+def count(kind: str) -> int:
+    """How many committed files are of this kind."""
+    return sum(1 for f in committed_files() if getattr(entry(f), "kind", "") == kind)
+
+
 def mask(text: str, volatile: tuple) -> str:
     """Each match of a volatile pattern, or only its group `v` where it has one, made <volatile>."""
     def one(m):
@@ -206,8 +211,7 @@ def main(argv=None) -> int:
     probs = regen() if argv == ["regen"] else committed()
     for p in probs:
         print(f"reports: {p}")
-    kind = "regenerated" if argv == ["regen"] else "sign-off"
-    n = sum(1 for f in committed_files() if getattr(entry(f), "kind", "") == kind)
+    n = count("regenerated" if argv == ["regen"] else "sign-off")
     if argv == ["regen"]:       # read by the sign-off summary
         (OUT / "regen.json").write_text(json.dumps({"compared": n, "problems": probs}, indent=1) + "\n")
     print(f"reports {argv[0]}: {n} files compared, {len(probs)} problems")

@@ -276,7 +276,7 @@ def main() -> int:
     # (signoff.csv, pnr.md, unmet.md) against the committed ones
     from . import reports
     probs = reports.committed()
-    n = sum(1 for f in reports.committed_files() if getattr(reports.entry(f), "kind", "") == "sign-off")
+    n = reports.count("sign-off")
     out.append(f"reports of this run: " + (f"{n} files equal to the committed ones" if not probs else
                                            _cut(f"{len(probs)} differ: {probs[0]}", WIDTH - 22)))
     out += [f"  {_cut(p, WIDTH - 2)}" for p in probs[1:4]]
