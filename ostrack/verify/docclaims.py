@@ -34,7 +34,7 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-import yaml
+from .. import spec
 
 ROOT = Path(__file__).resolve().parents[2]
 # top-level names of the repository that a quoted path may start with (build/ is made, not kept)
@@ -158,19 +158,10 @@ def claims_of(path: Path) -> list[Claim]:
             out.append(Claim(where, "test" if "::" in s else "path", s))
             continue
         key = re.fullmatch(r"(?:spec\.yaml\s+)?([a-z_]+(?:\.[a-z0-9_]+)+)", s)
-        if key and key.group(1).split(".")[0] in _spec_tops():
+        # a top-level key that is also a word in prose (`brief`) counts only dotted
+        if key and key.group(1).split(".")[0] in spec.data():
             out.append(Claim(where, "spec", key.group(1)))
     return out
-
-
-@functools.cache
-def _spec() -> dict:
-    return yaml.safe_load((ROOT / "spec.yaml").read_text())
-
-
-def _spec_tops() -> set[str]:
-    # a top-level key that is also an English word in prose (`brief`) still only counts dotted
-    return set(_spec())
 
 
 @functools.cache
@@ -201,18 +192,18 @@ def _is_target(t: str) -> bool:
 
 
 def _module_source(mod: str) -> str | None:
-    spec = importlib.util.find_spec(mod)
-    if spec is None or spec.origin is None:
+    found = importlib.util.find_spec(mod)
+    if found is None or found.origin is None:
         return None
-    if spec.submodule_search_locations:            # a package: it runs through __main__
-        main = Path(spec.origin).with_name("__main__.py")
+    if found.submodule_search_locations:           # a package: it runs through __main__
+        main = Path(found.origin).with_name("__main__.py")
         if not main.exists():
             return None
         src = main.read_text()
         for m in re.finditer(r"from \.(\w+) import", src):     # ostrack/__main__ -> ostrack/cli.py
-            src += Path(spec.origin).with_name(f"{m.group(1)}.py").read_text()
+            src += Path(found.origin).with_name(f"{m.group(1)}.py").read_text()
         return src
-    src = Path(spec.origin).read_text()
+    src = Path(found.origin).read_text()
     return src if "__main__" in src else None
 
 
@@ -247,12 +238,11 @@ def judge(c: Claim) -> str | None:
     if c.kind == "make":
         return None if _is_target(c.text) else f"no make target {c.text!r}"
     if c.kind == "ostrack":
-        exe = OSTRACK
-        if not exe.exists():
-            return f"no {exe} (`make` installs the ostrack command)"
+        if not OSTRACK.exists():
+            return f"no {OSTRACK} (`make` installs the ostrack command)"
         args = shlex.split(c.text)
         sub, flags = _flags_and_sub(args)
-        r = subprocess.run([str(exe), *([sub] if sub else []), "--help"], capture_output=True, text=True)
+        r = subprocess.run([str(OSTRACK), *([sub] if sub else []), "--help"], capture_output=True, text=True)
         if r.returncode != 0:
             return f"`ostrack {sub or ''} --help` exits {r.returncode}: {(r.stderr.strip().splitlines() or [''])[-1]}"
         helptext = r.stdout
@@ -306,11 +296,10 @@ def judge(c: Claim) -> str | None:
             return f"{path} defines no {test}"
         return None
     if c.kind == "spec":
-        node = _spec()
-        for k in c.text.split("."):
-            if not isinstance(node, dict) or k not in node:
-                return f"spec.yaml has no {c.text}"
-            node = node[k]
+        try:
+            spec.get(c.text)
+        except spec.SpecError:
+            return f"spec.yaml has no {c.text}"
         return None
     raise ValueError(c.kind)
 
