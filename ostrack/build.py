@@ -11,6 +11,7 @@ from pathlib import Path
 import klayout.db as db
 
 from . import cells as lib
+from . import outfiles
 from .tech import LAYERS
 from .templates import Template
 from .views import lef, netlists
@@ -74,8 +75,9 @@ def retarget_library(src: Template, t: Template, out: Path, sizing: str = "keep"
     if not src_gds.exists():
         raise FileNotFoundError(f"{src_gds}: build {src.library} first")
     dst = out / t.library
-    (dst / "gds").mkdir(parents=True, exist_ok=True)
-    (dst / "lef").mkdir(parents=True, exist_ok=True)
+    # the whole folder is rewritten: it must not be the source's (same name, a symlink to it)
+    outfiles.check({f"source library {src.library}": src_gds.parent}, {f"library {t.library}": dst},
+                   f"build -t {t.name} --from {src.name}", hint="give another -o or template")
     unknown = [k for k in keys or [] if k not in lib.CELLS]
     if unknown:
         raise KeyError(f"{t.library}: no cell {', '.join(unknown)} in the library (known: {', '.join(lib.CELLS)})")
@@ -87,6 +89,8 @@ def retarget_library(src: Template, t: Template, out: Path, sizing: str = "keep"
     reports = retarget.retarget_gds(src_gds, src, t, dst / f"{t.library}.gds", cells=list(keys),
                                     sizing=sizing, rename=lambda n: n.replace(src.library, t.library, 1),
                                     log=log)
+    (dst / "gds").mkdir(exist_ok=True)
+    (dst / "lef").mkdir(exist_ok=True)
     ly = new_layout()
     ly.read(str(dst / f"{t.library}.gds"))
     macros, names = [], {}

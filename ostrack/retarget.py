@@ -35,7 +35,7 @@ import klayout.db as db
 
 from . import cells as lib
 from . import pcells as pc
-from . import vt
+from . import outfiles, vt
 from .cellgen import frame
 from .tech import DEVICES, LAYERS, LAYER_NAMES, RuleError, rule, snap_down, snap_up
 from .templates import Template
@@ -993,6 +993,14 @@ def retarget_gds(in_gds: Path, src: Template, dst: Template, out_gds: Path, cell
     OUT.md). Nothing is written unless every cell works; a failure raises RetargetError."""
     in_gds, out_gds = Path(in_gds), Path(out_gds)
     _check_out(out_gds)
+    outs = {"output GDS": out_gds}
+    if views:
+        outs.update({"LEF": out_gds.with_suffix(".lef"), "report": out_gds.with_suffix(".json"),
+                     "report page": out_gds.with_suffix(".md")})
+    # before any work: no output may be a file this run reads, by any name
+    outfiles.check({"input GDS": in_gds, f"template {src.name}": src.source,
+                    f"template {dst.name}": dst.source, "kit tech LEF": lef.kit_tlef() if views else None},
+                   outs, f"-o {out_gds}", error=RetargetError)
     if sizing not in ("keep", "fill"):
         raise RetargetError(f"--sizing {sizing!r}: use keep or fill")
     ly = db.Layout()
@@ -1034,40 +1042,14 @@ def retarget_gds(in_gds: Path, src: Template, dst: Template, out_gds: Path, cell
         log(f"[retarget] {name} -> {r['new']}: {r['area_old']} -> {r['area_new']} um2, "
             f"{r['devices']} devices, {len(r['changed'])} resized, netlist {r['netlist']}, "
             f"{len(r['pins_extended'])} pins extended{off} ({r['seconds']:.3f} s)")
-    files = {out_gds: None}
+    files = {out_gds: lambda p: out.write(str(p))}
     if views:
-        files[out_gds.with_suffix(".lef")] = lef.library(macros, dst)
-        files[out_gds.with_suffix(".json")] = json.dumps(dict(
+        files[outs["LEF"]] = lef.library(macros, dst)
+        files[outs["report"]] = json.dumps(dict(
             source=str(in_gds), src=src.name, dst=dst.name, sizing=sizing, cells=reports), indent=1)
-        files[out_gds.with_suffix(".md")] = report_md(in_gds, src, dst, sizing, reports)
-    _write_all(out, files)
+        files[outs["report page"]] = report_md(in_gds, src, dst, sizing, reports)
+    outfiles.write_all(files, f"-o {out_gds}", error=RetargetError)
     return reports
-
-
-def _write_all(out: db.Layout, files: dict) -> None:
-    """Write every file to a temporary name first; rename them all only when all were
-    written, and leave no temporary file behind on failure."""
-    tmps = {}
-    try:
-        for p in files:
-            p.parent.mkdir(parents=True, exist_ok=True)
-        for p, text in files.items():
-            tmp = p.with_name(p.stem + ".tmp" + p.suffix)
-            tmps[p] = tmp
-            if text is None:
-                out.write(str(tmp))
-            else:
-                tmp.write_text(text)
-        for p, tmp in tmps.items():
-            tmp.replace(p)
-    except (OSError, RuntimeError) as e:
-        for tmp in tmps.values():
-            try:
-                tmp.unlink()
-            except OSError:
-                pass
-        first = next(iter(files))
-        raise RetargetError(f"-o {first}: cannot write ({_one_line(e)})") from None
 
 
 def report_md(in_gds, src, dst, sizing, reports) -> str:

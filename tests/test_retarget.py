@@ -2,7 +2,9 @@
 views written together, and a clear error naming the cell and the cause with no partial
 output."""
 import importlib.util
+import hashlib
 import json
+import os
 import shutil
 from pathlib import Path
 
@@ -430,6 +432,7 @@ def test_write_failure_leaves_nothing(tmp_path, lib272, monkeypatch):
         return orig(self, *a, **k)
     monkeypatch.setattr(Path, "write_text", fail_lef)
     _fails(tmp_path, lib272, "cannot write .*No space left on device", cells=[INV])
+    assert list(tmp_path.iterdir()) == [], "the folder it made is left"
 
 
 def test_rail_contacts_redrawn_once(tmp_path, lib272):
@@ -464,3 +467,108 @@ def test_cli_build_from_honours_cell(tmp_path, lib272, capsys):
     assert cli(["build", "-t", "t408", "--from", "t272", "-o", str(out), "--cell", "nokit_1"]) == 2
     err = capsys.readouterr().err.strip().splitlines()
     assert len(err) == 1 and "no cell nokit_1" in err[0] and not err[0].startswith("ostrack: error: '"), err
+
+
+# ------------------------------------------------------------- an output that is a file the run reads
+def _tree(d: Path) -> dict:
+    """{relative path: sha256 or link target} of everything under d (links not followed)."""
+    return {str(p.relative_to(d)): (f"-> {os.readlink(p)}" if p.is_symlink() else
+                                    hashlib.sha256(p.read_bytes()).hexdigest() if p.is_file() else "dir")
+            for p in sorted(d.rglob("*"))}
+
+
+def _t408_as(p: Path) -> str:
+    p.write_text(T408.source.read_text())
+    return f"./{p.name}"
+
+
+# each: (setup(d, lib) -> argv after the GDS, the input GDS name, what the line names)
+SAME = {
+    "same_path": (lambda d, g: ["-o", "lib.gds"], "lib.gds", "output GDS lib.gds .* input GDS lib.gds \\(same path\\)"),
+    "relative_and_absolute": (lambda d, g: ["-o", d / "lib.gds"], "lib.gds", "\\(same path\\)"),
+    "dot_dot": (lambda d, g: ["-o", "nosuch/../lib.gds"], "lib.gds", "\\(same path\\)"),
+    "symlink": (lambda d, g: (os.symlink("lib.gds", d / "ln.gds"), ["-o", "ln.gds"])[1], "lib.gds",
+                "output GDS ln.gds .* input GDS lib.gds \\(through a symlink\\)"),
+    "symlinked_folder": (lambda d, g: (os.symlink(".", d / "here"), ["-o", "here/lib.gds"])[1], "lib.gds",
+                         "\\(through a symlink\\)"),
+    "hard_link": (lambda d, g: (os.link(g, d / "hl.gds"), ["-o", "hl.gds"])[1], "lib.gds",
+                  "output GDS hl.gds .* input GDS lib.gds \\(a hard link\\)"),
+    "lef_is_input": (lambda d, g: ["-o", "lib.gds"], "lib.lef", "the LEF lib.lef .* input GDS lib.lef"),
+    "json_is_input": (lambda d, g: ["-o", "lib.gds"], "lib.json", "the report lib.json .* input GDS lib.json"),
+    "md_is_input": (lambda d, g: ["-o", "lib.gds"], "lib.md", "the report page lib.md .* input GDS lib.md"),
+    "template_is_output": (lambda d, g: ["-o", "t.gds", "--to", _t408_as(d / "t.json")], "lib.gds",
+                           "the report t.json would overwrite the template t408 t.json"),
+}
+
+
+@pytest.mark.parametrize("case", list(SAME))
+def test_cli_refuses_output_over_an_input(tmp_path, lib272, capsys, monkeypatch, case):
+    """The issue 40 fault and its kin: an output (OUT.gds or a side file) that is the input
+    GDS or a template by any name is refused in one line before any work; nothing changes."""
+    setup, name, msg = SAME[case]
+    d = tmp_path / "w"
+    d.mkdir()
+    g = d / name
+    shutil.copy(lib272, g)
+    monkeypatch.chdir(d)
+    extra = setup(d, g)
+    before = _tree(d)
+    # a case's own --to comes last and wins (argparse)
+    assert cli(["retarget", name, "--from", "t272", "--to", "t408", "--all", *map(str, extra)]) == 2
+    out, err = capsys.readouterr()
+    import re
+    assert out == "" and len(err.strip().splitlines()) == 1 and err.startswith("ostrack: error: -o "), err
+    assert "would overwrite" in err and re.search(msg, err), err
+    assert _tree(d) == before
+
+
+def test_cli_output_beside_or_named_like_the_input(tmp_path, lib272, capsys, monkeypatch):
+    """Just inside the refusal: the input's name in another folder, another name beside it,
+    an input whose name is the old temporary name (lib.tmp.gds), a user's lib.tmp.lef, and
+    an OUT.gds hard-linked to another file: each written, no input or other file touched."""
+    d = tmp_path / "w"
+    (d / "o").mkdir(parents=True)
+    shutil.copy(lib272, d / "lib.tmp.gds")
+    (d / "lib.tmp.lef").write_text("a user's file\n")
+    shutil.copy(lib272, d / "other.gds")
+    os.link(d / "other.gds", d / "lib.gds")
+    monkeypatch.chdir(d)
+    before = _tree(d)
+    for o in ("o/lib.tmp.gds", "lib2.gds", "lib.gds"):
+        assert cli(["retarget", "lib.tmp.gds", "--from", "t272", "--to", "t408", "--cell", INV, "-o", o]) == 0
+    after = _tree(d)
+    for k in ("lib.tmp.gds", "lib.tmp.lef", "other.gds"):
+        assert after[k] == before[k], k
+    assert after["lib.gds"] != before["lib.gds"] and _top_names(d / "lib.gds") == [T408.cell_name("inv", 1)]
+    made = {f"{p}.{s}" for p in ("o/lib.tmp", "lib2", "lib") for s in ("gds", "lef", "json", "md")}
+    assert set(after) == set(before) | made | {"o"}         # no temporary file left
+    mask = os.umask(0o22)
+    os.umask(mask)
+    assert (d / "lib2.lef").stat().st_mode & 0o777 == 0o666 & ~mask
+
+
+def test_two_outputs_one_file(tmp_path):
+    """OUT.lef a symlink to OUT.json: the two outputs are one file, refused before writing."""
+    from ostrack import outfiles
+    os.symlink("o.json", tmp_path / "o.lef")
+    outs = {"LEF": tmp_path / "o.lef", "report": tmp_path / "o.json"}
+    with pytest.raises(outfiles.OutputError, match="the LEF .* and the report .* are one file"):
+        outfiles.check({}, outs, "-o o.gds")
+    outfiles.check({}, {"LEF": tmp_path / "p.lef", "report": tmp_path / "p.json"}, "-o p.gds")
+
+
+def test_build_from_refuses_its_source_folder(tmp_path, lib272, capsys):
+    """`build -t T --from T`, or a target library folder that is a symlink to the source's,
+    would rewrite the source library: one line, exit 2, the tree unchanged."""
+    out = tmp_path / "b"
+    shutil.copytree(lib272.parent, out / "ostrack_t272")
+    before = _tree(out)
+    assert cli(["build", "-t", "t272", "--from", "t272", "-o", str(out)]) == 2
+    err = capsys.readouterr().err.strip().splitlines()
+    assert len(err) == 1 and "would overwrite the source library ostrack_t272" in err[0] and "(same path)" in err[0]
+    os.symlink("ostrack_t272", out / "ostrack_t408")
+    before = _tree(out)
+    assert cli(["build", "-t", "t408", "--from", "t272", "-o", str(out)]) == 2
+    err = capsys.readouterr().err.strip().splitlines()
+    assert len(err) == 1 and "(through a symlink)" in err[0], err
+    assert _tree(out) == before

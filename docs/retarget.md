@@ -12,6 +12,13 @@ generator a second time.
 
 Output, written together or not at all: `OUT.gds` (the retargeted cells), `OUT.lef` (their
 macros, from the new GDS by `ostrack.views.lef`), `OUT.json` and `OUT.md` (the report below).
+Existing files of those names are replaced, never written through: each is written to a new
+temporary name beside it and renamed over it (`ostrack.outfiles.write_all`), so a file
+hard-linked to `OUT.gds` keeps its bytes. None of the four may be a file the run reads, by any
+name (`ostrack.outfiles.check`, before any work): the input GDS, the two templates' files or
+the kit's tech LEF, whether spelt the same, through `..` or a symlink, or a hard link to it.
+`ostrack build -t T --from S` refuses in the same way a target library folder that is the
+source's (`-t S --from S`, or a symlink to it).
 A cell named `ostrack_<from>__X` comes out as `ostrack_<to>__X`; any other name is kept.
 Without `--cell`, every top cell with `areaid.standardc` or `prBoundary` is retargeted (`--all`).
 
@@ -49,7 +56,10 @@ or two source rows high; `--all` on a GDS with no standard cell; layers that are
 layers it maps; a diffusion that is not a rectangle, has no implant or both, sits in the wrong
 well or has no gate; a bent or partial gate; a gate under no kit flavour (e.g. hvtp over an
 nfet) or under parts of two (half under lvtn); a pin label on no metal; a device that does not
-fit the target band (for its flavour: see below); `-o` that is a directory, not `.gds`, or in a place it cannot write.
+fit the target band (for its flavour: see below); `-o` that is a directory, not `.gds`, or in a place it cannot write; an
+output (`OUT.gds`, `OUT.lef`, `OUT.json` or `OUT.md`) that is a file the run reads
+(`retarget lib.gds ... -o lib.gds`, `-o` a hard link or symlink to the input, an input named
+`lib.lef` with `-o lib.gds`; the line names the output, the input and how they are one file).
 
 ## 2. The vertical map
 Both templates share the x grid (site 0.46 um, li1/met1 x tracks), so x is kept. In y, the
