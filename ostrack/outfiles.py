@@ -23,7 +23,7 @@ class OutputError(RuleError):
 
 
 def same_file(a: Path, b: Path) -> str | None:
-    """How a and b are one file ('same path', 'a symlink', 'a hard link'), or None."""
+    """How a and b are one file ('same path', 'through a symlink', 'a hard link'), or None."""
     a, b = Path(a), Path(b)
     if os.path.abspath(a) == os.path.abspath(b):
         return "same path"
