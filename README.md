@@ -243,6 +243,7 @@ workers neither share scratch space nor fight for cores.
 | `ostrack/cellgen.py` | cell descriptions (two rows of columns) and the composer |
 | `ostrack/cells/` | the library's cells (logic, buffers, ties, tap, fill; `shifters.py`: the level shifters) |
 | `ostrack/retarget.py`, `ostrack/cli.py` | the retargeter and the `ostrack` command (`.venv/bin/ostrack`): `ostrack retarget IN.gds --from t272 --to t408 [--cell N / --all] -o OUT.gds` (docs/retarget.md) |
+| `ostrack/outfiles.py` | how `retarget` and `build --from` write: no output over a file the run reads (any spelling, symlink or hard link), all files or none |
 | `ostrack/views/` | LEF written from the GDS, CDL and Verilog views |
 | `ostrack/verify/` | Magic DRC, KLayout deck, netgen LVS, PEX benches, kit look-alike XOR, contexts, damage tests, sign-off report and summary |
 | `ostrack/char.py`, `libchar.py` | ngspice NLDM characterisation and the Liberty writer/checker |
