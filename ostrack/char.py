@@ -43,6 +43,7 @@ import dataclasses
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from . import outfiles
 from . import spec as pspec
 from . import spice
 
@@ -1341,7 +1342,7 @@ def main(argv=None) -> int:
     a = ap.parse_args(argv)
     try:
         return _main(a)
-    except pspec.SpecError as e:      # an unknown corner, a missing limit: one line
+    except (pspec.SpecError, outfiles.OutputError) as e:   # an unknown corner, -o over an input: one line
         print(f"char: {e}", file=sys.stderr)
         return 2
 
@@ -1349,6 +1350,9 @@ def main(argv=None) -> int:
 def _main(a) -> int:
     if a.cmd == "char":
         specs = load_specs(a.specs)
+        # before any simulation: the Liberty may not be written over a file this run reads
+        outfiles.check({"cell list": a.specs, **{f"netlist of {s.name}": s.netlist_path() for s in specs}},
+                       {"Liberty": a.out}, f"-o {a.out}")
         if a.cells:
             specs = [s for s in specs if s.name in a.cells]
         fl = lambda s: [float(x) for x in s.split(",")] if s else None

@@ -51,6 +51,25 @@ def test_corner_comes_from_the_spec(tmp_path, monkeypatch):
     assert " ff\n" in deck.splitlines()[1] + "\n" and ".temp 85" in deck and "VS_VPWR pg_VPWR 0 0.45" in deck
 
 
+def test_char_refuses_liberty_over_an_input(tmp_path, capsys):
+    """-o that is the cell list or a netlist it names (by any spelling or link) is one line,
+    exit 2, before any simulation; both files keep their bytes (issue 40's fault in char)."""
+    import os
+    import shutil
+    for f in ("cells.json", "cells.spice"):
+        shutil.copy(CASES / f, tmp_path / f)
+    os.symlink("cells.spice", tmp_path / "n.lib")
+    before = {f: (tmp_path / f).read_bytes() for f in ("cells.json", "cells.spice")}
+    for out, what in (("cells.json", "cell list"), ("sub/../cells.spice", "netlist of ostrack_test__inv_1"),
+                      ("n.lib", "netlist of ostrack_test__inv_1")):
+        assert char.main(["char", str(tmp_path / "cells.json"), "--corner", "tt_027C_0v40",
+                          "-o", str(tmp_path / out)]) == 2
+        o, e = capsys.readouterr()
+        assert o == "" and len(e.strip().splitlines()) == 1 and f"would overwrite the {what}" in e, e
+    assert {f: (tmp_path / f).read_bytes() for f in before} == before
+    assert sorted(p.name for p in tmp_path.iterdir()) == ["cells.json", "cells.spice", "n.lib"]
+
+
 def _file_indices(text: str) -> tuple[set, set]:
     body = text[text.index("cell ("):]
     row = lambda v: tuple(float(x) for x in v.split(","))

@@ -1,6 +1,6 @@
 /* ostrack.libchar inputs (sha256; `python -m ostrack.libchar check` recomputes them):
  * library ostrack_t272 corner tt_027C_1v80 format 2 n_index 11
- * tool char.py cf6f295b2e077827832386ceb7f2ad97bcb088b87bff5fc54e38f2d03d198579
+ * tool char.py 311b5555384f4d367ea5081b8b89e6e05818a298b4fb63c15b2bd148615c5aa2
  * tool pdk d48df3a7568d854fc55435a1f9ec4350e747614d2a243bb877e91f20e39931d2
  * tool spec a2708aba45b59dc653d5688b9478269da1b2902c37aa0939410878477f85d63f
  * tool spice.py 4c3b4aef93ce1bd55ba06e02917145173a9043ab3cb4782f2b0fda80b34ddb25
@@ -13,17 +13,17 @@
  * cell ostrack_t272__tap_1 spec 186db4a424cc86c2de31764faa712d01782964536f7346065e237e28a1c724db pex d70c55931c4d71cb34b6a496dd55053e2f9f25f93aeb1f5e02be595b58c5e461
  * cell ostrack_t272__tiehi_1 spec 99ee9281073d660b3d3ba9f8ebf04eaa7260f6a790154bab96738d355fab05d2 pex b3180b8db1954ee44cc98fc669dc8b33731101a3e446c911e44be46b00e06fcf
  * cell ostrack_t272__tielo_1 spec 35273b1d9cedc1b200c1d3ce180d68eaf51820f51bb68be546896568526b633a pex bb49e0a85bfb122ad88142b2c257f1a4cec4a46a8d795d32b1eac5d7b2e8332a
- * all 7bab930872f11f5e3f0b81d50112931bafd098ae1e55f65c6d2d458b00b2a45c
- * output library 3fb0c178479a943df94f462465a26f31794064ba95a07abbf68ad58e3f1e5839
- * output cell ostrack_t272__buf_1 6917b2cc5be85ade1ba5d3ab8943216df689571a273782807f156fef180872ed
- * output cell ostrack_t272__buf_2 a905be2438db266742192b0dcb1ac7714ed72041ebe43cb2cd6b553cfe7eb1ce
- * output cell ostrack_t272__buf_4 962b8d910e5b64aac3836bcffecff9844a0ebca2e47f4885f422f02475960914
- * output cell ostrack_t272__fill_1 9d99a6ba761d2ef7cadc0fe16b77a39c603aa8acac37d465af03226085f9477f
- * output cell ostrack_t272__fill_2 89a1642a9d6df907f7630aaab144af39ba7b4bc25af5ede666979ada6107289d
- * output cell ostrack_t272__fill_4 372fdad601959d27ce0701100e5e6d7cccad1234b61d861093e8f7e01c74a653
- * output cell ostrack_t272__tap_1 755c4633adb263b6b068b70354b84c68b504cb3447be89ee710bb6992b7d09d2
- * output cell ostrack_t272__tiehi_1 278bc0c1a7bae733c17cde5e170e13e36d6b3895cc83f6cf9a1436f35cfa8b63
- * output cell ostrack_t272__tielo_1 c599eb743d4a065b8a4c2852a06ae20f69618eeb93653b38ff88584817f98d3e
+ * all 82f0e24a7ee59482c85274fe421958cd4f52af68c669b81762256da57f5f392f
+ * output library f0e8a8fb813a85da6049e3132c502ee22ed6dd563c9de700b631002e51dd220e
+ * output cell ostrack_t272__buf_1 6c7780d21da9d0e9120c0232a0c313ac6cd38ce41574abd8c78f0f787f6a32d8
+ * output cell ostrack_t272__buf_2 466d0ebe18d3c318456490c0d2776c0841b6b83c8a26f07445af8a64f0caf3cc
+ * output cell ostrack_t272__buf_4 275683f1c13976dcbad0f017ed860c69eed099a9f1360b9b799f0a0f23e6f2de
+ * output cell ostrack_t272__fill_1 1c9fafadb9c77ae41df93ec2d2992ff11d578d85475ee862ee080bb99ec76d91
+ * output cell ostrack_t272__fill_2 f651caf359a6874976cc3de159c76bf064dde6ea5dda51a83354e9a6aa81e252
+ * output cell ostrack_t272__fill_4 ce834ed440980470f9419e3d23f5f3bf4121ee8e63fd12789ec44bc3a37e20ca
+ * output cell ostrack_t272__tap_1 b9226e3683cd2c3321258c7fb5aa0ace770314844d19b0334b5bb1e70e01d25d
+ * output cell ostrack_t272__tiehi_1 4b760b2e3216748f64d029a095340cf8dba9f76b24c0a4e14ef30aec55376b49
+ * output cell ostrack_t272__tielo_1 5fe7d1a88f5f21beb5a79b03069d3fee7300ec0e7f77883e6c2f39ee05c72a22
  */
 /* ostrack NLDM library, characterised with ngspice by ostrack.char
  * corner tt_027C_1v80: models combined/sky130.lib.spice section tt, 27 C, VPWR 1.8 V

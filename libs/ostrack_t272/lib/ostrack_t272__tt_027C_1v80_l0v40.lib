@@ -1,13 +1,13 @@
 /* ostrack.libchar inputs (sha256; `python -m ostrack.libchar check` recomputes them):
  * library ostrack_t272 corner tt_027C_1v80_l0v40 format 2 n_index 11
- * tool char.py cf6f295b2e077827832386ceb7f2ad97bcb088b87bff5fc54e38f2d03d198579
+ * tool char.py 311b5555384f4d367ea5081b8b89e6e05818a298b4fb63c15b2bd148615c5aa2
  * tool pdk d48df3a7568d854fc55435a1f9ec4350e747614d2a243bb877e91f20e39931d2
  * tool spec a0dc8eb9eb2a8c937e7d9cd6a8b1fa30d8888e65d441575b404a86cdee5fb7b1
  * tool spice.py 4c3b4aef93ce1bd55ba06e02917145173a9043ab3cb4782f2b0fda80b34ddb25
  * cell ostrack_t272__lssa_1 spec 127b79bcba5d575388ff73a28d611fdd669497fe0adc11a18403076ff240daee pex 3280a227105893f1f015a6fffb49f9b74fb6e65da5eed302f70359ca6677fef5
- * all b6d8b0366d0e5fcf472d6d1de0c4834f2e13567a59c053a1e94b5a48d4bdea30
- * output library 0ce724f4dbc1b617459bc4959656bdb47cbde668db47c4b8ff1b86eea3dbb018
- * output cell ostrack_t272__lssa_1 b1c440363f885d00f1664838af7497aa02220fc6123eb119ac289118153cf90f
+ * all 979af076a2b2bf6f0457363a16ad60e7ea92df5ff4c09296a312b1984461c91d
+ * output library cd5fad787d292e288aef9d512bbf3f19b1a7c2e5967469d75eb4ac81a43170dc
+ * output cell ostrack_t272__lssa_1 8b34eb23494cb6d2023ca1b06da5bb5bbf9a79c32ce69367b4d1d38882f44036
  */
 /* ostrack NLDM library, characterised with ngspice by ostrack.char
  * corner tt_027C_1v80_l0v40: models combined/sky130.lib.spice section tt, 27 C, VPWR 1.8 V, VDDL 0.4 V

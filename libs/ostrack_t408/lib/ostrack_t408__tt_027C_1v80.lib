@@ -1,6 +1,6 @@
 /* ostrack.libchar inputs (sha256; `python -m ostrack.libchar check` recomputes them):
  * library ostrack_t408 corner tt_027C_1v80 format 2 n_index 11
- * tool char.py cf6f295b2e077827832386ceb7f2ad97bcb088b87bff5fc54e38f2d03d198579
+ * tool char.py 311b5555384f4d367ea5081b8b89e6e05818a298b4fb63c15b2bd148615c5aa2
  * tool pdk d48df3a7568d854fc55435a1f9ec4350e747614d2a243bb877e91f20e39931d2
  * tool spec a2708aba45b59dc653d5688b9478269da1b2902c37aa0939410878477f85d63f
  * tool spice.py 4c3b4aef93ce1bd55ba06e02917145173a9043ab3cb4782f2b0fda80b34ddb25
@@ -13,17 +13,17 @@
  * cell ostrack_t408__tap_1 spec d0ba390c52aca900cae99e2c4dc4efb8d862de650971147e4f1958ecce44e536 pex 3c359b522fe5e8d703c636542534ec033866385f66cef0e5727433032c91936d
  * cell ostrack_t408__tiehi_1 spec 417f142fbc648f2528c21094543df9ea9d5e783f1a0b6d4bdedaea6fc677e67a pex 5b6307b46a4aac9aabdfae6a96562756bafc3b80d52a317810956caa008fbfce
  * cell ostrack_t408__tielo_1 spec 4a499aaa9fdaf6fc3d1ff97d06e047dd747b5922584bd3746aa29a543c1fcfbd pex bd56046e1660ef9b6aa0410401e43c8be6626c81ab8487e8347c632c593f542a
- * all 8937c6f641440a2698a60f349ebe1769118a77e489fa7d4e18b2e164e271f4b3
- * output library 65b7aea8078450838b57bb600748bf393b6f21a910cdf1c00de9e3f0a846411a
- * output cell ostrack_t408__buf_1 3ee7a63132fd9ae1e52c960e0647cee428588d9c4016123d50d587f82037e9ae
- * output cell ostrack_t408__buf_2 809a913bf58bca3e6d66b50c80c19c66e50df7b0a7af9aeb51893a609fc5f384
- * output cell ostrack_t408__buf_4 162b4b7b38cb6d0bb77d40d198899068d6809574dedefddae377d48cc2483434
- * output cell ostrack_t408__fill_1 442af16c06ebe33f5a813d435c175f130f69f3a56d7c816817f5b8f2a2d91765
- * output cell ostrack_t408__fill_2 0495efc36a181bc13e48db7a5dc32de4d5b27a972fc6fc2d72d98c5b05f379e3
- * output cell ostrack_t408__fill_4 c174f82c02c4b3858f9979a599404e2757e50de6e3f1ffbad74998e99087e8f8
- * output cell ostrack_t408__tap_1 d51ad13cd72bc71595f91e2c4e16e07b122eae6c4cb5b4eba2fbc6e49ad2cc9e
- * output cell ostrack_t408__tiehi_1 3dc33477b6577bf0def38ee52d7cd64a35d2d9f6537205ad8bee19dc78e78a19
- * output cell ostrack_t408__tielo_1 d1a20a86b4ff2d4f0ca420b1de53f48b7e29f4eaf7ce054249714bd7e97f906b
+ * all 8ee85bd8128fa172a1d555b2eed44648a6a762d0cd5659346a6ecf6fcf2b52de
+ * output library 4b649c28abdf03770e98bfb5bc29ab5f814dfc2c73b06e3e5bd387dd01a13107
+ * output cell ostrack_t408__buf_1 7918b024ebcf558b4bbf3c41d08da07b23b0f3be290d9d6a911ec7c15026a95f
+ * output cell ostrack_t408__buf_2 963814f83c557a84f12c0c37579f50ca833188f66e835b26d6088acd005e36d4
+ * output cell ostrack_t408__buf_4 aa96d6453bf273d06af1a0e9ec36d083fa4d263840d78381a97b797e7f56d89a
+ * output cell ostrack_t408__fill_1 7c5e01ae965f1b80cfb459a278c3e6e866f46eb455f1f3beb4017d28450a4299
+ * output cell ostrack_t408__fill_2 9bd10a7e39399b9069731a89513aeca19bd697b90fb81dc06734cc48fd44561a
+ * output cell ostrack_t408__fill_4 e3b277d9702e8947e74b4096708c4cb78609504e830a1f9241119fdb23e283e0
+ * output cell ostrack_t408__tap_1 6b5fb62ee8db547190e8ecbb7db8a7c1a1e3ba000a64217cc1920a3547814849
+ * output cell ostrack_t408__tiehi_1 91648009e61cbeb7be0f44bc4d5e6649794a6f09874509b72610c6e093d3061a
+ * output cell ostrack_t408__tielo_1 acbe32baed3093a973d8293fb0a9f7f8e87110ae50ffbf1ab02b52c7c6b259dc
  */
 /* ostrack NLDM library, characterised with ngspice by ostrack.char
  * corner tt_027C_1v80: models combined/sky130.lib.spice section tt, 27 C, VPWR 1.8 V

@@ -1,13 +1,13 @@
 /* ostrack.libchar inputs (sha256; `python -m ostrack.libchar check` recomputes them):
  * library ostrack_t408 corner tt_027C_1v80_l0v90 format 2 n_index 11
- * tool char.py cf6f295b2e077827832386ceb7f2ad97bcb088b87bff5fc54e38f2d03d198579
+ * tool char.py 311b5555384f4d367ea5081b8b89e6e05818a298b4fb63c15b2bd148615c5aa2
  * tool pdk d48df3a7568d854fc55435a1f9ec4350e747614d2a243bb877e91f20e39931d2
  * tool spec 43bf20bea13ed0cfe39e5ffc10295f83e8326e42b3e599c07c9806c30935ed0d
  * tool spice.py 4c3b4aef93ce1bd55ba06e02917145173a9043ab3cb4782f2b0fda80b34ddb25
  * cell ostrack_t408__lsdcvs_1 spec c93b487aff8a6ccfa01e3c54989893f27ce7edc1e9fdec344b6be22b242ead00 pex f660f23b648b39531b1bcf5eb31d26a7111949f402394f5e3450b21e1e697679
- * all c9f822fea65c673c52b058ff6f581e6c85bc364607544ff835ba9551b2ce8600
- * output library 6e9eac6f8f03915687b9885e82187e96c9e9e231232fe80d10ffea31f3607807
- * output cell ostrack_t408__lsdcvs_1 e050e5cfa96c2811a3bec333585351b0b3435317f7d81fbd886f19d0e6319172
+ * all 562b0cda123430173ac34307f2412a7cbce6ae5f41fd5a88c208e793cfe3a3f8
+ * output library ced4a33f71638e7f38d991b20e60d001af63e6ade08cc1bd6e4c21879bed9981
+ * output cell ostrack_t408__lsdcvs_1 76bf427381644410085c9a6ce9cc4034eb37a27460798a0483df8552957a454e
  */
 /* ostrack NLDM library, characterised with ngspice by ostrack.char
  * corner tt_027C_1v80_l0v90: models combined/sky130.lib.spice section tt, 27 C, VPWR 1.8 V, VDDL 0.9 V

@@ -16,6 +16,9 @@ python -m ostrack.char resim build/char/test_tt_027C_0v40.lib tests/cases/char/c
 python -m ostrack.char check build/char/test_tt_027C_0v40.lib    # OpenSTA + yosys, no warnings
 ```
 
+`char` refuses, in one line with exit 2 and before any simulation, an `-o` that is the cell list or
+a netlist it names, however spelt (`..`, a symlink, a hard link: `ostrack.outfiles.check`).
+
 ```python
 from ostrack import char
 cells = char.load_specs("tests/cases/char/cells.json")           # or CellSpec(...) directly
