@@ -5,7 +5,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from .tech import KitError, RuleError, pdk_dir
+from .tech import KitError, RuleError, one_line, pdk_dir
 
 
 def main(argv=None) -> int:
@@ -49,7 +49,7 @@ def main(argv=None) -> int:
             except KitError:
                 raise
             except RuntimeError as e:     # a klayout failure on odd input: one line, no traceback
-                raise retarget.RetargetError(f"{args.gds}: {' '.join(str(e).split())}") from None
+                raise retarget.RetargetError(f"{args.gds}: {one_line(e)}") from None
             print(f"[retarget] {len(reps)} cells -> {out}, {out.with_suffix('.lef')}, "
                   f"{out.with_suffix('.json')}, {out.with_suffix('.md')}")
         return 0

@@ -36,6 +36,7 @@ from pathlib import Path
 from . import cells as lib
 from . import char, libchar, spice, templates
 from . import spec as pspec
+from .tech import one_line
 from .verify import magic, signoff
 from .verify.pex import swing_frac as swing
 from .views.lef import KIT_LIB, kit_macro_sizes, kit_spice
@@ -83,7 +84,7 @@ def _unit(args):
                                  quiet=True, workdir=wd)
         return label, corner, text, None, time.monotonic() - t0
     except Exception as e:
-        msg = " ".join(str(e).split())
+        msg = one_line(e)
         # the report names the cause, not this machine's run folder
         for tail in ("(window", "(see "):
             msg = msg[:msg.index(tail)].strip() if tail in msg else msg

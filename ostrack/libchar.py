@@ -57,6 +57,7 @@ from pathlib import Path
 from . import cells as lib
 from . import char, spice, templates
 from . import spec as pspec
+from .tech import one_line
 from .verify import libindep, liblimits, magic, signoff
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -1762,7 +1763,7 @@ def main(argv=None) -> int:
             s = run_char(tn, build, root, a.jobs, corners, a.force)
         except (ValueError, spice.SpiceError, pspec.SpecError) as e:
             # a cell that cannot be characterised (or has no legal load): one line, no file written
-            print(f"[libchar] char stopped: {' '.join(str(e).split())}")
+            print(f"[libchar] char stopped: {one_line(e)}")
             return 1
         print(f"[libchar] done ({s['_wall']:.0f} s of characterisation)")
         return 0

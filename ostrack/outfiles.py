@@ -15,7 +15,7 @@ from __future__ import annotations
 import os
 from pathlib import Path
 
-from .tech import RuleError
+from .tech import RuleError, one_line
 
 
 class OutputError(RuleError):
@@ -97,4 +97,4 @@ def write_all(files: dict, what: str, error=OutputError) -> None:
                 d.rmdir()
             except OSError:
                 pass
-        raise error(f"{what}: cannot write ({' '.join(str(e).split())})") from None
+        raise error(f"{what}: cannot write ({one_line(e)})") from None

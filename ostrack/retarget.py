@@ -37,7 +37,7 @@ from . import cells as lib
 from . import pcells as pc
 from . import outfiles, vt
 from .cellgen import frame
-from .tech import DEVICES, LAYERS, LAYER_NAMES, RuleError, rule, snap_down, snap_up
+from .tech import DEVICES, LAYERS, LAYER_NAMES, RuleError, one_line, rule, snap_down, snap_up
 from .templates import Template
 from .views import lef
 
@@ -104,10 +104,6 @@ class Extracted:
 
 def _region(ly, cell, name) -> db.Region:
     return db.Region(db.RecursiveShapeIterator(ly, cell, ly.layer(*LAYERS[name]))).merged()
-
-
-def _one_line(msg: str) -> str:
-    return " ".join(str(msg).split())
 
 
 def check_layers(ly: db.Layout, cell: db.Cell) -> None:
@@ -231,10 +227,10 @@ def netlist_of(ly: db.Layout, cell: db.Cell):
     try:
         l2n.extract_netlist()
     except RuntimeError as e:
-        raise RetargetError(f"cell {name}: netlist extraction failed ({_one_line(e)})") from None
+        raise RetargetError(f"cell {name}: netlist extraction failed ({one_line(e)})") from None
     for e in l2n.each_log_entry():
         if e.severity == db.LogEntryData.Error:
-            raise RetargetError(f"cell {name}: {_one_line(e.message)}: device not recognised")
+            raise RetargetError(f"cell {name}: {one_line(e.message)}: device not recognised")
     circ = l2n.netlist().circuit_by_name(name)
     L["substrate"] = sub
     L["gate_all"] = gate_all
@@ -771,7 +767,7 @@ def _emit(ly, cell, ex, src, dst, out, oc, f, shifts, width, sizing, signals) ->
             pc.fet_diffusion(oc, s.device, w, [g[1] for g in s.gates], s.box.left, s.box.right, y0,
                              [g[0] for g in s.gates], vt_layer=False)
         except RuleError as e:
-            raise RetargetError(f"cell {cell.name}: {_one_line(e)}") from None
+            raise RetargetError(f"cell {cell.name}: {one_line(e)}") from None
         emitted += [(s.device, w, gl, gx, round(y0 + w / 2, 4)) for gx, gl in s.gates]
         placed.append((s.row, s.device, db.DBox(s.box.left, y0, s.box.right, round(y0 + w, 4)),
                        list(s.gates)))
@@ -780,7 +776,7 @@ def _emit(ly, cell, ex, src, dst, out, oc, f, shifts, width, sizing, signals) ->
         try:
             regs = vt.layers(dst, round(width, 4), placed, dbu, cell.name)
         except vt.VtError as e:
-            raise RetargetError(_one_line(e)) from None
+            raise RetargetError(one_line(e)) from None
         for name, r in regs.items():
             li = out.layer(*LAYERS[name])
             if db.Region(oc.shapes(li)).merged() != r:
@@ -1008,7 +1004,7 @@ def retarget_gds(in_gds: Path, src: Template, dst: Template, out_gds: Path, cell
         ly.read(str(in_gds))
     except Exception as e:      # klayout raises RuntimeError with a multi-line text
         first = str(e).splitlines()[0] if str(e) else type(e).__name__
-        raise RetargetError(f"{in_gds}: not a readable GDS ({_one_line(first)})") from None
+        raise RetargetError(f"{in_gds}: not a readable GDS ({one_line(first)})") from None
     if cells is None:
         tops = sorted(c.name for c in ly.top_cells())
         cells = [n for n in tops if is_standard_cell(ly, ly.cell(n))]
@@ -1035,7 +1031,7 @@ def retarget_gds(in_gds: Path, src: Template, dst: Template, out_gds: Path, cell
             try:
                 macros.append(lef.macro(out, oc, dst, r["width"], lef_meta(name, src, r)))
             except ValueError as e:
-                raise RetargetError(f"cell {name}: no LEF ({_one_line(e)})") from None
+                raise RetargetError(f"cell {name}: no LEF ({one_line(e)})") from None
         r["seconds"] = round(time.time() - t0, 4)
         reports.append(r)
         off = f", pins off track: {', '.join(r['pins_off_track'])}" if r["pins_off_track"] else ""

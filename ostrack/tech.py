@@ -112,6 +112,11 @@ class RuleError(ValueError):
     """A value below a kit rule or an impossible template number."""
 
 
+def one_line(msg) -> str:
+    """A message (or exception) on one line: tools' multi-line texts become one error line."""
+    return " ".join(str(msg).split())
+
+
 def rule(name: str) -> float:
     return RULES[name][0]
 

@@ -22,6 +22,7 @@ import sys
 from pathlib import Path
 
 from . import spec
+from .tech import one_line
 from .views.lef import kit_macro_sizes, macro_sizes
 
 ROOT = spec.ROOT
@@ -381,7 +382,7 @@ def main(argv=None) -> int:
     try:
         rows = collect(Path(a.build))
     except (spec.SpecError, OSError, RuntimeError) as e:
-        print(f"unmet: {' '.join(str(e).split())}", file=sys.stderr)
+        print(f"unmet: {one_line(e)}", file=sys.stderr)
         return 2
     text = markdown(rows)
     if a.release is not None:
