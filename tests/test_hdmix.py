@@ -17,7 +17,6 @@ from ostrack.verify import hdmix, kdrc
 from ostrack.verify.hdmix import HD, HD_TAP
 
 CASE = Path(__file__).parent / "fixtures" / "c-hdmix"
-SHARED = Path(__file__).resolve().parents[2] / "shared" / "cases" / "c-hdmix"
 T = templates.load("t272")
 INV = T.cell_name("inv", 1)
 HD_INV = HD + "inv_1"
@@ -39,12 +38,6 @@ def _corner(L, name, layer, x_side, y):
     w, _ = L.size(name)
     e = hdmix.EPS
     return hdmix._covers(L, _at(L, name), e if x_side == 0 else w - e, y + (e if y == 0 else -e), layer)
-
-
-def test_fixture_is_the_shared_case():
-    assert SHARED.is_dir(), f"{SHARED}: the shared cases are not beside the checkout"
-    for name in ("README.md", "placement.csv"):
-        assert (CASE / name).read_bytes() == (SHARED / name).read_bytes(), name
 
 
 def test_our_cells_lvtn_at_vgnd_corners_no_hvtp_at_vpwr_corners(L):

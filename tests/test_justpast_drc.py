@@ -3,9 +3,9 @@
 `make damage` runs each pair through both decks; here the geometry itself is checked without
 the decks: in the context the pair is judged in, the inside case has no shape closer (or
 narrower) than the kit rule, the past case has one, and none closer than the rule less one
-grid step, so it is exactly one step past. And the shared case c-justpast-drc: this copy of its
-README equals the shared one, and its added box is the box the li1 pair draws (same size, same
-distance to the VPWR rail).
+grid step, so it is exactly one step past. And the shared case c-justpast-drc: its added box is
+the box the li1 pair draws (same size, same distance to the VPWR rail); tests/test_shared_cases.py
+holds the copy of its README to the shared one.
 """
 from __future__ import annotations
 
@@ -59,11 +59,6 @@ def test_pair_is_one_grid_step_past(tn, pair, tmp_path):
                      _violations(path, top, layer, rname, rule(rname) - GRID_UM))
     assert got["inside"] == (0, 0), got
     assert got["past"][0] > 0 and got["past"][1] == 0, got
-
-
-def test_case_readme_is_the_shared_one():
-    assert SHARED.is_dir(), f"{SHARED}: the shared cases are not beside the checkout"
-    assert (CASE / "README.md").read_bytes() == (SHARED / "README.md").read_bytes()
 
 
 def test_li1_pair_draws_the_case_box():

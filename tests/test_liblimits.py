@@ -21,12 +21,7 @@ from ostrack.verify import libindep, liblimits
 ROOT = Path(__file__).resolve().parents[1]
 FILES = sorted(ROOT.glob("libs/*/lib/*.lib"))
 CASE = Path(__file__).parent / "fixtures" / "c-lib-limits"
-SHARED = ROOT.parent / "shared" / "cases" / "c-lib-limits"
 TIGHT = float(pspec.get("bounds.lib_limits.tight_rel"))
-
-
-def test_case_copy_is_the_shared_one():
-    assert (SHARED / "README.md").read_bytes() == (CASE / "README.md").read_bytes()
 
 
 def _case_rows() -> list[tuple[str, str, str, float]]:

@@ -2,7 +2,6 @@
 shape added, a kit inv_1 stretched to the t408 height, the shared case c-xor-veto (one layer
 redrawn) and a copy with everything above its transistors removed are each found; our cells
 are not; a rails-only fill is not judged, and says so."""
-from pathlib import Path
 
 import klayout.db as db
 import pytest
@@ -10,8 +9,6 @@ import pytest
 from ostrack import build, templates
 from ostrack.verify import damage, lookalike, signoff
 
-CASE = Path(__file__).parent / "fixtures" / "c-xor-veto"
-SHARED = Path(__file__).resolve().parents[2] / "shared" / "cases" / "c-xor-veto"
 NAND = "sky130_fd_sc_hd__nand2_1"
 OURS = ["inv_1", "nand2_1", "tap_1", "fill_2"]
 
@@ -67,8 +64,6 @@ def test_copies_are_caught_and_ours_pass(ours, tmp_path):
 def test_shared_case_c_xor_veto(ours, tmp_path):
     """The case's recipe: nand2_1 flattened and renamed, its li1 removed (nand2_6) or an li1
     box added (nand2_7); diff, poly and met1 are the kit's, so both are look-alikes."""
-    if SHARED.is_dir():
-        assert (SHARED / "README.md").read_bytes() == (CASE / "README.md").read_bytes()
     t, gds = ours
     copies = {"ostrack_t272__nand2_5": (NAND, None),
               "ostrack_t272__nand2_6": (NAND, lambda ly, c: damage.remove_layers(ly, c, ["li1"])),

@@ -898,12 +898,15 @@ def compare(cell: LibCell, sim: Sim, tag: str, b: dict | None = None) -> tuple[l
         k = idx[_key(st)]
         seen.add(k)
         ref = sim.leak[k][0]
-        rows.append({"cell": cell.name, "arc": f"when {w}", "entry": "leakage_power", "liberty": v, "sim": ref})
+        rows.append({"cell": cell.name, "arc": f"when {w}", "entry": "leakage_power", "liberty": v, "sim": ref,
+                     "sim_gmin_low": sim.leak[k][1]})
         if not within(v, ref, b, sim.floor):
             problems.append(f"{tag}: leakage_power when {w}: Liberty {v:.4g} nW, independent {ref:.4g} nW ({_pct(v, ref)})")
     if cell.inputs:
         problems += [f"{tag}: no leakage_power for {_fmt(sim.states[k])}" for k in range(len(sim.states)) if k not in seen]
     mean = sum(x[0] for x in sim.leak) / max(1, len(sim.leak))
+    rows.append({"cell": cell.name, "arc": "-", "entry": "cell_leakage_power", "liberty": cell.cell_leakage,
+                 "sim": mean, "sim_gmin_low": sum(x[1] for x in sim.leak) / max(1, len(sim.leak))})
     if cell.cell_leakage is None or not within(cell.cell_leakage, mean, b, sim.floor):
         problems.append(f"{tag}: cell_leakage_power {cell.cell_leakage}, independent mean over the states {mean:.4g} nW")
     # tables: delay and transition the maximum over the arc's vectors, energy the mean

@@ -217,8 +217,9 @@ takes from the pin's own transition tables) drives a transition over max_transit
 the library allows; a copy of each file with one pin planted just past must fail. Copies damaged and then re-stamped with the characteriser's own digests
 (issue 36: doubled internal power, swapped rise/fall tables, a flipped timing_sense, and more) must fail it.
 It checks the index points of `spec.yaml` `bounds.lib_indep.points`, not every table entry. `make unit`
-also holds 12 entries to the values an outside simulation gave (shared case c-lib-indep,
-`tests/test_lib_indep.py`), and the bench must reproduce them. How each edge and state is simulated,
+also holds 12 entries, the two ss leakage states among them, to the values an outside simulation
+gave (shared case c-lib-indep, `tests/test_lib_indep.py`), and the bench must reproduce them; every
+copied shared case must equal the one beside the checkout (`tests/test_shared_cases.py`). How each edge and state is simulated,
 and how far ss leakage below 1e-9 nW can be trusted: docs/characterisation.md, Method.
 
 The sign-off machine has 2 cores, so `make test` runs `-j2` (`JOBS`). On a clean clone `.ci/run`

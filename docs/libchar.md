@@ -140,12 +140,19 @@ edited or unstamped file is re-assembled from the per-cell cache, or re-characte
   load), every `when` leakage state and cell_leakage_power. The bench shares no code with `ostrack.char`.
 * **Against an outside simulation** (`tests/test_lib_indep.py`, part of `make unit`; shared case c-lib-indep,
   copied to `tests/fixtures/c-lib-indep/`): 12 entries of inv_1, a21oi_1, nor2_1, buf_2 and schmitt_1 measured
-  by the issue's author with no code of this project. The committed tables must lie within `bounds.resim_tol`
-  (10 %) of them (an energy below `bounds.lib_indep.energy_small_pj` within `energy_abs_pj`), and so must the
-  bench's own values at the same points. The test first checks that those cells' PEX hashes are still the ones
-  the values were measured on (c509d44). Leakage rows: the Liberty within 10 % of the bench, and the case's
-  number is printed beside it. The case's README shows its own value moving with gmin, because at a node at 0.4 V
-  ngspice rounds the supply current by more than an ss state leaks. The bench reads each supply at 0 V.
+  by the issue's author with no code of this project. Every row is judged, the two ss leakage rows included:
+  the committed entry within `bounds.resim_tol` (10 %) of the case's value (an internal energy below
+  `bounds.lib_indep.energy_small_pj` within `energy_abs_pj`; a leakage never takes the energy rule), and the
+  bench's own value at the same point within the same bound of the case's. A leakage must also be resolved
+  on the bench: its value moves less than `bounds.char.leak_gmin_tol` (the case's 1 %) when gmin is lowered
+  1000x. A row of an entry type the test cannot read (it reads the timing and internal-power tables, pin
+  capacitances, `when` leakage and cell_leakage_power) fails rather than passing unjudged. The test first
+  checks that those cells' PEX hashes are still the ones the values were measured on (c509d44).
+  The case was corrected once where it is shared (issue 50): its "when A" row had been read where the supply sits
+  at 0.4 V, where ngspice rounds the current by more than that ss state leaks (3.8e-9 nW, the rounding); read at
+  0 V it is 4.551e-10 nW, which the committed file holds (4.553e-10). `tests/test_shared_cases.py` holds every
+  copied case to the one beside the checkout, file by file, and prints the lines that differ: a case corrected
+  there fails until its copy is taken again and judged.
 * **Not proved**: table entries away from the four index positions are held only by the digests (they are
   what the characteriser produced) and by the smoothness the off-grid point samples. A table edited at one
   entry only, away from those positions, and then re-stamped, is not caught. `make bench-char` (full
