@@ -22,7 +22,9 @@ CASES = sorted(p.name for p in FIX.iterdir() if p.is_dir())
 
 
 def copied(case_dir: Path) -> set[str]:
-    return {p.name for p in case_dir.iterdir() if p.is_file() and p.suffix.lower() not in LAYOUT}
+    """Every file of a case folder (in subfolders too) but layout, as a relative path."""
+    return {p.relative_to(case_dir).as_posix() for p in case_dir.rglob("*")
+            if p.is_file() and p.suffix.lower() not in LAYOUT}
 
 
 def differences(ours: Path, theirs: Path, most: int = 24) -> str:
@@ -41,28 +43,50 @@ def test_every_copy_names_its_source():
         assert (FIX / c / "SOURCE.md").is_file(), f"tests/fixtures/{c}: no SOURCE.md saying where it comes from"
 
 
+def compare(fix: Path, src: Path) -> str | None:
+    """Why the copy `fix` is not the shared case `src` (None when it is)."""
+    if not src.is_dir():
+        return f"{src}: the shared case is not beside the checkout (.ci/run needs ../shared)"
+    have, want = copied(fix) - OURS, copied(src)
+    if have != want:
+        return (f"{fix.name}: files {sorted(have - want)} are not in the shared case, "
+                f"{sorted(want - have)} are not copied")
+    stale = [n for n in sorted(want) if (fix / n).read_bytes() != (src / n).read_bytes()]
+    if stale:
+        return (f"{fix.name}: {', '.join(stale)} differ from the shared case (corrected there?): copy "
+                f"{' '.join(str(src / n) for n in stale)} to {fix}/ and judge the new values\n"
+                + "\n".join(differences(fix / n, src / n) for n in stale))
+    return None
+
+
 @pytest.mark.parametrize("case", CASES)
 def test_copy_is_the_shared_case(case):
-    src, fix = SHARED / case, FIX / case
-    assert src.is_dir(), f"{src}: the shared case is not beside the checkout (.ci/run needs ../shared)"
-    have, want = copied(fix) - OURS, copied(src)
-    assert have == want, (f"tests/fixtures/{case}: files {sorted(have - want)} are not in the shared case, "
-                          f"{sorted(want - have)} are not copied")
-    stale = [n for n in sorted(want) if (fix / n).read_bytes() != (src / n).read_bytes()]
-    assert not stale, (f"tests/fixtures/{case}: {', '.join(stale)} differ from the shared case (corrected there?): "
-                       f"copy {' '.join(str(src / n) for n in stale)} to tests/fixtures/{case}/ and judge the new "
-                       "values\n" + "\n".join(differences(fix / n, src / n) for n in stale))
+    why = compare(FIX / case, SHARED / case)
+    assert why is None, why
 
 
 def test_stale_copy_is_caught(tmp_path):
-    """The check itself: a copy one row off its case, and a case with a file the copy lacks."""
-    src, fix = tmp_path / "shared", tmp_path / "fix"
-    src.mkdir(), fix.mkdir()
+    """The check itself, each way a copy can leave its case: one row off, a file the copy lacks,
+    a file the case lacks, no case; and an equal copy (with our SOURCE.md and the case's layout,
+    not copied) passes."""
+    src, fix = tmp_path / "c-x", tmp_path / "fix" / "c-x"
+    src.mkdir(), fix.mkdir(parents=True)
     (src / "expect.csv").write_text("cell,value\ninv_1,4.551e-10\n")
-    (fix / "expect.csv").write_text("cell,value\ninv_1,3.816e-09\n")
     (src / "x.gds").write_bytes(b"\0")
-    assert copied(src) == {"expect.csv"} and copied(fix) == {"expect.csv"}
-    d = differences(fix / "expect.csv", src / "expect.csv")
-    assert "-inv_1,3.816e-09" in d and "+inv_1,4.551e-10" in d, d
+    (fix / "SOURCE.md").write_text("ours\n")
+    (fix / "expect.csv").write_text("cell,value\ninv_1,4.551e-10\n")
+    assert compare(fix, src) is None
+    (fix / "expect.csv").write_text("cell,value\ninv_1,3.816e-09\n")
+    why = compare(fix, src)
+    assert "expect.csv differ" in why and "-inv_1,3.816e-09" in why and "+inv_1,4.551e-10" in why, why
+    (fix / "expect.csv").write_text((src / "expect.csv").read_text())
     (src / "README.md").write_text("new\n")
-    assert copied(src) - copied(fix) == {"README.md"}
+    assert "['README.md'] are not copied" in compare(fix, src)
+    (src / "README.md").unlink()
+    (fix / "extra.csv").write_text("")
+    assert "['extra.csv'] are not in the shared case" in compare(fix, src)
+    (fix / "extra.csv").unlink()
+    (src / "more").mkdir()
+    (src / "more" / "rows.csv").write_text("")
+    assert "['more/rows.csv'] are not copied" in compare(fix, src)
+    assert "not beside the checkout" in compare(fix, tmp_path / "nosuch")
