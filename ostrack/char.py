@@ -21,7 +21,9 @@ Method (see docs/characterisation.md):
     current read with that supply at 0 V, at bounds.char.leak_gmin and 1000x lower);
   * thresholds follow the kit's hd Liberty: delay 50 % -> 50 %, transition 20 % -> 80 %
     (slew_derate 1.0), input ramps are linear with their 20-80 % time equal to the index;
-  * units: time ns, capacitance pF, leakage nW, internal energy pJ (V x pF), as the kit.
+  * units: time ns, capacitance pF, leakage nW, internal energy pJ (V x pF), as the kit;
+  * models: the corner's whole section of the kit's combined library (spice.run with
+    whole_models; other benches read only the files their devices need, ostrack.kitmodels).
 
 Public API: CellSpec, Corner, characterise, write_lib, resim_check, sta_check, yosys_check,
 load_specs, spec_indices, spec_keys, corner_time_scale, read_lib, lib_tables, interp_table.
@@ -268,7 +270,7 @@ def _probe_transition(corner: Corner, workdir: str | Path | None = None) -> floa
         f"meas tran tf trig v(y) val={_num(0.8 * vg)} fall=1 targ v(y) val={_num(0.2 * vg)} fall=1",
         f"meas tran tr trig v(y) val={_num(0.2 * vg)} rise=1 targ v(y) val={_num(0.8 * vg)} rise=1",
         "print tf", "print tr", ".endc", ".end", ""])
-    res = spice.run(deck, workdir, name="timescale")
+    res = spice.run(deck, workdir, name="timescale", whole_models=True)
     tf, tr = res.get("tf"), res.get("tr")
     if not tf or not tr or tf <= 0 or tr <= 0:
         raise spice.SpiceError(f"corner time-scale probe failed at {corner.name}")
@@ -653,7 +655,7 @@ def _run_dc_safe(job: "_Job", deck: str, wd: Path, name: str, **kw) -> dict:
         last = k == len(OP_RETRY) - 1
         try:
             res = spice.run(deck.replace("\n.control\n", f"\n.control\n{extra}\n", 1) if extra else deck,
-                            wd, name=name, **kw)
+                            wd, name=name, whole_models=True, **kw)
         except spice.SpiceError:     # the fallback itself failed ("timestep too small"): next attempt
             if last or OP_FALLBACK not in (wd / f"{name}.log").read_text(errors="replace"):
                 raise

@@ -1,7 +1,11 @@
 """Small ngspice batch runner shared by sizing, benches and characterisation.
 
 One model file for the whole project: the kit's `combined` library (the continuous
-re-fit), which loads ~3x faster than libs.tech/ngspice and is what every bench uses.
+re-fit), which loads ~3x faster than libs.tech/ngspice and is what every bench uses. A run
+reads only the model files of its `.lib` section that define a device the deck instantiates
+(ostrack.kitmodels.reduce: the whole section took ~4 s of every run, most of the sign-off's
+ngspice time; tests/test_kitmodels.py holds the two equal). The characteriser reads the whole
+section (`whole_models`): the Liberty files come from the kit's library as it stands.
 
 Every run gets a folder of its own, prepared by `prepare_dir`: its `.spiceinit` is the kit's
 spinit (hsa semantics for nf/m) plus `set num_threads=1`. This ngspice (OpenMP build) starts
@@ -17,6 +21,8 @@ import shutil
 import subprocess
 import tempfile
 from pathlib import Path
+
+from . import kitmodels
 
 CORNERS = ("tt", "ss", "ff", "sf", "fs", "tt_mm", "ss_mm", "ff_mm", "sf_mm", "fs_mm")
 
@@ -69,12 +75,18 @@ _MEAS = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+0-9.eE]+|failed)(?:\s+(?:ta
 
 
 def run(deck: str, workdir: str | Path | None = None, timeout_s: float = 600,
-        name: str = "deck") -> dict[str, float | None]:
+        name: str = "deck", whole_models: bool = False) -> dict[str, float | None]:
     """Run a deck in batch mode and return every `name = value` that ngspice printed
-    (from .meas or `print`). A failed measurement is absent. Raises on a simulator error."""
+    (from .meas or `print`). A failed measurement is absent. Raises on a simulator error.
+    Unless `whole_models`, the kit's `.lib` section is read only as far as the deck needs."""
     own = workdir is None
     wd = Path(tempfile.mkdtemp(prefix="ostrack-spice-") if own else workdir)
     wd.mkdir(parents=True, exist_ok=True)
+    if not whole_models:
+        try:
+            deck = kitmodels.reduce(deck, wd)
+        except kitmodels.KitModelError as e:
+            raise SpiceError(str(e)) from None
     cir = wd / f"{name}.cir"
     # one run at a time per folder: a second process that gets here while a run holds the
     # folder fails at once instead of sharing .spiceinit, decks and logs (released on exit)

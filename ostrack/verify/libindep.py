@@ -15,7 +15,10 @@ digests, is not reproduced here. What it takes from elsewhere and how:
     GDS (its own Tcl, `extresist`, `cthresh 0`), not libchar's canonical PEX;
   * the conditions are what the Liberty file states (its header line `corner ...: models
     combined/sky130.lib.spice section S, T C, ...`, voltage_map, each pin's related_power_pin),
-    read with liberty-parser; spec_problems holds them to spec.yaml;
+    read with liberty-parser; spec_problems holds them to spec.yaml. The models are that
+    section as ostrack.kitmodels writes it: only the model files that define a device of the
+    extraction (the whole section took ~4 s of every run; tests/test_kitmodels.py holds the two
+    equal at every section and temperature a committed file states);
   * the arcs, their sensitising vectors and senses come from this bench's own DC truth table
     of the extracted cell (an `op` per input state), never from the file's `function`;
   * each edge is a transient from the DC state before it; the window grows x4 until the output
@@ -55,7 +58,7 @@ from pathlib import Path
 
 import numpy as np
 
-from .. import spec as pspec
+from .. import kitmodels, spec as pspec
 
 DELAY, LO, HI = 0.5, 0.2, 0.8           # the thresholds every Liberty header here states
 
@@ -413,9 +416,15 @@ def _options(cell: LibCell, b: dict) -> str:
     return b["tran_options_hv"] if _out_v(cell) >= 1.0 else b["tran_options"]
 
 
-def _models(cell: LibCell, b: dict) -> list[str]:
-    return [f'.lib "{kit() / "libs.tech" / "combined" / "sky130.lib.spice"}" {cell.section}',
-            f".temp {_n(cell.temp)}", f".options {_options(cell, b)}"]
+def _models(cell: LibCell, b: dict, net: Path) -> list[str]:
+    """The Liberty header's model section, only the model files that define a device of `net`
+    (ostrack.kitmodels: the whole section took ~4 s of every run; tests/test_kitmodels.py holds
+    the two equal), then its temperature and the transients' options."""
+    try:
+        models = kitmodels.lines(cell.section, kitmodels.devices(net.read_text()))
+    except kitmodels.KitModelError as e:
+        raise IndepError(f"{cell.name}: {e}") from None
+    return [*models, f".temp {_n(cell.temp)}", f".options {_options(cell, b)}"]
 
 
 def _set_inputs(cell: LibCell, st: dict[str, int], shift: float, src: str = "vi") -> list[str]:
@@ -459,7 +468,7 @@ def deck(cell: LibCell, net: Path, edges: list[Edge], b: dict) -> str:
     vo = _out_v(cell)
     lv = lambda x: _n(x - vo)
     gnd = _ground(cell, pnames)
-    lines = [f"* ostrack libindep {cell.name} @ {cell.corner}", *_models(cell, b), f'.include "{net.resolve()}"']
+    lines = [f"* ostrack libindep {cell.name} @ {cell.corner}", *_models(cell, b, net), f'.include "{net.resolve()}"']
     lines += [f"VS_{p} n_{p} 0 {lv(cell.supply[p])}" for p in pnames if p in cell.supply]
     lines += [f"VI_{p} n_{p} 0 pulse({lv(0)} {lv(0)} 1e-9 1e-9 1e-9 1 2)" for p in pnames if p in cell.inputs]
     lines.append(f"XDUT {' '.join('n_' + p for p in pnames)} {cell.name}")
@@ -536,7 +545,7 @@ def leak_deck(cell: LibCell, net: Path, b: dict) -> str:
     than an ss state leaks), at leak_gmin and 1000x lower, with leak_options (an ss state's
     current is far below the transients' abstol). Printed as lk<state>_<group>_<gmin>."""
     pn = ports(net, cell.name)
-    lines = [f"* ostrack libindep leakage {cell.name} @ {cell.corner}", *_models(cell, b)[:2],
+    lines = [f"* ostrack libindep leakage {cell.name} @ {cell.corner}", *_models(cell, b, net)[:-1],
              f".options {_options(cell, b)} {b['leak_options']}", f'.include "{net.resolve()}"']
     lines += [f"VS_{p} n_{p} 0 0" for p in pn if p in cell.supply]
     lines += [f"VI_{p} n_{p} 0 pulse(0 0 1e-9 1e-9 1e-9 1 2)" for p in pn if p in cell.inputs]

@@ -1,9 +1,9 @@
 /* ostrack.libchar inputs (sha256; `python -m ostrack.libchar check` recomputes them):
  * library ostrack_t272 corner tt_027C_1v80 format 2 n_index 11
- * tool char.py 311b5555384f4d367ea5081b8b89e6e05818a298b4fb63c15b2bd148615c5aa2
+ * tool char.py b406f57f21ad218cc390c2566c29d6bfd094cd408da726c3ea4d2785828d4ee5
  * tool pdk d48df3a7568d854fc55435a1f9ec4350e747614d2a243bb877e91f20e39931d2
  * tool spec a2708aba45b59dc653d5688b9478269da1b2902c37aa0939410878477f85d63f
- * tool spice.py 4c3b4aef93ce1bd55ba06e02917145173a9043ab3cb4782f2b0fda80b34ddb25
+ * tool spice.py f53d8938f8c02338a280079aaccaafb999fe5f96d7c2d4f0f0111bf505cd17a0
  * cell ostrack_t272__buf_1 spec d6688e43733498698231693e424dc47fab963a228b32d4291a83f7bed80e6b52 pex a9ee8d6994bd089efc508687667a2d1ecb2ce12c0a011d6e2af80552805d8be9
  * cell ostrack_t272__buf_2 spec 30f0a9163dd2bc4cb39d790a81635810355a76a27d4f8b9c1e183faf7bfc2e4c pex 23f88e44c37425fb18bbdb5f719f1667925f52c6ad498b4e069f157b89240625
  * cell ostrack_t272__buf_4 spec 67268b00bda05002a7785f8dcb4ea6729e399128fd4f8118afa919ca5f9b09ce pex 4ec75014a50067ca59a8450fd33f64d38b718adc676c5ae5a32790a736417793
@@ -13,17 +13,17 @@
  * cell ostrack_t272__tap_1 spec 186db4a424cc86c2de31764faa712d01782964536f7346065e237e28a1c724db pex d70c55931c4d71cb34b6a496dd55053e2f9f25f93aeb1f5e02be595b58c5e461
  * cell ostrack_t272__tiehi_1 spec 99ee9281073d660b3d3ba9f8ebf04eaa7260f6a790154bab96738d355fab05d2 pex b3180b8db1954ee44cc98fc669dc8b33731101a3e446c911e44be46b00e06fcf
  * cell ostrack_t272__tielo_1 spec 35273b1d9cedc1b200c1d3ce180d68eaf51820f51bb68be546896568526b633a pex bb49e0a85bfb122ad88142b2c257f1a4cec4a46a8d795d32b1eac5d7b2e8332a
- * all 82f0e24a7ee59482c85274fe421958cd4f52af68c669b81762256da57f5f392f
- * output library f0e8a8fb813a85da6049e3132c502ee22ed6dd563c9de700b631002e51dd220e
- * output cell ostrack_t272__buf_1 6c7780d21da9d0e9120c0232a0c313ac6cd38ce41574abd8c78f0f787f6a32d8
- * output cell ostrack_t272__buf_2 466d0ebe18d3c318456490c0d2776c0841b6b83c8a26f07445af8a64f0caf3cc
- * output cell ostrack_t272__buf_4 275683f1c13976dcbad0f017ed860c69eed099a9f1360b9b799f0a0f23e6f2de
- * output cell ostrack_t272__fill_1 1c9fafadb9c77ae41df93ec2d2992ff11d578d85475ee862ee080bb99ec76d91
- * output cell ostrack_t272__fill_2 f651caf359a6874976cc3de159c76bf064dde6ea5dda51a83354e9a6aa81e252
- * output cell ostrack_t272__fill_4 ce834ed440980470f9419e3d23f5f3bf4121ee8e63fd12789ec44bc3a37e20ca
- * output cell ostrack_t272__tap_1 b9226e3683cd2c3321258c7fb5aa0ace770314844d19b0334b5bb1e70e01d25d
- * output cell ostrack_t272__tiehi_1 4b760b2e3216748f64d029a095340cf8dba9f76b24c0a4e14ef30aec55376b49
- * output cell ostrack_t272__tielo_1 5fe7d1a88f5f21beb5a79b03069d3fee7300ec0e7f77883e6c2f39ee05c72a22
+ * all 93e5847032635cb2469420f2133d35b689e071ac2c5e80be151fcc1ea0c2818c
+ * output library 4373142dd82b6b360374265e0ec831715e4347692eff2dc38ba97b7b99720dc3
+ * output cell ostrack_t272__buf_1 3b69976f34468b9241331f721bf52b2056b2365aec34d4286c0b51bba00e0809
+ * output cell ostrack_t272__buf_2 3029dd6b04ae65534cef83b8b30c6d69a2611371065aa78c59ee81dc0838ba20
+ * output cell ostrack_t272__buf_4 06491b465ca5c85619f53f20f4d8b7cdb6250da0fc18d46bb2f849bf2ca9deb6
+ * output cell ostrack_t272__fill_1 470222a2bd83dc2da0b88a7491194f2adc70dec4021dd854c64085b81383268b
+ * output cell ostrack_t272__fill_2 df7fb4a7f0a450d301cee9fde50201611b67b77e2cfd54fe222445d8fe5866d8
+ * output cell ostrack_t272__fill_4 71d71f4de1b36550da2b1af94dce51b5ec5a014afbcafd003908a80dac4f5ed8
+ * output cell ostrack_t272__tap_1 b8862b9be6331b70f3c8ed9d9273574781e6420ceb3fd1916df741498a1c3cb1
+ * output cell ostrack_t272__tiehi_1 6d16ebcb8ef4dcad6abf32197edb1f08e24ab7ae485d572c6ea67e3f84617782
+ * output cell ostrack_t272__tielo_1 cb7d7f8510f547c47899581869094b3c5d09e4b3ff66648ec2556122dee58138
  */
 /* ostrack NLDM library, characterised with ngspice by ostrack.char
  * corner tt_027C_1v80: models combined/sky130.lib.spice section tt, 27 C, VPWR 1.8 V

@@ -1,13 +1,13 @@
 /* ostrack.libchar inputs (sha256; `python -m ostrack.libchar check` recomputes them):
  * library ostrack_t272 corner tt_027C_1v80_l0v40 format 2 n_index 11
- * tool char.py 311b5555384f4d367ea5081b8b89e6e05818a298b4fb63c15b2bd148615c5aa2
+ * tool char.py b406f57f21ad218cc390c2566c29d6bfd094cd408da726c3ea4d2785828d4ee5
  * tool pdk d48df3a7568d854fc55435a1f9ec4350e747614d2a243bb877e91f20e39931d2
  * tool spec a0dc8eb9eb2a8c937e7d9cd6a8b1fa30d8888e65d441575b404a86cdee5fb7b1
- * tool spice.py 4c3b4aef93ce1bd55ba06e02917145173a9043ab3cb4782f2b0fda80b34ddb25
+ * tool spice.py f53d8938f8c02338a280079aaccaafb999fe5f96d7c2d4f0f0111bf505cd17a0
  * cell ostrack_t272__lssa_1 spec 127b79bcba5d575388ff73a28d611fdd669497fe0adc11a18403076ff240daee pex 3280a227105893f1f015a6fffb49f9b74fb6e65da5eed302f70359ca6677fef5
- * all 979af076a2b2bf6f0457363a16ad60e7ea92df5ff4c09296a312b1984461c91d
- * output library cd5fad787d292e288aef9d512bbf3f19b1a7c2e5967469d75eb4ac81a43170dc
- * output cell ostrack_t272__lssa_1 8b34eb23494cb6d2023ca1b06da5bb5bbf9a79c32ce69367b4d1d38882f44036
+ * all e8daad7d06f3c8e9068ceddfd3f4c5394cb5ed6a4145485350c27bb508a4015a
+ * output library 0ff5fc8d8c6cb80f910e86766549e022713f06f2ff6ad8a4ecf830e1ab6e5e7f
+ * output cell ostrack_t272__lssa_1 dfea8b557e72af1099d4993c6f191886407ad36479c17b2a7910cb328a3425e7
  */
 /* ostrack NLDM library, characterised with ngspice by ostrack.char
  * corner tt_027C_1v80_l0v40: models combined/sky130.lib.spice section tt, 27 C, VPWR 1.8 V, VDDL 0.4 V

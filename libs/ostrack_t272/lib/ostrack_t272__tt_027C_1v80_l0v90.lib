@@ -1,13 +1,13 @@
 /* ostrack.libchar inputs (sha256; `python -m ostrack.libchar check` recomputes them):
  * library ostrack_t272 corner tt_027C_1v80_l0v90 format 2 n_index 11
- * tool char.py 311b5555384f4d367ea5081b8b89e6e05818a298b4fb63c15b2bd148615c5aa2
+ * tool char.py b406f57f21ad218cc390c2566c29d6bfd094cd408da726c3ea4d2785828d4ee5
  * tool pdk d48df3a7568d854fc55435a1f9ec4350e747614d2a243bb877e91f20e39931d2
  * tool spec 43bf20bea13ed0cfe39e5ffc10295f83e8326e42b3e599c07c9806c30935ed0d
- * tool spice.py 4c3b4aef93ce1bd55ba06e02917145173a9043ab3cb4782f2b0fda80b34ddb25
+ * tool spice.py f53d8938f8c02338a280079aaccaafb999fe5f96d7c2d4f0f0111bf505cd17a0
  * cell ostrack_t272__lsdcvs_1 spec 2cc54d66d57eeabe58d1f82c3dd21955a00a224c12fdae768bdcb1604e1838d5 pex 7371bb9cd23a07814976ab4f16b26e0d1ea2e36d3b90d6340fb949b8a13cb26d
- * all cf18a91444b1a6f344ffd26e61cc495a1fe9b0961c60037ec2b96b3b433695ed
- * output library 353de429a06202852dd447fd6685755c344c7673b123a219abd7914a68cedf14
- * output cell ostrack_t272__lsdcvs_1 66e634304283008d0052e316145cc330fc1a7a7ced92e80d6e3ab23d9d58a202
+ * all 51013e95f9b09eb07ca079af0f4c19f90f93f58bc955da7d3bd3bd0c848237a8
+ * output library bdddb4c648a569a4ceb84e11927d4a7606e62328cf182e16ee05491049843dc5
+ * output cell ostrack_t272__lsdcvs_1 e92b0981663c505f202c9e18c3aa43310b673e92ecb8eaf0b870a9f9539aed9a
  */
 /* ostrack NLDM library, characterised with ngspice by ostrack.char
  * corner tt_027C_1v80_l0v90: models combined/sky130.lib.spice section tt, 27 C, VPWR 1.8 V, VDDL 0.9 V

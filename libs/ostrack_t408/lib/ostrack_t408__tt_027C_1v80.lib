@@ -1,9 +1,9 @@
 /* ostrack.libchar inputs (sha256; `python -m ostrack.libchar check` recomputes them):
  * library ostrack_t408 corner tt_027C_1v80 format 2 n_index 11
- * tool char.py 311b5555384f4d367ea5081b8b89e6e05818a298b4fb63c15b2bd148615c5aa2
+ * tool char.py b406f57f21ad218cc390c2566c29d6bfd094cd408da726c3ea4d2785828d4ee5
  * tool pdk d48df3a7568d854fc55435a1f9ec4350e747614d2a243bb877e91f20e39931d2
  * tool spec a2708aba45b59dc653d5688b9478269da1b2902c37aa0939410878477f85d63f
- * tool spice.py 4c3b4aef93ce1bd55ba06e02917145173a9043ab3cb4782f2b0fda80b34ddb25
+ * tool spice.py f53d8938f8c02338a280079aaccaafb999fe5f96d7c2d4f0f0111bf505cd17a0
  * cell ostrack_t408__buf_1 spec 518f3802ab08115c067fff86476b2f91f22b179585b1964f327a49bb3b73da5f pex 00775d41e0246b8aa24a2ac161ac22804fa4eb129f6602de94699126196b6761
  * cell ostrack_t408__buf_2 spec 3281f95b54f0939129d9582e927755f2a0e077a32c0483f0a68e0543434c81c7 pex c5f4b3ff3716b135f6431364ee38bc4b2453d7be2bc382c49db2fc58515e2a9d
  * cell ostrack_t408__buf_4 spec bcda68cfd5ff2d55230c545b849fc19a4c05eca23486300b79b18f99c8ebfe7f pex 0ee3dcf9b7f517b759b6e726ea389f861d0b12aafa8cede6c936ec66aba794bf
@@ -13,17 +13,17 @@
  * cell ostrack_t408__tap_1 spec d0ba390c52aca900cae99e2c4dc4efb8d862de650971147e4f1958ecce44e536 pex 3c359b522fe5e8d703c636542534ec033866385f66cef0e5727433032c91936d
  * cell ostrack_t408__tiehi_1 spec 417f142fbc648f2528c21094543df9ea9d5e783f1a0b6d4bdedaea6fc677e67a pex 5b6307b46a4aac9aabdfae6a96562756bafc3b80d52a317810956caa008fbfce
  * cell ostrack_t408__tielo_1 spec 4a499aaa9fdaf6fc3d1ff97d06e047dd747b5922584bd3746aa29a543c1fcfbd pex bd56046e1660ef9b6aa0410401e43c8be6626c81ab8487e8347c632c593f542a
- * all 8ee85bd8128fa172a1d555b2eed44648a6a762d0cd5659346a6ecf6fcf2b52de
- * output library 4b649c28abdf03770e98bfb5bc29ab5f814dfc2c73b06e3e5bd387dd01a13107
- * output cell ostrack_t408__buf_1 7918b024ebcf558b4bbf3c41d08da07b23b0f3be290d9d6a911ec7c15026a95f
- * output cell ostrack_t408__buf_2 963814f83c557a84f12c0c37579f50ca833188f66e835b26d6088acd005e36d4
- * output cell ostrack_t408__buf_4 aa96d6453bf273d06af1a0e9ec36d083fa4d263840d78381a97b797e7f56d89a
- * output cell ostrack_t408__fill_1 7c5e01ae965f1b80cfb459a278c3e6e866f46eb455f1f3beb4017d28450a4299
- * output cell ostrack_t408__fill_2 9bd10a7e39399b9069731a89513aeca19bd697b90fb81dc06734cc48fd44561a
- * output cell ostrack_t408__fill_4 e3b277d9702e8947e74b4096708c4cb78609504e830a1f9241119fdb23e283e0
- * output cell ostrack_t408__tap_1 6b5fb62ee8db547190e8ecbb7db8a7c1a1e3ba000a64217cc1920a3547814849
- * output cell ostrack_t408__tiehi_1 91648009e61cbeb7be0f44bc4d5e6649794a6f09874509b72610c6e093d3061a
- * output cell ostrack_t408__tielo_1 acbe32baed3093a973d8293fb0a9f7f8e87110ae50ffbf1ab02b52c7c6b259dc
+ * all 7fd52ce856c70ffcc58c87606a047905a6e28b9367ff54d80339ed4115c1d21d
+ * output library 9e0b56a21e2331b2b8c4a3fea0e538712a9ea700beabd8944a7703f1f21e6b26
+ * output cell ostrack_t408__buf_1 67b46bdaa56b0bc1fd9167c940d796822af6b290a47871b26873471daa3362e3
+ * output cell ostrack_t408__buf_2 25bc57202546fc1dd4e464770c8f0376b851dd9252e949c1627576630ed83c62
+ * output cell ostrack_t408__buf_4 00facc2630f60f403c00b9f2bb78a89d8dad8d9820b6bdc2c346e969958a7537
+ * output cell ostrack_t408__fill_1 f110089553b1af0039be7517a03323b8206877267a6b19b0ef5cef8aa50220ae
+ * output cell ostrack_t408__fill_2 c4bec6a8e12a4e9b86ba55fa430d38167a66332a16d23d844ec4af686b23e76a
+ * output cell ostrack_t408__fill_4 210ca352df9c2c0d8d3a41509f5e526d62ae3f9bbf4bab88cc4c09b00367469c
+ * output cell ostrack_t408__tap_1 03166492e989502e9a55fe7bae0e6887d8ffafa72ae4bd9cabdcd3a3855f5a94
+ * output cell ostrack_t408__tiehi_1 938a5b9024635d6735703206c5d44cf7adbba34d069487e01d4d3334bf42d597
+ * output cell ostrack_t408__tielo_1 2b4f75508e57577540eccb4a80c288b7fe654bba28bee825650e860fc745c4d4
  */
 /* ostrack NLDM library, characterised with ngspice by ostrack.char
  * corner tt_027C_1v80: models combined/sky130.lib.spice section tt, 27 C, VPWR 1.8 V

@@ -1,13 +1,13 @@
 /* ostrack.libchar inputs (sha256; `python -m ostrack.libchar check` recomputes them):
  * library ostrack_t408 corner tt_027C_1v80_l0v40 format 2 n_index 11
- * tool char.py 311b5555384f4d367ea5081b8b89e6e05818a298b4fb63c15b2bd148615c5aa2
+ * tool char.py b406f57f21ad218cc390c2566c29d6bfd094cd408da726c3ea4d2785828d4ee5
  * tool pdk d48df3a7568d854fc55435a1f9ec4350e747614d2a243bb877e91f20e39931d2
  * tool spec a0dc8eb9eb2a8c937e7d9cd6a8b1fa30d8888e65d441575b404a86cdee5fb7b1
- * tool spice.py 4c3b4aef93ce1bd55ba06e02917145173a9043ab3cb4782f2b0fda80b34ddb25
+ * tool spice.py f53d8938f8c02338a280079aaccaafb999fe5f96d7c2d4f0f0111bf505cd17a0
  * cell ostrack_t408__lssa_1 spec f4895f02d83925552c26e69e9605059cde730ce42b7cf43c905d06312e48b168 pex 790b4e672349569ea4b235819a93f674561bd90c6ef185da9501b9d1e4e31990
- * all ddc8ad3493ca96785b4a43785a12b540934506f3815738df18b0c821322f6cd8
- * output library 3af45f7935ec005581f42ed46433922292291cd0f94e7b0712330b5b05a18515
- * output cell ostrack_t408__lssa_1 a3c5f957a3d0980b0f1f1251f8eaf9384e3f09e57b1aa245d530a1dfcfdd391e
+ * all f6e707055b72dd0b0546010e123eb48a311dc20586e88fae725c98354e3629c9
+ * output library 5e6b5254a5e38a4f76d33d166a9cf09dab1e91a489372fbfa5ea4bfb58e12a28
+ * output cell ostrack_t408__lssa_1 b7f15d7442125fdd6153bf3d555adf7b84c888f6d970b1cf4294b78b2635fb11
  */
 /* ostrack NLDM library, characterised with ngspice by ostrack.char
  * corner tt_027C_1v80_l0v40: models combined/sky130.lib.spice section tt, 27 C, VPWR 1.8 V, VDDL 0.4 V

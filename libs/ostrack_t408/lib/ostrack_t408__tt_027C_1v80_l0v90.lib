@@ -1,13 +1,13 @@
 /* ostrack.libchar inputs (sha256; `python -m ostrack.libchar check` recomputes them):
  * library ostrack_t408 corner tt_027C_1v80_l0v90 format 2 n_index 11
- * tool char.py 311b5555384f4d367ea5081b8b89e6e05818a298b4fb63c15b2bd148615c5aa2
+ * tool char.py b406f57f21ad218cc390c2566c29d6bfd094cd408da726c3ea4d2785828d4ee5
  * tool pdk d48df3a7568d854fc55435a1f9ec4350e747614d2a243bb877e91f20e39931d2
  * tool spec 43bf20bea13ed0cfe39e5ffc10295f83e8326e42b3e599c07c9806c30935ed0d
- * tool spice.py 4c3b4aef93ce1bd55ba06e02917145173a9043ab3cb4782f2b0fda80b34ddb25
+ * tool spice.py f53d8938f8c02338a280079aaccaafb999fe5f96d7c2d4f0f0111bf505cd17a0
  * cell ostrack_t408__lsdcvs_1 spec c93b487aff8a6ccfa01e3c54989893f27ce7edc1e9fdec344b6be22b242ead00 pex f660f23b648b39531b1bcf5eb31d26a7111949f402394f5e3450b21e1e697679
- * all 562b0cda123430173ac34307f2412a7cbce6ae5f41fd5a88c208e793cfe3a3f8
- * output library ced4a33f71638e7f38d991b20e60d001af63e6ade08cc1bd6e4c21879bed9981
- * output cell ostrack_t408__lsdcvs_1 76bf427381644410085c9a6ce9cc4034eb37a27460798a0483df8552957a454e
+ * all 2dc000db1f1dfcc4c570d35f7b6923e89b8aef49ef1e1d3d3181d4b247e45c9a
+ * output library 29613cfb901684d3245beea5106c801b3a4e5cdf84b8c802b2ba0c74c64c5b2a
+ * output cell ostrack_t408__lsdcvs_1 4a5d60c5f52b9652d91cf7e7b8389ba9f307f7559fcbf530cf8405b3322b3e26
  */
 /* ostrack NLDM library, characterised with ngspice by ostrack.char
  * corner tt_027C_1v80_l0v90: models combined/sky130.lib.spice section tt, 27 C, VPWR 1.8 V, VDDL 0.9 V

@@ -1,0 +1,140 @@
+"""The kit's ngspice models, read as far as a deck needs them (issue 51).
+
+A section of the kit's combined library (libs.tech/combined/sky130.lib.spice, `.lib <section>`)
+includes every model file of the process: the continuous FET, BJT, diode, resistor and
+capacitor models, and the legacy discrete ones (RF, vpp caps, SONOS, SRAM; ~120 files). ngspice
+spends ~4 s of every run reading them, whatever the deck instantiates; a bench that runs ngspice
+once per cell and corner spends most of its time there. `lines(section, used)` writes the same
+section out, line for line, without the includes whose files (with what they include) define
+models but none of the devices in `used`. Every `.param` and every include that defines no
+model (parameter files) is kept; a device that no kept file defines is one KitModelError line.
+Monte Carlo sections (mc, *_mm) are refused: their draws follow the order of every file read,
+so a part of the section gives another sample.
+
+Which devices a deck uses is read from its text and the netlists it includes (`devices`).
+tests/test_kitmodels.py holds the written section to the whole one: every device and size of
+the committed CDL, at every (section, temperature) of a committed Liberty file, draws the same
+currents and has the same gate capacitance. The characteriser (ostrack.char through
+ostrack.spice) still loads the whole section: what this module writes is not what made the
+Liberty files, and the independent bench that holds them uses it.
+"""
+from __future__ import annotations
+
+import os
+import re
+from pathlib import Path
+
+COMBINED = Path("libs.tech") / "combined" / "sky130.lib.spice"
+_MODEL = re.compile(r"^\s*\.(?:subckt|model)\s+(\S+)", re.M | re.I)
+_INCLUDE = re.compile(r"""^\s*\.include\s+["']?([^"'\s]+)""", re.M | re.I)
+_DEVICE = re.compile(r"\b(sky130_fd_pr__\w+)", re.I)
+
+
+class KitModelError(RuntimeError):
+    pass
+
+
+class MonteCarloSection(KitModelError):
+    pass
+
+
+def kit() -> Path:
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise KitModelError("PDK_ROOT is not set (the kit's models live there)")
+    return Path(root) / os.environ.get("PDK", "sky130A")
+
+
+def _defines(path: Path, _memo: dict = {}) -> frozenset[str]:
+    """Model names (.subckt, .model; lower case) that `path` and the files it includes define
+    (once per process; a missing file is one KitModelError line)."""
+    path = path.resolve()
+    if path not in _memo:
+        _memo[path] = frozenset()               # an include cycle ends here
+        try:
+            text = path.read_text(errors="replace")
+        except OSError as e:
+            raise KitModelError(f"{path}: cannot read a file the kit's model library includes ({e.strerror})") from None
+        names = {n.lower() for n in _MODEL.findall(text)}
+        for inc in _INCLUDE.findall(text):
+            names |= _defines(path.parent / inc)
+        _memo[path] = frozenset(names)
+    return _memo[path]
+
+
+def devices(text: str, base: Path | None = None, _seen: set | None = None) -> set[str]:
+    """The kit devices (sky130_fd_pr__*, lower case) a deck or netlist instantiates, with those
+    of the netlists it `.include`s (relative to `base`, else absolute). Comment and dot lines
+    (.subckt, .model, .lib, .param) are not read; nor are the kit's model files (libs.tech,
+    libs.ref/sky130_fd_pr), which name their own inner models."""
+    seen = set() if _seen is None else _seen
+    body = "\n".join(ln for ln in text.splitlines() if not ln.lstrip().startswith(("*", ".")))
+    out = {d.lower() for d in _DEVICE.findall(body)}
+    skip = (kit() / "libs.tech").resolve(), (kit() / "libs.ref" / "sky130_fd_pr").resolve()
+    for inc in _INCLUDE.findall(text):
+        f = Path(inc) if base is None or Path(inc).is_absolute() else Path(base) / inc
+        f = f.resolve()
+        if f in seen or any(d == f or d in f.parents for d in skip):
+            continue
+        seen.add(f)
+        if f.is_file():
+            out |= devices(f.read_text(errors="replace"), f.parent, seen)
+    return out
+
+
+def section_text(section: str, lib: Path | None = None) -> tuple[Path, str]:
+    lib = lib or kit() / COMBINED
+    if not lib.is_file():
+        raise KitModelError(f"{lib}: the kit's model library is missing")
+    m = re.search(rf"^\.lib\s+{re.escape(section)}\s*$(.*?)^\.endl\b", lib.read_text(errors="replace"),
+                  re.M | re.S | re.I)
+    if not m:
+        raise KitModelError(f"{lib}: no section {section!r}")
+    return lib, m.group(1)
+
+
+def lines(section: str, used: set[str], lib: Path | None = None) -> list[str]:
+    """Section `section` of the kit's combined library as deck lines: its `.param` lines and its
+    includes (absolute paths), but those whose files define models and none in `used`."""
+    lib, body = section_text(section, lib)
+    # a Monte Carlo section draws its variations in the order the files are read: without some
+    # of them every device gets another draw (a sample, not the same one)
+    if re.search(r"^\s*\.param\s+MC_(?:PR|MM)_SWITCH\s*=\s*(?!0\s*$)", body, re.M | re.I):
+        raise MonteCarloSection(f"section {section} of {lib} draws Monte Carlo variations: read it whole (.lib)")
+    out, found = [], set()
+    for ln in body.splitlines():
+        s = ln.strip()
+        if not s or s.startswith("*"):
+            continue
+        inc = _INCLUDE.match(s)
+        if not inc:
+            out.append(s)
+            continue
+        f = lib.parent / inc.group(1)
+        names = _defines(f)
+        if names and not names & used:
+            continue
+        found |= names & used
+        out.append(f'.include "{f}"')
+    if used - found:
+        raise KitModelError(f"device {', '.join(sorted(used - found))}: no model in section {section} of {lib}")
+    return out
+
+
+_LIB = re.compile(r"""^[ \t]*\.lib[ \t]+["']?([^"'\s]+)["']?[ \t]+(\w+)[ \t]*$""", re.M | re.I)
+
+
+def reduce(deck: str, base: Path | None = None) -> str:
+    """`deck` with each `.lib` line of the kit's combined library replaced by `lines` of its
+    section for the devices the deck instantiates (`devices`, includes read from `base`). A
+    Monte Carlo section keeps its `.lib` line (see `lines`)."""
+    combined = (kit() / COMBINED).resolve()
+
+    def sub(m: re.Match) -> str:
+        if Path(m.group(1)).resolve() != combined:
+            return m.group(0)
+        try:
+            return "\n".join(lines(m.group(2), devices(deck, base)))
+        except MonteCarloSection:
+            return m.group(0)
+    return _LIB.sub(sub, deck)

@@ -248,6 +248,7 @@ workers neither share scratch space nor fight for cores.
 | `ostrack/views/` | LEF written from the GDS, CDL and Verilog views |
 | `ostrack/verify/` | Magic DRC, KLayout deck, netgen LVS, PEX benches, kit look-alike XOR, contexts, damage tests, sign-off report and summary |
 | `ostrack/char.py`, `libchar.py` | ngspice NLDM characterisation and the Liberty writer/checker |
+| `ostrack/spice.py`, `kitmodels.py` | the ngspice runner; the kit's model section read as far as a deck needs it (only the model files that define its devices; the characteriser reads it whole) |
 | `ostrack/lsbench.py` | level-shifter benches (ls-bench, minvddl, mc, dcvs-limit) |
 | `ostrack/pnr.py` | ORFS platform derived at run time, the every-cell block, its sign-off |
 | `schematics/` | hand-written schematics (not derived from layout); `schematics/paper/`: the paper-sized shifter |

@@ -203,9 +203,12 @@ below go through the same function.
      small difference of terms of that size). Leakage passes within 10 % plus what the lower gmin dissipates
      across the highest supply.
    A cell fails `resim` with one line per entry: file, cell, arc, entry, index position, slew, load, both
-   numbers. Cost: about 12 CPU-minutes per template; in CI (2 processes per template, both templates side by
-   side) most of `make libcheck`, whose time the notes of reports/ci-time.md give. Most of it is ngspice loading the
-   `combined` models (~6.5 s a run) and the ss transients.
+   numbers. Models: the header's section of the kit's `combined` library as `ostrack.kitmodels` writes it, only the
+   model files that define a device of the extraction (models_fet.spice and the section's parameter files;
+   `tests/test_kitmodels.py` holds every device and size of our CDL to the whole section at every section and
+   temperature of the spec and the Liberty files). Reading the whole section took ~4 s of every run (two runs per
+   cell and file), 80 % of this bench: 12 CPU-minutes per template until issue 51, about 1.5 now, most of it the ss
+   transients. The characteriser still reads the whole section.
 
 7. **the file against the spec** (`spec_problems`, every file): the corner named in the header comment must be the
    one in the input record, the library name, `operating_conditions` and `default_operating_conditions`, and a corner
