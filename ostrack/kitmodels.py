@@ -11,18 +11,20 @@ model (parameter files) is kept; a device that no kept file defines is one KitMo
 Monte Carlo sections (mc, *_mm) are refused: their draws follow the order of every file read,
 so a part of the section gives another sample.
 
-Which devices a deck uses is read from its text and the netlists it includes (`devices`).
+Which devices a deck uses is read from its text and the netlists it includes (`devices`);
+`reduce` rewrites a whole deck. spice.run applies it to every run but the characteriser's
+(ostrack.char reads the whole section: what made the Liberty files is the kit's library as it
+stands), and the independent bench (verify/libindep.py) writes its decks with `lines`.
 tests/test_kitmodels.py holds the written section to the whole one: every device and size of
-the committed CDL, at every (section, temperature) of a committed Liberty file, draws the same
-currents and has the same gate capacitance. The characteriser (ostrack.char through
-ostrack.spice) still loads the whole section: what this module writes is not what made the
-Liberty files, and the independent bench that holds them uses it.
+the committed CDL, at every (section, temperature) of the spec's corners and of the committed
+Liberty files, draws the same currents and has the same gate capacitance.
 """
 from __future__ import annotations
 
-import os
 import re
 from pathlib import Path
+
+from . import tech
 
 COMBINED = Path("libs.tech") / "combined" / "sky130.lib.spice"
 _MODEL = re.compile(r"^\s*\.(?:subckt|model)\s+(\S+)", re.M | re.I)
@@ -39,10 +41,11 @@ class MonteCarloSection(KitModelError):
 
 
 def kit() -> Path:
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise KitModelError("PDK_ROOT is not set (the kit's models live there)")
-    return Path(root) / os.environ.get("PDK", "sky130A")
+    """$PDK_ROOT/$PDK (tech.pdk_dir), its error as one KitModelError line."""
+    try:
+        return tech.pdk_dir()
+    except tech.KitError as e:
+        raise KitModelError(str(e)) from None
 
 
 def _defines(path: Path, _memo: dict = {}) -> frozenset[str]:

@@ -68,10 +68,11 @@ class IndepError(RuntimeError):
 
 
 def kit() -> Path:
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise IndepError("PDK_ROOT is not set (the kit's models and Magic set-up live there)")
-    return Path(root) / os.environ.get("PDK", "sky130A")
+    """$PDK_ROOT/$PDK (the kit's models and Magic set-up live there), as one IndepError line."""
+    try:
+        return kitmodels.kit()
+    except kitmodels.KitModelError as e:
+        raise IndepError(str(e)) from None
 
 
 def bounds() -> dict:
