@@ -70,6 +70,13 @@ def test_ci_time_bound_pair():
     assert citime.judge(bound, 2)[0] and not citime.judge(bound + 1, 2)[0]
 
 
+def test_ci_time_line_names_the_cpu():
+    intel = "processor\t: 0\nmodel name\t: Intel(R) Xeon(R)   Processor @ 2.00GHz\nflags\t: x\n"
+    assert citime.cpu(intel) == "Intel(R) Xeon(R) Processor @ 2.00GHz"
+    assert citime.cpu("processor\t: 0\n") == "CPU not known"
+    assert f"on 2 cores of {citime.cpu()}:" in citime.judge(1, 2)[1]
+
+
 def test_readme_claim_of_another_figure_is_seen():
     text = "on a clean clone `.ci/run` took 840 s (14 min) on 2 cores (commit 2d0b39a, x)"
     c = citime.readme_claim(text)

@@ -44,11 +44,21 @@ def readme_claim(text: str | None = None) -> dict | None:
     return dict(seconds=int(m[1]), minutes=int(m[2]), commit=m[3]) if m else None
 
 
+def cpu(text: str | None = None) -> str:
+    """The CPU's model name (/proc/cpuinfo): the hosts in reports/ci-time.md differ ~2.4x per core."""
+    try:
+        text = Path("/proc/cpuinfo").read_text(errors="replace") if text is None else text
+    except OSError:
+        return "CPU not known"
+    m = re.search(r"^model name\s*:\s*(.+)$", text, re.M)
+    return " ".join(m[1].split()) if m else "CPU not known"
+
+
 def judge(seconds: int, cores: int) -> tuple[bool, str]:
     bound = int(spec.get("bounds.ci_wall_s_max"))
     r = latest()
     ok = seconds <= bound
-    return ok, (f"ci: wall time {seconds} s on {cores} cores: {'within' if ok else 'OVER'} spec.yaml "
+    return ok, (f"ci: wall time {seconds} s on {cores} cores of {cpu()}: {'within' if ok else 'OVER'} spec.yaml "
                 f"bounds.ci_wall_s_max {bound} s; README: {r['seconds']} s on 2 cores "
                 f"({r['date']}, commit {r['commit']}, {r['machine']}; reports/ci-time.md)")
 
