@@ -22,6 +22,7 @@ Liberty files, draws the same currents and has the same gate capacitance.
 from __future__ import annotations
 
 import re
+import threading
 from pathlib import Path
 
 from . import tech
@@ -48,21 +49,30 @@ def kit() -> Path:
         raise KitModelError(str(e)) from None
 
 
-def _defines(path: Path, _memo: dict = {}) -> frozenset[str]:
+_MEMO: dict[Path, frozenset[str]] = {}
+_LOCK = threading.Lock()
+
+
+def _defines(path: Path, _open: tuple = ()) -> frozenset[str]:
     """Model names (.subckt, .model; lower case) that `path` and the files it includes define
-    (once per process; a missing file is one KitModelError line)."""
+    (once per process, only whole answers kept: benches call this from threads; a missing file
+    is one KitModelError line)."""
     path = path.resolve()
-    if path not in _memo:
-        _memo[path] = frozenset()               # an include cycle ends here
-        try:
-            text = path.read_text(errors="replace")
-        except OSError as e:
-            raise KitModelError(f"{path}: cannot read a file the kit's model library includes ({e.strerror})") from None
-        names = {n.lower() for n in _MODEL.findall(text)}
-        for inc in _INCLUDE.findall(text):
-            names |= _defines(path.parent / inc)
-        _memo[path] = frozenset(names)
-    return _memo[path]
+    with _LOCK:
+        if path in _MEMO:
+            return _MEMO[path]
+    if path in _open:                           # an include cycle: its files are being read
+        return frozenset()
+    try:
+        text = path.read_text(errors="replace")
+    except OSError as e:
+        raise KitModelError(f"{path}: cannot read a file the kit's model library includes ({e.strerror})") from None
+    names = {n.lower() for n in _MODEL.findall(text)}
+    for inc in _INCLUDE.findall(text):
+        names |= _defines(path.parent / inc, _open + (path,))
+    with _LOCK:
+        _MEMO[path] = frozenset(names)
+    return _MEMO[path]
 
 
 def devices(text: str, base: Path | None = None, _seen: set | None = None) -> set[str]:

@@ -147,3 +147,15 @@ def test_spice_run_reads_what_the_deck_needs_and_the_characteriser_the_whole(tmp
     assert spice.lib_line("tt") in (tmp_path / "whole" / "d.cir").read_text()
     with pytest.raises(spice.SpiceError, match=r"^device sky130_fd_pr__nfet_nokit: no model in section tt"):
         spice.run(deck.replace("nfet_01v8 ", "nfet_nokit "), tmp_path / "bad", name="d")
+
+
+def test_threads_reading_at_once_get_whole_answers(monkeypatch):
+    """The pex bench runs its decks from threads: each must see every model a file defines, not
+    a half-read one (a shared placeholder once made 'no model in section tt' in CI)."""
+    from concurrent.futures import ThreadPoolExecutor
+    used = {"sky130_fd_pr__nfet_01v8_lvt", "sky130_fd_pr__pfet_01v8"}
+    for _round in range(3):
+        monkeypatch.setattr(kitmodels, "_MEMO", {})
+        with ThreadPoolExecutor(8) as ex:
+            outs = list(ex.map(lambda _k: kitmodels.lines("tt", used), range(16)))
+        assert all(o == outs[0] for o in outs) and any("models_fet.spice" in x for x in outs[0])
