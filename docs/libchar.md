@@ -31,7 +31,7 @@ file.
 |---|---|---|
 | `make char` (`make char-t272`) | re-extract PEX, characterise every (cell, corner) whose inputs changed, rewrite the Liberty files whose inputs changed | full run: see reports/bench-char.md; no-op when nothing changed |
 | `make char CHAR_FORCE=1` | ignore the per-cell cache and the up-to-date test | full run |
-| `make libcheck` (`make libcheck-t272`) | the sign-off step: input hashes, output digests, OpenSTA, yosys, function equivalence, every cell of every file against the independent bench (ostrack/verify/libindep.py), damaged-copy controls; writes `build/<lib>/signoff/col_liberty.json`, `col_resim.json`, `build/<lib>/libcheck/controls.json` | no characterisation; on 2 cores most of the CI's time (reports/ci-time.md names it per run) |
+| `make libcheck` (`make libcheck-t272`) | the sign-off step: input hashes, output digests, OpenSTA, yosys, function equivalence, every cell of every file against the independent bench (ostrack/verify/libindep.py), damaged-copy controls; writes `build/<lib>/signoff/col_liberty.json`, `col_resim.json`, `build/<lib>/libcheck/controls.json` | no characterisation; ~100 s per template in CI on 2 cores, both side by side (reports/ci-time.md names it per run) |
 | `python -m ostrack.libchar stamp -t t272` | add output digests to committed files made before digests existed, only for cells whose inputs are current (below) | ~15 s (PEX) |
 | `make bench-char` | everything from scratch into `build/bench-char/libs`, seconds per cell and corner, byte comparison with `libs/` -> `reports/bench-char.md` | full run |
 | `make compare-kit` | our cells (both templates) against sky130_fd_sc_hd at 0.40 V -> `reports/compare-kit.md` and `reports/compare-kit.csv` (one row per template and cell pair at the larger slew and `bounds.bench_load_pf`: areas, energy per output cycle, delays, transitions, ratios ours / kit, and the worst energy ratio over the compared points); `KIT_CELLS=inv_1` runs a subset into `build/kitcmp/` | the wall time of the last run is at the end of reports/compare-kit.md |

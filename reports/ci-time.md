@@ -8,6 +8,9 @@ machine). `.ci/run` prints its own wall time at the end and fails above spec.yam
 
 | date | commit | machine | cores | `.ci/run` s | result |
 |---|---|---|---|---|---|
+| 2026-12-18 | 0eef115 | AMD EPYC, 8-core VM, Debian 13 | 2 | 799 | PASS |
+| 2026-12-18 | a5a9fff | AMD EPYC, 8-core VM, Debian 13 | 2 | 1801 | PASS |
+| 2026-12-18 | eed317e | Intel Xeon Processor @ 2.00GHz, 8-core VM (issue 51) | 2 | 4333 | FAIL |
 | 2026-12-17 | c8d8311 | AMD EPYC, 8-core VM, Debian 13 | 2 | 1660 | PASS |
 | 2026-12-17 | a44bf64 | 8-core VM, CPU not recorded | 2 | 2285 | PASS |
 | 2026-12-17 | bf68db6 | 8-core VM, CPU not recorded | 2 | 2103 | PASS |
@@ -20,6 +23,28 @@ machine). `.ci/run` prints its own wall time at the end and fails above spec.yam
 Runs on all 8 cores (no taskset) are in the notes only: they do not say what 2 cores take.
 
 ## Notes, newest first
+**2026-12-18 (issue 51: ngspice reads only the model files a deck needs, code head `0eef115`):** `git clone` +
+`../shared`, `HOME` empty, `CI=true taskset -c 0,1 bash .ci/run </dev/null` (2 cores of an AMD EPYC 8-core VM,
+nothing else on them): **799 s**, `sign-off: PASS`, 536 tests passed (pytest 257 s), 0 skipped, 74 unmet rows;
+`make libcheck` 106 s and 103 s (independent bench 80 s and 79 s). Steps as a process sampler saw them (start-end,
+s after `make test` began): pex 22-46, hdmix 40-127, damage 49-281 (t272) and 130-269 (t408), libcheck 275-384,
+pnr 384-514, pytest 517-774 (alone on the two cores: it waits for pnr). A first run of `5862c4d` failed
+(829 s): the model-file reader, called from the pex bench's threads, remembered a half-read file and t272's
+pex_tt said "no model in section tt"; `0eef115` keeps only whole answers (tests/test_kitmodels.py: 16 threads at
+once).
+
+**2026-12-18 (issue 51: the same clean clone before the change, code head `a5a9fff`):** same command and
+host: **1801 s**, `sign-off: PASS`, 527 tests passed (pytest 437 s), 74 unmet rows; `make libcheck` 579 s and
+578 s (independent bench 554 s and 553 s). Most of both was ngspice reading the kit's whole `combined` section,
+~4 s a run whatever the deck instantiates (a tie cell, 0 edges: 9.0 s of bench for two runs; 1.0 s with only the
+files its devices need); pytest made 81 ngspice runs, 255 s of it. Now the bench and every run but the
+characteriser's read only the model files that define their devices (`ostrack/kitmodels.py`): 81 runs 100 s.
+
+**2026-12-18 (issue 51's report, commit `eed317e`, not run here):** `git clone` + `../shared`, `HOME` empty,
+`CI=true taskset -c 0,1 bash .ci/run` on 2 cores of an 8-core VM whose CPU reads "Intel(R) Xeon(R) Processor @
+2.00GHz": **4333 s**, `sign-off: PASS` then OVER the bound (exit 1); `make libcheck` 1471 s and 1466 s
+(independent bench 1405 s each), pytest 1082 s. Against `a5a9fff` on the AMD EPYC host (nearly the same code):
+2.41x in all, 2.54x in the bench, 2.48x in pytest: that host is ~2.4x slower per core for this work.
 **2026-12-17 (issue 39: docs held to the product, code head `c8d8311`):** `git clone` + `../shared`, `HOME`
 empty, `CI=true taskset -c 0,1 bash .ci/run </dev/null` (2 cores of an AMD EPYC 8-core VM, Debian 13, nothing
 else running): **1660 s**, `sign-off: PASS`, 507 tests passed (pytest 411 s), 0 skipped, 74 unmet rows;
