@@ -74,6 +74,15 @@ def test_written_section_equals_the_whole_one(tmp_path):
         assert _differs(a, b) == [], (section, temp)
 
 
+def test_the_comparison_bound_pair():
+    """Equal within 1e-6 relative: one step inside passes, one step past fails, either side."""
+    for ref in (4.549508e-04, -1.02003e-14):
+        for sign in (1, -1):
+            assert _differs({"x": ref}, {"x": ref * (1 + sign * 0.99e-6)}) == []
+            assert _differs({"x": ref}, {"x": ref * (1 + sign * 1.01e-6)}) != []
+    assert _differs({"x": 1.0}, {}) and _differs({}, {"x": 1.0})
+
+
 def test_the_comparison_can_fail(tmp_path):
     """The comparison above is not hollow: another section's lines differ in every value, and
     one degree more in some, by more than its bound (1e-6)."""

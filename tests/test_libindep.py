@@ -177,6 +177,15 @@ def test_issue_36_damages_pass_the_digests_and_fail_the_bench(sims, tmp_path):
 # ---------------------------------------------------------------------------------------
 # bad input: one line
 
+def test_the_bench_loads_no_characteriser_code():
+    """The docstring's claim: a fresh interpreter that imports the bench has not loaded
+    ostrack.char, ostrack.spice or ostrack.libchar (it reads the models through kitmodels)."""
+    code = "import sys, ostrack.verify.libindep; print(' '.join(m for m in sys.modules if m.startswith('ostrack')))"
+    mods = subprocess.run([sys.executable, "-c", code], capture_output=True, text=True, check=True,
+                          cwd=ROOT).stdout.split()
+    assert "ostrack.kitmodels" in mods and not {"ostrack.char", "ostrack.spice", "ostrack.libchar"} & set(mods), mods
+
+
 def test_unknown_cell_is_one_line(tmp_path):
     p = subprocess.run([sys.executable, "-m", "ostrack.verify.libindep", str(LIB), "ostrack_t272__nokit_1",
                         "--gds", str(GDS), "--workdir", str(tmp_path)], capture_output=True, text=True, cwd=ROOT)

@@ -18,7 +18,7 @@ digests, is not reproduced here. What it takes from elsewhere and how:
     read with liberty-parser; spec_problems holds them to spec.yaml. The models are that
     section as ostrack.kitmodels writes it: only the model files that define a device of the
     extraction (the whole section took ~4 s of every run; tests/test_kitmodels.py holds the two
-    equal at every section and temperature a committed file states);
+    equal at every section and temperature of the spec and the committed files);
   * the arcs, their sensitising vectors and senses come from this bench's own DC truth table
     of the extracted cell (an `op` per input state), never from the file's `function`;
   * each edge is a transient from the DC state before it; the window grows x4 until the output
