@@ -75,15 +75,18 @@ def _defines(path: Path, _open: tuple = ()) -> frozenset[str]:
     return _MEMO[path]
 
 
-def devices(text: str, base: Path | None = None, _seen: set | None = None) -> set[str]:
+def devices(text: str, base: Path | None = None) -> set[str]:
     """The kit devices (sky130_fd_pr__*, lower case) a deck or netlist instantiates, with those
     of the netlists it `.include`s (relative to `base`, else absolute). Comment and dot lines
     (.subckt, .model, .lib, .param) are not read; nor are the kit's model files (libs.tech,
     libs.ref/sky130_fd_pr), which name their own inner models."""
-    seen = set() if _seen is None else _seen
+    skip = (kit() / "libs.tech").resolve(), (kit() / "libs.ref" / "sky130_fd_pr").resolve()
+    return _devices(text, base, skip, set())
+
+
+def _devices(text: str, base: Path | None, skip: tuple, seen: set) -> set[str]:
     body = "\n".join(ln for ln in text.splitlines() if not ln.lstrip().startswith(("*", ".")))
     out = {d.lower() for d in _DEVICE.findall(body)}
-    skip = (kit() / "libs.tech").resolve(), (kit() / "libs.ref" / "sky130_fd_pr").resolve()
     for inc in _INCLUDE.findall(text):
         f = Path(inc) if base is None or Path(inc).is_absolute() else Path(base) / inc
         f = f.resolve()
@@ -91,7 +94,7 @@ def devices(text: str, base: Path | None = None, _seen: set | None = None) -> se
             continue
         seen.add(f)
         if f.is_file():
-            out |= devices(f.read_text(errors="replace"), f.parent, seen)
+            out |= _devices(f.read_text(errors="replace"), f.parent, skip, seen)
     return out
 
 
