@@ -58,7 +58,7 @@ from . import cells as lib
 from . import char, spice, templates
 from . import spec as pspec
 from .tech import one_line
-from .verify import libindep, liblimits, magic, signoff
+from .verify import libarea, libindep, liblimits, magic, signoff
 
 ROOT = Path(__file__).resolve().parents[1]
 # from spec.yaml (liberty:). N_INDEX 11: 2.5x apart over the 10000x slew span (7 points 3.16x
@@ -1195,7 +1195,8 @@ def resim_compare(lib_file: Path, r: "char.ResimResult") -> tuple[bool, str]:
 
 # what each detector writes into a cell's problems (the controls look for these words)
 DETECT = {"digest": "output digest mismatch", "sta": "OpenSTA: ", "function": "Liberty function differs",
-          "stale": "stale Liberty", "spec": "not as spec.yaml: ", "limits": "c-lib-limits: "}
+          "stale": "stale Liberty", "spec": "not as spec.yaml: ", "limits": "c-lib-limits: ",
+          "area": "area != layout: "}
 
 
 def check_file(f: Path, rec: dict, cs: list[CellIn], wd: Path, vfile: Path, jobs: int,
@@ -1250,6 +1251,27 @@ def _indep_caught(lib_file: Path, sims: dict, corner: str, cell: str, words: lis
     if sim is None:
         return False
     return any(w in x for x in libindep.compare_file(lib_file, {cell: sim})[cell] for w in words)
+
+
+def area_control(f0: Path, rec: dict, target, gds: Path, lef: Path, layout: dict, dd: Path) -> tuple[str, bool]:
+    """A copy of `f0` with `target`'s area doubled and its digest re-stamped (issue 52): the digests
+    pass it; libarea must fail it, naming the file, the cell and both numbers."""
+    n = target.name
+    what = f"{f0.name} copy, {n} area doubled, re-stamped: area == layout and LEF (libarea)"
+    text = f0.read_text()
+    m = re.search(rf'cell \("{re.escape(n)}"\) {{\s*area : ([^;]+);', text)
+    if not m:
+        return what + " (no area line to damage)", False
+    a = float(m.group(1))
+    p = dd / f0.name
+    p.parent.mkdir(parents=True, exist_ok=True)
+    p.write_text(restamp(text[:m.start(1)] + char._f(2 * a) + text[m.end(1):], rec, [n]))
+    try:
+        pr = libarea.problems(p, gds, lef, layout=layout)[0]
+    except libarea.AreaError:
+        return what, False
+    return what, (bool(pr) and all(c == n and f"{f0.name} {n}: area {2 * a:.10g} um2" in x and f"{a:.6g} um2" in x
+                                   for c, x in pr))
 
 
 def indep_controls(f0: Path, rec: dict, logic: list, sims: dict, corner: str, dd: Path,
@@ -1557,8 +1579,14 @@ def run_check(tn: str, build: Path, root: Path, jobs: int, log=_log) -> dict:
     # 7. c-lib-limits: in every committed file of the template (also one no corner makes) no load
     # an output allows drives a transition over max_transition; a pin planted just past each
     # bound in a copy of each file must fail, one just inside must pass (verify/liblimits.py)
-    limit_vals = []
+    limit_vals, area_vals = [], []
     lib_dir = lib_path(t, CORE_CORNERS[0], root).parent
+    gds = signoff.libdir(t, build) / f"{t.library}.gds"
+    lef = root / "libs" / t.library / "lef" / f"{t.library}.lef"
+    try:
+        layout, layout_err = libarea.layout_areas(gds), None
+    except libarea.AreaError as e:
+        layout, layout_err = {}, str(e)
     for f in sorted(set(files.values()) | set(lib_dir.glob("*.lib"))):
         if not f.exists():
             continue
@@ -1573,6 +1601,22 @@ def run_check(tn: str, build: Path, root: Path, jobs: int, log=_log) -> dict:
         ctl, vals = liblimits.pairs(f, wd / "limits", log=log)
         controls += [(f"{w}: c-lib-limits", c) for w, c in ctl]
         limit_vals += vals
+        # 8. issue 52: every cell's area is the layout's areaid.standardc and the committed LEF's
+        # SIZE (verify/libarea.py, none of the writers' code); a copy with the largest cell's
+        # area one step past the bound on each side, or without it, must fail, inside must pass
+        try:
+            if layout_err:
+                raise libarea.AreaError(layout_err)
+            ap, arows = libarea.problems(f, gds, lef, layout=layout)
+            actl, avals = libarea.pairs(f, gds, lef, wd / "area", log=log, layout=layout)
+        except libarea.AreaError as e:
+            ap, arows, actl, avals = [(None, f"{f.name}: {e}")], [], [(f"area {f.name}: {e}", False)], []
+        for cell, m in ap:
+            for n in ([cell] if cell in problems else list(problems)):
+                problems[n].append(f"{DETECT['area']}{m}")
+        log(f"[libcheck] {f.name}: area of {len(arows)} cells against the layout and the LEF, {len(ap)} problems")
+        controls += actl
+        area_vals += avals
     phase["files"] = time.monotonic() - t1
 
     # every cell of every committed file against the independent bench (ostrack/verify/libindep.py:
@@ -1580,7 +1624,7 @@ def run_check(tn: str, build: Path, root: Path, jobs: int, log=_log) -> dict:
     t1 = time.monotonic()
     present = {co: f for co, f in files.items() if f.exists()}
     iprob, sims = libindep.run_library(present, {co: [c.name for c in per[co][0]] for co in present},
-                                       signoff.libdir(t, build) / f"{t.library}.gds", wd / "indep", jobs, log=log)
+                                       gds, wd / "indep", jobs, log=log)
     phase["independent bench"] = time.monotonic() - t1
 
     # controls: damaged copies of the committed tt file (header and digests kept) through check_file
@@ -1648,6 +1692,8 @@ def run_check(tn: str, build: Path, root: Path, jobs: int, log=_log) -> dict:
                          any("max_transition" in x for x in spec_problems(p_e))))
         failing = {c.name for c in logic if any(x.startswith(f"{f0.name} {c.name}:") for x in iprob[c.name])}
         controls += indep_controls(f0, rec, logic, sims, co, dd / "restamped", failing)
+        # issue 52: the area doubled and the digests re-made pass steps 1-5; the area check must name it
+        controls.append(area_control(f0, rec, target, gds, lef, layout, dd / "restamped_area"))
         # issue 37: each entry kind one step past the bound (caught) and just inside (passes), both sides
         pairs, pair_vals = indep_pairs(f0, rec, logic, sims, co, dd / "pairs", failing, log)
         controls += pairs
@@ -1679,6 +1725,7 @@ def run_check(tn: str, build: Path, root: Path, jobs: int, log=_log) -> dict:
     (wd / "controls.json").write_text(json.dumps(controls, indent=1))
     (wd / "pairs.json").write_text(json.dumps(pair_vals, indent=1))     # the pairs' values (not in their names)
     (wd / "limit_pairs.json").write_text(json.dumps(limit_vals, indent=1))
+    (wd / "area_pairs.json").write_text(json.dumps(area_vals, indent=1))
     bad = sum(v != "pass" for v in col_lib.values()) + sum(v not in ("pass", "n/a") for v in col_res.values())
     for n, v in col_lib.items():
         if v != "pass":

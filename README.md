@@ -129,6 +129,7 @@ NOT CAUGHT in the summary: a wrong unit, the wrong side, a rule switched off, or
 | DRC, shared case c-justpast-drc (t272) | li.3 | the case's two files as given, 0.165 / 0.170 um | 5 nm | `make damage` (class `c_justpast_drc`) |
 | Liberty against the independent bench | 10 % of the bench value | each entry kind (delays, transitions, powers, three pin capacitances, a leakage state, cell_leakage_power) of a21oi_1, above and below the bench, planted one step past / inside and re-stamped (docs/libchar.md) | 1e-4 of the value | `make libcheck` |
 | Liberty limits (c-lib-limits), every committed file | transitions at loads up to each output's max_capacitance <= max_transition; the limit inside the load index; below its top within 1 % of what the tables allow | per file, one transition entry max_transition x (1 + / - step); the lowest limit where its tables cross max_transition x (1 + / - step), or the index top x (1 + step) / the top; that limit 1 % + / - one step under the crossing | 1e-4 | `make libcheck` |
+| Liberty area, every committed file | each cell's area = its areaid.standardc (GDS) and LEF SIZE, within 1e-5 relative | per file, its largest cell's area at the layout's x (1 + / - (1e-5 + step)) / x (1 + / - (1e-5 - step)), and the area removed | 1e-6 | `make libcheck` |
 | Liberty max_capacitance against the independent bench | transition at max_capacitance within max_transition + 10 %, and - 10 % below the index top | the pin's max_transition planted from the bench's transition, over (tt) and under (ss), one step each side, re-stamped | 1e-4 | `make libcheck` |
 | Schmitt hysteresis | >= 80 mV | a switch with thresholds 79.7 / 80.3 mV apart | 0.3 mV (3 bench points) | `make damage` |
 | tie output | within 1 mV of its rail under 1 pA | tiehi and tielo 1.001 / 0.999 mV off their rails | 0.1 % | `make damage` |
@@ -214,7 +215,9 @@ C_load·VDD² where that is larger), and each output at its max_capacitance (its
 max_transition). Every committed file also keeps the c-lib-limits rule (issue 38,
 `ostrack/verify/liblimits.py`): no load an output allows (up to its max_capacitance, which `make char`
 takes from the pin's own transition tables) drives a transition over max_transition at any input slew
-the library allows; a copy of each file with one pin planted just past must fail. Copies damaged and then re-stamped with the characteriser's own digests
+the library allows; a copy of each file with one pin planted just past must fail. Every cell's `area` in
+every file must equal its areaid.standardc in the GDS built from source and its committed LEF SIZE (issue 52,
+`ostrack/verify/libarea.py`, none of the writers' code; a copy doubled and re-stamped must fail). Copies damaged and then re-stamped with the characteriser's own digests
 (issue 36: doubled internal power, swapped rise/fall tables, a flipped timing_sense, and more) must fail it.
 It checks the index points of `spec.yaml` `bounds.lib_indep.points`, not every table entry. `make unit`
 also holds 12 entries, the two ss leakage states among them, to the values an outside simulation

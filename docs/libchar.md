@@ -31,7 +31,7 @@ file.
 |---|---|---|
 | `make char` (`make char-t272`) | re-extract PEX, characterise every (cell, corner) whose inputs changed, rewrite the Liberty files whose inputs changed | full run: see reports/bench-char.md; no-op when nothing changed |
 | `make char CHAR_FORCE=1` | ignore the per-cell cache and the up-to-date test | full run |
-| `make libcheck` (`make libcheck-t272`) | the sign-off step: input hashes, output digests, OpenSTA, yosys, function equivalence, every cell of every file against the independent bench (ostrack/verify/libindep.py), damaged-copy controls; writes `build/<lib>/signoff/col_liberty.json`, `col_resim.json`, `build/<lib>/libcheck/controls.json` | no characterisation; ~100 s per template in CI on 2 cores, both side by side (reports/ci-time.md names it per run) |
+| `make libcheck` (`make libcheck-t272`) | the sign-off step: input hashes, output digests, OpenSTA, yosys, function equivalence, every cell of every file against the independent bench (ostrack/verify/libindep.py), every cell's area against the layout and LEF (ostrack/verify/libarea.py), damaged-copy controls; writes `build/<lib>/signoff/col_liberty.json`, `col_resim.json`, `build/<lib>/libcheck/controls.json` | no characterisation; ~100 s per template in CI on 2 cores, both side by side (reports/ci-time.md names it per run) |
 | `python -m ostrack.libchar stamp -t t272` | add output digests to committed files made before digests existed, only for cells whose inputs are current (below) | ~15 s (PEX) |
 | `make bench-char` | everything from scratch into `build/bench-char/libs`, seconds per cell and corner, byte comparison with `libs/` -> `reports/bench-char.md` | full run |
 | `make compare-kit` | our cells (both templates) against sky130_fd_sc_hd at 0.40 V -> `reports/compare-kit.md` and `reports/compare-kit.csv` (one row per template and cell pair at the larger slew and `bounds.bench_load_pf`: areas, energy per output cycle, delays, transitions, ratios ours / kit, and the worst energy ratio over the compared points); `KIT_CELLS=inv_1` runs a subset into `build/kitcmp/` | the wall time of the last run is at the end of reports/compare-kit.md |
@@ -55,7 +55,9 @@ and kit; `LIBCHECK_JOBS` (default `JOBS`, 2) for libcheck.
   extracted as a device. Its leakage belongs to the row, not to the cell.)
 * The tt_027C_1v80 file holds the "both" cells (buffers, ties) and also the physical-only cells (they do not depend on the
   voltage).
-* Area = bounding box of the cell's `areaid.standardc` (81/4) shapes in the library GDS.
+* Area = bounding box of the cell's `areaid.standardc` (81/4) shapes in the library GDS (`libchar.areas`). It is in
+  the cell's input record (`spec` hash), which `stamp` leaves as it is, so the digests alone do not hold it: step 9 of
+  `make libcheck` compares it with the layout and the LEF (issue 52).
 * Library names follow the kit: `library ("ostrack_t272__tt_027C_0v40")`.
 
 **Why 11x11.** With the 7-point grids (slews 3.16x apart at 0.4 V), inv_1's ss_n40C_0v40 fall_transition
@@ -235,6 +237,17 @@ below go through the same function.
    too, ss_n40C_0v40 a21oi_1's fall_transition at 5 ms and its max_capacitance, 7.72 fF on t272 and 7.57 fF
    on t408, interpolates 12-13 % above the bench on both templates: the 11x11 grid is pessimistic between load points where the output follows a slow input.)
 
+9. **area** (`ostrack/verify/libarea.py`, issue 52; every `.lib` of the template, as step 8): every cell group has one
+   `area`, and it equals the cell's area in the GDS built from source (its `areaid.standardc`, which must be one
+   rectangle, read as a merged region: its own area, not a bounding-box product) and the committed LEF's `SIZE w BY
+   h`, each within `bounds.lib_area.rel` (1e-5 relative: the writer prints 6 significant digits; one 5 nm step of a
+   width or height moves an area by 4.7e-4 or more). It reads the Liberty with liberty-parser, the LEF with its own
+   regex and the GDS with klayout.db, and loads none of the writers (`libchar.areas`, `views.lef`;
+   `tests/test_libarea.py` holds that). A problem names the file, the cell, its area and both references, e.g.
+   `ostrack_t408__tt_027C_0v40.lib ostrack_t408__buf_1: area 18.768 um2 differs from the layout's areaid.standardc
+   (2.300 x 4.080 = 9.384 um2) and the LEF SIZE (2.300 BY 4.080 = 9.384 um2)`. `python -m ostrack.verify.libarea
+   --gds GDS --lef LEF FILE ...` runs it alone.
+
 **Controls**, run every time. Damaged copies of the committed `tt_027C_0v40` file keep the header and the digests, as a
 hand edit would. Each is written to `build/<lib>/libcheck/damaged/<what>/` and run through `check_file`. The first
 logic cell with two arcs (a21oi_1) is the target:
@@ -249,6 +262,12 @@ logic cell with two arcs (a21oi_1) is the target:
 | a PEX netlist with one added capacitor | the input record (stale) |
 | one pex hash in the header changed | the input record (the header's own `all` hash) |
 | one pin's `max_transition` doubled | `spec_problems` (the spec's limits) |
+| its `area` doubled and its digest re-stamped (`libchar.restamp`; issue 52's damage) | step 9, naming the file, the cell and both numbers (`libchar.area_control`) |
+
+**Area pairs** (`libarea.pairs`, every committed file; `bounds.lib_area.pair_step` = 1e-6): the file's largest cell's
+area planted at the layout's x (1 + rel + step) and x (1 - rel - step), each of which must fail naming the file and
+the cell, and at x (1 + rel - step) and x (1 - rel + step), which must pass; and its area line removed (must fail).
+Control names `area <corner> above|below|removed pair`; values in `build/<lib>/libcheck/area_pairs.json`.
 
 **c-lib-limits pairs** (`liblimits.pairs`, every committed file; `bounds.lib_limits.pair_step` = 1e-4): in a copy
 of the file one pin is planted one step past a bound (must fail, naming that pin) and, in another copy, one step
