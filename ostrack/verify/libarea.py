@@ -30,6 +30,7 @@ from pathlib import Path
 
 from .. import spec as pspec
 from ..tech import LAYERS
+from .pairs import judge_pair, verdict_text
 
 
 class AreaError(ValueError):
@@ -196,25 +197,15 @@ def pairs(lib_file: Path, gds: Path, lef_file: Path, work: Path, log=print,
     text = f.read_text()
     out, vals = [], []
     for label, past, inside in kinds:
-        d = {"file": f.name, "cell": cell, "kind": label, "layout": a, "past": past, "inside": inside}
-        verdict = {}
-        for how, v in (("past", past), ("inside", inside)):
-            q = Path(work) / f"{corner}_{label}_{how}" / f.name
-            q.parent.mkdir(parents=True, exist_ok=True)
-            try:
-                q.write_text(plant(text, cell, v))
-                pr = [m for _c, m in problems(q, gds, lef_file, rel, layout)[0]]
-            except Exception as e:      # a copy that cannot be made is a pair not shown
-                pr = [f"{type(e).__name__}: {str(e).splitlines()[0][:200] if str(e) else ''}"]
-            verdict[how] = (bool(pr) and all(m.startswith(f"{f.name} {cell}:") for m in pr)) if how == "past" else not pr
-            d[how + "_problems"] = pr
-        d["caught"] = bool(verdict["past"] and verdict["inside"])
-        vals.append(d)
-        out.append((f"area {corner} {label} pair", d["caught"]))
+        v = judge_pair(Path(work) / f"{corner}_{label}", f.name, (past, inside), lambda x: plant(text, cell, x),
+                       lambda q: [m for _c, m in problems(q, gds, lef_file, rel, layout)[0]],
+                       lambda m: m.startswith(f"{f.name} {cell}:"))
+        vals.append({"file": f.name, "cell": cell, "kind": label, "layout": a, "past": past, "inside": inside,
+                     "past_problems": v["past_problems"], "inside_problems": v["inside_problems"], "caught": v["caught"]})
+        out.append((f"area {corner} {label} pair", v["caught"]))
+        w_past, w_in = verdict_text(v)
         log(f"[libarea] pair {f.name} {cell.rsplit('__', 1)[-1]} {label}: past "
-            f"{'removed' if past is None else f'{past:.10g}'}: "
-            f"{'fails naming it' if verdict['past'] else 'NOT AS REQUIRED ' + str(d['past_problems'][:2])}; "
-            f"inside {inside:.10g}: {'passes' if verdict['inside'] else 'NOT AS REQUIRED ' + str(d['inside_problems'][:2])}")
+            f"{'removed' if past is None else f'{past:.10g}'}: {w_past}; inside {inside:.10g}: {w_in}")
     return out, vals
 
 

@@ -32,6 +32,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from .. import spec as pspec
+from .pairs import judge_pair, verdict_text
 
 ROOT = Path(__file__).resolve().parents[2]
 KINDS = ("rise_transition", "fall_transition")
@@ -298,27 +299,17 @@ def pairs(path: Path, work: Path, log=print) -> tuple[list[tuple[str, bool]], li
                       top(tight_pin) * (1 + step), top(tight_pin), "max_capacitance"))
     out, vals = [], []
     for label, p, plant, past, inside, at in kinds:
+        v = judge_pair(Path(work) / f"{corner}_{len(vals)}", f.name, (past, inside), plant,
+                       lambda q: [m for _c, m in problems(q, tight)[0]], lambda x, p=p: f"{p.cell} pin {p.pin}:" in x)
         d = {"file": f.name, "cell": p.cell, "pin": p.pin, "kind": label, "at": at, "max_transition_ns": mt,
-             "past": past, "inside": inside}
-        verdict = {}
-        for how, v in (("past", past), ("inside", inside)):
-            q = Path(work) / f"{corner}_{len(vals)}_{how}" / f.name
-            q.parent.mkdir(parents=True, exist_ok=True)
-            try:
-                q.write_text(plant(v))
-                pr = [m for _c, m in problems(q, tight)[0]]
-            except Exception as e:      # a copy that cannot be made is a pair not shown
-                pr = [f"{type(e).__name__}: {str(e).splitlines()[0][:200] if str(e) else ''}"]
-            mine = f"{p.cell} pin {p.pin}:"
-            verdict[how] = (bool(pr) and all(mine in x for x in pr)) if how == "past" else not pr
-            d[how + "_problems"] = pr
-        d["caught"] = bool(verdict["past"] and verdict["inside"])
+             "past": past, "inside": inside, "past_problems": v["past_problems"],
+             "inside_problems": v["inside_problems"], "caught": v["caught"]}
         vals.append(d)
         lib_name = p.cell.rsplit("__", 1)[0] + "__"
         out.append((f"limits {corner} {label} pair", d["caught"]))
-        log(f"[liblimits] pair {f.name} {p.cell.replace(lib_name, '')} {p.pin} {at}: past {past:.6g}: "
-            f"{'fails naming it' if verdict['past'] else 'NOT AS REQUIRED ' + str(d['past_problems'][:2])}; "
-            f"inside {inside:.6g}: {'passes' if verdict['inside'] else 'NOT AS REQUIRED ' + str(d['inside_problems'][:2])}")
+        w_past, w_in = verdict_text(v)
+        log(f"[liblimits] pair {f.name} {p.cell.replace(lib_name, '')} {p.pin} {at}: past {past:.6g}: {w_past}; "
+            f"inside {inside:.6g}: {w_in}")
     return out, vals
 
 
