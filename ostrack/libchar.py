@@ -1265,7 +1265,10 @@ def area_control(f0: Path, rec: dict, target, gds: Path, lef: Path, layout: dict
     a = float(m.group(1))
     p = dd / f0.name
     p.parent.mkdir(parents=True, exist_ok=True)
-    p.write_text(restamp(text[:m.start(1)] + char._f(2 * a) + text[m.end(1):], rec, [n]))
+    damaged = restamp(text[:m.start(1)] + char._f(2 * a) + text[m.end(1):], rec, [n])
+    p.write_text(damaged)
+    if verify_outputs(damaged, parse_header(damaged)).get(n) != "pass":      # not the copy it claims to be
+        return what + " (the re-stamped digest does not pass)", False
     try:
         pr = libarea.problems(p, gds, lef, layout=layout)[0]
     except libarea.AreaError:
@@ -1601,7 +1604,7 @@ def run_check(tn: str, build: Path, root: Path, jobs: int, log=_log) -> dict:
         ctl, vals = liblimits.pairs(f, wd / "limits", log=log)
         controls += [(f"{w}: c-lib-limits", c) for w, c in ctl]
         limit_vals += vals
-        # 8. issue 52: every cell's area is the layout's areaid.standardc and the committed LEF's
+        # area (issue 52, docs/libchar.md step 9): every cell's is the layout's areaid.standardc and the LEF's
         # SIZE (verify/libarea.py, none of the writers' code); a copy with the largest cell's
         # area one step past the bound on each side, or without it, must fail, inside must pass
         try:
