@@ -1273,8 +1273,8 @@ def area_control(f0: Path, rec: dict, target, gds: Path, lef: Path, layout: dict
         pr = libarea.problems(p, gds, lef, layout=layout)[0]
     except libarea.AreaError:
         return what, False
-    return what, (bool(pr) and all(c == n and f"{f0.name} {n}: area {2 * a:.10g} um2" in x and f"{a:.6g} um2" in x
-                                   for c, x in pr))
+    mine = [x for c, x in pr if c == n]      # another cell's problem is the committed file's own
+    return what, (bool(mine) and all(f"{f0.name} {n}: area {2 * a:.10g} um2" in x and f"{a:.6g} um2" in x for x in mine))
 
 
 def indep_controls(f0: Path, rec: dict, logic: list, sims: dict, corner: str, dd: Path,

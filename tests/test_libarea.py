@@ -154,9 +154,22 @@ def test_pairs_are_caught(f, tmp_path):
     assert above["past"] / above["layout"] - 1 > REL > above["inside"] / above["layout"] - 1
 
 
+def test_pairs_in_a_file_that_already_fails(tmp_path):
+    """A file that fails (issue 52's buf_1) keeps its own problem and still has its pairs, on its
+    largest cell that passes: a failing file does not turn the control into 'check is blind'."""
+    f = tmp_path / "x" / _t272().name
+    f.parent.mkdir()
+    f.write_text(libarea.plant(_t272().read_text(), "ostrack_t272__schmitt_1", 2 * 11.2608))
+    base = _probs(f, gds("ostrack_t272"), lef("ostrack_t272"))
+    assert len(base) == 1 and "ostrack_t272__schmitt_1: area 22.5216 um2" in base[0], base
+    ctl, vals = libarea.pairs(f, gds("ostrack_t272"), lef("ostrack_t272"), tmp_path / "pairs", log=lambda *_: None)
+    assert all(c for _w, c in ctl) and len(ctl) == 3, vals
+    assert {v["cell"] for v in vals} == {"ostrack_t272__buf_4"}
+
+
 @pytest.mark.parametrize("drift,caught", [
     ("bound read 10x", [False, False, True]),
-    ("bound read as 0", [False]),          # the committed file's own round-off fails: no pairs made
+    ("bound read as 0", [False, False, True]),
     ("one side only", [True, False, True]),
 ])
 def test_a_drifted_judge_leaves_a_pair_not_caught(tmp_path, monkeypatch, drift, caught):

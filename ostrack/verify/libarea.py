@@ -178,17 +178,19 @@ def pairs(lib_file: Path, gds: Path, lef_file: Path, work: Path, log=print,
     """Controls (what, caught) on copies of one file: its largest cell's area planted at the
     layout's x (1 + rel + step) and x (1 - rel - step) must fail naming file and cell, at
     x (1 + rel - step) and x (1 - rel + step) must pass; its area line removed must fail. The
-    values come from spec.yaml and the layout read here, not from `judge`."""
+    values come from spec.yaml and the layout read here, not from `judge`. In a file that
+    already fails, the pairs are planted on its largest cell that passes and judged on what
+    the copy adds to the file's own problems (those stay the file's, named by `problems`)."""
     f = Path(lib_file)
     rel, step = bound(), float(pspec.get("bounds.lib_area.pair_step"))
     layout = layout_areas(gds) if layout is None else layout
     corner = f.stem.rsplit("__", 1)[-1]
     base, _ = problems(f, gds, lef_file, rel, layout)
+    known = {m for _c, m in base}
     areas = liberty_areas(f)
-    judged = [c for c in areas if isinstance(layout.get(c), tuple)]
-    if base or not judged:
-        why = "the committed file fails the rule" if base else "no cell with a layout"
-        return [(f"area {corner}: {why}, no just-past pairs", False)], []
+    judged = [c for c in areas if isinstance(layout.get(c), tuple) and c not in {b for b, _m in base}]
+    if not judged:
+        return [(f"area {corner}: no cell with a layout that passes, no just-past pairs", False)], []
     cell = max(judged, key=lambda c: (layout[c][2], c))
     a = layout[cell][2]
     kinds = [("above", a * (1 + rel + step), a * (1 + rel - step)),
@@ -198,7 +200,7 @@ def pairs(lib_file: Path, gds: Path, lef_file: Path, work: Path, log=print,
     out, vals = [], []
     for label, past, inside in kinds:
         v = judge_pair(Path(work) / f"{corner}_{label}", f.name, (past, inside), lambda x: plant(text, cell, x),
-                       lambda q: [m for _c, m in problems(q, gds, lef_file, rel, layout)[0]],
+                       lambda q: [m for _c, m in problems(q, gds, lef_file, rel, layout)[0] if m not in known],
                        lambda m: m.startswith(f"{f.name} {cell}:"))
         vals.append({"file": f.name, "cell": cell, "kind": label, "layout": a, "past": past, "inside": inside,
                      "past_problems": v["past_problems"], "inside_problems": v["inside_problems"], "caught": v["caught"]})

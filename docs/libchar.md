@@ -267,6 +267,8 @@ logic cell with two arcs (a21oi_1) is the target:
 **Area pairs** (`libarea.pairs`, every committed file; `bounds.lib_area.pair_step` = 1e-6): the file's largest cell's
 area planted at the layout's x (1 + rel + step) and x (1 - rel - step), each of which must fail naming the file and
 the cell, and at x (1 + rel - step) and x (1 - rel + step), which must pass; and its area line removed (must fail).
+In a file that already fails, they go on its largest cell that passes and are judged on what the copy adds, so the
+file's own problem stays in the `liberty` column instead of a "check is blind".
 Control names `area <corner> above|below|removed pair`; values in `build/<lib>/libcheck/area_pairs.json`.
 
 **c-lib-limits pairs** (`liblimits.pairs`, every committed file; `bounds.lib_limits.pair_step` = 1e-4): in a copy
