@@ -9,13 +9,14 @@ each within spec.yaml `bounds.lib_area.rel` (the writer prints 6 significant dig
 round-off of at most 5e-6 relative; one 5 nm grid step of a cell's width or height moves its
 area by 4.7e-4 or more relative, on the widest cell of 10.58 um).
 
-It shares nothing with the writers of those numbers (ostrack.libchar.areas -> char, and
+It shares no code with the writers of those numbers (ostrack.libchar.areas -> char, and
 ostrack.views.lef): the Liberty is read with liberty-parser, the LEF with a regex of its own,
-the GDS with klayout.db as a merged region. A file edited and then re-stamped with the
+the GDS with klayout.db as a merged region; only the layer number of areaid.standardc comes
+from ostrack.tech, as for every other step. A file edited and then re-stamped with the
 characteriser's own digests (`python -m ostrack.libchar stamp`; the area is in the cell's
 input record, which the stamp leaves as it is) passes the digests; it does not pass this.
 
-`pairs` plants, in a copy of a file, the largest cell's area one step (`bounds.lib_area.
+`pairs` plants, in a copy of a file, its largest (passing) cell's area one step (`bounds.lib_area.
 pair_step`, relative) past the bound above and below the layout's (must fail naming that
 file and cell) and one step inside it (must pass), and removes it (must fail).
 
