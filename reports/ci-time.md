@@ -8,6 +8,7 @@ machine). `.ci/run` prints its own wall time at the end and fails above spec.yam
 
 | date | commit | machine | cores | `.ci/run` s | result |
 |---|---|---|---|---|---|
+| 2026-12-18 | 243bf5f | AMD EPYC, 8-core VM, Debian 13 | 2 | 899 | PASS |
 | 2026-12-18 | 0eef115 | AMD EPYC, 8-core VM, Debian 13 | 2 | 799 | PASS |
 | 2026-12-18 | a5a9fff | AMD EPYC, 8-core VM, Debian 13 | 2 | 1801 | PASS |
 | 2026-12-18 | eed317e | Intel Xeon Processor @ 2.00GHz, 8-core VM (issue 51) | 2 | 4333 | FAIL |
@@ -23,6 +24,13 @@ machine). `.ci/run` prints its own wall time at the end and fails above spec.yam
 Runs on all 8 cores (no taskset) are in the notes only: they do not say what 2 cores take.
 
 ## Notes, newest first
+**2026-12-18 (issue 52: libcheck holds every Liberty area to the layout and the LEF, code head `243bf5f`):**
+same command and host, nothing else running: **899 s**, `sign-off: PASS`, 580 tests passed (pytest 302 s),
+0 skipped, 74 unmet rows; `make libcheck` 103 s and 100 s (its files phase 10 s, of which the area check and its
+pairs ~5 s). Earlier runs of this issue's commits: `a1c83db` 821 s (pytest 289 s); `6f464e2` 857 s while a
+`make` of another clone ran on the other cores. The 42 new tests take ~12 s; the rest of the 100 s over 799 s is
+pytest and step times that move from run to run on this VM (pytest 257-302 s over these runs).
+
 **2026-12-18 (issue 51: ngspice reads only the model files a deck needs, code head `0eef115`):** `git clone` +
 `../shared`, `HOME` empty, `CI=true taskset -c 0,1 bash .ci/run </dev/null` (2 cores of an AMD EPYC 8-core VM,
 nothing else on them): **799 s**, `sign-off: PASS`, 536 tests passed (pytest 257 s), 0 skipped, 74 unmet rows;
