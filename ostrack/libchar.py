@@ -59,6 +59,7 @@ from . import char, spice, templates
 from . import spec as pspec
 from .tech import one_line
 from .verify import libarea, libindep, liblimits, magic, signoff
+from .verify.pairs import judge_pair
 
 ROOT = Path(__file__).resolve().parents[1]
 # from spec.yaml (liberty:). N_INDEX 11: 2.5x apart over the 10000x slew span (7 points 3.16x
@@ -1459,30 +1460,23 @@ def indep_pairs(f0: Path, rec: dict, logic: list, sims: dict, corner: str, dd: P
                  "step": PAIR_STEP}
             # a step of the value (an entry at a floor: of the value that would have that bound)
             step = PAIR_STEP * max(abs(ref), bnd / tol)
-            verdict = {}
-            for how, dist in (("past", bnd + step), ("inside", bnd - step)):
-                want = ref + sgn * dist
-                p = dd / f"pair_{len(vals)}_{how}" / f0.name
-                p.parent.mkdir(parents=True, exist_ok=True)
-                try:
-                    p.write_text(restamp(plant(text, want), rec, [n]))
-                    c = libindep.lib_cell(*libindep.parse(p), n)
-                    got, pr = read(c), libindep.compare(c, sim, f"{f0.name} {n}")[0]
-                except Exception as e:      # a copy that cannot be made or read is a pair not shown
-                    got, pr = float("nan"), [f"{type(e).__name__}: {str(e).splitlines()[0][:200]}"]
+
+            def judge(p: Path, how: str, want: float):      # called at once: the loop's values are current
+                c = libindep.lib_cell(*libindep.parse(p), n)
+                got = read(c)
                 # the text holds the intended value (6 digits), on the intended side of the bound
                 held = abs(got - want) <= 0.1 * step and (abs(got - ref) > bnd) == (how == "past")
-                named = bool(pr) and all(names in x for x in pr)
-                verdict[how] = held and (named if how == "past" else not pr)
-                d[how], d[how + "_problems"] = got, pr
-            d["caught"] = bool(verdict["past"] and verdict["inside"])
+                return libindep.compare(c, sim, f"{f0.name} {n}")[0], got, held
+            res, (w_past, w_in) = judge_pair(dd / f"pair_{len(vals)}", f0.name,
+                                             (ref + sgn * (bnd + step), ref + sgn * (bnd - step)),
+                                             lambda v: restamp(plant(text, v), rec, [n]), judge, lambda x: names in x)
+            d.update(res)
             vals.append(d)
             what = (f"{f0.name} copy, {label} {side} the bench one step past the bound and one inside it, on {n}, "
                     "digests re-stamped: independent bench pair")
             out.append((what, d["caught"]))
             log(f"[libcheck] pair {n} {label}{' ' + at if at else ''} {side}: bench {ref:.6g}, bound {bnd:.4g} ({governs}); "
-                f"past {d['past']:.6g}: {'fails naming it' if verdict['past'] else 'NOT AS REQUIRED ' + str(d['past_problems'][:2])}; "
-                f"inside {d['inside']:.6g}: {'passes' if verdict['inside'] else 'NOT AS REQUIRED ' + str(d['inside_problems'][:2])}")
+                f"past {d['past']:.6g}: {w_past}; inside {d['inside']:.6g}: {w_in}")
     return out, vals
 
 
@@ -1525,26 +1519,20 @@ def limit_pairs(files: dict, per: dict, sims: dict, dd: Path, iprob: dict, log=_
         text = f.read_text()
         d = {"cell": n, "corner": co, "entry": f"{o} max_capacitance", "side": side, "bench_transition_ns": ref,
              "max_capacitance_pf": r["load_pf"], "slew_ns": r["slew_ns"], "tol": tol, "step": PAIR_STEP}
-        verdict = {}
-        for how, v in (("past", past_f(ref)), ("inside", in_f(ref))):
-            q = dd / f"limit_{side}_{how}" / f.name
-            q.parent.mkdir(parents=True, exist_ok=True)
-            try:
-                q.write_text(restamp(plant_attr(text, n, rf'(pin \("{re.escape(o)}"\) {{[^}}]*?\smax_transition : )([^;]+);', v),
-                                     per[co][1], [n]))
-                c = libindep.lib_cell(*libindep.parse(q), n)
-                held, pr = c.limits[o][1], libindep.compare(c, sims[(co, n)], f"{f.name} {n}")[0]
-            except Exception as e:
-                held, pr = float("nan"), [f"{type(e).__name__}: {str(e).splitlines()[0][:200]}"]
-            ok_v = abs(held - v) <= 0.1 * PAIR_STEP * v
-            verdict[how] = ok_v and ((bool(pr) and all(f"{o} max_capacitance" in x for x in pr)) if how == "past" else not pr)
-            d[how], d[how + "_problems"] = held, pr
-        d["caught"] = bool(verdict["past"] and verdict["inside"])
+
+        def judge(q: Path, _how: str, v: float):
+            c = libindep.lib_cell(*libindep.parse(q), n)
+            held = c.limits[o][1]
+            return libindep.compare(c, sims[(co, n)], f"{f.name} {n}")[0], held, abs(held - v) <= 0.1 * PAIR_STEP * v
+        res, (w_past, w_in) = judge_pair(
+            dd / f"limit_{side}", f.name, (past_f(ref), in_f(ref)),
+            lambda v: restamp(plant_attr(text, n, rf'(pin \("{re.escape(o)}"\) {{[^}}]*?\smax_transition : )([^;]+);', v),
+                              per[co][1], [n]), judge, lambda x: f"{o} max_capacitance" in x)
+        d.update(res)
         vals.append(d)
         out.append((f"{co} {what}", d["caught"]))
         log(f"[libcheck] pair {n} @ {co} {o} max_capacitance {side}: bench transition {ref:.6g} ns at {r['load_pf']:g} pF; "
-            f"max_transition past {d['past']:.6g}: {'fails naming it' if verdict['past'] else 'NOT AS REQUIRED ' + str(d['past_problems'][:2])}; "
-            f"inside {d['inside']:.6g}: {'passes' if verdict['inside'] else 'NOT AS REQUIRED ' + str(d['inside_problems'][:2])}")
+            f"max_transition past {d['past']:.6g}: {w_past}; inside {d['inside']:.6g}: {w_in}")
     return out, vals
 
 
@@ -1611,7 +1599,7 @@ def run_check(tn: str, build: Path, root: Path, jobs: int, log=_log) -> dict:
             if layout_err:
                 raise libarea.AreaError(layout_err)
             ap, arows = libarea.problems(f, gds, lef, layout=layout)
-            actl, avals = libarea.pairs(f, gds, lef, wd / "area", log=log, layout=layout)
+            actl, avals = libarea.pairs(f, gds, lef, wd / "area", log=log, layout=layout, base=(ap, arows))
         except libarea.AreaError as e:
             ap, arows, actl, avals = [(None, f"{f.name}: {e}")], [], [(f"area {f.name}: {e}", False)], []
         for cell, m in ap:

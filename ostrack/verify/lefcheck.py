@@ -11,7 +11,6 @@ from pathlib import Path
 import klayout.db as db
 
 from ..tech import LAYERS, rule
-from ..views.lef import ROUTING, pin_shapes
 
 
 def parse(text: str) -> dict:
@@ -46,6 +45,7 @@ def parse(text: str) -> dict:
 
 def check(lef_text: str, gds: Path) -> list[str]:
     """Problems found; empty when every pin rectangle sits on its net's metal."""
+    from ..views.lef import ROUTING, pin_shapes     # here: parse() is a plain reader (libarea uses it)
     ly = db.Layout()
     ly.read(str(gds))
     probs = []

@@ -10,7 +10,7 @@ round-off of at most 5e-6 relative; one 5 nm grid step of a cell's width or heig
 area by 4.7e-4 or more relative, on the widest cell of 10.58 um).
 
 It shares no code with the writers of those numbers (ostrack.libchar.areas -> char, and
-ostrack.views.lef): the Liberty is read with liberty-parser, the LEF with a regex of its own,
+ostrack.views.lef): the Liberty is read with liberty-parser, the LEF with lefcheck's reader,
 the GDS with klayout.db as a merged region; only the layer number of areaid.standardc comes
 from ostrack.tech, as for every other step. A file edited and then re-stamped with the
 characteriser's own digests (`python -m ostrack.libchar stamp`; the area is in the cell's
@@ -31,7 +31,8 @@ from pathlib import Path
 
 from .. import spec as pspec
 from ..tech import LAYERS
-from .pairs import judge_pair, verdict_text
+from . import lefcheck
+from .pairs import judge_pair
 
 
 class AreaError(ValueError):
@@ -87,17 +88,9 @@ def layout_areas(gds: Path) -> dict[str, tuple[float, float, float] | str]:
     return out
 
 
-_MACRO = re.compile(r"^\s*MACRO\s+(\S+)\s*$(.*?)^\s*END\s+\1\s*$", re.M | re.S)
-_SIZE = re.compile(r"^\s*SIZE\s+([-+\d.eE]+)\s+BY\s+([-+\d.eE]+)\s*;", re.M)
-
-
 def lef_sizes(text: str) -> dict[str, tuple[float, float] | None]:
-    """{macro: (w, h) um, or None when it has no SIZE} of a LEF text."""
-    out = {}
-    for m in _MACRO.finditer(text):
-        s = _SIZE.search(m.group(2))
-        out[m.group(1)] = (float(s.group(1)), float(s.group(2))) if s else None
-    return out
+    """{macro: (w, h) um, or None when it has no SIZE} of a LEF text (lefcheck.parse)."""
+    return {m: d["size"] for m, d in lefcheck.parse(text).items()}
 
 
 def bound() -> float:
@@ -175,21 +168,21 @@ def plant(text: str, cell: str, value: float | None) -> str:
 
 
 def pairs(lib_file: Path, gds: Path, lef_file: Path, work: Path, log=print,
-          layout: dict | None = None) -> tuple[list[tuple[str, bool]], list[dict]]:
+          layout: dict | None = None, base: tuple | None = None) -> tuple[list[tuple[str, bool]], list[dict]]:
     """Controls (what, caught) on copies of one file: its largest cell's area planted at the
     layout's x (1 + rel + step) and x (1 - rel - step) must fail naming file and cell, at
     x (1 + rel - step) and x (1 - rel + step) must pass; its area line removed must fail. The
     values come from spec.yaml and the layout read here, not from `judge`. In a file that
     already fails, the pairs are planted on its largest cell that passes and judged on what
-    the copy adds to the file's own problems (those stay the file's, named by `problems`)."""
+    the copy adds to the file's own problems (those stay the file's, named by `problems`).
+    `base`: problems() of the file, when the caller has it."""
     f = Path(lib_file)
     rel, step = bound(), float(pspec.get("bounds.lib_area.pair_step"))
     layout = layout_areas(gds) if layout is None else layout
     corner = f.stem.rsplit("__", 1)[-1]
-    base, _ = problems(f, gds, lef_file, rel, layout)
-    known = {m for _c, m in base}
-    areas = liberty_areas(f)
-    judged = [c for c in areas if isinstance(layout.get(c), tuple) and c not in {b for b, _m in base}]
+    probs, rows = problems(f, gds, lef_file, rel, layout) if base is None else base
+    known, failing = {m for _c, m in probs}, {c for c, _m in probs}
+    judged = [r["cell"] for r in rows if isinstance(layout.get(r["cell"]), tuple) and r["cell"] not in failing]
     if not judged:
         return [(f"area {corner}: no cell with a layout that passes, no just-past pairs", False)], []
     cell = max(judged, key=lambda c: (layout[c][2], c))
@@ -200,13 +193,12 @@ def pairs(lib_file: Path, gds: Path, lef_file: Path, work: Path, log=print,
     text = f.read_text()
     out, vals = [], []
     for label, past, inside in kinds:
-        v = judge_pair(Path(work) / f"{corner}_{label}", f.name, (past, inside), lambda x: plant(text, cell, x),
-                       lambda q: [m for _c, m in problems(q, gds, lef_file, rel, layout)[0] if m not in known],
-                       lambda m: m.startswith(f"{f.name} {cell}:"))
-        vals.append({"file": f.name, "cell": cell, "kind": label, "layout": a, "past": past, "inside": inside,
-                     "past_problems": v["past_problems"], "inside_problems": v["inside_problems"], "caught": v["caught"]})
-        out.append((f"area {corner} {label} pair", v["caught"]))
-        w_past, w_in = verdict_text(v)
+        r, (w_past, w_in) = judge_pair(
+            Path(work) / f"{corner}_{label}", f.name, (past, inside), lambda x: plant(text, cell, x),
+            lambda q, _how, v: ([m for _c, m in problems(q, gds, lef_file, rel, layout)[0] if m not in known], v, True),
+            lambda m: m.startswith(f"{f.name} {cell}:"))
+        vals.append({**r, "file": f.name, "cell": cell, "kind": label, "layout": a, "past": past, "inside": inside})
+        out.append((f"area {corner} {label} pair", r["caught"]))
         log(f"[libarea] pair {f.name} {cell.rsplit('__', 1)[-1]} {label}: past "
             f"{'removed' if past is None else f'{past:.10g}'}: {w_past}; inside {inside:.10g}: {w_in}")
     return out, vals

@@ -32,7 +32,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from .. import spec as pspec
-from .pairs import judge_pair, verdict_text
+from .pairs import judge_pair
 
 ROOT = Path(__file__).resolve().parents[2]
 KINDS = ("rise_transition", "fall_transition")
@@ -299,15 +299,13 @@ def pairs(path: Path, work: Path, log=print) -> tuple[list[tuple[str, bool]], li
                       top(tight_pin) * (1 + step), top(tight_pin), "max_capacitance"))
     out, vals = [], []
     for label, p, plant, past, inside, at in kinds:
-        v = judge_pair(Path(work) / f"{corner}_{len(vals)}", f.name, (past, inside), plant,
-                       lambda q: [m for _c, m in problems(q, tight)[0]], lambda x, p=p: f"{p.cell} pin {p.pin}:" in x)
-        d = {"file": f.name, "cell": p.cell, "pin": p.pin, "kind": label, "at": at, "max_transition_ns": mt,
-             "past": past, "inside": inside, "past_problems": v["past_problems"],
-             "inside_problems": v["inside_problems"], "caught": v["caught"]}
-        vals.append(d)
+        r, (w_past, w_in) = judge_pair(Path(work) / f"{corner}_{len(vals)}", f.name, (past, inside), plant,
+                                       lambda q, _how, v: ([m for _c, m in problems(q, tight)[0]], v, True),
+                                       lambda x, p=p: f"{p.cell} pin {p.pin}:" in x)
+        vals.append({**r, "file": f.name, "cell": p.cell, "pin": p.pin, "kind": label, "at": at,
+                     "max_transition_ns": mt, "past": past, "inside": inside})
         lib_name = p.cell.rsplit("__", 1)[0] + "__"
-        out.append((f"limits {corner} {label} pair", d["caught"]))
-        w_past, w_in = verdict_text(v)
+        out.append((f"limits {corner} {label} pair", r["caught"]))
         log(f"[liblimits] pair {f.name} {p.cell.replace(lib_name, '')} {p.pin} {at}: past {past:.6g}: {w_past}; "
             f"inside {inside:.6g}: {w_in}")
     return out, vals

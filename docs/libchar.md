@@ -241,8 +241,8 @@ below go through the same function.
    `area`, and it equals the cell's area in the GDS built from source (its `areaid.standardc`, which must be one
    rectangle, read as a merged region: its own area, not a bounding-box product) and the committed LEF's `SIZE w BY
    h`, each within `bounds.lib_area.rel` (1e-5 relative: the writer prints 6 significant digits; one 5 nm step of a
-   width or height moves an area by 4.7e-4 or more). It reads the Liberty with liberty-parser, the LEF with its own
-   regex and the GDS with klayout.db, and loads none of the writers (`libchar.areas`, `views.lef`;
+   width or height moves an area by 4.7e-4 or more). It reads the Liberty with liberty-parser, the LEF with
+   `lefcheck.parse` (a plain reader) and the GDS with klayout.db, and loads none of the writers (`libchar.areas`, `views.lef`;
    `tests/test_libarea.py` holds that). A problem names the file, the cell, its area and both references, e.g.
    `ostrack_t408__tt_027C_0v40.lib ostrack_t408__buf_1: area 18.768 um2 differs from the layout's areaid.standardc
    (2.300 x 4.080 = 9.384 um2) and the LEF SIZE (2.300 BY 4.080 = 9.384 um2)`. `python -m ostrack.verify.libarea
