@@ -37,8 +37,8 @@ def _violations(gds: Path, top: str, layer: str, rule_name: str, limit: float) -
 
 
 # the hd row exists where the template has the kit's site (t272 only): its pair is not made elsewhere
-RUNS = [(tn, p) for tn in ("t272", "t408") for p in damage.PAIRS
-        if p[1] != "drc_hd" or damage.contexts.hd_row_applies(templates.load(tn))]
+RUNS = [(tn, p) for tn in ("t272", "t408") for p in damage.PAIRS if p[1].startswith("drc")
+        and (p[1] != "drc_hd" or damage.contexts.hd_row_applies(templates.load(tn)))]
 
 
 @pytest.mark.parametrize("tn,pair", RUNS, ids=[f"{tn}-{p[0]}" for tn, p in RUNS])

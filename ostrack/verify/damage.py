@@ -24,7 +24,8 @@ import klayout.db as db
 from .. import cells as lib
 from .. import templates
 from ..tech import GRID_UM, LAYERS, rule
-from . import contexts, lefcheck, lvs, magic, signoff
+from . import contexts, lefcheck, lvs, lvsdamage, magic, signoff
+from .lvsdamage import scale_property, swap_nets, swap_ports
 
 
 def _copy_cell(t, build, key) -> tuple[db.Layout, db.Cell]:
@@ -286,23 +287,6 @@ def justpast_case(t, tmp: Path) -> dict:
                 detail=f"0.165 um: {got['165']['detail']}; 0.170 um: {got['170']['detail']}")
 
 
-def swapped_schematic(key: str, a: str, b: str, where: Path) -> Path:
-    """A copy of the schematic directory with two nets exchanged in one cell's body."""
-    where.mkdir(parents=True, exist_ok=True)
-    for f in signoff.SCHEMATICS.glob("*.cdl"):
-        shutil.copy(f, where / f.name)
-    src = (signoff.SCHEMATICS / f"{key}.cdl").read_text().splitlines()
-    out = []
-    for ln in src:
-        if ln.strip() and not ln.lstrip().startswith(("*", ".")):
-            w = ln.split()
-            w = [b if x == a else a if x == b else x for x in w]
-            ln = " ".join(w)
-        out.append(ln)
-    (where / f"{key}.cdl").write_text("\n".join(out) + "\n")
-    return where
-
-
 def noop(ly, c):
     pass
 
@@ -397,7 +381,8 @@ def remove_ntap_licons(ly, c):
 
 # (tag, check, cell key, damage, args). Checks: drc = the between-taps context (magic_drc,
 # klayout_drc), drc_abut = the abutment array only (abut_magic, abut_klayout), drc_hd = the
-# t272 row mixed with sky130_fd_sc_hd cells only (hd_row), lvs, lvs_sch (schematic swapped)
+# t272 row mixed with sky130_fd_sc_hd cells only (hd_row), lvs (layout damaged), lvs_sch (the
+# layout as built, its schematic edited: the damage is fn(text, *args), verify/lvsdamage.py)
 CASES = [
     ("met1_spacing_cut", "drc", "inv_1", spacing_cut, ("met1", "m1.2")),
     ("li1_spacing_cut", "drc", "inv_1", spacing_cut, ("li1", "li.3")),
@@ -408,9 +393,18 @@ CASES = [
     ("pin_label_removed", "lvs", "inv_1", remove_label, ("A",)),
     ("lone_contact_removed", "lvs", "nand2_1", remove_lone_contact, ("B",)),
     ("aoi21_A1_B1_labels_swapped", "lvs", "a21oi_1", swap_labels, ("A1", "B1")),
-    ("aoi21_A1_B1_schematic_swapped", "lvs_sch", "a21oi_1", noop, ("A1", "B1")),
+    ("aoi21_A1_B1_schematic_swapped", "lvs_sch", "a21oi_1", swap_nets, ("A1", "B1")),
     ("nand2_inner_node_cut", "lvs", "nand2_1", cut_inner_node, ()),
+    # two ports exchanged in the subckt line (issue 53): a logic cell's input and output, two
+    # inputs, and a device-free cell's two rails (its own LVS path)
+    ("inv_1_ports_A_Y_swapped", "lvs_sch", "inv_1", swap_ports, ("A", "Y")),
+    ("nand2_ports_A_B_swapped", "lvs_sch", "nand2_1", swap_ports, ("A", "B")),
+    ("tap_ports_VGND_VPWR_swapped", "lvs_sch", "tap_1", swap_ports, ("VGND", "VPWR")),
 ]
+# what a schematic damage's LVS failure must name: the gate failing for another reason shows
+# nothing about the one the damage tests
+REASON = {"inv_1_ports_A_Y_swapped": "port order", "nand2_ports_A_B_swapped": "port order",
+          "tap_ports_VGND_VPWR_swapped": "port order"}
 # Just past / just inside (issue 37): (tag, check, cell key, damage, args, control, control
 # args, rule). The control is the same box at the rule's limit, which must be clean in every
 # context; the damage is one grid step past it, which both decks must flag in the check's
@@ -424,7 +418,21 @@ PAIRS = [
     ("met1_width_just_past", "drc", "fill_4", narrow_box, ("met1", 1), ("met1", 0), "m1.1"),
     ("met1_abut_spacing_just_past", "drc_abut", "buf_2", abut_boxes_at, (1,), (0,), "m1.2"),
     ("li1_hd_row_spacing_just_past", "drc_hd", "inv_1", hd_tab_at, (1,), (0,), "li.3"),
+    # LVS property tolerance (issue 53), spec.yaml bounds.lvs: one device's W and L planted
+    # x (1 +/- (tol + step)) / x (1 +/- (tol - step)) in the schematic, each side; and all four
+    # output nfet fingers of buf_4 together (netgen merges them into one device, W added)
+    ("lvs_w_over_just_past", "lvs_sch", "inv_1", scale_property, ("XMN0", "w", 1, 1),
+     ("XMN0", "w", 1, -1), "netgen w tolerance"),
+    ("lvs_w_under_just_past", "lvs_sch", "inv_1", scale_property, ("XMN0", "w", -1, 1),
+     ("XMN0", "w", -1, -1), "netgen w tolerance"),
+    ("lvs_l_over_just_past", "lvs_sch", "inv_1", scale_property, ("XMP0", "l", 1, 1),
+     ("XMP0", "l", 1, -1), "netgen l tolerance"),
+    ("lvs_l_under_just_past", "lvs_sch", "inv_1", scale_property, ("XMP0", "l", -1, 1),
+     ("XMP0", "l", -1, -1), "netgen l tolerance"),
+    ("lvs_w_fingers_over_just_past", "lvs_sch", "buf_4", scale_property,
+     ("XMN2 XMN3 XMN4 XMN5", "w", 1, 1), ("XMN2 XMN3 XMN4 XMN5", "w", 1, -1), "netgen w tolerance"),
 ]
+REASON.update({p[0]: "property errors" for p in PAIRS if p[1] == "lvs_sch"})
 # shared case c-justpast-drc (issue 37): the t272 library of c509d44 with one li1 box in inv_1
 # 0.165 um (past li.3) and 0.170 um (at it) under the VPWR rail, run as given
 JUSTPAST_CASE = signoff.ROOT.parent / "shared" / "cases" / "c-justpast-drc"
@@ -646,6 +654,11 @@ def plain_pairs(t, build, tmp: Path) -> dict:
     return pex.plain_pair_cases(t, build, tmp)
 
 
+def lvs_case(t, build, tmp: Path) -> dict:
+    """Shared case c-lvs-damage (issue 53): its five schematic edits through the LVS gate."""
+    return {"c_lvs_damage": lvsdamage.run_case(t, build, tmp)}
+
+
 def group_classes() -> dict:
     """The classes each case function above adds, and the two LEF checks (lef_cases)."""
     from .. import lsbench
@@ -661,6 +674,7 @@ def group_classes() -> dict:
         "lookalike_pairs": list(lookalike.PAIR_CLASSES),
         "level_pairs": list(pex.LEVEL_PAIR_CLASSES) + list(lsbench.LEVEL_PAIR_CLASSES),
         "plain_pairs": list(pex.PLAIN_PAIR_CLASSES),
+        "lvs_case": ["c_lvs_damage"],
         "lef": ["lef_pin_moved", "lef_pin_off_track"],
     }
 
@@ -723,7 +737,7 @@ def run(t, build, log=print, only: list | None = None) -> dict:
             return controls[memo]
         ly, c = _copy_cell(t, build, key)
         if check != "lvs_sch":
-            fn(ly, c, *args)
+            fn(ly, c, *args)                # lvs_sch: fn edits the schematic, below
         g = tmp / f"{tag}.gds"
         ly.write(str(g))
         if check.startswith("drc"):
@@ -735,10 +749,12 @@ def run(t, build, log=print, only: list | None = None) -> dict:
                 if memo:
                     controls[memo] = per
             return drc_result(check, per, rule_name)
-        sch = swapped_schematic(key, *args, tmp / f"{tag}_sch") if check == "lvs_sch" else None
+        sch = lvsdamage.edited(key, fn, args, tmp / f"{tag}_sch") if check == "lvs_sch" else None
         r = signoff.run_lvs(t, tmp / tag, gds=g, names={name: key}, log=lambda *_: None,
                             schematics=sch)[key]
-        out = dict(check="netgen lvs", fail=not r["match"], clean=r["match"], detail=r["result"])
+        why = REASON.get(tag.removeprefix("inside_"), "") if check == "lvs_sch" else ""
+        out = dict(check="lvs (netgen + port order)", fail=not r["match"] and why in r["result"], clean=r["match"],
+                   detail=r["result"] if r["match"] or why in r["result"] else f"fails, not naming {why}: {r['result']}")
         if memo:
             controls[memo] = out
         return out
@@ -772,7 +788,7 @@ def run(t, build, log=print, only: list | None = None) -> dict:
     if want("c_justpast_drc") and hd:
         res["c_justpast_drc"] = justpast_case(t, tmp)
     for fn_cases in (pex_cases, plain_pex_cases, hyst_cases, kitxor_cases, lookalike_pairs, level_pairs,
-                     plain_pairs):
+                     plain_pairs, lvs_case):
         if not any(want(c) for c in groups[fn_cases.__name__]):
             continue
         try:

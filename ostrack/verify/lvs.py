@@ -19,6 +19,55 @@ def setup_file() -> Path:
     return d / "libs.tech" / "netgen" / f"{d.name}_setup.tcl"
 
 
+def tolerances(setup: Path | None = None) -> dict:
+    """{device model: {property: relative tolerance}} as the kit's netgen setup file sets them
+    (`property "-circuit1 $dev" tolerance {w 0.01} {l 0.01}` inside `foreach dev $devices`, the
+    list built by `set devices {}` and `lappend devices ...` before it). The same for both
+    circuits, or the model is left out; speccheck holds the ones our schematics use to
+    spec.yaml bounds.lvs.tolerance."""
+    text = Path(setup or setup_file()).read_text()
+    out, devices, depth, seen = {}, [], 0, {}
+    for ln in text.splitlines():
+        s = "" if ln.lstrip().startswith("#") else ln.strip()          # a Tcl comment line
+        if depth:                                   # inside the loop: count its braces
+            m = re.match(r'property\s+"(-circuit[12])\s+\$dev"\s+tolerance\s+(.*)', s)
+            if m:
+                tol = {k: float(v) for k, v in re.findall(r"\{\s*(\w+)\s+([-+0-9.eE]+)\s*\}", m.group(2))}
+                seen.setdefault(m.group(1), []).append(tol)
+            depth += s.count("{") - s.count("}")
+            if depth <= 0:
+                c1, c2 = seen.get("-circuit1"), seen.get("-circuit2")
+                if c1 and c1 == c2 and len(c1) == 1:
+                    out.update({d: dict(c1[0]) for d in devices})
+                depth = 0
+        elif re.match(r"set\s+devices\s*\{\s*\}", s):
+            devices = []
+        elif s.startswith("lappend devices"):
+            devices += s.split()[2:]
+        elif re.match(r"foreach\s+dev\s+\$devices\s*\{", s):
+            depth, seen = s.count("{") - s.count("}"), {}
+    return out
+
+
+def port_problem(ref_text: str, key: str) -> str | None:
+    """Why the schematic's .subckt port order is not the library's (views.netlists.spice_ports:
+    the order the Verilog, Liberty and LEF pins of the cell are written from, in the kit's CDL
+    convention), or None. netgen pairs top-level pins by name, so a swap in the subckt line
+    matches there; a positional caller gets a different cell."""
+    from ..views.netlists import spice_ports
+    ports = _subckt(ref_text)[0]
+    want = spice_ports(key)
+    if ports == want:
+        return None
+    if sorted(ports) != sorted(want):
+        extra, lack = sorted(set(ports) - set(want)), sorted(set(want) - set(ports))
+        return (f"subckt ports {' '.join(ports)} are not the cell's pins {' '.join(want)}"
+                + (f" (extra {' '.join(extra)})" if extra else "") + (f" (missing {' '.join(lack)})" if lack else ""))
+    moved = [f"{p} at {i + 1} (not {want.index(p) + 1})" for i, p in enumerate(ports) if want[i] != p]
+    return (f"subckt port order {' '.join(ports)} differs from the library's {' '.join(want)}: "
+            + ", ".join(moved))
+
+
 def verdict(out: str) -> tuple[bool, str]:
     finals = [m.start() for m in re.finditer(r"Final result:", out)]
     if not finals:

@@ -161,6 +161,10 @@ def schematic(key: str, where: Path | None = None) -> Path | None:
 
 
 def run_lvs(t, build, gds=None, names=None, log=print, schematics: Path | None = None) -> dict:
+    """Each cell's extracted netlist against its schematic: netgen with the kit's setup (devices,
+    nets, pins by name, W and L to the setup's tolerance), or the device-free check; and the
+    schematic's subckt port order against the library's (lvs.port_problem), which netgen does
+    not see. A cell matches only when both hold."""
     gds = gds or libdir(t, build) / f"{t.library}.gds"
     names = names or cell_keys(t, build)
     wd = libdir(t, build) / "lvs"
@@ -170,11 +174,19 @@ def run_lvs(t, build, gds=None, names=None, log=print, schematics: Path | None =
         ref = schematic(k, schematics)
         if ref is None:
             res[k] = dict(match=False, result=f"no schematic {k}.cdl in {schematics or SCHEMATICS}")
-        elif lvs._subckt(ref.read_text())[1] == 0:
+            log(f"[lvs] {t.name} {n}: {res[k]['result']}")
+            continue
+        # a cell from outside the library (a retargeted foreign cell) has no interface record:
+        # its own schematic is its reference, and the result says the order was not judged
+        order = lvs.port_problem(ref.read_text(), k) if k in lib.CELLS else None
+        if lvs._subckt(ref.read_text())[1] == 0:
             res[k] = lvs.devicefree(nets[n], ref)
         else:
-            ref = lvs.apply_shorts(ref, nets[n], wd / f"{k}.ref.cdl")
-            res[k] = lvs.netgen(nets[n], n, [ref], k, wd, n)
+            res[k] = lvs.netgen(nets[n], n, [lvs.apply_shorts(ref, nets[n], wd / f"{k}.ref.cdl")], k, wd, n)
+        if order:
+            res[k] = dict(res[k], match=False, result=f"{order}; netgen: {res[k]['result']}")
+        elif k not in lib.CELLS:
+            res[k] = dict(res[k], result=f"{res[k]['result']} (port order not judged: not a library cell)")
         log(f"[lvs] {t.name} {n}: {res[k]['result']}")
     return res
 

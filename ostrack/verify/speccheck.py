@@ -7,8 +7,12 @@
     reading them, the RC corner and OpenRCX rules of each timing corner, the Liberty corner it
     was timed with, every spec timing corner timed -> pnr.spec_problems.
 
+  * the kit's netgen setup that LVS reads: the W and L tolerance of every device model the
+    schematics use -> lvs_problems (spec.yaml bounds.lvs.tolerance, where the LVS pairs take it).
+
 Then damaged copies that must each be caught by the same functions: the clock period changed,
-a derate dropped, an RC corner swapped for another, a max_transition doubled.
+a derate dropped, an RC corner swapped for another, a max_transition doubled, the setup's W
+tolerance loosened.
 Writes build/speccheck.json ({"problems": [...], "damaged": {name: caught}}); exit 1 when the
 flow differs from the spec or a damaged copy is not caught.
 """
@@ -115,6 +119,38 @@ def record_damage(fn):
     return run_on_copy
 
 
+def schematic_models() -> set[str]:
+    """The device models the hand-written schematics instantiate."""
+    out = set()
+    for f in sorted(signoff.SCHEMATICS.glob("*.cdl")):
+        for ln in f.read_text().splitlines():
+            out |= {w for w in ln.split() if w.startswith("sky130_fd_pr__") and not ln.lstrip().startswith("*")}
+    return out
+
+
+def lvs_problems(setup: Path | None = None) -> list[str]:
+    """The LVS setup's W and L tolerance of each model the schematics use, against spec.yaml."""
+    from . import lvs
+    src = Path(setup or lvs.setup_file())
+    have, want = lvs.tolerances(src), spec.get("bounds.lvs.tolerance")
+    probs = []
+    for m in sorted(schematic_models()):
+        for prop, v in sorted(want.items()):
+            got = have.get(m, {}).get(prop)
+            if got is None or abs(got - float(v)) > 1e-12:
+                probs.append(f"{src.name}: {m} {prop} tolerance {got} (spec.yaml bounds.lvs.tolerance.{prop} {v})")
+    return probs
+
+
+def damage_lvs_tolerance(t, build: Path, work: Path) -> list[str]:
+    """The kit setup copied with every W tolerance 0.01 read as 0.02."""
+    from . import lvs
+    dst = work / lvs.setup_file().name
+    text = lvs.setup_file().read_text()
+    dst.write_text(re.sub(r"\{w 0\.01\}", "{w 0.02}", text))
+    return lvs_problems(dst) if dst.read_text() != text else []
+
+
 def damage_max_transition(t, build: Path, work: Path) -> list[str]:
     """One pin's max_transition doubled in the first logic cell of the first core corner's file
     (libchar.damage_limit, as libcheck's own control)."""
@@ -126,11 +162,12 @@ def damage_max_transition(t, build: Path, work: Path) -> list[str]:
 
 
 DAMAGE = {"period changed": record_damage(damage_period), "late derate dropped": record_damage(damage_derate),
-          "RC corner swapped": record_damage(damage_rc_swap), "max_transition doubled": damage_max_transition}
+          "RC corner swapped": record_damage(damage_rc_swap), "max_transition doubled": damage_max_transition,
+          "LVS W tolerance loosened": damage_lvs_tolerance}
 
 
 def run(build: Path) -> dict:
-    probs: list[str] = []
+    probs: list[str] = lvs_problems()
     ts = _templates(build)
     for t in ts:
         probs += liberty_problems(t)

@@ -29,6 +29,31 @@ def cdl(t: Template, keys: list, schematics: Path | None = None) -> str:
     return "\n".join(out)
 
 
+SUPPLIES = ["VPWR", "VGND", "VPB", "VNB"]          # every cell's, in the kit's Verilog order
+
+
+def supplies(key: str) -> list:
+    """The cell's supply and bulk pins: the four of every cell, then its own (VDDL)."""
+    return SUPPLIES + list(lib.CELLS[key].extra_power)
+
+
+def verilog_ports(key: str) -> list:
+    """The Verilog module's port order (the kit's): outputs, inputs, then the supplies."""
+    e = lib.CELLS[key]
+    return list(e.outputs) + list(e.inputs) + supplies(key)
+
+
+def spice_ports(key: str) -> list:
+    """The .subckt port order every CDL of the library keeps, the kit's CDL convention
+    (sky130_fd_sc_hd__a21oi_1 A1 A2 B1 VGND VNB VPB VPWR Y, __ha_1 A B VGND VNB VPB VPWR COUT
+    SUM): the inputs in the cell's declared order (the Verilog's), the supplies sorted, the
+    outputs in declared order. Someone who calls the cell by position (a hand-written deck, a
+    netlister writing positional calls) relies on it; LVS holds each schematic to it
+    (verify/lvs.port_problem), since netgen matches pins by name only."""
+    e = lib.CELLS[key]
+    return list(e.inputs) + sorted(supplies(key)) + list(e.outputs)
+
+
 def vexpr(f: str) -> str:
     """Liberty function -> Verilog expression."""
     f = f.strip()
@@ -43,8 +68,9 @@ def verilog(t: Template, keys: list) -> str:
     for k in keys:
         e = lib.CELLS[k]
         name = t.cell_name(*k.rsplit("_", 1))
-        pg = ["VPWR", "VGND", "VPB", "VNB"] + list(e.extra_power if hasattr(e, "extra_power") else [])
-        sig = list(e.outputs) + list(e.inputs)
+        ports = verilog_ports(k)
+        pg = supplies(k)
+        sig = ports[:len(ports) - len(pg)]
         out.append(f"module {name} (")
         ports = [f"    {p}" for p in sig]
         out.append(",\n".join(ports) + ("" if not sig else "") + "\n`ifdef USE_POWER_PINS\n    ,"

@@ -89,6 +89,45 @@ inv_1, both decks at 0). Flipped rows have one limit, which comes from the thres
 
   `hd_rows` in `signoff.csv` counts the markers on each cell in those placements (0 when clean).
 
+### LVS (`lvs`, `make lvs`)
+
+Each cell's Magic extraction is compared with its hand-written schematic (`schematics/<cell>.cdl`)
+in two ways, and the cell matches only when both hold:
+
+- **netgen with the kit's setup** (`$PDK_ROOT/sky130A/libs.tech/netgen/sky130A_setup.tcl`; netgen
+  exits 0 on a mismatch, so the verdict is read from its last "Final result" line). It compares
+  devices, nets and pins by name, and each MOSFET's W and L to 1 % (`spec.yaml` `bounds.lvs`;
+  `make speccheck` reads the tolerance back from the setup for every model the schematics use).
+  - The setup merges parallel fingers of equal L and adds their W, then applies the 1 % to the
+    merged device. So one finger is held only through the sum: one of buf_4's four output nfet
+    fingers drawn 3.8 % wide (0.675 against 0.65 um) is 0.96 % on the merged device and
+    matches. A finger whose L differs by more than 1 % is not merged and fails.
+  - Device-free cells (tap, fill) are compared by their ports and stated ties instead.
+- **The subckt port order.** netgen pairs top-level pins by name, so two ports exchanged in a
+  `.subckt` line still match there, although a caller that connects by position (a hand-written
+  deck, a netlister writing positional calls) gets another cell. The gate holds each schematic's
+  order to the library's, `views/netlists.py` `spice_ports`. That order is the kit's CDL
+  convention (`sky130_fd_sc_hd__ha_1 A B VGND VNB VPB VPWR COUT SUM`):
+  - the inputs in the cell's declared order;
+  - the supplies sorted (VDDL VGND VNB VPB VPWR);
+  - the outputs.
+
+  The pins are the cell's own record, which the Verilog, Liberty and LEF pin directions are
+  written from. `tests/test_lvs.py` reads the order back from the committed Verilog and CDL and
+  checks that every swap of two ports of every cell is named. A cell from outside the library
+  (a retargeted foreign or hand-drawn cell) has no such record: its order is not judged, and its
+  result says so.
+
+Damage classes that LVS must fail (`make damage`, both templates):
+- layout: a fill strapping its rails, a tap without its n-tap contacts, a pin label removed, a
+  lone contact removed, two labels swapped, an inner node cut;
+- schematic: two nets swapped in the body (`aoi21_A1_B1_schematic_swapped`) and two ports swapped
+  in the subckt line (`inv_1_ports_A_Y_swapped`, `nand2_ports_A_B_swapped`,
+  `tap_ports_VGND_VPWR_swapped`), each required to fail on the port order;
+- the W and L pairs (table below);
+- shared case c-lvs-damage (class `c_lvs_damage`, `tests/fixtures/c-lvs-damage/`): its five
+  edits, W and L past the tolerance and both port swaps failing, W inside passing.
+
 ### The kit look-alike check (`kit_xor`, `make kitxor`)
 
 Each cell is compared with every `sky130_fd_sc_hd` cell of the same width, row by row in the kit's
@@ -127,6 +166,8 @@ NOT CAUGHT in the summary: a wrong unit, the wrong side, a rule switched off, or
 | DRC across an abutment | m1.2 | met1 boxes at both side edges of buf_2, insets adding up to m1.2 less 5 nm / m1.2 (the cell beside itself in the array) | 5 nm | `make damage` |
 | DRC beside hd cells (t272) | li.3 | an li1 tab li.3 less 5 nm / li.3 from the kit inv_1 and tap's li1 (measured on the kit's layout) | 5 nm | `make damage` |
 | DRC, shared case c-justpast-drc (t272) | li.3 | the case's two files as given, 0.165 / 0.170 um | 5 nm | `make damage` (class `c_justpast_drc`) |
+| LVS, netgen with the kit setup | each MOSFET's W and L within 1 % (`bounds.lvs.tolerance`, the setup's) | inv_1's nfet W and pfet L in the schematic, each over and under, at x (1 +/- (0.01 + step)) / x (1 +/- (0.01 - step)); all four output nfet fingers of buf_4 together, over. The past case must fail with property errors | 1e-3 of the value | `make damage` |
+| LVS, shared case c-lvs-damage | the same | the case's rows as given: W 0.66 / 0.655 against 0.65, L 0.203 against 0.2 (past only) | 5 nm / 3 nm | `make damage` (class `c_lvs_damage`) |
 | Liberty against the independent bench | 10 % of the bench value | each entry kind (delays, transitions, powers, three pin capacitances, a leakage state, cell_leakage_power) of a21oi_1, above and below the bench, planted one step past / inside and re-stamped (docs/libchar.md) | 1e-4 of the value | `make libcheck` |
 | Liberty limits (c-lib-limits), every committed file | transitions at loads up to each output's max_capacitance <= max_transition; the limit inside the load index; below its top within 1 % of what the tables allow | per file, one transition entry max_transition x (1 + / - step); the lowest limit where its tables cross max_transition x (1 + / - step), or the index top x (1 + step) / the top; that limit 1 % + / - one step under the crossing | 1e-4 | `make libcheck` |
 | Liberty area, every committed file | each cell's area = its areaid.standardc (GDS) and LEF SIZE, within 1e-5 relative | per file, its largest cell's area at the layout's x (1 + / - (1e-5 + step)) / x (1 + / - (1e-5 - step)), and the area removed | 1e-6 | `make libcheck` |
@@ -148,6 +189,8 @@ What the pairs do not pin:
   `tests/test_slack_pairs.py` feeds the judge slacks exactly at the bound.
 - **The "every layer" rule of the look-alike check.** It never decides a verdict against a kit
   cell: every judged kit cell draws at least three compared layers.
+- **One finger of a merged device.** The LVS pairs move a whole device (inv_1's) or every finger of
+  one (buf_4's); one finger alone moves the merged W by a quarter as much (above).
 - **Other corners.** Ties, fill and the PEX levels are paired at the tt column only; the slow and
   0.3 V columns use the same functions and bounds.
 
