@@ -269,10 +269,10 @@ copied shared case must equal the one beside the checkout (`tests/test_shared_ca
 and how far ss leakage below 1e-9 nW can be trusted: docs/characterisation.md, Method.
 
 The sign-off machine has 2 cores, so `make test` runs `-j2` (`JOBS`). On a clean clone `.ci/run`
-took 899 s (15 min) on 2 cores (commit 243bf5f, 2 cores of an AMD EPYC 8-core VM by `taskset -c 0,1`,
+took 1129 s (19 min) on 2 cores (commit 853a2a2, 2 cores of an AMD EPYC 8-core VM by `taskset -c 0,1`,
 nothing else running; the first row of `reports/ci-time.md`, which names each run's machine). Hosts differ:
 2 cores of an Intel Xeon @ 2.00 GHz VM took 4333 s for nearly the code (eed317e) that took 1801 s on the AMD
-EPYC (a5a9fff), 2.4 times as long; expect about 2.4 x 899 s (~36 min) on such a host, within the bound (an estimate from that ratio, not a
+EPYC (a5a9fff), 2.4 times as long; expect about 2.4 x 1129 s (~45 min) on such a host, within the bound (an estimate from that ratio, not a
 run there). Most of the time then was ngspice reading the kit's whole model section, ~4 s a run; every run but
 the characteriser's now reads only the model files that define its devices (`ostrack/kitmodels.py`, held to the
 whole section by `tests/test_kitmodels.py`). It takes longer as checks

@@ -8,6 +8,7 @@ machine). `.ci/run` prints its own wall time at the end and fails above spec.yam
 
 | date | commit | machine | cores | `.ci/run` s | result |
 |---|---|---|---|---|---|
+| 2026-12-18 | 853a2a2 | AMD EPYC, 8-core VM, Debian 13 | 2 | 1129 | PASS |
 | 2026-12-18 | 243bf5f | AMD EPYC, 8-core VM, Debian 13 | 2 | 899 | PASS |
 | 2026-12-18 | 0eef115 | AMD EPYC, 8-core VM, Debian 13 | 2 | 799 | PASS |
 | 2026-12-18 | a5a9fff | AMD EPYC, 8-core VM, Debian 13 | 2 | 1801 | PASS |
@@ -24,6 +25,14 @@ machine). `.ci/run` prints its own wall time at the end and fails above spec.yam
 Runs on all 8 cores (no taskset) are in the notes only: they do not say what 2 cores take.
 
 ## Notes, newest first
+**2026-12-18 (issue 53: LVS holds the subckt port order, W/L pairs at the kit setup's tolerance, code head `853a2a2`):**
+same command and host, nothing else running: **1129 s**, `sign-off: PASS`, 630 tests passed (pytest 405 s), 0 skipped,
+74 unmet rows; `make damage` 61 classes (t272) and 58 (t408), all caught. A first run of the same commit took 1038 s
+(pytest 351 s) while another clone was built and LVS'd on the other 6 cores for its first ~3 min. The new LVS
+tests take ~7 s and the 9 new damage classes per template ~18 netgen runs of ~0.5 s each; most of the 230 s over
+899 s is pytest, which took 257-405 s over the last five runs on this VM with no test of more than ~10 s added
+(the largest per file in this run: test_shifters_layout 49 s, test_char 47 s, test_kitmodels 41 s).
+
 **2026-12-18 (issue 52: libcheck holds every Liberty area to the layout and the LEF, code head `243bf5f`):**
 same command and host, nothing else running: **899 s**, `sign-off: PASS`, 580 tests passed (pytest 302 s),
 0 skipped, 74 unmet rows; `make libcheck` 103 s and 100 s (its files phase 10 s, of which the area check and its
