@@ -31,7 +31,9 @@ same command and host, nothing else running: **1129 s**, `sign-off: PASS`, 630 t
 (pytest 351 s) while another clone was built and LVS'd on the other 6 cores for its first ~3 min. The new LVS
 tests take ~7 s and the 9 new damage classes per template ~18 netgen runs of ~0.5 s each; most of the 230 s over
 899 s is pytest, which took 257-405 s over the last five runs on this VM with no test of more than ~10 s added
-(the largest per file in this run: test_shifters_layout 49 s, test_char 47 s, test_kitmodels 41 s).
+(the largest per file in this run: test_shifters_layout 49 s, test_char 47 s, test_kitmodels 41 s). The previous
+commit's tests (e1a9440, before this issue) run alone on the same built clone afterwards took 459 s, so the
+machine, not the change, is slower than at 243bf5f. On all 8 cores (as CI runs it), 6b5031e: 984 s, PASS, pytest 412 s.
 
 **2026-12-18 (issue 52: libcheck holds every Liberty area to the layout and the LEF, code head `243bf5f`):**
 same command and host, nothing else running: **899 s**, `sign-off: PASS`, 580 tests passed (pytest 302 s),
