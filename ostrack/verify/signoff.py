@@ -178,8 +178,9 @@ def run_lvs(t, build, gds=None, names=None, log=print, schematics: Path | None =
             continue
         # a cell from outside the library (a retargeted foreign cell) has no interface record:
         # its own schematic is its reference, and the result says the order was not judged
-        order = lvs.port_problem(ref.read_text(), k) if k in lib.CELLS else None
-        if lvs._subckt(ref.read_text())[1] == 0:
+        text = ref.read_text()
+        order = lvs.port_problem(text, k) if k in lib.CELLS else None
+        if lvs._subckt(text)[1] == 0:
             res[k] = lvs.devicefree(nets[n], ref)
         else:
             res[k] = lvs.netgen(nets[n], n, [lvs.apply_shorts(ref, nets[n], wd / f"{k}.ref.cdl")], k, wd, n)

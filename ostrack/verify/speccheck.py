@@ -121,11 +121,8 @@ def record_damage(fn):
 
 def schematic_models() -> set[str]:
     """The device models the hand-written schematics instantiate."""
-    out = set()
-    for f in sorted(signoff.SCHEMATICS.glob("*.cdl")):
-        for ln in f.read_text().splitlines():
-            out |= {w for w in ln.split() if w.startswith("sky130_fd_pr__") and not ln.lstrip().startswith("*")}
-    return out
+    from .. import kitmodels
+    return set().union(*(kitmodels.devices(f.read_text()) for f in sorted(signoff.SCHEMATICS.glob("*.cdl"))))
 
 
 def lvs_problems(setup: Path | None = None) -> list[str]:
@@ -142,7 +139,7 @@ def lvs_problems(setup: Path | None = None) -> list[str]:
     return probs
 
 
-def damage_lvs_tolerance(t, build: Path, work: Path) -> list[str]:
+def damage_lvs_tolerance(work: Path) -> list[str]:
     """The kit setup copied with every W tolerance 0.01 read as 0.02."""
     from . import lvs
     dst = work / lvs.setup_file().name
@@ -162,8 +159,7 @@ def damage_max_transition(t, build: Path, work: Path) -> list[str]:
 
 
 DAMAGE = {"period changed": record_damage(damage_period), "late derate dropped": record_damage(damage_derate),
-          "RC corner swapped": record_damage(damage_rc_swap), "max_transition doubled": damage_max_transition,
-          "LVS W tolerance loosened": damage_lvs_tolerance}
+          "RC corner swapped": record_damage(damage_rc_swap), "max_transition doubled": damage_max_transition}
 
 
 def run(build: Path) -> dict:
@@ -182,6 +178,13 @@ def run(build: Path) -> dict:
                     got = []
                     probs.append(f"{t.name} damaged copy '{name}' could not be made: {e}")
             damaged[f"{t.name}: {name}"] = bool(got)
+    # the kit's netgen setup is one file for every template: its damage runs once
+    with tempfile.TemporaryDirectory(prefix="speccheck_") as w:
+        try:
+            damaged["LVS W tolerance loosened"] = bool(damage_lvs_tolerance(Path(w)))
+        except (OSError, ValueError) as e:
+            damaged["LVS W tolerance loosened"] = False
+            probs.append(f"damaged copy 'LVS W tolerance loosened' could not be made: {e}")
     return {"problems": probs, "damaged": damaged}
 
 
