@@ -110,7 +110,7 @@ REPORTS = Path("reports")
 SCHEMATIC = "schematic"   # source of the hand-written netlists; a template name means its PEX
 LSDIR = REPORTS / "ls"
 
-# paper figures (Lanuzza et al., 0.4 V -> 1.8 V, 180 nm, measured / MC post-layout)
+# paper figures (Lanuzza et al., 0.4 V -> 1.8 V, measured / MC post-layout)
 PAPER = {"delay_ns": 31.7, "energy_fJ": 173.0, "static_pW": 60.0, "minvddl_V": 0.17,
          "mc_delay_sigma_mu": 0.21, "mc_energy_sigma_mu": 0.26, "mc_vddl_V": 0.3}
 
@@ -1148,7 +1148,7 @@ def write_report(outdir: Path = LSDIR, md: Path = REPORTS / "level-shifters.md")
         return f"{_f(r['td_ns'], '{:.3g}')} ({_f(r['tdr_ns'], '{:.3g}')} / {_f(r['tdf_ns'], '{:.3g}')})"
 
     def side(cols, paper=True):
-        hdr = "| | " + " | ".join(h for h, _, _ in cols) + (" | paper (180 nm, measured) |" if paper else " |")
+        hdr = "| | " + " | ".join(h for h, _, _ in cols) + (" | paper (measured) |" if paper else " |")
         pc = lambda x: f" | {x} |" if paper else " |"
         out = [hdr, "|---|" + "---|" * (len(cols) + (1 if paper else 0)),
                "| corners passed (paper's 3) | " + " | ".join(allpass(s, d) for _, s, d in cols) + pc("-"),

@@ -1,6 +1,6 @@
 * lssa_paper -- Lanuzza et al., "An Ultra-Low Voltage Energy Efficient Level Shifter"
 * (IEEE TCAS-II), Fig. 1 topology as reconstructed in docs/level-shifters.md, with the
-* Table I sizes (UMC 180 nm, RVT only) mapped onto SKY130 as directly as the kit allows.
+* Table I sizes (all RVT, as the paper gives them) mapped onto SKY130 as directly as the kit allows.
 *
 * Forced changes (see docs/level-shifters.md, "paper mapping"):
 *  - W: SKY130 1.8 V FETs have no model bin (and difftap.2 forbids transistors) below

@@ -246,6 +246,9 @@ Every file under `reports/` (and `docs/sizing.md`) is one of three kinds
 module, function, repository path, test name and spec.yaml key that README.md, docs/ and
 reports/ quote in code and checks that it exists as quoted (`ostrack SUB --help` lists each
 option). It does not read figures in prose: a page points to the report that holds a figure.
+`tests/test_names.py` scans every tracked file for the name of a foundry or process kit that is not
+installed here (kept as digests, so the test names none) and for a process node other than SKY130's;
+the line issue 54 found (a schematic header naming the paper's foundry process) is its case past the rule.
 
 `make test` checks the committed Liberty without re-characterising (`make libcheck`: input hashes,
 per-cell output digests, OpenSTA with no warning and a path through every cell, Yosys, function equivalence,
