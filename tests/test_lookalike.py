@@ -3,6 +3,9 @@ shape added, a kit inv_1 stretched to the t408 height, the shared case c-xor-vet
 redrawn) and a copy with everything above its transistors removed are each found; our cells
 are not; a rails-only fill is not judged, and says so."""
 
+import math
+import re
+
 import klayout.db as db
 import pytest
 
@@ -205,3 +208,119 @@ def test_pairs_at_the_bound(tmp_path, monkeypatch):
     monkeypatch.setattr(lookalike, "_mirror", lambda row, W: row)          # the mirror search off
     r = lookalike.pair_cases(t, None, tmp_path)
     assert not r["kit_xor_mirrored_pair"]["caught"] and r["kit_xor_moved_pair"]["caught"]
+
+
+# ---- the brief's own XOR (issue 54) -------------------------------------------------------------
+# The brief: "a KLayout XOR of diffusion, poly and first metal finds no cell equal to a kit cell".
+# The check judges on more layers; what the brief's three alone find is measured beside it, and
+# the README names every cell of ours they find alike a kit cell.
+ROOT = lookalike.signoff.ROOT
+TAPS = ("sky130_fd_sc_hd__tap_1", "sky130_fd_sc_hd__tapvpwrvgnd_1")
+
+
+def test_tap_is_alike_on_the_briefs_layers_and_the_verdict_says_so(ours):
+    """Issue 54's input: t272 tap_1 against the kit's tap cells, diffusion (tap) 1.4 %, no poly,
+    met1 the rails: alike there, told apart only on licon1 and li1."""
+    t, gds = ours
+    n = t.cell_name("tap", 1)
+    d = lookalike.compare_detail(gds, [n], row_um=t.height)[n]
+    b = d["brief"]
+    assert not d["lookalike"] and d["judged"]
+    assert b["alike"] and b["closest"] in TAPS and b["apart"] == ["licon1", "li1"], b
+    assert 0 < b["score"]["diffusion"] < 0.02 and b["score"]["poly"] is None and b["score"]["met1"] is None, b
+    v = lookalike.verdict(d)
+    assert v.startswith("pass") and "ALIKE" in v and "told apart only on licon1, li1" in v, v
+    # inv_1 and nand2_1 are not: their closest kit cell on the three layers is far past the bound
+    for k in ("inv_1", "nand2_1"):
+        m = t.cell_name(*k.rsplit("_", 1))
+        e = lookalike.compare_detail(gds, [m], row_um=t.height)[m]["brief"]
+        assert not e["alike"] and e["likeness"] >= 2 * lookalike.lookalike_max(), (k, e)
+
+
+def test_a_kit_tap_with_licon1_and_li1_redrawn_passes_and_is_named(ours, tmp_path):
+    """README ('The tap cell'): a kit tap with licon1 and li1 redrawn passes the check as our tap
+    does; the brief's XOR finds it, and the run names it. The copy as it is fails."""
+    t, gds = ours
+    copies = {"ostrack_t272__tapx_1": (TAPS[1], lambda ly, c: damage.remove_layers(ly, c, ["licon1", "li1"])),
+              "ostrack_t272__tapx_2": (TAPS[1], None)}
+    g = _with_copies(gds, tmp_path / "taps.gds", copies)
+    r = lookalike.compare_detail(g, list(copies), row_um=t.height)
+    redrawn, plain = r["ostrack_t272__tapx_1"], r["ostrack_t272__tapx_2"]
+    assert not redrawn["lookalike"] and redrawn["score"]["licon1"] == 1.0 and redrawn["score"]["li1"] == 1.0
+    assert redrawn["brief"]["alike"] and redrawn["brief"]["score"]["diffusion"] == 0.0
+    assert lookalike.brief_alike(r) == list(copies)
+    assert plain["lookalike"] and plain["closest"] == TAPS[1]
+
+
+def test_brief_alike_one_step_each_side_of_the_bound():
+    b = lookalike.lookalike_max()
+    for dv, alike in ((-0.001, True), (+0.001, False)):
+        for s in ({"diffusion": b + dv, "poly": None, "met1": None},
+                  {"diffusion": 0.0, "poly": b + dv, "met1": 0.01},
+                  {"diffusion": 0.0, "poly": 0.0, "met1": b + dv}):
+            assert (lookalike.brief_likeness(s) < b) == alike, s
+    assert lookalike.brief_likeness({"diffusion": None, "poly": None, "met1": None}) == 0.0  # both empty: equal
+
+
+def _built(tname):
+    t = templates.load(tname)
+    build = ROOT / "build"
+    gds = signoff.libdir(t, build) / f"{t.library}.gds"
+    assert gds.is_file(), f"{gds}: run `make build` first"
+    return t, lookalike.compare_detail(gds, list(signoff.cell_keys(t, build)), row_um=t.height)
+
+
+@pytest.fixture(scope="module")
+def both():
+    return {tn: _built(tn) for tn in ("t272", "t408")}
+
+
+def _readme_section():
+    text = (ROOT / "README.md").read_text()
+    s = text[text.index("### The kit look-alike check"):]
+    return s[:s.index("\n### ", 4)]
+
+
+def test_readme_names_every_cell_the_briefs_xor_finds_alike(both):
+    """The README's 'What it cannot judge or find' list names exactly the cells of ours that the
+    brief's XOR alone finds alike a kit cell, on either template (a cell added to that set, or
+    left in the list after it leaves, fails)."""
+    from ostrack.cells import CELLS
+    sec = _readme_section()
+    block = sec[sec.index("What it cannot judge or find"):]
+    # each item names its cells in the brackets after its bold title: "- **Title** (a, b, c):"
+    heads = re.findall(r"^- \*\*[^*]+\*\* \(([^)]*)\)", block, re.M)
+    named = {w for h in heads for w in re.split(r"[,\s]+", h) if w in CELLS}
+    found = {n.split("__", 1)[1]
+             for t, det in both.values() for n in lookalike.brief_alike(det)}
+    assert found == {"tap_1", "fill_1", "fill_2", "fill_4"}, found
+    assert named == found, (named, found)
+
+
+def test_readme_likeness_figures_are_the_checks(both):
+    sec = " ".join(_readme_section().split())
+    lk = {tn: {n.split("__", 1)[1]: d for n, d in det.items() if d.get("likeness") is not None}
+          for tn, (t, det) in both.items()}
+    m = re.search(r"tiehi_1's: (\d+) % on t272 and (\d+) % on t408", sec)
+    assert m, "README: the tiehi_1 sentence"
+    for tn, v in zip(("t272", "t408"), m.groups()):
+        low = min(lk[tn].values(), key=lambda d: d["likeness"])
+        assert low is lk[tn]["tiehi_1"] and round(100 * low["likeness"]) == int(v), (tn, low)
+        assert low["rule"].startswith("transistors")
+    m = re.search(r"tap_1's is (\d+) % on both templates \(the all-but-one rule", sec)
+    assert m and all(round(100 * lk[tn]["tap_1"]["likeness"]) == int(m.group(1))
+                     and lk[tn]["tap_1"]["rule"] == "all but one layer" for tn in lk), m
+    # the tap item's figures: its diffusion against the kit's taps, and the two layers that pass it
+    m = re.search(r"Its tap diffusion is within ([\d.]+) % of theirs.*?passes it on licon1 \((\d+) %\) "
+                  r"and li1 \((\d+) %\) alone", sec)
+    assert m, "README: the tap cell's figures"
+    for tn, (t, det) in both.items():
+        d = det[t.cell_name("tap", 1)]
+        assert round(100 * d["brief"]["score"]["diffusion"], 1) == float(m.group(1)), d["brief"]
+        assert (round(100 * d["score"]["licon1"]), round(100 * d["score"]["li1"])) == tuple(map(int, m.groups()[1:])), d
+    m = re.search(r"Every other judged cell's is ([\d.]+) % or more, each on the transistors rule", sec)
+    assert m, "README: the other cells' sentence"
+    rest = [d for tn in lk for k, d in lk[tn].items() if k not in ("tiehi_1", "tap_1")]
+    low = min(d["likeness"] for d in rest)
+    assert math.floor(1000 * low) / 10 == float(m.group(1)), low
+    assert all(d["rule"].startswith("transistors") for d in rest)

@@ -18,7 +18,10 @@ from ..templates import Template
 def tap_cell(t: Template, ly: db.Layout, sites: int = 1, function: str = "tap", drive: int = 1) -> db.Cell:
     """Well and substrate tie: an n-tap in the nwell and a p-tap under it, each tied to its
     rail by li1. Implants: psdm only round the p-tap, nsdm only round the n-tap; the nsdm
-    strip under the p-tap and the psdm strip over the n-tap keep the neighbours' bands whole."""
+    strip under the p-tap and the psdm strip over the n-tap keep the neighbours' bands whole.
+    The kit's tap cells follow the same bands and rules, so on diffusion, poly and met1 this cell
+    is theirs (tap within 1.4 %); the look-alike check tells them apart on licon1 and li1 only
+    (README, 'The tap cell')."""
     c = ly.create_cell(t.cell_name(function, drive))
     W = round(sites * t.site_width, 4)
     x = snap(W / 2)

@@ -31,6 +31,14 @@ So a copy clears the check only when its transistors differ (diff or poly past t
 a second layer differs too. The smallest of the three is the pair's likeness; the closest kit
 cell (smallest likeness) is reported per cell and the run exits 1 when any cell is a
 look-alike.
+The brief's own XOR (brief_score, BRIEF_LAYERS: diffusion, i.e. diff and tap, poly, met1) is
+measured beside the verdict for every cell, rails-only ones too: the closest kit cell on those
+three layers alone, and when every one of them is within the bound ('alike on the brief's
+layers', brief_alike()), the layers that tell the two apart. It decides no verdict: our tap_1
+is alike the kit's tap cells there (its tap diffusion within 1.4 %) and told apart only on
+licon1 and li1, and a kit tap with those two redrawn passes in the same way. The run prints
+these cells; README ('What it cannot judge or find') names them, held to this list on both
+templates by tests/test_lookalike.py.
 Not judged: a cell that draws nothing besides the rails on these layers (the fills) is equal
 to the kit's fill and tap_2 cells on diffusion, poly and met1 through the rails alone, which
 t272 must share with the kit to abut it; such a cell holds no design to compare and is
@@ -64,6 +72,9 @@ from . import signoff
 
 XOR_LAYERS = ("diff", "tap", "poly", "licon1", "li1", "mcon", "met1")
 DEVICE_LAYERS = ("diff", "poly")      # together they draw every transistor of a cell
+# The brief's XOR: "diffusion, poly and first metal". diff (65/20) and tap (65/44) are both
+# drawn diffusion; a tap cell draws only the second.
+BRIEF_LAYERS = {"diffusion": ("diff", "tap"), "poly": ("poly",), "met1": ("met1",)}
 KIT_PREFIX = lef.KIT_LIB + "__"
 NM = 0.001                 # regions are compared in 1 nm units
 # The rails are the template's (the same in every cell of both libraries), not a cell's
@@ -76,8 +87,8 @@ RAIL_LAYERS = ("li1", "mcon", "met1")
 # poly gate and 5.7 % on a 0.17 um licon or li1 strip: the kit nand2_1 moved 5 nm scores poly
 # 5.1 %, licon1 5.7 %, so 5 % would let it through. Our own cells' likeness to their closest
 # kit cell is >= 30 % (t272 tiehi_1: its diff and poly against lpflow_clkinvkapwr_1; tap_1
-# 43 % on all but one layer; logic cells >= 43 %; build/<lib>/signoff/kit_xor.json), so 15 %
-# leaves a factor of 2 on both sides.
+# 43 % on all but one layer, set by licon1 while its tap diffusion is 1.4 %; logic cells
+# >= 42.9 %; build/<lib>/signoff/kit_xor.json), so 15 % leaves a factor of 2 on both sides.
 
 
 def lookalike_max() -> float:
@@ -154,6 +165,30 @@ def score(a: list, b: list) -> dict:
     return out
 
 
+def brief_score(a: list, b: list) -> dict:
+    """{brief layer: area(XOR) / area(OR)} on the brief's own layers (BRIEF_LAYERS: diffusion,
+    diff and tap together, poly and met1), None where neither cell draws (the XOR is empty)."""
+    out = {}
+    for name, layers in BRIEF_LAYERS.items():
+        x = u = 0
+        for ra, rb in zip(a, b):
+            pa = db.Region()
+            pb = db.Region()
+            for L in layers:
+                pa += ra[L]
+                pb += rb[L]
+            x += (pa ^ pb).area()
+            u += (pa | pb).area()
+        out[name] = x / u if u else None
+    return out
+
+
+def brief_likeness(s: dict) -> float:
+    """The largest brief-layer score, 0 for a layer neither draws: below lookalike_max() the two
+    cells are alike on everything the brief's XOR looks at."""
+    return max((v or 0.0) for v in s.values())
+
+
 def likeness(s: dict) -> tuple[float, str] | None:
     """(likeness, which rule gives it) of one pair's layer scores, None when neither cell draws
     on any compared layer. Look-alike when likeness < lookalike_max() (rules: module doc)."""
@@ -223,17 +258,9 @@ def compare_detail(ours: Path, names: list, kit: Path | None = None,
         if c is None:
             raise ValueError(f"{ours}: no cell {n}")
         W, mine = rows(oly, c, row_um)
-        best = None
+        best = brief = None
         cands = kit_by_w.get(W, [])
-        if _empty(mine):
-            # rails only: equal on every compared layer to each kit cell that is rails only too
-            same = [k.name for k in cands if _empty(krows(k))]
-            res[n] = dict(lookalike=False, judged=False, closest=None, score=None,
-                          candidates=len(cands),
-                          how="not judged: rails only (nothing drawn besides the template's rails on "
-                              f"{', '.join(XOR_LAYERS)}; equal through the rails alone to "
-                              f"{', '.join(same) or 'no kit cell'})")
-            continue
+        rails_only = _empty(mine)
         for k in cands:
             kr = krows(k)
             pairs = [(f"row {i} vs {k.name} row {j}", [r], [q])
@@ -245,33 +272,73 @@ def compare_detail(ours: Path, names: list, kit: Path | None = None,
                     am = [_mirror(r, W) for r in a] if mir else a
                     for dx, dy in _offsets(am, b):
                         aa = [{L: r.moved(dx, dy) for L, r in row.items()} for row in am] if dx or dy else am
+                        moved = f" moved ({dx * NM:+.3f}, {dy * NM:+.3f}) um" if dx or dy else ""
+                        where = how + (" mirrored" if mir else "") + moved
                         s = score(aa, b)
+                        bs = brief_score(aa, b)
+                        if brief is None or brief_likeness(bs) < brief[0]:
+                            brief = (brief_likeness(bs), k.name, bs, s, where)
                         lk = likeness(s)
                         if lk is None:         # nothing drawn on either side: not a likeness
                             continue
                         if best is None or lk[0] < best[0]:
-                            moved = f" moved ({dx * NM:+.3f}, {dy * NM:+.3f}) um" if dx or dy else ""
-                            best = (lk[0], k.name, s, how + (" mirrored" if mir else "") + moved, lk[1])
+                            best = (lk[0], k.name, s, where, lk[1])
+        bd = None if brief is None else dict(
+            alike=brief[0] < bound, closest=brief[1], likeness=round(brief[0], 4),
+            score={L: None if v is None else round(v, 4) for L, v in brief[2].items()},
+            apart=[L for L, v in brief[3].items() if v is not None and v >= bound], how=brief[4])
+        if rails_only:
+            # rails only: equal on every compared layer to each kit cell that is rails only too
+            same = [k.name for k in cands if _empty(krows(k))]
+            res[n] = dict(lookalike=False, judged=False, closest=None, score=None,
+                          candidates=len(cands), brief=bd,
+                          how="not judged: rails only (nothing drawn besides the template's rails on "
+                              f"{', '.join(XOR_LAYERS)}; equal through the rails alone to "
+                              f"{', '.join(same) or 'no kit cell'})")
+            continue
         if best is None:
             res[n] = dict(lookalike=False, judged=True, closest=None, score=None, candidates=0,
-                          how=f"no kit cell {W * NM:.2f} um wide")
+                          brief=bd, how=f"no kit cell {W * NM:.2f} um wide")
         else:
             res[n] = dict(lookalike=best[0] < bound, judged=True, closest=best[1], bound=bound,
                           likeness=round(best[0], 4), rule=best[4],
                           score={L: None if v is None else round(v, 4) for L, v in best[2].items()},
-                          how=best[3],
+                          how=best[3], brief=bd,
                           candidates=len(cands))
     return res
 
 
+def _scores(s: dict) -> str:
+    return " ".join(f"{L} {'-' if v is None else f'{v:.1%}'}" for L, v in s.items())
+
+
+def brief_note(d: dict) -> str:
+    """What the brief's XOR alone (diffusion, poly, met1) finds: the closest kit cell there, and
+    when it is alike on those layers, the layers that tell the two apart."""
+    b = d.get("brief")
+    if b is None:
+        return "the brief's diffusion, poly and met1: no kit cell of its width"
+    if not b["alike"]:
+        return f"the brief's diffusion, poly and met1: closest {b['closest']} {b['likeness']:.1%}"
+    apart = f"told apart only on {', '.join(b['apart'])}" if b["apart"] else "told apart on no layer"
+    return f"ALIKE {b['closest']} on the brief's diffusion, poly and met1 ({_scores(b['score'])}), {apart}"
+
+
 def verdict(d: dict) -> str:
     if d["closest"] is None:
-        return f"pass ({d['how']})"
-    s = " ".join(f"{L} {'-' if v is None else f'{v:.1%}'}" for L, v in d["score"].items())
+        return f"pass ({d['how']}; {brief_note(d)})"
+    s = _scores(d["score"])
     if d["lookalike"]:
         return (f"fail: looks like {d['closest']} ({d['rule']} {d['likeness']:.1%} < {d['bound']:.0%}: "
                 f"{s}; {d['how']})")
-    return (f"pass (closest {d['closest']} of {d['candidates']}: {d['rule']} {d['likeness']:.1%}; {s})")
+    return (f"pass (closest {d['closest']} of {d['candidates']}: {d['rule']} {d['likeness']:.1%}; {s}; "
+            f"{brief_note(d)})")
+
+
+def brief_alike(det: dict) -> list:
+    """The cells of a compare_detail() result that the brief's XOR alone finds alike a kit cell
+    (README, 'What it cannot judge or find', names each of them)."""
+    return [n for n, d in det.items() if d.get("brief") and d["brief"]["alike"]]
 
 
 def compare(ours: Path, names: list, kit: Path | None = None, row_um: float | None = None) -> dict:
@@ -432,6 +499,11 @@ def main(argv=None) -> int:
     bad = [k for k, d in det.items() if d["lookalike"]]
     print(f"[kit-xor] {t.library}: " + (f"{len(bad)} look like a kit cell: {', '.join(bad)}" if bad
                                         else f"{len(det)} cells, none looks like a kit cell"))
+    alike = [k for k in brief_alike(det) if not det[k]["lookalike"]]
+    if alike:
+        print(f"[kit-xor] {t.library}: alike a kit cell on the brief's diffusion, poly and met1 alone "
+              f"(README, 'What it cannot judge or find'): "
+              + ", ".join(f"{k} ({det[k]['brief']['closest']})" for k in alike))
     return 1 if bad else 0
 
 

@@ -140,13 +140,35 @@ rail bands left out. A cell fails as a look-alike when, against some kit cell, i
 are, or every one is: so no single redrawn layer, and no redrawing of everything above the
 transistors, clears a copy (damage classes `kit_cell_li1_removed` and `kit_cell_li1_box_added`
 from shared case c-xor-veto, `kit_cell_wiring_removed`, `kit_cell_moved_inside_boundary`, besides
-the renamed, 5 nm-moved and stretched copies). Our cells' closest likeness is 30 % (t272 tiehi_1)
-and 39 % (t408 tiehi_1), the others' 43 % or more (`build/<lib>/signoff/kit_xor.json`).
-What it cannot judge or find:
+the renamed, 5 nm-moved and stretched copies).
+
+A cell's *likeness* is the smallest of the three rule scores against the closest kit cell
+(`likeness` and `rule` in `build/<lib>/signoff/kit_xor.json`; a look-alike below 15 %). The lowest
+is tiehi_1's: 30 % on t272 and 39 % on t408 (the transistors rule: diff and poly against
+`lpflow_clkinvkapwr_1` and `lpflow_clkbufkapwr_1`). tap_1's is 43 % on both templates (the
+all-but-one rule, set by licon1: see below). Every other judged cell's is 42.9 % or more, each on
+the transistors rule.
+
+The run also measures the brief's own XOR for every cell: diffusion (diff and tap together), poly
+and met1 alone, the rails left out (`brief` in `kit_xor.json`, the text after the scores in each
+verdict). It decides no verdict. The cells it finds alike a kit cell there (every one of the three
+within 15 %) are listed below and printed at the end of the run.
+
+What it cannot judge or find (the cells named here are those the brief's XOR alone finds alike a
+kit cell, on both templates; `tests/test_lookalike.py` holds this list to that set):
 - **Rails-only cells** (fill_1, fill_2, fill_4): they draw nothing but the rails, which t272 must
   share with the kit to abut it, so on diffusion, poly and met1 they equal the kit's fill cells
   (and `tap_2`) by construction. The column says `n/a`, which `spec.yaml` `not_applicable.kit_xor`
   allows for exactly these cells; a listed cell that draws anything more is judged.
+- **The tap cell** (tap_1): on the brief's three layers it is a look-alike of the kit's `tap_1`
+  and `tapvpwrvgnd_1`. Its tap diffusion is within 1.4 % of theirs; it has no poly, and its met1
+  is the rails. The reason: its two taps are one contact wide and as tall as the row allows, their
+  ends set by the row's implant bands (the kit's, which t272 shares to abut hd cells), the nwell
+  edge and the kit's tap and implant rules (`ostrack.templates.Template.tap_spans`); the kit's
+  tap cells are drawn to the same bands and rules. The check passes it on licon1 (43 %) and li1
+  (56 %) alone, so its `pass` means only this: its contacts and local interconnect are not the
+  kit's. A kit tap with licon1 and li1 redrawn passes in the same way. t408's tap_1 scores the
+  same, because the frame brings its row halves back together.
 - A copy whose transistors differ (diff or poly past 15 %) **and** one more layer is redrawn; a kit
   cell padded to another width or placed inside a wider cell (only equal widths are compared).
 
