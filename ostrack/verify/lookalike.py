@@ -165,15 +165,18 @@ def score(a: list, b: list) -> dict:
     return out
 
 
-def brief_score(a: list, b: list) -> dict:
-    """{brief layer: area(XOR) / area(OR)} on the brief's own layers (BRIEF_LAYERS: diffusion,
-    diff and tap together, poly and met1), None where neither cell draws (the XOR is empty)."""
+def brief_score(a: list, b: list, s: dict) -> dict:
+    """{brief layer: area(XOR) / area(OR)} on the brief's own layers (BRIEF_LAYERS), None where
+    neither cell draws (the XOR is empty). `s`: score(a, b), whose single layers are reused;
+    a brief layer made of several (diffusion: diff and tap) is measured on their union."""
     out = {}
     for name, layers in BRIEF_LAYERS.items():
+        if len(layers) == 1:
+            out[name] = s[layers[0]]
+            continue
         x = u = 0
         for ra, rb in zip(a, b):
-            pa = db.Region()
-            pb = db.Region()
+            pa, pb = db.Region(), db.Region()
             for L in layers:
                 pa += ra[L]
                 pb += rb[L]
@@ -275,9 +278,10 @@ def compare_detail(ours: Path, names: list, kit: Path | None = None,
                         moved = f" moved ({dx * NM:+.3f}, {dy * NM:+.3f}) um" if dx or dy else ""
                         where = how + (" mirrored" if mir else "") + moved
                         s = score(aa, b)
-                        bs = brief_score(aa, b)
-                        if brief is None or brief_likeness(bs) < brief[0]:
-                            brief = (brief_likeness(bs), k.name, bs, s, where)
+                        bs = brief_score(aa, b, s)
+                        bl = brief_likeness(bs)
+                        if brief is None or bl < brief[0]:
+                            brief = (bl, k.name, bs, s, where)
                         lk = likeness(s)
                         if lk is None:         # nothing drawn on either side: not a likeness
                             continue
