@@ -16,10 +16,11 @@ made-up ones are built from the figures (131 nm, one past SKY130's), so this fil
 from __future__ import annotations
 
 import hashlib
-import os
 import re
 import subprocess
 from pathlib import Path
+
+from ostrack import pnr, tech
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -108,9 +109,10 @@ def test_node_figures_one_step_each_side():
 
 
 def test_what_is_installed_is_never_denied():
-    dirs = [os.environ.get("PDK_ROOT", "/opt/pdk"), os.path.join(os.environ.get("FLOW_HOME", ""), "platforms")]
-    names = [n for d in dirs if os.path.isdir(d) for n in os.listdir(d)]
-    assert names, dirs
+    # the kits under $PDK_ROOT (beside $PDK) and the ORFS platforms, as the flow finds them
+    dirs = [tech.pdk_dir().parent, pnr.flow_home() / "platforms"]
+    names = [p.name for d in dirs for p in d.iterdir()]
+    assert all(d.is_dir() for d in dirs) and names, dirs
     for n in names:
         for w in WORD.findall(n):
             assert not any(_digest(f) in DENIED for f in _forms(w)), n
