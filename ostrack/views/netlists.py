@@ -37,12 +37,6 @@ def supplies(key: str) -> list:
     return SUPPLIES + list(lib.CELLS[key].extra_power)
 
 
-def verilog_ports(key: str) -> list:
-    """The Verilog module's port order (the kit's): outputs, inputs, then the supplies."""
-    e = lib.CELLS[key]
-    return list(e.outputs) + list(e.inputs) + supplies(key)
-
-
 def spice_ports(key: str) -> list:
     """The .subckt port order every CDL of the library keeps, the kit's CDL convention
     (sky130_fd_sc_hd__a21oi_1 A1 A2 B1 VGND VNB VPB VPWR Y, __ha_1 A B VGND VNB VPB VPWR COUT
@@ -68,12 +62,10 @@ def verilog(t: Template, keys: list) -> str:
     for k in keys:
         e = lib.CELLS[k]
         name = t.cell_name(*k.rsplit("_", 1))
-        ports = verilog_ports(k)
-        pg = supplies(k)
-        sig = ports[:len(ports) - len(pg)]
+        # the kit's Verilog port order: outputs, inputs, then the supplies
+        sig, pg = list(e.outputs) + list(e.inputs), supplies(k)
         out.append(f"module {name} (")
-        ports = [f"    {p}" for p in sig]
-        out.append(",\n".join(ports) + ("" if not sig else "") + "\n`ifdef USE_POWER_PINS\n    ,"
+        out.append(",\n".join(f"    {p}" for p in sig) + "\n`ifdef USE_POWER_PINS\n    ,"
                    + ", ".join(pg) + "\n`endif\n);" if sig else
                    "`ifdef USE_POWER_PINS\n    " + ", ".join(pg) + "\n`endif\n);")
         for p in e.outputs:
