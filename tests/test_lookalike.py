@@ -223,7 +223,9 @@ def test_tap_is_alike_on_the_briefs_layers_and_the_verdict_says_so(ours):
     met1 the rails: alike there, told apart only on licon1 and li1."""
     t, gds = ours
     n = t.cell_name("tap", 1)
-    d = lookalike.compare_detail(gds, [n], row_um=t.height)[n]
+    others = {k: t.cell_name(*k.rsplit("_", 1)) for k in ("inv_1", "nand2_1")}
+    r = lookalike.compare_detail(gds, [n, *others.values()], row_um=t.height)     # one read of the kit
+    d = r[n]
     b = d["brief"]
     assert not d["lookalike"] and d["judged"]
     assert b["alike"] and b["closest"] in TAPS and b["apart"] == ["licon1", "li1"], b
@@ -231,9 +233,8 @@ def test_tap_is_alike_on_the_briefs_layers_and_the_verdict_says_so(ours):
     v = lookalike.verdict(d)
     assert v.startswith("pass") and "ALIKE" in v and "told apart only on licon1, li1" in v, v
     # inv_1 and nand2_1 are not: their closest kit cell on the three layers is far past the bound
-    for k in ("inv_1", "nand2_1"):
-        m = t.cell_name(*k.rsplit("_", 1))
-        e = lookalike.compare_detail(gds, [m], row_um=t.height)[m]["brief"]
+    for k, m in others.items():
+        e = r[m]["brief"]
         assert not e["alike"] and e["likeness"] >= 2 * lookalike.lookalike_max(), (k, e)
 
 
